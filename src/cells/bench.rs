@@ -1,0 +1,336 @@
+use crate::corner::Corner;
+use crate::deck::{num, pwl_vector, render, Wave};
+use crate::kit::Kit;
+use crate::parse::Log;
+use crate::pool::{Job, Pool};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Debug)]
+pub enum Measure {
+    /// 50 % to 50 %, first crossings after `after`
+    Delay { name: String, from: String, from_rise: bool, to: String, to_rise: bool, after: f64 },
+    /// 20 % to 80 % of the supply, first transition after `after`
+    Slew { name: String, pin: String, rise: bool, after: f64 },
+    /// charge drawn from the VDD source over a window
+    Charge { name: String, from: f64, to: f64 },
+    /// charge into one input's source over a window
+    PinCharge { name: String, pin: String, from: f64, to: f64 },
+    Peak { name: String, pin: String, from: f64, to: f64, highest: bool },
+    Value { name: String, pin: String, at: f64 },
+}
+
+impl Measure {
+    pub fn name(&self) -> &str {
+        match self {
+            Measure::Delay { name, .. }
+            | Measure::Slew { name, .. }
+            | Measure::Charge { name, .. }
+            | Measure::PinCharge { name, .. }
+            | Measure::Peak { name, .. }
+            | Measure::Value { name, .. } => name,
+        }
+    }
+
+    pub fn line(&self, vdd: f64) -> String {
+        let edge = |rise: bool| if rise { "rise" } else { "fall" };
+        let half = num(vdd / 2.0);
+        match self {
+            Measure::Delay { name, from, from_rise, to, to_rise, after } => format!(
+                "meas tran {name} trig v({from}) val={half} td={td} {} =1 targ v({to}) val={half} td={td} {}=1",
+                edge(*from_rise),
+                edge(*to_rise),
+                td = num(*after)
+            )
+            .replace(" =1", "=1"),
+            Measure::Slew { name, pin, rise, after } => {
+                let (first, second) = if *rise { (0.2, 0.8) } else { (0.8, 0.2) };
+                format!(
+                    "meas tran {name} trig v({pin}) val={} td={td} {e}=1 targ v({pin}) val={} td={td} {e}=1",
+                    num(first * vdd),
+                    num(second * vdd),
+                    td = num(*after),
+                    e = edge(*rise)
+                )
+            }
+            Measure::Charge { name, from, to } => {
+                format!("meas tran {name} integ i(vvdd) from={} to={}", num(*from), num(*to))
+            }
+            Measure::PinCharge { name, pin, from, to } => {
+                format!("meas tran {name} integ i(v{pin}) from={} to={}", num(*from), num(*to))
+            }
+            Measure::Peak { name, pin, from, to, highest } => format!(
+                "meas tran {name} {} v({pin}) from={} to={}",
+                if *highest { "max" } else { "min" },
+                num(*from),
+                num(*to)
+            ),
+            Measure::Value { name, pin, at } => format!("meas tran {name} find v({pin}) at={}", num(*at)),
+        }
+    }
+}
+
+/// One transient of a sweep deck.
+#[derive(Clone, Debug, Default)]
+pub struct Point {
+    pub waves: Vec<(String, Wave)>,
+    pub loads: Vec<(String, f64)>,
+    pub tstop: f64,
+    pub tmax: f64,
+    pub measures: Vec<Measure>,
+}
+
+/// A constraint or pulse-width search at one table point.
+#[derive(Clone, Debug)]
+pub struct SearchPoint {
+    pub params: Vec<(String, f64)>,
+}
+
+/// What the search deck of one table runs at each trial.
+#[derive(Clone, Debug)]
+pub struct Search {
+    /// source lines written in terms of `offset` and the table's parameters
+    pub sources: String,
+    pub params: Vec<(String, f64)>,
+    pub loads: Vec<(String, f64)>,
+    pub tstop: String,
+    pub tmax: f64,
+    /// measures of the relaxed run, ending in a vector `reference`
+    pub reference: Vec<String>,
+    /// measures of a trial, ending in a vector `pass` of 1 or 0
+    pub trial: Vec<String>,
+    /// measures that a trial may miss, a missed one failing the trial
+    pub may_fail: Vec<String>,
+    pub relaxed: f64,
+    pub guess: f64,
+    /// least offset a trial may take, where the stimulus stays well formed
+    pub floor: f64,
+}
+
+pub struct Bench<'a> {
+    pub kit: &'a Kit,
+    pub corner: &'a Corner,
+    pub pool: &'a Pool,
+    pub cell: String,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub decks: PathBuf,
+}
+
+/// Halvings that close a constraint bracket to 1 ps; a bracket that had to
+/// move and widen takes more, up to this count.
+pub const HALVINGS: usize = 16;
+pub const BRACKET: f64 = 0.256e-9;
+pub const SHIFTS: usize = 10;
+
+impl<'a> Bench<'a> {
+    pub fn new(kit: &'a Kit, corner: &'a Corner, pool: &'a Pool, root: &Path, cell: &str, inputs: &[&str]) -> Result<Bench<'a>> {
+        let subcircuits = kit.subcircuits()?;
+        let ports = subcircuits
+            .get(cell)
+            .ok_or_else(|| anyhow!("{cell} is not in the kit's SPICE netlist"))?
+            .iter()
+            .map(|p| p.to_lowercase())
+            .collect();
+        Ok(Bench {
+            kit,
+            corner,
+            pool,
+            cell: cell.to_string(),
+            ports,
+            inputs: inputs.iter().map(|p| p.to_lowercase()).collect(),
+            decks: root.join("decks"),
+        })
+    }
+
+    fn template(&self, name: &str) -> Result<String> {
+        let path = self.decks.join(name);
+        std::fs::read_to_string(&path).with_context(|| format!("deck template {} is missing", path.display()))
+    }
+
+    fn common(&self, procedure: &str) -> Vec<(&'static str, String)> {
+        vec![
+            ("procedure", procedure.to_string()),
+            ("cell", self.cell.clone()),
+            ("corner", self.corner.name.clone()),
+            ("models", self.corner.model_lines(self.kit)),
+            ("netlist", self.kit.cell_spice().display().to_string()),
+            ("temperature", num(self.corner.temperature)),
+            ("vdd", num(self.corner.vdd)),
+            ("ports", self.ports.join(" ")),
+        ]
+    }
+
+    fn load_lines(&self, loads: &[(String, f64)]) -> String {
+        let mut text = String::new();
+        for (pin, farads) in loads {
+            let _ = writeln!(text, "cload_{pin} {pin} 0 {}", num(*farads));
+        }
+        text
+    }
+
+    /// Sweep decks of `chunk` points each; every point's measures come back by name.
+    pub fn sweep(&self, procedure: &str, points: &[Point], chunk: usize) -> Result<Vec<BTreeMap<String, f64>>> {
+        let template = self.template("sweep.sp")?;
+        let vdd = self.corner.vdd;
+        let mut jobs = Vec::new();
+        for (block, group) in points.chunks(chunk.max(1)).enumerate() {
+            let first = &group[0];
+            let mut sources = String::new();
+            for pin in &self.inputs {
+                let _ = writeln!(sources, "v{pin} {pin} 0 pwl(0 0 1 0)");
+            }
+            let loads = self.load_lines(&first.loads);
+            let mut body = String::new();
+            let mut expect = Vec::new();
+            for (offset, point) in group.iter().enumerate() {
+                let index = block * chunk + offset;
+                let _ = writeln!(body, "* point {index}");
+                for pin in &self.inputs {
+                    let wave = point
+                        .waves
+                        .iter()
+                        .find(|(name, _)| name == pin)
+                        .ok_or_else(|| anyhow!("point {index} of {procedure} does not drive {pin}"))?;
+                    let _ = writeln!(body, "alter @v{pin}[pwl] = {}", pwl_vector(&wave.1.points()));
+                }
+                for (pin, farads) in &point.loads {
+                    let _ = writeln!(body, "alter cload_{pin} = {}", num(*farads));
+                }
+                let _ = writeln!(body, "tran {} {} 0 {}", num(point.tmax), num(point.tstop), num(point.tmax));
+                for measure in &point.measures {
+                    let _ = writeln!(body, "{}", measure.line(vdd));
+                }
+                for measure in &point.measures {
+                    let name = format!("p{index}_{}", measure.name());
+                    let _ = writeln!(body, "echo \"{name} = $&{}\"", measure.name());
+                    expect.push(name);
+                }
+                let _ = writeln!(body, "destroy all");
+            }
+            let mut values = self.common(procedure);
+            values.push(("sources", sources));
+            values.push(("loads", loads));
+            values.push(("body", body));
+            let deck = render(&template, &values)?;
+            jobs.push(Job {
+                label: format!("{procedure} {} {} block {block}", self.cell, self.corner.name),
+                deck,
+                may_fail: vec![],
+                expect,
+            });
+        }
+        let logs = self.pool.run(&jobs);
+        let mut out = Vec::with_capacity(points.len());
+        for (block, log) in logs.into_iter().enumerate() {
+            let log = log.with_context(|| format!("{procedure} of {} at {}", self.cell, self.corner.name))?;
+            let start = block * chunk;
+            let end = (start + chunk).min(points.len());
+            for index in start..end {
+                let mut values = BTreeMap::new();
+                for measure in &points[index].measures {
+                    let name = format!("p{index}_{}", measure.name());
+                    let value = log.get(&name).ok_or_else(|| anyhow!("{name} is missing from the log of {}", jobs[block].label))?;
+                    if !value.is_finite() {
+                        bail!("{name} is not a number in {}", jobs[block].label);
+                    }
+                    values.insert(measure.name().to_string(), value);
+                }
+                out.push(values);
+            }
+        }
+        Ok(out)
+    }
+
+    /// The deck that runs the bracketed search at each point, in order.
+    pub fn search_job(&self, procedure: &str, search: &Search, points: &[SearchPoint]) -> Result<Job> {
+        let template = self.template("search.sp")?;
+        let point_template = self.template("search_point.sp")?;
+        let mut body = String::new();
+        let _ = writeln!(body, "setplot const\nlet guess = {}", num(search.guess));
+        let mut expect = Vec::new();
+        for (index, point) in points.iter().enumerate() {
+            let mut alter = String::new();
+            for (name, value) in &point.params {
+                let _ = writeln!(alter, "alterparam {name} = {}", num(*value));
+            }
+            let name = format!("s{index}");
+            let block = render(
+                &point_template,
+                &[
+                    ("point", name.clone()),
+                    ("alter", alter),
+                    ("relaxed", num(search.relaxed)),
+                    ("tstep", num(search.tmax)),
+                    ("tstop", search.tstop.clone()),
+                    ("tmax", num(search.tmax)),
+                    ("reference", search.reference.join("\n")),
+                    ("trial", search.trial.iter().map(|l| format!("  {l}")).collect::<Vec<_>>().join("\n")),
+                    ("step", num(BRACKET)),
+                    ("shifts", SHIFTS.to_string()),
+                    ("halvings", HALVINGS.to_string()),
+                    ("floor", num(search.floor)),
+                ],
+            )?;
+            body.push_str(&block);
+            for suffix in ["reference", "proved", "limit", "width"] {
+                expect.push(format!("{name}_{suffix}"));
+            }
+        }
+        let params = search
+            .params
+            .iter()
+            .map(|(name, value)| format!("{name}={}", num(*value)))
+            .collect::<Vec<_>>()
+            .join(" ");
+        let mut values = self.common(procedure);
+        values.push(("offset", num(search.relaxed)));
+        values.push(("params", params));
+        values.push(("sources", search.sources.clone()));
+        values.push(("loads", self.load_lines(&search.loads)));
+        values.push(("body", body));
+        Ok(Job {
+            label: format!("{procedure} {} {}", self.cell, self.corner.name),
+            deck: render(&template, &values)?,
+            may_fail: search.may_fail.clone(),
+            expect,
+        })
+    }
+
+    /// Runs several searches side by side, one deck each.
+    pub fn searches(&self, searches: &[(String, Search, Vec<SearchPoint>)]) -> Result<Vec<Vec<f64>>> {
+        let jobs = searches
+            .iter()
+            .map(|(procedure, search, points)| self.search_job(procedure, search, points))
+            .collect::<Result<Vec<_>>>()?;
+        let logs = self.pool.run(&jobs);
+        let mut out = Vec::new();
+        for ((job, log), (_, _, points)) in jobs.iter().zip(logs).zip(searches) {
+            let log = log.with_context(|| job.label.clone())?;
+            out.push(search_limits(&job.label, &log, points.len())?);
+        }
+        Ok(out)
+    }
+}
+
+pub fn search_limits(label: &str, log: &Log, count: usize) -> Result<Vec<f64>> {
+    let mut limits = Vec::new();
+    for index in 0..count {
+        let get = |suffix: &str| {
+            log.get(&format!("s{index}_{suffix}"))
+                .ok_or_else(|| anyhow!("s{index}_{suffix} is missing from {label}"))
+        };
+        if get("proved")? != 1.0 {
+            bail!("{label}: point {index} found no passing and failing offsets within {SHIFTS} shifts");
+        }
+        let width = get("width")?;
+        if width > 1.01e-12 {
+            bail!("{label}: point {index} closed only to {width:e} s");
+        }
+        limits.push(get("limit")?);
+    }
+    Ok(limits)
+}
+

@@ -1,0 +1,547 @@
+use super::bench::{Bench, Measure, Point, Search};
+use super::grid::{self, Values, CONSTRAINT_SLEWS, LOADS, SLEWS};
+use super::*;
+use crate::deck::{num, ramp_time, Wave};
+use anyhow::Result;
+
+const INPUTS: [&str; 3] = ["clk", "d", "reset_b"];
+
+pub fn inputs() -> &'static [&'static str] {
+    &INPUTS
+}
+
+fn loads(load: f64) -> Vec<(String, f64)> {
+    vec![("q".into(), load), ("q_n".into(), load)]
+}
+
+fn clock_arc(bench: &Bench, slew: f64, load: f64, reset_b: bool, probe: bool) -> Point {
+    let vdd = bench.corner.vdd;
+    let ramp = ramp_time(slew);
+    let first = 0.8e-9 + ramp / 2.0;
+    let fall = first + ramp + settle(load);
+    let data = fall + ramp / 2.0 + 0.1e-9;
+    let second = data + 0.6e-9 + ramp / 2.0;
+    let tstop = second + ramp / 2.0 + settle(load);
+    let reset_level = if reset_b { vdd } else { 0.0 };
+    let waves = vec![
+        ("clk".to_string(), Wave::new(0.0).edge(first, slew, vdd).edge(fall, slew, 0.0).edge(second, slew, vdd)),
+        ("d".to_string(), Wave::new(vdd).edge(data, SETUP_SLEW, 0.0)),
+        ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, reset_level.max(1e-9))),
+    ];
+    let mut measures = Vec::new();
+    if probe {
+        measures = swing_measures(&["q", "q_n"], first - ramp, tstop);
+    } else {
+        let delay = |name: &str, to: &str, to_rise: bool, after: f64| Measure::Delay {
+            name: name.into(),
+            from: "clk".into(),
+            from_rise: true,
+            to: to.into(),
+            to_rise,
+            after,
+        };
+        let slew_of = |name: &str, pin: &str, rise: bool, after: f64| Measure::Slew { name: name.into(), pin: pin.into(), rise, after };
+        measures.push(delay("q_rise", "q", true, first - ramp));
+        measures.push(slew_of("q_rise_slew", "q", true, first - ramp));
+        measures.push(delay("qn_fall", "q_n", false, first - ramp));
+        measures.push(slew_of("qn_fall_slew", "q_n", false, first - ramp));
+        measures.push(delay("q_fall", "q", false, second - ramp));
+        measures.push(slew_of("q_fall_slew", "q", false, second - ramp));
+        measures.push(delay("qn_rise", "q_n", true, second - ramp));
+        measures.push(slew_of("qn_rise_slew", "q_n", true, second - ramp));
+        measures.push(Measure::Charge { name: "quiet".into(), from: 0.5e-9, to: 0.8e-9 });
+        measures.push(Measure::Charge { name: "first".into(), from: first - ramp / 2.0, to: fall - ramp / 2.0 });
+        measures.push(Measure::Charge { name: "second".into(), from: second - ramp / 2.0, to: tstop });
+    }
+    Point { waves, loads: loads(load), tstop, tmax: step_for(slew), measures }
+}
+
+/// Energy beyond leakage and the load's charge, in J.
+fn energies(values: &mut Values, vdd: f64, load: f64, windows: &[(&str, f64)], quiet: (f64, f64)) {
+    let leak_rate = -values["quiet"] / (quiet.1 - quiet.0);
+    for (name, duration) in windows {
+        let drawn = -values[*name];
+        let internal = vdd * (drawn - leak_rate * duration) - load * vdd * vdd;
+        values.insert(format!("{name}_energy"), internal);
+    }
+}
+
+fn clear_arc(bench: &Bench, slew: f64, load: f64, clk: bool, d: bool, probe: bool) -> Point {
+    let vdd = bench.corner.vdd;
+    let ramp = ramp_time(slew);
+    let capture = 0.4e-9;
+    let set = capture + settle(load) + 0.1e-9;
+    let mut clock = Wave::new(0.0).edge(capture, SETUP_SLEW, vdd);
+    if !clk {
+        clock = clock.edge(set, SETUP_SLEW, 0.0);
+    }
+    let mut data = Wave::new(vdd);
+    if !d {
+        data = data.edge(set + 0.2e-9, SETUP_SLEW, 0.0);
+    }
+    let at = set + 0.5e-9 + ramp / 2.0;
+    let tstop = at + ramp / 2.0 + settle(load);
+    let waves = vec![
+        ("clk".to_string(), clock),
+        ("d".to_string(), data),
+        ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd).edge(at, slew, 0.0)),
+    ];
+    let measures = if probe {
+        swing_measures(&["q", "q_n"], at - ramp, tstop)
+    } else {
+        vec![
+            Measure::Delay { name: "q_clear".into(), from: "reset_b".into(), from_rise: false, to: "q".into(), to_rise: false, after: at - ramp },
+            Measure::Slew { name: "q_clear_slew".into(), pin: "q".into(), rise: false, after: at - ramp },
+            Measure::Delay { name: "qn_preset".into(), from: "reset_b".into(), from_rise: false, to: "q_n".into(), to_rise: true, after: at - ramp },
+            Measure::Slew { name: "qn_preset_slew".into(), pin: "q_n".into(), rise: true, after: at - ramp },
+        ]
+    };
+    Point { waves, loads: loads(load), tstop, tmax: step_for(slew), measures }
+}
+
+fn both(bench: &Bench, points: &[(f64, f64)], make: impl Fn(f64, f64) -> Point, procedure: &str) -> Result<Vec<Values>> {
+    let list: Vec<Point> = points.iter().map(|(s, c)| make(*s, *c)).collect();
+    bench.sweep(procedure, &list, 7)
+}
+
+const CLEAR_SIDES: [(bool, bool); 4] = [(false, false), (false, true), (true, false), (true, true)];
+
+fn state_name(clk: bool, d: bool) -> String {
+    format!("CLK={} D={}", clk as u8, d as u8)
+}
+
+pub fn characterise(bench: &Bench, refine: bool) -> Result<CellResult> {
+    let vdd = bench.corner.vdd;
+    let mid = (SLEWS[3], LOADS[3]);
+    let mut result = CellResult { name: bench.cell.clone(), ..Default::default() };
+
+    // side states of the clock arc: RESET_B low holds the output
+    let clock_states = [true, false];
+    let switching = switching_states(bench, "clk-q", &clock_states, |r| clock_arc(bench, mid.0, mid.1, *r, true), &["q", "q_n"])?;
+    result.side_states.push((
+        "CLK to Q, Q_N".into(),
+        clock_states.iter().zip(&switching).filter(|(_, s)| **s).map(|(r, _)| format!("RESET_B={}", *r as u8)).collect(),
+        clock_states.iter().zip(&switching).filter(|(_, s)| !**s).map(|(r, _)| format!("RESET_B={}", *r as u8)).collect(),
+    ));
+    if !switching[0] || switching[1] {
+        anyhow::bail!("clock arc of {}: RESET_B=1 must switch Q and RESET_B=0 must hold it", bench.cell);
+    }
+
+    let clear_switching = switching_states(bench, "clear", &CLEAR_SIDES, |(c, d)| clear_arc(bench, mid.0, mid.1, *c, *d, true), &["q", "q_n"])?;
+    let clear_states: Vec<(bool, bool)> = CLEAR_SIDES.iter().zip(&clear_switching).filter(|(_, s)| **s).map(|(x, _)| *x).collect();
+    result.side_states.push((
+        "RESET_B to Q, Q_N".into(),
+        clear_states.iter().map(|(c, d)| state_name(*c, *d)).collect(),
+        CLEAR_SIDES.iter().zip(&clear_switching).filter(|(_, s)| !**s).map(|((c, d), _)| state_name(*c, *d)).collect(),
+    ));
+
+    let clock_refined = std::thread::scope(|scope| {
+        let clock = scope.spawn(|| {
+            grid::refine(
+                &["q_rise", "q_rise_slew", "q_fall", "q_fall_slew", "qn_rise", "qn_rise_slew", "qn_fall", "qn_fall_slew"],
+                &SLEWS,
+                &LOADS,
+                refine,
+                |points| {
+                    let mut values = both(bench, points, |s, c| clock_arc(bench, s, c, true, false), "clk-q")?;
+                    for (value, (slew, load)) in values.iter_mut().zip(points) {
+                        let ramp = ramp_time(*slew);
+                        let first = 0.8e-9 + ramp / 2.0;
+                        let fall = first + ramp + settle(*load);
+                        let data = fall + ramp / 2.0 + 0.1e-9;
+                        let second = data + 0.6e-9 + ramp / 2.0;
+                        let tstop = second + ramp / 2.0 + settle(*load);
+                        energies(value, vdd, *load, &[("first", fall - first), ("second", tstop - second + ramp / 2.0)], (0.5e-9, 0.8e-9));
+                    }
+                    Ok(values)
+                },
+            )
+        });
+        let clear = scope.spawn(|| {
+            grid::refine(&["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"], &SLEWS, &LOADS, refine, |points| {
+                let mut per_state = Vec::new();
+                for (c, d) in &clear_states {
+                    per_state.push(both(bench, points, |s, l| clear_arc(bench, s, l, *c, *d, false), "clear")?);
+                }
+                slowest(&per_state, &[("q_clear", &["q_clear_slew"]), ("qn_preset", &["qn_preset_slew"])])
+            })
+        });
+        let constraints = scope.spawn(|| constraints(bench, refine));
+        (clock.join(), clear.join(), constraints.join())
+    });
+    let clock = clock_refined.0.map_err(|_| anyhow::anyhow!("clock arc thread panicked"))??;
+    let clear = clock_refined.1.map_err(|_| anyhow::anyhow!("clear arc thread panicked"))??;
+    let (mut constraint_groups, constraint_misses, constraint_count) =
+        clock_refined.2.map_err(|_| anyhow::anyhow!("constraint thread panicked"))??;
+
+    let t = |name: &str| TableKind::Delay(clock.tables[name].clone());
+    let c = |name: &str| TableKind::Delay(clear.tables[name].clone());
+    result.timing.push(TimingGroup {
+        pin: "Q".into(),
+        related: "CLK".into(),
+        timing_type: Some("rising_edge".into()),
+        sense: Some("non_unate".into()),
+        when: None,
+        tables: vec![
+            ("cell_rise".into(), t("q_rise")),
+            ("rise_transition".into(), t("q_rise_slew")),
+            ("cell_fall".into(), t("q_fall")),
+            ("fall_transition".into(), t("q_fall_slew")),
+        ],
+    });
+    result.timing.push(TimingGroup {
+        pin: "Q".into(),
+        related: "RESET_B".into(),
+        timing_type: Some("clear".into()),
+        sense: Some("positive_unate".into()),
+        when: None,
+        tables: vec![("cell_fall".into(), c("q_clear")), ("fall_transition".into(), c("q_clear_slew"))],
+    });
+    result.timing.push(TimingGroup {
+        pin: "Q_N".into(),
+        related: "CLK".into(),
+        timing_type: Some("rising_edge".into()),
+        sense: Some("non_unate".into()),
+        when: None,
+        tables: vec![
+            ("cell_rise".into(), t("qn_rise")),
+            ("rise_transition".into(), t("qn_rise_slew")),
+            ("cell_fall".into(), t("qn_fall")),
+            ("fall_transition".into(), t("qn_fall_slew")),
+        ],
+    });
+    result.timing.push(TimingGroup {
+        pin: "Q_N".into(),
+        related: "RESET_B".into(),
+        timing_type: Some("preset".into()),
+        sense: Some("negative_unate".into()),
+        when: None,
+        tables: vec![("cell_rise".into(), c("qn_preset")), ("rise_transition".into(), c("qn_preset_slew"))],
+    });
+    result.timing.append(&mut constraint_groups);
+    result.misses.extend(clock.misses.clone());
+    result.misses.extend(clear.misses.clone());
+    result.misses.extend(constraint_misses);
+    result.simulated = clock.simulated + clear.simulated + constraint_count;
+
+    // the whole event's energy stands on both outputs, as each of them switches in it
+    result.power.push(PowerGroup {
+        pin: "Q".into(),
+        related: Some("CLK".into()),
+        when: None,
+        rise: t("first_energy"),
+        fall: t("second_energy"),
+    });
+    result.power.push(PowerGroup {
+        pin: "Q_N".into(),
+        related: Some("CLK".into()),
+        when: None,
+        rise: t("second_energy"),
+        fall: t("first_energy"),
+    });
+
+    pins(bench, &mut result)?;
+    leakage(bench, &mut result)?;
+    Ok(result)
+}
+
+type Constraints = (Vec<TimingGroup>, Vec<grid::Miss>, usize);
+
+/// Setup and hold of D, recovery and removal of RESET_B, pulse widths.
+fn constraints(bench: &Bench, refine: bool) -> Result<Constraints> {
+    let vdd = bench.corner.vdd;
+    let half = num(vdd / 2.0);
+    let clock_edge = "6n";
+    let tstop = "12n";
+    let clock = format!("vclk clk 0 pwl(0 0 {})", edge_expr(clock_edge, "slew_r", 0.0, vdd));
+    let preclock = format!(
+        "vclk clk 0 pwl(0 0 0.5n 0 0.55n {v} 1.5n {v} 1.55n 0 {})",
+        edge_expr(clock_edge, "slew_r", 0.0, vdd),
+        v = num(vdd)
+    );
+    let reset_early = format!("vreset_b reset_b 0 pwl(0 0 0.1n 0 0.12n {})", num(vdd));
+    let reset_high = format!("vreset_b reset_b 0 {}", num(vdd));
+    let delay_trial = |to_rise: bool, from: &str, from_rise: bool| -> Vec<String> {
+        let (edge, compare) = if to_rise { ("rise", "gt") } else { ("fall", "lt") };
+        let from_edge = if from_rise { "rise" } else { "fall" };
+        vec![
+            "let trial = 1".into(),
+            format!("meas tran trial trig v({from}) val={half} td=2.5n {from_edge}=1 targ v(q) val={half} td=2.5n {edge}=1"),
+            "meas tran final find v(q) at=11.9n".into(),
+            format!("let pass = (trial lt {PUSH_OUT}*reference) and (final {compare} {half})"),
+        ]
+    };
+    let delay_reference = |to_rise: bool, from: &str, from_rise: bool| -> Vec<String> {
+        let edge = if to_rise { "rise" } else { "fall" };
+        let from_edge = if from_rise { "rise" } else { "fall" };
+        vec![format!(
+            "meas tran reference trig v({from}) val={half} td=2.5n {from_edge}=1 targ v(q) val={half} td=2.5n {edge}=1"
+        )]
+    };
+    let make = |sources: Vec<String>, reference: Vec<String>, trial: Vec<String>, guess: f64| Search {
+        sources: sources.join("\n"),
+        params: vec![("slew_c".into(), 0.1e-9), ("slew_r".into(), 0.1e-9)],
+        loads: loads(SEARCH_LOAD),
+        tstop: tstop.into(),
+        tmax: 20e-12,
+        reference,
+        trial,
+        may_fail: vec!["trial".into()],
+        relaxed: 3e-9,
+        guess,
+        floor: -3e-9,
+    };
+    let v = num(vdd);
+
+    // setup: D settles `offset` before the clock edge
+    let setup_rise = make(
+        vec![clock.clone(), format!("vd d 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd)), reset_early.clone()],
+        delay_reference(true, "clk", true),
+        delay_trial(true, "clk", true),
+        0.2e-9,
+    );
+    let setup_fall = make(
+        vec![preclock.clone(), format!("vd d 0 pwl(0 {v} {})", edge_expr("6n-offset", "slew_c", vdd, 0.0)), reset_high.clone()],
+        delay_reference(false, "clk", true),
+        delay_trial(false, "clk", true),
+        0.2e-9,
+    );
+    // hold: D changes `offset` after the clock edge and must not be taken
+    let hold_rise = make(
+        vec![preclock.clone(), format!("vd d 0 pwl(0 {v} 2n {v} 2.05n 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), reset_high.clone()],
+        delay_reference(false, "clk", true),
+        delay_trial(false, "clk", true),
+        0.0,
+    );
+    let hold_fall = make(
+        vec![clock.clone(), format!("vd d 0 pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)), reset_early.clone()],
+        delay_reference(true, "clk", true),
+        delay_trial(true, "clk", true),
+        0.0,
+    );
+    // recovery: RESET_B released `offset` before the clock edge
+    let recovery = make(
+        vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd))],
+        delay_reference(true, "clk", true),
+        delay_trial(true, "clk", true),
+        0.2e-9,
+    );
+    // removal: RESET_B released `offset` after the clock edge, Q must stay low
+    let removal_peak = format!("meas tran peak max v(q) from=2.5n to=11.9n");
+    let removal = make(
+        vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd))],
+        vec![removal_peak.replace("peak", "reference")],
+        vec![removal_peak.clone(), format!("let pass = peak lt {}", num(RUNT * vdd))],
+        0.0,
+    );
+
+    let pulse = |sources: Vec<String>, reference: Vec<String>, trial: Vec<String>| Search {
+        sources: sources.join("\n"),
+        params: vec![("slew_c".into(), 0.1e-9)],
+        loads: loads(SEARCH_LOAD),
+        tstop: tstop.into(),
+        tmax: 20e-12,
+        reference,
+        trial,
+        may_fail: vec!["trial".into()],
+        relaxed: 4.5e-9,
+        guess: 0.4e-9,
+        floor: 1e-12,
+    };
+    // a high pulse on CLK must still load D into Q
+    let clock_high = pulse(
+        vec![format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", 0.0, vdd)), format!("vd d 0 {v}"), reset_early.clone()],
+        delay_reference(true, "clk", true),
+        delay_trial(true, "clk", true),
+    );
+    // a low pulse on CLK must let the master take D before the next rising edge
+    let clock_low = pulse(
+        vec![format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", vdd, 0.0)), format!("vd d 0 {v}"), reset_early.clone()],
+        delay_reference(true, "clk", true).into_iter().map(|l| l.replace("td=2.5n rise=1 targ", "td=3n rise=1 targ")).collect(),
+        delay_trial(true, "clk", true).into_iter().map(|l| l.replace("td=2.5n rise=1 targ", "td=3n rise=1 targ")).collect(),
+    );
+    // a low pulse on RESET_B must clear Q for good
+    let reset_low = pulse(
+        vec![
+            format!("vclk clk 0 pwl(0 0 0.5n 0 0.55n {v} 1.5n {v} 1.55n 0)"),
+            format!("vd d 0 {v}"),
+            format!("vreset_b reset_b 0 pwl({})", pulse_expr("3n", "offset", "slew_c", vdd, 0.0)),
+        ],
+        delay_reference(false, "reset_b", false),
+        delay_trial(false, "reset_b", false),
+    );
+
+    let two = Some(&CONSTRAINT_SLEWS[..]);
+    let jobs: Vec<(&str, &str, &str, &str, Search, bool)> = vec![
+        ("D", "CLK", "setup_rising", "rise_constraint", setup_rise, true),
+        ("D", "CLK", "setup_rising", "fall_constraint", setup_fall, true),
+        ("D", "CLK", "hold_rising", "rise_constraint", hold_rise, true),
+        ("D", "CLK", "hold_rising", "fall_constraint", hold_fall, true),
+        ("RESET_B", "CLK", "recovery_rising", "rise_constraint", recovery, true),
+        ("RESET_B", "CLK", "removal_rising", "rise_constraint", removal, true),
+        ("CLK", "CLK", "min_pulse_width", "rise_constraint", clock_high, false),
+        ("CLK", "CLK", "min_pulse_width", "fall_constraint", clock_low, false),
+        ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", reset_low, false),
+    ];
+    let results: Vec<Result<(TableKind, grid::Refined)>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = jobs
+            .iter()
+            .map(|(pin, related, kind, table, search, two_axes)| {
+                let procedure = format!("{kind} {table} {pin}");
+                scope.spawn(move || {
+                    if *two_axes {
+                        constraint_table(bench, &procedure, search, &CONSTRAINT_SLEWS, two, ("slew_c", Some("slew_r")), refine)
+                    } else {
+                        let _ = related;
+                        constraint_table(bench, &procedure, search, &CONSTRAINT_SLEWS, None, ("slew_c", None), false)
+                    }
+                })
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow::anyhow!("search thread panicked")))).collect()
+    });
+    let mut groups: Vec<TimingGroup> = Vec::new();
+    let mut misses = Vec::new();
+    let mut count = 0;
+    for ((pin, related, kind, table, _, _), result) in jobs.iter().zip(results) {
+        let (table_kind, refined) = result?;
+        for mut miss in refined.misses.clone() {
+            miss.table = format!("{pin} {kind} {table}");
+            misses.push(miss);
+        }
+        count += refined.simulated;
+        match groups.iter_mut().find(|g| g.pin == *pin && g.related == *related && g.timing_type.as_deref() == Some(*kind)) {
+            Some(group) => group.tables.push((table.to_string(), table_kind)),
+            None => groups.push(TimingGroup {
+                pin: pin.to_string(),
+                related: related.to_string(),
+                timing_type: Some(kind.to_string()),
+                sense: None,
+                when: None,
+                tables: vec![(table.to_string(), table_kind)],
+            }),
+        }
+    }
+    Ok((groups, misses, count))
+}
+
+/// Pin capacitance and the energy of inputs that do not switch the outputs.
+fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
+    let vdd = bench.corner.vdd;
+    let load = LOADS[0];
+    // pin, its waves with the edges at `rise` and `fall`, the when of its power
+    let point = |pin: &str, slew: f64| -> (Point, f64, f64) {
+        let ramp = ramp_time(slew);
+        let rise = 1.0e-9 + ramp / 2.0;
+        let fall = rise + ramp + 1.0e-9;
+        let tstop = fall + ramp / 2.0 + 1.0e-9;
+        let toggled = Wave::new(0.0).edge(rise, slew, vdd).edge(fall, slew, 0.0);
+        let waves = match pin {
+            // D = Q = 0 while the clock runs
+            "clk" => vec![("clk".to_string(), toggled), held("d", 0.0), ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd))],
+            // master open, slave holding Q = 0
+            "d" => vec![held("clk", 0.0), ("d".to_string(), toggled), ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd))],
+            // Q already 0, clock low, D low
+            _ => vec![held("clk", 0.0), held("d", 0.0), ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd).edge(rise, slew, 0.0).edge(fall, slew, vdd))],
+        };
+        let (up, down) = if pin == "reset_b" { ("down", "up") } else { ("up", "down") };
+        let measures = vec![
+            Measure::PinCharge { name: format!("{up}_charge"), pin: pin.into(), from: rise - ramp / 2.0 - 10e-12, to: fall - ramp / 2.0 - 10e-12 },
+            Measure::PinCharge { name: format!("{down}_charge"), pin: pin.into(), from: fall - ramp / 2.0 - 10e-12, to: tstop },
+            Measure::Charge { name: format!("{up}_supply"), from: rise - ramp / 2.0 - 10e-12, to: fall - ramp / 2.0 - 10e-12 },
+            Measure::Charge { name: format!("{down}_supply"), from: fall - ramp / 2.0 - 10e-12, to: tstop },
+            Measure::Charge { name: "quiet".into(), from: 0.6e-9, to: 0.9e-9 },
+        ];
+        (Point { waves, loads: loads(load), tstop, tmax: step_for(slew), measures }, fall - rise, tstop - fall)
+    };
+    for (pin, name, when) in [
+        ("clk", "CLK", "(!D * RESET_B * !Q * Q_N)"),
+        ("d", "D", "(!CLK * RESET_B * !Q * Q_N)"),
+        ("reset_b", "RESET_B", "(!CLK * !D * !Q * Q_N)"),
+    ] {
+        let built: Vec<(Point, f64, f64)> = SLEWS.iter().map(|s| point(pin, *s)).collect();
+        let points: Vec<Point> = built.iter().map(|b| b.0.clone()).collect();
+        let values = bench.sweep(&format!("pin {name}"), &points, points.len())?;
+        let mut rise_energy = Vec::new();
+        let mut fall_energy = Vec::new();
+        for (value, (_, up_time, down_time)) in values.iter().zip(&built) {
+            let leak = -value["quiet"] / 0.3e-9;
+            rise_energy.push(vdd * (-value["up_supply"] - leak * up_time));
+            fall_energy.push(vdd * (-value["down_supply"] - leak * down_time));
+        }
+        // charge over swing at the second index slew, where pin loads are usually quoted
+        let at = &values[1];
+        result.capacitance.insert(name.into(), PinCap { rise: -at["up_charge"] / vdd, fall: at["down_charge"] / vdd });
+        result.power.push(PowerGroup {
+            pin: name.into(),
+            related: None,
+            when: Some(when.into()),
+            rise: TableKind::Slew1(SLEWS.to_vec(), rise_energy),
+            fall: TableKind::Slew1(SLEWS.to_vec(), fall_energy),
+        });
+    }
+    Ok(())
+}
+
+/// Static power of every state, from all sources, after the state is set.
+fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
+    let vdd = bench.corner.vdd;
+    let mut states = Vec::new();
+    for reset_b in [false, true] {
+        for q in [false, true] {
+            if !reset_b && q {
+                continue;
+            }
+            for clk in [false, true] {
+                for d in [false, true] {
+                    states.push((clk, d, reset_b, q));
+                }
+            }
+        }
+    }
+    let level = |on: bool| if on { vdd } else { 0.0 };
+    let points: Vec<Point> = states
+        .iter()
+        .map(|(clk, d, reset_b, q)| {
+            // load Q with a clock edge, then move the inputs to the state
+            let mut clock = Wave::new(0.0).edge(0.5e-9, SETUP_SLEW, vdd);
+            if !clk {
+                clock = clock.edge(1.0e-9, SETUP_SLEW, 0.0);
+            }
+            let mut data = Wave::new(level(*q));
+            if d != q {
+                data = data.edge(1.5e-9, SETUP_SLEW, level(*d));
+            }
+            let mut reset = Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd);
+            if !reset_b {
+                reset = reset.edge(2.0e-9, SETUP_SLEW, 0.0);
+            }
+            let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: 3.0e-9, to: 4.0e-9 }];
+            for pin in INPUTS {
+                measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.into(), from: 3.0e-9, to: 4.0e-9 });
+            }
+            measures.push(Measure::Value { name: "q_level".into(), pin: "q".into(), at: 4.0e-9 });
+            Point {
+                waves: vec![("clk".into(), clock), ("d".into(), data), ("reset_b".into(), reset)],
+                loads: loads(LOADS[0]),
+                tstop: 4.0e-9,
+                tmax: 20e-12,
+                measures,
+            }
+        })
+        .collect();
+    let values = bench.sweep("leakage", &points, points.len())?;
+    for ((clk, d, reset_b, q), value) in states.iter().zip(values) {
+        if (value["q_level"] > vdd / 2.0) != *q {
+            anyhow::bail!("leakage state of {}: Q did not reach {}", bench.cell, *q as u8);
+        }
+        let mut power = -vdd * value["vdd_charge"];
+        for (pin, on) in [("clk", clk), ("d", d), ("reset_b", reset_b)] {
+            power -= level(*on) * value[&format!("{pin}_charge")];
+        }
+        let bit = |name: &str, on: bool| if on { name.to_string() } else { format!("!{name}") };
+        let when = [bit("CLK", *clk), bit("D", *d), bit("RESET_B", *reset_b), bit("Q", *q), bit("Q_N", !q)].join("&");
+        result.leakage.push((when, power / 1e-9));
+    }
+    Ok(())
+}

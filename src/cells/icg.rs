@@ -1,0 +1,344 @@
+use super::bench::{Bench, Measure, Point, Search};
+use super::grid::{self, Values, CONSTRAINT_SLEWS, LOADS, SLEWS};
+use super::*;
+use crate::deck::{num, ramp_time, Wave};
+use anyhow::{bail, Result};
+
+const INPUTS: [&str; 2] = ["clk", "gate"];
+
+pub fn inputs() -> &'static [&'static str] {
+    &INPUTS
+}
+
+fn loads(load: f64) -> Vec<(String, f64)> {
+    vec![("gclk".into(), load)]
+}
+
+struct Timeline {
+    rise: f64,
+    fall: f64,
+    tstop: f64,
+}
+
+fn timeline(slew: f64, load: f64) -> Timeline {
+    let ramp = ramp_time(slew);
+    let rise = 0.8e-9 + ramp / 2.0;
+    let fall = rise + ramp + settle(load);
+    let tstop = fall + ramp / 2.0 + settle(load);
+    Timeline { rise, fall, tstop }
+}
+
+/// GATE held, one clock pulse through the gate.
+fn clock_arc(bench: &Bench, slew: f64, load: f64, gate: bool, probe: bool) -> Point {
+    let vdd = bench.corner.vdd;
+    let ramp = ramp_time(slew);
+    let line = timeline(slew, load);
+    let waves = vec![
+        ("clk".to_string(), Wave::new(0.0).edge(line.rise, slew, vdd).edge(line.fall, slew, 0.0)),
+        held("gate", if gate { vdd } else { 0.0 }),
+    ];
+    let measures = if probe {
+        swing_measures(&["gclk"], line.rise - ramp, line.tstop)
+    } else {
+        vec![
+            Measure::Delay { name: "rise".into(), from: "clk".into(), from_rise: true, to: "gclk".into(), to_rise: true, after: line.rise - ramp },
+            Measure::Slew { name: "rise_slew".into(), pin: "gclk".into(), rise: true, after: line.rise - ramp },
+            Measure::Delay { name: "fall".into(), from: "clk".into(), from_rise: false, to: "gclk".into(), to_rise: false, after: line.fall - ramp },
+            Measure::Slew { name: "fall_slew".into(), pin: "gclk".into(), rise: false, after: line.fall - ramp },
+            Measure::Charge { name: "quiet".into(), from: 0.5e-9, to: 0.8e-9 },
+            Measure::Charge { name: "first".into(), from: line.rise - ramp / 2.0, to: line.fall - ramp / 2.0 },
+            Measure::Charge { name: "second".into(), from: line.fall - ramp / 2.0, to: line.tstop },
+        ]
+    };
+    Point { waves, loads: loads(load), tstop: line.tstop, tmax: step_for(slew), measures }
+}
+
+pub fn characterise(bench: &Bench, refine: bool) -> Result<CellResult> {
+    let vdd = bench.corner.vdd;
+    let mut result = CellResult { name: bench.cell.clone(), ..Default::default() };
+
+    // GATE low keeps GCLK low, so only GATE high gives the arc
+    let states = [true, false];
+    let switching = switching_states(bench, "clk-gclk", &states, |g| clock_arc(bench, SLEWS[3], LOADS[3], *g, true), &["gclk"])?;
+    result.side_states.push((
+        "CLK to GCLK".into(),
+        states.iter().zip(&switching).filter(|(_, s)| **s).map(|(g, _)| format!("GATE={}", *g as u8)).collect(),
+        states.iter().zip(&switching).filter(|(_, s)| !**s).map(|(g, _)| format!("GATE={}", *g as u8)).collect(),
+    ));
+    if !switching[0] || switching[1] {
+        bail!("clock arc of {}: GATE=1 must pass the clock and GATE=0 must hold GCLK low", bench.cell);
+    }
+
+    let (clock, constraints) = std::thread::scope(|scope| {
+        let clock = scope.spawn(|| {
+            grid::refine(&["rise", "rise_slew", "fall", "fall_slew"], &SLEWS, &LOADS, refine, |points| {
+                let list: Vec<Point> = points.iter().map(|(s, c)| clock_arc(bench, *s, *c, true, false)).collect();
+                let mut values = bench.sweep("clk-gclk", &list, 7)?;
+                for (value, (slew, load)) in values.iter_mut().zip(points) {
+                    let line = timeline(*slew, *load);
+                    let leak = -value["quiet"] / 0.3e-9;
+                    let first = vdd * (-value["first"] - leak * (line.fall - line.rise)) - load * vdd * vdd;
+                    let second = vdd * (-value["second"] - leak * (line.tstop - line.fall));
+                    value.insert("rise_energy".into(), first);
+                    value.insert("fall_energy".into(), second);
+                }
+                Ok(values)
+            })
+        });
+        let constraints = scope.spawn(|| constraints(bench, refine));
+        (clock.join(), constraints.join())
+    });
+    let clock = clock.map_err(|_| anyhow::anyhow!("clock arc thread panicked"))??;
+    let (mut groups, misses, count) = constraints.map_err(|_| anyhow::anyhow!("constraint thread panicked"))??;
+    let t = |name: &str| TableKind::Delay(clock.tables[name].clone());
+    result.timing.push(TimingGroup {
+        pin: "GCLK".into(),
+        related: "CLK".into(),
+        timing_type: None,
+        sense: Some("positive_unate".into()),
+        when: None,
+        tables: vec![
+            ("cell_rise".into(), t("rise")),
+            ("rise_transition".into(), t("rise_slew")),
+            ("cell_fall".into(), t("fall")),
+            ("fall_transition".into(), t("fall_slew")),
+        ],
+    });
+    result.timing.append(&mut groups);
+    result.misses.extend(clock.misses.clone());
+    result.misses.extend(misses);
+    result.simulated = clock.simulated + count;
+    result.power.push(PowerGroup { pin: "GCLK".into(), related: Some("CLK".into()), when: None, rise: t("rise_energy"), fall: t("fall_energy") });
+
+    pins(bench, &mut result)?;
+    leakage(bench, &mut result)?;
+    Ok(result)
+}
+
+type Constraints = (Vec<TimingGroup>, Vec<grid::Miss>, usize);
+
+fn constraints(bench: &Bench, refine: bool) -> Result<Constraints> {
+    let vdd = bench.corner.vdd;
+    let half = num(vdd / 2.0);
+    let v = num(vdd);
+    let clock = format!("vclk clk 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd));
+    // GCLK must pass the whole pulse, in time
+    let open_reference = vec![format!("meas tran reference trig v(clk) val={half} td=2.5n rise=1 targ v(gclk) val={half} td=2.5n rise=1")];
+    let open_trial = vec![
+        "let trial = 1".to_string(),
+        format!("meas tran trial trig v(clk) val={half} td=2.5n rise=1 targ v(gclk) val={half} td=2.5n rise=1"),
+        "meas tran final find v(gclk) at=9.9n".to_string(),
+        format!("let pass = (trial lt {PUSH_OUT}*reference) and (final gt {})", num(FULL * vdd)),
+    ];
+    // GCLK must stay off, with no runt pulse
+    let closed_reference = vec!["meas tran reference max v(gclk) from=2.5n to=9.9n".to_string()];
+    let closed_trial = vec![
+        "meas tran peak max v(gclk) from=2.5n to=9.9n".to_string(),
+        format!("let pass = peak lt {}", num(RUNT * vdd)),
+    ];
+    let make = |gate: String, reference: Vec<String>, trial: Vec<String>, guess: f64| Search {
+        sources: [clock.clone(), gate].join("\n"),
+        params: vec![("slew_c".into(), 0.1e-9), ("slew_r".into(), 0.1e-9)],
+        loads: loads(SEARCH_LOAD),
+        tstop: "10n".into(),
+        tmax: 20e-12,
+        reference,
+        trial,
+        may_fail: vec!["trial".into()],
+        relaxed: 3e-9,
+        guess,
+        floor: -3e-9,
+    };
+    let setup_rise = make(format!("vgate gate 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd)), open_reference.clone(), open_trial.clone(), 0.2e-9);
+    let setup_fall = make(format!("vgate gate 0 pwl(0 {v} {})", edge_expr("6n-offset", "slew_c", vdd, 0.0)), closed_reference.clone(), closed_trial.clone(), 0.2e-9);
+    let hold_rise = make(format!("vgate gate 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), closed_reference.clone(), closed_trial.clone(), -0.2e-9);
+    let hold_fall = make(format!("vgate gate 0 pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)), open_reference.clone(), open_trial.clone(), -0.2e-9);
+
+    let pulse = |clock: String, reference: Vec<String>, trial: Vec<String>| Search {
+        sources: [clock, format!("vgate gate 0 {v}")].join("\n"),
+        params: vec![("slew_c".into(), 0.1e-9)],
+        loads: loads(SEARCH_LOAD),
+        tstop: "10n".into(),
+        tmax: 20e-12,
+        reference,
+        trial,
+        may_fail: vec!["trial".into()],
+        relaxed: 4.5e-9,
+        guess: 0.4e-9,
+        floor: 1e-12,
+    };
+    // a high pulse must come out as a full-swing GCLK pulse
+    let high_trial = vec![
+        "let trial = 1".to_string(),
+        format!("meas tran trial trig v(clk) val={half} td=2.5n rise=1 targ v(gclk) val={half} td=2.5n rise=1"),
+        "meas tran peak max v(gclk) from=2.5n to=9.9n".to_string(),
+        "meas tran final find v(gclk) at=9.9n".to_string(),
+        format!(
+            "let pass = (trial lt {PUSH_OUT}*reference) and (peak gt {}) and (final lt {})",
+            num(FULL * vdd),
+            num(RUNT * vdd)
+        ),
+    ];
+    let clock_high = pulse(format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", 0.0, vdd)), open_reference.clone(), high_trial);
+    // a low pulse must take GCLK fully low and let it rise again in time
+    let low_clock = format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", vdd, 0.0).replacen(&format!("0 {v}"), &format!("0 0 0.5n 0 0.55n {v}"), 1));
+    let low_reference = vec![format!("meas tran reference trig v(clk) val={half} td=3n rise=1 targ v(gclk) val={half} td=3n rise=1")];
+    let low_trial = vec![
+        "let trial = 1".to_string(),
+        format!("meas tran trial trig v(clk) val={half} td=3n rise=1 targ v(gclk) val={half} td=3n rise=1"),
+        "meas tran dip min v(gclk) from=2n to=9.9n".to_string(),
+        "meas tran final find v(gclk) at=9.9n".to_string(),
+        format!(
+            "let pass = (trial lt {PUSH_OUT}*reference) and (dip lt {}) and (final gt {})",
+            num(RUNT * vdd),
+            num(FULL * vdd)
+        ),
+    ];
+    let clock_low = pulse(low_clock, low_reference, low_trial);
+
+    let jobs: Vec<(&str, &str, &str, Search, bool)> = vec![
+        ("GATE", "setup_rising", "rise_constraint", setup_rise, true),
+        ("GATE", "setup_rising", "fall_constraint", setup_fall, true),
+        ("GATE", "hold_rising", "rise_constraint", hold_rise, true),
+        ("GATE", "hold_rising", "fall_constraint", hold_fall, true),
+        ("CLK", "min_pulse_width", "rise_constraint", clock_high, false),
+        ("CLK", "min_pulse_width", "fall_constraint", clock_low, false),
+    ];
+    let results: Vec<Result<(TableKind, grid::Refined)>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = jobs
+            .iter()
+            .map(|(pin, kind, table, search, two_axes)| {
+                let procedure = format!("{kind} {table} {pin}");
+                scope.spawn(move || {
+                    if *two_axes {
+                        constraint_table(bench, &procedure, search, &CONSTRAINT_SLEWS, Some(&CONSTRAINT_SLEWS[..]), ("slew_c", Some("slew_r")), refine)
+                    } else {
+                        constraint_table(bench, &procedure, search, &CONSTRAINT_SLEWS, None, ("slew_c", None), false)
+                    }
+                })
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow::anyhow!("search thread panicked")))).collect()
+    });
+    let mut groups: Vec<TimingGroup> = Vec::new();
+    let mut misses = Vec::new();
+    let mut count = 0;
+    for ((pin, kind, table, _, _), result) in jobs.iter().zip(results) {
+        let (table_kind, refined) = result?;
+        for mut miss in refined.misses.clone() {
+            miss.table = format!("{pin} {kind} {table}");
+            misses.push(miss);
+        }
+        count += refined.simulated;
+        match groups.iter_mut().find(|g| g.pin == *pin && g.timing_type.as_deref() == Some(*kind)) {
+            Some(group) => group.tables.push((table.to_string(), table_kind)),
+            None => groups.push(TimingGroup {
+                pin: pin.to_string(),
+                related: "CLK".into(),
+                timing_type: Some(kind.to_string()),
+                sense: None,
+                when: None,
+                tables: vec![(table.to_string(), table_kind)],
+            }),
+        }
+    }
+    Ok((groups, misses, count))
+}
+
+fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
+    let vdd = bench.corner.vdd;
+    for (pin, name, when) in [("clk", "CLK", "!GATE"), ("gate", "GATE", "!CLK")] {
+        let mut windows = Vec::new();
+        let points: Vec<Point> = SLEWS
+            .iter()
+            .map(|slew| {
+                let ramp = ramp_time(*slew);
+                let rise = 1.0e-9 + ramp / 2.0;
+                let fall = rise + ramp + 1.0e-9;
+                let tstop = fall + ramp / 2.0 + 1.0e-9;
+                windows.push((fall - rise, tstop - fall));
+                let toggled = Wave::new(0.0).edge(rise, *slew, vdd).edge(fall, *slew, 0.0);
+                // the other input holds GCLK low
+                let waves = if pin == "clk" { vec![("clk".to_string(), toggled), held("gate", 0.0)] } else { vec![held("clk", 0.0), ("gate".to_string(), toggled)] };
+                let start = rise - ramp / 2.0 - 10e-12;
+                let middle = fall - ramp / 2.0 - 10e-12;
+                Point {
+                    waves,
+                    loads: loads(LOADS[0]),
+                    tstop,
+                    tmax: step_for(*slew),
+                    measures: vec![
+                        Measure::PinCharge { name: "up_charge".into(), pin: pin.into(), from: start, to: middle },
+                        Measure::PinCharge { name: "down_charge".into(), pin: pin.into(), from: middle, to: tstop },
+                        Measure::Charge { name: "up_supply".into(), from: start, to: middle },
+                        Measure::Charge { name: "down_supply".into(), from: middle, to: tstop },
+                        Measure::Charge { name: "quiet".into(), from: 0.6e-9, to: 0.9e-9 },
+                    ],
+                }
+            })
+            .collect();
+        let values = bench.sweep(&format!("pin {name}"), &points, points.len())?;
+        let mut rise_energy = Vec::new();
+        let mut fall_energy = Vec::new();
+        for (value, (up_time, down_time)) in values.iter().zip(&windows) {
+            let leak = -value["quiet"] / 0.3e-9;
+            rise_energy.push(vdd * (-value["up_supply"] - leak * up_time));
+            fall_energy.push(vdd * (-value["down_supply"] - leak * down_time));
+        }
+        let at = &values[1];
+        result.capacitance.insert(name.into(), PinCap { rise: -at["up_charge"] / vdd, fall: at["down_charge"] / vdd });
+        result.power.push(PowerGroup {
+            pin: name.into(),
+            related: None,
+            when: Some(when.into()),
+            rise: TableKind::Slew1(SLEWS.to_vec(), rise_energy),
+            fall: TableKind::Slew1(SLEWS.to_vec(), fall_energy),
+        });
+    }
+    Ok(())
+}
+
+fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
+    let vdd = bench.corner.vdd;
+    let level = |on: bool| if on { vdd } else { 0.0 };
+    let states = [(false, false), (false, true), (true, false), (true, true)];
+    let points: Vec<Point> = states
+        .iter()
+        .map(|(clk, gate)| {
+            let mut clock = Wave::new(0.0);
+            if *clk {
+                clock = clock.edge(1.5e-9, SETUP_SLEW, vdd);
+            }
+            let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: 3.0e-9, to: 4.0e-9 }];
+            for pin in INPUTS {
+                measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.into(), from: 3.0e-9, to: 4.0e-9 });
+            }
+            measures.push(Measure::Value { name: "gclk_level".into(), pin: "gclk".into(), at: 4.0e-9 });
+            Point {
+                waves: vec![("clk".into(), clock), held("gate", level(*gate))],
+                loads: loads(LOADS[0]),
+                tstop: 4.0e-9,
+                tmax: 20e-12,
+                measures,
+            }
+        })
+        .collect();
+    let values = bench.sweep("leakage", &points, points.len())?;
+    for ((clk, gate), value) in states.iter().zip(values) {
+        let gclk = clk & gate;
+        if (value["gclk_level"] > vdd / 2.0) != gclk {
+            bail!("leakage state of {}: GCLK did not reach {}", bench.cell, gclk as u8);
+        }
+        let mut power = -vdd * value["vdd_charge"];
+        for (pin, on) in [("clk", clk), ("gate", gate)] {
+            power -= level(*on) * value[&format!("{pin}_charge")];
+        }
+        let bit = |name: &str, on: bool| if on { name.to_string() } else { format!("!{name}") };
+        let when = [bit("CLK", *clk), bit("GATE", *gate), bit("GCLK", gclk)].join("&");
+        result.leakage.push((when, power / 1e-9));
+    }
+    Ok(())
+}
+
+#[allow(unused_imports)]
+use Values as _;

@@ -1,0 +1,9 @@
+pub mod cells;
+pub mod checks;
+pub mod corner;
+pub mod deck;
+pub mod kit;
+pub mod liberty;
+pub mod parse;
+pub mod pool;
+pub mod table;

@@ -1,0 +1,339 @@
+use crate::cells::{CellResult, PowerGroup, TableKind, TimingGroup};
+use crate::corner::Corner;
+use crate::kit::{Kit, NOMINAL_LIBERTY};
+use crate::table::Table;
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeSet;
+use std::fmt::Write;
+
+/// Header attributes taken over from the shipped typical library.
+const SHIPPED: [&str; 12] = [
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "capacitive_load_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_derate_from_library",
+];
+const SLEW_THRESHOLDS: [&str; 4] = [
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+];
+
+/// Simple `name : value;` attributes of a Liberty header, before the first cell.
+pub fn header_attributes(text: &str) -> Vec<(String, String)> {
+    let header = text.split("\n  cell (").next().unwrap_or(text);
+    let mut out = Vec::new();
+    for line in header.lines() {
+        let line = line.trim();
+        if let Some((name, value)) = line.split_once(" : ") {
+            if !name.contains(' ') && value.ends_with(';') {
+                out.push((name.to_string(), value.trim_end_matches(';').trim().to_string()));
+            }
+        } else if let Some(rest) = line.strip_prefix("capacitive_load_unit") {
+            out.push(("capacitive_load_unit".into(), rest.trim().trim_end_matches(';').trim().to_string()));
+        }
+    }
+    out
+}
+
+/// Units, thresholds and derate as the kit ships them; the values must
+/// be the ones the writer's numbers assume.
+pub fn shipped_header(kit: &Kit) -> Result<Vec<(String, String)>> {
+    let path = kit.liberty(NOMINAL_LIBERTY);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("shipped library {} is missing", path.display()))?;
+    let attributes = header_attributes(&text);
+    let mut out = Vec::new();
+    for name in SHIPPED.iter().chain(SLEW_THRESHOLDS.iter()) {
+        let value = attributes
+            .iter()
+            .find(|(n, _)| n == name)
+            .map(|(_, v)| v.clone())
+            .ok_or_else(|| anyhow!("{name} is missing from the header of {}", path.display()))?;
+        out.push((name.to_string(), value));
+    }
+    let expect = [
+        ("time_unit", "\"1ns\""),
+        ("voltage_unit", "\"1V\""),
+        ("capacitive_load_unit", "(1,pf)"),
+        ("leakage_power_unit", "\"1pW\""),
+        ("input_threshold_pct_rise", "50"),
+        ("output_threshold_pct_rise", "50"),
+        ("slew_lower_threshold_pct_rise", "20"),
+        ("slew_upper_threshold_pct_rise", "80"),
+        ("slew_derate_from_library", "1"),
+    ];
+    for (name, value) in expect {
+        let got = &out.iter().find(|(n, _)| n == name).unwrap().1;
+        if got != value {
+            bail!("the shipped header gives {name} {got}, which the measurements do not assume ({value})");
+        }
+    }
+    Ok(out)
+}
+
+/// Cell area from the kit's LEF.
+pub fn lef_area(kit: &Kit, cell: &str) -> Result<f64> {
+    let path = kit.root.join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("{} is missing", path.display()))?;
+    let start = text.find(&format!("MACRO {cell}\n")).ok_or_else(|| anyhow!("{cell} is not in {}", path.display()))?;
+    for line in text[start..].lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.first() == Some(&"SIZE") && words.len() >= 4 {
+            let width: f64 = words[1].parse()?;
+            let height: f64 = words[3].parse()?;
+            return Ok((width * height * 1e4).round() / 1e4);
+        }
+        if words.first() == Some(&"END") && words.get(1) == Some(&cell) {
+            break;
+        }
+    }
+    bail!("no SIZE for {cell} in {}", path.display())
+}
+
+fn ns(values: &[f64]) -> String {
+    values.iter().map(|v| format!("{:.6}", v * 1e9)).collect::<Vec<_>>().join(", ")
+}
+
+fn pf(values: &[f64]) -> String {
+    values.iter().map(|v| format!("{:.6}", v * 1e12)).collect::<Vec<_>>().join(", ")
+}
+
+fn rows(table: &Table, scale: f64) -> String {
+    table
+        .values
+        .iter()
+        .map(|row| format!("\"{}\"", row.iter().map(|v| format!("{:.6}", v * scale)).collect::<Vec<_>>().join(", ")))
+        .collect::<Vec<_>>()
+        .join(", \\\n            ")
+}
+
+#[derive(Default)]
+struct Templates {
+    names: BTreeSet<(String, String, String, usize, usize)>,
+}
+
+impl Templates {
+    fn name(&mut self, family: &str, var_1: &str, var_2: &str, size_1: usize, size_2: usize) -> String {
+        self.names.insert((family.into(), var_1.into(), var_2.into(), size_1, size_2));
+        if size_2 == 0 {
+            format!("{family}_{size_1}")
+        } else {
+            format!("{family}_{size_1}x{size_2}")
+        }
+    }
+
+    fn text(&self) -> String {
+        let mut out = String::new();
+        for (family, var_1, var_2, size_1, size_2) in &self.names {
+            let kind = if family.starts_with("power") || family.starts_with("passive") { "power_lut_template" } else { "lu_table_template" };
+            let name = if *size_2 == 0 { format!("{family}_{size_1}") } else { format!("{family}_{size_1}x{size_2}") };
+            let _ = writeln!(out, "  {kind} ({name}) {{");
+            let _ = writeln!(out, "    variable_1 : {var_1};");
+            if *size_2 > 0 {
+                let _ = writeln!(out, "    variable_2 : {var_2};");
+            }
+            let _ = writeln!(out, "  }}");
+        }
+        out
+    }
+}
+
+fn table_text(out: &mut String, templates: &mut Templates, name: &str, kind: &TableKind, power: bool) {
+    match kind {
+        TableKind::Delay(table) => {
+            let (family, var_1, var_2, scale) = if power {
+                ("power", "input_transition_time", "total_output_net_capacitance", 1e12)
+            } else {
+                ("delay", "input_net_transition", "total_output_net_capacitance", 1e9)
+            };
+            let template = templates.name(family, var_1, var_2, table.index_1.len(), table.index_2.len());
+            let _ = writeln!(out, "        {name} ({template}) {{");
+            let _ = writeln!(out, "          index_1 (\"{}\");", ns(&table.index_1));
+            let _ = writeln!(out, "          index_2 (\"{}\");", pf(&table.index_2));
+            let _ = writeln!(out, "          values ( \\\n            {} \\\n          );", rows(table, scale));
+            let _ = writeln!(out, "        }}");
+        }
+        TableKind::Constraint(table) => {
+            let template = templates.name("constraint", "constrained_pin_transition", "related_pin_transition", table.index_1.len(), table.index_2.len());
+            let _ = writeln!(out, "        {name} ({template}) {{");
+            let _ = writeln!(out, "          index_1 (\"{}\");", ns(&table.index_1));
+            let _ = writeln!(out, "          index_2 (\"{}\");", ns(&table.index_2));
+            let _ = writeln!(out, "          values ( \\\n            {} \\\n          );", rows(table, 1e9));
+            let _ = writeln!(out, "        }}");
+        }
+        TableKind::Slew1(index, values) => {
+            let (family, var, scale) = if power { ("passive", "input_transition_time", 1e12) } else { ("pulse", "constrained_pin_transition", 1e9) };
+            let template = templates.name(family, var, "", index.len(), 0);
+            let text = values.iter().map(|v| format!("{:.6}", v * scale)).collect::<Vec<_>>().join(", ");
+            let _ = writeln!(out, "        {name} ({template}) {{");
+            let _ = writeln!(out, "          index_1 (\"{}\");", ns(index));
+            let _ = writeln!(out, "          values (\"{text}\");");
+            let _ = writeln!(out, "        }}");
+        }
+    }
+}
+
+fn timing_text(out: &mut String, templates: &mut Templates, group: &TimingGroup) {
+    let _ = writeln!(out, "      timing () {{");
+    let _ = writeln!(out, "        related_pin : \"{}\";", group.related);
+    if let Some(kind) = &group.timing_type {
+        let _ = writeln!(out, "        timing_type : {kind};");
+    }
+    if let Some(sense) = &group.sense {
+        let _ = writeln!(out, "        timing_sense : {sense};");
+    }
+    if let Some(when) = &group.when {
+        let _ = writeln!(out, "        when : \"{when}\";");
+        let _ = writeln!(out, "        sdf_cond : \"{when}\";");
+    }
+    for (name, kind) in &group.tables {
+        table_text(out, templates, name, kind, false);
+    }
+    let _ = writeln!(out, "      }}");
+}
+
+fn power_text(out: &mut String, templates: &mut Templates, group: &PowerGroup) {
+    let _ = writeln!(out, "      internal_power () {{");
+    if let Some(related) = &group.related {
+        let _ = writeln!(out, "        related_pin : \"{related}\";");
+    }
+    if let Some(when) = &group.when {
+        let _ = writeln!(out, "        when : \"{when}\";");
+    }
+    table_text(out, templates, "rise_power", &group.rise, true);
+    table_text(out, templates, "fall_power", &group.fall, true);
+    let _ = writeln!(out, "      }}");
+}
+
+struct PinSpec {
+    name: &'static str,
+    output: bool,
+    extra: &'static [&'static str],
+}
+
+fn cell_pins(cell: &str) -> Result<(Vec<PinSpec>, Vec<&'static str>)> {
+    match cell {
+        "sg13g2_dfrbp_1" => Ok((
+            vec![
+                PinSpec { name: "CLK", output: false, extra: &["clock : true;"] },
+                PinSpec { name: "D", output: false, extra: &["nextstate_type : data;"] },
+                PinSpec { name: "RESET_B", output: false, extra: &["nextstate_type : clear;"] },
+                PinSpec { name: "Q", output: true, extra: &["function : \"IQ\";"] },
+                PinSpec { name: "Q_N", output: true, extra: &["function : \"IQN\";"] },
+            ],
+            vec!["    ff (IQ,IQN) {", "      clocked_on : \"CLK\";", "      next_state : \"D\";", "      clear : \"!RESET_B\";", "    }"],
+        )),
+        "sg13g2_lgcp_1" => Ok((
+            vec![
+                PinSpec { name: "CLK", output: false, extra: &["clock : true;", "clock_gate_clock_pin : true;"] },
+                PinSpec { name: "GATE", output: false, extra: &["clock_gate_enable_pin : true;"] },
+                PinSpec { name: "GCLK", output: true, extra: &["clock_gate_out_pin : true;", "state_function : \"CLK * int_GATE\";"] },
+            ],
+            vec![
+                "    clock_gating_integrated_cell : \"latch_posedge\";",
+                "    statetable (\"CLK GATE\", \"int_GATE\") {",
+                "      table : \"L L : - : L ,\\",
+                "               L H : - : H ,\\",
+                "               H - : - : N \";",
+                "    }",
+                "    pin (int_GATE) {",
+                "      direction : internal;",
+                "      internal_node : \"int_GATE\";",
+                "    }",
+            ],
+        )),
+        other => bail!("no Liberty pin list for {other}"),
+    }
+}
+
+pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Result<String> {
+    let header = shipped_header(kit)?;
+    let area = lef_area(kit, &cell.name)?;
+    let (pins, function) = cell_pins(&cell.name)?;
+    let mut templates = Templates::default();
+    let mut body = String::new();
+
+    let _ = writeln!(body, "  cell ({}) {{", cell.name);
+    let _ = writeln!(body, "    area : {area};");
+    let _ = writeln!(body, "    pg_pin (VDD) {{\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }}");
+    let _ = writeln!(body, "    pg_pin (VSS) {{\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }}");
+    for line in &function {
+        let _ = writeln!(body, "{line}");
+    }
+    if cell.leakage.is_empty() {
+        bail!("{} has no leakage states", cell.name);
+    }
+    let mean = cell.leakage.iter().map(|(_, v)| v).sum::<f64>() / cell.leakage.len() as f64;
+    let _ = writeln!(body, "    cell_leakage_power : {:.4};", mean * 1e12);
+    for (when, value) in &cell.leakage {
+        let _ = writeln!(body, "    leakage_power () {{\n      when : \"{when}\";\n      value : {:.4};\n    }}", value * 1e12);
+    }
+    for pin in &pins {
+        let _ = writeln!(body, "    pin ({}) {{", pin.name);
+        let _ = writeln!(body, "      direction : {};", if pin.output { "output" } else { "input" });
+        let _ = writeln!(body, "      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";");
+        for line in pin.extra {
+            let _ = writeln!(body, "      {line}");
+        }
+        if pin.output {
+            let _ = writeln!(body, "      max_capacitance : 0.3;");
+        } else {
+            let cap = cell.capacitance.get(pin.name).ok_or_else(|| anyhow!("{} has no capacitance for {}", cell.name, pin.name))?;
+            let _ = writeln!(body, "      max_transition : 2.5074;");
+            let _ = writeln!(body, "      capacitance : {:.6};", (cap.rise + cap.fall) / 2.0 * 1e12);
+            let _ = writeln!(body, "      rise_capacitance : {:.6};", cap.rise * 1e12);
+            let _ = writeln!(body, "      fall_capacitance : {:.6};", cap.fall * 1e12);
+        }
+        for group in cell.timing.iter().filter(|g| g.pin == pin.name) {
+            timing_text(&mut body, &mut templates, group);
+        }
+        for group in cell.power.iter().filter(|g| g.pin == pin.name) {
+            power_text(&mut body, &mut templates, group);
+        }
+        let _ = writeln!(body, "    }}");
+    }
+    let _ = writeln!(body, "  }}");
+
+    let mut out = String::new();
+    let name = format!("{}_{}", cell.name, corner.name);
+    let _ = writeln!(out, "library ({name}) {{");
+    let mut comment = format!(
+        "written by nejit from its own ngspice runs of the kit's SPICE netlist, corner {} ({} V, {} C), model sections {}",
+        corner.name,
+        corner.vdd,
+        corner.temperature,
+        corner.sections()
+    );
+    if let Some(caveat) = corner.caveat() {
+        comment = format!("{comment}; {caveat}");
+    }
+    let _ = writeln!(out, "  comment : \"{comment}\";");
+    for (attribute, value) in &header {
+        if attribute == "capacitive_load_unit" {
+            let _ = writeln!(out, "  capacitive_load_unit {value};");
+        } else {
+            let _ = writeln!(out, "  {attribute} : {value};");
+        }
+    }
+    let _ = writeln!(out, "  nom_process : 1;");
+    let _ = writeln!(out, "  nom_temperature : {};", corner.temperature);
+    let _ = writeln!(out, "  nom_voltage : {};", corner.vdd);
+    let _ = writeln!(out, "  voltage_map (VDD, {});", corner.vdd);
+    let _ = writeln!(out, "  voltage_map (VSS, 0);");
+    let _ = writeln!(out, "  operating_conditions ({}) {{", corner.name);
+    let _ = writeln!(out, "    process : 1;\n    temperature : {};\n    voltage : {};\n  }}", corner.temperature, corner.vdd);
+    let _ = writeln!(out, "  default_operating_conditions : {};", corner.name);
+    out.push_str(&templates.text());
+    out.push_str(&body);
+    let _ = writeln!(out, "}}");
+    Ok(out)
+}

@@ -1,0 +1,138 @@
+use anyhow::{bail, Context, Result};
+use clap::{Parser, Subcommand};
+use nejit::cells::{self, bench::Bench};
+use nejit::corner::Corner;
+use nejit::kit::{read_cell_list, Kit};
+use nejit::liberty;
+use nejit::pool::{Pool, PoolConfig};
+use std::path::{Path, PathBuf};
+use std::time::{Duration, Instant};
+
+#[derive(Parser)]
+#[command(name = "nejit", about = "Characterises IHP SG13G2 cells at hot, cold and drooped corners")]
+struct Cli {
+    /// ngspice processes at once (default: the number of cores)
+    #[arg(short = 'j', long, global = true)]
+    jobs: Option<usize>,
+    /// folder for run folders and the cache
+    #[arg(long, global = true, default_value = "build")]
+    build: PathBuf,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// characterise cells at one corner and write their Liberty
+    Characterise {
+        #[arg(long)]
+        corner: PathBuf,
+        #[arg(long, default_value = "cells/first.list")]
+        cells: PathBuf,
+        /// folder that receives CORNER/CELL.lib
+        #[arg(long, default_value = "lib")]
+        out: PathBuf,
+        /// keep the starting grids, without refinement
+        #[arg(long)]
+        no_refine: bool,
+    },
+    /// every cell of a list at every corner file of a folder
+    Run {
+        #[arg(long, default_value = "corners")]
+        corners: PathBuf,
+        #[arg(long, default_value = "cells/first.list")]
+        cells: PathBuf,
+        #[arg(long, default_value = "lib")]
+        out: PathBuf,
+    },
+    /// own accuracy checks on written Liberty
+    Check {
+        #[command(subcommand)]
+        check: nejit::checks::Check,
+    },
+}
+
+fn pool(build: &Path, jobs: Option<usize>) -> Result<Pool> {
+    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))
+}
+
+fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, out: &Path, refine: bool) -> Result<bool> {
+    let corner = Corner::load(corner_file, kit)?;
+    let subcircuits = kit.subcircuits()?;
+    let cells = read_cell_list(cell_list, &cells::KNOWN, &subcircuits)?;
+    let folder = out.join(&corner.name);
+    std::fs::create_dir_all(&folder)?;
+    let mut all_pass = true;
+    for cell in cells {
+        let started = Instant::now();
+        let inputs = match cell.as_str() {
+            "sg13g2_dfrbp_1" => cells::ff::inputs(),
+            _ => cells::icg::inputs(),
+        };
+        let bench = Bench::new(kit, &corner, pool, Path::new("."), &cell, inputs)?;
+        let result = cells::characterise(&bench, refine).with_context(|| format!("characterising {cell} at {}", corner.name))?;
+        let seconds = started.elapsed().as_secs_f64();
+        println!("{cell} {}: {} points in {seconds:.0} s", corner.name, result.simulated);
+        for (arc, kept, dropped) in &result.side_states {
+            println!("  side states of {arc}: kept {}, not switching {}", kept.join(", "), if dropped.is_empty() { "none".into() } else { dropped.join(", ") });
+        }
+        let path = folder.join(format!("{cell}.lib"));
+        if result.misses.is_empty() {
+            let text = liberty::write_cell_library(kit, &corner, &result)?;
+            std::fs::write(&path, text)?;
+            println!("  wrote {}", path.display());
+        } else {
+            all_pass = false;
+            let _ = std::fs::remove_file(&path);
+            for miss in &result.misses {
+                println!(
+                    "  miss {cell} {} {}: centre at slew {:.4} ns, {:.4} is {:+.2} % from the table",
+                    corner.name,
+                    miss.table,
+                    miss.x1 * 1e9,
+                    miss.x2 * 1e12,
+                    miss.error_pct()
+                );
+            }
+            println!("  {cell} left out of {}", folder.display());
+        }
+    }
+    let stats = pool.stats();
+    println!(
+        "ngspice: {} ran, {} cached, {} merged, {} failed, {:.1} CPU s",
+        stats.ran, stats.cached, stats.merged, stats.failed, stats.cpu_seconds
+    );
+    Ok(all_pass)
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    let kit = Kit::from_env()?;
+    match cli.command {
+        Command::Characterise { corner, cells, out, no_refine } => {
+            let pool = pool(&cli.build, cli.jobs)?;
+            if !characterise(&kit, &pool, &corner, &cells, &out, !no_refine)? {
+                bail!("a cell missed its tables and was left out");
+            }
+        }
+        Command::Run { corners, cells, out } => {
+            let pool = pool(&cli.build, cli.jobs)?;
+            let mut files: Vec<PathBuf> = std::fs::read_dir(&corners)
+                .with_context(|| format!("corner folder {}", corners.display()))?
+                .filter_map(|e| e.ok().map(|e| e.path()))
+                .filter(|p| p.extension().map(|e| e == "toml").unwrap_or(false))
+                .collect();
+            files.sort();
+            let mut pass = true;
+            for file in files {
+                pass &= characterise(&kit, &pool, &file, &cells, &out, true)?;
+            }
+            if !pass {
+                bail!("a cell missed its tables and was left out");
+            }
+        }
+        Command::Check { check } => nejit::checks::run(&kit, check, &cli.build, cli.jobs)?,
+    }
+    Ok(())
+}

@@ -1,0 +1,13 @@
+* rc failed measure used later
+.option noinit method=gear reltol=1e-4
+vin a 0 pwl(0 0 1n 0 1.1n 1.2)
+r1 a b 1k
+c1 b 0 10f
+.control
+set num_threads=1
+set norefvalue
+tran 10p 3n
+meas tran late when v(b)=0.6 rise=2
+print late
+.endc
+.end
