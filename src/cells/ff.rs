@@ -516,16 +516,16 @@ fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
             if !reset_b {
                 reset = reset.edge(2.0e-9, SETUP_SLEW, 0.0);
             }
-            let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: 3.0e-9, to: 4.0e-9 }];
+            let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: LEAK_FROM, to: LEAK_TO }];
             for pin in INPUTS {
-                measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.into(), from: 3.0e-9, to: 4.0e-9 });
+                measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.into(), from: LEAK_FROM, to: LEAK_TO });
             }
-            measures.push(Measure::Value { name: "q_level".into(), pin: "q".into(), at: 4.0e-9 });
+            measures.push(Measure::Value { name: "q_level".into(), pin: "q".into(), at: LEAK_TO });
             Point {
                 waves: vec![("clk".into(), clock), ("d".into(), data), ("reset_b".into(), reset)],
                 loads: loads(LOADS[0]),
-                tstop: 4.0e-9,
-                tmax: 20e-12,
+                tstop: LEAK_TO,
+                tmax: 10e-9,
                 measures,
             }
         })
@@ -541,7 +541,7 @@ fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
         }
         let bit = |name: &str, on: bool| if on { name.to_string() } else { format!("!{name}") };
         let when = [bit("CLK", *clk), bit("D", *d), bit("RESET_B", *reset_b), bit("Q", *q), bit("Q_N", !q)].join("&");
-        result.leakage.push((when, power / 1e-9));
+        result.leakage.push((when, power / (LEAK_TO - LEAK_FROM)));
     }
     Ok(())
 }

@@ -180,21 +180,19 @@ fn constraints(bench: &Bench, refine: bool) -> Result<Constraints> {
         ),
     ];
     let clock_high = pulse(format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", 0.0, vdd)), open_reference.clone(), high_trial);
-    // a low pulse must take GCLK fully low and let it rise again in time
+    // a low pulse must let the latch take a GATE that rose while CLK was high,
+    // so that the next rising edge passes a full GCLK pulse in time
     let low_clock = format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", vdd, 0.0).replacen(&format!("0 {v}"), &format!("0 0 0.5n 0 0.55n {v}"), 1));
+    let low_gate = format!("vgate gate 0 pwl(0 0 1.5n 0 1.55n {v})");
     let low_reference = vec![format!("meas tran reference trig v(clk) val={half} td=3n rise=1 targ v(gclk) val={half} td=3n rise=1")];
     let low_trial = vec![
         "let trial = 1".to_string(),
         format!("meas tran trial trig v(clk) val={half} td=3n rise=1 targ v(gclk) val={half} td=3n rise=1"),
-        "meas tran dip min v(gclk) from=2n to=9.9n".to_string(),
         "meas tran final find v(gclk) at=9.9n".to_string(),
-        format!(
-            "let pass = (trial lt {PUSH_OUT}*reference) and (dip lt {}) and (final gt {})",
-            num(RUNT * vdd),
-            num(FULL * vdd)
-        ),
+        format!("let pass = (trial lt {PUSH_OUT}*reference) and (final gt {})", num(FULL * vdd)),
     ];
-    let clock_low = pulse(low_clock, low_reference, low_trial);
+    let mut clock_low = pulse(low_clock, low_reference, low_trial);
+    clock_low.sources = [clock_low.sources.lines().next().unwrap_or("").to_string(), low_gate].join("\n");
 
     let jobs: Vec<(&str, &str, &str, Search, bool)> = vec![
         ("GATE", "setup_rising", "rise_constraint", setup_rise, true),
@@ -309,16 +307,16 @@ fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
             if *clk {
                 clock = clock.edge(1.5e-9, SETUP_SLEW, vdd);
             }
-            let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: 3.0e-9, to: 4.0e-9 }];
+            let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: LEAK_FROM, to: LEAK_TO }];
             for pin in INPUTS {
-                measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.into(), from: 3.0e-9, to: 4.0e-9 });
+                measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.into(), from: LEAK_FROM, to: LEAK_TO });
             }
-            measures.push(Measure::Value { name: "gclk_level".into(), pin: "gclk".into(), at: 4.0e-9 });
+            measures.push(Measure::Value { name: "gclk_level".into(), pin: "gclk".into(), at: LEAK_TO });
             Point {
                 waves: vec![("clk".into(), clock), held("gate", level(*gate))],
                 loads: loads(LOADS[0]),
-                tstop: 4.0e-9,
-                tmax: 20e-12,
+                tstop: LEAK_TO,
+                tmax: 10e-9,
                 measures,
             }
         })
@@ -335,7 +333,7 @@ fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
         }
         let bit = |name: &str, on: bool| if on { name.to_string() } else { format!("!{name}") };
         let when = [bit("CLK", *clk), bit("GATE", *gate), bit("GCLK", gclk)].join("&");
-        result.leakage.push((when, power / 1e-9));
+        result.leakage.push((when, power / (LEAK_TO - LEAK_FROM)));
     }
     Ok(())
 }

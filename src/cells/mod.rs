@@ -23,6 +23,11 @@ pub const RUNT: f64 = 0.1;
 /// Share of the supply that a pulse must reach to count as full swing.
 pub const FULL: f64 = 0.9;
 
+/// Window of the static current. Some internal nodes drift for hundreds of
+/// nanoseconds after the state is set, so the current is read 2 us later.
+pub const LEAK_FROM: f64 = 1.9e-6;
+pub const LEAK_TO: f64 = 2.0e-6;
+
 /// Time for an output to settle into a load.
 pub fn settle(load: f64) -> f64 {
     0.5e-9 + 15_000.0 * load
