@@ -381,12 +381,14 @@ impl Pool {
             .map_err(|error| fail(format!("cannot write deck.sp: {error}")))?;
         fs::write(folder.join(".spiceinit"), &self.spiceinit)
             .map_err(|error| fail(format!("cannot write .spiceinit: {error}")))?;
+        // the two streams go to separate files: ngspice writes stderr unbuffered,
+        // and a shared file would splice its lines into the middle of stdout lines
         let log_path = folder.join("deck.log");
+        let err_path = folder.join("deck.err");
         let log = fs::File::create(&log_path)
             .map_err(|error| fail(format!("cannot create deck.log: {error}")))?;
-        let log_copy = log
-            .try_clone()
-            .map_err(|error| fail(format!("cannot share deck.log: {error}")))?;
+        let err = fs::File::create(&err_path)
+            .map_err(|error| fail(format!("cannot create deck.err: {error}")))?;
 
         // ngspice
         let mut child = Command::new(&self.config.ngspice)
@@ -397,7 +399,7 @@ impl Pool {
             .env("PDK_ROOT", &self.pdk_root)
             .stdin(Stdio::null())
             .stdout(log)
-            .stderr(log_copy)
+            .stderr(err)
             .spawn()
             .map_err(|error| fail(format!("cannot start {}: {error}", self.config.ngspice)))?;
         self.counts().ran += 1;
@@ -405,8 +407,14 @@ impl Pool {
             .watch(&mut child)
             .map_err(|error| fail(format!("{error:#}")))?;
 
-        let bytes =
+        let mut bytes =
             fs::read(&log_path).map_err(|error| fail(format!("cannot read deck.log: {error}")))?;
+        let errors =
+            fs::read(&err_path).map_err(|error| fail(format!("cannot read deck.err: {error}")))?;
+        if !bytes.is_empty() && !bytes.ends_with(b"\n") {
+            bytes.push(b'\n');
+        }
+        bytes.extend_from_slice(&errors);
         let text = String::from_utf8_lossy(&bytes).into_owned();
         if !status.success() {
             let detail = match parse_log(&text, &job.may_fail) {
