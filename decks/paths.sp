@@ -1,7 +1,7 @@
 * nejit paths {{design}} {{corner}}
 {{models}}.include {{netlist}}
 .temp {{temperature}}
-.option noinit method=gear reltol=1e-4
+.option noinit method=gear reltol=1e-4 trtol=0.15
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 {{sources}}

@@ -337,3 +337,235 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Resu
     let _ = writeln!(out, "}}");
     Ok(out)
 }
+
+/// A Liberty group as read back: `name (args) { ... }`.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Group {
+    pub kind: String,
+    pub args: Vec<String>,
+    /// simple attributes `name : value;`
+    pub attributes: Vec<(String, String)>,
+    /// complex attributes `name (a, b);`
+    pub complex: Vec<(String, Vec<String>)>,
+    pub groups: Vec<Group>,
+}
+
+impl Group {
+    pub fn attribute(&self, name: &str) -> Option<&str> {
+        self.attributes.iter().find(|(n, _)| n == name).map(|(_, v)| v.as_str())
+    }
+
+    pub fn complex(&self, name: &str) -> Option<&[String]> {
+        self.complex.iter().find(|(n, _)| n == name).map(|(_, v)| v.as_slice())
+    }
+
+    pub fn children<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups.iter().filter(move |g| g.kind == kind)
+    }
+
+    /// The numbers of a table group as a Table; a one-axis table has index_2 [0, 1]
+    /// holding the same row twice.
+    pub fn table(&self) -> Result<Table> {
+        let numbers = |name: &str| -> Result<Vec<Vec<f64>>> {
+            let items = self.complex(name).ok_or_else(|| anyhow!("{} has no {name}", self.kind))?;
+            items
+                .iter()
+                .map(|item| {
+                    item.split(',')
+                        .map(|v| v.trim().parse::<f64>().map_err(|_| anyhow!("{} {name}: {v:?} is not a number", self.kind)))
+                        .collect()
+                })
+                .collect()
+        };
+        let index_1 = numbers("index_1")?.concat();
+        let values = numbers("values")?;
+        match self.complex("index_2") {
+            Some(_) => Table::new(index_1, numbers("index_2")?.concat(), values),
+            None => {
+                let row = values.concat();
+                Table::new(index_1, vec![0.0, 1.0], row.iter().map(|v| vec![*v, *v]).collect())
+            }
+        }
+    }
+}
+
+#[derive(Debug, PartialEq)]
+enum Token {
+    Word(String),
+    Text(String),
+    Punct(char),
+}
+
+fn tokens(text: &str) -> Result<Vec<Token>> {
+    let mut out = Vec::new();
+    let chars: Vec<char> = text.chars().collect();
+    let mut i = 0;
+    while i < chars.len() {
+        let c = chars[i];
+        if c.is_whitespace() || c == '\\' {
+            i += 1;
+        } else if c == '/' && chars.get(i + 1) == Some(&'*') {
+            let end = text[text.char_indices().nth(i).map(|(b, _)| b).unwrap_or(0)..]
+                .find("*/")
+                .ok_or_else(|| anyhow!("unclosed comment"))?;
+            let consumed = text[text.char_indices().nth(i).map(|(b, _)| b).unwrap_or(0)..][..end + 2].chars().count();
+            i += consumed;
+        } else if c == '"' {
+            let mut j = i + 1;
+            while j < chars.len() && chars[j] != '"' {
+                j += 1;
+            }
+            if j == chars.len() {
+                bail!("unclosed string");
+            }
+            out.push(Token::Text(chars[i + 1..j].iter().filter(|c| **c != '\\' && **c != '\n').collect()));
+            i = j + 1;
+        } else if "(){}:;,".contains(c) {
+            out.push(Token::Punct(c));
+            i += 1;
+        } else {
+            let mut j = i;
+            while j < chars.len() && !chars[j].is_whitespace() && !"(){}:;,\"".contains(chars[j]) {
+                j += 1;
+            }
+            out.push(Token::Word(chars[i..j].iter().collect()));
+            i = j;
+        }
+    }
+    Ok(out)
+}
+
+/// Reads a Liberty file into its top group. Anything that does not fit the
+/// grammar is an error.
+pub fn read(text: &str) -> Result<Group> {
+    let tokens = tokens(text)?;
+    let mut position = 0;
+    let group = read_statement(&tokens, &mut position)?.ok_or_else(|| anyhow!("no library group"))?;
+    if position != tokens.len() {
+        bail!("text after the library group");
+    }
+    match group {
+        Statement::Group(group) => Ok(group),
+        _ => bail!("the file does not start with a group"),
+    }
+}
+
+enum Statement {
+    Group(Group),
+    Simple(String, String),
+    Complex(String, Vec<String>),
+}
+
+fn value(token: &Token) -> Result<String> {
+    match token {
+        Token::Word(word) => Ok(word.clone()),
+        Token::Text(text) => Ok(text.clone()),
+        Token::Punct(c) => bail!("unexpected {c:?}"),
+    }
+}
+
+fn read_statement(tokens: &[Token], position: &mut usize) -> Result<Option<Statement>> {
+    let Some(first) = tokens.get(*position) else { return Ok(None) };
+    let name = match first {
+        Token::Word(word) => word.clone(),
+        other => bail!("expected a name, found {other:?}"),
+    };
+    *position += 1;
+    match tokens.get(*position) {
+        Some(Token::Punct(':')) => {
+            *position += 1;
+            let mut parts = Vec::new();
+            while let Some(token) = tokens.get(*position) {
+                if *token == Token::Punct(';') {
+                    break;
+                }
+                parts.push(value(token)?);
+                *position += 1;
+            }
+            if tokens.get(*position) != Some(&Token::Punct(';')) {
+                bail!("attribute {name} does not end with ;");
+            }
+            *position += 1;
+            Ok(Some(Statement::Simple(name, parts.join(" "))))
+        }
+        Some(Token::Punct('(')) => {
+            *position += 1;
+            let mut args = Vec::new();
+            loop {
+                match tokens.get(*position) {
+                    Some(Token::Punct(')')) => {
+                        *position += 1;
+                        break;
+                    }
+                    Some(Token::Punct(',')) => *position += 1,
+                    Some(token) => {
+                        args.push(value(token)?);
+                        *position += 1;
+                    }
+                    None => bail!("{name} ( is not closed"),
+                }
+            }
+            match tokens.get(*position) {
+                Some(Token::Punct(';')) => {
+                    *position += 1;
+                    Ok(Some(Statement::Complex(name, args)))
+                }
+                Some(Token::Punct('{')) => {
+                    *position += 1;
+                    let mut group = Group { kind: name, args, ..Default::default() };
+                    loop {
+                        if tokens.get(*position) == Some(&Token::Punct('}')) {
+                            *position += 1;
+                            break;
+                        }
+                        match read_statement(tokens, position)? {
+                            Some(Statement::Group(child)) => group.groups.push(child),
+                            Some(Statement::Simple(n, v)) => group.attributes.push((n, v)),
+                            Some(Statement::Complex(n, v)) => group.complex.push((n, v)),
+                            None => bail!("group {} is not closed", group.kind),
+                        }
+                    }
+                    Ok(Some(Statement::Group(group)))
+                }
+                other => bail!("{name} (...) followed by {other:?}"),
+            }
+        }
+        other => bail!("{name} followed by {other:?}"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SAMPLE: &str = "library (x) {\n  time_unit : \"1ns\";\n  capacitive_load_unit (1,pf);\n  cell (c) {\n    pin (Q) {\n      timing () {\n        related_pin : \"CLK\";\n        cell_rise (t) {\n          index_1 (\"0.1, 0.2\");\n          index_2 (\"0.001, 0.01\");\n          values ( \\\n            \"1, 2\", \\\n            \"3, 4\" \\\n          );\n        }\n      }\n    }\n  }\n}\n";
+
+    #[test]
+    fn tables_are_read_back() {
+        let library = read(SAMPLE).unwrap();
+        assert_eq!(library.attribute("time_unit"), Some("1ns"));
+        let cell = library.children("cell").next().unwrap();
+        let pin = cell.children("pin").next().unwrap();
+        let timing = pin.children("timing").next().unwrap();
+        assert_eq!(timing.attribute("related_pin"), Some("CLK"));
+        let table = timing.children("cell_rise").next().unwrap().table().unwrap();
+        assert_eq!(table.values, vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
+        assert_eq!(table.index_2, vec![0.001, 0.01]);
+    }
+
+    #[test]
+    fn garbled_liberty_fails() {
+        assert!(read(&SAMPLE.replace("related_pin : \"CLK\";", "related_pin : \"CLK\"")).is_err());
+        assert!(read(&SAMPLE[..SAMPLE.len() - 3]).is_err());
+        let library = read(&SAMPLE.replace("\"3, 4\"", "\"3, x\"")).unwrap();
+        let cell = library.children("cell").next().unwrap();
+        let timing = cell.children("pin").next().unwrap().children("timing").next().unwrap();
+        assert!(timing.children("cell_rise").next().unwrap().table().is_err());
+    }
+
+    #[test]
+    fn the_nominal_header_is_not_taken_for_another_voltage() {
+        let attributes = header_attributes("library (x) {\n  nom_voltage : 1.2;\n  time_unit : \"1ns\";\n  cell (a) {\n");
+        assert!(attributes.contains(&("time_unit".to_string(), "\"1ns\"".to_string())));
+    }
+}

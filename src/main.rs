@@ -66,10 +66,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
     let mut all_pass = true;
     for cell in cells {
         let started = Instant::now();
-        let inputs = match cell.as_str() {
-            "sg13g2_dfrbp_1" => cells::ff::inputs(),
-            _ => cells::icg::inputs(),
-        };
+        let inputs = cells::inputs(&cell)?;
         let bench = Bench::new(kit, &corner, pool, Path::new("."), &cell, inputs)?;
         let result = cells::characterise(&bench, refine).with_context(|| format!("characterising {cell} at {}", corner.name))?;
         let seconds = started.elapsed().as_secs_f64();

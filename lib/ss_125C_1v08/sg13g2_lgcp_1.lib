@@ -65,7 +65,7 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
       direction : internal;
       internal_node : "int_GATE";
     }
-    cell_leakage_power : 7738.9302;
+    cell_leakage_power : 1717.6641;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
       value : 1598.2272;
@@ -76,11 +76,11 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 14168.1259;
+      value : 1616.3135;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 13341.4429;
+      value : 1808.1909;
     }
     pin (CLK) {
       direction : input;
@@ -101,7 +101,7 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
         }
         fall_constraint (pulse_4) {
           index_1 ("0.018600, 0.516360, 1.263000, 2.507400");
-          values ("0.082000, 0.338000, 0.504000, 0.672000");
+          values ("0.193000, 0.374000, 0.561000, 0.761000");
         }
       }
       internal_power () {

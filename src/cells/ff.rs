@@ -1,5 +1,5 @@
 use super::bench::{Bench, Measure, Point, Search};
-use super::grid::{self, Values, CONSTRAINT_SLEWS, LOADS, SLEWS};
+use super::grid::{Values, LOADS, SLEWS};
 use super::*;
 use crate::deck::{num, ramp_time, Wave};
 use anyhow::Result;
@@ -110,145 +110,96 @@ fn state_name(clk: bool, d: bool) -> String {
     format!("CLK={} D={}", clk as u8, d as u8)
 }
 
-pub fn characterise(bench: &Bench, refine: bool) -> Result<CellResult> {
+fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>> {
     let vdd = bench.corner.vdd;
-    let mid = (SLEWS[3], LOADS[3]);
-    let mut result = CellResult { name: bench.cell.clone(), ..Default::default() };
+    let mut values = both(bench, points, |s, c| clock_arc(bench, s, c, true, false), "clk-q")?;
+    for (value, (slew, load)) in values.iter_mut().zip(points) {
+        let ramp = ramp_time(*slew);
+        let first = 0.8e-9 + ramp / 2.0;
+        let fall = first + ramp + settle(*load);
+        let data = fall + ramp / 2.0 + 0.1e-9;
+        let second = data + 0.6e-9 + ramp / 2.0;
+        let tstop = second + ramp / 2.0 + settle(*load);
+        energies(value, vdd, *load, &[("first", fall - first), ("second", tstop - second + ramp / 2.0)], (0.5e-9, 0.8e-9));
+    }
+    Ok(values)
+}
 
-    // side states of the clock arc: RESET_B low holds the output
+pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
+    let mid = (SLEWS[3], LOADS[3]);
+    let mut side_states = Vec::new();
+
+    // RESET_B low holds the output, so only RESET_B high gives the clock arc
     let clock_states = [true, false];
     let switching = switching_states(bench, "clk-q", &clock_states, |r| clock_arc(bench, mid.0, mid.1, *r, true), &["q", "q_n"])?;
-    result.side_states.push((
-        "CLK to Q, Q_N".into(),
-        clock_states.iter().zip(&switching).filter(|(_, s)| **s).map(|(r, _)| format!("RESET_B={}", *r as u8)).collect(),
-        clock_states.iter().zip(&switching).filter(|(_, s)| !**s).map(|(r, _)| format!("RESET_B={}", *r as u8)).collect(),
-    ));
+    side_states.push(split_states("CLK to Q, Q_N", &clock_states, &switching, |r| format!("RESET_B={}", *r as u8)));
     if !switching[0] || switching[1] {
         anyhow::bail!("clock arc of {}: RESET_B=1 must switch Q and RESET_B=0 must hold it", bench.cell);
     }
 
     let clear_switching = switching_states(bench, "clear", &CLEAR_SIDES, |(c, d)| clear_arc(bench, mid.0, mid.1, *c, *d, true), &["q", "q_n"])?;
+    side_states.push(split_states("RESET_B to Q, Q_N", &CLEAR_SIDES, &clear_switching, |(c, d)| state_name(*c, *d)));
     let clear_states: Vec<(bool, bool)> = CLEAR_SIDES.iter().zip(&clear_switching).filter(|(_, s)| **s).map(|(x, _)| *x).collect();
-    result.side_states.push((
-        "RESET_B to Q, Q_N".into(),
-        clear_states.iter().map(|(c, d)| state_name(*c, *d)).collect(),
-        CLEAR_SIDES.iter().zip(&clear_switching).filter(|(_, s)| !**s).map(|((c, d), _)| state_name(*c, *d)).collect(),
-    ));
 
-    let clock_refined = std::thread::scope(|scope| {
-        let clock = scope.spawn(|| {
-            grid::refine(
-                &["q_rise", "q_rise_slew", "q_fall", "q_fall_slew", "qn_rise", "qn_rise_slew", "qn_fall", "qn_fall_slew"],
-                &SLEWS,
-                &LOADS,
-                refine,
-                |points| {
-                    let mut values = both(bench, points, |s, c| clock_arc(bench, s, c, true, false), "clk-q")?;
-                    for (value, (slew, load)) in values.iter_mut().zip(points) {
-                        let ramp = ramp_time(*slew);
-                        let first = 0.8e-9 + ramp / 2.0;
-                        let fall = first + ramp + settle(*load);
-                        let data = fall + ramp / 2.0 + 0.1e-9;
-                        let second = data + 0.6e-9 + ramp / 2.0;
-                        let tstop = second + ramp / 2.0 + settle(*load);
-                        energies(value, vdd, *load, &[("first", fall - first), ("second", tstop - second + ramp / 2.0)], (0.5e-9, 0.8e-9));
-                    }
-                    Ok(values)
-                },
-            )
-        });
-        let clear = scope.spawn(|| {
-            grid::refine(&["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"], &SLEWS, &LOADS, refine, |points| {
-                let mut per_state = Vec::new();
-                for (c, d) in &clear_states {
-                    per_state.push(both(bench, points, |s, l| clear_arc(bench, s, l, *c, *d, false), "clear")?);
-                }
-                slowest(&per_state, &[("q_clear", &["q_clear_slew"]), ("qn_preset", &["qn_preset_slew"])])
-            })
-        });
-        let constraints = scope.spawn(|| constraints(bench, refine));
-        (clock.join(), clear.join(), constraints.join())
-    });
-    let clock = clock_refined.0.map_err(|_| anyhow::anyhow!("clock arc thread panicked"))??;
-    let clear = clock_refined.1.map_err(|_| anyhow::anyhow!("clear arc thread panicked"))??;
-    let (mut constraint_groups, constraint_misses, constraint_count) =
-        clock_refined.2.map_err(|_| anyhow::anyhow!("constraint thread panicked"))??;
-
-    let t = |name: &str| TableKind::Delay(clock.tables[name].clone());
-    let c = |name: &str| TableKind::Delay(clear.tables[name].clone());
-    result.timing.push(TimingGroup {
-        pin: "Q".into(),
-        related: "CLK".into(),
-        timing_type: Some("rising_edge".into()),
-        sense: Some("non_unate".into()),
-        when: None,
-        tables: vec![
-            ("cell_rise".into(), t("q_rise")),
-            ("rise_transition".into(), t("q_rise_slew")),
-            ("cell_fall".into(), t("q_fall")),
-            ("fall_transition".into(), t("q_fall_slew")),
+    let clock = DelaySource {
+        label: "CLK to Q, Q_N",
+        gated: vec!["q_rise", "q_rise_slew", "q_fall", "q_fall_slew", "qn_rise", "qn_rise_slew", "qn_fall", "qn_fall_slew"],
+        evaluate: Box::new(move |points| clock_values(bench, points)),
+        groups: vec![
+            GroupSpec {
+                pin: "Q",
+                related: "CLK",
+                timing_type: Some("rising_edge"),
+                sense: Some("non_unate"),
+                tables: vec![("cell_rise", "q_rise"), ("rise_transition", "q_rise_slew"), ("cell_fall", "q_fall"), ("fall_transition", "q_fall_slew")],
+            },
+            GroupSpec {
+                pin: "Q_N",
+                related: "CLK",
+                timing_type: Some("rising_edge"),
+                sense: Some("non_unate"),
+                tables: vec![("cell_rise", "qn_rise"), ("rise_transition", "qn_rise_slew"), ("cell_fall", "qn_fall"), ("fall_transition", "qn_fall_slew")],
+            },
         ],
-    });
-    result.timing.push(TimingGroup {
-        pin: "Q".into(),
-        related: "RESET_B".into(),
-        timing_type: Some("clear".into()),
-        sense: Some("positive_unate".into()),
-        when: None,
-        tables: vec![("cell_fall".into(), c("q_clear")), ("fall_transition".into(), c("q_clear_slew"))],
-    });
-    result.timing.push(TimingGroup {
-        pin: "Q_N".into(),
-        related: "CLK".into(),
-        timing_type: Some("rising_edge".into()),
-        sense: Some("non_unate".into()),
-        when: None,
-        tables: vec![
-            ("cell_rise".into(), t("qn_rise")),
-            ("rise_transition".into(), t("qn_rise_slew")),
-            ("cell_fall".into(), t("qn_fall")),
-            ("fall_transition".into(), t("qn_fall_slew")),
+        // the whole event's energy stands on both outputs, as each of them switches in it
+        power: vec![
+            PowerSpec { pin: "Q", related: "CLK", rise: "first_energy", fall: "second_energy" },
+            PowerSpec { pin: "Q_N", related: "CLK", rise: "second_energy", fall: "first_energy" },
         ],
-    });
-    result.timing.push(TimingGroup {
-        pin: "Q_N".into(),
-        related: "RESET_B".into(),
-        timing_type: Some("preset".into()),
-        sense: Some("negative_unate".into()),
-        when: None,
-        tables: vec![("cell_rise".into(), c("qn_preset")), ("rise_transition".into(), c("qn_preset_slew"))],
-    });
-    result.timing.append(&mut constraint_groups);
-    result.misses.extend(clock.misses.clone());
-    result.misses.extend(clear.misses.clone());
-    result.misses.extend(constraint_misses);
-    result.simulated = clock.simulated + clear.simulated + constraint_count;
-
-    // the whole event's energy stands on both outputs, as each of them switches in it
-    result.power.push(PowerGroup {
-        pin: "Q".into(),
-        related: Some("CLK".into()),
-        when: None,
-        rise: t("first_energy"),
-        fall: t("second_energy"),
-    });
-    result.power.push(PowerGroup {
-        pin: "Q_N".into(),
-        related: Some("CLK".into()),
-        when: None,
-        rise: t("second_energy"),
-        fall: t("first_energy"),
-    });
-
-    pins(bench, &mut result)?;
-    leakage(bench, &mut result)?;
-    Ok(result)
+    };
+    let clear = DelaySource {
+        label: "RESET_B to Q, Q_N",
+        gated: vec!["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"],
+        evaluate: Box::new(move |points| {
+            let mut per_state = Vec::new();
+            for (c, d) in &clear_states {
+                per_state.push(both(bench, points, |s, l| clear_arc(bench, s, l, *c, *d, false), "clear")?);
+            }
+            slowest(&per_state, &[("q_clear", &["q_clear_slew"]), ("qn_preset", &["qn_preset_slew"])])
+        }),
+        groups: vec![
+            GroupSpec {
+                pin: "Q",
+                related: "RESET_B",
+                timing_type: Some("clear"),
+                sense: Some("positive_unate"),
+                tables: vec![("cell_fall", "q_clear"), ("fall_transition", "q_clear_slew")],
+            },
+            GroupSpec {
+                pin: "Q_N",
+                related: "RESET_B",
+                timing_type: Some("preset"),
+                sense: Some("negative_unate"),
+                tables: vec![("cell_rise", "qn_preset"), ("rise_transition", "qn_preset_slew")],
+            },
+        ],
+        power: vec![],
+    };
+    Ok(Plan { delays: vec![clock, clear], constraints: constraint_specs(bench), side_states })
 }
 
-type Constraints = (Vec<TimingGroup>, Vec<grid::Miss>, usize);
-
 /// Setup and hold of D, recovery and removal of RESET_B, pulse widths.
-fn constraints(bench: &Bench, refine: bool) -> Result<Constraints> {
+pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     let vdd = bench.corner.vdd;
     let half = num(vdd / 2.0);
     let clock_edge = "6n";
@@ -371,62 +322,22 @@ fn constraints(bench: &Bench, refine: bool) -> Result<Constraints> {
         delay_trial(false, "reset_b", false),
     );
 
-    let two = Some(&CONSTRAINT_SLEWS[..]);
-    let jobs: Vec<(&str, &str, &str, &str, Search, bool)> = vec![
-        ("D", "CLK", "setup_rising", "rise_constraint", setup_rise, true),
-        ("D", "CLK", "setup_rising", "fall_constraint", setup_fall, true),
-        ("D", "CLK", "hold_rising", "rise_constraint", hold_rise, true),
-        ("D", "CLK", "hold_rising", "fall_constraint", hold_fall, true),
-        ("RESET_B", "CLK", "recovery_rising", "rise_constraint", recovery, true),
-        ("RESET_B", "CLK", "removal_rising", "rise_constraint", removal, true),
-        ("CLK", "CLK", "min_pulse_width", "rise_constraint", clock_high, false),
-        ("CLK", "CLK", "min_pulse_width", "fall_constraint", clock_low, false),
-        ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", reset_low, false),
-    ];
-    let results: Vec<Result<(TableKind, grid::Refined)>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = jobs
-            .iter()
-            .map(|(pin, related, kind, table, search, two_axes)| {
-                let procedure = format!("{kind} {table} {pin}");
-                scope.spawn(move || {
-                    if *two_axes {
-                        constraint_table(bench, &procedure, search, &CONSTRAINT_SLEWS, two, ("slew_c", Some("slew_r")), refine)
-                    } else {
-                        let _ = related;
-                        constraint_table(bench, &procedure, search, &CONSTRAINT_SLEWS, None, ("slew_c", None), false)
-                    }
-                })
-            })
-            .collect();
-        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow::anyhow!("search thread panicked")))).collect()
-    });
-    let mut groups: Vec<TimingGroup> = Vec::new();
-    let mut misses = Vec::new();
-    let mut count = 0;
-    for ((pin, related, kind, table, _, _), result) in jobs.iter().zip(results) {
-        let (table_kind, refined) = result?;
-        for mut miss in refined.misses.clone() {
-            miss.table = format!("{pin} {kind} {table}");
-            misses.push(miss);
-        }
-        count += refined.simulated;
-        match groups.iter_mut().find(|g| g.pin == *pin && g.related == *related && g.timing_type.as_deref() == Some(*kind)) {
-            Some(group) => group.tables.push((table.to_string(), table_kind)),
-            None => groups.push(TimingGroup {
-                pin: pin.to_string(),
-                related: related.to_string(),
-                timing_type: Some(kind.to_string()),
-                sense: None,
-                when: None,
-                tables: vec![(table.to_string(), table_kind)],
-            }),
-        }
-    }
-    Ok((groups, misses, count))
+    let spec = |pin, related, kind, table, search, two_axes| ConstraintSpec { pin, related, kind, table, search, two_axes };
+    vec![
+        spec("D", "CLK", "setup_rising", "rise_constraint", setup_rise, true),
+        spec("D", "CLK", "setup_rising", "fall_constraint", setup_fall, true),
+        spec("D", "CLK", "hold_rising", "rise_constraint", hold_rise, true),
+        spec("D", "CLK", "hold_rising", "fall_constraint", hold_fall, true),
+        spec("RESET_B", "CLK", "recovery_rising", "rise_constraint", recovery, true),
+        spec("RESET_B", "CLK", "removal_rising", "rise_constraint", removal, true),
+        spec("CLK", "CLK", "min_pulse_width", "rise_constraint", clock_high, false),
+        spec("CLK", "CLK", "min_pulse_width", "fall_constraint", clock_low, false),
+        spec("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", reset_low, false),
+    ]
 }
 
 /// Pin capacitance and the energy of inputs that do not switch the outputs.
-fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
+pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
     let load = LOADS[0];
     // pin, its waves with the edges at `rise` and `fall`, the when of its power
@@ -484,7 +395,7 @@ fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
 }
 
 /// Static power of every state, from all sources, after the state is set.
-fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
+pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
     let mut states = Vec::new();
     for reset_b in [false, true] {

@@ -128,6 +128,60 @@ where
     }
 }
 
+/// One-axis form of `refine`: the midpoint of every interval is simulated and
+/// an interval whose midpoint misses the linear estimate is split.
+pub fn refine_1d<F>(index: &[f64], refine: bool, mut evaluate: F) -> Result<(Vec<f64>, Vec<f64>, Vec<Miss>, usize)>
+where
+    F: FnMut(&[f64]) -> Result<Vec<f64>>,
+{
+    let mut axis = index.to_vec();
+    let mut memo: BTreeMap<u64, f64> = BTreeMap::new();
+    let mut simulated = 0;
+    let mut rounds = 0;
+    loop {
+        let mut wanted: Vec<f64> = axis.clone();
+        if refine {
+            wanted.extend(axis.windows(2).map(|w| (w[0] + w[1]) / 2.0));
+        }
+        let missing: Vec<f64> = wanted.into_iter().filter(|x| !memo.contains_key(&x.to_bits())).collect();
+        if !missing.is_empty() {
+            let values = evaluate(&missing)?;
+            if values.len() != missing.len() {
+                return Err(anyhow!("evaluation returned {} of {} points", values.len(), missing.len()));
+            }
+            simulated += missing.len();
+            for (x, value) in missing.into_iter().zip(values) {
+                memo.insert(x.to_bits(), value);
+            }
+        }
+        let values: Vec<f64> = axis.iter().map(|x| memo[&x.to_bits()]).collect();
+        if !refine {
+            return Ok((axis, values, vec![], simulated));
+        }
+        let mut missed = Vec::new();
+        for (i, pair) in axis.windows(2).enumerate() {
+            let centre = (pair[0] + pair[1]) / 2.0;
+            let sim = memo[&centre.to_bits()];
+            let est = (values[i] + values[i + 1]) / 2.0;
+            if misses(sim, est) {
+                missed.push(Miss { table: String::new(), x1: centre, x2: 0.0, simulated: sim, estimated: est });
+            }
+        }
+        if missed.is_empty() {
+            return Ok((axis, values, vec![], simulated));
+        }
+        let mut next = axis.clone();
+        next.extend(missed.iter().map(|m| m.x1));
+        next.sort_by(|a, b| a.total_cmp(b));
+        next.dedup();
+        if rounds == ROUNDS || next.len() > MAX_POINTS {
+            return Ok((axis, values, missed, simulated));
+        }
+        axis = next;
+        rounds += 1;
+    }
+}
+
 fn build(axis_1: &[f64], axis_2: &[f64], memo: &BTreeMap<(u64, u64), Values>) -> Result<BTreeMap<String, Table>> {
     let first = &memo[&key(axis_1[0], axis_2[0])];
     let mut tables = BTreeMap::new();
@@ -179,6 +233,17 @@ mod tests {
         assert!(refined.rounds >= 1);
         assert!(refined.tables["d"].index_1.len() > 7);
         assert!(refined.tables["d"].index_1.len() <= MAX_POINTS);
+    }
+
+    #[test]
+    fn a_curve_splits_and_a_line_does_not() {
+        let (axis, values, missed, _) = refine_1d(&CONSTRAINT_SLEWS, true, |xs| Ok(xs.iter().map(|x| 1e-10 + 0.3 * x + 2e8 * x * x).collect())).unwrap();
+        assert!(missed.is_empty());
+        assert!(axis.len() > 4 && axis.len() < 12, "{axis:?}");
+        assert_eq!(axis.len(), values.len());
+        let (axis, _, _, count) = refine_1d(&CONSTRAINT_SLEWS, true, |xs| Ok(xs.iter().map(|x| 1e-10 + 0.5 * x).collect())).unwrap();
+        assert_eq!(axis.len(), 4);
+        assert_eq!(count, 7);
     }
 
     #[test]

@@ -1,5 +1,5 @@
 use super::bench::{Bench, Measure, Point, Search};
-use super::grid::{self, Values, CONSTRAINT_SLEWS, LOADS, SLEWS};
+use super::grid::{Values, LOADS, SLEWS};
 use super::*;
 use crate::deck::{num, ramp_time, Wave};
 use anyhow::{bail, Result};
@@ -53,71 +53,46 @@ fn clock_arc(bench: &Bench, slew: f64, load: f64, gate: bool, probe: bool) -> Po
     Point { waves, loads: loads(load), tstop: line.tstop, tmax: step_for(slew), measures }
 }
 
-pub fn characterise(bench: &Bench, refine: bool) -> Result<CellResult> {
+fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>> {
     let vdd = bench.corner.vdd;
-    let mut result = CellResult { name: bench.cell.clone(), ..Default::default() };
+    let list: Vec<Point> = points.iter().map(|(s, c)| clock_arc(bench, *s, *c, true, false)).collect();
+    let mut values = bench.sweep("clk-gclk", &list, 7)?;
+    for (value, (slew, load)) in values.iter_mut().zip(points) {
+        let line = timeline(*slew, *load);
+        let leak = -value["quiet"] / 0.3e-9;
+        let first = vdd * (-value["first"] - leak * (line.fall - line.rise)) - load * vdd * vdd;
+        let second = vdd * (-value["second"] - leak * (line.tstop - line.fall));
+        value.insert("rise_energy".into(), first);
+        value.insert("fall_energy".into(), second);
+    }
+    Ok(values)
+}
 
+pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
     // GATE low keeps GCLK low, so only GATE high gives the arc
     let states = [true, false];
     let switching = switching_states(bench, "clk-gclk", &states, |g| clock_arc(bench, SLEWS[3], LOADS[3], *g, true), &["gclk"])?;
-    result.side_states.push((
-        "CLK to GCLK".into(),
-        states.iter().zip(&switching).filter(|(_, s)| **s).map(|(g, _)| format!("GATE={}", *g as u8)).collect(),
-        states.iter().zip(&switching).filter(|(_, s)| !**s).map(|(g, _)| format!("GATE={}", *g as u8)).collect(),
-    ));
+    let side_states = vec![split_states("CLK to GCLK", &states, &switching, |g| format!("GATE={}", *g as u8))];
     if !switching[0] || switching[1] {
         bail!("clock arc of {}: GATE=1 must pass the clock and GATE=0 must hold GCLK low", bench.cell);
     }
-
-    let (clock, constraints) = std::thread::scope(|scope| {
-        let clock = scope.spawn(|| {
-            grid::refine(&["rise", "rise_slew", "fall", "fall_slew"], &SLEWS, &LOADS, refine, |points| {
-                let list: Vec<Point> = points.iter().map(|(s, c)| clock_arc(bench, *s, *c, true, false)).collect();
-                let mut values = bench.sweep("clk-gclk", &list, 7)?;
-                for (value, (slew, load)) in values.iter_mut().zip(points) {
-                    let line = timeline(*slew, *load);
-                    let leak = -value["quiet"] / 0.3e-9;
-                    let first = vdd * (-value["first"] - leak * (line.fall - line.rise)) - load * vdd * vdd;
-                    let second = vdd * (-value["second"] - leak * (line.tstop - line.fall));
-                    value.insert("rise_energy".into(), first);
-                    value.insert("fall_energy".into(), second);
-                }
-                Ok(values)
-            })
-        });
-        let constraints = scope.spawn(|| constraints(bench, refine));
-        (clock.join(), constraints.join())
-    });
-    let clock = clock.map_err(|_| anyhow::anyhow!("clock arc thread panicked"))??;
-    let (mut groups, misses, count) = constraints.map_err(|_| anyhow::anyhow!("constraint thread panicked"))??;
-    let t = |name: &str| TableKind::Delay(clock.tables[name].clone());
-    result.timing.push(TimingGroup {
-        pin: "GCLK".into(),
-        related: "CLK".into(),
-        timing_type: None,
-        sense: Some("positive_unate".into()),
-        when: None,
-        tables: vec![
-            ("cell_rise".into(), t("rise")),
-            ("rise_transition".into(), t("rise_slew")),
-            ("cell_fall".into(), t("fall")),
-            ("fall_transition".into(), t("fall_slew")),
-        ],
-    });
-    result.timing.append(&mut groups);
-    result.misses.extend(clock.misses.clone());
-    result.misses.extend(misses);
-    result.simulated = clock.simulated + count;
-    result.power.push(PowerGroup { pin: "GCLK".into(), related: Some("CLK".into()), when: None, rise: t("rise_energy"), fall: t("fall_energy") });
-
-    pins(bench, &mut result)?;
-    leakage(bench, &mut result)?;
-    Ok(result)
+    let clock = DelaySource {
+        label: "CLK to GCLK",
+        gated: vec!["rise", "rise_slew", "fall", "fall_slew"],
+        evaluate: Box::new(move |points| clock_values(bench, points)),
+        groups: vec![GroupSpec {
+            pin: "GCLK",
+            related: "CLK",
+            timing_type: None,
+            sense: Some("positive_unate"),
+            tables: vec![("cell_rise", "rise"), ("rise_transition", "rise_slew"), ("cell_fall", "fall"), ("fall_transition", "fall_slew")],
+        }],
+        power: vec![PowerSpec { pin: "GCLK", related: "CLK", rise: "rise_energy", fall: "fall_energy" }],
+    };
+    Ok(Plan { delays: vec![clock], constraints: constraint_specs(bench), side_states })
 }
 
-type Constraints = (Vec<TimingGroup>, Vec<grid::Miss>, usize);
-
-fn constraints(bench: &Bench, refine: bool) -> Result<Constraints> {
+pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     let vdd = bench.corner.vdd;
     let half = num(vdd / 2.0);
     let v = num(vdd);
@@ -194,56 +169,18 @@ fn constraints(bench: &Bench, refine: bool) -> Result<Constraints> {
     let mut clock_low = pulse(low_clock, low_reference, low_trial);
     clock_low.sources = [clock_low.sources.lines().next().unwrap_or("").to_string(), low_gate].join("\n");
 
-    let jobs: Vec<(&str, &str, &str, Search, bool)> = vec![
-        ("GATE", "setup_rising", "rise_constraint", setup_rise, true),
-        ("GATE", "setup_rising", "fall_constraint", setup_fall, true),
-        ("GATE", "hold_rising", "rise_constraint", hold_rise, true),
-        ("GATE", "hold_rising", "fall_constraint", hold_fall, true),
-        ("CLK", "min_pulse_width", "rise_constraint", clock_high, false),
-        ("CLK", "min_pulse_width", "fall_constraint", clock_low, false),
-    ];
-    let results: Vec<Result<(TableKind, grid::Refined)>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = jobs
-            .iter()
-            .map(|(pin, kind, table, search, two_axes)| {
-                let procedure = format!("{kind} {table} {pin}");
-                scope.spawn(move || {
-                    if *two_axes {
-                        constraint_table(bench, &procedure, search, &CONSTRAINT_SLEWS, Some(&CONSTRAINT_SLEWS[..]), ("slew_c", Some("slew_r")), refine)
-                    } else {
-                        constraint_table(bench, &procedure, search, &CONSTRAINT_SLEWS, None, ("slew_c", None), false)
-                    }
-                })
-            })
-            .collect();
-        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow::anyhow!("search thread panicked")))).collect()
-    });
-    let mut groups: Vec<TimingGroup> = Vec::new();
-    let mut misses = Vec::new();
-    let mut count = 0;
-    for ((pin, kind, table, _, _), result) in jobs.iter().zip(results) {
-        let (table_kind, refined) = result?;
-        for mut miss in refined.misses.clone() {
-            miss.table = format!("{pin} {kind} {table}");
-            misses.push(miss);
-        }
-        count += refined.simulated;
-        match groups.iter_mut().find(|g| g.pin == *pin && g.timing_type.as_deref() == Some(*kind)) {
-            Some(group) => group.tables.push((table.to_string(), table_kind)),
-            None => groups.push(TimingGroup {
-                pin: pin.to_string(),
-                related: "CLK".into(),
-                timing_type: Some(kind.to_string()),
-                sense: None,
-                when: None,
-                tables: vec![(table.to_string(), table_kind)],
-            }),
-        }
-    }
-    Ok((groups, misses, count))
+    let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "CLK", kind, table, search, two_axes };
+    vec![
+        spec("GATE", "setup_rising", "rise_constraint", setup_rise, true),
+        spec("GATE", "setup_rising", "fall_constraint", setup_fall, true),
+        spec("GATE", "hold_rising", "rise_constraint", hold_rise, true),
+        spec("GATE", "hold_rising", "fall_constraint", hold_fall, true),
+        spec("CLK", "min_pulse_width", "rise_constraint", clock_high, false),
+        spec("CLK", "min_pulse_width", "fall_constraint", clock_low, false),
+    ]
 }
 
-fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
+pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
     for (pin, name, when) in [("clk", "CLK", "!GATE"), ("gate", "GATE", "!CLK")] {
         let mut windows = Vec::new();
@@ -296,7 +233,7 @@ fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
     Ok(())
 }
 
-fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
+pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
     let level = |on: bool| if on { vdd } else { 0.0 };
     let states = [(false, false), (false, true), (true, false), (true, true)];
@@ -338,5 +275,3 @@ fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
     Ok(())
 }
 
-#[allow(unused_imports)]
-use Values as _;

@@ -5,7 +5,7 @@ pub mod icg;
 
 use crate::deck::{num, ramp_time, Wave};
 use crate::table::Table;
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use bench::{Bench, Measure, Point, Search, SearchPoint};
 use grid::{Refined, Values};
 use std::collections::BTreeMap;
@@ -172,62 +172,208 @@ pub fn slowest(per_state: &[Vec<Values>], by: &[(&str, &[&str])]) -> Result<Vec<
     Ok(out)
 }
 
-/// A constraint or pulse-width table from its searches, refined like the
-/// delay tables where it has two axes.
-pub fn constraint_table(
-    bench: &Bench,
-    procedure: &str,
-    search: &Search,
-    slews_1: &[f64],
-    slews_2: Option<&[f64]>,
-    params: (&str, Option<&str>),
-    refine: bool,
-) -> Result<(TableKind, Refined)> {
+pub type Evaluate<'b> = Box<dyn Fn(&[(f64, f64)]) -> Result<Vec<Values>> + Send + Sync + 'b>;
+
+/// A family of delay, slew and energy tables that one stimulus gives.
+pub struct DelaySource<'b> {
+    pub label: &'static str,
+    /// delay and slew measures, which refinement holds to the centre bound
+    pub gated: Vec<&'static str>,
+    pub evaluate: Evaluate<'b>,
+    pub groups: Vec<GroupSpec>,
+    pub power: Vec<PowerSpec>,
+}
+
+pub struct GroupSpec {
+    pub pin: &'static str,
+    pub related: &'static str,
+    pub timing_type: Option<&'static str>,
+    pub sense: Option<&'static str>,
+    /// Liberty table name and the measure that fills it
+    pub tables: Vec<(&'static str, &'static str)>,
+}
+
+pub struct PowerSpec {
+    pub pin: &'static str,
+    pub related: &'static str,
+    pub rise: &'static str,
+    pub fall: &'static str,
+}
+
+#[derive(Clone)]
+pub struct ConstraintSpec {
+    pub pin: &'static str,
+    pub related: &'static str,
+    pub kind: &'static str,
+    pub table: &'static str,
+    pub search: Search,
+    /// constrained by related slew, or one axis for a pulse width
+    pub two_axes: bool,
+}
+
+impl ConstraintSpec {
+    pub fn procedure(&self) -> String {
+        format!("{} {} {}", self.kind, self.table, self.pin)
+    }
+}
+
+pub struct Plan<'b> {
+    pub delays: Vec<DelaySource<'b>>,
+    pub constraints: Vec<ConstraintSpec>,
+    pub side_states: Vec<(String, Vec<String>, Vec<String>)>,
+}
+
+/// Limits of one constraint at a list of (constrained, related) slews, all in
+/// one deck, with neighbouring points next to each other.
+pub fn constraint_values(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f64)]) -> Result<Vec<f64>> {
+    let mut order: Vec<usize> = (0..points.len()).collect();
+    order.sort_by(|a, b| {
+        let (pa, pb) = (points[*a], points[*b]);
+        pa.0.total_cmp(&pb.0).then(pa.1.total_cmp(&pb.1))
+    });
+    let search_points: Vec<SearchPoint> = order
+        .iter()
+        .map(|i| {
+            let mut list = vec![("slew_c".to_string(), points[*i].0)];
+            if spec.two_axes {
+                list.push(("slew_r".to_string(), points[*i].1));
+            }
+            SearchPoint { params: list }
+        })
+        .collect();
+    let limits = bench.searches(&[(spec.procedure(), spec.search.clone(), search_points)])?.remove(0);
+    let mut out = vec![0.0; points.len()];
+    for (position, index) in order.iter().enumerate() {
+        out[*index] = limits[position];
+    }
+    Ok(out)
+}
+
+fn constraint_table(bench: &Bench, spec: &ConstraintSpec, refine: bool) -> Result<(TableKind, Refined)> {
     let evaluate = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
-        let mut order: Vec<usize> = (0..points.len()).collect();
-        // neighbours follow each other, so each bracket starts near its limit
-        order.sort_by(|a, b| {
-            let (pa, pb) = (points[*a], points[*b]);
-            pa.0.partial_cmp(&pb.0).unwrap().then(pa.1.partial_cmp(&pb.1).unwrap())
-        });
-        let search_points: Vec<SearchPoint> = order
-            .iter()
-            .map(|i| {
-                let mut list = vec![(params.0.to_string(), points[*i].0)];
-                if let Some(second) = params.1 {
-                    list.push((second.to_string(), points[*i].1));
-                }
-                SearchPoint { params: list }
-            })
-            .collect();
-        let limits = bench.searches(&[(procedure.to_string(), search.clone(), search_points)])?.remove(0);
-        let mut out = vec![Values::new(); points.len()];
-        for (position, index) in order.iter().enumerate() {
-            out[*index].insert("limit".to_string(), limits[position]);
-        }
-        Ok(out)
+        Ok(constraint_values(bench, spec, points)?
+            .into_iter()
+            .map(|limit| Values::from([("limit".to_string(), limit)]))
+            .collect())
     };
-    match slews_2 {
-        Some(second) => {
-            let refined = grid::refine(&["limit"], slews_1, second, refine, evaluate)?;
-            Ok((TableKind::Constraint(refined.tables["limit"].clone()), refined))
-        }
-        None => {
-            let points: Vec<(f64, f64)> = slews_1.iter().map(|s| (*s, 0.0)).collect();
-            let values = evaluate(&points)?;
-            let limits = values.iter().map(|v| v["limit"]).collect();
-            let refined = Refined { tables: BTreeMap::new(), misses: vec![], simulated: points.len(), rounds: 0 };
-            Ok((TableKind::Slew1(slews_1.to_vec(), limits), refined))
-        }
+    if spec.two_axes {
+        let refined = grid::refine(&["limit"], &grid::CONSTRAINT_SLEWS, &grid::CONSTRAINT_SLEWS, refine, evaluate)?;
+        Ok((TableKind::Constraint(refined.tables["limit"].clone()), refined))
+    } else {
+        let (axis, limits, misses, simulated) = grid::refine_1d(&grid::CONSTRAINT_SLEWS, refine, |slews| {
+            let points: Vec<(f64, f64)> = slews.iter().map(|s| (*s, 0.0)).collect();
+            constraint_values(bench, spec, &points)
+        })?;
+        let refined = Refined { tables: BTreeMap::new(), misses, simulated, rounds: 0 };
+        Ok((TableKind::Slew1(axis, limits), refined))
+    }
+}
+
+pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
+    match bench.cell.as_str() {
+        "sg13g2_dfrbp_1" => ff::plan(bench),
+        "sg13g2_lgcp_1" => icg::plan(bench),
+        other => bail!("{other} is not a cell Nejit characterises"),
+    }
+}
+
+pub fn inputs(cell: &str) -> Result<&'static [&'static str]> {
+    match cell {
+        "sg13g2_dfrbp_1" => Ok(ff::inputs()),
+        "sg13g2_lgcp_1" => Ok(icg::inputs()),
+        other => bail!("{other} is not a cell Nejit characterises"),
     }
 }
 
 pub fn characterise(bench: &Bench, refine: bool) -> Result<CellResult> {
-    match bench.cell.as_str() {
-        "sg13g2_dfrbp_1" => ff::characterise(bench, refine),
-        "sg13g2_lgcp_1" => icg::characterise(bench, refine),
-        other => bail!("{other} is not a cell Nejit characterises"),
+    let plan = plan(bench)?;
+    let mut result = CellResult { name: bench.cell.clone(), side_states: plan.side_states.clone(), ..Default::default() };
+
+    // every table family and constraint in a thread of its own, all sharing the pool
+    let (delays, constraints) = std::thread::scope(|scope| {
+        let delays: Vec<_> = plan
+            .delays
+            .iter()
+            .map(|source| scope.spawn(move || grid::refine(&source.gated, &grid::SLEWS, &grid::LOADS, refine, &source.evaluate)))
+            .collect();
+        let constraints: Vec<_> = plan.constraints.iter().map(|spec| scope.spawn(move || constraint_table(bench, spec, refine))).collect();
+        let join = |h: std::thread::ScopedJoinHandle<'_, _>| h.join().unwrap_or_else(|_| Err(anyhow!("characterisation thread panicked")));
+        (delays.into_iter().map(join).collect::<Vec<Result<Refined>>>(), constraints.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("search thread panicked")))).collect::<Vec<Result<(TableKind, Refined)>>>())
+    });
+
+    for (source, refined) in plan.delays.iter().zip(delays) {
+        let refined = refined.with_context(|| format!("{} of {}", source.label, bench.cell))?;
+        let table = |name: &str| -> Result<TableKind> {
+            Ok(TableKind::Delay(refined.tables.get(name).ok_or_else(|| anyhow!("{name} was not measured"))?.clone()))
+        };
+        for group in &source.groups {
+            let mut tables = Vec::new();
+            for (liberty, measure) in &group.tables {
+                tables.push((liberty.to_string(), table(measure)?));
+            }
+            result.timing.push(TimingGroup {
+                pin: group.pin.into(),
+                related: group.related.into(),
+                timing_type: group.timing_type.map(str::to_string),
+                sense: group.sense.map(str::to_string),
+                when: None,
+                tables,
+            });
+        }
+        for power in &source.power {
+            result.power.push(PowerGroup {
+                pin: power.pin.into(),
+                related: Some(power.related.into()),
+                when: None,
+                rise: table(power.rise)?,
+                fall: table(power.fall)?,
+            });
+        }
+        result.misses.extend(refined.misses.iter().cloned().map(|mut miss| {
+            miss.table = format!("{} {}", source.label, miss.table);
+            miss
+        }));
+        result.simulated += refined.simulated;
     }
+    for (spec, outcome) in plan.constraints.iter().zip(constraints) {
+        let (table, refined) = outcome.with_context(|| format!("{} of {}", spec.procedure(), bench.cell))?;
+        result.misses.extend(refined.misses.iter().cloned().map(|mut miss| {
+            miss.table = spec.procedure();
+            miss
+        }));
+        result.simulated += refined.simulated;
+        let kind = Some(spec.kind.to_string());
+        match result.timing.iter_mut().find(|g| g.pin == spec.pin && g.related == spec.related && g.timing_type == kind) {
+            Some(group) => group.tables.push((spec.table.to_string(), table)),
+            None => result.timing.push(TimingGroup {
+                pin: spec.pin.into(),
+                related: spec.related.into(),
+                timing_type: kind,
+                sense: None,
+                when: None,
+                tables: vec![(spec.table.to_string(), table)],
+            }),
+        }
+    }
+
+    match bench.cell.as_str() {
+        "sg13g2_dfrbp_1" => {
+            ff::pins(bench, &mut result)?;
+            ff::leakage(bench, &mut result)?;
+        }
+        _ => {
+            icg::pins(bench, &mut result)?;
+            icg::leakage(bench, &mut result)?;
+        }
+    }
+    Ok(result)
+}
+
+/// Names of the side states that a pre-run kept and left out.
+pub fn split_states<S>(label: &str, states: &[S], switching: &[bool], name: impl Fn(&S) -> String) -> (String, Vec<String>, Vec<String>) {
+    let kept = states.iter().zip(switching).filter(|(_, s)| **s).map(|(x, _)| name(x)).collect();
+    let dropped = states.iter().zip(switching).filter(|(_, s)| !**s).map(|(x, _)| name(x)).collect();
+    (label.to_string(), kept, dropped)
 }
 
 /// Waves for pins held at a level.

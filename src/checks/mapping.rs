@@ -1,7 +1,7 @@
 use crate::corner::Corner;
 use crate::kit::Kit;
 use anyhow::{anyhow, bail, Context, Result};
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::fs;
 use std::io::ErrorKind;
@@ -70,17 +70,26 @@ fn map_and_count(folder: &Path, work: &Path) -> Result<(Vec<PathBuf>, Outcome)> 
         texts.push(fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?);
     }
     let present = library_cells(&texts);
+    let absent: Vec<&str> = expected.keys().filter(|c| !present.contains_key(*c)).map(String::as_str).collect();
 
     fs::create_dir_all(work).with_context(|| format!("run folder {}", work.display()))?;
     let started = Instant::now();
-    let log = yosys(work, &libraries)?;
-    println!("yosys ran for {:.1} s", started.elapsed().as_secs_f64());
+    let log = match yosys(work, &libraries) {
+        Err(error) if !absent.is_empty() => {
+            return Err(error.context(format!("no Liberty file of {} has {}", folder.display(), absent.join(", "))))
+        }
+        other => other?,
+    };
+    println!("yosys ran for {:.2} s", started.elapsed().as_secs_f64());
 
     let stat_path = work.join("stat.txt");
     let stat = fs::read_to_string(&stat_path).with_context(|| format!("yosys wrote no {}", stat_path.display()))?;
     let mut outcome = judge(&expected, &stat, &log)?;
-    for cell in expected.keys().filter(|c| !present.contains(*c)) {
-        outcome.problems.push(format!("{cell} is in no Liberty file of {}", folder.display()));
+    for cell in absent {
+        outcome.problems.push(format!("no Liberty file of {} has {cell}", folder.display()));
+    }
+    for (cell, groups) in present.iter().filter(|(_, &n)| n > 1) {
+        outcome.problems.push(format!("{cell} is defined {groups} times in the Liberty files of {}", folder.display()));
     }
     Ok((libraries, outcome))
 }
@@ -101,14 +110,14 @@ pub fn liberty_files(folder: &Path) -> Result<Vec<PathBuf>> {
     Ok(files)
 }
 
-/// Cell names of `cell (NAME)` groups.
-pub fn library_cells(texts: &[String]) -> BTreeSet<String> {
-    let mut cells = BTreeSet::new();
+/// How often each cell name opens a `cell (NAME)` group.
+pub fn library_cells(texts: &[String]) -> BTreeMap<String, usize> {
+    let mut cells = BTreeMap::new();
     for line in texts.iter().flat_map(|t| t.lines()) {
         let Some(rest) = line.trim_start().strip_prefix("cell") else { continue };
         let Some(rest) = rest.trim_start().strip_prefix('(') else { continue };
         if let Some((name, _)) = rest.split_once(')') {
-            cells.insert(name.trim().trim_matches('"').to_string());
+            *cells.entry(name.trim().trim_matches('"').to_string()).or_default() += 1;
         }
     }
     cells
@@ -163,16 +172,14 @@ fn yosys(work: &Path, libraries: &[PathBuf]) -> Result<String> {
         std::thread::sleep(Duration::from_millis(50));
     };
 
-    let text = fs::read_to_string(&log).with_context(|| format!("yosys wrote no log {}", log.display()))?;
-    if !status.success() || text.lines().any(|l| l.starts_with("ERROR")) {
-        let error = text
-            .lines()
-            .find(|l| l.starts_with("ERROR"))
-            .map(str::to_string)
-            .unwrap_or_else(|| format!("exit status {status}, no ERROR line in {}", log.display()));
-        bail!("yosys failed: {error}");
+    let text = fs::read_to_string(&log).ok();
+    let error = text.as_deref().and_then(|t| t.lines().find(|l| l.starts_with("ERROR")));
+    match (&text, error) {
+        (_, Some(line)) => bail!("yosys failed: {line}"),
+        (Some(text), None) if status.success() => Ok(text.clone()),
+        (Some(_), None) => bail!("yosys failed with {status} and no ERROR line in {}", log.display()),
+        (None, None) => bail!("yosys failed with {status} and wrote no log, see {}", work.join("yosys.err").display()),
     }
-    Ok(text)
 }
 
 /// Reads `CELL COUNT` lines, `#` starts a comment.
@@ -239,10 +246,12 @@ pub fn judge(expected: &BTreeMap<String, usize>, stat: &str, log: &str) -> Resul
     let mut problems = Vec::new();
 
     for (cell, &want) in expected {
-        let mapped = counts.get(cell).copied().unwrap_or_default();
-        if mapped == 0 {
+        let Some(&mapped) = counts.get(cell) else {
             problems.push(format!("no {cell} was mapped, {want} expected"));
-        } else if mapped != want {
+            rows.push(Row { cell: cell.clone(), expected: want, mapped: 0 });
+            continue;
+        };
+        if mapped != want {
             problems.push(format!("{cell}: {mapped} mapped, {want} expected"));
         }
         rows.push(Row { cell: cell.clone(), expected: want, mapped });
@@ -264,17 +273,16 @@ pub fn judge(expected: &BTreeMap<String, usize>, stat: &str, log: &str) -> Resul
 }
 
 pub fn render(outcome: &Outcome) -> String {
-    let width = outcome.rows.iter().map(|r| r.cell.len()).chain(["cell".len()]).max().unwrap_or_default();
+    let width = outcome.rows.iter().map(|r| r.cell.len()).fold("cell".len(), usize::max);
     let mut text = format!("{:<width$}  {:>8}  {:>6}\n", "cell", "expected", "mapped");
     for row in &outcome.rows {
-        let _ = writeln!(text, "{:<width$}  {:>8}  {:>6}", row.cell, row.expected, row.mapped);
+        text += &format!("{:<width$}  {:>8}  {:>6}\n", row.cell, row.expected, row.mapped);
     }
     if outcome.problems.is_empty() {
         text += "pass\n";
-    } else {
-        for problem in &outcome.problems {
-            let _ = writeln!(text, "fail: {problem}");
-        }
+    }
+    for problem in &outcome.problems {
+        text += &format!("fail: {problem}\n");
     }
     text
 }
@@ -353,7 +361,9 @@ mod tests {
 
     #[test]
     fn liberty_cells_are_found_by_group() {
-        let texts = vec!["library (x) {\n  cell (sg13g2_lgcp_1) {\n    cell_leakage_power : 1;\n".to_string()];
-        assert_eq!(library_cells(&texts).into_iter().collect::<Vec<_>>(), ["sg13g2_lgcp_1"]);
+        let one = "library (x) {\n  cell (sg13g2_lgcp_1) {\n    cell_leakage_power : 1;\n".to_string();
+        let other = "library (y) {\n  cell (\"sg13g2_dfrbp_1\") {\n".to_string();
+        let cells = library_cells(&[one.clone(), other, one]);
+        assert_eq!(cells.into_iter().collect::<Vec<_>>(), [("sg13g2_dfrbp_1".to_string(), 1), ("sg13g2_lgcp_1".to_string(), 2)]);
     }
 }
