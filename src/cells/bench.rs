@@ -183,33 +183,8 @@ impl<'a> Bench<'a> {
                 let _ = writeln!(sources, "v{pin} {pin} 0 pwl(0 0 1 0)");
             }
             let loads = self.load_lines(&first.loads);
-            let mut body = String::new();
-            let mut expect = Vec::new();
-            for (offset, point) in group.iter().enumerate() {
-                let index = block * chunk + offset;
-                let _ = writeln!(body, "* point {index}");
-                for pin in &self.inputs {
-                    let wave = point
-                        .waves
-                        .iter()
-                        .find(|(name, _)| name == pin)
-                        .ok_or_else(|| anyhow!("point {index} of {procedure} does not drive {pin}"))?;
-                    let _ = writeln!(body, "alter @v{pin}[pwl] = {}", pwl_vector(&wave.1.points()));
-                }
-                for (pin, farads) in &point.loads {
-                    let _ = writeln!(body, "alter cload_{pin} = {}", num(*farads));
-                }
-                let _ = writeln!(body, "tran {} {} 0 {}", num(point.tmax), num(point.tstop), num(point.tmax));
-                for measure in &point.measures {
-                    let _ = writeln!(body, "{}", measure.line(vdd));
-                }
-                for measure in &point.measures {
-                    let name = format!("p{index}_{}", measure.name());
-                    let _ = writeln!(body, "echo \"{name} = $&{}\"", measure.name());
-                    expect.push(name);
-                }
-                let _ = writeln!(body, "destroy all");
-            }
+            let (body, expect) = sweep_body(&self.inputs, group, block * chunk, vdd)
+                .with_context(|| format!("{procedure} of {}", self.cell))?;
             let mut values = self.common(procedure);
             values.push(("sources", sources));
             values.push(("loads", loads));
@@ -315,6 +290,39 @@ impl<'a> Bench<'a> {
     }
 }
 
+/// The `.control` lines of a sweep deck: every point alters the sources and
+/// loads, runs its transient, prints its measures and frees its vectors.
+pub fn sweep_body(inputs: &[String], points: &[Point], first_index: usize, vdd: f64) -> Result<(String, Vec<String>)> {
+    let mut body = String::new();
+    let mut expect = Vec::new();
+    for (offset, point) in points.iter().enumerate() {
+        let index = first_index + offset;
+        let _ = writeln!(body, "* point {index}");
+        for pin in inputs {
+            let wave = point
+                .waves
+                .iter()
+                .find(|(name, _)| name == pin)
+                .ok_or_else(|| anyhow!("point {index} does not drive {pin}"))?;
+            let _ = writeln!(body, "alter @v{pin}[pwl] = {}", pwl_vector(&wave.1.points()));
+        }
+        for (pin, farads) in &point.loads {
+            let _ = writeln!(body, "alter cload_{pin} = {}", num(*farads));
+        }
+        let _ = writeln!(body, "tran {} {} 0 {}", num(point.tmax), num(point.tstop), num(point.tmax));
+        for measure in &point.measures {
+            let _ = writeln!(body, "{}", measure.line(vdd));
+        }
+        for measure in &point.measures {
+            let name = format!("p{index}_{}", measure.name());
+            let _ = writeln!(body, "echo \"{name} = $&{}\"", measure.name());
+            expect.push(name);
+        }
+        let _ = writeln!(body, "destroy all");
+    }
+    Ok((body, expect))
+}
+
 pub fn search_limits(label: &str, log: &Log, count: usize) -> Result<Vec<f64>> {
     let mut limits = Vec::new();
     for index in 0..count {
@@ -334,3 +342,50 @@ pub fn search_limits(label: &str, log: &Log, count: usize) -> Result<Vec<f64>> {
     Ok(limits)
 }
 
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(load: f64) -> Point {
+        Point {
+            waves: vec![("a".into(), Wave::new(0.0).edge(1e-9, 0.1e-9, 1.08))],
+            loads: vec![("y".into(), load)],
+            tstop: 3e-9,
+            tmax: 10e-12,
+            measures: vec![Measure::Slew { name: "rise_slew".into(), pin: "y".into(), rise: true, after: 0.5e-9 }],
+        }
+    }
+
+    #[test]
+    fn every_transient_of_a_sweep_frees_its_vectors() {
+        let (body, expect) = sweep_body(&["a".to_string()], &[point(1e-15), point(2e-15)], 4, 1.08).unwrap();
+        let lines: Vec<&str> = body.lines().collect();
+        let trans: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.starts_with("tran ")).map(|(i, _)| i).collect();
+        assert_eq!(trans.len(), 2);
+        for (k, start) in trans.iter().enumerate() {
+            let end = trans.get(k + 1).copied().unwrap_or(lines.len());
+            assert!(lines[*start..end].contains(&"destroy all"), "{body}");
+        }
+        assert_eq!(expect, vec!["p4_rise_slew", "p5_rise_slew"]);
+        assert!(body.contains("alter cload_y = 2e-15"));
+        assert!(body.contains("trig v(y) val=2.16e-1 td=5e-10 rise=1 targ v(y) val=8.64e-1 td=5e-10 rise=1"), "{body}");
+    }
+
+    #[test]
+    fn an_undriven_input_is_an_error() {
+        assert!(sweep_body(&["a".to_string(), "b".to_string()], &[point(1e-15)], 0, 1.08).is_err());
+    }
+
+    #[test]
+    fn every_search_transient_frees_its_vectors() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/decks/search_point.sp")).unwrap();
+        let lines: Vec<&str> = text.lines().map(str::trim).collect();
+        let trans: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.starts_with("tran ")).map(|(i, _)| i).collect();
+        assert_eq!(trans.len(), 4);
+        for (k, start) in trans.iter().enumerate() {
+            let end = trans.get(k + 1).copied().unwrap_or(lines.len());
+            assert!(lines[*start..end].contains(&"destroy all"), "transient {k} keeps its vectors");
+        }
+    }
+}

@@ -110,7 +110,7 @@ fn state_name(clk: bool, d: bool) -> String {
     format!("CLK={} D={}", clk as u8, d as u8)
 }
 
-fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>> {
+pub fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>> {
     let vdd = bench.corner.vdd;
     let mut values = both(bench, points, |s, c| clock_arc(bench, s, c, true, false), "clk-q")?;
     for (value, (slew, load)) in values.iter_mut().zip(points) {

@@ -380,3 +380,32 @@ pub fn split_states<S>(label: &str, states: &[S], switching: &[bool], name: impl
 pub fn held(pin: &str, level: f64) -> (String, Wave) {
     (pin.to_string(), Wave::new(level))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn state(delay: f64, slew: f64) -> Vec<Values> {
+        vec![Values::from([("d".to_string(), delay), ("s".to_string(), slew)])]
+    }
+
+    #[test]
+    fn the_slowest_state_brings_its_own_slew_in_either_order() {
+        let fast = state(100e-12, 30e-12);
+        let slow = state(120e-12, 20e-12);
+        for order in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
+            let kept = slowest(&order, &[("d", &["s"])]).unwrap();
+            assert_eq!(kept[0]["d"], 120e-12);
+            assert_eq!(kept[0]["s"], 20e-12);
+        }
+        assert!(slowest(&[], &[("d", &["s"])]).is_err());
+        assert!(slowest(&[state(1.0, 1.0)], &[("x", &[])]).is_err());
+    }
+
+    #[test]
+    fn a_narrow_pulse_turns_into_a_triangle_of_the_same_slope() {
+        let text = pulse_expr("3n", "offset", "slew_c", 0.0, 1.08);
+        assert!(text.contains("min((slew_c/0.6),offset)"), "{text}");
+        assert!(text.starts_with("0 0e0 '3n-(slew_c/0.6)/2' 0e0"), "{text}");
+    }
+}

@@ -1,0 +1,34 @@
+use nejit::cells::{self, bench::Bench};
+use nejit::corner::Corner;
+use nejit::kit::Kit;
+use nejit::pool::{Pool, PoolConfig};
+use std::path::Path;
+use std::time::Duration;
+
+fn states(cell: &str) -> Vec<(String, Vec<String>, Vec<String>)> {
+    let kit = Kit::from_env().expect("kit");
+    let build = tempfile::tempdir().expect("build folder");
+    let pool = Pool::new(PoolConfig::new(build.path(), 2, Duration::from_secs(300))).expect("pool");
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let corner = Corner::load(&root.join("corners/ss_125C_1v08.toml"), &kit).expect("corner");
+    let bench = Bench::new(&kit, &corner, &pool, root, cell, cells::inputs(cell).unwrap()).expect("bench");
+    let plan = cells::plan(&bench).expect("plan");
+    plan.side_states.clone()
+}
+
+// the pre-run drops the states in which the output never moves, instead of
+// letting their measures fail
+#[test]
+fn a_closed_clock_gate_is_not_a_side_state() {
+    let found = states("sg13g2_lgcp_1");
+    assert_eq!(found, vec![("CLK to GCLK".to_string(), vec!["GATE=1".to_string()], vec!["GATE=0".to_string()])]);
+}
+
+#[test]
+fn a_held_reset_is_not_a_side_state_of_the_clock_arc() {
+    let found = states("sg13g2_dfrbp_1");
+    assert_eq!(found[0], ("CLK to Q, Q_N".to_string(), vec!["RESET_B=1".to_string()], vec!["RESET_B=0".to_string()]));
+    // the clear arc switches from every clock and data state
+    assert_eq!(found[1].1.len(), 4);
+    assert!(found[1].2.is_empty());
+}

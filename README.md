@@ -1,0 +1,62 @@
+# Nejit
+
+Nejit re-characterises cells of the IHP SG13G2 standard-cell library for automotive clock paths, at junction temperatures and drooped supplies that the kit's shipped corners do not cover. It fills SPICE deck templates, runs ngspice 45 on the kit's PSP models and the kit's own cell netlists, and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs, and a failed run is an error, never a default value.
+
+The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcell_typ_1p20V_25C.lib` (1.2 V, so 1.08 V) with the `mos_ss` models:
+
+| corner | temperature | state |
+|---|---|---|
+| ss_125C_1v08 | 125 C | sg13g2_dfrbp_1 and sg13g2_lgcp_1 written and signed off |
+| ss_m40C_1v08 | -40 C | not characterised yet |
+| ss_150C_1v08 | 150 C | not characterised yet; every output of this corner states that the models are extrapolated above 125 C |
+
+What is not built or not met yet stands in `signoff/pending`, which CI prints.
+
+## Set-up
+
+Both commands assume a fresh machine of the project's kind, with ngspice, OpenSTA (`sta`), Yosys, the kit in `$PDK_ROOT` (default `/opt/pdk`) and Rust under `/root/.cargo`.
+
+Main job, on the default corners (`corners/`) and cells (`cells/first.list`), writing `lib/CORNER/CELL.lib`:
+
+    cargo run --release -- run
+
+Tests:
+
+    cargo test --release
+
+`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. `signoff run signoff/stdcells.toml` simulates the written Liberty again and compares it with the kit's tables; only its last line `SIGNOFF PASS` is signed off. `signoff/stdcells.limits.toml` is locked and comes from the shared lock, and `signoff/pending` may only narrow the locked rows.
+
+## Commands
+
+| command | does |
+|---|---|
+| `nejit characterise --corner corners/C.toml --cells LIST --out DIR` | characterises the cells of LIST at one corner into DIR/C/ |
+| `nejit run` | every cell of `cells/first.list` at every corner of `corners/` |
+| `nejit check unseen --corner C --lib DIR` | delay, slew and constraint tables at fixed-seed points off the grid against fresh runs, 5 % or 2 ps |
+| `nejit check paths --corner C --lib DIR` | OpenSTA arrivals on `tests/cases/paths/path.v` against one ngspice run of the same netlist, 10 % |
+| `nejit check mapping --corner C --lib DIR` | Yosys maps `tests/cases/mapping/design.sv` onto the corner's files, counted by cell type |
+
+`-j N` sets the number of ngspice processes (default: the cores), and `--build DIR` the folder of run folders and the cache (default `build/`).
+
+## Method
+
+A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several table points in one process, each point an `alter` of the sources and loads, a transient, its `meas` lines and `echo` lines, and `destroy all`. A constraint deck runs one table's bracketed searches in one `.control` block: the bracket starts at the neighbouring point's limit, is proved by a passing and a failing run, and is halved to 1 ps. Every deck loads the sections that sign-off loads for the corner (`cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's MOS section, the typical resistor, capacitor and HBT sections, `cornerDIO.lib` at the corner's process) and uses `method=gear reltol=1e-4 trtol=0.15`. The tighter `trtol` was measured as needed: a 30 ps output edge behind a 1.26 ns input ramp came out 33 % slow at the default.
+
+| quantity | measurement |
+|---|---|
+| delay, slew | 50 % to 50 %, 20 % to 80 %, straight input ramp whose 20 % to 80 % time is the index slew, both outputs of a flip-flop loaded alike |
+| side states | a pre-run at one point finds the states that switch the output, and each table point keeps the slowest of them |
+| setup, hold, recovery | limit where the clock-to-output delay is 5 % over its relaxed value or the value is lost |
+| removal, clock-gate enable | the output must stay below 10 % of the supply where it must stay off, and reach 90 % where it must pass |
+| minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
+| pin capacitance | input source charge over the swing, rise and fall apart, at the 0.0966 ns slew |
+| internal power | supply energy per event less leakage and the load's CV² |
+| leakage | power from all sources 2 µs after the state is set, per state |
+
+Refinement simulates the centre of every grid cell and splits both axes of a cell whose centre lies more than 2.5 % or 1 ps from the bilinear estimate, for at most four rounds or 25 points an axis. A cell whose tables still miss is left out of the written library and listed with its error.
+
+The pool runs one ngspice process per worker, each in its own run folder with the kit's `.spiceinit`, and keeps a result under the SHA-256 of the deck text, every file it loads (followed through nested includes), the `.spiceinit`, the OSDI binaries, `PDK_ROOT` and the ngspice version. Only a run that exited cleanly, printed no warning or unknown line and gave every expected value is kept.
