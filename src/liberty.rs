@@ -226,7 +226,7 @@ fn cell_pins(cell: &str) -> Result<(Vec<PinSpec>, Vec<&'static str>)> {
             vec![
                 PinSpec { name: "CLK", output: false, extra: &["clock : true;"] },
                 PinSpec { name: "D", output: false, extra: &["nextstate_type : data;"] },
-                PinSpec { name: "RESET_B", output: false, extra: &["nextstate_type : clear;"] },
+                PinSpec { name: "RESET_B", output: false, extra: &[] },
                 PinSpec { name: "Q", output: true, extra: &["function : \"IQ\";"] },
                 PinSpec { name: "Q_N", output: true, extra: &["function : \"IQN\";"] },
             ],
@@ -336,6 +336,19 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Resu
     out.push_str(&body);
     let _ = writeln!(out, "}}");
     Ok(out)
+}
+
+/// The table `name` of the timing group of `pin` from `related`.
+pub fn find_table<'a>(cell: &'a Group, pin: &str, related: &str, timing_type: Option<&str>, name: &'a str) -> Result<&'a Group> {
+    let pin_group = cell
+        .children("pin")
+        .find(|p| p.args.first().map(String::as_str) == Some(pin))
+        .ok_or_else(|| anyhow!("pin {pin} is missing"))?;
+    let timing = pin_group
+        .children("timing")
+        .find(|t| t.attribute("related_pin") == Some(related) && t.attribute("timing_type") == timing_type)
+        .ok_or_else(|| anyhow!("timing of {pin} from {related} ({}) is missing", timing_type.unwrap_or("combinational")))?;
+    timing.children(name).next().ok_or_else(|| anyhow!("{name} of {pin} from {related} is missing"))
 }
 
 /// A Liberty group as read back: `name (args) { ... }`.

@@ -35,6 +35,10 @@ enum Command {
         /// keep the starting grids, without refinement
         #[arg(long)]
         no_refine: bool,
+        /// simulate afresh exactly the index points of the libraries in this
+        /// folder (DIR/CORNER/CELL.lib), without refinement
+        #[arg(long)]
+        index_from: Option<PathBuf>,
     },
     /// every cell of a list at every corner file of a folder
     Run {
@@ -57,7 +61,7 @@ fn pool(build: &Path, jobs: Option<usize>) -> Result<Pool> {
     Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))
 }
 
-fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, out: &Path, refine: bool) -> Result<bool> {
+fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, out: &Path, refine: bool, index_from: Option<&Path>) -> Result<bool> {
     let corner = Corner::load(corner_file, kit)?;
     let subcircuits = kit.subcircuits()?;
     let cells = read_cell_list(cell_list, &cells::KNOWN, &subcircuits)?;
@@ -66,11 +70,31 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
     let mut all_pass = true;
     for cell in cells {
         let started = Instant::now();
+        let cpu_before = pool.stats().cpu_seconds;
         let inputs = cells::inputs(&cell)?;
         let bench = Bench::new(kit, &corner, pool, Path::new("."), &cell, inputs)?;
-        let result = cells::characterise(&bench, refine).with_context(|| format!("characterising {cell} at {}", corner.name))?;
+        let committed = match index_from {
+            Some(folder) => {
+                let path = folder.join(&corner.name).join(format!("{cell}.lib"));
+                let text = std::fs::read_to_string(&path).with_context(|| format!("{} is missing", path.display()))?;
+                Some(liberty::read(&text).with_context(|| format!("reading {}", path.display()))?)
+            }
+            None => None,
+        };
+        let committed_cell = match &committed {
+            Some(library) => Some(
+                library
+                    .children("cell")
+                    .find(|c| c.args.first() == Some(&cell))
+                    .with_context(|| format!("{cell} is not in its library under {}", index_from.unwrap_or(Path::new("")).display()))?,
+            ),
+            None => None,
+        };
+        let refine = refine && committed_cell.is_none();
+        let result = cells::characterise(&bench, refine, committed_cell).with_context(|| format!("characterising {cell} at {}", corner.name))?;
         let seconds = started.elapsed().as_secs_f64();
-        println!("{cell} {}: {} points in {seconds:.0} s", corner.name, result.simulated);
+        let cpu = pool.stats().cpu_seconds - cpu_before;
+        println!("{cell} {}: {} points in {seconds:.0} s, {cpu:.0} s of ngspice CPU", corner.name, result.simulated);
         for (arc, kept, dropped) in &result.side_states {
             println!("  side states of {arc}: kept {}, not switching {}", kept.join(", "), if dropped.is_empty() { "none".into() } else { dropped.join(", ") });
         }
@@ -107,9 +131,9 @@ fn main() -> Result<()> {
     let cli = Cli::parse();
     let kit = Kit::from_env()?;
     match cli.command {
-        Command::Characterise { corner, cells, out, no_refine } => {
+        Command::Characterise { corner, cells, out, no_refine, index_from } => {
             let pool = pool(&cli.build, cli.jobs)?;
-            if !characterise(&kit, &pool, &corner, &cells, &out, !no_refine)? {
+            if !characterise(&kit, &pool, &corner, &cells, &out, !no_refine, index_from.as_deref())? {
                 bail!("a cell missed its tables and was left out");
             }
         }
@@ -123,7 +147,7 @@ fn main() -> Result<()> {
             files.sort();
             let mut pass = true;
             for file in files {
-                pass &= characterise(&kit, &pool, &file, &cells, &out, true)?;
+                pass &= characterise(&kit, &pool, &file, &cells, &out, true, None)?;
             }
             if !pass {
                 bail!("a cell missed its tables and was left out");

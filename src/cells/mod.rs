@@ -249,7 +249,7 @@ pub fn constraint_values(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f
     Ok(out)
 }
 
-fn constraint_table(bench: &Bench, spec: &ConstraintSpec, refine: bool) -> Result<(TableKind, Refined)> {
+fn constraint_table(bench: &Bench, spec: &ConstraintSpec, axes: &Axes, refine: bool) -> Result<(TableKind, Refined)> {
     let evaluate = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
         Ok(constraint_values(bench, spec, points)?
             .into_iter()
@@ -257,10 +257,10 @@ fn constraint_table(bench: &Bench, spec: &ConstraintSpec, refine: bool) -> Resul
             .collect())
     };
     if spec.two_axes {
-        let refined = grid::refine(&["limit"], &grid::CONSTRAINT_SLEWS, &grid::CONSTRAINT_SLEWS, refine, evaluate)?;
+        let refined = grid::refine(&["limit"], &axes.0, &axes.1, refine, evaluate)?;
         Ok((TableKind::Constraint(refined.tables["limit"].clone()), refined))
     } else {
-        let (axis, limits, misses, simulated) = grid::refine_1d(&grid::CONSTRAINT_SLEWS, refine, |slews| {
+        let (axis, limits, misses, simulated) = grid::refine_1d(&axes.0, refine, |slews| {
             let points: Vec<(f64, f64)> = slews.iter().map(|s| (*s, 0.0)).collect();
             constraint_values(bench, spec, &points)
         })?;
@@ -285,8 +285,42 @@ pub fn inputs(cell: &str) -> Result<&'static [&'static str]> {
     }
 }
 
-pub fn characterise(bench: &Bench, refine: bool) -> Result<CellResult> {
+/// Index vectors of a table, in s and F.
+pub type Axes = (Vec<f64>, Vec<f64>);
+
+/// The grids a characterisation starts from: the starting grids, or the
+/// index vectors of a library written before, so that it can be rebuilt
+/// point for point without refinement.
+pub fn start_axes(plan: &Plan, committed: Option<&crate::liberty::Group>) -> Result<(Vec<Axes>, Vec<Axes>)> {
+    let Some(cell) = committed else {
+        let delays = plan.delays.iter().map(|_| (grid::SLEWS.to_vec(), grid::LOADS.to_vec())).collect();
+        let constraints = plan
+            .constraints
+            .iter()
+            .map(|spec| (grid::CONSTRAINT_SLEWS.to_vec(), if spec.two_axes { grid::CONSTRAINT_SLEWS.to_vec() } else { vec![] }))
+            .collect();
+        return Ok((delays, constraints));
+    };
+    let scaled = |values: &[f64], unit: f64| values.iter().map(|v| v * unit).collect::<Vec<f64>>();
+    let mut delays = Vec::new();
+    for source in &plan.delays {
+        let group = source.groups.first().ok_or_else(|| anyhow!("{} has no tables", source.label))?;
+        let (name, _) = group.tables.first().ok_or_else(|| anyhow!("{} has no tables", source.label))?;
+        let table = crate::liberty::find_table(cell, group.pin, group.related, group.timing_type, name)?.table()?;
+        delays.push((scaled(&table.index_1, 1e-9), scaled(&table.index_2, 1e-12)));
+    }
+    let mut constraints = Vec::new();
+    for spec in &plan.constraints {
+        let table = crate::liberty::find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.table)?.table()?;
+        let second = if spec.two_axes { scaled(&table.index_2, 1e-9) } else { vec![] };
+        constraints.push((scaled(&table.index_1, 1e-9), second));
+    }
+    Ok((delays, constraints))
+}
+
+pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liberty::Group>) -> Result<CellResult> {
     let plan = plan(bench)?;
+    let (delay_axes, constraint_axes) = start_axes(&plan, committed)?;
     let mut result = CellResult { name: bench.cell.clone(), side_states: plan.side_states.clone(), ..Default::default() };
 
     // every table family and constraint in a thread of its own, all sharing the pool
@@ -294,9 +328,11 @@ pub fn characterise(bench: &Bench, refine: bool) -> Result<CellResult> {
         let delays: Vec<_> = plan
             .delays
             .iter()
-            .map(|source| scope.spawn(move || grid::refine(&source.gated, &grid::SLEWS, &grid::LOADS, refine, &source.evaluate)))
+            .zip(&delay_axes)
+            .map(|(source, axes)| scope.spawn(move || grid::refine(&source.gated, &axes.0, &axes.1, refine, &source.evaluate)))
             .collect();
-        let constraints: Vec<_> = plan.constraints.iter().map(|spec| scope.spawn(move || constraint_table(bench, spec, refine))).collect();
+        let constraints: Vec<_> =
+            plan.constraints.iter().zip(&constraint_axes).map(|(spec, axes)| scope.spawn(move || constraint_table(bench, spec, axes, refine))).collect();
         let join = |h: std::thread::ScopedJoinHandle<'_, _>| h.join().unwrap_or_else(|_| Err(anyhow!("characterisation thread panicked")));
         (delays.into_iter().map(join).collect::<Vec<Result<Refined>>>(), constraints.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("search thread panicked")))).collect::<Vec<Result<(TableKind, Refined)>>>())
     });

@@ -2,7 +2,7 @@ use crate::cells::bench::Bench;
 use crate::cells::{self, constraint_values, grid::Values, ConstraintSpec};
 use crate::corner::Corner;
 use crate::kit::{read_cell_list, Kit};
-use crate::liberty::{self, Group};
+use crate::liberty::{self, find_table, Group};
 use crate::pool::{Pool, PoolConfig};
 use crate::table::Table;
 use anyhow::{anyhow, bail, Context, Result};
@@ -63,18 +63,6 @@ pub fn points(name: &str, index_1: &[f64], index_2: Option<&[f64]>, count: usize
             (x1, x2)
         })
         .collect()
-}
-
-fn find_table<'a>(cell: &'a Group, pin: &str, related: &str, timing_type: Option<&str>, name: &'a str) -> Result<&'a Group> {
-    let pin_group = cell
-        .children("pin")
-        .find(|p| p.args.first().map(String::as_str) == Some(pin))
-        .ok_or_else(|| anyhow!("pin {pin} is missing"))?;
-    let timing = pin_group
-        .children("timing")
-        .find(|t| t.attribute("related_pin") == Some(related) && t.attribute("timing_type") == timing_type)
-        .ok_or_else(|| anyhow!("timing of {pin} from {related} ({}) is missing", timing_type.unwrap_or("combinational")))?;
-    timing.children(name).next().ok_or_else(|| anyhow!("{name} of {pin} from {related} is missing"))
 }
 
 /// Liberty units back to seconds and farads.
