@@ -39,6 +39,9 @@ enum Command {
         /// folder (DIR/CORNER/CELL.lib), without refinement
         #[arg(long)]
         index_from: Option<PathBuf>,
+        /// short report of what was run and written
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// every cell of a list at every corner file of a folder
     Run {
@@ -61,8 +64,25 @@ fn pool(build: &Path, jobs: Option<usize>) -> Result<Pool> {
     Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))
 }
 
-fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, out: &Path, refine: bool, index_from: Option<&Path>) -> Result<bool> {
+/// Prints a line and keeps it for the report.
+macro_rules! say {
+    ($log:expr, $($arg:tt)*) => {{
+        let line = format!($($arg)*);
+        println!("{line}");
+        $log.push_str(&line);
+        $log.push('\n');
+    }};
+}
+
+fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, out: &Path, refine: bool, index_from: Option<&Path>, report: Option<&Path>) -> Result<bool> {
+    let mut log = String::new();
+    let command: Vec<String> = std::env::args().collect();
+    say!(log, "# made by: nejit {}", command[1..].join(" "));
     let corner = Corner::load(corner_file, kit)?;
+    say!(log, "# corner {} ({} V, {} C), model sections {}", corner.name, corner.vdd, corner.temperature, corner.sections());
+    if let Some(caveat) = corner.caveat() {
+        say!(log, "# {caveat}");
+    }
     let subcircuits = kit.subcircuits()?;
     let cells = read_cell_list(cell_list, &cells::KNOWN, &subcircuits)?;
     let folder = out.join(&corner.name);
@@ -94,20 +114,20 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         let result = cells::characterise(&bench, refine, committed_cell).with_context(|| format!("characterising {cell} at {}", corner.name))?;
         let seconds = started.elapsed().as_secs_f64();
         let cpu = pool.stats().cpu_seconds - cpu_before;
-        println!("{cell} {}: {} points in {seconds:.0} s, {cpu:.0} s of ngspice CPU", corner.name, result.simulated);
+        say!(log, "{cell} {}: {} points in {seconds:.0} s, {cpu:.0} s of ngspice CPU", corner.name, result.simulated);
         for (arc, kept, dropped) in &result.side_states {
-            println!("  side states of {arc}: kept {}, not switching {}", kept.join(", "), if dropped.is_empty() { "none".into() } else { dropped.join(", ") });
+            say!(log, "  side states of {arc}: kept {}, not switching {}", kept.join(", "), if dropped.is_empty() { "none".into() } else { dropped.join(", ") });
         }
         let path = folder.join(format!("{cell}.lib"));
         if result.misses.is_empty() {
             let text = liberty::write_cell_library(kit, &corner, &result)?;
             std::fs::write(&path, text)?;
-            println!("  wrote {}", path.display());
+            say!(log, "  wrote {}", path.display());
         } else {
             all_pass = false;
             let _ = std::fs::remove_file(&path);
             for miss in &result.misses {
-                println!(
+                say!(log, 
                     "  miss {cell} {} {}: centre at slew {:.4} ns, {:.4} is {:+.2} % from the table",
                     corner.name,
                     miss.table,
@@ -116,14 +136,20 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
                     miss.error_pct()
                 );
             }
-            println!("  {cell} left out of {}", folder.display());
+            say!(log, "  {cell} left out of {}", folder.display());
         }
     }
     let stats = pool.stats();
-    println!(
+    say!(log, 
         "ngspice: {} ran, {} cached, {} merged, {} failed, {:.1} CPU s",
         stats.ran, stats.cached, stats.merged, stats.failed, stats.cpu_seconds
     );
+    if let Some(path) = report {
+        if let Some(parent) = path.parent() {
+            std::fs::create_dir_all(parent)?;
+        }
+        std::fs::write(path, &log)?;
+    }
     Ok(all_pass)
 }
 
@@ -131,9 +157,9 @@ fn main() -> Result<()> {
     let cli = Cli::parse();
     let kit = Kit::from_env()?;
     match cli.command {
-        Command::Characterise { corner, cells, out, no_refine, index_from } => {
+        Command::Characterise { corner, cells, out, no_refine, index_from, report } => {
             let pool = pool(&cli.build, cli.jobs)?;
-            if !characterise(&kit, &pool, &corner, &cells, &out, !no_refine, index_from.as_deref())? {
+            if !characterise(&kit, &pool, &corner, &cells, &out, !no_refine, index_from.as_deref(), report.as_deref())? {
                 bail!("a cell missed its tables and was left out");
             }
         }
@@ -147,7 +173,9 @@ fn main() -> Result<()> {
             files.sort();
             let mut pass = true;
             for file in files {
-                pass &= characterise(&kit, &pool, &file, &cells, &out, true, None)?;
+                let name = file.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+                let report = PathBuf::from("reports").join(format!("characterise_{name}.txt"));
+                pass &= characterise(&kit, &pool, &file, &cells, &out, true, None, Some(&report))?;
             }
             if !pass {
                 bail!("a cell missed its tables and was left out");

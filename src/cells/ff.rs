@@ -336,60 +336,40 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     ]
 }
 
+fn released(vdd: f64) -> Wave {
+    Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd)
+}
+
 /// Pin capacitance and the energy of inputs that do not switch the outputs.
 pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
-    let vdd = bench.corner.vdd;
-    let load = LOADS[0];
-    // pin, its waves with the edges at `rise` and `fall`, the when of its power
-    let point = |pin: &str, slew: f64| -> (Point, f64, f64) {
-        let ramp = ramp_time(slew);
-        let rise = 1.0e-9 + ramp / 2.0;
-        let fall = rise + ramp + 1.0e-9;
-        let tstop = fall + ramp / 2.0 + 1.0e-9;
-        let toggled = Wave::new(0.0).edge(rise, slew, vdd).edge(fall, slew, 0.0);
-        let waves = match pin {
-            // D = Q = 0 while the clock runs
-            "clk" => vec![("clk".to_string(), toggled), held("d", 0.0), ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd))],
-            // master open, slave holding Q = 0
-            "d" => vec![held("clk", 0.0), ("d".to_string(), toggled), ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd))],
-            // Q already 0, clock low, D low
-            _ => vec![held("clk", 0.0), held("d", 0.0), ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd).edge(rise, slew, 0.0).edge(fall, slew, vdd))],
-        };
-        let (up, down) = if pin == "reset_b" { ("down", "up") } else { ("up", "down") };
-        let measures = vec![
-            Measure::PinCharge { name: format!("{up}_charge"), pin: pin.into(), from: rise - ramp / 2.0 - 10e-12, to: fall - ramp / 2.0 - 10e-12 },
-            Measure::PinCharge { name: format!("{down}_charge"), pin: pin.into(), from: fall - ramp / 2.0 - 10e-12, to: tstop },
-            Measure::Charge { name: format!("{up}_supply"), from: rise - ramp / 2.0 - 10e-12, to: fall - ramp / 2.0 - 10e-12 },
-            Measure::Charge { name: format!("{down}_supply"), from: fall - ramp / 2.0 - 10e-12, to: tstop },
-            Measure::Charge { name: "quiet".into(), from: 0.6e-9, to: 0.9e-9 },
-        ];
-        (Point { waves, loads: loads(load), tstop, tmax: step_for(slew), measures }, fall - rise, tstop - fall)
-    };
-    for (pin, name, when) in [
-        ("clk", "CLK", "(!D * RESET_B * !Q * Q_N)"),
-        ("d", "D", "(!CLK * RESET_B * !Q * Q_N)"),
-        ("reset_b", "RESET_B", "(!CLK * !D * !Q * Q_N)"),
-    ] {
-        let built: Vec<(Point, f64, f64)> = SLEWS.iter().map(|s| point(pin, *s)).collect();
-        let points: Vec<Point> = built.iter().map(|b| b.0.clone()).collect();
-        let values = bench.sweep(&format!("pin {name}"), &points, points.len())?;
-        let mut rise_energy = Vec::new();
-        let mut fall_energy = Vec::new();
-        for (value, (_, up_time, down_time)) in values.iter().zip(&built) {
-            let leak = -value["quiet"] / 0.3e-9;
-            rise_energy.push(vdd * (-value["up_supply"] - leak * up_time));
-            fall_energy.push(vdd * (-value["down_supply"] - leak * down_time));
-        }
-        // charge over swing at the second index slew, where pin loads are usually quoted
-        let at = &values[1];
-        result.capacitance.insert(name.into(), PinCap { rise: -at["up_charge"] / vdd, fall: at["down_charge"] / vdd });
-        result.power.push(PowerGroup {
-            pin: name.into(),
-            related: None,
-            when: Some(when.into()),
-            rise: TableKind::Slew1(SLEWS.to_vec(), rise_energy),
-            fall: TableKind::Slew1(SLEWS.to_vec(), fall_energy),
-        });
+    let inputs = [
+        // D = Q = 0 while the clock runs
+        QuietInput {
+            pin: "clk",
+            name: "CLK",
+            when: "(!D * RESET_B * !Q * Q_N)",
+            rests_high: false,
+            setup: |vdd| (Wave::new(0.0), vec![held("d", 0.0), ("reset_b".into(), released(vdd))]),
+        },
+        // master open, slave holding Q = 0
+        QuietInput {
+            pin: "d",
+            name: "D",
+            when: "(!CLK * RESET_B * !Q * Q_N)",
+            rests_high: false,
+            setup: |vdd| (Wave::new(0.0), vec![held("clk", 0.0), ("reset_b".into(), released(vdd))]),
+        },
+        // Q already 0, clock and D low
+        QuietInput {
+            pin: "reset_b",
+            name: "RESET_B",
+            when: "(!CLK * !D * !Q * Q_N)",
+            rests_high: true,
+            setup: |vdd| (released(vdd), vec![held("clk", 0.0), held("d", 0.0)]),
+        },
+    ];
+    for input in &inputs {
+        quiet_input(bench, result, input, &loads(LOADS[0]))?;
     }
     Ok(())
 }
@@ -423,36 +403,21 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
             if d != q {
                 data = data.edge(1.5e-9, SETUP_SLEW, level(*d));
             }
-            let mut reset = Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd);
+            let mut reset = released(vdd);
             if !reset_b {
                 reset = reset.edge(2.0e-9, SETUP_SLEW, 0.0);
             }
-            let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: LEAK_FROM, to: LEAK_TO }];
-            for pin in INPUTS {
-                measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.into(), from: LEAK_FROM, to: LEAK_TO });
-            }
-            measures.push(Measure::Value { name: "q_level".into(), pin: "q".into(), at: LEAK_TO });
-            Point {
-                waves: vec![("clk".into(), clock), ("d".into(), data), ("reset_b".into(), reset)],
-                loads: loads(LOADS[0]),
-                tstop: LEAK_TO,
-                tmax: 10e-9,
-                measures,
-            }
+            leakage_point(vec![("clk".into(), clock), ("d".into(), data), ("reset_b".into(), reset)], &INPUTS, "q", loads(LOADS[0]))
         })
         .collect();
     let values = bench.sweep("leakage", &points, points.len())?;
     for ((clk, d, reset_b, q), value) in states.iter().zip(values) {
-        if (value["q_level"] > vdd / 2.0) != *q {
+        if (value["output_level"] > vdd / 2.0) != *q {
             anyhow::bail!("leakage state of {}: Q did not reach {}", bench.cell, *q as u8);
         }
-        let mut power = -vdd * value["vdd_charge"];
-        for (pin, on) in [("clk", clk), ("d", d), ("reset_b", reset_b)] {
-            power -= level(*on) * value[&format!("{pin}_charge")];
-        }
-        let bit = |name: &str, on: bool| if on { name.to_string() } else { format!("!{name}") };
-        let when = [bit("CLK", *clk), bit("D", *d), bit("RESET_B", *reset_b), bit("Q", *q), bit("Q_N", !q)].join("&");
-        result.leakage.push((when, power / (LEAK_TO - LEAK_FROM)));
+        let power = static_power(&value, vdd, &[("clk", *clk), ("d", *d), ("reset_b", *reset_b)]);
+        let when = state_when(&[("CLK", *clk), ("D", *d), ("RESET_B", *reset_b), ("Q", *q), ("Q_N", !q)]);
+        result.leakage.push((when, power));
     }
     Ok(())
 }

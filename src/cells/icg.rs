@@ -180,55 +180,14 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     ]
 }
 
+/// Pin capacitance and the energy of inputs that leave GCLK low.
 pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
-    let vdd = bench.corner.vdd;
-    for (pin, name, when) in [("clk", "CLK", "!GATE"), ("gate", "GATE", "!CLK")] {
-        let mut windows = Vec::new();
-        let points: Vec<Point> = SLEWS
-            .iter()
-            .map(|slew| {
-                let ramp = ramp_time(*slew);
-                let rise = 1.0e-9 + ramp / 2.0;
-                let fall = rise + ramp + 1.0e-9;
-                let tstop = fall + ramp / 2.0 + 1.0e-9;
-                windows.push((fall - rise, tstop - fall));
-                let toggled = Wave::new(0.0).edge(rise, *slew, vdd).edge(fall, *slew, 0.0);
-                // the other input holds GCLK low
-                let waves = if pin == "clk" { vec![("clk".to_string(), toggled), held("gate", 0.0)] } else { vec![held("clk", 0.0), ("gate".to_string(), toggled)] };
-                let start = rise - ramp / 2.0 - 10e-12;
-                let middle = fall - ramp / 2.0 - 10e-12;
-                Point {
-                    waves,
-                    loads: loads(LOADS[0]),
-                    tstop,
-                    tmax: step_for(*slew),
-                    measures: vec![
-                        Measure::PinCharge { name: "up_charge".into(), pin: pin.into(), from: start, to: middle },
-                        Measure::PinCharge { name: "down_charge".into(), pin: pin.into(), from: middle, to: tstop },
-                        Measure::Charge { name: "up_supply".into(), from: start, to: middle },
-                        Measure::Charge { name: "down_supply".into(), from: middle, to: tstop },
-                        Measure::Charge { name: "quiet".into(), from: 0.6e-9, to: 0.9e-9 },
-                    ],
-                }
-            })
-            .collect();
-        let values = bench.sweep(&format!("pin {name}"), &points, points.len())?;
-        let mut rise_energy = Vec::new();
-        let mut fall_energy = Vec::new();
-        for (value, (up_time, down_time)) in values.iter().zip(&windows) {
-            let leak = -value["quiet"] / 0.3e-9;
-            rise_energy.push(vdd * (-value["up_supply"] - leak * up_time));
-            fall_energy.push(vdd * (-value["down_supply"] - leak * down_time));
-        }
-        let at = &values[1];
-        result.capacitance.insert(name.into(), PinCap { rise: -at["up_charge"] / vdd, fall: at["down_charge"] / vdd });
-        result.power.push(PowerGroup {
-            pin: name.into(),
-            related: None,
-            when: Some(when.into()),
-            rise: TableKind::Slew1(SLEWS.to_vec(), rise_energy),
-            fall: TableKind::Slew1(SLEWS.to_vec(), fall_energy),
-        });
+    let inputs = [
+        QuietInput { pin: "clk", name: "CLK", when: "!GATE", rests_high: false, setup: |_| (Wave::new(0.0), vec![held("gate", 0.0)]) },
+        QuietInput { pin: "gate", name: "GATE", when: "!CLK", rests_high: false, setup: |_| (Wave::new(0.0), vec![held("clk", 0.0)]) },
+    ];
+    for input in &inputs {
+        quiet_input(bench, result, input, &loads(LOADS[0]))?;
     }
     Ok(())
 }
@@ -244,34 +203,17 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
             if *clk {
                 clock = clock.edge(1.5e-9, SETUP_SLEW, vdd);
             }
-            let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: LEAK_FROM, to: LEAK_TO }];
-            for pin in INPUTS {
-                measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.into(), from: LEAK_FROM, to: LEAK_TO });
-            }
-            measures.push(Measure::Value { name: "gclk_level".into(), pin: "gclk".into(), at: LEAK_TO });
-            Point {
-                waves: vec![("clk".into(), clock), held("gate", level(*gate))],
-                loads: loads(LOADS[0]),
-                tstop: LEAK_TO,
-                tmax: 10e-9,
-                measures,
-            }
+            leakage_point(vec![("clk".into(), clock), held("gate", level(*gate))], &INPUTS, "gclk", loads(LOADS[0]))
         })
         .collect();
     let values = bench.sweep("leakage", &points, points.len())?;
     for ((clk, gate), value) in states.iter().zip(values) {
         let gclk = clk & gate;
-        if (value["gclk_level"] > vdd / 2.0) != gclk {
+        if (value["output_level"] > vdd / 2.0) != gclk {
             bail!("leakage state of {}: GCLK did not reach {}", bench.cell, gclk as u8);
         }
-        let mut power = -vdd * value["vdd_charge"];
-        for (pin, on) in [("clk", clk), ("gate", gate)] {
-            power -= level(*on) * value[&format!("{pin}_charge")];
-        }
-        let bit = |name: &str, on: bool| if on { name.to_string() } else { format!("!{name}") };
-        let when = [bit("CLK", *clk), bit("GATE", *gate), bit("GCLK", gclk)].join("&");
-        result.leakage.push((when, power / (LEAK_TO - LEAK_FROM)));
+        let power = static_power(&value, vdd, &[("clk", *clk), ("gate", *gate)]);
+        result.leakage.push((state_when(&[("CLK", *clk), ("GATE", *gate), ("GCLK", gclk)]), power));
     }
     Ok(())
 }
-

@@ -412,6 +412,98 @@ pub fn split_states<S>(label: &str, states: &[S], switching: &[bool], name: impl
     (label.to_string(), kept, dropped)
 }
 
+/// An input that toggles while the other inputs hold a state in which no
+/// output moves, with the pin's idle history before the toggle.
+pub struct QuietInput {
+    pub pin: &'static str,
+    pub name: &'static str,
+    pub when: &'static str,
+    /// the pin rests high and pulses low
+    pub rests_high: bool,
+    /// the pin's wave before the toggle, and the other inputs
+    pub setup: fn(f64) -> (Wave, Vec<(String, Wave)>),
+}
+
+/// Pin capacitance (charge over swing at the second index slew) and the
+/// energy of an input that moves no output, over the slew index.
+pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, loads: &[(String, f64)]) -> Result<()> {
+    let vdd = bench.corner.vdd;
+    let mut windows = Vec::new();
+    let mut points = Vec::new();
+    for slew in grid::SLEWS {
+        let ramp = ramp_time(slew);
+        let first = 1.0e-9 + ramp / 2.0;
+        let second = first + ramp + 1.0e-9;
+        let tstop = second + ramp / 2.0 + 1.0e-9;
+        let (wave, mut others) = (input.setup)(vdd);
+        let (away, back) = if input.rests_high { (0.0, vdd) } else { (vdd, 0.0) };
+        others.push((input.pin.to_string(), wave.edge(first, slew, away).edge(second, slew, back)));
+        let start = first - ramp / 2.0 - 10e-12;
+        let middle = second - ramp / 2.0 - 10e-12;
+        windows.push((second - first, tstop - second));
+        points.push(Point {
+            waves: others,
+            loads: loads.to_vec(),
+            tstop,
+            tmax: step_for(slew),
+            measures: vec![
+                Measure::PinCharge { name: "first_charge".into(), pin: input.pin.into(), from: start, to: middle },
+                Measure::PinCharge { name: "second_charge".into(), pin: input.pin.into(), from: middle, to: tstop },
+                Measure::Charge { name: "first_supply".into(), from: start, to: middle },
+                Measure::Charge { name: "second_supply".into(), from: middle, to: tstop },
+                Measure::Charge { name: "quiet".into(), from: 0.6e-9, to: 0.9e-9 },
+            ],
+        });
+    }
+    let values = bench.sweep(&format!("pin {}", input.name), &points, points.len())?;
+    let mut first_energy = Vec::new();
+    let mut second_energy = Vec::new();
+    for (value, (first_time, second_time)) in values.iter().zip(&windows) {
+        let leak = -value["quiet"] / 0.3e-9;
+        first_energy.push(vdd * (-value["first_supply"] - leak * first_time));
+        second_energy.push(vdd * (-value["second_supply"] - leak * second_time));
+    }
+    // a rising input draws charge from its source, a falling one returns it
+    let at = &values[1];
+    let (rise_charge, fall_charge) = if input.rests_high { (at["second_charge"], at["first_charge"]) } else { (at["first_charge"], at["second_charge"]) };
+    result.capacitance.insert(input.name.into(), PinCap { rise: -rise_charge / vdd, fall: fall_charge / vdd });
+    let (rise, fall) = if input.rests_high { (second_energy, first_energy) } else { (first_energy, second_energy) };
+    result.power.push(PowerGroup {
+        pin: input.name.into(),
+        related: None,
+        when: Some(input.when.into()),
+        rise: TableKind::Slew1(grid::SLEWS.to_vec(), rise),
+        fall: TableKind::Slew1(grid::SLEWS.to_vec(), fall),
+    });
+    Ok(())
+}
+
+/// A state held for 2 us, with the measures of its static power.
+pub fn leakage_point(waves: Vec<(String, Wave)>, inputs: &[&str], output: &str, loads: Vec<(String, f64)>) -> Point {
+    let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: LEAK_FROM, to: LEAK_TO }];
+    for pin in inputs {
+        measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.to_string(), from: LEAK_FROM, to: LEAK_TO });
+    }
+    measures.push(Measure::Value { name: "output_level".into(), pin: output.into(), at: LEAK_TO });
+    Point { waves, loads, tstop: LEAK_TO, tmax: 10e-9, measures }
+}
+
+/// Power drawn from the supply and from every input held high, in W.
+pub fn static_power(value: &Values, vdd: f64, levels: &[(&str, bool)]) -> f64 {
+    let mut energy = -vdd * value["vdd_charge"];
+    for (pin, high) in levels {
+        if *high {
+            energy -= vdd * value[&format!("{pin}_charge")];
+        }
+    }
+    energy / (LEAK_TO - LEAK_FROM)
+}
+
+/// `A&!B&...` from pin levels.
+pub fn state_when(levels: &[(&str, bool)]) -> String {
+    levels.iter().map(|(name, high)| if *high { name.to_string() } else { format!("!{name}") }).collect::<Vec<_>>().join("&")
+}
+
 /// Waves for pins held at a level.
 pub fn held(pin: &str, level: f64) -> (String, Wave) {
     (pin.to_string(), Wave::new(level))
