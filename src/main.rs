@@ -42,6 +42,10 @@ enum Command {
         /// short report of what was run and written
         #[arg(long)]
         report: Option<PathBuf>,
+        /// with --index-from: simulate afresh only the corners and middle of
+        /// each table and keep the committed values elsewhere
+        #[arg(long, requires = "index_from")]
+        subset: bool,
     },
     /// every cell of a list at every corner file of a folder
     Run {
@@ -74,7 +78,15 @@ macro_rules! say {
     }};
 }
 
-fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, out: &Path, refine: bool, index_from: Option<&Path>, report: Option<&Path>) -> Result<bool> {
+struct Options<'a> {
+    refine: bool,
+    index_from: Option<&'a Path>,
+    subset: bool,
+    report: Option<&'a Path>,
+}
+
+fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, out: &Path, options: Options) -> Result<bool> {
+    let Options { refine, index_from, subset, report } = options;
     let mut log = String::new();
     let command: Vec<String> = std::env::args().collect();
     say!(log, "# made by: nejit {}", command[1..].join(" "));
@@ -111,7 +123,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
             None => None,
         };
         let refine = refine && committed_cell.is_none();
-        let result = cells::characterise(&bench, refine, committed_cell).with_context(|| format!("characterising {cell} at {}", corner.name))?;
+        let result = cells::characterise_with(&bench, refine, committed_cell, subset).with_context(|| format!("characterising {cell} at {}", corner.name))?;
         let seconds = started.elapsed().as_secs_f64();
         let cpu = pool.stats().cpu_seconds - cpu_before;
         say!(log, "{cell} {}: {} points in {seconds:.0} s, {cpu:.0} s of ngspice CPU", corner.name, result.simulated);
@@ -157,9 +169,10 @@ fn main() -> Result<()> {
     let cli = Cli::parse();
     let kit = Kit::from_env()?;
     match cli.command {
-        Command::Characterise { corner, cells, out, no_refine, index_from, report } => {
+        Command::Characterise { corner, cells, out, no_refine, index_from, report, subset } => {
             let pool = pool(&cli.build, cli.jobs)?;
-            if !characterise(&kit, &pool, &corner, &cells, &out, !no_refine, index_from.as_deref(), report.as_deref())? {
+            let options = Options { refine: !no_refine, index_from: index_from.as_deref(), subset, report: report.as_deref() };
+            if !characterise(&kit, &pool, &corner, &cells, &out, options)? {
                 bail!("a cell missed its tables and was left out");
             }
         }
@@ -175,7 +188,8 @@ fn main() -> Result<()> {
             for file in files {
                 let name = file.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
                 let report = PathBuf::from("reports").join(format!("characterise_{name}.txt"));
-                pass &= characterise(&kit, &pool, &file, &cells, &out, true, None, Some(&report))?;
+                let options = Options { refine: true, index_from: None, subset: false, report: Some(&report) };
+                pass &= characterise(&kit, &pool, &file, &cells, &out, options)?;
             }
             if !pass {
                 bail!("a cell missed its tables and was left out");

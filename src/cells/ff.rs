@@ -278,7 +278,7 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         0.2e-9,
     );
     // removal: RESET_B released `offset` after the clock edge, Q must stay low
-    let removal_peak = format!("meas tran peak max v(q) from=2.5n to=11.9n");
+    let removal_peak = "meas tran peak max v(q) from=2.5n to=11.9n".to_string();
     let removal = make(
         vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd))],
         vec![removal_peak.replace("peak", "reference")],

@@ -129,8 +129,8 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     let hold_rise = make(format!("vgate gate 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), closed_reference.clone(), closed_trial.clone(), -0.2e-9);
     let hold_fall = make(format!("vgate gate 0 pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)), open_reference.clone(), open_trial.clone(), -0.2e-9);
 
-    let pulse = |clock: String, reference: Vec<String>, trial: Vec<String>| Search {
-        sources: [clock, format!("vgate gate 0 {v}")].join("\n"),
+    let pulse = |clock: String, gate: String, reference: Vec<String>, trial: Vec<String>| Search {
+        sources: [clock, gate].join("\n"),
         params: vec![("slew_c".into(), 0.1e-9)],
         loads: loads(SEARCH_LOAD),
         tstop: "10n".into(),
@@ -154,7 +154,12 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
             num(RUNT * vdd)
         ),
     ];
-    let clock_high = pulse(format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", 0.0, vdd)), open_reference.clone(), high_trial);
+    let clock_high = pulse(
+        format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", 0.0, vdd)),
+        format!("vgate gate 0 {v}"),
+        open_reference.clone(),
+        high_trial,
+    );
     // a low pulse must let the latch take a GATE that rose while CLK was high,
     // so that the next rising edge passes a full GCLK pulse in time
     let low_clock = format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", vdd, 0.0).replacen(&format!("0 {v}"), &format!("0 0 0.5n 0 0.55n {v}"), 1));
@@ -166,8 +171,7 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         "meas tran final find v(gclk) at=9.9n".to_string(),
         format!("let pass = (trial lt {PUSH_OUT}*reference) and (final gt {})", num(FULL * vdd)),
     ];
-    let mut clock_low = pulse(low_clock, low_reference, low_trial);
-    clock_low.sources = [clock_low.sources.lines().next().unwrap_or("").to_string(), low_gate].join("\n");
+    let clock_low = pulse(low_clock, low_gate, low_reference, low_trial);
 
     let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "CLK", kind, table, search, two_axes };
     vec![

@@ -249,12 +249,19 @@ pub fn constraint_values(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f
     Ok(out)
 }
 
-fn constraint_table(bench: &Bench, spec: &ConstraintSpec, axes: &Axes, refine: bool) -> Result<(TableKind, Refined)> {
-    let evaluate = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
+fn constraint_table(bench: &Bench, spec: &ConstraintSpec, axes: &Axes, refine: bool, committed: Option<&BTreeMap<String, Table>>) -> Result<(TableKind, Refined)> {
+    let fresh = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
         Ok(constraint_values(bench, spec, points)?
             .into_iter()
             .map(|limit| Values::from([("limit".to_string(), limit)]))
             .collect())
+    };
+    let fresh_at = subset(&axes.0, &axes.1);
+    let evaluate = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
+        match committed {
+            Some(tables) => mixed(points, &fresh_at, tables, fresh),
+            None => fresh(points),
+        }
     };
     if spec.two_axes {
         let refined = grid::refine(&["limit"], &axes.0, &axes.1, refine, evaluate)?;
@@ -262,7 +269,7 @@ fn constraint_table(bench: &Bench, spec: &ConstraintSpec, axes: &Axes, refine: b
     } else {
         let (axis, limits, misses, simulated) = grid::refine_1d(&axes.0, refine, |slews| {
             let points: Vec<(f64, f64)> = slews.iter().map(|s| (*s, 0.0)).collect();
-            constraint_values(bench, spec, &points)
+            Ok(evaluate(&points)?.iter().map(|v| v["limit"]).collect())
         })?;
         let refined = Refined { tables: BTreeMap::new(), misses, simulated, rounds: 0 };
         Ok((TableKind::Slew1(axis, limits), refined))
@@ -318,9 +325,111 @@ pub fn start_axes(plan: &Plan, committed: Option<&crate::liberty::Group>) -> Res
     Ok((delays, constraints))
 }
 
+/// Index points that a CI rebuild simulates afresh: the four corners of the
+/// grid and its middle point, or the ends and middle of one axis.
+pub fn subset(axis_1: &[f64], axis_2: &[f64]) -> Vec<(f64, f64)> {
+    let ends = |axis: &[f64]| -> Vec<f64> {
+        if axis.is_empty() {
+            return vec![0.0];
+        }
+        let mut picked = vec![axis[0], axis[axis.len() / 2], axis[axis.len() - 1]];
+        picked.dedup();
+        picked
+    };
+    let (first, second) = (ends(axis_1), ends(axis_2));
+    let mut points = Vec::new();
+    for (i, a) in first.iter().enumerate() {
+        for (j, b) in second.iter().enumerate() {
+            let corner = i != 1 && j != 1;
+            let middle = i == 1 && (j == 1 || second.len() == 1);
+            if corner || middle || (first.len() < 3 && j == 1) || (second.len() < 3 && i == 1) {
+                points.push((*a, *b));
+            }
+        }
+    }
+    points
+}
+
+/// Measured tables of a library written before, by measure name, in SI units.
+fn committed_tables(source: &DelaySource, cell: &crate::liberty::Group) -> Result<BTreeMap<String, Table>> {
+    let to_si = |table: Table, unit: f64| -> Result<Table> {
+        Table::new(
+            table.index_1.iter().map(|v| v * 1e-9).collect(),
+            table.index_2.iter().map(|v| v * 1e-12).collect(),
+            table.values.iter().map(|row| row.iter().map(|v| v * unit).collect()).collect(),
+        )
+    };
+    let mut tables = BTreeMap::new();
+    for group in &source.groups {
+        for (name, measure) in &group.tables {
+            let table = crate::liberty::find_table(cell, group.pin, group.related, group.timing_type, name)?.table()?;
+            tables.insert(measure.to_string(), to_si(table, 1e-9)?);
+        }
+    }
+    for power in &source.power {
+        let pin = cell
+            .children("pin")
+            .find(|p| p.args.first().map(String::as_str) == Some(power.pin))
+            .ok_or_else(|| anyhow!("pin {} is missing", power.pin))?;
+        let group = pin
+            .children("internal_power")
+            .find(|g| g.attribute("related_pin") == Some(power.related))
+            .ok_or_else(|| anyhow!("internal power of {} from {} is missing", power.pin, power.related))?;
+        for (name, measure) in [("rise_power", power.rise), ("fall_power", power.fall)] {
+            let table = group.children(name).next().ok_or_else(|| anyhow!("{name} of {} is missing", power.pin))?.table()?;
+            tables.insert(measure.to_string(), to_si(table, 1e-12)?);
+        }
+    }
+    Ok(tables)
+}
+
+/// Values at grid points: fresh runs at the subset, the committed table elsewhere.
+fn mixed(points: &[(f64, f64)], fresh_at: &[(f64, f64)], committed: &BTreeMap<String, Table>, fresh: impl Fn(&[(f64, f64)]) -> Result<Vec<Values>>) -> Result<Vec<Values>> {
+    let chosen: Vec<(f64, f64)> = points.iter().filter(|p| fresh_at.contains(p)).copied().collect();
+    let mut runs = fresh(&chosen)?.into_iter();
+    let mut out = Vec::new();
+    for point in points {
+        if fresh_at.contains(point) {
+            out.push(runs.next().ok_or_else(|| anyhow!("a subset point was not simulated"))?);
+        } else {
+            out.push(committed.iter().map(|(name, table)| (name.clone(), table.lookup(point.0, point.1))).collect());
+        }
+    }
+    Ok(out)
+}
+
 pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liberty::Group>) -> Result<CellResult> {
+    characterise_with(bench, refine, committed, false)
+}
+
+/// With `only_subset`, a rebuild on a committed library simulates only the
+/// subset points afresh and keeps the committed values elsewhere.
+pub fn characterise_with(bench: &Bench, refine: bool, committed: Option<&crate::liberty::Group>, only_subset: bool) -> Result<CellResult> {
     let plan = plan(bench)?;
     let (delay_axes, constraint_axes) = start_axes(&plan, committed)?;
+    let partial = match (only_subset, committed) {
+        (true, Some(cell)) => {
+            let mut delays = Vec::new();
+            for source in &plan.delays {
+                delays.push(committed_tables(source, cell)?);
+            }
+            let mut constraints = Vec::new();
+            for spec in &plan.constraints {
+                let table = crate::liberty::find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.table)?.table()?;
+                let second = if spec.two_axes { table.index_2.iter().map(|v| v * 1e-9).collect() } else { vec![0.0, 1.0] };
+                let table = Table::new(
+                    table.index_1.iter().map(|v| v * 1e-9).collect(),
+                    second,
+                    table.values.iter().map(|row| row.iter().map(|v| v * 1e-9).collect()).collect(),
+                )?;
+                constraints.push(BTreeMap::from([("limit".to_string(), table)]));
+            }
+            Some((delays, constraints))
+        }
+        (true, None) => bail!("a subset rebuild needs a committed library"),
+        _ => None,
+    };
+    let refine = refine && partial.is_none();
     let mut result = CellResult { name: bench.cell.clone(), side_states: plan.side_states.clone(), ..Default::default() };
 
     // every table family and constraint in a thread of its own, all sharing the pool
@@ -329,10 +438,28 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             .delays
             .iter()
             .zip(&delay_axes)
-            .map(|(source, axes)| scope.spawn(move || grid::refine(&source.gated, &axes.0, &axes.1, refine, &source.evaluate)))
+            .enumerate()
+            .map(|(index, (source, axes))| {
+                let partial = &partial;
+                scope.spawn(move || match partial {
+                    Some((tables, _)) => {
+                        let fresh_at = subset(&axes.0, &axes.1);
+                        grid::refine(&source.gated, &axes.0, &axes.1, false, |points| mixed(points, &fresh_at, &tables[index], &source.evaluate))
+                    }
+                    None => grid::refine(&source.gated, &axes.0, &axes.1, refine, &source.evaluate),
+                })
+            })
             .collect();
         let constraints: Vec<_> =
-            plan.constraints.iter().zip(&constraint_axes).map(|(spec, axes)| scope.spawn(move || constraint_table(bench, spec, axes, refine))).collect();
+            plan.constraints
+                .iter()
+                .zip(&constraint_axes)
+                .enumerate()
+                .map(|(index, (spec, axes))| {
+                    let committed = partial.as_ref().map(|(_, tables)| &tables[index]);
+                    scope.spawn(move || constraint_table(bench, spec, axes, refine, committed))
+                })
+                .collect();
         let join = |h: std::thread::ScopedJoinHandle<'_, _>| h.join().unwrap_or_else(|_| Err(anyhow!("characterisation thread panicked")));
         (delays.into_iter().map(join).collect::<Vec<Result<Refined>>>(), constraints.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("search thread panicked")))).collect::<Vec<Result<(TableKind, Refined)>>>())
     });
@@ -535,5 +662,17 @@ mod tests {
         let text = pulse_expr("3n", "offset", "slew_c", 0.0, 1.08);
         assert!(text.contains("min((slew_c/0.6),offset)"), "{text}");
         assert!(text.starts_with("0 0e0 '3n-(slew_c/0.6)/2' 0e0"), "{text}");
+    }
+}
+
+#[cfg(test)]
+mod subset_tests {
+    use super::*;
+
+    #[test]
+    fn the_subset_is_the_corners_and_the_middle() {
+        let points = subset(&[1.0, 2.0, 3.0, 4.0, 5.0], &[10.0, 20.0, 30.0]);
+        assert_eq!(points, vec![(1.0, 10.0), (1.0, 30.0), (3.0, 20.0), (5.0, 10.0), (5.0, 30.0)]);
+        assert_eq!(subset(&[1.0, 2.0, 3.0, 4.0], &[]), vec![(1.0, 0.0), (3.0, 0.0), (4.0, 0.0)]);
     }
 }
