@@ -410,39 +410,30 @@ enum Token {
 }
 
 fn tokens(text: &str) -> Result<Vec<Token>> {
+    if !text.is_ascii() {
+        bail!("the Liberty text is not ASCII");
+    }
+    let bytes = text.as_bytes();
     let mut out = Vec::new();
-    let chars: Vec<char> = text.chars().collect();
     let mut i = 0;
-    while i < chars.len() {
-        let c = chars[i];
-        if c.is_whitespace() || c == '\\' {
+    while i < bytes.len() {
+        let c = bytes[i] as char;
+        if c.is_ascii_whitespace() || c == '\\' {
             i += 1;
-        } else if c == '/' && chars.get(i + 1) == Some(&'*') {
-            let end = text[text.char_indices().nth(i).map(|(b, _)| b).unwrap_or(0)..]
-                .find("*/")
-                .ok_or_else(|| anyhow!("unclosed comment"))?;
-            let consumed = text[text.char_indices().nth(i).map(|(b, _)| b).unwrap_or(0)..][..end + 2].chars().count();
-            i += consumed;
+        } else if text[i..].starts_with("/*") {
+            let end = text[i..].find("*/").ok_or_else(|| anyhow!("unclosed comment"))?;
+            i += end + 2;
         } else if c == '"' {
-            let mut j = i + 1;
-            while j < chars.len() && chars[j] != '"' {
-                j += 1;
-            }
-            if j == chars.len() {
-                bail!("unclosed string");
-            }
-            out.push(Token::Text(chars[i + 1..j].iter().filter(|c| **c != '\\' && **c != '\n').collect()));
-            i = j + 1;
+            let end = text[i + 1..].find('"').ok_or_else(|| anyhow!("unclosed string"))?;
+            out.push(Token::Text(text[i + 1..i + 1 + end].chars().filter(|c| *c != '\\' && *c != '\n').collect()));
+            i += end + 2;
         } else if "(){}:;,".contains(c) {
             out.push(Token::Punct(c));
             i += 1;
         } else {
-            let mut j = i;
-            while j < chars.len() && !chars[j].is_whitespace() && !"(){}:;,\"".contains(chars[j]) {
-                j += 1;
-            }
-            out.push(Token::Word(chars[i..j].iter().collect()));
-            i = j;
+            let end = text[i..].find(|c: char| c.is_ascii_whitespace() || "(){}:;,\"".contains(c)).map(|e| i + e).unwrap_or(text.len());
+            out.push(Token::Word(text[i..end].to_string()));
+            i = end;
         }
     }
     Ok(out)
