@@ -390,7 +390,13 @@ fn mixed(points: &[(f64, f64)], fresh_at: &[(f64, f64)], committed: &BTreeMap<St
     let mut out = Vec::new();
     for point in points {
         if fresh_at.contains(point) {
-            out.push(runs.next().ok_or_else(|| anyhow!("a subset point was not simulated"))?);
+            let run = runs.next().ok_or_else(|| anyhow!("a subset point was not simulated"))?;
+            let mut kept = Values::new();
+            for name in committed.keys() {
+                let value = run.get(name).ok_or_else(|| anyhow!("{name} was not measured at a subset point"))?;
+                kept.insert(name.clone(), *value);
+            }
+            out.push(kept);
         } else {
             out.push(committed.iter().map(|(name, table)| (name.clone(), table.lookup(point.0, point.1))).collect());
         }
