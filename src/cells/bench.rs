@@ -86,6 +86,9 @@ pub struct Point {
 #[derive(Clone, Debug)]
 pub struct SearchPoint {
     pub params: Vec<(String, f64)>,
+    /// the neighbouring point's limit, where one is known; otherwise the
+    /// bracket starts at the limit of the point before it in the deck
+    pub guess: Option<f64>,
 }
 
 /// What the search deck of one table runs at each trial.
@@ -230,6 +233,9 @@ impl<'a> Bench<'a> {
             let mut alter = String::new();
             for (name, value) in &point.params {
                 let _ = writeln!(alter, "alterparam {name} = {}", num(*value));
+            }
+            if let Some(guess) = point.guess {
+                let _ = writeln!(alter, "let guess = {}", num(guess));
             }
             let name = format!("s{index}");
             let block = render(

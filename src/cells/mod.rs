@@ -226,11 +226,24 @@ pub struct Plan<'b> {
 /// Limits of one constraint at a list of (constrained, related) slews, all in
 /// one deck, with neighbouring points next to each other.
 pub fn constraint_values(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f64)]) -> Result<Vec<f64>> {
+    constraint_values_near(bench, spec, points, &[])
+}
+
+/// Points a search deck takes, so that a table's searches spread over the workers.
+pub const SEARCH_CHUNK: usize = 4;
+
+/// Limits at `points`, each bracket starting from the nearest point of
+/// `known` (slews and limit), or from the point before it in its deck.
+pub fn constraint_values_near(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f64)], known: &[((f64, f64), f64)]) -> Result<Vec<f64>> {
     let mut order: Vec<usize> = (0..points.len()).collect();
     order.sort_by(|a, b| {
         let (pa, pb) = (points[*a], points[*b]);
         pa.0.total_cmp(&pb.0).then(pa.1.total_cmp(&pb.1))
     });
+    let nearest = |point: (f64, f64)| -> Option<f64> {
+        let distance = |other: (f64, f64)| (other.0 - point.0).powi(2) + (other.1 - point.1).powi(2);
+        known.iter().min_by(|a, b| distance(a.0).total_cmp(&distance(b.0))).map(|(_, limit)| *limit)
+    };
     let search_points: Vec<SearchPoint> = order
         .iter()
         .map(|i| {
@@ -238,10 +251,12 @@ pub fn constraint_values(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f
             if spec.two_axes {
                 list.push(("slew_r".to_string(), points[*i].1));
             }
-            SearchPoint { params: list }
+            SearchPoint { params: list, guess: nearest(points[*i]) }
         })
         .collect();
-    let limits = bench.searches(&[(spec.procedure(), spec.search.clone(), search_points)])?.remove(0);
+    let decks: Vec<(String, Search, Vec<SearchPoint>)> =
+        search_points.chunks(SEARCH_CHUNK).map(|chunk| (spec.procedure(), spec.search.clone(), chunk.to_vec())).collect();
+    let limits: Vec<f64> = bench.searches(&decks)?.into_iter().flatten().collect();
     let mut out = vec![0.0; points.len()];
     for (position, index) in order.iter().enumerate() {
         out[*index] = limits[position];
@@ -250,11 +265,12 @@ pub fn constraint_values(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f
 }
 
 fn constraint_table(bench: &Bench, spec: &ConstraintSpec, axes: &Axes, refine: bool, committed: Option<&BTreeMap<String, Table>>) -> Result<(TableKind, Refined)> {
+    let known = std::sync::Mutex::new(Vec::<((f64, f64), f64)>::new());
     let fresh = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
-        Ok(constraint_values(bench, spec, points)?
-            .into_iter()
-            .map(|limit| Values::from([("limit".to_string(), limit)]))
-            .collect())
+        let near = known.lock().map_err(|_| anyhow!("search memo poisoned"))?.clone();
+        let limits = constraint_values_near(bench, spec, points, &near)?;
+        known.lock().map_err(|_| anyhow!("search memo poisoned"))?.extend(points.iter().copied().zip(limits.iter().copied()));
+        Ok(limits.into_iter().map(|limit| Values::from([("limit".to_string(), limit)])).collect())
     };
     let fresh_at = subset(&axes.0, &axes.1);
     let evaluate = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
