@@ -40,7 +40,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 6
      - Constraint tables cost far more than budgeted, so CI would overrun.
      - serious
-     - Constraint tables start on four points an axis. The search brackets from the neighbouring point, proves the bracket by a passing and a failing run and closes it by halvings to 1 ps, all in one deck a table. The CI sample is sg13g2_dfrbp_1 alone, rebuilt on the committed index without refinement (row 29).
+     - Constraint tables start on four points an axis. The search brackets from the neighbouring point, proves the bracket by a passing and a failing run and closes it by halvings to 1 ps, all in one deck a table. The CI sample is sg13g2_dfrbp_1 alone, of which CI simulates a fixed subset of the committed index afresh (row 29).
      - CI time by part, printed by ``.ci/run``; the measured setup point in the closing note of issue 2
    * - 7
      - Refinement on axis midpoints at 3 % or 1.5 ps cannot hold 5 % or 2 ps at a cell's centre.
@@ -155,5 +155,5 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 29
      - Refinement of constraint tables does not fit the CI budget.
      - serious
-     - Refinement stays in the main job. CI rebuilds sg13g2_dfrbp_1 on the committed index points without refinement (``nejit characterise --index-from lib``), which sign-off's ``[[rebuilt]]`` entry compares with the committed file, and runs the unseen-point check on the rebuilt file.
+     - The case held: refinement grew sg13g2_dfrbp_1's constraint tables far past the starting grid in the main job. Refinement stays in the main job. CI simulates afresh the four corners and the middle point of every committed table of sg13g2_dfrbp_1 (the ends and middle of a pulse-width table), keeps the committed values elsewhere (``nejit characterise --index-from lib --subset``), and sign-off's ``[[rebuilt]]`` entry compares that file with the committed one. The unseen-point check runs on it too.
      - CI time by part, printed by ``.ci/run``

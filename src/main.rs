@@ -126,7 +126,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         let result = cells::characterise_with(&bench, refine, committed_cell, subset).with_context(|| format!("characterising {cell} at {}", corner.name))?;
         let seconds = started.elapsed().as_secs_f64();
         let cpu = pool.stats().cpu_seconds - cpu_before;
-        say!(log, "{cell} {}: {} points in {seconds:.0} s, {cpu:.0} s of ngspice CPU", corner.name, result.simulated);
+        say!(log, "{cell} {}: {} table points evaluated in {seconds:.0} s, {cpu:.0} s of ngspice CPU", corner.name, result.simulated);
         for (arc, kept, dropped) in &result.side_states {
             say!(log, "  side states of {arc}: kept {}, not switching {}", kept.join(", "), if dropped.is_empty() { "none".into() } else { dropped.join(", ") });
         }
