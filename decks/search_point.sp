@@ -54,7 +54,7 @@ echo "{{point}}_proved = $&proved"
 
 * close the bracket
 let halvings = 0
-while (proved eq 1) and (high - low gt 1.001e-12) and (halvings lt {{halvings}})
+while (proved eq 1) and (high - low gt {{resolution}}) and (halvings lt {{halvings}})
   let middle = (low + high) / 2
   alterparam offset = $&middle
   reset

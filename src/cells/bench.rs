@@ -122,9 +122,13 @@ pub struct Bench<'a> {
     pub decks: PathBuf,
 }
 
-/// Halvings that close a constraint bracket to 1 ps; a bracket that had to
-/// move and widen takes more, up to this count.
-pub const HALVINGS: usize = 16;
+/// Width to which a constraint bracket is closed. The centre bound of
+/// refinement is 1 ps, so the limits must be finer than that: at 1 ps their
+/// rounding alone split flat parts of hold tables until the grid was full.
+pub const RESOLUTION: f64 = 0.25e-12;
+/// Ten halvings close the starting bracket to the resolution; a bracket that
+/// had to move and widen takes more, up to this count.
+pub const HALVINGS: usize = 18;
 pub const BRACKET: f64 = 0.256e-9;
 pub const SHIFTS: usize = 10;
 
@@ -252,6 +256,7 @@ impl<'a> Bench<'a> {
                     ("step", num(BRACKET)),
                     ("shifts", SHIFTS.to_string()),
                     ("halvings", HALVINGS.to_string()),
+                    ("resolution", num(RESOLUTION * 1.001)),
                     ("floor", num(search.floor)),
                 ],
             )?;
@@ -340,7 +345,7 @@ pub fn search_limits(label: &str, log: &Log, count: usize) -> Result<Vec<f64>> {
             bail!("{label}: point {index} found no passing and failing offsets within {SHIFTS} shifts");
         }
         let width = get("width")?;
-        if width > 1.01e-12 {
+        if width > RESOLUTION * 1.01 {
             bail!("{label}: point {index} closed only to {width:e} s");
         }
         limits.push(get("limit")?);
