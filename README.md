@@ -44,7 +44,7 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 
 ## Method
 
-A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several table points in one process, each point an `alter` of the sources and loads, a transient, its `meas` lines and `echo` lines, and `destroy all`. A constraint deck runs one table's bracketed searches in one `.control` block: the bracket starts at the neighbouring point's limit, is proved by a passing and a failing run, and is halved to 1 ps. Every deck loads the sections that sign-off loads for the corner (`cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's MOS section, the typical resistor, capacitor and HBT sections, `cornerDIO.lib` at the corner's process) and uses `method=gear reltol=1e-4 trtol=0.15`. The tighter `trtol` was measured as needed: a 30 ps output edge behind a 1.26 ns input ramp came out 33 % slow at the default.
+A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several table points in one process, each point an `alter` of the sources and loads, a transient, its `meas` lines and `echo` lines, and `destroy all`. A constraint deck runs up to four points of a table's bracketed searches in one `.control` block, and the decks of a table run side by side. A bracket starts 256 ps wide around the nearest known limit, is proved by a passing and a failing run, and is halved to 0.25 ps. At 1 ps, the rounding of the limits alone was enough to split flat parts of the hold tables in refinement until their grids were full. Every deck loads the sections that sign-off loads for the corner (`cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's MOS section, the typical resistor, capacitor and HBT sections, `cornerDIO.lib` at the corner's process) and uses `method=gear reltol=1e-4 trtol=0.15`. The tighter `trtol` was measured as needed: a 30 ps output edge behind a 1.26 ns input ramp came out 33 % slow at the default.
 
 | quantity | measurement |
 |---|---|
