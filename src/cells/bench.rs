@@ -130,6 +130,8 @@ pub const RESOLUTION: f64 = 0.25e-12;
 /// had to move and widen takes more, up to this count.
 pub const HALVINGS: usize = 18;
 pub const BRACKET: f64 = 0.256e-9;
+/// Starting bracket around a known neighbouring limit: six halvings.
+pub const NEAR_BRACKET: f64 = 16e-12;
 pub const SHIFTS: usize = 10;
 
 impl<'a> Bench<'a> {
@@ -253,7 +255,7 @@ impl<'a> Bench<'a> {
                     ("tmax", num(search.tmax)),
                     ("reference", search.reference.join("\n")),
                     ("trial", search.trial.iter().map(|l| format!("  {l}")).collect::<Vec<_>>().join("\n")),
-                    ("step", num(BRACKET)),
+                    ("step", num(if point.guess.is_some() { NEAR_BRACKET } else { BRACKET })),
                     ("shifts", SHIFTS.to_string()),
                     ("halvings", HALVINGS.to_string()),
                     ("resolution", num(RESOLUTION * 1.001)),

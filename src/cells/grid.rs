@@ -7,7 +7,9 @@ pub type Values = BTreeMap<String, f64>;
 /// Kit index range: slews in s, loads in F.
 pub const SLEWS: [f64; 7] = [0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9];
 pub const LOADS: [f64; 7] = [0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12];
-pub const CONSTRAINT_SLEWS: [f64; 4] = [0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9];
+/// Every other point of the delay index, so that the strong bend of the
+/// constraints below 0.2 ns is not left to refinement alone.
+pub const CONSTRAINT_SLEWS: [f64; 4] = [0.0186e-9, 0.174e-9, 0.6408e-9, 2.5074e-9];
 
 pub const ROUNDS: usize = 4;
 pub const MAX_POINTS: usize = 25;

@@ -16,6 +16,9 @@ pub const KNOWN: [&str; 2] = ["sg13g2_dfrbp_1", "sg13g2_lgcp_1"];
 pub const SETUP_SLEW: f64 = 0.05e-9;
 /// Load on the outputs during constraint and pulse-width searches.
 pub const SEARCH_LOAD: f64 = 0.001e-12;
+/// Largest time step of a search transient. With trtol=0.15 a 50 ps cap kept
+/// a 1 fF output edge within 2 % of a 2 ps cap.
+pub const SEARCH_STEP: f64 = 50e-12;
 /// Push-out of the output delay over its relaxed value that ends a search.
 pub const PUSH_OUT: f64 = 1.05;
 /// Share of the supply that a gated output may reach and still count as off.
