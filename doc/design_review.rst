@@ -40,7 +40,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 6
      - Constraint tables cost far more than budgeted, so CI would overrun.
      - serious
-     - Constraint tables start on four points an axis. The search brackets from the nearest known limit, proves the bracket by a passing and a failing run and closes it by halvings to 0.25 ps, finer than the 1 ps of the plan because at 1 ps the rounding of the limits set off refinement by itself. A deck holds four points of one table. The CI sample is sg13g2_dfrbp_1 alone, of which CI simulates a fixed subset of the committed index afresh (row 29).
+     - Constraint tables start on four points an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). The search brackets from the nearest known limit, proves the bracket by a passing and a failing run and closes it by halvings to 0.25 ps, finer than the 1 ps of the plan because at 1 ps the rounding of the limits set off refinement by itself. A deck holds four points of one table. The CI sample is sg13g2_dfrbp_1 alone, of which CI simulates a fixed subset of the committed index afresh (row 29).
      - CI time by part, printed by ``.ci/run``; the measured setup point in the closing note of issue 2
    * - 7
      - Refinement on axis midpoints at 3 % or 1.5 ps cannot hold 5 % or 2 ps at a cell's centre.

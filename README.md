@@ -57,6 +57,6 @@ A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several t
 | internal power | supply energy per event less leakage and the load's CV² |
 | leakage | power from all sources 2 µs after the state is set, per state |
 
-Refinement simulates the centre of every grid cell and splits both axes of a cell whose centre lies more than 2.5 % or 1 ps from the bilinear estimate, for at most four rounds or 25 points an axis. A cell whose tables still miss is left out of the written library and listed with its error.
+Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and loads (0.001 pF to 0.3 pF), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement simulates the centre of every grid cell and splits both axes of a cell whose centre lies more than 2.5 % or 1 ps from the bilinear estimate, for at most four rounds or 25 points an axis. A cell whose tables still miss is left out of the written library and listed with its error.
 
 The pool runs one ngspice process per worker, each in its own run folder with the kit's `.spiceinit`, and keeps a result under the SHA-256 of the deck text, every file it loads (followed through nested includes), the `.spiceinit`, the OSDI binaries, `PDK_ROOT` and the ngspice version. Only a run that exited cleanly, printed no warning or unknown line and gave every expected value is kept.
