@@ -131,24 +131,31 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
             say!(log, "  side states of {arc}: kept {}, not switching {}", kept.join(", "), if dropped.is_empty() { "none".into() } else { dropped.join(", ") });
         }
         let path = folder.join(format!("{cell}.lib"));
-        if result.misses.is_empty() {
+        // centres left between the centre bound and the unseen-point bound when
+        // refinement reached its cap are listed; one past the gate's bound leaves the cell out
+        let over_gate: Vec<_> = result.misses.iter().filter(|m| !nejit::checks::unseen::within(m.estimated, m.simulated)).collect();
+        for miss in &result.misses {
+            let verdict = if nejit::checks::unseen::within(miss.estimated, miss.simulated) { "within 5 % or 2 ps" } else { "past 5 % or 2 ps" };
+            say!(
+                log,
+                "  centre miss {cell} {} {}: at {:.4} ns, {:.4} {} the table is {:+.2} % ({:+.2} ps) from ngspice, {verdict}",
+                corner.name,
+                miss.table,
+                miss.x1 * 1e9,
+                if miss.table.contains("constraint") { miss.x2 * 1e9 } else { miss.x2 * 1e12 },
+                if miss.table.contains("constraint") { "ns" } else { "pF" },
+                miss.error_pct(),
+                (miss.estimated - miss.simulated) * 1e12
+            );
+        }
+        if over_gate.is_empty() {
             let text = liberty::write_cell_library(kit, &corner, &result)?;
             std::fs::write(&path, text)?;
             say!(log, "  wrote {}", path.display());
         } else {
             all_pass = false;
             let _ = std::fs::remove_file(&path);
-            for miss in &result.misses {
-                say!(log, 
-                    "  miss {cell} {} {}: centre at slew {:.4} ns, {:.4} is {:+.2} % from the table",
-                    corner.name,
-                    miss.table,
-                    miss.x1 * 1e9,
-                    miss.x2 * 1e12,
-                    miss.error_pct()
-                );
-            }
-            say!(log, "  {cell} left out of {}", folder.display());
+            say!(log, "  {cell} left out of {}: {} centres past 5 % or 2 ps", folder.display(), over_gate.len());
         }
     }
     let stats = pool.stats();

@@ -175,7 +175,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
             for (c, d) in &clear_states {
                 per_state.push(both(bench, points, |s, l| clear_arc(bench, s, l, *c, *d, false), "clear")?);
             }
-            slowest(&per_state, &[("q_clear", &["q_clear_slew"]), ("qn_preset", &["qn_preset_slew"])])
+            slowest(&per_state, &["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"])
         }),
         groups: vec![
             GroupSpec {

@@ -150,26 +150,20 @@ pub fn swing_measures(pins: &[&str], from: f64, to: f64) -> Vec<Measure> {
     measures
 }
 
-/// Keeps, at every point, the values of the slowest state by `by`.
-pub fn slowest(per_state: &[Vec<Values>], by: &[(&str, &[&str])]) -> Result<Vec<Values>> {
+/// Keeps, at every point, the largest value of each measure over the side
+/// states. A slew taken from the state of the slowest delay jumps where two
+/// states trade places, so each measure takes its own worst state.
+pub fn slowest(per_state: &[Vec<Values>], names: &[&str]) -> Result<Vec<Values>> {
     let count = per_state.first().map(|s| s.len()).ok_or_else(|| anyhow!("no switching side state"))?;
     let mut out = vec![Values::new(); count];
     for (index, merged) in out.iter_mut().enumerate() {
-        for (delay, followers) in by {
-            let mut best: Option<&Values> = None;
+        for name in names {
+            let mut worst: Option<f64> = None;
             for state in per_state {
-                let values = &state[index];
-                let value = values.get(*delay).ok_or_else(|| anyhow!("{delay} missing"))?;
-                if best.map(|b| *value > b[*delay]).unwrap_or(true) {
-                    best = Some(values);
-                }
+                let value = *state[index].get(*name).ok_or_else(|| anyhow!("{name} missing"))?;
+                worst = Some(worst.map_or(value, |w: f64| w.max(value)));
             }
-            let best = best.ok_or_else(|| anyhow!("no state for {delay}"))?;
-            merged.insert(delay.to_string(), best[*delay]);
-            for name in *followers {
-                let value = best.get(*name).ok_or_else(|| anyhow!("{name} missing"))?;
-                merged.insert(name.to_string(), *value);
-            }
+            merged.insert(name.to_string(), worst.ok_or_else(|| anyhow!("no state for {name}"))?);
         }
     }
     Ok(out)
@@ -670,16 +664,16 @@ mod tests {
     }
 
     #[test]
-    fn the_slowest_state_brings_its_own_slew_in_either_order() {
+    fn each_measure_takes_its_worst_state_in_either_order() {
         let fast = state(100e-12, 30e-12);
         let slow = state(120e-12, 20e-12);
         for order in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
-            let kept = slowest(&order, &[("d", &["s"])]).unwrap();
+            let kept = slowest(&order, &["d", "s"]).unwrap();
             assert_eq!(kept[0]["d"], 120e-12);
-            assert_eq!(kept[0]["s"], 20e-12);
+            assert_eq!(kept[0]["s"], 30e-12);
         }
-        assert!(slowest(&[], &[("d", &["s"])]).is_err());
-        assert!(slowest(&[state(1.0, 1.0)], &[("x", &[])]).is_err());
+        assert!(slowest(&[], &["d"]).is_err());
+        assert!(slowest(&[state(1.0, 1.0)], &["x"]).is_err());
     }
 
     #[test]

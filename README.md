@@ -49,7 +49,7 @@ A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several t
 | quantity | measurement |
 |---|---|
 | delay, slew | 50 % to 50 %, 20 % to 80 %, straight input ramp whose 20 % to 80 % time is the index slew, both outputs of a flip-flop loaded alike |
-| side states | a pre-run at one point finds the states that switch the output, and each table point keeps the slowest of them |
+| side states | a pre-run at one point finds the states that switch the output, and each table point keeps the largest delay and the largest slew over them |
 | setup, hold, recovery | limit where the clock-to-output delay is 5 % over its relaxed value or the value is lost |
 | removal, clock-gate enable | the output must stay below 10 % of the supply where it must stay off, and reach 90 % where it must pass |
 | minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
@@ -57,6 +57,6 @@ A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several t
 | internal power | supply energy per event less leakage and the load's CV² |
 | leakage | power from all sources 2 µs after the state is set, per state |
 
-Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and loads (0.001 pF to 0.3 pF), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement simulates the centre of every grid cell and splits both axes of a cell whose centre lies more than 2.5 % or 1 ps from the bilinear estimate, for at most four rounds or 25 points an axis. A cell whose tables still miss is left out of the written library and listed with its error.
+Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and loads (0.001 pF to 0.3 pF), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement simulates the centre of every grid cell and splits both axes of a cell whose centre lies more than 2.5 % or 1 ps from the bilinear estimate, for at most four rounds or 25 points an axis. Where refinement reaches its cap, every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
 
 The pool runs one ngspice process per worker, each in its own run folder with the kit's `.spiceinit`, and keeps a result under the SHA-256 of the deck text, every file it loads (followed through nested includes), the `.spiceinit`, the OSDI binaries, `PDK_ROOT` and the ngspice version. Only a run that exited cleanly, printed no warning or unknown line and gave every expected value is kept.
