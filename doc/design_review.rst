@@ -145,12 +145,12 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 27
      - A clock gate's GATE setup and hold searches accept an offset at which GCLK makes a runt pulse while the latch settles to the right value.
      - serious
-     - The case held. Where GCLK must stay off, a trial fails when GCLK rises over 10 % of the supply; where it must pass, GCLK must reach 90 % in time. At slews of 18.6 ps the GATE falling setup limit is 78 ps with the runt bound and 58 ps with the stored value alone.
+     - The case held. Where GCLK must stay off, a trial fails when GCLK rises over 10 % of the supply; where it must pass, GCLK must reach 90 % in time. At slews of 18.6 ps the GATE falling setup limit is 77.2 ps with the runt bound and 58.0 ps with the stored value alone.
      - ``tests/review_cases.rs`` (``clock_gate_setup_keeps_runt_pulses_off_gclk``)
    * - 28
      - The minimum pulse width had no bound on output delay, so a width at which Q arrives late was accepted.
      - serious
-     - The case held. Pulse-width searches end where the output delay is 5 % over its wide-pulse value or the value is lost, and the clock gate's must give a full-swing GCLK. For sg13g2_dfrbp_1's CLK high pulse at 18.6 ps the limit is 178 ps with the push-out bound and 172 ps with the stored value alone.
+     - The case held. Pulse-width searches end where the output delay is 5 % over its wide-pulse value or the value is lost, and the clock gate's must give a full-swing GCLK. For sg13g2_dfrbp_1's CLK high pulse at 18.6 ps the limit is 177.2 ps with the push-out bound and 171.2 ps with the stored value alone.
      - ``tests/review_cases.rs`` (``pulse_width_ends_where_the_output_is_pushed_out``)
    * - 29
      - Refinement of constraint tables does not fit the CI budget.
