@@ -6,7 +6,7 @@ The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcel
 
 | corner | temperature | state |
 |---|---|---|
-| ss_125C_1v08 | 125 C | sg13g2_dfrbp_1 and sg13g2_lgcp_1 written and signed off |
+| ss_125C_1v08 | 125 C | sg13g2_dfrbp_1 and sg13g2_lgcp_1 written; every sign-off item of theirs passes |
 | ss_m40C_1v08 | -40 C | not characterised yet |
 | ss_150C_1v08 | 150 C | not characterised yet; every output of this corner states that the models are extrapolated above 125 C |
 
