@@ -123,7 +123,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
             None => None,
         };
         let refine = refine && committed_cell.is_none();
-        let result = cells::characterise_with(&bench, refine, committed_cell, subset).with_context(|| format!("characterising {cell} at {}", corner.name))?;
+        let result = cells::characterise(&bench, refine, committed_cell, subset).with_context(|| format!("characterising {cell} at {}", corner.name))?;
         let seconds = started.elapsed().as_secs_f64();
         let cpu = pool.stats().cpu_seconds - cpu_before;
         say!(log, "{cell} {}: {} table points evaluated in {seconds:.0} s, {cpu:.0} s of ngspice CPU", corner.name, result.simulated);

@@ -1,17 +1,10 @@
+mod common;
+
 use nejit::cells::{self, bench::Bench};
-use nejit::corner::Corner;
-use nejit::kit::Kit;
-use nejit::pool::{Pool, PoolConfig};
-use std::path::Path;
-use std::time::Duration;
 
 fn states(cell: &str) -> Vec<(String, Vec<String>, Vec<String>)> {
-    let kit = Kit::from_env().expect("kit");
-    let build = tempfile::tempdir().expect("build folder");
-    let pool = Pool::new(PoolConfig::new(build.path(), 2, Duration::from_secs(300))).expect("pool");
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let corner = Corner::load(&root.join("corners/ss_125C_1v08.toml"), &kit).expect("corner");
-    let bench = Bench::new(&kit, &corner, &pool, root, cell, cells::inputs(cell).unwrap()).expect("bench");
+    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), cell, cells::inputs(cell).unwrap()).expect("bench");
     let plan = cells::plan(&bench).expect("plan");
     plan.side_states.clone()
 }

@@ -417,13 +417,9 @@ fn mixed(points: &[(f64, f64)], fresh_at: &[(f64, f64)], committed: &BTreeMap<St
     Ok(out)
 }
 
-pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liberty::Group>) -> Result<CellResult> {
-    characterise_with(bench, refine, committed, false)
-}
-
 /// With `only_subset`, a rebuild on a committed library simulates only the
 /// subset points afresh and keeps the committed values elsewhere.
-pub fn characterise_with(bench: &Bench, refine: bool, committed: Option<&crate::liberty::Group>, only_subset: bool) -> Result<CellResult> {
+pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liberty::Group>, only_subset: bool) -> Result<CellResult> {
     let plan = plan(bench)?;
     let (delay_axes, constraint_axes) = start_axes(&plan, committed)?;
     let partial = match (only_subset, committed) {
