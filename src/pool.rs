@@ -4,6 +4,7 @@ use std::fmt;
 use std::fs;
 use std::io;
 use std::os::unix::ffi::OsStrExt;
+use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicU64, Ordering};
@@ -50,6 +51,16 @@ impl PoolConfig {
     }
 }
 
+/// One job as the pool served it: transients counted in its log, and the
+/// CPU of its ngspice process (zero when the cache served it).
+#[derive(Clone, Debug)]
+pub struct Record {
+    pub label: String,
+    pub transients: usize,
+    pub cpu_seconds: f64,
+    pub cached: bool,
+}
+
 #[derive(Clone, Debug, Default)]
 pub struct Stats {
     pub ran: usize,
@@ -71,6 +82,7 @@ pub struct Pool {
     files: Mutex<HashMap<PathBuf, Arc<KeyFile>>>,
     running: Mutex<HashMap<String, Arc<Slot>>>,
     counts: Mutex<Stats>,
+    records: Mutex<Vec<Record>>,
     children_at_start: f64,
 }
 
@@ -173,6 +185,7 @@ impl Pool {
             files: Mutex::new(HashMap::new()),
             running: Mutex::new(HashMap::new()),
             counts: Mutex::new(Stats::default()),
+            records: Mutex::new(Vec::new()),
             children_at_start,
         })
     }
@@ -241,6 +254,19 @@ impl Pool {
         let children = children_cpu_seconds().expect("getrusage(RUSAGE_CHILDREN) failed");
         stats.cpu_seconds = children - self.children_at_start;
         stats
+    }
+
+    /// Every job served so far, in the order they ended.
+    pub fn records(&self) -> Vec<Record> {
+        self.records.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).clone()
+    }
+
+    fn record(&self, job: &Job, text: &str, cpu_seconds: f64, cached: bool) {
+        let transients = text.lines().filter(|line| line.starts_with("Doing analysis at TEMP")).count();
+        self.records
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner())
+            .push(Record { label: job.label.clone(), transients, cpu_seconds, cached });
     }
 
     fn counts(&self) -> MutexGuard<'_, Stats> {
@@ -358,6 +384,7 @@ impl Pool {
         match read_entry(&entry) {
             Ok(Some(text)) => {
                 self.counts().cached += 1;
+                self.record(job, &text, 0.0, true);
                 return Ok(Arc::new(Fetched {
                     text,
                     origin: Origin::Entry(entry),
@@ -403,7 +430,7 @@ impl Pool {
             .spawn()
             .map_err(|error| fail(format!("cannot start {}: {error}", self.config.ngspice)))?;
         self.counts().ran += 1;
-        let status = self
+        let (status, cpu_seconds) = self
             .watch(&mut child)
             .map_err(|error| fail(format!("{error:#}")))?;
 
@@ -416,6 +443,7 @@ impl Pool {
         }
         bytes.extend_from_slice(&errors);
         let text = String::from_utf8_lossy(&bytes).into_owned();
+        self.record(job, &text, cpu_seconds, false);
         if !status.success() {
             let detail = match parse_log(&text, &job.may_fail) {
                 Ok(_) => String::new(),
@@ -458,18 +486,21 @@ impl Pool {
         }
     }
 
-    fn watch(&self, child: &mut Child) -> Result<ExitStatus> {
+    /// Waits for ngspice under the guard, and returns its status and CPU time.
+    /// The child is reaped by wait4 so that its own resource use can be read.
+    fn watch(&self, child: &mut Child) -> Result<(ExitStatus, f64)> {
+        let pid = child.id() as libc::pid_t;
         let start = Instant::now();
         let mut pause = Duration::from_millis(2);
         loop {
-            if let Some(status) = child.try_wait().context("cannot poll ngspice")? {
-                return Ok(status);
+            if let Some(done) = reap(pid, false)? {
+                return Ok(done);
             }
 
             let elapsed = start.elapsed();
             if elapsed >= self.config.guard {
                 child.kill().context("cannot kill ngspice")?;
-                child.wait().context("cannot reap ngspice")?;
+                reap(pid, true)?;
                 bail!("killed after {} s", self.config.guard.as_secs_f64());
             }
 
@@ -477,6 +508,25 @@ impl Pool {
             pause = (pause * 2).min(Duration::from_millis(50));
         }
     }
+}
+
+fn reap(pid: libc::pid_t, block: bool) -> Result<Option<(ExitStatus, f64)>> {
+    let mut status: libc::c_int = 0;
+    let mut usage = std::mem::MaybeUninit::<libc::rusage>::zeroed();
+    let flags = if block { 0 } else { libc::WNOHANG };
+    let reaped = unsafe { libc::wait4(pid, &mut status, flags, usage.as_mut_ptr()) };
+    if reaped < 0 {
+        return Err(io::Error::last_os_error()).context("cannot poll ngspice");
+    }
+    if reaped == 0 {
+        return Ok(None);
+    }
+    let usage = unsafe { usage.assume_init() };
+    Ok(Some((ExitStatus::from_raw(status), seconds(usage.ru_utime) + seconds(usage.ru_stime))))
+}
+
+fn seconds(time: libc::timeval) -> f64 {
+    time.tv_sec as f64 + time.tv_usec as f64 * 1e-6
 }
 
 impl Slot {
@@ -697,7 +747,6 @@ fn children_cpu_seconds() -> io::Result<f64> {
         return Err(io::Error::last_os_error());
     }
     let usage = unsafe { usage.assume_init() };
-    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
     Ok(seconds(usage.ru_utime) + seconds(usage.ru_stime))
 }
 
