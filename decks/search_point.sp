@@ -1,77 +1,133 @@
-* point {{point}}: reference run with the offset relaxed
-{{alter}}alterparam offset = {{relaxed}}
-reset
-tran {{tstep}} {{tstop}} 0 {{tmax}}
-{{reference}}
-setplot const
-let reference = tran1.reference
-destroy all
-echo "{{point}}_reference = $&reference"
-
-* bracket around the neighbour's limit, proved by a passing and a failing run
-let step = {{step}}
-let high = guess + step / 2
-let low = guess - step / 2
+* point {{point}}
+{{alter}}{{reference}}
+{{bracket}}
 if low lt {{floor}}
   let low = {{floor}}
+end
+if high le low
   let high = low + step
 end
+
+* prove the bracket: high must meet the definition and low must not; where
+* high fails, low is not tried and the bracket moves up
+let high_known = 0
+let low_known = 0
 let shifts = 0
 let proved = 0
+let trials = 0
 while (proved eq 0) and (shifts lt {{shifts}})
-  alterparam offset = $&high
-  reset
-  tran {{tstep}} {{tstop}} 0 {{tmax}}
+  if high_known eq 0
+    alterparam offset = $&high
+    reset
+    tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{trial}}
-  setplot const
-  let high_passes = tran1.pass
-  destroy all
-  alterparam offset = $&low
-  reset
-  tran {{tstep}} {{tstop}} 0 {{tmax}}
-{{trial}}
-  setplot const
-  let low_passes = tran1.pass
-  destroy all
-  if (high_passes eq 1) and (low_passes eq 0)
-    let proved = 1
+    setplot const
+    let high_pass = tran1.pass
+    let high_margin = tran1.margin
+    let high_lost = tran1.lost
+    destroy all
+    let high_known = 1
+    let trials = trials + 1
+  end
+  if high_pass eq 0
+    let low = high
+    let low_margin = high_margin
+    let low_lost = high_lost
+    let low_known = 1
+    let low_pass = 0
+    let high = high + step
+    let high_known = 0
+    let step = 2 * step
+    let shifts = shifts + 1
   else
-    if high_passes eq 0
-      let low = high
-      let high = high + step
+    if low_known eq 0
+      alterparam offset = $&low
+      reset
+      tran {{tstep}} {{tstop}} 0 {{tmax}}
+{{trial}}
+      setplot const
+      let low_pass = tran1.pass
+      let low_margin = tran1.margin
+      let low_lost = tran1.lost
+      destroy all
+      let low_known = 1
+      let trials = trials + 1
+    end
+    if low_pass eq 0
+      let proved = 1
     else
       let high = low
+      let high_margin = low_margin
+      let high_lost = low_lost
       let low = low - step
       if low lt {{floor}}
         let low = {{floor}}
       end
+      let low_known = 0
+      let step = 2 * step
+      let shifts = shifts + 1
     end
-    let step = 2 * step
   end
-  let shifts = shifts + 1
 end
 echo "{{point}}_proved = $&proved"
 
-* close the bracket
-let halvings = 0
-while (proved eq 1) and (high - low gt {{resolution}}) and (halvings lt {{halvings}})
-  let middle = (low + high) / 2
-  alterparam offset = $&middle
+* a centre whose first bracket holds is accepted without closing it
+let accepted = 0
+if ({{accept}} eq 1) and (proved eq 1) and (shifts eq 0)
+  let accepted = 1
+end
+echo "{{point}}_accepted = $&accepted"
+
+* close the bracket by secant steps on the margin, halving the margin of an
+* end that survives twice (Illinois), and by halving where a margin is lost;
+* an estimate within two resolutions of an end is tried one resolution from
+* that end, so the last trial proves the side that has not moved
+let steps = 0
+let side = 0
+let fh = high_margin
+let fl = low_margin
+while (proved eq 1) and (accepted eq 0) and (high - low gt {{resolution}}) and (steps lt {{steps}})
+  let next = (low + high) / 2
+  if (high_lost eq 0) and (low_lost eq 0) and (fh lt 0) and (fl gt 0)
+    let next = high - fh * (high - low) / (fh - fl)
+  end
+  if high - next lt 2 * {{least}}
+    let next = high - {{least}}
+  else
+    if next - low lt 2 * {{least}}
+      let next = low + {{least}}
+    end
+  end
+  alterparam offset = $&next
   reset
   tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{trial}}
   setplot const
   if tran1.pass eq 1
-    let high = middle
+    if side eq 1
+      let fl = fl / 2
+    end
+    let high = next
+    let fh = tran1.margin
+    let high_lost = tran1.lost
+    let side = 1
   else
-    let low = middle
+    if side eq -1
+      let fh = fh / 2
+    end
+    let low = next
+    let fl = tran1.margin
+    let low_lost = tran1.lost
+    let side = -1
   end
   destroy all
-  let halvings = halvings + 1
+  let steps = steps + 1
+  let trials = trials + 1
 end
 echo "{{point}}_limit = $&high"
 let width = high - low
 echo "{{point}}_width = $&width"
-if proved eq 1
+echo "{{point}}_trials = $&trials"
+if (proved eq 1) and (accepted eq 0)
   let guess = high
 end

@@ -6,4 +6,5 @@ pub mod kit;
 pub mod liberty;
 pub mod parse;
 pub mod pool;
+pub mod report;
 pub mod table;

@@ -103,6 +103,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
     for cell in cells {
         let started = Instant::now();
         let cpu_before = pool.stats().cpu_seconds;
+        let records_before = pool.records().len();
         let inputs = cells::inputs(&cell)?;
         let bench = Bench::new(kit, &corner, pool, Path::new("."), &cell, inputs)?;
         let committed = match index_from {
@@ -129,6 +130,10 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         say!(log, "{cell} {}: {} table points evaluated in {seconds:.0} s, {cpu:.0} s of ngspice CPU", corner.name, result.simulated);
         for (arc, kept, dropped) in &result.side_states {
             say!(log, "  side states of {arc}: kept {}, not switching {}", kept.join(", "), if dropped.is_empty() { "none".into() } else { dropped.join(", ") });
+        }
+        say!(log, "  cost by arc kind (ngspice CPU and transients of the decks run for the cell; a cached deck counts its transients and no CPU):");
+        for line in nejit::report::cost_lines(&result.costs, &pool.records()[records_before..])? {
+            say!(log, "    {line}");
         }
         let path = folder.join(format!("{cell}.lib"));
         // centres left between the centre bound and the unseen-point bound when

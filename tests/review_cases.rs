@@ -17,7 +17,8 @@ fn limits(cell: &str, kind: &str, table: &str, pin: &str, weaker: &[&str], point
         .expect("constraint")
         .clone();
     let mut stored_only = spec.clone();
-    stored_only.search.trial = weaker.iter().map(|l| l.to_string()).collect();
+    // the stored value alone gives no margin to step on, so that search halves
+    stored_only.search.trial = weaker.iter().map(|l| l.to_string()).chain(["let lost = 1".to_string(), "let margin = 0".to_string()]).collect();
     let before = pool.stats().cpu_seconds;
     let product = constraint_values(&bench, &spec, &[point]).expect("product search")[0];
     println!("{cell} {pin} {kind} {table}: one point took {:.1} s of ngspice CPU", pool.stats().cpu_seconds - before);

@@ -82,13 +82,40 @@ pub struct Point {
     pub measures: Vec<Measure>,
 }
 
+/// Where the bracket of a search starts.
+#[derive(Clone, Debug)]
+pub enum Start {
+    /// around the limit of the point before it in the deck, or the table's
+    /// guess for the first, with the wide bracket
+    Chained,
+    /// around a neighbouring point's limit, with the narrow bracket
+    Near(f64),
+    /// a refinement centre: the first bracket is the estimate plus and minus
+    /// the bound, and a centre whose first bracket holds is accepted unclosed
+    Centre { estimate: f64, bound: f64 },
+}
+
 /// A constraint or pulse-width search at one table point.
 #[derive(Clone, Debug)]
 pub struct SearchPoint {
     pub params: Vec<(String, f64)>,
-    /// the neighbouring point's limit, where one is known; otherwise the
-    /// bracket starts at the limit of the point before it in the deck
-    pub guess: Option<f64>,
+    pub start: Start,
+    /// relaxed value of the reference measure, shared between points
+    pub reference: Option<f64>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Found {
+    Limit(f64),
+    /// a centre that met the definition at its estimate plus the bound and
+    /// missed it at the estimate minus the bound
+    Accepted,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Outcome {
+    pub found: Found,
+    pub trials: usize,
 }
 
 /// What the search deck of one table runs at each trial.
@@ -100,9 +127,15 @@ pub struct Search {
     pub loads: Vec<(String, f64)>,
     pub tstop: String,
     pub tmax: f64,
-    /// measures of the relaxed run, ending in a vector `reference`
+    /// measures of the relaxed run, ending in a vector `reference`; none for
+    /// an arc judged on a level alone
     pub reference: Vec<String>,
-    /// measures of a trial, ending in a vector `pass` of 1 or 0
+    /// parameters that the relaxed run depends on; points that agree on them
+    /// share one reference run
+    pub reference_params: Vec<String>,
+    /// measures of a trial, ending in vectors `pass` (1 or 0), `margin`
+    /// (below 0 exactly where the trial passes) and `lost` (1 where the
+    /// margin means nothing)
     pub trial: Vec<String>,
     /// measures that a trial may miss, a missed one failing the trial
     pub may_fail: Vec<String>,
@@ -110,6 +143,22 @@ pub struct Search {
     pub guess: f64,
     /// least offset a trial may take, where the stimulus stays well formed
     pub floor: f64,
+}
+
+impl Search {
+    /// The values of the reference parameters at a point, in their order.
+    pub fn reference_key(&self, params: &[(String, f64)]) -> Result<Vec<(String, f64)>> {
+        self.reference_params
+            .iter()
+            .map(|name| {
+                params
+                    .iter()
+                    .find(|(n, _)| n == name)
+                    .cloned()
+                    .ok_or_else(|| anyhow!("the point sets no {name}, which its reference run needs"))
+            })
+            .collect()
+    }
 }
 
 pub struct Bench<'a> {
@@ -126,11 +175,10 @@ pub struct Bench<'a> {
 /// refinement is 1 ps, so the limits must be finer than that: at 1 ps their
 /// rounding alone split flat parts of hold tables until the grid was full.
 pub const RESOLUTION: f64 = 0.25e-12;
-/// Ten halvings close the starting bracket to the resolution; a bracket that
-/// had to move and widen takes more, up to this count.
-pub const HALVINGS: usize = 18;
+/// Trials that may close a proved bracket.
+pub const STEPS: usize = 18;
 pub const BRACKET: f64 = 0.256e-9;
-/// Starting bracket around a known neighbouring limit: six halvings.
+/// Starting bracket around a known neighbouring limit.
 pub const NEAR_BRACKET: f64 = 16e-12;
 pub const SHIFTS: usize = 10;
 
@@ -229,23 +277,64 @@ impl<'a> Bench<'a> {
     }
 
     /// The deck that runs the bracketed search at each point, in order.
-    pub fn search_job(&self, procedure: &str, search: &Search, points: &[SearchPoint]) -> Result<Job> {
+    pub fn search_job(&self, label: &str, search: &Search, points: &[SearchPoint], steps: usize) -> Result<Job> {
+        let body = search_body(&self.template("search_point.sp")?, search, points, steps)?;
+        self.search_deck(label, search, body)
+    }
+
+    fn search_deck(&self, label: &str, search: &Search, (body, expect): (String, Vec<String>)) -> Result<Job> {
         let template = self.template("search.sp")?;
-        let point_template = self.template("search_point.sp")?;
+        let params = search
+            .params
+            .iter()
+            .map(|(name, value)| format!("{name}={}", num(*value)))
+            .collect::<Vec<_>>()
+            .join(" ");
+        let mut values = self.common(label);
+        values.push(("offset", num(search.relaxed)));
+        values.push(("params", params));
+        values.push(("sources", search.sources.clone()));
+        values.push(("loads", self.load_lines(&search.loads)));
+        values.push(("body", body));
+        Ok(Job {
+            label: format!("{label} {} {}", self.cell, self.corner.name),
+            deck: render(&template, &values)?,
+            may_fail: search.may_fail.clone(),
+            expect,
+        })
+    }
+
+    /// Runs several searches side by side, one deck each.
+    pub fn searches(&self, searches: &[(String, Search, Vec<SearchPoint>)]) -> Result<Vec<Vec<Outcome>>> {
+        let jobs = searches
+            .iter()
+            .map(|(label, search, points)| self.search_job(label, search, points, STEPS))
+            .collect::<Result<Vec<_>>>()?;
+        let logs = self.pool.run(&jobs);
+        let mut out = Vec::new();
+        for ((job, log), (_, _, points)) in jobs.iter().zip(logs).zip(searches) {
+            let log = log.with_context(|| job.label.clone())?;
+            out.push(search_outcomes(&job.label, &log, points)?);
+        }
+        Ok(out)
+    }
+
+    /// Relaxed runs of a search, one for each set of reference parameters, in one deck.
+    pub fn references(&self, label: &str, search: &Search, keys: &[Vec<(String, f64)>]) -> Result<Vec<f64>> {
+        if search.reference.is_empty() {
+            bail!("{label} has no reference measure");
+        }
+        let template = self.template("reference_point.sp")?;
         let mut body = String::new();
-        let _ = writeln!(body, "setplot const\nlet guess = {}", num(search.guess));
         let mut expect = Vec::new();
-        for (index, point) in points.iter().enumerate() {
+        for (index, key) in keys.iter().enumerate() {
             let mut alter = String::new();
-            for (name, value) in &point.params {
+            for (name, value) in key {
                 let _ = writeln!(alter, "alterparam {name} = {}", num(*value));
             }
-            if let Some(guess) = point.guess {
-                let _ = writeln!(alter, "let guess = {}", num(guess));
-            }
-            let name = format!("s{index}");
-            let block = render(
-                &point_template,
+            let name = format!("r{index}");
+            body.push_str(&render(
+                &template,
                 &[
                     ("point", name.clone()),
                     ("alter", alter),
@@ -254,53 +343,78 @@ impl<'a> Bench<'a> {
                     ("tstop", search.tstop.clone()),
                     ("tmax", num(search.tmax)),
                     ("reference", search.reference.join("\n")),
-                    ("trial", search.trial.iter().map(|l| format!("  {l}")).collect::<Vec<_>>().join("\n")),
-                    ("step", num(if point.guess.is_some() { NEAR_BRACKET } else { BRACKET })),
-                    ("shifts", SHIFTS.to_string()),
-                    ("halvings", HALVINGS.to_string()),
-                    ("resolution", num(RESOLUTION * 1.001)),
-                    ("floor", num(search.floor)),
                 ],
-            )?;
-            body.push_str(&block);
-            for suffix in ["reference", "proved", "limit", "width"] {
-                expect.push(format!("{name}_{suffix}"));
-            }
+            )?);
+            expect.push(format!("{name}_reference"));
         }
-        let params = search
-            .params
-            .iter()
-            .map(|(name, value)| format!("{name}={}", num(*value)))
-            .collect::<Vec<_>>()
-            .join(" ");
-        let mut values = self.common(procedure);
-        values.push(("offset", num(search.relaxed)));
-        values.push(("params", params));
-        values.push(("sources", search.sources.clone()));
-        values.push(("loads", self.load_lines(&search.loads)));
-        values.push(("body", body));
-        Ok(Job {
-            label: format!("{procedure} {} {}", self.cell, self.corner.name),
-            deck: render(&template, &values)?,
-            may_fail: search.may_fail.clone(),
-            expect,
-        })
+        let mut job = self.search_deck(label, search, (body, expect))?;
+        job.may_fail.clear();
+        let log = self.pool.run(std::slice::from_ref(&job)).pop().ok_or_else(|| anyhow!("no log for {}", job.label))?;
+        let log = log.with_context(|| job.label.clone())?;
+        (0..keys.len())
+            .map(|index| {
+                let value = log.get(&format!("r{index}_reference")).ok_or_else(|| anyhow!("r{index}_reference is missing from {}", job.label))?;
+                if !value.is_finite() || value <= 0.0 {
+                    bail!("{}: reference {index} is {value:e}", job.label);
+                }
+                Ok(value)
+            })
+            .collect()
     }
+}
 
-    /// Runs several searches side by side, one deck each.
-    pub fn searches(&self, searches: &[(String, Search, Vec<SearchPoint>)]) -> Result<Vec<Vec<f64>>> {
-        let jobs = searches
-            .iter()
-            .map(|(procedure, search, points)| self.search_job(procedure, search, points))
-            .collect::<Result<Vec<_>>>()?;
-        let logs = self.pool.run(&jobs);
-        let mut out = Vec::new();
-        for ((job, log), (_, _, points)) in jobs.iter().zip(logs).zip(searches) {
-            let log = log.with_context(|| job.label.clone())?;
-            out.push(search_limits(&job.label, &log, points.len())?);
+/// The `.control` lines of a search deck, and the values its log must hold.
+pub fn search_body(point_template: &str, search: &Search, points: &[SearchPoint], steps: usize) -> Result<(String, Vec<String>)> {
+    let mut body = String::new();
+    let _ = writeln!(body, "setplot const\nlet guess = {}", num(search.guess));
+    let mut expect = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let mut alter = String::new();
+        for (name, value) in &point.params {
+            let _ = writeln!(alter, "alterparam {name} = {}", num(*value));
         }
-        Ok(out)
+        let reference = match (point.reference, search.reference.is_empty()) {
+            (Some(value), false) => format!("let reference = {}", num(value)),
+            (None, true) => String::new(),
+            (Some(_), true) => bail!("point {index} carries a reference that its search does not use"),
+            (None, false) => bail!("point {index} has no reference run"),
+        };
+        let (bracket, accept) = match point.start {
+            Start::Chained => (format!("let step = {}\nlet low = guess - step / 2\nlet high = guess + step / 2", num(BRACKET)), 0),
+            Start::Near(limit) => (format!("let step = {s}\nlet low = {} - step / 2\nlet high = {} + step / 2", num(limit), num(limit), s = num(NEAR_BRACKET)), 0),
+            Start::Centre { estimate, bound } => {
+                if !(bound > 0.0) {
+                    bail!("point {index}: a centre needs a positive bound");
+                }
+                (format!("let step = {}\nlet low = {}\nlet high = {}", num(2.0 * bound), num(estimate - bound), num(estimate + bound)), 1)
+            }
+        };
+        let name = format!("s{index}");
+        let block = render(
+            point_template,
+            &[
+                ("point", name.clone()),
+                ("alter", alter),
+                ("reference", reference),
+                ("bracket", bracket),
+                ("accept", accept.to_string()),
+                ("tstep", num(search.tmax)),
+                ("tstop", search.tstop.clone()),
+                ("tmax", num(search.tmax)),
+                ("trial", search.trial.iter().map(|l| format!("  {l}")).collect::<Vec<_>>().join("\n")),
+                ("shifts", SHIFTS.to_string()),
+                ("steps", steps.to_string()),
+                ("resolution", num(RESOLUTION * 1.001)),
+                ("least", num(RESOLUTION)),
+                ("floor", num(search.floor)),
+            ],
+        )?;
+        body.push_str(&block);
+        for suffix in ["proved", "accepted", "limit", "width", "trials"] {
+            expect.push(format!("{name}_{suffix}"));
+        }
     }
+    Ok((body, expect))
 }
 
 /// The `.control` lines of a sweep deck: every point alters the sources and
@@ -336,9 +450,11 @@ pub fn sweep_body(inputs: &[String], points: &[Point], first_index: usize, vdd: 
     Ok((body, expect))
 }
 
-pub fn search_limits(label: &str, log: &Log, count: usize) -> Result<Vec<f64>> {
-    let mut limits = Vec::new();
-    for index in 0..count {
+/// What each search of a deck found. A bracket that was never proved, or
+/// not closed to the resolution, fails its point.
+pub fn search_outcomes(label: &str, log: &Log, points: &[SearchPoint]) -> Result<Vec<Outcome>> {
+    let mut outcomes = Vec::new();
+    for (index, point) in points.iter().enumerate() {
         let get = |suffix: &str| {
             log.get(&format!("s{index}_{suffix}"))
                 .ok_or_else(|| anyhow!("s{index}_{suffix} is missing from {label}"))
@@ -346,13 +462,25 @@ pub fn search_limits(label: &str, log: &Log, count: usize) -> Result<Vec<f64>> {
         if get("proved")? != 1.0 {
             bail!("{label}: point {index} found no passing and failing offsets within {SHIFTS} shifts");
         }
+        let trials = get("trials")?;
+        if !(trials >= 0.0 && trials.fract() == 0.0) {
+            bail!("{label}: point {index} counted {trials} trials");
+        }
+        let trials = trials as usize;
+        if get("accepted")? == 1.0 {
+            if !matches!(point.start, Start::Centre { .. }) {
+                bail!("{label}: point {index} was accepted but is no centre");
+            }
+            outcomes.push(Outcome { found: Found::Accepted, trials });
+            continue;
+        }
         let width = get("width")?;
         if width > RESOLUTION * 1.01 {
-            bail!("{label}: point {index} closed only to {width:e} s");
+            bail!("{label}: point {index} closed only to {width:e} s in {trials} trials");
         }
-        limits.push(get("limit")?);
+        outcomes.push(Outcome { found: Found::Limit(get("limit")?), trials });
     }
-    Ok(limits)
+    Ok(outcomes)
 }
 
 
@@ -392,13 +520,15 @@ mod tests {
 
     #[test]
     fn every_search_transient_frees_its_vectors() {
-        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/decks/search_point.sp")).unwrap();
-        let lines: Vec<&str> = text.lines().map(str::trim).collect();
-        let trans: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.starts_with("tran ")).map(|(i, _)| i).collect();
-        assert_eq!(trans.len(), 4);
-        for (k, start) in trans.iter().enumerate() {
-            let end = trans.get(k + 1).copied().unwrap_or(lines.len());
-            assert!(lines[*start..end].contains(&"destroy all"), "transient {k} keeps its vectors");
+        for (deck, count) in [("search_point.sp", 3), ("reference_point.sp", 1)] {
+            let text = std::fs::read_to_string(format!("{}/decks/{deck}", env!("CARGO_MANIFEST_DIR"))).unwrap();
+            let lines: Vec<&str> = text.lines().map(str::trim).collect();
+            let trans: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.starts_with("tran ")).map(|(i, _)| i).collect();
+            assert_eq!(trans.len(), count, "{deck}");
+            for (k, start) in trans.iter().enumerate() {
+                let end = trans.get(k + 1).copied().unwrap_or(lines.len());
+                assert!(lines[*start..end].contains(&"destroy all"), "transient {k} of {deck} keeps its vectors");
+            }
         }
     }
 }

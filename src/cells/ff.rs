@@ -215,12 +215,13 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     let delay_trial = |to_rise: bool, from: &str, from_rise: bool| -> Vec<String> {
         let (edge, compare) = if to_rise { ("rise", "gt") } else { ("fall", "lt") };
         let from_edge = if from_rise { "rise" } else { "fall" };
-        vec![
-            "let trial = 1".into(),
-            format!("meas tran trial trig v({from}) val={half} td=2.5n {from_edge}=1 targ v(q) val={half} td=2.5n {edge}=1"),
-            "meas tran final find v(q) at=11.9n".into(),
-            format!("let pass = (trial lt {PUSH_OUT}*reference) and (final {compare} {half})"),
-        ]
+        pushout_trial(
+            &[
+                format!("meas tran trial trig v({from}) val={half} td=2.5n {from_edge}=1 targ v(q) val={half} td=2.5n {edge}=1"),
+                "meas tran final find v(q) at=11.9n".into(),
+            ],
+            &format!("final {compare} {half}"),
+        )
     };
     let delay_reference = |to_rise: bool, from: &str, from_rise: bool| -> Vec<String> {
         let edge = if to_rise { "rise" } else { "fall" };
@@ -231,10 +232,11 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     };
     let make = |sources: Vec<String>, reference: Vec<String>, trial: Vec<String>, guess: f64| Search {
         sources: sources.join("\n"),
-        params: vec![("slew_c".into(), 0.1e-9), ("slew_r".into(), 0.1e-9)],
+        params: vec![("slew_c".into(), RELAXED_SLEW), ("slew_r".into(), 0.1e-9)],
         loads: loads(SEARCH_LOAD),
         tstop: tstop.into(),
         tmax: SEARCH_STEP,
+        reference_params: if reference.is_empty() { vec![] } else { vec!["slew_r".into()] },
         reference,
         trial,
         may_fail: vec!["trial".into()],
@@ -278,11 +280,10 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         0.2e-9,
     );
     // removal: RESET_B released `offset` after the clock edge, Q must stay low
-    let removal_peak = "meas tran peak max v(q) from=2.5n to=11.9n".to_string();
     let removal = make(
         vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd))],
-        vec![removal_peak.replace("peak", "reference")],
-        vec![removal_peak.clone(), format!("let pass = peak lt {}", num(RUNT * vdd))],
+        vec![],
+        stay_off_trial("meas tran peak max v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
         0.0,
     );
 
@@ -292,6 +293,7 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         loads: loads(SEARCH_LOAD),
         tstop: tstop.into(),
         tmax: SEARCH_STEP,
+        reference_params: vec!["slew_c".into()],
         reference,
         trial,
         may_fail: vec!["trial".into()],

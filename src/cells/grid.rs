@@ -1,6 +1,6 @@
 use crate::table::Table;
 use anyhow::{anyhow, Result};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 pub type Values = BTreeMap<String, f64>;
 
@@ -16,13 +16,18 @@ pub const MAX_POINTS: usize = 25;
 pub const CENTRE_PCT: f64 = 2.5;
 pub const CENTRE_ABS: f64 = 1e-12;
 
-#[derive(Clone, Debug)]
+#[derive(Clone, Debug, Default)]
 pub struct Refined {
     pub tables: BTreeMap<String, Table>,
     /// grid cells whose centre still misses: table, axis values, error in s
     pub misses: Vec<Miss>,
+    /// points simulated in full, grid points and centres
     pub simulated: usize,
+    /// grid points simulated, of those
+    pub grid_points: usize,
     pub rounds: usize,
+    pub centres_tried: usize,
+    pub centres_accepted: usize,
 }
 
 #[derive(Clone, Debug)]
@@ -40,147 +45,325 @@ impl Miss {
     }
 }
 
+/// How a refinement centre came out.
+#[derive(Clone, Debug)]
+pub enum Centre {
+    /// known to lie within the centre bound of its estimate, without a value
+    Accepted,
+    Simulated(Values),
+}
+
+/// What refinement asks of a table family: values at grid points, and an
+/// outcome at each centre given the bilinear estimates of the gated measures.
+pub trait Source {
+    fn grid(&self, points: &[(f64, f64)]) -> Result<Vec<Values>>;
+
+    /// Grid points that refinement added, with their estimates on the grid before.
+    fn added(&self, points: &[(f64, f64)], _estimates: &[Values]) -> Result<Vec<Values>> {
+        self.grid(points)
+    }
+
+    fn centres(&self, points: &[(f64, f64)], _estimates: &[Values]) -> Result<Vec<Centre>> {
+        Ok(self.grid(points)?.into_iter().map(Centre::Simulated).collect())
+    }
+}
+
+impl<F: Fn(&[(f64, f64)]) -> Result<Vec<Values>>> Source for F {
+    fn grid(&self, points: &[(f64, f64)]) -> Result<Vec<Values>> {
+        self(points)
+    }
+}
+
 fn key(x1: f64, x2: f64) -> (u64, u64) {
     (x1.to_bits(), x2.to_bits())
 }
 
-pub fn misses(simulated: f64, estimated: f64) -> bool {
-    let error = (estimated - simulated).abs();
-    error > CENTRE_PCT / 100.0 * simulated.abs() && error > CENTRE_ABS
+fn bound(simulated: f64) -> f64 {
+    (CENTRE_PCT / 100.0 * simulated.abs()).max(CENTRE_ABS)
 }
 
-/// Simulates the grid, then the centre of every grid cell, and splits both
-/// axes of each cell whose centre misses the bilinear estimate of a gated
-/// table, for a bounded number of rounds.
-pub fn refine<F>(gated: &[&str], slews: &[f64], loads: &[f64], refine: bool, mut evaluate: F) -> Result<Refined>
-where
-    F: FnMut(&[(f64, f64)]) -> Result<Vec<Values>>,
-{
-    let mut axis_1 = slews.to_vec();
-    let mut axis_2 = loads.to_vec();
-    let mut memo: BTreeMap<(u64, u64), Values> = BTreeMap::new();
-    let mut simulated = 0;
-    let mut rounds = 0;
+pub fn misses(simulated: f64, estimated: f64) -> bool {
+    (estimated - simulated).abs() > bound(simulated)
+}
 
-    let mut fill = |points: Vec<(f64, f64)>, memo: &mut BTreeMap<(u64, u64), Values>, count: &mut usize| -> Result<()> {
-        let missing: Vec<(f64, f64)> = points.into_iter().filter(|p| !memo.contains_key(&key(p.0, p.1))).collect();
-        if missing.is_empty() {
-            return Ok(());
+/// Half-width of the two trials around a centre's estimate. The centre bound
+/// is a share of the simulated value, which lies within this width of the
+/// estimate, so the share is taken of the estimate less the width: a centre
+/// that holds the two trials never misses.
+pub fn acceptance_bound(estimate: f64) -> f64 {
+    let share = CENTRE_PCT / 100.0;
+    (share * estimate.abs() / (1.0 + share)).max(CENTRE_ABS)
+}
+
+/// Second derivative from three points of an uneven axis.
+fn divided(x: [f64; 3], y: [f64; 3]) -> f64 {
+    2.0 * ((y[2] - y[1]) / (x[2] - x[1]) - (y[1] - y[0]) / (x[1] - x[0])) / (x[2] - x[0])
+}
+
+/// The part of a cell's centre error (estimate less simulation) that the
+/// curvature along each axis explains: the divided second difference times
+/// the cell width squared over 8, averaged over the point triples that hold
+/// the cell and over its two edges.
+pub fn explained(table: &Table, i: usize, j: usize) -> (f64, f64) {
+    let along = |axis: &[f64], cell: usize, value: &dyn Fn(usize) -> f64| -> f64 {
+        let width = axis[cell + 1] - axis[cell];
+        let mut sum = 0.0;
+        let mut count = 0;
+        for first in [cell.wrapping_sub(1), cell] {
+            if first == usize::MAX || first + 2 >= axis.len() {
+                continue;
+            }
+            let x = [axis[first], axis[first + 1], axis[first + 2]];
+            sum += divided(x, [value(first), value(first + 1), value(first + 2)]);
+            count += 1;
         }
-        let values = evaluate(&missing)?;
-        if values.len() != missing.len() {
-            return Err(anyhow!("evaluation returned {} of {} points", values.len(), missing.len()));
+        if count == 0 {
+            return 0.0;
         }
-        *count += missing.len();
-        for (point, value) in missing.into_iter().zip(values) {
-            memo.insert(key(point.0, point.1), value);
-        }
-        Ok(())
+        sum / count as f64 * width * width / 8.0
     };
+    let first = (along(&table.index_1, i, &|k| table.values[k][j]) + along(&table.index_1, i, &|k| table.values[k][j + 1])) / 2.0;
+    let second = (along(&table.index_2, j, &|k| table.values[i][k]) + along(&table.index_2, j, &|k| table.values[i + 1][k])) / 2.0;
+    (first, second)
+}
 
-    loop {
-        let grid: Vec<(f64, f64)> = axis_1.iter().flat_map(|a| axis_2.iter().map(move |b| (*a, *b))).collect();
-        fill(grid, &mut memo, &mut simulated)?;
-        let tables = build(&axis_1, &axis_2, &memo)?;
-
-        let mut centres = Vec::new();
-        for i in 0..axis_1.len() - 1 {
-            for j in 0..axis_2.len() - 1 {
-                centres.push((i, j, (axis_1[i] + axis_1[i + 1]) / 2.0, (axis_2[j] + axis_2[j + 1]) / 2.0));
-            }
-        }
-        if !refine {
-            return Ok(Refined { tables, misses: vec![], simulated, rounds });
-        }
-        fill(centres.iter().map(|c| (c.2, c.3)).collect(), &mut memo, &mut simulated)?;
-
-        let mut missed = Vec::new();
-        let mut split_1 = Vec::new();
-        let mut split_2 = Vec::new();
-        for (_, _, x1, x2) in &centres {
-            let values = &memo[&key(*x1, *x2)];
-            for name in gated {
-                let table = tables.get(*name).ok_or_else(|| anyhow!("gated table {name} was not measured"))?;
-                let sim = *values.get(*name).ok_or_else(|| anyhow!("{name} missing at a centre"))?;
-                let est = table.lookup(*x1, *x2);
-                if misses(sim, est) {
-                    missed.push(Miss { table: name.to_string(), x1: *x1, x2: *x2, simulated: sim, estimated: est });
-                    split_1.push(*x1);
-                    split_2.push(*x2);
-                }
-            }
-        }
-        if missed.is_empty() {
-            return Ok(Refined { tables, misses: vec![], simulated, rounds });
-        }
-        let mut next_1 = axis_1.clone();
-        let mut next_2 = axis_2.clone();
-        next_1.extend(split_1);
-        next_2.extend(split_2);
-        for axis in [&mut next_1, &mut next_2] {
-            axis.sort_by(|a, b| a.partial_cmp(b).unwrap());
-            axis.dedup();
-        }
-        if rounds == ROUNDS || next_1.len() > MAX_POINTS || next_2.len() > MAX_POINTS {
-            return Ok(Refined { tables, misses: missed, simulated, rounds });
-        }
-        axis_1 = next_1;
-        axis_2 = next_2;
-        rounds += 1;
+/// Axes to split for a centre that misses: the one that explains more of the
+/// error, and the other as well where the error left after the first split
+/// (a quarter of its part) would still be over the bound.
+pub fn axes_to_split(explained: (f64, f64), bound: f64) -> (bool, bool) {
+    let (first, second) = explained;
+    if first.abs() >= second.abs() {
+        (true, (first / 4.0 + second).abs() > bound)
+    } else {
+        ((second / 4.0 + first).abs() > bound, true)
     }
 }
 
-/// One-axis form of `refine`: the midpoint of every interval is simulated and
-/// an interval whose midpoint misses the linear estimate is split.
-pub fn refine_1d<F>(index: &[f64], refine: bool, mut evaluate: F) -> Result<(Vec<f64>, Vec<f64>, Vec<Miss>, usize)>
-where
-    F: FnMut(&[f64]) -> Result<Vec<f64>>,
-{
-    let mut axis = index.to_vec();
-    let mut memo: BTreeMap<u64, f64> = BTreeMap::new();
-    let mut simulated = 0;
-    let mut rounds = 0;
-    loop {
-        let mut wanted: Vec<f64> = axis.clone();
-        if refine {
-            wanted.extend(axis.windows(2).map(|w| (w[0] + w[1]) / 2.0));
+/// Adds the wanted midpoints to an axis, the ones that explain the largest
+/// errors first, up to `MAX_POINTS`.
+fn grow(axis: &mut Vec<f64>, mut wanted: Vec<(f64, f64)>) -> usize {
+    wanted.sort_by(|a, b| b.1.total_cmp(&a.1));
+    let mut added = 0;
+    for (point, _) in wanted {
+        if axis.len() >= MAX_POINTS {
+            break;
         }
-        let missing: Vec<f64> = wanted.into_iter().filter(|x| !memo.contains_key(&x.to_bits())).collect();
+        if !axis.contains(&point) {
+            axis.push(point);
+            added += 1;
+        }
+    }
+    axis.sort_by(|a, b| a.total_cmp(b));
+    added
+}
+
+/// Simulates the grid, then the centre of every grid cell, and splits the
+/// axis that explains the miss of each cell whose centre misses the bilinear
+/// estimate of a gated table, for a bounded number of rounds.
+pub fn refine(gated: &[&str], slews: &[f64], loads: &[f64], refine: bool, source: &(impl Source + ?Sized)) -> Result<Refined> {
+    let mut axis_1 = slews.to_vec();
+    let mut axis_2 = loads.to_vec();
+    let mut memo: BTreeMap<(u64, u64), Values> = BTreeMap::new();
+    let mut accepted: BTreeSet<(u64, u64)> = BTreeSet::new();
+    let mut out = Refined::default();
+    let mut before: Option<BTreeMap<String, Table>> = None;
+
+    loop {
+        let grid: Vec<(f64, f64)> = axis_1.iter().flat_map(|a| axis_2.iter().map(move |b| (*a, *b))).collect();
+        let missing: Vec<(f64, f64)> = grid.into_iter().filter(|p| !memo.contains_key(&key(p.0, p.1))).collect();
         if !missing.is_empty() {
-            let values = evaluate(&missing)?;
+            let values = match &before {
+                Some(tables) => {
+                    let estimates: Vec<Values> = missing
+                        .iter()
+                        .map(|(x1, x2)| tables.iter().map(|(name, table)| (name.clone(), table.lookup(*x1, *x2))).collect())
+                        .collect();
+                    source.added(&missing, &estimates)?
+                }
+                None => source.grid(&missing)?,
+            };
             if values.len() != missing.len() {
                 return Err(anyhow!("evaluation returned {} of {} points", values.len(), missing.len()));
             }
-            simulated += missing.len();
-            for (x, value) in missing.into_iter().zip(values) {
-                memo.insert(x.to_bits(), value);
+            out.simulated += missing.len();
+            out.grid_points += missing.len();
+            for (point, value) in missing.into_iter().zip(values) {
+                memo.insert(key(point.0, point.1), value);
+            }
+        }
+        let tables = build(&axis_1, &axis_2, &memo)?;
+        if !refine {
+            out.tables = tables;
+            return Ok(out);
+        }
+
+        // centres not yet simulated or accepted
+        let mut cells = Vec::new();
+        for i in 0..axis_1.len() - 1 {
+            for j in 0..axis_2.len() - 1 {
+                cells.push((i, j, (axis_1[i] + axis_1[i + 1]) / 2.0, (axis_2[j] + axis_2[j + 1]) / 2.0));
+            }
+        }
+        let mut pending = Vec::new();
+        let mut estimates = Vec::new();
+        for (_, _, x1, x2) in &cells {
+            let at = key(*x1, *x2);
+            if memo.contains_key(&at) || accepted.contains(&at) {
+                continue;
+            }
+            let mut estimate = Values::new();
+            for name in gated {
+                let table = tables.get(*name).ok_or_else(|| anyhow!("gated table {name} was not measured"))?;
+                estimate.insert(name.to_string(), table.lookup(*x1, *x2));
+            }
+            pending.push((*x1, *x2));
+            estimates.push(estimate);
+        }
+        if !pending.is_empty() {
+            let outcomes = source.centres(&pending, &estimates)?;
+            if outcomes.len() != pending.len() {
+                return Err(anyhow!("centre evaluation returned {} of {} points", outcomes.len(), pending.len()));
+            }
+            out.centres_tried += pending.len();
+            for (point, outcome) in pending.into_iter().zip(outcomes) {
+                match outcome {
+                    Centre::Accepted => {
+                        out.centres_accepted += 1;
+                        accepted.insert(key(point.0, point.1));
+                    }
+                    Centre::Simulated(values) => {
+                        out.simulated += 1;
+                        memo.insert(key(point.0, point.1), values);
+                    }
+                }
+            }
+        }
+
+        let mut missed = Vec::new();
+        let mut wanted_1 = Vec::new();
+        let mut wanted_2 = Vec::new();
+        for (i, j, x1, x2) in &cells {
+            let Some(values) = memo.get(&key(*x1, *x2)) else {
+                continue;
+            };
+            for name in gated {
+                let table = &tables[*name];
+                let sim = *values.get(*name).ok_or_else(|| anyhow!("{name} missing at a centre"))?;
+                let est = table.lookup(*x1, *x2);
+                if !misses(sim, est) {
+                    continue;
+                }
+                missed.push(Miss { table: name.to_string(), x1: *x1, x2: *x2, simulated: sim, estimated: est });
+                let parts = explained(table, *i, *j);
+                let (first, second) = axes_to_split(parts, bound(sim));
+                if first {
+                    wanted_1.push((*x1, parts.0.abs() / bound(sim)));
+                }
+                if second {
+                    wanted_2.push((*x2, parts.1.abs() / bound(sim)));
+                }
+            }
+        }
+        if missed.is_empty() || out.rounds == ROUNDS {
+            out.tables = tables;
+            out.misses = missed;
+            return Ok(out);
+        }
+        let added = grow(&mut axis_1, wanted_1) + grow(&mut axis_2, wanted_2);
+        if added == 0 {
+            out.tables = tables;
+            out.misses = missed;
+            return Ok(out);
+        }
+        before = Some(tables);
+        out.rounds += 1;
+    }
+}
+
+/// One-axis form of `refine`: the midpoint of every interval is tried and an
+/// interval whose midpoint misses the linear estimate is split. Points are
+/// passed as (x, 0).
+pub fn refine_1d(index: &[f64], refine: bool, source: &(impl Source + ?Sized)) -> Result<(Vec<f64>, Vec<f64>, Refined)> {
+    let mut axis = index.to_vec();
+    let mut memo: BTreeMap<u64, f64> = BTreeMap::new();
+    let mut accepted: BTreeSet<u64> = BTreeSet::new();
+    let mut out = Refined::default();
+    let limit = |values: &Values| values.get("limit").copied().ok_or_else(|| anyhow!("no limit was measured"));
+    loop {
+        let missing: Vec<(f64, f64)> = axis.iter().filter(|x| !memo.contains_key(&x.to_bits())).map(|x| (*x, 0.0)).collect();
+        if !missing.is_empty() {
+            let values = if out.rounds == 0 {
+                source.grid(&missing)?
+            } else {
+                let (known, limits): (Vec<f64>, Vec<f64>) = axis.iter().filter_map(|x| memo.get(&x.to_bits()).map(|v| (*x, *v))).unzip();
+                let estimates: Vec<Values> = missing.iter().map(|(x, _)| Values::from([("limit".to_string(), crate::table::interpolate(&known, &limits, *x))])).collect();
+                source.added(&missing, &estimates)?
+            };
+            if values.len() != missing.len() {
+                return Err(anyhow!("evaluation returned {} of {} points", values.len(), missing.len()));
+            }
+            out.simulated += missing.len();
+            out.grid_points += missing.len();
+            for (point, value) in missing.into_iter().zip(values) {
+                memo.insert(point.0.to_bits(), limit(&value)?);
             }
         }
         let values: Vec<f64> = axis.iter().map(|x| memo[&x.to_bits()]).collect();
         if !refine {
-            return Ok((axis, values, vec![], simulated));
+            return Ok((axis, values, out));
         }
+
+        let mut pending = Vec::new();
+        let mut estimates = Vec::new();
+        for (i, pair) in axis.windows(2).enumerate() {
+            let centre = (pair[0] + pair[1]) / 2.0;
+            if memo.contains_key(&centre.to_bits()) || accepted.contains(&centre.to_bits()) {
+                continue;
+            }
+            pending.push((centre, 0.0));
+            estimates.push(Values::from([("limit".to_string(), (values[i] + values[i + 1]) / 2.0)]));
+        }
+        if !pending.is_empty() {
+            let outcomes = source.centres(&pending, &estimates)?;
+            if outcomes.len() != pending.len() {
+                return Err(anyhow!("centre evaluation returned {} of {} points", outcomes.len(), pending.len()));
+            }
+            out.centres_tried += pending.len();
+            for (point, outcome) in pending.into_iter().zip(outcomes) {
+                match outcome {
+                    Centre::Accepted => {
+                        out.centres_accepted += 1;
+                        accepted.insert(point.0.to_bits());
+                    }
+                    Centre::Simulated(value) => {
+                        out.simulated += 1;
+                        memo.insert(point.0.to_bits(), limit(&value)?);
+                    }
+                }
+            }
+        }
+
         let mut missed = Vec::new();
         for (i, pair) in axis.windows(2).enumerate() {
             let centre = (pair[0] + pair[1]) / 2.0;
-            let sim = memo[&centre.to_bits()];
+            let Some(sim) = memo.get(&centre.to_bits()) else {
+                continue;
+            };
             let est = (values[i] + values[i + 1]) / 2.0;
-            if misses(sim, est) {
-                missed.push(Miss { table: String::new(), x1: centre, x2: 0.0, simulated: sim, estimated: est });
+            if misses(*sim, est) {
+                missed.push(Miss { table: String::new(), x1: centre, x2: 0.0, simulated: *sim, estimated: est });
             }
         }
-        if missed.is_empty() {
-            return Ok((axis, values, vec![], simulated));
+        if missed.is_empty() || out.rounds == ROUNDS {
+            out.misses = missed;
+            return Ok((axis, values, out));
         }
-        let mut next = axis.clone();
-        next.extend(missed.iter().map(|m| m.x1));
-        next.sort_by(|a, b| a.total_cmp(b));
-        next.dedup();
-        if rounds == ROUNDS || next.len() > MAX_POINTS {
-            return Ok((axis, values, missed, simulated));
+        let wanted = missed.iter().map(|m| (m.x1, (m.estimated - m.simulated).abs() / bound(m.simulated))).collect();
+        if grow(&mut axis, wanted) == 0 {
+            out.misses = missed;
+            return Ok((axis, values, out));
         }
-        axis = next;
-        rounds += 1;
+        out.rounds += 1;
     }
 }
 
@@ -215,37 +398,43 @@ mod tests {
             .collect())
     }
 
-    #[test]
-    fn a_plane_needs_no_refinement() {
-        let refined = refine(&["d"], &SLEWS, &LOADS, true, plane).unwrap();
-        assert_eq!(refined.rounds, 0);
-        assert!(refined.misses.is_empty());
-        assert_eq!(refined.tables["d"].index_1.len(), 7);
+    fn limits(xs: &[(f64, f64)], curve: impl Fn(f64) -> f64) -> Result<Vec<Values>> {
+        Ok(xs.iter().map(|(x, _)| Values::from([("limit".to_string(), curve(*x))])).collect())
     }
 
     #[test]
-    fn a_bend_splits_the_cells_around_it() {
+    fn a_plane_needs_no_refinement() {
+        let refined = refine(&["d"], &SLEWS, &LOADS, true, &plane).unwrap();
+        assert_eq!(refined.rounds, 0);
+        assert!(refined.misses.is_empty());
+        assert_eq!(refined.tables["d"].index_1.len(), 7);
+        assert_eq!(refined.centres_tried, 36);
+    }
+
+    #[test]
+    fn a_bend_in_slew_splits_the_slew_axis_alone() {
         let bent = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
             Ok(points
                 .iter()
                 .map(|(s, c)| Values::from([("d".to_string(), 1e-10 + 0.5 * (s - 0.3e-9).abs() + 1000.0 * c)]))
                 .collect())
         };
-        let refined = refine(&["d"], &SLEWS, &LOADS, true, bent).unwrap();
+        let refined = refine(&["d"], &SLEWS, &LOADS, true, &bent).unwrap();
         assert!(refined.rounds >= 1);
         assert!(refined.tables["d"].index_1.len() > 7);
         assert!(refined.tables["d"].index_1.len() <= MAX_POINTS);
+        assert_eq!(refined.tables["d"].index_2.len(), 7, "the load axis explains nothing");
     }
 
     #[test]
     fn a_curve_splits_and_a_line_does_not() {
-        let (axis, values, missed, _) = refine_1d(&CONSTRAINT_SLEWS, true, |xs| Ok(xs.iter().map(|x| 1e-10 + 0.3 * x + 2e8 * x * x).collect())).unwrap();
-        assert!(missed.is_empty());
+        let (axis, values, refined) = refine_1d(&CONSTRAINT_SLEWS, true, &|xs: &[(f64, f64)]| limits(xs, |x| 1e-10 + 0.3 * x + 2e8 * x * x)).unwrap();
+        assert!(refined.misses.is_empty());
         assert!(axis.len() > 4 && axis.len() < 12, "{axis:?}");
         assert_eq!(axis.len(), values.len());
-        let (axis, _, _, count) = refine_1d(&CONSTRAINT_SLEWS, true, |xs| Ok(xs.iter().map(|x| 1e-10 + 0.5 * x).collect())).unwrap();
+        let (axis, _, refined) = refine_1d(&CONSTRAINT_SLEWS, true, &|xs: &[(f64, f64)]| limits(xs, |x| 1e-10 + 0.5 * x)).unwrap();
         assert_eq!(axis.len(), 4);
-        assert_eq!(count, 7);
+        assert_eq!(refined.simulated, 7);
     }
 
     #[test]
@@ -257,5 +446,96 @@ mod tests {
         assert!(!misses(10e-12, 10.9e-12));
         assert!(misses(10e-12, 11.1e-12));
         assert!(misses(10e-12, 8.9e-12));
+    }
+
+    #[test]
+    fn a_centre_within_the_acceptance_bound_never_misses() {
+        for estimate in [-400e-12, -100e-12, -20e-12, 0.0, 15e-12, 100e-12, 400e-12] {
+            let b = acceptance_bound(estimate);
+            assert!(b >= CENTRE_ABS);
+            for simulated in [estimate - 0.999 * b, estimate + 0.999 * b] {
+                assert!(!misses(simulated, estimate), "{simulated:e} around {estimate:e}");
+            }
+        }
+        // just past the bound on either side is a miss where the share governs
+        let estimate = 400e-12;
+        let b = acceptance_bound(estimate);
+        assert!((b - 0.025 * 400e-12 / 1.025).abs() < 1e-18);
+        assert!(misses(estimate - b * 1.01, estimate));
+        // at the floor, the next 1 % past 1 ps misses
+        assert_eq!(acceptance_bound(10e-12), CENTRE_ABS);
+        assert!(misses(10e-12 + 1.01e-12, 10e-12));
+        assert!(misses(10e-12 - 1.01e-12, 10e-12));
+    }
+
+    // the kit's uneven slew index, with curvature on one axis larger than on the other
+    fn quadratic(a: f64, b: f64) -> Table {
+        let (x, y) = (CONSTRAINT_SLEWS.to_vec(), SLEWS.to_vec());
+        let values = x.iter().map(|u| y.iter().map(|v| a * u * u + b * v * v).collect()).collect();
+        Table::new(x, y, values).unwrap()
+    }
+
+    #[test]
+    fn the_axis_that_explains_the_miss_is_split() {
+        // f = a x^2 + b y^2 on uneven axes: the centre error of each axis is
+        // a h^2 / 4 exactly, which plain second differences get wrong
+        for (a, b, first_wins) in [(3e8, 1e6, true), (1e6, 3e8, false)] {
+            let table = quadratic(a, b);
+            let (i, j) = (1, 4);
+            let (first, second) = explained(&table, i, j);
+            let h1 = table.index_1[i + 1] - table.index_1[i];
+            let h2 = table.index_2[j + 1] - table.index_2[j];
+            assert!((first - a * h1 * h1 / 4.0).abs() < 1e-6 * first.abs(), "{first:e}");
+            assert!((second - b * h2 * h2 / 4.0).abs() < 1e-6 * second.abs(), "{second:e}");
+            let centre = table.lookup((table.index_1[i] + table.index_1[i + 1]) / 2.0, (table.index_2[j] + table.index_2[j + 1]) / 2.0);
+            let truth = a * ((table.index_1[i] + table.index_1[i + 1]) / 2.0f64).powi(2) + b * ((table.index_2[j] + table.index_2[j + 1]) / 2.0f64).powi(2);
+            assert!(((centre - truth) - (first + second)).abs() < 1e-6 * (centre - truth).abs());
+            let (split_1, split_2) = axes_to_split((first, second), first.abs().max(second.abs()) / 3.0);
+            assert_eq!((split_1, split_2), (first_wins, !first_wins), "a={a:e} b={b:e}: {first:e} {second:e}");
+        }
+    }
+
+    #[test]
+    fn both_axes_split_where_one_split_is_not_enough() {
+        assert_eq!(axes_to_split((4e-12, 3e-12), 2e-12), (true, true));
+        assert_eq!(axes_to_split((3e-12, 4e-12), 2e-12), (true, true));
+        assert_eq!(axes_to_split((4e-12, 0.5e-12), 2e-12), (true, false));
+        assert_eq!(axes_to_split((0.5e-12, 4e-12), 2e-12), (false, true));
+    }
+
+    #[test]
+    fn a_full_axis_stops_growing_and_the_other_goes_on() {
+        let mut full: Vec<f64> = (0..MAX_POINTS).map(|k| k as f64).collect();
+        assert_eq!(grow(&mut full, vec![(0.5, 3.0)]), 0);
+        let mut axis = vec![0.0, 1.0, 2.0];
+        assert_eq!(grow(&mut axis, vec![(1.5, 1.0), (0.5, 3.0), (0.5, 2.0)]), 2);
+        assert_eq!(axis, vec![0.0, 0.5, 1.0, 1.5, 2.0]);
+        // at the cap, the larger errors go first
+        let mut nearly: Vec<f64> = (0..MAX_POINTS - 1).map(|k| k as f64).collect();
+        assert_eq!(grow(&mut nearly, vec![(0.5, 1.0), (1.5, 3.0)]), 1);
+        assert!(nearly.contains(&1.5) && !nearly.contains(&0.5));
+    }
+
+    struct Accepting;
+
+    impl Source for Accepting {
+        fn grid(&self, points: &[(f64, f64)]) -> Result<Vec<Values>> {
+            limits(points, |x| 1e-10 + 1e9 * x * x)
+        }
+
+        fn centres(&self, points: &[(f64, f64)], _estimates: &[Values]) -> Result<Vec<Centre>> {
+            Ok(points.iter().map(|_| Centre::Accepted).collect())
+        }
+    }
+
+    #[test]
+    fn accepted_centres_are_tried_once_and_never_split() {
+        let refined = refine(&["limit"], &CONSTRAINT_SLEWS, &CONSTRAINT_SLEWS, true, &Accepting).unwrap();
+        assert_eq!(refined.rounds, 0);
+        assert_eq!((refined.centres_tried, refined.centres_accepted), (9, 9));
+        assert_eq!(refined.simulated, 16);
+        let (axis, _, refined) = refine_1d(&CONSTRAINT_SLEWS, true, &Accepting).unwrap();
+        assert_eq!(axis.len(), 4);
+        assert_eq!((refined.centres_tried, refined.centres_accepted), (3, 3));
     }
 }

@@ -99,24 +99,22 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     let clock = format!("vclk clk 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd));
     // GCLK must pass the whole pulse, in time
     let open_reference = vec![format!("meas tran reference trig v(clk) val={half} td=2.5n rise=1 targ v(gclk) val={half} td=2.5n rise=1")];
-    let open_trial = vec![
-        "let trial = 1".to_string(),
-        format!("meas tran trial trig v(clk) val={half} td=2.5n rise=1 targ v(gclk) val={half} td=2.5n rise=1"),
-        "meas tran final find v(gclk) at=9.9n".to_string(),
-        format!("let pass = (trial lt {PUSH_OUT}*reference) and (final gt {})", num(FULL * vdd)),
-    ];
+    let open_trial = pushout_trial(
+        &[
+            format!("meas tran trial trig v(clk) val={half} td=2.5n rise=1 targ v(gclk) val={half} td=2.5n rise=1"),
+            "meas tran final find v(gclk) at=9.9n".to_string(),
+        ],
+        &format!("final gt {}", num(FULL * vdd)),
+    );
     // GCLK must stay off, with no runt pulse
-    let closed_reference = vec!["meas tran reference max v(gclk) from=2.5n to=9.9n".to_string()];
-    let closed_trial = vec![
-        "meas tran peak max v(gclk) from=2.5n to=9.9n".to_string(),
-        format!("let pass = peak lt {}", num(RUNT * vdd)),
-    ];
+    let closed_trial = stay_off_trial("meas tran peak max v(gclk) from=2.5n to=9.9n", RUNT * vdd, vdd);
     let make = |gate: String, reference: Vec<String>, trial: Vec<String>, guess: f64| Search {
         sources: [clock.clone(), gate].join("\n"),
-        params: vec![("slew_c".into(), 0.1e-9), ("slew_r".into(), 0.1e-9)],
+        params: vec![("slew_c".into(), RELAXED_SLEW), ("slew_r".into(), 0.1e-9)],
         loads: loads(SEARCH_LOAD),
         tstop: "10n".into(),
         tmax: SEARCH_STEP,
+        reference_params: if reference.is_empty() { vec![] } else { vec!["slew_r".into()] },
         reference,
         trial,
         may_fail: vec!["trial".into()],
@@ -125,8 +123,8 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         floor: -3e-9,
     };
     let setup_rise = make(format!("vgate gate 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd)), open_reference.clone(), open_trial.clone(), 0.2e-9);
-    let setup_fall = make(format!("vgate gate 0 pwl(0 {v} {})", edge_expr("6n-offset", "slew_c", vdd, 0.0)), closed_reference.clone(), closed_trial.clone(), 0.2e-9);
-    let hold_rise = make(format!("vgate gate 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), closed_reference.clone(), closed_trial.clone(), -0.2e-9);
+    let setup_fall = make(format!("vgate gate 0 pwl(0 {v} {})", edge_expr("6n-offset", "slew_c", vdd, 0.0)), vec![], closed_trial.clone(), 0.2e-9);
+    let hold_rise = make(format!("vgate gate 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), vec![], closed_trial.clone(), -0.2e-9);
     let hold_fall = make(format!("vgate gate 0 pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)), open_reference.clone(), open_trial.clone(), -0.2e-9);
 
     let pulse = |clock: String, gate: String, reference: Vec<String>, trial: Vec<String>| Search {
@@ -135,6 +133,7 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         loads: loads(SEARCH_LOAD),
         tstop: "10n".into(),
         tmax: SEARCH_STEP,
+        reference_params: vec!["slew_c".into()],
         reference,
         trial,
         may_fail: vec!["trial".into()],
@@ -143,17 +142,14 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         floor: 1e-12,
     };
     // a high pulse must come out as a full-swing GCLK pulse
-    let high_trial = vec![
-        "let trial = 1".to_string(),
-        format!("meas tran trial trig v(clk) val={half} td=2.5n rise=1 targ v(gclk) val={half} td=2.5n rise=1"),
-        "meas tran peak max v(gclk) from=2.5n to=9.9n".to_string(),
-        "meas tran final find v(gclk) at=9.9n".to_string(),
-        format!(
-            "let pass = (trial lt {PUSH_OUT}*reference) and (peak gt {}) and (final lt {})",
-            num(FULL * vdd),
-            num(RUNT * vdd)
-        ),
-    ];
+    let high_trial = pushout_trial(
+        &[
+            format!("meas tran trial trig v(clk) val={half} td=2.5n rise=1 targ v(gclk) val={half} td=2.5n rise=1"),
+            "meas tran peak max v(gclk) from=2.5n to=9.9n".to_string(),
+            "meas tran final find v(gclk) at=9.9n".to_string(),
+        ],
+        &format!("(peak gt {}) and (final lt {})", num(FULL * vdd), num(RUNT * vdd)),
+    );
     let clock_high = pulse(
         format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", 0.0, vdd)),
         format!("vgate gate 0 {v}"),
@@ -165,12 +161,13 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     let low_clock = format!("vclk clk 0 pwl({})", pulse_expr("3n", "offset", "slew_c", vdd, 0.0).replacen(&format!("0 {v}"), &format!("0 0 0.5n 0 0.55n {v}"), 1));
     let low_gate = format!("vgate gate 0 pwl(0 0 1.5n 0 1.55n {v})");
     let low_reference = vec![format!("meas tran reference trig v(clk) val={half} td=3n rise=1 targ v(gclk) val={half} td=3n rise=1")];
-    let low_trial = vec![
-        "let trial = 1".to_string(),
-        format!("meas tran trial trig v(clk) val={half} td=3n rise=1 targ v(gclk) val={half} td=3n rise=1"),
-        "meas tran final find v(gclk) at=9.9n".to_string(),
-        format!("let pass = (trial lt {PUSH_OUT}*reference) and (final gt {})", num(FULL * vdd)),
-    ];
+    let low_trial = pushout_trial(
+        &[
+            format!("meas tran trial trig v(clk) val={half} td=3n rise=1 targ v(gclk) val={half} td=3n rise=1"),
+            "meas tran final find v(gclk) at=9.9n".to_string(),
+        ],
+        &format!("final gt {}", num(FULL * vdd)),
+    );
     let clock_low = pulse(low_clock, low_gate, low_reference, low_trial);
 
     let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "CLK", kind, table, search, two_axes };

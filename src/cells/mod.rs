@@ -6,9 +6,10 @@ pub mod icg;
 use crate::deck::{num, ramp_time, Wave};
 use crate::table::Table;
 use anyhow::{anyhow, bail, Context, Result};
-use bench::{Bench, Measure, Point, Search, SearchPoint};
-use grid::{Refined, Values};
+use bench::{Bench, Found, Measure, Point, Search, SearchPoint, Start};
+use grid::{Centre, Refined, Source, Values};
 use std::collections::BTreeMap;
+use std::sync::Mutex;
 
 pub const KNOWN: [&str; 2] = ["sg13g2_dfrbp_1", "sg13g2_lgcp_1"];
 
@@ -25,6 +26,10 @@ pub const PUSH_OUT: f64 = 1.05;
 pub const RUNT: f64 = 0.1;
 /// Share of the supply that a pulse must reach to count as full swing.
 pub const FULL: f64 = 0.9;
+/// Constrained slew of the shared relaxed run. Slow internal nodes carry the
+/// constrained edge's history into the relaxed delay, by 0.09 ps between the
+/// ends of the index at ss_125C_1v08, so the run takes the middle of the index.
+pub const RELAXED_SLEW: f64 = grid::CONSTRAINT_SLEWS[2];
 
 /// Window of the static current. Some internal nodes drift for hundreds of
 /// nanoseconds after the state is set, so the current is read 2 us later.
@@ -85,6 +90,8 @@ pub struct CellResult {
     /// tables that still miss after refinement, with the worst centre error
     pub misses: Vec<grid::Miss>,
     pub simulated: usize,
+    /// what each table cost, for the report
+    pub costs: Vec<crate::report::TableCost>,
     /// states that the side-state pre-runs kept and left out, by arc
     pub side_states: Vec<(String, Vec<String>, Vec<String>)>,
 }
@@ -220,71 +227,248 @@ pub struct Plan<'b> {
     pub side_states: Vec<(String, Vec<String>, Vec<String>)>,
 }
 
-/// Limits of one constraint at a list of (constrained, related) slews, all in
-/// one deck, with neighbouring points next to each other.
-pub fn constraint_values(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f64)]) -> Result<Vec<f64>> {
-    constraint_values_near(bench, spec, points, &[])
+/// Trial lines of an arc judged on the push-out of a delay. `measures` end
+/// in `meas tran trial ...`, and `held` is what must also hold for a pass.
+/// The margin is the logarithm of the push-out over its bound, which is far
+/// straighter in the offset than the delay itself.
+pub fn pushout_trial(measures: &[String], held: &str) -> Vec<String> {
+    let mut lines = vec!["let trial = 1".to_string()];
+    lines.extend(measures.iter().cloned());
+    lines.extend([
+        format!("let held = {held}"),
+        format!("let pass = (trial lt {}*reference) and (held eq 1)", num(PUSH_OUT)),
+        "let lost = (trial eq 1) or (held eq 0)".to_string(),
+        format!("let excess = (trial - reference) / ({}*reference)", num(PUSH_OUT - 1.0)),
+    ]);
+    lines.extend(margin_lines());
+    lines
+}
+
+/// Trial lines of an arc whose output must stay off: the peak `peak`, measured
+/// by `measure`, must stay below `limit`. An output that switched has lost
+/// the value, and the search halves there: the margin means something only
+/// for a runt.
+pub fn stay_off_trial(measure: &str, limit: f64, vdd: f64) -> Vec<String> {
+    let mut lines = vec![
+        measure.to_string(),
+        format!("let pass = peak lt {}", num(limit)),
+        format!("let lost = peak gt {}", num(vdd / 2.0)),
+        format!("let excess = peak / {}", num(limit)),
+    ];
+    lines.extend(margin_lines());
+    lines
+}
+
+fn margin_lines() -> Vec<String> {
+    // far from the limit the excess nears zero or crosses it, and tells nothing
+    vec![
+        "if excess lt 1e-3".into(),
+        "  let excess = 1e-3".into(),
+        "  let lost = 1".into(),
+        "end".into(),
+        "let margin = ln(excess)".into(),
+    ]
 }
 
 /// Points a search deck takes, so that a table's searches spread over the workers.
 pub const SEARCH_CHUNK: usize = 4;
+/// Centres a deck takes; most need two trials.
+pub const CENTRE_CHUNK: usize = 8;
 
-/// Limits at `points`, each bracket starting from the nearest point of
-/// `known` (slews and limit), or from the point before it in its deck.
-pub fn constraint_values_near(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f64)], known: &[((f64, f64), f64)]) -> Result<Vec<f64>> {
-    let mut order: Vec<usize> = (0..points.len()).collect();
-    order.sort_by(|a, b| {
-        let (pa, pb) = (points[*a], points[*b]);
-        pa.0.total_cmp(&pb.0).then(pa.1.total_cmp(&pb.1))
-    });
-    let nearest = |point: (f64, f64)| -> Option<f64> {
-        let distance = |other: (f64, f64)| (other.0 - point.0).powi(2) + (other.1 - point.1).powi(2);
-        known.iter().min_by(|a, b| distance(a.0).total_cmp(&distance(b.0))).map(|(_, limit)| *limit)
-    };
-    let search_points: Vec<SearchPoint> = order
-        .iter()
-        .map(|i| {
-            let mut list = vec![("slew_c".to_string(), points[*i].0)];
-            if spec.two_axes {
-                list.push(("slew_r".to_string(), points[*i].1));
-            }
-            SearchPoint { params: list, guess: nearest(points[*i]) }
-        })
-        .collect();
-    let decks: Vec<(String, Search, Vec<SearchPoint>)> =
-        search_points.chunks(SEARCH_CHUNK).map(|chunk| (spec.procedure(), spec.search.clone(), chunk.to_vec())).collect();
-    let limits: Vec<f64> = bench.searches(&decks)?.into_iter().flatten().collect();
-    let mut out = vec![0.0; points.len()];
-    for (position, index) in order.iter().enumerate() {
-        out[*index] = limits[position];
+/// The searches of one constraint table: its shared reference runs, and the
+/// limits known so far, from which neighbouring brackets start.
+pub struct Searcher<'s, 'b> {
+    bench: &'s Bench<'b>,
+    spec: &'s ConstraintSpec,
+    references: Mutex<BTreeMap<Vec<u64>, f64>>,
+    known: Mutex<Vec<((f64, f64), f64)>>,
+}
+
+impl<'s, 'b> Searcher<'s, 'b> {
+    pub fn new(bench: &'s Bench<'b>, spec: &'s ConstraintSpec) -> Searcher<'s, 'b> {
+        Searcher { bench, spec, references: Mutex::new(BTreeMap::new()), known: Mutex::new(Vec::new()) }
     }
-    Ok(out)
+
+    fn params(&self, point: (f64, f64)) -> Vec<(String, f64)> {
+        let mut list = vec![("slew_c".to_string(), point.0)];
+        if self.spec.two_axes {
+            list.push(("slew_r".to_string(), point.1));
+        }
+        list
+    }
+
+    /// The shared reference value of every point, running the keys not seen yet in one deck.
+    pub fn reference_values(&self, points: &[(f64, f64)]) -> Result<Vec<Option<f64>>> {
+        let search = &self.spec.search;
+        if search.reference.is_empty() {
+            return Ok(vec![None; points.len()]);
+        }
+        let keys = points.iter().map(|p| search.reference_key(&self.params(*p))).collect::<Result<Vec<_>>>()?;
+        let bits = |key: &[(String, f64)]| key.iter().map(|(_, v)| v.to_bits()).collect::<Vec<u64>>();
+        let mut missing: Vec<Vec<(String, f64)>> = Vec::new();
+        {
+            let memo = self.references.lock().map_err(|_| anyhow!("reference memo poisoned"))?;
+            for key in &keys {
+                if !memo.contains_key(&bits(key)) && !missing.iter().any(|m| bits(m) == bits(key)) {
+                    missing.push(key.clone());
+                }
+            }
+        }
+        if !missing.is_empty() {
+            let values = self.bench.references(&format!("{} reference", self.spec.procedure()), search, &missing)?;
+            let mut memo = self.references.lock().map_err(|_| anyhow!("reference memo poisoned"))?;
+            for (key, value) in missing.iter().zip(values) {
+                memo.insert(bits(key), value);
+            }
+        }
+        let memo = self.references.lock().map_err(|_| anyhow!("reference memo poisoned"))?;
+        Ok(keys.iter().map(|key| memo.get(&bits(key)).copied()).collect())
+    }
+
+    /// Runs the points in decks of `chunk`, neighbours next to each other, and
+    /// returns the outcomes in the order of `points`.
+    fn run(&self, role: &str, points: &[(f64, f64)], starts: Vec<Start>, chunk: usize) -> Result<Vec<bench::Outcome>> {
+        let references = self.reference_values(points)?;
+        let mut order: Vec<usize> = (0..points.len()).collect();
+        order.sort_by(|a, b| {
+            let (pa, pb) = (points[*a], points[*b]);
+            pa.0.total_cmp(&pb.0).then(pa.1.total_cmp(&pb.1))
+        });
+        let search_points: Vec<SearchPoint> = order
+            .iter()
+            .map(|i| SearchPoint { params: self.params(points[*i]), start: starts[*i].clone(), reference: references[*i] })
+            .collect();
+        let label = format!("{} {role}", self.spec.procedure());
+        let decks: Vec<(String, Search, Vec<SearchPoint>)> =
+            search_points.chunks(chunk).map(|c| (label.clone(), self.spec.search.clone(), c.to_vec())).collect();
+        let found: Vec<bench::Outcome> = self.bench.searches(&decks)?.into_iter().flatten().collect();
+        let mut out = vec![None; points.len()];
+        for (position, index) in order.iter().enumerate() {
+            out[*index] = Some(found[position]);
+        }
+        out.into_iter().map(|o| o.ok_or_else(|| anyhow!("a search point was not run"))).collect()
+    }
+
+    fn remember(&self, found: &[((f64, f64), f64)]) -> Result<()> {
+        self.known.lock().map_err(|_| anyhow!("search memo poisoned"))?.extend_from_slice(found);
+        Ok(())
+    }
+
+    /// Limits at grid points, each bracket starting from the nearest known
+    /// limit, or from the point before it in its deck.
+    pub fn limits(&self, points: &[(f64, f64)]) -> Result<Vec<f64>> {
+        let known = self.known.lock().map_err(|_| anyhow!("search memo poisoned"))?.clone();
+        let distance = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).powi(2) + (a.1 - b.1).powi(2);
+        let starts = points
+            .iter()
+            .map(|p| match known.iter().min_by(|a, b| distance(a.0, *p).total_cmp(&distance(b.0, *p))) {
+                Some((_, limit)) => Start::Near(*limit),
+                None => Start::Chained,
+            })
+            .collect();
+        self.limits_from(points, starts)
+    }
+
+    /// Limits at grid points, each bracket starting around its estimate.
+    pub fn limits_near(&self, points: &[(f64, f64)], estimates: &[f64]) -> Result<Vec<f64>> {
+        self.limits_from(points, estimates.iter().map(|e| Start::Near(*e)).collect())
+    }
+
+    fn limits_from(&self, points: &[(f64, f64)], starts: Vec<Start>) -> Result<Vec<f64>> {
+        let limits = self
+            .run("grid", points, starts, SEARCH_CHUNK)?
+            .into_iter()
+            .map(|o| match o.found {
+                Found::Limit(limit) => Ok(limit),
+                Found::Accepted => Err(anyhow!("a grid point was accepted without a limit")),
+            })
+            .collect::<Result<Vec<f64>>>()?;
+        self.remember(&points.iter().copied().zip(limits.iter().copied()).collect::<Vec<_>>())?;
+        Ok(limits)
+    }
+
+    /// Centres tried at their estimate plus and minus the acceptance bound;
+    /// a centre that fails the two trials is searched in full.
+    pub fn centres(&self, points: &[(f64, f64)], estimates: &[f64]) -> Result<Vec<Option<f64>>> {
+        let starts = estimates.iter().map(|e| Start::Centre { estimate: *e, bound: grid::acceptance_bound(*e) }).collect();
+        let outcomes = self.run("centres", points, starts, CENTRE_CHUNK)?;
+        let mut found = Vec::new();
+        let mut out = Vec::new();
+        for (point, outcome) in points.iter().zip(outcomes) {
+            match outcome.found {
+                Found::Limit(limit) => {
+                    found.push((*point, limit));
+                    out.push(Some(limit));
+                }
+                Found::Accepted => out.push(None),
+            }
+        }
+        self.remember(&found)?;
+        Ok(out)
+    }
+}
+
+/// Limits of one constraint at a list of (constrained, related) slews, each
+/// searched in full from the table's guess.
+pub fn constraint_values(bench: &Bench, spec: &ConstraintSpec, points: &[(f64, f64)]) -> Result<Vec<f64>> {
+    Searcher::new(bench, spec).limits(points)
+}
+
+/// A constraint table as refinement sees it: grid points searched in full,
+/// centres by two trials, or the committed values away from the subset.
+struct ConstraintSource<'s, 'b> {
+    searcher: Searcher<'s, 'b>,
+    committed: Option<&'s BTreeMap<String, Table>>,
+    fresh_at: Vec<(f64, f64)>,
+}
+
+impl Source for ConstraintSource<'_, '_> {
+    fn grid(&self, points: &[(f64, f64)]) -> Result<Vec<Values>> {
+        let fresh = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
+            Ok(self.searcher.limits(points)?.into_iter().map(|limit| Values::from([("limit".to_string(), limit)])).collect())
+        };
+        match self.committed {
+            Some(tables) => mixed(points, &self.fresh_at, tables, fresh),
+            None => fresh(points),
+        }
+    }
+
+    fn added(&self, points: &[(f64, f64)], estimates: &[Values]) -> Result<Vec<Values>> {
+        if self.committed.is_some() {
+            bail!("a rebuild on a committed index is not refined");
+        }
+        let estimates = limits_of(estimates)?;
+        Ok(self.searcher.limits_near(points, &estimates)?.into_iter().map(|limit| Values::from([("limit".to_string(), limit)])).collect())
+    }
+
+    fn centres(&self, points: &[(f64, f64)], estimates: &[Values]) -> Result<Vec<Centre>> {
+        if self.committed.is_some() {
+            bail!("a rebuild on a committed index is not refined");
+        }
+        let estimates = limits_of(estimates)?;
+        Ok(self
+            .searcher
+            .centres(points, &estimates)?
+            .into_iter()
+            .map(|found| match found {
+                Some(limit) => Centre::Simulated(Values::from([("limit".to_string(), limit)])),
+                None => Centre::Accepted,
+            })
+            .collect())
+    }
+}
+
+fn limits_of(estimates: &[Values]) -> Result<Vec<f64>> {
+    estimates.iter().map(|e| e.get("limit").copied().ok_or_else(|| anyhow!("no estimate of the limit"))).collect()
 }
 
 fn constraint_table(bench: &Bench, spec: &ConstraintSpec, axes: &Axes, refine: bool, committed: Option<&BTreeMap<String, Table>>) -> Result<(TableKind, Refined)> {
-    let known = std::sync::Mutex::new(Vec::<((f64, f64), f64)>::new());
-    let fresh = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
-        let near = known.lock().map_err(|_| anyhow!("search memo poisoned"))?.clone();
-        let limits = constraint_values_near(bench, spec, points, &near)?;
-        known.lock().map_err(|_| anyhow!("search memo poisoned"))?.extend(points.iter().copied().zip(limits.iter().copied()));
-        Ok(limits.into_iter().map(|limit| Values::from([("limit".to_string(), limit)])).collect())
-    };
-    let fresh_at = subset(&axes.0, &axes.1);
-    let evaluate = |points: &[(f64, f64)]| -> Result<Vec<Values>> {
-        match committed {
-            Some(tables) => mixed(points, &fresh_at, tables, fresh),
-            None => fresh(points),
-        }
-    };
+    let source = ConstraintSource { searcher: Searcher::new(bench, spec), committed, fresh_at: subset(&axes.0, &axes.1) };
     if spec.two_axes {
-        let refined = grid::refine(&["limit"], &axes.0, &axes.1, refine, evaluate)?;
+        let refined = grid::refine(&["limit"], &axes.0, &axes.1, refine, &source)?;
         Ok((TableKind::Constraint(refined.tables["limit"].clone()), refined))
     } else {
-        let (axis, limits, misses, simulated) = grid::refine_1d(&axes.0, refine, |slews| {
-            let points: Vec<(f64, f64)> = slews.iter().map(|s| (*s, 0.0)).collect();
-            Ok(evaluate(&points)?.iter().map(|v| v["limit"]).collect())
-        })?;
-        let refined = Refined { tables: BTreeMap::new(), misses, simulated, rounds: 0 };
+        let (axis, limits, refined) = grid::refine_1d(&axes.0, refine, &source)?;
         Ok((TableKind::Slew1(axis, limits), refined))
     }
 }
@@ -459,7 +643,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
                 scope.spawn(move || match partial {
                     Some((tables, _)) => {
                         let fresh_at = subset(&axes.0, &axes.1);
-                        grid::refine(&source.gated, &axes.0, &axes.1, false, |points| mixed(points, &fresh_at, &tables[index], &source.evaluate))
+                        grid::refine(&source.gated, &axes.0, &axes.1, false, &|points: &[(f64, f64)]| mixed(points, &fresh_at, &tables[index], &source.evaluate))
                     }
                     None => grid::refine(&source.gated, &axes.0, &axes.1, refine, &source.evaluate),
                 })
@@ -512,6 +696,8 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             miss
         }));
         result.simulated += refined.simulated;
+        let size = refined.tables.values().next().map(|t| t.index_1.len() * t.index_2.len()).unwrap_or(0);
+        result.costs.push(crate::report::TableCost::new(source.label, crate::report::DELAY, size, &refined));
     }
     for (spec, outcome) in plan.constraints.iter().zip(constraints) {
         let (table, refined) = outcome.with_context(|| format!("{} of {}", spec.procedure(), bench.cell))?;
@@ -520,6 +706,11 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             miss
         }));
         result.simulated += refined.simulated;
+        let size = match &table {
+            TableKind::Constraint(t) | TableKind::Delay(t) => t.index_1.len() * t.index_2.len(),
+            TableKind::Slew1(axis, _) => axis.len(),
+        };
+        result.costs.push(crate::report::TableCost::new(&spec.procedure(), crate::report::arc_kind(spec.kind)?, size, &refined));
         let kind = Some(spec.kind.to_string());
         match result.timing.iter_mut().find(|g| g.pin == spec.pin && g.related == spec.related && g.timing_type == kind) {
             Some(group) => group.tables.push((spec.table.to_string(), table)),

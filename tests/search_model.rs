@@ -1,0 +1,142 @@
+mod common;
+
+use nejit::cells::bench::{search_body, search_outcomes, Found, Outcome, Search, SearchPoint, Start, RESOLUTION, STEPS};
+use nejit::cells::{pushout_trial, stay_off_trial};
+use nejit::deck::{num, render};
+use nejit::pool::{Job, Pool, PoolConfig};
+use std::time::Duration;
+
+// The search deck run on curves of known root: the B source `c` holds the
+// measured quantity as a function of `offset`, so each trial costs a few
+// milliseconds and the limit is known exactly.
+
+const DELAY: f64 = 300e-12;
+
+fn search(curve: &str, trial: Vec<String>, reference: bool) -> (String, Search) {
+    let search = Search {
+        sources: String::new(),
+        params: vec![],
+        loads: vec![],
+        tstop: "1n".into(),
+        tmax: 0.1e-9,
+        reference: if reference { vec!["unused".into()] } else { vec![] },
+        reference_params: vec![],
+        trial,
+        may_fail: vec![],
+        relaxed: 3e-9,
+        guess: 0.2e-9,
+        floor: -3e-9,
+    };
+    (curve.to_string(), search)
+}
+
+fn run(model: &(String, Search), points: &[SearchPoint], steps: usize) -> anyhow::Result<Vec<Outcome>> {
+    let (curve, search) = model;
+    let root = common::root();
+    let point_template = std::fs::read_to_string(root.join("decks/search_point.sp")).unwrap();
+    let deck_template = std::fs::read_to_string(root.join("tests/cases/search/model.sp")).unwrap();
+    let (body, expect) = search_body(&point_template, search, points, steps)?;
+    let deck = render(&deck_template, &[("offset", num(search.relaxed)), ("curve", curve.clone()), ("body", body)])?;
+    let build = tempfile::tempdir().unwrap();
+    let pool = Pool::new(PoolConfig::new(build.path(), 1, Duration::from_secs(120)))?;
+    let job = Job { label: "model search".into(), deck, may_fail: search.may_fail.clone(), expect };
+    let log = pool.run(std::slice::from_ref(&job)).pop().unwrap()?;
+    search_outcomes(&job.label, &log, points)
+}
+
+fn point(start: Start, reference: bool) -> SearchPoint {
+    SearchPoint { params: vec![], start, reference: reference.then_some(DELAY) }
+}
+
+fn limit(outcome: &Outcome) -> f64 {
+    match outcome.found {
+        Found::Limit(limit) => limit,
+        Found::Accepted => panic!("accepted where a limit was wanted"),
+    }
+}
+
+/// The written limit is the passing end of a bracket of one resolution.
+fn assert_brackets(found: f64, root: f64) {
+    assert!(found >= root && found <= root + RESOLUTION * 1.01, "limit {:.3} ps against root {:.3} ps", found * 1e12, root * 1e12);
+}
+
+// push-out of a setup arc: delay = d0 + a / (offset - t0), value lost below t0,
+// 5 % push-out at 250 ps
+fn convex() -> ((String, Search), f64) {
+    let (t0, root) = (100e-12, 250e-12);
+    let a = 0.05 * DELAY * (root - t0);
+    let curve = format!("bc c 0 v={{offset > {t0:e} ? {DELAY:e} + {a:e} / (offset - {t0:e}) : 1}}");
+    (search(&curve, pushout_trial(&["meas tran trial find v(c) at=0.5n".into()], "1"), true), root)
+}
+
+#[test]
+fn a_convex_push_out_closes_from_a_near_bracket_and_from_afar() {
+    let (model, root) = convex();
+    let points = [point(Start::Near(root + 5e-12), true), point(Start::Near(root - 6e-12), true), point(Start::Chained, true)];
+    let outcomes = run(&model, &points, STEPS).unwrap();
+    for outcome in &outcomes {
+        assert_brackets(limit(outcome), root);
+    }
+    println!("trials: {:?}", outcomes.iter().map(|o| o.trials).collect::<Vec<_>>());
+    // two to prove the bracket, then secant steps; halving alone takes six
+    // from 16 ps, and the lost values below 100 ps force halving from afar
+    assert!(outcomes[0].trials <= 6, "{outcomes:?}");
+    assert!(outcomes[1].trials <= 7, "{outcomes:?}");
+    assert!(outcomes[2].trials <= 14, "{outcomes:?}");
+}
+
+// the peak of a gated output against the offset: a runt below the edge of a
+// full pulse, passing under 10 % of the supply
+#[test]
+fn a_stay_off_arc_steps_on_the_peak() {
+    let (vdd, centre, width) = (1.08, 180e-12, 2e-12);
+    let root = centre + width * 9f64.ln();
+    let curve = format!("bc c 0 v={{{vdd} / (1 + exp((offset - {centre:e}) / {width:e}))}}");
+    let model = search(&curve, stay_off_trial("meas tran peak find v(c) at=0.5n", 0.1 * vdd, vdd), false);
+    let points = [point(Start::Near(root + 4e-12), false), point(Start::Near(root - 7e-12), false)];
+    let outcomes = run(&model, &points, STEPS).unwrap();
+    for outcome in &outcomes {
+        assert_brackets(limit(outcome), root);
+    }
+    println!("trials: {:?}", outcomes.iter().map(|o| o.trials).collect::<Vec<_>>());
+    assert!(outcomes.iter().all(|o| o.trials <= 8), "{outcomes:?}");
+}
+
+#[test]
+fn a_search_that_runs_out_of_steps_fails_its_point() {
+    let (model, _) = convex();
+    let error = run(&model, &[point(Start::Chained, true)], 2).unwrap_err().to_string();
+    assert!(error.contains("closed only to"), "{error}");
+    // a bracket that can never be proved fails too
+    let flat = search("bc c 0 v=1", pushout_trial(&["meas tran trial find v(c) at=0.5n".into()], "1"), true);
+    let error = run(&flat, &[point(Start::Near(0.0), true)], STEPS).unwrap_err().to_string();
+    assert!(error.contains("found no passing and failing offsets"), "{error}");
+}
+
+// a margin that is straight in the offset, with its root at `root`
+fn straight(root: f64) -> (String, Search) {
+    let curve = format!("bc c 0 v={{{DELAY:e} * (1 + 0.05 * exp(({root:e} - offset) / 5e-12))}}");
+    search(&curve, pushout_trial(&["meas tran trial find v(c) at=0.5n".into()], "1"), true)
+}
+
+#[test]
+fn a_centre_just_inside_the_bound_is_accepted_and_one_just_past_it_is_searched() {
+    let (estimate, bound) = (200e-12, 5e-12);
+    let centre = point(Start::Centre { estimate, bound }, true);
+    for (root, accepted) in [
+        (estimate + bound - 0.1e-12, true),
+        (estimate + bound + 0.1e-12, false),
+        (estimate - bound + 0.1e-12, true),
+        (estimate - bound - 0.1e-12, false),
+    ] {
+        let outcome = run(&straight(root), std::slice::from_ref(&centre), STEPS).unwrap()[0];
+        if accepted {
+            assert_eq!(outcome, Outcome { found: Found::Accepted, trials: 2 }, "root {:.2} ps", root * 1e12);
+        } else {
+            assert_brackets(limit(&outcome), root);
+        }
+    }
+    // a grid point is never accepted, even with its first bracket holding
+    let outcome = run(&straight(estimate), &[point(Start::Near(estimate), true)], STEPS).unwrap()[0];
+    assert_brackets(limit(&outcome), estimate);
+}
