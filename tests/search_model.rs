@@ -1,6 +1,6 @@
 mod common;
 
-use nejit::cells::bench::{search_body, search_outcomes, Found, Outcome, Search, SearchPoint, Start, RESOLUTION, STEPS};
+use nejit::cells::bench::{search_body, search_outcomes, Found, Outcome, Search, SearchPoint, Start, NEAR_BRACKET, RESOLUTION, STEPS};
 use nejit::cells::{pushout_trial, stay_off_trial};
 use nejit::deck::{num, render};
 use nejit::pool::{Job, Pool, PoolConfig};
@@ -11,6 +11,10 @@ use std::time::Duration;
 // milliseconds and the limit is known exactly.
 
 const DELAY: f64 = 300e-12;
+
+// one deck at a time in this process, so that getrusage of the children sees
+// only the deck under test
+static ONE_DECK: std::sync::Mutex<()> = std::sync::Mutex::new(());
 
 fn search(curve: &str, trial: Vec<String>, reference: bool) -> (String, Search) {
     let search = Search {
@@ -31,17 +35,26 @@ fn search(curve: &str, trial: Vec<String>, reference: bool) -> (String, Search) 
 }
 
 fn run(model: &(String, Search), points: &[SearchPoint], steps: usize) -> anyhow::Result<Vec<Outcome>> {
+    Ok(run_with_records(model, points, steps)?.0)
+}
+
+/// The outcomes, with the transients and CPU that the pool recorded for the
+/// deck and the CPU of all its children from getrusage.
+fn run_with_records(model: &(String, Search), points: &[SearchPoint], steps: usize) -> anyhow::Result<(Vec<Outcome>, usize, f64, f64)> {
     let (curve, search) = model;
     let root = common::root();
     let point_template = std::fs::read_to_string(root.join("decks/search_point.sp")).unwrap();
     let deck_template = std::fs::read_to_string(root.join("tests/cases/search/model.sp")).unwrap();
     let (body, expect) = search_body(&point_template, search, points, steps)?;
     let deck = render(&deck_template, &[("offset", num(search.relaxed)), ("curve", curve.clone()), ("body", body)])?;
+    let _one = ONE_DECK.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let build = tempfile::tempdir().unwrap();
     let pool = Pool::new(PoolConfig::new(build.path(), 1, Duration::from_secs(120)))?;
     let job = Job { label: "model search".into(), deck, may_fail: search.may_fail.clone(), expect };
     let log = pool.run(std::slice::from_ref(&job)).pop().unwrap()?;
-    search_outcomes(&job.label, &log, points)
+    let outcomes = search_outcomes(&job.label, &log, points)?;
+    let record = pool.records().pop().unwrap();
+    Ok((outcomes, record.transients, record.cpu_seconds, pool.stats().cpu_seconds))
 }
 
 fn point(start: Start, reference: bool) -> SearchPoint {
@@ -72,12 +85,17 @@ fn convex() -> ((String, Search), f64) {
 #[test]
 fn a_convex_push_out_closes_from_a_near_bracket_and_from_afar() {
     let (model, root) = convex();
-    let points = [point(Start::Near(root + 5e-12), true), point(Start::Near(root - 6e-12), true), point(Start::Chained, true)];
-    let outcomes = run(&model, &points, STEPS).unwrap();
+    let points = [point(Start::Near { guess: root + 5e-12, width: NEAR_BRACKET }, true), point(Start::Near { guess: root - 6e-12, width: NEAR_BRACKET }, true), point(Start::Chained, true)];
+    let (outcomes, transients, cpu, children) = run_with_records(&model, &points, STEPS).unwrap();
     for outcome in &outcomes {
         assert_brackets(limit(outcome), root);
     }
     println!("trials: {:?}", outcomes.iter().map(|o| o.trials).collect::<Vec<_>>());
+    // the pool counts the transients in the log and reads the CPU from wait4;
+    // the deck counts its own trials, and getrusage sums the children of this
+    // process since the pool started, which is this deck's ngspice alone
+    assert_eq!(transients, outcomes.iter().map(|o| o.trials).sum::<usize>());
+    assert!(cpu > 0.0 && (cpu - children).abs() <= 0.01 + 0.01 * children, "{cpu} s against {children} s");
     // two to prove the bracket, then secant steps; halving alone takes six
     // from 16 ps, and the lost values below 100 ps force halving from afar
     assert!(outcomes[0].trials <= 6, "{outcomes:?}");
@@ -93,7 +111,7 @@ fn a_stay_off_arc_steps_on_the_peak() {
     let root = centre + width * 9f64.ln();
     let curve = format!("bc c 0 v={{{vdd} / (1 + exp((offset - {centre:e}) / {width:e}))}}");
     let model = search(&curve, stay_off_trial("meas tran peak find v(c) at=0.5n", 0.1 * vdd, vdd), false);
-    let points = [point(Start::Near(root + 4e-12), false), point(Start::Near(root - 7e-12), false)];
+    let points = [point(Start::Near { guess: root + 4e-12, width: NEAR_BRACKET }, false), point(Start::Near { guess: root - 7e-12, width: NEAR_BRACKET }, false)];
     let outcomes = run(&model, &points, STEPS).unwrap();
     for outcome in &outcomes {
         assert_brackets(limit(outcome), root);
@@ -109,7 +127,7 @@ fn a_search_that_runs_out_of_steps_fails_its_point() {
     assert!(error.contains("closed only to"), "{error}");
     // a bracket that can never be proved fails too
     let flat = search("bc c 0 v=1", pushout_trial(&["meas tran trial find v(c) at=0.5n".into()], "1"), true);
-    let error = run(&flat, &[point(Start::Near(0.0), true)], STEPS).unwrap_err().to_string();
+    let error = run(&flat, &[point(Start::Near { guess: 0.0, width: NEAR_BRACKET }, true)], STEPS).unwrap_err().to_string();
     assert!(error.contains("found no passing and failing offsets"), "{error}");
 }
 
@@ -137,6 +155,6 @@ fn a_centre_just_inside_the_bound_is_accepted_and_one_just_past_it_is_searched()
         }
     }
     // a grid point is never accepted, even with its first bracket holding
-    let outcome = run(&straight(estimate), &[point(Start::Near(estimate), true)], STEPS).unwrap()[0];
+    let outcome = run(&straight(estimate), &[point(Start::Near { guess: estimate, width: NEAR_BRACKET }, true)], STEPS).unwrap()[0];
     assert_brackets(limit(&outcome), estimate);
 }

@@ -88,8 +88,8 @@ pub enum Start {
     /// around the limit of the point before it in the deck, or the table's
     /// guess for the first, with the wide bracket
     Chained,
-    /// around a neighbouring point's limit, with the narrow bracket
-    Near(f64),
+    /// a bracket of the given width around an estimate or a neighbouring limit
+    Near { guess: f64, width: f64 },
     /// a refinement centre: the first bracket is the estimate plus and minus
     /// the bound, and a centre whose first bracket holds is accepted unclosed
     Centre { estimate: f64, bound: f64 },
@@ -180,6 +180,10 @@ pub const STEPS: usize = 18;
 pub const BRACKET: f64 = 0.256e-9;
 /// Starting bracket around a known neighbouring limit.
 pub const NEAR_BRACKET: f64 = 16e-12;
+/// Starting bracket around an estimate from the table, as a multiple of the
+/// centre bound at the estimate, and its least width.
+pub const ESTIMATE_BRACKET: f64 = 4.0;
+pub const LEAST_BRACKET: f64 = 4e-12;
 pub const SHIFTS: usize = 10;
 
 impl<'a> Bench<'a> {
@@ -381,7 +385,12 @@ pub fn search_body(point_template: &str, search: &Search, points: &[SearchPoint]
         };
         let (bracket, accept) = match point.start {
             Start::Chained => (format!("let step = {}\nlet low = guess - step / 2\nlet high = guess + step / 2", num(BRACKET)), 0),
-            Start::Near(limit) => (format!("let step = {s}\nlet low = {} - step / 2\nlet high = {} + step / 2", num(limit), num(limit), s = num(NEAR_BRACKET)), 0),
+            Start::Near { guess, width } => {
+                if !(width > 0.0) {
+                    bail!("point {index}: a bracket needs a positive width");
+                }
+                (format!("let step = {}\nlet low = {} - step / 2\nlet high = {} + step / 2", num(width), num(guess), num(guess)), 0)
+            }
             Start::Centre { estimate, bound } => {
                 if !(bound > 0.0) {
                     bail!("point {index}: a centre needs a positive bound");

@@ -362,16 +362,19 @@ impl<'s, 'b> Searcher<'s, 'b> {
         let starts = points
             .iter()
             .map(|p| match known.iter().min_by(|a, b| distance(a.0, *p).total_cmp(&distance(b.0, *p))) {
-                Some((_, limit)) => Start::Near(*limit),
+                Some((_, limit)) => Start::Near { guess: *limit, width: bench::NEAR_BRACKET },
                 None => Start::Chained,
             })
             .collect();
         self.limits_from(points, starts)
     }
 
-    /// Limits at grid points, each bracket starting around its estimate.
+    /// Limits at grid points added by refinement, each bracket starting
+    /// around its estimate on the table before, four centre bounds wide and
+    /// at most as wide as a bracket around a neighbour.
     pub fn limits_near(&self, points: &[(f64, f64)], estimates: &[f64]) -> Result<Vec<f64>> {
-        self.limits_from(points, estimates.iter().map(|e| Start::Near(*e)).collect())
+        let width = |e: f64| (bench::ESTIMATE_BRACKET * grid::acceptance_bound(e)).clamp(bench::LEAST_BRACKET, bench::NEAR_BRACKET);
+        self.limits_from(points, estimates.iter().map(|e| Start::Near { guess: *e, width: width(*e) }).collect())
     }
 
     fn limits_from(&self, points: &[(f64, f64)], starts: Vec<Start>) -> Result<Vec<f64>> {
