@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25) and the cases of the second review of the plan (rows 26 to 29). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 32 to 34 of the review of the characterisation method after its first measured cost, and the cost finding itself (row 36). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -40,12 +40,12 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 6
      - Constraint tables cost far more than budgeted, so CI would overrun.
      - serious
-     - Constraint tables start on four points an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). The search brackets from the nearest known limit, proves the bracket by a passing and a failing run and closes it by halvings to 0.25 ps, finer than the 1 ps of the plan because at 1 ps the rounding of the limits set off refinement by itself. A deck holds four points of one table. The CI sample is sg13g2_dfrbp_1 alone, of which CI simulates a fixed subset of the committed index afresh (row 29).
-     - CI time by part, printed by ``.ci/run``; the measured setup point in the closing note of issue 2
+     - Constraint tables start on four points an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). A search brackets from an estimate or the nearest known limit, proves the bracket by a passing and a failing trial and closes it to 0.25 ps by secant steps (row 33), finer than the 1 ps of the plan because at 1 ps the rounding of the limits set off refinement by itself. A deck holds four grid points or eight centres of one table. The CI sample is sg13g2_dfrbp_1 alone, of which CI simulates a fixed subset of the committed index afresh (row 29).
+     - CI time by part, printed by ``.ci/run``; the cost by arc kind in ``reports/characterise_ss_125C_1v08.txt``
    * - 7
      - Refinement on axis midpoints at 3 % or 1.5 ps cannot hold 5 % or 2 ps at a cell's centre.
      - serious
-     - Refinement simulates the centre of every grid cell and splits both axes where the centre lies over 2.5 % or 1 ps from the bilinear estimate, for at most four rounds or 25 points an axis. Constraint tables are refined the same way, pulse-width tables along their one axis.
+     - Refinement looks at the centre of every grid cell against its bilinear estimate, with a bound of 2.5 % or 1 ps, for at most four rounds or 25 points an axis. A delay, slew or power centre is simulated, a constraint centre is tried twice (row 36), and the axis that explains a miss gains the midpoint (row 34). Pulse-width tables are refined along their one axis.
      - ``cells::grid::tests::*``, ``nejit check unseen`` in CI, sign-off's between-point items
    * - 8
      - Stage 1 of the jitter line was driven by a sharper edge than the stages behind it, so σ_11 understates the jitter a stage makes.
@@ -158,7 +158,27 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - The case held: refinement grew sg13g2_dfrbp_1's constraint tables far past the starting grid in the main job. Refinement stays in the main job. CI simulates afresh the four corners and the middle point of every committed table of sg13g2_dfrbp_1 (the ends and middle of a pulse-width table), keeps the committed values elsewhere (``nejit characterise --index-from lib --subset``), and sign-off's ``[[rebuilt]]`` entry compares that file with the committed one. The unseen-point check runs on it too.
      - CI time by part, printed by ``.ci/run``
    * - 30
-     - After four rounds of refinement, sg13g2_dfrbp_1 kept grid centres over the centre bound of 2.5 % or 1 ps (for example 1.03 ps, 10 %, on a hold limit of -10 ps near its zero crossing), so the plan's rule would leave the cell out although every such centre lies inside the 5 % or 2 ps of the unseen-point gate.
+     - After four rounds of refinement a table can keep grid centres over the centre bound of 2.5 % or 1 ps, so the plan's rule would leave the cell out although every such centre lies inside the 5 % or 2 ps of the unseen-point gate. In the run of ``reports/characterise_ss_125C_1v08.txt`` sg13g2_lgcp_1 kept two, both on GATE hold rise: −3.14 % (−2.82 ps) at 0.0574 ns and 0.0574 ns, and −2.61 % (−2.50 ps) at 0.1351 ns and 0.4074 ns. Both cells were split there in the last round and their centres were first seen in the round after it. sg13g2_dfrbp_1 kept none.
      - serious
      - A cell is left out when a centre lies past 5 % or 2 ps after refinement. A centre between the two bounds is listed with its error in the characterisation report and the cell is written. The unseen-point gate then judges the written tables. This departs from the plan, which leaves the cell out at the centre bound, and stands open until refinement closes the centres within the centre bound.
-     - ``reports/characterise_ss_125C_1v08_dfrbp_1.txt``, ``nejit check unseen``
+     - ``reports/characterise_ss_125C_1v08.txt``, ``nejit check unseen``
+   * - 32
+     - One relaxed run per related-pin slew and load would judge sg13g2_dfrbp_1's setup and hold rise on opposite Q edges (CLK to Q rise 0.4084 ns, fall 0.3819 ns at 0.3078 ns and 4.8 fF, more apart than the 20.4 ps push-out margin), and the latch's reference arc D to Q moves 398 ps over the D slews.
+     - serious
+     - A relaxed run is shared only within one table, whose reference arc, output edge and side state are fixed, by the related-pin slew (the load is the fixed search load), and for a pulse width by the pulse slew. The latch will add the constrained slew to the key, and is not built yet. The shared run takes the middle constrained slew of the index (0.6408 ns), because slow internal nodes carry the constrained edge's history into the relaxed delay: at ss_125C_1v08 the setup fall reference moved 0.09 ps between constrained slews of 0.1 ns and 2.5 ns at any time step, while the same run shifted by up to 0.05 ps from the time steps alone. Over constrained and related slews of 0.0186, 0.6408 and 2.5074 ns the shared run agreed with a run with the point's own constrained slew within 0.093 ps (setup rise), 0.089 ps (setup fall), 0.000 ps (hold, where D moves after the measured edge) and 0.033 ps (recovery).
+     - ``tests/search_cells.rs`` (``the_shared_reference_equals_a_per_point_one``, bound 0.1 ps); the latch's part is not built (pending ``stdcells:liberty:*/present``)
+   * - 33
+     - Secant steps on a convex push-out curve keep landing on the passing side, so the failing end never moves, and stay-off arcs (removal, GATE falling) have no delay to step on.
+     - serious
+     - A trial returns a margin: the logarithm of the push-out over its bound, or of a gated output's peak over the runt level. The margin of an end that survives twice is halved (Illinois), the search halves where a trial lost the value, where the output switched fully or where the margin is off its scale, an estimate within 0.5 ps of an end is tried 0.25 ps from that end so that the last trial proves the unmoved side, and a search still open after 18 steps fails its point. On sg13g2_dfrbp_1's removal, whose output either stays or flips, the search halves throughout.
+     - ``tests/search_model.rs`` (a convex push-out curve, a stay-off arc, a search that runs out of steps, a bracket that cannot be proved); the transients per point in the cost by arc kind of ``reports/characterise_ss_125C_1v08.txt``
+   * - 34
+     - Plain second differences on the kit's uneven index choose the wrong axis: on sg13g2_dfrbp_1's setup rise they gave +109 ps on the constrained axis, whose true midpoint miss was 4.9 ps, and −3 ps on the related axis, whose true miss was −8.0 ps.
+     - serious
+     - Each axis is ranked by its divided second difference, averaged over the point triples that hold the cell and over the cell's two edges, times the cell width squared over 8, which is the part of the centre error that the axis explains. The larger is split, and the other too only where a quarter of the first part plus the second part would still miss. A full axis stops growing, the larger errors first, while the other goes on.
+     - ``cells::grid::tests::the_axis_that_explains_the_miss_is_split`` (a quadratic on the uneven index, the larger curvature on each axis in turn), ``cells::grid::tests::both_axes_split_where_one_split_is_not_enough``, ``cells::grid::tests::a_full_axis_stops_growing_and_the_other_goes_on``, ``cells::grid::tests::a_bend_in_slew_splits_the_slew_axis_alone``
+   * - 36
+     - The first cells cost 20,458 s (sg13g2_dfrbp_1) and 5,969 s (sg13g2_lgcp_1) of ngspice CPU at ss_125C_1v08, 89 % of it in about 2,870 constraint searches for sg13g2_dfrbp_1 at 9 to 13 transients each, so the six cells at three corners would take over 100 CPU-hours.
+     - serious
+     - The case held: the commit that wrote the first cells, rerun from an empty cache with per-job records added, took 24,216 s and 7,473 s on this project's machine and wrote both libraries byte for byte as committed. A constraint centre is now tried at its estimate plus and minus a bound of 2.5/102.5 of the estimate (at least 1 ps) and searched in full only when that fails, refinement splits the axis that explains a miss (row 34), a search steps by secant on a margin (row 33), grid points added by refinement start from a bracket of four centre bounds around their estimate, and a table's points share one relaxed run for each related-pin slew (row 32). From an empty cache sg13g2_dfrbp_1 took 4,777 s and sg13g2_lgcp_1 1,219 s, against targets of 5,000 s and 1,500 s, with 588 of 702 and 384 of 472 setup and hold centres accepted on two trials.
+     - ``reports/characterise_ss_125C_1v08.txt`` (cost by arc kind), ``reports/search_cost_ss_125C_1v08.txt`` (before and after); ``tests/search_cells.rs`` (``two_trials_on_a_setup_arc``, ``two_trials_on_a_hold_arc``: accepted, rejected, and lost on both trials), ``tests/search_model.rs`` (``a_centre_just_inside_the_bound_is_accepted_and_one_just_past_it_is_searched``), ``cells::grid::tests::a_centre_within_the_acceptance_bound_never_misses``

@@ -6,7 +6,7 @@ The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcel
 
 | corner | temperature | state |
 |---|---|---|
-| ss_125C_1v08 | 125 C | sg13g2_dfrbp_1 and sg13g2_lgcp_1 written; every sign-off item of theirs passes |
+| ss_125C_1v08 | 125 C | sg13g2_dfrbp_1 and sg13g2_lgcp_1 written, by the command that heads `reports/characterise_ss_125C_1v08.txt`, and signed off in CI by `signoff run signoff/stdcells.toml` |
 | ss_m40C_1v08 | -40 C | not characterised yet |
 | ss_150C_1v08 | 150 C | not characterised yet; every output of this corner states that the models are extrapolated above 125 C |
 
@@ -44,7 +44,9 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 
 ## Method
 
-A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several table points in one process, each point an `alter` of the sources and loads, a transient, its `meas` lines and `echo` lines, and `destroy all`. A constraint deck runs up to four points of a table's bracketed searches in one `.control` block, and the decks of a table run side by side. A bracket starts 256 ps wide around the nearest known limit, is proved by a passing and a failing run, and is halved to 0.25 ps. At 1 ps, the rounding of the limits alone was enough to split flat parts of the hold tables in refinement until their grids were full. Every deck loads the sections that sign-off loads for the corner (`cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's MOS section, the typical resistor, capacitor and HBT sections, `cornerDIO.lib` at the corner's process) and uses `method=gear reltol=1e-4 trtol=0.15`. The tighter `trtol` was measured as needed: a 30 ps output edge behind a 1.26 ns input ramp came out 33 % slow at the default.
+A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several table points in one process, each point an `alter` of the sources and loads, a transient, its `meas` lines and `echo` lines, and `destroy all`. Every deck loads the sections that sign-off loads for the corner (`cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's MOS section, the typical resistor, capacitor and HBT sections, `cornerDIO.lib` at the corner's process) and uses `method=gear reltol=1e-4 trtol=0.15`. The tighter `trtol` was measured as needed: a 30 ps output edge behind a 1.26 ns input ramp came out 33 % slow at the default.
+
+A constraint search runs inside one `.control` block (`decks/search_point.sp`), four grid points or eight refinement centres to a deck, and the decks of a table run side by side. Each trial returns whether it meets the definition and a margin: the logarithm of the output's push-out over the 5 % bound, or of a gated output's peak over the 10 % runt level. The bracket starts 16 ps wide around an estimate (the table before refinement, or the nearest known limit) or 256 ps wide where none is known, and is proved by a passing and a failing trial, shifting and doubling up to ten times. Secant steps on the margin close it, the margin of an end that survives twice is halved (Illinois), and the search halves wherever a trial has lost the value or the output has switched fully. An estimate within 0.5 ps of an end is tried 0.25 ps from that end, so the written limit is the passing end of a bracket of 0.25 ps proved by both trials. A search that is not closed after 18 steps fails its point. The relaxed run, on which the push-out is judged, is run once for each related-pin slew of a table (for a pulse width, each pulse slew) and shared by its points.
 
 | quantity | measurement |
 |---|---|
@@ -57,6 +59,8 @@ A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several t
 | internal power | supply energy per event less leakage and the load's CV² |
 | leakage | power from all sources 2 µs after the state is set, per state |
 
-Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and loads (0.001 pF to 0.3 pF), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement simulates the centre of every grid cell and splits both axes of a cell whose centre lies more than 2.5 % or 1 ps from the bilinear estimate, for at most four rounds or 25 points an axis. Where refinement reaches its cap, every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
+Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and loads (0.001 pF to 0.3 pF), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement looks at the centre of every grid cell against the bilinear estimate, with a bound of 2.5 % or 1 ps. A delay, slew or power centre is simulated. A constraint centre is tried twice, at the estimate plus the bound, where the cell must meet the definition, and at the estimate minus the bound, where it must not, and only a centre that fails this is searched in full. The bound of the two trials is taken as 2.5/102.5 of the estimate, so that an accepted centre lies within 2.5 % of the value it would have had. Where a centre misses, the axis that explains the miss gains the midpoint: each axis is ranked by its divided second difference times the cell width squared over 8, and the other axis is split too only where a quarter of the first part and the whole second part would still miss. Refinement stops after four rounds, and an axis stops growing at 25 points while the other goes on. Every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
+
+The characterisation report gives, for each cell, the ngspice CPU and the transients by arc kind (counted in the logs of the decks that ran), the table points, grid searches and centres tried and accepted.
 
 The pool runs one ngspice process per worker, each in its own run folder with the kit's `.spiceinit`, and keeps a result under the SHA-256 of the deck text, every file it loads (followed through nested includes), the `.spiceinit`, the OSDI binaries, `PDK_ROOT` and the ngspice version. Only a run that exited cleanly, printed no warning or unknown line and gave every expected value is kept.
