@@ -157,6 +157,25 @@ fn grow(axis: &mut Vec<f64>, mut wanted: Vec<(f64, f64)>) -> usize {
     added
 }
 
+/// Outcomes of the centres not yet seen, counted into `out`.
+fn run_centres(source: &(impl Source + ?Sized), pending: Vec<(f64, f64)>, estimates: &[Values], out: &mut Refined) -> Result<Vec<((f64, f64), Centre)>> {
+    if pending.is_empty() {
+        return Ok(vec![]);
+    }
+    let outcomes = source.centres(&pending, estimates)?;
+    if outcomes.len() != pending.len() {
+        return Err(anyhow!("centre evaluation returned {} of {} points", outcomes.len(), pending.len()));
+    }
+    out.centres_tried += pending.len();
+    for outcome in &outcomes {
+        match outcome {
+            Centre::Accepted => out.centres_accepted += 1,
+            Centre::Simulated(_) => out.simulated += 1,
+        }
+    }
+    Ok(pending.into_iter().zip(outcomes).collect())
+}
+
 /// Simulates the grid, then the centre of every grid cell, and splits the
 /// axis that explains the miss of each cell whose centre misses the bilinear
 /// estimate of a gated table, for a bounded number of rounds.
@@ -219,22 +238,13 @@ pub fn refine(gated: &[&str], slews: &[f64], loads: &[f64], refine: bool, source
             pending.push((*x1, *x2));
             estimates.push(estimate);
         }
-        if !pending.is_empty() {
-            let outcomes = source.centres(&pending, &estimates)?;
-            if outcomes.len() != pending.len() {
-                return Err(anyhow!("centre evaluation returned {} of {} points", outcomes.len(), pending.len()));
-            }
-            out.centres_tried += pending.len();
-            for (point, outcome) in pending.into_iter().zip(outcomes) {
-                match outcome {
-                    Centre::Accepted => {
-                        out.centres_accepted += 1;
-                        accepted.insert(key(point.0, point.1));
-                    }
-                    Centre::Simulated(values) => {
-                        out.simulated += 1;
-                        memo.insert(key(point.0, point.1), values);
-                    }
+        for (point, outcome) in run_centres(source, pending, &estimates, &mut out)? {
+            match outcome {
+                Centre::Accepted => {
+                    accepted.insert(key(point.0, point.1));
+                }
+                Centre::Simulated(values) => {
+                    memo.insert(key(point.0, point.1), values);
                 }
             }
         }
@@ -323,22 +333,13 @@ pub fn refine_1d(index: &[f64], refine: bool, source: &(impl Source + ?Sized)) -
             pending.push((centre, 0.0));
             estimates.push(Values::from([("limit".to_string(), (values[i] + values[i + 1]) / 2.0)]));
         }
-        if !pending.is_empty() {
-            let outcomes = source.centres(&pending, &estimates)?;
-            if outcomes.len() != pending.len() {
-                return Err(anyhow!("centre evaluation returned {} of {} points", outcomes.len(), pending.len()));
-            }
-            out.centres_tried += pending.len();
-            for (point, outcome) in pending.into_iter().zip(outcomes) {
-                match outcome {
-                    Centre::Accepted => {
-                        out.centres_accepted += 1;
-                        accepted.insert(point.0.to_bits());
-                    }
-                    Centre::Simulated(value) => {
-                        out.simulated += 1;
-                        memo.insert(point.0.to_bits(), limit(&value)?);
-                    }
+        for (point, outcome) in run_centres(source, pending, &estimates, &mut out)? {
+            match outcome {
+                Centre::Accepted => {
+                    accepted.insert(point.0.to_bits());
+                }
+                Centre::Simulated(value) => {
+                    memo.insert(point.0.to_bits(), limit(&value)?);
                 }
             }
         }
