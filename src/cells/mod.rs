@@ -666,8 +666,11 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         (delays.into_iter().map(join).collect::<Vec<Result<Refined>>>(), constraints.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("search thread panicked")))).collect::<Vec<Result<(TableKind, Refined)>>>())
     });
 
-    for (source, refined) in plan.delays.iter().zip(delays) {
-        let refined = refined.with_context(|| format!("{} of {}", source.label, bench.cell))?;
+    // a subset rebuild simulates only the subset, and takes the rest from the committed table
+    let fresh = |axes: &Axes, refined: &Refined| if partial.is_some() { subset(&axes.0, &axes.1).len() } else { refined.grid_points };
+    for ((source, refined), axes) in plan.delays.iter().zip(delays).zip(&delay_axes) {
+        let mut refined = refined.with_context(|| format!("{} of {}", source.label, bench.cell))?;
+        refined.grid_points = fresh(axes, &refined);
         let table = |name: &str| -> Result<TableKind> {
             Ok(TableKind::Delay(refined.tables.get(name).ok_or_else(|| anyhow!("{name} was not measured"))?.clone()))
         };
@@ -702,8 +705,9 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         let size = refined.tables.values().next().map(|t| t.index_1.len() * t.index_2.len()).unwrap_or(0);
         result.costs.push(crate::report::TableCost::new(source.label, crate::report::DELAY, size, &refined));
     }
-    for (spec, outcome) in plan.constraints.iter().zip(constraints) {
-        let (table, refined) = outcome.with_context(|| format!("{} of {}", spec.procedure(), bench.cell))?;
+    for ((spec, outcome), axes) in plan.constraints.iter().zip(constraints).zip(&constraint_axes) {
+        let (table, mut refined) = outcome.with_context(|| format!("{} of {}", spec.procedure(), bench.cell))?;
+        refined.grid_points = fresh(axes, &refined);
         result.misses.extend(refined.misses.iter().cloned().map(|mut miss| {
             miss.table = spec.procedure();
             miss
