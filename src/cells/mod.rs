@@ -702,7 +702,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             miss
         }));
         result.simulated += refined.simulated;
-        let size = refined.tables.values().next().map(|t| t.index_1.len() * t.index_2.len()).unwrap_or(0);
+        let size = refined.tables.values().next().map(|t| t.index_1.len() * t.index_2.len()).ok_or_else(|| anyhow!("{} measured no table", source.label))?;
         result.costs.push(crate::report::TableCost::new(source.label, crate::report::DELAY, size, &refined));
     }
     for ((spec, outcome), axes) in plan.constraints.iter().zip(constraints).zip(&constraint_axes) {
