@@ -40,7 +40,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 6
      - Constraint tables cost far more than budgeted, so CI would overrun.
      - serious
-     - Constraint tables start on four points an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). A search brackets from an estimate or the nearest known limit, proves the bracket by a passing and a failing trial and closes it to 0.25 ps by secant steps (row 33), finer than the 1 ps of the plan because at 1 ps the rounding of the limits set off refinement by itself. A deck holds four grid points or eight centres of one table. The CI sample is sg13g2_dfrbp_1 alone, of which CI simulates a fixed subset of the committed index afresh (row 29).
+     - Constraint tables start on four points an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). A search brackets from an estimate on the table before refinement added its point, or from the limit of the point before it in its deck, proves the bracket by a passing and a failing trial and closes it to 0.25 ps by secant steps (row 33), finer than the 1 ps of the plan because at 1 ps the rounding of the limits set off refinement by itself. A deck holds four grid points or eight centres of one table. The CI sample is sg13g2_dfrbp_1 alone, of which CI simulates a fixed subset of the committed index afresh (row 29).
      - CI time by part, printed by ``.ci/run``; the cost by arc kind in ``reports/characterise_ss_125C_1v08.txt``
    * - 7
      - Refinement on axis midpoints at 3 % or 1.5 ps cannot hold 5 % or 2 ps at a cell's centre.

@@ -88,7 +88,7 @@ pub enum Start {
     /// around the limit of the point before it in the deck, or the table's
     /// guess for the first, with the wide bracket
     Chained,
-    /// a bracket of the given width around an estimate or a neighbouring limit
+    /// a bracket of the given width around an estimate
     Near { guess: f64, width: f64 },
     /// a refinement centre: the first bracket is the estimate plus and minus
     /// the bound, and a centre whose first bracket holds is accepted unclosed
@@ -178,12 +178,11 @@ pub const RESOLUTION: f64 = 0.25e-12;
 /// Trials that may close a proved bracket.
 pub const STEPS: usize = 18;
 pub const BRACKET: f64 = 0.256e-9;
-/// Starting bracket around a known neighbouring limit.
-pub const NEAR_BRACKET: f64 = 16e-12;
 /// Starting bracket around an estimate from the table, as a multiple of the
-/// centre bound at the estimate, and its least width.
+/// centre bound at the estimate, with its least and greatest width.
 pub const ESTIMATE_BRACKET: f64 = 4.0;
 pub const LEAST_BRACKET: f64 = 4e-12;
+pub const NEAR_BRACKET: f64 = 16e-12;
 pub const SHIFTS: usize = 10;
 
 impl<'a> Bench<'a> {

@@ -275,18 +275,16 @@ pub const SEARCH_CHUNK: usize = 4;
 /// Centres a deck takes; most need two trials.
 pub const CENTRE_CHUNK: usize = 8;
 
-/// The searches of one constraint table: its shared reference runs, and the
-/// limits known so far, from which neighbouring brackets start.
+/// The searches of one constraint table, with its shared reference runs.
 pub struct Searcher<'s, 'b> {
     bench: &'s Bench<'b>,
     spec: &'s ConstraintSpec,
     references: Mutex<BTreeMap<Vec<u64>, f64>>,
-    known: Mutex<Vec<((f64, f64), f64)>>,
 }
 
 impl<'s, 'b> Searcher<'s, 'b> {
     pub fn new(bench: &'s Bench<'b>, spec: &'s ConstraintSpec) -> Searcher<'s, 'b> {
-        Searcher { bench, spec, references: Mutex::new(BTreeMap::new()), known: Mutex::new(Vec::new()) }
+        Searcher { bench, spec, references: Mutex::new(BTreeMap::new()) }
     }
 
     fn params(&self, point: (f64, f64)) -> Vec<(String, f64)> {
@@ -349,65 +347,42 @@ impl<'s, 'b> Searcher<'s, 'b> {
         out.into_iter().map(|o| o.ok_or_else(|| anyhow!("a search point was not run"))).collect()
     }
 
-    fn remember(&self, found: &[((f64, f64), f64)]) -> Result<()> {
-        self.known.lock().map_err(|_| anyhow!("search memo poisoned"))?.extend_from_slice(found);
-        Ok(())
-    }
-
-    /// Limits at grid points, each bracket starting from the nearest known
-    /// limit, or from the point before it in its deck.
+    /// Limits at grid points, each bracket starting from the limit of the
+    /// point before it in its deck, or from the table's guess.
     pub fn limits(&self, points: &[(f64, f64)]) -> Result<Vec<f64>> {
-        let known = self.known.lock().map_err(|_| anyhow!("search memo poisoned"))?.clone();
-        let distance = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).powi(2) + (a.1 - b.1).powi(2);
-        let starts = points
-            .iter()
-            .map(|p| match known.iter().min_by(|a, b| distance(a.0, *p).total_cmp(&distance(b.0, *p))) {
-                Some((_, limit)) => Start::Near { guess: *limit, width: bench::NEAR_BRACKET },
-                None => Start::Chained,
-            })
-            .collect();
-        self.limits_from(points, starts)
+        self.limits_from(points, vec![Start::Chained; points.len()])
     }
 
     /// Limits at grid points added by refinement, each bracket starting
-    /// around its estimate on the table before, four centre bounds wide and
-    /// at most as wide as a bracket around a neighbour.
+    /// around its estimate on the table before, four centre bounds wide
+    /// within 4 ps to 16 ps.
     pub fn limits_near(&self, points: &[(f64, f64)], estimates: &[f64]) -> Result<Vec<f64>> {
         let width = |e: f64| (bench::ESTIMATE_BRACKET * grid::acceptance_bound(e)).clamp(bench::LEAST_BRACKET, bench::NEAR_BRACKET);
         self.limits_from(points, estimates.iter().map(|e| Start::Near { guess: *e, width: width(*e) }).collect())
     }
 
     fn limits_from(&self, points: &[(f64, f64)], starts: Vec<Start>) -> Result<Vec<f64>> {
-        let limits = self
-            .run("grid", points, starts, SEARCH_CHUNK)?
+        self.run("grid", points, starts, SEARCH_CHUNK)?
             .into_iter()
             .map(|o| match o.found {
                 Found::Limit(limit) => Ok(limit),
                 Found::Accepted => Err(anyhow!("a grid point was accepted without a limit")),
             })
-            .collect::<Result<Vec<f64>>>()?;
-        self.remember(&points.iter().copied().zip(limits.iter().copied()).collect::<Vec<_>>())?;
-        Ok(limits)
+            .collect::<Result<Vec<f64>>>()
     }
 
     /// Centres tried at their estimate plus and minus the acceptance bound;
     /// a centre that fails the two trials is searched in full.
     pub fn centres(&self, points: &[(f64, f64)], estimates: &[f64]) -> Result<Vec<Option<f64>>> {
         let starts = estimates.iter().map(|e| Start::Centre { estimate: *e, bound: grid::acceptance_bound(*e) }).collect();
-        let outcomes = self.run("centres", points, starts, CENTRE_CHUNK)?;
-        let mut found = Vec::new();
-        let mut out = Vec::new();
-        for (point, outcome) in points.iter().zip(outcomes) {
-            match outcome.found {
-                Found::Limit(limit) => {
-                    found.push((*point, limit));
-                    out.push(Some(limit));
-                }
-                Found::Accepted => out.push(None),
-            }
-        }
-        self.remember(&found)?;
-        Ok(out)
+        Ok(self
+            .run("centres", points, starts, CENTRE_CHUNK)?
+            .into_iter()
+            .map(|outcome| match outcome.found {
+                Found::Limit(limit) => Some(limit),
+                Found::Accepted => None,
+            })
+            .collect())
     }
 }
 
