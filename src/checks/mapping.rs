@@ -1,6 +1,14 @@
+use super::behaviour::{self, CellModel};
+use crate::cells::bench::{Bench, Measure, Point};
 use crate::corner::Corner;
+use crate::deck::Wave;
 use crate::kit::Kit;
+use crate::liberty;
+use crate::pool::{Pool, PoolConfig};
 use anyhow::{anyhow, bail, Context, Result};
+use rand::seq::SliceRandom;
+use rand::{Rng, SeedableRng};
+use rand_chacha::ChaCha8Rng;
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::fs;
@@ -10,9 +18,20 @@ use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
 
 const SCRIPT: &str = include_str!("../../synth/map.tcl");
+const EQUIV: &str = include_str!("../../synth/equiv.tcl");
 const DESIGN: &str = include_str!("../../tests/cases/mapping/design.sv");
 const EXPECTED: &str = include_str!("../../tests/cases/mapping/expected.txt");
 const YOSYS_LIMIT: Duration = Duration::from_secs(300);
+const INDUCTION_STEPS: usize = 8;
+const SPICE_LIMIT: Duration = Duration::from_secs(600);
+
+/// Euler tours of the input cube in a cell trace.
+pub const TOURS: usize = 4;
+pub const SEED: u64 = 9;
+const EVENT_PERIOD: f64 = 2e-9;
+const EDGE_SLEW: f64 = 0.0966e-9;
+const SAMPLE_AFTER: f64 = 1.8e-9;
+const OUTPUT_LOAD: f64 = 5e-15;
 
 #[derive(Debug, PartialEq)]
 pub struct Row {
@@ -21,22 +40,23 @@ pub struct Row {
     pub mapped: usize,
 }
 
-#[derive(Debug)]
+#[derive(Debug, Default)]
 pub struct Outcome {
     pub rows: Vec<Row>,
+    /// what the equivalence proof and the cell traces compared and found
+    pub findings: Vec<String>,
     pub problems: Vec<String>,
 }
 
-pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, report: Option<&Path>, build: &Path) -> Result<()> {
+pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, report: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
-    let folder = lib.join(&corner.name);
     let mut command = format!("nejit check mapping --corner {} --lib {}", corner_file.display(), lib.display());
     if let Some(path) = report {
         write!(command, " --report {}", path.display())?;
     }
 
     let mut text = format!("{command}: corner {}\n", corner.name);
-    let result = map_and_count(&folder, &build.join("mapping").join(&corner.name));
+    let result = check(kit, &corner, lib, build, jobs);
     match &result {
         Ok((libraries, outcome)) => {
             let names: Vec<String> = libraries.iter().map(|p| p.display().to_string()).collect();
@@ -61,20 +81,30 @@ pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, report: Option<&Path>, bui
     Ok(())
 }
 
-fn map_and_count(folder: &Path, work: &Path) -> Result<(Vec<PathBuf>, Outcome)> {
-    let libraries = liberty_files(folder)?;
+/// Maps the design onto the corner's files in `lib`, counts the cells, proves
+/// the netlist equal to the design on the cells' Liberty behaviour and
+/// compares that behaviour with ngspice runs of the kit's cell netlists.
+pub fn check(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<usize>) -> Result<(Vec<PathBuf>, Outcome)> {
+    let folder = lib.join(&corner.name);
+    let work = build.join("mapping").join(&corner.name);
+    let libraries = liberty_files(&folder)?;
     let expected = parse_expected(EXPECTED).context("expected counts of the mapping design")?;
 
     let mut texts = Vec::new();
+    let mut models = Vec::new();
     for path in &libraries {
-        texts.push(fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?);
+        let text = fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
+        models.extend(behaviour::models(&library).with_context(|| format!("reading {}", path.display()))?);
+        texts.push(text);
     }
     let present = library_cells(&texts);
     let absent: Vec<&str> = expected.keys().filter(|c| !present.contains_key(*c)).map(String::as_str).collect();
 
-    fs::create_dir_all(work).with_context(|| format!("run folder {}", work.display()))?;
+    fs::create_dir_all(&work).with_context(|| format!("run folder {}", work.display()))?;
+    let work = work.canonicalize()?;
     let started = Instant::now();
-    let log = match yosys(work, &libraries) {
+    let log = match yosys_map(&work, &libraries) {
         Err(error) if !absent.is_empty() => {
             return Err(error.context(format!("no Liberty file of {} has {}", folder.display(), absent.join(", "))))
         }
@@ -91,7 +121,217 @@ fn map_and_count(folder: &Path, work: &Path) -> Result<(Vec<PathBuf>, Outcome)> 
     for (cell, groups) in present.iter().filter(|(_, &n)| n > 1) {
         outcome.problems.push(format!("{cell} is defined {groups} times in the Liberty files of {}", folder.display()));
     }
+
+    // netlist against design
+    let cells_path = work.join("cells.v");
+    fs::write(&cells_path, models.iter().map(|m| m.verilog.as_str()).collect::<String>())?;
+    match prove(&work) {
+        Ok(length) => outcome.findings.push(format!(
+            "equivalence: mapped netlist against design.sv, cells from their Liberty ff, latch, statetable and function groups: proved (sat -tempinduct, induction length {length})"
+        )),
+        Err(error) => outcome.problems.push(format!("equivalence: mapped netlist against design.sv not proved: {error:#}")),
+    }
+
+    // cell behaviour against the kit netlists
+    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    let pool = Pool::new(PoolConfig::new(build, workers, SPICE_LIMIT))?;
+    for model in &models {
+        match trace_cell(kit, corner, &pool, &work, model) {
+            Ok(line) => outcome.findings.push(line),
+            Err(error) => outcome.problems.push(format!("function of {}: {error:#}", model.name)),
+        }
+    }
     Ok((libraries, outcome))
+}
+
+/// Runs the equivalence script and returns the induction length that closed the proof.
+fn prove(work: &Path) -> Result<usize> {
+    let steps = INDUCTION_STEPS.to_string();
+    let netlist = work.join("mapped.v");
+    let cells = work.join("cells.v");
+    let design = work.join("design.sv");
+    let env = [("NEJIT_DESIGN", design.as_os_str()), ("NEJIT_CELLS", cells.as_os_str()), ("NEJIT_NETLIST", netlist.as_os_str()), ("NEJIT_STEPS", steps.as_ref())];
+    let log = match yosys(work, "equiv", EQUIV, &env) {
+        Ok(log) => log,
+        Err(error) => {
+            let text = fs::read_to_string(work.join("equiv.log")).unwrap_or_default();
+            if text.contains("Reached maximum number of time steps") {
+                bail!("undecided after {INDUCTION_STEPS} induction steps");
+            }
+            if text.contains("model found for base case: FAIL!") {
+                bail!("a counterexample from reset was found, see {}", work.join("equiv.log").display());
+            }
+            return Err(error);
+        }
+    };
+    proof_length(&log)
+}
+
+/// The induction length of a proof that yosys reported as proven.
+pub fn proof_length(log: &str) -> Result<usize> {
+    if !log.lines().any(|l| l.trim() == "Induction step proven: SUCCESS!") {
+        bail!("the yosys log states no proven induction step");
+    }
+    let length = log
+        .lines()
+        .filter_map(|l| l.trim().strip_prefix("** Trying induction with length ")?.strip_suffix(" **"))
+        .last()
+        .ok_or_else(|| anyhow!("the yosys log states no induction length"))?;
+    length.parse().map_err(|_| anyhow!("garbled induction length {length:?}"))
+}
+
+/// Input levels, one vector an event. Each event after the first toggles one
+/// input, and each tour is an Euler circuit of the input cube in random order,
+/// so every single-input change from every input vector comes `tours` times.
+pub fn events(inputs: usize, tours: usize, seed: u64) -> Vec<Vec<bool>> {
+    let mut random = ChaCha8Rng::seed_from_u64(seed);
+    let vertices = 1usize << inputs;
+    let mut current = random.gen_range(0..vertices);
+    let mut order = vec![current];
+    for _ in 0..tours {
+        // Hierholzer on the directed cube, out-edges taken in shuffled order
+        let mut unused: Vec<Vec<usize>> = (0..vertices).map(|_| (0..inputs).collect()).collect();
+        for edges in &mut unused {
+            edges.shuffle(&mut random);
+        }
+        let mut stack = vec![current];
+        let mut circuit = Vec::new();
+        while let Some(&vertex) = stack.last() {
+            match unused[vertex].pop() {
+                Some(bit) => stack.push(vertex ^ 1 << bit),
+                None => circuit.push(stack.pop().unwrap()),
+            }
+        }
+        circuit.reverse();
+        order.extend(&circuit[1..]);
+        current = *circuit.last().unwrap();
+    }
+    order.iter().map(|vertex| (0..inputs).map(|bit| vertex >> bit & 1 == 1).collect()).collect()
+}
+
+/// Simulates the kit netlist of a cell on the fixed-seed events and asks yosys
+/// whether the Liberty model, from some starting state, gives the same outputs.
+fn trace_cell(kit: &Kit, corner: &Corner, pool: &Pool, work: &Path, model: &CellModel) -> Result<String> {
+    let inputs: Vec<&str> = model.inputs.iter().map(String::as_str).collect();
+    let bench = Bench::new(kit, corner, pool, Path::new("."), &model.name, &inputs)?;
+    for pin in model.inputs.iter().chain(&model.outputs) {
+        if !bench.ports.contains(&pin.to_lowercase()) {
+            bail!("pin {pin} is not a port of the kit's {} subcircuit", model.name);
+        }
+    }
+
+    if model.inputs.is_empty() || model.inputs.len() > 6 {
+        bail!("a trace of {} inputs is not covered", model.inputs.len());
+    }
+    let events = events(model.inputs.len(), TOURS, SEED);
+    let start = |event: usize| event as f64 * EVENT_PERIOD;
+    let mut point = Point { tstop: start(events.len()), tmax: 20e-12, ..Default::default() };
+    for (index, pin) in model.inputs.iter().enumerate() {
+        let level = |event: usize| if events[event][index] { corner.vdd } else { 0.0 };
+        let mut wave = Wave::new(level(0));
+        for event in 1..events.len() {
+            if events[event][index] != events[event - 1][index] {
+                wave = wave.edge(start(event), EDGE_SLEW, level(event));
+            }
+        }
+        point.waves.push((pin.to_lowercase(), wave));
+    }
+    for pin in &model.outputs {
+        point.loads.push((pin.to_lowercase(), OUTPUT_LOAD));
+        for event in 1..events.len() {
+            point.measures.push(Measure::Value { name: format!("e{event}_{}", pin.to_lowercase()), pin: pin.to_lowercase(), at: start(event) + SAMPLE_AFTER });
+        }
+    }
+    let values = bench.sweep("function", &[point], 1)?.remove(0);
+
+    let mut outputs = vec![Vec::new(); events.len()];
+    for pin in &model.outputs {
+        outputs[0].push(None);
+        for (event, levels) in outputs.iter_mut().enumerate().skip(1) {
+            let name = format!("e{event}_{}", pin.to_lowercase());
+            let volts = values.get(&name).copied().ok_or_else(|| anyhow!("{name} is missing"))?;
+            levels.push(Some(logic_level(volts, corner.vdd).with_context(|| format!("{pin} after event {event}"))?));
+        }
+    }
+
+    for (index, pin) in model.outputs.iter().enumerate() {
+        for level in [false, true] {
+            if !outputs.iter().skip(1).any(|levels| levels[index] == Some(level)) {
+                bail!("{pin} never settled at {} in the ngspice trace, so the trace can't judge it", u8::from(level));
+            }
+        }
+    }
+
+    let script = trace_script(model, &events, &outputs);
+    let log = yosys(work, &format!("trace_{}", model.name), &script, &[])?;
+    match first_unexplained(&log, events.len())? {
+        None => Ok(format!(
+            "function of {}: {} input events ({TOURS} tours of the input cube, seed {SEED}) on the kit netlist in ngspice, outputs {} explained by the Liberty model",
+            model.name,
+            events.len() - 1,
+            model.outputs.join(", ")
+        )),
+        Some(step) => {
+            let event = step - 1;
+            let changed = model.inputs.iter().enumerate().find(|(i, _)| event > 0 && events[event][*i] != events[event - 1][*i]);
+            let cause = changed.map(|(i, pin)| format!(" ({pin} {})", if events[event][i] { "rises" } else { "falls" })).unwrap_or_default();
+            let seen: Vec<String> = model.outputs.iter().zip(&outputs[event]).map(|(pin, level)| format!("{pin} = {}", level.map_or("-".into(), |l| u8::from(l).to_string()))).collect();
+            bail!(
+                "no starting state of the Liberty model gives what ngspice gave on the kit netlist up to event {event}{cause}: {}",
+                seen.join(", ")
+            )
+        }
+    }
+}
+
+/// A settled output level; anything between 10 % and 90 % of the supply is an error.
+pub fn logic_level(volts: f64, vdd: f64) -> Result<bool> {
+    if !volts.is_finite() {
+        bail!("level {volts} V is not a number");
+    }
+    if volts < 0.1 * vdd {
+        Ok(false)
+    } else if volts > 0.9 * vdd {
+        Ok(true)
+    } else {
+        bail!("level {volts:.3} V is between 10 % and 90 % of {vdd} V")
+    }
+}
+
+/// One `sat` run for each prefix of the trace, so the log shows the first event
+/// that no starting state explains.
+pub fn trace_script(model: &CellModel, events: &[Vec<bool>], outputs: &[Vec<Option<bool>>]) -> String {
+    let mut script = format!("read_verilog cells.v\nhierarchy -check -top {}\nproc\nflatten\nopt_clean\nclk2fflogic\n", model.name);
+    let mut constraints = String::new();
+    for (event, levels) in events.iter().enumerate() {
+        let step = event + 1;
+        for (pin, level) in model.inputs.iter().zip(levels) {
+            let _ = write!(constraints, " -set-at {step} {pin} {}", u8::from(*level));
+        }
+        for (pin, level) in model.outputs.iter().zip(&outputs[event]) {
+            if let Some(level) = level {
+                let _ = write!(constraints, " -set-at {step} {pin} {}", u8::from(*level));
+            }
+        }
+        let _ = writeln!(script, "sat -seq {step}{constraints}");
+    }
+    script
+}
+
+/// The first sat step whose prefix has no model, from a log of one sat run a prefix.
+pub fn first_unexplained(log: &str, steps: usize) -> Result<Option<usize>> {
+    let results: Vec<bool> = log
+        .lines()
+        .filter_map(|l| match l.trim() {
+            "SAT solving finished - model found:" => Some(true),
+            "SAT solving finished - no model found." => Some(false),
+            _ => None,
+        })
+        .collect();
+    if results.len() != steps {
+        bail!("the yosys log gives {} sat results for {steps} prefixes", results.len());
+    }
+    Ok(results.iter().position(|found| !found).map(|index| index + 1))
 }
 
 pub fn liberty_files(folder: &Path) -> Result<Vec<PathBuf>> {
@@ -123,36 +363,51 @@ pub fn library_cells(texts: &[String]) -> BTreeMap<String, usize> {
     cells
 }
 
-fn yosys(work: &Path, libraries: &[PathBuf]) -> Result<String> {
-    let script = work.join("map.tcl");
+fn yosys_map(work: &Path, libraries: &[PathBuf]) -> Result<String> {
     let design = work.join("design.sv");
     let stat = work.join("stat.txt");
     let netlist = work.join("mapped.v");
-    let log = work.join("yosys.log");
-    fs::write(&script, SCRIPT)?;
     fs::write(&design, DESIGN)?;
 
     // stale results of an earlier run must not be counted
-    for old in [&stat, &netlist, &log] {
+    for old in [&stat, &netlist, &work.join("cells.v")] {
         match fs::remove_file(old) {
             Err(e) if e.kind() != ErrorKind::NotFound => return Err(e).with_context(|| format!("removing {}", old.display())),
             _ => {}
         }
     }
 
-    let liberty: Vec<String> = libraries.iter().map(|p| p.display().to_string()).collect();
-    let mut child = Command::new("yosys")
-        .arg("-l")
-        .arg(&log)
-        .arg("-c")
-        .arg(&script)
-        .env("NEJIT_DESIGN", &design)
-        .env("NEJIT_LIBERTY", liberty.join("\n"))
-        .env("NEJIT_STAT", &stat)
-        .env("NEJIT_NETLIST", &netlist)
+    // yosys runs inside the work folder
+    let mut liberty = Vec::new();
+    for path in libraries {
+        liberty.push(path.canonicalize().with_context(|| format!("{} is missing", path.display()))?.display().to_string());
+    }
+    let liberty = liberty.join("\n");
+    let env = [("NEJIT_DESIGN", design.as_os_str()), ("NEJIT_LIBERTY", liberty.as_ref()), ("NEJIT_STAT", stat.as_os_str()), ("NEJIT_NETLIST", netlist.as_os_str())];
+    yosys(work, "map", SCRIPT, &env)
+}
+
+/// Runs one yosys script in `work` as NAME.tcl (or NAME.ys for a plain
+/// command list) and returns its log.
+fn yosys(work: &Path, name: &str, script: &str, env: &[(&str, &std::ffi::OsStr)]) -> Result<String> {
+    let tcl = script.starts_with("yosys -import");
+    let script_path = work.join(format!("{name}.{}", if tcl { "tcl" } else { "ys" }));
+    let log = work.join(format!("{name}.log"));
+    fs::write(&script_path, script)?;
+    match fs::remove_file(&log) {
+        Err(e) if e.kind() != ErrorKind::NotFound => return Err(e).with_context(|| format!("removing {}", log.display())),
+        _ => {}
+    }
+
+    let mut command = Command::new("yosys");
+    command.current_dir(work).arg("-l").arg(&log).arg(if tcl { "-c" } else { "-s" }).arg(&script_path);
+    for (key, value) in env {
+        command.env(key, value);
+    }
+    let mut child = command
         .stdin(Stdio::null())
-        .stdout(fs::File::create(work.join("yosys.out"))?)
-        .stderr(fs::File::create(work.join("yosys.err"))?)
+        .stdout(fs::File::create(work.join(format!("{name}.out")))?)
+        .stderr(fs::File::create(work.join(format!("{name}.err")))?)
         .spawn()
         .map_err(|e| match e.kind() {
             ErrorKind::NotFound => anyhow!("yosys is not on PATH"),
@@ -167,18 +422,18 @@ fn yosys(work: &Path, libraries: &[PathBuf]) -> Result<String> {
         if Instant::now() > deadline {
             child.kill()?;
             child.wait()?;
-            bail!("yosys timed out after {} s", YOSYS_LIMIT.as_secs());
+            bail!("yosys timed out after {} s on {name}", YOSYS_LIMIT.as_secs());
         }
-        std::thread::sleep(Duration::from_millis(50));
+        std::thread::sleep(Duration::from_millis(20));
     };
 
     let text = fs::read_to_string(&log).ok();
     let error = text.as_deref().and_then(|t| t.lines().find(|l| l.starts_with("ERROR")));
     match (&text, error) {
-        (_, Some(line)) => bail!("yosys failed: {line}"),
+        (_, Some(line)) => bail!("yosys failed on {name}: {line}"),
         (Some(text), None) if status.success() => Ok(text.clone()),
         (Some(_), None) => bail!("yosys failed with {status} and no ERROR line in {}", log.display()),
-        (None, None) => bail!("yosys failed with {status} and wrote no log, see {}", work.join("yosys.err").display()),
+        (None, None) => bail!("yosys failed with {status} and wrote no log, see {}", work.join(format!("{name}.err")).display()),
     }
 }
 
@@ -269,7 +524,7 @@ pub fn judge(expected: &BTreeMap<String, usize>, stat: &str, log: &str) -> Resul
     for line in warnings(log) {
         problems.push(format!("yosys log: {}", line.trim()));
     }
-    Ok(Outcome { rows, problems })
+    Ok(Outcome { rows, findings: Vec::new(), problems })
 }
 
 pub fn render(outcome: &Outcome) -> String {
@@ -277,6 +532,9 @@ pub fn render(outcome: &Outcome) -> String {
     let mut text = format!("{:<width$}  {:>8}  {:>6}\n", "cell", "expected", "mapped");
     for row in &outcome.rows {
         text += &format!("{:<width$}  {:>8}  {:>6}\n", row.cell, row.expected, row.mapped);
+    }
+    for finding in &outcome.findings {
+        text += &format!("{finding}\n");
     }
     if outcome.problems.is_empty() {
         text += "pass\n";
@@ -349,6 +607,61 @@ mod tests {
         let outcome = judge(&expected(), STAT, &log).unwrap();
         assert_eq!(outcome.problems.len(), 1);
         assert!(outcome.problems[0].starts_with("yosys log: Warning: Found unsupported"));
+    }
+
+    #[test]
+    fn every_input_change_comes_once_a_tour() {
+        for inputs in [2, 3] {
+            let events = events(inputs, TOURS, SEED);
+            assert_eq!(events.len(), TOURS * inputs * (1 << inputs) + 1);
+            let mut seen = BTreeMap::new();
+            for pair in events.windows(2) {
+                let changed: Vec<usize> = (0..inputs).filter(|&i| pair[0][i] != pair[1][i]).collect();
+                assert_eq!(changed.len(), 1);
+                *seen.entry((pair[0].clone(), changed[0])).or_insert(0) += 1;
+            }
+            assert_eq!(seen.len(), inputs << inputs);
+            assert!(seen.values().all(|&n| n == TOURS));
+        }
+        assert_eq!(events(3, TOURS, SEED), events(3, TOURS, SEED));
+        assert_ne!(events(3, TOURS, SEED), events(3, TOURS, SEED + 1));
+    }
+
+    #[test]
+    fn levels_between_the_limits_fail() {
+        assert_eq!(logic_level(0.107, 1.08).unwrap(), false);
+        assert!(logic_level(0.109, 1.08).is_err());
+        assert_eq!(logic_level(0.973, 1.08).unwrap(), true);
+        assert!(logic_level(0.971, 1.08).is_err());
+        assert!(logic_level(f64::NAN, 1.08).is_err());
+    }
+
+    #[test]
+    fn sat_results_are_counted() {
+        let found = "SAT solving finished - model found:\n";
+        let none = "SAT solving finished - no model found.\n";
+        assert_eq!(first_unexplained(&found.repeat(3), 3).unwrap(), None);
+        assert_eq!(first_unexplained(&format!("{found}{found}{none}"), 3).unwrap(), Some(3));
+        assert_eq!(first_unexplained(&format!("{found}{none}{none}"), 3).unwrap(), Some(2));
+        assert!(first_unexplained(&found.repeat(2), 3).is_err());
+        assert!(first_unexplained("", 1).is_err());
+    }
+
+    #[test]
+    fn a_proof_needs_its_success_line() {
+        let log = "** Trying induction with length 1 **\n** Trying induction with length 2 **\nInduction step proven: SUCCESS!\n";
+        assert_eq!(proof_length(log).unwrap(), 2);
+        assert!(proof_length("** Trying induction with length 8 **\nReached maximum number of time steps -> proof failed.\n").is_err());
+        assert!(proof_length("Induction step proven: SUCCESS!\n").is_err());
+        assert!(proof_length(&log.replace("length 2", "length two")).is_err());
+    }
+
+    #[test]
+    fn a_trace_constrains_inputs_and_sampled_outputs() {
+        let model = CellModel { name: "c".into(), inputs: vec!["A".into()], outputs: vec!["Y".into()], verilog: String::new() };
+        let script = trace_script(&model, &[vec![false], vec![true]], &[vec![None], vec![Some(true)]]);
+        assert!(script.contains("sat -seq 1 -set-at 1 A 0\n"));
+        assert!(script.contains("sat -seq 2 -set-at 1 A 0 -set-at 2 A 1 -set-at 2 Y 1\n"));
     }
 
     #[test]

@@ -1,3 +1,4 @@
+pub mod behaviour;
 pub mod mapping;
 pub mod paths;
 pub mod unseen;
@@ -37,7 +38,7 @@ pub enum Check {
         #[arg(long, default_value_t = 3)]
         points: usize,
     },
-    /// Yosys maps a small design onto the written files of a corner
+    /// Yosys maps a small design onto the written files of a corner and proves it equal on the cells' Liberty behaviour
     Mapping {
         #[command(flatten)]
         target: Target,
@@ -48,6 +49,6 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
     match check {
         Check::Paths { target: t } => paths::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
         Check::Unseen { target: t, cells, points } => unseen::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs, points),
-        Check::Mapping { target: t } => mapping::run(kit, &t.corner, &t.lib, t.report.as_deref(), build),
+        Check::Mapping { target: t } => mapping::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
     }
 }
