@@ -53,12 +53,12 @@ fn swapped_iq_and_iqn_fail_on_the_function() {
     println!("{}", mapping::render(&outcome));
     let netlist = fs::read_to_string(build.path().join("mapping/ss_125C_1v08/mapped.v")).unwrap();
     assert!(netlist.contains(".Q_N(bank_b[0])"), "the copy no longer maps bank_b onto Q_N");
-    assert_eq!(outcome.problems.len(), 1, "{:?}", outcome.problems);
     assert!(
-        outcome.problems[0].starts_with("function of sg13g2_dfrbp_1: no starting state of the Liberty model gives what ngspice gave"),
+        outcome.problems.iter().any(|p| p.starts_with("function of sg13g2_dfrbp_1: no starting state of the Liberty model gives what ngspice gave")),
         "the swapped copy passed the function comparison: {:?}",
         outcome.problems
     );
+    assert_eq!(outcome.problems.len(), 1, "{:?}", outcome.problems);
 }
 
 #[test]
