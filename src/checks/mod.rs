@@ -1,3 +1,4 @@
+pub mod capacitance;
 pub mod mapping;
 pub mod paths;
 pub mod unseen;
@@ -42,6 +43,16 @@ pub enum Check {
         #[command(flatten)]
         target: Target,
     },
+    /// pin capacitance of every input by a resistor-driven step, against the written values
+    Capacitance {
+        #[command(flatten)]
+        target: Target,
+        #[arg(long, default_value = "cells/first.list")]
+        cells: PathBuf,
+        /// folder that receives CORNER/CELL.lib with the effective capacitances
+        #[arg(long)]
+        effective: Option<PathBuf>,
+    },
 }
 
 pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result<()> {
@@ -49,5 +60,9 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
         Check::Paths { target: t } => paths::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
         Check::Unseen { target: t, cells, points } => unseen::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs, points),
         Check::Mapping { target: t } => mapping::run(kit, &t.corner, &t.lib, t.report.as_deref(), build),
+        Check::Capacitance { target: t, cells, effective } => {
+            let options = capacitance::Options { cells: &cells, lib: &t.lib, report: t.report.as_deref(), effective: effective.as_deref() };
+            capacitance::run(kit, &t.corner, options, build, jobs)
+        }
     }
 }

@@ -125,7 +125,7 @@ pub fn run(kit: &Kit, corner: &Path, lib: &Path, report: Option<&Path>, build: &
     result
 }
 
-fn command_line() -> String {
+pub(crate) fn command_line() -> String {
     let mut words: Vec<String> = std::env::args().skip(1).collect();
     words.insert(0, "nejit".to_string());
     words
