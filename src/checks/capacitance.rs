@@ -15,6 +15,7 @@ use std::time::Duration;
 
 /// Largest share by which a written pin capacitance may differ from the resistor measurement.
 pub const BOUND: f64 = 0.10;
+/// Default resistor between the step and the pin.
 pub const OHMS: f64 = 10e3;
 
 const DECK: &str = "decks/capacitance.sp";
@@ -22,12 +23,15 @@ const DECK: &str = "decks/capacitance.sp";
 const STEP_SLEW: f64 = 0.6e-12;
 const TSTEP: f64 = 0.5e-12;
 const FIRST: f64 = 1e-9;
-const SECOND: f64 = 3e-9;
-const STOP: f64 = 5e-9;
+const SECOND: f64 = 5e-9;
+const STOP: f64 = 9e-9;
+const WINDOW: f64 = 4e-9;
 /// Windows open this long before their edge.
 const LEAD: f64 = 10e-12;
-/// Share of the supply that may still stand across the resistor when a window closes.
-const SETTLED: f64 = 1e-4;
+/// Largest charge, as a share of the edge's own, that the current still
+/// flowing when a window closes would carry over the whole window. Internal
+/// nodes of the clock gate settle for nanoseconds behind a GATE edge.
+const SETTLED: f64 = 0.01;
 const OUTPUT_LOAD: f64 = 1e-15;
 const LIMIT: Duration = Duration::from_secs(600);
 
@@ -78,7 +82,7 @@ fn edge_name(rise: bool) -> &'static str {
 }
 
 /// The deck of one pin, with `dut` standing for the cell instance.
-pub fn job(kit: &Kit, corner: &Corner, label: &str, pin: &str, dut: &str, stimulus: &Stimulus, loads: &[String]) -> Result<Job> {
+pub fn job(kit: &Kit, corner: &Corner, label: &str, pin: &str, dut: &str, stimulus: &Stimulus, loads: &[String], ohms: f64) -> Result<Job> {
     let template = fs::read_to_string(DECK).with_context(|| format!("deck template {DECK} is missing"))?;
     let vdd = corner.vdd;
     let node = pin.to_lowercase();
@@ -100,7 +104,7 @@ pub fn job(kit: &Kit, corner: &Corner, label: &str, pin: &str, dut: &str, stimul
     // the first edge leaves the resting level, the second returns to it
     let mut measures = String::new();
     let mut expect = Vec::new();
-    for (rise, at, until) in [(!stimulus.rests_high, FIRST, SECOND - LEAD), (stimulus.rests_high, SECOND, STOP)] {
+    for (rise, at, until) in [(!stimulus.rests_high, FIRST, SECOND - LEAD), (stimulus.rests_high, SECOND, STOP - LEAD)] {
         let edge = edge_name(rise);
         let delay = Measure::Delay { name: format!("{edge}_delay"), from: "step".into(), from_rise: rise, to: node.clone(), to_rise: rise, after: at - LEAD };
         let _ = writeln!(measures, "meas tran {edge}_drop integ drop from={} to={}", num(at - LEAD), num(until));
@@ -123,7 +127,7 @@ pub fn job(kit: &Kit, corner: &Corner, label: &str, pin: &str, dut: &str, stimul
         ("vdd", num(vdd)),
         ("held", held),
         ("step", points.join(" ")),
-        ("ohms", num(OHMS)),
+        ("ohms", num(ohms)),
         ("dut", dut.to_string()),
         ("loads", load_lines),
         ("tstep", num(TSTEP)),
@@ -134,7 +138,7 @@ pub fn job(kit: &Kit, corner: &Corner, label: &str, pin: &str, dut: &str, stimul
 }
 
 /// Rise and fall measurements from the log of one pin's deck.
-pub fn edges(log: &Log, vdd: f64) -> Result<(Edge, Edge)> {
+pub fn edges(log: &Log, vdd: f64, ohms: f64) -> Result<(Edge, Edge)> {
     let get = |name: String| -> Result<f64> {
         let value = log.get(&name).ok_or_else(|| anyhow!("{name} is missing from the ngspice log"))?;
         if !value.is_finite() {
@@ -145,15 +149,15 @@ pub fn edges(log: &Log, vdd: f64) -> Result<(Edge, Edge)> {
     let mut out = Vec::new();
     for rise in [true, false] {
         let edge = edge_name(rise);
-        let left = get(format!("{edge}_left"))?;
-        if left.abs() > SETTLED * vdd {
-            bail!("the {edge} edge left {:.3} mV across the resistor at the end of its window", left * 1e3);
-        }
         let sign = if rise { 1.0 } else { -1.0 };
-        let charge = sign * get(format!("{edge}_drop"))? / OHMS / vdd;
-        let effective = get(format!("{edge}_delay"))? / (OHMS * std::f64::consts::LN_2);
+        let charge = sign * get(format!("{edge}_drop"))? / ohms / vdd;
+        let effective = get(format!("{edge}_delay"))? / (ohms * std::f64::consts::LN_2);
         if !(charge > 0.0 && effective > 0.0) {
             bail!("the {edge} edge gives {:.4} fF by charge and {:.4} fF by delay", charge * 1e15, effective * 1e15);
+        }
+        let left = get(format!("{edge}_left"))?;
+        if left.abs() / ohms * WINDOW > SETTLED * charge * vdd {
+            bail!("the {edge} edge still draws {:.3} nA at the end of its window", left / ohms * 1e9);
         }
         out.push(Edge { charge, effective });
     }
@@ -332,6 +336,7 @@ pub struct Options<'a> {
     pub lib: &'a Path,
     pub report: Option<&'a Path>,
     pub effective: Option<&'a Path>,
+    pub ohms: f64,
 }
 
 pub fn run(kit: &Kit, corner_file: &Path, options: Options, build: &Path, jobs: Option<usize>) -> Result<()> {
@@ -397,7 +402,7 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
                 bail!("{cell}/{name} is not a port of the kit's netlist");
             }
             let stimulus = stimulus(cell, name, corner.vdd)?;
-            jobs_list.push(job(kit, corner, cell, name, &dut, &stimulus, &outputs)?);
+            jobs_list.push(job(kit, corner, cell, name, &dut, &stimulus, &outputs, options.ohms)?);
             pins.push((cell.clone(), name.clone(), *rise, *fall));
         }
         libraries.push((cell.clone(), path, text, load_unit(&library)?));
@@ -410,7 +415,7 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
     let mut measured: BTreeMap<String, BTreeMap<String, (f64, f64)>> = BTreeMap::new();
     for ((cell, pin, rise, fall), (log, job)) in pins.iter().zip(logs.into_iter().zip(&jobs_list)) {
         let log = log.with_context(|| job.label.clone())?;
-        let (rising, falling) = edges(&log, corner.vdd).with_context(|| job.label.clone())?;
+        let (rising, falling) = edges(&log, corner.vdd, options.ohms).with_context(|| job.label.clone())?;
         let kit_values = match &shipped {
             Some((name, library)) => {
                 let unit = load_unit(library)?;
@@ -442,7 +447,7 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
         body,
         "Deck {DECK}: a {} ps step through {} kohm into the pin, the other inputs held where the pin moves no output, outputs loaded with {} fF.",
         STEP_SLEW / 0.6 * 1e12,
-        OHMS / 1e3,
+        options.ohms / 1e3,
         OUTPUT_LOAD * 1e15
     );
     let _ = writeln!(body, "charge: the integral of the resistor's voltage over R, over the supply. effective: the 50 % delay behind the resistor over R ln 2.");
@@ -560,19 +565,20 @@ mod tests {
     fn charge_and_delay_turn_into_capacitance() {
         // 2 fF at 1.08 V: 2.16 fC through 10 kohm, and 10 kohm 2 fF ln 2 to the 50 % point
         let delay = OHMS * 2e-15 * std::f64::consts::LN_2;
-        let good = [("rise_drop", 2.16e-15 * OHMS), ("rise_delay", delay), ("rise_left", 1e-5), ("fall_drop", -2.16e-15 * OHMS), ("fall_delay", delay), ("fall_left", -1e-5)];
-        let (rise, fall) = edges(&log(&good), 1.08).unwrap();
+        // 1 % of 2.16 fC over 4 ns is 5.4 nA, so 54 uV across the resistor
+        let good = [("rise_drop", 2.16e-15 * OHMS), ("rise_delay", delay), ("rise_left", 53e-6), ("fall_drop", -2.16e-15 * OHMS), ("fall_delay", delay), ("fall_left", -53e-6)];
+        let (rise, fall) = edges(&log(&good), 1.08, OHMS).unwrap();
         for edge in [rise, fall] {
             assert!((edge.charge - 2e-15).abs() < 1e-24 && (edge.effective - 2e-15).abs() < 1e-24);
         }
 
-        let unsettled: Vec<_> = good.iter().map(|(n, v)| (*n, if *n == "fall_left" { 2e-4 } else { *v })).collect();
-        assert!(edges(&log(&unsettled), 1.08).is_err());
+        let unsettled: Vec<_> = good.iter().map(|(n, v)| (*n, if *n == "fall_left" { -55e-6 } else { *v })).collect();
+        assert!(edges(&log(&unsettled), 1.08, OHMS).is_err());
         let wrong_sign: Vec<_> = good.iter().map(|(n, v)| (*n, if *n == "rise_drop" { -v } else { *v })).collect();
-        assert!(edges(&log(&wrong_sign), 1.08).is_err());
-        assert!(edges(&log(&good[1..]), 1.08).is_err());
+        assert!(edges(&log(&wrong_sign), 1.08, OHMS).is_err());
+        assert!(edges(&log(&good[1..]), 1.08, OHMS).is_err());
         let not_a_number: Vec<_> = good.iter().map(|(n, v)| (*n, if *n == "fall_delay" { f64::NAN } else { *v })).collect();
-        assert!(edges(&log(&not_a_number), 1.08).is_err());
+        assert!(edges(&log(&not_a_number), 1.08, OHMS).is_err());
     }
 
     #[test]

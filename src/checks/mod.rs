@@ -52,6 +52,9 @@ pub enum Check {
         /// folder that receives CORNER/CELL.lib with the effective capacitances
         #[arg(long)]
         effective: Option<PathBuf>,
+        /// ohms between the step and the pin
+        #[arg(long, default_value_t = capacitance::OHMS)]
+        ohms: f64,
     },
 }
 
@@ -60,8 +63,8 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
         Check::Paths { target: t } => paths::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
         Check::Unseen { target: t, cells, points } => unseen::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs, points),
         Check::Mapping { target: t } => mapping::run(kit, &t.corner, &t.lib, t.report.as_deref(), build),
-        Check::Capacitance { target: t, cells, effective } => {
-            let options = capacitance::Options { cells: &cells, lib: &t.lib, report: t.report.as_deref(), effective: effective.as_deref() };
+        Check::Capacitance { target: t, cells, effective, ohms } => {
+            let options = capacitance::Options { cells: &cells, lib: &t.lib, report: t.report.as_deref(), effective: effective.as_deref(), ohms };
             capacitance::run(kit, &t.corner, options, build, jobs)
         }
     }

@@ -1,0 +1,71 @@
+mod common;
+
+use nejit::checks::capacitance::{self, edges, job, Options, Stimulus, OHMS};
+use nejit::deck::Wave;
+use std::path::Path;
+
+// a plain capacitor in place of the cell gives back its value by both definitions
+#[test]
+fn a_plain_capacitor_reads_back_within_one_percent() {
+    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let farads = 3e-15;
+    let stimulus = Stimulus { start: Wave::new(0.0), rests_high: false, held: vec![] };
+    let mut jobs = Vec::new();
+    for ohms in [OHMS, 4.0 * OHMS] {
+        jobs.push(job(&kit, &corner, "capacitor", "A", "cpin a 0 3f", &stimulus, &[], ohms).expect("deck"));
+    }
+    let logs = pool.run(&jobs);
+    for (log, ohms) in logs.into_iter().zip([OHMS, 4.0 * OHMS]) {
+        let (rise, fall) = edges(&log.expect("ngspice"), corner.vdd, ohms).expect("edges");
+        for (name, edge) in [("rise", rise), ("fall", fall)] {
+            println!("{ohms} ohm {name}: {:.4} fF by charge, {:.4} fF by delay", edge.charge * 1e15, edge.effective * 1e15);
+            assert!((edge.charge / farads - 1.0).abs() < 0.01, "{name} charge {:e}", edge.charge);
+            assert!((edge.effective / farads - 1.0).abs() < 0.01, "{name} effective {:e}", edge.effective);
+        }
+    }
+}
+
+fn check(lib: &str, report: &Path) -> anyhow::Result<()> {
+    let kit = nejit::kit::Kit::from_env().expect("kit");
+    let build = tempfile::tempdir().expect("build folder");
+    let root = common::root();
+    let options = Options {
+        cells: &root.join("tests/cases/capacitance/lgcp.list"),
+        lib: &root.join(lib),
+        report: Some(report),
+        effective: None,
+        ohms: OHMS,
+    };
+    capacitance::run(&kit, &root.join("corners/ss_125C_1v08.toml"), options, build.path(), Some(2))
+}
+
+// the copy differs from lib/ in the rise capacitance of GATE alone
+#[test]
+fn a_doubled_rise_capacitance_fails_and_the_written_one_passes() {
+    let folder = tempfile::tempdir().expect("report folder");
+    let report = folder.path().join("capacitance.txt");
+
+    check("lib", &report).expect("the written library passes");
+    let text = std::fs::read_to_string(&report).expect("report");
+    assert!(text.contains("All 4 pin edges are within 10 %."), "{text}");
+
+    let error = check("tests/cases/capacitance/doubled", &report).unwrap_err().to_string();
+    assert!(error.contains("1 of 4 pin edges miss"), "{error}");
+    let text = std::fs::read_to_string(&report).expect("report");
+    let line = text.lines().find(|line| line.contains(" GATE ") && line.contains(" rise ")).expect("GATE rise row");
+    assert!(line.ends_with("miss"), "{line}");
+    assert!(line.contains("5.9760"), "{line}");
+}
+
+#[test]
+fn a_garbled_or_missing_library_fails() {
+    let folder = tempfile::tempdir().expect("report folder");
+    let report = folder.path().join("capacitance.txt");
+
+    let error = format!("{:#}", check("tests/cases/capacitance/garbled", &report).unwrap_err());
+    assert!(error.contains("0.00x988"), "{error}");
+    assert!(std::fs::read_to_string(&report).expect("report").contains("The check could not run"));
+
+    let error = format!("{:#}", check("tests/cases/capacitance/absent", &report).unwrap_err());
+    assert!(error.contains("is missing"), "{error}");
+}
