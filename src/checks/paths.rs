@@ -22,7 +22,7 @@ const CLOCK_PORT: &str = "CLK";
 const PERIOD: f64 = 5e-9;
 const SLEW: f64 = 0.15e-9;
 const LOAD: f64 = 20e-15;
-const CYCLES: usize = 4;
+const CYCLES: usize = 6;
 const STEP: f64 = 5e-12;
 const STA_LIMIT: Duration = Duration::from_secs(300);
 const SPICE_LIMIT: Duration = Duration::from_secs(1800);
@@ -55,20 +55,37 @@ impl Endpoint {
     }
 }
 
-// cycle 0 sets the first flip-flop and cycle 1 the second, so transitions are measured from cycle 1 on
-pub const ENDPOINTS: [Endpoint; 12] = [
-    Endpoint::new("icg/GCLK", true, true, 1),
-    Endpoint::new("icg/GCLK", false, false, 1),
+// cycle 0 sets the first flip-flop and each later cycle the next, so
+// transitions are measured from cycle 1 on
+pub const ENDPOINTS: [Endpoint; 28] = [
+    Endpoint::new("icg1/GCLK", true, true, 1),
+    Endpoint::new("icg1/GCLK", false, false, 1),
+    Endpoint::new("icg2/CLK", true, true, 1),
+    Endpoint::new("icg2/CLK", false, false, 1),
+    Endpoint::new("icg2/GCLK", true, true, 1),
+    Endpoint::new("icg2/GCLK", false, false, 1),
     Endpoint::new("ff1/CLK", true, true, 1),
     Endpoint::new("ff1/CLK", false, false, 1),
     Endpoint::new("ff2/CLK", true, true, 1),
     Endpoint::new("ff2/CLK", false, false, 1),
+    Endpoint::new("ff3/CLK", true, true, 1),
+    Endpoint::new("ff3/CLK", false, false, 1),
+    Endpoint::new("ff4/CLK", true, true, 1),
+    Endpoint::new("ff4/CLK", false, false, 1),
     Endpoint::new("ff1/Q", true, true, 1),
     Endpoint::new("ff1/Q", false, true, 2),
     Endpoint::new("ff2/D", true, true, 1),
     Endpoint::new("ff2/D", false, true, 2),
     Endpoint::new("ff2/Q", true, true, 2),
     Endpoint::new("ff2/Q", false, true, 3),
+    Endpoint::new("ff3/D", true, true, 2),
+    Endpoint::new("ff3/D", false, true, 3),
+    Endpoint::new("ff3/Q", true, true, 3),
+    Endpoint::new("ff3/Q", false, true, 4),
+    Endpoint::new("ff4/D", true, true, 3),
+    Endpoint::new("ff4/D", false, true, 4),
+    Endpoint::new("ff4/Q", true, true, 4),
+    Endpoint::new("ff4/Q", false, true, 5),
 ];
 
 fn clock_rise_at(cycle: usize) -> f64 {
@@ -166,6 +183,12 @@ fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<us
     let (spice, stats) = run_spice(kit, corner, &design, &circuit, build, &scratch, jobs)?;
 
     let rows = compare(&ENDPOINTS, &arrivals, &spice)?;
+    let capacitors = node_capacitance(&circuit)?;
+    let stated: f64 = parasitics.nets.iter().flat_map(|net| net.caps.iter().map(|(_, farads)| farads)).sum();
+    let built: f64 = capacitors.values().sum();
+    if (built - stated).abs() > 1e-21 {
+        bail!("the ngspice circuit holds {} fF of wire capacitance, the SPEF {} fF", built * 1e15, stated * 1e15);
+    }
 
     let mut body = String::new();
     let names: Vec<String> = libraries.iter().map(|path| path.display().to_string()).collect();
@@ -180,8 +203,16 @@ fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<us
     );
     let _ = writeln!(
         body,
+        "Wire capacitance {:.1} fF on {} nets, one capacitor each on {} ngspice nodes.",
+        built * 1e15,
+        parasitics.nets.len(),
+        capacitors.len()
+    );
+    let _ = writeln!(
+        body,
         "Arrivals are in ns after the 50 % crossing of the clock port edge that launches them. OpenSTA gives its late arrival."
     );
+    let _ = writeln!(body, "Endpoints are listed by the size of their error, largest first.");
     let _ = writeln!(body);
     Ok((body, rows, stats))
 }
@@ -582,6 +613,12 @@ fn check_net(net: &WireNet) -> Result<()> {
             .map(|(owner, index)| owner == net.name && !index.is_empty() && index.bytes().all(|b| b.is_ascii_digit()))
             .unwrap_or(false)
     };
+    let mut capped: BTreeSet<&str> = BTreeSet::new();
+    for (node, _) in &net.caps {
+        if !capped.insert(node) {
+            bail!("node {node} of net {} has two capacitors", net.name);
+        }
+    }
     let mut nodes: BTreeSet<&str> = BTreeSet::new();
     for node in net.caps.iter().map(|(node, _)| node).chain(net.resistors.iter().flat_map(|(a, b, _)| [a, b])) {
         if !net.pins.contains(node) && !internal(node) {
@@ -650,6 +687,7 @@ pub fn build_circuit(design: &Design, parasitics: &Parasitics, subcircuits: &BTr
 
     // wire parasitics
     let mut spef_nodes: BTreeMap<String, String> = BTreeMap::new();
+    let mut spef_of: BTreeMap<String, String> = BTreeMap::new();
     let mut lines = String::new();
     for net in &parasitics.nets {
         let pins = net_pins.get(&net.name).ok_or_else(|| anyhow!("SPEF net {} is not in the netlist", net.name))?;
@@ -659,6 +697,10 @@ pub fn build_circuit(design: &Design, parasitics: &Parasitics, subcircuits: &BTr
         let owner = format!("net {}", net.name);
         for node in net.resistors.iter().flat_map(|(a, b, _)| [a, b]).chain(net.caps.iter().map(|(node, _)| node)) {
             let spice = book.claim(node_name(node), owner.clone())?;
+            if let Some(known) = spef_of.get(&spice).filter(|known| *known != node) {
+                bail!("SPEF nodes {known} and {node} would share ngspice node {spice}");
+            }
+            spef_of.insert(spice.clone(), node.clone());
             spef_nodes.insert(node.clone(), spice);
         }
         let tag = net.name.to_lowercase();
@@ -723,6 +765,21 @@ pub fn build_circuit(design: &Design, parasitics: &Parasitics, subcircuits: &BTr
         let _ = writeln!(instances, "{line} {}", instance.cell);
     }
     Ok(Circuit { instances, parasitics: lines, nodes })
+}
+
+/// Ground capacitance of every node of the parasitics. A node with two
+/// capacitors would be counted twice, so it is an error.
+pub fn node_capacitance(circuit: &Circuit) -> Result<BTreeMap<String, f64>> {
+    let mut nodes = BTreeMap::new();
+    for line in circuit.parasitics.lines().filter(|line| line.starts_with('c')) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let [_, node, "0", value] = words[..] else { bail!("unexpected capacitor line: {line}") };
+        let farads: f64 = value.parse().map_err(|_| anyhow!("unexpected capacitor line: {line}"))?;
+        if nodes.insert(node.to_string(), farads).is_some() {
+            bail!("ngspice node {node} has two capacitors");
+        }
+    }
+    Ok(nodes)
 }
 
 fn pwl_source(name: &str, node: &str, wave: &Wave) -> String {
@@ -982,9 +1039,16 @@ pub fn compare(endpoints: &[Endpoint], arrivals: &Arrivals, spice: &BTreeMap<Str
         .collect()
 }
 
+/// Rows by the size of their error, largest first.
+pub fn by_error(rows: &[Row]) -> Vec<&Row> {
+    let mut sorted: Vec<&Row> = rows.iter().collect();
+    sorted.sort_by(|a, b| b.error().abs().total_cmp(&a.error().abs()));
+    sorted
+}
+
 pub fn table(rows: &[Row]) -> String {
     let mut text = format!("{:<10} {:<5} {:>11} {:>11} {:>8}\n", "pin", "edge", "OpenSTA ns", "ngspice ns", "error %");
-    for row in rows {
+    for row in by_error(rows) {
         let _ = writeln!(
             text,
             "{:<10} {:<5} {:>11.5} {:>11.5} {:>+8.2}{}",
@@ -1080,34 +1144,118 @@ mod tests {
     }
 
     #[test]
+    fn rows_run_from_the_largest_error_in_either_order() {
+        let small = Row { endpoint: RISE, sta: 0.52, spice: 0.51 };
+        let large = Row { endpoint: FALL, sta: 0.166, spice: 0.18 };
+        for rows in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let sorted = by_error(&rows);
+            assert_eq!(sorted[0].endpoint.pin, "icg/GCLK");
+            let text = table(&rows);
+            let first = text.lines().nth(1).unwrap();
+            assert!(first.starts_with("icg/GCLK"), "{text}");
+        }
+    }
+
+    const PATH_V: &str = include_str!("../../tests/cases/paths/path.v");
+    const PATH_SPEF: &str = include_str!("../../tests/cases/paths/path.spef");
+
+    fn kit_ports() -> BTreeMap<String, Vec<String>> {
+        let ports = |names: &str| names.split(' ').map(str::to_string).collect::<Vec<_>>();
+        BTreeMap::from([
+            ("sg13g2_dfrbp_1".to_string(), ports("Q Q_N CLK D RESET_B VDD VSS")),
+            ("sg13g2_lgcp_1".to_string(), ports("GCLK CLK GATE VDD VSS")),
+        ])
+    }
+
+    #[test]
     fn path_netlist_and_parasitics_read() {
-        let design = parse_verilog(include_str!("../../tests/cases/paths/path.v")).unwrap();
-        assert_eq!(design.instances.len(), 3);
-        let parasitics = parse_spef(include_str!("../../tests/cases/paths/path.spef")).unwrap();
+        let design = parse_verilog(PATH_V).unwrap();
+        assert_eq!(design.instances.len(), 6);
+        let parasitics = parse_spef(PATH_SPEF).unwrap();
         assert_eq!(parasitics.design, design.name);
-        let wire = &parasitics.nets[0];
+
+        // every net of the netlist has parasitics
+        let nets: BTreeSet<&str> = parasitics.nets.iter().map(|net| net.name.as_str()).collect();
+        let declared: BTreeSet<&str> = design.inputs.iter().chain(&design.outputs).chain(&design.wires).map(String::as_str).collect();
+        assert_eq!(nets, declared);
+        let wire = parasitics.nets.iter().find(|net| net.name == "q1").unwrap();
         let ohms: f64 = wire.resistors.iter().map(|(_, _, ohms)| ohms).sum();
         let farads: f64 = wire.caps.iter().map(|(_, farads)| farads).sum();
         assert!((ohms - 1000.0).abs() < 1e-9 && (farads - 20e-15).abs() < 1e-24);
     }
 
     #[test]
-    fn circuit_puts_the_wire_between_the_flip_flops() {
-        let design = parse_verilog(include_str!("../../tests/cases/paths/path.v")).unwrap();
-        let parasitics = parse_spef(include_str!("../../tests/cases/paths/path.spef")).unwrap();
-        let mut subcircuits = BTreeMap::new();
-        let ports = |names: &str| names.split(' ').map(str::to_string).collect::<Vec<_>>();
-        subcircuits.insert("sg13g2_dfrbp_1".to_string(), ports("Q Q_N CLK D RESET_B VDD VSS"));
-        subcircuits.insert("sg13g2_lgcp_1".to_string(), ports("GCLK CLK GATE VDD VSS"));
+    fn circuit_places_the_wires_between_the_gates_and_flip_flops() {
+        let design = parse_verilog(PATH_V).unwrap();
+        let parasitics = parse_spef(PATH_SPEF).unwrap();
+        let mut subcircuits = kit_ports();
         let circuit = build_circuit(&design, &parasitics, &subcircuits).unwrap();
         assert_eq!(circuit.nodes["ff1/Q"], "ff1_q");
         assert_eq!(circuit.nodes["ff2/D"], "ff2_d");
-        assert_eq!(circuit.nodes["ff1/CLK"], circuit.nodes["icg/GCLK"]);
-        assert!(circuit.instances.contains("xicg gclk clk vdd vdd vss sg13g2_lgcp_1"), "{}", circuit.instances);
-        assert_eq!(circuit.parasitics.lines().filter(|line| line.starts_with('r')).count(), 2);
+        assert_eq!(circuit.nodes["icg2/CLK"], "icg2_clk");
+        assert_ne!(circuit.nodes["icg1/GCLK"], circuit.nodes["icg2/CLK"]);
+        assert_eq!(circuit.nodes["CLK"], "clk");
+        assert!(circuit.instances.contains("xicg1 icg1_gclk icg1_clk vdd vdd vss sg13g2_lgcp_1"), "{}", circuit.instances);
+        assert!(circuit.instances.contains("xicg2 icg2_gclk icg2_clk vdd vdd vss sg13g2_lgcp_1"), "{}", circuit.instances);
+        let resistors: usize = parasitics.nets.iter().map(|net| net.resistors.len()).sum();
+        assert_eq!(circuit.parasitics.lines().filter(|line| line.starts_with('r')).count(), resistors);
 
         subcircuits.remove("sg13g2_lgcp_1");
         assert!(build_circuit(&design, &parasitics, &subcircuits).is_err());
+    }
+
+    // every SPEF capacitor lands on its own ngspice node, exactly once
+    #[test]
+    fn every_node_of_the_circuit_is_counted_once() {
+        let design = parse_verilog(PATH_V).unwrap();
+        let parasitics = parse_spef(PATH_SPEF).unwrap();
+        let circuit = build_circuit(&design, &parasitics, &kit_ports()).unwrap();
+        let built = node_capacitance(&circuit).unwrap();
+
+        let mut stated = 0.0;
+        let mut count = 0;
+        for net in &parasitics.nets {
+            for (node, farads) in &net.caps {
+                let spice = node_name(node);
+                assert!((built[&spice] - farads).abs() < 1e-24, "{} holds {:e} F, the SPEF {node} {farads:e} F", spice, built[&spice]);
+                stated += farads;
+                count += 1;
+            }
+        }
+        assert_eq!(built.len(), count);
+        assert!((built.values().sum::<f64>() - stated).abs() < 1e-24);
+        assert!((stated - 90e-15).abs() < 1e-24);
+
+        // every pin of a wired net sits on its own SPEF node
+        for net in &parasitics.nets {
+            for pin in &net.pins {
+                let key = pin.replace(':', "/");
+                assert_eq!(circuit.nodes[&key], node_name(pin), "{pin}");
+            }
+        }
+
+        // a pin of one net in another net's section
+        let foreign = PATH_SPEF.replace("3 ff3:D 4\n", "3 ff3:D 4\n4 ff2:D 1\n").replace("*D_NET q2 16", "*D_NET q2 17");
+        let error = parse_spef(&foreign).unwrap_err().to_string();
+        assert!(error.contains("neither a connection nor an internal node"), "{error}");
+
+        // a node with two capacitors, and an internal node of another net
+        let twice = PATH_SPEF.replace("3 ff3:D 4\n", "3 ff3:D 4\n4 ff3:D 1\n").replace("*D_NET q2 16", "*D_NET q2 17");
+        assert!(parse_spef(&twice).unwrap_err().to_string().contains("two capacitors"));
+        let borrowed = PATH_SPEF.replace("3 ff3:D 4\n", "3 ff3:D 4\n4 q1:1 1\n").replace("*D_NET q2 16", "*D_NET q2 17");
+        assert!(parse_spef(&borrowed).is_err());
+
+        // two SPEF names of one net on a single ngspice node
+        let mut merged = parse_spef(PATH_SPEF).unwrap();
+        let q1 = merged.nets.iter_mut().find(|net| net.name == "q1").unwrap();
+        q1.caps.push(("Q1:1".to_string(), 1e-15));
+        q1.resistors.push(("q1:1".to_string(), "Q1:1".to_string(), 10.0));
+        let error = build_circuit(&design, &merged, &kit_ports()).err().unwrap().to_string();
+        assert!(error.contains("would share ngspice node q1_1"), "{error}");
+
+        // a capacitor written twice into the deck
+        let doubled = Circuit { parasitics: format!("{}cextra ff1_q 0 1e-15\n", circuit.parasitics), instances: String::new(), nodes: BTreeMap::new() };
+        assert!(node_capacitance(&doubled).unwrap_err().to_string().contains("two capacitors"));
     }
 
     #[test]

@@ -13,6 +13,69 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
+*D_NET CLK 5
+*CONN
+*P CLK I
+*I icg1:CLK I
+*CAP
+1 CLK 1
+2 CLK:1 3
+3 icg1:CLK 1
+*RES
+1 CLK CLK:1 200
+2 CLK:1 icg1:CLK 200
+*END
+
+*D_NET gclk1 17
+*CONN
+*I icg1:GCLK O
+*I icg2:CLK I
+*I ff1:CLK I
+*I ff2:CLK I
+*CAP
+1 icg1:GCLK 2
+2 gclk1:1 6
+3 icg2:CLK 1
+4 gclk1:2 6
+5 ff1:CLK 1
+6 ff2:CLK 1
+*RES
+1 icg1:GCLK gclk1:1 300
+2 gclk1:1 icg2:CLK 200
+3 gclk1:1 gclk1:2 400
+4 gclk1:2 ff1:CLK 150
+5 gclk1:2 ff2:CLK 150
+*END
+
+*D_NET gclk2 12
+*CONN
+*I icg2:GCLK O
+*I ff3:CLK I
+*I ff4:CLK I
+*CAP
+1 icg2:GCLK 2
+2 gclk2:1 8
+3 ff3:CLK 1
+4 ff4:CLK 1
+*RES
+1 icg2:GCLK gclk2:1 300
+2 gclk2:1 ff3:CLK 250
+3 gclk2:1 ff4:CLK 250
+*END
+
+*D_NET DIN 4
+*CONN
+*P DIN I
+*I ff1:D I
+*CAP
+1 DIN 1
+2 DIN:1 2
+3 ff1:D 1
+*RES
+1 DIN DIN:1 100
+2 DIN:1 ff1:D 100
+*END
+
 *D_NET q1 20
 *CONN
 *I ff1:Q O
@@ -24,4 +87,41 @@
 *RES
 1 ff1:Q q1:1 500
 2 q1:1 ff2:D 500
+*END
+
+*D_NET q2 16
+*CONN
+*I ff2:Q O
+*I ff3:D I
+*CAP
+1 ff2:Q 4
+2 q2:1 8
+3 ff3:D 4
+*RES
+1 ff2:Q q2:1 400
+2 q2:1 ff3:D 400
+*END
+
+*D_NET q3 12
+*CONN
+*I ff3:Q O
+*I ff4:D I
+*CAP
+1 ff3:Q 3
+2 q3:1 6
+3 ff4:D 3
+*RES
+1 ff3:Q q3:1 300
+2 q3:1 ff4:D 300
+*END
+
+*D_NET QOUT 4
+*CONN
+*I ff4:Q O
+*P QOUT O
+*CAP
+1 ff4:Q 2
+2 QOUT 2
+*RES
+1 ff4:Q QOUT 200
 *END
