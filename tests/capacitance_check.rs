@@ -69,3 +69,27 @@ fn a_garbled_or_missing_library_fails() {
     let error = format!("{:#}", check("tests/cases/capacitance/absent", &report).unwrap_err());
     assert!(error.contains("is missing"), "{error}");
 }
+
+// the characteriser's own charge over swing against the resistor deck, on the clock gate
+#[test]
+fn the_characterised_pin_capacitance_agrees_with_the_resistor_deck() {
+    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let cell = "sg13g2_lgcp_1";
+    let bench = nejit::cells::bench::Bench::new(&kit, &corner, &pool, common::root(), cell, nejit::cells::icg::inputs()).expect("bench");
+    let mut result = nejit::cells::CellResult::default();
+    nejit::cells::icg::pins(&bench, &mut result).expect("pin capacitance");
+
+    let dut = "xdut gclk clk gate vdd vss sg13g2_lgcp_1";
+    for pin in ["CLK", "GATE"] {
+        let stimulus = capacitance::stimulus(cell, pin, corner.vdd).expect("quiet state");
+        let deck = job(&kit, &corner, cell, pin, dut, &stimulus, &["gclk".to_string()], OHMS).expect("deck");
+        let log = pool.run(&[deck]).pop().unwrap().expect("ngspice");
+        let (rise, fall) = edges(&log, corner.vdd, OHMS).expect("edges");
+        let written = &result.capacitance[pin];
+        for (edge, characterised, measured) in [("rise", written.rise, rise.charge), ("fall", written.fall, fall.charge)] {
+            let error = (characterised - measured) / measured;
+            println!("{pin} {edge}: {:.4} fF characterised, {:.4} fF by the resistor deck, {:+.2} %", characterised * 1e15, measured * 1e15, error * 100.0);
+            assert!(error.abs() <= capacitance::BOUND, "{pin} {edge}: {:.4} fF characterised against {:.4} fF by the resistor deck", characterised * 1e15, measured * 1e15);
+        }
+    }
+}
