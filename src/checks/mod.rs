@@ -1,4 +1,5 @@
 pub mod behaviour;
+pub mod capacitance;
 pub mod mapping;
 pub mod paths;
 pub mod unseen;
@@ -43,6 +44,19 @@ pub enum Check {
         #[command(flatten)]
         target: Target,
     },
+    /// pin capacitance of every input by a resistor-driven step, against the written values
+    Capacitance {
+        #[command(flatten)]
+        target: Target,
+        #[arg(long, default_value = "cells/first.list")]
+        cells: PathBuf,
+        /// folder that receives CORNER/CELL.lib with the effective capacitances
+        #[arg(long)]
+        effective: Option<PathBuf>,
+        /// ohms between the step and the pin
+        #[arg(long, default_value_t = capacitance::OHMS)]
+        ohms: f64,
+    },
 }
 
 pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result<()> {
@@ -50,5 +64,9 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
         Check::Paths { target: t } => paths::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
         Check::Unseen { target: t, cells, points } => unseen::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs, points),
         Check::Mapping { target: t } => mapping::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
+        Check::Capacitance { target: t, cells, effective, ohms } => {
+            let options = capacitance::Options { cells: &cells, lib: &t.lib, report: t.report.as_deref(), effective: effective.as_deref(), ohms };
+            capacitance::run(kit, &t.corner, options, build, jobs)
+        }
     }
 }
