@@ -1,3 +1,4 @@
+pub mod constraints;
 pub mod mapping;
 pub mod paths;
 pub mod unseen;
@@ -37,6 +38,13 @@ pub enum Check {
         #[arg(long, default_value_t = 3)]
         points: usize,
     },
+    /// every constraint table at its middle grid point, at the written limit plus and minus 1 ps
+    Constraints {
+        #[command(flatten)]
+        target: Target,
+        #[arg(long, default_value = "cells/first.list")]
+        cells: PathBuf,
+    },
     /// Yosys maps a small design onto the written files of a corner
     Mapping {
         #[command(flatten)]
@@ -48,6 +56,7 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
     match check {
         Check::Paths { target: t } => paths::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
         Check::Unseen { target: t, cells, points } => unseen::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs, points),
+        Check::Constraints { target: t, cells } => constraints::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs),
         Check::Mapping { target: t } => mapping::run(kit, &t.corner, &t.lib, t.report.as_deref(), build),
     }
 }

@@ -1,0 +1,927 @@
+use crate::corner::Corner;
+use crate::deck::{num, render};
+use crate::kit::{read_cell_list, Kit};
+use crate::liberty::{self, Group};
+use crate::parse::Log;
+use crate::pool::{Job, Pool, PoolConfig};
+use anyhow::{anyhow, bail, Context, Result};
+use std::fmt::Write;
+use std::path::Path;
+use std::time::Duration;
+
+/// Distance of the two trials from the written limit.
+pub const TRIAL_OFFSET: f64 = 1e-12;
+/// Push-out of the delay over the relaxed run that still meets the definition.
+pub const PUSH_OUT: f64 = 0.05;
+/// Share of the supply below which an output counts as off.
+pub const OFF: f64 = 0.1;
+/// Share of the supply that a passed clock pulse must reach.
+pub const FULL: f64 = 0.9;
+/// Load on every output, the smallest load of the kit's index.
+pub const LOAD: f64 = 1e-15;
+/// Largest time step, the same cap as the characteriser's constraint runs. On
+/// the flattest push-out curves (0.045 % a ps on D hold rise of dfrbp_1) the
+/// time grid alone moves the crossing by more than 1 ps, so a finer cap here
+/// would judge ngspice's time steps and not the written limit.
+pub const TIME_STEP: f64 = 50e-12;
+
+/// The stored state is set before this time, and every measure starts here.
+const WATCH: f64 = 2.5e-9;
+const CLOCK_AT: f64 = 6e-9;
+const PULSE_AT: f64 = 3e-9;
+/// Edges that only set up a state.
+const SETTING_SLEW: f64 = 0.03e-9;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    fn word(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+/// A level the output must hold, as a share of the supply.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Level {
+    EndAbove(f64),
+    EndBelow(f64),
+    PeakAbove(f64),
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Rule {
+    /// the delay from the related edge to the output edge stays within 5 % of
+    /// the relaxed run's, and the output holds its levels
+    PushOut { from: &'static str, from_edge: Edge, output: &'static str, output_edge: Edge, after: f64, levels: &'static [Level], relaxed: f64 },
+    /// the output stays below 10 % of the supply
+    StayOff { output: &'static str },
+}
+
+/// Slews and offset of one run, in s, and the supply in V.
+#[derive(Clone, Copy, Debug)]
+pub struct Drive {
+    pub vdd: f64,
+    pub constrained: f64,
+    pub related: f64,
+    pub offset: f64,
+}
+
+pub type Stimulus = fn(&Drive) -> Result<Vec<(&'static str, Pwl)>>;
+
+/// One constraint table and how its limit is judged.
+#[derive(Clone, Copy, Debug)]
+pub struct Definition {
+    pub pin: &'static str,
+    pub related: &'static str,
+    pub timing_type: &'static str,
+    pub table: &'static str,
+    pub two_axes: bool,
+    pub rule: Rule,
+    pub stimulus: Stimulus,
+}
+
+/// Input and output pins of a cell as the kit netlist names them, and the
+/// length of its runs.
+pub struct CellPins {
+    pub inputs: &'static [&'static str],
+    pub outputs: &'static [&'static str],
+    pub tstop: f64,
+}
+
+/// Piecewise-linear wave of straight edges placed by their 50 % crossings.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pwl {
+    points: Vec<(f64, f64)>,
+}
+
+impl Pwl {
+    pub fn level(value: f64) -> Pwl {
+        Pwl { points: vec![(0.0, value)] }
+    }
+
+    fn last(&self) -> (f64, f64) {
+        *self.points.last().unwrap_or(&(0.0, 0.0))
+    }
+
+    fn push(&mut self, time: f64, value: f64) -> Result<()> {
+        let (last, _) = self.last();
+        if !(time > last) || !time.is_finite() {
+            bail!("a wave point at {time:e} s does not follow {last:e} s");
+        }
+        self.points.push((time, value));
+        Ok(())
+    }
+
+    /// An edge to `to` with a 20 % to 80 % time of `slew`, crossing 50 % at `at`.
+    pub fn edge(mut self, at: f64, slew: f64, to: f64) -> Result<Pwl> {
+        let ramp = slew / 0.6;
+        let (_, from) = self.last();
+        self.push(at - ramp / 2.0, from)?;
+        self.push(at + ramp / 2.0, to)?;
+        Ok(self)
+    }
+
+    /// A pulse to `to` and back, crossing 50 % at `start` and `start + width`.
+    /// A pulse narrower than its ramp is a triangle with the same slopes.
+    pub fn pulse(mut self, start: f64, width: f64, slew: f64, to: f64) -> Result<Pwl> {
+        if !(width > 0.0) {
+            bail!("a pulse needs a positive width, not {width:e} s");
+        }
+        let ramp = slew / 0.6;
+        let (_, rest) = self.last();
+        self.push(start - ramp / 2.0, rest)?;
+        if width > ramp {
+            self.push(start + ramp / 2.0, to)?;
+            self.push(start + width - ramp / 2.0, to)?;
+        } else {
+            let peak = rest + (to - rest) * (0.5 + width / (2.0 * ramp));
+            self.push(start + width / 2.0, peak)?;
+        }
+        self.push(start + width + ramp / 2.0, rest)?;
+        Ok(self)
+    }
+
+    pub fn points(&self) -> &[(f64, f64)] {
+        &self.points
+    }
+}
+
+fn clock_edge(drive: &Drive) -> Result<Pwl> {
+    Pwl::level(0.0).edge(CLOCK_AT, drive.related, drive.vdd)
+}
+
+/// A clock pulse that loads D before the clock edge under test.
+fn clock_after_load(drive: &Drive) -> Result<Pwl> {
+    Pwl::level(0.0).edge(0.525e-9, SETTING_SLEW, drive.vdd)?.edge(1.525e-9, SETTING_SLEW, 0.0)?.edge(CLOCK_AT, drive.related, drive.vdd)
+}
+
+/// RESET_B low for the first 0.1 ns clears Q.
+fn reset_first(drive: &Drive) -> Result<Pwl> {
+    Pwl::level(0.0).edge(0.11e-9, 0.012e-9, drive.vdd)
+}
+
+fn high(drive: &Drive) -> Pwl {
+    Pwl::level(drive.vdd)
+}
+
+const Q_HIGH: &[Level] = &[Level::EndAbove(0.5)];
+const Q_LOW: &[Level] = &[Level::EndBelow(0.5)];
+const GCLK_ON: &[Level] = &[Level::EndAbove(FULL)];
+const GCLK_PULSE: &[Level] = &[Level::PeakAbove(FULL), Level::EndBelow(OFF)];
+
+const fn clock_to(output: &'static str, output_edge: Edge, levels: &'static [Level]) -> Rule {
+    Rule::PushOut { from: "clk", from_edge: Edge::Rise, output, output_edge, after: WATCH, levels, relaxed: 3e-9 }
+}
+
+const fn pulse_rule(from: &'static str, from_edge: Edge, output: &'static str, output_edge: Edge, after: f64, levels: &'static [Level]) -> Rule {
+    Rule::PushOut { from, from_edge, output, output_edge, after, levels, relaxed: 4.5e-9 }
+}
+
+pub fn cell_pins(cell: &str) -> Result<CellPins> {
+    match cell {
+        "sg13g2_dfrbp_1" => Ok(CellPins { inputs: &["clk", "d", "reset_b"], outputs: &["q", "q_n"], tstop: 12e-9 }),
+        "sg13g2_lgcp_1" => Ok(CellPins { inputs: &["clk", "gate"], outputs: &["gclk"], tstop: 10e-9 }),
+        other => bail!("the constraint check has no definitions for {other}"),
+    }
+}
+
+fn two(pin: &'static str, timing_type: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
+    Definition { pin, related: "CLK", timing_type, table, two_axes: true, rule, stimulus }
+}
+
+fn pulse(pin: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
+    Definition { pin, related: pin, timing_type: "min_pulse_width", table, two_axes: false, rule, stimulus }
+}
+
+pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
+    match cell {
+        "sg13g2_dfrbp_1" => Ok(vec![
+            // D rises before the clock edge and Q must take it
+            two("D", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("d", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?), ("reset_b", reset_first(d)?)])
+            }),
+            two("D", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
+                Ok(vec![("clk", clock_after_load(d)?), ("d", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?), ("reset_b", high(d))])
+            }),
+            // D changes after the clock edge and Q must keep the value before it
+            two("D", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
+                let data = high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?.edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?;
+                Ok(vec![("clk", clock_after_load(d)?), ("d", data), ("reset_b", high(d))])
+            }),
+            two("D", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("d", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?), ("reset_b", reset_first(d)?)])
+            }),
+            // RESET_B released before the clock edge, which must load D = 1
+            two("RESET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("d", high(d)), ("reset_b", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?)])
+            }),
+            // RESET_B released after the clock edge, Q must stay cleared
+            two("RESET_B", "removal_rising", "rise_constraint", Rule::StayOff { output: "q" }, |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("d", high(d)), ("reset_b", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
+            }),
+            pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "q", Edge::Rise, WATCH, Q_HIGH), |d| {
+                Ok(vec![("clk", Pwl::level(0.0).pulse(PULSE_AT, d.offset, d.constrained, d.vdd)?), ("d", high(d)), ("reset_b", reset_first(d)?)])
+            }),
+            // the clock rests high and the low pulse lets the master take D
+            pulse("CLK", "fall_constraint", pulse_rule("clk", Edge::Rise, "q", Edge::Rise, PULSE_AT, Q_HIGH), |d| {
+                Ok(vec![("clk", high(d).pulse(PULSE_AT, d.offset, d.constrained, 0.0)?), ("d", high(d)), ("reset_b", reset_first(d)?)])
+            }),
+            pulse("RESET_B", "fall_constraint", pulse_rule("reset_b", Edge::Fall, "q", Edge::Fall, WATCH, Q_LOW), |d| {
+                let clock = Pwl::level(0.0).edge(0.525e-9, SETTING_SLEW, d.vdd)?.edge(1.525e-9, SETTING_SLEW, 0.0)?;
+                Ok(vec![("clk", clock), ("d", high(d)), ("reset_b", high(d).pulse(PULSE_AT, d.offset, d.constrained, 0.0)?)])
+            }),
+        ]),
+        "sg13g2_lgcp_1" => Ok(vec![
+            // GATE rises before the clock edge, GCLK must pass it whole and in time
+            two("GATE", "setup_rising", "rise_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?)])
+            }),
+            // GATE falls before the clock edge, GCLK must stay off with no runt
+            two("GATE", "setup_rising", "fall_constraint", Rule::StayOff { output: "gclk" }, |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?)])
+            }),
+            two("GATE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
+            }),
+            two("GATE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)])
+            }),
+            // a high pulse must come out as a full-swing GCLK pulse
+            pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, WATCH, GCLK_PULSE), |d| {
+                Ok(vec![("clk", Pwl::level(0.0).pulse(PULSE_AT, d.offset, d.constrained, d.vdd)?), ("gate", high(d))])
+            }),
+            // GATE rises while CLK is high, and the low pulse must let the latch take it
+            pulse("CLK", "fall_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, PULSE_AT, GCLK_ON), |d| {
+                let clock = Pwl::level(0.0).edge(0.525e-9, SETTING_SLEW, d.vdd)?.pulse(PULSE_AT, d.offset, d.constrained, 0.0)?;
+                Ok(vec![("clk", clock), ("gate", Pwl::level(0.0).edge(1.525e-9, SETTING_SLEW, d.vdd)?)])
+            }),
+        ]),
+        other => bail!("the constraint check has no definitions for {other}"),
+    }
+}
+
+/// One constraint table of the written Liberty, found or expected.
+#[derive(Clone, Debug, PartialEq)]
+pub struct TableName {
+    pub pin: String,
+    pub related: String,
+    pub timing_type: String,
+    pub table: String,
+}
+
+impl TableName {
+    fn of(definition: &Definition) -> TableName {
+        TableName {
+            pin: definition.pin.into(),
+            related: definition.related.into(),
+            timing_type: definition.timing_type.into(),
+            table: definition.table.into(),
+        }
+    }
+}
+
+/// Every rise_constraint and fall_constraint table of a cell group.
+pub fn constraint_tables(cell: &Group) -> Vec<(TableName, &Group)> {
+    let mut found = Vec::new();
+    for pin in cell.children("pin") {
+        for timing in pin.children("timing") {
+            for kind in ["rise_constraint", "fall_constraint"] {
+                for table in timing.children(kind) {
+                    let name = TableName {
+                        pin: pin.args.first().cloned().unwrap_or_default(),
+                        related: timing.attribute("related_pin").unwrap_or("").to_string(),
+                        timing_type: timing.attribute("timing_type").unwrap_or("").to_string(),
+                        table: kind.to_string(),
+                    };
+                    found.push((name, table));
+                }
+            }
+        }
+    }
+    found
+}
+
+/// The middle index point of a table (index[len/2] on each axis) and the
+/// limit written there, in s.
+pub fn middle(library: &Group, table: &Group, two_axes: bool) -> Result<((f64, f64), f64)> {
+    if library.attribute("time_unit") != Some("1ns") {
+        bail!("the library's time unit is not 1ns");
+    }
+    let template = table.args.first().ok_or_else(|| anyhow!("the table names no template"))?;
+    let template = library
+        .children("lu_table_template")
+        .find(|t| t.args.first() == Some(template))
+        .ok_or_else(|| anyhow!("template {template} is missing"))?;
+    let first = template.attribute("variable_1");
+    let second = template.attribute("variable_2");
+    let axes_known = if two_axes {
+        first == Some("constrained_pin_transition") && second == Some("related_pin_transition")
+    } else {
+        matches!(first, Some("constrained_pin_transition") | Some("related_pin_transition")) && second.is_none()
+    };
+    if !axes_known || (table.complex("index_2").is_some() != two_axes) {
+        bail!("the table's axes ({}, {}) are not those of its kind", first.unwrap_or("none"), second.unwrap_or("none"));
+    }
+    let values = table.table()?;
+    let i = values.index_1.len() / 2;
+    let j = if two_axes { values.index_2.len() / 2 } else { 0 };
+    let related = if two_axes { values.index_2[j] } else { 0.0 };
+    Ok(((values.index_1[i] * 1e-9, related * 1e-9), values.values[i][j] * 1e-9))
+}
+
+/// What one run measured: the delay (none where the output never made its
+/// edge), the highest output level after the state is set, and its mean
+/// level over the last 0.2 ns.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Measured {
+    pub delay: Option<f64>,
+    pub peak: f64,
+    pub settled: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Trial {
+    pub meets: bool,
+    pub text: String,
+}
+
+fn holds(level: Level, measured: &Measured, vdd: f64) -> bool {
+    match level {
+        Level::EndAbove(share) => measured.settled > share * vdd,
+        Level::EndBelow(share) => measured.settled < share * vdd,
+        Level::PeakAbove(share) => measured.peak > share * vdd,
+    }
+}
+
+fn describe(level: Level, measured: &Measured, vdd: f64) -> String {
+    match level {
+        Level::EndAbove(_) | Level::EndBelow(_) => format!("ends at {:.0} % of VDD", 100.0 * measured.settled / vdd),
+        Level::PeakAbove(_) => format!("peaks at {:.0} % of VDD", 100.0 * measured.peak / vdd),
+    }
+}
+
+/// Whether a run meets the definition, with its margin in words. A relaxed
+/// run that misses the definition leaves the table undecided.
+pub fn judge(rule: &Rule, vdd: f64, relaxed: Option<&Measured>, trial: &Measured) -> Result<Trial> {
+    match rule {
+        Rule::StayOff { .. } => Ok(Trial { meets: trial.peak < OFF * vdd, text: format!("peak {:.1} % of VDD", 100.0 * trial.peak / vdd) }),
+        Rule::PushOut { levels, .. } => {
+            let relaxed = relaxed.ok_or_else(|| anyhow!("no relaxed run"))?;
+            let reference = relaxed.delay.ok_or_else(|| anyhow!("the relaxed run shows no output edge"))?;
+            if !(reference > 0.0) {
+                bail!("the relaxed delay is {reference:e} s");
+            }
+            if let Some(level) = levels.iter().find(|l| !holds(**l, relaxed, vdd)) {
+                bail!("the relaxed run misses the definition: the output {}", describe(*level, relaxed, vdd));
+            }
+            let Some(delay) = trial.delay else {
+                return Ok(Trial { meets: false, text: "lost, no output edge".into() });
+            };
+            let push_out = delay / reference - 1.0;
+            let mut text = format!("push-out {:+.2} %", 100.0 * push_out);
+            let mut meets = push_out < PUSH_OUT;
+            if let Some(level) = levels.iter().find(|l| !holds(**l, trial, vdd)) {
+                meets = false;
+                let _ = write!(text, ", output {}", describe(*level, trial, vdd));
+            }
+            Ok(Trial { meets, text })
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Row {
+    pub cell: String,
+    pub name: TableName,
+    pub point: Option<(f64, f64)>,
+    pub two_axes: bool,
+    pub limit: Option<f64>,
+    pub plus: Option<Trial>,
+    pub minus: Option<Trial>,
+    /// a missing or unreadable table, or a result that could not be decided
+    pub problem: Option<String>,
+}
+
+impl Row {
+    pub fn passes(&self) -> bool {
+        match (&self.problem, &self.plus, &self.minus) {
+            (None, Some(plus), Some(minus)) => plus.meets && !minus.meets,
+            _ => false,
+        }
+    }
+
+    pub fn verdict(&self) -> String {
+        if let Some(problem) = &self.problem {
+            return format!("FAIL: {problem}");
+        }
+        match (&self.plus, &self.minus) {
+            (Some(plus), Some(minus)) => match (plus.meets, minus.meets) {
+                (true, false) => "pass".into(),
+                (false, false) => "FAIL: the limit plus 1 ps misses the definition".into(),
+                (true, true) => "FAIL: the limit minus 1 ps still meets the definition".into(),
+                (false, true) => "FAIL: plus 1 ps misses and minus 1 ps meets the definition".into(),
+            },
+            _ => "FAIL: undecided".into(),
+        }
+    }
+}
+
+const RUNS: [&str; 3] = ["relaxed", "plus", "minus"];
+
+/// The deck of one table: the relaxed run where the rule needs one, then the
+/// limit plus and minus 1 ps.
+pub fn deck(kit: &Kit, corner: &Corner, cell: &str, ports: &[String], definition: &Definition, point: (f64, f64), limit: f64) -> Result<Job> {
+    let pins = cell_pins(cell)?;
+    for port in ports {
+        if port != "vdd" && port != "vss" && !pins.inputs.contains(&port.as_str()) && !pins.outputs.contains(&port.as_str()) {
+            bail!("port {port} of {cell} is neither a driven input nor a loaded output");
+        }
+    }
+    for pin in pins.inputs.iter().chain(pins.outputs) {
+        if !ports.iter().any(|p| p == pin) {
+            bail!("{pin} is not a port of {cell} in the kit netlist");
+        }
+    }
+    let vdd = corner.vdd;
+    let end = pins.tstop - 0.1e-9;
+    let half = num(vdd / 2.0);
+    let output = match definition.rule {
+        Rule::PushOut { output, .. } | Rule::StayOff { output } => output,
+    };
+    let offsets = match definition.rule {
+        Rule::PushOut { relaxed, .. } => vec![("relaxed", relaxed), ("plus", limit + TRIAL_OFFSET), ("minus", limit - TRIAL_OFFSET)],
+        Rule::StayOff { .. } => vec![("plus", limit + TRIAL_OFFSET), ("minus", limit - TRIAL_OFFSET)],
+    };
+
+    let mut runs = String::new();
+    let mut expect = Vec::new();
+    for (run, offset) in offsets {
+        let drive = Drive { vdd, constrained: point.0, related: point.1, offset };
+        let waves = (definition.stimulus)(&drive).with_context(|| format!("{run} run at offset {offset:e} s"))?;
+        let _ = writeln!(runs, "* {run}: offset {}", num(offset));
+        for input in pins.inputs {
+            let driven: Vec<_> = waves.iter().filter(|(pin, _)| pin == input).collect();
+            let [(_, wave)] = driven.as_slice() else {
+                bail!("the {run} run drives {input} {} times", driven.len());
+            };
+            let points: Vec<String> = wave.points().iter().map(|(t, v)| format!("{} {}", num(*t), num(*v))).collect();
+            let _ = writeln!(runs, "alter @v{input}[pwl] = [ {} ]", points.join(" "));
+        }
+        if let Some((pin, _)) = waves.iter().find(|(pin, _)| !pins.inputs.contains(pin)) {
+            bail!("the {run} run drives {pin}, which is no input");
+        }
+        let _ = writeln!(runs, "tran {step} {} 0 {step}", num(pins.tstop), step = num(TIME_STEP));
+        if let Rule::PushOut { from, from_edge, output_edge, after, .. } = definition.rule {
+            let _ = writeln!(runs, "let delay = -1");
+            let _ = writeln!(
+                runs,
+                "meas tran delay trig v({from}) val={half} td={td} {}=1 targ v({output}) val={half} td={td} {}=1",
+                from_edge.word(),
+                output_edge.word(),
+                td = num(after)
+            );
+            let _ = writeln!(runs, "echo \"{run}_delay = $&delay\"");
+            expect.push(format!("{run}_delay"));
+        }
+        let _ = writeln!(runs, "meas tran peak max v({output}) from={} to={}", num(WATCH), num(end));
+        // find at a fixed time failed once on a 2 ps grid, so the level is a mean
+        let _ = writeln!(runs, "meas tran settled avg v({output}) from={} to={}", num(end - 0.2e-9), num(end));
+        let _ = writeln!(runs, "echo \"{run}_peak = $&peak\"\necho \"{run}_settled = $&settled\"\ndestroy all");
+        expect.push(format!("{run}_peak"));
+        expect.push(format!("{run}_settled"));
+    }
+
+    let mut sources = String::new();
+    for input in pins.inputs {
+        let _ = writeln!(sources, "v{input} {input} 0 pwl(0 0 1 0)");
+    }
+    let mut loads = String::new();
+    for output in pins.outputs {
+        let _ = writeln!(loads, "cload_{output} {output} 0 {}", num(LOAD));
+    }
+    let path = Path::new("decks/constraint_check.sp");
+    let template = std::fs::read_to_string(&path).with_context(|| format!("deck template {} is missing", path.display()))?;
+    let table = format!("{} {} {} {}", definition.pin, definition.related, definition.timing_type, definition.table);
+    let text = render(
+        &template,
+        &[
+            ("cell", cell.to_string()),
+            ("table", table.clone()),
+            ("corner", corner.name.clone()),
+            ("models", corner.model_lines(kit)),
+            ("netlist", kit.cell_spice().display().to_string()),
+            ("temperature", num(corner.temperature)),
+            ("vdd", num(vdd)),
+            ("sources", sources),
+            ("ports", ports.join(" ")),
+            ("loads", loads),
+            ("runs", runs),
+        ],
+    )?;
+    Ok(Job { label: format!("constraint check {cell} {table} {}", corner.name), deck: text, may_fail: vec!["delay".into()], expect })
+}
+
+fn measured(log: &Log, run: &str, rule: &Rule) -> Result<Measured> {
+    let get = |name: &str| log.get(&format!("{run}_{name}")).ok_or_else(|| anyhow!("{run}_{name} is missing from the log"));
+    let delay = match rule {
+        Rule::StayOff { .. } => None,
+        Rule::PushOut { .. } => {
+            let value = get("delay")?;
+            if value == -1.0 {
+                None
+            } else if value > 0.0 {
+                Some(value)
+            } else {
+                bail!("the {run} run measured a delay of {value:e} s");
+            }
+        }
+    };
+    Ok(Measured { delay, peak: get("peak")?, settled: get("settled")? })
+}
+
+/// The trials of a table from its deck's log.
+pub fn trials(log: &Log, rule: &Rule, vdd: f64) -> Result<(Trial, Trial)> {
+    let relaxed = match rule {
+        Rule::PushOut { .. } => Some(measured(log, RUNS[0], rule)?),
+        Rule::StayOff { .. } => None,
+    };
+    let plus = judge(rule, vdd, relaxed.as_ref(), &measured(log, RUNS[1], rule)?)?;
+    let minus = judge(rule, vdd, relaxed.as_ref(), &measured(log, RUNS[2], rule)?)?;
+    Ok((plus, minus))
+}
+
+/// Selects the tables a run checks, by pin, timing type and table name.
+pub type Select<'a> = &'a dyn Fn(&TableName) -> bool;
+
+/// Checks the selected constraint tables of one cell: every table that the
+/// Liberty holds and every table that the cell's definitions expect.
+pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: &Group, select: Select) -> Result<Vec<Row>> {
+    let group = library
+        .children("cell")
+        .find(|c| c.args.first().map(String::as_str) == Some(cell))
+        .ok_or_else(|| anyhow!("{cell} is not in its Liberty file"))?;
+    let ports: Vec<String> = kit
+        .subcircuits()?
+        .get(cell)
+        .ok_or_else(|| anyhow!("{cell} is not in the kit's SPICE netlist"))?
+        .iter()
+        .map(|p| p.to_lowercase())
+        .collect();
+    let definitions = definitions(cell)?;
+    let found = constraint_tables(group);
+
+    let mut rows = Vec::new();
+    let mut jobs = Vec::new();
+    let blank = |name: TableName, two_axes: bool| Row { cell: cell.to_string(), name, point: None, two_axes, limit: None, plus: None, minus: None, problem: None };
+    for (name, _) in found.iter().filter(|(name, _)| select(name)) {
+        if !definitions.iter().any(|d| TableName::of(d) == *name) {
+            let mut row = blank(name.clone(), true);
+            row.problem = Some("the check has no definition of this table".into());
+            rows.push((row, None));
+        }
+    }
+    for definition in definitions.iter().filter(|d| select(&TableName::of(d))) {
+        let name = TableName::of(definition);
+        let mut row = blank(name.clone(), definition.two_axes);
+        let tables: Vec<&Group> = found.iter().filter(|(n, _)| *n == name).map(|(_, t)| *t).collect();
+        let table = match tables.as_slice() {
+            [table] => table,
+            [] => {
+                row.problem = Some("the table is missing from the Liberty".into());
+                rows.push((row, None));
+                continue;
+            }
+            _ => {
+                row.problem = Some(format!("the Liberty holds the table {} times", tables.len()));
+                rows.push((row, None));
+                continue;
+            }
+        };
+        let (point, limit) = match middle(library, table, definition.two_axes) {
+            Ok(found) => found,
+            Err(error) => {
+                row.problem = Some(format!("unreadable table: {error:#}"));
+                rows.push((row, None));
+                continue;
+            }
+        };
+        row.point = Some(point);
+        row.limit = Some(limit);
+        match deck(kit, corner, cell, &ports, definition, point, limit) {
+            Ok(job) => {
+                jobs.push(job);
+                rows.push((row, Some((jobs.len() - 1, definition.rule))));
+            }
+            Err(error) => {
+                row.problem = Some(format!("undecided: {error:#}"));
+                rows.push((row, None));
+            }
+        }
+    }
+
+    let logs = pool.run(&jobs);
+    let mut out = Vec::new();
+    for (mut row, job) in rows {
+        if let Some((index, rule)) = job {
+            match logs[index].as_ref().map_err(|e| anyhow!("{e:#}")).and_then(|log| trials(log, &rule, corner.vdd)) {
+                Ok((plus, minus)) => {
+                    row.plus = Some(plus);
+                    row.minus = Some(minus);
+                }
+                Err(error) => row.problem = Some(format!("undecided: {error:#}")),
+            }
+        }
+        out.push(row);
+    }
+    Ok(out)
+}
+
+pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
+    let mut text = String::new();
+    let _ = writeln!(text, "# made by: {command}");
+    let _ = writeln!(
+        text,
+        "# corner {} ({} V, {} C); each table at its middle index point, trials at the written limit plus and minus {} ps; push-out bound {} % over the relaxed run, off below {} % of VDD, full swing {} % of VDD",
+        corner.name,
+        corner.vdd,
+        corner.temperature,
+        TRIAL_OFFSET * 1e12,
+        PUSH_OUT * 100.0,
+        OFF * 100.0,
+        FULL * 100.0
+    );
+    if let Some(caveat) = corner.caveat() {
+        let _ = writeln!(text, "# {caveat}");
+    }
+    let _ = writeln!(
+        text,
+        "{:<15} {:<8} {:<8} {:<16} {:<16} {:>15} {:>10}  {:<28} {:<28} verdict",
+        "cell", "pin", "related", "timing type", "table", "point ns", "limit ns", "at limit + 1 ps", "at limit - 1 ps"
+    );
+    let mut pass = true;
+    for row in rows {
+        pass &= row.passes();
+        let point = match row.point {
+            Some((constrained, related)) if row.two_axes => format!("{:.4}/{:.4}", constrained * 1e9, related * 1e9),
+            Some((constrained, _)) => format!("{:.4}", constrained * 1e9),
+            None => "-".into(),
+        };
+        let limit = row.limit.map(|l| format!("{:.6}", l * 1e9)).unwrap_or_else(|| "-".into());
+        let trial = |t: &Option<Trial>| t.as_ref().map(|t| format!("{} ({})", if t.meets { "meets" } else { "misses" }, t.text)).unwrap_or_else(|| "-".into());
+        let _ = writeln!(
+            text,
+            "{:<15} {:<8} {:<8} {:<16} {:<16} {:>15} {:>10}  {:<28} {:<28} {}",
+            row.cell,
+            row.name.pin,
+            row.name.related,
+            row.name.timing_type,
+            row.name.table,
+            point,
+            limit,
+            trial(&row.plus),
+            trial(&row.minus),
+            row.verdict()
+        );
+    }
+    if rows.is_empty() {
+        pass = false;
+    }
+    let _ = writeln!(text, "\nconstraint tables: {} checked, {} pass: {}", rows.len(), rows.iter().filter(|r| r.passes()).count(), if pass { "PASS" } else { "FAIL" });
+    (text, pass)
+}
+
+pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
+    let corner = Corner::load(corner_file, kit)?;
+    let cells = read_cell_list(cell_list, &crate::cells::KNOWN, &kit.subcircuits()?)?;
+    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    let pool = Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))?;
+    let mut rows = Vec::new();
+    for cell in &cells {
+        let path = lib.join(&corner.name).join(format!("{cell}.lib"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("{} is missing", path.display()))?;
+        let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
+        rows.extend(check_cell(kit, &corner, &pool, cell, &library, &|_| true).with_context(|| format!("constraint check of {cell}"))?);
+    }
+    let command = format!("nejit check constraints --corner {} --cells {} --lib {}", corner_file.display(), cell_list.display(), lib.display());
+    let (text, pass) = report(&rows, &command, &corner);
+    print!("{text}");
+    let stats = pool.stats();
+    println!("ngspice: {} ran, {} cached, {} failed, {:.1} CPU s", stats.ran, stats.cached, stats.failed, stats.cpu_seconds);
+    if let Some(path) = report_path {
+        if let Some(parent) = path.parent() {
+            std::fs::create_dir_all(parent)?;
+        }
+        std::fs::write(path, &text)?;
+    }
+    if !pass {
+        bail!("a constraint table fails its check at the written limit");
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const VDD: f64 = 1.08;
+
+    fn crossing(points: &[(f64, f64)], level: f64, rising: bool) -> f64 {
+        for pair in points.windows(2) {
+            let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+            if (rising && v0 < level && v1 >= level) || (!rising && v0 > level && v1 <= level) {
+                return t0 + (level - v0) / (v1 - v0) * (t1 - t0);
+            }
+        }
+        panic!("no crossing of {level} in {points:?}");
+    }
+
+    #[test]
+    fn a_pulse_crosses_half_the_supply_at_its_start_and_after_its_width() {
+        for width in [0.1e-9, 0.5e-9, 2e-9] {
+            let wave = Pwl::level(0.0).pulse(3e-9, width, 0.6e-9, VDD).unwrap();
+            let rise = crossing(wave.points(), VDD / 2.0, true);
+            let fall = crossing(wave.points(), VDD / 2.0, false);
+            assert!((rise - 3e-9).abs() < 1e-18 && (fall - 3e-9 - width).abs() < 1e-18, "{width:e}: {:?}", wave.points());
+        }
+        // below the 1 ns ramp the pulse is a triangle of the ramp's slope
+        let narrow = Pwl::level(VDD).pulse(3e-9, 0.2e-9, 0.6e-9, 0.0).unwrap();
+        assert_eq!(narrow.points().len(), 4);
+        let (t0, v0) = narrow.points()[1];
+        let (t1, v1) = narrow.points()[2];
+        assert!(((v0 - v1) / (t1 - t0) - VDD / 1e-9).abs() < 1e-3 * VDD / 1e-9);
+        assert!(Pwl::level(0.0).pulse(3e-9, 0.0, 0.1e-9, VDD).is_err());
+        assert!(Pwl::level(0.0).pulse(3e-9, -1e-12, 0.1e-9, VDD).is_err());
+    }
+
+    #[test]
+    fn overlapping_edges_are_an_error() {
+        let edge = Pwl::level(0.0).edge(1e-9, 0.06e-9, VDD).unwrap();
+        assert_eq!(edge.points(), &[(0.0, 0.0), (0.95e-9, 0.0), (1.05e-9, VDD)]);
+        assert!(edge.clone().edge(1.02e-9, 0.06e-9, 0.0).is_err());
+        assert!(Pwl::level(0.0).edge(0.01e-9, 0.06e-9, VDD).is_err(), "an edge before time zero");
+    }
+
+    fn run(delay: Option<f64>, peak: f64, settled: f64) -> Measured {
+        Measured { delay, peak, settled }
+    }
+
+    const Q_RISES: Rule = Rule::PushOut { from: "clk", from_edge: Edge::Rise, output: "q", output_edge: Edge::Rise, after: WATCH, levels: Q_HIGH, relaxed: 3e-9 };
+
+    #[test]
+    fn push_out_just_under_and_just_over_five_percent() {
+        let relaxed = run(Some(400e-12), VDD, VDD);
+        let under = judge(&Q_RISES, VDD, Some(&relaxed), &run(Some(419.9e-12), VDD, VDD)).unwrap();
+        let over = judge(&Q_RISES, VDD, Some(&relaxed), &run(Some(420.1e-12), VDD, VDD)).unwrap();
+        assert!(under.meets && !over.meets, "{under:?} {over:?}");
+        assert!(under.text.contains("+4.97 %"), "{}", under.text);
+        let lost = judge(&Q_RISES, VDD, Some(&relaxed), &run(None, 0.0, 0.0)).unwrap();
+        assert!(!lost.meets && lost.text.contains("lost"));
+        // in time, but the value did not stay
+        let dropped = judge(&Q_RISES, VDD, Some(&relaxed), &run(Some(401e-12), VDD, 0.1)).unwrap();
+        assert!(!dropped.meets, "{dropped:?}");
+    }
+
+    #[test]
+    fn a_relaxed_run_that_misses_the_definition_is_undecided() {
+        let trial = run(Some(400e-12), VDD, VDD);
+        assert!(judge(&Q_RISES, VDD, None, &trial).is_err());
+        assert!(judge(&Q_RISES, VDD, Some(&run(None, VDD, VDD)), &trial).is_err());
+        assert!(judge(&Q_RISES, VDD, Some(&run(Some(400e-12), VDD, 0.0)), &trial).is_err());
+    }
+
+    #[test]
+    fn a_full_pulse_must_reach_ninety_percent_and_fall_back() {
+        let rule = Rule::PushOut { from: "clk", from_edge: Edge::Rise, output: "gclk", output_edge: Edge::Rise, after: WATCH, levels: GCLK_PULSE, relaxed: 4.5e-9 };
+        let relaxed = run(Some(100e-12), VDD, 0.0);
+        assert!(judge(&rule, VDD, Some(&relaxed), &run(Some(101e-12), 0.91 * VDD, 0.0)).unwrap().meets);
+        assert!(!judge(&rule, VDD, Some(&relaxed), &run(Some(101e-12), 0.89 * VDD, 0.0)).unwrap().meets);
+        assert!(!judge(&rule, VDD, Some(&relaxed), &run(Some(101e-12), VDD, 0.11 * VDD)).unwrap().meets);
+    }
+
+    #[test]
+    fn an_output_that_must_stay_off_stays_under_ten_percent() {
+        let rule = Rule::StayOff { output: "gclk" };
+        assert!(judge(&rule, VDD, None, &run(None, 0.099 * VDD, 0.0)).unwrap().meets);
+        assert!(!judge(&rule, VDD, None, &run(None, 0.101 * VDD, 0.0)).unwrap().meets);
+    }
+
+    fn row(plus: Option<bool>, minus: Option<bool>, problem: Option<&str>) -> Row {
+        let trial = |meets: bool| Trial { meets, text: String::new() };
+        Row {
+            cell: "c".into(),
+            name: TableName { pin: "D".into(), related: "CLK".into(), timing_type: "setup_rising".into(), table: "rise_constraint".into() },
+            point: Some((0.64e-9, 0.64e-9)),
+            two_axes: true,
+            limit: Some(0.3e-9),
+            plus: plus.map(trial),
+            minus: minus.map(trial),
+            problem: problem.map(str::to_string),
+        }
+    }
+
+    #[test]
+    fn only_a_limit_that_meets_above_and_misses_below_passes() {
+        assert!(row(Some(true), Some(false), None).passes());
+        assert!(!row(Some(false), Some(false), None).passes());
+        assert!(!row(Some(true), Some(true), None).passes());
+        assert!(!row(Some(false), Some(true), None).passes());
+        assert!(!row(None, None, None).passes());
+        assert!(!row(Some(true), Some(false), Some("undecided: x")).passes());
+        assert!(row(Some(true), Some(true), None).verdict().contains("minus 1 ps still meets"));
+    }
+
+    #[test]
+    fn one_failing_row_or_none_at_all_fails_the_report() {
+        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
+        for rows in [vec![row(Some(true), Some(false), None), row(Some(true), Some(true), None)], vec![row(Some(true), Some(true), None), row(Some(true), Some(false), None)]] {
+            let (text, pass) = report(&rows, "test", &corner);
+            assert!(!pass && text.contains("2 checked, 1 pass: FAIL"), "{text}");
+        }
+        let (text, pass) = report(&[row(Some(true), Some(false), None)], "test", &corner);
+        assert!(pass && text.starts_with("# made by: test\n"), "{text}");
+        assert!(!report(&[], "test", &corner).1);
+    }
+
+    fn log(lines: &[(&str, f64)]) -> Log {
+        Log { values: lines.iter().map(|(n, v)| (n.to_string(), *v)).collect() }
+    }
+
+    #[test]
+    fn a_missing_or_strange_value_is_undecided() {
+        let full = [("relaxed_delay", 400e-12), ("relaxed_peak", VDD), ("relaxed_settled", VDD), ("plus_delay", 410e-12), ("plus_peak", VDD), ("plus_settled", VDD), ("minus_delay", -1.0), ("minus_peak", 0.0), ("minus_settled", 0.0)];
+        let (plus, minus) = trials(&log(&full), &Q_RISES, VDD).unwrap();
+        assert!(plus.meets && !minus.meets);
+        assert!(trials(&log(&full[..8]), &Q_RISES, VDD).is_err());
+        let mut negative = full;
+        negative[3].1 = -2e-12;
+        assert!(trials(&log(&negative), &Q_RISES, VDD).is_err());
+    }
+
+    const LIBRARY: &str = "library (x) {\n  time_unit : \"1ns\";\n  lu_table_template (c) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n  }\n  lu_table_template (p) {\n    variable_1 : constrained_pin_transition;\n  }\n  cell (c) {\n    pin (D) {\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_rising;\n        rise_constraint (c) {\n          index_1 (\"0.1, 0.2, 0.3, 0.4\");\n          index_2 (\"1, 2, 3\");\n          values (\"1, 2, 3\", \"4, 5, 6\", \"7, 8, 9\", \"10, 11, 12\");\n        }\n      }\n    }\n    pin (CLK) {\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : min_pulse_width;\n        fall_constraint (p) {\n          index_1 (\"0.1, 0.2, 0.3\");\n          values (\"1, 2, 3\");\n        }\n      }\n    }\n  }\n}\n";
+
+    fn first_tables(text: &str) -> (Group, Vec<(TableName, Group)>) {
+        let library = liberty::read(text).unwrap();
+        let cell = library.children("cell").next().unwrap().clone();
+        let tables = constraint_tables(&cell).into_iter().map(|(n, g)| (n, g.clone())).collect();
+        (library, tables)
+    }
+
+    #[test]
+    fn the_middle_point_is_half_way_along_each_index() {
+        let (library, tables) = first_tables(LIBRARY);
+        assert_eq!(tables.len(), 2);
+        assert_eq!(tables[0].0, TableName { pin: "D".into(), related: "CLK".into(), timing_type: "setup_rising".into(), table: "rise_constraint".into() });
+        let ((constrained, related), limit) = middle(&library, &tables[0].1, true).unwrap();
+        assert!((constrained - 0.3e-9).abs() < 1e-18 && (related - 2e-9).abs() < 1e-18 && (limit - 8e-9).abs() < 1e-18);
+        let ((constrained, _), limit) = middle(&library, &tables[1].1, false).unwrap();
+        assert!((constrained - 0.2e-9).abs() < 1e-18 && (limit - 2e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn tables_of_another_shape_or_unit_are_refused() {
+        let (library, tables) = first_tables(LIBRARY);
+        assert!(middle(&library, &tables[0].1, false).is_err(), "two axes read as one");
+        assert!(middle(&library, &tables[1].1, true).is_err(), "one axis read as two");
+        let (library, tables) = first_tables(&LIBRARY.replace("\"1ns\"", "\"1ps\""));
+        assert!(middle(&library, &tables[0].1, true).is_err());
+        let (library, tables) = first_tables(&LIBRARY.replace("variable_2 : related_pin_transition", "variable_2 : total_output_net_capacitance"));
+        assert!(middle(&library, &tables[0].1, true).is_err());
+        let (library, tables) = first_tables(&LIBRARY.replace("\"4, 5, 6\"", "\"4, 5\""));
+        assert!(middle(&library, &tables[0].1, true).is_err());
+        let (library, tables) = first_tables(&LIBRARY.replace("\"4, 5, 6\"", "\"4, 5, nan\""));
+        assert!(middle(&library, &tables[0].1, true).is_err());
+        let (library, tables) = first_tables(&LIBRARY.replace("lu_table_template (c)", "lu_table_template (other)"));
+        assert!(middle(&library, &tables[0].1, true).is_err());
+    }
+
+    #[test]
+    fn every_definition_drives_every_input_once() {
+        for cell in crate::cells::KNOWN {
+            let pins = cell_pins(cell).unwrap();
+            for definition in definitions(cell).unwrap() {
+                // a negative offset is no pulse width, so only the others must give waves
+                for offset in [-0.3e-9, 0.05e-9, 3e-9] {
+                    let drive = Drive { vdd: VDD, constrained: 0.6408e-9, related: 0.6408e-9, offset };
+                    let waves = match (definition.stimulus)(&drive) {
+                        Ok(waves) => waves,
+                        Err(_) if offset < 0.0 && !definition.two_axes => continue,
+                        Err(error) => panic!("{cell} {definition:?} at {offset:e}: {error}"),
+                    };
+                    let mut driven: Vec<&str> = waves.iter().map(|(pin, _)| *pin).collect();
+                    driven.sort();
+                    let mut inputs = pins.inputs.to_vec();
+                    inputs.sort();
+                    assert_eq!(driven, inputs, "{cell} {definition:?}");
+                }
+            }
+        }
+        assert!(definitions("nokit_cell").is_err());
+    }
+}
