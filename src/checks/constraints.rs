@@ -648,14 +648,16 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
     let _ = writeln!(text, "# made by: {command}");
     let _ = writeln!(
         text,
-        "# corner {} ({} V, {} C); each table at its middle index point, trials at the written limit plus and minus {} ps; push-out bound {} % over the relaxed run, off below {} % of VDD, full swing {} % of VDD",
+        "# corner {} ({} V, {} C); each table at its middle index point, trials at the written limit plus and minus {} ps; push-out bound {} % over the relaxed run, off below {} % of VDD, full swing {} % of VDD; outputs loaded with {} fF, time steps up to {} ps",
         corner.name,
         corner.vdd,
         corner.temperature,
         TRIAL_OFFSET * 1e12,
         PUSH_OUT * 100.0,
         OFF * 100.0,
-        FULL * 100.0
+        FULL * 100.0,
+        LOAD * 1e15,
+        TIME_STEP * 1e12
     );
     if let Some(caveat) = corner.caveat() {
         let _ = writeln!(text, "# {caveat}");
