@@ -1,5 +1,6 @@
 pub mod behaviour;
 pub mod capacitance;
+pub mod constraints;
 pub mod mapping;
 pub mod paths;
 pub mod unseen;
@@ -39,6 +40,13 @@ pub enum Check {
         #[arg(long, default_value_t = 3)]
         points: usize,
     },
+    /// every constraint table at its middle grid point, at the written limit plus and minus 1 ps
+    Constraints {
+        #[command(flatten)]
+        target: Target,
+        #[arg(long, default_value = "cells/first.list")]
+        cells: PathBuf,
+    },
     /// Yosys maps a small design onto the written files of a corner and proves it equal on the cells' Liberty behaviour
     Mapping {
         #[command(flatten)]
@@ -68,5 +76,6 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
             let options = capacitance::Options { cells: &cells, lib: &t.lib, report: t.report.as_deref(), effective: effective.as_deref(), ohms };
             capacitance::run(kit, &t.corner, options, build, jobs)
         }
+        Check::Constraints { target: t, cells } => constraints::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs),
     }
 }
