@@ -1,5 +1,6 @@
 pub mod mapping;
 pub mod paths;
+pub mod power;
 pub mod unseen;
 
 use crate::kit::Kit;
@@ -42,6 +43,14 @@ pub enum Check {
         #[command(flatten)]
         target: Target,
     },
+    /// internal energy and leakage of the written Liberty against second simulations
+    Power {
+        #[command(flatten)]
+        target: Target,
+        /// cell list (default: every Liberty file of the corner)
+        #[arg(long)]
+        cells: Option<PathBuf>,
+    },
 }
 
 pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result<()> {
@@ -49,5 +58,6 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
         Check::Paths { target: t } => paths::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
         Check::Unseen { target: t, cells, points } => unseen::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs, points),
         Check::Mapping { target: t } => mapping::run(kit, &t.corner, &t.lib, t.report.as_deref(), build),
+        Check::Power { target: t, cells } => power::run(kit, &t.corner, &t.lib, cells.as_deref(), t.report.as_deref(), build, jobs),
     }
 }

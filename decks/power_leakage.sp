@@ -1,0 +1,17 @@
+* nejit power leakage {{cell}} {{corner}} {{state}}
+{{models}}.include {{netlist}}
+.temp {{temperature}}
+.option noinit method=gear reltol=1e-4 trtol=0.15
+vvdd vdd 0 {{vdd}}
+vvss vss 0 0
+{{sources}}
+xdut {{ports}} {{cell}}
+{{loads}}
+{{nodeset}}
+.control
+set num_threads=1
+set norefvalue
+op
+{{prints}}
+.endc
+.end

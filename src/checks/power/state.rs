@@ -1,0 +1,354 @@
+use super::when::Expr;
+use crate::liberty::Group;
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::{BTreeMap, VecDeque};
+
+/// How the one stored bit of a cell moves, as its Liberty describes it.
+#[derive(Clone, Debug)]
+pub enum Storage {
+    /// `ff (IQ, IQN)`
+    FlipFlop { stored: String, inverse: String, clocked_on: Expr, next_state: Expr, clear: Option<Expr>, preset: Option<Expr> },
+    /// `clock_gating_integrated_cell : "latch_posedge"`: the latch follows
+    /// the enable while the clock is low
+    LatchPosedge { stored: String, clock: String, enable: String },
+}
+
+#[derive(Clone, Debug)]
+pub struct Model {
+    pub cell: String,
+    /// input pins in the order of the Liberty file
+    pub inputs: Vec<String>,
+    /// output pins and their functions of the inputs and the stored bit
+    pub outputs: Vec<(String, Expr)>,
+    pub storage: Storage,
+}
+
+/// Input levels and the stored bit.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct State {
+    pub inputs: Vec<bool>,
+    pub stored: bool,
+}
+
+/// The input edges, one pin at a time, that lead from all inputs low to a state.
+pub type Path = Vec<(usize, bool)>;
+
+fn quoted(group: &Group, name: &str) -> Result<Expr> {
+    let text = group.attribute(name).ok_or_else(|| anyhow!("{} has no {name}", group.kind))?;
+    Expr::parse(text).with_context(|| format!("{name} of {}", group.kind))
+}
+
+impl Model {
+    pub fn from_liberty(cell: &Group) -> Result<Model> {
+        let name = cell.args.first().cloned().unwrap_or_default();
+        let mut inputs = Vec::new();
+        let mut output_groups = Vec::new();
+        for pin in cell.children("pin") {
+            let pin_name = pin.args.first().cloned().ok_or_else(|| anyhow!("a pin of {name} has no name"))?;
+            match pin.attribute("direction") {
+                Some("input") => inputs.push(pin_name),
+                Some("output") => output_groups.push((pin_name, pin)),
+                Some("internal") => {}
+                other => bail!("pin {pin_name} of {name} has direction {other:?}"),
+            }
+        }
+        let storage = if let Some(ff) = cell.children("ff").next() {
+            if ff.args.len() != 2 {
+                bail!("the ff group of {name} does not name two variables");
+            }
+            let optional = |attribute: &str| ff.attribute(attribute).map(|_| quoted(ff, attribute)).transpose();
+            Storage::FlipFlop {
+                stored: ff.args[0].clone(),
+                inverse: ff.args[1].clone(),
+                clocked_on: quoted(ff, "clocked_on")?,
+                next_state: quoted(ff, "next_state")?,
+                clear: optional("clear")?,
+                preset: optional("preset")?,
+            }
+        } else if let Some(kind) = cell.attribute("clock_gating_integrated_cell") {
+            if kind != "latch_posedge" {
+                bail!("{name}: no state model for clock gate {kind}");
+            }
+            let flagged = |flag: &str| {
+                cell.children("pin")
+                    .find(|p| p.attribute(flag) == Some("true"))
+                    .and_then(|p| p.args.first().cloned())
+                    .ok_or_else(|| anyhow!("{name} has no pin with {flag}"))
+            };
+            let stored = cell
+                .children("pin")
+                .find(|p| p.attribute("direction") == Some("internal"))
+                .and_then(|p| p.attribute("internal_node").map(str::to_string))
+                .ok_or_else(|| anyhow!("{name} has no internal node for its latch"))?;
+            Storage::LatchPosedge { stored, clock: flagged("clock_gate_clock_pin")?, enable: flagged("clock_gate_enable_pin")? }
+        } else {
+            bail!("{name} has neither an ff group nor a clock-gating latch, so no state model");
+        };
+        let mut outputs = Vec::new();
+        for (pin_name, pin) in output_groups {
+            let text = pin
+                .attribute("function")
+                .or_else(|| pin.attribute("state_function"))
+                .ok_or_else(|| anyhow!("output {pin_name} of {name} has no function"))?;
+            outputs.push((pin_name.clone(), Expr::parse(text).with_context(|| format!("function of {pin_name}"))?));
+        }
+        let model = Model { cell: name, inputs, outputs, storage };
+        // every function must read only the inputs and the stored bit
+        for (pin, function) in &model.outputs {
+            function.eval(&|n| model.internal(&State { inputs: vec![false; model.inputs.len()], stored: false }, n)).with_context(|| format!("function of {pin}"))?;
+        }
+        Ok(model)
+    }
+
+    pub fn input_index(&self, pin: &str) -> Result<usize> {
+        self.inputs.iter().position(|p| p == pin).ok_or_else(|| anyhow!("{pin} is no input of {}", self.cell))
+    }
+
+    /// An input or the stored bit, by name.
+    fn internal(&self, state: &State, name: &str) -> Option<bool> {
+        if let Some(index) = self.inputs.iter().position(|p| p == name) {
+            return Some(state.inputs[index]);
+        }
+        match &self.storage {
+            Storage::FlipFlop { stored, inverse, .. } => {
+                if name == stored {
+                    Some(state.stored)
+                } else if name == inverse {
+                    Some(!state.stored)
+                } else {
+                    None
+                }
+            }
+            Storage::LatchPosedge { stored, .. } => (name == stored).then_some(state.stored),
+        }
+    }
+
+    pub fn output_levels(&self, state: &State) -> Result<Vec<bool>> {
+        self.outputs.iter().map(|(_, f)| f.eval(&|n| self.internal(state, n))).collect()
+    }
+
+    pub fn output(&self, state: &State, pin: &str) -> Result<bool> {
+        let index = self.outputs.iter().position(|(p, _)| p == pin).ok_or_else(|| anyhow!("{pin} is no output of {}", self.cell))?;
+        Ok(self.output_levels(state)?[index])
+    }
+
+    /// Whether a `when` holds in a state; it may name inputs and outputs.
+    pub fn holds(&self, when: &Expr, state: &State) -> Result<bool> {
+        let outputs = self.output_levels(state)?;
+        when.eval(&|name| {
+            if let Some(index) = self.inputs.iter().position(|p| p == name) {
+                return Some(state.inputs[index]);
+            }
+            self.outputs.iter().position(|(p, _)| p == name).map(|index| outputs[index])
+        })
+    }
+
+    /// The stored bit after the inputs moved from `before` to `after`, or
+    /// None while it is still unknown.
+    fn next(&self, before: &[bool], after: &[bool], stored: Option<bool>) -> Result<Option<bool>> {
+        let level = |inputs: &[bool]| {
+            let inputs = inputs.to_vec();
+            move |name: &str| self.inputs.iter().position(|p| p == name).map(|i| inputs[i])
+        };
+        match &self.storage {
+            Storage::FlipFlop { clocked_on, next_state, clear, preset, .. } => {
+                let clear = match clear {
+                    Some(e) => e.eval(&level(after))?,
+                    None => false,
+                };
+                let preset = match preset {
+                    Some(e) => e.eval(&level(after))?,
+                    None => false,
+                };
+                if clear && preset {
+                    bail!("{}: clear and preset together are not modelled", self.cell);
+                }
+                if clear || preset {
+                    return Ok(Some(preset));
+                }
+                if !clocked_on.eval(&level(before))? && clocked_on.eval(&level(after))? {
+                    return Ok(Some(next_state.eval(&level(after))?));
+                }
+                Ok(stored)
+            }
+            Storage::LatchPosedge { clock, enable, .. } => {
+                let at = |pin: &str| -> Result<bool> { Ok(after[self.input_index(pin)?]) };
+                if at(clock)? {
+                    Ok(stored)
+                } else {
+                    Ok(Some(at(enable)?))
+                }
+            }
+        }
+    }
+
+    /// The state after one input edge.
+    pub fn after_edge(&self, state: &State, pin: usize, level: bool) -> Result<State> {
+        let mut inputs = state.inputs.clone();
+        inputs[pin] = level;
+        let stored = self.next(&state.inputs, &inputs, Some(state.stored))?.ok_or_else(|| anyhow!("stored bit lost"))?;
+        Ok(State { inputs, stored })
+    }
+
+    /// The shortest edge sequence from all inputs low (where the stored bit
+    /// must be set by a clear or a transparent latch) to every state it reaches.
+    pub fn paths(&self) -> Result<BTreeMap<State, Path>> {
+        let start = vec![false; self.inputs.len()];
+        let first = self.next(&start, &start, None)?;
+        let mut seen: BTreeMap<(Vec<bool>, Option<bool>), Path> = BTreeMap::new();
+        let mut queue = VecDeque::new();
+        seen.insert((start.clone(), first), vec![]);
+        queue.push_back((start, first));
+        while let Some((inputs, stored)) = queue.pop_front() {
+            let path = seen[&(inputs.clone(), stored)].clone();
+            for pin in 0..inputs.len() {
+                let mut after = inputs.clone();
+                after[pin] = !after[pin];
+                let next = self.next(&inputs, &after, stored)?;
+                if let std::collections::btree_map::Entry::Vacant(slot) = seen.entry((after.clone(), next)) {
+                    let mut longer = path.clone();
+                    longer.push((pin, after[pin]));
+                    slot.insert(longer);
+                    queue.push_back((after, next));
+                }
+            }
+        }
+        Ok(seen
+            .into_iter()
+            .filter_map(|((inputs, stored), path)| stored.map(|stored| (State { inputs, stored }, path)))
+            .collect())
+    }
+
+    /// Every state in a fixed order: the inputs counted in binary in the
+    /// order of the Liberty file, the first pin the most significant, then
+    /// the stored bit.
+    pub fn all_states(&self) -> Vec<State> {
+        let count = self.inputs.len();
+        let mut out = Vec::new();
+        for code in 0..(1usize << count) {
+            let inputs: Vec<bool> = (0..count).map(|i| code >> (count - 1 - i) & 1 == 1).collect();
+            for stored in [false, true] {
+                out.push(State { inputs: inputs.clone(), stored });
+            }
+        }
+        out
+    }
+
+    pub fn describe(&self, state: &State) -> String {
+        let mut parts: Vec<String> = self.inputs.iter().zip(&state.inputs).map(|(p, l)| format!("{p}={}", *l as u8)).collect();
+        if let Ok(levels) = self.output_levels(state) {
+            parts.extend(self.outputs.iter().zip(levels).map(|((p, _), l)| format!("{p}={}", l as u8)));
+        }
+        parts.join(" ")
+    }
+}
+
+/// Nodes inside a subcircuit of the kit's netlist that are not its ports,
+/// in their order of appearance, lower case.
+pub fn internal_nodes(netlist: &str, cell: &str) -> Result<Vec<String>> {
+    let mut inside = false;
+    let mut ports: Vec<String> = Vec::new();
+    let mut nodes: Vec<String> = Vec::new();
+    for line in netlist.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let first = first.to_lowercase();
+        if first == ".subckt" && words.get(1).map(|w| w.eq_ignore_ascii_case(cell)) == Some(true) {
+            inside = true;
+            ports = words[2..].iter().map(|w| w.to_lowercase()).collect();
+            continue;
+        }
+        if !inside {
+            continue;
+        }
+        if first == ".ends" {
+            if nodes.is_empty() {
+                bail!("{cell} has no internal node in the netlist");
+            }
+            return Ok(nodes);
+        }
+        if first.starts_with('x') || first.starts_with('m') {
+            // nodes stand between the name and the model, before the first parameter
+            let plain: Vec<&str> = words[1..].iter().take_while(|w| !w.contains('=')).copied().collect();
+            if plain.len() < 2 {
+                bail!("{cell}: device line `{line}` has no nodes");
+            }
+            for node in &plain[..plain.len() - 1] {
+                let node = node.to_lowercase();
+                if !ports.contains(&node) && !nodes.contains(&node) && node != "0" {
+                    nodes.push(node);
+                }
+            }
+        } else if !first.starts_with('*') {
+            bail!("{cell}: line `{line}` is neither a transistor nor a subcircuit");
+        }
+    }
+    bail!("{cell} is not in the netlist, or its subcircuit is not closed")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn flip_flop() -> Model {
+        let text = r#"library (x) { cell (f) {
+            ff (IQ,IQN) { clocked_on : "CLK"; next_state : "D"; clear : "!RESET_B"; }
+            pin (CLK) { direction : input; } pin (D) { direction : input; } pin (RESET_B) { direction : input; }
+            pin (Q) { direction : output; function : "IQ"; } pin (Q_N) { direction : output; function : "IQN"; } } }"#;
+        let library = crate::liberty::read(text).unwrap();
+        let model = Model::from_liberty(library.children("cell").next().unwrap()).unwrap();
+        model
+    }
+
+    fn clock_gate() -> Model {
+        let text = r#"library (x) { cell (g) { clock_gating_integrated_cell : "latch_posedge";
+            pin (int_GATE) { direction : internal; internal_node : "int_GATE"; }
+            pin (CLK) { direction : input; clock_gate_clock_pin : true; }
+            pin (GATE) { direction : input; clock_gate_enable_pin : true; }
+            pin (GCLK) { direction : output; state_function : "CLK * int_GATE"; } } }"#;
+        let library = crate::liberty::read(text).unwrap();
+        let model = Model::from_liberty(library.children("cell").next().unwrap()).unwrap();
+        model
+    }
+
+    #[test]
+    fn a_flip_flop_reaches_both_stored_values_but_not_q_under_reset() {
+        let model = flip_flop();
+        let paths = model.paths().unwrap();
+        let one = State { inputs: vec![false, false, true], stored: true };
+        // release reset, raise D, clock it in, lower the clock, lower D
+        assert_eq!(paths[&one].len(), 5);
+        assert!(paths.contains_key(&State { inputs: vec![false, false, true], stored: false }));
+        assert!(!paths.contains_key(&State { inputs: vec![false, false, false], stored: true }));
+        let mut state = model.all_states()[0].clone();
+        for (pin, level) in &paths[&one] {
+            state = model.after_edge(&state, *pin, *level).unwrap();
+        }
+        assert_eq!(state, one);
+        assert_eq!(model.output_levels(&one).unwrap(), vec![true, false]);
+        let when = Expr::parse("!CLK&!D&RESET_B&Q&!Q_N").unwrap();
+        assert!(model.holds(&when, &one).unwrap());
+        assert!(model.holds(&Expr::parse("CLK & GCLK").unwrap(), &one).is_err());
+    }
+
+    #[test]
+    fn a_clock_gate_holds_its_latch_only_while_the_clock_is_high() {
+        let model = clock_gate();
+        let paths = model.paths().unwrap();
+        assert!(paths.contains_key(&State { inputs: vec![true, false], stored: true }));
+        assert!(!paths.contains_key(&State { inputs: vec![false, false], stored: true }));
+        let open = State { inputs: vec![true, true], stored: true };
+        assert_eq!(model.output(&open, "GCLK").unwrap(), true);
+        let falling = model.after_edge(&open, 0, false).unwrap();
+        assert_eq!(model.output(&falling, "GCLK").unwrap(), false);
+        assert!(falling.stored);
+    }
+
+    #[test]
+    fn internal_nodes_leave_out_the_ports() {
+        let netlist = ".subckt c Y A VDD VSS\nXP1 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u\nXN1 Y n1 VSS VSS sg13_lv_nmos w=1u\n.ends\n";
+        assert_eq!(internal_nodes(netlist, "c").unwrap(), vec!["n1"]);
+        assert!(internal_nodes(netlist, "d").is_err());
+        assert!(internal_nodes(".subckt c Y A\nR1 Y A 1k\n.ends\n", "c").is_err());
+    }
+}
