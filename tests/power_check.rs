@@ -1,0 +1,223 @@
+mod common;
+
+use nejit::checks::power::{self, when::Expr, Context, Event, Row, ENERGY_PCT, LEAKAGE_PCT};
+use nejit::corner::Corner;
+use nejit::kit::Kit;
+use nejit::liberty::{self, Group};
+use nejit::pool::{Job, Pool};
+use std::fs;
+
+const CORNER: &str = "ss_125C_1v08";
+
+fn committed(cell: &str) -> String {
+    fs::read_to_string(common::root().join("lib").join(CORNER).join(format!("{cell}.lib"))).expect("committed library")
+}
+
+fn case(name: &str) -> String {
+    fs::read_to_string(common::root().join("tests/cases/power").join(name)).expect("test case")
+}
+
+fn check(kit: &Kit, corner: &Corner, pool: &Pool, text: &str) -> Vec<Row> {
+    let library = liberty::read(text).expect("library");
+    let rows = power::check_cell(kit, corner, pool, common::root(), &library).expect("check");
+    let (report, _) = power::report(&rows, "test", corner);
+    println!("{report}");
+    rows
+}
+
+fn row<'r>(rows: &'r [Row], group: &str, edge: &str) -> &'r Row {
+    rows.iter().find(|r| r.group == group && r.edge == edge).unwrap_or_else(|| panic!("no row {group} {edge}"))
+}
+
+fn cell_of(library: &Group) -> &Group {
+    library.children("cell").next().expect("cell")
+}
+
+fn run(pool: &Pool, job: Job) -> nejit::parse::Log {
+    pool.run(&[job]).pop().expect("log").expect("run")
+}
+
+// the committed libraries, every group; a miss here is a miss of the characteriser
+#[test]
+fn the_committed_libraries_pass() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let mut failed = Vec::new();
+    for cell in ["sg13g2_dfrbp_1", "sg13g2_lgcp_1"] {
+        for row in check(&kit, &corner, &pool, &committed(cell)) {
+            if !row.passes() {
+                failed.push(format!("{} {} {} {:?} {:?}", row.cell, row.group, row.edge, row.simulated, row.problem));
+            }
+        }
+    }
+    assert!(failed.is_empty(), "committed figures outside the bound: {failed:#?}");
+}
+
+// the audit's swap: the quiet inputs pass as committed and fail swapped, edge by edge
+#[test]
+fn the_quiet_inputs_are_told_apart_by_edge() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let quiet = ["CLK when (!D * RESET_B * !Q * Q_N)", "D when (!CLK * RESET_B * !Q * Q_N)", "RESET_B when (!CLK * !D * !Q * Q_N)"];
+    let plain = check(&kit, &corner, &pool, &committed("sg13g2_dfrbp_1"));
+    let swapped = check(&kit, &corner, &pool, &case("sg13g2_dfrbp_1_quiet_swapped.lib"));
+    for group in quiet {
+        for edge in ["rise", "fall"] {
+            assert!(row(&plain, group, edge).passes(), "a quiet-input row of the committed library fails: {group} {edge}");
+            assert!(!row(&swapped, group, edge).passes(), "the swapped copy passes {group} {edge}");
+            assert_eq!(row(&plain, group, edge).swap, Some(true), "a swap of {group} would pass");
+        }
+    }
+}
+
+#[test]
+fn halved_leakage_fails_every_state() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let rows = check(&kit, &corner, &pool, &case("sg13g2_dfrbp_1_leakage_halved.lib"));
+    let leakage: Vec<&Row> = rows.iter().filter(|r| r.leakage).collect();
+    assert_eq!(leakage.len(), 12);
+    for row in leakage {
+        assert!(row.problem.is_none(), "{}: {:?}", row.group, row.problem);
+        assert!(!row.passes(), "{} passes halved", row.group);
+    }
+}
+
+// review row 35: a plain operating point returns one stored state for both
+#[test]
+fn the_two_stored_states_of_dfrbp_1_come_out_apart() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let library = liberty::read(&committed("sg13g2_dfrbp_1")).unwrap();
+    let context = Context::new(&kit, &corner, common::root(), cell_of(&library)).unwrap();
+    let mut powers = Vec::new();
+    for (when, written) in [("!CLK&!D&RESET_B&!Q&Q_N", 2349.4727e-12), ("!CLK&!D&RESET_B&Q&!Q_N", 3152.3741e-12)] {
+        let state = context.leakage_state(&Expr::parse(when).unwrap()).unwrap();
+        let transient = run(&pool, context.state_job(&state).unwrap());
+        let operating = run(&pool, context.leakage_job(&state, &transient).unwrap());
+        let power = context.static_power(&state, &operating).unwrap_or_else(|e| panic!("{when}: {e:#}"));
+        println!("{when}: {:.1} pW, written {:.1} pW", power * 1e12, written * 1e12);
+        assert!(power::leakage_within(written, power), "{when}: {:.1} pW against {:.1} pW", power * 1e12, written * 1e12);
+        powers.push(power);
+    }
+    let apart = (powers[1] - powers[0]) / powers[0];
+    assert!(apart > 0.2, "the stored states are only {:.1} % apart", 100.0 * apart);
+}
+
+fn edit(text: &str, from: &str, to: &str) -> String {
+    assert_eq!(text.matches(from).count(), 1, "{from}");
+    text.replace(from, to)
+}
+
+#[test]
+fn a_garbled_or_unsettable_when_fails() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let mut text = committed("sg13g2_dfrbp_1");
+    text = edit(&text, "when : \"(!D * RESET_B * !Q * Q_N)\";", "when : \"(!D * RESET_B * !Q * Q_N\";");
+    text = edit(&text, "when : \"!CLK&!D&!RESET_B&!Q&Q_N\";", "when : \"!CLK&!D&!RESET_B&Q&!Q_N\";");
+    text = edit(&text, "when : \"!CLK&D&!RESET_B&!Q&Q_N\";", "when : \"!CLK&D&!RESETB&!Q&Q_N\";");
+    let rows = check(&kit, &corner, &pool, &text);
+    for (group, edge) in [
+        ("CLK when (!D * RESET_B * !Q * Q_N", "rise"),
+        ("CLK when (!D * RESET_B * !Q * Q_N", "fall"),
+        ("leakage when !CLK&!D&!RESET_B&Q&!Q_N", ""),
+        ("leakage when !CLK&D&!RESETB&!Q&Q_N", ""),
+    ] {
+        let found = row(&rows, group, edge);
+        assert!(found.problem.is_some() && !found.passes(), "{group} {edge} was compared");
+    }
+}
+
+// the check's own figures at one leakage state and one energy, with the
+// table moved to 0.99 and 1.01 of the bound on either side
+#[test]
+fn a_value_just_past_each_bound_fails() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let text = committed("sg13g2_dfrbp_1");
+    let rows = check(&kit, &corner, &pool, &text);
+    let leakage = row(&rows, "leakage when !CLK&!D&RESET_B&Q&!Q_N", "").simulated.unwrap();
+    let energy = row(&rows, "D when (!CLK * RESET_B * !Q * Q_N)", "rise").simulated.unwrap();
+    let d_rise = "values (\"0.006448, 0.006344, 0.006340, 0.006335, 0.006428, 0.006732, 0.007511\");";
+    for sign in [1.0, -1.0] {
+        for (share, passes) in [(0.99, true), (1.01, false)] {
+            let moved_leakage = leakage * (1.0 + sign * share * LEAKAGE_PCT / 100.0) * 1e12;
+            let moved_energy = energy * (1.0 + sign * share * ENERGY_PCT / 100.0) * 1e12;
+            let mut copy = edit(&text, "value : 3152.3741;", &format!("value : {moved_leakage:.6};"));
+            copy = edit(&copy, d_rise, &d_rise.replace("0.006335", &format!("{moved_energy:.9}")));
+            let moved = check(&kit, &corner, &pool, &copy);
+            assert_eq!(row(&moved, "leakage when !CLK&!D&RESET_B&Q&!Q_N", "").passes(), passes, "leakage at {share} of the bound, sign {sign}");
+            assert_eq!(row(&moved, "D when (!CLK * RESET_B * !Q * Q_N)", "rise").passes(), passes, "energy at {share} of the bound, sign {sign}");
+        }
+    }
+}
+
+// a default group on CLK must equal its one when group, and fails with rise and fall swapped
+#[test]
+fn a_default_group_equals_the_greatest_when_group() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let text = committed("sg13g2_dfrbp_1");
+    let start = text.find("      internal_power () {\n        when : \"(!D * RESET_B * !Q * Q_N)\";").unwrap();
+    let end = start + text[start..].find("\n      }\n").unwrap() + "\n      }\n".len();
+    let group = &text[start..end];
+    let default = group.replace("        when : \"(!D * RESET_B * !Q * Q_N)\";\n", "");
+    let swapped = default.replace("rise_power", "was_rise").replace("fall_power", "rise_power").replace("was_rise", "fall_power");
+    for (extra, passes) in [(default, true), (swapped, false)] {
+        let copy = format!("{}{extra}{}", &text[..end], &text[end..]);
+        let rows = check(&kit, &corner, &pool, &copy);
+        for edge in ["rise", "fall"] {
+            assert_eq!(row(&rows, "CLK default", edge).passes(), passes, "default {edge}");
+        }
+    }
+}
+
+// the clock gate's fall from CLK keeps GATE high, where its latch stays as it was
+#[test]
+fn an_output_edge_takes_the_state_that_changes_least() {
+    let kit = Kit::from_env().expect("kit");
+    let corner = Corner::load(&common::root().join("corners").join(format!("{CORNER}.toml")), &kit).unwrap();
+    let library = liberty::read(&committed("sg13g2_lgcp_1")).unwrap();
+    let context = Context::new(&kit, &corner, common::root(), cell_of(&library)).unwrap();
+    let fall = context.output_state("GCLK", "CLK", false, false, None).unwrap();
+    assert_eq!(context.model.describe(&fall), "CLK=1 GATE=1 GCLK=1");
+    let rise = context.output_state("GCLK", "CLK", true, true, None).unwrap();
+    assert_eq!(context.model.describe(&rise), "CLK=0 GATE=1 GCLK=0");
+    assert!(context.output_state("GCLK", "CLK", true, false, None).is_err());
+}
+
+fn with_line(job: &Job, line: &str) -> Job {
+    let mut job = job.clone();
+    job.deck = edit(&job.deck, ".control\n", &format!("{line}\n.control\n"));
+    job
+}
+
+// hand calculation: 463 Mohm across the supply adds V^2/R = 2519.2 pW
+#[test]
+fn a_resistor_across_the_supply_adds_its_power() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let library = liberty::read(&committed("sg13g2_dfrbp_1")).unwrap();
+    let context = Context::new(&kit, &corner, common::root(), cell_of(&library)).unwrap();
+    let state = context.leakage_state(&Expr::parse("!CLK&!D&RESET_B&Q&!Q_N").unwrap()).unwrap();
+    let transient = run(&pool, context.state_job(&state).unwrap());
+    let job = context.leakage_job(&state, &transient).unwrap();
+    let plain = context.static_power(&state, &run(&pool, job.clone())).unwrap();
+    let loaded = context.static_power(&state, &run(&pool, with_line(&job, "rhand vdd vss 463meg"))).unwrap();
+    let expected = corner.vdd * corner.vdd / 463e6;
+    println!("added {:.2} pW, hand {:.2} pW", (loaded - plain) * 1e12, expected * 1e12);
+    assert!(((loaded - plain) - expected).abs() < 1e-3 * expected);
+}
+
+// hand calculation: 5 fF from VDD to CLK gives back C V^2 = 5.832 fJ as CLK
+// rises and draws it as CLK falls
+#[test]
+fn a_capacitor_from_the_supply_to_a_quiet_input_moves_each_edge_by_cv2() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let library = liberty::read(&committed("sg13g2_dfrbp_1")).unwrap();
+    let context = Context::new(&kit, &corner, common::root(), cell_of(&library)).unwrap();
+    let when = Expr::parse("(!D * RESET_B * !Q * Q_N)").unwrap();
+    let cv2 = 5e-15 * corner.vdd * corner.vdd;
+    for (rise, sign) in [(true, -1.0), (false, 1.0)] {
+        let state = context.input_state("CLK", rise, &when).unwrap();
+        let event = Event { pin: context.model.input_index("CLK").unwrap(), rise, slew: 0.3294e-9, load: power::QUIET_LOAD, state };
+        let job = context.event_job("hand", &event).unwrap();
+        let plain = context.event_energy(&event, &run(&pool, job.clone())).unwrap();
+        let loaded = context.event_energy(&event, &run(&pool, with_line(&job, "chand vdd clk 5f"))).unwrap();
+        println!("CLK rise {rise}: moved by {:.4} fJ, hand {:.4} fJ", (loaded - plain) * 1e15, sign * cv2 * 1e15);
+        assert!(((loaded - plain) - sign * cv2).abs() < 2e-3 * cv2, "CLK rise {rise}");
+    }
+}
