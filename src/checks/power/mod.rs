@@ -738,6 +738,7 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
         ENERGY_FLOOR * 1e15
     );
     let _ = writeln!(text, "# a default group of an input pin must equal, edge by edge, the greatest of the pin's when groups");
+    let _ = writeln!(text, "# every output carries the table's load ({} fF where the table has no load axis); states are set by input edges from all inputs low", QUIET_LOAD * 1e15);
     let _ = writeln!(text, "# leakage by a DC operating point of each when state, storage nodes set from a transient: {LEAKAGE_PCT} %");
     let _ = writeln!(text, "\ninternal energy");
     let _ = writeln!(text, "{:<15} {:<40} {:<4} {:<19} {:>9} {:>10} {:>8} {:<7} state", "cell", "group", "edge", "point", "table fJ", "ngspice fJ", "error %", "verdict");
