@@ -124,6 +124,26 @@ fn a_garbled_or_unsettable_when_fails() {
     }
 }
 
+// a pin without internal_power and a cell without leakage_power fail, never pass empty
+#[test]
+fn missing_groups_fail() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let text = committed("sg13g2_lgcp_1");
+    let start = text.find("      internal_power () {\n        when : \"!CLK\";").unwrap();
+    let end = start + text[start..].find("\n      }\n").unwrap() + "\n      }\n".len();
+    let mut copy = format!("{}{}", &text[..start], &text[end..]);
+    while let Some(start) = copy.find("    leakage_power () {") {
+        let end = start + copy[start..].find("\n    }\n").unwrap() + "\n    }\n".len();
+        copy = format!("{}{}", &copy[..start], &copy[end..]);
+    }
+    let rows = check(&kit, &corner, &pool, &copy);
+    for group in ["GATE has no internal_power group", "the cell has no leakage_power group"] {
+        assert!(!row(&rows, group, "").passes(), "{group}");
+    }
+    let (_, pass) = power::report(&rows, "test", &corner);
+    assert!(!pass);
+}
+
 // the check's own figures at one leakage state and one energy, with the
 // table moved to 0.99 and 1.01 of the bound on either side
 #[test]

@@ -457,6 +457,22 @@ impl Row {
     }
 }
 
+/// A row for a group that should be there and is not.
+fn missing(cell: &str, problem: &str, leakage: bool) -> Row {
+    Row {
+        cell: cell.to_string(),
+        group: problem.to_string(),
+        edge: "",
+        point: String::new(),
+        state: String::new(),
+        table: f64::NAN,
+        simulated: None,
+        problem: Some(problem.to_string()),
+        swap: None,
+        leakage,
+    }
+}
+
 /// A grid point of a power table and the values of both tables there.
 struct Point {
     slew: f64,
@@ -560,6 +576,9 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, root: &Path, library:
     for pin in cell.children("pin") {
         let pin_name = pin.args.first().cloned().unwrap_or_default();
         let is_input = pin.attribute("direction") == Some("input");
+        if pin.attribute("direction") != Some("internal") && pin.children("internal_power").next().is_none() {
+            rows.push(missing(&name, &format!("{pin_name} has no internal_power group"), false));
+        }
         for group in pin.children("internal_power") {
             let when_text = group.attribute("when");
             let related = group.attribute("related_pin");
@@ -705,6 +724,9 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, root: &Path, library:
             Err(e) => row.problem = Some(format!("{e:#}")),
         }
         rows.push(row);
+    }
+    if cell.children("leakage_power").next().is_none() {
+        rows.push(missing(&name, "the cell has no leakage_power group", true));
     }
     let transients = states.iter().map(|(_, s)| context.state_job(s)).collect::<Result<Vec<_>>>()?;
     let logs = pool.run(&transients);
