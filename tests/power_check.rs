@@ -73,7 +73,7 @@ fn halved_leakage_fails_every_state() {
     let (kit, corner, pool, _build) = common::setup(CORNER, 2);
     let rows = check(&kit, &corner, &pool, &case("sg13g2_dfrbp_1_leakage_halved.lib"));
     let leakage: Vec<&Row> = rows.iter().filter(|r| r.leakage).collect();
-    assert_eq!(leakage.len(), 12);
+    assert_eq!(leakage.len(), 13);
     for row in leakage {
         assert!(row.problem.is_none(), "{}: {:?}", row.group, row.problem);
         assert!(!row.passes(), "{} passes halved", row.group);

@@ -744,6 +744,23 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, root: &Path, library:
             Err(e) => rows[*row].problem = Some(format!("{e:#}")),
         }
     }
+
+    // the cell's figure is the mean of its states
+    let mut row = missing(&name, "cell_leakage_power, mean of the when states", true);
+    let states: Vec<&Row> = rows.iter().filter(|r| r.leakage && r.group.starts_with("leakage when ")).collect();
+    match (cell.attribute("cell_leakage_power").map(str::parse::<f64>), states.iter().map(|r| r.simulated).collect::<Option<Vec<f64>>>()) {
+        (Some(Ok(value)), Some(simulated)) if !simulated.is_empty() => {
+            row.table = value * 1e-12;
+            row.simulated = Some(simulated.iter().sum::<f64>() / simulated.len() as f64);
+            row.problem = None;
+        }
+        (Some(Ok(value)), _) => {
+            row.table = value * 1e-12;
+            row.problem = Some("a when state was not simulated".into());
+        }
+        _ => row.problem = Some("cell_leakage_power is missing or not a number".into()),
+    }
+    rows.push(row);
     Ok(rows)
 }
 
