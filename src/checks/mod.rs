@@ -3,6 +3,7 @@ pub mod capacitance;
 pub mod constraints;
 pub mod mapping;
 pub mod paths;
+pub mod power;
 pub mod unseen;
 
 use crate::kit::Kit;
@@ -65,6 +66,14 @@ pub enum Check {
         #[arg(long, default_value_t = capacitance::OHMS)]
         ohms: f64,
     },
+    /// internal energy and leakage of the written Liberty against second simulations
+    Power {
+        #[command(flatten)]
+        target: Target,
+        /// cell list (default: every Liberty file of the corner)
+        #[arg(long)]
+        cells: Option<PathBuf>,
+    },
 }
 
 pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result<()> {
@@ -77,5 +86,6 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
             capacitance::run(kit, &t.corner, options, build, jobs)
         }
         Check::Constraints { target: t, cells } => constraints::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs),
+        Check::Power { target: t, cells } => power::run(kit, &t.corner, &t.lib, cells.as_deref(), t.report.as_deref(), build, jobs),
     }
 }
