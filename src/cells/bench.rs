@@ -175,6 +175,10 @@ pub struct Bench<'a> {
 /// refinement is 1 ps, so the limits must be finer than that: at 1 ps their
 /// rounding alone split flat parts of hold tables until the grid was full.
 pub const RESOLUTION: f64 = 0.25e-12;
+/// Widest bracket that counts as closed, in the deck and in the log alike.
+/// The 0.1 % keeps a bracket of one resolution, rounded in the deck's sums,
+/// from taking another step.
+pub const CLOSED: f64 = RESOLUTION * 1.001;
 /// Trials that may close a proved bracket.
 pub const STEPS: usize = 18;
 pub const BRACKET: f64 = 0.256e-9;
@@ -412,7 +416,7 @@ pub fn search_body(point_template: &str, search: &Search, points: &[SearchPoint]
                 ("trial", search.trial.iter().map(|l| format!("  {l}")).collect::<Vec<_>>().join("\n")),
                 ("shifts", SHIFTS.to_string()),
                 ("steps", steps.to_string()),
-                ("resolution", num(RESOLUTION * 1.001)),
+                ("resolution", num(CLOSED)),
                 ("least", num(RESOLUTION)),
                 ("floor", num(search.floor)),
             ],
@@ -458,8 +462,52 @@ pub fn sweep_body(inputs: &[String], points: &[Point], first_index: usize, vdd: 
     Ok((body, expect))
 }
 
+/// Why a search failed its point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Gate {
+    /// no passing and failing trial within `SHIFTS` shifts of the bracket
+    Unproved { trials: usize },
+    /// proved, but left wider than `CLOSED` when its steps ran out
+    Unclosed { width: f64, trials: usize },
+}
+
+/// A point whose search failed, with where it lies.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SearchFailure {
+    pub label: String,
+    pub params: Vec<(String, f64)>,
+    pub gate: Gate,
+}
+
+impl SearchFailure {
+    /// The point's parameters, slews in ns.
+    pub fn at(&self) -> String {
+        self.params.iter().map(|(name, value)| format!("{name} {:.4} ns", value * 1e9)).collect::<Vec<_>>().join(", ")
+    }
+
+    pub fn reason(&self) -> String {
+        match self.gate {
+            Gate::Unproved { trials } => format!("found no passing and failing offsets within {SHIFTS} shifts ({trials} trials)"),
+            Gate::Unclosed { width, trials } => {
+                format!("closed only to {:.4} ps in {trials} trials, wider than {:.2} ps", width * 1e12, RESOLUTION * 1e12)
+            }
+        }
+    }
+}
+
+impl std::fmt::Display for SearchFailure {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self.at().as_str() {
+            "" => write!(f, "{}: {}", self.label, self.reason()),
+            at => write!(f, "{}: the point at {at} {}", self.label, self.reason()),
+        }
+    }
+}
+
+impl std::error::Error for SearchFailure {}
+
 /// What each search of a deck found. A bracket that was never proved, or
-/// not closed to the resolution, fails its point.
+/// not closed to `CLOSED`, fails its point with a `SearchFailure`.
 pub fn search_outcomes(label: &str, log: &Log, points: &[SearchPoint]) -> Result<Vec<Outcome>> {
     let mut outcomes = Vec::new();
     for (index, point) in points.iter().enumerate() {
@@ -467,14 +515,19 @@ pub fn search_outcomes(label: &str, log: &Log, points: &[SearchPoint]) -> Result
             log.get(&format!("s{index}_{suffix}"))
                 .ok_or_else(|| anyhow!("s{index}_{suffix} is missing from {label}"))
         };
-        if get("proved")? != 1.0 {
-            bail!("{label}: point {index} found no passing and failing offsets within {SHIFTS} shifts");
-        }
+        let failure = |gate: Gate| SearchFailure { label: label.to_string(), params: point.params.clone(), gate };
         let trials = get("trials")?;
         if !(trials >= 0.0 && trials.fract() == 0.0) {
             bail!("{label}: point {index} counted {trials} trials");
         }
         let trials = trials as usize;
+        let proved = get("proved")?;
+        if proved != 1.0 {
+            if proved != 0.0 {
+                bail!("{label}: point {index} gave {proved} for its proof");
+            }
+            return Err(failure(Gate::Unproved { trials }).into());
+        }
         if get("accepted")? == 1.0 {
             if !matches!(point.start, Start::Centre { .. }) {
                 bail!("{label}: point {index} was accepted but is no centre");
@@ -483,8 +536,11 @@ pub fn search_outcomes(label: &str, log: &Log, points: &[SearchPoint]) -> Result
             continue;
         }
         let width = get("width")?;
-        if width > RESOLUTION * 1.01 {
-            bail!("{label}: point {index} closed only to {width:e} s in {trials} trials");
+        if !(width >= 0.0) {
+            bail!("{label}: point {index} gave a bracket {width:e} s wide");
+        }
+        if width > CLOSED {
+            return Err(failure(Gate::Unclosed { width, trials }).into());
         }
         outcomes.push(Outcome { found: Found::Limit(get("limit")?), trials });
     }
