@@ -5,6 +5,7 @@ pub mod deck;
 pub mod kit;
 pub mod liberty;
 pub mod parse;
+pub mod pending;
 pub mod pool;
 pub mod report;
 pub mod table;

@@ -1,6 +1,6 @@
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
-use nejit::cells::{self, bench::Bench};
+use nejit::cells::{self, bench::Bench, gate};
 use nejit::corner::Corner;
 use nejit::kit::{read_cell_list, Kit};
 use nejit::liberty;
@@ -46,6 +46,10 @@ enum Command {
         /// each table and keep the committed values elsewhere
         #[arg(long, requires = "index_from")]
         subset: bool,
+        /// pending list on which a left-out cell's row is renewed, and a
+        /// written cell's row removed
+        #[arg(long)]
+        pending: Option<PathBuf>,
     },
     /// every cell of a list at every corner file of a folder
     Run {
@@ -55,6 +59,8 @@ enum Command {
         cells: PathBuf,
         #[arg(long, default_value = "lib")]
         out: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
     /// own accuracy checks on written Liberty
     Check {
@@ -83,10 +89,18 @@ struct Options<'a> {
     index_from: Option<&'a Path>,
     subset: bool,
     report: Option<&'a Path>,
+    pending: Option<&'a Path>,
 }
 
-fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, out: &Path, options: Options) -> Result<bool> {
-    let Options { refine, index_from, subset, report } = options;
+/// Characterises the cells of a list at one corner, and returns a line for
+/// each cell left out of the written library.
+fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, out: &Path, options: Options) -> Result<Vec<String>> {
+    let Options { refine, index_from, subset, report, pending } = options;
+    if let Some(list) = pending {
+        if !list.is_file() {
+            bail!("pending list {} is missing", list.display());
+        }
+    }
     let mut log = String::new();
     let command: Vec<String> = std::env::args().collect();
     say!(log, "# made by: nejit {}", command[1..].join(" "));
@@ -99,7 +113,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
     let cells = read_cell_list(cell_list, &cells::KNOWN, &subcircuits)?;
     let folder = out.join(&corner.name);
     std::fs::create_dir_all(&folder)?;
-    let mut all_pass = true;
+    let mut left_out = Vec::new();
     for cell in cells {
         let started = Instant::now();
         let cpu_before = pool.stats().cpu_seconds;
@@ -135,32 +149,33 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         for line in nejit::report::cost_lines(&result.costs, &pool.records()[records_before..])? {
             say!(log, "    {line}");
         }
-        let path = folder.join(format!("{cell}.lib"));
         // centres left between the centre bound and the unseen-point bound when
         // refinement reached its cap are listed; one past the gate's bound leaves the cell out
-        let over_gate: Vec<_> = result.misses.iter().filter(|m| !nejit::checks::unseen::within(m.estimated, m.simulated)).collect();
         for miss in &result.misses {
             let verdict = if nejit::checks::unseen::within(miss.estimated, miss.simulated) { "within 5 % or 2 ps" } else { "past 5 % or 2 ps" };
             say!(
                 log,
-                "  centre miss {cell} {} {}: at {:.4} ns, {:.4} {} the table is {:+.2} % ({:+.2} ps) from ngspice, {verdict}",
+                "  centre miss {cell} {} {}: at {} the table is {:+.2} % ({:+.2} ps) from ngspice, {verdict}",
                 corner.name,
                 miss.table,
-                miss.x1 * 1e9,
-                if miss.table.contains("constraint") { miss.x2 * 1e9 } else { miss.x2 * 1e12 },
-                if miss.table.contains("constraint") { "ns" } else { "pF" },
+                miss.at(),
                 miss.error_pct(),
                 (miss.estimated - miss.simulated) * 1e12
             );
         }
-        if over_gate.is_empty() {
-            let text = liberty::write_cell_library(kit, &corner, &result)?;
-            std::fs::write(&path, text)?;
-            say!(log, "  wrote {}", path.display());
-        } else {
-            all_pass = false;
-            let _ = std::fs::remove_file(&path);
-            say!(log, "  {cell} left out of {}: {} centres past 5 % or 2 ps", folder.display(), over_gate.len());
+        for failure in &result.failures {
+            say!(log, "  search failed {cell} {}: {failure}", corner.name);
+        }
+        let written = || liberty::write_cell_library(kit, &corner, &result);
+        match gate::settle(&cell, &corner.name, &folder, pending, &result.misses, &result.failures, written)? {
+            None => say!(log, "  wrote {}", folder.join(format!("{cell}.lib")).display()),
+            Some(reason) => {
+                say!(log, "  {cell} {reason}");
+                if let Some(list) = pending {
+                    say!(log, "  {} renewed in {}", nejit::pending::cell_key(&cell, &corner.name), list.display());
+                }
+                left_out.push(format!("{cell} at {} {reason}", corner.name));
+            }
         }
     }
     let stats = pool.stats();
@@ -174,21 +189,22 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         }
         std::fs::write(path, &log)?;
     }
-    Ok(all_pass)
+    Ok(left_out)
 }
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
     let kit = Kit::from_env()?;
     match cli.command {
-        Command::Characterise { corner, cells, out, no_refine, index_from, report, subset } => {
+        Command::Characterise { corner, cells, out, no_refine, index_from, report, subset, pending } => {
             let pool = pool(&cli.build, cli.jobs)?;
-            let options = Options { refine: !no_refine, index_from: index_from.as_deref(), subset, report: report.as_deref() };
-            if !characterise(&kit, &pool, &corner, &cells, &out, options)? {
-                bail!("a cell missed its tables and was left out");
+            let options = Options { refine: !no_refine, index_from: index_from.as_deref(), subset, report: report.as_deref(), pending: pending.as_deref() };
+            let left_out = characterise(&kit, &pool, &corner, &cells, &out, options)?;
+            if !left_out.is_empty() {
+                bail!("left out of the written library:\n  {}", left_out.join("\n  "));
             }
         }
-        Command::Run { corners, cells, out } => {
+        Command::Run { corners, cells, out, pending } => {
             let pool = pool(&cli.build, cli.jobs)?;
             let mut files: Vec<PathBuf> = std::fs::read_dir(&corners)
                 .with_context(|| format!("corner folder {}", corners.display()))?
@@ -196,15 +212,15 @@ fn main() -> Result<()> {
                 .filter(|p| p.extension().map(|e| e == "toml").unwrap_or(false))
                 .collect();
             files.sort();
-            let mut pass = true;
+            let mut left_out = Vec::new();
             for file in files {
                 let name = file.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
                 let report = PathBuf::from("reports").join(format!("characterise_{name}.txt"));
-                let options = Options { refine: true, index_from: None, subset: false, report: Some(&report) };
-                pass &= characterise(&kit, &pool, &file, &cells, &out, options)?;
+                let options = Options { refine: true, index_from: None, subset: false, report: Some(&report), pending: Some(&pending) };
+                left_out.extend(characterise(&kit, &pool, &file, &cells, &out, options)?);
             }
-            if !pass {
-                bail!("a cell missed its tables and was left out");
+            if !left_out.is_empty() {
+                bail!("left out of the written library:\n  {}", left_out.join("\n  "));
             }
         }
         Command::Check { check } => nejit::checks::run(&kit, check, &cli.build, cli.jobs)?,

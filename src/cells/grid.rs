@@ -43,6 +43,15 @@ impl Miss {
     pub fn error_pct(&self) -> f64 {
         100.0 * (self.estimated - self.simulated) / self.simulated.abs()
     }
+
+    /// Where the centre lies: slews in ns, a load in pF.
+    pub fn at(&self) -> String {
+        if self.table.contains("constraint") {
+            format!("{:.4} ns, {:.4} ns", self.x1 * 1e9, self.x2 * 1e9)
+        } else {
+            format!("{:.4} ns, {:.4} pF", self.x1 * 1e9, self.x2 * 1e12)
+        }
+    }
 }
 
 /// How a refinement centre came out.

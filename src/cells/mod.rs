@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod ff;
+pub mod gate;
 pub mod grid;
 pub mod icg;
 
@@ -89,6 +90,8 @@ pub struct CellResult {
     pub leakage: Vec<(String, f64)>,
     /// tables that still miss after refinement, with the worst centre error
     pub misses: Vec<grid::Miss>,
+    /// constraint tables whose search failed a point, which leaves the cell out
+    pub failures: Vec<bench::SearchFailure>,
     pub simulated: usize,
     /// what each table cost, for the report
     pub costs: Vec<crate::report::TableCost>,
@@ -681,7 +684,13 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         result.costs.push(crate::report::TableCost::new(source.label, crate::report::DELAY, size, &refined));
     }
     for ((spec, outcome), axes) in plan.constraints.iter().zip(constraints).zip(&constraint_axes) {
-        let (table, mut refined) = outcome.with_context(|| format!("{} of {}", spec.procedure(), bench.cell))?;
+        let (table, mut refined) = match outcome {
+            Ok(found) => found,
+            Err(error) => {
+                keep_failure(&mut result.failures, &spec.procedure(), error).with_context(|| format!("{} of {}", spec.procedure(), bench.cell))?;
+                continue;
+            }
+        };
         refined.grid_points = fresh(axes, &refined);
         result.misses.extend(refined.misses.iter().cloned().map(|mut miss| {
             miss.table = spec.procedure();
@@ -707,6 +716,11 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         }
     }
 
+    // a failed search leaves the cell out, so its pins and leakage are not run
+    if !result.failures.is_empty() {
+        return Ok(result);
+    }
+
     match bench.cell.as_str() {
         "sg13g2_dfrbp_1" => {
             ff::pins(bench, &mut result)?;
@@ -718,6 +732,18 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         }
     }
     Ok(result)
+}
+
+/// Keeps the failed search of a table, named by the table, on the cell's list;
+/// any other error is handed back.
+pub fn keep_failure(failures: &mut Vec<bench::SearchFailure>, table: &str, error: anyhow::Error) -> Result<()> {
+    match error.downcast_ref::<bench::SearchFailure>() {
+        Some(failure) => {
+            failures.push(bench::SearchFailure { label: table.to_string(), ..failure.clone() });
+            Ok(())
+        }
+        None => Err(error),
+    }
 }
 
 /// Names of the side states that a pre-run kept and left out.
@@ -850,6 +876,34 @@ mod tests {
         let text = pulse_expr("3n", "offset", "slew_c", 0.0, 1.08);
         assert!(text.contains("min((slew_c/0.6),offset)"), "{text}");
         assert!(text.starts_with("0 0e0 '3n-(slew_c/0.6)/2' 0e0"), "{text}");
+    }
+}
+
+#[cfg(test)]
+mod failure_tests {
+    use super::*;
+    use bench::{Gate, SearchFailure};
+
+    struct Failing(Gate);
+
+    impl Source for Failing {
+        fn grid(&self, points: &[(f64, f64)]) -> Result<Vec<Values>> {
+            let params = vec![("slew_c".to_string(), points[0].0), ("slew_r".to_string(), points[0].1)];
+            Err(SearchFailure { label: "setup grid sg13g2_dfrbp_1 ss_125C_1v08".into(), params, gate: self.0 }.into())
+        }
+    }
+
+    #[test]
+    fn a_failed_search_is_kept_under_its_table_and_other_errors_stop_the_cell() {
+        let gate = Gate::Unproved { trials: 11 };
+        let error = grid::refine(&["limit"], &grid::CONSTRAINT_SLEWS, &grid::CONSTRAINT_SLEWS, true, &Failing(gate)).unwrap_err();
+        let mut failures = Vec::new();
+        keep_failure(&mut failures, "setup_rising rise_constraint D", error.context("deck")).unwrap();
+        assert_eq!(failures.len(), 1);
+        assert_eq!((failures[0].label.as_str(), failures[0].gate), ("setup_rising rise_constraint D", gate));
+        assert_eq!(failures[0].params[0], ("slew_c".to_string(), grid::CONSTRAINT_SLEWS[0]));
+        assert!(keep_failure(&mut failures, "hold_rising rise_constraint D", anyhow!("ngspice ended with exit status 1")).is_err());
+        assert_eq!(failures.len(), 1);
     }
 }
 
