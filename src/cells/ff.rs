@@ -14,14 +14,36 @@ fn loads(load: f64) -> Vec<(String, f64)> {
     vec![("q".into(), load), ("q_n".into(), load)]
 }
 
+// the supply current still decays from the RESET_B release at 0.1 ns: 230 nA
+// over 0.5 ns to 0.8 ns against 10 nA from 1.0 ns, so the quiet window that
+// stands for leakage in the clock arc's energy starts 1.1 ns after it
+const QUIET: (f64, f64) = (1.2e-9, 1.5e-9);
+
+/// Edge times of the clock arc: CLK rises at `first` and `second`, D falls at `data`.
+struct ClockTimes {
+    first: f64,
+    fall: f64,
+    data: f64,
+    second: f64,
+    tstop: f64,
+}
+
+impl ClockTimes {
+    fn new(slew: f64, load: f64) -> ClockTimes {
+        let ramp = ramp_time(slew);
+        let first = QUIET.1 + ramp / 2.0;
+        let fall = first + ramp + settle(load);
+        let data = fall + ramp / 2.0 + 0.1e-9;
+        let second = data + 0.6e-9 + ramp / 2.0;
+        let tstop = second + ramp / 2.0 + settle(load);
+        ClockTimes { first, fall, data, second, tstop }
+    }
+}
+
 fn clock_arc(bench: &Bench, slew: f64, load: f64, reset_b: bool, probe: bool) -> Point {
     let vdd = bench.corner.vdd;
     let ramp = ramp_time(slew);
-    let first = 0.8e-9 + ramp / 2.0;
-    let fall = first + ramp + settle(load);
-    let data = fall + ramp / 2.0 + 0.1e-9;
-    let second = data + 0.6e-9 + ramp / 2.0;
-    let tstop = second + ramp / 2.0 + settle(load);
+    let ClockTimes { first, fall, data, second, tstop } = ClockTimes::new(slew, load);
     let reset_level = if reset_b { vdd } else { 0.0 };
     let waves = vec![
         ("clk".to_string(), Wave::new(0.0).edge(first, slew, vdd).edge(fall, slew, 0.0).edge(second, slew, vdd)),
@@ -49,7 +71,7 @@ fn clock_arc(bench: &Bench, slew: f64, load: f64, reset_b: bool, probe: bool) ->
         measures.push(slew_of("q_fall_slew", "q", false, second - ramp));
         measures.push(delay("qn_rise", "q_n", true, second - ramp));
         measures.push(slew_of("qn_rise_slew", "q_n", true, second - ramp));
-        measures.push(Measure::Charge { name: "quiet".into(), from: 0.5e-9, to: 0.8e-9 });
+        measures.push(Measure::Charge { name: "quiet".into(), from: QUIET.0, to: QUIET.1 });
         measures.push(Measure::Charge { name: "first".into(), from: first - ramp / 2.0, to: fall - ramp / 2.0 });
         measures.push(Measure::Charge { name: "second".into(), from: second - ramp / 2.0, to: tstop });
     }
@@ -115,12 +137,8 @@ pub fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>>
     let mut values = both(bench, points, |s, c| clock_arc(bench, s, c, true, false), "clk-q")?;
     for (value, (slew, load)) in values.iter_mut().zip(points) {
         let ramp = ramp_time(*slew);
-        let first = 0.8e-9 + ramp / 2.0;
-        let fall = first + ramp + settle(*load);
-        let data = fall + ramp / 2.0 + 0.1e-9;
-        let second = data + 0.6e-9 + ramp / 2.0;
-        let tstop = second + ramp / 2.0 + settle(*load);
-        energies(value, vdd, *load, &[("first", fall - first), ("second", tstop - second + ramp / 2.0)], (0.5e-9, 0.8e-9));
+        let ClockTimes { first, fall, second, tstop, .. } = ClockTimes::new(*slew, *load);
+        energies(value, vdd, *load, &[("first", fall - first), ("second", tstop - second + ramp / 2.0)], QUIET);
     }
     Ok(values)
 }
@@ -417,7 +435,7 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
         if (value["output_level"] > vdd / 2.0) != *q {
             anyhow::bail!("leakage state of {}: Q did not reach {}", bench.cell, *q as u8);
         }
-        let power = static_power(&value, vdd, &[("clk", *clk), ("d", *d), ("reset_b", *reset_b)]);
+        let power = static_power(&value, vdd, &[("clk", *clk), ("d", *d), ("reset_b", *reset_b)]).with_context(|| format!("leakage state of {}", bench.cell))?;
         let when = state_when(&[("CLK", *clk), ("D", *d), ("RESET_B", *reset_b), ("Q", *q), ("Q_N", !q)]);
         result.leakage.push((when, power));
     }

@@ -213,7 +213,7 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
         if (value["output_level"] > vdd / 2.0) != gclk {
             bail!("leakage state of {}: GCLK did not reach {}", bench.cell, gclk as u8);
         }
-        let power = static_power(&value, vdd, &[("clk", *clk), ("gate", *gate)]);
+        let power = static_power(&value, vdd, &[("clk", *clk), ("gate", *gate)]).with_context(|| format!("leakage state of {}", bench.cell))?;
         result.leakage.push((state_when(&[("CLK", *clk), ("GATE", *gate), ("GCLK", gclk)]), power));
     }
     Ok(())

@@ -32,10 +32,15 @@ pub const FULL: f64 = 0.9;
 /// ends of the index at ss_125C_1v08, so the run takes the middle of the index.
 pub const RELAXED_SLEW: f64 = grid::CONSTRAINT_SLEWS[2];
 
-/// Window of the static current. Some internal nodes drift for hundreds of
-/// nanoseconds after the state is set, so the current is read 2 us later.
-pub const LEAK_FROM: f64 = 1.9e-6;
-pub const LEAK_TO: f64 = 2.0e-6;
+/// Windows of the static current. Some internal nodes float between devices
+/// that are off and drift for microseconds after the state is set (a node of
+/// sg13g2_lgcp_1 moved its leakage by 5.5 % between 2 us and 10 us, another
+/// by 1.5 % between 10 us and 20 us), so the current is read 200 us after the
+/// state is set and must agree with the read at 100 us.
+pub const LEAK_WINDOWS: [(&str, f64, f64); 2] = [("early_", 99.9e-6, 100.0e-6), ("", 199.9e-6, 200.0e-6)];
+pub const LEAK_TO: f64 = 200.0e-6;
+/// Largest change of the static power between the two windows.
+pub const LEAK_SETTLED: f64 = 0.005;
 
 /// Time for an output to settle into a load.
 pub fn settle(load: f64) -> f64 {
@@ -819,25 +824,40 @@ pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, l
     Ok(())
 }
 
-/// A state held for 2 us, with the measures of its static power.
+/// A state held for 200 us, with the measures of its static power.
 pub fn leakage_point(waves: Vec<(String, Wave)>, inputs: &[&str], output: &str, loads: Vec<(String, f64)>) -> Point {
-    let mut measures = vec![Measure::Charge { name: "vdd_charge".into(), from: LEAK_FROM, to: LEAK_TO }];
-    for pin in inputs {
-        measures.push(Measure::PinCharge { name: format!("{pin}_charge"), pin: pin.to_string(), from: LEAK_FROM, to: LEAK_TO });
-    }
-    measures.push(Measure::Value { name: "output_level".into(), pin: output.into(), at: LEAK_TO });
-    Point { waves, loads, tstop: LEAK_TO, tmax: 10e-9, measures }
-}
-
-/// Power drawn from the supply and from every input held high, in W.
-pub fn static_power(value: &Values, vdd: f64, levels: &[(&str, bool)]) -> f64 {
-    let mut energy = -vdd * value["vdd_charge"];
-    for (pin, high) in levels {
-        if *high {
-            energy -= vdd * value[&format!("{pin}_charge")];
+    let mut measures = Vec::new();
+    for (prefix, from, to) in LEAK_WINDOWS {
+        measures.push(Measure::Charge { name: format!("{prefix}vdd_charge"), from, to });
+        for pin in inputs {
+            measures.push(Measure::PinCharge { name: format!("{prefix}{pin}_charge"), pin: pin.to_string(), from, to });
         }
     }
-    energy / (LEAK_TO - LEAK_FROM)
+    measures.push(Measure::Value { name: "output_level".into(), pin: output.into(), at: LEAK_TO });
+    Point { waves, loads, tstop: LEAK_TO, tmax: 100e-9, measures }
+}
+
+/// Power drawn from the supply and from every input held high, in W, in the
+/// last window; a power that still moves between the windows is an error.
+pub fn static_power(value: &Values, vdd: f64, levels: &[(&str, bool)]) -> Result<f64> {
+    let window = |(prefix, from, to): (&str, f64, f64)| -> f64 {
+        let mut energy = -vdd * value[&format!("{prefix}vdd_charge")];
+        for (pin, high) in levels {
+            if *high {
+                energy -= vdd * value[&format!("{prefix}{pin}_charge")];
+            }
+        }
+        energy / (to - from)
+    };
+    let (early, last) = (window(LEAK_WINDOWS[0]), window(LEAK_WINDOWS[1]));
+    if !settled(early, last) {
+        anyhow::bail!("static power moved from {:.1} pW at 100 us to {:.1} pW at 200 us", early * 1e12, last * 1e12);
+    }
+    Ok(last)
+}
+
+pub fn settled(early: f64, last: f64) -> bool {
+    (last - early).abs() <= LEAK_SETTLED * last.abs()
 }
 
 /// `A&!B&...` from pin levels.
@@ -876,6 +896,39 @@ mod tests {
         let text = pulse_expr("3n", "offset", "slew_c", 0.0, 1.08);
         assert!(text.contains("min((slew_c/0.6),offset)"), "{text}");
         assert!(text.starts_with("0 0e0 '3n-(slew_c/0.6)/2' 0e0"), "{text}");
+    }
+}
+
+#[cfg(test)]
+mod leakage_tests {
+    use super::*;
+
+    #[test]
+    fn static_power_must_settle_between_its_windows() {
+        let bound = 1000.0 * LEAK_SETTLED;
+        assert!(settled(1000.0 - 0.99 * bound, 1000.0));
+        assert!(settled(1000.0 + 0.99 * bound, 1000.0));
+        assert!(!settled(1000.0 - 1.01 * bound, 1000.0));
+        assert!(!settled(1000.0 + 1.01 * bound, 1000.0));
+        assert!(!settled(1000.0, 1000.0 - 1.01 * bound));
+    }
+
+    #[test]
+    fn a_drifting_state_is_an_error_and_a_settled_one_gives_its_last_window() {
+        let vdd = 1.0;
+        let values = |early: f64, last: f64| -> Values {
+            let mut value = Values::new();
+            for ((prefix, from, to), power) in LEAK_WINDOWS.iter().zip([early, last]) {
+                value.insert(format!("{prefix}vdd_charge"), -power * (to - from) / vdd);
+                value.insert(format!("{prefix}clk_charge"), -1e-9 * (to - from) / vdd);
+            }
+            value
+        };
+        let power = static_power(&values(2000e-12, 2001e-12), vdd, &[("clk", false)]).unwrap();
+        assert!((power - 2001e-12).abs() < 1e-15);
+        let with_pin = static_power(&values(2000e-12, 2001e-12), vdd, &[("clk", true)]).unwrap();
+        assert!((with_pin - (2001e-12 + 1e-9)).abs() < 1e-15);
+        assert!(static_power(&values(1808e-12, 1914e-12), vdd, &[("clk", false)]).is_err());
     }
 }
 

@@ -57,7 +57,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
 | pin capacitance | input source charge over the swing, rise and fall apart, at the 0.0966 ns slew |
 | internal power | supply energy per event less leakage and the load's CV² |
-| leakage | power from all sources 2 µs after the state is set, per state |
+| leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs (a floating node of sg13g2_lgcp_1 moved its state's leakage by 5.5 % between 2 µs and 10 µs) |
 
 Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and loads (0.001 pF to 0.3 pF), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement looks at the centre of every grid cell against the bilinear estimate, with a bound of 2.5 % or 1 ps. A delay, slew or power centre is simulated. A constraint centre is tried twice, at the estimate plus the bound, where the cell must meet the definition, and at the estimate minus the bound, where it must not, and only a centre that fails this is searched in full. The bound of the two trials is taken as 2.5/102.5 of the estimate, so that an accepted centre lies within 2.5 % of the value it would have had. Where a centre misses, the axis that explains the miss gains the midpoint: each axis is ranked by its divided second difference times the cell width squared over 8, and the other axis is split too only where a quarter of the first part and the whole second part would still miss. Refinement stops after four rounds, and an axis stops growing at 25 points while the other goes on. Every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
 
