@@ -377,28 +377,49 @@ impl Group {
     }
 
     /// The numbers of a table group as a Table; a one-axis table has index_2 [0, 1]
-    /// holding the same row twice.
+    /// holding the same row twice. Values that do not fit the index are an error.
     pub fn table(&self) -> Result<Table> {
-        let numbers = |name: &str| -> Result<Vec<Vec<f64>>> {
-            let items = self.complex(name).ok_or_else(|| anyhow!("{} has no {name}", self.kind))?;
-            items
-                .iter()
-                .map(|item| {
-                    item.split(',')
-                        .map(|v| v.trim().parse::<f64>().map_err(|_| anyhow!("{} {name}: {v:?} is not a number", self.kind)))
-                        .collect()
-                })
+        let numbers = |name: &str, item: &str| -> Result<Vec<f64>> {
+            item.split(',')
+                .map(|v| v.trim().parse::<f64>().map_err(|_| anyhow!("{} {name}: {v:?} is not a number", self.kind)))
                 .collect()
         };
-        let index_1 = numbers("index_1")?.concat();
-        let values = numbers("values")?;
-        match self.complex("index_2") {
-            Some(_) => Table::new(index_1, numbers("index_2")?.concat(), values),
-            None => {
-                let row = values.concat();
-                Table::new(index_1, vec![0.0, 1.0], row.iter().map(|v| vec![*v, *v]).collect())
+        let items = |name: &str| self.complex(name).ok_or_else(|| anyhow!("{} has no {name}", self.kind));
+        let index = |name: &str| -> Result<Vec<f64>> {
+            match items(name)? {
+                [item] => numbers(name, item),
+                other => bail!("{} {name} holds {} strings, one expected", self.kind, other.len()),
             }
+        };
+        let index_1 = index("index_1")?;
+        let values = items("values")?.iter().map(|item| numbers("values", item)).collect::<Result<Vec<Vec<f64>>>>()?;
+        if self.complex("index_2").is_none() {
+            if values.len() != 1 || values[0].len() != index_1.len() {
+                bail!(
+                    "{} is a one-axis table of {} points, but its values hold {} rows of {} numbers",
+                    self.kind,
+                    index_1.len(),
+                    values.len(),
+                    values.iter().map(|row| row.len().to_string()).collect::<Vec<_>>().join(", ")
+                );
+            }
+            return Table::new(index_1, vec![0.0, 1.0], values[0].iter().map(|v| vec![*v, *v]).collect());
         }
+        let index_2 = index("index_2")?;
+        if values.len() != index_1.len() {
+            let transposed = values.len() == index_2.len() && values.iter().all(|row| row.len() == index_1.len());
+            bail!(
+                "{} holds {} rows of values for {} points of index_1{}",
+                self.kind,
+                values.len(),
+                index_1.len(),
+                if transposed { ", as if transposed" } else { "" }
+            );
+        }
+        if let Some((row, numbers)) = values.iter().enumerate().find(|(_, row)| row.len() != index_2.len()) {
+            bail!("{} row {} holds {} values for {} points of index_2", self.kind, row + 1, numbers.len(), index_2.len());
+        }
+        Table::new(index_1, index_2, values)
     }
 }
 
@@ -565,6 +586,42 @@ mod tests {
         let cell = library.children("cell").next().unwrap();
         let timing = cell.children("pin").next().unwrap().children("timing").next().unwrap();
         assert!(timing.children("cell_rise").next().unwrap().table().is_err());
+    }
+
+    fn table_of(body: &str) -> Result<Table> {
+        let library = read(&format!("library (x) {{\n  cell (c) {{\n    t (n) {{\n{body}\n    }}\n  }}\n}}\n")).unwrap();
+        let table = library.children("cell").next().unwrap().children("t").next().unwrap().table();
+        table
+    }
+
+    #[test]
+    fn a_one_axis_table_needs_one_row_of_its_index_length() {
+        let fits = table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");\nvalues (\"1, 2, 3, 4\");").unwrap();
+        assert_eq!(fits.index_1, vec![0.1, 0.2, 0.3, 0.4]);
+        assert_eq!(fits.values, vec![vec![1.0, 1.0], vec![2.0, 2.0], vec![3.0, 3.0], vec![4.0, 4.0]]);
+        // two rows that happen to hold four numbers in all
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");\nvalues (\"1, 2\", \"3, 4\");").is_err());
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");\nvalues (\"1, 2, 3\");").is_err());
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");\nvalues (\"1, 2, 3, 4, 5\");").is_err());
+        assert!(table_of("index_1 (\"0.1, 0.2\", \"0.3, 0.4\");\nvalues (\"1, 2, 3, 4\");").is_err());
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");").is_err());
+    }
+
+    #[test]
+    fn a_two_axis_table_needs_a_row_for_each_point_of_index_1() {
+        let index = "index_1 (\"0.1, 0.2, 0.3\");\nindex_2 (\"0.001, 0.01\");\n";
+        let fits = table_of(&format!("{index}values (\"1, 2\", \"3, 4\", \"5, 6\");")).unwrap();
+        assert_eq!(fits.values, vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
+        assert_eq!(fits.index_2, vec![0.001, 0.01]);
+        // a row short, a row long, a row missing, a row too many
+        assert!(table_of(&format!("{index}values (\"1, 2\", \"3\", \"5, 6\");")).is_err());
+        assert!(table_of(&format!("{index}values (\"1, 2\", \"3, 4, 7\", \"5, 6\");")).is_err());
+        assert!(table_of(&format!("{index}values (\"1, 2\", \"3, 4\");")).is_err());
+        assert!(table_of(&format!("{index}values (\"1, 2\", \"3, 4\", \"5, 6\", \"7, 8\");")).is_err());
+        // the same six numbers laid out along index_2
+        let transposed = table_of(&format!("{index}values (\"1, 3, 5\", \"2, 4, 6\");")).unwrap_err();
+        assert!(transposed.to_string().contains("transposed"), "{transposed}");
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3\");\nindex_2 (\"0.001\", \"0.01\");\nvalues (\"1, 2\", \"3, 4\", \"5, 6\");").is_err());
     }
 
     #[test]

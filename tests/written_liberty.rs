@@ -26,3 +26,40 @@ fn committed_libraries_read_back_with_their_header() {
     }
     assert!(count > 0, "no library under lib/");
 }
+
+fn libraries() -> Vec<(std::path::PathBuf, liberty::Group)> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib");
+    let mut out = Vec::new();
+    for corner in fs::read_dir(&root).expect("lib folder") {
+        for file in fs::read_dir(corner.unwrap().path()).unwrap() {
+            let path = file.unwrap().path();
+            let library = liberty::read(&fs::read_to_string(&path).unwrap()).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
+            out.push((path, library));
+        }
+    }
+    assert!(!out.is_empty(), "no library under lib/");
+    out
+}
+
+fn tables<'a>(group: &'a liberty::Group, out: &mut Vec<&'a liberty::Group>) {
+    if group.complex("values").is_some() {
+        out.push(group);
+    }
+    for child in &group.groups {
+        tables(child, out);
+    }
+}
+
+// every table of the committed libraries fits its index, which the CI
+// rebuild and the unseen-point check read with --index-from and --lib
+#[test]
+fn every_committed_table_fits_its_index() {
+    for (path, library) in libraries() {
+        let mut found = Vec::new();
+        tables(&library, &mut found);
+        assert!(!found.is_empty());
+        for table in found {
+            table.table().unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
+        }
+    }
+}
