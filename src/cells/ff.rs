@@ -342,36 +342,106 @@ fn released(vdd: f64) -> Wave {
     Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd)
 }
 
-/// Pin capacitance and the energy of inputs that do not switch the outputs.
+/// Levels of the inputs and the stored Q.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct State {
+    pub clk: bool,
+    pub d: bool,
+    pub reset_b: bool,
+    pub q: bool,
+}
+
+impl State {
+    fn set(mut self, pin: &str, level: bool) -> State {
+        match pin {
+            "CLK" => self.clk = level,
+            "D" => self.d = level,
+            _ => self.reset_b = level,
+        }
+        self
+    }
+
+    /// The state after `pin` moves to `level`.
+    fn after(self, pin: &str, level: bool) -> State {
+        let mut next = self.set(pin, level);
+        if !next.reset_b {
+            next.q = false;
+        } else if pin == "CLK" && level && !self.clk {
+            next.q = next.d;
+        }
+        next
+    }
+}
+
+/// Liberty name and node of each input, and whether it rests high between toggles.
+const PINS: [(&str, &str, bool); 3] = [("CLK", "clk", false), ("D", "d", false), ("RESET_B", "reset_b", true)];
+
+/// Every state that can occur in which both edges of `pin` leave Q and Q_N
+/// still. RESET_B low holds Q low, so Q high needs RESET_B high.
+pub fn quiet_states(pin: &str) -> Vec<State> {
+    let rest = PINS.iter().any(|(name, _, high)| *name == pin && *high);
+    let mut out: Vec<State> = Vec::new();
+    for reset_b in [true, false] {
+        for clk in [false, true] {
+            for d in [false, true] {
+                for q in [false, true] {
+                    let state = State { clk, d, reset_b, q }.set(pin, rest);
+                    if (!state.reset_b && state.q) || out.contains(&state) {
+                        continue;
+                    }
+                    let away = state.after(pin, !rest);
+                    if away.q == state.q && away.after(pin, rest).q == state.q {
+                        out.push(state);
+                    }
+                }
+            }
+        }
+    }
+    out
+}
+
+pub fn when(pin: &str, state: &State) -> String {
+    let levels = [("CLK", state.clk), ("D", state.d), ("RESET_B", state.reset_b), ("Q", state.q), ("Q_N", !state.q)];
+    power_when(&levels.into_iter().filter(|(name, _)| *name != pin).collect::<Vec<_>>())
+}
+
+/// Waves that set a state before `pin` toggles. Q low with CLK low comes from
+/// the reset at the start; any other state is loaded by a clock edge at 0.3 ns.
+fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let reset_b = if state.reset_b { released(vdd) } else { Wave::new(0.0) };
+    let (clk, d, settled) = if !state.clk && !state.q {
+        (Wave::new(0.0), Wave::new(level(state.d)), 0.0)
+    } else {
+        let mut clk = Wave::new(0.0).edge(0.3e-9, SETUP_SLEW, vdd);
+        if !state.clk {
+            clk = clk.edge(1.0e-9, SETUP_SLEW, 0.0);
+        }
+        let mut d = Wave::new(level(state.q));
+        if state.d != state.q {
+            d = d.edge(1.4e-9, SETUP_SLEW, level(state.d));
+        }
+        (clk, d, STATE_SETTLE)
+    };
+    let mut waves = vec![("CLK", "clk", clk), ("D", "d", d), ("RESET_B", "reset_b", reset_b)];
+    let position = waves.iter().position(|(name, _, _)| *name == pin).expect("an input of the flip-flop");
+    let (_, _, pin_wave) = waves.remove(position);
+    QuietState {
+        when: when(pin, state),
+        pin_wave,
+        others: waves.into_iter().map(|(_, node, wave)| (node.to_string(), wave)).collect(),
+        outputs: vec![("q", state.q), ("q_n", !state.q)],
+        settled,
+    }
+}
+
+/// Pin capacitance and the energy of every input in every state in which it
+/// moves no output.
 pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
-    let inputs = [
-        // D = Q = 0 while the clock runs
-        QuietInput {
-            pin: "clk",
-            name: "CLK",
-            when: "(!D * RESET_B * !Q * Q_N)",
-            rests_high: false,
-            setup: |vdd| (Wave::new(0.0), vec![held("d", 0.0), ("reset_b".into(), released(vdd))]),
-        },
-        // master open, slave holding Q = 0
-        QuietInput {
-            pin: "d",
-            name: "D",
-            when: "(!CLK * RESET_B * !Q * Q_N)",
-            rests_high: false,
-            setup: |vdd| (Wave::new(0.0), vec![held("clk", 0.0), ("reset_b".into(), released(vdd))]),
-        },
-        // Q already 0, clock and D low
-        QuietInput {
-            pin: "reset_b",
-            name: "RESET_B",
-            when: "(!CLK * !D * !Q * Q_N)",
-            rests_high: true,
-            setup: |vdd| (released(vdd), vec![held("clk", 0.0), held("d", 0.0)]),
-        },
-    ];
-    for input in &inputs {
-        quiet_input(bench, result, input, &loads(LOADS[0]))?;
+    let vdd = bench.corner.vdd;
+    for (name, pin, rests_high) in PINS {
+        let states = quiet_states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
+        quiet_input(bench, result, &QuietInput { pin, name, rests_high, states }, &loads(LOADS[0]))?;
     }
     Ok(())
 }
@@ -422,4 +492,64 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
         result.leakage.push((when, power));
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn whens(pin: &str) -> Vec<String> {
+        quiet_states(pin).iter().map(|state| when(pin, state)).collect()
+    }
+
+    #[test]
+    fn clock_toggles_where_q_already_holds_d_or_reset_holds_q() {
+        assert_eq!(
+            whens("CLK"),
+            ["(!D * RESET_B * !Q * Q_N)", "(D * RESET_B * Q * !Q_N)", "(!D * !RESET_B * !Q * Q_N)", "(D * !RESET_B * !Q * Q_N)"]
+        );
+    }
+
+    #[test]
+    fn data_toggles_in_every_state_that_can_occur() {
+        assert_eq!(
+            whens("D"),
+            [
+                "(!CLK * RESET_B * !Q * Q_N)",
+                "(!CLK * RESET_B * Q * !Q_N)",
+                "(CLK * RESET_B * !Q * Q_N)",
+                "(CLK * RESET_B * Q * !Q_N)",
+                "(!CLK * !RESET_B * !Q * Q_N)",
+                "(CLK * !RESET_B * !Q * Q_N)",
+            ]
+        );
+    }
+
+    #[test]
+    fn reset_toggles_only_where_q_is_low() {
+        assert_eq!(whens("RESET_B"), ["(!CLK * !D * !Q * Q_N)", "(!CLK * D * !Q * Q_N)", "(CLK * !D * !Q * Q_N)", "(CLK * D * !Q * Q_N)"]);
+    }
+
+    // the first state gives the pin capacitance, which stays where it was measured before
+    #[test]
+    fn the_first_state_is_the_capacitance_state() {
+        assert_eq!(whens("CLK")[0], "(!D * RESET_B * !Q * Q_N)");
+        assert_eq!(whens("D")[0], "(!CLK * RESET_B * !Q * Q_N)");
+        assert_eq!(whens("RESET_B")[0], "(!CLK * !D * !Q * Q_N)");
+        let state = quiet_state("RESET_B", &quiet_states("RESET_B")[0], 1.08);
+        assert_eq!(state.settled, 0.0);
+        assert_eq!(state.pin_wave.points(), released(1.08).points());
+    }
+
+    #[test]
+    fn a_stored_high_is_loaded_by_a_clock_edge_before_the_toggle() {
+        let state = State { clk: false, d: false, reset_b: true, q: true };
+        let waves = quiet_state("D", &state, 1.08);
+        assert_eq!(waves.settled, STATE_SETTLE);
+        assert_eq!(waves.outputs, vec![("q", true), ("q_n", false)]);
+        let clk = &waves.others.iter().find(|(node, _)| node == "clk").unwrap().1;
+        assert_eq!(clk.level(), 0.0);
+        assert!(clk.last_time() < STATE_SETTLE);
+        assert_eq!(waves.pin_wave.level(), 0.0);
+    }
 }

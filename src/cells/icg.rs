@@ -181,14 +181,100 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     ]
 }
 
-/// Pin capacitance and the energy of inputs that leave GCLK low.
+/// Levels of the inputs and of the latch (int_GATE).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct State {
+    pub clk: bool,
+    pub gate: bool,
+    pub latch: bool,
+}
+
+impl State {
+    fn set(mut self, pin: &str, level: bool) -> State {
+        match pin {
+            "CLK" => self.clk = level,
+            _ => self.gate = level,
+        }
+        self
+    }
+
+    /// The state after `pin` moves to `level`; the latch is open while CLK is low.
+    fn after(self, pin: &str, level: bool) -> State {
+        let mut next = self.set(pin, level);
+        if !next.clk {
+            next.latch = next.gate;
+        }
+        next
+    }
+
+    fn gclk(&self) -> bool {
+        self.clk && self.latch
+    }
+}
+
+/// Liberty name and node of each input; both rest low between toggles.
+const PINS: [(&str, &str); 2] = [("CLK", "clk"), ("GATE", "gate")];
+
+/// Every state that can occur in which both edges of `pin` leave GCLK
+/// still. With CLK low the latch follows GATE.
+pub fn quiet_states(pin: &str) -> Vec<State> {
+    let mut out: Vec<State> = Vec::new();
+    for clk in [false, true] {
+        for gate in [false, true] {
+            for latch in [false, true] {
+                let state = State { clk, gate, latch }.set(pin, false);
+                if (!state.clk && state.latch != state.gate) || out.contains(&state) {
+                    continue;
+                }
+                let away = state.after(pin, true);
+                if away.gclk() == state.gclk() && away.after(pin, false).gclk() == state.gclk() {
+                    out.push(state);
+                }
+            }
+        }
+    }
+    out
+}
+
+/// The latch is named through GCLK, which shows it while CLK is high.
+pub fn when(pin: &str, state: &State) -> String {
+    let mut levels = vec![("CLK", state.clk), ("GATE", state.gate)];
+    if state.clk {
+        levels.push(("GCLK", state.latch));
+    }
+    power_when(&levels.into_iter().filter(|(name, _)| *name != pin).collect::<Vec<_>>())
+}
+
+/// Waves that set a state before `pin` toggles. A latch held by CLK high is
+/// loaded by a clock edge at 0.3 ns.
+fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let (clk, gate, settled) = if !state.clk {
+        (Wave::new(0.0), Wave::new(level(state.gate)), 0.0)
+    } else {
+        let mut gate = Wave::new(level(state.latch));
+        if state.gate != state.latch {
+            gate = gate.edge(1.4e-9, SETUP_SLEW, level(state.gate));
+        }
+        (Wave::new(0.0).edge(0.3e-9, SETUP_SLEW, vdd), gate, STATE_SETTLE)
+    };
+    let (pin_wave, other) = if pin == "CLK" { (clk, ("gate", gate)) } else { (gate, ("clk", clk)) };
+    QuietState {
+        when: when(pin, state),
+        pin_wave,
+        others: vec![(other.0.to_string(), other.1)],
+        outputs: vec![("gclk", state.gclk())],
+        settled,
+    }
+}
+
+/// Pin capacitance and the energy of every input in every state in which
+/// GCLK stays still.
 pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
-    let inputs = [
-        QuietInput { pin: "clk", name: "CLK", when: "!GATE", rests_high: false, setup: |_| (Wave::new(0.0), vec![held("gate", 0.0)]) },
-        QuietInput { pin: "gate", name: "GATE", when: "!CLK", rests_high: false, setup: |_| (Wave::new(0.0), vec![held("clk", 0.0)]) },
-    ];
-    for input in &inputs {
-        quiet_input(bench, result, input, &loads(LOADS[0]))?;
+    let vdd = bench.corner.vdd;
+    for (name, pin) in PINS {
+        let states = quiet_states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
+        quiet_input(bench, result, &QuietInput { pin, name, rests_high: false, states }, &loads(LOADS[0]))?;
     }
     Ok(())
 }
@@ -217,4 +303,27 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
         result.leakage.push((state_when(&[("CLK", *clk), ("GATE", *gate), ("GCLK", gclk)]), power));
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn whens(pin: &str) -> Vec<String> {
+        quiet_states(pin).iter().map(|state| when(pin, state)).collect()
+    }
+
+    #[test]
+    fn clock_toggles_only_with_gate_low() {
+        assert_eq!(whens("CLK"), ["!GATE"]);
+    }
+
+    #[test]
+    fn gate_toggles_with_the_latch_open_or_held_either_way() {
+        assert_eq!(whens("GATE"), ["!CLK", "(CLK * !GCLK)", "(CLK * GCLK)"]);
+        let held_high = quiet_state("GATE", &quiet_states("GATE")[2], 1.08);
+        assert_eq!(held_high.outputs, vec![("gclk", true)]);
+        assert_eq!(held_high.pin_wave.level(), 0.0);
+        assert_eq!(held_high.others[0].1.level(), 1.08);
+    }
 }

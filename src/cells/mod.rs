@@ -467,6 +467,16 @@ pub fn inputs(cell: &str) -> Result<&'static [&'static str]> {
     }
 }
 
+/// The `when` of every state in which each input toggles with no output
+/// moving, by Liberty pin name.
+pub fn power_states(cell: &str) -> Result<Vec<(&'static str, Vec<String>)>> {
+    match cell {
+        "sg13g2_dfrbp_1" => Ok(["CLK", "D", "RESET_B"].into_iter().map(|pin| (pin, ff::quiet_states(pin).iter().map(|s| ff::when(pin, s)).collect())).collect()),
+        "sg13g2_lgcp_1" => Ok(["CLK", "GATE"].into_iter().map(|pin| (pin, icg::quiet_states(pin).iter().map(|s| icg::when(pin, s)).collect())).collect()),
+        other => bail!("{other} is not a cell Nejit characterises"),
+    }
+}
+
 /// Index vectors of a table, in s and F.
 pub type Axes = (Vec<f64>, Vec<f64>);
 
@@ -727,69 +737,121 @@ pub fn split_states<S>(label: &str, states: &[S], switching: &[bool], name: impl
     (label.to_string(), kept, dropped)
 }
 
-/// An input that toggles while the other inputs hold a state in which no
-/// output moves, with the pin's idle history before the toggle.
+/// A state of the other inputs and of the stored value in which both edges
+/// of an input leave every output still.
+pub struct QuietState {
+    pub when: String,
+    /// the pin's wave before the toggle, and the other inputs
+    pub pin_wave: Wave,
+    pub others: Vec<(String, Wave)>,
+    /// outputs by node, and the level the state holds them at
+    pub outputs: Vec<(&'static str, bool)>,
+    /// time by which the waves have set the state
+    pub settled: f64,
+}
+
+/// An input and the states in which it toggles with no output moving. The
+/// first state also gives the pin capacitance.
 pub struct QuietInput {
     pub pin: &'static str,
     pub name: &'static str,
-    pub when: &'static str,
     /// the pin rests high and pulses low
     pub rests_high: bool,
-    /// the pin's wave before the toggle, and the other inputs
-    pub setup: fn(f64) -> (Wave, Vec<(String, Wave)>),
+    pub states: Vec<QuietState>,
 }
 
-/// Pin capacitance (charge over swing at the second index slew) and the
-/// energy of an input that moves no output, over the slew index.
+/// Time given to a stored value that a clock edge sets before the toggle.
+pub const STATE_SETTLE: f64 = 2e-9;
+
+/// `(A * !B * ...)` from pin levels, as the `when` of an internal_power group.
+pub fn power_when(levels: &[(&str, bool)]) -> String {
+    let terms: Vec<String> = levels.iter().map(|(name, high)| if *high { name.to_string() } else { format!("!{name}") }).collect();
+    if terms.len() == 1 {
+        terms[0].clone()
+    } else {
+        format!("({})", terms.join(" * "))
+    }
+}
+
+/// Pin capacitance (charge over swing at the second index slew, in the first
+/// state) and the energy of an input that moves no output, over the slew
+/// index, one power group for each state.
 pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, loads: &[(String, f64)]) -> Result<()> {
     let vdd = bench.corner.vdd;
+    if input.states.is_empty() {
+        bail!("{} of {} has no state to toggle in", input.name, bench.cell);
+    }
     let mut windows = Vec::new();
     let mut points = Vec::new();
-    for slew in grid::SLEWS {
-        let ramp = ramp_time(slew);
-        let first = 1.0e-9 + ramp / 2.0;
-        let second = first + ramp + 1.0e-9;
-        let tstop = second + ramp / 2.0 + 1.0e-9;
-        let (wave, mut others) = (input.setup)(vdd);
-        let (away, back) = if input.rests_high { (0.0, vdd) } else { (vdd, 0.0) };
-        others.push((input.pin.to_string(), wave.edge(first, slew, away).edge(second, slew, back)));
-        let start = first - ramp / 2.0 - 10e-12;
-        let middle = second - ramp / 2.0 - 10e-12;
-        windows.push((second - first, tstop - second));
-        points.push(Point {
-            waves: others,
-            loads: loads.to_vec(),
-            tstop,
-            tmax: step_for(slew),
-            measures: vec![
+    for state in &input.states {
+        let outputs: Vec<&str> = state.outputs.iter().map(|(name, _)| *name).collect();
+        for slew in grid::SLEWS {
+            let ramp = ramp_time(slew);
+            let first = 1.0e-9 + state.settled + ramp / 2.0;
+            let second = first + ramp + 1.0e-9;
+            let tstop = second + ramp / 2.0 + 1.0e-9;
+            let mut others = state.others.clone();
+            let (away, back) = if input.rests_high { (0.0, vdd) } else { (vdd, 0.0) };
+            others.push((input.pin.to_string(), state.pin_wave.clone().edge(first, slew, away).edge(second, slew, back)));
+            let start = first - ramp / 2.0 - 10e-12;
+            let middle = second - ramp / 2.0 - 10e-12;
+            windows.push((second - first, tstop - second));
+            let mut measures = vec![
                 Measure::PinCharge { name: "first_charge".into(), pin: input.pin.into(), from: start, to: middle },
                 Measure::PinCharge { name: "second_charge".into(), pin: input.pin.into(), from: middle, to: tstop },
                 Measure::Charge { name: "first_supply".into(), from: start, to: middle },
                 Measure::Charge { name: "second_supply".into(), from: middle, to: tstop },
-                Measure::Charge { name: "quiet".into(), from: 0.6e-9, to: 0.9e-9 },
-            ],
+                Measure::Charge { name: "quiet".into(), from: 0.6e-9 + state.settled, to: 0.9e-9 + state.settled },
+            ];
+            measures.extend(swing_measures(&outputs, start, tstop));
+            points.push(Point { waves: others, loads: loads.to_vec(), tstop, tmax: step_for(slew), measures });
+        }
+    }
+    let values = bench.sweep(&format!("pin {}", input.name), &points, grid::SLEWS.len())?;
+
+    // the enumeration says no output moves, so an output off its level is an error
+    for (index, value) in values.iter().enumerate() {
+        let state = &input.states[index / grid::SLEWS.len()];
+        for (output, high) in &state.outputs {
+            let (low, peak) = (value[&format!("{output}_low")], value[&format!("{output}_high")]);
+            let still = if *high { low > (1.0 - RUNT) * vdd } else { peak < RUNT * vdd };
+            if !still {
+                bail!(
+                    "{} of {} toggled at {:.4} ns in {}: {output} went from {low:.3} V to {peak:.3} V, where it must stay {}",
+                    input.name,
+                    bench.cell,
+                    grid::SLEWS[index % grid::SLEWS.len()] * 1e9,
+                    state.when,
+                    if *high { "high" } else { "low" }
+                );
+            }
+        }
+    }
+
+    for (number, state) in input.states.iter().enumerate() {
+        let range = number * grid::SLEWS.len()..(number + 1) * grid::SLEWS.len();
+        let mut first_energy = Vec::new();
+        let mut second_energy = Vec::new();
+        for (value, (first_time, second_time)) in values[range.clone()].iter().zip(&windows[range.clone()]) {
+            let leak = -value["quiet"] / 0.3e-9;
+            first_energy.push(vdd * (-value["first_supply"] - leak * first_time));
+            second_energy.push(vdd * (-value["second_supply"] - leak * second_time));
+        }
+        if number == 0 {
+            // a rising input draws charge from its source, a falling one returns it
+            let at = &values[range.start + 1];
+            let (rise_charge, fall_charge) = if input.rests_high { (at["second_charge"], at["first_charge"]) } else { (at["first_charge"], at["second_charge"]) };
+            result.capacitance.insert(input.name.into(), PinCap { rise: -rise_charge / vdd, fall: fall_charge / vdd });
+        }
+        let (rise, fall) = if input.rests_high { (second_energy, first_energy) } else { (first_energy, second_energy) };
+        result.power.push(PowerGroup {
+            pin: input.name.into(),
+            related: None,
+            when: Some(state.when.clone()),
+            rise: TableKind::Slew1(grid::SLEWS.to_vec(), rise),
+            fall: TableKind::Slew1(grid::SLEWS.to_vec(), fall),
         });
     }
-    let values = bench.sweep(&format!("pin {}", input.name), &points, points.len())?;
-    let mut first_energy = Vec::new();
-    let mut second_energy = Vec::new();
-    for (value, (first_time, second_time)) in values.iter().zip(&windows) {
-        let leak = -value["quiet"] / 0.3e-9;
-        first_energy.push(vdd * (-value["first_supply"] - leak * first_time));
-        second_energy.push(vdd * (-value["second_supply"] - leak * second_time));
-    }
-    // a rising input draws charge from its source, a falling one returns it
-    let at = &values[1];
-    let (rise_charge, fall_charge) = if input.rests_high { (at["second_charge"], at["first_charge"]) } else { (at["first_charge"], at["second_charge"]) };
-    result.capacitance.insert(input.name.into(), PinCap { rise: -rise_charge / vdd, fall: fall_charge / vdd });
-    let (rise, fall) = if input.rests_high { (second_energy, first_energy) } else { (first_energy, second_energy) };
-    result.power.push(PowerGroup {
-        pin: input.name.into(),
-        related: None,
-        when: Some(input.when.into()),
-        rise: TableKind::Slew1(grid::SLEWS.to_vec(), rise),
-        fall: TableKind::Slew1(grid::SLEWS.to_vec(), fall),
-    });
     Ok(())
 }
 
