@@ -1,4 +1,4 @@
-use crate::cells::{CellResult, PowerGroup, TableKind, TimingGroup};
+use crate::cells::{grid, CellResult, PowerGroup, TableKind, TimingGroup};
 use crate::corner::Corner;
 use crate::kit::{Kit, NOMINAL_LIBERTY};
 use crate::table::Table;
@@ -214,6 +214,98 @@ fn power_text(out: &mut String, templates: &mut Templates, group: &PowerGroup) {
     let _ = writeln!(out, "      }}");
 }
 
+/// The group with no `when` of an input pin. It holds, rise and fall apart,
+/// the largest energy over the pin's measured states, so that a power tool
+/// finds a group in every state. That covers the states in which one edge
+/// switches an output, whose energy stands on the output's internal_power arc.
+pub fn default_power(pin: &str, states: &[&PowerGroup]) -> Result<PowerGroup> {
+    let largest = |pick: fn(&PowerGroup) -> &TableKind| -> Result<TableKind> {
+        let mut kept: Option<(Vec<f64>, Vec<f64>)> = None;
+        for group in states {
+            let TableKind::Slew1(index, values) = pick(group) else {
+                bail!("internal power of {pin} when {:?} is not a table over the input slew", group.when);
+            };
+            kept = Some(match kept {
+                None => (index.clone(), values.clone()),
+                Some((first, most)) => {
+                    if first != *index || most.len() != values.len() {
+                        bail!("the power states of {pin} differ in their slew index");
+                    }
+                    let most = most.iter().zip(values).map(|(a, b)| a.max(*b)).collect();
+                    (first, most)
+                }
+            });
+        }
+        let (index, values) = kept.ok_or_else(|| anyhow!("{pin} has no power state"))?;
+        Ok(TableKind::Slew1(index, values))
+    };
+    Ok(PowerGroup { pin: pin.into(), related: None, when: None, rise: largest(|g| &g.rise)?, fall: largest(|g| &g.fall)? })
+}
+
+/// Loads an output's tables cover, in F.
+#[derive(Debug, PartialEq)]
+pub struct LoadLimits {
+    pub min: f64,
+    pub max: f64,
+    /// why max lies below the largest load of the index
+    pub reason: Option<String>,
+}
+
+/// The least load that every table of `pin` reaches, and the largest. The
+/// largest is lowered to where no transition table, at its largest input
+/// slew, goes past `slew_limit`, so that the cells it drives stay inside
+/// their slew index.
+pub fn load_limits(cell: &CellResult, pin: &str, slew_limit: f64) -> Result<LoadLimits> {
+    let tables: Vec<(&str, &str, &Table)> = cell
+        .timing
+        .iter()
+        .filter(|g| g.pin == pin)
+        .flat_map(|g| {
+            g.tables.iter().filter_map(move |(name, kind)| match kind {
+                TableKind::Delay(table) => Some((name.as_str(), g.related.as_str(), table)),
+                _ => None,
+            })
+        })
+        .collect();
+    if tables.is_empty() {
+        bail!("output {pin} of {} has no table over the load", cell.name);
+    }
+    let min = tables.iter().map(|(_, _, t)| t.index_2[0]).fold(f64::MIN, f64::max);
+    let top = tables.iter().map(|(_, _, t)| t.index_2[t.index_2.len() - 1]).fold(f64::MAX, f64::min);
+    let mut max = top;
+    let mut reason = None;
+    for (name, related, table) in tables.iter().filter(|(name, _, _)| name.ends_with("transition")) {
+        let slew = table.index_1[table.index_1.len() - 1];
+        if table.lookup(slew, max) <= slew_limit {
+            continue;
+        }
+        let at = |j: usize| table.lookup(slew, table.index_2[j]);
+        let Some(j) = (0..table.index_2.len()).find(|j| at(*j) > slew_limit) else {
+            bail!("{name} of {pin} from {related} passes {slew_limit:e} s between its index points");
+        };
+        if j == 0 || table.index_2[j - 1] < min {
+            bail!("{name} of {pin} from {related} passes {:.4} ns at the least load", slew_limit * 1e9);
+        }
+        let (c0, c1) = (table.index_2[j - 1], table.index_2[j]);
+        let crossing = c0 + (slew_limit - at(j - 1)) / (at(j) - at(j - 1)) * (c1 - c0);
+        let lowered = (crossing * 1e18).floor() / 1e18;
+        max = lowered;
+        reason = Some(format!(
+            "max_capacitance lowered from {} pF: {name} from {related} reaches {:.4} ns there at the {:.4} ns input slew, the largest slew of the index of the cells it drives",
+            picofarads(top),
+            slew_limit * 1e9,
+            slew * 1e9
+        ));
+    }
+    Ok(LoadLimits { min, max, reason })
+}
+
+/// A load in pF with no trailing zeros.
+fn picofarads(value: f64) -> String {
+    let text = format!("{:.6}", value * 1e12);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
 struct PinSpec {
     name: &'static str,
     output: bool,
@@ -259,6 +351,9 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Resu
     let header = shipped_header(kit)?;
     let area = lef_area(kit, &cell.name)?;
     let (pins, function) = cell_pins(&cell.name)?;
+    // every characterised cell's slew index ends at the last starting slew,
+    // as refinement only adds points inside it
+    let slew_limit = grid::SLEWS[grid::SLEWS.len() - 1];
     let mut templates = Templates::default();
     let mut body = String::new();
 
@@ -285,7 +380,12 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Resu
             let _ = writeln!(body, "      {line}");
         }
         if pin.output {
-            let _ = writeln!(body, "      max_capacitance : 0.3;");
+            let limits = load_limits(cell, pin.name, slew_limit)?;
+            if let Some(reason) = &limits.reason {
+                let _ = writeln!(body, "      /* {reason} */");
+            }
+            let _ = writeln!(body, "      max_capacitance : {};", picofarads(limits.max));
+            let _ = writeln!(body, "      min_capacitance : {};", picofarads(limits.min));
         } else {
             let cap = cell.capacitance.get(pin.name).ok_or_else(|| anyhow!("{} has no capacitance for {}", cell.name, pin.name))?;
             let _ = writeln!(body, "      max_transition : 2.5074;");
@@ -296,8 +396,13 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Resu
         for group in cell.timing.iter().filter(|g| g.pin == pin.name) {
             timing_text(&mut body, &mut templates, group);
         }
-        for group in cell.power.iter().filter(|g| g.pin == pin.name) {
+        let groups: Vec<&PowerGroup> = cell.power.iter().filter(|g| g.pin == pin.name).collect();
+        for group in &groups {
             power_text(&mut body, &mut templates, group);
+        }
+        let states: Vec<&PowerGroup> = groups.iter().filter(|g| g.related.is_none() && g.when.is_some()).copied().collect();
+        if !states.is_empty() {
+            power_text(&mut body, &mut templates, &default_power(pin.name, &states)?);
         }
         let _ = writeln!(body, "    }}");
     }
@@ -622,6 +727,86 @@ mod tests {
         let transposed = table_of(&format!("{index}values (\"1, 3, 5\", \"2, 4, 6\");")).unwrap_err();
         assert!(transposed.to_string().contains("transposed"), "{transposed}");
         assert!(table_of("index_1 (\"0.1, 0.2, 0.3\");\nindex_2 (\"0.001\", \"0.01\");\nvalues (\"1, 2\", \"3, 4\", \"5, 6\");").is_err());
+    }
+
+    fn state(when: &str, rise: [f64; 3], fall: [f64; 3]) -> PowerGroup {
+        let index = vec![0.1e-9, 0.5e-9, 2.5e-9];
+        PowerGroup {
+            pin: "D".into(),
+            related: None,
+            when: Some(when.into()),
+            rise: TableKind::Slew1(index.clone(), rise.to_vec()),
+            fall: TableKind::Slew1(index, fall.to_vec()),
+        }
+    }
+
+    #[test]
+    fn the_default_power_group_is_the_largest_state_rise_and_fall_apart() {
+        let first = state("!CLK", [1.0, 5.0, 2.0], [7.0, 1.0, 3.0]);
+        let second = state("CLK", [3.0, 4.0, 2.0], [6.0, 2.0, 9.0]);
+        for order in [vec![&first, &second], vec![&second, &first]] {
+            let default = default_power("D", &order).unwrap();
+            assert_eq!(default.when, None);
+            assert_eq!(default.related, None);
+            let TableKind::Slew1(_, rise) = &default.rise else { panic!() };
+            let TableKind::Slew1(_, fall) = &default.fall else { panic!() };
+            assert_eq!(rise, &vec![3.0, 5.0, 2.0]);
+            assert_eq!(fall, &vec![7.0, 2.0, 9.0]);
+        }
+        assert!(default_power("D", &[]).is_err());
+        let mut other_index = state("CLK", [1.0; 3], [1.0; 3]);
+        other_index.rise = TableKind::Slew1(vec![0.1e-9, 0.6e-9, 2.5e-9], vec![1.0; 3]);
+        assert!(default_power("D", &[&first, &other_index]).is_err());
+    }
+
+    fn transition(name: &str, last_row: [f64; 3]) -> TimingGroup {
+        let table = Table::new(vec![0.1e-9, 2.5074e-9], vec![0.001e-12, 0.1e-12, 0.3e-12], vec![vec![0.1e-9, 0.5e-9, 1.0e-9], last_row.to_vec()]).unwrap();
+        TimingGroup {
+            pin: "Q".into(),
+            related: "CLK".into(),
+            timing_type: Some("rising_edge".into()),
+            sense: None,
+            when: None,
+            tables: vec![(name.into(), TableKind::Delay(table))],
+        }
+    }
+
+    fn cell_with(groups: Vec<TimingGroup>) -> CellResult {
+        CellResult { name: "c".into(), timing: groups, ..Default::default() }
+    }
+
+    #[test]
+    fn a_transition_within_the_index_keeps_the_largest_load() {
+        let limits = load_limits(&cell_with(vec![transition("rise_transition", [0.2e-9, 1.0e-9, 2.5074e-9])]), "Q", 2.5074e-9).unwrap();
+        assert_eq!(limits, LoadLimits { min: 0.001e-12, max: 0.3e-12, reason: None });
+        assert_eq!(picofarads(limits.max), "0.3");
+        assert_eq!(picofarads(limits.min), "0.001");
+    }
+
+    #[test]
+    fn a_transition_just_past_the_index_lowers_the_largest_load() {
+        let limit = 2.5074e-9;
+        let past = transition("rise_transition", [0.2e-9, 1.0e-9, 2.5075e-9]);
+        let limits = load_limits(&cell_with(vec![past.clone()]), "Q", limit).unwrap();
+        assert!(limits.max < 0.3e-12 && limits.max > 0.2999e-12, "{}", limits.max);
+        assert!(limits.reason.unwrap().contains("rise_transition from CLK"));
+        let TableKind::Delay(table) = &past.tables[0].1 else { panic!() };
+        assert!(table.lookup(2.5074e-9, limits.max) <= limit);
+        assert!(table.lookup(2.5074e-9, limits.max + 2e-18) > limit);
+
+        // the table that reaches the limit at the least load sets it, in either order
+        let steeper = transition("fall_transition", [0.2e-9, 2.0e-9, 4.0e-9]);
+        for order in [vec![past.clone(), steeper.clone()], vec![steeper.clone(), past.clone()]] {
+            let limits = load_limits(&cell_with(order), "Q", limit).unwrap();
+            assert!((limits.max - 0.1507e-12).abs() < 0.0001e-12, "{}", limits.max);
+            assert!(limits.reason.unwrap().contains("fall_transition"));
+        }
+    }
+
+    #[test]
+    fn a_transition_past_the_index_at_the_least_load_is_an_error() {
+        assert!(load_limits(&cell_with(vec![transition("rise_transition", [2.6e-9, 3.0e-9, 4.0e-9])]), "Q", 2.5074e-9).is_err());
+        assert!(load_limits(&cell_with(vec![]), "Q", 2.5074e-9).is_err());
     }
 
     #[test]

@@ -63,3 +63,106 @@ fn every_committed_table_fits_its_index() {
         }
     }
 }
+
+fn pins<'a>(library: &'a liberty::Group, direction: &'a str) -> impl Iterator<Item = (&'a str, &'a liberty::Group)> + 'a {
+    library.children("cell").flat_map(move |cell| {
+        let name = cell.args[0].as_str();
+        cell.children("pin").filter(move |p| p.attribute("direction") == Some(direction)).map(move |p| (name, p))
+    })
+}
+
+fn number(group: &liberty::Group, name: &str) -> f64 {
+    group.attribute(name).unwrap_or_else(|| panic!("pin {} has no {name}", group.args[0])).parse().unwrap()
+}
+
+// min_capacitance is the least load that every table of the output reaches
+#[test]
+fn outputs_carry_the_least_load_of_their_index() {
+    for (path, library) in libraries() {
+        for (cell, pin) in pins(&library, "output") {
+            let mut least = f64::MIN;
+            for timing in pin.children("timing") {
+                for table in &timing.groups {
+                    if table.complex("index_2").is_some() {
+                        least = least.max(table.table().unwrap().index_2[0]);
+                    }
+                }
+            }
+            assert!(least > 0.0, "{} {cell} {}: no table over the load", path.display(), pin.args[0]);
+            let min = number(pin, "min_capacitance");
+            assert_eq!(min, least, "{} {cell} {}", path.display(), pin.args[0]);
+            assert!(min < number(pin, "max_capacitance"));
+        }
+    }
+}
+
+// every output, at max_capacitance behind the largest input slew, drives a
+// transition inside the slew index of every written cell
+#[test]
+fn output_transitions_stay_within_the_slew_index_of_the_driven_cells() {
+    let all = libraries();
+    let mut limit = f64::MAX;
+    for (_, library) in &all {
+        for (_, pin) in pins(library, "input") {
+            for timing in pin.children("timing") {
+                let constraint = timing.attribute("timing_type").is_some_and(|t| !["rising_edge", "clear", "preset"].contains(&t));
+                for table in &timing.groups {
+                    let table = table.table().unwrap();
+                    limit = limit.min(table.index_1[table.index_1.len() - 1]);
+                    if constraint && table.index_2 != [0.0, 1.0] {
+                        limit = limit.min(table.index_2[table.index_2.len() - 1]);
+                    }
+                }
+            }
+        }
+    }
+    assert_eq!(limit, 2.5074);
+    let mut checked = 0;
+    for (path, library) in &all {
+        for (cell, pin) in pins(library, "output") {
+            let max = number(pin, "max_capacitance");
+            for timing in pin.children("timing") {
+                for name in ["rise_transition", "fall_transition"] {
+                    for group in timing.children(name) {
+                        let table = group.table().unwrap();
+                        let slew = table.index_1[table.index_1.len() - 1];
+                        let transition = table.lookup(slew, max);
+                        println!("{cell} {} {name} from {}: {transition:.4} ns at {max} pF", pin.args[0], timing.attribute("related_pin").unwrap_or("?"));
+                        assert!(transition <= limit, "{} {cell} {} {name}: {transition} ns at {max} pF", path.display(), pin.args[0]);
+                        checked += 1;
+                    }
+                }
+            }
+        }
+    }
+    assert!(checked > 0);
+}
+
+// each input carries one internal_power group for every state enumerated,
+// and one with no when holding the largest of them
+#[test]
+fn input_power_states_are_exactly_the_enumerated_ones() {
+    for (path, library) in libraries() {
+        for cell in library.children("cell") {
+            for (name, expected) in nejit::cells::power_states(&cell.args[0]).unwrap() {
+                let pin = cell.children("pin").find(|p| p.args[0] == name).unwrap();
+                let groups: Vec<_> = pin.children("internal_power").collect();
+                assert!(groups.iter().all(|g| g.attribute("related_pin").is_none()));
+                let written: Vec<&str> = groups.iter().filter_map(|g| g.attribute("when")).collect();
+                assert_eq!(written, expected, "{} {name}", path.display());
+                let defaults: Vec<_> = groups.iter().filter(|g| g.attribute("when").is_none()).collect();
+                assert_eq!(defaults.len(), 1, "{} {name}", path.display());
+                for table in ["rise_power", "fall_power"] {
+                    let values = |g: &liberty::Group| g.children(table).next().unwrap().table().unwrap().values.iter().map(|r| r[0]).collect::<Vec<f64>>();
+                    let mut largest = vec![f64::MIN; values(defaults[0]).len()];
+                    for group in groups.iter().filter(|g| g.attribute("when").is_some()) {
+                        for (most, value) in largest.iter_mut().zip(values(group)) {
+                            *most = most.max(value);
+                        }
+                    }
+                    assert_eq!(values(defaults[0]), largest, "{} {name} {table}", path.display());
+                }
+            }
+        }
+    }
+}
