@@ -407,7 +407,7 @@ pub fn when(pin: &str, state: &State) -> String {
 
 /// Waves that set a state before `pin` toggles. Q low with CLK low comes from
 /// the reset at the start; any other state is loaded by a clock edge at 0.3 ns.
-fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
+pub fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
     let level = |high: bool| if high { vdd } else { 0.0 };
     let reset_b = if state.reset_b { released(vdd) } else { Wave::new(0.0) };
     let (clk, d, settled) = if !state.clk && !state.q {

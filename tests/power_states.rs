@@ -1,0 +1,26 @@
+mod common;
+
+use nejit::cells::{self, bench::Bench, ff, quiet_input, CellResult, QuietInput};
+
+// a state in which the clock loads a new Q is not a quiet state, and the
+// measurement must refuse it instead of writing its energy
+#[test]
+fn a_state_that_switches_an_output_is_refused() {
+    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let cell = "sg13g2_dfrbp_1";
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), cell, cells::inputs(cell).unwrap()).expect("bench");
+    let loads = vec![("q".to_string(), 0.001e-12), ("q_n".to_string(), 0.001e-12)];
+    let quiet = ff::State { clk: false, d: false, reset_b: true, q: false };
+    let loading = ff::State { clk: false, d: true, reset_b: true, q: false };
+    assert!(!ff::quiet_states("CLK").contains(&loading));
+
+    let mut result = CellResult::default();
+    let input = |state: &ff::State| QuietInput { pin: "clk", name: "CLK", rests_high: false, states: vec![ff::quiet_state("CLK", state, corner.vdd)] };
+    quiet_input(&bench, &mut result, &input(&quiet), &loads).expect("the quiet state");
+    assert_eq!(result.power.len(), 1);
+    assert_eq!(result.power[0].when.as_deref(), Some("(!D * RESET_B * !Q * Q_N)"));
+
+    let refused = quiet_input(&bench, &mut result, &input(&loading), &loads).unwrap_err().to_string();
+    assert!(refused.contains("where it must stay low"), "{refused}");
+    assert_eq!(result.power.len(), 1);
+}
