@@ -773,6 +773,16 @@ pub fn power_when(levels: &[(&str, bool)]) -> String {
     }
 }
 
+/// Whether an output that swung between `low` and `peak` stayed within 10 %
+/// of the supply of the level it must hold.
+pub fn still(low: f64, peak: f64, high: bool, vdd: f64) -> bool {
+    if high {
+        low > (1.0 - RUNT) * vdd
+    } else {
+        peak < RUNT * vdd
+    }
+}
+
 /// Pin capacitance (charge over swing at the second index slew, in the first
 /// state) and the energy of an input that moves no output, over the slew
 /// index, one power group for each state.
@@ -814,8 +824,7 @@ pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, l
         let state = &input.states[index / grid::SLEWS.len()];
         for (output, high) in &state.outputs {
             let (low, peak) = (value[&format!("{output}_low")], value[&format!("{output}_high")]);
-            let still = if *high { low > (1.0 - RUNT) * vdd } else { peak < RUNT * vdd };
-            if !still {
+            if !still(low, peak, *high, vdd) {
                 bail!(
                     "{} of {} toggled at {:.4} ns in {}: {output} went from {low:.3} V to {peak:.3} V, where it must stay {}",
                     input.name,
@@ -905,6 +914,17 @@ mod tests {
         }
         assert!(slowest(&[], &["d"]).is_err());
         assert!(slowest(&[state(1.0, 1.0)], &["x"]).is_err());
+    }
+
+    #[test]
+    fn an_output_may_move_just_under_a_tenth_of_the_supply() {
+        assert!(still(0.0, 0.1079, false, 1.08));
+        assert!(!still(0.0, 0.1081, false, 1.08));
+        assert!(still(0.9721, 1.08, true, 1.08));
+        assert!(!still(0.9719, 1.08, true, 1.08));
+        // a full swing either way
+        assert!(!still(0.0, 1.08, false, 1.08));
+        assert!(!still(0.0, 1.08, true, 1.08));
     }
 
     #[test]
