@@ -179,6 +179,14 @@ fn table_text(out: &mut String, templates: &mut Templates, name: &str, kind: &Ta
             let _ = writeln!(out, "          values (\"{text}\");");
             let _ = writeln!(out, "        }}");
         }
+        // An input edge that switches an output has its energy on that
+        // output's internal_power arc. An edge that cannot occur in the state
+        // (RESET_B rising with Q high, as RESET_B low holds Q low) has none.
+        TableKind::Zero => {
+            let _ = writeln!(out, "        {name} (scalar) {{");
+            let _ = writeln!(out, "          values (\"0\");");
+            let _ = writeln!(out, "        }}");
+        }
     }
 }
 
@@ -212,34 +220,6 @@ fn power_text(out: &mut String, templates: &mut Templates, group: &PowerGroup) {
     table_text(out, templates, "rise_power", &group.rise, true);
     table_text(out, templates, "fall_power", &group.fall, true);
     let _ = writeln!(out, "      }}");
-}
-
-/// The group with no `when` of an input pin. It holds, rise and fall apart,
-/// the largest energy over the pin's measured states, so that a power tool
-/// finds a group in every state. That covers the states in which one edge
-/// switches an output, whose energy stands on the output's internal_power arc.
-pub fn default_power(pin: &str, states: &[&PowerGroup]) -> Result<PowerGroup> {
-    let largest = |pick: fn(&PowerGroup) -> &TableKind| -> Result<TableKind> {
-        let mut kept: Option<(Vec<f64>, Vec<f64>)> = None;
-        for group in states {
-            let TableKind::Slew1(index, values) = pick(group) else {
-                bail!("internal power of {pin} when {:?} is not a table over the input slew", group.when);
-            };
-            kept = Some(match kept {
-                None => (index.clone(), values.clone()),
-                Some((first, most)) => {
-                    if first != *index || most.len() != values.len() {
-                        bail!("the power states of {pin} differ in their slew index");
-                    }
-                    let most = most.iter().zip(values).map(|(a, b)| a.max(*b)).collect();
-                    (first, most)
-                }
-            });
-        }
-        let (index, values) = kept.ok_or_else(|| anyhow!("{pin} has no power state"))?;
-        Ok(TableKind::Slew1(index, values))
-    };
-    Ok(PowerGroup { pin: pin.into(), related: None, when: None, rise: largest(|g| &g.rise)?, fall: largest(|g| &g.fall)? })
 }
 
 /// Loads an output's tables cover, in F.
@@ -396,13 +376,8 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Resu
         for group in cell.timing.iter().filter(|g| g.pin == pin.name) {
             timing_text(&mut body, &mut templates, group);
         }
-        let groups: Vec<&PowerGroup> = cell.power.iter().filter(|g| g.pin == pin.name).collect();
-        for group in &groups {
+        for group in cell.power.iter().filter(|g| g.pin == pin.name) {
             power_text(&mut body, &mut templates, group);
-        }
-        let states: Vec<&PowerGroup> = groups.iter().filter(|g| g.related.is_none() && g.when.is_some()).copied().collect();
-        if !states.is_empty() {
-            power_text(&mut body, &mut templates, &default_power(pin.name, &states)?);
         }
         let _ = writeln!(body, "    }}");
     }
@@ -729,34 +704,32 @@ mod tests {
         assert!(table_of("index_1 (\"0.1, 0.2, 0.3\");\nindex_2 (\"0.001\", \"0.01\");\nvalues (\"1, 2\", \"3, 4\", \"5, 6\");").is_err());
     }
 
-    fn state(when: &str, rise: [f64; 3], fall: [f64; 3]) -> PowerGroup {
-        let index = vec![0.1e-9, 0.5e-9, 2.5e-9];
-        PowerGroup {
-            pin: "D".into(),
-            related: None,
-            when: Some(when.into()),
-            rise: TableKind::Slew1(index.clone(), rise.to_vec()),
-            fall: TableKind::Slew1(index, fall.to_vec()),
-        }
-    }
-
+    // an edge that is not measured is a scalar 0 under the predefined
+    // scalar template, which the library does not declare
     #[test]
-    fn the_default_power_group_is_the_largest_state_rise_and_fall_apart() {
-        let first = state("!CLK", [1.0, 5.0, 2.0], [7.0, 1.0, 3.0]);
-        let second = state("CLK", [3.0, 4.0, 2.0], [6.0, 2.0, 9.0]);
-        for order in [vec![&first, &second], vec![&second, &first]] {
-            let default = default_power("D", &order).unwrap();
-            assert_eq!(default.when, None);
-            assert_eq!(default.related, None);
-            let TableKind::Slew1(_, rise) = &default.rise else { panic!() };
-            let TableKind::Slew1(_, fall) = &default.fall else { panic!() };
-            assert_eq!(rise, &vec![3.0, 5.0, 2.0]);
-            assert_eq!(fall, &vec![7.0, 2.0, 9.0]);
-        }
-        assert!(default_power("D", &[]).is_err());
-        let mut other_index = state("CLK", [1.0; 3], [1.0; 3]);
-        other_index.rise = TableKind::Slew1(vec![0.1e-9, 0.6e-9, 2.5e-9], vec![1.0; 3]);
-        assert!(default_power("D", &[&first, &other_index]).is_err());
+    fn an_edge_that_is_not_measured_is_written_as_a_scalar_zero() {
+        let group = PowerGroup {
+            pin: "CLK".into(),
+            related: None,
+            when: Some("(D * RESET_B * !Q * Q_N)".into()),
+            rise: TableKind::Zero,
+            fall: TableKind::Slew1(vec![0.1e-9, 0.5e-9, 2.5e-9], vec![1e-15, 2e-15, 3e-15]),
+        };
+        let mut templates = Templates::default();
+        let mut text = String::new();
+        power_text(&mut text, &mut templates, &group);
+        assert!(text.contains("        rise_power (scalar) {\n          values (\"0\");\n        }\n"), "{text}");
+        assert!(text.contains("        fall_power (passive_3) {"), "{text}");
+        assert!(!templates.text().contains("scalar"));
+        assert_eq!(templates.text().matches("power_lut_template").count(), 1);
+
+        let library = read(&format!("library (x) {{\n  cell (c) {{\n    pin (CLK) {{\n{text}    }}\n  }}\n}}\n")).unwrap();
+        let power = library.children("cell").next().unwrap().children("pin").next().unwrap().children("internal_power").next().unwrap();
+        assert_eq!(power.attribute("when"), Some("(D * RESET_B * !Q * Q_N)"));
+        let rise = power.children("rise_power").next().unwrap();
+        assert_eq!(rise.args, ["scalar"]);
+        assert_eq!(rise.complex("values").unwrap(), ["0"]);
+        assert_eq!(power.children("fall_power").next().unwrap().table().unwrap().values[2][0], 0.003);
     }
 
     fn transition(name: &str, last_row: [f64; 3]) -> TimingGroup {

@@ -1,9 +1,10 @@
 mod common;
 
-use nejit::cells::{self, bench::Bench, ff, quiet_input, CellResult, QuietInput};
+use nejit::cells::{self, bench::Bench, ff, quiet_input, CellResult, Edge, QuietInput};
 
-// a state in which the clock loads a new Q is not a quiet state, and the
-// measurement must refuse it instead of writing its energy
+// in a state where the clock loads a new Q only the falling edge is
+// measured; a run that takes the loading edge for a measured one must be
+// refused instead of writing its energy
 #[test]
 fn a_state_that_switches_an_output_is_refused() {
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
@@ -12,10 +13,16 @@ fn a_state_that_switches_an_output_is_refused() {
     let loads = vec![("q".to_string(), 0.001e-12), ("q_n".to_string(), 0.001e-12)];
     let quiet = ff::State { clk: false, d: false, reset_b: true, q: false };
     let loading = ff::State { clk: false, d: true, reset_b: true, q: false };
-    assert!(!ff::quiet_states("CLK").contains(&loading));
+    assert_eq!(ff::edges("CLK", &loading), (Edge::Switching, Edge::Measured));
 
     let mut result = CellResult::default();
-    let input = |state: &ff::State| QuietInput { pin: "clk", name: "CLK", rests_high: false, states: vec![ff::quiet_state("CLK", state, corner.vdd)] };
+    let input = |state: &ff::State| {
+        let mut waves = ff::quiet_state("CLK", state, corner.vdd);
+        waves.pin_wave = nejit::deck::Wave::new(0.0);
+        waves.rise = Edge::Measured;
+        waves.fall = Edge::Measured;
+        QuietInput { pin: "clk", name: "CLK", rests_high: false, states: vec![waves] }
+    };
     quiet_input(&bench, &mut result, &input(&quiet), &loads).expect("the quiet state");
     assert_eq!(result.power.len(), 1);
     assert_eq!(result.power[0].when.as_deref(), Some("(!D * RESET_B * !Q * Q_N)"));

@@ -1,3 +1,4 @@
+use nejit::cells::{grid, Edge};
 use nejit::liberty;
 use std::fs;
 use std::path::Path;
@@ -27,8 +28,9 @@ fn committed_libraries_read_back_with_their_header() {
     assert!(count > 0, "no library under lib/");
 }
 
+// NEJIT_LIB points these checks at another output folder than lib/
 fn libraries() -> Vec<(std::path::PathBuf, liberty::Group)> {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib");
+    let root = std::env::var_os("NEJIT_LIB").map(Into::into).unwrap_or_else(|| Path::new(env!("CARGO_MANIFEST_DIR")).join("lib"));
     let mut out = Vec::new();
     for corner in fs::read_dir(&root).expect("lib folder") {
         for file in fs::read_dir(corner.unwrap().path()).unwrap() {
@@ -42,7 +44,7 @@ fn libraries() -> Vec<(std::path::PathBuf, liberty::Group)> {
 }
 
 fn tables<'a>(group: &'a liberty::Group, out: &mut Vec<&'a liberty::Group>) {
-    if group.complex("values").is_some() {
+    if group.complex("values").is_some() && group.args != ["scalar"] {
         out.push(group);
     }
     for child in &group.groups {
@@ -138,8 +140,9 @@ fn output_transitions_stay_within_the_slew_index_of_the_driven_cells() {
     assert!(checked > 0);
 }
 
-// each input carries one internal_power group for every state enumerated,
-// and one with no when holding the largest of them
+// each input carries one internal_power group for every state enumerated, in
+// order and with no group lacking a when; a measured edge is a table over the
+// input slew and any other edge a scalar 0
 #[test]
 fn input_power_states_are_exactly_the_enumerated_ones() {
     for (path, library) in libraries() {
@@ -148,19 +151,20 @@ fn input_power_states_are_exactly_the_enumerated_ones() {
                 let pin = cell.children("pin").find(|p| p.args[0] == name).unwrap();
                 let groups: Vec<_> = pin.children("internal_power").collect();
                 assert!(groups.iter().all(|g| g.attribute("related_pin").is_none()));
-                let written: Vec<&str> = groups.iter().filter_map(|g| g.attribute("when")).collect();
-                assert_eq!(written, expected, "{} {name}", path.display());
-                let defaults: Vec<_> = groups.iter().filter(|g| g.attribute("when").is_none()).collect();
-                assert_eq!(defaults.len(), 1, "{} {name}", path.display());
-                for table in ["rise_power", "fall_power"] {
-                    let values = |g: &liberty::Group| g.children(table).next().unwrap().table().unwrap().values.iter().map(|r| r[0]).collect::<Vec<f64>>();
-                    let mut largest = vec![f64::MIN; values(defaults[0]).len()];
-                    for group in groups.iter().filter(|g| g.attribute("when").is_some()) {
-                        for (most, value) in largest.iter_mut().zip(values(group)) {
-                            *most = most.max(value);
+                let written: Vec<&str> = groups.iter().map(|g| g.attribute("when").unwrap_or("")).collect();
+                let whens: Vec<&str> = expected.iter().map(|(when, _, _)| when.as_str()).collect();
+                assert_eq!(written, whens, "{} {name}", path.display());
+                for (group, (when, rise, fall)) in groups.iter().zip(&expected) {
+                    for (table, edge) in [("rise_power", rise), ("fall_power", fall)] {
+                        let found = group.children(table).next().unwrap_or_else(|| panic!("{} {name} {when}: no {table}", path.display()));
+                        if *edge == Edge::Measured {
+                            assert_ne!(found.args, ["scalar"], "{} {name} {when} {table}", path.display());
+                            assert_eq!(found.table().unwrap().index_1.len(), grid::SLEWS.len(), "{} {name} {when} {table}", path.display());
+                        } else {
+                            assert_eq!(found.args, ["scalar"], "{} {name} {when} {table}", path.display());
+                            assert_eq!(found.complex("values").unwrap(), ["0"], "{} {name} {when} {table}", path.display());
                         }
                     }
-                    assert_eq!(values(defaults[0]), largest, "{} {name} {table}", path.display());
                 }
             }
         }

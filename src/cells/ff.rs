@@ -371,26 +371,32 @@ impl State {
         }
         next
     }
+
+    /// RESET_B low holds Q low.
+    fn reachable(&self) -> bool {
+        self.reset_b || !self.q
+    }
 }
 
 /// Liberty name and node of each input, and whether it rests high between toggles.
 const PINS: [(&str, &str, bool); 3] = [("CLK", "clk", false), ("D", "d", false), ("RESET_B", "reset_b", true)];
 
-/// Every state that can occur in which both edges of `pin` leave Q and Q_N
-/// still. RESET_B low holds Q low, so Q high needs RESET_B high.
-pub fn quiet_states(pin: &str) -> Vec<State> {
-    let rest = PINS.iter().any(|(name, _, high)| *name == pin && *high);
+fn rests_high(pin: &str) -> bool {
+    PINS.iter().any(|(name, _, high)| *name == pin && *high)
+}
+
+/// Every combination of the other inputs and Q that can occur, with `pin`
+/// at its resting level.
+pub fn states(pin: &str) -> Vec<State> {
+    let rest = rests_high(pin);
     let mut out: Vec<State> = Vec::new();
     for reset_b in [true, false] {
         for clk in [false, true] {
             for d in [false, true] {
                 for q in [false, true] {
                     let state = State { clk, d, reset_b, q }.set(pin, rest);
-                    if (!state.reset_b && state.q) || out.contains(&state) {
-                        continue;
-                    }
-                    let away = state.after(pin, !rest);
-                    if away.q == state.q && away.after(pin, rest).q == state.q {
+                    let reachable = state.reachable() || state.set(pin, !rest).reachable();
+                    if reachable && !out.contains(&state) {
                         out.push(state);
                     }
                 }
@@ -400,14 +406,37 @@ pub fn quiet_states(pin: &str) -> Vec<State> {
     out
 }
 
+/// What `pin` rising and falling do in `state`.
+pub fn edges(pin: &str, state: &State) -> (Edge, Edge) {
+    let edge = |level: bool| {
+        let before = state.set(pin, !level);
+        if !before.reachable() {
+            Edge::Impossible
+        } else if before.after(pin, level).q != before.q {
+            Edge::Switching
+        } else {
+            Edge::Measured
+        }
+    };
+    (edge(true), edge(false))
+}
+
 pub fn when(pin: &str, state: &State) -> String {
     let levels = [("CLK", state.clk), ("D", state.d), ("RESET_B", state.reset_b), ("Q", state.q), ("Q_N", !state.q)];
     power_when(&levels.into_iter().filter(|(name, _)| *name != pin).collect::<Vec<_>>())
 }
 
-/// Waves that set a state before `pin` toggles. Q low with CLK low comes from
-/// the reset at the start; any other state is loaded by a clock edge at 0.3 ns.
+/// Waves that set a state before `pin` toggles, with the pin at its level
+/// before the one measured edge where only one is. Q low with CLK low comes
+/// from the reset at the start; any other state is loaded by a clock edge at
+/// 0.3 ns and D then set while CLK is high.
 pub fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
+    let (rise, fall) = edges(pin, state);
+    let state = &match (rise, fall) {
+        (Edge::Measured, Edge::Measured) => *state,
+        (Edge::Measured, _) => state.set(pin, false),
+        _ => state.set(pin, true),
+    };
     let level = |high: bool| if high { vdd } else { 0.0 };
     let reset_b = if state.reset_b { released(vdd) } else { Wave::new(0.0) };
     let (clk, d, settled) = if !state.clk && !state.q {
@@ -432,15 +461,16 @@ pub fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
         others: waves.into_iter().map(|(_, node, wave)| (node.to_string(), wave)).collect(),
         outputs: vec![("q", state.q), ("q_n", !state.q)],
         settled,
+        rise,
+        fall,
     }
 }
 
-/// Pin capacitance and the energy of every input in every state in which it
-/// moves no output.
+/// Pin capacitance and the energy of every input in every state.
 pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
     for (name, pin, rests_high) in PINS {
-        let states = quiet_states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
+        let states = states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
         quiet_input(bench, result, &QuietInput { pin, name, rests_high, states }, &loads(LOADS[0]))?;
     }
     Ok(())
@@ -498,45 +528,100 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
 mod tests {
     use super::*;
 
-    fn whens(pin: &str) -> Vec<String> {
-        quiet_states(pin).iter().map(|state| when(pin, state)).collect()
+    use Edge::{Impossible, Measured, Switching};
+
+    fn classes(pin: &str) -> Vec<(String, Edge, Edge)> {
+        states(pin).iter().map(|state| (when(pin, state), edges(pin, state).0, edges(pin, state).1)).collect()
     }
 
+    fn expected(rows: &[(&str, Edge, Edge)]) -> Vec<(String, Edge, Edge)> {
+        rows.iter().map(|(when, rise, fall)| (when.to_string(), *rise, *fall)).collect()
+    }
+
+    // CLK rising loads D, so it switches Q wherever D differs from Q with
+    // RESET_B high; RESET_B low holds Q low
     #[test]
-    fn clock_toggles_where_q_already_holds_d_or_reset_holds_q() {
+    fn clock_states_and_edges() {
         assert_eq!(
-            whens("CLK"),
-            ["(!D * RESET_B * !Q * Q_N)", "(D * RESET_B * Q * !Q_N)", "(!D * !RESET_B * !Q * Q_N)", "(D * !RESET_B * !Q * Q_N)"]
+            classes("CLK"),
+            expected(&[
+                ("(!D * RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(!D * RESET_B * Q * !Q_N)", Switching, Measured),
+                ("(D * RESET_B * !Q * Q_N)", Switching, Measured),
+                ("(D * RESET_B * Q * !Q_N)", Measured, Measured),
+                ("(!D * !RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(D * !RESET_B * !Q * Q_N)", Measured, Measured),
+            ])
         );
     }
 
     #[test]
-    fn data_toggles_in_every_state_that_can_occur() {
+    fn data_states_and_edges() {
         assert_eq!(
-            whens("D"),
-            [
-                "(!CLK * RESET_B * !Q * Q_N)",
-                "(!CLK * RESET_B * Q * !Q_N)",
-                "(CLK * RESET_B * !Q * Q_N)",
-                "(CLK * RESET_B * Q * !Q_N)",
-                "(!CLK * !RESET_B * !Q * Q_N)",
-                "(CLK * !RESET_B * !Q * Q_N)",
-            ]
+            classes("D"),
+            expected(&[
+                ("(!CLK * RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(!CLK * RESET_B * Q * !Q_N)", Measured, Measured),
+                ("(CLK * RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(CLK * RESET_B * Q * !Q_N)", Measured, Measured),
+                ("(!CLK * !RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(CLK * !RESET_B * !Q * Q_N)", Measured, Measured),
+            ])
+        );
+    }
+
+    // with Q high RESET_B can only be high, and its fall clears Q
+    #[test]
+    fn reset_states_and_edges() {
+        assert_eq!(
+            classes("RESET_B"),
+            expected(&[
+                ("(!CLK * !D * !Q * Q_N)", Measured, Measured),
+                ("(!CLK * !D * Q * !Q_N)", Impossible, Switching),
+                ("(!CLK * D * !Q * Q_N)", Measured, Measured),
+                ("(!CLK * D * Q * !Q_N)", Impossible, Switching),
+                ("(CLK * !D * !Q * Q_N)", Measured, Measured),
+                ("(CLK * !D * Q * !Q_N)", Impossible, Switching),
+                ("(CLK * D * !Q * Q_N)", Measured, Measured),
+                ("(CLK * D * Q * !Q_N)", Impossible, Switching),
+            ])
         );
     }
 
     #[test]
-    fn reset_toggles_only_where_q_is_low() {
-        assert_eq!(whens("RESET_B"), ["(!CLK * !D * !Q * Q_N)", "(!CLK * D * !Q * Q_N)", "(CLK * !D * !Q * Q_N)", "(CLK * D * !Q * Q_N)"]);
+    fn every_state_that_can_occur_is_enumerated_once() {
+        for (pin, count) in [("CLK", 6), ("D", 6), ("RESET_B", 8)] {
+            let found = states(pin);
+            assert_eq!(found.len(), count, "{pin}");
+            let whens: Vec<String> = found.iter().map(|state| when(pin, state)).collect();
+            for (index, text) in whens.iter().enumerate() {
+                assert!(!whens[index + 1..].contains(text), "{pin} {text}");
+            }
+            assert!(found.iter().all(|state| !(state.q && !state.reset_b && pin != "RESET_B")));
+        }
+    }
+
+    #[test]
+    fn a_measured_fall_after_a_switching_rise_starts_with_the_clock_high() {
+        let state = State { clk: false, d: false, reset_b: true, q: true };
+        let waves = quiet_state("CLK", &state, 1.08);
+        assert_eq!((waves.rise, waves.fall), (Switching, Measured));
+        assert_eq!(waves.when, "(!D * RESET_B * Q * !Q_N)");
+        assert_eq!(waves.pin_wave.level(), 1.08);
+        assert!(waves.pin_wave.last_time() < STATE_SETTLE);
+        let d = &waves.others.iter().find(|(node, _)| node == "d").unwrap().1;
+        assert_eq!(d.points()[0].1, 1.08);
+        assert_eq!(d.level(), 0.0);
+        assert_eq!(waves.outputs, vec![("q", true), ("q_n", false)]);
     }
 
     // the first state gives the pin capacitance, which stays where it was measured before
     #[test]
     fn the_first_state_is_the_capacitance_state() {
-        assert_eq!(whens("CLK")[0], "(!D * RESET_B * !Q * Q_N)");
-        assert_eq!(whens("D")[0], "(!CLK * RESET_B * !Q * Q_N)");
-        assert_eq!(whens("RESET_B")[0], "(!CLK * !D * !Q * Q_N)");
-        let state = quiet_state("RESET_B", &quiet_states("RESET_B")[0], 1.08);
+        assert_eq!(classes("CLK")[0].0, "(!D * RESET_B * !Q * Q_N)");
+        assert_eq!(classes("D")[0].0, "(!CLK * RESET_B * !Q * Q_N)");
+        assert_eq!(classes("RESET_B")[0].0, "(!CLK * !D * !Q * Q_N)");
+        let state = quiet_state("RESET_B", &states("RESET_B")[0], 1.08);
         assert_eq!(state.settled, 0.0);
         assert_eq!(state.pin_wave.points(), released(1.08).points());
     }

@@ -210,24 +210,30 @@ impl State {
     fn gclk(&self) -> bool {
         self.clk && self.latch
     }
+
+    /// With CLK low the latch follows GATE.
+    fn reachable(&self) -> bool {
+        self.clk || self.latch == self.gate
+    }
 }
 
 /// Liberty name and node of each input; both rest low between toggles.
 const PINS: [(&str, &str); 2] = [("CLK", "clk"), ("GATE", "gate")];
 
-/// Every state that can occur in which both edges of `pin` leave GCLK
-/// still. With CLK low the latch follows GATE.
-pub fn quiet_states(pin: &str) -> Vec<State> {
+/// Every combination of the other input and the latch that can occur, with
+/// `pin` low. With CLK low the latch follows GATE, so it is no part of the
+/// state of GATE there.
+pub fn states(pin: &str) -> Vec<State> {
     let mut out: Vec<State> = Vec::new();
     for clk in [false, true] {
         for gate in [false, true] {
             for latch in [false, true] {
-                let state = State { clk, gate, latch }.set(pin, false);
-                if (!state.clk && state.latch != state.gate) || out.contains(&state) {
-                    continue;
+                let mut state = State { clk, gate, latch }.set(pin, false);
+                if pin == "GATE" && !state.clk {
+                    state.latch = false;
                 }
-                let away = state.after(pin, true);
-                if away.gclk() == state.gclk() && away.after(pin, false).gclk() == state.gclk() {
+                let reachable = state.reachable() || state.set(pin, true).reachable();
+                if reachable && !out.contains(&state) {
                     out.push(state);
                 }
             }
@@ -236,18 +242,46 @@ pub fn quiet_states(pin: &str) -> Vec<State> {
     out
 }
 
-/// The latch is named through GCLK, which shows it while CLK is high.
+/// What `pin` rising and falling do in `state`.
+pub fn edges(pin: &str, state: &State) -> (Edge, Edge) {
+    let edge = |level: bool| {
+        let mut before = state.set(pin, !level);
+        if pin == "GATE" && !before.clk {
+            before.latch = before.gate;
+        }
+        if !before.reachable() {
+            Edge::Impossible
+        } else if before.after(pin, level).gclk() != before.gclk() {
+            Edge::Switching
+        } else {
+            Edge::Measured
+        }
+    };
+    (edge(true), edge(false))
+}
+
+/// The latch is named through GCLK where CLK is high and is no pin of the
+/// group. For CLK it is named by its internal pin.
 pub fn when(pin: &str, state: &State) -> String {
     let mut levels = vec![("CLK", state.clk), ("GATE", state.gate)];
-    if state.clk {
+    if pin == "CLK" {
+        levels.push(("int_GATE", state.latch));
+    } else if state.clk {
         levels.push(("GCLK", state.latch));
     }
     power_when(&levels.into_iter().filter(|(name, _)| *name != pin).collect::<Vec<_>>())
 }
 
-/// Waves that set a state before `pin` toggles. A latch held by CLK high is
-/// loaded by a clock edge at 0.3 ns.
-fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
+/// Waves that set a state before `pin` toggles, with the pin at its level
+/// before the one measured edge where only one is. A latch held by CLK high
+/// is loaded by a clock edge at 0.3 ns and GATE then set while CLK is high.
+pub fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
+    let (rise, fall) = edges(pin, state);
+    let state = &match (rise, fall) {
+        (Edge::Measured, Edge::Measured) => *state,
+        (Edge::Measured, _) => state.set(pin, false),
+        _ => state.set(pin, true),
+    };
     let level = |high: bool| if high { vdd } else { 0.0 };
     let (clk, gate, settled) = if !state.clk {
         (Wave::new(0.0), Wave::new(level(state.gate)), 0.0)
@@ -265,15 +299,16 @@ fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
         others: vec![(other.0.to_string(), other.1)],
         outputs: vec![("gclk", state.gclk())],
         settled,
+        rise,
+        fall,
     }
 }
 
-/// Pin capacitance and the energy of every input in every state in which
-/// GCLK stays still.
+/// Pin capacitance and the energy of every input in every state.
 pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
     for (name, pin) in PINS {
-        let states = quiet_states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
+        let states = states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
         quiet_input(bench, result, &QuietInput { pin, name, rests_high: false, states }, &loads(LOADS[0]))?;
     }
     Ok(())
@@ -309,21 +344,51 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
 mod tests {
     use super::*;
 
-    fn whens(pin: &str) -> Vec<String> {
-        quiet_states(pin).iter().map(|state| when(pin, state)).collect()
+    use Edge::{Impossible, Measured, Switching};
+
+    fn classes(pin: &str) -> Vec<(String, Edge, Edge)> {
+        states(pin).iter().map(|state| (when(pin, state), edges(pin, state).0, edges(pin, state).1)).collect()
+    }
+
+    fn expected(rows: &[(&str, Edge, Edge)]) -> Vec<(String, Edge, Edge)> {
+        rows.iter().map(|(when, rise, fall)| (when.to_string(), *rise, *fall)).collect()
+    }
+
+    // CLK rises only with the latch open, so only onto a latch equal to GATE
+    #[test]
+    fn clock_states_and_edges() {
+        assert_eq!(
+            classes("CLK"),
+            expected(&[
+                ("(!GATE * !int_GATE)", Measured, Measured),
+                ("(!GATE * int_GATE)", Impossible, Switching),
+                ("(GATE * !int_GATE)", Impossible, Measured),
+                ("(GATE * int_GATE)", Switching, Switching),
+            ])
+        );
     }
 
     #[test]
-    fn clock_toggles_only_with_gate_low() {
-        assert_eq!(whens("CLK"), ["!GATE"]);
-    }
-
-    #[test]
-    fn gate_toggles_with_the_latch_open_or_held_either_way() {
-        assert_eq!(whens("GATE"), ["!CLK", "(CLK * !GCLK)", "(CLK * GCLK)"]);
-        let held_high = quiet_state("GATE", &quiet_states("GATE")[2], 1.08);
+    fn gate_states_and_edges() {
+        assert_eq!(
+            classes("GATE"),
+            expected(&[("!CLK", Measured, Measured), ("(CLK * !GCLK)", Measured, Measured), ("(CLK * GCLK)", Measured, Measured)])
+        );
+        let held_high = quiet_state("GATE", &states("GATE")[2], 1.08);
         assert_eq!(held_high.outputs, vec![("gclk", true)]);
         assert_eq!(held_high.pin_wave.level(), 0.0);
         assert_eq!(held_high.others[0].1.level(), 1.08);
+    }
+
+    #[test]
+    fn a_measured_clock_fall_onto_an_open_latch_starts_with_the_clock_high() {
+        let state = State { clk: false, gate: true, latch: false };
+        let waves = quiet_state("CLK", &state, 1.08);
+        assert_eq!((waves.rise, waves.fall), (Impossible, Measured));
+        assert_eq!(waves.pin_wave.level(), 1.08);
+        assert_eq!(waves.outputs, vec![("gclk", false)]);
+        let gate = &waves.others[0].1;
+        assert_eq!(gate.points()[0].1, 0.0);
+        assert_eq!(gate.level(), 1.08);
     }
 }

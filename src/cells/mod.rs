@@ -63,6 +63,8 @@ pub enum TableKind {
     Constraint(Table),
     /// a single axis: constrained or input slew
     Slew1(Vec<f64>, Vec<f64>),
+    /// a scalar 0, for an input edge that is not measured in its state
+    Zero,
 }
 
 #[derive(Clone, Debug)]
@@ -467,12 +469,36 @@ pub fn inputs(cell: &str) -> Result<&'static [&'static str]> {
     }
 }
 
-/// The `when` of every state in which each input toggles with no output
-/// moving, by Liberty pin name.
-pub fn power_states(cell: &str) -> Result<Vec<(&'static str, Vec<String>)>> {
+/// The `when` of every state of each input, by Liberty pin name, with what
+/// its rising and falling edge do there.
+pub fn power_states(cell: &str) -> Result<Vec<(&'static str, Vec<(String, Edge, Edge)>)>> {
     match cell {
-        "sg13g2_dfrbp_1" => Ok(["CLK", "D", "RESET_B"].into_iter().map(|pin| (pin, ff::quiet_states(pin).iter().map(|s| ff::when(pin, s)).collect())).collect()),
-        "sg13g2_lgcp_1" => Ok(["CLK", "GATE"].into_iter().map(|pin| (pin, icg::quiet_states(pin).iter().map(|s| icg::when(pin, s)).collect())).collect()),
+        "sg13g2_dfrbp_1" => Ok(["CLK", "D", "RESET_B"]
+            .into_iter()
+            .map(|pin| {
+                let states = ff::states(pin)
+                    .iter()
+                    .map(|s| {
+                        let (rise, fall) = ff::edges(pin, s);
+                        (ff::when(pin, s), rise, fall)
+                    })
+                    .collect();
+                (pin, states)
+            })
+            .collect()),
+        "sg13g2_lgcp_1" => Ok(["CLK", "GATE"]
+            .into_iter()
+            .map(|pin| {
+                let states = icg::states(pin)
+                    .iter()
+                    .map(|s| {
+                        let (rise, fall) = icg::edges(pin, s);
+                        (icg::when(pin, s), rise, fall)
+                    })
+                    .collect();
+                (pin, states)
+            })
+            .collect()),
         other => bail!("{other} is not a cell Nejit characterises"),
     }
 }
@@ -701,6 +727,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         let size = match &table {
             TableKind::Constraint(t) | TableKind::Delay(t) => t.index_1.len() * t.index_2.len(),
             TableKind::Slew1(axis, _) => axis.len(),
+            TableKind::Zero => 0,
         };
         result.costs.push(crate::report::TableCost::new(&spec.procedure(), crate::report::arc_kind(spec.kind)?, size, &refined));
         let kind = Some(spec.kind.to_string());
@@ -737,21 +764,34 @@ pub fn split_states<S>(label: &str, states: &[S], switching: &[bool], name: impl
     (label.to_string(), kept, dropped)
 }
 
-/// A state of the other inputs and of the stored value in which both edges
-/// of an input leave every output still.
+/// What one edge of an input does in a state.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Edge {
+    /// moves no output, so its energy is simulated over the slew index
+    Measured,
+    /// switches an output, whose own internal_power arc holds the energy
+    Switching,
+    /// the input cannot be at the level this edge leaves in the state
+    Impossible,
+}
+
+/// A state of the other inputs and of the stored value, the waves that set
+/// it, and what each edge of the input does in it.
 pub struct QuietState {
     pub when: String,
-    /// the pin's wave before the toggle, and the other inputs
+    /// the pin's wave before the measured edge or edges, and the other inputs
     pub pin_wave: Wave,
     pub others: Vec<(String, Wave)>,
     /// outputs by node, and the level the state holds them at
     pub outputs: Vec<(&'static str, bool)>,
     /// time by which the waves have set the state
     pub settled: f64,
+    pub rise: Edge,
+    pub fall: Edge,
 }
 
-/// An input and the states in which it toggles with no output moving. The
-/// first state also gives the pin capacitance.
+/// An input and every state it can toggle in. The first state has both
+/// edges measured and also gives the pin capacitance.
 pub struct QuietInput {
     pub pin: &'static str,
     pub name: &'static str,
@@ -784,44 +824,68 @@ pub fn still(low: f64, peak: f64, high: bool, vdd: f64) -> bool {
 }
 
 /// Pin capacitance (charge over swing at the second index slew, in the first
-/// state) and the energy of an input that moves no output, over the slew
-/// index, one power group for each state.
+/// state) and one power group for each state. A state with both edges
+/// measured toggles the pin away and back in one run, a state with one
+/// measured edge runs that edge alone, and an edge that is not measured is
+/// written as a scalar 0.
 pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, loads: &[(String, f64)]) -> Result<()> {
     let vdd = bench.corner.vdd;
-    if input.states.is_empty() {
+    let Some(first_state) = input.states.first() else {
         bail!("{} of {} has no state to toggle in", input.name, bench.cell);
+    };
+    if (first_state.rise, first_state.fall) != (Edge::Measured, Edge::Measured) {
+        bail!("{} of {}: the capacitance state {} does not toggle both ways", input.name, bench.cell, first_state.when);
     }
+    let level = |high: bool| if high { vdd } else { 0.0 };
     let mut windows = Vec::new();
     let mut points = Vec::new();
-    for state in &input.states {
+    let mut owners = Vec::new();
+    for (number, state) in input.states.iter().enumerate() {
+        let pair = state.rise == Edge::Measured && state.fall == Edge::Measured;
+        let single = match (state.rise, state.fall) {
+            (Edge::Measured, Edge::Measured) => None,
+            (Edge::Measured, _) => Some(true),
+            (_, Edge::Measured) => Some(false),
+            _ => continue,
+        };
         let outputs: Vec<&str> = state.outputs.iter().map(|(name, _)| *name).collect();
         for slew in grid::SLEWS {
             let ramp = ramp_time(slew);
             let first = 1.0e-9 + state.settled + ramp / 2.0;
-            let second = first + ramp + 1.0e-9;
-            let tstop = second + ramp / 2.0 + 1.0e-9;
-            let mut others = state.others.clone();
-            let (away, back) = if input.rests_high { (0.0, vdd) } else { (vdd, 0.0) };
-            others.push((input.pin.to_string(), state.pin_wave.clone().edge(first, slew, away).edge(second, slew, back)));
             let start = first - ramp / 2.0 - 10e-12;
-            let middle = second - ramp / 2.0 - 10e-12;
-            windows.push((second - first, tstop - second));
-            let mut measures = vec![
-                Measure::PinCharge { name: "first_charge".into(), pin: input.pin.into(), from: start, to: middle },
-                Measure::PinCharge { name: "second_charge".into(), pin: input.pin.into(), from: middle, to: tstop },
-                Measure::Charge { name: "first_supply".into(), from: start, to: middle },
-                Measure::Charge { name: "second_supply".into(), from: middle, to: tstop },
-                Measure::Charge { name: "quiet".into(), from: 0.6e-9 + state.settled, to: 0.9e-9 + state.settled },
-            ];
+            let quiet = Measure::Charge { name: "quiet".into(), from: 0.6e-9 + state.settled, to: 0.9e-9 + state.settled };
+            let mut others = state.others.clone();
+            let (tstop, mut measures) = if pair {
+                let second = first + ramp + 1.0e-9;
+                let tstop = second + ramp / 2.0 + 1.0e-9;
+                let (away, back) = if input.rests_high { (0.0, vdd) } else { (vdd, 0.0) };
+                others.push((input.pin.to_string(), state.pin_wave.clone().edge(first, slew, away).edge(second, slew, back)));
+                let middle = second - ramp / 2.0 - 10e-12;
+                windows.push((second - first, tstop - second));
+                let measures = vec![
+                    Measure::PinCharge { name: "first_charge".into(), pin: input.pin.into(), from: start, to: middle },
+                    Measure::PinCharge { name: "second_charge".into(), pin: input.pin.into(), from: middle, to: tstop },
+                    Measure::Charge { name: "first_supply".into(), from: start, to: middle },
+                    Measure::Charge { name: "second_supply".into(), from: middle, to: tstop },
+                    quiet,
+                ];
+                (tstop, measures)
+            } else {
+                let tstop = first + ramp / 2.0 + 1.0e-9;
+                others.push((input.pin.to_string(), state.pin_wave.clone().edge(first, slew, level(single == Some(true)))));
+                windows.push((tstop - start, 0.0));
+                (tstop, vec![Measure::Charge { name: "first_supply".into(), from: start, to: tstop }, quiet])
+            };
             measures.extend(swing_measures(&outputs, start, tstop));
             points.push(Point { waves: others, loads: loads.to_vec(), tstop, tmax: step_for(slew), measures });
+            owners.push(number);
         }
     }
     let values = bench.sweep(&format!("pin {}", input.name), &points, grid::SLEWS.len())?;
 
-    // the enumeration says no output moves, so an output off its level is an error
+    // the enumeration says a measured edge moves no output, so an output off its level is an error
     for (index, value) in values.iter().enumerate() {
-        let state = &input.states[index / grid::SLEWS.len()];
+        let state = &input.states[owners[index]];
         for (output, high) in &state.outputs {
             let (low, peak) = (value[&format!("{output}_low")], value[&format!("{output}_high")]);
             if !still(low, peak, *high, vdd) {
@@ -838,28 +902,32 @@ pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, l
     }
 
     for (number, state) in input.states.iter().enumerate() {
-        let range = number * grid::SLEWS.len()..(number + 1) * grid::SLEWS.len();
+        let range: Vec<usize> = (0..owners.len()).filter(|index| owners[*index] == number).collect();
         let mut first_energy = Vec::new();
         let mut second_energy = Vec::new();
-        for (value, (first_time, second_time)) in values[range.clone()].iter().zip(&windows[range.clone()]) {
+        for index in &range {
+            let (value, (first_time, second_time)) = (&values[*index], windows[*index]);
             let leak = -value["quiet"] / 0.3e-9;
             first_energy.push(vdd * (-value["first_supply"] - leak * first_time));
-            second_energy.push(vdd * (-value["second_supply"] - leak * second_time));
+            if let Some(second) = value.get("second_supply") {
+                second_energy.push(vdd * (-second - leak * second_time));
+            }
         }
         if number == 0 {
             // a rising input draws charge from its source, a falling one returns it
-            let at = &values[range.start + 1];
+            let at = &values[range[1]];
             let (rise_charge, fall_charge) = if input.rests_high { (at["second_charge"], at["first_charge"]) } else { (at["first_charge"], at["second_charge"]) };
             result.capacitance.insert(input.name.into(), PinCap { rise: -rise_charge / vdd, fall: fall_charge / vdd });
         }
-        let (rise, fall) = if input.rests_high { (second_energy, first_energy) } else { (first_energy, second_energy) };
-        result.power.push(PowerGroup {
-            pin: input.name.into(),
-            related: None,
-            when: Some(state.when.clone()),
-            rise: TableKind::Slew1(grid::SLEWS.to_vec(), rise),
-            fall: TableKind::Slew1(grid::SLEWS.to_vec(), fall),
-        });
+        let table = |energy: Vec<f64>| TableKind::Slew1(grid::SLEWS.to_vec(), energy);
+        let (rise, fall) = match (state.rise, state.fall) {
+            (Edge::Measured, Edge::Measured) if input.rests_high => (table(second_energy), table(first_energy)),
+            (Edge::Measured, Edge::Measured) => (table(first_energy), table(second_energy)),
+            (Edge::Measured, _) => (table(first_energy), TableKind::Zero),
+            (_, Edge::Measured) => (TableKind::Zero, table(first_energy)),
+            _ => (TableKind::Zero, TableKind::Zero),
+        };
+        result.power.push(PowerGroup { pin: input.name.into(), related: None, when: Some(state.when.clone()), rise, fall });
     }
     Ok(())
 }
