@@ -1,4 +1,4 @@
-use crate::cells::{CellResult, PowerGroup, TableKind, TimingGroup};
+use crate::cells::{grid, CellResult, PowerGroup, TableKind, TimingGroup};
 use crate::corner::Corner;
 use crate::kit::{Kit, NOMINAL_LIBERTY};
 use crate::table::Table;
@@ -179,6 +179,14 @@ fn table_text(out: &mut String, templates: &mut Templates, name: &str, kind: &Ta
             let _ = writeln!(out, "          values (\"{text}\");");
             let _ = writeln!(out, "        }}");
         }
+        // An input edge that switches an output has its energy on that
+        // output's internal_power arc. An edge that cannot occur in the state
+        // (RESET_B rising with Q high, as RESET_B low holds Q low) has none.
+        TableKind::Zero => {
+            let _ = writeln!(out, "        {name} (scalar) {{");
+            let _ = writeln!(out, "          values (\"0\");");
+            let _ = writeln!(out, "        }}");
+        }
     }
 }
 
@@ -212,6 +220,70 @@ fn power_text(out: &mut String, templates: &mut Templates, group: &PowerGroup) {
     table_text(out, templates, "rise_power", &group.rise, true);
     table_text(out, templates, "fall_power", &group.fall, true);
     let _ = writeln!(out, "      }}");
+}
+
+/// Loads an output's tables cover, in F.
+#[derive(Debug, PartialEq)]
+pub struct LoadLimits {
+    pub min: f64,
+    pub max: f64,
+    /// why max lies below the largest load of the index
+    pub reason: Option<String>,
+}
+
+/// The least load that every table of `pin` reaches, and the largest. The
+/// largest is lowered to where no transition table, at its largest input
+/// slew, goes past `slew_limit`, so that the cells it drives stay inside
+/// their slew index.
+pub fn load_limits(cell: &CellResult, pin: &str, slew_limit: f64) -> Result<LoadLimits> {
+    let tables: Vec<(&str, &str, &Table)> = cell
+        .timing
+        .iter()
+        .filter(|g| g.pin == pin)
+        .flat_map(|g| {
+            g.tables.iter().filter_map(move |(name, kind)| match kind {
+                TableKind::Delay(table) => Some((name.as_str(), g.related.as_str(), table)),
+                _ => None,
+            })
+        })
+        .collect();
+    if tables.is_empty() {
+        bail!("output {pin} of {} has no table over the load", cell.name);
+    }
+    let min = tables.iter().map(|(_, _, t)| t.index_2[0]).fold(f64::MIN, f64::max);
+    let top = tables.iter().map(|(_, _, t)| t.index_2[t.index_2.len() - 1]).fold(f64::MAX, f64::min);
+    let mut max = top;
+    let mut reason = None;
+    for (name, related, table) in tables.iter().filter(|(name, _, _)| name.ends_with("transition")) {
+        let slew = table.index_1[table.index_1.len() - 1];
+        if table.lookup(slew, max) <= slew_limit {
+            continue;
+        }
+        let at = |j: usize| table.lookup(slew, table.index_2[j]);
+        let Some(j) = (0..table.index_2.len()).find(|j| at(*j) > slew_limit) else {
+            bail!("{name} of {pin} from {related} passes {slew_limit:e} s between its index points");
+        };
+        if j == 0 || table.index_2[j - 1] < min {
+            bail!("{name} of {pin} from {related} passes {:.4} ns at the least load", slew_limit * 1e9);
+        }
+        let (c0, c1) = (table.index_2[j - 1], table.index_2[j]);
+        let crossing = c0 + (slew_limit - at(j - 1)) / (at(j) - at(j - 1)) * (c1 - c0);
+        let lowered = (crossing * 1e18).floor() / 1e18;
+        max = lowered;
+        reason = Some(format!(
+            "max_capacitance lowered from {} pF: {name} from {related} reaches {:.4} ns there at the {:.4} ns input slew, the largest slew of the index of the cells it drives",
+            picofarads(top),
+            slew_limit * 1e9,
+            slew * 1e9
+        ));
+    }
+    Ok(LoadLimits { min, max, reason })
+}
+
+/// A load in pF with no trailing zeros.
+fn picofarads(value: f64) -> String {
+    let text = format!("{:.6}", value * 1e12);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 struct PinSpec {
@@ -259,6 +331,9 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Resu
     let header = shipped_header(kit)?;
     let area = lef_area(kit, &cell.name)?;
     let (pins, function) = cell_pins(&cell.name)?;
+    // every characterised cell's slew index ends at the last starting slew,
+    // as refinement only adds points inside it
+    let slew_limit = grid::SLEWS[grid::SLEWS.len() - 1];
     let mut templates = Templates::default();
     let mut body = String::new();
 
@@ -285,7 +360,12 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Resu
             let _ = writeln!(body, "      {line}");
         }
         if pin.output {
-            let _ = writeln!(body, "      max_capacitance : 0.3;");
+            let limits = load_limits(cell, pin.name, slew_limit)?;
+            if let Some(reason) = &limits.reason {
+                let _ = writeln!(body, "      /* {reason} */");
+            }
+            let _ = writeln!(body, "      max_capacitance : {};", picofarads(limits.max));
+            let _ = writeln!(body, "      min_capacitance : {};", picofarads(limits.min));
         } else {
             let cap = cell.capacitance.get(pin.name).ok_or_else(|| anyhow!("{} has no capacitance for {}", cell.name, pin.name))?;
             let _ = writeln!(body, "      max_transition : 2.5074;");
@@ -377,28 +457,49 @@ impl Group {
     }
 
     /// The numbers of a table group as a Table; a one-axis table has index_2 [0, 1]
-    /// holding the same row twice.
+    /// holding the same row twice. Values that do not fit the index are an error.
     pub fn table(&self) -> Result<Table> {
-        let numbers = |name: &str| -> Result<Vec<Vec<f64>>> {
-            let items = self.complex(name).ok_or_else(|| anyhow!("{} has no {name}", self.kind))?;
-            items
-                .iter()
-                .map(|item| {
-                    item.split(',')
-                        .map(|v| v.trim().parse::<f64>().map_err(|_| anyhow!("{} {name}: {v:?} is not a number", self.kind)))
-                        .collect()
-                })
+        let numbers = |name: &str, item: &str| -> Result<Vec<f64>> {
+            item.split(',')
+                .map(|v| v.trim().parse::<f64>().map_err(|_| anyhow!("{} {name}: {v:?} is not a number", self.kind)))
                 .collect()
         };
-        let index_1 = numbers("index_1")?.concat();
-        let values = numbers("values")?;
-        match self.complex("index_2") {
-            Some(_) => Table::new(index_1, numbers("index_2")?.concat(), values),
-            None => {
-                let row = values.concat();
-                Table::new(index_1, vec![0.0, 1.0], row.iter().map(|v| vec![*v, *v]).collect())
+        let items = |name: &str| self.complex(name).ok_or_else(|| anyhow!("{} has no {name}", self.kind));
+        let index = |name: &str| -> Result<Vec<f64>> {
+            match items(name)? {
+                [item] => numbers(name, item),
+                other => bail!("{} {name} holds {} strings, one expected", self.kind, other.len()),
             }
+        };
+        let index_1 = index("index_1")?;
+        let values = items("values")?.iter().map(|item| numbers("values", item)).collect::<Result<Vec<Vec<f64>>>>()?;
+        if self.complex("index_2").is_none() {
+            if values.len() != 1 || values[0].len() != index_1.len() {
+                bail!(
+                    "{} is a one-axis table of {} points, but its values hold {} rows of {} numbers",
+                    self.kind,
+                    index_1.len(),
+                    values.len(),
+                    values.iter().map(|row| row.len().to_string()).collect::<Vec<_>>().join(", ")
+                );
+            }
+            return Table::new(index_1, vec![0.0, 1.0], values[0].iter().map(|v| vec![*v, *v]).collect());
         }
+        let index_2 = index("index_2")?;
+        if values.len() != index_1.len() {
+            let transposed = values.len() == index_2.len() && values.iter().all(|row| row.len() == index_1.len());
+            bail!(
+                "{} holds {} rows of values for {} points of index_1{}",
+                self.kind,
+                values.len(),
+                index_1.len(),
+                if transposed { ", as if transposed" } else { "" }
+            );
+        }
+        if let Some((row, numbers)) = values.iter().enumerate().find(|(_, row)| row.len() != index_2.len()) {
+            bail!("{} row {} holds {} values for {} points of index_2", self.kind, row + 1, numbers.len(), index_2.len());
+        }
+        Table::new(index_1, index_2, values)
     }
 }
 
@@ -565,6 +666,120 @@ mod tests {
         let cell = library.children("cell").next().unwrap();
         let timing = cell.children("pin").next().unwrap().children("timing").next().unwrap();
         assert!(timing.children("cell_rise").next().unwrap().table().is_err());
+    }
+
+    fn table_of(body: &str) -> Result<Table> {
+        let library = read(&format!("library (x) {{\n  cell (c) {{\n    t (n) {{\n{body}\n    }}\n  }}\n}}\n")).unwrap();
+        let table = library.children("cell").next().unwrap().children("t").next().unwrap().table();
+        table
+    }
+
+    #[test]
+    fn a_one_axis_table_needs_one_row_of_its_index_length() {
+        let fits = table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");\nvalues (\"1, 2, 3, 4\");").unwrap();
+        assert_eq!(fits.index_1, vec![0.1, 0.2, 0.3, 0.4]);
+        assert_eq!(fits.values, vec![vec![1.0, 1.0], vec![2.0, 2.0], vec![3.0, 3.0], vec![4.0, 4.0]]);
+        // two rows that happen to hold four numbers in all
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");\nvalues (\"1, 2\", \"3, 4\");").is_err());
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");\nvalues (\"1, 2, 3\");").is_err());
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");\nvalues (\"1, 2, 3, 4, 5\");").is_err());
+        assert!(table_of("index_1 (\"0.1, 0.2\", \"0.3, 0.4\");\nvalues (\"1, 2, 3, 4\");").is_err());
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3, 0.4\");").is_err());
+    }
+
+    #[test]
+    fn a_two_axis_table_needs_a_row_for_each_point_of_index_1() {
+        let index = "index_1 (\"0.1, 0.2, 0.3\");\nindex_2 (\"0.001, 0.01\");\n";
+        let fits = table_of(&format!("{index}values (\"1, 2\", \"3, 4\", \"5, 6\");")).unwrap();
+        assert_eq!(fits.values, vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
+        assert_eq!(fits.index_2, vec![0.001, 0.01]);
+        // a row short, a row long, a row missing, a row too many
+        assert!(table_of(&format!("{index}values (\"1, 2\", \"3\", \"5, 6\");")).is_err());
+        assert!(table_of(&format!("{index}values (\"1, 2\", \"3, 4, 7\", \"5, 6\");")).is_err());
+        assert!(table_of(&format!("{index}values (\"1, 2\", \"3, 4\");")).is_err());
+        assert!(table_of(&format!("{index}values (\"1, 2\", \"3, 4\", \"5, 6\", \"7, 8\");")).is_err());
+        // the same six numbers laid out along index_2
+        let transposed = table_of(&format!("{index}values (\"1, 3, 5\", \"2, 4, 6\");")).unwrap_err();
+        assert!(transposed.to_string().contains("transposed"), "{transposed}");
+        assert!(table_of("index_1 (\"0.1, 0.2, 0.3\");\nindex_2 (\"0.001\", \"0.01\");\nvalues (\"1, 2\", \"3, 4\", \"5, 6\");").is_err());
+    }
+
+    // an edge that is not measured is a scalar 0 under the predefined
+    // scalar template, which the library does not declare
+    #[test]
+    fn an_edge_that_is_not_measured_is_written_as_a_scalar_zero() {
+        let group = PowerGroup {
+            pin: "CLK".into(),
+            related: None,
+            when: Some("(D * RESET_B * !Q * Q_N)".into()),
+            rise: TableKind::Zero,
+            fall: TableKind::Slew1(vec![0.1e-9, 0.5e-9, 2.5e-9], vec![1e-15, 2e-15, 3e-15]),
+        };
+        let mut templates = Templates::default();
+        let mut text = String::new();
+        power_text(&mut text, &mut templates, &group);
+        assert!(text.contains("        rise_power (scalar) {\n          values (\"0\");\n        }\n"), "{text}");
+        assert!(text.contains("        fall_power (passive_3) {"), "{text}");
+        assert!(!templates.text().contains("scalar"));
+        assert_eq!(templates.text().matches("power_lut_template").count(), 1);
+
+        let library = read(&format!("library (x) {{\n  cell (c) {{\n    pin (CLK) {{\n{text}    }}\n  }}\n}}\n")).unwrap();
+        let power = library.children("cell").next().unwrap().children("pin").next().unwrap().children("internal_power").next().unwrap();
+        assert_eq!(power.attribute("when"), Some("(D * RESET_B * !Q * Q_N)"));
+        let rise = power.children("rise_power").next().unwrap();
+        assert_eq!(rise.args, ["scalar"]);
+        assert_eq!(rise.complex("values").unwrap(), ["0"]);
+        assert_eq!(power.children("fall_power").next().unwrap().table().unwrap().values[2][0], 0.003);
+    }
+
+    fn transition(name: &str, last_row: [f64; 3]) -> TimingGroup {
+        let table = Table::new(vec![0.1e-9, 2.5074e-9], vec![0.001e-12, 0.1e-12, 0.3e-12], vec![vec![0.1e-9, 0.5e-9, 1.0e-9], last_row.to_vec()]).unwrap();
+        TimingGroup {
+            pin: "Q".into(),
+            related: "CLK".into(),
+            timing_type: Some("rising_edge".into()),
+            sense: None,
+            when: None,
+            tables: vec![(name.into(), TableKind::Delay(table))],
+        }
+    }
+
+    fn cell_with(groups: Vec<TimingGroup>) -> CellResult {
+        CellResult { name: "c".into(), timing: groups, ..Default::default() }
+    }
+
+    #[test]
+    fn a_transition_within_the_index_keeps_the_largest_load() {
+        let limits = load_limits(&cell_with(vec![transition("rise_transition", [0.2e-9, 1.0e-9, 2.5074e-9])]), "Q", 2.5074e-9).unwrap();
+        assert_eq!(limits, LoadLimits { min: 0.001e-12, max: 0.3e-12, reason: None });
+        assert_eq!(picofarads(limits.max), "0.3");
+        assert_eq!(picofarads(limits.min), "0.001");
+    }
+
+    #[test]
+    fn a_transition_just_past_the_index_lowers_the_largest_load() {
+        let limit = 2.5074e-9;
+        let past = transition("rise_transition", [0.2e-9, 1.0e-9, 2.5075e-9]);
+        let limits = load_limits(&cell_with(vec![past.clone()]), "Q", limit).unwrap();
+        assert!(limits.max < 0.3e-12 && limits.max > 0.2999e-12, "{}", limits.max);
+        assert!(limits.reason.unwrap().contains("rise_transition from CLK"));
+        let TableKind::Delay(table) = &past.tables[0].1 else { panic!() };
+        assert!(table.lookup(2.5074e-9, limits.max) <= limit);
+        assert!(table.lookup(2.5074e-9, limits.max + 2e-18) > limit);
+
+        // the table that reaches the limit at the least load sets it, in either order
+        let steeper = transition("fall_transition", [0.2e-9, 2.0e-9, 4.0e-9]);
+        for order in [vec![past.clone(), steeper.clone()], vec![steeper.clone(), past.clone()]] {
+            let limits = load_limits(&cell_with(order), "Q", limit).unwrap();
+            assert!((limits.max - 0.1507e-12).abs() < 0.0001e-12, "{}", limits.max);
+            assert!(limits.reason.unwrap().contains("fall_transition"));
+        }
+    }
+
+    #[test]
+    fn a_transition_past_the_index_at_the_least_load_is_an_error() {
+        assert!(load_limits(&cell_with(vec![transition("rise_transition", [2.6e-9, 3.0e-9, 4.0e-9])]), "Q", 2.5074e-9).is_err());
+        assert!(load_limits(&cell_with(vec![]), "Q", 2.5074e-9).is_err());
     }
 
     #[test]

@@ -1,3 +1,4 @@
+use nejit::cells::{grid, Edge};
 use nejit::liberty;
 use std::fs;
 use std::path::Path;
@@ -25,4 +26,147 @@ fn committed_libraries_read_back_with_their_header() {
         }
     }
     assert!(count > 0, "no library under lib/");
+}
+
+// NEJIT_LIB points these checks at another output folder than lib/
+fn libraries() -> Vec<(std::path::PathBuf, liberty::Group)> {
+    let root = std::env::var_os("NEJIT_LIB").map(Into::into).unwrap_or_else(|| Path::new(env!("CARGO_MANIFEST_DIR")).join("lib"));
+    let mut out = Vec::new();
+    for corner in fs::read_dir(&root).expect("lib folder") {
+        for file in fs::read_dir(corner.unwrap().path()).unwrap() {
+            let path = file.unwrap().path();
+            let library = liberty::read(&fs::read_to_string(&path).unwrap()).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
+            out.push((path, library));
+        }
+    }
+    assert!(!out.is_empty(), "no library under lib/");
+    out
+}
+
+fn tables<'a>(group: &'a liberty::Group, out: &mut Vec<&'a liberty::Group>) {
+    if group.complex("values").is_some() && group.args != ["scalar"] {
+        out.push(group);
+    }
+    for child in &group.groups {
+        tables(child, out);
+    }
+}
+
+// every table of the committed libraries fits its index, which the CI
+// rebuild and the unseen-point check read with --index-from and --lib
+#[test]
+fn every_committed_table_fits_its_index() {
+    for (path, library) in libraries() {
+        let mut found = Vec::new();
+        tables(&library, &mut found);
+        assert!(!found.is_empty());
+        for table in found {
+            table.table().unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
+        }
+    }
+}
+
+fn pins<'a>(library: &'a liberty::Group, direction: &'a str) -> impl Iterator<Item = (&'a str, &'a liberty::Group)> + 'a {
+    library.children("cell").flat_map(move |cell| {
+        let name = cell.args[0].as_str();
+        cell.children("pin").filter(move |p| p.attribute("direction") == Some(direction)).map(move |p| (name, p))
+    })
+}
+
+fn number(group: &liberty::Group, name: &str) -> f64 {
+    group.attribute(name).unwrap_or_else(|| panic!("pin {} has no {name}", group.args[0])).parse().unwrap()
+}
+
+// min_capacitance is the least load that every table of the output reaches
+#[test]
+fn outputs_carry_the_least_load_of_their_index() {
+    for (path, library) in libraries() {
+        for (cell, pin) in pins(&library, "output") {
+            let mut least = f64::MIN;
+            for timing in pin.children("timing") {
+                for table in &timing.groups {
+                    if table.complex("index_2").is_some() {
+                        least = least.max(table.table().unwrap().index_2[0]);
+                    }
+                }
+            }
+            assert!(least > 0.0, "{} {cell} {}: no table over the load", path.display(), pin.args[0]);
+            let min = number(pin, "min_capacitance");
+            assert_eq!(min, least, "{} {cell} {}", path.display(), pin.args[0]);
+            assert!(min < number(pin, "max_capacitance"));
+        }
+    }
+}
+
+// every output, at max_capacitance behind the largest input slew, drives a
+// transition inside the slew index of every written cell
+#[test]
+fn output_transitions_stay_within_the_slew_index_of_the_driven_cells() {
+    let all = libraries();
+    let mut limit = f64::MAX;
+    for (_, library) in &all {
+        for (_, pin) in pins(library, "input") {
+            for timing in pin.children("timing") {
+                let constraint = timing.attribute("timing_type").is_some_and(|t| !["rising_edge", "clear", "preset"].contains(&t));
+                for table in &timing.groups {
+                    let table = table.table().unwrap();
+                    limit = limit.min(table.index_1[table.index_1.len() - 1]);
+                    if constraint && table.index_2 != [0.0, 1.0] {
+                        limit = limit.min(table.index_2[table.index_2.len() - 1]);
+                    }
+                }
+            }
+        }
+    }
+    assert_eq!(limit, 2.5074);
+    let mut checked = 0;
+    for (path, library) in &all {
+        for (cell, pin) in pins(library, "output") {
+            let max = number(pin, "max_capacitance");
+            for timing in pin.children("timing") {
+                for name in ["rise_transition", "fall_transition"] {
+                    for group in timing.children(name) {
+                        let table = group.table().unwrap();
+                        let slew = table.index_1[table.index_1.len() - 1];
+                        let transition = table.lookup(slew, max);
+                        println!("{cell} {} {name} from {}: {transition:.4} ns at {max} pF", pin.args[0], timing.attribute("related_pin").unwrap_or("?"));
+                        assert!(transition <= limit, "{} {cell} {} {name}: {transition} ns at {max} pF", path.display(), pin.args[0]);
+                        checked += 1;
+                    }
+                }
+            }
+        }
+    }
+    assert!(checked > 0);
+}
+
+// each input carries one internal_power group for every state enumerated, in
+// order and with no group lacking a when; a measured edge is a table over the
+// input slew and any other edge a scalar 0
+#[test]
+fn input_power_states_are_exactly_the_enumerated_ones() {
+    for (path, library) in libraries() {
+        for cell in library.children("cell") {
+            for (name, expected) in nejit::cells::power_states(&cell.args[0]).unwrap() {
+                let pin = cell.children("pin").find(|p| p.args[0] == name).unwrap();
+                let groups: Vec<_> = pin.children("internal_power").collect();
+                assert!(groups.iter().all(|g| g.attribute("related_pin").is_none()));
+                let written: Vec<&str> = groups.iter().map(|g| g.attribute("when").unwrap_or("")).collect();
+                let whens: Vec<&str> = expected.iter().map(|(when, _, _)| when.as_str()).collect();
+                assert_eq!(written, whens, "{} {name}", path.display());
+                for (group, (when, rise, fall)) in groups.iter().zip(&expected) {
+                    for (table, edge) in [("rise_power", rise), ("fall_power", fall)] {
+                        let found = group.children(table).next().unwrap_or_else(|| panic!("{} {name} {when}: no {table}", path.display()));
+                        if *edge == Edge::Measured {
+                            assert_ne!(found.args, ["scalar"], "{} {name} {when} {table}", path.display());
+                            assert_eq!(found.table().unwrap().index_1.len(), grid::SLEWS.len(), "{} {name} {when} {table}", path.display());
+                        } else {
+                            assert_eq!(found.args, ["scalar"], "{} {name} {when} {table}", path.display());
+                            assert_eq!(found.complex("values").unwrap(), ["0"], "{} {name} {when} {table}", path.display());
+                        }
+                    }
+                }
+            }
+        }
+    }
 }

@@ -360,36 +360,136 @@ fn released(vdd: f64) -> Wave {
     Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd)
 }
 
-/// Pin capacitance and the energy of inputs that do not switch the outputs.
+/// Levels of the inputs and the stored Q.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct State {
+    pub clk: bool,
+    pub d: bool,
+    pub reset_b: bool,
+    pub q: bool,
+}
+
+impl State {
+    fn set(mut self, pin: &str, level: bool) -> State {
+        match pin {
+            "CLK" => self.clk = level,
+            "D" => self.d = level,
+            _ => self.reset_b = level,
+        }
+        self
+    }
+
+    /// The state after `pin` moves to `level`.
+    fn after(self, pin: &str, level: bool) -> State {
+        let mut next = self.set(pin, level);
+        if !next.reset_b {
+            next.q = false;
+        } else if pin == "CLK" && level && !self.clk {
+            next.q = next.d;
+        }
+        next
+    }
+
+    /// RESET_B low holds Q low.
+    fn reachable(&self) -> bool {
+        self.reset_b || !self.q
+    }
+}
+
+/// Liberty name and node of each input, and whether it rests high between toggles.
+const PINS: [(&str, &str, bool); 3] = [("CLK", "clk", false), ("D", "d", false), ("RESET_B", "reset_b", true)];
+
+fn rests_high(pin: &str) -> bool {
+    PINS.iter().any(|(name, _, high)| *name == pin && *high)
+}
+
+/// Every combination of the other inputs and Q that can occur, with `pin`
+/// at its resting level.
+pub fn states(pin: &str) -> Vec<State> {
+    let rest = rests_high(pin);
+    let mut out: Vec<State> = Vec::new();
+    for reset_b in [true, false] {
+        for clk in [false, true] {
+            for d in [false, true] {
+                for q in [false, true] {
+                    let state = State { clk, d, reset_b, q }.set(pin, rest);
+                    let reachable = state.reachable() || state.set(pin, !rest).reachable();
+                    if reachable && !out.contains(&state) {
+                        out.push(state);
+                    }
+                }
+            }
+        }
+    }
+    out
+}
+
+/// What `pin` rising and falling do in `state`.
+pub fn edges(pin: &str, state: &State) -> (Edge, Edge) {
+    let edge = |level: bool| {
+        let before = state.set(pin, !level);
+        if !before.reachable() {
+            Edge::Impossible
+        } else if before.after(pin, level).q != before.q {
+            Edge::Switching
+        } else {
+            Edge::Measured
+        }
+    };
+    (edge(true), edge(false))
+}
+
+pub fn when(pin: &str, state: &State) -> String {
+    let levels = [("CLK", state.clk), ("D", state.d), ("RESET_B", state.reset_b), ("Q", state.q), ("Q_N", !state.q)];
+    power_when(&levels.into_iter().filter(|(name, _)| *name != pin).collect::<Vec<_>>())
+}
+
+/// Waves that set a state before `pin` toggles, with the pin at its level
+/// before the one measured edge where only one is. Q low with CLK low comes
+/// from the reset at the start; any other state is loaded by a clock edge at
+/// 0.3 ns and D then set while CLK is high.
+pub fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
+    let (rise, fall) = edges(pin, state);
+    let state = &match (rise, fall) {
+        (Edge::Measured, Edge::Measured) => *state,
+        (Edge::Measured, _) => state.set(pin, false),
+        _ => state.set(pin, true),
+    };
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let reset_b = if state.reset_b { released(vdd) } else { Wave::new(0.0) };
+    let (clk, d, settled) = if !state.clk && !state.q {
+        (Wave::new(0.0), Wave::new(level(state.d)), 0.0)
+    } else {
+        let mut clk = Wave::new(0.0).edge(0.3e-9, SETUP_SLEW, vdd);
+        if !state.clk {
+            clk = clk.edge(1.0e-9, SETUP_SLEW, 0.0);
+        }
+        let mut d = Wave::new(level(state.q));
+        if state.d != state.q {
+            d = d.edge(1.4e-9, SETUP_SLEW, level(state.d));
+        }
+        (clk, d, STATE_SETTLE)
+    };
+    let mut waves = vec![("CLK", "clk", clk), ("D", "d", d), ("RESET_B", "reset_b", reset_b)];
+    let position = waves.iter().position(|(name, _, _)| *name == pin).expect("an input of the flip-flop");
+    let (_, _, pin_wave) = waves.remove(position);
+    QuietState {
+        when: when(pin, state),
+        pin_wave,
+        others: waves.into_iter().map(|(_, node, wave)| (node.to_string(), wave)).collect(),
+        outputs: vec![("q", state.q), ("q_n", !state.q)],
+        settled,
+        rise,
+        fall,
+    }
+}
+
+/// Pin capacitance and the energy of every input in every state.
 pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
-    let inputs = [
-        // D = Q = 0 while the clock runs
-        QuietInput {
-            pin: "clk",
-            name: "CLK",
-            when: "(!D * RESET_B * !Q * Q_N)",
-            rests_high: false,
-            setup: |vdd| (Wave::new(0.0), vec![held("d", 0.0), ("reset_b".into(), released(vdd))]),
-        },
-        // master open, slave holding Q = 0
-        QuietInput {
-            pin: "d",
-            name: "D",
-            when: "(!CLK * RESET_B * !Q * Q_N)",
-            rests_high: false,
-            setup: |vdd| (Wave::new(0.0), vec![held("clk", 0.0), ("reset_b".into(), released(vdd))]),
-        },
-        // Q already 0, clock and D low
-        QuietInput {
-            pin: "reset_b",
-            name: "RESET_B",
-            when: "(!CLK * !D * !Q * Q_N)",
-            rests_high: true,
-            setup: |vdd| (released(vdd), vec![held("clk", 0.0), held("d", 0.0)]),
-        },
-    ];
-    for input in &inputs {
-        quiet_input(bench, result, input, &loads(LOADS[0]))?;
+    let vdd = bench.corner.vdd;
+    for (name, pin, rests_high) in PINS {
+        let states = states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
+        quiet_input(bench, result, &QuietInput { pin, name, rests_high, states }, &loads(LOADS[0]))?;
     }
     Ok(())
 }
@@ -440,4 +540,119 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
         result.leakage.push((when, power));
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    use Edge::{Impossible, Measured, Switching};
+
+    fn classes(pin: &str) -> Vec<(String, Edge, Edge)> {
+        states(pin).iter().map(|state| (when(pin, state), edges(pin, state).0, edges(pin, state).1)).collect()
+    }
+
+    fn expected(rows: &[(&str, Edge, Edge)]) -> Vec<(String, Edge, Edge)> {
+        rows.iter().map(|(when, rise, fall)| (when.to_string(), *rise, *fall)).collect()
+    }
+
+    // CLK rising loads D, so it switches Q wherever D differs from Q with
+    // RESET_B high; RESET_B low holds Q low
+    #[test]
+    fn clock_states_and_edges() {
+        assert_eq!(
+            classes("CLK"),
+            expected(&[
+                ("(!D * RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(!D * RESET_B * Q * !Q_N)", Switching, Measured),
+                ("(D * RESET_B * !Q * Q_N)", Switching, Measured),
+                ("(D * RESET_B * Q * !Q_N)", Measured, Measured),
+                ("(!D * !RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(D * !RESET_B * !Q * Q_N)", Measured, Measured),
+            ])
+        );
+    }
+
+    #[test]
+    fn data_states_and_edges() {
+        assert_eq!(
+            classes("D"),
+            expected(&[
+                ("(!CLK * RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(!CLK * RESET_B * Q * !Q_N)", Measured, Measured),
+                ("(CLK * RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(CLK * RESET_B * Q * !Q_N)", Measured, Measured),
+                ("(!CLK * !RESET_B * !Q * Q_N)", Measured, Measured),
+                ("(CLK * !RESET_B * !Q * Q_N)", Measured, Measured),
+            ])
+        );
+    }
+
+    // with Q high RESET_B can only be high, and its fall clears Q
+    #[test]
+    fn reset_states_and_edges() {
+        assert_eq!(
+            classes("RESET_B"),
+            expected(&[
+                ("(!CLK * !D * !Q * Q_N)", Measured, Measured),
+                ("(!CLK * !D * Q * !Q_N)", Impossible, Switching),
+                ("(!CLK * D * !Q * Q_N)", Measured, Measured),
+                ("(!CLK * D * Q * !Q_N)", Impossible, Switching),
+                ("(CLK * !D * !Q * Q_N)", Measured, Measured),
+                ("(CLK * !D * Q * !Q_N)", Impossible, Switching),
+                ("(CLK * D * !Q * Q_N)", Measured, Measured),
+                ("(CLK * D * Q * !Q_N)", Impossible, Switching),
+            ])
+        );
+    }
+
+    #[test]
+    fn every_state_that_can_occur_is_enumerated_once() {
+        for (pin, count) in [("CLK", 6), ("D", 6), ("RESET_B", 8)] {
+            let found = states(pin);
+            assert_eq!(found.len(), count, "{pin}");
+            let whens: Vec<String> = found.iter().map(|state| when(pin, state)).collect();
+            for (index, text) in whens.iter().enumerate() {
+                assert!(!whens[index + 1..].contains(text), "{pin} {text}");
+            }
+            assert!(found.iter().all(|state| !(state.q && !state.reset_b && pin != "RESET_B")));
+        }
+    }
+
+    #[test]
+    fn a_measured_fall_after_a_switching_rise_starts_with_the_clock_high() {
+        let state = State { clk: false, d: false, reset_b: true, q: true };
+        let waves = quiet_state("CLK", &state, 1.08);
+        assert_eq!((waves.rise, waves.fall), (Switching, Measured));
+        assert_eq!(waves.when, "(!D * RESET_B * Q * !Q_N)");
+        assert_eq!(waves.pin_wave.level(), 1.08);
+        assert!(waves.pin_wave.last_time() < STATE_SETTLE);
+        let d = &waves.others.iter().find(|(node, _)| node == "d").unwrap().1;
+        assert_eq!(d.points()[0].1, 1.08);
+        assert_eq!(d.level(), 0.0);
+        assert_eq!(waves.outputs, vec![("q", true), ("q_n", false)]);
+    }
+
+    // the first state gives the pin capacitance, which stays where it was measured before
+    #[test]
+    fn the_first_state_is_the_capacitance_state() {
+        assert_eq!(classes("CLK")[0].0, "(!D * RESET_B * !Q * Q_N)");
+        assert_eq!(classes("D")[0].0, "(!CLK * RESET_B * !Q * Q_N)");
+        assert_eq!(classes("RESET_B")[0].0, "(!CLK * !D * !Q * Q_N)");
+        let state = quiet_state("RESET_B", &states("RESET_B")[0], 1.08);
+        assert_eq!(state.settled, 0.0);
+        assert_eq!(state.pin_wave.points(), released(1.08).points());
+    }
+
+    #[test]
+    fn a_stored_high_is_loaded_by_a_clock_edge_before_the_toggle() {
+        let state = State { clk: false, d: false, reset_b: true, q: true };
+        let waves = quiet_state("D", &state, 1.08);
+        assert_eq!(waves.settled, STATE_SETTLE);
+        assert_eq!(waves.outputs, vec![("q", true), ("q_n", false)]);
+        let clk = &waves.others.iter().find(|(node, _)| node == "clk").unwrap().1;
+        assert_eq!(clk.level(), 0.0);
+        assert!(clk.last_time() < STATE_SETTLE);
+        assert_eq!(waves.pin_wave.level(), 0.0);
+    }
 }

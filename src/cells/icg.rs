@@ -181,14 +181,135 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     ]
 }
 
-/// Pin capacitance and the energy of inputs that leave GCLK low.
+/// Levels of the inputs and of the latch (int_GATE).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct State {
+    pub clk: bool,
+    pub gate: bool,
+    pub latch: bool,
+}
+
+impl State {
+    fn set(mut self, pin: &str, level: bool) -> State {
+        match pin {
+            "CLK" => self.clk = level,
+            _ => self.gate = level,
+        }
+        self
+    }
+
+    /// The state after `pin` moves to `level`; the latch is open while CLK is low.
+    fn after(self, pin: &str, level: bool) -> State {
+        let mut next = self.set(pin, level);
+        if !next.clk {
+            next.latch = next.gate;
+        }
+        next
+    }
+
+    fn gclk(&self) -> bool {
+        self.clk && self.latch
+    }
+
+    /// With CLK low the latch follows GATE.
+    fn reachable(&self) -> bool {
+        self.clk || self.latch == self.gate
+    }
+}
+
+/// Liberty name and node of each input; both rest low between toggles.
+const PINS: [(&str, &str); 2] = [("CLK", "clk"), ("GATE", "gate")];
+
+/// Every combination of the other input and the latch that can occur, with
+/// `pin` low. With CLK low the latch follows GATE, so it is no part of the
+/// state of GATE there.
+pub fn states(pin: &str) -> Vec<State> {
+    let mut out: Vec<State> = Vec::new();
+    for clk in [false, true] {
+        for gate in [false, true] {
+            for latch in [false, true] {
+                let mut state = State { clk, gate, latch }.set(pin, false);
+                if pin == "GATE" && !state.clk {
+                    state.latch = false;
+                }
+                let reachable = state.reachable() || state.set(pin, true).reachable();
+                if reachable && !out.contains(&state) {
+                    out.push(state);
+                }
+            }
+        }
+    }
+    out
+}
+
+/// What `pin` rising and falling do in `state`.
+pub fn edges(pin: &str, state: &State) -> (Edge, Edge) {
+    let edge = |level: bool| {
+        let mut before = state.set(pin, !level);
+        if pin == "GATE" && !before.clk {
+            before.latch = before.gate;
+        }
+        if !before.reachable() {
+            Edge::Impossible
+        } else if before.after(pin, level).gclk() != before.gclk() {
+            Edge::Switching
+        } else {
+            Edge::Measured
+        }
+    };
+    (edge(true), edge(false))
+}
+
+/// The latch is named through GCLK where CLK is high and is no pin of the
+/// group. For CLK it is named by its internal pin.
+pub fn when(pin: &str, state: &State) -> String {
+    let mut levels = vec![("CLK", state.clk), ("GATE", state.gate)];
+    if pin == "CLK" {
+        levels.push(("int_GATE", state.latch));
+    } else if state.clk {
+        levels.push(("GCLK", state.latch));
+    }
+    power_when(&levels.into_iter().filter(|(name, _)| *name != pin).collect::<Vec<_>>())
+}
+
+/// Waves that set a state before `pin` toggles, with the pin at its level
+/// before the one measured edge where only one is. A latch held by CLK high
+/// is loaded by a clock edge at 0.3 ns and GATE then set while CLK is high.
+pub fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
+    let (rise, fall) = edges(pin, state);
+    let state = &match (rise, fall) {
+        (Edge::Measured, Edge::Measured) => *state,
+        (Edge::Measured, _) => state.set(pin, false),
+        _ => state.set(pin, true),
+    };
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let (clk, gate, settled) = if !state.clk {
+        (Wave::new(0.0), Wave::new(level(state.gate)), 0.0)
+    } else {
+        let mut gate = Wave::new(level(state.latch));
+        if state.gate != state.latch {
+            gate = gate.edge(1.4e-9, SETUP_SLEW, level(state.gate));
+        }
+        (Wave::new(0.0).edge(0.3e-9, SETUP_SLEW, vdd), gate, STATE_SETTLE)
+    };
+    let (pin_wave, other) = if pin == "CLK" { (clk, ("gate", gate)) } else { (gate, ("clk", clk)) };
+    QuietState {
+        when: when(pin, state),
+        pin_wave,
+        others: vec![(other.0.to_string(), other.1)],
+        outputs: vec![("gclk", state.gclk())],
+        settled,
+        rise,
+        fall,
+    }
+}
+
+/// Pin capacitance and the energy of every input in every state.
 pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
-    let inputs = [
-        QuietInput { pin: "clk", name: "CLK", when: "!GATE", rests_high: false, setup: |_| (Wave::new(0.0), vec![held("gate", 0.0)]) },
-        QuietInput { pin: "gate", name: "GATE", when: "!CLK", rests_high: false, setup: |_| (Wave::new(0.0), vec![held("clk", 0.0)]) },
-    ];
-    for input in &inputs {
-        quiet_input(bench, result, input, &loads(LOADS[0]))?;
+    let vdd = bench.corner.vdd;
+    for (name, pin) in PINS {
+        let states = states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
+        quiet_input(bench, result, &QuietInput { pin, name, rests_high: false, states }, &loads(LOADS[0]))?;
     }
     Ok(())
 }
@@ -217,4 +338,57 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
         result.leakage.push((state_when(&[("CLK", *clk), ("GATE", *gate), ("GCLK", gclk)]), power));
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    use Edge::{Impossible, Measured, Switching};
+
+    fn classes(pin: &str) -> Vec<(String, Edge, Edge)> {
+        states(pin).iter().map(|state| (when(pin, state), edges(pin, state).0, edges(pin, state).1)).collect()
+    }
+
+    fn expected(rows: &[(&str, Edge, Edge)]) -> Vec<(String, Edge, Edge)> {
+        rows.iter().map(|(when, rise, fall)| (when.to_string(), *rise, *fall)).collect()
+    }
+
+    // CLK rises only with the latch open, so only onto a latch equal to GATE
+    #[test]
+    fn clock_states_and_edges() {
+        assert_eq!(
+            classes("CLK"),
+            expected(&[
+                ("(!GATE * !int_GATE)", Measured, Measured),
+                ("(!GATE * int_GATE)", Impossible, Switching),
+                ("(GATE * !int_GATE)", Impossible, Measured),
+                ("(GATE * int_GATE)", Switching, Switching),
+            ])
+        );
+    }
+
+    #[test]
+    fn gate_states_and_edges() {
+        assert_eq!(
+            classes("GATE"),
+            expected(&[("!CLK", Measured, Measured), ("(CLK * !GCLK)", Measured, Measured), ("(CLK * GCLK)", Measured, Measured)])
+        );
+        let held_high = quiet_state("GATE", &states("GATE")[2], 1.08);
+        assert_eq!(held_high.outputs, vec![("gclk", true)]);
+        assert_eq!(held_high.pin_wave.level(), 0.0);
+        assert_eq!(held_high.others[0].1.level(), 1.08);
+    }
+
+    #[test]
+    fn a_measured_clock_fall_onto_an_open_latch_starts_with_the_clock_high() {
+        let state = State { clk: false, gate: true, latch: false };
+        let waves = quiet_state("CLK", &state, 1.08);
+        assert_eq!((waves.rise, waves.fall), (Impossible, Measured));
+        assert_eq!(waves.pin_wave.level(), 1.08);
+        assert_eq!(waves.outputs, vec![("gclk", false)]);
+        let gate = &waves.others[0].1;
+        assert_eq!(gate.points()[0].1, 0.0);
+        assert_eq!(gate.level(), 1.08);
+    }
 }

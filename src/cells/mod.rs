@@ -69,6 +69,8 @@ pub enum TableKind {
     Constraint(Table),
     /// a single axis: constrained or input slew
     Slew1(Vec<f64>, Vec<f64>),
+    /// a scalar 0, for an input edge that is not measured in its state
+    Zero,
 }
 
 #[derive(Clone, Debug)]
@@ -475,6 +477,40 @@ pub fn inputs(cell: &str) -> Result<&'static [&'static str]> {
     }
 }
 
+/// The `when` of every state of each input, by Liberty pin name, with what
+/// its rising and falling edge do there.
+pub fn power_states(cell: &str) -> Result<Vec<(&'static str, Vec<(String, Edge, Edge)>)>> {
+    match cell {
+        "sg13g2_dfrbp_1" => Ok(["CLK", "D", "RESET_B"]
+            .into_iter()
+            .map(|pin| {
+                let states = ff::states(pin)
+                    .iter()
+                    .map(|s| {
+                        let (rise, fall) = ff::edges(pin, s);
+                        (ff::when(pin, s), rise, fall)
+                    })
+                    .collect();
+                (pin, states)
+            })
+            .collect()),
+        "sg13g2_lgcp_1" => Ok(["CLK", "GATE"]
+            .into_iter()
+            .map(|pin| {
+                let states = icg::states(pin)
+                    .iter()
+                    .map(|s| {
+                        let (rise, fall) = icg::edges(pin, s);
+                        (icg::when(pin, s), rise, fall)
+                    })
+                    .collect();
+                (pin, states)
+            })
+            .collect()),
+        other => bail!("{other} is not a cell Nejit characterises"),
+    }
+}
+
 /// Index vectors of a table, in s and F.
 pub type Axes = (Vec<f64>, Vec<f64>);
 
@@ -705,6 +741,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         let size = match &table {
             TableKind::Constraint(t) | TableKind::Delay(t) => t.index_1.len() * t.index_2.len(),
             TableKind::Slew1(axis, _) => axis.len(),
+            TableKind::Zero => 0,
         };
         result.costs.push(crate::report::TableCost::new(&spec.procedure(), crate::report::arc_kind(spec.kind)?, size, &refined));
         let kind = Some(spec.kind.to_string());
@@ -758,69 +795,171 @@ pub fn split_states<S>(label: &str, states: &[S], switching: &[bool], name: impl
     (label.to_string(), kept, dropped)
 }
 
-/// An input that toggles while the other inputs hold a state in which no
-/// output moves, with the pin's idle history before the toggle.
+/// What one edge of an input does in a state.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Edge {
+    /// moves no output, so its energy is simulated over the slew index
+    Measured,
+    /// switches an output, whose own internal_power arc holds the energy
+    Switching,
+    /// the input cannot be at the level this edge leaves in the state
+    Impossible,
+}
+
+/// A state of the other inputs and of the stored value, the waves that set
+/// it, and what each edge of the input does in it.
+pub struct QuietState {
+    pub when: String,
+    /// the pin's wave before the measured edge or edges, and the other inputs
+    pub pin_wave: Wave,
+    pub others: Vec<(String, Wave)>,
+    /// outputs by node, and the level the state holds them at
+    pub outputs: Vec<(&'static str, bool)>,
+    /// time by which the waves have set the state
+    pub settled: f64,
+    pub rise: Edge,
+    pub fall: Edge,
+}
+
+/// An input and every state it can toggle in. The first state has both
+/// edges measured and also gives the pin capacitance.
 pub struct QuietInput {
     pub pin: &'static str,
     pub name: &'static str,
-    pub when: &'static str,
     /// the pin rests high and pulses low
     pub rests_high: bool,
-    /// the pin's wave before the toggle, and the other inputs
-    pub setup: fn(f64) -> (Wave, Vec<(String, Wave)>),
+    pub states: Vec<QuietState>,
 }
 
-/// Pin capacitance (charge over swing at the second index slew) and the
-/// energy of an input that moves no output, over the slew index.
+/// Time given to a stored value that a clock edge sets before the toggle.
+pub const STATE_SETTLE: f64 = 2e-9;
+
+/// `(A * !B * ...)` from pin levels, as the `when` of an internal_power group.
+pub fn power_when(levels: &[(&str, bool)]) -> String {
+    let terms: Vec<String> = levels.iter().map(|(name, high)| if *high { name.to_string() } else { format!("!{name}") }).collect();
+    if terms.len() == 1 {
+        terms[0].clone()
+    } else {
+        format!("({})", terms.join(" * "))
+    }
+}
+
+/// Whether an output that swung between `low` and `peak` stayed within 10 %
+/// of the supply of the level it must hold.
+pub fn still(low: f64, peak: f64, high: bool, vdd: f64) -> bool {
+    if high {
+        low > (1.0 - RUNT) * vdd
+    } else {
+        peak < RUNT * vdd
+    }
+}
+
+/// Pin capacitance (charge over swing at the second index slew, in the first
+/// state) and one power group for each state. A state with both edges
+/// measured toggles the pin away and back in one run, a state with one
+/// measured edge runs that edge alone, and an edge that is not measured is
+/// written as a scalar 0.
 pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, loads: &[(String, f64)]) -> Result<()> {
     let vdd = bench.corner.vdd;
+    let Some(first_state) = input.states.first() else {
+        bail!("{} of {} has no state to toggle in", input.name, bench.cell);
+    };
+    if (first_state.rise, first_state.fall) != (Edge::Measured, Edge::Measured) {
+        bail!("{} of {}: the capacitance state {} does not toggle both ways", input.name, bench.cell, first_state.when);
+    }
+    let level = |high: bool| if high { vdd } else { 0.0 };
     let mut windows = Vec::new();
     let mut points = Vec::new();
-    for slew in grid::SLEWS {
-        let ramp = ramp_time(slew);
-        let first = 1.0e-9 + ramp / 2.0;
-        let second = first + ramp + 1.0e-9;
-        let tstop = second + ramp / 2.0 + 1.0e-9;
-        let (wave, mut others) = (input.setup)(vdd);
-        let (away, back) = if input.rests_high { (0.0, vdd) } else { (vdd, 0.0) };
-        others.push((input.pin.to_string(), wave.edge(first, slew, away).edge(second, slew, back)));
-        let start = first - ramp / 2.0 - 10e-12;
-        let middle = second - ramp / 2.0 - 10e-12;
-        windows.push((second - first, tstop - second));
-        points.push(Point {
-            waves: others,
-            loads: loads.to_vec(),
-            tstop,
-            tmax: step_for(slew),
-            measures: vec![
-                Measure::PinCharge { name: "first_charge".into(), pin: input.pin.into(), from: start, to: middle },
-                Measure::PinCharge { name: "second_charge".into(), pin: input.pin.into(), from: middle, to: tstop },
-                Measure::Charge { name: "first_supply".into(), from: start, to: middle },
-                Measure::Charge { name: "second_supply".into(), from: middle, to: tstop },
-                Measure::Charge { name: "quiet".into(), from: 0.6e-9, to: 0.9e-9 },
-            ],
-        });
+    let mut owners = Vec::new();
+    for (number, state) in input.states.iter().enumerate() {
+        let pair = state.rise == Edge::Measured && state.fall == Edge::Measured;
+        let single = match (state.rise, state.fall) {
+            (Edge::Measured, Edge::Measured) => None,
+            (Edge::Measured, _) => Some(true),
+            (_, Edge::Measured) => Some(false),
+            _ => continue,
+        };
+        let outputs: Vec<&str> = state.outputs.iter().map(|(name, _)| *name).collect();
+        for slew in grid::SLEWS {
+            let ramp = ramp_time(slew);
+            let first = 1.0e-9 + state.settled + ramp / 2.0;
+            let start = first - ramp / 2.0 - 10e-12;
+            let quiet = Measure::Charge { name: "quiet".into(), from: 0.6e-9 + state.settled, to: 0.9e-9 + state.settled };
+            let mut others = state.others.clone();
+            let (tstop, mut measures) = if pair {
+                let second = first + ramp + 1.0e-9;
+                let tstop = second + ramp / 2.0 + 1.0e-9;
+                let (away, back) = if input.rests_high { (0.0, vdd) } else { (vdd, 0.0) };
+                others.push((input.pin.to_string(), state.pin_wave.clone().edge(first, slew, away).edge(second, slew, back)));
+                let middle = second - ramp / 2.0 - 10e-12;
+                windows.push((second - first, tstop - second));
+                let measures = vec![
+                    Measure::PinCharge { name: "first_charge".into(), pin: input.pin.into(), from: start, to: middle },
+                    Measure::PinCharge { name: "second_charge".into(), pin: input.pin.into(), from: middle, to: tstop },
+                    Measure::Charge { name: "first_supply".into(), from: start, to: middle },
+                    Measure::Charge { name: "second_supply".into(), from: middle, to: tstop },
+                    quiet,
+                ];
+                (tstop, measures)
+            } else {
+                let tstop = first + ramp / 2.0 + 1.0e-9;
+                others.push((input.pin.to_string(), state.pin_wave.clone().edge(first, slew, level(single == Some(true)))));
+                windows.push((tstop - start, 0.0));
+                (tstop, vec![Measure::Charge { name: "first_supply".into(), from: start, to: tstop }, quiet])
+            };
+            measures.extend(swing_measures(&outputs, start, tstop));
+            points.push(Point { waves: others, loads: loads.to_vec(), tstop, tmax: step_for(slew), measures });
+            owners.push(number);
+        }
     }
-    let values = bench.sweep(&format!("pin {}", input.name), &points, points.len())?;
-    let mut first_energy = Vec::new();
-    let mut second_energy = Vec::new();
-    for (value, (first_time, second_time)) in values.iter().zip(&windows) {
-        let leak = -value["quiet"] / 0.3e-9;
-        first_energy.push(vdd * (-value["first_supply"] - leak * first_time));
-        second_energy.push(vdd * (-value["second_supply"] - leak * second_time));
+    let values = bench.sweep(&format!("pin {}", input.name), &points, grid::SLEWS.len())?;
+
+    // the enumeration says a measured edge moves no output, so an output off its level is an error
+    for (index, value) in values.iter().enumerate() {
+        let state = &input.states[owners[index]];
+        for (output, high) in &state.outputs {
+            let (low, peak) = (value[&format!("{output}_low")], value[&format!("{output}_high")]);
+            if !still(low, peak, *high, vdd) {
+                bail!(
+                    "{} of {} toggled at {:.4} ns in {}: {output} went from {low:.3} V to {peak:.3} V, where it must stay {}",
+                    input.name,
+                    bench.cell,
+                    grid::SLEWS[index % grid::SLEWS.len()] * 1e9,
+                    state.when,
+                    if *high { "high" } else { "low" }
+                );
+            }
+        }
     }
-    // a rising input draws charge from its source, a falling one returns it
-    let at = &values[1];
-    let (rise_charge, fall_charge) = if input.rests_high { (at["second_charge"], at["first_charge"]) } else { (at["first_charge"], at["second_charge"]) };
-    result.capacitance.insert(input.name.into(), PinCap { rise: -rise_charge / vdd, fall: fall_charge / vdd });
-    let (rise, fall) = if input.rests_high { (second_energy, first_energy) } else { (first_energy, second_energy) };
-    result.power.push(PowerGroup {
-        pin: input.name.into(),
-        related: None,
-        when: Some(input.when.into()),
-        rise: TableKind::Slew1(grid::SLEWS.to_vec(), rise),
-        fall: TableKind::Slew1(grid::SLEWS.to_vec(), fall),
-    });
+
+    for (number, state) in input.states.iter().enumerate() {
+        let range: Vec<usize> = (0..owners.len()).filter(|index| owners[*index] == number).collect();
+        let mut first_energy = Vec::new();
+        let mut second_energy = Vec::new();
+        for index in &range {
+            let (value, (first_time, second_time)) = (&values[*index], windows[*index]);
+            let leak = -value["quiet"] / 0.3e-9;
+            first_energy.push(vdd * (-value["first_supply"] - leak * first_time));
+            if let Some(second) = value.get("second_supply") {
+                second_energy.push(vdd * (-second - leak * second_time));
+            }
+        }
+        if number == 0 {
+            // a rising input draws charge from its source, a falling one returns it
+            let at = &values[range[1]];
+            let (rise_charge, fall_charge) = if input.rests_high { (at["second_charge"], at["first_charge"]) } else { (at["first_charge"], at["second_charge"]) };
+            result.capacitance.insert(input.name.into(), PinCap { rise: -rise_charge / vdd, fall: fall_charge / vdd });
+        }
+        let table = |energy: Vec<f64>| TableKind::Slew1(grid::SLEWS.to_vec(), energy);
+        let (rise, fall) = match (state.rise, state.fall) {
+            (Edge::Measured, Edge::Measured) if input.rests_high => (table(second_energy), table(first_energy)),
+            (Edge::Measured, Edge::Measured) => (table(first_energy), table(second_energy)),
+            (Edge::Measured, _) => (table(first_energy), TableKind::Zero),
+            (_, Edge::Measured) => (TableKind::Zero, table(first_energy)),
+            _ => (TableKind::Zero, TableKind::Zero),
+        };
+        result.power.push(PowerGroup { pin: input.name.into(), related: None, when: Some(state.when.clone()), rise, fall });
+    }
     Ok(())
 }
 
@@ -889,6 +1028,17 @@ mod tests {
         }
         assert!(slowest(&[], &["d"]).is_err());
         assert!(slowest(&[state(1.0, 1.0)], &["x"]).is_err());
+    }
+
+    #[test]
+    fn an_output_may_move_just_under_a_tenth_of_the_supply() {
+        assert!(still(0.0, 0.1079, false, 1.08));
+        assert!(!still(0.0, 0.1081, false, 1.08));
+        assert!(still(0.9721, 1.08, true, 1.08));
+        assert!(!still(0.9719, 1.08, true, 1.08));
+        // a full swing either way
+        assert!(!still(0.0, 1.08, false, 1.08));
+        assert!(!still(0.0, 1.08, true, 1.08));
     }
 
     #[test]
