@@ -102,8 +102,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         }
     }
     let mut log = String::new();
-    let command: Vec<String> = std::env::args().collect();
-    say!(log, "# made by: nejit {}", command[1..].join(" "));
+    say!(log, "# made by: {}", nejit::report::command_line());
     let corner = Corner::load(corner_file, kit)?;
     say!(log, "# corner {} ({} V, {} C), model sections {}", corner.name, corner.vdd, corner.temperature, corner.sections());
     if let Some(caveat) = corner.caveat() {

@@ -167,3 +167,14 @@ mod tests {
         assert!(arc_kind("combinational").is_err());
     }
 }
+
+/// The command line of this run, as a report's first line names it.
+pub fn command_line() -> String {
+    let mut words: Vec<String> = std::env::args().skip(1).collect();
+    words.insert(0, "nejit".to_string());
+    words
+        .iter()
+        .map(|word| if word.contains(char::is_whitespace) { format!("'{word}'") } else { word.clone() })
+        .collect::<Vec<_>>()
+        .join(" ")
+}

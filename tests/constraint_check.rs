@@ -1,7 +1,7 @@
 mod common;
 
 use nejit::cells::{self, bench::Bench, constraint_values};
-use nejit::checks::constraints::{check_cell, Row, TableName};
+use nejit::checks::constraints::{check_cell, Row, TableName, TIME_STEP};
 use nejit::liberty::{self, Group};
 
 const CELL: &str = "sg13g2_dfrbp_1";
@@ -18,7 +18,7 @@ fn read(path: &str) -> Group {
 
 fn check(library: &Group, select: &dyn Fn(&TableName) -> bool) -> Vec<Row> {
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
-    let rows = check_cell(&kit, &corner, &pool, CELL, library, select).expect("check");
+    let rows = check_cell(&kit, &corner, &pool, CELL, library, select, TIME_STEP).expect("check");
     for row in &rows {
         println!("{} {} {}: limit {:?}, +1 ps {:?}, -1 ps {:?}, {}", row.name.pin, row.name.timing_type, row.name.table, row.limit, row.plus, row.minus, row.verdict());
     }
@@ -111,7 +111,7 @@ fn a_searched_limit_meets_the_check() {
     let mut row: Vec<String> = rows[i].split(',').map(|v| v.trim().to_string()).collect();
     row[j] = format!("{:.6}", limit * 1e9);
     rows[i] = row.join(", ");
-    let checked = check_cell(&kit, &corner, &pool, CELL, &library, &setup_rise).expect("check");
+    let checked = check_cell(&kit, &corner, &pool, CELL, &library, &setup_rise, TIME_STEP).expect("check");
     assert_eq!(checked.len(), 1);
     assert!(checked[0].passes(), "the searched limit fails the constraint check: {}", checked[0].verdict());
 }

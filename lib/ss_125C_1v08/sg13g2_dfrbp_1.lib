@@ -90,54 +90,54 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
       next_state : "D";
       clear : "!RESET_B";
     }
-    cell_leakage_power : 2592.9555;
+    cell_leakage_power : 2602.0280;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q&Q_N";
-      value : 2280.0420;
+      value : 2273.3136;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q&Q_N";
-      value : 2336.1289;
+      value : 2308.7057;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q&Q_N";
-      value : 2134.4113;
+      value : 2146.6477;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q&Q_N";
-      value : 2163.1855;
+      value : 2182.0397;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q&Q_N";
-      value : 2349.4727;
+      value : 2364.6359;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q&Q_N";
-      value : 3000.7966;
+      value : 2999.9541;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q&Q_N";
-      value : 2226.7596;
+      value : 2268.8148;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q&Q_N";
-      value : 2724.6615;
+      value : 2766.7060;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q&!Q_N";
-      value : 3152.3741;
+      value : 3143.7666;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q&!Q_N";
-      value : 2864.5299;
+      value : 2901.8872;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q&!Q_N";
-      value : 2872.9825;
+      value : 2865.3577;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q&!Q_N";
-      value : 3010.1213;
+      value : 3002.5074;
     }
     pin (CLK) {
       direction : input;
@@ -169,6 +169,59 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
         fall_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
           values ("0.009838, 0.009595, 0.009515, 0.009568, 0.009842, 0.010668, 0.012649");
+        }
+      }
+      internal_power () {
+        when : "(!D * RESET_B * Q * !Q_N)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.016568, 0.016283, 0.016249, 0.016330, 0.016661, 0.017554, 0.019642");
+        }
+      }
+      internal_power () {
+        when : "(D * RESET_B * !Q * Q_N)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.015891, 0.015572, 0.015478, 0.015511, 0.015756, 0.016534, 0.018522");
+        }
+      }
+      internal_power () {
+        when : "(D * RESET_B * Q * !Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.006087, 0.005781, 0.005675, 0.005752, 0.006063, 0.006932, 0.008975");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.009754, 0.009518, 0.009440, 0.009490, 0.009760, 0.010575, 0.012544");
+        }
+      }
+      internal_power () {
+        when : "(!D * !RESET_B * !Q * Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.006108, 0.005759, 0.005726, 0.005770, 0.006091, 0.006971, 0.009029");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.009844, 0.009606, 0.009505, 0.009579, 0.009849, 0.010672, 0.012654");
+        }
+      }
+      internal_power () {
+        when : "(D * !RESET_B * !Q * Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.006104, 0.005756, 0.005723, 0.005768, 0.006090, 0.006970, 0.009029");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.009843, 0.009602, 0.009505, 0.009577, 0.009856, 0.010672, 0.012654");
         }
       }
     }
@@ -268,6 +321,61 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
           values ("0.008193, 0.008098, 0.008045, 0.008033, 0.008121, 0.008449, 0.009254");
         }
       }
+      internal_power () {
+        when : "(!CLK * RESET_B * Q * !Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.006370, 0.006271, 0.006258, 0.006258, 0.006342, 0.006634, 0.007382");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.008176, 0.008070, 0.008024, 0.008013, 0.008100, 0.008416, 0.009199");
+        }
+      }
+      internal_power () {
+        when : "(CLK * RESET_B * !Q * Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.000353, 0.000239, 0.000233, 0.000264, 0.000384, 0.000701, 0.001418");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.002284, 0.002159, 0.002157, 0.002180, 0.002297, 0.002604, 0.003307");
+        }
+      }
+      internal_power () {
+        when : "(CLK * RESET_B * Q * !Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.000352, 0.000238, 0.000225, 0.000261, 0.000383, 0.000697, 0.001409");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.002283, 0.002161, 0.002151, 0.002183, 0.002295, 0.002602, 0.003304");
+        }
+      }
+      internal_power () {
+        when : "(!CLK * !RESET_B * !Q * Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("-0.000624, -0.000645, -0.000626, -0.000628, -0.000622, -0.000617, -0.000612");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.000919, 0.000920, 0.000929, 0.000923, 0.000925, 0.000928, 0.000932");
+        }
+      }
+      internal_power () {
+        when : "(CLK * !RESET_B * !Q * Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("-0.000625, -0.000648, -0.000641, -0.000633, -0.000628, -0.000629, -0.000638");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.000912, 0.000915, 0.000916, 0.000921, 0.000918, 0.000917, 0.000912");
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;
@@ -331,6 +439,75 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
           values ("0.001972, 0.001981, 0.001941, 0.001952, 0.001944, 0.001941, 0.001939");
         }
       }
+      internal_power () {
+        when : "(!CLK * !D * Q * !Q_N)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+      internal_power () {
+        when : "(!CLK * D * !Q * Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.005333, 0.005148, 0.005153, 0.005134, 0.005178, 0.005437, 0.006249");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.010609, 0.010404, 0.010349, 0.010279, 0.010297, 0.010616, 0.011541");
+        }
+      }
+      internal_power () {
+        when : "(!CLK * D * Q * !Q_N)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+      internal_power () {
+        when : "(CLK * !D * !Q * Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("-0.001948, -0.001999, -0.001974, -0.001958, -0.001949, -0.001950, -0.001954");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.001973, 0.001941, 0.001938, 0.001950, 0.001941, 0.001933, 0.001917");
+        }
+      }
+      internal_power () {
+        when : "(CLK * !D * Q * !Q_N)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+      internal_power () {
+        when : "(CLK * D * !Q * Q_N)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("-0.000893, -0.001028, -0.000997, -0.001003, -0.000967, -0.000778, -0.000213");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.004414, 0.004265, 0.004255, 0.004293, 0.004382, 0.004654, 0.005284");
+        }
+      }
+      internal_power () {
+        when : "(CLK * D * Q * !Q_N)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -338,6 +515,7 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
       related_ground_pin : "VSS";
       function : "IQ";
       max_capacitance : 0.3;
+      min_capacitance : 0.001;
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
@@ -346,60 +524,60 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.278730, 0.288454, 0.299271, 0.322368, 0.370158, 0.437263, 0.548390, 0.734576, 1.045000, 1.562460", \
-            "0.313752, 0.323509, 0.334337, 0.357436, 0.405222, 0.472323, 0.583448, 0.769626, 1.080020, 1.597480", \
-            "0.347097, 0.356848, 0.367692, 0.390794, 0.438565, 0.505697, 0.616886, 0.803069, 1.113430, 1.630820", \
-            "0.401572, 0.411343, 0.422186, 0.445290, 0.493103, 0.560195, 0.671381, 0.857719, 1.168090, 1.685420", \
-            "0.481553, 0.491324, 0.502165, 0.525261, 0.573005, 0.640123, 0.751257, 0.937690, 1.248040, 1.765390", \
-            "0.543333, 0.553143, 0.563956, 0.587042, 0.634792, 0.701876, 0.812992, 0.999353, 1.309700, 1.827100", \
-            "0.595204, 0.605000, 0.615804, 0.638864, 0.686587, 0.753657, 0.864827, 1.051010, 1.361520, 1.878830", \
-            "0.681589, 0.691264, 0.702010, 0.724971, 0.772592, 0.839642, 0.950778, 1.137060, 1.447500, 1.964860", \
-            "0.753348, 0.762834, 0.773454, 0.796272, 0.843811, 0.910820, 1.021900, 1.208290, 1.518650, 2.035970" \
+            "0.278662, 0.288386, 0.299207, 0.322302, 0.370094, 0.437198, 0.548325, 0.734511, 1.044930, 1.562390", \
+            "0.313693, 0.323434, 0.334264, 0.357362, 0.405142, 0.472256, 0.583367, 0.769548, 1.079930, 1.597380", \
+            "0.347032, 0.356793, 0.367615, 0.390727, 0.438505, 0.505645, 0.616827, 0.803005, 1.113360, 1.630770", \
+            "0.401517, 0.411301, 0.422130, 0.445235, 0.493056, 0.560150, 0.671335, 0.857673, 1.168050, 1.685370", \
+            "0.481534, 0.491305, 0.502147, 0.525242, 0.572987, 0.640105, 0.751242, 0.937628, 1.248020, 1.765370", \
+            "0.543332, 0.553141, 0.563955, 0.587041, 0.634791, 0.701875, 0.812991, 0.999352, 1.309700, 1.827100", \
+            "0.595214, 0.605011, 0.615814, 0.638874, 0.686597, 0.753668, 0.864788, 1.051020, 1.361530, 1.878840", \
+            "0.681613, 0.691288, 0.702034, 0.724996, 0.772616, 0.839666, 0.950802, 1.137080, 1.447530, 1.964880", \
+            "0.753380, 0.762866, 0.773486, 0.796304, 0.843843, 0.910851, 1.021940, 1.208320, 1.518690, 2.036000" \
           );
         }
         rise_transition (delay_9x10) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.029825, 0.042947, 0.057888, 0.090551, 0.158671, 0.254554, 0.413546, 0.680151, 1.124780, 1.865940", \
-            "0.030124, 0.043072, 0.058003, 0.090671, 0.158816, 0.254713, 0.413768, 0.680290, 1.124850, 1.865980", \
-            "0.030131, 0.043090, 0.057991, 0.090657, 0.158781, 0.254767, 0.413932, 0.680560, 1.125010, 1.866090", \
-            "0.030052, 0.043079, 0.057987, 0.090675, 0.158818, 0.254770, 0.413932, 0.680547, 1.125570, 1.866230", \
-            "0.030194, 0.043138, 0.057970, 0.090669, 0.158777, 0.254736, 0.413763, 0.680679, 1.125470, 1.866300", \
-            "0.030230, 0.043161, 0.058062, 0.090692, 0.158810, 0.254690, 0.413872, 0.680718, 1.125480, 1.866440", \
-            "0.030202, 0.043231, 0.058110, 0.090712, 0.158829, 0.254779, 0.413768, 0.680805, 1.125560, 1.866360", \
-            "0.030451, 0.043384, 0.058243, 0.090747, 0.158844, 0.254741, 0.413912, 0.680645, 1.125140, 1.866440", \
-            "0.030861, 0.043738, 0.058425, 0.090874, 0.158872, 0.254794, 0.413781, 0.680794, 1.125490, 1.866360" \
+            "0.029830, 0.042948, 0.057888, 0.090547, 0.158666, 0.254557, 0.413548, 0.680150, 1.124780, 1.865940", \
+            "0.030116, 0.043099, 0.057984, 0.090671, 0.158816, 0.254769, 0.413742, 0.680282, 1.124850, 1.865980", \
+            "0.030132, 0.043085, 0.058044, 0.090610, 0.158807, 0.254758, 0.413928, 0.680555, 1.124990, 1.866080", \
+            "0.030041, 0.043092, 0.057991, 0.090675, 0.158818, 0.254770, 0.413932, 0.680547, 1.125570, 1.866230", \
+            "0.030193, 0.043138, 0.057969, 0.090669, 0.158777, 0.254737, 0.413771, 0.680801, 1.125470, 1.866310", \
+            "0.030229, 0.043161, 0.058062, 0.090691, 0.158810, 0.254690, 0.413873, 0.680714, 1.125480, 1.866440", \
+            "0.030209, 0.043230, 0.058110, 0.090711, 0.158829, 0.254779, 0.413943, 0.680803, 1.125560, 1.866360", \
+            "0.030452, 0.043385, 0.058243, 0.090750, 0.158844, 0.254742, 0.413912, 0.680646, 1.125140, 1.866440", \
+            "0.030861, 0.043738, 0.058425, 0.090874, 0.158872, 0.254794, 0.413781, 0.680795, 1.125490, 1.866350" \
           );
         }
         cell_fall (delay_9x10) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.251182, 0.261991, 0.272634, 0.293557, 0.334878, 0.392126, 0.486662, 0.644800, 0.907402, 1.342200", \
-            "0.286415, 0.297200, 0.307854, 0.328793, 0.370146, 0.427372, 0.521944, 0.680168, 0.943265, 1.379280", \
-            "0.320018, 0.330857, 0.341494, 0.362430, 0.403808, 0.461085, 0.555648, 0.713900, 0.977278, 1.414230", \
-            "0.373792, 0.384604, 0.395213, 0.416199, 0.457540, 0.514782, 0.609380, 0.767807, 1.031430, 1.469630", \
-            "0.450337, 0.461147, 0.471796, 0.492734, 0.534054, 0.591335, 0.685917, 0.844352, 1.108070, 1.547380", \
-            "0.507259, 0.518056, 0.528700, 0.549640, 0.591005, 0.648298, 0.742854, 0.901261, 1.165020, 1.604590", \
-            "0.553489, 0.564284, 0.574923, 0.595867, 0.637245, 0.694470, 0.789082, 0.947459, 1.211260, 1.650920", \
-            "0.627538, 0.638312, 0.648962, 0.669900, 0.711236, 0.768529, 0.863179, 1.021520, 1.285260, 1.724950", \
-            "0.687054, 0.697820, 0.708430, 0.729362, 0.770717, 0.828017, 0.922584, 1.081020, 1.344740, 1.784420" \
+            "0.251182, 0.261989, 0.272636, 0.293555, 0.334879, 0.392126, 0.486663, 0.644800, 0.907402, 1.342200", \
+            "0.286394, 0.297220, 0.307849, 0.328791, 0.370139, 0.427373, 0.521936, 0.680167, 0.943255, 1.379280", \
+            "0.320046, 0.330841, 0.341494, 0.362410, 0.403783, 0.461071, 0.555651, 0.713881, 0.977273, 1.414220", \
+            "0.373786, 0.384603, 0.395229, 0.416161, 0.457540, 0.514783, 0.609388, 0.767797, 1.031430, 1.469630", \
+            "0.450338, 0.461147, 0.471793, 0.492698, 0.534053, 0.591347, 0.685922, 0.844386, 1.108070, 1.547380", \
+            "0.507258, 0.518067, 0.528700, 0.549640, 0.591005, 0.648297, 0.742854, 0.901259, 1.165020, 1.604560", \
+            "0.553489, 0.564286, 0.574908, 0.595867, 0.637245, 0.694544, 0.789128, 0.947538, 1.211260, 1.650910", \
+            "0.627538, 0.638313, 0.648961, 0.669900, 0.711237, 0.768529, 0.863179, 1.021520, 1.285260, 1.724950", \
+            "0.687054, 0.697820, 0.708431, 0.729362, 0.770717, 0.828017, 0.922584, 1.080990, 1.344740, 1.784430" \
           );
         }
         fall_transition (delay_9x10) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.024505, 0.036539, 0.048912, 0.074933, 0.128797, 0.204975, 0.331631, 0.544147, 0.898556, 1.489300", \
-            "0.024657, 0.036585, 0.048943, 0.075028, 0.128888, 0.205174, 0.331897, 0.544254, 0.898651, 1.489350", \
-            "0.024664, 0.036533, 0.048930, 0.075032, 0.128953, 0.205114, 0.331994, 0.544595, 0.898816, 1.489460", \
-            "0.024616, 0.036529, 0.048948, 0.075003, 0.128909, 0.205175, 0.331965, 0.544743, 0.899153, 1.489950", \
-            "0.024677, 0.036535, 0.048983, 0.074983, 0.128929, 0.205163, 0.331940, 0.544743, 0.899198, 1.489900", \
-            "0.024686, 0.036533, 0.048945, 0.075028, 0.128902, 0.205125, 0.331960, 0.544564, 0.899376, 1.489820", \
-            "0.024678, 0.036532, 0.048989, 0.074974, 0.128916, 0.205169, 0.331979, 0.544685, 0.899168, 1.489970", \
-            "0.024676, 0.036568, 0.048921, 0.074979, 0.128896, 0.205135, 0.331959, 0.544749, 0.899219, 1.489770", \
-            "0.024659, 0.036513, 0.048947, 0.074996, 0.128918, 0.205139, 0.331980, 0.544750, 0.899204, 1.489920" \
+            "0.024505, 0.036504, 0.048921, 0.074929, 0.128796, 0.204975, 0.331630, 0.544146, 0.898555, 1.489300", \
+            "0.024666, 0.036549, 0.048953, 0.075019, 0.128910, 0.205172, 0.331889, 0.544262, 0.898648, 1.489360", \
+            "0.024674, 0.036582, 0.048939, 0.075015, 0.128928, 0.205119, 0.331994, 0.544660, 0.898874, 1.489440", \
+            "0.024611, 0.036529, 0.048950, 0.075007, 0.128909, 0.205175, 0.331963, 0.544740, 0.899304, 1.489950", \
+            "0.024678, 0.036536, 0.048933, 0.074996, 0.128931, 0.205121, 0.331953, 0.544735, 0.899198, 1.489900", \
+            "0.024685, 0.036570, 0.048944, 0.075028, 0.128902, 0.205125, 0.331960, 0.544587, 0.899374, 1.489780", \
+            "0.024678, 0.036566, 0.048956, 0.074973, 0.128916, 0.205118, 0.331967, 0.544647, 0.899165, 1.489970", \
+            "0.024676, 0.036569, 0.048920, 0.074979, 0.128896, 0.205135, 0.331959, 0.544749, 0.899219, 1.489770", \
+            "0.024659, 0.036513, 0.048954, 0.074998, 0.128918, 0.205139, 0.331980, 0.544747, 0.899204, 1.489910" \
           );
         }
       }
@@ -440,30 +618,30 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.019914, 0.020099, 0.020241, 0.020422, 0.020570, 0.020572, 0.020357, 0.019754, 0.018523, 0.016286", \
-            "0.019560, 0.019739, 0.019879, 0.020053, 0.020203, 0.020223, 0.020045, 0.019484, 0.018302, 0.016119", \
-            "0.019425, 0.019596, 0.019736, 0.019909, 0.020059, 0.020093, 0.019946, 0.019436, 0.018293, 0.016156", \
-            "0.019395, 0.019550, 0.019681, 0.019851, 0.020003, 0.020056, 0.019963, 0.019540, 0.018510, 0.016446", \
-            "0.019546, 0.019691, 0.019810, 0.019969, 0.020117, 0.020187, 0.020165, 0.019897, 0.019074, 0.017222", \
-            "0.019837, 0.019971, 0.020082, 0.020231, 0.020375, 0.020446, 0.020448, 0.020285, 0.019661, 0.018046", \
-            "0.020186, 0.020307, 0.020413, 0.020559, 0.020703, 0.020774, 0.020790, 0.020679, 0.020206, 0.018822", \
-            "0.020989, 0.021091, 0.021186, 0.021318, 0.021452, 0.021532, 0.021555, 0.021492, 0.021194, 0.020204", \
-            "0.021891, 0.021974, 0.022057, 0.022177, 0.022303, 0.022378, 0.022410, 0.022361, 0.022153, 0.021421" \
+            "0.020037, 0.020231, 0.020384, 0.020584, 0.020771, 0.020828, 0.020703, 0.020253, 0.019275, 0.017461", \
+            "0.019703, 0.019889, 0.020042, 0.020237, 0.020421, 0.020493, 0.020399, 0.019982, 0.019037, 0.017249", \
+            "0.019586, 0.019766, 0.019914, 0.020104, 0.020289, 0.020374, 0.020306, 0.019931, 0.019014, 0.017254", \
+            "0.019606, 0.019771, 0.019909, 0.020096, 0.020284, 0.020384, 0.020370, 0.020081, 0.019270, 0.017577", \
+            "0.019864, 0.020018, 0.020145, 0.020321, 0.020503, 0.020621, 0.020679, 0.020542, 0.019942, 0.018459", \
+            "0.020261, 0.020403, 0.020523, 0.020689, 0.020868, 0.020986, 0.021067, 0.021038, 0.020636, 0.019390", \
+            "0.020716, 0.020846, 0.020959, 0.021122, 0.021301, 0.021421, 0.021517, 0.021538, 0.021286, 0.020271", \
+            "0.021730, 0.021841, 0.021944, 0.022093, 0.022262, 0.022390, 0.022493, 0.022563, 0.022487, 0.021865", \
+            "0.022844, 0.022935, 0.023027, 0.023164, 0.023325, 0.023448, 0.023559, 0.023644, 0.023658, 0.023295" \
           );
         }
         fall_power (power_9x10) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.020408, 0.020610, 0.020741, 0.020887, 0.021009, 0.021023, 0.020846, 0.020327, 0.019247, 0.017225", \
-            "0.020086, 0.020297, 0.020426, 0.020573, 0.020698, 0.020730, 0.020589, 0.020103, 0.019076, 0.017169", \
-            "0.020027, 0.020236, 0.020370, 0.020517, 0.020644, 0.020676, 0.020568, 0.020123, 0.019131, 0.017305", \
-            "0.020117, 0.020324, 0.020453, 0.020607, 0.020725, 0.020772, 0.020698, 0.020336, 0.019418, 0.017660", \
-            "0.020424, 0.020630, 0.020766, 0.020909, 0.021022, 0.021071, 0.021050, 0.020820, 0.020066, 0.018418", \
-            "0.020799, 0.021007, 0.021137, 0.021281, 0.021396, 0.021444, 0.021434, 0.021285, 0.020705, 0.019219", \
-            "0.021209, 0.021413, 0.021542, 0.021686, 0.021803, 0.021847, 0.021845, 0.021741, 0.021292, 0.020001", \
-            "0.022083, 0.022284, 0.022411, 0.022555, 0.022664, 0.022708, 0.022709, 0.022641, 0.022353, 0.021411", \
-            "0.022997, 0.023194, 0.023320, 0.023458, 0.023566, 0.023614, 0.023613, 0.023553, 0.023341, 0.022636" \
+            "0.020536, 0.020749, 0.020886, 0.021055, 0.021218, 0.021282, 0.021201, 0.020829, 0.020005, 0.018403", \
+            "0.020233, 0.020454, 0.020593, 0.020759, 0.020921, 0.021003, 0.020946, 0.020603, 0.019816, 0.018305", \
+            "0.020195, 0.020414, 0.020553, 0.020720, 0.020880, 0.020964, 0.020933, 0.020625, 0.019858, 0.018410", \
+            "0.020330, 0.020552, 0.020691, 0.020855, 0.021015, 0.021103, 0.021109, 0.020882, 0.020186, 0.018798", \
+            "0.020747, 0.020964, 0.021104, 0.021268, 0.021416, 0.021511, 0.021566, 0.021470, 0.020937, 0.019660", \
+            "0.021229, 0.021446, 0.021583, 0.021746, 0.021892, 0.021989, 0.022058, 0.022043, 0.021686, 0.020567", \
+            "0.021744, 0.021956, 0.022094, 0.022255, 0.022407, 0.022497, 0.022572, 0.022605, 0.022375, 0.021455", \
+            "0.022831, 0.023039, 0.023176, 0.023335, 0.023479, 0.023571, 0.023652, 0.023717, 0.023653, 0.023078", \
+            "0.023953, 0.024160, 0.024293, 0.024452, 0.024593, 0.024687, 0.024769, 0.024837, 0.024851, 0.024516" \
           );
         }
       }
@@ -474,6 +652,7 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
       related_ground_pin : "VSS";
       function : "IQN";
       max_capacitance : 0.3;
+      min_capacitance : 0.001;
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
@@ -482,60 +661,60 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.193740, 0.216794, 0.235764, 0.268029, 0.322301, 0.391550, 0.503579, 0.690299, 1.001060, 1.518600", \
-            "0.229007, 0.251971, 0.270928, 0.303181, 0.357505, 0.426770, 0.538807, 0.725511, 1.036260, 1.553840", \
-            "0.262617, 0.285623, 0.304576, 0.336817, 0.391140, 0.460439, 0.572540, 0.759198, 1.069950, 1.587540", \
-            "0.316372, 0.339383, 0.358297, 0.390574, 0.444842, 0.514103, 0.626266, 0.813123, 1.123770, 1.641390", \
-            "0.392904, 0.415922, 0.434877, 0.467113, 0.521393, 0.590625, 0.702734, 0.889647, 1.200330, 1.717920", \
-            "0.449821, 0.472820, 0.491780, 0.524022, 0.578319, 0.647619, 0.759749, 0.946535, 1.257200, 1.774910", \
-            "0.496071, 0.519041, 0.537994, 0.570235, 0.624545, 0.693802, 0.805985, 0.992712, 1.303490, 1.821170", \
-            "0.570202, 0.593077, 0.611996, 0.644214, 0.698518, 0.767820, 0.879871, 1.066810, 1.377520, 1.895200", \
-            "0.629810, 0.652584, 0.671443, 0.703597, 0.757852, 0.827165, 0.939320, 1.126180, 1.436870, 1.954500" \
+            "0.193740, 0.216792, 0.235764, 0.268030, 0.322301, 0.391550, 0.503581, 0.690300, 1.001060, 1.518600", \
+            "0.228987, 0.251990, 0.270925, 0.303179, 0.357493, 0.426764, 0.538797, 0.725511, 1.036250, 1.553840", \
+            "0.262629, 0.285617, 0.304576, 0.336807, 0.391135, 0.460423, 0.572541, 0.759218, 1.069930, 1.587530", \
+            "0.316365, 0.339383, 0.358313, 0.390544, 0.444842, 0.514103, 0.626271, 0.813108, 1.123820, 1.641390", \
+            "0.392905, 0.415922, 0.434872, 0.467082, 0.521392, 0.590652, 0.702764, 0.889661, 1.200330, 1.717920", \
+            "0.449821, 0.472818, 0.491780, 0.524022, 0.578319, 0.647618, 0.759749, 0.946536, 1.257200, 1.774930", \
+            "0.496071, 0.519032, 0.537983, 0.570235, 0.624545, 0.693851, 0.805937, 0.992851, 1.303490, 1.821180", \
+            "0.570202, 0.593078, 0.611995, 0.644214, 0.698518, 0.767820, 0.879871, 1.066810, 1.377520, 1.895200", \
+            "0.629810, 0.652584, 0.671443, 0.703598, 0.757852, 0.827165, 0.939320, 1.126150, 1.436870, 1.954510" \
           );
         }
         rise_transition (delay_9x10) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.039273, 0.059268, 0.076971, 0.109074, 0.171238, 0.261567, 0.417180, 0.682740, 1.127250, 1.868410", \
-            "0.039699, 0.059338, 0.077049, 0.109181, 0.171399, 0.261731, 0.417343, 0.682861, 1.127320, 1.868460", \
-            "0.039647, 0.059301, 0.076999, 0.109169, 0.171375, 0.261793, 0.417460, 0.683169, 1.127500, 1.868590", \
-            "0.039614, 0.059280, 0.076981, 0.109123, 0.171397, 0.261755, 0.417525, 0.683336, 1.127970, 1.868750", \
-            "0.039658, 0.059313, 0.077025, 0.109164, 0.171395, 0.261745, 0.417512, 0.683336, 1.128010, 1.868840", \
-            "0.039617, 0.059331, 0.077058, 0.109242, 0.171467, 0.261772, 0.417443, 0.683297, 1.127640, 1.868900", \
-            "0.039628, 0.059331, 0.077044, 0.109209, 0.171487, 0.261851, 0.417522, 0.683085, 1.128000, 1.868760", \
+            "0.039273, 0.059241, 0.076956, 0.109073, 0.171236, 0.261566, 0.417181, 0.682740, 1.127250, 1.868410", \
+            "0.039670, 0.059253, 0.077057, 0.109176, 0.171398, 0.261741, 0.417324, 0.682860, 1.127320, 1.868460", \
+            "0.039501, 0.059317, 0.076998, 0.109145, 0.171369, 0.261793, 0.417460, 0.683114, 1.127470, 1.868580", \
+            "0.039605, 0.059279, 0.076981, 0.109129, 0.171397, 0.261754, 0.417525, 0.683387, 1.128030, 1.868750", \
+            "0.039648, 0.059313, 0.077047, 0.109200, 0.171393, 0.261804, 0.417511, 0.683363, 1.128010, 1.868840", \
+            "0.039621, 0.059362, 0.077058, 0.109242, 0.171467, 0.261772, 0.417443, 0.683308, 1.127640, 1.868930", \
+            "0.039628, 0.059356, 0.077054, 0.109209, 0.171488, 0.261880, 0.417503, 0.683113, 1.128000, 1.868800", \
             "0.039471, 0.059272, 0.076994, 0.109166, 0.171494, 0.261905, 0.417505, 0.683272, 1.127760, 1.868920", \
-            "0.039346, 0.059136, 0.076849, 0.109087, 0.171431, 0.261888, 0.417567, 0.683302, 1.127960, 1.868760" \
+            "0.039346, 0.059136, 0.076852, 0.109088, 0.171431, 0.261888, 0.417567, 0.683255, 1.127960, 1.868750" \
           );
         }
         cell_fall (delay_9x10) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.212416, 0.240644, 0.263202, 0.299383, 0.354436, 0.418509, 0.516351, 0.675778, 0.940015, 1.379980", \
-            "0.247454, 0.275628, 0.298178, 0.334353, 0.389444, 0.453593, 0.551432, 0.710826, 0.975044, 1.415010", \
-            "0.280763, 0.308947, 0.331497, 0.367671, 0.422800, 0.486970, 0.584881, 0.744297, 1.008470, 1.448400", \
-            "0.335323, 0.363400, 0.385896, 0.422065, 0.477210, 0.541401, 0.639338, 0.798820, 1.063090, 1.502980", \
-            "0.415261, 0.443273, 0.465747, 0.501929, 0.557128, 0.621415, 0.719406, 0.878997, 1.143210, 1.583100", \
-            "0.476952, 0.505004, 0.527429, 0.563610, 0.618844, 0.683141, 0.781170, 0.940722, 1.205010, 1.644980", \
-            "0.528650, 0.556749, 0.579202, 0.615411, 0.670684, 0.735000, 0.833026, 0.992713, 1.256950, 1.696910", \
-            "0.614097, 0.642694, 0.665345, 0.701716, 0.757102, 0.821479, 0.919548, 1.079270, 1.343550, 1.783510", \
-            "0.684510, 0.713849, 0.736852, 0.773530, 0.829116, 0.893588, 0.991760, 1.151490, 1.415770, 1.855750" \
+            "0.212354, 0.240579, 0.263136, 0.299312, 0.354365, 0.418437, 0.516279, 0.675705, 0.939942, 1.379910", \
+            "0.247411, 0.275541, 0.298101, 0.334276, 0.389368, 0.453514, 0.551350, 0.710735, 0.974944, 1.414900", \
+            "0.280709, 0.308893, 0.331427, 0.367612, 0.422724, 0.486898, 0.584789, 0.744229, 1.008410, 1.448330", \
+            "0.335276, 0.363358, 0.385839, 0.422004, 0.477158, 0.541351, 0.639286, 0.798768, 1.063040, 1.502920", \
+            "0.415245, 0.443255, 0.465728, 0.501909, 0.557106, 0.621393, 0.719383, 0.878974, 1.143180, 1.583070", \
+            "0.476953, 0.505003, 0.527428, 0.563607, 0.618841, 0.683138, 0.781166, 0.940717, 1.205010, 1.644970", \
+            "0.528662, 0.556759, 0.579213, 0.615421, 0.670693, 0.735009, 0.833067, 0.992722, 1.256960, 1.696920", \
+            "0.614122, 0.642719, 0.665369, 0.701740, 0.757126, 0.821503, 0.919572, 1.079290, 1.343570, 1.783530", \
+            "0.684542, 0.713880, 0.736884, 0.773562, 0.829148, 0.893619, 0.991791, 1.151520, 1.415800, 1.855780" \
           );
         }
         fall_transition (delay_9x10) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.049791, 0.070943, 0.087849, 0.114946, 0.161726, 0.228287, 0.345879, 0.552483, 0.904415, 1.494630", \
-            "0.050405, 0.071063, 0.087938, 0.115084, 0.161953, 0.228577, 0.346178, 0.552598, 0.904467, 1.494670", \
-            "0.050387, 0.071188, 0.087992, 0.115122, 0.161977, 0.228553, 0.346299, 0.552797, 0.904610, 1.494820", \
-            "0.050279, 0.071157, 0.088061, 0.115217, 0.162037, 0.228568, 0.346304, 0.553057, 0.905188, 1.495240", \
-            "0.050819, 0.071560, 0.088404, 0.115503, 0.162191, 0.228723, 0.346412, 0.553000, 0.904968, 1.495200", \
-            "0.051314, 0.071900, 0.088674, 0.115734, 0.162379, 0.228738, 0.346319, 0.552961, 0.905067, 1.495230", \
-            "0.051999, 0.072454, 0.089139, 0.116066, 0.162560, 0.228871, 0.346382, 0.552949, 0.905215, 1.495270", \
-            "0.054370, 0.074429, 0.090700, 0.117093, 0.163104, 0.229181, 0.346532, 0.553122, 0.904925, 1.495130", \
-            "0.057741, 0.077024, 0.092839, 0.118641, 0.163961, 0.229636, 0.346803, 0.553157, 0.905222, 1.495190" \
+            "0.049763, 0.070936, 0.087830, 0.114938, 0.161725, 0.228287, 0.345879, 0.552482, 0.904414, 1.494630", \
+            "0.050294, 0.071084, 0.087929, 0.115076, 0.161941, 0.228528, 0.346201, 0.552580, 0.904451, 1.494670", \
+            "0.050362, 0.071169, 0.088013, 0.115127, 0.161967, 0.228579, 0.346243, 0.552803, 0.904625, 1.494820", \
+            "0.050272, 0.071187, 0.088047, 0.115210, 0.162033, 0.228566, 0.346303, 0.553057, 0.905189, 1.495240", \
+            "0.050819, 0.071553, 0.088396, 0.115498, 0.162188, 0.228721, 0.346410, 0.552901, 0.904974, 1.495200", \
+            "0.051309, 0.071897, 0.088670, 0.115731, 0.162377, 0.228737, 0.346319, 0.552964, 0.905068, 1.495230", \
+            "0.052000, 0.072452, 0.089137, 0.116065, 0.162559, 0.228870, 0.346437, 0.552946, 0.905213, 1.495270", \
+            "0.054367, 0.074428, 0.090698, 0.117090, 0.163104, 0.229181, 0.346533, 0.553121, 0.904941, 1.495120", \
+            "0.057739, 0.077023, 0.092838, 0.118641, 0.163961, 0.229636, 0.346803, 0.553156, 0.905222, 1.495200" \
           );
         }
       }
@@ -576,30 +755,30 @@ library (sg13g2_dfrbp_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.020408, 0.020610, 0.020741, 0.020887, 0.021009, 0.021023, 0.020846, 0.020327, 0.019247, 0.017225", \
-            "0.020086, 0.020297, 0.020426, 0.020573, 0.020698, 0.020730, 0.020589, 0.020103, 0.019076, 0.017169", \
-            "0.020027, 0.020236, 0.020370, 0.020517, 0.020644, 0.020676, 0.020568, 0.020123, 0.019131, 0.017305", \
-            "0.020117, 0.020324, 0.020453, 0.020607, 0.020725, 0.020772, 0.020698, 0.020336, 0.019418, 0.017660", \
-            "0.020424, 0.020630, 0.020766, 0.020909, 0.021022, 0.021071, 0.021050, 0.020820, 0.020066, 0.018418", \
-            "0.020799, 0.021007, 0.021137, 0.021281, 0.021396, 0.021444, 0.021434, 0.021285, 0.020705, 0.019219", \
-            "0.021209, 0.021413, 0.021542, 0.021686, 0.021803, 0.021847, 0.021845, 0.021741, 0.021292, 0.020001", \
-            "0.022083, 0.022284, 0.022411, 0.022555, 0.022664, 0.022708, 0.022709, 0.022641, 0.022353, 0.021411", \
-            "0.022997, 0.023194, 0.023320, 0.023458, 0.023566, 0.023614, 0.023613, 0.023553, 0.023341, 0.022636" \
+            "0.020536, 0.020749, 0.020886, 0.021055, 0.021218, 0.021282, 0.021201, 0.020829, 0.020005, 0.018403", \
+            "0.020233, 0.020454, 0.020593, 0.020759, 0.020921, 0.021003, 0.020946, 0.020603, 0.019816, 0.018305", \
+            "0.020195, 0.020414, 0.020553, 0.020720, 0.020880, 0.020964, 0.020933, 0.020625, 0.019858, 0.018410", \
+            "0.020330, 0.020552, 0.020691, 0.020855, 0.021015, 0.021103, 0.021109, 0.020882, 0.020186, 0.018798", \
+            "0.020747, 0.020964, 0.021104, 0.021268, 0.021416, 0.021511, 0.021566, 0.021470, 0.020937, 0.019660", \
+            "0.021229, 0.021446, 0.021583, 0.021746, 0.021892, 0.021989, 0.022058, 0.022043, 0.021686, 0.020567", \
+            "0.021744, 0.021956, 0.022094, 0.022255, 0.022407, 0.022497, 0.022572, 0.022605, 0.022375, 0.021455", \
+            "0.022831, 0.023039, 0.023176, 0.023335, 0.023479, 0.023571, 0.023652, 0.023717, 0.023653, 0.023078", \
+            "0.023953, 0.024160, 0.024293, 0.024452, 0.024593, 0.024687, 0.024769, 0.024837, 0.024851, 0.024516" \
           );
         }
         fall_power (power_9x10) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.003800, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.019914, 0.020099, 0.020241, 0.020422, 0.020570, 0.020572, 0.020357, 0.019754, 0.018523, 0.016286", \
-            "0.019560, 0.019739, 0.019879, 0.020053, 0.020203, 0.020223, 0.020045, 0.019484, 0.018302, 0.016119", \
-            "0.019425, 0.019596, 0.019736, 0.019909, 0.020059, 0.020093, 0.019946, 0.019436, 0.018293, 0.016156", \
-            "0.019395, 0.019550, 0.019681, 0.019851, 0.020003, 0.020056, 0.019963, 0.019540, 0.018510, 0.016446", \
-            "0.019546, 0.019691, 0.019810, 0.019969, 0.020117, 0.020187, 0.020165, 0.019897, 0.019074, 0.017222", \
-            "0.019837, 0.019971, 0.020082, 0.020231, 0.020375, 0.020446, 0.020448, 0.020285, 0.019661, 0.018046", \
-            "0.020186, 0.020307, 0.020413, 0.020559, 0.020703, 0.020774, 0.020790, 0.020679, 0.020206, 0.018822", \
-            "0.020989, 0.021091, 0.021186, 0.021318, 0.021452, 0.021532, 0.021555, 0.021492, 0.021194, 0.020204", \
-            "0.021891, 0.021974, 0.022057, 0.022177, 0.022303, 0.022378, 0.022410, 0.022361, 0.022153, 0.021421" \
+            "0.020037, 0.020231, 0.020384, 0.020584, 0.020771, 0.020828, 0.020703, 0.020253, 0.019275, 0.017461", \
+            "0.019703, 0.019889, 0.020042, 0.020237, 0.020421, 0.020493, 0.020399, 0.019982, 0.019037, 0.017249", \
+            "0.019586, 0.019766, 0.019914, 0.020104, 0.020289, 0.020374, 0.020306, 0.019931, 0.019014, 0.017254", \
+            "0.019606, 0.019771, 0.019909, 0.020096, 0.020284, 0.020384, 0.020370, 0.020081, 0.019270, 0.017577", \
+            "0.019864, 0.020018, 0.020145, 0.020321, 0.020503, 0.020621, 0.020679, 0.020542, 0.019942, 0.018459", \
+            "0.020261, 0.020403, 0.020523, 0.020689, 0.020868, 0.020986, 0.021067, 0.021038, 0.020636, 0.019390", \
+            "0.020716, 0.020846, 0.020959, 0.021122, 0.021301, 0.021421, 0.021517, 0.021538, 0.021286, 0.020271", \
+            "0.021730, 0.021841, 0.021944, 0.022093, 0.022262, 0.022390, 0.022493, 0.022563, 0.022487, 0.021865", \
+            "0.022844, 0.022935, 0.023027, 0.023164, 0.023325, 0.023448, 0.023559, 0.023644, 0.023658, 0.023295" \
           );
         }
       }

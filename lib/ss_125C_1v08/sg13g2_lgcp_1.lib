@@ -77,7 +77,7 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
       direction : internal;
       internal_node : "int_GATE";
     }
-    cell_leakage_power : 1717.6749;
+    cell_leakage_power : 1750.3976;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
       value : 1598.2272;
@@ -88,11 +88,11 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 1616.3567;
+      value : 1640.9807;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 1808.1910;
+      value : 1914.4579;
     }
     pin (CLK) {
       direction : input;
@@ -117,7 +117,7 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
         }
       }
       internal_power () {
-        when : "!GATE";
+        when : "(!GATE * !int_GATE)";
         rise_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
           values ("0.002604, 0.002253, 0.002280, 0.002323, 0.002615, 0.003390, 0.005176");
@@ -125,6 +125,34 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
         fall_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
           values ("0.009438, 0.009221, 0.009152, 0.009203, 0.009460, 0.010195, 0.011926");
+        }
+      }
+      internal_power () {
+        when : "(!GATE * int_GATE)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+      internal_power () {
+        when : "(GATE * !int_GATE)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.016058, 0.015710, 0.015642, 0.015624, 0.015896, 0.016649, 0.018542");
+        }
+      }
+      internal_power () {
+        when : "(GATE * int_GATE)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (scalar) {
+          values ("0");
         }
       }
     }
@@ -216,6 +244,28 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
           values ("0.010659, 0.010558, 0.010533, 0.010490, 0.010544, 0.010912, 0.012119");
         }
       }
+      internal_power () {
+        when : "(CLK * !GCLK)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("-0.001466, -0.001491, -0.001524, -0.001519, -0.001522, -0.001531, -0.001547");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.001480, 0.001518, 0.001509, 0.001508, 0.001510, 0.001512, 0.001508");
+        }
+      }
+      internal_power () {
+        when : "(CLK * GCLK)";
+        rise_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("-0.001400, -0.001476, -0.001514, -0.001513, -0.001519, -0.001526, -0.001543");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
+          values ("0.001460, 0.001484, 0.001508, 0.001507, 0.001510, 0.001511, 0.001509");
+        }
+      }
     }
     pin (GCLK) {
       direction : output;
@@ -224,6 +274,7 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
       clock_gate_out_pin : true;
       state_function : "CLK * int_GATE";
       max_capacitance : 0.3;
+      min_capacitance : 0.001;
       timing () {
         related_pin : "CLK";
         timing_sense : positive_unate;

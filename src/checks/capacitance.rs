@@ -342,7 +342,7 @@ pub struct Options<'a> {
 pub fn run(kit: &Kit, corner_file: &Path, options: Options, build: &Path, jobs: Option<usize>) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
     let mut text = String::new();
-    let _ = writeln!(text, "{}, corner {} ({} V, {} C)", super::paths::command_line(), corner.name, corner.vdd, corner.temperature);
+    let _ = writeln!(text, "{}, corner {} ({} V, {} C)", crate::report::command_line(), corner.name, corner.vdd, corner.temperature);
     if let Some(caveat) = corner.caveat() {
         let _ = writeln!(text, "{caveat}");
     }

@@ -437,7 +437,7 @@ const RUNS: [&str; 3] = ["relaxed", "plus", "minus"];
 
 /// The deck of one table: the relaxed run where the rule needs one, then the
 /// limit plus and minus 1 ps.
-pub fn deck(kit: &Kit, corner: &Corner, cell: &str, ports: &[String], definition: &Definition, point: (f64, f64), limit: f64) -> Result<Job> {
+pub fn deck(kit: &Kit, corner: &Corner, cell: &str, ports: &[String], definition: &Definition, point: (f64, f64), limit: f64, step: f64) -> Result<Job> {
     let pins = cell_pins(cell)?;
     for port in ports {
         if port != "vdd" && port != "vss" && !pins.inputs.contains(&port.as_str()) && !pins.outputs.contains(&port.as_str()) {
@@ -477,7 +477,7 @@ pub fn deck(kit: &Kit, corner: &Corner, cell: &str, ports: &[String], definition
         if let Some((pin, _)) = waves.iter().find(|(pin, _)| !pins.inputs.contains(pin)) {
             bail!("the {run} run drives {pin}, which is no input");
         }
-        let _ = writeln!(runs, "tran {step} {} 0 {step}", num(pins.tstop), step = num(TIME_STEP));
+        let _ = writeln!(runs, "tran {step} {} 0 {step}", num(pins.tstop), step = num(step));
         if let Rule::PushOut { from, from_edge, output_edge, after, .. } = definition.rule {
             let _ = writeln!(runs, "let delay = -1");
             let _ = writeln!(
@@ -562,7 +562,7 @@ pub type Select<'a> = &'a dyn Fn(&TableName) -> bool;
 
 /// Checks the selected constraint tables of one cell: every table that the
 /// Liberty holds and every table that the cell's definitions expect.
-pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: &Group, select: Select) -> Result<Vec<Row>> {
+pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: &Group, select: Select, step: f64) -> Result<Vec<Row>> {
     let group = library
         .children("cell")
         .find(|c| c.args.first().map(String::as_str) == Some(cell))
@@ -614,7 +614,7 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: 
         };
         row.point = Some(point);
         row.limit = Some(limit);
-        match deck(kit, corner, cell, &ports, definition, point, limit) {
+        match deck(kit, corner, cell, &ports, definition, point, limit, step) {
             Ok(job) => {
                 jobs.push(job);
                 rows.push((row, Some((jobs.len() - 1, definition.rule))));
@@ -643,7 +643,7 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: 
     Ok(out)
 }
 
-pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
+pub fn report(rows: &[Row], command: &str, corner: &Corner, step: f64) -> (String, bool) {
     let mut text = String::new();
     let _ = writeln!(text, "# made by: {command}");
     let _ = writeln!(
@@ -657,7 +657,7 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
         OFF * 100.0,
         FULL * 100.0,
         LOAD * 1e15,
-        TIME_STEP * 1e12
+        step * 1e12
     );
     if let Some(caveat) = corner.caveat() {
         let _ = writeln!(text, "# {caveat}");
@@ -699,7 +699,7 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
     (text, pass)
 }
 
-pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
+pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>, step: f64) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
     let cells = read_cell_list(cell_list, &crate::cells::KNOWN, &kit.subcircuits()?)?;
     let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
@@ -709,10 +709,9 @@ pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_p
         let path = lib.join(&corner.name).join(format!("{cell}.lib"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("{} is missing", path.display()))?;
         let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
-        rows.extend(check_cell(kit, &corner, &pool, cell, &library, &|_| true).with_context(|| format!("constraint check of {cell}"))?);
+        rows.extend(check_cell(kit, &corner, &pool, cell, &library, &|_| true, step).with_context(|| format!("constraint check of {cell}"))?);
     }
-    let command = format!("nejit check constraints --corner {} --cells {} --lib {}", corner_file.display(), cell_list.display(), lib.display());
-    let (text, pass) = report(&rows, &command, &corner);
+    let (text, pass) = report(&rows, &crate::report::command_line(), &corner, step);
     print!("{text}");
     let stats = pool.stats();
     println!("ngspice: {} ran, {} cached, {} failed, {:.1} CPU s", stats.ran, stats.cached, stats.failed, stats.cpu_seconds);
@@ -843,12 +842,12 @@ mod tests {
     fn one_failing_row_or_none_at_all_fails_the_report() {
         let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
         for rows in [vec![row(Some(true), Some(false), None), row(Some(true), Some(true), None)], vec![row(Some(true), Some(true), None), row(Some(true), Some(false), None)]] {
-            let (text, pass) = report(&rows, "test", &corner);
+            let (text, pass) = report(&rows, "test", &corner, TIME_STEP);
             assert!(!pass && text.contains("2 checked, 1 pass: FAIL"), "{text}");
         }
-        let (text, pass) = report(&[row(Some(true), Some(false), None)], "test", &corner);
+        let (text, pass) = report(&[row(Some(true), Some(false), None)], "test", &corner, TIME_STEP);
         assert!(pass && text.starts_with("# made by: test\n"), "{text}");
-        assert!(!report(&[], "test", &corner).1);
+        assert!(!report(&[], "test", &corner, TIME_STEP).1);
     }
 
     fn log(lines: &[(&str, f64)]) -> Log {

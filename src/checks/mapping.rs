@@ -50,12 +50,7 @@ pub struct Outcome {
 
 pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, report: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
-    let mut command = format!("nejit check mapping --corner {} --lib {}", corner_file.display(), lib.display());
-    if let Some(path) = report {
-        write!(command, " --report {}", path.display())?;
-    }
-
-    let mut text = format!("{command}: corner {}\n", corner.name);
+    let mut text = format!("{}: corner {}\n", crate::report::command_line(), corner.name);
     let result = check(kit, &corner, lib, build, jobs);
     match &result {
         Ok((libraries, outcome)) => {

@@ -47,6 +47,9 @@ pub enum Check {
         target: Target,
         #[arg(long, default_value = "cells/first.list")]
         cells: PathBuf,
+        /// largest time step in ps (default: the search decks' own)
+        #[arg(long, default_value_t = constraints::TIME_STEP * 1e12)]
+        max_step_ps: f64,
     },
     /// Yosys maps a small design onto the written files of a corner and proves it equal on the cells' Liberty behaviour
     Mapping {
@@ -85,7 +88,7 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
             let options = capacitance::Options { cells: &cells, lib: &t.lib, report: t.report.as_deref(), effective: effective.as_deref(), ohms };
             capacitance::run(kit, &t.corner, options, build, jobs)
         }
-        Check::Constraints { target: t, cells } => constraints::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs),
+        Check::Constraints { target: t, cells, max_step_ps } => constraints::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs, max_step_ps * 1e-12),
         Check::Power { target: t, cells } => power::run(kit, &t.corner, &t.lib, cells.as_deref(), t.report.as_deref(), build, jobs),
     }
 }

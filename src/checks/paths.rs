@@ -99,7 +99,7 @@ fn clock_fall_at(cycle: usize) -> f64 {
 pub fn run(kit: &Kit, corner: &Path, lib: &Path, report: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
     let corner = Corner::load(corner, kit)?;
     let mut text = String::new();
-    let _ = writeln!(text, "{}, corner {} ({} V, {} C)", command_line(), corner.name, corner.vdd, corner.temperature);
+    let _ = writeln!(text, "{}, corner {} ({} V, {} C)", crate::report::command_line(), corner.name, corner.vdd, corner.temperature);
     if let Some(caveat) = corner.caveat() {
         let _ = writeln!(text, "{caveat}");
     }
@@ -140,16 +140,6 @@ pub fn run(kit: &Kit, corner: &Path, lib: &Path, report: Option<&Path>, build: &
         println!("wrote {}", path.display());
     }
     result
-}
-
-pub(crate) fn command_line() -> String {
-    let mut words: Vec<String> = std::env::args().skip(1).collect();
-    words.insert(0, "nejit".to_string());
-    words
-        .iter()
-        .map(|word| if word.contains(char::is_whitespace) { format!("'{word}'") } else { word.clone() })
-        .collect::<Vec<_>>()
-        .join(" ")
 }
 
 fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<usize>) -> Result<(String, Vec<Row>, Stats)> {

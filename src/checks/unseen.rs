@@ -218,13 +218,7 @@ pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_p
         let bench = Bench::new(kit, &corner, &pool, Path::new("."), cell, cells::inputs(cell)?)?;
         rows.extend(check_cell(&bench, &library, per_table).with_context(|| format!("unseen points of {cell}"))?);
     }
-    let command = format!(
-        "nejit check unseen --corner {} --cells {} --lib {}",
-        corner_file.display(),
-        cell_list.display(),
-        lib.display()
-    );
-    let (text, pass) = report(&rows, &command, &corner);
+    let (text, pass) = report(&rows, &crate::report::command_line(), &corner);
     print!("{text}");
     if let Some(path) = report_path {
         if let Some(parent) = path.parent() {

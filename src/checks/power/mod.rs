@@ -886,11 +886,7 @@ pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: Option<&Path>, repo
         let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
         rows.extend(check_cell(kit, &corner, &pool, Path::new("."), &library).with_context(|| format!("power of {name}"))?);
     }
-    let mut command = format!("nejit check power --corner {} --lib {}", corner_file.display(), lib.display());
-    if let Some(list) = cells {
-        command += &format!(" --cells {}", list.display());
-    }
-    let (text, pass) = report(&rows, &command, &corner);
+    let (text, pass) = report(&rows, &crate::report::command_line(), &corner);
     print!("{text}");
     if let Some(path) = report_path {
         if let Some(parent) = path.parent() {
