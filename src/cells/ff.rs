@@ -88,11 +88,38 @@ fn energies(values: &mut Values, vdd: f64, load: f64, windows: &[(&str, f64)], q
     }
 }
 
+/// Edge times of the clear arc: CLK rises at `capture` and loads Q high,
+/// the side state is set by `last`, and RESET_B falls at `at`.
+struct ClearTimes {
+    capture: f64,
+    set: f64,
+    quiet: (f64, f64),
+    at: f64,
+    tstop: f64,
+}
+
+impl ClearTimes {
+    fn new(slew: f64, load: f64) -> ClearTimes {
+        let ramp = ramp_time(slew);
+        let capture = 0.4e-9;
+        let set = capture + settle(load) + 0.1e-9;
+        let last = set + 0.2e-9;
+        // Q still creeps up into a large load long after the capture (0.6 uA at
+        // 0.3 pF 1.3 ns after the last edge, 200 times the leakage), so the
+        // quiet window starts 2.1 ns plus 40 ns/pF after the last edge
+        let quiet = (last + 2.1e-9 + 40e3 * load, last + 2.4e-9 + 40e3 * load);
+        let at = quiet.1 + ramp / 2.0;
+        // twice the settling time, so the output's tail is counted: with one
+        // the energy at 0.3 pF came out 22 % low
+        let tstop = at + ramp / 2.0 + 2.0 * settle(load);
+        ClearTimes { capture, set, quiet, at, tstop }
+    }
+}
+
 fn clear_arc(bench: &Bench, slew: f64, load: f64, clk: bool, d: bool, probe: bool) -> Point {
     let vdd = bench.corner.vdd;
     let ramp = ramp_time(slew);
-    let capture = 0.4e-9;
-    let set = capture + settle(load) + 0.1e-9;
+    let ClearTimes { capture, set, quiet, at, tstop } = ClearTimes::new(slew, load);
     let mut clock = Wave::new(0.0).edge(capture, SETUP_SLEW, vdd);
     if !clk {
         clock = clock.edge(set, SETUP_SLEW, 0.0);
@@ -101,8 +128,6 @@ fn clear_arc(bench: &Bench, slew: f64, load: f64, clk: bool, d: bool, probe: boo
     if !d {
         data = data.edge(set + 0.2e-9, SETUP_SLEW, 0.0);
     }
-    let at = set + 0.5e-9 + ramp / 2.0;
-    let tstop = at + ramp / 2.0 + settle(load);
     let waves = vec![
         ("clk".to_string(), clock),
         ("d".to_string(), data),
@@ -116,6 +141,8 @@ fn clear_arc(bench: &Bench, slew: f64, load: f64, clk: bool, d: bool, probe: boo
             Measure::Slew { name: "q_clear_slew".into(), pin: "q".into(), rise: false, after: at - ramp },
             Measure::Delay { name: "qn_preset".into(), from: "reset_b".into(), from_rise: false, to: "q_n".into(), to_rise: true, after: at - ramp },
             Measure::Slew { name: "qn_preset_slew".into(), pin: "q_n".into(), rise: true, after: at - ramp },
+            Measure::Charge { name: "quiet".into(), from: quiet.0, to: quiet.1 },
+            Measure::Charge { name: "clear".into(), from: at - ramp / 2.0, to: tstop },
         ]
     };
     Point { waves, loads: loads(load), tstop, tmax: step_for(slew), measures }
@@ -141,6 +168,36 @@ pub fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>>
         energies(value, vdd, *load, &[("first", fall - first), ("second", tstop - second + ramp / 2.0)], QUIET);
     }
     Ok(values)
+}
+
+/// Side state whose clear energy is written. Every clear event is counted
+/// with one table, so the energy comes from a single state rather than a
+/// mix over the grid.
+const CLEAR_POWER_STATE: (bool, bool) = (false, false);
+
+/// Clear delays and slews of the slowest side state at each point, and the
+/// energy of `CLEAR_POWER_STATE`.
+fn clear_values(bench: &Bench, points: &[(f64, f64)], states: &[(bool, bool)]) -> Result<Vec<Values>> {
+    let vdd = bench.corner.vdd;
+    let mut per_state = Vec::new();
+    let mut power = None;
+    for (clk, d) in states {
+        let mut values = both(bench, points, |s, l| clear_arc(bench, s, l, *clk, *d, false), "clear")?;
+        if (*clk, *d) == CLEAR_POWER_STATE {
+            for (value, (slew, load)) in values.iter_mut().zip(points) {
+                let times = ClearTimes::new(*slew, *load);
+                energies(value, vdd, *load, &[("clear", times.tstop - times.at + ramp_time(*slew) / 2.0)], times.quiet);
+            }
+            power = Some(values.iter().map(|v| v["clear_energy"]).collect::<Vec<f64>>());
+        }
+        per_state.push(values);
+    }
+    let power = power.ok_or_else(|| anyhow::anyhow!("clear arc of {}: {} does not switch Q", bench.cell, state_name(CLEAR_POWER_STATE.0, CLEAR_POWER_STATE.1)))?;
+    let mut merged = slowest(&per_state, &["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"])?;
+    for (value, energy) in merged.iter_mut().zip(power) {
+        value.insert("clear_energy".into(), energy);
+    }
+    Ok(merged)
 }
 
 pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
@@ -181,20 +238,14 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
         ],
         // the whole event's energy stands on both outputs, as each of them switches in it
         power: vec![
-            PowerSpec { pin: "Q", related: "CLK", rise: "first_energy", fall: "second_energy" },
-            PowerSpec { pin: "Q_N", related: "CLK", rise: "second_energy", fall: "first_energy" },
+            PowerSpec { pin: "Q", related: "CLK", rise: Some("first_energy"), fall: Some("second_energy") },
+            PowerSpec { pin: "Q_N", related: "CLK", rise: Some("second_energy"), fall: Some("first_energy") },
         ],
     };
     let clear = DelaySource {
         label: "RESET_B to Q, Q_N",
         gated: vec!["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"],
-        evaluate: Box::new(move |points| {
-            let mut per_state = Vec::new();
-            for (c, d) in &clear_states {
-                per_state.push(both(bench, points, |s, l| clear_arc(bench, s, l, *c, *d, false), "clear")?);
-            }
-            slowest(&per_state, &["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"])
-        }),
+        evaluate: Box::new(move |points| clear_values(bench, points, &clear_states)),
         groups: vec![
             GroupSpec {
                 pin: "Q",
@@ -211,7 +262,12 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
                 tables: vec![("cell_rise", "qn_preset"), ("rise_transition", "qn_preset_slew")],
             },
         ],
-        power: vec![],
+        // as on the clock arc, the whole event's energy stands on both outputs,
+        // and RESET_B rising switches neither
+        power: vec![
+            PowerSpec { pin: "Q", related: "RESET_B", rise: None, fall: Some("clear_energy") },
+            PowerSpec { pin: "Q_N", related: "RESET_B", rise: Some("clear_energy"), fall: None },
+        ],
     };
     Ok(Plan { delays: vec![clock, clear], constraints: constraint_specs(bench), side_states })
 }
@@ -547,6 +603,41 @@ mod tests {
     use super::*;
 
     use Edge::{Impossible, Measured, Switching};
+
+    // hand figures: 4 nA of leakage, 10 fF loads at 1.08 V
+    #[test]
+    fn energy_is_supply_charge_less_leakage_and_the_rising_load() {
+        let mut values = Values::from([("quiet".to_string(), -2e-18), ("clear".to_string(), -5e-14), ("first".to_string(), -3e-14)]);
+        energies(&mut values, 1.08, 1e-14, &[("clear", 3e-9), ("first", 1e-9)], (1.0e-9, 1.5e-9));
+        assert!((values["clear_energy"] - 4.232304e-14).abs() < 1e-22, "{}", values["clear_energy"]);
+        assert!((values["first_energy"] - 2.073168e-14).abs() < 1e-22, "{}", values["first_energy"]);
+        assert!(energies_missing_a_window_panics());
+    }
+
+    fn energies_missing_a_window_panics() -> bool {
+        std::panic::catch_unwind(|| {
+            let mut values = Values::from([("quiet".to_string(), -2e-18)]);
+            energies(&mut values, 1.08, 1e-14, &[("clear", 3e-9)], (1.0e-9, 1.5e-9));
+        })
+        .is_err()
+    }
+
+    // the RESET_B fall keeps 1.1 ns after the last setting edge, where the
+    // supply current after an edge has fallen to its static level
+    #[test]
+    fn the_clear_quiet_window_lies_between_the_last_edge_and_the_event() {
+        for slew in [SLEWS[0], SLEWS[SLEWS.len() - 1]] {
+            for load in [LOADS[0], LOADS[LOADS.len() - 1]] {
+                let times = ClearTimes::new(slew, load);
+                let last = times.set + 0.2e-9;
+                assert!(times.quiet.0 - last >= 1.0e-9, "{slew} {load}");
+                assert!((times.at - ramp_time(slew) / 2.0 - times.quiet.1).abs() < 1e-15);
+                assert!(times.quiet.0 - last >= 1.0e-9 + 30e3 * load, "{slew} {load}");
+                assert!(times.tstop > times.at + ramp_time(slew) / 2.0 + 2.0 * settle(load) - 1e-15);
+            }
+        }
+        assert!(CLEAR_SIDES.contains(&CLEAR_POWER_STATE));
+    }
 
     fn classes(pin: &str) -> Vec<(String, Edge, Edge)> {
         states(pin).iter().map(|state| (when(pin, state), edges(pin, state).0, edges(pin, state).1)).collect()

@@ -207,11 +207,13 @@ pub struct GroupSpec {
     pub tables: Vec<(&'static str, &'static str)>,
 }
 
+/// Measures of an output's rise and fall energy; None where the related
+/// pin never moves the output that way, which is written as a scalar 0.
 pub struct PowerSpec {
     pub pin: &'static str,
     pub related: &'static str,
-    pub rise: &'static str,
-    pub fall: &'static str,
+    pub rise: Option<&'static str>,
+    pub fall: Option<&'static str>,
 }
 
 #[derive(Clone)]
@@ -595,6 +597,7 @@ fn committed_tables(source: &DelaySource, cell: &crate::liberty::Group) -> Resul
             .find(|g| g.attribute("related_pin") == Some(power.related))
             .ok_or_else(|| anyhow!("internal power of {} from {} is missing", power.pin, power.related))?;
         for (name, measure) in [("rise_power", power.rise), ("fall_power", power.fall)] {
+            let Some(measure) = measure else { continue };
             let table = group.children(name).next().ok_or_else(|| anyhow!("{name} of {} is missing", power.pin))?.table()?;
             tables.insert(measure.to_string(), to_si(table, 1e-12)?);
         }
@@ -712,8 +715,8 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
                 pin: power.pin.into(),
                 related: Some(power.related.into()),
                 when: None,
-                rise: table(power.rise)?,
-                fall: table(power.fall)?,
+                rise: power.rise.map_or(Ok(TableKind::Zero), table)?,
+                fall: power.fall.map_or(Ok(TableKind::Zero), table)?,
             });
         }
         result.misses.extend(refined.misses.iter().cloned().map(|mut miss| {
