@@ -345,6 +345,12 @@ impl<'a> Context<'a> {
     /// The first settable state, in the model's order, from which `pin`
     /// can move to `rise` with the `when` holding and every output still.
     pub fn input_state(&self, pin: &str, rise: bool, when: &Expr) -> Result<State> {
+        self.find_input_state(pin, rise, when)?
+            .ok_or_else(|| anyhow!("no settable state lets {pin} {} with the when holding and every output still", if rise { "rise" } else { "fall" }))
+    }
+
+    /// As `input_state`, with None where the model has no such state.
+    pub fn find_input_state(&self, pin: &str, rise: bool, when: &Expr) -> Result<Option<State>> {
         if when.pins().contains(pin) {
             bail!("the when of {pin} names {pin} itself");
         }
@@ -355,16 +361,23 @@ impl<'a> Context<'a> {
             }
             let after = self.model.after_edge(&state, index, rise)?;
             if self.model.output_levels(&after)? == self.model.output_levels(&state)? {
-                return Ok(state);
+                return Ok(Some(state));
             }
         }
-        bail!("no settable state lets {pin} {} with the when holding and every output still", if rise { "rise" } else { "fall" })
+        Ok(None)
     }
 
     /// The settable state from which the edge of `related` moves `output`
     /// to `rise`; of several, the one whose edge changes the fewest other
     /// outputs and stored bits, then the first in the model's order.
     pub fn output_state(&self, output: &str, related: &str, related_rise: bool, rise: bool, when: Option<&Expr>) -> Result<State> {
+        self.find_output_state(output, related, related_rise, rise, when)?.ok_or_else(|| {
+            anyhow!("no settable state lets a {} edge of {related} move {output} {}", if related_rise { "rising" } else { "falling" }, if rise { "up" } else { "down" })
+        })
+    }
+
+    /// As `output_state`, with None where the model has no such state.
+    pub fn find_output_state(&self, output: &str, related: &str, related_rise: bool, rise: bool, when: Option<&Expr>) -> Result<Option<State>> {
         let index = self.model.input_index(related)?;
         let mut best: Option<(usize, State)> = None;
         for state in self.model.all_states() {
@@ -387,8 +400,7 @@ impl<'a> Context<'a> {
                 best = Some((changes, state));
             }
         }
-        best.map(|(_, state)| state)
-            .ok_or_else(|| anyhow!("no settable state lets a {} edge of {related} move {output} {}", if related_rise { "rising" } else { "falling" }, if rise { "up" } else { "down" }))
+        Ok(best.map(|(_, state)| state))
     }
 }
 
@@ -436,10 +448,15 @@ pub struct Row {
     /// for energies: whether a swap of the group's rise and fall tables would fail
     pub swap: Option<bool>,
     pub leakage: bool,
+    /// a scalar 0 where the state model has no edge that draws energy
+    pub no_event: bool,
 }
 
 impl Row {
     pub fn passes(&self) -> bool {
+        if self.no_event {
+            return self.problem.is_none() && self.table == 0.0;
+        }
         match (self.simulated, &self.problem) {
             (Some(simulated), None) => {
                 if self.leakage {
@@ -450,6 +467,17 @@ impl Row {
             }
             _ => false,
         }
+    }
+
+    /// Whether `value` would pass in place of the table, where the row was compared.
+    fn accepts(&self, value: f64) -> Option<bool> {
+        if self.problem.is_some() {
+            return None;
+        }
+        if self.no_event {
+            return Some(value == 0.0);
+        }
+        self.simulated.map(|simulated| energy_within(value, simulated))
     }
 
     fn error_pct(&self) -> Option<f64> {
@@ -470,15 +498,19 @@ fn missing(cell: &str, problem: &str, leakage: bool) -> Row {
         problem: Some(problem.to_string()),
         swap: None,
         leakage,
+        no_event: false,
     }
 }
 
-/// A grid point of a power table and the values of both tables there.
+/// A grid point of a power table and the values of both tables there. A
+/// scalar table gives its one value, and the point comes from the other.
 struct Point {
-    slew: f64,
+    slew: Option<f64>,
     load: Option<f64>,
     rise: f64,
     fall: f64,
+    rise_scalar: bool,
+    fall_scalar: bool,
 }
 
 fn template_axes(library: &Group, table: &Group) -> Result<Vec<String>> {
@@ -497,13 +529,30 @@ fn template_axes(library: &Group, table: &Group) -> Result<Vec<String>> {
     Ok(axes)
 }
 
+/// The value of a table under the predefined `scalar` template, in J.
+fn scalar_value(table: &Group) -> Result<Option<f64>> {
+    if table.args != ["scalar"] {
+        return Ok(None);
+    }
+    match table.complex("values") {
+        Some([one]) => Ok(Some(one.trim().parse::<f64>().map_err(|_| anyhow!("the scalar {} holds {one:?}", table.kind))? * 1e-12)),
+        _ => bail!("the scalar {} must hold exactly one value", table.kind),
+    }
+}
+
 /// The middle grid point of the rise table, in s and F, with both tables'
 /// values there in J. The fall table must share its index.
 fn middle_point(library: &Group, group: &Group) -> Result<Point> {
     let rise_group = group.children("rise_power").next().ok_or_else(|| anyhow!("rise_power is missing"))?;
     let fall_group = group.children("fall_power").next().ok_or_else(|| anyhow!("fall_power is missing"))?;
-    let axes = template_axes(library, rise_group)?;
-    if axes != template_axes(library, fall_group)? {
+    let rise_scalar = scalar_value(rise_group)?;
+    let fall_scalar = scalar_value(fall_group)?;
+    let tables: Vec<&Group> = [(rise_group, rise_scalar), (fall_group, fall_scalar)].into_iter().filter(|(_, v)| v.is_none()).map(|(g, _)| g).collect();
+    let Some(first) = tables.first() else {
+        return Ok(Point { slew: None, load: None, rise: rise_scalar.unwrap_or(0.0), fall: fall_scalar.unwrap_or(0.0), rise_scalar: true, fall_scalar: true });
+    };
+    let axes = template_axes(library, first)?;
+    if tables.len() == 2 && axes != template_axes(library, fall_group)? {
         bail!("rise_power and fall_power have different templates");
     }
     let two_axes = match axes.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
@@ -511,18 +560,28 @@ fn middle_point(library: &Group, group: &Group) -> Result<Point> {
         ["input_transition_time", "total_output_net_capacitance"] => true,
         other => bail!("power table axes {other:?} are not handled"),
     };
-    let rise: Table = rise_group.table()?;
-    let fall: Table = fall_group.table()?;
-    if rise.index_1 != fall.index_1 || (two_axes && rise.index_2 != fall.index_2) {
+    let read: Vec<Table> = tables.iter().map(|t| t.table()).collect::<Result<_>>()?;
+    if read.len() == 2 && (read[0].index_1 != read[1].index_1 || (two_axes && read[0].index_2 != read[1].index_2)) {
         bail!("rise_power and fall_power have different indices");
     }
-    let i = rise.index_1.len() / 2;
-    let j = if two_axes { rise.index_2.len() / 2 } else { 0 };
+    let i = read[0].index_1.len() / 2;
+    let j = if two_axes { read[0].index_2.len() / 2 } else { 0 };
+    let mut values = read.iter().map(|t| t.values[i][j] * 1e-12);
+    let rise = match rise_scalar {
+        Some(value) => value,
+        None => values.next().ok_or_else(|| anyhow!("rise_power was not read"))?,
+    };
+    let fall = match fall_scalar {
+        Some(value) => value,
+        None => values.next().ok_or_else(|| anyhow!("fall_power was not read"))?,
+    };
     Ok(Point {
-        slew: rise.index_1[i] * 1e-9,
-        load: two_axes.then(|| rise.index_2[j] * 1e-12),
-        rise: rise.values[i][j] * 1e-12,
-        fall: fall.values[i][j] * 1e-12,
+        slew: Some(read[0].index_1[i] * 1e-9),
+        load: two_axes.then(|| read[0].index_2[j] * 1e-12),
+        rise,
+        fall,
+        rise_scalar: rise_scalar.is_some(),
+        fall_scalar: fall_scalar.is_some(),
     })
 }
 
@@ -532,8 +591,8 @@ fn related_edge(pin: &Group, related: &str, output_rise: bool) -> Result<bool> {
         match (timing.attribute("timing_type"), timing.attribute("timing_sense")) {
             (Some("rising_edge"), _) => return Ok(true),
             (Some("falling_edge"), _) => return Ok(false),
-            (None | Some("combinational"), Some("positive_unate")) => return Ok(output_rise),
-            (None | Some("combinational"), Some("negative_unate")) => return Ok(!output_rise),
+            (None | Some("combinational" | "clear" | "preset"), Some("positive_unate")) => return Ok(output_rise),
+            (None | Some("combinational" | "clear" | "preset"), Some("negative_unate")) => return Ok(!output_rise),
             _ => {}
         }
     }
@@ -600,6 +659,7 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, root: &Path, library:
                 problem: Some(problem),
                 swap: None,
                 leakage: false,
+                no_event: false,
             };
             let point = match middle_point(library, group) {
                 Ok(point) => point,
@@ -608,9 +668,10 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, root: &Path, library:
                     continue;
                 }
             };
-            let point_text = match point.load {
-                Some(load) => format!("{:.4} ns {:.4} pF", point.slew * 1e9, load * 1e12),
-                None => format!("{:.4} ns", point.slew * 1e9),
+            let point_text = match (point.slew, point.load) {
+                (Some(slew), Some(load)) => format!("{:.4} ns {:.4} pF", slew * 1e9, load * 1e12),
+                (Some(slew), None) => format!("{:.4} ns", slew * 1e9),
+                (None, _) => "scalar".to_string(),
             };
             let first_row = rows.len();
             if is_input && when_text.is_none() {
@@ -620,31 +681,47 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, root: &Path, library:
                 defaults.push((first_row, pin_name.clone()));
                 continue;
             }
-            for (rise, table) in [(true, point.rise), (false, point.fall)] {
+            for (rise, table, scalar) in [(true, point.rise, point.rise_scalar), (false, point.fall, point.fall_scalar)] {
                 let edge = if rise { "rise" } else { "fall" };
-                let chosen = (|| -> Result<Event> {
+                let chosen = (|| -> Result<(usize, bool, Option<State>)> {
                     let when = when_text.map(Expr::parse).transpose().context("the when does not parse")?;
-                    let (pin_index, edge_rise, state) = if is_input {
+                    if is_input {
                         let when = when.as_ref().ok_or_else(|| anyhow!("no when"))?;
-                        (context.model.input_index(&pin_name)?, rise, context.input_state(&pin_name, rise, when)?)
+                        Ok((context.model.input_index(&pin_name)?, rise, context.find_input_state(&pin_name, rise, when)?))
                     } else {
                         let related = related.ok_or_else(|| anyhow!("an output's group needs a related_pin"))?;
                         let related_rise = related_edge(pin, related, rise)?;
-                        let state = context.output_state(&pin_name, related, related_rise, rise, when.as_ref())?;
-                        (context.model.input_index(related)?, related_rise, state)
-                    };
-                    Ok(Event { pin: pin_index, rise: edge_rise, slew: point.slew, load: point.load.unwrap_or(QUIET_LOAD), state })
-                })();
-                match chosen {
-                    Ok(event) => {
-                        let mut row = blank(edge, table, point_text.clone(), String::new());
-                        row.problem = None;
-                        row.state = context.model.describe(&event.state);
-                        planned.push(Planned { row: rows.len(), event });
-                        rows.push(row);
+                        let state = context.find_output_state(&pin_name, related, related_rise, rise, when.as_ref())?;
+                        Ok((context.model.input_index(related)?, related_rise, state))
                     }
-                    Err(e) => rows.push(blank(edge, table, point_text.clone(), format!("{e:#}"))),
+                })();
+                let mut row = blank(edge, table, point_text.clone(), String::new());
+                row.problem = None;
+                match (chosen, scalar, point.slew) {
+                    (Err(e), _, _) => row.problem = Some(format!("{e:#}")),
+                    // a scalar stands for an edge that draws no energy of its own
+                    (Ok((_, _, None)), true, _) => {
+                        row.no_event = true;
+                        row.state = if is_input { "no state leaves every output still".into() } else { format!("no state moves {pin_name} {}", if rise { "up" } else { "down" }) };
+                    }
+                    (Ok((_, _, Some(state))), true, _) => {
+                        row.state = context.model.describe(&state);
+                        row.problem = Some("a scalar where the model has an edge that draws energy".into());
+                    }
+                    (Ok((_, _, None)), false, _) => {
+                        row.problem = Some(match (is_input, related) {
+                            (true, _) => format!("no settable state lets {pin_name} {edge} with the when holding and every output still"),
+                            (false, related) => format!("no settable state lets {} move {pin_name} {}", related.unwrap_or("?"), if rise { "up" } else { "down" }),
+                        })
+                    }
+                    (Ok((pin_index, edge_rise, Some(state))), false, Some(slew)) => {
+                        row.state = context.model.describe(&state);
+                        let event = Event { pin: pin_index, rise: edge_rise, slew, load: point.load.unwrap_or(QUIET_LOAD), state };
+                        planned.push(Planned { row: rows.len(), event });
+                    }
+                    (Ok(_), false, None) => row.problem = Some("a table without a point".into()),
                 }
+                rows.push(row);
             }
         }
     }
@@ -665,8 +742,9 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, root: &Path, library:
     while index + 1 < rows.len() {
         let (a, b) = (&rows[index], &rows[index + 1]);
         if a.group == b.group && a.edge == "rise" && b.edge == "fall" {
-            let caught = match (a.simulated, b.simulated) {
-                (Some(rise), Some(fall)) => Some(!energy_within(b.table, rise) || !energy_within(a.table, fall)),
+            let caught = match (a.accepts(b.table), b.accepts(a.table)) {
+                _ if a.no_event && b.no_event => None,
+                (Some(rise), Some(fall)) => Some(!rise || !fall),
                 _ => None,
             };
             rows[index].swap = caught;
@@ -710,6 +788,7 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, root: &Path, library:
             problem: None,
             swap: None,
             leakage: true,
+            no_event: false,
         };
         let chosen = (|| -> Result<State> {
             row.table = table.ok_or_else(|| anyhow!("no value"))?.map_err(|_| anyhow!("the value is not a number"))?;
@@ -777,6 +856,7 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
         ENERGY_FLOOR * 1e15
     );
     let _ = writeln!(text, "# a default group of an input pin must equal, edge by edge, the greatest of the pin's when groups");
+    let _ = writeln!(text, "# a scalar 0 passes only where the state model has no such edge that draws energy of its own (an input edge that leaves every output still, an output edge from its related pin)");
     let _ = writeln!(text, "# every output carries the table's load ({} fF where the table has no load axis); states are set by input edges from all inputs low", QUIET_LOAD * 1e15);
     let _ = writeln!(text, "# leakage by a DC operating point of each when state, storage nodes set from a transient: {LEAKAGE_PCT} %");
     let _ = writeln!(text, "\ninternal energy");
@@ -794,7 +874,7 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
             row.edge,
             row.point,
             row.table * 1e15,
-            row.simulated.map_or("-".to_string(), |s| format!("{:.4}", s * 1e15)),
+            if row.no_event { "no edge".to_string() } else { row.simulated.map_or("-".to_string(), |s| format!("{:.4}", s * 1e15)) },
             row.error_pct().map_or("-".to_string(), |e| format!("{e:+.2}")),
             verdict,
             row.state
@@ -834,6 +914,10 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
     for pair in rows.windows(2) {
         let (rise, fall) = (&pair[0], &pair[1]);
         if rise.leakage || rise.group != fall.group || rise.edge != "rise" || fall.edge != "fall" {
+            continue;
+        }
+        if rise.no_event && fall.no_event {
+            let _ = writeln!(text, "  {:<15} {:<40} no edge on either side", rise.cell, rise.group);
             continue;
         }
         let apart = 100.0 * (rise.table - fall.table).abs() / (0.5 * (rise.table.abs() + fall.table.abs()));
@@ -924,7 +1008,7 @@ mod tests {
     }
 
     fn energy_row(group: &str, edge: &'static str, simulated: Option<f64>) -> Row {
-        Row { cell: "c".into(), group: group.into(), edge, point: String::new(), state: String::new(), table: 0.0, simulated, problem: None, swap: None, leakage: false }
+        Row { cell: "c".into(), group: group.into(), edge, point: String::new(), state: String::new(), table: 0.0, simulated, problem: None, swap: None, leakage: false, no_event: false }
     }
 
     #[test]
@@ -938,6 +1022,50 @@ mod tests {
         }
         assert!(greatest_when(&[other_pin.clone()], "CLK", "rise").is_err());
         assert!(greatest_when(&[small, energy_row("CLK when D", "rise", None)], "CLK", "rise").is_err());
+    }
+
+    fn scalar(values: &str) -> Result<Option<f64>> {
+        let text = format!("library (x) {{\n  cell (c) {{\n    rise_power (scalar) {{\n      values ({values});\n    }}\n  }}\n}}\n");
+        let library = liberty::read(&text).unwrap();
+        let cell = library.children("cell").next().unwrap();
+        let value = scalar_value(cell.children("rise_power").next().unwrap());
+        value
+    }
+
+    #[test]
+    fn a_scalar_holds_one_number() {
+        assert_eq!(scalar("\"0\"").unwrap(), Some(0.0));
+        assert_eq!(scalar("\"2.5\"").unwrap(), Some(2.5e-12));
+        assert!(scalar("\"none\"").is_err());
+        assert!(scalar("\"1, 2\"").is_err());
+    }
+
+    // a scalar 0 passes only with no edge in the model, and never with a problem
+    #[test]
+    fn a_row_without_an_edge_passes_only_at_zero() {
+        let mut row = energy_row("Q from RESET_B", "rise", None);
+        row.no_event = true;
+        assert!(row.passes());
+        row.table = 0.01e-15;
+        assert!(!row.passes());
+        row.table = 0.0;
+        row.problem = Some("the when does not parse".into());
+        assert!(!row.passes());
+    }
+
+    // a group with one edge a scalar 0 fails when swapped, in both orders
+    #[test]
+    fn a_one_sided_group_fails_a_swap() {
+        let mut zero = energy_row("Q from RESET_B", "rise", None);
+        zero.no_event = true;
+        let mut measured = energy_row("Q from RESET_B", "fall", Some(20e-15));
+        measured.table = 20.1e-15;
+        assert_eq!(zero.accepts(measured.table), Some(false));
+        assert_eq!(measured.accepts(zero.table), Some(false));
+        assert_eq!(measured.accepts(20.2e-15), Some(true));
+        assert_eq!(zero.accepts(0.0), Some(true));
+        measured.simulated = None;
+        assert_eq!(measured.accepts(20e-15), None);
     }
 
     #[test]
