@@ -170,9 +170,10 @@ pub fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>>
     Ok(values)
 }
 
-/// Side state whose clear energy is written. Every clear event is counted
-/// with one table, so the energy comes from a single state rather than a
-/// mix over the grid.
+/// Side state whose clear energy is written, one state over the whole grid.
+/// With CLK low and D low the master already holds 0, so the clear flips only
+/// the slave and the outputs. In the other three states it clears the master
+/// too, which drew 35 % to 58 % more at ss_125C_1v08 (6.4 fJ to 10.6 fJ).
 const CLEAR_POWER_STATE: (bool, bool) = (false, false);
 
 /// Clear delays and slews of the slowest side state at each point, and the
