@@ -32,10 +32,10 @@ impl ClockTimes {
     fn new(slew: f64, load: f64) -> ClockTimes {
         let ramp = ramp_time(slew);
         let first = QUIET.1 + ramp / 2.0;
-        let fall = first + ramp + settle(load);
+        let fall = first + ramp + energy_window(load);
         let data = fall + ramp / 2.0 + 0.1e-9;
         let second = data + 0.6e-9 + ramp / 2.0;
-        let tstop = second + ramp / 2.0 + settle(load);
+        let tstop = second + ramp / 2.0 + energy_window(load);
         ClockTimes { first, fall, data, second, tstop }
     }
 }
@@ -111,7 +111,7 @@ impl ClearTimes {
         let at = quiet.1 + ramp / 2.0;
         // twice the settling time, so the output's tail is counted: with one
         // the energy at 0.3 pF came out 22 % low
-        let tstop = at + ramp / 2.0 + 2.0 * settle(load);
+        let tstop = at + ramp / 2.0 + energy_window(load);
         ClearTimes { capture, set, quiet, at, tstop }
     }
 }
@@ -634,7 +634,7 @@ mod tests {
                 assert!(times.quiet.0 - last >= 1.0e-9, "{slew} {load}");
                 assert!((times.at - ramp_time(slew) / 2.0 - times.quiet.1).abs() < 1e-15);
                 assert!(times.quiet.0 - last >= 1.0e-9 + 30e3 * load, "{slew} {load}");
-                assert!(times.tstop > times.at + ramp_time(slew) / 2.0 + 2.0 * settle(load) - 1e-15);
+                assert!(times.tstop > times.at + ramp_time(slew) / 2.0 + energy_window(load) - 1e-15);
             }
         }
         assert!(CLEAR_SIDES.contains(&CLEAR_POWER_STATE));

@@ -23,8 +23,8 @@ struct Timeline {
 fn timeline(slew: f64, load: f64) -> Timeline {
     let ramp = ramp_time(slew);
     let rise = 0.8e-9 + ramp / 2.0;
-    let fall = rise + ramp + settle(load);
-    let tstop = fall + ramp / 2.0 + settle(load);
+    let fall = rise + ramp + energy_window(load);
+    let tstop = fall + ramp / 2.0 + energy_window(load);
     Timeline { rise, fall, tstop }
 }
 

@@ -47,6 +47,14 @@ pub fn settle(load: f64) -> f64 {
     0.5e-9 + 15_000.0 * load
 }
 
+/// Length of an energy window after an output edge. The last per cent of a
+/// swing into a large load takes long: at 0.3 pF one settling time caught
+/// 17.45 fJ of sg13g2_dfrbp_1's CLK to Q energy, two settling times 21.07 fJ
+/// and four 21.03 fJ (`tests/energy_window.rs`).
+pub fn energy_window(load: f64) -> f64 {
+    2.0 * settle(load)
+}
+
 pub fn step_for(slew: f64) -> f64 {
     (ramp_time(slew) / 10.0).clamp(2e-12, 50e-12)
 }
