@@ -105,6 +105,40 @@ fn edit(text: &str, from: &str, to: &str) -> String {
     text.replace(from, to)
 }
 
+/// Byte range of a pin's group.
+fn pin_range(text: &str, pin: &str) -> (usize, usize) {
+    let start = text.find(&format!("    pin ({pin}) {{\n")).unwrap_or_else(|| panic!("pin {pin}"));
+    let end = start + text[start..].find("\n    }\n").unwrap() + "\n    }\n".len();
+    (start, end)
+}
+
+/// Byte ranges of the internal_power groups of a pin, with their `when`.
+fn power_groups(text: &str, pin: &str) -> Vec<(usize, usize, Option<String>)> {
+    let (pin_start, pin_end) = pin_range(text, pin);
+    let mut out = Vec::new();
+    let mut at = pin_start;
+    while let Some(offset) = text[at..pin_end].find("      internal_power () {\n") {
+        let start = at + offset;
+        let end = start + text[start..].find("\n      }\n").unwrap() + "\n      }\n".len();
+        let when = text[start..end].lines().find_map(|line| line.trim().strip_prefix("when : \"").map(|w| w.trim_end_matches("\";").to_string()));
+        out.push((start, end, when));
+        at = end;
+    }
+    out
+}
+
+/// The text with the given byte ranges left out.
+fn without(text: &str, ranges: &[(usize, usize)]) -> String {
+    let mut out = String::new();
+    let mut at = 0;
+    for (start, end) in ranges {
+        out.push_str(&text[at..*start]);
+        at = *end;
+    }
+    out.push_str(&text[at..]);
+    out
+}
+
 #[test]
 fn a_garbled_or_unsettable_when_fails() {
     let (kit, corner, pool, _build) = common::setup(CORNER, 2);
@@ -129,9 +163,9 @@ fn a_garbled_or_unsettable_when_fails() {
 fn missing_groups_fail() {
     let (kit, corner, pool, _build) = common::setup(CORNER, 2);
     let text = committed("sg13g2_lgcp_1");
-    let start = text.find("      internal_power () {\n        when : \"!CLK\";").unwrap();
-    let end = start + text[start..].find("\n      }\n").unwrap() + "\n      }\n".len();
-    let mut copy = format!("{}{}", &text[..start], &text[end..]);
+    let groups: Vec<(usize, usize)> = power_groups(&text, "GATE").iter().map(|(start, end, _)| (*start, *end)).collect();
+    assert!(!groups.is_empty());
+    let mut copy = without(&text, &groups);
     while let Some(start) = copy.find("    leakage_power () {") {
         let end = start + copy[start..].find("\n    }\n").unwrap() + "\n    }\n".len();
         copy = format!("{}{}", &copy[..start], &copy[end..]);
@@ -153,13 +187,25 @@ fn a_value_just_past_each_bound_fails() {
     let rows = check(&kit, &corner, &pool, &text);
     let leakage = row(&rows, "leakage when !CLK&!D&RESET_B&Q&!Q_N", "").simulated.unwrap();
     let energy = row(&rows, "D when (!CLK * RESET_B * !Q * Q_N)", "rise").simulated.unwrap();
-    let d_rise = "values (\"0.006448, 0.006344, 0.006340, 0.006335, 0.006428, 0.006732, 0.007511\");";
+    // the written leakage line of the state, and the rise row of the D group
+    // whose fourth slew (0.3294 ns) is the checked point
+    let state = text.find("when : \"!CLK&!D&RESET_B&Q&!Q_N\";").unwrap();
+    let value_line = text[state..].lines().find(|line| line.trim_start().starts_with("value : ")).unwrap().trim().to_string();
+    let (start, end, _) = power_groups(&text, "D").into_iter().find(|(_, _, when)| when.as_deref() == Some("(!CLK * RESET_B * !Q * Q_N)")).unwrap();
+    let group = &text[start..end];
+    let rise = &group[group.find("rise_power").unwrap()..];
+    let d_rise = rise.lines().find(|line| line.trim_start().starts_with("values (")).unwrap().trim().to_string();
+    let written: Vec<&str> = d_rise.trim_start_matches("values (\"").trim_end_matches("\");").split(", ").collect();
+    assert_eq!(written.len(), 7);
     for sign in [1.0, -1.0] {
         for (share, passes) in [(0.99, true), (1.01, false)] {
             let moved_leakage = leakage * (1.0 + sign * share * LEAKAGE_PCT / 100.0) * 1e12;
             let moved_energy = energy * (1.0 + sign * share * ENERGY_PCT / 100.0) * 1e12;
-            let mut copy = edit(&text, "value : 3152.3741;", &format!("value : {moved_leakage:.6};"));
-            copy = edit(&copy, d_rise, &d_rise.replace("0.006335", &format!("{moved_energy:.9}")));
+            let mut copy = edit(&text, &value_line, &format!("value : {moved_leakage:.6};"));
+            let mut moved_row = written.clone();
+            let moved_text = format!("{moved_energy:.9}");
+            moved_row[3] = &moved_text;
+            copy = edit(&copy, &d_rise, &format!("values (\"{}\");", moved_row.join(", ")));
             let moved = check(&kit, &corner, &pool, &copy);
             assert_eq!(row(&moved, "leakage when !CLK&!D&RESET_B&Q&!Q_N", "").passes(), passes, "leakage at {share} of the bound, sign {sign}");
             assert_eq!(row(&moved, "D when (!CLK * RESET_B * !Q * Q_N)", "rise").passes(), passes, "energy at {share} of the bound, sign {sign}");
@@ -171,7 +217,11 @@ fn a_value_just_past_each_bound_fails() {
 #[test]
 fn a_default_group_equals_the_greatest_when_group() {
     let (kit, corner, pool, _build) = common::setup(CORNER, 2);
-    let text = committed("sg13g2_dfrbp_1");
+    // CLK keeps one when group, so that the greatest is that group
+    let full = committed("sg13g2_dfrbp_1");
+    let others: Vec<(usize, usize)> =
+        power_groups(&full, "CLK").iter().filter(|(_, _, when)| when.as_deref() != Some("(!D * RESET_B * !Q * Q_N)")).map(|(start, end, _)| (*start, *end)).collect();
+    let text = without(&full, &others);
     let start = text.find("      internal_power () {\n        when : \"(!D * RESET_B * !Q * Q_N)\";").unwrap();
     let end = start + text[start..].find("\n      }\n").unwrap() + "\n      }\n".len();
     let group = &text[start..end];

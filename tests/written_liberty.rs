@@ -171,35 +171,39 @@ fn input_power_states_are_exactly_the_enumerated_ones() {
     }
 }
 
-// a clear or preset arc carries its energy on the output it moves: the edge
-// of the related pin that moves the output is a table over slew and load,
-// and the other edge a scalar 0
+// a clear or preset arc carries its energy on the output it moves, one group
+// for each state of the other inputs: the edge of the related pin that moves
+// the output is a table over slew and load, and the other edge a scalar 0
 #[test]
 fn clear_and_preset_arcs_carry_internal_power() {
     let mut checked = 0;
     for (path, library) in libraries() {
         for cell in library.children("cell") {
+            let inputs = cell.children("pin").filter(|p| p.attribute("direction") == Some("input")).count();
             for pin in cell.children("pin") {
                 let name = &pin.args[0];
                 for timing in pin.children("timing").filter(|t| matches!(t.attribute("timing_type"), Some("clear" | "preset"))) {
                     let related = timing.attribute("related_pin").unwrap();
                     let moved = if timing.children("cell_fall").next().is_some() { "fall_power" } else { "rise_power" };
                     let other = if moved == "fall_power" { "rise_power" } else { "fall_power" };
-                    let power = pin
-                        .children("internal_power")
-                        .find(|g| g.attribute("related_pin") == Some(related))
-                        .unwrap_or_else(|| panic!("{} {name}: no internal_power from {related}", path.display()));
-                    assert!(power.attribute("when").is_none(), "{} {name}", path.display());
-                    let table = power.children(moved).next().unwrap_or_else(|| panic!("{} {name}: no {moved}", path.display()));
-                    let template = library.groups.iter().find(|g| g.kind == "power_lut_template" && g.args == table.args).unwrap_or_else(|| panic!("{} {name}: template {:?}", path.display(), table.args));
-                    assert_eq!(template.attribute("variable_1"), Some("input_transition_time"));
-                    assert_eq!(template.attribute("variable_2"), Some("total_output_net_capacitance"));
-                    let values = table.table().unwrap();
-                    assert!(values.values.iter().flatten().all(|v| v.is_finite() && *v > 0.0), "{} {name} {moved}", path.display());
-                    let zero = power.children(other).next().unwrap_or_else(|| panic!("{} {name}: no {other}", path.display()));
-                    assert_eq!(zero.args, ["scalar"], "{} {name} {other}", path.display());
-                    assert_eq!(zero.complex("values").unwrap(), ["0"], "{} {name} {other}", path.display());
-                    checked += 1;
+                    let groups: Vec<_> = pin.children("internal_power").filter(|g| g.attribute("related_pin") == Some(related)).collect();
+                    assert_eq!(groups.len(), 1 << (inputs - 1), "{} {name}: internal_power groups from {related}", path.display());
+                    let mut whens: Vec<&str> = groups.iter().map(|g| g.attribute("when").unwrap_or_else(|| panic!("{} {name}: a group without when", path.display()))).collect();
+                    whens.sort();
+                    whens.dedup();
+                    assert_eq!(whens.len(), groups.len(), "{} {name}: a when stands twice", path.display());
+                    for power in groups {
+                        let table = power.children(moved).next().unwrap_or_else(|| panic!("{} {name}: no {moved}", path.display()));
+                        let template = library.groups.iter().find(|g| g.kind == "power_lut_template" && g.args == table.args).unwrap_or_else(|| panic!("{} {name}: template {:?}", path.display(), table.args));
+                        assert_eq!(template.attribute("variable_1"), Some("input_transition_time"));
+                        assert_eq!(template.attribute("variable_2"), Some("total_output_net_capacitance"));
+                        let values = table.table().unwrap();
+                        assert!(values.values.iter().flatten().all(|v| v.is_finite() && *v > 0.0), "{} {name} {moved}", path.display());
+                        let zero = power.children(other).next().unwrap_or_else(|| panic!("{} {name}: no {other}", path.display()));
+                        assert_eq!(zero.args, ["scalar"], "{} {name} {other}", path.display());
+                        assert_eq!(zero.complex("values").unwrap(), ["0"], "{} {name} {other}", path.display());
+                        checked += 1;
+                    }
                 }
             }
         }

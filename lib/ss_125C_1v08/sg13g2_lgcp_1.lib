@@ -101,9 +101,9 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
       clock : true;
       clock_gate_clock_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.005273;
-      rise_capacitance : 0.005313;
-      fall_capacitance : 0.005232;
+      capacitance : 0.005235;
+      rise_capacitance : 0.005243;
+      fall_capacitance : 0.005227;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -120,11 +120,11 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
         when : "(!GATE * !int_GATE)";
         rise_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
-          values ("0.002604, 0.002253, 0.002280, 0.002323, 0.002615, 0.003390, 0.005176");
+          values ("0.002388, 0.002043, 0.002073, 0.002110, 0.002400, 0.003166, 0.004941");
         }
         fall_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
-          values ("0.009438, 0.009221, 0.009152, 0.009203, 0.009460, 0.010195, 0.011926");
+          values ("0.009419, 0.009210, 0.009141, 0.009179, 0.009459, 0.010184, 0.011906");
         }
       }
       internal_power () {
@@ -143,7 +143,7 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
         }
         fall_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
-          values ("0.016058, 0.015710, 0.015642, 0.015624, 0.015896, 0.016649, 0.018542");
+          values ("0.016058, 0.015711, 0.015642, 0.015625, 0.015897, 0.016650, 0.018543");
         }
       }
       internal_power () {
@@ -162,8 +162,8 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
       related_ground_pin : "VSS";
       clock_gate_enable_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.002925;
-      rise_capacitance : 0.002988;
+      capacitance : 0.002868;
+      rise_capacitance : 0.002873;
       fall_capacitance : 0.002862;
       timing () {
         related_pin : "CLK";
@@ -237,33 +237,33 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
         when : "!CLK";
         rise_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
-          values ("0.006402, 0.006213, 0.006192, 0.006117, 0.006163, 0.006514, 0.007695");
+          values ("0.005939, 0.005793, 0.005700, 0.005649, 0.005710, 0.006096, 0.007301");
         }
         fall_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
-          values ("0.010659, 0.010558, 0.010533, 0.010490, 0.010544, 0.010912, 0.012119");
+          values ("0.010628, 0.010518, 0.010492, 0.010442, 0.010486, 0.010835, 0.012009");
         }
       }
       internal_power () {
         when : "(CLK * !GCLK)";
         rise_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
-          values ("-0.001466, -0.001491, -0.001524, -0.001519, -0.001522, -0.001531, -0.001547");
+          values ("-0.001479, -0.001495, -0.001525, -0.001522, -0.001521, -0.001525, -0.001530");
         }
         fall_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
-          values ("0.001480, 0.001518, 0.001509, 0.001508, 0.001510, 0.001512, 0.001508");
+          values ("0.001467, 0.001515, 0.001507, 0.001507, 0.001510, 0.001511, 0.001513");
         }
       }
       internal_power () {
         when : "(CLK * GCLK)";
         rise_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
-          values ("-0.001400, -0.001476, -0.001514, -0.001513, -0.001519, -0.001526, -0.001543");
+          values ("-0.001400, -0.001474, -0.001489, -0.001498, -0.001512, -0.001513, -0.001520");
         }
         fall_power (passive_7) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
-          values ("0.001460, 0.001484, 0.001508, 0.001507, 0.001510, 0.001511, 0.001509");
+          values ("0.001463, 0.001487, 0.001512, 0.001502, 0.001509, 0.001515, 0.001520");
         }
       }
     }
@@ -284,11 +284,11 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
           values ( \
             "0.112774, 0.144344, 0.170642, 0.220328, 0.288181, 0.399774, 0.586267, 0.896883, 1.414460", \
             "0.143628, 0.175017, 0.201293, 0.251030, 0.318934, 0.430549, 0.617061, 0.927669, 1.445240", \
-            "0.172173, 0.203525, 0.229782, 0.279511, 0.347524, 0.459248, 0.645818, 0.956423, 1.473990", \
-            "0.198078, 0.230285, 0.256627, 0.306414, 0.374404, 0.486332, 0.672923, 0.983525, 1.501040", \
-            "0.220568, 0.253965, 0.280764, 0.330690, 0.398695, 0.510576, 0.697295, 1.007880, 1.525390", \
-            "0.258833, 0.294487, 0.321938, 0.372463, 0.440699, 0.552485, 0.739196, 1.049830, 1.567320", \
-            "0.290632, 0.328724, 0.356947, 0.407760, 0.476207, 0.588192, 0.774735, 1.085330, 1.602910", \
+            "0.172154, 0.203513, 0.229769, 0.279511, 0.347524, 0.459248, 0.645818, 0.956423, 1.473990", \
+            "0.198073, 0.230285, 0.256631, 0.306421, 0.374398, 0.486332, 0.672923, 0.983525, 1.501040", \
+            "0.220616, 0.253961, 0.280765, 0.330693, 0.398677, 0.510573, 0.697295, 1.007880, 1.525390", \
+            "0.258822, 0.294497, 0.321917, 0.372464, 0.440754, 0.552485, 0.739196, 1.049830, 1.567320", \
+            "0.290645, 0.328717, 0.356918, 0.407782, 0.476207, 0.588192, 0.774735, 1.085330, 1.602910", \
             "0.341898, 0.384791, 0.414742, 0.466564, 0.535037, 0.647169, 0.834028, 1.144490, 1.661910", \
             "0.383102, 0.430598, 0.462545, 0.515672, 0.584405, 0.696379, 0.883301, 1.193960, 1.711170", \
             "0.449366, 0.504809, 0.540881, 0.597334, 0.667045, 0.778983, 0.965755, 1.276420, 1.793910", \
@@ -301,11 +301,11 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
           values ( \
             "0.029593, 0.061494, 0.094287, 0.161818, 0.257421, 0.416481, 0.683223, 1.127900, 1.869070", \
             "0.029789, 0.061671, 0.094425, 0.162098, 0.257711, 0.416706, 0.683366, 1.127980, 1.869110", \
-            "0.030156, 0.061877, 0.094509, 0.162066, 0.257954, 0.417185, 0.683580, 1.128150, 1.869240", \
-            "0.032605, 0.063091, 0.095250, 0.162368, 0.257814, 0.417680, 0.684196, 1.128350, 1.869380", \
-            "0.035069, 0.065224, 0.096766, 0.163123, 0.258129, 0.417668, 0.684272, 1.128660, 1.869340", \
-            "0.040010, 0.069161, 0.099946, 0.165057, 0.259553, 0.417769, 0.684649, 1.128750, 1.869540", \
-            "0.044849, 0.073438, 0.103135, 0.167190, 0.260586, 0.418551, 0.685072, 1.128490, 1.869450", \
+            "0.030157, 0.061876, 0.094510, 0.162066, 0.257954, 0.417185, 0.683580, 1.128150, 1.869240", \
+            "0.032563, 0.063140, 0.095249, 0.162368, 0.257801, 0.417680, 0.684196, 1.128350, 1.869380", \
+            "0.035066, 0.065226, 0.096757, 0.163167, 0.258119, 0.417668, 0.684272, 1.128660, 1.869340", \
+            "0.039963, 0.069208, 0.099949, 0.165056, 0.259494, 0.417769, 0.684649, 1.128750, 1.869540", \
+            "0.044846, 0.073433, 0.103072, 0.167044, 0.260586, 0.418551, 0.685072, 1.128490, 1.869450", \
             "0.054340, 0.082342, 0.110152, 0.171408, 0.263284, 0.420188, 0.686090, 1.129170, 1.869510", \
             "0.062917, 0.091184, 0.117723, 0.176201, 0.265804, 0.421958, 0.687010, 1.130300, 1.870130", \
             "0.077554, 0.107963, 0.133241, 0.187486, 0.272889, 0.425479, 0.689246, 1.131560, 1.871190", \
@@ -316,34 +316,34 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.251700, 0.329400, 0.485100, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.090340, 0.117684, 0.140199, 0.182642, 0.240432, 0.335022, 0.491913, 0.751372, 1.181640", \
-            "0.124860, 0.151955, 0.174522, 0.217080, 0.274991, 0.369892, 0.527373, 0.787708, 1.218870", \
-            "0.158624, 0.185833, 0.208460, 0.251114, 0.309168, 0.404299, 0.562178, 0.823286, 1.255310", \
-            "0.187690, 0.215991, 0.238797, 0.281514, 0.339562, 0.434847, 0.593126, 0.854744, 1.287580", \
-            "0.212083, 0.241585, 0.264845, 0.307802, 0.365852, 0.461118, 0.619539, 0.881784, 1.315330", \
-            "0.252449, 0.284294, 0.308202, 0.351592, 0.410051, 0.505282, 0.663868, 0.926796, 1.361710", \
-            "0.285388, 0.319537, 0.344201, 0.387981, 0.446325, 0.541931, 0.700656, 0.963877, 1.399950", \
-            "0.337950, 0.376370, 0.402645, 0.447351, 0.505861, 0.601305, 0.760517, 1.024220, 1.461720", \
-            "0.379666, 0.421923, 0.449847, 0.495716, 0.554446, 0.649840, 0.808844, 1.073170, 1.511560", \
-            "0.444761, 0.493551, 0.524731, 0.573388, 0.632988, 0.728236, 0.887113, 1.151270, 1.591110", \
-            "0.495636, 0.549698, 0.583859, 0.635468, 0.696379, 0.791949, 0.950694, 1.214740, 1.654610" \
+            "0.090337, 0.117678, 0.140188, 0.182646, 0.240500, 0.335539, 0.494223, 0.758369, 1.198350", \
+            "0.124855, 0.151942, 0.174497, 0.217112, 0.275008, 0.370105, 0.528841, 0.792974, 1.232980", \
+            "0.158641, 0.185842, 0.208469, 0.251139, 0.309200, 0.404418, 0.563117, 0.827323, 1.267310", \
+            "0.187688, 0.215998, 0.238815, 0.281529, 0.339628, 0.434810, 0.593728, 0.857893, 1.297860", \
+            "0.212098, 0.241587, 0.264840, 0.307814, 0.365887, 0.461187, 0.619925, 0.884190, 1.324140", \
+            "0.252465, 0.284292, 0.308207, 0.351595, 0.410052, 0.505282, 0.664053, 0.928230, 1.368170", \
+            "0.285447, 0.319531, 0.344141, 0.387983, 0.446363, 0.541957, 0.700704, 0.964726, 1.404670", \
+            "0.337951, 0.376361, 0.402631, 0.447338, 0.505848, 0.601277, 0.760578, 1.024520, 1.464230", \
+            "0.379672, 0.421928, 0.449856, 0.495711, 0.554432, 0.649743, 0.808816, 1.073270, 1.512880", \
+            "0.444786, 0.493568, 0.524722, 0.573388, 0.632984, 0.728232, 0.887107, 1.151280, 1.591480", \
+            "0.495518, 0.549698, 0.583841, 0.635469, 0.696375, 0.791913, 0.950601, 1.214740, 1.654710" \
           );
         }
         fall_transition (delay_11x9) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.251700, 0.329400, 0.485100, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.024305, 0.050280, 0.076619, 0.130567, 0.206776, 0.333515, 0.546082, 0.900485, 1.491210", \
-            "0.024482, 0.050425, 0.076777, 0.130682, 0.207001, 0.333688, 0.546222, 0.900556, 1.491270", \
-            "0.025507, 0.050865, 0.077035, 0.130826, 0.207038, 0.333844, 0.546582, 0.900764, 1.491390", \
-            "0.028813, 0.052838, 0.078173, 0.131290, 0.207175, 0.333988, 0.546560, 0.901080, 1.491630", \
-            "0.031964, 0.055299, 0.080052, 0.132380, 0.207685, 0.334079, 0.546736, 0.901284, 1.491730", \
-            "0.037842, 0.059961, 0.083738, 0.134970, 0.209351, 0.335002, 0.547093, 0.901312, 1.491910", \
-            "0.043306, 0.064644, 0.087359, 0.137262, 0.211134, 0.336145, 0.547797, 0.901645, 1.491980", \
-            "0.052917, 0.073698, 0.094859, 0.142093, 0.214059, 0.338371, 0.549413, 0.902972, 1.492370", \
-            "0.061479, 0.082397, 0.102306, 0.147268, 0.217305, 0.340098, 0.551005, 0.904074, 1.493350", \
-            "0.076072, 0.097874, 0.116589, 0.158089, 0.224383, 0.344259, 0.553465, 0.906401, 1.495010", \
-            "0.088314, 0.111459, 0.129994, 0.169012, 0.232204, 0.349005, 0.556173, 0.908296, 1.496910" \
+            "0.024344, 0.050256, 0.076618, 0.130565, 0.206775, 0.333511, 0.546076, 0.900474, 1.491200", \
+            "0.024474, 0.050403, 0.076778, 0.130689, 0.206983, 0.333689, 0.546214, 0.900576, 1.491270", \
+            "0.025513, 0.050860, 0.077032, 0.130779, 0.207028, 0.333878, 0.546583, 0.900830, 1.491400", \
+            "0.028830, 0.052837, 0.078148, 0.131246, 0.207145, 0.333909, 0.546613, 0.901167, 1.491660", \
+            "0.031936, 0.055297, 0.080053, 0.132376, 0.207697, 0.334105, 0.546734, 0.901237, 1.491820", \
+            "0.037841, 0.059959, 0.083725, 0.134979, 0.209351, 0.334974, 0.546924, 0.901290, 1.491910", \
+            "0.043450, 0.064691, 0.087411, 0.137256, 0.211118, 0.336156, 0.547780, 0.901625, 1.491960", \
+            "0.052975, 0.073733, 0.094872, 0.142124, 0.214046, 0.338396, 0.549481, 0.902970, 1.492360", \
+            "0.061633, 0.082394, 0.102272, 0.147265, 0.217327, 0.340199, 0.551055, 0.904072, 1.493340", \
+            "0.076065, 0.097911, 0.116633, 0.158090, 0.224375, 0.344227, 0.553356, 0.906401, 1.495010", \
+            "0.087772, 0.111459, 0.129996, 0.169012, 0.232266, 0.349093, 0.556218, 0.908295, 1.496910" \
           );
         }
       }
@@ -353,34 +353,34 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.251700, 0.329400, 0.485100, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.008923, 0.009129, 0.009229, 0.009315, 0.009344, 0.009273, 0.008946, 0.008117, 0.006438", \
-            "0.008504, 0.008694, 0.008784, 0.008863, 0.008916, 0.008874, 0.008587, 0.007801, 0.006162", \
-            "0.008384, 0.008551, 0.008636, 0.008720, 0.008763, 0.008754, 0.008514, 0.007777, 0.006183", \
-            "0.008366, 0.008515, 0.008595, 0.008677, 0.008728, 0.008702, 0.008527, 0.007845, 0.006298", \
-            "0.008402, 0.008529, 0.008605, 0.008685, 0.008742, 0.008740, 0.008584, 0.007957, 0.006463", \
-            "0.008544, 0.008647, 0.008713, 0.008786, 0.008845, 0.008869, 0.008776, 0.008249, 0.006865", \
-            "0.008752, 0.008837, 0.008895, 0.008966, 0.009011, 0.009047, 0.009005, 0.008577, 0.007311", \
-            "0.009285, 0.009329, 0.009371, 0.009434, 0.009495, 0.009523, 0.009535, 0.009280, 0.008247", \
-            "0.009913, 0.009921, 0.009950, 0.010002, 0.010053, 0.010112, 0.010134, 0.009999, 0.009181", \
-            "0.011356, 0.011301, 0.011312, 0.011340, 0.011378, 0.011430, 0.011524, 0.011482, 0.011010", \
-            "0.012936, 0.012826, 0.012820, 0.012832, 0.012854, 0.012882, 0.012988, 0.013028, 0.012768" \
+            "0.008942, 0.009147, 0.009247, 0.009333, 0.009378, 0.009407, 0.009426, 0.009439, 0.009448", \
+            "0.008522, 0.008712, 0.008800, 0.008879, 0.008944, 0.008984, 0.009010, 0.009028, 0.009038", \
+            "0.008402, 0.008568, 0.008653, 0.008736, 0.008786, 0.008842, 0.008883, 0.008910, 0.008926", \
+            "0.008385, 0.008532, 0.008611, 0.008694, 0.008746, 0.008771, 0.008844, 0.008881, 0.008904", \
+            "0.008420, 0.008546, 0.008621, 0.008702, 0.008758, 0.008794, 0.008856, 0.008903, 0.008931", \
+            "0.008561, 0.008664, 0.008729, 0.008801, 0.008860, 0.008906, 0.008976, 0.009032, 0.009064", \
+            "0.008762, 0.008846, 0.008905, 0.008979, 0.009024, 0.009073, 0.009150, 0.009215, 0.009255", \
+            "0.009295, 0.009339, 0.009382, 0.009446, 0.009507, 0.009539, 0.009611, 0.009694, 0.009742", \
+            "0.009921, 0.009929, 0.009959, 0.010012, 0.010064, 0.010124, 0.010175, 0.010264, 0.010318", \
+            "0.011362, 0.011308, 0.011319, 0.011348, 0.011387, 0.011440, 0.011540, 0.011590, 0.011652", \
+            "0.012941, 0.012831, 0.012826, 0.012839, 0.012862, 0.012890, 0.012998, 0.013074, 0.013129" \
           );
         }
         fall_power (power_11x9) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.251700, 0.329400, 0.485100, 0.640800, 0.951900, 1.263000, 1.885200, 2.507400");
           index_2 ("0.001000, 0.006600, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.013993, 0.014241, 0.014329, 0.014398, 0.014448, 0.014498, 0.014561, 0.014646, 0.014715", \
-            "0.013573, 0.013783, 0.013876, 0.013965, 0.014023, 0.014107, 0.014250, 0.014437, 0.014618", \
-            "0.013477, 0.013656, 0.013745, 0.013844, 0.013915, 0.014016, 0.014197, 0.014466, 0.014760", \
-            "0.013495, 0.013660, 0.013748, 0.013847, 0.013919, 0.014020, 0.014220, 0.014564, 0.014954", \
-            "0.013578, 0.013713, 0.013797, 0.013898, 0.013968, 0.014074, 0.014279, 0.014658, 0.015131", \
-            "0.013798, 0.013901, 0.013978, 0.014077, 0.014148, 0.014235, 0.014430, 0.014846, 0.015455", \
-            "0.014081, 0.014150, 0.014215, 0.014303, 0.014385, 0.014466, 0.014633, 0.015049, 0.015742", \
-            "0.014722, 0.014758, 0.014818, 0.014886, 0.014962, 0.015031, 0.015154, 0.015499, 0.016255", \
-            "0.015442, 0.015444, 0.015484, 0.015545, 0.015612, 0.015677, 0.015772, 0.016030, 0.016750", \
-            "0.017016, 0.016937, 0.016957, 0.017005, 0.017056, 0.017121, 0.017195, 0.017342, 0.017876", \
-            "0.018680, 0.018543, 0.018538, 0.018571, 0.018618, 0.018671, 0.018737, 0.018835, 0.019188" \
+            "0.014015, 0.014261, 0.014349, 0.014426, 0.014464, 0.014490, 0.014509, 0.014530, 0.014552", \
+            "0.013594, 0.013808, 0.013897, 0.013985, 0.014032, 0.014074, 0.014105, 0.014130, 0.014149", \
+            "0.013489, 0.013673, 0.013766, 0.013863, 0.013928, 0.013979, 0.014018, 0.014045, 0.014074", \
+            "0.013516, 0.013680, 0.013767, 0.013862, 0.013935, 0.013996, 0.014039, 0.014073, 0.014105", \
+            "0.013593, 0.013730, 0.013814, 0.013912, 0.013988, 0.014051, 0.014098, 0.014144, 0.014171", \
+            "0.013808, 0.013918, 0.013994, 0.014096, 0.014163, 0.014227, 0.014291, 0.014331, 0.014371", \
+            "0.014091, 0.014171, 0.014247, 0.014323, 0.014407, 0.014463, 0.014529, 0.014584, 0.014618", \
+            "0.014736, 0.014771, 0.014842, 0.014905, 0.014975, 0.015051, 0.015103, 0.015164, 0.015209", \
+            "0.015461, 0.015459, 0.015499, 0.015561, 0.015628, 0.015696, 0.015765, 0.015816, 0.015865", \
+            "0.017036, 0.016949, 0.016969, 0.017025, 0.017078, 0.017139, 0.017206, 0.017263, 0.017322", \
+            "0.018696, 0.018557, 0.018555, 0.018581, 0.018636, 0.018688, 0.018750, 0.018817, 0.018874" \
           );
         }
       }

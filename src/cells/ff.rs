@@ -170,33 +170,40 @@ pub fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>>
     Ok(values)
 }
 
-/// Side state whose clear energy is written, one state over the whole grid.
-/// With CLK low and D low the master already holds 0, so the clear flips only
-/// the slave and the outputs. In the other three states it clears the master
-/// too, which drew 35 % to 58 % more at ss_125C_1v08 (6.4 fJ to 10.6 fJ).
-const CLEAR_POWER_STATE: (bool, bool) = (false, false);
+/// Clear energy by side state, with its measure name and `when`. Where CLK and
+/// D are low the master already holds 0 and the clear flips only the slave and
+/// the outputs; in the other states it clears the master too, which draws 35 %
+/// to 58 % more, so each state has a group of its own.
+const CLEAR_POWER: [((bool, bool), &str, &str); 4] = [
+    ((false, false), "clear_energy_clk0_d0", "(!CLK * !D)"),
+    ((false, true), "clear_energy_clk0_d1", "(!CLK * D)"),
+    ((true, false), "clear_energy_clk1_d0", "(CLK * !D)"),
+    ((true, true), "clear_energy_clk1_d1", "(CLK * D)"),
+];
 
 /// Clear delays and slews of the slowest side state at each point, and the
-/// energy of `CLEAR_POWER_STATE`.
+/// energy of every side state.
 fn clear_values(bench: &Bench, points: &[(f64, f64)], states: &[(bool, bool)]) -> Result<Vec<Values>> {
     let vdd = bench.corner.vdd;
     let mut per_state = Vec::new();
-    let mut power = None;
-    for (clk, d) in states {
-        let mut values = both(bench, points, |s, l| clear_arc(bench, s, l, *clk, *d, false), "clear")?;
-        if (*clk, *d) == CLEAR_POWER_STATE {
-            for (value, (slew, load)) in values.iter_mut().zip(points) {
-                let times = ClearTimes::new(*slew, *load);
-                energies(value, vdd, *load, &[("clear", times.tstop - times.at + ramp_time(*slew) / 2.0)], times.quiet);
-            }
-            power = Some(values.iter().map(|v| v["clear_energy"]).collect::<Vec<f64>>());
+    let mut powers = Vec::new();
+    for ((clk, d), name, _) in CLEAR_POWER {
+        if !states.contains(&(clk, d)) {
+            anyhow::bail!("clear arc of {}: {} does not switch Q", bench.cell, state_name(clk, d));
         }
+        let mut values = both(bench, points, |s, l| clear_arc(bench, s, l, clk, d, false), "clear")?;
+        for (value, (slew, load)) in values.iter_mut().zip(points) {
+            let times = ClearTimes::new(*slew, *load);
+            energies(value, vdd, *load, &[("clear", times.tstop - times.at + ramp_time(*slew) / 2.0)], times.quiet);
+        }
+        powers.push((name, values.iter().map(|v| v["clear_energy"]).collect::<Vec<f64>>()));
         per_state.push(values);
     }
-    let power = power.ok_or_else(|| anyhow::anyhow!("clear arc of {}: {} does not switch Q", bench.cell, state_name(CLEAR_POWER_STATE.0, CLEAR_POWER_STATE.1)))?;
     let mut merged = slowest(&per_state, &["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"])?;
-    for (value, energy) in merged.iter_mut().zip(power) {
-        value.insert("clear_energy".into(), energy);
+    for (index, value) in merged.iter_mut().enumerate() {
+        for (name, energies) in &powers {
+            value.insert(name.to_string(), energies[index]);
+        }
     }
     Ok(merged)
 }
@@ -239,8 +246,8 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
         ],
         // the whole event's energy stands on both outputs, as each of them switches in it
         power: vec![
-            PowerSpec { pin: "Q", related: "CLK", rise: Some("first_energy"), fall: Some("second_energy") },
-            PowerSpec { pin: "Q_N", related: "CLK", rise: Some("second_energy"), fall: Some("first_energy") },
+            PowerSpec { pin: "Q", related: "CLK", when: None, rise: Some("first_energy"), fall: Some("second_energy") },
+            PowerSpec { pin: "Q_N", related: "CLK", when: None, rise: Some("second_energy"), fall: Some("first_energy") },
         ],
     };
     let clear = DelaySource {
@@ -265,10 +272,15 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
         ],
         // as on the clock arc, the whole event's energy stands on both outputs,
         // and RESET_B rising switches neither
-        power: vec![
-            PowerSpec { pin: "Q", related: "RESET_B", rise: None, fall: Some("clear_energy") },
-            PowerSpec { pin: "Q_N", related: "RESET_B", rise: Some("clear_energy"), fall: None },
-        ],
+        power: CLEAR_POWER
+            .iter()
+            .flat_map(|(_, name, when)| {
+                [
+                    PowerSpec { pin: "Q", related: "RESET_B", when: Some(when), rise: None, fall: Some(name) },
+                    PowerSpec { pin: "Q_N", related: "RESET_B", when: Some(when), rise: Some(name), fall: None },
+                ]
+            })
+            .collect(),
     };
     Ok(Plan { delays: vec![clock, clear], constraints: constraint_specs(bench), side_states })
 }
@@ -637,7 +649,9 @@ mod tests {
                 assert!(times.tstop > times.at + ramp_time(slew) / 2.0 + energy_window(load) - 1e-15);
             }
         }
-        assert!(CLEAR_SIDES.contains(&CLEAR_POWER_STATE));
+        for (state, _, _) in CLEAR_POWER {
+            assert!(CLEAR_SIDES.contains(&state));
+        }
     }
 
     fn classes(pin: &str) -> Vec<(String, Edge, Edge)> {

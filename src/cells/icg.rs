@@ -87,7 +87,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
             sense: Some("positive_unate"),
             tables: vec![("cell_rise", "rise"), ("rise_transition", "rise_slew"), ("cell_fall", "fall"), ("fall_transition", "fall_slew")],
         }],
-        power: vec![PowerSpec { pin: "GCLK", related: "CLK", rise: Some("rise_energy"), fall: Some("fall_energy") }],
+        power: vec![PowerSpec { pin: "GCLK", related: "CLK", when: None, rise: Some("rise_energy"), fall: Some("fall_energy") }],
     };
     Ok(Plan { delays: vec![clock], constraints: constraint_specs(bench), side_states })
 }

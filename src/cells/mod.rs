@@ -220,6 +220,7 @@ pub struct GroupSpec {
 pub struct PowerSpec {
     pub pin: &'static str,
     pub related: &'static str,
+    pub when: Option<&'static str>,
     pub rise: Option<&'static str>,
     pub fall: Option<&'static str>,
 }
@@ -602,8 +603,8 @@ fn committed_tables(source: &DelaySource, cell: &crate::liberty::Group) -> Resul
             .ok_or_else(|| anyhow!("pin {} is missing", power.pin))?;
         let group = pin
             .children("internal_power")
-            .find(|g| g.attribute("related_pin") == Some(power.related))
-            .ok_or_else(|| anyhow!("internal power of {} from {} is missing", power.pin, power.related))?;
+            .find(|g| g.attribute("related_pin") == Some(power.related) && g.attribute("when") == power.when)
+            .ok_or_else(|| anyhow!("internal power of {} from {} when {} is missing", power.pin, power.related, power.when.unwrap_or("-")))?;
         for (name, measure) in [("rise_power", power.rise), ("fall_power", power.fall)] {
             let Some(measure) = measure else { continue };
             let table = group.children(name).next().ok_or_else(|| anyhow!("{name} of {} is missing", power.pin))?.table()?;
@@ -722,7 +723,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             result.power.push(PowerGroup {
                 pin: power.pin.into(),
                 related: Some(power.related.into()),
-                when: None,
+                when: power.when.map(str::to_string),
                 rise: power.rise.map_or(Ok(TableKind::Zero), table)?,
                 fall: power.fall.map_or(Ok(TableKind::Zero), table)?,
             });
@@ -844,6 +845,10 @@ pub struct QuietInput {
 
 /// Time given to a stored value that a clock edge sets before the toggle.
 pub const STATE_SETTLE: f64 = 2e-9;
+/// Time from the warm-up toggle of an input to its measured edges.
+pub const WARM_UP: f64 = 2e-9;
+/// Window of the static current before an input's measured edge.
+pub const QUIET_WINDOW: f64 = 0.3e-9;
 
 /// `(A * !B * ...)` from pin levels, as the `when` of an internal_power group.
 pub fn power_when(levels: &[(&str, bool)]) -> String {
@@ -893,30 +898,40 @@ pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, l
         let outputs: Vec<&str> = state.outputs.iter().map(|(name, _)| *name).collect();
         for slew in grid::SLEWS {
             let ramp = ramp_time(slew);
-            let first = 1.0e-9 + state.settled + ramp / 2.0;
-            let start = first - ramp / 2.0 - 10e-12;
-            let quiet = Measure::Charge { name: "quiet".into(), from: 0.6e-9 + state.settled, to: 0.9e-9 + state.settled };
+            let setting_end = 1.0e-9 + state.settled;
             let mut others = state.others.clone();
-            let (tstop, mut measures) = if pair {
+            let (start, tstop, mut measures) = if pair {
+                // a floating node can hold charge from how the state was set
+                // (the first GATE fall of sg13g2_lgcp_1 with its latch holding 1
+                // drew 1.74 fJ, every later one 1.50 fJ), so the measured pair
+                // follows one toggle of the pin there and back
+                let (away, back) = if input.rests_high { (0.0, vdd) } else { (vdd, 0.0) };
+                let warm = setting_end + ramp / 2.0;
+                let warm_back = warm + ramp + 1.0e-9;
+                let first = warm_back + ramp + WARM_UP;
                 let second = first + ramp + 1.0e-9;
                 let tstop = second + ramp / 2.0 + 1.0e-9;
-                let (away, back) = if input.rests_high { (0.0, vdd) } else { (vdd, 0.0) };
-                others.push((input.pin.to_string(), state.pin_wave.clone().edge(first, slew, away).edge(second, slew, back)));
+                let start = first - ramp / 2.0 - 10e-12;
                 let middle = second - ramp / 2.0 - 10e-12;
-                windows.push((second - first, tstop - second));
+                let wave = state.pin_wave.clone().edge(warm, slew, away).edge(warm_back, slew, back).edge(first, slew, away).edge(second, slew, back);
+                others.push((input.pin.to_string(), wave));
+                windows.push((middle - start, tstop - middle));
                 let measures = vec![
                     Measure::PinCharge { name: "first_charge".into(), pin: input.pin.into(), from: start, to: middle },
                     Measure::PinCharge { name: "second_charge".into(), pin: input.pin.into(), from: middle, to: tstop },
                     Measure::Charge { name: "first_supply".into(), from: start, to: middle },
                     Measure::Charge { name: "second_supply".into(), from: middle, to: tstop },
-                    quiet,
+                    Measure::Charge { name: "quiet".into(), from: start - QUIET_WINDOW, to: start },
                 ];
-                (tstop, measures)
+                (warm - ramp / 2.0 - 10e-12, tstop, measures)
             } else {
+                let first = setting_end + ramp / 2.0;
+                let start = first - ramp / 2.0 - 10e-12;
                 let tstop = first + ramp / 2.0 + 1.0e-9;
                 others.push((input.pin.to_string(), state.pin_wave.clone().edge(first, slew, level(single == Some(true)))));
                 windows.push((tstop - start, 0.0));
-                (tstop, vec![Measure::Charge { name: "first_supply".into(), from: start, to: tstop }, quiet])
+                let quiet = Measure::Charge { name: "quiet".into(), from: start - QUIET_WINDOW, to: start };
+                (start, tstop, vec![Measure::Charge { name: "first_supply".into(), from: start, to: tstop }, quiet])
             };
             measures.extend(swing_measures(&outputs, start, tstop));
             points.push(Point { waves: others, loads: loads.to_vec(), tstop, tmax: step_for(slew), measures });
@@ -949,7 +964,7 @@ pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, l
         let mut second_energy = Vec::new();
         for index in &range {
             let (value, (first_time, second_time)) = (&values[*index], windows[*index]);
-            let leak = -value["quiet"] / 0.3e-9;
+            let leak = -value["quiet"] / QUIET_WINDOW;
             first_energy.push(vdd * (-value["first_supply"] - leak * first_time));
             if let Some(second) = value.get("second_supply") {
                 second_energy.push(vdd * (-second - leak * second_time));

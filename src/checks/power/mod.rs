@@ -30,6 +30,9 @@ const SET_STEP: f64 = 1e-9;
 const HOLD: f64 = 3e-9;
 /// Window before the event in which the static current is read.
 const QUIET: f64 = 1e-9;
+/// Time between the setting of a state, the toggle of a quiet edge there and
+/// back, and the measured edge.
+const WARM_UP: f64 = 2e-9;
 /// Outputs are loaded with this where the table has no load axis.
 pub const QUIET_LOAD: f64 = 1e-15;
 /// Share of the supply within which a level counts as a rail.
@@ -147,10 +150,29 @@ impl<'a> Context<'a> {
             if state.inputs[event.pin] == event.rise {
                 bail!("the event's pin already stands at its final level");
             }
+            // a floating node can hold charge from how the state was set: the
+            // first GATE fall of sg13g2_lgcp_1 with its latch holding 1 drew
+            // 1.74 fJ and every later one 1.50 fJ, so an edge that moves no
+            // output is measured after one toggle of its pin there and back
+            if self.repeats(event)? {
+                let ramp = ramp_time(event.slew);
+                let away = end + WARM_UP + ramp / 2.0;
+                let back = away + ramp + WARM_UP;
+                waves[event.pin] = waves[event.pin].clone().edge(away, event.slew, level(event.rise)).edge(back, event.slew, level(!event.rise));
+                end = back + ramp / 2.0;
+            }
             let at = end + HOLD + ramp_time(event.slew) / 2.0;
             waves[event.pin] = waves[event.pin].clone().edge(at, event.slew, level(event.rise));
         }
         Ok((waves, end))
+    }
+
+    /// Whether the event's edge moves no output and its reverse brings the
+    /// state back, so that the edge can be toggled once before it is measured.
+    pub fn repeats(&self, event: &Event) -> Result<bool> {
+        let after = self.model.after_edge(&event.state, event.pin, event.rise)?;
+        let back = self.model.after_edge(&after, event.pin, !event.rise)?;
+        Ok(self.model.output_levels(&after)? == self.model.output_levels(&event.state)? && back == event.state)
     }
 
     fn sources(&self, waves: &[Wave]) -> String {

@@ -136,10 +136,11 @@ impl Model {
     pub fn holds(&self, when: &Expr, state: &State) -> Result<bool> {
         let outputs = self.output_levels(state)?;
         when.eval(&|name| {
-            if let Some(index) = self.inputs.iter().position(|p| p == name) {
-                return Some(state.inputs[index]);
+            if let Some(index) = self.outputs.iter().position(|(p, _)| p == name) {
+                return Some(outputs[index]);
             }
-            self.outputs.iter().position(|(p, _)| p == name).map(|index| outputs[index])
+            // an input, or an internal pin that names the stored bit (int_GATE)
+            self.internal(state, name)
         })
     }
 
