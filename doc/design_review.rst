@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 32 to 34 of the review of the characterisation method after its first measured cost, and the cost finding itself (row 36). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) and what the second simulations of that audit found (rows 43 to 50). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,11 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - serious
      - A cell is left out when a centre lies past 5 % or 2 ps after refinement. A centre between the two bounds is listed with its error in the characterisation report and the cell is written. The unseen-point gate then judges the written tables. This departs from the plan, which leaves the cell out at the centre bound, and stands open until refinement closes the centres within the centre bound.
      - ``reports/characterise_ss_125C_1v08.txt``, ``nejit check unseen``
+   * - 31
+     - The own constraint check at the written limit ±1 ps, run off the grid, fails a table that the gate accepts: sg13g2_dfrbp_1's recovery at 1.1074 ns and 2.1574 ns is −9.19 ps from ngspice and within 5 % or 2 ps, so the written limit plus 1 ps is still 8 ps short.
+     - serious
+     - ``nejit check constraints`` runs at the middle grid point of every constraint table (index[len/2] on each axis, which CI's subset rebuild simulates afresh), where the written value is a search result closed to 0.25 ps, in a deck of its own with the characteriser's definitions written anew. Off the grid the unseen-point check holds the table. On the committed library 15 of 15 tables meet the definition at +1 ps and miss it at −1 ps.
+     - ``reports/constraints_ss_125C_1v08.txt``, ``nejit check constraints`` in CI on ``build/lib``, ``tests/constraint_check.rs``, ``checks::constraints::tests::*``
    * - 32
      - One relaxed run per related-pin slew and load would judge sg13g2_dfrbp_1's setup and hold rise on opposite Q edges (CLK to Q rise 0.4084 ns, fall 0.3819 ns at 0.3078 ns and 4.8 fF, more apart than the 20.4 ps push-out margin), and the latch's reference arc D to Q moves 398 ps over the D slews.
      - serious
@@ -177,8 +182,83 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - serious
      - Each axis is ranked by its divided second difference, averaged over the point triples that hold the cell and over the cell's two edges, times the cell width squared over 8, which is the part of the centre error that the axis explains. The larger is split, and the other too only where a quarter of the first part plus the second part would still miss. A full axis stops growing, the larger errors first, while the other goes on.
      - ``cells::grid::tests::the_axis_that_explains_the_miss_is_split`` (a quadratic on the uneven index, the larger curvature on each axis in turn), ``cells::grid::tests::both_axes_split_where_one_split_is_not_enough``, ``cells::grid::tests::a_full_axis_stops_growing_and_the_other_goes_on``, ``cells::grid::tests::a_bend_in_slew_splits_the_slew_axis_alone``
+   * - 35
+     - A DC operating point cannot set the stored state of a still flip-flop, so the leakage cross-check returns one state for both ``when`` conditions that differ by 34 % (2349.5 pW and 3152.4 pW).
+     - serious
+     - The power check sets each state by a transient, gives every internal node and output at its end to the ``.op`` through ``.nodeset``, and requires the outputs of the operating point to sit on the rails that the ``when`` gives before it compares the power. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each equal to its row of the committed library.
+     - ``tests/power_check.rs`` (``the_two_stored_states_of_dfrbp_1_come_out_apart``), the fault ``power_no_nodeset``, ``reports/power_ss_125C_1v08.txt``
    * - 36
      - The first cells cost 20,458 s (sg13g2_dfrbp_1) and 5,969 s (sg13g2_lgcp_1) of ngspice CPU at ss_125C_1v08, 89 % of it in about 2,870 constraint searches for sg13g2_dfrbp_1 at 9 to 13 transients each, so the six cells at three corners would take over 100 CPU-hours.
      - serious
-     - The case held: the commit that wrote the first cells, rerun from an empty cache with per-job records added, took 24,216 s and 7,473 s on this project's machine and wrote both libraries byte for byte as committed. A constraint centre is now tried at its estimate plus and minus a bound of 2.5/102.5 of the estimate (at least 1 ps) and searched in full only when that fails, refinement splits the axis that explains a miss (row 34), a search steps by secant on a margin (row 33), grid points added by refinement start from a bracket of four centre bounds around their estimate, and a table's points share one relaxed run for each related-pin slew (row 32). From an empty cache sg13g2_dfrbp_1 took 4,777 s and sg13g2_lgcp_1 1,219 s, against targets of 5,000 s and 1,500 s, with 588 of 702 and 384 of 472 setup and hold centres accepted on two trials.
+     - The case held: the commit that wrote the first cells, rerun from an empty cache with per-job records added, took 24,216 s and 7,473 s on this project's machine and wrote both libraries byte for byte as committed. A constraint centre is now tried at its estimate plus and minus a bound of 2.5/102.5 of the estimate (at least 1 ps) and searched in full only when that fails, refinement splits the axis that explains a miss (row 34), a search steps by secant on a margin (row 33), grid points added by refinement start from a bracket of four centre bounds around their estimate, and a table's points share one relaxed run for each related-pin slew (row 32). From an empty cache sg13g2_dfrbp_1 took 4,777 s and sg13g2_lgcp_1 1,219 s, against targets of 5,000 s and 1,500 s, with 588 of 702 and 384 of 472 setup and hold centres accepted on two trials (``reports/characterise_ss_125C_1v08.txt`` at commit 0177d78). The library as committed now, with the power states and windows of rows 43 to 48, took 2,305 s and 806 s from an empty cache with the same searches and the same transients per search, on a host that ran each transient faster (``reports/characterise_ss_125C_1v08.txt``).
      - ``reports/characterise_ss_125C_1v08.txt`` (cost by arc kind), ``reports/search_cost_ss_125C_1v08.txt`` (before and after); ``tests/search_cells.rs`` (``two_trials_on_a_setup_arc``, ``two_trials_on_a_hold_arc``: accepted, rejected, and lost on both trials), ``tests/search_model.rs`` (``a_centre_just_inside_the_bound_is_accepted_and_one_just_past_it_is_searched``), ``cells::grid::tests::a_centre_within_the_acceptance_bound_never_misses``
+   * - 37
+     - Every setup, hold and recovery limit doubled in the search code (``2.0 * limit``): all 77 tests and the review cases passed, because ``nejit check unseen`` gets its fresh values through the same search code.
+     - serious
+     - ``nejit check constraints`` simulates every constraint kind again without the search code (row 31). A limit doubled at the checked point still meets the definition at the limit minus 1 ps and fails.
+     - ``tests/constraint_check.rs`` (``a_doubled_setup_table_fails_on_its_value`` on ``tests/cases/constraints/sg13g2_dfrbp_1_setup_doubled.lib``, ``a_searched_limit_meets_the_check``, the garbled, missing and unknown tables), the fault ``search_limit_doubled``
+   * - 38
+     - The rise pin capacitance doubled in a copy of the library: all tests passed, and sign-off compares pin capacitance only within a factor of 1.35.
+     - serious
+     - ``nejit check capacitance`` drives every input from an ideal step through 10 kohm in a deck of its own and takes the charge from the resistor's voltage, rise and fall apart, against the written values within 10 %. On the committed library the largest difference is −2.81 % (GATE rise of sg13g2_lgcp_1). A copy with GATE's rise capacitance doubled fails it, and so does the characteriser's own value doubled by a planted fault.
+     - ``tests/capacitance_check.rs`` (``tests/cases/capacitance/``), the fault ``pin_capacitance_doubled``, ``reports/capacitance_ss_125C_1v08.txt``, the check in CI
+   * - 39
+     - Leakage halved, and the rise and fall energy of the quiet inputs swapped, in a copy of the library: all tests passed, and sign-off compares leakage within a factor of 1.35 and energy only as each pin's rise plus fall.
+     - serious
+     - ``nejit check power`` simulates every internal power group at the middle grid point of its table, rise and fall apart, within 2 % or 0.1 fJ, and every leakage state by a DC operating point within 3 % (row 35). Every group's rise and fall lie far enough apart at that point that a swap fails. On the committed library 94 of 94 figures pass.
+     - ``tests/power_check.rs`` (``halved_leakage_fails_every_state``, ``the_quiet_inputs_are_told_apart_by_edge`` on the copies in ``tests/cases/power/``, ``a_value_just_past_each_bound_fails``, hand calculations of a resistor across the supply and a capacitor on an input), the faults ``power_rise_table_for_both_edges`` and ``power_no_nodeset``, ``reports/power_ss_125C_1v08.txt``
+   * - 40
+     - ``function : "IQ"`` and ``"IQN"`` swapped in a copy of sg13g2_dfrbp_1.lib: ``nejit check mapping`` passed, with bank_b driven from Q_N.
+     - serious
+     - ``dfflibmap`` takes a flip-flop's output from the pin whose function is ``IQ``, so the swapped copy maps consistently and a proof on its own functions passes too (it was proved at induction length 1). The check now proves the mapped netlist equal to the design on the cells' Liberty behaviour, and traces each cell's kit netlist in ngspice over four fixed-seed Euler tours of its input cube, which the Liberty model must explain. The swapped copy fails at its second event (RESET_B falls: Q = 0, Q_N = 1).
+     - ``tests/mapping_function.rs``, ``checks::mapping::tests::*``, ``checks::behaviour::tests::*``, the fault ``trace_outputs_free``, ``reports/mapping_ss_125C_1v08.txt``
+   * - 41
+     - The unproved-bracket, unclosed-bracket and leave-out gates disabled in a copy: all tests passed.
+     - serious
+     - At the commit of that audit either search gate disabled alone already failed ``tests/search_model.rs``, but the width gate accepted brackets up to 0.2525 ps and no test reached the leave-out gate. A failed search is now a typed failure that names its gate, a bracket counts as closed only at the search deck's own width of 0.25 ps, and any gate failure leaves its cell out while the other cells are written and the run ends non-zero. ``--pending`` writes the left-out cell's row with its measured error.
+     - ``tests/search_gates.rs`` (ngspice logs of an unproved bracket at the floor and never passing, 0.2503 ps, out of steps, 0.2502 ps and 0.25 ps), ``tests/left_out.rs``, ``cells::gate::tests``, ``pending::tests``, the faults ``unproved_bracket``, ``unclosed_bracket`` and ``leave_out_gate``
+   * - 42
+     - A one-axis table with ``values ("1, 2", "3, 4")`` on four index points: the Liberty reader accepted it as four values.
+     - minor
+     - Each index must be one string. A one-axis table must hold one row as long as index_1, and a two-axis table one row for each point of index_1, each as long as index_2, and a row count that fits only transposed is named so. A square table written transposed still reads, which no reader can tell from its text.
+     - ``liberty::tests::*``, ``tests/written_liberty.rs`` (``every_committed_table_fits_its_index``)
+   * - 43
+     - Each input pin had one internal power group in one state, so a power tool found none in the others, and a default group with no ``when`` is counted by OpenSTA 3.1.0 at a duty of 1 on top of the ``when`` groups (``sta/input_power.tcl`` on sg13g2_dfrbp_1 written with ``--no-refine`` at commit 69c06c7, which added such a group: 2.507 µW).
+     - serious
+     - No default group. Every reachable state of the other inputs and the stored value has a ``when`` group. An edge that switches an output, whose energy the output's arc carries, or that cannot occur in the state is a scalar 0, and the other edge is simulated in that state. OpenSTA gives 1.234 µW for the committed sg13g2_dfrbp_1 under ``sta/input_power.tcl``. OpenSTA still holds ``int_GATE`` at 0 and multiplies the duties of Q and Q_N as if they were independent, so some states are weighted wrongly there; that is OpenSTA's reading of the ``when``.
+     - ``cells::ff::tests``, ``cells::icg::tests`` (states and edge classes against lists worked out by hand), ``tests/written_liberty.rs`` (``input_power_states_are_exactly_the_enumerated_ones``), ``tests/power_states.rs``, ``sta/input_power.tcl`` run on ``lib/``
+   * - 44
+     - The clock arc of sg13g2_dfrbp_1 read its leakage 0.4 ns after the RESET_B release, where the supply still drew 230 nA against 10 nA from 1.0 ns on, so its energies came out 2.2 % low (20.187 fJ against 20.637 fJ at 0.6408 ns and 0.039 pF, ``reports/power_ss_125C_1v08.txt`` at commit 6a78988).
+     - minor
+     - Found by ``nejit check power``. The quiet window of the clock arc lies at 1.2 ns to 1.5 ns, and the table now agrees within 0.14 %.
+     - ``reports/power_ss_125C_1v08.txt`` (Q and Q_N from CLK), the power check in CI
+   * - 45
+     - The leakage of sg13g2_lgcp_1 with CLK, GATE and GCLK high came out 5.5 % low (1808.2 pW against 1914.5 pW), because a node floats between two PMOS that are off and was still moving when the power was read at 2 µs (``reports/power_ss_125C_1v08.txt`` at commit 6a78988).
+     - minor
+     - Found by ``nejit check power``. Leakage is read 200 µs after the state is set and must agree with the read at 100 µs within 0.5 %, or the characterisation fails; every leakage row now agrees with the operating point within 0.01 %.
+     - ``cells::leakage_tests::*``, ``reports/power_ss_125C_1v08.txt``
+   * - 46
+     - An energy window of one settling time after an output edge misses the tail of a swing into a large load: sg13g2_dfrbp_1's CLK to Q energy into 0.3 pF came out 17.45 fJ over one settling time against 21.07 fJ over two and 21.03 fJ over four. The clear arc, when its energy was first added, read its leakage 0.3 ns after the last setting edge, while Q still settled into its load.
+     - serious
+     - Every energy window after an output edge lasts two settling times, and the clear arc's quiet window starts 2.1 ns plus 40 ns/pF after the last setting edge. The power check's one point per table lies at 0.039 pF and would not catch this class.
+     - ``tests/energy_window.rs``, ``cells::ff::tests`` (the clear arc's windows)
+   * - 47
+     - The first toggle of an input after its state was set draws charge into a floating node, so the characteriser and the power check disagreed on the GATE fall of sg13g2_lgcp_1 with its latch holding 1 by 13 % (1.507 fJ written after an earlier toggle against 1.740 fJ for the first fall, ``reports/power_ss_125C_1v08.txt`` at commit 09e3bfe), depending on the history each had given the state.
+     - minor
+     - Both measure an edge that moves no output after one toggle of its pin there and back in the same state. The pin capacitance, taken from the same runs, moved with it (CLK of sg13g2_dfrbp_1 from 3.617 and 3.606 fF to 3.552 fF, against 3.557 fF from the resistor deck).
+     - ``reports/power_ss_125C_1v08.txt``, ``reports/capacitance_ss_125C_1v08.txt``
+   * - 48
+     - The clear energy of sg13g2_dfrbp_1 depends on CLK and D: with both low the master already holds 0, and the other three states draw 34 % to 58 % more over the grid (the four groups of ``lib/ss_125C_1v08/sg13g2_dfrbp_1.lib``), while one table from the first state stood for all four.
+     - minor
+     - One internal power group for each level of CLK and D on Q (fall) and Q_N (rise), related to RESET_B, each simulated in its state.
+     - ``tests/written_liberty.rs`` (``clear_and_preset_arcs_carry_internal_power``), ``reports/power_ss_125C_1v08.txt`` (Q and Q_N from RESET_B)
+   * - 49
+     - The written pin capacitance (charge over the swing) lay 35 % to 40 % above the kit's slow_1p08V_125C values, and OpenSTA's arrival at the clock gate's output was +6.87 % over ngspice.
+     - serious
+     - The capacitance check gives both definitions. The path design grew to two levels of clock gating, four flip-flops and parasitics on every net, each SPEF node one capacitor on one ngspice node. Under the charge the worst endpoint is +5.39 % (ff1/CLK rise), icg1/GCLK +5.32 % and +4.35 %, icg2/GCLK +0.96 % and +0.66 %. Under the effective capacitance of the 50 % delay icg1/GCLK comes to +0.44 % and −0.23 %, but icg2/GCLK to −4.49 % and −5.02 % and the data endpoints to −6.36 %. The charge is kept: the smaller worst error over the path, and sign-off's own definition, which D of sg13g2_dfrbp_1 would miss by more than its factor of 1.35 under the effective value (1.630 against 1.050 fF).
+     - ``reports/capacitance_ss_125C_1v08.txt``, ``reports/paths_ss_125C_1v08.txt``, ``reports/paths_effective_ss_125C_1v08.txt``, ``checks::paths::tests::every_node_of_the_circuit_is_counted_once``
+   * - 50
+     - On the flattest push-out curves the time grid moves a constraint's crossing by more than 1 ps: at a largest time step of 10 ps one table of 15 misses its ±1 ps, and at 2 ps three miss and one is undecided.
+     - minor
+     - None. The search and the constraint check both take steps of at most 50 ps, so the written limits carry about 1 ps to 2 ps of numerical spread on those tables, where it moves the clock-to-output delay by less than 0.1 %.
+     - ``reports/constraints_10ps_ss_125C_1v08.txt``, ``reports/constraints_2ps_ss_125C_1v08.txt``

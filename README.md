@@ -61,9 +61,11 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | removal, clock-gate enable | the output must stay below 10 % of the supply where it must stay off, and reach 90 % where it must pass |
 | minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
 | pin capacitance | input source charge over the swing, rise and fall apart, at the 0.0966 ns slew, in the first power state of the pin |
-| internal power | supply energy per event less leakage and the load's CV². An input has one `when` group for each state of the other inputs and the stored value that can occur. An edge that moves no output is simulated in that state over the slew index, and a run in which an output leaves its level by more than 10 % of the supply fails. An edge that switches an output is written as a scalar 0, because the output's internal power arc holds its energy, and so is an edge that cannot occur in the state (RESET_B rising with Q high) |
+| internal power | supply energy per event less leakage and the load's CV², over two settling times of the output after its edge (into 0.3 pF one settling time caught 17.45 fJ of sg13g2_dfrbp_1's CLK to Q energy and two 21.07 fJ, `tests/energy_window.rs`). Leakage is read in a quiet window before the edge, at least 1.1 ns after any earlier edge. An input has one `when` group for each state of the other inputs and the stored value that can occur. An edge that moves no output is simulated in that state over the slew index, after one toggle of the pin there and back, and a run in which an output leaves its level by more than 10 % of the supply fails. An edge that switches an output is written as a scalar 0, because the output's internal power arc holds its energy, and so is an edge that cannot occur in the state (RESET_B rising with Q high) |
+| output energy | the energy of an output event stands whole on each output that switches in it (Q and Q_N), because sign-off compares each pin's energy with the whole event; a power tool that adds the output arcs of one event counts it twice |
+| clear energy | RESET_B falling with Q high, one group for each level of CLK and D on Q (fall) and Q_N (rise), related to RESET_B |
 | min_capacitance, max_capacitance | the least and the largest load of the output's tables; max_capacitance is lowered, with a comment giving the reason, to the load at which an output transition behind the largest input slew reaches 2.5074 ns, the largest slew of the index |
-| leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs (a floating node of sg13g2_lgcp_1 moved its state's leakage by 5.5 % between 2 µs and 10 µs) |
+| leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs, because floating nodes drift for microseconds |
 
 Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and loads (0.001 pF to 0.3 pF), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement looks at the centre of every grid cell against the bilinear estimate, with a bound of 2.5 % or 1 ps. A delay, slew or power centre is simulated. A constraint centre is tried twice, at the estimate plus the bound, where the cell must meet the definition, and at the estimate minus the bound, where it must not, and only a centre that fails this is searched in full. The bound of the two trials is taken as 2.5/102.5 of the estimate, so that an accepted centre lies within 2.5 % of the value it would have had. Where a centre misses, the axis that explains the miss gains the midpoint: each axis is ranked by its divided second difference times the cell width squared over 8, and the other axis is split too only where a quarter of the first part and the whole second part would still miss. Refinement stops after four rounds, and an axis stops growing at 25 points while the other goes on. Every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
 
@@ -79,14 +81,14 @@ Every check reads the written Liberty and simulates it again from decks of its o
 |---|---|---|---|
 | unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 93 of 93 points within (`reports/unseen_ss_125C_1v08.txt`) |
 | constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 15 of 15 tables (`reports/constraints_ss_125C_1v08.txt`) |
-| power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | POWER_RESULT (`reports/power_ss_125C_1v08.txt`) |
-| capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 10 of 10 pin edges, largest +2.56 % (`reports/capacitance_ss_125C_1v08.txt`) |
-| paths | OpenSTA against one ngspice run of `tests/cases/paths/path.v` with its parasitics | 10 % | 28 of 28 endpoints, worst +5.71 % at ff1/CLK rise (`reports/paths_ss_125C_1v08.txt`) |
+| power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 94 of 94 figures, energy from −2.16 % to +2.95 %, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
+| capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 10 of 10 pin edges, largest −2.81 % (`reports/capacitance_ss_125C_1v08.txt`) |
+| paths | OpenSTA against one ngspice run of `tests/cases/paths/path.v` with its parasitics | 10 % | 28 of 28 endpoints, worst +5.39 % at ff1/CLK rise (`reports/paths_ss_125C_1v08.txt`) |
 | mapping | Yosys maps `tests/cases/mapping/design.sv` and proves it equal to the design; each cell's kit netlist is traced in ngspice | counts, a closed proof, every traced event explained | pass (`reports/mapping_ss_125C_1v08.txt`) |
 
 The constraint check uses the characteriser's stored states, side inputs and judged outputs, written anew, and runs the relaxed run at the point's own slews. Its transients keep the search decks' largest time step of 50 ps (`--max-step-ps`), because on the flattest push-out curves (0.045 % a ps on D hold rise of sg13g2_dfrbp_1, from its two rows) the time grid alone moves the crossing by more than 1 ps. At a 10 ps step one table fails its ±1 ps (`reports/constraints_10ps_ss_125C_1v08.txt`), and at 2 ps three fail and the RESET_B pulse width is undecided because ngspice stops on too small a time step (`reports/constraints_2ps_ss_125C_1v08.txt`). The written limits therefore carry about 1 ps to 2 ps of numerical spread on those tables, where it moves the clock-to-output delay by less than 0.1 %. Off the grid the unseen-point check holds the tables.
 
-The power check sets each state by input edges from all inputs low, found on a model of the cell read from its Liberty, and a `when` that does not parse or that no sequence reaches fails. POWER_METHOD An edge written as a scalar 0 must switch an output in its state or be one that cannot occur there. The energy is the supply energy over the edge and 1.5 ns plus 20 ps/fF after it, less the static current of the nanosecond before the edge and the C V² of each output that rises. The transient steps at a hundredth of the input ramp, because at a tenth a 5 fF capacitor from VDD to the input came out 0.8 % over its C V² (`tests/power_check.rs`). A leakage state is set by a transient, its internal nodes and outputs start a `.op` through `.nodeset`, and the outputs of the operating point must sit on the rails that the `when` gives. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each on its own row.
+The power check sets each state by input edges from all inputs low, found on a model of the cell read from its Liberty, and a `when` that does not parse or that no sequence reaches fails. An edge that moves no output is measured after one toggle of its pin there and back, as the characteriser measures it, because a floating node can hold charge from how the state was set. An edge written as a scalar 0 passes only where no state of the model lets that edge leave the outputs still. The energy is the supply energy over the edge and 1.5 ns plus 20 ps/fF after it, less the static current of the nanosecond before the edge and the C V² of each output that rises. The transient steps at a hundredth of the input ramp, because at a tenth a 5 fF capacitor from VDD to the input came out 0.8 % over its C V² (`tests/power_check.rs`). A leakage state is set by a transient, its internal nodes and outputs start a `.op` through `.nodeset`, and the outputs of the operating point must sit on the rails that the `when` gives. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each on its own row.
 
 The mapping check reads each cell's behaviour from the `ff`, `latch`, `statetable` and `function` groups with its own reader, because Yosys 0.69 `read_liberty` reads no statetable and stops at the clock gate's internal pin. The design and the mapped netlist go on one global clock (`clk2fflogic`), and `sat -tempinduct` must close the proof from reset within 8 steps. `dfflibmap` takes a flip-flop's output from the pin whose function is `IQ`, so a library with IQ and IQN swapped maps consistently and still proves equal. Each cell's kit netlist is therefore simulated in ngspice on four Euler tours of its input cube in fixed-seed order, one input change every 2 ns, with the outputs sampled 1.8 ns after each change (below 10 % of the supply reads 0, above 90 % reads 1, between fails), and `sat` must find a starting state of the Liberty model that gives every sample.
 
@@ -96,10 +98,10 @@ The capacitance check drives each input from an ideal step through a resistor an
 
 | pin | written rise, fall | charge | effective rise, fall | kit rise, fall |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 CLK | 3.617, 3.606 | 3.557 | 2.486, 2.415 | 2.787, 2.355 |
-| sg13g2_dfrbp_1 D | 1.655, 1.653 | 1.630 | 1.050, 1.108 | 1.340, 1.587 |
-| sg13g2_dfrbp_1 RESET_B | 3.644, 3.645 | 3.554 | 3.353, 3.578 | 4.739, 4.807 |
-| sg13g2_lgcp_1 CLK | 5.313, 5.232 | 5.214, 5.144 | 4.105, 4.216 | 4.596, 4.576 |
-| sg13g2_lgcp_1 GATE | 2.988, 2.862 | 2.956, 2.903 | 2.175, 2.094 | 2.295, 2.040 |
+| sg13g2_dfrbp_1 CLK | 3.552, 3.552 | 3.557 | 2.486, 2.415 | 2.787, 2.355 |
+| sg13g2_dfrbp_1 D | 1.626, 1.627 | 1.630 | 1.050, 1.108 | 1.340, 1.587 |
+| sg13g2_dfrbp_1 RESET_B | 3.642, 3.561 | 3.554 | 3.353, 3.578 | 4.739, 4.807 |
+| sg13g2_lgcp_1 CLK | 5.243, 5.227 | 5.214, 5.144 | 4.105, 4.216 | 4.596, 4.576 |
+| sg13g2_lgcp_1 GATE | 2.873, 2.862 | 2.956, 2.903 | 2.175, 2.094 | 2.295, 2.040 |
 
-The path design has two levels of clock gating (icg1 drives icg2 and two flip-flops, icg2 drives two more) and parasitics on every net, each SPEF node one capacitor on one ngspice node. Under the written charge the worst endpoint is ff1/CLK rise at +5.71 %, and the first gate's output icg1/GCLK is +5.62 % (rise) and +4.48 % (fall), while the second gate's output icg2/GCLK is +1.30 % and +0.86 % (`reports/paths_ss_125C_1v08.txt`). Under the effective values icg1/GCLK comes to +0.44 % and −0.24 %, but icg2/GCLK goes to −4.49 % and −5.03 %, and the data endpoints to −6.36 % at worst (ff3/Q rise), because OpenSTA's clock-to-Q of the flip-flops is fast under both definitions and the late clock of the charge values had hidden it (`reports/paths_effective_ss_125C_1v08.txt`, library made by the capacitance check's `--effective build/capacitance/effective`). Most of a pin's Miller charge flows after its 50 % crossing, so the charge overstates the load that the driving gate sees before its own 50 % point. The charge is kept, because it gives the smaller worst error over the path (5.71 % against 6.36 %) and it is the definition by which sign-off compares pin capacitance within a factor of 1.35, which D of sg13g2_dfrbp_1 would miss under the effective value (1.630 against 1.050 fF).
+The path design has two levels of clock gating (icg1 drives icg2 and two flip-flops, icg2 drives two more) and parasitics on every net, each SPEF node one capacitor on one ngspice node. Under the written charge the worst endpoint is ff1/CLK rise at +5.39 %, and the first gate's output icg1/GCLK is +5.32 % (rise) and +4.35 % (fall), while the second gate's output icg2/GCLK is +0.96 % and +0.66 % (`reports/paths_ss_125C_1v08.txt`). Under the effective values icg1/GCLK comes to +0.44 % and −0.23 %, but icg2/GCLK goes to −4.49 % and −5.02 %, and the data endpoints to −6.36 % at worst (ff3/Q rise), because OpenSTA's clock-to-Q of the flip-flops is fast under both definitions and the late clock of the charge values had hidden it (`reports/paths_effective_ss_125C_1v08.txt`, library made by the capacitance check's `--effective build/capacitance/effective`). Most of a pin's Miller charge flows after its 50 % crossing, so the charge overstates the load that the driving gate sees before its own 50 % point. The charge is kept, because it gives the smaller worst error over the path (5.39 % against 6.36 %) and it is the definition by which sign-off compares pin capacitance within a factor of 1.35, which D of sg13g2_dfrbp_1 would miss under the effective value (1.630 against 1.050 fF).
