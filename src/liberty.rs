@@ -542,6 +542,12 @@ fn tokens(text: &str) -> Result<Vec<Token>> {
 
 /// Reads a Liberty file into its top group. Anything that does not fit the
 /// grammar is an error.
+/// Reads and parses a Liberty file.
+pub fn read_file(path: &std::path::Path) -> Result<Group> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("{} is missing", path.display()))?;
+    read(&text).with_context(|| format!("reading {}", path.display()))
+}
+
 pub fn read(text: &str) -> Result<Group> {
     let tokens = tokens(text)?;
     let mut position = 0;

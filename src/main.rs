@@ -122,8 +122,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         let committed = match index_from {
             Some(folder) => {
                 let path = folder.join(&corner.name).join(format!("{cell}.lib"));
-                let text = std::fs::read_to_string(&path).with_context(|| format!("{} is missing", path.display()))?;
-                Some(liberty::read(&text).with_context(|| format!("reading {}", path.display()))?)
+                Some(liberty::read_file(&path)?)
             }
             None => None,
         };
@@ -182,12 +181,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         "ngspice: {} ran, {} cached, {} merged, {} failed, {:.1} CPU s",
         stats.ran, stats.cached, stats.merged, stats.failed, stats.cpu_seconds
     );
-    if let Some(path) = report {
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent)?;
-        }
-        std::fs::write(path, &log)?;
-    }
+    nejit::report::write(&log, report)?;
     Ok(left_out)
 }
 

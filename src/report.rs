@@ -178,3 +178,21 @@ pub fn command_line() -> String {
         .collect::<Vec<_>>()
         .join(" ")
 }
+
+/// Prints a report and writes it to `path` where one is given.
+pub fn publish(text: &str, path: Option<&std::path::Path>) -> anyhow::Result<()> {
+    print!("{text}");
+    write(text, path)
+}
+
+/// Writes a report to `path` where one is given, making its folder.
+pub fn write(text: &str, path: Option<&std::path::Path>) -> anyhow::Result<()> {
+    use anyhow::Context;
+    if let Some(path) = path {
+        if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
+            std::fs::create_dir_all(parent)?;
+        }
+        std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))?;
+    }
+    Ok(())
+}

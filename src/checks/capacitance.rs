@@ -326,8 +326,7 @@ fn kit_library(kit: &Kit, corner: &Corner) -> Result<Option<(String, Group)>> {
         return Ok(None);
     };
     let path = kit.liberty(name);
-    let text = fs::read_to_string(&path).with_context(|| format!("kit library {} is missing", path.display()))?;
-    let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
+    let library = liberty::read_file(&path).context("the kit's library")?;
     Ok(Some((name.to_string(), library)))
 }
 
@@ -368,14 +367,7 @@ pub fn run(kit: &Kit, corner_file: &Path, options: Options, build: &Path, jobs: 
             Err(error)
         }
     };
-    print!("{text}");
-    if let Some(path) = options.report {
-        if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
-            fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        }
-        fs::write(path, &text).with_context(|| format!("cannot write report {}", path.display()))?;
-        println!("wrote {}", path.display());
-    }
+    crate::report::publish(&text, options.report)?;
     result
 }
 

@@ -707,20 +707,13 @@ pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_p
     let mut rows = Vec::new();
     for cell in &cells {
         let path = lib.join(&corner.name).join(format!("{cell}.lib"));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("{} is missing", path.display()))?;
-        let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
+        let library = liberty::read_file(&path)?;
         rows.extend(check_cell(kit, &corner, &pool, cell, &library, &|_| true, step).with_context(|| format!("constraint check of {cell}"))?);
     }
     let (text, pass) = report(&rows, &crate::report::command_line(), &corner, step);
-    print!("{text}");
+    crate::report::publish(&text, report_path)?;
     let stats = pool.stats();
     println!("ngspice: {} ran, {} cached, {} failed, {:.1} CPU s", stats.ran, stats.cached, stats.failed, stats.cpu_seconds);
-    if let Some(path) = report_path {
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent)?;
-        }
-        std::fs::write(path, &text)?;
-    }
     if !pass {
         bail!("a constraint table fails its check at the written limit");
     }

@@ -61,13 +61,7 @@ pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, report: Option<&Path>, bui
         Err(error) => writeln!(text, "fail: {error:#}")?,
     }
 
-    print!("{text}");
-    if let Some(path) = report {
-        if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
-            fs::create_dir_all(parent)?;
-        }
-        fs::write(path, &text).with_context(|| format!("writing {}", path.display()))?;
-    }
+    crate::report::publish(&text, report)?;
 
     let (_, outcome) = result?;
     if !outcome.problems.is_empty() {

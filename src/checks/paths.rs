@@ -132,13 +132,7 @@ pub fn run(kit: &Kit, corner: &Path, lib: &Path, report: Option<&Path>, build: &
     print!("{text}");
     println!("ngspice and OpenSTA: {cpu:.1} CPU s, {seconds:.1} s elapsed");
 
-    if let Some(path) = report {
-        if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
-            fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        }
-        fs::write(path, &text).with_context(|| format!("cannot write report {}", path.display()))?;
-        println!("wrote {}", path.display());
-    }
+    crate::report::write(&text, report)?;
     result
 }
 

@@ -213,19 +213,12 @@ pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_p
     let mut rows = Vec::new();
     for cell in &cells {
         let path = lib.join(&corner.name).join(format!("{cell}.lib"));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("{} is missing", path.display()))?;
-        let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
+        let library = liberty::read_file(&path)?;
         let bench = Bench::new(kit, &corner, &pool, Path::new("."), cell, cells::inputs(cell)?)?;
         rows.extend(check_cell(&bench, &library, per_table).with_context(|| format!("unseen points of {cell}"))?);
     }
     let (text, pass) = report(&rows, &crate::report::command_line(), &corner);
-    print!("{text}");
-    if let Some(path) = report_path {
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent)?;
-        }
-        std::fs::write(path, &text)?;
-    }
+    crate::report::publish(&text, report_path)?;
     if !pass {
         bail!("an unseen point misses the bound");
     }

@@ -988,18 +988,11 @@ pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: Option<&Path>, repo
     let mut rows = Vec::new();
     for name in &names {
         let path = folder.join(format!("{name}.lib"));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("{} is missing", path.display()))?;
-        let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
+        let library = liberty::read_file(&path)?;
         rows.extend(check_cell(kit, &corner, &pool, Path::new("."), &library).with_context(|| format!("power of {name}"))?);
     }
     let (text, pass) = report(&rows, &crate::report::command_line(), &corner);
-    print!("{text}");
-    if let Some(path) = report_path {
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent)?;
-        }
-        std::fs::write(path, &text)?;
-    }
+    crate::report::publish(&text, report_path)?;
     if !pass {
         bail!("a power figure misses its bound or could not be compared");
     }
