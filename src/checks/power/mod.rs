@@ -571,7 +571,10 @@ fn middle_point(library: &Group, group: &Group) -> Result<Point> {
     let fall_scalar = scalar_value(fall_group)?;
     let tables: Vec<&Group> = [(rise_group, rise_scalar), (fall_group, fall_scalar)].into_iter().filter(|(_, v)| v.is_none()).map(|(g, _)| g).collect();
     let Some(first) = tables.first() else {
-        return Ok(Point { slew: None, load: None, rise: rise_scalar.unwrap_or(0.0), fall: fall_scalar.unwrap_or(0.0), rise_scalar: true, fall_scalar: true });
+        let (Some(rise), Some(fall)) = (rise_scalar, fall_scalar) else {
+            bail!("a power group without tables must hold a scalar on each edge");
+        };
+        return Ok(Point { slew: None, load: None, rise, fall, rise_scalar: true, fall_scalar: true });
     };
     let axes = template_axes(library, first)?;
     if tables.len() == 2 && axes != template_axes(library, fall_group)? {
