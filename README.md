@@ -51,7 +51,7 @@ A cell that fails a gate (a bracket that was not proved, a bracket still wider t
 
 A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several table points in one process, each point an `alter` of the sources and loads, a transient, its `meas` lines and `echo` lines, and `destroy all`. Every deck loads the sections that sign-off loads for the corner (`cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's MOS section, the typical resistor, capacitor and HBT sections, `cornerDIO.lib` at the corner's process) and uses `method=gear reltol=1e-4 trtol=0.15`. The tighter `trtol` was measured as needed. sg13g2_dfrbp_1's Q rise slew behind a CLK ramp of 1.263 ns into 1 fF at ss_125C_1v08 is 41.35 ps at the default `trtol` of 7, 30.27 ps at 0.15 and 30.20 ps with a 5 ps time step (`tests/time_step.rs`).
 
-A constraint search runs inside one `.control` block (`decks/search_point.sp`), four grid points or eight refinement centres to a deck, and the decks of a table run side by side. Each trial returns whether it meets the definition and a margin: the logarithm of the output's push-out over the 5 % bound, or of a gated output's peak over the 10 % runt level. The bracket of a grid point that refinement adds starts around its estimate on the table before, four centre bounds wide (4 ps to 16 ps). Any other bracket starts 256 ps wide around the limit of the point before it in its deck, or the table's guess for the first. It is proved by a passing and a failing trial, shifting and doubling up to ten times. Secant steps on the margin close it, the margin of an end that survives twice is halved (Illinois), and the search halves wherever a trial has lost the value or the output has switched fully. An estimate within 0.5 ps of an end is tried 0.25 ps from that end, so the written limit is the passing end of a bracket of 0.25 ps proved by both trials. A search that is not closed after 18 steps fails its point. The relaxed run, on which the push-out is judged, is run once for each related-pin slew of a table (for a pulse width, each pulse slew) and shared by its points. It takes the middle constrained slew of the index (0.6408 ns), because slow internal nodes carry the constrained edge's history into the relaxed delay; so placed, it agrees with a run at each point's own constrained slew within 0.093 ps on sg13g2_dfrbp_1 (`tests/search_cells.rs`).
+A constraint search runs inside one `.control` block (`decks/search_point.sp`), four grid points or eight refinement centres to a deck, and the decks of a table run side by side. Each trial returns whether it meets the definition and a margin: the logarithm of the output's push-out over the 5 % bound, or of a gated output's peak over the 10 % runt level. The bracket of a grid point that refinement adds starts around its estimate on the table before, four centre bounds wide (4 ps to 16 ps). Any other bracket starts 256 ps wide around the limit of the point before it in its deck, or the table's guess for the first. It is proved by a passing and a failing trial, shifting and doubling up to ten times. Secant steps on the margin close it, the margin of an end that survives twice is halved (Illinois), and the search halves wherever a trial has lost the value or the output has switched fully. An estimate within 0.5 ps of an end is tried 0.25 ps from that end, so the written limit is the passing end of a bracket of 0.25 ps proved by both trials. A search that is not closed after 18 steps fails its point, and a failed point leaves its cell out. The relaxed run, on which the push-out is judged, is run once for each related-pin slew of a table (for a pulse width, each pulse slew) and shared by its points. It takes the middle constrained slew of the index (0.6408 ns), because slow internal nodes carry the constrained edge's history into the relaxed delay; so placed, it agrees with a run at each point's own constrained slew within 0.093 ps on sg13g2_dfrbp_1 (`tests/search_cells.rs`).
 
 | quantity | measurement |
 |---|---|
@@ -75,7 +75,7 @@ The pool runs one ngspice process per worker, each in its own run folder with th
 
 ## Checks
 
-Every check reads the written Liberty and simulates it again from decks of its own, written apart from the characterisation templates, and writes a report whose first line is the command that made it. `.ci/run` runs each of them on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss.
+Every check reads the written Liberty and simulates it again, and all but the unseen-point check do so from decks of their own, written apart from the characterisation templates. Each writes a report whose first line is the command that made it. `.ci/run` runs each of them on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss.
 
 | check | simulated again | bound | committed library at ss_125C_1v08 |
 |---|---|---|---|
