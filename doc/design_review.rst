@@ -120,7 +120,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 21
      - Side states that never switch the output would hit the failed-measure rule and abort the cell.
      - minor
-     - A short pre-run at one grid point keeps only the states whose output swings, and each table point keeps the largest delay and the largest slew over those. The slew of the slowest delay's state was tried first and jumped by up to 14 % where two of sg13g2_dfrbp_1's clear states trade places. The pre-run measures peaks, which cannot fail.
+     - A short pre-run at one grid point keeps only the states whose output swings, and each table point keeps the largest delay and the largest slew over those. The slew of the slowest delay's state was tried first, and its table jumped where two of sg13g2_dfrbp_1's clear states trade places. The pre-run measures peaks, which cannot fail.
      - ``tests/side_states.rs``, ``cells::tests::each_measure_takes_its_worst_state_in_either_order``
    * - 22
      - ngspice keeps every plot of a ``.control`` loop, and a large constraint deck on 8 workers nears the memory.
@@ -170,7 +170,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 32
      - One relaxed run per related-pin slew and load would judge sg13g2_dfrbp_1's setup and hold rise on opposite Q edges (CLK to Q rise 0.4084 ns, fall 0.3819 ns at 0.3078 ns and 4.8 fF, more apart than the 20.4 ps push-out margin), and the latch's reference arc D to Q moves 398 ps over the D slews.
      - serious
-     - A relaxed run is shared only within one table, whose reference arc, output edge and side state are fixed, by the related-pin slew (the load is the fixed search load), and for a pulse width by the pulse slew. The latch will add the constrained slew to the key, and is not built yet. The shared run takes the middle constrained slew of the index (0.6408 ns), because slow internal nodes carry the constrained edge's history into the relaxed delay: at ss_125C_1v08 the setup fall reference moved 0.09 ps between constrained slews of 0.1 ns and 2.5 ns at any time step, while the same run shifted by up to 0.05 ps from the time steps alone. Over constrained and related slews of 0.0186, 0.6408 and 2.5074 ns the shared run agreed with a run with the point's own constrained slew within 0.093 ps (setup rise), 0.089 ps (setup fall), 0.000 ps (hold, where D moves after the measured edge) and 0.033 ps (recovery).
+     - A relaxed run is shared only within one table, whose reference arc, output edge and side state are fixed, by the related-pin slew (the load is the fixed search load), and for a pulse width by the pulse slew. The latch will add the constrained slew to the key, and is not built yet. The shared run takes the middle constrained slew of the index (0.6408 ns), because slow internal nodes carry the constrained edge's history into the relaxed delay. Over constrained and related slews of 0.0186, 0.6408 and 2.5074 ns the shared run agreed with a run with the point's own constrained slew within 0.093 ps (setup rise), 0.089 ps (setup fall), 0.000 ps (hold, where D moves after the measured edge) and 0.033 ps (recovery).
      - ``tests/search_cells.rs`` (``the_shared_reference_equals_a_per_point_one``, bound 0.1 ps); the latch's part is not built (pending ``stdcells:liberty:*/present``)
    * - 33
      - Secant steps on a convex push-out curve keep landing on the passing side, so the failing end never moves, and stay-off arcs (removal, GATE falling) have no delay to step on.
