@@ -70,7 +70,7 @@ enum Command {
 }
 
 fn pool(build: &Path, jobs: Option<usize>) -> Result<Pool> {
-    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    let workers = nejit::pool::workers(jobs);
     Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))
 }
 

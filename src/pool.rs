@@ -30,6 +30,11 @@ pub struct Job {
     pub expect: Vec<String>,
 }
 
+/// ngspice processes at once: the number asked for, or the cores.
+pub fn workers(jobs: Option<usize>) -> usize {
+    jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1))
+}
+
 #[derive(Clone, Debug)]
 pub struct PoolConfig {
     pub build: PathBuf,

@@ -400,7 +400,7 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
         libraries.push((cell.clone(), path, text, load_unit(&library)?));
     }
 
-    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    let workers = crate::pool::workers(jobs);
     let pool = Pool::new(PoolConfig::new(build, workers, LIMIT))?;
     let logs = pool.run(&jobs_list);
     let mut rows = Vec::new();

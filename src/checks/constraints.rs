@@ -702,7 +702,7 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner, step: f64) -> (Strin
 pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>, step: f64) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
     let cells = read_cell_list(cell_list, &crate::cells::KNOWN, &kit.subcircuits()?)?;
-    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    let workers = crate::pool::workers(jobs);
     let pool = Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))?;
     let mut rows = Vec::new();
     for cell in &cells {

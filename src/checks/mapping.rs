@@ -122,7 +122,7 @@ pub fn check(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<
     }
 
     // cell behaviour against the kit netlists
-    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    let workers = crate::pool::workers(jobs);
     let pool = Pool::new(PoolConfig::new(build, workers, SPICE_LIMIT))?;
     for model in &models {
         match trace_cell(kit, corner, &pool, &work, model) {
