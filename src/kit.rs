@@ -105,7 +105,7 @@ pub fn subcircuit_ports(text: &str) -> BTreeMap<String, Vec<String>> {
 }
 
 /// Reads a cell list: one name a line, `#` starts a comment.
-pub fn read_cell_list(path: &Path, known: &[&str], kit_cells: &BTreeMap<String, Vec<String>>) -> Result<Vec<String>> {
+pub fn read_cell_list(path: &Path, known: &[String], kit_cells: &BTreeMap<String, Vec<String>>) -> Result<Vec<String>> {
     let text = fs::read_to_string(path).with_context(|| format!("cell list {} is missing", path.display()))?;
     let mut cells = Vec::new();
     for (number, line) in text.lines().enumerate() {
@@ -116,7 +116,7 @@ pub fn read_cell_list(path: &Path, known: &[&str], kit_cells: &BTreeMap<String, 
         if name.split_whitespace().count() != 1 {
             bail!("{}:{}: one cell name a line", path.display(), number + 1);
         }
-        if !known.contains(&name) {
+        if !known.iter().any(|k| k == name) {
             bail!("{}:{}: {name} is not a cell Nejit characterises", path.display(), number + 1);
         }
         if !kit_cells.contains_key(name) {
@@ -170,7 +170,7 @@ mod tests {
         let list = dir.path().join("cells.list");
         let mut kit_cells = BTreeMap::new();
         kit_cells.insert("sg13g2_dfrbp_1".to_string(), vec![]);
-        let known = ["sg13g2_dfrbp_1", "sg13g2_lgcp_1"];
+        let known = ["sg13g2_dfrbp_1".to_string(), "sg13g2_lgcp_1".to_string()];
 
         fs::write(&list, "sg13g2_dfrbp_1 # flop\n").unwrap();
         assert_eq!(read_cell_list(&list, &known, &kit_cells).unwrap(), vec!["sg13g2_dfrbp_1"]);

@@ -1,6 +1,7 @@
-use crate::cells::{grid, CellResult, PowerGroup, TableKind, TimingGroup};
 use crate::corner::Corner;
+use crate::description::{Description, Kind, Role, Sense};
 use crate::kit::{Kit, NOMINAL_LIBERTY};
+use crate::library::{Characterised, PowerGroup, TableKind, TimingGroup};
 use crate::table::Table;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeSet;
@@ -201,12 +202,29 @@ fn timing_text(out: &mut String, templates: &mut Templates, group: &TimingGroup)
     }
     if let Some(when) = &group.when {
         let _ = writeln!(out, "        when : \"{when}\";");
-        let _ = writeln!(out, "        sdf_cond : \"{when}\";");
+        let _ = writeln!(out, "        sdf_cond : \"{}\";", sdf_cond(when));
     }
     for (name, kind) in &group.tables {
         table_text(out, templates, name, kind, false);
     }
     let _ = writeln!(out, "      }}");
+}
+
+/// The SDF condition of a `when` that is a product of pin levels, as
+/// `(D * !SCE)` gives `D == 1'b1 && SCE == 1'b0`.
+pub fn sdf_cond(when: &str) -> String {
+    when.trim_start_matches('(')
+        .trim_end_matches(')')
+        .split('*')
+        .map(|term| {
+            let term = term.trim();
+            match term.strip_prefix('!') {
+                Some(name) => format!("{name} == 1'b0"),
+                None => format!("{term} == 1'b1"),
+            }
+        })
+        .collect::<Vec<_>>()
+        .join(" && ")
 }
 
 fn power_text(out: &mut String, templates: &mut Templates, group: &PowerGroup) {
@@ -235,7 +253,7 @@ pub struct LoadLimits {
 /// largest is lowered to where no transition table, at its largest input
 /// slew, goes past `slew_limit`, so that the cells it drives stay inside
 /// their slew index.
-pub fn load_limits(cell: &CellResult, pin: &str, slew_limit: f64) -> Result<LoadLimits> {
+pub fn load_limits(cell: &Characterised, pin: &str, slew_limit: f64) -> Result<LoadLimits> {
     let tables: Vec<(&str, &str, &Table)> = cell
         .timing
         .iter()
@@ -287,53 +305,104 @@ fn picofarads(value: f64) -> String {
 }
 
 struct PinSpec {
-    name: &'static str,
+    name: String,
     output: bool,
-    extra: &'static [&'static str],
+    extra: Vec<String>,
 }
 
-fn cell_pins(cell: &str) -> Result<(Vec<PinSpec>, Vec<&'static str>)> {
-    match cell {
-        "sg13g2_dfrbp_1" => Ok((
-            vec![
-                PinSpec { name: "CLK", output: false, extra: &["clock : true;"] },
-                PinSpec { name: "D", output: false, extra: &["nextstate_type : data;"] },
-                PinSpec { name: "RESET_B", output: false, extra: &[] },
-                PinSpec { name: "Q", output: true, extra: &["function : \"IQ\";"] },
-                PinSpec { name: "Q_N", output: true, extra: &["function : \"IQN\";"] },
-            ],
-            vec!["    ff (IQ,IQN) {", "      clocked_on : \"CLK\";", "      next_state : \"D\";", "      clear : \"!RESET_B\";", "    }"],
-        )),
-        "sg13g2_lgcp_1" => Ok((
-            vec![
-                PinSpec { name: "CLK", output: false, extra: &["clock : true;", "clock_gate_clock_pin : true;"] },
-                PinSpec { name: "GATE", output: false, extra: &["clock_gate_enable_pin : true;"] },
-                PinSpec { name: "GCLK", output: true, extra: &["clock_gate_out_pin : true;", "state_function : \"CLK * int_GATE\";"] },
-            ],
-            vec![
-                "    clock_gating_integrated_cell : \"latch_posedge\";",
-                "    statetable (\"CLK GATE\", \"int_GATE\") {",
-                "      table : \"L L : - : L ,\\",
-                "               L H : - : H ,\\",
-                "               H - : - : N \";",
-                "    }",
-                "    pin (int_GATE) {",
-                "      direction : internal;",
-                "      internal_node : \"int_GATE\";",
-                "    }",
-            ],
-        )),
-        other => bail!("no Liberty pin list for {other}"),
+/// Pins with their Liberty attributes, and the storage or gating groups, from the description.
+fn cell_pins(description: &Description, cell: &Characterised) -> Result<(Vec<PinSpec>, Vec<String>)> {
+    let gate = description.kind == Kind::ClockGate;
+    let mut pins = Vec::new();
+    for pin in description.input_pins() {
+        let extra: Vec<&str> = match (pin.role, description.kind) {
+            (Role::Clock, Kind::ClockGate) => vec!["clock : true;", "clock_gate_clock_pin : true;"],
+            (Role::Clock, _) => vec!["clock : true;"],
+            (Role::Data, Kind::FlipFlop) => vec!["nextstate_type : data;"],
+            (Role::ScanData, _) => vec!["nextstate_type : scan_in;"],
+            (Role::ScanEnable, _) => vec!["nextstate_type : scan_enable;"],
+            (Role::Enable, Kind::ClockGate) => vec!["clock_gate_enable_pin : true;"],
+            (Role::Enable, Kind::Latch) => vec!["clock : true;"],
+            (Role::TestEnable, _) => vec!["clock_gate_test_pin : true;"],
+            _ => vec![],
+        };
+        pins.push(PinSpec { name: pin.name.clone(), output: false, extra: extra.into_iter().map(str::to_string).collect() });
     }
+    for pin in description.outputs() {
+        let function = pin.function.as_deref().ok_or_else(|| anyhow!("output {} has no function", pin.name))?;
+        let extra = if gate {
+            vec!["clock_gate_out_pin : true;".to_string(), format!("state_function : \"{function}\";")]
+        } else {
+            vec![format!("function : \"{function}\";")]
+        };
+        pins.push(PinSpec { name: pin.name.clone(), output: true, extra });
+    }
+
+    let f = &description.function;
+    let quoted = |name: &str, value: &Option<String>| value.as_ref().map(|v| format!("      {name} : \"{v}\";"));
+    let mut groups = Vec::new();
+    match description.kind {
+        Kind::FlipFlop | Kind::Latch => {
+            let (kind, attributes) = if description.kind == Kind::FlipFlop {
+                ("ff", vec![quoted("clocked_on", &f.clocked_on), quoted("next_state", &f.next_state)])
+            } else {
+                ("latch", vec![quoted("enable", &f.enable), quoted("data_in", &f.data_in)])
+            };
+            groups.push(format!("    {kind} (IQ,IQN) {{"));
+            groups.extend(attributes.into_iter().flatten());
+            groups.extend([quoted("clear", &f.clear), quoted("preset", &f.preset)].into_iter().flatten());
+            match (f.clear.is_some() && f.preset.is_some(), cell.clear_preset) {
+                (true, Some((first, second))) => {
+                    groups.push(format!("      clear_preset_var1 : {first};"));
+                    groups.push(format!("      clear_preset_var2 : {second};"));
+                }
+                (true, None) => bail!("{} has clear and preset but no simulated clear_preset_var", description.name),
+                (false, Some(_)) => bail!("{} has clear_preset_var without both clear and preset", description.name),
+                (false, None) => {}
+            }
+            groups.push("    }".into());
+        }
+        Kind::ClockGate => {
+            let clock = description.pin(Role::Clock).ok_or_else(|| anyhow!("no clock pin"))?;
+            let enable = description.pin(Role::Enable).ok_or_else(|| anyhow!("no enable pin"))?;
+            if clock.sense != Some(Sense::Rising) || enable.sense != Some(Sense::High) {
+                bail!("{}: the statetable is written for a rising clock and an active-high enable", description.name);
+            }
+            let kind = f.clock_gating_integrated_cell.as_deref().ok_or_else(|| anyhow!("no clock_gating_integrated_cell"))?;
+            groups.push(format!("    clock_gating_integrated_cell : \"{kind}\";"));
+            // the latch is open while CLK is low and takes GATE, or GATE or the test pin
+            let rows: Vec<&str> = match description.pin(Role::TestEnable) {
+                None => vec!["L L : - : L", "L H : - : H", "H - : - : N"],
+                Some(_) => vec!["L L L : - : L", "L H - : - : H", "L - H : - : H", "H - - : - : N"],
+            };
+            let inputs: Vec<&str> = [Some(clock), Some(enable), description.pin(Role::TestEnable)].into_iter().flatten().map(|p| p.name.as_str()).collect();
+            groups.push(format!("    statetable (\"{}\", \"int_GATE\") {{", inputs.join(" ")));
+            let last = rows.len() - 1;
+            for (index, row) in rows.iter().enumerate() {
+                let lead = if index == 0 { "      table : \"" } else { "               " };
+                let tail = if index == last { " \";" } else { " ,\\" };
+                groups.push(format!("{lead}{row}{tail}"));
+            }
+            groups.push("    }".into());
+            groups.extend(["    pin (int_GATE) {", "      direction : internal;", "      internal_node : \"int_GATE\";", "    }"].map(str::to_string));
+        }
+    }
+    Ok((pins, groups))
 }
 
-pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Result<String> {
+pub fn write_cell_library(kit: &Kit, corner: &Corner, description: &Description, cell: &Characterised) -> Result<String> {
+    if description.name != cell.name {
+        bail!("the description of {} was given for {}", description.name, cell.name);
+    }
     let header = shipped_header(kit)?;
     let area = lef_area(kit, &cell.name)?;
-    let (pins, function) = cell_pins(&cell.name)?;
+    let (pins, function) = cell_pins(description, cell)?;
     // every characterised cell's slew index ends at the last starting slew,
     // as refinement only adds points inside it
-    let slew_limit = grid::SLEWS[grid::SLEWS.len() - 1];
+    let slew_limit = cell.max_slew;
+    if !(slew_limit > 0.0) {
+        bail!("{} carries no largest input slew", cell.name);
+    }
     let mut templates = Templates::default();
     let mut body = String::new();
 
@@ -356,19 +425,19 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, cell: &CellResult) -> Resu
         let _ = writeln!(body, "    pin ({}) {{", pin.name);
         let _ = writeln!(body, "      direction : {};", if pin.output { "output" } else { "input" });
         let _ = writeln!(body, "      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";");
-        for line in pin.extra {
+        for line in &pin.extra {
             let _ = writeln!(body, "      {line}");
         }
         if pin.output {
-            let limits = load_limits(cell, pin.name, slew_limit)?;
+            let limits = load_limits(cell, &pin.name, slew_limit)?;
             if let Some(reason) = &limits.reason {
                 let _ = writeln!(body, "      /* {reason} */");
             }
             let _ = writeln!(body, "      max_capacitance : {};", picofarads(limits.max));
             let _ = writeln!(body, "      min_capacitance : {};", picofarads(limits.min));
         } else {
-            let cap = cell.capacitance.get(pin.name).ok_or_else(|| anyhow!("{} has no capacitance for {}", cell.name, pin.name))?;
-            let _ = writeln!(body, "      max_transition : 2.5074;");
+            let cap = cell.capacitance.get(&pin.name).ok_or_else(|| anyhow!("{} has no capacitance for {}", cell.name, pin.name))?;
+            let _ = writeln!(body, "      max_transition : {:.4};", slew_limit * 1e9);
             let _ = writeln!(body, "      capacitance : {:.6};", (cap.rise + cap.fall) / 2.0 * 1e12);
             let _ = writeln!(body, "      rise_capacitance : {:.6};", cap.rise * 1e12);
             let _ = writeln!(body, "      fall_capacitance : {:.6};", cap.fall * 1e12);
@@ -750,8 +819,8 @@ mod tests {
         }
     }
 
-    fn cell_with(groups: Vec<TimingGroup>) -> CellResult {
-        CellResult { name: "c".into(), timing: groups, ..Default::default() }
+    fn cell_with(groups: Vec<TimingGroup>) -> Characterised {
+        Characterised { name: "c".into(), timing: groups, ..Default::default() }
     }
 
     #[test]

@@ -109,7 +109,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         say!(log, "# {caveat}");
     }
     let subcircuits = kit.subcircuits()?;
-    let cells = read_cell_list(cell_list, &cells::KNOWN, &subcircuits)?;
+    let cells = read_cell_list(cell_list, &nejit::description::known(Path::new("."))?, &subcircuits)?;
     let folder = out.join(&corner.name);
     std::fs::create_dir_all(&folder)?;
     let mut left_out = Vec::new();
@@ -117,8 +117,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         let started = Instant::now();
         let cpu_before = pool.stats().cpu_seconds;
         let records_before = pool.records().len();
-        let inputs = cells::inputs(&cell)?;
-        let bench = Bench::new(kit, &corner, pool, Path::new("."), &cell, inputs)?;
+        let bench = Bench::new(kit, &corner, pool, Path::new("."), &cell)?;
         let committed = match index_from {
             Some(folder) => {
                 let path = folder.join(&corner.name).join(format!("{cell}.lib"));
@@ -164,7 +163,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         for failure in &result.failures {
             say!(log, "  search failed {cell} {}: {failure}", corner.name);
         }
-        let written = || liberty::write_cell_library(kit, &corner, &result);
+        let written = || liberty::write_cell_library(kit, &corner, &bench.description, &result);
         match gate::settle(&cell, &corner.name, &folder, pending, &result.misses, &result.failures, written)? {
             None => say!(log, "  wrote {}", folder.join(format!("{cell}.lib")).display()),
             Some(reason) => {

@@ -17,7 +17,7 @@ fn a_cached_delay_is_never_served_at_another_temperature() {
     let mut delays = Vec::new();
     for corner in ["ss_m40C_1v08", "ss_125C_1v08"] {
         let corner = Corner::load(&root.join("corners").join(format!("{corner}.toml")), &kit).expect("corner");
-        let bench = Bench::new(&kit, &corner, &pool, root, "sg13g2_dfrbp_1", cells::ff::inputs()).expect("bench");
+        let bench = Bench::new(&kit, &corner, &pool, root, "sg13g2_dfrbp_1").expect("bench");
         let values = cells::ff::clock_values(&bench, &point).expect("clock arc");
         delays.push(values[0]["q_rise"]);
     }

@@ -75,7 +75,7 @@ fn a_garbled_or_missing_library_fails() {
 fn the_characterised_pin_capacitance_agrees_with_the_resistor_deck() {
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
     let cell = "sg13g2_lgcp_1";
-    let bench = nejit::cells::bench::Bench::new(&kit, &corner, &pool, common::root(), cell, nejit::cells::icg::inputs()).expect("bench");
+    let bench = nejit::cells::bench::Bench::new(&kit, &corner, &pool, common::root(), cell).expect("bench");
     let mut result = nejit::cells::CellResult::default();
     nejit::cells::icg::pins(&bench, &mut result).expect("pin capacitance");
 

@@ -96,7 +96,7 @@ fn a_table_the_check_does_not_know_fails() {
 fn a_searched_limit_meets_the_check() {
     let mut library = read(COMMITTED);
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL, cells::inputs(CELL).unwrap()).expect("bench");
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
     let plan = cells::plan(&bench).expect("plan");
     let spec = plan.constraints.iter().find(|s| s.pin == "D" && s.kind == "setup_rising" && s.table == "rise_constraint").expect("setup rise");
 

@@ -1,6 +1,6 @@
 mod common;
 
-use nejit::cells::{self, bench::Bench, ff, quiet_input, CellResult, Edge, QuietInput};
+use nejit::cells::{bench::Bench, ff, quiet_input, CellResult, Edge, QuietInput};
 
 // in a state where the clock loads a new Q only the falling edge is
 // measured; a run that takes the loading edge for a measured one must be
@@ -9,7 +9,7 @@ use nejit::cells::{self, bench::Bench, ff, quiet_input, CellResult, Edge, QuietI
 fn a_state_that_switches_an_output_is_refused() {
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
     let cell = "sg13g2_dfrbp_1";
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), cell, cells::inputs(cell).unwrap()).expect("bench");
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), cell).expect("bench");
     let loads = vec![("q".to_string(), 0.001e-12), ("q_n".to_string(), 0.001e-12)];
     let quiet = ff::State { clk: false, d: false, reset_b: true, q: false };
     let loading = ff::State { clk: false, d: true, reset_b: true, q: false };

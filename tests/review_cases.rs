@@ -8,7 +8,7 @@ use nejit::cells::{self, bench::Bench, constraint_values, ConstraintSpec};
 
 fn limits(cell: &str, kind: &str, table: &str, pin: &str, weaker: &[&str], point: (f64, f64)) -> (f64, f64) {
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), cell, cells::inputs(cell).unwrap()).expect("bench");
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), cell).expect("bench");
     let plan = cells::plan(&bench).expect("plan");
     let spec: ConstraintSpec = plan
         .constraints

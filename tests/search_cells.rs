@@ -32,7 +32,7 @@ fn centre(bench: &Bench, spec: &ConstraintSpec, point: (f64, f64), estimate: f64
 // lose the stored value
 fn two_trials(kind: &str, table: &str) {
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL, cells::inputs(CELL).unwrap()).expect("bench");
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
     let spec = spec(&bench, "D", kind, table);
     let point = (0.174e-9, 0.174e-9);
     let limit = cells::constraint_values(&bench, &spec, &[point]).expect("full search")[0];
@@ -72,7 +72,7 @@ fn two_trials_on_a_hold_arc() {
 #[test]
 fn the_shared_reference_equals_a_per_point_one() {
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL, cells::inputs(CELL).unwrap()).expect("bench");
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
     let slews = [0.0186e-9, 0.6408e-9, 2.5074e-9];
     for (pin, kind, table) in [
         ("D", "setup_rising", "rise_constraint"),

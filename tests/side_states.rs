@@ -4,7 +4,7 @@ use nejit::cells::{self, bench::Bench};
 
 fn states(cell: &str) -> Vec<(String, Vec<String>, Vec<String>)> {
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), cell, cells::inputs(cell).unwrap()).expect("bench");
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), cell).expect("bench");
     let plan = cells::plan(&bench).expect("plan");
     plan.side_states.clone()
 }

@@ -147,7 +147,9 @@ fn output_transitions_stay_within_the_slew_index_of_the_driven_cells() {
 fn input_power_states_are_exactly_the_enumerated_ones() {
     for (path, library) in libraries() {
         for cell in library.children("cell") {
-            for (name, expected) in nejit::cells::power_states(&cell.args[0]).unwrap() {
+            let kit = nejit::kit::Kit::from_env().unwrap();
+            let description = nejit::description::Description::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.args[0], &kit.subcircuits().unwrap()).unwrap();
+            for (name, expected) in nejit::cells::power_states(&description).unwrap() {
                 let pin = cell.children("pin").find(|p| p.args[0] == name).unwrap();
                 let groups: Vec<_> = pin.children("internal_power").collect();
                 assert!(groups.iter().all(|g| g.attribute("related_pin").is_none()));

@@ -1,4 +1,5 @@
 use crate::corner::Corner;
+use crate::description::Description;
 use crate::deck::{num, pwl_vector, render, Wave};
 use crate::kit::Kit;
 use crate::parse::Log;
@@ -166,6 +167,7 @@ pub struct Bench<'a> {
     pub corner: &'a Corner,
     pub pool: &'a Pool,
     pub cell: String,
+    pub description: Description,
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub decks: PathBuf,
@@ -190,23 +192,13 @@ pub const NEAR_BRACKET: f64 = 16e-12;
 pub const SHIFTS: usize = 10;
 
 impl<'a> Bench<'a> {
-    pub fn new(kit: &'a Kit, corner: &'a Corner, pool: &'a Pool, root: &Path, cell: &str, inputs: &[&str]) -> Result<Bench<'a>> {
+    /// A bench for the cell described by `cells/CELL.toml` under `root`.
+    pub fn new(kit: &'a Kit, corner: &'a Corner, pool: &'a Pool, root: &Path, cell: &str) -> Result<Bench<'a>> {
         let subcircuits = kit.subcircuits()?;
-        let ports = subcircuits
-            .get(cell)
-            .ok_or_else(|| anyhow!("{cell} is not in the kit's SPICE netlist"))?
-            .iter()
-            .map(|p| p.to_lowercase())
-            .collect();
-        Ok(Bench {
-            kit,
-            corner,
-            pool,
-            cell: cell.to_string(),
-            ports,
-            inputs: inputs.iter().map(|p| p.to_lowercase()).collect(),
-            decks: root.join("decks"),
-        })
+        let description = Description::load(root, cell, &subcircuits)?;
+        let ports = description.pins.iter().map(|p| p.name.to_lowercase()).collect();
+        let inputs = description.inputs();
+        Ok(Bench { kit, corner, pool, cell: cell.to_string(), description, ports, inputs, decks: root.join("decks") })
     }
 
     fn template(&self, name: &str) -> Result<String> {

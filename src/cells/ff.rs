@@ -2,12 +2,19 @@ use super::bench::{Bench, Measure, Point, Search};
 use super::grid::{Values, LOADS, SLEWS};
 use super::*;
 use crate::deck::{num, ramp_time, Wave};
+use crate::description::{Description, Role};
 use anyhow::Result;
 
 const INPUTS: [&str; 3] = ["clk", "d", "reset_b"];
 
-pub fn inputs() -> &'static [&'static str] {
-    &INPUTS
+/// The flip-flops whose pins these procedures drive.
+pub fn supported(description: &Description) -> Result<()> {
+    let roles: Vec<(&str, Role)> = description.pins.iter().map(|p| (p.name.as_str(), p.role)).collect();
+    let plain = [("Q", Role::Output), ("Q_N", Role::Output), ("CLK", Role::Clock), ("D", Role::Data), ("RESET_B", Role::Clear), ("VDD", Role::Power), ("VSS", Role::Ground)];
+    if roles != plain {
+        anyhow::bail!("{}: the flip-flop procedures drive Q, Q_N, CLK, D and RESET_B only", description.name);
+    }
+    Ok(())
 }
 
 fn loads(load: f64) -> Vec<(String, f64)> {
@@ -209,6 +216,7 @@ fn clear_values(bench: &Bench, points: &[(f64, f64)], states: &[(bool, bool)]) -
 }
 
 pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
+    supported(&bench.description)?;
     let mid = (SLEWS[3], LOADS[3]);
     let mut side_states = Vec::new();
 

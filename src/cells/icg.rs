@@ -2,12 +2,19 @@ use super::bench::{Bench, Measure, Point, Search};
 use super::grid::{Values, LOADS, SLEWS};
 use super::*;
 use crate::deck::{num, ramp_time, Wave};
+use crate::description::{Description, Role};
 use anyhow::{bail, Result};
 
 const INPUTS: [&str; 2] = ["clk", "gate"];
 
-pub fn inputs() -> &'static [&'static str] {
-    &INPUTS
+/// The clock gates whose pins these procedures drive.
+pub fn supported(description: &Description) -> Result<()> {
+    let roles: Vec<(&str, Role)> = description.pins.iter().map(|p| (p.name.as_str(), p.role)).collect();
+    let plain = [("GCLK", Role::Output), ("CLK", Role::Clock), ("GATE", Role::Enable), ("VDD", Role::Power), ("VSS", Role::Ground)];
+    if roles != plain {
+        bail!("{}: the clock-gate procedures drive GCLK, CLK and GATE only", description.name);
+    }
+    Ok(())
 }
 
 fn loads(load: f64) -> Vec<(String, f64)> {
@@ -69,6 +76,7 @@ fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>> {
 }
 
 pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
+    supported(&bench.description)?;
     // GATE low keeps GCLK low, so only GATE high gives the arc
     let states = [true, false];
     let switching = switching_states(bench, "clk-gclk", &states, |g| clock_arc(bench, SLEWS[3], LOADS[3], *g, true), &["gclk"])?;

@@ -7,12 +7,13 @@ pub mod icg;
 use crate::deck::{num, ramp_time, Wave};
 use crate::table::Table;
 use anyhow::{anyhow, bail, Context, Result};
+use crate::description::{Description, Kind};
 use bench::{Bench, Found, Measure, Point, Search, SearchPoint, Start};
 use grid::{Centre, Refined, Source, Values};
 use std::collections::BTreeMap;
 use std::sync::Mutex;
 
-pub const KNOWN: [&str; 2] = ["sg13g2_dfrbp_1", "sg13g2_lgcp_1"];
+pub use crate::library::{Characterised, PinCap, PowerGroup, TableKind, TimingGroup};
 
 /// Slew of the inputs that only set up a state.
 pub const SETUP_SLEW: f64 = 0.05e-9;
@@ -59,50 +60,10 @@ pub fn step_for(slew: f64) -> f64 {
     (ramp_time(slew) / 10.0).clamp(2e-12, 50e-12)
 }
 
-#[derive(Clone, Debug)]
-pub struct TimingGroup {
-    pub pin: String,
-    pub related: String,
-    pub timing_type: Option<String>,
-    pub sense: Option<String>,
-    pub when: Option<String>,
-    /// Liberty table name (cell_rise, rise_constraint, ...) and its table in SI units
-    pub tables: Vec<(String, TableKind)>,
-}
-
-#[derive(Clone, Debug)]
-pub enum TableKind {
-    /// slew by load, or constrained by related slew
-    Delay(Table),
-    Constraint(Table),
-    /// a single axis: constrained or input slew
-    Slew1(Vec<f64>, Vec<f64>),
-    /// a scalar 0, for an input edge that is not measured in its state
-    Zero,
-}
-
-#[derive(Clone, Debug)]
-pub struct PowerGroup {
-    pub pin: String,
-    pub related: Option<String>,
-    pub when: Option<String>,
-    pub rise: TableKind,
-    pub fall: TableKind,
-}
-
-#[derive(Clone, Debug)]
-pub struct PinCap {
-    pub rise: f64,
-    pub fall: f64,
-}
-
+/// A characterised cell and what its characterisation cost and left open.
 #[derive(Clone, Debug, Default)]
 pub struct CellResult {
-    pub name: String,
-    pub timing: Vec<TimingGroup>,
-    pub power: Vec<PowerGroup>,
-    pub capacitance: BTreeMap<String, PinCap>,
-    pub leakage: Vec<(String, f64)>,
+    pub cell: Characterised,
     /// tables that still miss after refinement, with the worst centre error
     pub misses: Vec<grid::Miss>,
     /// constraint tables whose search failed a point, which leaves the cell out
@@ -112,6 +73,19 @@ pub struct CellResult {
     pub costs: Vec<crate::report::TableCost>,
     /// states that the side-state pre-runs kept and left out, by arc
     pub side_states: Vec<(String, Vec<String>, Vec<String>)>,
+}
+
+impl std::ops::Deref for CellResult {
+    type Target = Characterised;
+    fn deref(&self) -> &Characterised {
+        &self.cell
+    }
+}
+
+impl std::ops::DerefMut for CellResult {
+    fn deref_mut(&mut self) -> &mut Characterised {
+        &mut self.cell
+    }
 }
 
 /// Pulse with straight edges around 50 % crossings at `start` and
@@ -473,52 +447,50 @@ fn constraint_table(bench: &Bench, spec: &ConstraintSpec, axes: &Axes, refine: b
 }
 
 pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
-    match bench.cell.as_str() {
-        "sg13g2_dfrbp_1" => ff::plan(bench),
-        "sg13g2_lgcp_1" => icg::plan(bench),
-        other => bail!("{other} is not a cell Nejit characterises"),
-    }
-}
-
-pub fn inputs(cell: &str) -> Result<&'static [&'static str]> {
-    match cell {
-        "sg13g2_dfrbp_1" => Ok(ff::inputs()),
-        "sg13g2_lgcp_1" => Ok(icg::inputs()),
-        other => bail!("{other} is not a cell Nejit characterises"),
+    match bench.description.kind {
+        Kind::FlipFlop => ff::plan(bench),
+        Kind::ClockGate => icg::plan(bench),
+        Kind::Latch => bail!("{}: latches are not characterised yet", bench.cell),
     }
 }
 
 /// The `when` of every state of each input, by Liberty pin name, with what
 /// its rising and falling edge do there.
-pub fn power_states(cell: &str) -> Result<Vec<(&'static str, Vec<(String, Edge, Edge)>)>> {
-    match cell {
-        "sg13g2_dfrbp_1" => Ok(["CLK", "D", "RESET_B"]
-            .into_iter()
-            .map(|pin| {
-                let states = ff::states(pin)
-                    .iter()
-                    .map(|s| {
-                        let (rise, fall) = ff::edges(pin, s);
-                        (ff::when(pin, s), rise, fall)
-                    })
-                    .collect();
-                (pin, states)
-            })
-            .collect()),
-        "sg13g2_lgcp_1" => Ok(["CLK", "GATE"]
-            .into_iter()
-            .map(|pin| {
-                let states = icg::states(pin)
-                    .iter()
-                    .map(|s| {
-                        let (rise, fall) = icg::edges(pin, s);
-                        (icg::when(pin, s), rise, fall)
-                    })
-                    .collect();
-                (pin, states)
-            })
-            .collect()),
-        other => bail!("{other} is not a cell Nejit characterises"),
+pub fn power_states(description: &Description) -> Result<Vec<(String, Vec<(String, Edge, Edge)>)>> {
+    match description.kind {
+        Kind::FlipFlop => {
+            ff::supported(description)?;
+            Ok(["CLK", "D", "RESET_B"]
+                .into_iter()
+                .map(|pin| {
+                    let states = ff::states(pin)
+                        .iter()
+                        .map(|s| {
+                            let (rise, fall) = ff::edges(pin, s);
+                            (ff::when(pin, s), rise, fall)
+                        })
+                        .collect();
+                    (pin.to_string(), states)
+                })
+                .collect())
+        }
+        Kind::ClockGate => {
+            icg::supported(description)?;
+            Ok(["CLK", "GATE"]
+                .into_iter()
+                .map(|pin| {
+                    let states = icg::states(pin)
+                        .iter()
+                        .map(|s| {
+                            let (rise, fall) = icg::edges(pin, s);
+                            (icg::when(pin, s), rise, fall)
+                        })
+                        .collect();
+                    (pin.to_string(), states)
+                })
+                .collect())
+        }
+        Kind::Latch => bail!("{}: latches are not characterised yet", description.name),
     }
 }
 
@@ -663,7 +635,8 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         _ => None,
     };
     let refine = refine && partial.is_none();
-    let mut result = CellResult { name: bench.cell.clone(), side_states: plan.side_states.clone(), ..Default::default() };
+    let cell = Characterised { name: bench.cell.clone(), max_slew: grid::SLEWS[grid::SLEWS.len() - 1], ..Default::default() };
+    let mut result = CellResult { cell, side_states: plan.side_states.clone(), ..Default::default() };
 
     // every table family and constraint in a thread of its own, all sharing the pool
     let (delays, constraints) = std::thread::scope(|scope| {
@@ -775,15 +748,16 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         return Ok(result);
     }
 
-    match bench.cell.as_str() {
-        "sg13g2_dfrbp_1" => {
+    match bench.description.kind {
+        Kind::FlipFlop => {
             ff::pins(bench, &mut result)?;
             ff::leakage(bench, &mut result)?;
         }
-        _ => {
+        Kind::ClockGate => {
             icg::pins(bench, &mut result)?;
             icg::leakage(bench, &mut result)?;
         }
+        Kind::Latch => bail!("{}: latches are not characterised yet", bench.cell),
     }
     Ok(result)
 }

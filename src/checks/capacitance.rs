@@ -1,5 +1,5 @@
 use crate::cells::bench::Measure;
-use crate::cells::{self, SETUP_SLEW};
+use crate::cells::SETUP_SLEW;
 use crate::corner::Corner;
 use crate::deck::{num, render, Wave};
 use crate::kit::{read_cell_list, Kit};
@@ -54,9 +54,9 @@ pub fn stimulus(cell: &str, pin: &str, vdd: f64) -> Result<Stimulus> {
     let low = |name: &str| (name.to_string(), Wave::new(0.0));
     let (start, rests_high, held) = match (cell, pin) {
         // Q is cleared by RESET_B first and D stays low
-        ("sg13g2_dfrbp_1", "CLK") => (Wave::new(0.0), false, vec![low("d"), ("reset_b".to_string(), released(vdd))]),
-        ("sg13g2_dfrbp_1", "D") => (Wave::new(0.0), false, vec![low("clk"), ("reset_b".to_string(), released(vdd))]),
-        ("sg13g2_dfrbp_1", "RESET_B") => (released(vdd), true, vec![low("clk"), low("d")]),
+        ("sg13g2_dfrbp_1" | "sg13g2_dfrbp_2", "CLK") => (Wave::new(0.0), false, vec![low("d"), ("reset_b".to_string(), released(vdd))]),
+        ("sg13g2_dfrbp_1" | "sg13g2_dfrbp_2", "D") => (Wave::new(0.0), false, vec![low("clk"), ("reset_b".to_string(), released(vdd))]),
+        ("sg13g2_dfrbp_1" | "sg13g2_dfrbp_2", "RESET_B") => (released(vdd), true, vec![low("clk"), low("d")]),
         ("sg13g2_lgcp_1", "CLK") => (Wave::new(0.0), false, vec![low("gate")]),
         ("sg13g2_lgcp_1", "GATE") => (Wave::new(0.0), false, vec![low("clk")]),
         _ => bail!("no quiet state is known for {cell}/{pin}"),
@@ -373,7 +373,7 @@ pub fn run(kit: &Kit, corner_file: &Path, options: Options, build: &Path, jobs: 
 
 fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Option<usize>) -> Result<(String, Vec<Row>)> {
     let subcircuits = kit.subcircuits()?;
-    let cells = read_cell_list(options.cells, &cells::KNOWN, &subcircuits)?;
+    let cells = read_cell_list(options.cells, &crate::description::known(Path::new("."))?, &subcircuits)?;
     let shipped = kit_library(kit, corner)?;
 
     // written pins and their decks

@@ -186,7 +186,7 @@ const fn pulse_rule(from: &'static str, from_edge: Edge, output: &'static str, o
 
 pub fn cell_pins(cell: &str) -> Result<CellPins> {
     match cell {
-        "sg13g2_dfrbp_1" => Ok(CellPins { inputs: &["clk", "d", "reset_b"], outputs: &["q", "q_n"], tstop: 12e-9 }),
+        "sg13g2_dfrbp_1" | "sg13g2_dfrbp_2" => Ok(CellPins { inputs: &["clk", "d", "reset_b"], outputs: &["q", "q_n"], tstop: 12e-9 }),
         "sg13g2_lgcp_1" => Ok(CellPins { inputs: &["clk", "gate"], outputs: &["gclk"], tstop: 10e-9 }),
         other => bail!("the constraint check has no definitions for {other}"),
     }
@@ -202,7 +202,7 @@ fn pulse(pin: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus)
 
 pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
     match cell {
-        "sg13g2_dfrbp_1" => Ok(vec![
+        "sg13g2_dfrbp_1" | "sg13g2_dfrbp_2" => Ok(vec![
             // D rises before the clock edge and Q must take it
             two("D", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
                 Ok(vec![("clk", clock_edge(d)?), ("d", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?), ("reset_b", reset_first(d)?)])
@@ -701,7 +701,7 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner, step: f64) -> (Strin
 
 pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>, step: f64) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
-    let cells = read_cell_list(cell_list, &crate::cells::KNOWN, &kit.subcircuits()?)?;
+    let cells = read_cell_list(cell_list, &crate::description::known(Path::new("."))?, &kit.subcircuits()?)?;
     let workers = crate::pool::workers(jobs);
     let pool = Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))?;
     let mut rows = Vec::new();
@@ -897,7 +897,7 @@ mod tests {
 
     #[test]
     fn every_definition_drives_every_input_once() {
-        for cell in crate::cells::KNOWN {
+        for cell in ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_lgcp_1"] {
             let pins = cell_pins(cell).unwrap();
             for definition in definitions(cell).unwrap() {
                 // a negative offset is no pulse width, so only the others must give waves

@@ -201,8 +201,7 @@ pub fn events(inputs: usize, tours: usize, seed: u64) -> Vec<Vec<bool>> {
 /// Simulates the kit netlist of a cell on the fixed-seed events and asks yosys
 /// whether the Liberty model, from some starting state, gives the same outputs.
 fn trace_cell(kit: &Kit, corner: &Corner, pool: &Pool, work: &Path, model: &CellModel) -> Result<String> {
-    let inputs: Vec<&str> = model.inputs.iter().map(String::as_str).collect();
-    let bench = Bench::new(kit, corner, pool, Path::new("."), &model.name, &inputs)?;
+    let bench = Bench::new(kit, corner, pool, Path::new("."), &model.name)?;
     for pin in model.inputs.iter().chain(&model.outputs) {
         if !bench.ports.contains(&pin.to_lowercase()) {
             bail!("pin {pin} is not a port of the kit's {} subcircuit", model.name);

@@ -971,7 +971,7 @@ pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: Option<&Path>, repo
     let corner = Corner::load(corner_file, kit)?;
     let folder = lib.join(&corner.name);
     let names: Vec<String> = match cells {
-        Some(list) => read_cell_list(list, &crate::cells::KNOWN, &kit.subcircuits()?)?,
+        Some(list) => read_cell_list(list, &crate::description::known(Path::new("."))?, &kit.subcircuits()?)?,
         None => {
             let mut names: Vec<String> = std::fs::read_dir(&folder)
                 .with_context(|| format!("library folder {}", folder.display()))?
