@@ -488,15 +488,15 @@ pub fn write_cell_library(kit: &Kit, corner: &Corner, description: &Description,
 }
 
 /// The table `name` of the timing group of `pin` from `related`.
-pub fn find_table<'a>(cell: &'a Group, pin: &str, related: &str, timing_type: Option<&str>, name: &'a str) -> Result<&'a Group> {
+pub fn find_table<'a>(cell: &'a Group, pin: &str, related: &str, timing_type: Option<&str>, when: Option<&str>, name: &'a str) -> Result<&'a Group> {
     let pin_group = cell
         .children("pin")
         .find(|p| p.args.first().map(String::as_str) == Some(pin))
         .ok_or_else(|| anyhow!("pin {pin} is missing"))?;
     let timing = pin_group
         .children("timing")
-        .find(|t| t.attribute("related_pin") == Some(related) && t.attribute("timing_type") == timing_type)
-        .ok_or_else(|| anyhow!("timing of {pin} from {related} ({}) is missing", timing_type.unwrap_or("combinational")))?;
+        .find(|t| t.attribute("related_pin") == Some(related) && t.attribute("timing_type") == timing_type && t.attribute("when") == when)
+        .ok_or_else(|| anyhow!("timing of {pin} from {related} ({}, when {}) is missing", timing_type.unwrap_or("combinational"), when.unwrap_or("-")))?;
     timing.children(name).next().ok_or_else(|| anyhow!("{name} of {pin} from {related} is missing"))
 }
 

@@ -15,8 +15,8 @@ const KINDS: [&str; 5] = [SETUP_HOLD, RECOVERY_REMOVAL, PULSE, DELAY, OTHER];
 
 pub fn arc_kind(timing_type: &str) -> Result<&'static str> {
     Ok(match timing_type {
-        "setup_rising" | "hold_rising" => SETUP_HOLD,
-        "recovery_rising" | "removal_rising" => RECOVERY_REMOVAL,
+        "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling" => SETUP_HOLD,
+        "recovery_rising" | "removal_rising" | "non_seq_setup_rising" | "non_seq_hold_rising" => RECOVERY_REMOVAL,
         "min_pulse_width" => PULSE,
         other => bail!("no arc kind for timing type {other}"),
     })
@@ -58,8 +58,10 @@ struct Runs {
 fn classify(label: &str) -> Result<(&'static str, &'static str)> {
     let first = label.split_whitespace().next().unwrap_or("");
     if let Ok(kind) = arc_kind(first) {
+        // a table that holds in one mode names it after the pin: `D when !SCE grid`
         let words: Vec<&str> = label.split_whitespace().collect();
-        let role = match words.get(3) {
+        let role_at = if words.get(3) == Some(&"when") { 5 } else { 3 };
+        let role = match words.get(role_at) {
             Some(&"reference") => "reference",
             Some(&"grid") => "grid",
             Some(&"centres") => "centres",
@@ -67,7 +69,7 @@ fn classify(label: &str) -> Result<(&'static str, &'static str)> {
         };
         return Ok((kind, role));
     }
-    if label.contains(" side states ") || label.starts_with("pin ") || label.starts_with("leakage ") {
+    if label.contains(" side states ") || label.starts_with("pin ") || label.starts_with("leakage ") || label.starts_with("clear and preset ") {
         return Ok((OTHER, "sweep"));
     }
     let words: Vec<&str> = label.split_whitespace().collect();

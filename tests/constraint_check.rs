@@ -101,7 +101,7 @@ fn a_searched_limit_meets_the_check() {
     let spec = plan.constraints.iter().find(|s| s.pin == "D" && s.kind == "setup_rising" && s.table == "rise_constraint").expect("setup rise");
 
     // the middle point of the committed index, as CI rebuilds it
-    let table = liberty::find_table(library.children("cell").next().expect("cell"), "D", "CLK", Some("setup_rising"), "rise_constraint").unwrap().table().unwrap();
+    let table = liberty::find_table(library.children("cell").next().expect("cell"), "D", "CLK", Some("setup_rising"), None, "rise_constraint").unwrap().table().unwrap();
     let (i, j) = (table.index_1.len() / 2, table.index_2.len() / 2);
     let point = (table.index_1[i] * 1e-9, table.index_2[j] * 1e-9);
     let limit = constraint_values(&bench, spec, &[point]).expect("search")[0];

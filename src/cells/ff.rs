@@ -5,14 +5,19 @@ use crate::deck::{num, ramp_time, Wave};
 use crate::description::{Description, Role};
 use anyhow::Result;
 
-const INPUTS: [&str; 3] = ["clk", "d", "reset_b"];
-
 /// The flip-flops whose pins these procedures drive.
 pub fn supported(description: &Description) -> Result<()> {
     let roles: Vec<(&str, Role)> = description.pins.iter().map(|p| (p.name.as_str(), p.role)).collect();
-    let plain = [("Q", Role::Output), ("Q_N", Role::Output), ("CLK", Role::Clock), ("D", Role::Data), ("RESET_B", Role::Clear), ("VDD", Role::Power), ("VSS", Role::Ground)];
-    if roles != plain {
-        anyhow::bail!("{}: the flip-flop procedures drive Q, Q_N, CLK, D and RESET_B only", description.name);
+    let mut known = vec![("Q", Role::Output), ("Q_N", Role::Output), ("CLK", Role::Clock), ("D", Role::Data), ("RESET_B", Role::Clear)];
+    if description.has(Role::ScanData) {
+        known.extend([("SCD", Role::ScanData), ("SCE", Role::ScanEnable)]);
+    }
+    if description.has(Role::Preset) {
+        known.push(("SET_B", Role::Preset));
+    }
+    known.extend([("VDD", Role::Power), ("VSS", Role::Ground)]);
+    if roles != known {
+        anyhow::bail!("{}: the flip-flop procedures drive Q, Q_N, CLK, D, RESET_B, and SCD, SCE and SET_B where present, in that order", description.name);
     }
     Ok(())
 }
@@ -25,6 +30,29 @@ fn loads(load: f64) -> Vec<(String, f64)> {
 // over 0.5 ns to 0.8 ns against 10 nA from 1.0 ns, so the quiet window that
 // stands for leakage in the clock arc's energy starts 1.1 ns after it
 const QUIET: (f64, f64) = (1.2e-9, 1.5e-9);
+
+/// Waves for the inputs that a stimulus leaves alone: scan held off and SET_B released.
+fn fill(bench: &Bench, mut waves: Vec<(String, Wave)>) -> Vec<(String, Wave)> {
+    for input in &bench.inputs {
+        if !waves.iter().any(|(name, _)| name == input) {
+            let level = if input == "set_b" { bench.corner.vdd } else { 0.0 };
+            waves.push((input.clone(), Wave::new(level)));
+        }
+    }
+    waves
+}
+
+/// Source lines for the inputs that a search deck leaves alone, as `fill` holds them.
+fn held_sources(bench: &Bench, mut sources: Vec<String>) -> String {
+    for input in &bench.inputs {
+        let prefix = format!("v{input} {input} ");
+        if !sources.iter().any(|line| line.starts_with(&prefix)) {
+            let level = if input == "set_b" { bench.corner.vdd } else { 0.0 };
+            sources.push(format!("{prefix}0 {}", num(level)));
+        }
+    }
+    sources.join("\n")
+}
 
 /// Edge times of the clock arc: CLK rises at `first` and `second`, D falls at `data`.
 struct ClockTimes {
@@ -47,16 +75,72 @@ impl ClockTimes {
     }
 }
 
-fn clock_arc(bench: &Bench, slew: f64, load: f64, reset_b: bool, probe: bool) -> Point {
+/// A side state of the clock arc: the asynchronous pins, and for a scan
+/// flip-flop the scan enable and the level of the data input it does not take.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ClockSide {
+    pub reset_b: bool,
+    pub set_b: bool,
+    pub sce: bool,
+    pub other: bool,
+}
+
+impl ClockSide {
+    fn name(&self, flop: &Flop) -> String {
+        let mut parts = Vec::new();
+        if flop.scan {
+            parts.push(format!("SCE={}", self.sce as u8));
+            parts.push(format!("{}={}", if self.sce { "D" } else { "SCD" }, self.other as u8));
+        }
+        parts.push(format!("RESET_B={}", self.reset_b as u8));
+        if flop.preset {
+            parts.push(format!("SET_B={}", self.set_b as u8));
+        }
+        parts.join(" ")
+    }
+}
+
+/// Side states of the clock arc: those that must load D (or SCD) and those
+/// that must hold Q.
+fn clock_sides(flop: &Flop) -> Vec<ClockSide> {
+    let plain = ClockSide { reset_b: true, set_b: true, sce: false, other: false };
+    let mut sides = Vec::new();
+    if flop.scan {
+        for sce in [false, true] {
+            for other in [false, true] {
+                sides.push(ClockSide { sce, other, ..plain });
+            }
+        }
+    } else {
+        sides.push(plain);
+    }
+    sides.push(ClockSide { reset_b: false, ..plain });
+    if flop.preset {
+        sides.push(ClockSide { set_b: false, ..plain });
+    }
+    sides
+}
+
+fn clock_arc(bench: &Bench, slew: f64, load: f64, side: ClockSide, probe: bool) -> Point {
     let vdd = bench.corner.vdd;
     let ramp = ramp_time(slew);
     let ClockTimes { first, fall, data, second, tstop } = ClockTimes::new(slew, load);
-    let reset_level = if reset_b { vdd } else { 0.0 };
-    let waves = vec![
+    let reset_level = if side.reset_b { vdd } else { 0.0 };
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let (taken, other) = if side.sce { ("scd", "d") } else { ("d", "scd") };
+    let mut waves = vec![
         ("clk".to_string(), Wave::new(0.0).edge(first, slew, vdd).edge(fall, slew, 0.0).edge(second, slew, vdd)),
-        ("d".to_string(), Wave::new(vdd).edge(data, SETUP_SLEW, 0.0)),
+        (taken.to_string(), Wave::new(vdd).edge(data, SETUP_SLEW, 0.0)),
         ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, reset_level.max(1e-9))),
     ];
+    if bench.inputs.iter().any(|i| i == "sce") {
+        waves.push((other.to_string(), Wave::new(level(side.other))));
+        waves.push(("sce".to_string(), Wave::new(level(side.sce))));
+    }
+    if !side.set_b {
+        waves.push(("set_b".to_string(), Wave::new(0.0)));
+    }
+    let waves = fill(bench, waves);
     let mut measures = Vec::new();
     if probe {
         measures = swing_measures(&["q", "q_n"], first - ramp, tstop);
@@ -95,8 +179,8 @@ fn energies(values: &mut Values, vdd: f64, load: f64, windows: &[(&str, f64)], q
     }
 }
 
-/// Edge times of the clear arc: CLK rises at `capture` and loads Q high,
-/// the side state is set by `last`, and RESET_B falls at `at`.
+/// Edge times of the clear and preset arcs: CLK rises at `capture` and loads
+/// Q, the side state is set by `last`, and the asynchronous pin falls at `at`.
 struct ClearTimes {
     capture: f64,
     set: f64,
@@ -123,23 +207,36 @@ impl ClearTimes {
     }
 }
 
-fn clear_arc(bench: &Bench, slew: f64, load: f64, clk: bool, d: bool, probe: bool) -> Point {
+/// A side state of the clear or preset arc: CLK and D, and the other
+/// asynchronous pin (SET_B for the clear, RESET_B for the preset).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct AsyncSide {
+    pub clk: bool,
+    pub d: bool,
+    pub other: bool,
+}
+
+fn clear_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) -> Point {
     let vdd = bench.corner.vdd;
     let ramp = ramp_time(slew);
     let ClearTimes { capture, set, quiet, at, tstop } = ClearTimes::new(slew, load);
     let mut clock = Wave::new(0.0).edge(capture, SETUP_SLEW, vdd);
-    if !clk {
+    if !side.clk {
         clock = clock.edge(set, SETUP_SLEW, 0.0);
     }
     let mut data = Wave::new(vdd);
-    if !d {
+    if !side.d {
         data = data.edge(set + 0.2e-9, SETUP_SLEW, 0.0);
     }
-    let waves = vec![
+    let mut waves = vec![
         ("clk".to_string(), clock),
         ("d".to_string(), data),
         ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd).edge(at, slew, 0.0)),
     ];
+    if !side.other {
+        waves.push(("set_b".to_string(), Wave::new(vdd).edge(set + 0.2e-9, SETUP_SLEW, 0.0)));
+    }
+    let waves = fill(bench, waves);
     let measures = if probe {
         swing_measures(&["q", "q_n"], at - ramp, tstop)
     } else {
@@ -155,20 +252,57 @@ fn clear_arc(bench: &Bench, slew: f64, load: f64, clk: bool, d: bool, probe: boo
     Point { waves, loads: loads(load), tstop, tmax: step_for(slew), measures }
 }
 
+/// SET_B falls onto a stored 0: Q rises and Q_N falls. With RESET_B low
+/// throughout, the clear holds Q low until SET_B falls.
+fn preset_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) -> Point {
+    let vdd = bench.corner.vdd;
+    let ramp = ramp_time(slew);
+    let ClearTimes { capture, set, quiet, at, tstop } = ClearTimes::new(slew, load);
+    let mut clock = Wave::new(0.0).edge(capture, SETUP_SLEW, vdd);
+    if !side.clk {
+        clock = clock.edge(set, SETUP_SLEW, 0.0);
+    }
+    let mut data = Wave::new(0.0);
+    if side.d {
+        data = data.edge(set + 0.2e-9, SETUP_SLEW, vdd);
+    }
+    let reset = if side.other { released(vdd) } else { Wave::new(0.0) };
+    let waves = fill(
+        bench,
+        vec![("clk".to_string(), clock), ("d".to_string(), data), ("reset_b".to_string(), reset), ("set_b".to_string(), Wave::new(vdd).edge(at, slew, 0.0))],
+    );
+    let measures = if probe {
+        swing_measures(&["q", "q_n"], at - ramp, tstop)
+    } else {
+        vec![
+            Measure::Delay { name: "q_preset".into(), from: "set_b".into(), from_rise: false, to: "q".into(), to_rise: true, after: at - ramp },
+            Measure::Slew { name: "q_preset_slew".into(), pin: "q".into(), rise: true, after: at - ramp },
+            Measure::Delay { name: "qn_clear".into(), from: "set_b".into(), from_rise: false, to: "q_n".into(), to_rise: false, after: at - ramp },
+            Measure::Slew { name: "qn_clear_slew".into(), pin: "q_n".into(), rise: false, after: at - ramp },
+            Measure::Charge { name: "quiet".into(), from: quiet.0, to: quiet.1 },
+            Measure::Charge { name: "preset".into(), from: at - ramp / 2.0, to: tstop },
+        ]
+    };
+    Point { waves, loads: loads(load), tstop, tmax: step_for(slew), measures }
+}
+
 fn both(bench: &Bench, points: &[(f64, f64)], make: impl Fn(f64, f64) -> Point, procedure: &str) -> Result<Vec<Values>> {
     let list: Vec<Point> = points.iter().map(|(s, c)| make(*s, *c)).collect();
     bench.sweep(procedure, &list, 7)
 }
 
-const CLEAR_SIDES: [(bool, bool); 4] = [(false, false), (false, true), (true, false), (true, true)];
+const CLOCK_MEASURES: [&str; 10] =
+    ["q_rise", "q_rise_slew", "q_fall", "q_fall_slew", "qn_rise", "qn_rise_slew", "qn_fall", "qn_fall_slew", "first_energy", "second_energy"];
 
-fn state_name(clk: bool, d: bool) -> String {
-    format!("CLK={} D={}", clk as u8, d as u8)
+/// The clock arc of sg13g2_dfrbp_1 and _2 (RESET_B high).
+pub fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>> {
+    let side = ClockSide { reset_b: true, set_b: true, sce: false, other: false };
+    clock_state_values(bench, points, side, "clk-q")
 }
 
-pub fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>> {
+fn clock_state_values(bench: &Bench, points: &[(f64, f64)], side: ClockSide, procedure: &str) -> Result<Vec<Values>> {
     let vdd = bench.corner.vdd;
-    let mut values = both(bench, points, |s, c| clock_arc(bench, s, c, true, false), "clk-q")?;
+    let mut values = both(bench, points, |s, c| clock_arc(bench, s, c, side, false), procedure)?;
     for (value, (slew, load)) in values.iter_mut().zip(points) {
         let ramp = ramp_time(*slew);
         let ClockTimes { first, fall, second, tstop, .. } = ClockTimes::new(*slew, *load);
@@ -177,36 +311,66 @@ pub fn clock_values(bench: &Bench, points: &[(f64, f64)]) -> Result<Vec<Values>>
     Ok(values)
 }
 
-/// Clear energy by side state, with its measure name and `when`. Where CLK and
-/// D are low the master already holds 0 and the clear flips only the slave and
-/// the outputs; in the other states it clears the master too, which draws 35 %
-/// to 58 % more, so each state has a group of its own.
-const CLEAR_POWER: [((bool, bool), &str, &str); 4] = [
-    ((false, false), "clear_energy_clk0_d0", "(!CLK * !D)"),
-    ((false, true), "clear_energy_clk0_d1", "(!CLK * D)"),
-    ((true, false), "clear_energy_clk1_d0", "(CLK * !D)"),
-    ((true, true), "clear_energy_clk1_d1", "(CLK * D)"),
-];
+/// Delays, slews and energies of the clock arc, each measure taken from its
+/// slowest side state; a plain flip-flop has one.
+fn clock_over(bench: &Bench, points: &[(f64, f64)], sides: &[(ClockSide, String)]) -> Result<Vec<Values>> {
+    if let [(side, _)] = sides {
+        if !side.sce && side.reset_b && side.set_b && !bench.inputs.iter().any(|i| i == "sce") {
+            return clock_values(bench, points);
+        }
+    }
+    let mut per_state = Vec::new();
+    for (side, name) in sides {
+        per_state.push(clock_state_values(bench, points, *side, &format!("clk-q {name}"))?);
+    }
+    slowest(&per_state, &CLOCK_MEASURES)
+}
 
-/// Clear delays and slews of the slowest side state at each point, and the
-/// energy of every side state.
-fn clear_values(bench: &Bench, points: &[(f64, f64)], states: &[(bool, bool)]) -> Result<Vec<Values>> {
+fn async_name(flop: &Flop, side: &AsyncSide, other: &str) -> String {
+    let mut name = format!("CLK={} D={}", side.clk as u8, side.d as u8);
+    if flop.preset {
+        name += &format!(" {other}={}", side.other as u8);
+    }
+    name
+}
+
+/// The `when` of a clear or preset power group: the side state, with the scan
+/// pins low as the arc holds them.
+fn async_when(flop: &Flop, side: &AsyncSide, other: &str) -> String {
+    let mut levels = vec![("CLK", side.clk), ("D", side.d)];
+    if flop.scan {
+        levels.extend([("SCD", false), ("SCE", false)]);
+    }
+    if flop.preset {
+        levels.push((other, side.other));
+    }
+    power_when(&levels)
+}
+
+/// Delays and slews of an asynchronous arc from the slowest side state at
+/// each point, and the energy of every side state under its own name.
+fn async_values(
+    bench: &Bench,
+    points: &[(f64, f64)],
+    sides: &[(AsyncSide, String)],
+    arc: impl Fn(f64, f64, AsyncSide) -> Point,
+    window: &str,
+    measures: &[&str],
+) -> Result<Vec<Values>> {
     let vdd = bench.corner.vdd;
     let mut per_state = Vec::new();
     let mut powers = Vec::new();
-    for ((clk, d), name, _) in CLEAR_POWER {
-        if !states.contains(&(clk, d)) {
-            anyhow::bail!("clear arc of {}: {} does not switch Q", bench.cell, state_name(clk, d));
-        }
-        let mut values = both(bench, points, |s, l| clear_arc(bench, s, l, clk, d, false), "clear")?;
+    for (side, energy_name) in sides {
+        let procedure = if window == "clear" { "clear".to_string() } else { window.to_string() };
+        let mut values = both(bench, points, |s, l| arc(s, l, *side), &procedure)?;
         for (value, (slew, load)) in values.iter_mut().zip(points) {
             let times = ClearTimes::new(*slew, *load);
-            energies(value, vdd, *load, &[("clear", times.tstop - times.at + ramp_time(*slew) / 2.0)], times.quiet);
+            energies(value, vdd, *load, &[(window, times.tstop - times.at + ramp_time(*slew) / 2.0)], times.quiet);
         }
-        powers.push((name, values.iter().map(|v| v["clear_energy"]).collect::<Vec<f64>>()));
+        powers.push((energy_name.clone(), values.iter().map(|v| v[&format!("{window}_energy")]).collect::<Vec<f64>>()));
         per_state.push(values);
     }
-    let mut merged = slowest(&per_state, &["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"])?;
+    let mut merged = slowest(&per_state, measures)?;
     for (index, value) in merged.iter_mut().enumerate() {
         for (name, energies) in &powers {
             value.insert(name.to_string(), energies[index]);
@@ -215,33 +379,112 @@ fn clear_values(bench: &Bench, points: &[(f64, f64)], states: &[(bool, bool)]) -
     Ok(merged)
 }
 
+/// Q and Q_N with RESET_B and SET_B both held low, from Q stored low and
+/// stored high, as clear_preset_var1 and clear_preset_var2.
+pub fn clear_preset(bench: &Bench) -> Result<(char, char)> {
+    let vdd = bench.corner.vdd;
+    let points: Vec<Point> = [false, true]
+        .into_iter()
+        .map(|stored| {
+            // Q is cleared at the start and loaded by a clock edge, then both pins fall
+            let data = Wave::new(if stored { vdd } else { 0.0 });
+            let waves = fill(
+                bench,
+                vec![
+                    ("clk".to_string(), Wave::new(0.0).edge(0.4e-9, SETUP_SLEW, vdd).edge(1.0e-9, SETUP_SLEW, 0.0)),
+                    ("d".to_string(), data),
+                    ("reset_b".to_string(), released(vdd).edge(2.0e-9, SETUP_SLEW, 0.0)),
+                    ("set_b".to_string(), Wave::new(vdd).edge(2.0e-9, SETUP_SLEW, 0.0)),
+                ],
+            );
+            let measures = vec![
+                Measure::Value { name: "stored".into(), pin: "q".into(), at: 1.9e-9 },
+                Measure::Value { name: "q".into(), pin: "q".into(), at: 6.0e-9 },
+                Measure::Value { name: "q_n".into(), pin: "q_n".into(), at: 6.0e-9 },
+            ];
+            Point { waves, loads: loads(LOADS[0]), tstop: 6.0e-9, tmax: 20e-12, measures }
+        })
+        .collect();
+    let values = bench.sweep("clear and preset", &points, points.len())?;
+    let mut found = Vec::new();
+    for (stored, value) in [false, true].into_iter().zip(&values) {
+        if (value["stored"] > vdd / 2.0) != stored {
+            anyhow::bail!("{}: the clock edge did not store {} before clear and preset", bench.cell, stored as u8);
+        }
+        found.push((var(value["q"], vdd)?, var(value["q_n"], vdd)?));
+    }
+    if found[0] != found[1] {
+        anyhow::bail!("{}: with clear and preset asserted Q and Q_N follow the stored value ({:?} against {:?})", bench.cell, found[0], found[1]);
+    }
+    Ok(found[0])
+}
+
+/// A clear_preset_var value from an output level: within 10 % of a rail.
+pub fn var(level: f64, vdd: f64) -> Result<char> {
+    if level > (1.0 - RUNT) * vdd {
+        Ok('H')
+    } else if level < RUNT * vdd {
+        Ok('L')
+    } else {
+        anyhow::bail!("an output at {level:.3} V with clear and preset asserted is at neither rail")
+    }
+}
+
 pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
-    supported(&bench.description)?;
     let mid = (SLEWS[3], LOADS[3]);
+    let description = &bench.description;
+    let clear_preset = if description.has(Role::Preset) { Some(clear_preset(bench)?) } else { None };
+    let flop = Flop::of(description, clear_preset)?;
+    if flop.preset && !flop.both {
+        anyhow::bail!("{}: the clear wins over the preset; the arcs are written for a preset that wins", bench.cell);
+    }
     let mut side_states = Vec::new();
 
-    // RESET_B low holds the output, so only RESET_B high gives the clock arc
-    let clock_states = [true, false];
-    let switching = switching_states(bench, "clk-q", &clock_states, |r| clock_arc(bench, mid.0, mid.1, *r, true), &["q", "q_n"])?;
-    side_states.push(split_states("CLK to Q, Q_N", &clock_states, &switching, |r| format!("RESET_B={}", *r as u8)));
-    if !switching[0] || switching[1] {
-        anyhow::bail!("clock arc of {}: RESET_B=1 must switch Q and RESET_B=0 must hold it", bench.cell);
+    // RESET_B or SET_B low holds the output, so only the others give the clock arc
+    let sides = clock_sides(&flop);
+    let switching = switching_states(bench, "clk-q", &sides, |side| clock_arc(bench, mid.0, mid.1, *side, true), &["q", "q_n"])?;
+    side_states.push(split_states("CLK to Q, Q_N", &sides, &switching, |side| side.name(&flop)));
+    for (side, switches) in sides.iter().zip(&switching) {
+        if *switches != (side.reset_b && side.set_b) {
+            anyhow::bail!("clock arc of {}: {} must {}", bench.cell, side.name(&flop), if *switches { "hold Q" } else { "switch Q" });
+        }
     }
+    let clock_states: Vec<(ClockSide, String)> = sides.iter().zip(&switching).filter(|(_, s)| **s).map(|(side, _)| (*side, side.name(&flop))).collect();
 
-    let clear_switching = switching_states(bench, "clear", &CLEAR_SIDES, |(c, d)| clear_arc(bench, mid.0, mid.1, *c, *d, true), &["q", "q_n"])?;
-    side_states.push(split_states("RESET_B to Q, Q_N", &CLEAR_SIDES, &clear_switching, |(c, d)| state_name(*c, *d)));
-    let clear_states: Vec<(bool, bool)> = CLEAR_SIDES.iter().zip(&clear_switching).filter(|(_, s)| **s).map(|(x, _)| *x).collect();
+    // clear: with SET_B low the preset wins and RESET_B moves nothing
+    let clear_sides: Vec<AsyncSide> = [(false, false), (false, true), (true, false), (true, true)]
+        .into_iter()
+        .flat_map(|(clk, d)| {
+            let others: &[bool] = if flop.preset { &[true, false] } else { &[true] };
+            others.iter().map(move |other| AsyncSide { clk, d, other: *other })
+        })
+        .collect();
+    let clear_switching = switching_states(bench, "clear", &clear_sides, |side| clear_arc(bench, mid.0, mid.1, *side, true), &["q", "q_n"])?;
+    side_states.push(split_states("RESET_B to Q, Q_N", &clear_sides, &clear_switching, |side| async_name(&flop, side, "SET_B")));
+    for (side, switches) in clear_sides.iter().zip(&clear_switching) {
+        if *switches != side.other {
+            anyhow::bail!("clear arc of {}: {} must {}", bench.cell, async_name(&flop, side, "SET_B"), if *switches { "hold Q" } else { "switch Q" });
+        }
+    }
+    let clear_states: Vec<(AsyncSide, String)> = clear_sides
+        .iter()
+        .zip(&clear_switching)
+        .filter(|(_, s)| **s)
+        .map(|(side, _)| (*side, format!("clear_energy_clk{}_d{}", side.clk as u8, side.d as u8)))
+        .collect();
+    let clear_when = if flop.preset { Some("SET_B") } else { None };
 
     let clock = DelaySource {
         label: "CLK to Q, Q_N",
         gated: vec!["q_rise", "q_rise_slew", "q_fall", "q_fall_slew", "qn_rise", "qn_rise_slew", "qn_fall", "qn_fall_slew"],
-        evaluate: Box::new(move |points| clock_values(bench, points)),
+        evaluate: Box::new(move |points| clock_over(bench, points, &clock_states)),
         groups: vec![
             GroupSpec {
                 pin: "Q",
                 related: "CLK",
                 timing_type: Some("rising_edge"),
                 sense: Some("non_unate"),
+                when: None,
                 tables: vec![("cell_rise", "q_rise"), ("rise_transition", "q_rise_slew"), ("cell_fall", "q_fall"), ("fall_transition", "q_fall_slew")],
             },
             GroupSpec {
@@ -249,6 +492,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
                 related: "CLK",
                 timing_type: Some("rising_edge"),
                 sense: Some("non_unate"),
+                when: None,
                 tables: vec![("cell_rise", "qn_rise"), ("rise_transition", "qn_rise_slew"), ("cell_fall", "qn_fall"), ("fall_transition", "qn_fall_slew")],
             },
         ],
@@ -258,16 +502,32 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
             PowerSpec { pin: "Q_N", related: "CLK", when: None, rise: Some("second_energy"), fall: Some("first_energy") },
         ],
     };
+    // as on the clock arc, the whole event's energy stands on both outputs,
+    // and RESET_B rising switches neither
+    let clear_power: Vec<PowerSpec> = clear_states
+        .iter()
+        .flat_map(|(side, name)| {
+            let when = async_when(&flop, side, "SET_B");
+            let name: &'static str = energy_name(name);
+            [
+                PowerSpec { pin: "Q", related: "RESET_B", when: Some(when.clone()), rise: None, fall: Some(name) },
+                PowerSpec { pin: "Q_N", related: "RESET_B", when: Some(when), rise: Some(name), fall: None },
+            ]
+        })
+        .collect();
     let clear = DelaySource {
         label: "RESET_B to Q, Q_N",
         gated: vec!["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"],
-        evaluate: Box::new(move |points| clear_values(bench, points, &clear_states)),
+        evaluate: Box::new(move |points| {
+            async_values(bench, points, &clear_states, |s, l, side| clear_arc(bench, s, l, side, false), "clear", &["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"])
+        }),
         groups: vec![
             GroupSpec {
                 pin: "Q",
                 related: "RESET_B",
                 timing_type: Some("clear"),
                 sense: Some("positive_unate"),
+                when: clear_when,
                 tables: vec![("cell_fall", "q_clear"), ("fall_transition", "q_clear_slew")],
             },
             GroupSpec {
@@ -275,26 +535,90 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
                 related: "RESET_B",
                 timing_type: Some("preset"),
                 sense: Some("negative_unate"),
+                when: clear_when,
                 tables: vec![("cell_rise", "qn_preset"), ("rise_transition", "qn_preset_slew")],
             },
         ],
-        // as on the clock arc, the whole event's energy stands on both outputs,
-        // and RESET_B rising switches neither
-        power: CLEAR_POWER
+        power: clear_power,
+    };
+    let mut delays = vec![clock, clear];
+
+    if flop.preset {
+        // preset: it wins over the clear, so every state of RESET_B switches Q
+        let preset_sides: Vec<AsyncSide> = [(false, false, true), (false, true, true), (true, false, true), (true, true, true), (false, false, false)]
+            .into_iter()
+            .map(|(clk, d, other)| AsyncSide { clk, d, other })
+            .collect();
+        let preset_switching = switching_states(bench, "preset", &preset_sides, |side| preset_arc(bench, mid.0, mid.1, *side, true), &["q", "q_n"])?;
+        side_states.push(split_states("SET_B to Q, Q_N", &preset_sides, &preset_switching, |side| async_name(&flop, side, "RESET_B")));
+        if preset_switching.iter().any(|s| !s) {
+            anyhow::bail!("preset arc of {}: a side state holds Q", bench.cell);
+        }
+        let preset_states: Vec<(AsyncSide, String)> = preset_sides
             .iter()
-            .flat_map(|(_, name, when)| {
+            .map(|side| (*side, format!("preset_energy_clk{}_d{}_reset{}", side.clk as u8, side.d as u8, side.other as u8)))
+            .collect();
+        let preset_power: Vec<PowerSpec> = preset_states
+            .iter()
+            .flat_map(|(side, name)| {
+                let when = async_when(&flop, side, "RESET_B");
+                let name: &'static str = energy_name(name);
                 [
-                    PowerSpec { pin: "Q", related: "RESET_B", when: Some(when), rise: None, fall: Some(name) },
-                    PowerSpec { pin: "Q_N", related: "RESET_B", when: Some(when), rise: Some(name), fall: None },
+                    PowerSpec { pin: "Q", related: "SET_B", when: Some(when.clone()), rise: Some(name), fall: None },
+                    PowerSpec { pin: "Q_N", related: "SET_B", when: Some(when), rise: None, fall: Some(name) },
                 ]
             })
-            .collect(),
-    };
-    Ok(Plan { delays: vec![clock, clear], constraints: constraint_specs(bench), side_states })
+            .collect();
+        delays.push(DelaySource {
+            label: "SET_B to Q, Q_N",
+            gated: vec!["q_preset", "q_preset_slew", "qn_clear", "qn_clear_slew"],
+            evaluate: Box::new(move |points| {
+                async_values(bench, points, &preset_states, |s, l, side| preset_arc(bench, s, l, side, false), "preset", &["q_preset", "q_preset_slew", "qn_clear", "qn_clear_slew"])
+            }),
+            groups: vec![
+                GroupSpec {
+                    pin: "Q",
+                    related: "SET_B",
+                    timing_type: Some("preset"),
+                    sense: Some("negative_unate"),
+                    when: None,
+                    tables: vec![("cell_rise", "q_preset"), ("rise_transition", "q_preset_slew")],
+                },
+                GroupSpec {
+                    pin: "Q_N",
+                    related: "SET_B",
+                    timing_type: Some("clear"),
+                    sense: Some("positive_unate"),
+                    when: None,
+                    tables: vec![("cell_fall", "qn_clear"), ("fall_transition", "qn_clear_slew")],
+                },
+            ],
+            power: preset_power,
+        });
+    }
+    Ok(Plan { delays, constraints: constraint_specs(bench, &flop), side_states, clear_preset })
 }
 
-/// Setup and hold of D, recovery and removal of RESET_B, pulse widths.
-pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
+/// Measure names of the per-state energies, which the table code keys as
+/// static strings; the set is small and fixed by the state enumeration.
+fn energy_name(name: &str) -> &'static str {
+    const NAMES: [&str; 9] = [
+        "clear_energy_clk0_d0",
+        "clear_energy_clk0_d1",
+        "clear_energy_clk1_d0",
+        "clear_energy_clk1_d1",
+        "preset_energy_clk0_d0_reset1",
+        "preset_energy_clk0_d1_reset1",
+        "preset_energy_clk1_d0_reset1",
+        "preset_energy_clk1_d1_reset1",
+        "preset_energy_clk0_d0_reset0",
+    ];
+    NAMES.iter().find(|n| **n == name).copied().unwrap_or_else(|| panic!("{name} is no energy of the state enumeration"))
+}
+
+/// Setup and hold of D (and of SCD and SCE on a scan flip-flop), recovery and
+/// removal of RESET_B (and SET_B), the race of SET_B against RESET_B, pulse widths.
+pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     let vdd = bench.corner.vdd;
     let half = num(vdd / 2.0);
     let clock_edge = "6n";
@@ -326,7 +650,7 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         )]
     };
     let make = |sources: Vec<String>, reference: Vec<String>, trial: Vec<String>, guess: f64| Search {
-        sources: sources.join("\n"),
+        sources: held_sources(bench, sources),
         params: vec![("slew_c".into(), RELAXED_SLEW), ("slew_r".into(), 0.1e-9)],
         loads: loads(SEARCH_LOAD),
         tstop: tstop.into(),
@@ -340,33 +664,46 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         floor: -3e-9,
     };
     let v = num(vdd);
+    // Q must hold high: its lowest point stays within a tenth of the supply
+    let stay_high = stay_off_trial(&format!("meas tran low min v(q) from=2.5n to=11.9n\nlet peak = {v} - low"), RUNT * vdd, vdd);
 
-    // setup: D settles `offset` before the clock edge
-    let setup_rise = make(
-        vec![clock.clone(), format!("vd d 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd)), reset_early.clone()],
-        delay_reference(true, "clk", true),
-        delay_trial(true, "clk", true),
-        0.2e-9,
-    );
-    let setup_fall = make(
-        vec![preclock.clone(), format!("vd d 0 pwl(0 {v} {})", edge_expr("6n-offset", "slew_c", vdd, 0.0)), reset_high.clone()],
-        delay_reference(false, "clk", true),
-        delay_trial(false, "clk", true),
-        0.2e-9,
-    );
-    // hold: D changes `offset` after the clock edge and must not be taken
-    let hold_rise = make(
-        vec![preclock.clone(), format!("vd d 0 pwl(0 {v} 2n {v} 2.05n 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), reset_high.clone()],
-        delay_reference(false, "clk", true),
-        delay_trial(false, "clk", true),
-        0.0,
-    );
-    let hold_fall = make(
-        vec![clock.clone(), format!("vd d 0 pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)), reset_early.clone()],
-        delay_reference(true, "clk", true),
-        delay_trial(true, "clk", true),
-        0.0,
-    );
+    // setup: the data settles `offset` before the clock edge; hold: it
+    // changes `offset` after the clock edge and must not be taken
+    let data_tables = |node: &str, extra: Vec<String>| -> [Search; 4] {
+        let with = |mut sources: Vec<String>| {
+            sources.extend(extra.iter().cloned());
+            sources
+        };
+        let source = format!("v{node} {node} 0");
+        [
+            make(
+                with(vec![clock.clone(), format!("{source} pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd)), reset_early.clone()]),
+                delay_reference(true, "clk", true),
+                delay_trial(true, "clk", true),
+                0.2e-9,
+            ),
+            make(
+                with(vec![preclock.clone(), format!("{source} pwl(0 {v} {})", edge_expr("6n-offset", "slew_c", vdd, 0.0)), reset_high.clone()]),
+                delay_reference(false, "clk", true),
+                delay_trial(false, "clk", true),
+                0.2e-9,
+            ),
+            make(
+                with(vec![preclock.clone(), format!("{source} pwl(0 {v} 2n {v} 2.05n 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), reset_high.clone()]),
+                delay_reference(false, "clk", true),
+                delay_trial(false, "clk", true),
+                0.0,
+            ),
+            make(
+                with(vec![clock.clone(), format!("{source} pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)), reset_early.clone()]),
+                delay_reference(true, "clk", true),
+                delay_trial(true, "clk", true),
+                0.0,
+            ),
+        ]
+    };
+    let [setup_rise, setup_fall, hold_rise, hold_fall] = data_tables("d", vec![]);
+
     // recovery: RESET_B released `offset` before the clock edge
     let recovery = make(
         vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd))],
@@ -383,7 +720,7 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     );
 
     let pulse = |sources: Vec<String>, reference: Vec<String>, trial: Vec<String>| Search {
-        sources: sources.join("\n"),
+        sources: held_sources(bench, sources),
         params: vec![("slew_c".into(), 0.1e-9)],
         loads: loads(SEARCH_LOAD),
         tstop: tstop.into(),
@@ -419,80 +756,275 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         delay_trial(false, "reset_b", false),
     );
 
-    let spec = |pin, related, kind, table, search, two_axes| ConstraintSpec { pin, related, kind, table, search, two_axes };
-    vec![
-        spec("D", "CLK", "setup_rising", "rise_constraint", setup_rise, true),
-        spec("D", "CLK", "setup_rising", "fall_constraint", setup_fall, true),
-        spec("D", "CLK", "hold_rising", "rise_constraint", hold_rise, true),
-        spec("D", "CLK", "hold_rising", "fall_constraint", hold_fall, true),
-        spec("RESET_B", "CLK", "recovery_rising", "rise_constraint", recovery, true),
-        spec("RESET_B", "CLK", "removal_rising", "rise_constraint", removal, true),
-        spec("CLK", "CLK", "min_pulse_width", "rise_constraint", clock_high, false),
-        spec("CLK", "CLK", "min_pulse_width", "fall_constraint", clock_low, false),
-        spec("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", reset_low, false),
-    ]
+    let spec = |pin, related, kind, table, when, search, two_axes| ConstraintSpec { pin, related, kind, table, when, search, two_axes };
+    let mode = if flop.scan { Some("!SCE") } else { None };
+    let mut specs = vec![
+        spec("D", "CLK", "setup_rising", "rise_constraint", mode, setup_rise, true),
+        spec("D", "CLK", "setup_rising", "fall_constraint", mode, setup_fall, true),
+        spec("D", "CLK", "hold_rising", "rise_constraint", mode, hold_rise, true),
+        spec("D", "CLK", "hold_rising", "fall_constraint", mode, hold_fall, true),
+        spec("RESET_B", "CLK", "recovery_rising", "rise_constraint", None, recovery, true),
+        spec("RESET_B", "CLK", "removal_rising", "rise_constraint", None, removal, true),
+        spec("CLK", "CLK", "min_pulse_width", "rise_constraint", None, clock_high, false),
+        spec("CLK", "CLK", "min_pulse_width", "fall_constraint", None, clock_low, false),
+        spec("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", None, reset_low, false),
+    ];
+
+    if flop.scan {
+        // SCD is taken while SCE is high, with D held low
+        let [rise, fall, hold_r, hold_f] = data_tables("scd", vec![format!("vsce sce 0 {v}")]);
+        specs.extend([
+            spec("SCD", "CLK", "setup_rising", "rise_constraint", Some("SCE"), rise, true),
+            spec("SCD", "CLK", "setup_rising", "fall_constraint", Some("SCE"), fall, true),
+            spec("SCD", "CLK", "hold_rising", "rise_constraint", Some("SCE"), hold_r, true),
+            spec("SCD", "CLK", "hold_rising", "fall_constraint", Some("SCE"), hold_f, true),
+        ]);
+
+        // SCE matters only where D and SCD differ; each mode is timed as the
+        // value it makes Q take, from the opposite stored value
+        let sce = |wave: String| format!("vsce sce 0 pwl({wave})");
+        let up = |at: &str| format!("0 0 {}", edge_expr(at, "slew_c", 0.0, vdd));
+        let down = |at: &str| format!("0 {v} {}", edge_expr(at, "slew_c", vdd, 0.0));
+        for (when, d, scd) in [("(!D * SCD)", false, true), ("(D * !SCD)", true, false)] {
+            let levels = vec![format!("vd d 0 {}", num(if d { vdd } else { 0.0 })), format!("vscd scd 0 {}", num(if scd { vdd } else { 0.0 }))];
+            let with = |mut sources: Vec<String>| {
+                sources.extend(levels.iter().cloned());
+                sources
+            };
+            // Q takes SCD when SCE rises in time, D when it falls in time
+            let (rise_takes, fall_takes) = (scd, d);
+            // a preclock with SCE low loads D, so Q starts opposite to what a rise of SCE takes only where D differs from it
+            let setup_r = if rise_takes {
+                make(with(vec![clock.clone(), sce(up("6n-offset")), reset_early.clone()]), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.2e-9)
+            } else {
+                make(with(vec![preclock.clone(), sce(up("6n-offset")), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.2e-9)
+            };
+            let setup_f = if fall_takes {
+                make(with(vec![clock.clone(), sce(down("6n-offset")), reset_early.clone()]), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.2e-9)
+            } else {
+                make(with(vec![preclock.clone(), sce(down("6n-offset")), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.2e-9)
+            };
+            // hold: SCE moves after the clock edge, so Q takes the value selected before it
+            let hold_r = if fall_takes {
+                // SCE low at the edge takes D = 1, from Q cleared at the start
+                make(with(vec![clock.clone(), sce(up("6n+offset")), reset_early.clone()]), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.0)
+            } else {
+                // Q is loaded high through SCD by a preclock with SCE high, SCE falls at 2 ns, and the edge takes D = 0
+                let wave = format!("0 {v} 2n {v} 2.05n 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd));
+                make(with(vec![preclock.clone(), sce(wave), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.0)
+            };
+            let hold_f = if rise_takes {
+                make(with(vec![clock.clone(), sce(down("6n+offset")), reset_early.clone()]), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.0)
+            } else {
+                // Q is loaded high through D by a preclock with SCE low, SCE rises at 2 ns, and the edge takes SCD = 0
+                let wave = format!("0 0 2n 0 2.05n {v} {}", edge_expr("6n+offset", "slew_c", vdd, 0.0));
+                make(with(vec![preclock.clone(), sce(wave), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.0)
+            };
+            specs.extend([
+                spec("SCE", "CLK", "setup_rising", "rise_constraint", Some(when), setup_r, true),
+                spec("SCE", "CLK", "setup_rising", "fall_constraint", Some(when), setup_f, true),
+                spec("SCE", "CLK", "hold_rising", "rise_constraint", Some(when), hold_r, true),
+                spec("SCE", "CLK", "hold_rising", "fall_constraint", Some(when), hold_f, true),
+            ]);
+        }
+    }
+
+    if flop.preset {
+        let set = |wave: String| format!("vset_b set_b 0 pwl({wave})");
+        // recovery: SET_B released `offset` before the clock edge, which must load D = 0
+        let set_recovery = make(
+            vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd)))],
+            delay_reference(false, "clk", true),
+            delay_trial(false, "clk", true),
+            0.2e-9,
+        );
+        // removal: SET_B released `offset` after the clock edge, Q must stay set
+        let set_removal = make(
+            vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd)))],
+            vec![],
+            stay_high.clone(),
+            0.0,
+        );
+        // both asserted hold Q set; SET_B released `offset` before RESET_B
+        // rises lets the clear take Q low, judged on the SET_B to Q delay
+        let race = |wave: String| {
+            vec![
+                "vclk clk 0 0".to_string(),
+                "vd d 0 0".to_string(),
+                format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd)),
+                set(wave),
+            ]
+        };
+        let mut race_setup = make(
+            race(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd))),
+            delay_reference(false, "set_b", true),
+            delay_trial(false, "set_b", true),
+            0.2e-9,
+        );
+        // the reference arc starts at the constrained pin
+        race_setup.reference_params = vec!["slew_c".into(), "slew_r".into()];
+        // SET_B released `offset` after RESET_B rises, Q must stay set
+        let race_hold = make(race(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd))), vec![], stay_high.clone(), 0.0);
+        // a low pulse on SET_B must set Q for good
+        let set_low = pulse(
+            vec!["vclk clk 0 0".to_string(), "vd d 0 0".to_string(), reset_early.clone(), set(pulse_expr("3n", "offset", "slew_c", vdd, 0.0))],
+            delay_reference(true, "set_b", false),
+            delay_trial(true, "set_b", false),
+        );
+        specs.extend([
+            spec("SET_B", "CLK", "recovery_rising", "rise_constraint", None, set_recovery, true),
+            spec("SET_B", "CLK", "removal_rising", "rise_constraint", None, set_removal, true),
+            spec("SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint", None, race_setup, true),
+            spec("SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint", None, race_hold, true),
+            spec("SET_B", "SET_B", "min_pulse_width", "fall_constraint", None, set_low, false),
+        ]);
+    }
+    specs
 }
 
 fn released(vdd: f64) -> Wave {
     Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd)
 }
 
-/// Levels of the inputs and the stored Q.
+/// The optional pins of a flip-flop, and its Q with clear and preset both asserted.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Flop {
+    pub scan: bool,
+    pub preset: bool,
+    /// Q while RESET_B and SET_B are both low, from clear_preset_var1
+    pub both: bool,
+}
+
+impl Flop {
+    pub const PLAIN: Flop = Flop { scan: false, preset: false, both: false };
+
+    /// The flip-flop of a description. With both clear and preset it needs the
+    /// simulated clear_preset_var1 and clear_preset_var2, which must be opposite.
+    pub fn of(description: &Description, clear_preset: Option<(char, char)>) -> Result<Flop> {
+        supported(description)?;
+        let scan = description.has(Role::ScanData);
+        let preset = description.has(Role::Preset);
+        let both = match (preset, clear_preset) {
+            (false, _) => false,
+            (true, Some(('H', 'L'))) => true,
+            (true, Some(('L', 'H'))) => false,
+            (true, Some(other)) => anyhow::bail!("{}: clear_preset_var {other:?} is not covered by the state model", description.name),
+            (true, None) => anyhow::bail!("{}: the state model needs the simulated clear_preset_var", description.name),
+        };
+        Ok(Flop { scan, preset, both })
+    }
+
+    /// Liberty name, deck node and resting level of each input, in netlist order.
+    pub fn pins(&self) -> Vec<(&'static str, &'static str, bool)> {
+        let mut pins = vec![("CLK", "clk", false), ("D", "d", false), ("RESET_B", "reset_b", true)];
+        if self.scan {
+            pins.extend([("SCD", "scd", false), ("SCE", "sce", false)]);
+        }
+        if self.preset {
+            pins.push(("SET_B", "set_b", true));
+        }
+        pins
+    }
+}
+
+/// Levels of the inputs and the stored Q. A flip-flop without scan keeps
+/// SCD and SCE low, and one without preset keeps SET_B high.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct State {
     pub clk: bool,
     pub d: bool,
     pub reset_b: bool,
+    pub scd: bool,
+    pub sce: bool,
+    pub set_b: bool,
     pub q: bool,
 }
 
 impl State {
+    pub fn plain(clk: bool, d: bool, reset_b: bool, q: bool) -> State {
+        State { clk, d, reset_b, scd: false, sce: false, set_b: true, q }
+    }
+
     fn set(mut self, pin: &str, level: bool) -> State {
         match pin {
             "CLK" => self.clk = level,
             "D" => self.d = level,
-            _ => self.reset_b = level,
+            "RESET_B" => self.reset_b = level,
+            "SCD" => self.scd = level,
+            "SCE" => self.sce = level,
+            "SET_B" => self.set_b = level,
+            other => panic!("{other} is no input of the flip-flop"),
         }
         self
     }
 
+    fn level(&self, pin: &str) -> bool {
+        match pin {
+            "CLK" => self.clk,
+            "D" => self.d,
+            "RESET_B" => self.reset_b,
+            "SCD" => self.scd,
+            "SCE" => self.sce,
+            "SET_B" => self.set_b,
+            other => panic!("{other} is no input of the flip-flop"),
+        }
+    }
+
+    fn next_state(&self) -> bool {
+        if self.sce {
+            self.scd
+        } else {
+            self.d
+        }
+    }
+
+    /// Q as the asynchronous pins force it, if they do.
+    fn forced(&self, flop: &Flop) -> Option<bool> {
+        match (self.reset_b, self.set_b) {
+            (false, false) => Some(flop.both),
+            (false, true) => Some(false),
+            (true, false) => Some(true),
+            (true, true) => None,
+        }
+    }
+
     /// The state after `pin` moves to `level`.
-    fn after(self, pin: &str, level: bool) -> State {
+    fn after(self, flop: &Flop, pin: &str, level: bool) -> State {
         let mut next = self.set(pin, level);
-        if !next.reset_b {
-            next.q = false;
+        if let Some(q) = next.forced(flop) {
+            next.q = q;
         } else if pin == "CLK" && level && !self.clk {
-            next.q = next.d;
+            next.q = next.next_state();
         }
         next
     }
 
-    /// RESET_B low holds Q low.
-    fn reachable(&self) -> bool {
-        self.reset_b || !self.q
+    fn reachable(&self, flop: &Flop) -> bool {
+        self.forced(flop).map_or(true, |q| q == self.q)
     }
-}
-
-/// Liberty name and node of each input, and whether it rests high between toggles.
-const PINS: [(&str, &str, bool); 3] = [("CLK", "clk", false), ("D", "d", false), ("RESET_B", "reset_b", true)];
-
-fn rests_high(pin: &str) -> bool {
-    PINS.iter().any(|(name, _, high)| *name == pin && *high)
 }
 
 /// Every combination of the other inputs and Q that can occur, with `pin`
 /// at its resting level.
-pub fn states(pin: &str) -> Vec<State> {
-    let rest = rests_high(pin);
+pub fn states(flop: &Flop, pin: &str) -> Vec<State> {
+    let rest = flop.pins().iter().any(|(name, _, high)| *name == pin && *high);
+    let set_levels: &[bool] = if flop.preset { &[true, false] } else { &[true] };
+    let scan_levels: &[bool] = if flop.scan { &[false, true] } else { &[false] };
     let mut out: Vec<State> = Vec::new();
     for reset_b in [true, false] {
-        for clk in [false, true] {
-            for d in [false, true] {
-                for q in [false, true] {
-                    let state = State { clk, d, reset_b, q }.set(pin, rest);
-                    let reachable = state.reachable() || state.set(pin, !rest).reachable();
-                    if reachable && !out.contains(&state) {
-                        out.push(state);
+        for &set_b in set_levels {
+            for clk in [false, true] {
+                for d in [false, true] {
+                    for &sce in scan_levels {
+                        for &scd in scan_levels {
+                            for q in [false, true] {
+                                let state = State { clk, d, reset_b, scd, sce, set_b, q }.set(pin, rest);
+                                let reachable = state.reachable(flop) || state.set(pin, !rest).reachable(flop);
+                                if reachable && !out.contains(&state) {
+                                    out.push(state);
+                                }
+                            }
+                        }
                     }
                 }
             }
@@ -502,12 +1034,12 @@ pub fn states(pin: &str) -> Vec<State> {
 }
 
 /// What `pin` rising and falling do in `state`.
-pub fn edges(pin: &str, state: &State) -> (Edge, Edge) {
+pub fn edges(flop: &Flop, pin: &str, state: &State) -> (Edge, Edge) {
     let edge = |level: bool| {
         let before = state.set(pin, !level);
-        if !before.reachable() {
+        if !before.reachable(flop) {
             Edge::Impossible
-        } else if before.after(pin, level).q != before.q {
+        } else if before.after(flop, pin, level).q != before.q {
             Edge::Switching
         } else {
             Edge::Measured
@@ -516,17 +1048,19 @@ pub fn edges(pin: &str, state: &State) -> (Edge, Edge) {
     (edge(true), edge(false))
 }
 
-pub fn when(pin: &str, state: &State) -> String {
-    let levels = [("CLK", state.clk), ("D", state.d), ("RESET_B", state.reset_b), ("Q", state.q), ("Q_N", !state.q)];
+pub fn when(flop: &Flop, pin: &str, state: &State) -> String {
+    let mut levels: Vec<(&str, bool)> = flop.pins().iter().map(|(name, _, _)| (*name, state.level(name))).collect();
+    levels.extend([("Q", state.q), ("Q_N", !state.q)]);
     power_when(&levels.into_iter().filter(|(name, _)| *name != pin).collect::<Vec<_>>())
 }
 
 /// Waves that set a state before `pin` toggles, with the pin at its level
 /// before the one measured edge where only one is. Q low with CLK low comes
 /// from the reset at the start; any other state is loaded by a clock edge at
-/// 0.3 ns and D then set while CLK is high.
-pub fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
-    let (rise, fall) = edges(pin, state);
+/// 0.3 ns and the data then set while CLK is high. A SET_B held low forces Q
+/// high from the start.
+pub fn quiet_state(flop: &Flop, pin: &str, state: &State, vdd: f64) -> QuietState {
+    let (rise, fall) = edges(flop, pin, state);
     let state = &match (rise, fall) {
         (Edge::Measured, Edge::Measured) => *state,
         (Edge::Measured, _) => state.set(pin, false),
@@ -534,24 +1068,39 @@ pub fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
     };
     let level = |high: bool| if high { vdd } else { 0.0 };
     let reset_b = if state.reset_b { released(vdd) } else { Wave::new(0.0) };
-    let (clk, d, settled) = if !state.clk && !state.q {
-        (Wave::new(0.0), Wave::new(level(state.d)), 0.0)
+    let (clk, selected, settled) = if !state.clk && !state.q {
+        (Wave::new(0.0), None, 0.0)
     } else {
         let mut clk = Wave::new(0.0).edge(0.3e-9, SETUP_SLEW, vdd);
         if !state.clk {
             clk = clk.edge(1.0e-9, SETUP_SLEW, 0.0);
         }
-        let mut d = Wave::new(level(state.q));
-        if state.d != state.q {
-            d = d.edge(1.4e-9, SETUP_SLEW, level(state.d));
-        }
-        (clk, d, STATE_SETTLE)
+        (clk, Some(if state.sce { "SCD" } else { "D" }), STATE_SETTLE)
     };
-    let mut waves = vec![("CLK", "clk", clk), ("D", "d", d), ("RESET_B", "reset_b", reset_b)];
+    let data = |name: &str| {
+        let target = state.level(name);
+        if selected == Some(name) {
+            let mut wave = Wave::new(level(state.q));
+            if target != state.q {
+                wave = wave.edge(1.4e-9, SETUP_SLEW, level(target));
+            }
+            wave
+        } else {
+            Wave::new(level(target))
+        }
+    };
+    let mut waves = vec![("CLK", "clk", clk), ("D", "d", data("D")), ("RESET_B", "reset_b", reset_b)];
+    if flop.scan {
+        waves.push(("SCD", "scd", data("SCD")));
+        waves.push(("SCE", "sce", Wave::new(level(state.sce))));
+    }
+    if flop.preset {
+        waves.push(("SET_B", "set_b", Wave::new(level(state.set_b))));
+    }
     let position = waves.iter().position(|(name, _, _)| *name == pin).expect("an input of the flip-flop");
     let (_, _, pin_wave) = waves.remove(position);
     QuietState {
-        when: when(pin, state),
+        when: when(flop, pin, state),
         pin_wave,
         others: waves.into_iter().map(|(_, node, wave)| (node.to_string(), wave)).collect(),
         outputs: vec![("q", state.q), ("q_n", !state.q)],
@@ -562,27 +1111,35 @@ pub fn quiet_state(pin: &str, state: &State, vdd: f64) -> QuietState {
 }
 
 /// Pin capacitance and the energy of every input in every state.
-pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
+pub fn pins(bench: &Bench, flop: &Flop, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
-    for (name, pin, rests_high) in PINS {
-        let states = states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
+    for (name, pin, rests_high) in flop.pins() {
+        let states = states(flop, name).iter().map(|state| quiet_state(flop, name, state, vdd)).collect();
         quiet_input(bench, result, &QuietInput { pin, name, rests_high, states }, &loads(LOADS[0]))?;
     }
     Ok(())
 }
 
 /// Static power of every state, from all sources, after the state is set.
-pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
+pub fn leakage(bench: &Bench, flop: &Flop, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
+    let set_levels: &[bool] = if flop.preset { &[true, false] } else { &[true] };
+    let scan_levels: &[bool] = if flop.scan { &[false, true] } else { &[false] };
     let mut states = Vec::new();
     for reset_b in [false, true] {
-        for q in [false, true] {
-            if !reset_b && q {
-                continue;
-            }
-            for clk in [false, true] {
-                for d in [false, true] {
-                    states.push((clk, d, reset_b, q));
+        for &set_b in set_levels {
+            for q in [false, true] {
+                for clk in [false, true] {
+                    for d in [false, true] {
+                        for &sce in scan_levels {
+                            for &scd in scan_levels {
+                                let state = State { clk, d, reset_b, scd, sce, set_b, q };
+                                if state.reachable(flop) {
+                                    states.push(state);
+                                }
+                            }
+                        }
+                    }
                 }
             }
         }
@@ -590,31 +1147,50 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
     let level = |on: bool| if on { vdd } else { 0.0 };
     let points: Vec<Point> = states
         .iter()
-        .map(|(clk, d, reset_b, q)| {
+        .map(|state| {
             // load Q with a clock edge, then move the inputs to the state
             let mut clock = Wave::new(0.0).edge(0.5e-9, SETUP_SLEW, vdd);
-            if !clk {
+            if !state.clk {
                 clock = clock.edge(1.0e-9, SETUP_SLEW, 0.0);
             }
-            let mut data = Wave::new(level(*q));
-            if d != q {
-                data = data.edge(1.5e-9, SETUP_SLEW, level(*d));
-            }
+            let selected = if state.sce { "scd" } else { "d" };
+            let data = |node: &str, target: bool| {
+                let mut wave = Wave::new(level(if node == selected { state.q } else { target }));
+                if node == selected && target != state.q {
+                    wave = wave.edge(1.5e-9, SETUP_SLEW, level(target));
+                }
+                wave
+            };
             let mut reset = released(vdd);
-            if !reset_b {
+            if !state.reset_b {
                 reset = reset.edge(2.0e-9, SETUP_SLEW, 0.0);
             }
-            leakage_point(vec![("clk".into(), clock), ("d".into(), data), ("reset_b".into(), reset)], &INPUTS, "q", loads(LOADS[0]))
+            let mut waves = vec![("clk".to_string(), clock), ("d".to_string(), data("d", state.d)), ("reset_b".to_string(), reset)];
+            if flop.scan {
+                waves.push(("scd".to_string(), data("scd", state.scd)));
+                waves.push(("sce".to_string(), Wave::new(level(state.sce))));
+            }
+            if flop.preset {
+                let mut set = Wave::new(vdd);
+                if !state.set_b {
+                    set = set.edge(2.0e-9, SETUP_SLEW, 0.0);
+                }
+                waves.push(("set_b".to_string(), set));
+            }
+            let inputs: Vec<&str> = flop.pins().iter().map(|(_, node, _)| *node).collect();
+            leakage_point(waves, &inputs, "q", loads(LOADS[0]))
         })
         .collect();
     let values = bench.sweep("leakage", &points, points.len())?;
-    for ((clk, d, reset_b, q), value) in states.iter().zip(values) {
-        if (value["output_level"] > vdd / 2.0) != *q {
-            anyhow::bail!("leakage state of {}: Q did not reach {}", bench.cell, *q as u8);
+    for (state, value) in states.iter().zip(values) {
+        if (value["output_level"] > vdd / 2.0) != state.q {
+            anyhow::bail!("leakage state of {}: Q did not reach {}", bench.cell, state.q as u8);
         }
-        let power = static_power(&value, vdd, &[("clk", *clk), ("d", *d), ("reset_b", *reset_b)]).with_context(|| format!("leakage state of {}", bench.cell))?;
-        let when = state_when(&[("CLK", *clk), ("D", *d), ("RESET_B", *reset_b), ("Q", *q), ("Q_N", !q)]);
-        result.leakage.push((when, power));
+        let levels: Vec<(&str, bool)> = flop.pins().iter().map(|(name, node, _)| (*node, state.level(name))).collect();
+        let power = static_power(&value, vdd, &levels).with_context(|| format!("leakage state of {}", bench.cell))?;
+        let mut named: Vec<(&str, bool)> = flop.pins().iter().map(|(name, _, _)| (*name, state.level(name))).collect();
+        named.extend([("Q", state.q), ("Q_N", !state.q)]);
+        result.leakage.push((state_when(&named), power));
     }
     Ok(())
 }
@@ -657,13 +1233,10 @@ mod tests {
                 assert!(times.tstop > times.at + ramp_time(slew) / 2.0 + energy_window(load) - 1e-15);
             }
         }
-        for (state, _, _) in CLEAR_POWER {
-            assert!(CLEAR_SIDES.contains(&state));
-        }
     }
 
     fn classes(pin: &str) -> Vec<(String, Edge, Edge)> {
-        states(pin).iter().map(|state| (when(pin, state), edges(pin, state).0, edges(pin, state).1)).collect()
+        states(&Flop::PLAIN, pin).iter().map(|state| (when(&Flop::PLAIN, pin, state), edges(&Flop::PLAIN, pin, state).0, edges(&Flop::PLAIN, pin, state).1)).collect()
     }
 
     fn expected(rows: &[(&str, Edge, Edge)]) -> Vec<(String, Edge, Edge)> {
@@ -723,9 +1296,9 @@ mod tests {
     #[test]
     fn every_state_that_can_occur_is_enumerated_once() {
         for (pin, count) in [("CLK", 6), ("D", 6), ("RESET_B", 8)] {
-            let found = states(pin);
+            let found = states(&Flop::PLAIN, pin);
             assert_eq!(found.len(), count, "{pin}");
-            let whens: Vec<String> = found.iter().map(|state| when(pin, state)).collect();
+            let whens: Vec<String> = found.iter().map(|state| when(&Flop::PLAIN, pin, state)).collect();
             for (index, text) in whens.iter().enumerate() {
                 assert!(!whens[index + 1..].contains(text), "{pin} {text}");
             }
@@ -735,8 +1308,8 @@ mod tests {
 
     #[test]
     fn a_measured_fall_after_a_switching_rise_starts_with_the_clock_high() {
-        let state = State { clk: false, d: false, reset_b: true, q: true };
-        let waves = quiet_state("CLK", &state, 1.08);
+        let state = State::plain(false, false, true, true);
+        let waves = quiet_state(&Flop::PLAIN, "CLK", &state, 1.08);
         assert_eq!((waves.rise, waves.fall), (Switching, Measured));
         assert_eq!(waves.when, "(!D * RESET_B * Q * !Q_N)");
         assert_eq!(waves.pin_wave.level(), 1.08);
@@ -753,20 +1326,90 @@ mod tests {
         assert_eq!(classes("CLK")[0].0, "(!D * RESET_B * !Q * Q_N)");
         assert_eq!(classes("D")[0].0, "(!CLK * RESET_B * !Q * Q_N)");
         assert_eq!(classes("RESET_B")[0].0, "(!CLK * !D * !Q * Q_N)");
-        let state = quiet_state("RESET_B", &states("RESET_B")[0], 1.08);
+        let state = quiet_state(&Flop::PLAIN, "RESET_B", &states(&Flop::PLAIN, "RESET_B")[0], 1.08);
         assert_eq!(state.settled, 0.0);
         assert_eq!(state.pin_wave.points(), released(1.08).points());
     }
 
     #[test]
     fn a_stored_high_is_loaded_by_a_clock_edge_before_the_toggle() {
-        let state = State { clk: false, d: false, reset_b: true, q: true };
-        let waves = quiet_state("D", &state, 1.08);
+        let state = State::plain(false, false, true, true);
+        let waves = quiet_state(&Flop::PLAIN, "D", &state, 1.08);
         assert_eq!(waves.settled, STATE_SETTLE);
         assert_eq!(waves.outputs, vec![("q", true), ("q_n", false)]);
         let clk = &waves.others.iter().find(|(node, _)| node == "clk").unwrap().1;
         assert_eq!(clk.level(), 0.0);
         assert!(clk.last_time() < STATE_SETTLE);
         assert_eq!(waves.pin_wave.level(), 0.0);
+    }
+
+    const SCAN: Flop = Flop { scan: true, preset: true, both: true };
+
+    fn scan_state(clk: bool, d: bool, reset_b: bool, scd: bool, sce: bool, set_b: bool, q: bool) -> State {
+        State { clk, d, reset_b, scd, sce, set_b, q }
+    }
+
+    // the preset wins: with both pins low Q is high, and releasing SET_B first lets the clear act
+    #[test]
+    fn clear_and_preset_follow_the_simulated_winner() {
+        let both = scan_state(false, false, false, false, false, false, true);
+        assert!(both.reachable(&SCAN));
+        assert!(!scan_state(false, false, false, false, false, false, false).reachable(&SCAN));
+        assert_eq!(both.after(&SCAN, "SET_B", true).q, false);
+        assert_eq!(both.after(&SCAN, "RESET_B", true).q, true);
+        // RESET_B moves nothing under SET_B low; SET_B falling under RESET_B low
+        // sets Q, and Q low with both low cannot be
+        assert_eq!(edges(&SCAN, "RESET_B", &scan_state(false, false, true, false, false, false, true)), (Measured, Measured));
+        assert_eq!(edges(&SCAN, "SET_B", &scan_state(false, false, false, false, false, true, false)), (Impossible, Switching));
+        let clear_wins = Flop { both: false, ..SCAN };
+        assert_eq!(edges(&clear_wins, "SET_B", &scan_state(false, false, false, false, false, true, false)), (Measured, Measured));
+    }
+
+    #[test]
+    fn the_clock_takes_scd_while_sce_is_high_and_d_otherwise() {
+        let taking_scd = scan_state(false, false, true, true, true, true, false);
+        assert_eq!(edges(&SCAN, "CLK", &taking_scd).0, Switching);
+        let taking_d = scan_state(false, false, true, true, false, true, false);
+        assert_eq!(edges(&SCAN, "CLK", &taking_d).0, Measured);
+        // a select or data edge with the clock low moves no output
+        assert_eq!(edges(&SCAN, "SCE", &taking_d), (Measured, Measured));
+        assert_eq!(edges(&SCAN, "SCD", &taking_scd), (Measured, Measured));
+    }
+
+    #[test]
+    fn scan_states_name_every_pin_in_netlist_order() {
+        let state = scan_state(true, false, true, true, false, true, true);
+        assert_eq!(when(&SCAN, "D", &state), "(CLK * RESET_B * SCD * !SCE * SET_B * Q * !Q_N)");
+        assert_eq!(when(&SCAN, "SET_B", &state), "(CLK * !D * RESET_B * SCD * !SCE * Q * !Q_N)");
+        for pin in ["CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"] {
+            let found = states(&SCAN, pin);
+            let whens: Vec<String> = found.iter().map(|s| when(&SCAN, pin, s)).collect();
+            for (index, text) in whens.iter().enumerate() {
+                assert!(!whens[index + 1..].contains(text), "{pin} {text}");
+            }
+            assert!(found.iter().all(|s| s.reachable(&SCAN) || s.set(pin, !s.level(pin)).reachable(&SCAN)));
+        }
+        // D: 2 levels of CLK, SCD and SCE, and Q free only with both asynchronous pins high
+        assert_eq!(states(&SCAN, "D").len(), 8 * (2 + 1 + 1 + 1));
+    }
+
+    #[test]
+    fn a_winner_is_read_within_a_tenth_of_a_rail() {
+        assert_eq!(var(0.9721, 1.08).unwrap(), 'H');
+        assert!(var(0.9719, 1.08).is_err());
+        assert_eq!(var(0.1079, 1.08).unwrap(), 'L');
+        assert!(var(0.1081, 1.08).is_err());
+        assert!(var(f64::NAN, 1.08).is_err());
+    }
+
+    #[test]
+    fn a_preset_needs_its_simulated_winner() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/cells/sg13g2_sdfbbp_1.toml")).unwrap();
+        let ports: Vec<String> = "Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS".split(' ').map(str::to_string).collect();
+        let description = Description::parse("sg13g2_sdfbbp_1", &text, &ports).unwrap();
+        assert_eq!(Flop::of(&description, Some(('H', 'L'))).unwrap(), SCAN);
+        assert_eq!(Flop::of(&description, Some(('L', 'H'))).unwrap(), Flop { both: false, ..SCAN });
+        assert!(Flop::of(&description, None).is_err());
+        assert!(Flop::of(&description, Some(('H', 'H'))).is_err());
     }
 }

@@ -93,11 +93,12 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
             related: "CLK",
             timing_type: None,
             sense: Some("positive_unate"),
+            when: None,
             tables: vec![("cell_rise", "rise"), ("rise_transition", "rise_slew"), ("cell_fall", "fall"), ("fall_transition", "fall_slew")],
         }],
         power: vec![PowerSpec { pin: "GCLK", related: "CLK", when: None, rise: Some("rise_energy"), fall: Some("fall_energy") }],
     };
-    Ok(Plan { delays: vec![clock], constraints: constraint_specs(bench), side_states })
+    Ok(Plan { delays: vec![clock], constraints: constraint_specs(bench), side_states, clear_preset: None })
 }
 
 pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
@@ -178,7 +179,7 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     );
     let clock_low = pulse(low_clock, low_gate, low_reference, low_trial);
 
-    let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "CLK", kind, table, search, two_axes };
+    let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "CLK", kind, table, when: None, search, two_axes };
     vec![
         spec("GATE", "setup_rising", "rise_constraint", setup_rise, true),
         spec("GATE", "setup_rising", "fall_constraint", setup_fall, true),

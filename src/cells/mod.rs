@@ -185,6 +185,7 @@ pub struct GroupSpec {
     pub related: &'static str,
     pub timing_type: Option<&'static str>,
     pub sense: Option<&'static str>,
+    pub when: Option<&'static str>,
     /// Liberty table name and the measure that fills it
     pub tables: Vec<(&'static str, &'static str)>,
 }
@@ -194,7 +195,7 @@ pub struct GroupSpec {
 pub struct PowerSpec {
     pub pin: &'static str,
     pub related: &'static str,
-    pub when: Option<&'static str>,
+    pub when: Option<String>,
     pub rise: Option<&'static str>,
     pub fall: Option<&'static str>,
 }
@@ -205,6 +206,8 @@ pub struct ConstraintSpec {
     pub related: &'static str,
     pub kind: &'static str,
     pub table: &'static str,
+    /// the mode that the table holds for, as Liberty's `when`
+    pub when: Option<&'static str>,
     pub search: Search,
     /// constrained by related slew, or one axis for a pulse width
     pub two_axes: bool,
@@ -212,7 +215,10 @@ pub struct ConstraintSpec {
 
 impl ConstraintSpec {
     pub fn procedure(&self) -> String {
-        format!("{} {} {}", self.kind, self.table, self.pin)
+        match self.when {
+            Some(when) => format!("{} {} {} when {}", self.kind, self.table, self.pin, when.replace(' ', "")),
+            None => format!("{} {} {}", self.kind, self.table, self.pin),
+        }
     }
 }
 
@@ -220,6 +226,8 @@ pub struct Plan<'b> {
     pub delays: Vec<DelaySource<'b>>,
     pub constraints: Vec<ConstraintSpec>,
     pub side_states: Vec<(String, Vec<String>, Vec<String>)>,
+    /// clear_preset_var1 and clear_preset_var2 of a cell with clear and preset, as simulated
+    pub clear_preset: Option<(char, char)>,
 }
 
 /// Trial lines of an arc judged on the push-out of a delay. `measures` end
@@ -456,18 +464,20 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
 
 /// The `when` of every state of each input, by Liberty pin name, with what
 /// its rising and falling edge do there.
-pub fn power_states(description: &Description) -> Result<Vec<(String, Vec<(String, Edge, Edge)>)>> {
+/// `clear_preset` is the pair of clear_preset_var values of a cell with both.
+pub fn power_states(description: &Description, clear_preset: Option<(char, char)>) -> Result<Vec<(String, Vec<(String, Edge, Edge)>)>> {
     match description.kind {
         Kind::FlipFlop => {
-            ff::supported(description)?;
-            Ok(["CLK", "D", "RESET_B"]
+            let flop = ff::Flop::of(description, clear_preset)?;
+            Ok(flop
+                .pins()
                 .into_iter()
-                .map(|pin| {
-                    let states = ff::states(pin)
+                .map(|(pin, _, _)| {
+                    let states = ff::states(&flop, pin)
                         .iter()
                         .map(|s| {
-                            let (rise, fall) = ff::edges(pin, s);
-                            (ff::when(pin, s), rise, fall)
+                            let (rise, fall) = ff::edges(&flop, pin, s);
+                            (ff::when(&flop, pin, s), rise, fall)
                         })
                         .collect();
                     (pin.to_string(), states)
@@ -515,12 +525,12 @@ pub fn start_axes(plan: &Plan, committed: Option<&crate::liberty::Group>) -> Res
     for source in &plan.delays {
         let group = source.groups.first().ok_or_else(|| anyhow!("{} has no tables", source.label))?;
         let (name, _) = group.tables.first().ok_or_else(|| anyhow!("{} has no tables", source.label))?;
-        let table = crate::liberty::find_table(cell, group.pin, group.related, group.timing_type, name)?.table()?;
+        let table = crate::liberty::find_table(cell, group.pin, group.related, group.timing_type, group.when.as_deref(), name)?.table()?;
         delays.push((scaled(&table.index_1, 1e-9), scaled(&table.index_2, 1e-12)));
     }
     let mut constraints = Vec::new();
     for spec in &plan.constraints {
-        let table = crate::liberty::find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.table)?.table()?;
+        let table = crate::liberty::find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.when, spec.table)?.table()?;
         let second = if spec.two_axes { scaled(&table.index_2, 1e-9) } else { vec![] };
         constraints.push((scaled(&table.index_1, 1e-9), second));
     }
@@ -564,7 +574,7 @@ fn committed_tables(source: &DelaySource, cell: &crate::liberty::Group) -> Resul
     let mut tables = BTreeMap::new();
     for group in &source.groups {
         for (name, measure) in &group.tables {
-            let table = crate::liberty::find_table(cell, group.pin, group.related, group.timing_type, name)?.table()?;
+            let table = crate::liberty::find_table(cell, group.pin, group.related, group.timing_type, group.when.as_deref(), name)?.table()?;
             tables.insert(measure.to_string(), to_si(table, 1e-9)?);
         }
     }
@@ -575,8 +585,8 @@ fn committed_tables(source: &DelaySource, cell: &crate::liberty::Group) -> Resul
             .ok_or_else(|| anyhow!("pin {} is missing", power.pin))?;
         let group = pin
             .children("internal_power")
-            .find(|g| g.attribute("related_pin") == Some(power.related) && g.attribute("when") == power.when)
-            .ok_or_else(|| anyhow!("internal power of {} from {} when {} is missing", power.pin, power.related, power.when.unwrap_or("-")))?;
+            .find(|g| g.attribute("related_pin") == Some(power.related) && g.attribute("when") == power.when.as_deref())
+            .ok_or_else(|| anyhow!("internal power of {} from {} when {} is missing", power.pin, power.related, power.when.as_deref().unwrap_or("-")))?;
         for (name, measure) in [("rise_power", power.rise), ("fall_power", power.fall)] {
             let Some(measure) = measure else { continue };
             let table = group.children(name).next().ok_or_else(|| anyhow!("{name} of {} is missing", power.pin))?.table()?;
@@ -620,7 +630,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             }
             let mut constraints = Vec::new();
             for spec in &plan.constraints {
-                let table = crate::liberty::find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.table)?.table()?;
+                let table = crate::liberty::find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.when, spec.table)?.table()?;
                 let second = if spec.two_axes { table.index_2.iter().map(|v| v * 1e-9).collect() } else { vec![0.0, 1.0] };
                 let table = Table::new(
                     table.index_1.iter().map(|v| v * 1e-9).collect(),
@@ -688,7 +698,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
                 related: group.related.into(),
                 timing_type: group.timing_type.map(str::to_string),
                 sense: group.sense.map(str::to_string),
-                when: None,
+                when: group.when.map(str::to_string),
                 tables,
             });
         }
@@ -696,7 +706,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             result.power.push(PowerGroup {
                 pin: power.pin.into(),
                 related: Some(power.related.into()),
-                when: power.when.map(str::to_string),
+                when: power.when.clone(),
                 rise: power.rise.map_or(Ok(TableKind::Zero), table)?,
                 fall: power.fall.map_or(Ok(TableKind::Zero), table)?,
             });
@@ -730,14 +740,15 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
         };
         result.costs.push(crate::report::TableCost::new(&spec.procedure(), crate::report::arc_kind(spec.kind)?, size, &refined));
         let kind = Some(spec.kind.to_string());
-        match result.timing.iter_mut().find(|g| g.pin == spec.pin && g.related == spec.related && g.timing_type == kind) {
+        let when = spec.when.map(str::to_string);
+        match result.timing.iter_mut().find(|g| g.pin == spec.pin && g.related == spec.related && g.timing_type == kind && g.when == when) {
             Some(group) => group.tables.push((spec.table.to_string(), table)),
             None => result.timing.push(TimingGroup {
                 pin: spec.pin.into(),
                 related: spec.related.into(),
                 timing_type: kind,
                 sense: None,
-                when: None,
+                when,
                 tables: vec![(spec.table.to_string(), table)],
             }),
         }
@@ -750,8 +761,10 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
 
     match bench.description.kind {
         Kind::FlipFlop => {
-            ff::pins(bench, &mut result)?;
-            ff::leakage(bench, &mut result)?;
+            let flop = ff::Flop::of(&bench.description, plan.clear_preset)?;
+            result.clear_preset = plan.clear_preset;
+            ff::pins(bench, &flop, &mut result)?;
+            ff::leakage(bench, &flop, &mut result)?;
         }
         Kind::ClockGate => {
             icg::pins(bench, &mut result)?;

@@ -92,7 +92,7 @@ pub fn check_cell(bench: &Bench, library: &Group, per_table: usize) -> Result<Ve
                     let mut tables = Vec::new();
                     for group in &source.groups {
                         for (liberty_name, measure) in &group.tables {
-                            let table = si(find_table(cell, group.pin, group.related, group.timing_type, liberty_name)?.table()?, true)?;
+                            let table = si(find_table(cell, group.pin, group.related, group.timing_type, group.when.as_deref(), liberty_name)?.table()?, true)?;
                             let class = if liberty_name.ends_with("transition") { "slew" } else { "delay" };
                             tables.push((format!("{} {} {}", group.pin, group.related, liberty_name), *measure, class, table));
                         }
@@ -123,7 +123,7 @@ pub fn check_cell(bench: &Bench, library: &Group, per_table: usize) -> Result<Ve
             .iter()
             .map(|spec: &ConstraintSpec| {
                 scope.spawn(move || -> Result<Vec<Row>> {
-                    let table = si(find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.table)?.table()?, false)?;
+                    let table = si(find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.when, spec.table)?.table()?, false)?;
                     let name = format!("{} {} {} {}", spec.pin, spec.related, spec.kind, spec.table);
                     let second = spec.two_axes.then_some(table.index_2.as_slice());
                     let chosen = points(&format!("{} {name}", bench.cell), &table.index_1, second, per_table);
