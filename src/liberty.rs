@@ -862,4 +862,57 @@ mod tests {
         let attributes = header_attributes("library (x) {\n  nom_voltage : 1.2;\n  time_unit : \"1ns\";\n  cell (a) {\n");
         assert!(attributes.contains(&("time_unit".to_string(), "\"1ns\"".to_string())));
     }
+
+    fn described(cell: &str, ports: &str) -> Description {
+        let text = std::fs::read_to_string(format!("{}/cells/{cell}.toml", env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let ports: Vec<String> = ports.split(' ').map(str::to_string).collect();
+        Description::parse(cell, &text, &ports).unwrap()
+    }
+
+    // the plain flip-flop and clock gate keep the groups they were written with before descriptions
+    #[test]
+    fn groups_and_pins_follow_the_description() {
+        let empty = Characterised::default();
+        let (pins, groups) = cell_pins(&described("sg13g2_dfrbp_1", "Q Q_N CLK D RESET_B VDD VSS"), &empty).unwrap();
+        assert_eq!(groups, ["    ff (IQ,IQN) {", "      clocked_on : \"CLK\";", "      next_state : \"D\";", "      clear : \"!RESET_B\";", "    }"]);
+        let names: Vec<&str> = pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, ["CLK", "D", "RESET_B", "Q", "Q_N"]);
+        assert_eq!(pins[1].extra, ["nextstate_type : data;"]);
+
+        let (pins, groups) = cell_pins(&described("sg13g2_lgcp_1", "GCLK CLK GATE VDD VSS"), &empty).unwrap();
+        let text = groups.join("\n");
+        assert!(text.contains("    clock_gating_integrated_cell : \"latch_posedge\";\n    statetable (\"CLK GATE\", \"int_GATE\") {\n      table : \"L L : - : L ,\\\n               L H : - : H ,\\\n               H - : - : N \";\n    }"), "{text}");
+        assert_eq!(pins[2].extra, ["clock_gate_out_pin : true;", "state_function : \"CLK * int_GATE\";"]);
+
+        let (pins, groups) = cell_pins(&described("sg13g2_slgcp_1", "GCLK CLK GATE SCE VDD VSS"), &empty).unwrap();
+        let text = groups.join("\n");
+        assert!(text.contains("latch_posedge_precontrol"), "{text}");
+        assert!(text.contains("statetable (\"CLK GATE SCE\", \"int_GATE\")"), "{text}");
+        assert!(text.contains("L - H : - : H"), "{text}");
+        assert_eq!(pins.iter().find(|p| p.name == "SCE").unwrap().extra, ["clock_gate_test_pin : true;"]);
+
+        let (_, groups) = cell_pins(&described("sg13g2_dlhq_1", "Q D GATE VDD VSS"), &empty).unwrap();
+        assert_eq!(groups, ["    latch (IQ,IQN) {", "      enable : \"GATE\";", "      data_in : \"D\";", "    }"]);
+    }
+
+    #[test]
+    fn clear_and_preset_need_the_simulated_pair() {
+        let description = described("sg13g2_sdfbbp_1", "Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS");
+        assert!(cell_pins(&description, &Characterised::default()).is_err());
+        let cell = Characterised { clear_preset: Some(('H', 'L')), ..Default::default() };
+        let (pins, groups) = cell_pins(&description, &cell).unwrap();
+        assert!(groups.contains(&"      clear_preset_var1 : H;".to_string()));
+        assert!(groups.contains(&"      clear_preset_var2 : L;".to_string()));
+        assert!(groups.contains(&"      next_state : \"(D * !SCE) + (SCD * SCE)\";".to_string()));
+        assert_eq!(pins.iter().find(|p| p.name == "SCE").unwrap().extra, ["nextstate_type : scan_enable;"]);
+        // a pair on a cell without both is as wrong as none on one with both
+        assert!(cell_pins(&described("sg13g2_dfrbp_1", "Q Q_N CLK D RESET_B VDD VSS"), &cell).is_err());
+    }
+
+    #[test]
+    fn sdf_conditions_name_each_level() {
+        assert_eq!(sdf_cond("!SCE"), "SCE == 1'b0");
+        assert_eq!(sdf_cond("SCE"), "SCE == 1'b1");
+        assert_eq!(sdf_cond("(D * !SCD)"), "D == 1'b1 && SCD == 1'b0");
+    }
 }

@@ -124,15 +124,14 @@ pub fn check_cell(bench: &Bench, library: &Group, per_table: usize) -> Result<Ve
             .map(|spec: &ConstraintSpec| {
                 scope.spawn(move || -> Result<Vec<Row>> {
                     let table = si(find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.when, spec.table)?.table()?, false)?;
-                    let name = format!("{} {} {} {}", spec.pin, spec.related, spec.kind, spec.table);
+                    let mut name = format!("{} {} {} {}", spec.pin, spec.related, spec.kind, spec.table);
+                    if let Some(when) = spec.when {
+                        name = format!("{name} when {}", when.replace(' ', ""));
+                    }
                     let second = spec.two_axes.then_some(table.index_2.as_slice());
                     let chosen = points(&format!("{} {name}", bench.cell), &table.index_1, second, per_table);
                     let limits = constraint_values(bench, spec, &chosen)?;
-                    let class = match spec.kind {
-                        "setup_rising" | "hold_rising" => "setup and hold",
-                        "recovery_rising" | "removal_rising" => "recovery and removal",
-                        _ => "pulse width",
-                    };
+                    let class = crate::report::arc_kind(spec.kind)?;
                     Ok(chosen
                         .iter()
                         .zip(limits)
