@@ -27,7 +27,7 @@ enum Command {
     Characterise {
         #[arg(long)]
         corner: PathBuf,
-        #[arg(long, default_value = "cells/first.list")]
+        #[arg(long, default_value = "cells/all.list")]
         cells: PathBuf,
         /// folder that receives CORNER/CELL.lib
         #[arg(long, default_value = "lib")]
@@ -55,7 +55,7 @@ enum Command {
     Run {
         #[arg(long, default_value = "corners")]
         corners: PathBuf,
-        #[arg(long, default_value = "cells/first.list")]
+        #[arg(long, default_value = "cells/all.list")]
         cells: PathBuf,
         #[arg(long, default_value = "lib")]
         out: PathBuf,

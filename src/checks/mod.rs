@@ -35,7 +35,7 @@ pub enum Check {
     Unseen {
         #[command(flatten)]
         target: Target,
-        #[arg(long, default_value = "cells/first.list")]
+        #[arg(long, default_value = "cells/all.list")]
         cells: PathBuf,
         /// points a table
         #[arg(long, default_value_t = 3)]
@@ -45,7 +45,7 @@ pub enum Check {
     Constraints {
         #[command(flatten)]
         target: Target,
-        #[arg(long, default_value = "cells/first.list")]
+        #[arg(long, default_value = "cells/all.list")]
         cells: PathBuf,
         /// largest time step in ps (default: the search decks' own)
         #[arg(long, default_value_t = constraints::TIME_STEP * 1e12)]
@@ -60,7 +60,7 @@ pub enum Check {
     Capacitance {
         #[command(flatten)]
         target: Target,
-        #[arg(long, default_value = "cells/first.list")]
+        #[arg(long, default_value = "cells/all.list")]
         cells: PathBuf,
         /// folder that receives CORNER/CELL.lib with the effective capacitances
         #[arg(long)]
