@@ -15,7 +15,7 @@ const KINDS: [&str; 5] = [SETUP_HOLD, RECOVERY_REMOVAL, PULSE, DELAY, OTHER];
 
 pub fn arc_kind(timing_type: &str) -> Result<&'static str> {
     Ok(match timing_type {
-        "setup_rising" | "hold_rising" => SETUP_HOLD,
+        "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling" => SETUP_HOLD,
         "recovery_rising" | "removal_rising" => RECOVERY_REMOVAL,
         "min_pulse_width" => PULSE,
         other => bail!("no arc kind for timing type {other}"),
@@ -165,6 +165,16 @@ mod tests {
         assert!(cost_lines(&[], &[record("something else", 1, 1.0)]).is_err());
         assert!(cost_lines(&[], &[record("", 1, 1.0)]).is_err());
         assert!(arc_kind("combinational").is_err());
+    }
+
+    #[test]
+    fn the_latch_constraints_count_as_setup_and_hold() {
+        for kind in ["setup_falling", "hold_falling"] {
+            assert_eq!(arc_kind(kind).unwrap(), SETUP_HOLD);
+            assert_eq!(classify(&format!("{kind} fall_constraint D centres sg13g2_dlhq_1 ss_125C_1v08")).unwrap(), (SETUP_HOLD, "centres"));
+        }
+        assert_eq!(classify("d-q side states sg13g2_dlhq_1 ss_125C_1v08 block 0").unwrap(), (OTHER, "sweep"));
+        assert_eq!(classify("gate-q sg13g2_dlhq_1 ss_125C_1v08 block 3").unwrap(), (DELAY, "sweep"));
     }
 }
 

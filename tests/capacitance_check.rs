@@ -70,26 +70,36 @@ fn a_garbled_or_missing_library_fails() {
     assert!(error.contains("is missing"), "{error}");
 }
 
-// the characteriser's own charge over swing against the resistor deck, on the clock gate
-#[test]
-fn the_characterised_pin_capacitance_agrees_with_the_resistor_deck() {
+type Pins = fn(&nejit::cells::bench::Bench, &mut nejit::cells::CellResult) -> anyhow::Result<()>;
+
+/// The characteriser's own charge over swing against the resistor deck.
+fn agrees_with_the_resistor_deck(cell: &str, pins: &[&str], output: &str, characterise: Pins) {
     let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
-    let cell = "sg13g2_lgcp_1";
     let bench = nejit::cells::bench::Bench::new(&kit, &corner, &pool, common::root(), cell).expect("bench");
     let mut result = nejit::cells::CellResult::default();
-    nejit::cells::icg::pins(&bench, &mut result).expect("pin capacitance");
+    characterise(&bench, &mut result).expect("pin capacitance");
 
-    let dut = "xdut gclk clk gate vdd vss sg13g2_lgcp_1";
-    for pin in ["CLK", "GATE"] {
+    let dut = format!("xdut {} {cell}", bench.ports.join(" "));
+    for pin in pins {
         let stimulus = capacitance::stimulus(cell, pin, corner.vdd).expect("quiet state");
-        let deck = job(&kit, &corner, cell, pin, dut, &stimulus, &["gclk".to_string()], OHMS).expect("deck");
+        let deck = job(&kit, &corner, cell, pin, &dut, &stimulus, &[output.to_string()], OHMS).expect("deck");
         let log = pool.run(&[deck]).pop().unwrap().expect("ngspice");
         let (rise, fall) = edges(&log, corner.vdd, OHMS).expect("edges");
-        let written = &result.capacitance[pin];
+        let written = &result.capacitance[*pin];
         for (edge, characterised, measured) in [("rise", written.rise, rise.charge), ("fall", written.fall, fall.charge)] {
             let error = (characterised - measured) / measured;
-            println!("{pin} {edge}: {:.4} fF characterised, {:.4} fF by the resistor deck, {:+.2} %", characterised * 1e15, measured * 1e15, error * 100.0);
+            println!("{cell} {pin} {edge}: {:.4} fF characterised, {:.4} fF by the resistor deck, {:+.2} %", characterised * 1e15, measured * 1e15, error * 100.0);
             assert!(error.abs() <= capacitance::BOUND, "{pin} {edge}: {:.4} fF characterised against {:.4} fF by the resistor deck", characterised * 1e15, measured * 1e15);
         }
     }
+}
+
+#[test]
+fn the_characterised_pin_capacitance_agrees_with_the_resistor_deck() {
+    agrees_with_the_resistor_deck("sg13g2_lgcp_1", &["CLK", "GATE"], "gclk", nejit::cells::icg::pins);
+}
+
+#[test]
+fn the_characterised_latch_pin_capacitance_agrees_with_the_resistor_deck() {
+    agrees_with_the_resistor_deck("sg13g2_dlhq_1", &["D", "GATE"], "q", nejit::cells::latch::pins);
 }

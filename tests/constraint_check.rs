@@ -115,3 +115,47 @@ fn a_searched_limit_meets_the_check() {
     assert_eq!(checked.len(), 1);
     assert!(checked[0].passes(), "the searched limit fails the constraint check: {}", checked[0].verdict());
 }
+
+/// The values of a hold table of the latch case, and the middle point's row and column.
+fn latch_hold_values<'l>(library: &'l mut Group, table: &str) -> (&'l mut Vec<String>, usize, usize) {
+    let cell = library.groups.iter_mut().find(|g| g.kind == "cell").expect("cell");
+    let pin = cell.groups.iter_mut().find(|g| g.kind == "pin").expect("pin D");
+    let timing = pin.groups.iter_mut().find(|g| g.kind == "timing").expect("hold timing");
+    let group = timing.groups.iter_mut().find(|g| g.kind == table).expect("table");
+    let read = group.table().expect("values");
+    let (i, j) = (read.index_1.len() / 2, read.index_2.len() / 2);
+    (&mut group.complex.iter_mut().find(|(name, _)| name == "values").expect("values").1, i, j)
+}
+
+fn shifted(library: &Group, table: &str, picoseconds: f64) -> Group {
+    let mut copy = library.clone();
+    let (rows, i, j) = latch_hold_values(&mut copy, table);
+    let mut row: Vec<String> = rows[i].split(',').map(|v| v.trim().to_string()).collect();
+    let value: f64 = row[j].parse().expect("a number");
+    row[j] = format!("{:.6}", value + picoseconds * 1e-3);
+    rows[i] = row.join(", ");
+    copy
+}
+
+// the hold of the latch keeps Q low on a rising D (stay-off) and high on a
+// falling D (stay-on); each written limit passes, and 3 ps either way fails
+#[test]
+fn the_latch_hold_tables_pass_at_their_limits_and_fail_shifted() {
+    let library = read("tests/cases/constraints/sg13g2_dlhq_1_hold.lib");
+    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let hold = |name: &TableName| name.timing_type == "hold_falling";
+    let rows = check_cell(&kit, &corner, &pool, "sg13g2_dlhq_1", &library, &hold, TIME_STEP).expect("check");
+    for row in &rows {
+        println!("{} {} {}: limit {:?}, +1 ps {:?}, -1 ps {:?}, {}", row.name.pin, row.name.timing_type, row.name.table, row.limit, row.plus, row.minus, row.verdict());
+    }
+    assert_eq!(rows.len(), 2);
+    assert!(rows.iter().all(Row::passes));
+    for table in ["rise_constraint", "fall_constraint"] {
+        let only = |name: &TableName| name.timing_type == "hold_falling" && name.table == table;
+        for (picoseconds, verdict) in [(3.0, "minus 1 ps still meets"), (-3.0, "plus 1 ps misses")] {
+            let rows = check_cell(&kit, &corner, &pool, "sg13g2_dlhq_1", &shifted(&library, table, picoseconds), &only, TIME_STEP).expect("check");
+            assert_eq!(rows.len(), 1);
+            assert!(rows[0].verdict().contains(verdict), "{table} moved by {picoseconds} ps: {}", rows[0].verdict());
+        }
+    }
+}

@@ -42,7 +42,7 @@ fn run(pool: &Pool, job: Job) -> nejit::parse::Log {
 fn the_committed_libraries_pass() {
     let (kit, corner, pool, _build) = common::setup(CORNER, 2);
     let mut failed = Vec::new();
-    for cell in ["sg13g2_dfrbp_1", "sg13g2_lgcp_1"] {
+    for cell in ["sg13g2_dfrbp_1", "sg13g2_lgcp_1", "sg13g2_dlhq_1"] {
         for row in check(&kit, &corner, &pool, &committed(cell)) {
             if !row.passes() {
                 failed.push(format!("{} {} {} {:?} {:?}", row.cell, row.group, row.edge, row.simulated, row.problem));
@@ -248,6 +248,31 @@ fn an_output_edge_takes_the_state_that_changes_least() {
     let rise = context.output_state("GCLK", "CLK", true, true, None).unwrap();
     assert_eq!(context.model.describe(&rise), "CLK=0 GATE=1 GCLK=0");
     assert!(context.output_state("GCLK", "CLK", true, false, None).is_err());
+}
+
+// the latch's Q moves from D only while GATE is high, and from GATE rising
+// only onto a D apart from Q; its D edges with GATE high have no quiet state
+#[test]
+fn the_latch_states_follow_its_latch_group() {
+    let kit = Kit::from_env().expect("kit");
+    let corner = Corner::load(&common::root().join("corners").join(format!("{CORNER}.toml")), &kit).unwrap();
+    let library = liberty::read(&committed("sg13g2_dlhq_1")).unwrap();
+    let context = Context::new(&kit, &corner, common::root(), cell_of(&library)).unwrap();
+    for (related, related_rise, rise, state) in [
+        ("D", true, true, "D=0 GATE=1 Q=0"),
+        ("D", false, false, "D=1 GATE=1 Q=1"),
+        ("GATE", true, true, "D=1 GATE=0 Q=0"),
+        ("GATE", true, false, "D=0 GATE=0 Q=1"),
+    ] {
+        let found = context.output_state("Q", related, related_rise, rise, None).unwrap();
+        assert_eq!(context.model.describe(&found), state, "Q from {related}");
+    }
+    assert!(context.output_state("Q", "GATE", false, true, None).is_err(), "GATE falling never moves Q");
+    let open = Expr::parse("(GATE * !Q)").unwrap();
+    assert!(context.find_input_state("D", true, &open).unwrap().is_none());
+    assert!(context.find_input_state("D", false, &open).unwrap().is_none());
+    let held = context.input_state("D", true, &Expr::parse("(!GATE * Q)").unwrap()).unwrap();
+    assert_eq!(context.model.describe(&held), "D=0 GATE=0 Q=1");
 }
 
 fn with_line(job: &Job, line: &str) -> Job {

@@ -100,3 +100,33 @@ fn the_shared_reference_equals_a_per_point_one() {
         assert!(worst < 0.1e-12, "{kind} {table}: {:.3} ps", worst * 1e12);
     }
 }
+
+// review row 32: the latch's setup is judged on D to Q, which starts at the
+// constrained pin, so its relaxed run is keyed by both slews. The keyed run
+// equals one run per point, and a run shared over the constrained slew would
+// be off by far more than the 5 % push-out
+#[test]
+fn the_latch_reference_follows_the_constrained_slew() {
+    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), "sg13g2_dlhq_1").expect("bench");
+    let slews = [0.0186e-9, 0.6408e-9, 2.5074e-9];
+    let points: Vec<(f64, f64)> = slews.iter().flat_map(|c| slews.iter().map(move |r| (*c, *r))).collect();
+    for table in ["rise_constraint", "fall_constraint"] {
+        let spec = spec(&bench, "D", "setup_falling", table);
+        assert_eq!(spec.search.reference_params, vec!["slew_c".to_string(), "slew_r".to_string()]);
+        let keyed = Searcher::new(&bench, &spec).reference_values(&points).expect("keyed references");
+        let keys: Vec<Vec<(String, f64)>> = points.iter().map(|p| params(*p)).collect();
+        let own = bench.references(&format!("setup_falling {table} per-point reference"), &spec.search, &keys).expect("per-point references");
+        let mut worst: f64 = 0.0;
+        for ((point, keyed), own) in points.iter().zip(&keyed).zip(&own) {
+            let keyed = keyed.expect("a reference");
+            println!("{table} at {:.4}/{:.4} ns: keyed {:.3} ps, own {:.3} ps", point.0 * 1e9, point.1 * 1e9, keyed * 1e12, own * 1e12);
+            worst = worst.max((keyed - own).abs());
+        }
+        assert!(worst < 0.1e-12, "{table}: {:.3} ps", worst * 1e12);
+        let at = |constrained: f64| keyed[points.iter().position(|p| *p == (constrained, slews[1])).expect("point")].expect("a reference");
+        let spread = at(slews[2]) / at(slews[0]) - 1.0;
+        println!("{table}: D to Q moves by {:.1} % over the constrained slews", spread * 100.0);
+        assert!(spread > 0.05);
+    }
+}

@@ -1,7 +1,7 @@
 mod common;
 
 use nejit::cells::bench::{search_body, search_outcomes, Found, Outcome, Search, SearchPoint, Start, NEAR_BRACKET, RESOLUTION, STEPS};
-use nejit::cells::{pushout_trial, stay_off_trial};
+use nejit::cells::{pushout_trial, stay_off_trial, stay_on_trial};
 use nejit::deck::{num, render};
 use nejit::pool::{Job, Pool, PoolConfig};
 use std::time::Duration;
@@ -157,4 +157,21 @@ fn a_centre_just_inside_the_bound_is_accepted_and_one_just_past_it_is_searched()
     // a grid point is never accepted, even with its first bracket holding
     let outcome = run(&straight(estimate), &[point(Start::Near { guess: estimate, width: NEAR_BRACKET }, true)], STEPS).unwrap()[0];
     assert_brackets(limit(&outcome), estimate);
+}
+
+// the trough of an output that must hold its high level: a dip below the
+// edge of a full fall, passing above 90 % of the supply
+#[test]
+fn a_stay_on_arc_steps_on_the_trough() {
+    let (vdd, centre, width) = (1.08, 180e-12, 2e-12);
+    let root = centre + width * 9f64.ln();
+    let curve = format!("bc c 0 v={{{vdd} / (1 + exp(({centre:e} - offset) / {width:e}))}}");
+    let model = search(&curve, stay_on_trial("meas tran trough find v(c) at=0.5n", 0.1 * vdd, vdd), false);
+    let points = [point(Start::Near { guess: root + 4e-12, width: NEAR_BRACKET }, false), point(Start::Near { guess: root - 7e-12, width: NEAR_BRACKET }, false)];
+    let outcomes = run(&model, &points, STEPS).unwrap();
+    for outcome in &outcomes {
+        assert_brackets(limit(outcome), root);
+    }
+    println!("trials: {:?}", outcomes.iter().map(|o| o.trials).collect::<Vec<_>>());
+    assert!(outcomes.iter().all(|o| o.trials <= 8), "{outcomes:?}");
 }

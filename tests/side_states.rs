@@ -25,3 +25,9 @@ fn a_held_reset_is_not_a_side_state_of_the_clock_arc() {
     assert_eq!(found[1].1.len(), 4);
     assert!(found[1].2.is_empty());
 }
+
+#[test]
+fn a_closed_latch_is_not_a_side_state_of_the_data_arc() {
+    let found = states("sg13g2_dlhq_1");
+    assert_eq!(found, vec![("D to Q".to_string(), vec!["GATE=1".to_string()], vec!["GATE=0".to_string()])]);
+}

@@ -3,6 +3,7 @@ pub mod ff;
 pub mod gate;
 pub mod grid;
 pub mod icg;
+pub mod latch;
 
 use crate::deck::{num, ramp_time, Wave};
 use crate::table::Table;
@@ -254,6 +255,20 @@ pub fn stay_off_trial(measure: &str, limit: f64, vdd: f64) -> Vec<String> {
     lines
 }
 
+/// Trial lines of an arc whose output must hold its high level: the trough
+/// `trough`, measured by `measure`, must stay within `limit` of the supply.
+/// As for `stay_off_trial`, an output that switched has lost the value.
+pub fn stay_on_trial(measure: &str, limit: f64, vdd: f64) -> Vec<String> {
+    let mut lines = vec![
+        measure.to_string(),
+        format!("let pass = trough gt {}", num(vdd - limit)),
+        format!("let lost = trough lt {}", num(vdd / 2.0)),
+        format!("let excess = ({} - trough) / {}", num(vdd), num(limit)),
+    ];
+    lines.extend(margin_lines());
+    lines
+}
+
 fn margin_lines() -> Vec<String> {
     // far from the limit the excess nears zero or crosses it, and tells nothing
     vec![
@@ -450,7 +465,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
     match bench.description.kind {
         Kind::FlipFlop => ff::plan(bench),
         Kind::ClockGate => icg::plan(bench),
-        Kind::Latch => bail!("{}: latches are not characterised yet", bench.cell),
+        Kind::Latch => latch::plan(bench),
     }
 }
 
@@ -490,7 +505,22 @@ pub fn power_states(description: &Description) -> Result<Vec<(String, Vec<(Strin
                 })
                 .collect())
         }
-        Kind::Latch => bail!("{}: latches are not characterised yet", description.name),
+        Kind::Latch => {
+            latch::supported(description)?;
+            Ok(["D", "GATE"]
+                .into_iter()
+                .map(|pin| {
+                    let states = latch::states(pin)
+                        .iter()
+                        .map(|s| {
+                            let (rise, fall) = latch::edges(pin, s);
+                            (latch::when(pin, s), rise, fall)
+                        })
+                        .collect();
+                    (pin.to_string(), states)
+                })
+                .collect())
+        }
     }
 }
 
@@ -757,7 +787,10 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             icg::pins(bench, &mut result)?;
             icg::leakage(bench, &mut result)?;
         }
-        Kind::Latch => bail!("{}: latches are not characterised yet", bench.cell),
+        Kind::Latch => {
+            latch::pins(bench, &mut result)?;
+            latch::leakage(bench, &mut result)?;
+        }
     }
     Ok(result)
 }

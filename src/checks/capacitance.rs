@@ -49,6 +49,10 @@ fn released(vdd: f64) -> Wave {
     Wave::new(0.0).edge(0.1e-9, SETUP_SLEW, vdd)
 }
 
+fn closed(vdd: f64) -> Wave {
+    Wave::new(vdd).edge(0.3e-9, SETUP_SLEW, 0.0)
+}
+
 /// A state of the other inputs in which the pin moves no output.
 pub fn stimulus(cell: &str, pin: &str, vdd: f64) -> Result<Stimulus> {
     let low = |name: &str| (name.to_string(), Wave::new(0.0));
@@ -59,6 +63,9 @@ pub fn stimulus(cell: &str, pin: &str, vdd: f64) -> Result<Stimulus> {
         ("sg13g2_dfrbp_1" | "sg13g2_dfrbp_2", "RESET_B") => (released(vdd), true, vec![low("clk"), low("d")]),
         ("sg13g2_lgcp_1", "CLK") => (Wave::new(0.0), false, vec![low("gate")]),
         ("sg13g2_lgcp_1", "GATE") => (Wave::new(0.0), false, vec![low("clk")]),
+        // the latch takes D = 0 while GATE is high at the start, and closes at 0.3 ns
+        ("sg13g2_dlhq_1", "D") => (Wave::new(0.0), false, vec![("gate".to_string(), closed(vdd))]),
+        ("sg13g2_dlhq_1", "GATE") => (closed(vdd), false, vec![low("d")]),
         _ => bail!("no quiet state is known for {cell}/{pin}"),
     };
     Ok(Stimulus { start, rests_high, held })
@@ -575,12 +582,28 @@ mod tests {
 
     #[test]
     fn every_pin_of_the_cells_has_a_quiet_state() {
-        for (cell, pins) in [("sg13g2_dfrbp_1", ["CLK", "D", "RESET_B"].as_slice()), ("sg13g2_lgcp_1", ["CLK", "GATE"].as_slice())] {
+        for (cell, pins) in [("sg13g2_dfrbp_1", ["CLK", "D", "RESET_B"].as_slice()), ("sg13g2_lgcp_1", ["CLK", "GATE"].as_slice()), ("sg13g2_dlhq_1", ["D", "GATE"].as_slice())] {
             for pin in pins {
                 let state = stimulus(cell, pin, 1.08).unwrap();
                 assert!(state.held.iter().all(|(name, _)| *name != pin.to_lowercase()));
             }
         }
         assert!(stimulus("sg13g2_lgcp_1", "D", 1.08).is_err());
+        assert!(stimulus("sg13g2_dlhq_1", "CLK", 1.08).is_err());
+    }
+
+    // the latch is loaded with 0 and closed before the pin moves, and both
+    // pins rest low, so no edge of D or GATE moves Q
+    #[test]
+    fn the_latch_is_closed_on_q_low_before_its_pins_move() {
+        let d = stimulus("sg13g2_dlhq_1", "D", 1.08).unwrap();
+        let (_, gate) = &d.held[0];
+        assert_eq!((gate.points()[0].1, gate.level()), (1.08, 0.0));
+        assert!(gate.last_time() < FIRST && !d.rests_high);
+        let gate = stimulus("sg13g2_dlhq_1", "GATE", 1.08).unwrap();
+        assert_eq!((gate.start.points()[0].1, gate.start.level()), (1.08, 0.0));
+        assert!(gate.start.last_time() < FIRST && !gate.rests_high);
+        assert_eq!(gate.held[0].0, "d");
+        assert_eq!(gate.held[0].1.points(), vec![(0.0, 0.0)]);
     }
 }

@@ -62,6 +62,8 @@ pub enum Rule {
     PushOut { from: &'static str, from_edge: Edge, output: &'static str, output_edge: Edge, after: f64, levels: &'static [Level], relaxed: f64 },
     /// the output stays below 10 % of the supply
     StayOff { output: &'static str },
+    /// the output stays above 90 % of the supply
+    StayOn { output: &'static str },
 }
 
 /// Slews and offset of one run, in s, and the supply in V.
@@ -180,6 +182,11 @@ const fn clock_to(output: &'static str, output_edge: Edge, levels: &'static [Lev
     Rule::PushOut { from: "clk", from_edge: Edge::Rise, output, output_edge, after: WATCH, levels, relaxed: 3e-9 }
 }
 
+/// The D to Q delay of the latch, from the D edge `offset` before GATE falls.
+const fn data_to(output_edge: Edge, levels: &'static [Level]) -> Rule {
+    Rule::PushOut { from: "d", from_edge: output_edge, output: "q", output_edge, after: 0.5e-9, levels, relaxed: 3e-9 }
+}
+
 const fn pulse_rule(from: &'static str, from_edge: Edge, output: &'static str, output_edge: Edge, after: f64, levels: &'static [Level]) -> Rule {
     Rule::PushOut { from, from_edge, output, output_edge, after, levels, relaxed: 4.5e-9 }
 }
@@ -188,6 +195,7 @@ pub fn cell_pins(cell: &str) -> Result<CellPins> {
     match cell {
         "sg13g2_dfrbp_1" | "sg13g2_dfrbp_2" => Ok(CellPins { inputs: &["clk", "d", "reset_b"], outputs: &["q", "q_n"], tstop: 12e-9 }),
         "sg13g2_lgcp_1" => Ok(CellPins { inputs: &["clk", "gate"], outputs: &["gclk"], tstop: 10e-9 }),
+        "sg13g2_dlhq_1" => Ok(CellPins { inputs: &["d", "gate"], outputs: &["q"], tstop: 12e-9 }),
         other => bail!("the constraint check has no definitions for {other}"),
     }
 }
@@ -195,6 +203,20 @@ pub fn cell_pins(cell: &str) -> Result<CellPins> {
 fn two(pin: &'static str, timing_type: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
     Definition { pin, related: "CLK", timing_type, table, two_axes: true, rule, stimulus }
 }
+
+fn on_gate(timing_type: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
+    Definition { pin: "D", related: "GATE", timing_type, table, two_axes: true, rule, stimulus }
+}
+
+/// GATE high from the start, so the latch is open and Q follows D, and
+/// closing at the related edge.
+fn gate_closing(drive: &Drive) -> Result<Pwl> {
+    high(drive).edge(CLOCK_AT, drive.related, 0.0)
+}
+
+/// The latch's pulse lies later than the other cells', so that its slowest
+/// ramp starts after the latch has been loaded with 0 and D has risen.
+const LATCH_PULSE_AT: f64 = 5e-9;
 
 fn pulse(pin: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
     Definition { pin, related: pin, timing_type: "min_pulse_width", table, two_axes: false, rule, stimulus }
@@ -261,6 +283,27 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
             pulse("CLK", "fall_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, PULSE_AT, GCLK_ON), |d| {
                 let clock = Pwl::level(0.0).edge(0.525e-9, SETTING_SLEW, d.vdd)?.pulse(PULSE_AT, d.offset, d.constrained, 0.0)?;
                 Ok(vec![("clk", clock), ("gate", Pwl::level(0.0).edge(1.525e-9, SETTING_SLEW, d.vdd)?)])
+            }),
+        ]),
+        "sg13g2_dlhq_1" => Ok(vec![
+            // D changes before GATE falls and Q must take it in time
+            on_gate("setup_falling", "rise_constraint", data_to(Edge::Rise, Q_HIGH), |d| {
+                Ok(vec![("gate", gate_closing(d)?), ("d", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?)])
+            }),
+            on_gate("setup_falling", "fall_constraint", data_to(Edge::Fall, Q_LOW), |d| {
+                Ok(vec![("gate", gate_closing(d)?), ("d", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?)])
+            }),
+            // D changes after GATE falls and Q must keep its level
+            on_gate("hold_falling", "rise_constraint", Rule::StayOff { output: "q" }, |d| {
+                Ok(vec![("gate", gate_closing(d)?), ("d", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
+            }),
+            on_gate("hold_falling", "fall_constraint", Rule::StayOn { output: "q" }, |d| {
+                Ok(vec![("gate", gate_closing(d)?), ("d", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)])
+            }),
+            // the latch closes on Q = 0, D rises, and a high pulse must load it
+            pulse("GATE", "rise_constraint", pulse_rule("gate", Edge::Rise, "q", Edge::Rise, WATCH, Q_HIGH), |d| {
+                let gate = high(d).edge(0.525e-9, SETTING_SLEW, 0.0)?.pulse(LATCH_PULSE_AT, d.offset, d.constrained, d.vdd)?;
+                Ok(vec![("gate", gate), ("d", Pwl::level(0.0).edge(1.025e-9, SETTING_SLEW, d.vdd)?)])
             }),
         ]),
         other => bail!("the constraint check has no definitions for {other}"),
@@ -338,12 +381,13 @@ pub fn middle(library: &Group, table: &Group, two_axes: bool) -> Result<((f64, f
 
 /// What one run measured: the delay (none where the output never made its
 /// edge), the highest output level after the state is set, and its mean
-/// level over the last 0.2 ns.
+/// level over the last 0.2 ns; the lowest level where the rule needs it.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Measured {
     pub delay: Option<f64>,
     pub peak: f64,
     pub settled: f64,
+    pub trough: Option<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -372,6 +416,10 @@ fn describe(level: Level, measured: &Measured, vdd: f64) -> String {
 pub fn judge(rule: &Rule, vdd: f64, relaxed: Option<&Measured>, trial: &Measured) -> Result<Trial> {
     match rule {
         Rule::StayOff { .. } => Ok(Trial { meets: trial.peak < OFF * vdd, text: format!("peak {:.1} % of VDD", 100.0 * trial.peak / vdd) }),
+        Rule::StayOn { .. } => {
+            let trough = trial.trough.ok_or_else(|| anyhow!("the run measured no trough"))?;
+            Ok(Trial { meets: trough > (1.0 - OFF) * vdd, text: format!("trough {:.1} % of VDD", 100.0 * trough / vdd) })
+        }
         Rule::PushOut { levels, .. } => {
             let relaxed = relaxed.ok_or_else(|| anyhow!("no relaxed run"))?;
             let reference = relaxed.delay.ok_or_else(|| anyhow!("the relaxed run shows no output edge"))?;
@@ -453,11 +501,11 @@ pub fn deck(kit: &Kit, corner: &Corner, cell: &str, ports: &[String], definition
     let end = pins.tstop - 0.1e-9;
     let half = num(vdd / 2.0);
     let output = match definition.rule {
-        Rule::PushOut { output, .. } | Rule::StayOff { output } => output,
+        Rule::PushOut { output, .. } | Rule::StayOff { output } | Rule::StayOn { output } => output,
     };
     let offsets = match definition.rule {
         Rule::PushOut { relaxed, .. } => vec![("relaxed", relaxed), ("plus", limit + TRIAL_OFFSET), ("minus", limit - TRIAL_OFFSET)],
-        Rule::StayOff { .. } => vec![("plus", limit + TRIAL_OFFSET), ("minus", limit - TRIAL_OFFSET)],
+        Rule::StayOff { .. } | Rule::StayOn { .. } => vec![("plus", limit + TRIAL_OFFSET), ("minus", limit - TRIAL_OFFSET)],
     };
 
     let mut runs = String::new();
@@ -491,6 +539,10 @@ pub fn deck(kit: &Kit, corner: &Corner, cell: &str, ports: &[String], definition
             expect.push(format!("{run}_delay"));
         }
         let _ = writeln!(runs, "meas tran peak max v({output}) from={} to={}", num(WATCH), num(end));
+        if let Rule::StayOn { .. } = definition.rule {
+            let _ = writeln!(runs, "meas tran trough min v({output}) from={} to={}\necho \"{run}_trough = $&trough\"", num(WATCH), num(end));
+            expect.push(format!("{run}_trough"));
+        }
         // find at a fixed time failed once on a 2 ps grid, so the level is a mean
         let _ = writeln!(runs, "meas tran settled avg v({output}) from={} to={}", num(end - 0.2e-9), num(end));
         let _ = writeln!(runs, "echo \"{run}_peak = $&peak\"\necho \"{run}_settled = $&settled\"\ndestroy all");
@@ -531,7 +583,7 @@ pub fn deck(kit: &Kit, corner: &Corner, cell: &str, ports: &[String], definition
 fn measured(log: &Log, run: &str, rule: &Rule) -> Result<Measured> {
     let get = |name: &str| log.get(&format!("{run}_{name}")).ok_or_else(|| anyhow!("{run}_{name} is missing from the log"));
     let delay = match rule {
-        Rule::StayOff { .. } => None,
+        Rule::StayOff { .. } | Rule::StayOn { .. } => None,
         Rule::PushOut { .. } => {
             let value = get("delay")?;
             if value == -1.0 {
@@ -543,14 +595,18 @@ fn measured(log: &Log, run: &str, rule: &Rule) -> Result<Measured> {
             }
         }
     };
-    Ok(Measured { delay, peak: get("peak")?, settled: get("settled")? })
+    let trough = match rule {
+        Rule::StayOn { .. } => Some(get("trough")?),
+        _ => None,
+    };
+    Ok(Measured { delay, peak: get("peak")?, settled: get("settled")?, trough })
 }
 
 /// The trials of a table from its deck's log.
 pub fn trials(log: &Log, rule: &Rule, vdd: f64) -> Result<(Trial, Trial)> {
     let relaxed = match rule {
         Rule::PushOut { .. } => Some(measured(log, RUNS[0], rule)?),
-        Rule::StayOff { .. } => None,
+        Rule::StayOff { .. } | Rule::StayOn { .. } => None,
     };
     let plus = judge(rule, vdd, relaxed.as_ref(), &measured(log, RUNS[1], rule)?)?;
     let minus = judge(rule, vdd, relaxed.as_ref(), &measured(log, RUNS[2], rule)?)?;
@@ -723,6 +779,7 @@ pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_p
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::collections::BTreeMap;
 
     const VDD: f64 = 1.08;
 
@@ -763,7 +820,7 @@ mod tests {
     }
 
     fn run(delay: Option<f64>, peak: f64, settled: f64) -> Measured {
-        Measured { delay, peak, settled }
+        Measured { delay, peak, settled, trough: None }
     }
 
     const Q_RISES: Rule = Rule::PushOut { from: "clk", from_edge: Edge::Rise, output: "q", output_edge: Edge::Rise, after: WATCH, levels: Q_HIGH, relaxed: 3e-9 };
@@ -804,6 +861,27 @@ mod tests {
         let rule = Rule::StayOff { output: "gclk" };
         assert!(judge(&rule, VDD, None, &run(None, 0.099 * VDD, 0.0)).unwrap().meets);
         assert!(!judge(&rule, VDD, None, &run(None, 0.101 * VDD, 0.0)).unwrap().meets);
+    }
+
+    #[test]
+    fn an_output_that_must_stay_on_stays_over_ninety_percent() {
+        let rule = Rule::StayOn { output: "q" };
+        let trough = |level: f64| Measured { delay: None, peak: VDD, settled: VDD, trough: Some(level * VDD) };
+        assert!(judge(&rule, VDD, None, &trough(0.901)).unwrap().meets);
+        assert!(!judge(&rule, VDD, None, &trough(0.899)).unwrap().meets);
+        assert!(judge(&rule, VDD, None, &trough(0.899)).unwrap().text.contains("trough 89.9 % of VDD"));
+        // a run without its trough is undecided, not a pass
+        assert!(judge(&rule, VDD, None, &run(None, VDD, VDD)).is_err());
+    }
+
+    #[test]
+    fn a_stay_on_table_reads_its_troughs_from_the_log() {
+        let rule = Rule::StayOn { output: "q" };
+        let full = [("plus_peak", VDD), ("plus_settled", VDD), ("plus_trough", 0.95 * VDD), ("minus_peak", VDD), ("minus_settled", 0.0), ("minus_trough", 0.0)];
+        let (plus, minus) = trials(&log(&full), &rule, VDD).unwrap();
+        assert!(plus.meets && !minus.meets);
+        let without: Vec<(&str, f64)> = full.iter().copied().filter(|(name, _)| *name != "minus_trough").collect();
+        assert!(trials(&log(&without), &rule, VDD).is_err());
     }
 
     fn row(plus: Option<bool>, minus: Option<bool>, problem: Option<&str>) -> Row {
@@ -897,7 +975,7 @@ mod tests {
 
     #[test]
     fn every_definition_drives_every_input_once() {
-        for cell in ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_lgcp_1"] {
+        for cell in ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_lgcp_1", "sg13g2_dlhq_1"] {
             let pins = cell_pins(cell).unwrap();
             for definition in definitions(cell).unwrap() {
                 // a negative offset is no pulse width, so only the others must give waves
@@ -917,5 +995,47 @@ mod tests {
             }
         }
         assert!(definitions("nokit_cell").is_err());
+    }
+
+    fn crossing_after(points: &[(f64, f64)], level: f64, rising: bool, after: f64) -> f64 {
+        let later: Vec<(f64, f64)> = points.iter().copied().filter(|(t, _)| *t >= after).collect();
+        crossing(&later, level, rising)
+    }
+
+    // the latch's tables: D moves `offset` before (setup) or after (hold) the
+    // GATE fall at the related slew, and the GATE pulse comes after D has risen
+    #[test]
+    fn the_latch_definitions_place_d_around_the_closing_gate() {
+        let definitions = definitions("sg13g2_dlhq_1").unwrap();
+        let names: Vec<(&str, &str, &str)> = definitions.iter().map(|d| (d.pin, d.timing_type, d.table)).collect();
+        assert_eq!(
+            names,
+            [
+                ("D", "setup_falling", "rise_constraint"),
+                ("D", "setup_falling", "fall_constraint"),
+                ("D", "hold_falling", "rise_constraint"),
+                ("D", "hold_falling", "fall_constraint"),
+                ("GATE", "min_pulse_width", "rise_constraint")
+            ]
+        );
+        let drive = Drive { vdd: VDD, constrained: 0.174e-9, related: 0.6408e-9, offset: 0.2e-9 };
+        for definition in &definitions[..4] {
+            let waves: BTreeMap<&str, Pwl> = (definition.stimulus)(&drive).unwrap().into_iter().collect();
+            assert_eq!(waves["gate"].points()[0].1, VDD);
+            assert!((crossing(waves["gate"].points(), VDD / 2.0, false) - CLOCK_AT).abs() < 1e-18);
+            let d = waves["d"].points();
+            let rising = d[0].1 == 0.0;
+            let at = if definition.timing_type == "setup_falling" { CLOCK_AT - 0.2e-9 } else { CLOCK_AT + 0.2e-9 };
+            assert!((crossing(d, VDD / 2.0, rising) - at).abs() < 1e-18, "{definition:?}");
+            assert_eq!(rising, definition.table == "rise_constraint");
+        }
+        let pulse = &definitions[4];
+        let waves: BTreeMap<&str, Pwl> = (pulse.stimulus)(&Drive { constrained: 2.5074e-9, ..drive }).unwrap().into_iter().collect();
+        let d_rise = crossing(waves["d"].points(), VDD / 2.0, true);
+        let gate = waves["gate"].points();
+        assert!(crossing(gate, VDD / 2.0, false) < d_rise);
+        assert!((crossing_after(gate, VDD / 2.0, true, d_rise) - LATCH_PULSE_AT).abs() < 1e-18);
+        // the slowest pulse ramp starts after D has risen
+        assert!(gate[3].0 > 1.025e-9 + SETTING_SLEW / 1.2, "{gate:?}");
     }
 }

@@ -129,7 +129,7 @@ pub fn check_cell(bench: &Bench, library: &Group, per_table: usize) -> Result<Ve
                     let chosen = points(&format!("{} {name}", bench.cell), &table.index_1, second, per_table);
                     let limits = constraint_values(bench, spec, &chosen)?;
                     let class = match spec.kind {
-                        "setup_rising" | "hold_rising" => "setup and hold",
+                        "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling" => "setup and hold",
                         "recovery_rising" | "removal_rising" => "recovery and removal",
                         _ => "pulse width",
                     };

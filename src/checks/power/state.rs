@@ -8,6 +8,8 @@ use std::collections::{BTreeMap, VecDeque};
 pub enum Storage {
     /// `ff (IQ, IQN)`
     FlipFlop { stored: String, inverse: String, clocked_on: Expr, next_state: Expr, clear: Option<Expr>, preset: Option<Expr> },
+    /// `latch (IQ, IQN)`: the stored bit follows `data_in` while `enable` holds
+    Latch { stored: String, inverse: String, enable: Expr, data_in: Expr, clear: Option<Expr>, preset: Option<Expr> },
     /// `clock_gating_integrated_cell : "latch_posedge"`: the latch follows
     /// the enable while the clock is low
     LatchPosedge { stored: String, clock: String, enable: String },
@@ -65,6 +67,19 @@ impl Model {
                 clear: optional("clear")?,
                 preset: optional("preset")?,
             }
+        } else if let Some(latch) = cell.children("latch").next() {
+            if latch.args.len() != 2 {
+                bail!("the latch group of {name} does not name two variables");
+            }
+            let optional = |attribute: &str| latch.attribute(attribute).map(|_| quoted(latch, attribute)).transpose();
+            Storage::Latch {
+                stored: latch.args[0].clone(),
+                inverse: latch.args[1].clone(),
+                enable: quoted(latch, "enable")?,
+                data_in: quoted(latch, "data_in")?,
+                clear: optional("clear")?,
+                preset: optional("preset")?,
+            }
         } else if let Some(kind) = cell.attribute("clock_gating_integrated_cell") {
             if kind != "latch_posedge" {
                 bail!("{name}: no state model for clock gate {kind}");
@@ -82,7 +97,7 @@ impl Model {
                 .ok_or_else(|| anyhow!("{name} has no internal node for its latch"))?;
             Storage::LatchPosedge { stored, clock: flagged("clock_gate_clock_pin")?, enable: flagged("clock_gate_enable_pin")? }
         } else {
-            bail!("{name} has neither an ff group nor a clock-gating latch, so no state model");
+            bail!("{name} has neither an ff nor a latch group nor a clock-gating latch, so no state model");
         };
         let mut outputs = Vec::new();
         for (pin_name, pin) in output_groups {
@@ -110,7 +125,7 @@ impl Model {
             return Some(state.inputs[index]);
         }
         match &self.storage {
-            Storage::FlipFlop { stored, inverse, .. } => {
+            Storage::FlipFlop { stored, inverse, .. } | Storage::Latch { stored, inverse, .. } => {
                 if name == stored {
                     Some(state.stored)
                 } else if name == inverse {
@@ -151,24 +166,36 @@ impl Model {
             let inputs = inputs.to_vec();
             move |name: &str| self.inputs.iter().position(|p| p == name).map(|i| inputs[i])
         };
+        let forced = |clear: &Option<Expr>, preset: &Option<Expr>| -> Result<Option<bool>> {
+            let clear = match clear {
+                Some(e) => e.eval(&level(after))?,
+                None => false,
+            };
+            let preset = match preset {
+                Some(e) => e.eval(&level(after))?,
+                None => false,
+            };
+            if clear && preset {
+                bail!("{}: clear and preset together are not modelled", self.cell);
+            }
+            Ok((clear || preset).then_some(preset))
+        };
         match &self.storage {
             Storage::FlipFlop { clocked_on, next_state, clear, preset, .. } => {
-                let clear = match clear {
-                    Some(e) => e.eval(&level(after))?,
-                    None => false,
-                };
-                let preset = match preset {
-                    Some(e) => e.eval(&level(after))?,
-                    None => false,
-                };
-                if clear && preset {
-                    bail!("{}: clear and preset together are not modelled", self.cell);
-                }
-                if clear || preset {
-                    return Ok(Some(preset));
+                if let Some(value) = forced(clear, preset)? {
+                    return Ok(Some(value));
                 }
                 if !clocked_on.eval(&level(before))? && clocked_on.eval(&level(after))? {
                     return Ok(Some(next_state.eval(&level(after))?));
+                }
+                Ok(stored)
+            }
+            Storage::Latch { enable, data_in, clear, preset, .. } => {
+                if let Some(value) = forced(clear, preset)? {
+                    return Ok(Some(value));
+                }
+                if enable.eval(&level(after))? {
+                    return Ok(Some(data_in.eval(&level(after))?));
                 }
                 Ok(stored)
             }
@@ -310,6 +337,62 @@ mod tests {
         let library = crate::liberty::read(text).unwrap();
         let model = Model::from_liberty(library.children("cell").next().unwrap()).unwrap();
         model
+    }
+
+    fn latch(extra: &str) -> Result<Model> {
+        let text = format!(
+            r#"library (x) {{ cell (l) {{
+            latch (IQ,IQN) {{ enable : "GATE"; data_in : "D"; {extra} }}
+            pin (D) {{ direction : input; }} pin (GATE) {{ direction : input; clock : true; }}
+            pin (Q) {{ direction : output; function : "IQ"; }} }} }}"#
+        );
+        let library = crate::liberty::read(&text).unwrap();
+        let model = Model::from_liberty(library.children("cell").next().unwrap());
+        model
+    }
+
+    fn states_of(rows: &[(bool, bool, bool)]) -> Vec<State> {
+        rows.iter().map(|(d, gate, q)| State { inputs: vec![*d, *gate], stored: *q }).collect()
+    }
+
+    // Q follows D while GATE is high and holds while it is low, so the
+    // states with GATE high and Q apart from D are never reached
+    #[test]
+    fn a_latch_reaches_every_state_but_an_open_one_apart_from_d() {
+        let model = latch("").unwrap();
+        let paths = model.paths().unwrap();
+        let reached: Vec<State> = paths.keys().cloned().collect();
+        let expected = states_of(&[(false, false, false), (false, false, true), (false, true, false), (true, false, false), (true, false, true), (true, true, true)]);
+        assert_eq!(reached, expected);
+        let open = State { inputs: vec![true, true], stored: true };
+        let closed = model.after_edge(&open, 1, false).unwrap();
+        assert!(closed.stored);
+        let held = model.after_edge(&closed, 0, false).unwrap();
+        assert!(held.stored && model.output(&held, "Q").unwrap());
+        let opened = model.after_edge(&held, 1, true).unwrap();
+        assert!(!opened.stored && !model.output(&opened, "Q").unwrap());
+        assert!(model.holds(&Expr::parse("!D&!GATE&Q").unwrap(), &held).unwrap());
+        // a held one is loaded by D rising, GATE up and down, and D falling
+        let one = State { inputs: vec![false, false], stored: true };
+        let mut state = State { inputs: vec![false, false], stored: false };
+        assert_eq!(paths[&one], vec![(0, true), (1, true), (1, false), (0, false)]);
+        for (pin, level) in &paths[&one] {
+            state = model.after_edge(&state, *pin, *level).unwrap();
+        }
+        assert_eq!(state, one);
+    }
+
+    #[test]
+    fn a_latch_group_without_enable_or_with_one_variable_is_refused() {
+        let text = r#"library (x) { cell (l) { latch (IQ) { enable : "GATE"; data_in : "D"; }
+            pin (D) { direction : input; } pin (GATE) { direction : input; }
+            pin (Q) { direction : output; function : "IQ"; } } }"#;
+        let library = crate::liberty::read(text).unwrap();
+        assert!(Model::from_liberty(library.children("cell").next().unwrap()).is_err());
+        let text = text.replace("latch (IQ)", "latch (IQ,IQN)").replace("enable : \"GATE\";", "");
+        let library = crate::liberty::read(&text).unwrap();
+        assert!(Model::from_liberty(library.children("cell").next().unwrap()).is_err());
+        assert!(latch("clear : \"!R\";").and_then(|model| model.paths()).is_err(), "a clear on no input of the cell");
     }
 
     #[test]
