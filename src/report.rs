@@ -168,6 +168,16 @@ mod tests {
         assert!(cost_lines(&[], &[record("", 1, 1.0)]).is_err());
         assert!(arc_kind("combinational").is_err());
     }
+
+    #[test]
+    fn the_latch_constraints_count_as_setup_and_hold() {
+        for kind in ["setup_falling", "hold_falling"] {
+            assert_eq!(arc_kind(kind).unwrap(), SETUP_HOLD);
+            assert_eq!(classify(&format!("{kind} fall_constraint D centres sg13g2_dlhq_1 ss_125C_1v08")).unwrap(), (SETUP_HOLD, "centres"));
+        }
+        assert_eq!(classify("d-q side states sg13g2_dlhq_1 ss_125C_1v08 block 0").unwrap(), (OTHER, "sweep"));
+        assert_eq!(classify("gate-q sg13g2_dlhq_1 ss_125C_1v08 block 3").unwrap(), (DELAY, "sweep"));
+    }
 }
 
 /// The command line of this run, as a report's first line names it.
