@@ -1,9 +1,11 @@
 yosys -import
 
-# design as written
+# design as written, cells placed in it replaced by their RTL
+read_verilog $::env(NEJIT_TWINS)
 read_slang $::env(NEJIT_DESIGN)
 hierarchy -check -top mapping_top
 procs
+flatten
 yosys rename mapping_top gold
 design -stash gold
 
@@ -24,5 +26,6 @@ hierarchy -check -top miter
 clk2fflogic
 opt_clean
 
-# the base case starts in reset because flops power up unknown in both
-sat -verify -tempinduct -prove trigger 0 -set-at 1 in_rst_n 0 -maxsteps $::env(NEJIT_STEPS) miter
+# the base case starts in reset with the latches open, because flops and
+# latches power up unknown in both
+sat -verify -tempinduct -prove trigger 0 -set-at 1 in_rst_n 0 -set-at 1 in_view_open 1 -maxsteps $::env(NEJIT_STEPS) miter

@@ -17,12 +17,17 @@ hierarchy -check -top mapping_top
 
 # fine-grained flops with enables
 procs
-opt
+# the slang frontend leaves the data of a closed latch undefined and drives its
+# enable through a mux of constants, which opt folds once the mux is one bit wide
+opt -mux_undef
 techmap
-opt_clean
+opt
 
 # clock gates, then flops
 clockgate {*}$liberty
+# clockgate prefers a gate without a test pin and ties a test pin low, so a gate
+# enabled by "a | b" is turned into the gate with the test pin here, b on that pin
+extract -nodefaultswaps -map $::env(NEJIT_TEST_ENABLE)
 dfflibmap {*}$liberty
 opt_clean
 check -assert

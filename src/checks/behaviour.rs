@@ -59,15 +59,17 @@ pub fn model(cell: &Group) -> Result<CellModel> {
         let [q, qn] = pair(group)?;
         state.extend([q.clone(), qn.clone()]);
         signals.extend([q.clone(), qn.clone()]);
-        let _ = writeln!(declared, "  reg {q}, {qn};");
-        body += &storage(group, index, &q, &qn, &signals, true)?;
+        let (declaration, text) = storage(group, index, &q, &qn, &signals, true)?;
+        declared += &declaration;
+        body += &text;
     }
     for (index, group) in cell.children("latch").enumerate() {
         let [q, qn] = pair(group)?;
         state.extend([q.clone(), qn.clone()]);
         signals.extend([q.clone(), qn.clone()]);
-        let _ = writeln!(declared, "  reg {q}, {qn};");
-        body += &storage(group, index, &q, &qn, &signals, false)?;
+        let (declaration, text) = storage(group, index, &q, &qn, &signals, false)?;
+        declared += &declaration;
+        body += &text;
     }
     for group in cell.children("statetable") {
         let (node, text) = statetable(group, &inputs)?;
@@ -123,17 +125,53 @@ fn pair(group: &Group) -> Result<[String; 2]> {
     }
 }
 
-fn preset_var(value: Option<&str>, name: &str) -> Result<&'static str> {
-    match value {
-        Some("L") => Ok("1'b0"),
-        Some("H") => Ok("1'b1"),
-        Some(other) => bail!("{name} {other} is not covered"),
-        None => bail!("clear and preset are both given but {name} is not"),
+/// What a variable of an `ff` or `latch` shows while clear and preset are
+/// both active, after the Liberty values of clear_preset_var1 and 2.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum BothActive {
+    Low,
+    High,
+    Unchanged,
+    Toggled,
+    Unknown,
+}
+
+impl BothActive {
+    fn read(value: Option<&str>, name: &str) -> Result<BothActive> {
+        match value {
+            Some("L") => Ok(BothActive::Low),
+            Some("H") => Ok(BothActive::High),
+            Some("N") => Ok(BothActive::Unchanged),
+            Some("T") => Ok(BothActive::Toggled),
+            Some("X") => Ok(BothActive::Unknown),
+            Some(other) => bail!("{name} {other} is none of L, H, N, T and X"),
+            None => bail!("clear and preset are both given but {name} is not"),
+        }
+    }
+
+    /// The value as a Verilog expression, given what the variable showed
+    /// before both became active and a free value.
+    fn value(self, before: &str, unknown: &str) -> String {
+        match self {
+            BothActive::Low => "1'b0".into(),
+            BothActive::High => "1'b1".into(),
+            BothActive::Unchanged => before.into(),
+            BothActive::Toggled => invert(before),
+            BothActive::Unknown => unknown.into(),
+        }
     }
 }
 
-/// An `ff` or `latch` group as an always block.
-fn storage(group: &Group, index: usize, q: &str, qn: &str, signals: &BTreeSet<String>, edge: bool) -> Result<String> {
+fn invert(signal: &str) -> String {
+    match signal.strip_prefix('!') {
+        Some(plain) => plain.to_string(),
+        None => format!("!{signal}"),
+    }
+}
+
+/// An `ff` or `latch` group as Verilog: the declarations of its variables and
+/// the blocks that drive them.
+fn storage(group: &Group, index: usize, q: &str, qn: &str, signals: &BTreeSet<String>, edge: bool) -> Result<(String, String)> {
     let (control, data) = if edge { ("clocked_on", "next_state") } else { ("enable", "data_in") };
     let known = [control, data, "clear", "preset", "clear_preset_var1", "clear_preset_var2"];
     if let Some((name, _)) = group.attributes.iter().find(|(n, _)| !known.contains(&n.as_str())) {
@@ -149,38 +187,31 @@ fn storage(group: &Group, index: usize, q: &str, qn: &str, signals: &BTreeSet<St
     let data_expression = read(data)?.ok_or_else(|| anyhow!("{} has no {data}", group.kind))?;
     let clear = read("clear")?;
     let preset = read("preset")?;
-    let both = match (&clear, &preset) {
-        (Some(_), Some(_)) => Some((
-            preset_var(group.attribute("clear_preset_var1"), "clear_preset_var1")?,
-            preset_var(group.attribute("clear_preset_var2"), "clear_preset_var2")?,
-        )),
-        _ if group.attribute("clear_preset_var1").is_some() || group.attribute("clear_preset_var2").is_some() => {
-            bail!("clear_preset_var without both clear and preset")
-        }
-        _ => None,
-    };
-
     let prefix = format!("{}{index}", group.kind);
-    let assign = if edge { "<=" } else { "=" };
     let mut text = String::new();
     let _ = writeln!(text, "  wire {prefix}_{control} = {control_expression};");
+
+    if let (Some(clear), Some(preset)) = (&clear, &preset) {
+        let first = BothActive::read(group.attribute("clear_preset_var1"), "clear_preset_var1")?;
+        let second = BothActive::read(group.attribute("clear_preset_var2"), "clear_preset_var2")?;
+        text += &both_active(&prefix, control, &data_expression, [clear, preset], [first, second], [q, qn], edge);
+        return Ok((format!("  wire {q}, {qn};\n"), text));
+    }
+    if group.attribute("clear_preset_var1").is_some() || group.attribute("clear_preset_var2").is_some() {
+        bail!("clear_preset_var without both clear and preset");
+    }
+
+    let assign = if edge { "<=" } else { "=" };
     let mut events = vec![format!("posedge {prefix}_{control}")];
     let mut branches = Vec::new();
     if let Some(clear) = &clear {
         let _ = writeln!(text, "  wire {prefix}_clear = {clear};");
         events.push(format!("posedge {prefix}_clear"));
+        branches.push((format!("{prefix}_clear"), "1'b0".to_string(), "1'b1".to_string()));
     }
     if let Some(preset) = &preset {
         let _ = writeln!(text, "  wire {prefix}_preset = {preset};");
         events.push(format!("posedge {prefix}_preset"));
-    }
-    if let Some((first, second)) = both {
-        branches.push((format!("{prefix}_clear && {prefix}_preset"), first.to_string(), second.to_string()));
-    }
-    if clear.is_some() {
-        branches.push((format!("{prefix}_clear"), "1'b0".into(), "1'b1".into()));
-    }
-    if preset.is_some() {
         branches.push((format!("{prefix}_preset"), "1'b1".into(), "1'b0".into()));
     }
     if !edge {
@@ -200,7 +231,49 @@ fn storage(group: &Group, index: usize, q: &str, qn: &str, signals: &BTreeSet<St
         let word = if branches.is_empty() { "" } else { "else " };
         let _ = writeln!(text, "    {word}begin {q} <= {data_expression}; {qn} <= !({data_expression}); end");
     }
-    Ok(text)
+    Ok((format!("  reg {q}, {qn};\n"), text))
+}
+
+/// Clear and preset together. Yosys takes one asynchronous control a
+/// process, so the two are merged into one asynchronous load of the value
+/// that the first variable must show, and the second variable is the
+/// complement of the state except while both are active. A simultaneous
+/// release, which Liberty leaves open, keeps the value the first variable
+/// showed.
+fn both_active(prefix: &str, control: &str, data: &str, [clear, preset]: [&str; 2], values: [BothActive; 2], [q, qn]: [&str; 2], edge: bool) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "  wire {prefix}_clear = {clear};");
+    let _ = writeln!(text, "  wire {prefix}_preset = {preset};");
+    let _ = writeln!(text, "  wire {prefix}_both = {prefix}_clear & {prefix}_preset;");
+    let _ = writeln!(text, "  wire {prefix}_async = {prefix}_clear | {prefix}_preset;");
+    let _ = writeln!(text, "  reg {prefix}_state;");
+
+    // what the first variable showed just before both became active
+    let before = format!("{prefix}_before");
+    if values.iter().any(|v| matches!(v, BothActive::Unchanged | BothActive::Toggled)) {
+        let _ = writeln!(text, "  reg {before};\n  always @*\n    if (!{prefix}_both) {before} = {prefix}_state;");
+    }
+    let mut unknown = [String::new(), String::new()];
+    for (number, value) in values.iter().enumerate() {
+        if *value == BothActive::Unknown {
+            unknown[number] = format!("{prefix}_unknown{}", number + 1);
+            let _ = writeln!(text, "  wire {} = $anyseq;", unknown[number]);
+        }
+    }
+    let first = values[0].value(&before, &unknown[0]);
+    let second = values[1].value(&invert(&before), &unknown[1]);
+
+    let _ = writeln!(text, "  wire {prefix}_load = {prefix}_both ? {first} : {prefix}_preset;");
+    if edge {
+        let _ = writeln!(text, "  always @(posedge {prefix}_{control} or posedge {prefix}_async)");
+        let _ = writeln!(text, "    if ({prefix}_async) {prefix}_state <= {prefix}_load;\n    else {prefix}_state <= {data};");
+    } else {
+        let _ = writeln!(text, "  always @*\n    if ({prefix}_async) {prefix}_state = {prefix}_load;");
+        let _ = writeln!(text, "    else if ({prefix}_{control}) {prefix}_state = {data};");
+    }
+    let _ = writeln!(text, "  assign {q} = {prefix}_state;");
+    let _ = writeln!(text, "  assign {qn} = {prefix}_both ? {second} : !{prefix}_state;");
+    text
 }
 
 /// A level-sensitive statetable of one node as a case statement; rows that
@@ -471,6 +544,110 @@ mod tests {
         assert!(model.verilog.contains("2'b01: int_GATE = 1'b1;"));
         assert!(!model.verilog.contains("2'b10"));
         assert!(model.verilog.contains("assign GCLK = (CLK & int_GATE);"));
+    }
+
+    const SCAN_FLOP: &str = "library (x) {\n  cell (s) {\n    ff (IQ,IQN) {\n      clocked_on : \"CLK\";\n      next_state : \"(D * !SCE) + (SCD * SCE)\";\n      clear : \"!RESET_B\";\n      preset : \"!SET_B\";\n      clear_preset_var1 : H;\n      clear_preset_var2 : L;\n    }\n    pin (CLK) { direction : input; }\n    pin (D) { direction : input; }\n    pin (RESET_B) { direction : input; }\n    pin (SCD) { direction : input; }\n    pin (SCE) { direction : input; }\n    pin (SET_B) { direction : input; }\n    pin (Q) { direction : output; function : \"IQ\"; }\n    pin (Q_N) { direction : output; function : \"IQN\"; }\n  }\n}\n";
+
+    const LATCH: &str = "library (x) {\n  cell (l) {\n    latch (IQ,IQN) {\n      enable : \"GATE\";\n      data_in : \"D\";\n    }\n    pin (D) { direction : input; }\n    pin (GATE) { direction : input; }\n    pin (Q) { direction : output; function : \"IQ\"; }\n  }\n}\n";
+
+    fn with_values(first: &str, second: &str) -> String {
+        SCAN_FLOP.replace("clear_preset_var1 : H;", &format!("clear_preset_var1 : {first};")).replace("clear_preset_var2 : L;", &format!("clear_preset_var2 : {second};"))
+    }
+
+    #[test]
+    fn a_latch_group_is_modelled() {
+        let model = one(LATCH).unwrap();
+        assert_eq!(model.inputs, ["D", "GATE"]);
+        assert_eq!(model.outputs, ["Q"]);
+        assert!(model.verilog.contains("  wire latch0_enable = GATE;\n  always @*\n    if (latch0_enable) begin IQ = D; IQN = !(D); end\n"));
+        assert!(model.verilog.contains("assign Q = IQ;"));
+    }
+
+    #[test]
+    fn a_statetable_of_three_inputs_becomes_a_case() {
+        let text = GATE
+            .replace("(\"CLK GATE\"", "(\"CLK GATE SCE\"")
+            .replace("\"L L : - : L ,\\\n               L H : - : H ,\\\n               H - : - : N \"", "\"L L L : - : L ,\\\n               L H - : - : H ,\\\n               L - H : - : H ,\\\n               H - - : - : N \"")
+            .replace("    pin (GCLK)", "    pin (SCE) { direction : input; }\n    pin (GCLK)");
+        let model = one(&text).unwrap();
+        assert_eq!(model.inputs, ["CLK", "GATE", "SCE"]);
+        assert!(model.verilog.contains("case ({CLK, GATE, SCE})"));
+        for (row, value) in [("000", "0"), ("001", "1"), ("010", "1"), ("011", "1")] {
+            assert!(model.verilog.contains(&format!("3'b{row}: int_GATE = 1'b{value};")), "{row}");
+        }
+        assert!(!model.verilog.contains("3'b1"));
+
+        // a row that leaves a combination out, and a row of two levels
+        assert!(one(&text.replace("L - H : - : H", "L H H : - : H")).is_err());
+        assert!(one(&text.replace("L - H : - : H", "L H : - : H")).is_err());
+    }
+
+    #[test]
+    fn clear_and_preset_merge_into_one_asynchronous_load() {
+        let model = one(SCAN_FLOP).unwrap();
+        let verilog = &model.verilog;
+        assert!(verilog.contains("  wire IQ, IQN;\n"));
+        assert!(verilog.contains("  wire ff0_both = ff0_clear & ff0_preset;\n"));
+        assert!(verilog.contains("  always @(posedge ff0_clocked_on or posedge ff0_async)\n    if (ff0_async) ff0_state <= ff0_load;\n    else ff0_state <= (((D & !SCE)) | ((SCD & SCE)));\n"));
+        assert!(verilog.contains("  wire ff0_load = ff0_both ? 1'b1 : ff0_preset;\n"));
+        assert!(verilog.contains("  assign IQN = ff0_both ? 1'b0 : !ff0_state;\n"));
+        assert!(!verilog.contains("ff0_before"));
+        assert!(!verilog.contains("$anyseq"));
+    }
+
+    #[test]
+    fn each_clear_preset_var_value_is_modelled() {
+        let cases = [
+            ("L", "1'b0", "1'b0"),
+            ("H", "1'b1", "1'b1"),
+            ("N", "ff0_before", "!ff0_before"),
+            ("T", "!ff0_before", "ff0_before"),
+            ("X", "ff0_unknown1", "ff0_unknown2"),
+        ];
+        for (value, first, second) in cases {
+            let verilog = one(&with_values(value, value)).unwrap().verilog;
+            assert!(verilog.contains(&format!("  wire ff0_load = ff0_both ? {first} : ff0_preset;\n")), "{value}: {verilog}");
+            assert!(verilog.contains(&format!("  assign IQN = ff0_both ? {second} : !ff0_state;\n")), "{value}: {verilog}");
+            let history = verilog.contains("  reg ff0_before;\n  always @*\n    if (!ff0_both) ff0_before = ff0_state;\n");
+            assert_eq!(history, matches!(value, "N" | "T"), "{value}");
+            let free = verilog.contains("  wire ff0_unknown1 = $anyseq;\n") && verilog.contains("  wire ff0_unknown2 = $anyseq;\n");
+            assert_eq!(free, value == "X", "{value}");
+        }
+
+        // unequal values in both orders
+        let verilog = one(&with_values("L", "N")).unwrap().verilog;
+        assert!(verilog.contains("ff0_both ? 1'b0 : ff0_preset;") && verilog.contains("ff0_both ? !ff0_before : !ff0_state;"));
+        let verilog = one(&with_values("N", "L")).unwrap().verilog;
+        assert!(verilog.contains("ff0_both ? ff0_before : ff0_preset;") && verilog.contains("ff0_both ? 1'b0 : !ff0_state;"));
+    }
+
+    #[test]
+    fn a_latch_with_clear_and_preset_loads_while_either_is_active() {
+        let text = LATCH.replace("data_in : \"D\";", "data_in : \"D\";\n      clear : \"!RESET_B\";\n      preset : \"!SET_B\";\n      clear_preset_var1 : L;\n      clear_preset_var2 : L;").replace(
+            "    pin (GATE)",
+            "    pin (RESET_B) { direction : input; }\n    pin (SET_B) { direction : input; }\n    pin (GATE)",
+        );
+        let verilog = one(&text).unwrap().verilog;
+        assert!(verilog.contains("  always @*\n    if (latch0_async) latch0_state = latch0_load;\n    else if (latch0_enable) latch0_state = D;\n"));
+        assert!(verilog.contains("  assign IQN = latch0_both ? 1'b0 : !latch0_state;\n"));
+    }
+
+    #[test]
+    fn garbled_clear_preset_vars_fail() {
+        let unread = [
+            with_values("Z", "L"),
+            with_values("H", "1"),
+            with_values("HL", "L"),
+            with_values("H", "\"\""),
+            SCAN_FLOP.replace("      clear_preset_var1 : H;\n", ""),
+            SCAN_FLOP.replace("      clear_preset_var2 : L;\n", ""),
+            SCAN_FLOP.replace("      preset : \"!SET_B\";\n", ""),
+            SCAN_FLOP.replace("      clear : \"!RESET_B\";\n", ""),
+            SCAN_FLOP.replace("preset : \"!SET_B\";", "preset : \"!SET_X\";"),
+        ];
+        for (index, text) in unread.iter().enumerate() {
+            assert!(one(text).is_err(), "case {index} was read as behaviour");
+        }
     }
 
     #[test]

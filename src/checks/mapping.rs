@@ -19,7 +19,9 @@ use std::time::{Duration, Instant};
 
 const SCRIPT: &str = include_str!("../../synth/map.tcl");
 const EQUIV: &str = include_str!("../../synth/equiv.tcl");
+const TEST_ENABLE: &str = include_str!("../../synth/test_enable.v");
 const DESIGN: &str = include_str!("../../tests/cases/mapping/design.sv");
+const TWINS: &str = include_str!("../../tests/cases/mapping/twins.v");
 const EXPECTED: &str = include_str!("../../tests/cases/mapping/expected.txt");
 const YOSYS_LIMIT: Duration = Duration::from_secs(300);
 const INDUCTION_STEPS: usize = 8;
@@ -32,6 +34,7 @@ const EVENT_PERIOD: f64 = 2e-9;
 const EDGE_SLEW: f64 = 0.0966e-9;
 const SAMPLE_AFTER: f64 = 1.8e-9;
 const OUTPUT_LOAD: f64 = 5e-15;
+const PWL_POINTS: usize = 480;
 
 #[derive(Debug, PartialEq)]
 pub struct Row {
@@ -139,7 +142,15 @@ fn prove(work: &Path) -> Result<usize> {
     let netlist = work.join("mapped.v");
     let cells = work.join("cells.v");
     let design = work.join("design.sv");
-    let env = [("NEJIT_DESIGN", design.as_os_str()), ("NEJIT_CELLS", cells.as_os_str()), ("NEJIT_NETLIST", netlist.as_os_str()), ("NEJIT_STEPS", steps.as_ref())];
+    let twins = work.join("twins.v");
+    fs::write(&twins, TWINS)?;
+    let env = [
+        ("NEJIT_DESIGN", design.as_os_str()),
+        ("NEJIT_TWINS", twins.as_os_str()),
+        ("NEJIT_CELLS", cells.as_os_str()),
+        ("NEJIT_NETLIST", netlist.as_os_str()),
+        ("NEJIT_STEPS", steps.as_ref()),
+    ];
     let log = match yosys(work, "equiv", EQUIV, &env) {
         Ok(log) => log,
         Err(error) => {
@@ -203,16 +214,92 @@ pub fn events(inputs: usize, tours: usize, seed: u64) -> Vec<Vec<bool>> {
 fn trace_cell(kit: &Kit, corner: &Corner, pool: &Pool, work: &Path, model: &CellModel) -> Result<String> {
     let inputs: Vec<&str> = model.inputs.iter().map(String::as_str).collect();
     let bench = Bench::new(kit, corner, pool, Path::new("."), &model.name, &inputs)?;
-    for pin in model.inputs.iter().chain(&model.outputs) {
-        if !bench.ports.contains(&pin.to_lowercase()) {
-            bail!("pin {pin} is not a port of the kit's {} subcircuit", model.name);
+    let pins: Vec<String> = model.inputs.iter().chain(&model.outputs).map(|p| p.to_lowercase()).collect();
+    if let Some(pin) = pins.iter().find(|p| !bench.ports.contains(p)) {
+        bail!("pin {pin} is not a port of the kit's {} subcircuit", model.name);
+    }
+    if let Some(port) = bench.ports.iter().find(|p| !pins.contains(p) && !["vdd", "vss"].contains(&p.as_str())) {
+        bail!("port {port} of the kit's {} subcircuit is no pin of its Liberty cell", model.name);
+    }
+
+    let tours = tours_a_run(model.inputs.len())?;
+    let events = events(model.inputs.len(), TOURS, SEED);
+    let span = (events.len() - 1) / (TOURS / tours);
+    let runs: Vec<&[Vec<bool>]> = (0..TOURS / tours).map(|run| &events[run * span..=(run + 1) * span]).collect();
+    let points = runs.iter().map(|run| trace_point(model, corner, run)).collect::<Vec<_>>();
+    let values = bench.sweep("function", &points, 1)?;
+
+    let mut outputs = Vec::new();
+    for (run, values) in values.iter().enumerate() {
+        let mut levels = vec![vec![None; model.outputs.len()]];
+        for event in 1..=span {
+            let mut sampled = Vec::new();
+            for pin in &model.outputs {
+                let name = format!("e{event}_{}", pin.to_lowercase());
+                let volts = values.get(&name).copied().ok_or_else(|| anyhow!("{name} of run {run} is missing"))?;
+                let level = logic_level(volts, corner.vdd).with_context(|| format!("{pin} after event {}", run * span + event))?;
+                sampled.push(Some(level));
+            }
+            levels.push(sampled);
+        }
+        outputs.push(levels);
+    }
+
+    for (index, pin) in model.outputs.iter().enumerate() {
+        for level in [false, true] {
+            if !outputs.iter().flatten().any(|levels| levels[index] == Some(level)) {
+                bail!("{pin} never settled at {} in the ngspice trace, so the trace can't judge it", u8::from(level));
+            }
         }
     }
 
-    if model.inputs.is_empty() || model.inputs.len() > 6 {
-        bail!("a trace of {} inputs is not covered", model.inputs.len());
+    for (run, events) in runs.iter().enumerate() {
+        let outputs = &outputs[run];
+        let explained = |steps: usize| -> Result<bool> {
+            let script = trace_script(model, &events[..steps], &outputs[..steps]);
+            let name = match steps == events.len() {
+                true => format!("trace_{}_{run}", model.name),
+                false => format!("trace_{}_{run}_{steps}", model.name),
+            };
+            model_found(&yosys(work, &name, &script, &[])?)
+        };
+        let Some(step) = first_unexplained(events.len(), explained)? else { continue };
+        let event = step - 1;
+        let changed = model.inputs.iter().enumerate().find(|(i, _)| event > 0 && events[event][*i] != events[event - 1][*i]);
+        let cause = changed.map(|(i, pin)| format!(" ({pin} {})", if events[event][i] { "rises" } else { "falls" })).unwrap_or_default();
+        let seen: Vec<String> = model.outputs.iter().zip(&outputs[event]).map(|(pin, level)| format!("{pin} = {}", level.map_or("-".into(), |l| u8::from(l).to_string()))).collect();
+        bail!(
+            "no starting state of the Liberty model gives what ngspice gave on the kit netlist up to event {}{cause}: {}",
+            run * span + event,
+            seen.join(", ")
+        )
     }
-    let events = events(model.inputs.len(), TOURS, SEED);
+    let split = match runs.len() {
+        1 => String::new(),
+        count => format!(" in {count} transients of {tours} tours from a fresh start each"),
+    };
+    Ok(format!(
+        "function of {}: {} input events ({TOURS} tours of the input cube{split}, seed {SEED}) on the kit netlist in ngspice, outputs {} explained by the Liberty model",
+        model.name,
+        events.len() - 1,
+        model.outputs.join(", ")
+    ))
+}
+
+/// Tours of the input cube in one transient. ngspice's `alter` takes about a
+/// thousand words, so an input's waveform must stay within `PWL_POINTS`;
+/// a six-input cell runs its tours in two transients.
+pub fn tours_a_run(inputs: usize) -> Result<usize> {
+    if inputs == 0 || inputs > 6 {
+        bail!("a trace of {inputs} inputs is not covered");
+    }
+    // every input toggles once from each vertex a tour, two points an edge
+    let points = |tours: usize| 1 + 2 * tours * (1 << inputs);
+    (1..=TOURS).rev().find(|&tours| TOURS % tours == 0 && points(tours) <= PWL_POINTS).ok_or_else(|| anyhow!("no tour of {inputs} inputs fits one transient"))
+}
+
+/// The transient of one run of events, sampling every output after each event but the first.
+fn trace_point(model: &CellModel, corner: &Corner, events: &[Vec<bool>]) -> Point {
     let start = |event: usize| event as f64 * EVENT_PERIOD;
     let mut point = Point { tstop: start(events.len()), tmax: 20e-12, ..Default::default() };
     for (index, pin) in model.inputs.iter().enumerate() {
@@ -231,46 +318,7 @@ fn trace_cell(kit: &Kit, corner: &Corner, pool: &Pool, work: &Path, model: &Cell
             point.measures.push(Measure::Value { name: format!("e{event}_{}", pin.to_lowercase()), pin: pin.to_lowercase(), at: start(event) + SAMPLE_AFTER });
         }
     }
-    let values = bench.sweep("function", &[point], 1)?.remove(0);
-
-    let mut outputs = vec![Vec::new(); events.len()];
-    for pin in &model.outputs {
-        outputs[0].push(None);
-        for (event, levels) in outputs.iter_mut().enumerate().skip(1) {
-            let name = format!("e{event}_{}", pin.to_lowercase());
-            let volts = values.get(&name).copied().ok_or_else(|| anyhow!("{name} is missing"))?;
-            levels.push(Some(logic_level(volts, corner.vdd).with_context(|| format!("{pin} after event {event}"))?));
-        }
-    }
-
-    for (index, pin) in model.outputs.iter().enumerate() {
-        for level in [false, true] {
-            if !outputs.iter().skip(1).any(|levels| levels[index] == Some(level)) {
-                bail!("{pin} never settled at {} in the ngspice trace, so the trace can't judge it", u8::from(level));
-            }
-        }
-    }
-
-    let script = trace_script(model, &events, &outputs);
-    let log = yosys(work, &format!("trace_{}", model.name), &script, &[])?;
-    match first_unexplained(&log, events.len())? {
-        None => Ok(format!(
-            "function of {}: {} input events ({TOURS} tours of the input cube, seed {SEED}) on the kit netlist in ngspice, outputs {} explained by the Liberty model",
-            model.name,
-            events.len() - 1,
-            model.outputs.join(", ")
-        )),
-        Some(step) => {
-            let event = step - 1;
-            let changed = model.inputs.iter().enumerate().find(|(i, _)| event > 0 && events[event][*i] != events[event - 1][*i]);
-            let cause = changed.map(|(i, pin)| format!(" ({pin} {})", if events[event][i] { "rises" } else { "falls" })).unwrap_or_default();
-            let seen: Vec<String> = model.outputs.iter().zip(&outputs[event]).map(|(pin, level)| format!("{pin} = {}", level.map_or("-".into(), |l| u8::from(l).to_string()))).collect();
-            bail!(
-                "no starting state of the Liberty model gives what ngspice gave on the kit netlist up to event {event}{cause}: {}",
-                seen.join(", ")
-            )
-        }
-    }
+    point
 }
 
 /// A settled output level; anything between 10 % and 90 % of the supply is an error.
@@ -287,28 +335,27 @@ pub fn logic_level(volts: f64, vdd: f64) -> Result<bool> {
     }
 }
 
-/// One `sat` run for each prefix of the trace, so the log shows the first event
-/// that no starting state explains.
+/// One `sat` run over the trace: the inputs of every event, and the outputs
+/// where they were sampled.
 pub fn trace_script(model: &CellModel, events: &[Vec<bool>], outputs: &[Vec<Option<bool>>]) -> String {
     let mut script = format!("read_verilog cells.v\nhierarchy -check -top {}\nproc\nflatten\nopt_clean\nclk2fflogic\n", model.name);
-    let mut constraints = String::new();
+    script += &format!("sat -seq {}", events.len());
     for (event, levels) in events.iter().enumerate() {
         let step = event + 1;
         for (pin, level) in model.inputs.iter().zip(levels) {
-            let _ = write!(constraints, " -set-at {step} {pin} {}", u8::from(*level));
+            let _ = write!(script, " -set-at {step} {pin} {}", u8::from(*level));
         }
         for (pin, level) in model.outputs.iter().zip(&outputs[event]) {
             if let Some(level) = level {
-                let _ = write!(constraints, " -set-at {step} {pin} {}", u8::from(*level));
+                let _ = write!(script, " -set-at {step} {pin} {}", u8::from(*level));
             }
         }
-        let _ = writeln!(script, "sat -seq {step}{constraints}");
     }
-    script
+    script + "\n"
 }
 
-/// The first sat step whose prefix has no model, from a log of one sat run a prefix.
-pub fn first_unexplained(log: &str, steps: usize) -> Result<Option<usize>> {
+/// Whether the one sat run of a yosys log found a model.
+pub fn model_found(log: &str) -> Result<bool> {
     let results: Vec<bool> = log
         .lines()
         .filter_map(|l| match l.trim() {
@@ -317,10 +364,30 @@ pub fn first_unexplained(log: &str, steps: usize) -> Result<Option<usize>> {
             _ => None,
         })
         .collect();
-    if results.len() != steps {
-        bail!("the yosys log gives {} sat results for {steps} prefixes", results.len());
+    match results[..] {
+        [found] => Ok(found),
+        _ => bail!("the yosys log gives {} sat results for one run", results.len()),
     }
-    Ok(results.iter().position(|found| !found).map(|index| index + 1))
+}
+
+/// The shortest prefix of `steps` that `explained` rejects, or none when the
+/// whole trace is explained. Every prefix of an explained trace is
+/// explained, so after the whole trace fails the prefixes are halved, one
+/// sat run each rather than one for every prefix.
+pub fn first_unexplained(steps: usize, mut explained: impl FnMut(usize) -> Result<bool>) -> Result<Option<usize>> {
+    if explained(steps)? {
+        return Ok(None);
+    }
+    let (mut good, mut bad) = (0, steps);
+    while bad - good > 1 {
+        let middle = (good + bad) / 2;
+        if explained(middle)? {
+            good = middle;
+        } else {
+            bad = middle;
+        }
+    }
+    Ok(Some(bad))
 }
 
 pub fn liberty_files(folder: &Path) -> Result<Vec<PathBuf>> {
@@ -356,7 +423,9 @@ fn yosys_map(work: &Path, libraries: &[PathBuf]) -> Result<String> {
     let design = work.join("design.sv");
     let stat = work.join("stat.txt");
     let netlist = work.join("mapped.v");
+    let test_enable = work.join("test_enable.v");
     fs::write(&design, DESIGN)?;
+    fs::write(&test_enable, TEST_ENABLE)?;
 
     // stale results of an earlier run must not be counted
     for old in [&stat, &netlist, &work.join("cells.v")] {
@@ -372,7 +441,13 @@ fn yosys_map(work: &Path, libraries: &[PathBuf]) -> Result<String> {
         liberty.push(path.canonicalize().with_context(|| format!("{} is missing", path.display()))?.display().to_string());
     }
     let liberty = liberty.join("\n");
-    let env = [("NEJIT_DESIGN", design.as_os_str()), ("NEJIT_LIBERTY", liberty.as_ref()), ("NEJIT_STAT", stat.as_os_str()), ("NEJIT_NETLIST", netlist.as_os_str())];
+    let env = [
+        ("NEJIT_DESIGN", design.as_os_str()),
+        ("NEJIT_TEST_ENABLE", test_enable.as_os_str()),
+        ("NEJIT_LIBERTY", liberty.as_ref()),
+        ("NEJIT_STAT", stat.as_os_str()),
+        ("NEJIT_NETLIST", netlist.as_os_str()),
+    ];
     yosys(work, "map", SCRIPT, &env)
 }
 
@@ -549,34 +624,40 @@ mod tests {
     fn exact_counts_pass() {
         let outcome = judge(&expected(), STAT, CLEAN_LOG).unwrap();
         assert!(outcome.problems.is_empty(), "{:?}", outcome.problems);
-        assert_eq!(outcome.rows[0], Row { cell: "sg13g2_dfrbp_1".into(), expected: 12, mapped: 12 });
-        assert_eq!(outcome.rows[1], Row { cell: "sg13g2_lgcp_1".into(), expected: 2, mapped: 2 });
+        assert_eq!(outcome.rows[0], Row { cell: "sg13g2_dfrbp_1".into(), expected: 16, mapped: 16 });
+        assert_eq!(outcome.rows[2], Row { cell: "sg13g2_lgcp_1".into(), expected: 2, mapped: 2 });
+        assert_eq!(outcome.rows[4], Row { cell: "sg13g2_slgcp_1".into(), expected: 1, mapped: 1 });
         assert!(render(&outcome).ends_with("pass\n"));
     }
 
     #[test]
     fn one_short_or_one_over_fails() {
-        let short = STAT.replace("14 cells", "13 cells").replace("12   sg13g2_dfrbp_1", "11   sg13g2_dfrbp_1");
+        let short = STAT.replace("24 cells", "23 cells").replace("16   sg13g2_dfrbp_1", "15   sg13g2_dfrbp_1");
         let outcome = judge(&expected(), &short, CLEAN_LOG).unwrap();
-        assert_eq!(outcome.problems, ["sg13g2_dfrbp_1: 11 mapped, 12 expected"]);
+        assert_eq!(outcome.problems, ["sg13g2_dfrbp_1: 15 mapped, 16 expected"]);
 
-        let over = STAT.replace("14 cells", "15 cells").replace("2   sg13g2_lgcp_1", "3   sg13g2_lgcp_1");
+        let over = STAT.replace("24 cells", "25 cells").replace("2   sg13g2_lgcp_1", "3   sg13g2_lgcp_1");
         let outcome = judge(&expected(), &over, CLEAN_LOG).unwrap();
         assert_eq!(outcome.problems, ["sg13g2_lgcp_1: 3 mapped, 2 expected"]);
     }
 
     #[test]
     fn a_missing_type_fails_by_name() {
-        let missing = STAT.replace("14 cells", "12 cells").replace("        2   sg13g2_lgcp_1\n", "");
+        let missing = STAT.replace("24 cells", "22 cells").replace("        2   sg13g2_lgcp_1\n", "");
         let outcome = judge(&expected(), &missing, CLEAN_LOG).unwrap();
         assert_eq!(outcome.problems, ["no sg13g2_lgcp_1 was mapped, 2 expected"]);
+
+        // a test-enabled gate mapped as a plain one shows in both counts
+        let plain = STAT.replace("2   sg13g2_lgcp_1", "3   sg13g2_lgcp_1").replace("        1   sg13g2_slgcp_1\n", "");
+        let outcome = judge(&expected(), &plain, CLEAN_LOG).unwrap();
+        assert_eq!(outcome.problems, ["sg13g2_lgcp_1: 3 mapped, 2 expected", "no sg13g2_slgcp_1 was mapped, 1 expected"]);
     }
 
     #[test]
     fn garbled_stat_fails() {
-        assert!(cell_counts(&STAT.replace("12   sg13g2_dfrbp_1", "1x   sg13g2_dfrbp_1")).is_err());
-        assert!(cell_counts(&STAT.replace("14 cells", "16 cells")).is_err());
-        assert!(cell_counts(&STAT.replace("14 cells", "cells")).is_err());
+        assert!(cell_counts(&STAT.replace("16   sg13g2_dfrbp_1", "1x   sg13g2_dfrbp_1")).is_err());
+        assert!(cell_counts(&STAT.replace("24 cells", "26 cells")).is_err());
+        assert!(cell_counts(&STAT.replace("24 cells", "cells")).is_err());
         assert!(cell_counts(&STAT.replace("2   sg13g2_lgcp_1", "2   sg13g2_lgcp_1 extra")).is_err());
         assert!(cell_counts(&format!("{STAT}=== other ===\n")).is_err());
         assert!(cell_counts("").is_err());
@@ -584,10 +665,10 @@ mod tests {
 
     #[test]
     fn an_unmapped_internal_cell_fails() {
-        let left = STAT.replace("14 cells", "18 cells").replace("       12   sg13g2_dfrbp_1\n", "        4   $_DFF_PN0_\n       12   sg13g2_dfrbp_1\n");
+        let left = STAT.replace("24 cells", "28 cells").replace("       16   sg13g2_dfrbp_1\n", "        4   $_DFF_PN0_\n       16   sg13g2_dfrbp_1\n");
         let outcome = judge(&expected(), &left, CLEAN_LOG).unwrap();
         assert_eq!(outcome.problems, ["4 internal $_DFF_PN0_ left unmapped"]);
-        assert!(render(&outcome).contains("$_DFF_PN0_             0       4"));
+        assert!(render(&outcome).contains("$_DFF_PN0_              0       4"));
     }
 
     #[test]
@@ -617,6 +698,32 @@ mod tests {
     }
 
     #[test]
+    fn a_run_holds_whole_tours_within_the_alter_limit() {
+        assert_eq!(tours_a_run(1).unwrap(), TOURS);
+        assert_eq!(tours_a_run(5).unwrap(), TOURS);
+        assert_eq!(tours_a_run(6).unwrap(), 2);
+        assert!(tours_a_run(0).is_err());
+        assert!(tours_a_run(7).is_err());
+
+        let events = events(6, TOURS, SEED);
+        let span = (events.len() - 1) / 2;
+        for run in [&events[..=span], &events[span..]] {
+            let mut seen = BTreeMap::new();
+            for pair in run.windows(2) {
+                let bit = (0..6).find(|&i| pair[0][i] != pair[1][i]).unwrap();
+                *seen.entry((pair[0].clone(), bit)).or_insert(0) += 1;
+            }
+            assert_eq!(seen.len(), 6 << 6);
+            assert!(seen.values().all(|&n| n == 2));
+            for input in 0..6 {
+                let edges = run.windows(2).filter(|pair| pair[0][input] != pair[1][input]).count();
+                assert!(1 + 2 * edges <= PWL_POINTS);
+                assert!(1 + 4 * edges > PWL_POINTS, "the whole trace would have fitted one transient");
+            }
+        }
+    }
+
+    #[test]
     fn levels_between_the_limits_fail() {
         assert_eq!(logic_level(0.107, 1.08).unwrap(), false);
         assert!(logic_level(0.109, 1.08).is_err());
@@ -626,14 +733,32 @@ mod tests {
     }
 
     #[test]
-    fn sat_results_are_counted() {
+    fn one_sat_result_is_read() {
         let found = "SAT solving finished - model found:\n";
         let none = "SAT solving finished - no model found.\n";
-        assert_eq!(first_unexplained(&found.repeat(3), 3).unwrap(), None);
-        assert_eq!(first_unexplained(&format!("{found}{found}{none}"), 3).unwrap(), Some(3));
-        assert_eq!(first_unexplained(&format!("{found}{none}{none}"), 3).unwrap(), Some(2));
-        assert!(first_unexplained(&found.repeat(2), 3).is_err());
-        assert!(first_unexplained("", 1).is_err());
+        assert!(model_found(found).unwrap());
+        assert!(!model_found(none).unwrap());
+        assert!(model_found(&format!("{found}{none}")).is_err());
+        assert!(model_found("").is_err());
+    }
+
+    #[test]
+    fn halving_finds_the_first_unexplained_prefix() {
+        for steps in [1, 2, 7, 97] {
+            for first in 1..=steps {
+                let mut runs = 0;
+                let found = first_unexplained(steps, |prefix| {
+                    runs += 1;
+                    Ok(prefix < first)
+                });
+                assert_eq!(found.unwrap(), Some(first));
+                assert!(runs <= 2 + steps.ilog2() as usize, "{runs} runs for {steps} steps");
+            }
+            let mut runs = 0;
+            assert_eq!(first_unexplained(steps, |_| { runs += 1; Ok(true) }).unwrap(), None);
+            assert_eq!(runs, 1);
+        }
+        assert!(first_unexplained(5, |prefix| if prefix == 5 { Ok(false) } else { bail!("yosys failed") }).is_err());
     }
 
     #[test]
@@ -649,8 +774,8 @@ mod tests {
     fn a_trace_constrains_inputs_and_sampled_outputs() {
         let model = CellModel { name: "c".into(), inputs: vec!["A".into()], outputs: vec!["Y".into()], verilog: String::new() };
         let script = trace_script(&model, &[vec![false], vec![true]], &[vec![None], vec![Some(true)]]);
-        assert!(script.contains("sat -seq 1 -set-at 1 A 0\n"));
-        assert!(script.contains("sat -seq 2 -set-at 1 A 0 -set-at 2 A 1 -set-at 2 Y 1\n"));
+        assert!(script.ends_with("\nsat -seq 2 -set-at 1 A 0 -set-at 2 A 1 -set-at 2 Y 1\n"));
+        assert_eq!(script.matches("sat ").count(), 1);
     }
 
     #[test]

@@ -1,0 +1,63 @@
+/* test input written for the mapping check: the behaviour groups and pins that the
+   writer will give sg13g2_slgcp_1, with no table and no measured value */
+library (sg13g2_slgcp_1_ss_125C_1v08) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  voltage_map (VDD, 1.08);
+  voltage_map (VSS, 0);
+  cell (sg13g2_slgcp_1) {
+    area : 30.8448;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    clock_gating_integrated_cell : "latch_posedge_precontrol";
+    statetable ("CLK GATE SCE", "int_GATE") {
+      table : "L L L : - : L ,\
+               L H - : - : H ,\
+               L - H : - : H ,\
+               H - - : - : N ";
+    }
+    pin (int_GATE) {
+      direction : internal;
+      internal_node : "int_GATE";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      clock : true;
+      clock_gate_clock_pin : true;
+    }
+    pin (GATE) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      clock_gate_enable_pin : true;
+    }
+    pin (SCE) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      clock_gate_test_pin : true;
+    }
+    pin (GCLK) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      clock_gate_out_pin : true;
+      state_function : "CLK * int_GATE";
+    }
+  }
+}

@@ -90,7 +90,21 @@ The constraint check uses the characteriser's stored states, side inputs and jud
 
 The power check sets each state by input edges from all inputs low, found on a model of the cell read from its Liberty, and a `when` that does not parse or that no sequence reaches fails. An edge that moves no output is measured after one toggle of its pin there and back, as the characteriser measures it, because a floating node can hold charge from how the state was set. An edge written as a scalar 0 passes only where no state of the model lets that edge leave the outputs still. The energy is the supply energy over the edge and 1.5 ns plus 20 ps/fF after it, less the static current of the nanosecond before the edge and the C V² of each output that rises. The transient steps at a hundredth of the input ramp, because at a tenth a 5 fF capacitor from VDD to the input came out 0.8 % over its C V² (`tests/power_check.rs`). A leakage state is set by a transient, its internal nodes and outputs start a `.op` through `.nodeset`, and the outputs of the operating point must sit on the rails that the `when` gives. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each on its own row.
 
-The mapping check reads each cell's behaviour from the `ff`, `latch`, `statetable` and `function` groups with its own reader, because Yosys 0.69 `read_liberty` reads no statetable and stops at the clock gate's internal pin. The design and the mapped netlist go on one global clock (`clk2fflogic`), and `sat -tempinduct` must close the proof from reset within 8 steps. `dfflibmap` takes a flip-flop's output from the pin whose function is `IQ`, so a library with IQ and IQN swapped maps consistently and still proves equal. Each cell's kit netlist is therefore simulated in ngspice on four Euler tours of its input cube in fixed-seed order, one input change every 2 ns, with the outputs sampled 1.8 ns after each change (below 10 % of the supply reads 0, above 90 % reads 1, between fails), and `sat` must find a starting state of the Liberty model that gives every sample.
+The mapping check reads each cell's behaviour from the `ff`, `latch`, `statetable` and `function` groups with its own reader, because Yosys 0.69 `read_liberty` reads no statetable and stops at the clock gate's internal pin. The design and the mapped netlist go on one global clock (`clk2fflogic`), and `sat -tempinduct` must close the proof from reset within 8 steps. `dfflibmap` takes a flip-flop's output from the pin whose function is `IQ`, so a library with IQ and IQN swapped maps consistently and still proves equal. Each cell's kit netlist is therefore simulated in ngspice on four Euler tours of its input cube in fixed-seed order, one input change every 2 ns, with the outputs sampled 1.8 ns after each change (below 10 % of the supply reads 0, above 90 % reads 1, between fails), and `sat` must find a starting state of the Liberty model that gives every sample. A six-input cell (sg13g2_sdfbbp_1) runs its tours in two transients of two tours, each from a fresh start, because ngspice's `alter` takes about a thousand words and one input of the whole trace would need 513 waveform points.
+
+The design holds one part for each kind of cell. Yosys infers all but the scan flop from RTL:
+
+| part of `design.sv` | cell | count | mapped by |
+|---|---|---|---|
+| stage, bank_a, bank_b, bank_c | sg13g2_dfrbp_1 | 16 | `dfflibmap`, which takes the smaller of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 (same pins) |
+| bank_a, bank_b enables | sg13g2_lgcp_1 | 2 | `clockgate -liberty` |
+| bank_c enable `load_c \| test_en` | sg13g2_slgcp_1 | 1 | `clockgate`, then `extract` with `synth/test_enable.v` |
+| view, a latch open while view_open is high | sg13g2_dlhq_1 | 4 | `dfflibmap` |
+| flag, a scan flop with asynchronous set and reset | sg13g2_sdfbbp_1 | 1 | placed as an instance |
+
+`clockgate` prefers the gate with fewer test pins and ties a test pin low, so it places sg13g2_lgcp_1 on every enable. A gate whose enable comes only from an OR of two signals is then replaced by sg13g2_slgcp_1, with the second operand of the OR on SCE. The slang frontend stops at a flop with both an asynchronous set and reset ("multiple asynchronous loads unsupported"), and `dfflibmap` takes no cell whose `next_state` is an expression. The scan flop is therefore an instance in the design, and for the proof `tests/cases/mapping/twins.v` replaces it by its RTL, read by `read_verilog`, with set taking priority. The base case of the proof starts in reset with view_open high, because the latches power up unknown.
+
+An `ff` or `latch` with both `clear` and `preset` is modelled as one asynchronous load, because Yosys takes one asynchronous control a process. While both are active the variables take the values of `clear_preset_var1` and `clear_preset_var2` (L, H, N for the value before, T for its complement, X for a free value each step), and a simultaneous release keeps the value IQ showed. The kit netlist of sg13g2_sdfbbp_1 gives Q = 1 and Q_N = 0 with RESET_B and SET_B both low, which is H and L, and the stand-in files under `tests/cases/mapping/stand_in/` state these values. The stand-ins hold the behaviour groups and pins of the four new cells and no table. `tests/mapping_function.rs` takes the library from `NEJIT_LIB` (default `lib/`) and a stand-in only for a cell that has no file there.
 
 ### Pin capacitance and the timed path
 
