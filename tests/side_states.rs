@@ -17,6 +17,14 @@ fn a_closed_clock_gate_is_not_a_side_state() {
     assert_eq!(found, vec![("CLK to GCLK".to_string(), vec!["GATE=1".to_string()], vec!["GATE=0".to_string()])]);
 }
 
+// either enable passes the clock, and only both low hold GCLK low
+#[test]
+fn a_clock_gate_with_a_test_pin_passes_the_clock_on_either_enable() {
+    let found = states("sg13g2_slgcp_1");
+    let kept = ["GATE=1 SCE=0", "GATE=0 SCE=1", "GATE=1 SCE=1"].map(str::to_string).to_vec();
+    assert_eq!(found, vec![("CLK to GCLK".to_string(), kept, vec!["GATE=0 SCE=0".to_string()])]);
+}
+
 #[test]
 fn a_held_reset_is_not_a_side_state_of_the_clock_arc() {
     let found = states("sg13g2_dfrbp_1");

@@ -475,15 +475,15 @@ pub fn power_states(description: &Description) -> Result<Vec<(String, Vec<(Strin
                 .collect())
         }
         Kind::ClockGate => {
-            icg::supported(description)?;
-            Ok(["CLK", "GATE"]
-                .into_iter()
-                .map(|pin| {
-                    let states = icg::states(pin)
+            let test = icg::supported(description)?;
+            Ok(icg::inputs(test)
+                .iter()
+                .map(|(pin, _)| {
+                    let states = icg::states(pin, test)
                         .iter()
                         .map(|s| {
                             let (rise, fall) = icg::edges(pin, s);
-                            (icg::when(pin, s), rise, fall)
+                            (icg::when(pin, s, test), rise, fall)
                         })
                         .collect();
                     (pin.to_string(), states)

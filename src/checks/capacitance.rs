@@ -59,6 +59,10 @@ pub fn stimulus(cell: &str, pin: &str, vdd: f64) -> Result<Stimulus> {
         ("sg13g2_dfrbp_1" | "sg13g2_dfrbp_2", "RESET_B") => (released(vdd), true, vec![low("clk"), low("d")]),
         ("sg13g2_lgcp_1", "CLK") => (Wave::new(0.0), false, vec![low("gate")]),
         ("sg13g2_lgcp_1", "GATE") => (Wave::new(0.0), false, vec![low("clk")]),
+        // the latch stays open and follows GATE or SCE, GCLK stays low
+        ("sg13g2_slgcp_1", "CLK") => (Wave::new(0.0), false, vec![low("gate"), low("sce")]),
+        ("sg13g2_slgcp_1", "GATE") => (Wave::new(0.0), false, vec![low("clk"), low("sce")]),
+        ("sg13g2_slgcp_1", "SCE") => (Wave::new(0.0), false, vec![low("clk"), low("gate")]),
         _ => bail!("no quiet state is known for {cell}/{pin}"),
     };
     Ok(Stimulus { start, rests_high, held })
@@ -575,12 +579,28 @@ mod tests {
 
     #[test]
     fn every_pin_of_the_cells_has_a_quiet_state() {
-        for (cell, pins) in [("sg13g2_dfrbp_1", ["CLK", "D", "RESET_B"].as_slice()), ("sg13g2_lgcp_1", ["CLK", "GATE"].as_slice())] {
-            for pin in pins {
-                let state = stimulus(cell, pin, 1.08).unwrap();
-                assert!(state.held.iter().all(|(name, _)| *name != pin.to_lowercase()));
+        let cells = [
+            ("sg13g2_dfrbp_1", ["clk", "d", "reset_b"].as_slice()),
+            ("sg13g2_lgcp_1", ["clk", "gate"].as_slice()),
+            ("sg13g2_slgcp_1", ["clk", "gate", "sce"].as_slice()),
+        ];
+        for (cell, inputs) in cells {
+            for pin in inputs {
+                let state = stimulus(cell, &pin.to_uppercase(), 1.08).unwrap();
+                let mut driven: Vec<&str> = state.held.iter().map(|(name, _)| name.as_str()).chain([*pin]).collect();
+                driven.sort();
+                let mut all = inputs.to_vec();
+                all.sort();
+                assert_eq!(driven, all, "{cell} {pin}");
             }
         }
+        // the clock gates rest with every input low
+        for pin in ["CLK", "GATE", "SCE"] {
+            let state = stimulus("sg13g2_slgcp_1", pin, 1.08).unwrap();
+            assert!(!state.rests_high && state.start.level() == 0.0);
+            assert!(state.held.iter().all(|(_, wave)| wave.points() == [(0.0, 0.0)]), "{pin}");
+        }
         assert!(stimulus("sg13g2_lgcp_1", "D", 1.08).is_err());
+        assert!(stimulus("sg13g2_lgcp_1", "SCE", 1.08).is_err());
     }
 }

@@ -171,6 +171,10 @@ fn high(drive: &Drive) -> Pwl {
     Pwl::level(drive.vdd)
 }
 
+fn low() -> Pwl {
+    Pwl::level(0.0)
+}
+
 const Q_HIGH: &[Level] = &[Level::EndAbove(0.5)];
 const Q_LOW: &[Level] = &[Level::EndBelow(0.5)];
 const GCLK_ON: &[Level] = &[Level::EndAbove(FULL)];
@@ -188,6 +192,7 @@ pub fn cell_pins(cell: &str) -> Result<CellPins> {
     match cell {
         "sg13g2_dfrbp_1" | "sg13g2_dfrbp_2" => Ok(CellPins { inputs: &["clk", "d", "reset_b"], outputs: &["q", "q_n"], tstop: 12e-9 }),
         "sg13g2_lgcp_1" => Ok(CellPins { inputs: &["clk", "gate"], outputs: &["gclk"], tstop: 10e-9 }),
+        "sg13g2_slgcp_1" => Ok(CellPins { inputs: &["clk", "gate", "sce"], outputs: &["gclk"], tstop: 10e-9 }),
         other => bail!("the constraint check has no definitions for {other}"),
     }
 }
@@ -261,6 +266,41 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
             pulse("CLK", "fall_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, PULSE_AT, GCLK_ON), |d| {
                 let clock = Pwl::level(0.0).edge(0.525e-9, SETTING_SLEW, d.vdd)?.pulse(PULSE_AT, d.offset, d.constrained, 0.0)?;
                 Ok(vec![("clk", clock), ("gate", Pwl::level(0.0).edge(1.525e-9, SETTING_SLEW, d.vdd)?)])
+            }),
+        ]),
+        "sg13g2_slgcp_1" => Ok(vec![
+            // GATE with SCE low, as on the gate without a test pin
+            two("GATE", "setup_rising", "rise_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?), ("sce", low())])
+            }),
+            two("GATE", "setup_rising", "fall_constraint", Rule::StayOff { output: "gclk" }, |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?), ("sce", low())])
+            }),
+            two("GATE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?), ("sce", low())])
+            }),
+            two("GATE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?), ("sce", low())])
+            }),
+            // SCE with GATE low opens the latch alike
+            two("SCE", "setup_rising", "rise_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?)])
+            }),
+            two("SCE", "setup_rising", "fall_constraint", Rule::StayOff { output: "gclk" }, |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?)])
+            }),
+            two("SCE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
+            }),
+            two("SCE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
+                Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)])
+            }),
+            pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, WATCH, GCLK_PULSE), |d| {
+                Ok(vec![("clk", Pwl::level(0.0).pulse(PULSE_AT, d.offset, d.constrained, d.vdd)?), ("gate", high(d)), ("sce", low())])
+            }),
+            pulse("CLK", "fall_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, PULSE_AT, GCLK_ON), |d| {
+                let clock = Pwl::level(0.0).edge(0.525e-9, SETTING_SLEW, d.vdd)?.pulse(PULSE_AT, d.offset, d.constrained, 0.0)?;
+                Ok(vec![("clk", clock), ("gate", Pwl::level(0.0).edge(1.525e-9, SETTING_SLEW, d.vdd)?), ("sce", low())])
             }),
         ]),
         other => bail!("the constraint check has no definitions for {other}"),
@@ -897,7 +937,7 @@ mod tests {
 
     #[test]
     fn every_definition_drives_every_input_once() {
-        for cell in ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_lgcp_1"] {
+        for cell in ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_lgcp_1", "sg13g2_slgcp_1"] {
             let pins = cell_pins(cell).unwrap();
             for definition in definitions(cell).unwrap() {
                 // a negative offset is no pulse width, so only the others must give waves
@@ -917,5 +957,51 @@ mod tests {
             }
         }
         assert!(definitions("nokit_cell").is_err());
+    }
+
+    // each enable table moves its own pin once, offset from the clock edge,
+    // and holds the other enable low
+    #[test]
+    fn the_enables_of_the_clock_gate_with_a_test_pin() {
+        let definitions = definitions("sg13g2_slgcp_1").unwrap();
+        let tables: Vec<(&str, &str, &str)> = definitions.iter().map(|d| (d.pin, d.timing_type, d.table)).collect();
+        assert_eq!(
+            tables,
+            [
+                ("GATE", "setup_rising", "rise_constraint"),
+                ("GATE", "setup_rising", "fall_constraint"),
+                ("GATE", "hold_rising", "rise_constraint"),
+                ("GATE", "hold_rising", "fall_constraint"),
+                ("SCE", "setup_rising", "rise_constraint"),
+                ("SCE", "setup_rising", "fall_constraint"),
+                ("SCE", "hold_rising", "rise_constraint"),
+                ("SCE", "hold_rising", "fall_constraint"),
+                ("CLK", "min_pulse_width", "rise_constraint"),
+                ("CLK", "min_pulse_width", "fall_constraint"),
+            ]
+        );
+        let offset = 0.2e-9;
+        let drive = Drive { vdd: VDD, constrained: 0.174e-9, related: 0.6408e-9, offset };
+        for definition in &definitions {
+            let waves = (definition.stimulus)(&drive).unwrap();
+            let wave = |pin: &str| waves.iter().find(|(p, _)| *p == pin).unwrap().1.points().to_vec();
+            let (moved, held) = match definition.pin {
+                "GATE" => ("gate", "sce"),
+                "SCE" => ("sce", "gate"),
+                _ => {
+                    assert_eq!(wave("sce"), [(0.0, 0.0)], "{definition:?}");
+                    continue;
+                }
+            };
+            assert_eq!(wave(held), [(0.0, 0.0)], "{definition:?}");
+            let points = wave(moved);
+            let at = if definition.timing_type == "setup_rising" { CLOCK_AT - offset } else { CLOCK_AT + offset };
+            assert_eq!(points.len(), 3, "{definition:?}");
+            assert!(((points[1].0 + points[2].0) / 2.0 - at).abs() < 1e-18, "{definition:?}");
+            assert_eq!(points[2].1 == VDD, definition.table == "rise_constraint", "{definition:?}");
+        }
+        let (gate, test) = (cell_pins("sg13g2_lgcp_1").unwrap(), cell_pins("sg13g2_slgcp_1").unwrap());
+        assert_eq!(test.inputs, ["clk", "gate", "sce"]);
+        assert_eq!((test.outputs, test.tstop), (gate.outputs, gate.tstop));
     }
 }

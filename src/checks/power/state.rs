@@ -9,8 +9,9 @@ pub enum Storage {
     /// `ff (IQ, IQN)`
     FlipFlop { stored: String, inverse: String, clocked_on: Expr, next_state: Expr, clear: Option<Expr>, preset: Option<Expr> },
     /// `clock_gating_integrated_cell : "latch_posedge"`: the latch follows
-    /// the enable while the clock is low
-    LatchPosedge { stored: String, clock: String, enable: String },
+    /// the enable while the clock is low. A `latch_posedge_precontrol` gate
+    /// has a test pin, and its latch takes the enable or the test pin.
+    LatchPosedge { stored: String, clock: String, enable: String, test: Option<String> },
 }
 
 #[derive(Clone, Debug)]
@@ -66,21 +67,29 @@ impl Model {
                 preset: optional("preset")?,
             }
         } else if let Some(kind) = cell.attribute("clock_gating_integrated_cell") {
-            if kind != "latch_posedge" {
-                bail!("{name}: no state model for clock gate {kind}");
-            }
-            let flagged = |flag: &str| {
-                cell.children("pin")
-                    .find(|p| p.attribute(flag) == Some("true"))
-                    .and_then(|p| p.args.first().cloned())
-                    .ok_or_else(|| anyhow!("{name} has no pin with {flag}"))
+            let flagged = |flag: &str| -> Result<Option<String>> {
+                let pins: Vec<&Group> = cell.children("pin").filter(|p| p.attribute(flag) == Some("true")).collect();
+                match pins.as_slice() {
+                    [] => Ok(None),
+                    [pin] => Ok(pin.args.first().cloned()),
+                    _ => bail!("{name} has {} pins with {flag}", pins.len()),
+                }
+            };
+            let needed = |flag: &str| flagged(flag)?.ok_or_else(|| anyhow!("{name} has no pin with {flag}"));
+            let test = match kind {
+                "latch_posedge" => match flagged("clock_gate_test_pin")? {
+                    None => None,
+                    Some(pin) => bail!("{name} is a latch_posedge gate, but {pin} is flagged clock_gate_test_pin"),
+                },
+                "latch_posedge_precontrol" => Some(needed("clock_gate_test_pin")?),
+                _ => bail!("{name}: no state model for clock gate {kind}"),
             };
             let stored = cell
                 .children("pin")
                 .find(|p| p.attribute("direction") == Some("internal"))
                 .and_then(|p| p.attribute("internal_node").map(str::to_string))
                 .ok_or_else(|| anyhow!("{name} has no internal node for its latch"))?;
-            Storage::LatchPosedge { stored, clock: flagged("clock_gate_clock_pin")?, enable: flagged("clock_gate_enable_pin")? }
+            Storage::LatchPosedge { stored, clock: needed("clock_gate_clock_pin")?, enable: needed("clock_gate_enable_pin")?, test }
         } else {
             bail!("{name} has neither an ff group nor a clock-gating latch, so no state model");
         };
@@ -97,7 +106,61 @@ impl Model {
         for (pin, function) in &model.outputs {
             function.eval(&|n| model.internal(&State { inputs: vec![false; model.inputs.len()], stored: false }, n)).with_context(|| format!("function of {pin}"))?;
         }
+        for table in cell.children("statetable") {
+            model.agrees_with(table).with_context(|| format!("statetable of {}", model.cell))?;
+        }
         Ok(model)
+    }
+
+    /// A statetable of a clock gate must give the latch that its clock_gate
+    /// pins describe, in every state. Overlapping rows must agree.
+    fn agrees_with(&self, table: &Group) -> Result<()> {
+        let Storage::LatchPosedge { stored, .. } = &self.storage else {
+            bail!("a statetable is modelled only beside a clock-gating latch");
+        };
+        let [names, node] = &table.args[..] else { bail!("the statetable needs its input and node lists") };
+        if node.trim() != stored {
+            bail!("the statetable drives {node}, not the latch {stored}");
+        }
+        let columns = names.split_whitespace().map(|n| self.input_index(n)).collect::<Result<Vec<usize>>>()?;
+        let text = table.attribute("table").ok_or_else(|| anyhow!("the statetable has no table"))?;
+        let mut rows = Vec::new();
+        for row in text.split(',') {
+            let parts: Vec<&str> = row.split(':').map(str::trim).collect();
+            let [levels, "-", next @ ("L" | "H" | "N")] = parts[..] else { bail!("row {row:?} is not a level row of the latch") };
+            let levels: Vec<&str> = levels.split_whitespace().collect();
+            if levels.len() != columns.len() || levels.iter().any(|l| !matches!(*l, "L" | "H" | "-")) {
+                bail!("row {row:?} does not give a level for each of its {} inputs", columns.len());
+            }
+            rows.push((levels, next));
+        }
+        for state in self.all_states() {
+            let covers = |levels: &[&str]| {
+                levels.iter().zip(&columns).all(|(level, column)| match *level {
+                    "L" => !state.inputs[*column],
+                    "H" => state.inputs[*column],
+                    _ => true,
+                })
+            };
+            let mut found: Vec<bool> = rows
+                .iter()
+                .filter(|(levels, _)| covers(levels))
+                .map(|(_, next)| match *next {
+                    "L" => false,
+                    "H" => true,
+                    _ => state.stored,
+                })
+                .collect();
+            found.dedup();
+            let from_pins = self.next(&state.inputs, &state.inputs, Some(state.stored))?.ok_or_else(|| anyhow!("stored bit lost"))?;
+            match found.as_slice() {
+                [] => bail!("no row covers {}", self.describe(&state)),
+                [next] if *next == from_pins => {}
+                [next] => bail!("the table gives {stored}={} at {} where the clock_gate pins give {}", *next as u8, self.describe(&state), from_pins as u8),
+                _ => bail!("rows disagree at {}", self.describe(&state)),
+            }
+        }
+        Ok(())
     }
 
     pub fn input_index(&self, pin: &str) -> Result<usize> {
@@ -172,12 +235,16 @@ impl Model {
                 }
                 Ok(stored)
             }
-            Storage::LatchPosedge { clock, enable, .. } => {
+            Storage::LatchPosedge { clock, enable, test, .. } => {
                 let at = |pin: &str| -> Result<bool> { Ok(after[self.input_index(pin)?]) };
                 if at(clock)? {
                     Ok(stored)
                 } else {
-                    Ok(Some(at(enable)?))
+                    let test = match test {
+                        Some(pin) => at(pin)?,
+                        None => false,
+                    };
+                    Ok(Some(at(enable)? || test))
                 }
             }
         }
@@ -343,6 +410,69 @@ mod tests {
         let falling = model.after_edge(&open, 0, false).unwrap();
         assert_eq!(model.output(&falling, "GCLK").unwrap(), false);
         assert!(falling.stored);
+    }
+
+    const PRECONTROL: &str = r#"library (x) { cell (g) { clock_gating_integrated_cell : "latch_posedge_precontrol";
+            statetable ("CLK GATE SCE", "int_GATE") { table : "L L L : - : L ,\
+               L H - : - : H ,\
+               L - H : - : H ,\
+               H - - : - : N "; }
+            pin (int_GATE) { direction : internal; internal_node : "int_GATE"; }
+            pin (CLK) { direction : input; clock_gate_clock_pin : true; }
+            pin (GATE) { direction : input; clock_gate_enable_pin : true; }
+            pin (SCE) { direction : input; clock_gate_test_pin : true; }
+            pin (GCLK) { direction : output; state_function : "CLK * int_GATE"; } } }"#;
+
+    fn model_of(text: &str) -> Result<Model> {
+        let library = crate::liberty::read(text)?;
+        let cell = library.children("cell").next().ok_or_else(|| anyhow!("no cell"))?;
+        Model::from_liberty(cell)
+    }
+
+    #[test]
+    fn a_precontrol_gate_opens_on_the_enable_or_the_test_pin() {
+        let model = model_of(PRECONTROL).unwrap();
+        assert_eq!(model.inputs, ["CLK", "GATE", "SCE"]);
+        let paths = model.paths().unwrap();
+        // the latch takes SCE with GATE low, and CLK rising passes it
+        let test_only = State { inputs: vec![false, false, true], stored: true };
+        assert_eq!(paths[&test_only], vec![(2, true)]);
+        let passed = model.after_edge(&test_only, 0, true).unwrap();
+        assert!(model.output(&passed, "GCLK").unwrap());
+        // with CLK high SCE falls and the latch holds, until CLK falls
+        let held = model.after_edge(&passed, 2, false).unwrap();
+        assert!(held.stored && model.output(&held, "GCLK").unwrap());
+        assert!(!model.after_edge(&held, 0, false).unwrap().stored);
+        assert!(!paths.contains_key(&State { inputs: vec![false, false, true], stored: false }));
+        assert!(!paths.contains_key(&State { inputs: vec![false, true, false], stored: false }));
+        assert_eq!(paths.len(), 12);
+    }
+
+    #[test]
+    fn the_statetable_must_agree_with_the_clock_gate_pins() {
+        assert!(model_of(PRECONTROL).is_ok());
+        // a table that lets the test pin through only with GATE high
+        let wrong = PRECONTROL.replace("L - H : - : H", "L H H : - : H");
+        assert!(format!("{:#}", model_of(&wrong).unwrap_err()).contains("no row covers"));
+        let opposite = PRECONTROL.replace("L - H : - : H", "L - H : - : L");
+        assert!(model_of(&opposite).is_err());
+        // a table of a gate without its test pin
+        let plain = PRECONTROL.replace("\"CLK GATE SCE\"", "\"CLK GATE\"").replace("L L L", "L L").replace("L H -", "L H").replace("L - H : - : H ,\\\n               ", "").replace("H - -", "H -");
+        assert!(plain.contains("\"CLK GATE\""), "{plain}");
+        assert!(format!("{:#}", model_of(&plain).unwrap_err()).contains("where the clock_gate pins give 1"), "{plain}");
+        assert!(model_of(&PRECONTROL.replace("\"int_GATE\") {", "\"other\") {")).is_err());
+        assert!(model_of(&PRECONTROL.replace("L L L : - : L", "L L L : L : L")).is_err());
+    }
+
+    #[test]
+    fn the_test_pin_fits_the_kind_of_gate() {
+        let plain_kind = PRECONTROL.replace("latch_posedge_precontrol", "latch_posedge");
+        assert!(format!("{:#}", model_of(&plain_kind).unwrap_err()).contains("flagged clock_gate_test_pin"));
+        let no_flag = PRECONTROL.replace("clock_gate_test_pin : true;", "");
+        assert!(format!("{:#}", model_of(&no_flag).unwrap_err()).contains("no pin with clock_gate_test_pin"));
+        let twice = PRECONTROL.replace("clock_gate_enable_pin : true;", "clock_gate_enable_pin : true; clock_gate_test_pin : true;");
+        assert!(model_of(&twice).is_err());
+        assert!(model_of(&PRECONTROL.replace("latch_posedge_precontrol", "latch_negedge")).is_err());
     }
 
     #[test]
