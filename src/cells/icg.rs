@@ -153,13 +153,12 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
         }],
         power: vec![PowerSpec { pin: "GCLK", related: "CLK", when: None, rise: Some("rise_energy"), fall: Some("fall_energy") }],
     };
-    Ok(Plan { delays: vec![clock], constraints: constraint_specs(bench, test), side_states })
+    Ok(Plan { delays: vec![clock], constraints: constraint_specs(bench.corner.vdd, test), side_states })
 }
 
 /// Setup and hold of each enable, the other one held low, and the clock's
 /// pulse widths.
-pub fn constraint_specs(bench: &Bench, test: bool) -> Vec<ConstraintSpec> {
-    let vdd = bench.corner.vdd;
+pub fn constraint_specs(vdd: f64, test: bool) -> Vec<ConstraintSpec> {
     let half = num(vdd / 2.0);
     let v = num(vdd);
     let clock = format!("vclk clk 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd));
@@ -647,6 +646,44 @@ mod tests {
                 assert_eq!(edges(pin, &first), (Measured, Measured), "{pin}");
                 assert_eq!(first, State { clk: false, gate: false, sce: false, latch: false }, "{pin}");
             }
+        }
+    }
+
+    // the decks of the gate without a test pin stay as they were, so its
+    // committed Liberty rebuilds from the cache
+    #[test]
+    fn the_search_sources_of_each_enable() {
+        let plain = constraint_specs(1.08, false);
+        let tables: Vec<String> = plain.iter().map(ConstraintSpec::procedure).collect();
+        assert_eq!(
+            tables,
+            [
+                "setup_rising rise_constraint GATE",
+                "setup_rising fall_constraint GATE",
+                "hold_rising rise_constraint GATE",
+                "hold_rising fall_constraint GATE",
+                "min_pulse_width rise_constraint CLK",
+                "min_pulse_width fall_constraint CLK",
+            ]
+        );
+        let clock = "vclk clk 0 pwl(0 0 '6n-slew_r/1.2' 0e0 '6n+slew_r/1.2' 1.08e0)";
+        assert_eq!(plain[0].search.sources, format!("{clock}\nvgate gate 0 pwl(0 0 '6n-offset-slew_c/1.2' 0e0 '6n-offset+slew_c/1.2' 1.08e0)"));
+        assert_eq!(plain[3].search.sources, format!("{clock}\nvgate gate 0 pwl(0 1.08e0 '6n+offset-slew_c/1.2' 1.08e0 '6n+offset+slew_c/1.2' 0e0)"));
+        assert!(plain[4].search.sources.ends_with("\nvgate gate 0 1.08e0"), "{}", plain[4].search.sources);
+        assert!(plain[5].search.sources.ends_with("\nvgate gate 0 pwl(0 0 1.5n 0 1.55n 1.08e0)"), "{}", plain[5].search.sources);
+
+        let with_test = constraint_specs(1.08, true);
+        assert_eq!(with_test.len(), 10);
+        for (gate, sce) in plain[..4].iter().zip(&with_test[4..8]) {
+            assert_eq!(with_test.iter().find(|s| s.procedure() == gate.procedure()).unwrap().search.sources, format!("{}\nvsce sce 0 0", gate.search.sources));
+            assert_eq!(sce.pin, "SCE");
+            assert_eq!((sce.kind, sce.table, sce.search.guess), (gate.kind, gate.table, gate.search.guess));
+            let lines: Vec<&str> = sce.search.sources.lines().collect();
+            let moved = gate.search.sources.lines().nth(1).unwrap().replace("vgate gate", "vsce sce");
+            assert_eq!(lines, [clock, "vgate gate 0 0", moved.as_str()]);
+        }
+        for (plain, with_test) in plain[4..].iter().zip(&with_test[8..]) {
+            assert_eq!(with_test.search.sources, format!("{}\nvsce sce 0 0", plain.search.sources));
         }
     }
 

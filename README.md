@@ -56,7 +56,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | quantity | measurement |
 |---|---|
 | delay, slew | 50 % to 50 %, 20 % to 80 %, straight input ramp whose 20 % to 80 % time is the index slew, both outputs of a flip-flop loaded alike |
-| side states | a pre-run at one point finds the states that switch the output, and each table point keeps the largest delay and the largest slew over them |
+| side states | a pre-run at one point finds the states that switch the output, and each table point keeps the largest delay and the largest slew over them. sg13g2_slgcp_1 passes the clock with GATE, SCE or both high, and its GCLK energy is the largest of the three as well |
 | setup, hold, recovery | limit where the clock-to-output delay is 5 % over its relaxed value or the value is lost |
 | removal, clock-gate enable | the output must stay below 10 % of the supply where it must stay off, and reach 90 % where it must pass |
 | minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
