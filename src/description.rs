@@ -236,7 +236,9 @@ clear = "!RESET_B"
 
     #[test]
     fn another_pin_order_than_the_netlist_is_an_error() {
-        let error = Description::parse("f", FLOP, &ports("Q Q_N D CLK RESET_B VDD VSS")).unwrap_err();
+        let parsed = Description::parse("f", FLOP, &ports("Q Q_N D CLK RESET_B VDD VSS"));
+        assert!(parsed.is_err(), "a description in another pin order than the netlist was accepted");
+        let error = parsed.unwrap_err();
         assert!(format!("{error:#}").contains("differ from the kit netlist"), "{error:#}");
         assert!(Description::parse("f", FLOP, &ports("Q Q_N CLK D RESET_B SET_B VDD VSS")).is_err());
     }
