@@ -1030,6 +1030,12 @@ pub fn states(flop: &Flop, pin: &str) -> Vec<State> {
             }
         }
     }
+    // the first state gives the pin capacitance and must toggle both ways:
+    // SET_B falling onto a stored 0 sets Q, so its first state holds Q high
+    if let Some(position) = out.iter().position(|state| edges(flop, pin, state) == (Edge::Measured, Edge::Measured)) {
+        let first = out.remove(position);
+        out.insert(0, first);
+    }
     out
 }
 
@@ -1391,6 +1397,12 @@ mod tests {
         }
         // D: 2 levels of CLK, SCD and SCE, and Q free only with both asynchronous pins high
         assert_eq!(states(&SCAN, "D").len(), 8 * (2 + 1 + 1 + 1));
+        // every first state toggles both ways, so it can give the pin capacitance
+        for pin in ["CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"] {
+            let first = states(&SCAN, pin)[0];
+            assert_eq!(edges(&SCAN, pin, &first), (Measured, Measured), "{pin}");
+        }
+        assert!(states(&SCAN, "SET_B")[0].q);
     }
 
     #[test]
