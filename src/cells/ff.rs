@@ -665,7 +665,7 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     };
     let v = num(vdd);
     // Q must hold high: its lowest point stays within a tenth of the supply
-    let stay_high = stay_off_trial(&format!("meas tran low min v(q) from=2.5n to=11.9n\nlet peak = {v} - low"), RUNT * vdd, vdd);
+    let stay_high = stay_on_trial("meas tran trough min v(q) from=2.5n to=11.9n", RUNT * vdd, vdd);
 
     // setup: the data settles `offset` before the clock edge; hold: it
     // changes `offset` after the clock edge and must not be taken
