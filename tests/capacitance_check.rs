@@ -57,6 +57,25 @@ fn a_doubled_rise_capacitance_fails_and_the_written_one_passes() {
     assert!(line.contains("5.9760"), "{line}");
 }
 
+// every input pin of every cell at the corner (lib/, or NEJIT_LIB)
+#[test]
+fn every_pin_of_the_written_libraries_passes() {
+    let kit = nejit::kit::Kit::from_env().expect("kit");
+    let build = tempfile::tempdir().expect("build folder");
+    let folder = tempfile::tempdir().expect("report folder");
+    let list = folder.path().join("cells.list");
+    std::fs::write(&list, common::lib_cells("ss_125C_1v08").join("\n")).expect("cell list");
+    let report = folder.path().join("capacitance.txt");
+    let root = common::root();
+    let lib = common::lib_folder();
+    let options = Options { cells: &list, lib: &lib, report: Some(&report), effective: None, ohms: OHMS };
+    let outcome = capacitance::run(&kit, &root.join("corners/ss_125C_1v08.toml"), options, build.path(), Some(2));
+    let text = std::fs::read_to_string(&report).expect("report");
+    println!("{text}");
+    outcome.expect("every pin edge within the bound");
+    assert!(text.contains(" pin edges are within 10 %."), "{text}");
+}
+
 #[test]
 fn a_garbled_or_missing_library_fails() {
     let folder = tempfile::tempdir().expect("report folder");

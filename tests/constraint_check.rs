@@ -38,6 +38,27 @@ fn setup_rise_values(library: &mut Group) -> &mut Vec<String> {
     &mut table.complex.iter_mut().find(|(name, _)| name == "values").expect("values").1
 }
 
+// every constraint table of every cell at the corner (lib/, or NEJIT_LIB)
+#[test]
+fn every_table_of_the_written_libraries_passes() {
+    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let mut failed = Vec::new();
+    let mut count = 0;
+    for cell in common::lib_cells("ss_125C_1v08") {
+        let library = liberty::read_file(&common::lib_folder().join("ss_125C_1v08").join(format!("{cell}.lib"))).expect("library");
+        let rows = check_cell(&kit, &corner, &pool, &cell, &library, &|_| true, TIME_STEP).unwrap_or_else(|e| panic!("{cell}: {e:#}"));
+        for row in &rows {
+            println!("{cell} {} {} {} {}: limit {:?}, {}", row.name.pin, row.name.timing_type, row.name.table, row.name.mode(), row.limit, row.verdict());
+            if !row.passes() {
+                failed.push(format!("{cell} {} {} {} {} {}", row.name.pin, row.name.related, row.name.timing_type, row.name.table, row.name.mode()));
+            }
+        }
+        count += rows.len();
+    }
+    assert!(count > 0);
+    assert!(failed.is_empty(), "{failed:#?}");
+}
+
 #[test]
 fn the_committed_setup_table_passes() {
     let rows = check(&read(COMMITTED), &setup_rise);

@@ -37,13 +37,15 @@ fn run(pool: &Pool, job: Job) -> nejit::parse::Log {
     pool.run(&[job]).pop().expect("log").expect("run")
 }
 
-// the committed libraries, every group; a miss here is a miss of the characteriser
+// every library of the corner (lib/, or NEJIT_LIB), every group; a miss here
+// is a miss of the characteriser
 #[test]
-fn the_committed_libraries_pass() {
+fn the_written_libraries_pass() {
     let (kit, corner, pool, _build) = common::setup(CORNER, 2);
     let mut failed = Vec::new();
-    for cell in ["sg13g2_dfrbp_1", "sg13g2_lgcp_1", "sg13g2_dlhq_1"] {
-        for row in check(&kit, &corner, &pool, &committed(cell)) {
+    for cell in common::lib_cells(CORNER) {
+        let text = fs::read_to_string(common::lib_folder().join(CORNER).join(format!("{cell}.lib"))).expect("library");
+        for row in check(&kit, &corner, &pool, &text) {
             if !row.passes() {
                 failed.push(format!("{} {} {} {:?} {:?}", row.cell, row.group, row.edge, row.simulated, row.problem));
             }
@@ -314,5 +316,114 @@ fn a_capacitor_from_the_supply_to_a_quiet_input_moves_each_edge_by_cv2() {
         let loaded = context.event_energy(&event, &run(&pool, with_line(&job, "chand vdd clk 5f"))).unwrap();
         println!("CLK rise {rise}: moved by {:.4} fJ, hand {:.4} fJ", (loaded - plain) * 1e15, sign * cv2 * 1e15);
         assert!(((loaded - plain) - sign * cv2).abs() < 2e-3 * cv2, "CLK rise {rise}");
+    }
+}
+
+// the scan flip-flop as its Liberty describes it, with the preset winning
+const SCAN: &str = r#"library (x) { cell (sg13g2_sdfbbp_1) {
+    ff (IQ,IQN) { clocked_on : "CLK"; next_state : "(D * !SCE) + (SCD * SCE)"; clear : "!RESET_B"; preset : "!SET_B";
+        clear_preset_var1 : H; clear_preset_var2 : L; }
+    pin (CLK) { direction : input; } pin (D) { direction : input; } pin (RESET_B) { direction : input; }
+    pin (SCD) { direction : input; } pin (SCE) { direction : input; } pin (SET_B) { direction : input; }
+    pin (Q) { direction : output; function : "IQ"; } pin (Q_N) { direction : output; function : "IQN"; } } }"#;
+
+const SCAN_PINS: [&str; 6] = ["CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"];
+
+fn scan_context<'a>(kit: &'a Kit, corner: &'a Corner) -> Context<'a> {
+    let library = liberty::read(SCAN).unwrap();
+    let context = Context::new(kit, corner, common::root(), cell_of(&library)).unwrap();
+    context
+}
+
+// every when group that the characteriser writes for sg13g2_sdfbbp_1 has a
+// state in the check's model where the characteriser measures an edge, and
+// none where it writes a scalar 0
+#[test]
+fn the_scan_flip_flop_groups_find_their_states() {
+    use nejit::cells::{ff, Edge};
+    let kit = Kit::from_env().expect("kit");
+    let corner = Corner::load(&common::root().join("corners").join(format!("{CORNER}.toml")), &kit).unwrap();
+    let context = scan_context(&kit, &corner);
+    let flop = ff::Flop { scan: true, preset: true, both: true };
+
+    // inputs
+    let mut measured = 0;
+    for pin in SCAN_PINS {
+        for state in ff::states(&flop, pin) {
+            let when = ff::when(&flop, pin, &state);
+            let (rise, fall) = ff::edges(&flop, pin, &state);
+            for (edge, kind) in [(true, rise), (false, fall)] {
+                let found = context.find_input_state(pin, edge, &Expr::parse(&when).unwrap()).unwrap();
+                assert_eq!(found.is_some(), kind == Edge::Measured, "{pin} {} when {when}", if edge { "rise" } else { "fall" });
+                measured += found.is_some() as usize;
+            }
+        }
+    }
+    assert!(measured > 300, "{measured} measured input edges");
+
+    // clear and preset arcs, with the side states of the characteriser
+    for (clk, d) in [(false, false), (false, true), (true, false), (true, true)] {
+        let side = format!("{}CLK * {}D * !SCD * !SCE", if clk { "" } else { "!" }, if d { "" } else { "!" });
+        let when = Expr::parse(&format!("({side} * SET_B)")).unwrap();
+        assert!(context.find_output_state("Q", "RESET_B", false, false, Some(&when)).unwrap().is_some(), "clear {side}");
+        assert!(context.find_output_state("Q_N", "RESET_B", false, true, Some(&when)).unwrap().is_some(), "clear {side}");
+        assert!(context.find_output_state("Q", "RESET_B", true, true, Some(&when)).unwrap().is_none(), "RESET_B rising {side}");
+        let when = Expr::parse(&format!("({side} * RESET_B)")).unwrap();
+        assert!(context.find_output_state("Q", "SET_B", false, true, Some(&when)).unwrap().is_some(), "preset {side}");
+        assert!(context.find_output_state("Q_N", "SET_B", false, false, Some(&when)).unwrap().is_some(), "preset {side}");
+        assert!(context.find_output_state("Q", "SET_B", true, false, Some(&when)).unwrap().is_none(), "SET_B rising {side}");
+    }
+    // SET_B falling under RESET_B low sets Q, because the preset wins
+    let under_clear = Expr::parse("(!CLK * !D * !SCD * !SCE * !RESET_B)").unwrap();
+    let state = context.find_output_state("Q", "SET_B", false, true, Some(&under_clear)).unwrap().expect("preset under the clear");
+    assert_eq!(context.model.describe(&state), "CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 SET_B=1 Q=0 Q_N=1");
+
+    // leakage: Q is free with both asynchronous pins high and forced otherwise
+    let mut settable = 0;
+    for code in 0..64u32 {
+        for q in [false, true] {
+            let levels: Vec<(&str, bool)> = SCAN_PINS.iter().enumerate().map(|(i, pin)| (*pin, code >> (5 - i) & 1 == 1)).chain([("Q", q), ("Q_N", !q)]).collect();
+            let when = levels.iter().map(|(name, high)| if *high { name.to_string() } else { format!("!{name}") }).collect::<Vec<_>>().join("&");
+            let (reset_b, set_b) = (levels[2].1, levels[5].1);
+            let can_occur = match (reset_b, set_b) {
+                (true, true) => true,
+                (false, true) => !q,
+                _ => q,
+            };
+            let found = context.leakage_state(&Expr::parse(&when).unwrap());
+            assert_eq!(found.is_ok(), can_occur, "{when}");
+            settable += found.is_ok() as usize;
+        }
+    }
+    assert_eq!(settable, 80);
+}
+
+// the model's stored value against the netlist: both asynchronous pins low
+// hold Q set, SET_B released first lets the clear take Q low, and the edges
+// of the asynchronous pins leave Q where the model puts it
+#[test]
+fn the_scan_flip_flop_model_agrees_with_its_netlist() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let context = scan_context(&kit, &corner);
+    for when in ["!CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N", "!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N", "CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N"] {
+        let state = context.leakage_state(&Expr::parse(when).unwrap()).unwrap();
+        let transient = run(&pool, context.state_job(&state).unwrap());
+        let operating = run(&pool, context.leakage_job(&state, &transient).unwrap());
+        let power = context.static_power(&state, &operating).unwrap_or_else(|e| panic!("{when}: {e:#}"));
+        println!("{when}: {:.1} pW", power * 1e12);
+        assert!(power > 0.0);
+    }
+    let slew = 0.3294e-9;
+    let under_clear = Expr::parse("(!CLK * !D * !SCD * !SCE * !RESET_B)").unwrap();
+    let preset = context.output_state("Q", "SET_B", false, true, Some(&under_clear)).unwrap();
+    let quiet_when = Expr::parse("(!CLK * !D * !SCD * !SCE * !SET_B * Q * !Q_N)").unwrap();
+    let quiet = context.input_state("RESET_B", true, &quiet_when).unwrap();
+    for (label, event) in [
+        ("SET_B fall under the clear", Event { pin: context.model.input_index("SET_B").unwrap(), rise: false, slew, load: power::QUIET_LOAD, state: preset }),
+        ("RESET_B rise under the preset", Event { pin: context.model.input_index("RESET_B").unwrap(), rise: true, slew, load: power::QUIET_LOAD, state: quiet }),
+    ] {
+        let log = run(&pool, context.event_job(label, &event).unwrap());
+        let energy = context.event_energy(&event, &log).unwrap_or_else(|e| panic!("{label}: {e:#}"));
+        println!("{label}: {:.4} fJ", energy * 1e15);
     }
 }

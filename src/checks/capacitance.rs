@@ -61,6 +61,14 @@ pub fn stimulus(cell: &str, pin: &str, vdd: f64) -> Result<Stimulus> {
         ("sg13g2_dfrbp_1" | "sg13g2_dfrbp_2", "CLK") => (Wave::new(0.0), false, vec![low("d"), ("reset_b".to_string(), released(vdd))]),
         ("sg13g2_dfrbp_1" | "sg13g2_dfrbp_2", "D") => (Wave::new(0.0), false, vec![low("clk"), ("reset_b".to_string(), released(vdd))]),
         ("sg13g2_dfrbp_1" | "sg13g2_dfrbp_2", "RESET_B") => (released(vdd), true, vec![low("clk"), low("d")]),
+        // Q is cleared by RESET_B first and every other input stays low, SET_B high
+        ("sg13g2_sdfbbp_1", "CLK" | "D" | "SCD" | "SCE") => {
+            let others = ["clk", "d", "scd", "sce"].into_iter().filter(|name| *name != pin.to_lowercase()).map(low);
+            (Wave::new(0.0), false, others.chain([("reset_b".to_string(), released(vdd)), ("set_b".to_string(), Wave::new(vdd))]).collect())
+        }
+        ("sg13g2_sdfbbp_1", "RESET_B") => (released(vdd), true, vec![low("clk"), low("d"), low("scd"), low("sce"), ("set_b".to_string(), Wave::new(vdd))]),
+        // Q is set by SET_B first, so its low pulse keeps Q high
+        ("sg13g2_sdfbbp_1", "SET_B") => (released(vdd), true, vec![low("clk"), low("d"), ("reset_b".to_string(), Wave::new(vdd)), low("scd"), low("sce")]),
         ("sg13g2_lgcp_1", "CLK") => (Wave::new(0.0), false, vec![low("gate")]),
         ("sg13g2_lgcp_1", "GATE") => (Wave::new(0.0), false, vec![low("clk")]),
         // the latch takes D = 0 while GATE is high at the start, and closes at 0.3 ns
@@ -588,6 +596,8 @@ mod tests {
     fn every_pin_of_the_cells_has_a_quiet_state() {
         let cells = [
             ("sg13g2_dfrbp_1", ["clk", "d", "reset_b"].as_slice()),
+            ("sg13g2_dfrbp_2", ["clk", "d", "reset_b"].as_slice()),
+            ("sg13g2_sdfbbp_1", ["clk", "d", "reset_b", "scd", "sce", "set_b"].as_slice()),
             ("sg13g2_lgcp_1", ["clk", "gate"].as_slice()),
             ("sg13g2_slgcp_1", ["clk", "gate", "sce"].as_slice()),
             ("sg13g2_dlhq_1", ["d", "gate"].as_slice()),
@@ -626,5 +636,28 @@ mod tests {
         assert!(gate.start.last_time() < FIRST && !gate.rests_high);
         assert_eq!(gate.held[0].0, "d");
         assert_eq!(gate.held[0].1.points(), vec![(0.0, 0.0)]);
+    }
+
+    // the asynchronous pins rest high, and each toggles where it cannot move Q:
+    // RESET_B with Q cleared, SET_B with Q set and RESET_B released
+    #[test]
+    fn the_asynchronous_pins_of_the_scan_flip_flop_toggle_where_q_stays() {
+        let vdd = 1.08;
+        let held = |state: &Stimulus, name: &str| state.held.iter().find(|(n, _)| n == name).unwrap().1.points();
+        let reset = stimulus("sg13g2_sdfbbp_1", "RESET_B", vdd).unwrap();
+        assert!(reset.rests_high && reset.start.level() == vdd);
+        assert_eq!(held(&reset, "set_b"), vec![(0.0, vdd)]);
+        let set = stimulus("sg13g2_sdfbbp_1", "SET_B", vdd).unwrap();
+        assert!(set.rests_high && set.start.points()[0].1 == 0.0 && set.start.level() == vdd);
+        assert_eq!(held(&set, "reset_b"), vec![(0.0, vdd)]);
+        for pin in ["CLK", "D", "SCD", "SCE"] {
+            let state = stimulus("sg13g2_sdfbbp_1", pin, vdd).unwrap();
+            assert!(!state.rests_high);
+            assert_eq!(held(&state, "set_b"), vec![(0.0, vdd)]);
+            assert_eq!(held(&state, "reset_b")[0].1, 0.0, "{pin}: Q is cleared first");
+            if pin != "CLK" {
+                assert_eq!(held(&state, "clk"), vec![(0.0, 0.0)]);
+            }
+        }
     }
 }

@@ -1,3 +1,4 @@
+use crate::checks::power::when::Expr;
 use crate::corner::Corner;
 use crate::deck::{num, render};
 use crate::kit::{read_cell_list, Kit};
@@ -84,6 +85,8 @@ pub struct Definition {
     pub related: &'static str,
     pub timing_type: &'static str,
     pub table: &'static str,
+    /// the mode of a table that shares pin, related pin and timing type with another
+    pub when: Option<&'static str>,
     pub two_axes: bool,
     pub rule: Rule,
     pub stimulus: Stimulus,
@@ -177,6 +180,10 @@ fn low() -> Pwl {
     Pwl::level(0.0)
 }
 
+fn level(drive: &Drive, on: bool) -> Pwl {
+    Pwl::level(if on { drive.vdd } else { 0.0 })
+}
+
 const Q_HIGH: &[Level] = &[Level::EndAbove(0.5)];
 const Q_LOW: &[Level] = &[Level::EndBelow(0.5)];
 const GCLK_ON: &[Level] = &[Level::EndAbove(FULL)];
@@ -198,6 +205,7 @@ const fn pulse_rule(from: &'static str, from_edge: Edge, output: &'static str, o
 pub fn cell_pins(cell: &str) -> Result<CellPins> {
     match cell {
         "sg13g2_dfrbp_1" | "sg13g2_dfrbp_2" => Ok(CellPins { inputs: &["clk", "d", "reset_b"], outputs: &["q", "q_n"], tstop: 12e-9 }),
+        "sg13g2_sdfbbp_1" => Ok(CellPins { inputs: &["clk", "d", "reset_b", "scd", "sce", "set_b"], outputs: &["q", "q_n"], tstop: 12e-9 }),
         "sg13g2_lgcp_1" => Ok(CellPins { inputs: &["clk", "gate"], outputs: &["gclk"], tstop: 10e-9 }),
         "sg13g2_dlhq_1" => Ok(CellPins { inputs: &["d", "gate"], outputs: &["q"], tstop: 12e-9 }),
         "sg13g2_slgcp_1" => Ok(CellPins { inputs: &["clk", "gate", "sce"], outputs: &["gclk"], tstop: 10e-9 }),
@@ -206,11 +214,11 @@ pub fn cell_pins(cell: &str) -> Result<CellPins> {
 }
 
 fn two(pin: &'static str, timing_type: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
-    Definition { pin, related: "CLK", timing_type, table, two_axes: true, rule, stimulus }
+    Definition { pin, related: "CLK", timing_type, table, when: None, two_axes: true, rule, stimulus }
 }
 
 fn on_gate(timing_type: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
-    Definition { pin: "D", related: "GATE", timing_type, table, two_axes: true, rule, stimulus }
+    Definition { pin: "D", related: "GATE", timing_type, table, when: None, two_axes: true, rule, stimulus }
 }
 
 /// GATE high from the start, so the latch is open and Q follows D, and
@@ -224,47 +232,190 @@ fn gate_closing(drive: &Drive) -> Result<Pwl> {
 const LATCH_PULSE_AT: f64 = 5e-9;
 
 fn pulse(pin: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
-    Definition { pin, related: pin, timing_type: "min_pulse_width", table, two_axes: false, rule, stimulus }
+    Definition { pin, related: pin, timing_type: "min_pulse_width", table, when: None, two_axes: false, rule, stimulus }
+}
+
+fn during(when: &'static str, definition: Definition) -> Definition {
+    Definition { when: Some(when), ..definition }
+}
+
+type Waves = Result<Vec<(&'static str, Pwl)>>;
+
+/// The data rises before the clock edge and Q must take it.
+fn setup_rise(data: &'static str, d: &Drive) -> Waves {
+    Ok(vec![("clk", clock_edge(d)?), (data, Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?), ("reset_b", reset_first(d)?)])
+}
+
+fn setup_fall(data: &'static str, d: &Drive) -> Waves {
+    Ok(vec![("clk", clock_after_load(d)?), (data, high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?), ("reset_b", high(d))])
+}
+
+/// The data changes after the clock edge and Q must keep the value before it.
+fn hold_rise(data: &'static str, d: &Drive) -> Waves {
+    let wave = high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?.edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?;
+    Ok(vec![("clk", clock_after_load(d)?), (data, wave), ("reset_b", high(d))])
+}
+
+fn hold_fall(data: &'static str, d: &Drive) -> Waves {
+    Ok(vec![("clk", clock_edge(d)?), (data, high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?), ("reset_b", reset_first(d)?)])
+}
+
+/// RESET_B released before the clock edge, which must load D = 1.
+fn recovery(d: &Drive) -> Waves {
+    Ok(vec![("clk", clock_edge(d)?), ("d", high(d)), ("reset_b", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?)])
+}
+
+/// RESET_B released after the clock edge, Q must stay cleared.
+fn removal(d: &Drive) -> Waves {
+    Ok(vec![("clk", clock_edge(d)?), ("d", high(d)), ("reset_b", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
+}
+
+fn clock_high_pulse(d: &Drive) -> Waves {
+    Ok(vec![("clk", Pwl::level(0.0).pulse(PULSE_AT, d.offset, d.constrained, d.vdd)?), ("d", high(d)), ("reset_b", reset_first(d)?)])
+}
+
+/// The clock rests high and the low pulse lets the master take D.
+fn clock_low_pulse(d: &Drive) -> Waves {
+    Ok(vec![("clk", high(d).pulse(PULSE_AT, d.offset, d.constrained, 0.0)?), ("d", high(d)), ("reset_b", reset_first(d)?)])
+}
+
+fn reset_pulse(d: &Drive) -> Waves {
+    let clock = Pwl::level(0.0).edge(0.525e-9, SETTING_SLEW, d.vdd)?.edge(1.525e-9, SETTING_SLEW, 0.0)?;
+    Ok(vec![("clk", clock), ("d", high(d)), ("reset_b", high(d).pulse(PULSE_AT, d.offset, d.constrained, 0.0)?)])
+}
+
+/// The inputs of the scan flip-flop that a stimulus leaves alone: SCE at
+/// `sce`, the data input it does not name low and SET_B released.
+fn scan(d: &Drive, sce: bool, mut waves: Vec<(&'static str, Pwl)>) -> Waves {
+    for (pin, wave) in [("sce", level(d, sce)), ("d", low()), ("scd", low()), ("set_b", high(d))] {
+        if !waves.iter().any(|(name, _)| *name == pin) {
+            waves.push((pin, wave));
+        }
+    }
+    Ok(waves)
+}
+
+/// SCE moves while D and SCD differ, so the clock takes the one it selects.
+fn select(d: &Drive, data: bool, wave: Pwl, clock: Pwl, reset: Pwl) -> Waves {
+    Ok(vec![("clk", clock), ("d", level(d, data)), ("scd", level(d, !data)), ("sce", wave), ("reset_b", reset), ("set_b", high(d))])
+}
+
+/// SET_B and RESET_B both low from the start hold Q set; RESET_B rises at the
+/// related edge, SET_B at `at`.
+fn race(d: &Drive, at: f64) -> Waves {
+    let reset = Pwl::level(0.0).edge(CLOCK_AT, d.related, d.vdd)?;
+    let set = Pwl::level(0.0).edge(at, d.constrained, d.vdd)?;
+    Ok(vec![("clk", low()), ("d", low()), ("reset_b", reset), ("scd", low()), ("sce", low()), ("set_b", set)])
+}
+
+fn flip_flop(scan_pins: bool) -> Vec<Definition> {
+    let d_tables: [Stimulus; 4] = if scan_pins {
+        [|d| scan(d, false, setup_rise("d", d)?), |d| scan(d, false, setup_fall("d", d)?), |d| scan(d, false, hold_rise("d", d)?), |d| scan(d, false, hold_fall("d", d)?)]
+    } else {
+        [|d| setup_rise("d", d), |d| setup_fall("d", d), |d| hold_rise("d", d), |d| hold_fall("d", d)]
+    };
+    let others: [Stimulus; 5] = if scan_pins {
+        [|d| scan(d, false, recovery(d)?), |d| scan(d, false, removal(d)?), |d| scan(d, false, clock_high_pulse(d)?), |d| scan(d, false, clock_low_pulse(d)?), |d| scan(d, false, reset_pulse(d)?)]
+    } else {
+        [recovery, removal, clock_high_pulse, clock_low_pulse, reset_pulse]
+    };
+    let mode = |definition: Definition| if scan_pins { during("!SCE", definition) } else { definition };
+    vec![
+        mode(two("D", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), d_tables[0])),
+        mode(two("D", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), d_tables[1])),
+        mode(two("D", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), d_tables[2])),
+        mode(two("D", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), d_tables[3])),
+        two("RESET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), others[0]),
+        two("RESET_B", "removal_rising", "rise_constraint", Rule::StayOff { output: "q" }, others[1]),
+        pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "q", Edge::Rise, WATCH, Q_HIGH), others[2]),
+        pulse("CLK", "fall_constraint", pulse_rule("clk", Edge::Rise, "q", Edge::Rise, PULSE_AT, Q_HIGH), others[3]),
+        pulse("RESET_B", "fall_constraint", pulse_rule("reset_b", Edge::Fall, "q", Edge::Fall, WATCH, Q_LOW), others[4]),
+    ]
+}
+
+fn scan_flip_flop() -> Vec<Definition> {
+    let mut list = flip_flop(true);
+    list.extend([
+        // SCD is taken while SCE is high, with D low
+        during("SCE", two("SCD", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| scan(d, true, setup_rise("scd", d)?))),
+        during("SCE", two("SCD", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| scan(d, true, setup_fall("scd", d)?))),
+        during("SCE", two("SCD", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| scan(d, true, hold_rise("scd", d)?))),
+        during("SCE", two("SCD", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| scan(d, true, hold_fall("scd", d)?))),
+        // D = 0 and SCD = 1: SCE rising in time makes Q rise from its clear,
+        // falling in time makes Q fall from the 1 that a preclock took from SCD
+        during("(!D * SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
+            select(d, false, Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?, clock_edge(d)?, reset_first(d)?)
+        })),
+        during("(!D * SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
+            select(d, false, high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?, clock_after_load(d)?, high(d))
+        })),
+        // the preclock takes SCD = 1, SCE falls at 2 ns and the edge must take D = 0
+        during("(!D * SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
+            let wave = high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?.edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?;
+            select(d, false, wave, clock_after_load(d)?, high(d))
+        })),
+        during("(!D * SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
+            select(d, false, high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?, clock_edge(d)?, reset_first(d)?)
+        })),
+        // D = 1 and SCD = 0, the same from the other side
+        during("(D * !SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
+            select(d, true, Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?, clock_after_load(d)?, high(d))
+        })),
+        during("(D * !SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
+            select(d, true, high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?, clock_edge(d)?, reset_first(d)?)
+        })),
+        during("(D * !SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
+            select(d, true, Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?, clock_edge(d)?, reset_first(d)?)
+        })),
+        // the preclock takes D = 1, SCE rises at 2 ns and the edge must take SCD = 0
+        during("(D * !SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
+            let wave = Pwl::level(0.0).edge(2.025e-9, SETTING_SLEW, d.vdd)?.edge(CLOCK_AT + d.offset, d.constrained, 0.0)?;
+            select(d, true, wave, clock_after_load(d)?, high(d))
+        })),
+        // SET_B released before the clock edge, which must load D = 0
+        two("SET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
+            let set = Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?;
+            scan(d, false, vec![("clk", clock_edge(d)?), ("d", low()), ("reset_b", high(d)), ("set_b", set)])
+        }),
+        // SET_B released after the clock edge, Q must stay set
+        two("SET_B", "removal_rising", "rise_constraint", Rule::StayOn { output: "q" }, |d| {
+            let set = Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?;
+            scan(d, false, vec![("clk", clock_edge(d)?), ("d", low()), ("reset_b", high(d)), ("set_b", set)])
+        }),
+        // SET_B released first lets the clear take Q low, judged on the SET_B to Q delay
+        Definition {
+            pin: "SET_B",
+            related: "RESET_B",
+            timing_type: "non_seq_setup_rising",
+            table: "rise_constraint",
+            when: None,
+            two_axes: true,
+            rule: Rule::PushOut { from: "set_b", from_edge: Edge::Rise, output: "q", output_edge: Edge::Fall, after: WATCH, levels: Q_LOW, relaxed: 3e-9 },
+            stimulus: |d| race(d, CLOCK_AT - d.offset),
+        },
+        // SET_B released after RESET_B rises, Q must stay set
+        Definition {
+            pin: "SET_B",
+            related: "RESET_B",
+            timing_type: "non_seq_hold_rising",
+            table: "rise_constraint",
+            when: None,
+            two_axes: true,
+            rule: Rule::StayOn { output: "q" },
+            stimulus: |d| race(d, CLOCK_AT + d.offset),
+        },
+        // a low pulse on SET_B must set Q for good
+        pulse("SET_B", "fall_constraint", pulse_rule("set_b", Edge::Fall, "q", Edge::Rise, WATCH, Q_HIGH), |d| {
+            scan(d, false, vec![("clk", low()), ("d", low()), ("reset_b", reset_first(d)?), ("set_b", high(d).pulse(PULSE_AT, d.offset, d.constrained, 0.0)?)])
+        }),
+    ]);
+    list
 }
 
 pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
     match cell {
-        "sg13g2_dfrbp_1" | "sg13g2_dfrbp_2" => Ok(vec![
-            // D rises before the clock edge and Q must take it
-            two("D", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("d", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?), ("reset_b", reset_first(d)?)])
-            }),
-            two("D", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
-                Ok(vec![("clk", clock_after_load(d)?), ("d", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?), ("reset_b", high(d))])
-            }),
-            // D changes after the clock edge and Q must keep the value before it
-            two("D", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
-                let data = high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?.edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?;
-                Ok(vec![("clk", clock_after_load(d)?), ("d", data), ("reset_b", high(d))])
-            }),
-            two("D", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("d", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?), ("reset_b", reset_first(d)?)])
-            }),
-            // RESET_B released before the clock edge, which must load D = 1
-            two("RESET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("d", high(d)), ("reset_b", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?)])
-            }),
-            // RESET_B released after the clock edge, Q must stay cleared
-            two("RESET_B", "removal_rising", "rise_constraint", Rule::StayOff { output: "q" }, |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("d", high(d)), ("reset_b", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
-            }),
-            pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "q", Edge::Rise, WATCH, Q_HIGH), |d| {
-                Ok(vec![("clk", Pwl::level(0.0).pulse(PULSE_AT, d.offset, d.constrained, d.vdd)?), ("d", high(d)), ("reset_b", reset_first(d)?)])
-            }),
-            // the clock rests high and the low pulse lets the master take D
-            pulse("CLK", "fall_constraint", pulse_rule("clk", Edge::Rise, "q", Edge::Rise, PULSE_AT, Q_HIGH), |d| {
-                Ok(vec![("clk", high(d).pulse(PULSE_AT, d.offset, d.constrained, 0.0)?), ("d", high(d)), ("reset_b", reset_first(d)?)])
-            }),
-            pulse("RESET_B", "fall_constraint", pulse_rule("reset_b", Edge::Fall, "q", Edge::Fall, WATCH, Q_LOW), |d| {
-                let clock = Pwl::level(0.0).edge(0.525e-9, SETTING_SLEW, d.vdd)?.edge(1.525e-9, SETTING_SLEW, 0.0)?;
-                Ok(vec![("clk", clock), ("d", high(d)), ("reset_b", high(d).pulse(PULSE_AT, d.offset, d.constrained, 0.0)?)])
-            }),
-        ]),
+        "sg13g2_dfrbp_1" | "sg13g2_dfrbp_2" => Ok(flip_flop(false)),
+        "sg13g2_sdfbbp_1" => Ok(scan_flip_flop()),
         "sg13g2_lgcp_1" => Ok(vec![
             // GATE rises before the clock edge, GCLK must pass it whole and in time
             two("GATE", "setup_rising", "rise_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
@@ -357,6 +508,7 @@ pub struct TableName {
     pub related: String,
     pub timing_type: String,
     pub table: String,
+    pub when: Option<String>,
 }
 
 impl TableName {
@@ -366,8 +518,36 @@ impl TableName {
             related: definition.related.into(),
             timing_type: definition.timing_type.into(),
             table: definition.table.into(),
+            when: definition.when.map(str::to_string),
         }
     }
+
+    /// The same table, with the two `when`s equal as functions of their pins.
+    /// A `when` that does not parse matches nothing.
+    pub fn matches(&self, other: &TableName) -> bool {
+        self.pin == other.pin && self.related == other.related && self.timing_type == other.timing_type && self.table == other.table && same_when(self.when.as_deref(), other.when.as_deref())
+    }
+
+    pub fn mode(&self) -> &str {
+        self.when.as_deref().unwrap_or("-")
+    }
+}
+
+fn same_when(first: Option<&str>, second: Option<&str>) -> bool {
+    let (Some(first), Some(second)) = (first, second) else {
+        return first.is_none() && second.is_none();
+    };
+    let (Ok(first), Ok(second)) = (Expr::parse(first), Expr::parse(second)) else {
+        return false;
+    };
+    let pins: Vec<String> = first.pins().union(&second.pins()).cloned().collect();
+    if pins.len() > 16 {
+        return false;
+    }
+    (0..1usize << pins.len()).all(|code| {
+        let level = |name: &str| pins.iter().position(|p| p == name).map(|i| code >> i & 1 == 1);
+        matches!((first.eval(&level), second.eval(&level)), (Ok(a), Ok(b)) if a == b)
+    })
 }
 
 /// Every rise_constraint and fall_constraint table of a cell group.
@@ -382,6 +562,7 @@ pub fn constraint_tables(cell: &Group) -> Vec<(TableName, &Group)> {
                         related: timing.attribute("related_pin").unwrap_or("").to_string(),
                         timing_type: timing.attribute("timing_type").unwrap_or("").to_string(),
                         table: kind.to_string(),
+                        when: timing.attribute("when").map(str::to_string),
                     };
                     found.push((name, table));
                 }
@@ -600,7 +781,10 @@ pub fn deck(kit: &Kit, corner: &Corner, cell: &str, ports: &[String], definition
     }
     let path = Path::new("decks/constraint_check.sp");
     let template = std::fs::read_to_string(&path).with_context(|| format!("deck template {} is missing", path.display()))?;
-    let table = format!("{} {} {} {}", definition.pin, definition.related, definition.timing_type, definition.table);
+    let mut table = format!("{} {} {} {}", definition.pin, definition.related, definition.timing_type, definition.table);
+    if let Some(when) = definition.when {
+        let _ = write!(table, " when {when}");
+    }
     let text = render(
         &template,
         &[
@@ -656,6 +840,28 @@ pub fn trials(log: &Log, rule: &Rule, vdd: f64) -> Result<(Trial, Trial)> {
 /// Selects the tables a run checks, by pin, timing type and table name.
 pub type Select<'a> = &'a dyn Fn(&TableName) -> bool;
 
+/// The tables of the Liberty that no definition knows, and the one table of
+/// each selected definition or why it has none.
+pub fn pair<'d, 'g>(definitions: &'d [Definition], found: &[(TableName, &'g Group)], select: Select) -> (Vec<TableName>, Vec<(&'d Definition, Result<&'g Group, String>)>) {
+    let unknown = found
+        .iter()
+        .filter(|(name, _)| select(name) && !definitions.iter().any(|d| TableName::of(d).matches(name)))
+        .map(|(name, _)| name.clone())
+        .collect();
+    let mut paired = Vec::new();
+    for definition in definitions.iter().filter(|d| select(&TableName::of(d))) {
+        let name = TableName::of(definition);
+        let tables: Vec<&Group> = found.iter().filter(|(n, _)| n.matches(&name)).map(|(_, t)| *t).collect();
+        let table = match tables.as_slice() {
+            [table] => Ok(*table),
+            [] => Err("the table is missing from the Liberty".to_string()),
+            _ => Err(format!("the Liberty holds the table {} times", tables.len())),
+        };
+        paired.push((definition, table));
+    }
+    (unknown, paired)
+}
+
 /// Checks the selected constraint tables of one cell: every table that the
 /// Liberty holds and every table that the cell's definitions expect.
 pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: &Group, select: Select, step: f64) -> Result<Vec<Row>> {
@@ -676,26 +882,18 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: 
     let mut rows = Vec::new();
     let mut jobs = Vec::new();
     let blank = |name: TableName, two_axes: bool| Row { cell: cell.to_string(), name, point: None, two_axes, limit: None, plus: None, minus: None, problem: None };
-    for (name, _) in found.iter().filter(|(name, _)| select(name)) {
-        if !definitions.iter().any(|d| TableName::of(d) == *name) {
-            let mut row = blank(name.clone(), true);
-            row.problem = Some("the check has no definition of this table".into());
-            rows.push((row, None));
-        }
+    let (unknown, paired) = pair(&definitions, &found, select);
+    for name in unknown {
+        let mut row = blank(name, true);
+        row.problem = Some("the check has no definition of this table".into());
+        rows.push((row, None));
     }
-    for definition in definitions.iter().filter(|d| select(&TableName::of(d))) {
-        let name = TableName::of(definition);
-        let mut row = blank(name.clone(), definition.two_axes);
-        let tables: Vec<&Group> = found.iter().filter(|(n, _)| *n == name).map(|(_, t)| *t).collect();
-        let table = match tables.as_slice() {
-            [table] => table,
-            [] => {
-                row.problem = Some("the table is missing from the Liberty".into());
-                rows.push((row, None));
-                continue;
-            }
-            _ => {
-                row.problem = Some(format!("the Liberty holds the table {} times", tables.len()));
+    for (definition, table) in paired {
+        let mut row = blank(TableName::of(definition), definition.two_axes);
+        let table = match table {
+            Ok(table) => table,
+            Err(problem) => {
+                row.problem = Some(problem);
                 rows.push((row, None));
                 continue;
             }
@@ -760,8 +958,8 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner, step: f64) -> (Strin
     }
     let _ = writeln!(
         text,
-        "{:<15} {:<8} {:<8} {:<16} {:<16} {:>15} {:>10}  {:<28} {:<28} verdict",
-        "cell", "pin", "related", "timing type", "table", "point ns", "limit ns", "at limit + 1 ps", "at limit - 1 ps"
+        "{:<15} {:<8} {:<8} {:<20} {:<16} {:<12} {:>15} {:>10}  {:<28} {:<28} verdict",
+        "cell", "pin", "related", "timing type", "table", "when", "point ns", "limit ns", "at limit + 1 ps", "at limit - 1 ps"
     );
     let mut pass = true;
     for row in rows {
@@ -775,12 +973,13 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner, step: f64) -> (Strin
         let trial = |t: &Option<Trial>| t.as_ref().map(|t| format!("{} ({})", if t.meets { "meets" } else { "misses" }, t.text)).unwrap_or_else(|| "-".into());
         let _ = writeln!(
             text,
-            "{:<15} {:<8} {:<8} {:<16} {:<16} {:>15} {:>10}  {:<28} {:<28} {}",
+            "{:<15} {:<8} {:<8} {:<20} {:<16} {:<12} {:>15} {:>10}  {:<28} {:<28} {}",
             row.cell,
             row.name.pin,
             row.name.related,
             row.name.timing_type,
             row.name.table,
+            row.name.mode(),
             point,
             limit,
             trial(&row.plus),
@@ -928,7 +1127,7 @@ mod tests {
         let trial = |meets: bool| Trial { meets, text: String::new() };
         Row {
             cell: "c".into(),
-            name: TableName { pin: "D".into(), related: "CLK".into(), timing_type: "setup_rising".into(), table: "rise_constraint".into() },
+            name: TableName { pin: "D".into(), related: "CLK".into(), timing_type: "setup_rising".into(), table: "rise_constraint".into(), when: None },
             point: Some((0.64e-9, 0.64e-9)),
             two_axes: true,
             limit: Some(0.3e-9),
@@ -989,7 +1188,7 @@ mod tests {
     fn the_middle_point_is_half_way_along_each_index() {
         let (library, tables) = first_tables(LIBRARY);
         assert_eq!(tables.len(), 2);
-        assert_eq!(tables[0].0, TableName { pin: "D".into(), related: "CLK".into(), timing_type: "setup_rising".into(), table: "rise_constraint".into() });
+        assert_eq!(tables[0].0, TableName { pin: "D".into(), related: "CLK".into(), timing_type: "setup_rising".into(), table: "rise_constraint".into(), when: None });
         let ((constrained, related), limit) = middle(&library, &tables[0].1, true).unwrap();
         assert!((constrained - 0.3e-9).abs() < 1e-18 && (related - 2e-9).abs() < 1e-18 && (limit - 8e-9).abs() < 1e-18);
         let ((constrained, _), limit) = middle(&library, &tables[1].1, false).unwrap();
@@ -1015,7 +1214,7 @@ mod tests {
 
     #[test]
     fn every_definition_drives_every_input_once() {
-        for cell in ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_lgcp_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"] {
+        for cell in ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_lgcp_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"] {
             let pins = cell_pins(cell).unwrap();
             for definition in definitions(cell).unwrap() {
                 // a negative offset is no pulse width, so only the others must give waves
@@ -1123,5 +1322,126 @@ mod tests {
         let (gate, test) = (cell_pins("sg13g2_lgcp_1").unwrap(), cell_pins("sg13g2_slgcp_1").unwrap());
         assert_eq!(test.inputs, ["clk", "gate", "sce"]);
         assert_eq!((test.outputs, test.tstop), (gate.outputs, gate.tstop));
+    }
+
+    #[test]
+    fn a_when_matches_the_same_function_in_any_spelling() {
+        assert!(same_when(None, None));
+        assert!(same_when(Some("(D * !SCD)"), Some("D&!SCD")));
+        assert!(same_when(Some("(D * !SCD)"), Some("(!SCD * D)")));
+        assert!(!same_when(Some("(D * !SCD)"), Some("(!D * SCD)")));
+        assert!(!same_when(Some("!SCE"), Some("SCE")));
+        assert!(!same_when(Some("!SCE"), None));
+        assert!(!same_when(None, Some("SCE")));
+        assert!(!same_when(Some("(D * !SCD"), Some("(D * !SCD")));
+    }
+
+    // the rows of the scan flip-flop's tables, each with the when it is written under
+    fn scan_tables() -> Vec<(&'static str, &'static str, &'static str, &'static str, Option<&'static str>)> {
+        let mut rows = Vec::new();
+        for (pin, when) in [("D", Some("!SCE")), ("SCD", Some("SCE")), ("SCE", Some("(!D * SCD)")), ("SCE", Some("(D * !SCD)"))] {
+            for timing_type in ["setup_rising", "hold_rising"] {
+                for table in ["rise_constraint", "fall_constraint"] {
+                    rows.push((pin, "CLK", timing_type, table, when));
+                }
+            }
+        }
+        for (pin, related, timing_type) in [
+            ("RESET_B", "CLK", "recovery_rising"),
+            ("RESET_B", "CLK", "removal_rising"),
+            ("SET_B", "CLK", "recovery_rising"),
+            ("SET_B", "CLK", "removal_rising"),
+            ("SET_B", "RESET_B", "non_seq_setup_rising"),
+            ("SET_B", "RESET_B", "non_seq_hold_rising"),
+        ] {
+            rows.push((pin, related, timing_type, "rise_constraint", None));
+        }
+        rows.extend([
+            ("CLK", "CLK", "min_pulse_width", "rise_constraint", None),
+            ("CLK", "CLK", "min_pulse_width", "fall_constraint", None),
+            ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", None),
+            ("SET_B", "SET_B", "min_pulse_width", "fall_constraint", None),
+        ]);
+        rows
+    }
+
+    #[test]
+    fn the_scan_flip_flop_has_one_definition_a_table() {
+        let definitions = definitions("sg13g2_sdfbbp_1").unwrap();
+        let expected = scan_tables();
+        assert_eq!(definitions.len(), expected.len());
+        for (pin, related, timing_type, table, when) in expected {
+            let name = TableName { pin: pin.into(), related: related.into(), timing_type: timing_type.into(), table: table.into(), when: when.map(str::to_string) };
+            let found: Vec<&Definition> = definitions.iter().filter(|d| TableName::of(d).matches(&name)).collect();
+            assert_eq!(found.len(), 1, "{name:?}");
+            assert_eq!(found[0].two_axes, timing_type != "min_pulse_width", "{name:?}");
+        }
+        // removal and the race's hold are judged on a level, where Q must stay set
+        for timing_type in ["removal_rising", "non_seq_hold_rising"] {
+            let definition = definitions.iter().find(|d| d.pin == "SET_B" && d.timing_type == timing_type).unwrap();
+            assert_eq!(definition.rule, Rule::StayOn { output: "q" });
+        }
+        let race = definitions.iter().find(|d| d.timing_type == "non_seq_setup_rising").unwrap();
+        assert!(matches!(race.rule, Rule::PushOut { from: "set_b", from_edge: Edge::Rise, output: "q", output_edge: Edge::Fall, .. }));
+    }
+
+    // the two SCE setup groups share pin, related pin and timing type
+    fn scan_library(first_when: &str, second_when: &str) -> Group {
+        let group = |when: &str| format!("      timing () {{\n        related_pin : \"CLK\";\n        timing_type : setup_rising;\n        {when}\n        rise_constraint (c) {{\n          index_1 (\"0.1, 0.2\");\n          index_2 (\"0.1, 0.2\");\n          values (\"1, 2\", \"3, 4\");\n        }}\n      }}\n");
+        let text = format!("library (x) {{\n  time_unit : \"1ns\";\n  cell (sg13g2_sdfbbp_1) {{\n    pin (SCE) {{\n{}{}    }}\n  }}\n}}\n", group(first_when), group(second_when));
+        liberty::read(&text).unwrap()
+    }
+
+    fn sce_setup_rise(name: &TableName) -> bool {
+        name.pin == "SCE" && name.timing_type == "setup_rising" && name.table == "rise_constraint"
+    }
+
+    #[test]
+    fn tables_that_share_their_timing_type_are_told_apart_by_when() {
+        let definitions = definitions("sg13g2_sdfbbp_1").unwrap();
+        let library = scan_library("when : \"(!D * SCD)\";", "when : \"D&!SCD\";");
+        let cell = library.children("cell").next().unwrap();
+        let found = constraint_tables(cell);
+        let (unknown, paired) = pair(&definitions, &found, &sce_setup_rise);
+        assert!(unknown.is_empty(), "{unknown:?}");
+        assert_eq!(paired.len(), 2);
+        assert!(std::ptr::eq(*paired[0].1.as_ref().unwrap(), found[0].1), "{:?}", paired[0].0.when);
+        assert!(std::ptr::eq(*paired[1].1.as_ref().unwrap(), found[1].1), "{:?}", paired[1].0.when);
+
+        // a when left out, garbled or repeated leaves a table unknown or missing
+        for (first, unknown_count, problems) in [
+            ("", 1, ["missing from the Liberty"].as_slice()),
+            ("when : \"(!D * SCD\";", 1, ["missing from the Liberty"].as_slice()),
+            ("when : \"(D * !SCD)\";", 0, ["missing from the Liberty", "2 times"].as_slice()),
+        ] {
+            let library = scan_library(first, "when : \"(D * !SCD)\";");
+            let cell = library.children("cell").next().unwrap();
+            let found = constraint_tables(cell);
+            let (unknown, paired) = pair(&definitions, &found, &sce_setup_rise);
+            assert_eq!(unknown.len(), unknown_count, "{first}");
+            let found_problems: Vec<String> = paired.iter().filter_map(|(_, t)| t.as_ref().err().cloned()).collect();
+            assert_eq!(found_problems.len(), problems.len(), "{first}: {found_problems:?}");
+            for problem in problems {
+                assert!(found_problems.iter().any(|p| p.contains(problem)), "{first}: {found_problems:?}");
+            }
+        }
+    }
+
+    // each SCE stimulus selects the data input it is timed on, from Q opposite to the value taken
+    #[test]
+    fn the_select_stimuli_hold_d_and_scd_apart() {
+        let definitions = definitions("sg13g2_sdfbbp_1").unwrap();
+        let drive = Drive { vdd: VDD, constrained: 0.6408e-9, related: 0.6408e-9, offset: 0.2e-9 };
+        for definition in definitions.iter().filter(|d| d.pin == "SCE") {
+            let waves = (definition.stimulus)(&drive).unwrap();
+            let wave = |pin: &str| waves.iter().find(|(name, _)| *name == pin).unwrap().1.points().to_vec();
+            let d = wave("d");
+            let scd = wave("scd");
+            assert_eq!(d.len(), 1, "{definition:?}");
+            assert_eq!(scd.len(), 1, "{definition:?}");
+            assert_ne!(d[0].1, scd[0].1, "{definition:?}");
+            assert_eq!(definition.when == Some("(D * !SCD)"), d[0].1 == VDD, "{definition:?}");
+            assert_eq!(wave("set_b"), vec![(0.0, VDD)]);
+        }
     }
 }

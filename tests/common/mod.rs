@@ -16,3 +16,24 @@ pub fn setup(corner: &str, workers: usize) -> (Kit, Corner, Pool, tempfile::Temp
     let corner = Corner::load(&root().join("corners").join(format!("{corner}.toml")), &kit).expect("corner");
     (kit, corner, pool, build)
 }
+
+/// The folder above the corner folders that the checks read: NEJIT_LIB, or lib/.
+#[allow(dead_code)]
+pub fn lib_folder() -> std::path::PathBuf {
+    std::env::var_os("NEJIT_LIB").map(Into::into).unwrap_or_else(|| root().join("lib"))
+}
+
+/// The cells written at a corner of that folder, by name.
+#[allow(dead_code)]
+pub fn lib_cells(corner: &str) -> Vec<String> {
+    let folder = lib_folder().join(corner);
+    let mut cells: Vec<String> = std::fs::read_dir(&folder)
+        .unwrap_or_else(|e| panic!("{}: {e}", folder.display()))
+        .map(|entry| entry.expect("folder entry").path())
+        .filter(|path| path.extension().is_some_and(|e| e == "lib"))
+        .map(|path| path.file_stem().expect("file name").to_string_lossy().to_string())
+        .collect();
+    cells.sort();
+    assert!(!cells.is_empty(), "{} holds no Liberty file", folder.display());
+    cells
+}

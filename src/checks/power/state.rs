@@ -6,8 +6,9 @@ use std::collections::{BTreeMap, VecDeque};
 /// How the one stored bit of a cell moves, as its Liberty describes it.
 #[derive(Clone, Debug)]
 pub enum Storage {
-    /// `ff (IQ, IQN)`
-    FlipFlop { stored: String, inverse: String, clocked_on: Expr, next_state: Expr, clear: Option<Expr>, preset: Option<Expr> },
+    /// `ff (IQ, IQN)`; `both` is the stored bit while clear and preset are
+    /// asserted together, from clear_preset_var1 and clear_preset_var2
+    FlipFlop { stored: String, inverse: String, clocked_on: Expr, next_state: Expr, clear: Option<Expr>, preset: Option<Expr>, both: Option<bool> },
     /// `latch (IQ, IQN)`: the stored bit follows `data_in` while `enable` holds
     Latch { stored: String, inverse: String, enable: Expr, data_in: Expr, clear: Option<Expr>, preset: Option<Expr> },
     /// `clock_gating_integrated_cell : "latch_posedge"`: the latch follows
@@ -60,13 +61,17 @@ impl Model {
                 bail!("the ff group of {name} does not name two variables");
             }
             let optional = |attribute: &str| ff.attribute(attribute).map(|_| quoted(ff, attribute)).transpose();
+            let clear = optional("clear")?;
+            let preset = optional("preset")?;
+            let both = both_asserted(&name, ff, clear.is_some() && preset.is_some())?;
             Storage::FlipFlop {
                 stored: ff.args[0].clone(),
                 inverse: ff.args[1].clone(),
                 clocked_on: quoted(ff, "clocked_on")?,
                 next_state: quoted(ff, "next_state")?,
-                clear: optional("clear")?,
-                preset: optional("preset")?,
+                clear,
+                preset,
+                both,
             }
         } else if let Some(latch) = cell.children("latch").next() {
             if latch.args.len() != 2 {
@@ -229,7 +234,7 @@ impl Model {
             let inputs = inputs.to_vec();
             move |name: &str| self.inputs.iter().position(|p| p == name).map(|i| inputs[i])
         };
-        let forced = |clear: &Option<Expr>, preset: &Option<Expr>| -> Result<Option<bool>> {
+        let forced = |clear: &Option<Expr>, preset: &Option<Expr>, both: Option<bool>| -> Result<Option<bool>> {
             let clear = match clear {
                 Some(e) => e.eval(&level(after))?,
                 None => false,
@@ -239,13 +244,16 @@ impl Model {
                 None => false,
             };
             if clear && preset {
-                bail!("{}: clear and preset together are not modelled", self.cell);
+                return match both {
+                    Some(stored) => Ok(Some(stored)),
+                    None => bail!("{}: clear and preset together are not modelled", self.cell),
+                };
             }
             Ok((clear || preset).then_some(preset))
         };
         match &self.storage {
-            Storage::FlipFlop { clocked_on, next_state, clear, preset, .. } => {
-                if let Some(value) = forced(clear, preset)? {
+            Storage::FlipFlop { clocked_on, next_state, clear, preset, both, .. } => {
+                if let Some(value) = forced(clear, preset, *both)? {
                     return Ok(Some(value));
                 }
                 if !clocked_on.eval(&level(before))? && clocked_on.eval(&level(after))? {
@@ -254,7 +262,7 @@ impl Model {
                 Ok(stored)
             }
             Storage::Latch { enable, data_in, clear, preset, .. } => {
-                if let Some(value) = forced(clear, preset)? {
+                if let Some(value) = forced(clear, preset, None)? {
                     return Ok(Some(value));
                 }
                 if enable.eval(&level(after))? {
@@ -335,6 +343,21 @@ impl Model {
             parts.extend(self.outputs.iter().zip(levels).map(|((p, _), l)| format!("{p}={}", l as u8)));
         }
         parts.join(" ")
+    }
+}
+
+/// The stored bit while clear and preset are both asserted. The model keeps
+/// one bit and its inverse, so only opposite levels of IQ and IQN are covered.
+fn both_asserted(cell: &str, ff: &Group, clear_and_preset: bool) -> Result<Option<bool>> {
+    let first = ff.attribute("clear_preset_var1");
+    let second = ff.attribute("clear_preset_var2");
+    match (clear_and_preset, first, second) {
+        (false, None, None) => Ok(None),
+        (false, _, _) => bail!("{cell}: clear_preset_var without both clear and preset"),
+        (true, Some("H"), Some("L")) => Ok(Some(true)),
+        (true, Some("L"), Some("H")) => Ok(Some(false)),
+        (true, None, _) | (true, _, None) => bail!("{cell}: clear and preset without clear_preset_var1 and clear_preset_var2"),
+        (true, Some(first), Some(second)) => bail!("{cell}: clear_preset_var1 {first} and clear_preset_var2 {second} are not covered by the state model"),
     }
 }
 
@@ -480,6 +503,83 @@ mod tests {
         let when = Expr::parse("!CLK&!D&RESET_B&Q&!Q_N").unwrap();
         assert!(model.holds(&when, &one).unwrap());
         assert!(model.holds(&Expr::parse("CLK & GCLK").unwrap(), &one).is_err());
+    }
+
+    const SCAN: &str = r#"library (x) { cell (s) {
+        ff (IQ,IQN) { clocked_on : "CLK"; next_state : "(D * !SCE) + (SCD * SCE)"; clear : "!RESET_B"; preset : "!SET_B";
+            clear_preset_var1 : H; clear_preset_var2 : L; }
+        pin (CLK) { direction : input; } pin (D) { direction : input; } pin (RESET_B) { direction : input; }
+        pin (SCD) { direction : input; } pin (SCE) { direction : input; } pin (SET_B) { direction : input; }
+        pin (Q) { direction : output; function : "IQ"; } pin (Q_N) { direction : output; function : "IQN"; } } }"#;
+
+    fn scan_flip_flop(text: &str) -> Result<Model> {
+        let library = crate::liberty::read(text).unwrap();
+        let model = Model::from_liberty(library.children("cell").next().unwrap());
+        model
+    }
+
+    // inputs in file order: CLK D RESET_B SCD SCE SET_B
+    fn scan_state(levels: [u8; 6], stored: bool) -> State {
+        State { inputs: levels.iter().map(|l| *l == 1).collect(), stored }
+    }
+
+    // with both asynchronous pins low the preset wins, and the pin released
+    // first decides: SET_B first lets the clear act, RESET_B first keeps Q set
+    #[test]
+    fn clear_and_preset_together_follow_the_written_winner() {
+        let model = scan_flip_flop(SCAN).unwrap();
+        let paths = model.paths().unwrap();
+        let both = scan_state([0, 0, 0, 0, 0, 0], true);
+        assert!(paths.contains_key(&both));
+        assert!(!paths.contains_key(&scan_state([0, 0, 0, 0, 0, 0], false)));
+        assert_eq!(model.output_levels(&both).unwrap(), vec![true, false]);
+        assert!(!model.after_edge(&both, 5, true).unwrap().stored);
+        assert!(model.after_edge(&both, 2, true).unwrap().stored);
+        // SET_B falling under a clear sets Q, and RESET_B moves nothing under a preset
+        let cleared = scan_state([0, 0, 0, 0, 0, 1], false);
+        assert!(model.after_edge(&cleared, 5, false).unwrap().stored);
+        let set = scan_state([0, 0, 1, 0, 0, 0], true);
+        assert!(model.after_edge(&set, 2, false).unwrap().stored);
+        let opposite = scan_flip_flop(&SCAN.replace("var1 : H; clear_preset_var2 : L", "var1 : L; clear_preset_var2 : H")).unwrap();
+        assert!(opposite.paths().unwrap().contains_key(&scan_state([0, 0, 0, 0, 0, 0], false)));
+        assert!(opposite.after_edge(&set, 2, false).unwrap().stored == false);
+    }
+
+    #[test]
+    fn every_state_of_the_scan_flip_flop_that_can_occur_is_settable() {
+        let model = scan_flip_flop(SCAN).unwrap();
+        let paths = model.paths().unwrap();
+        // Q is free with both asynchronous pins high, forced otherwise
+        assert_eq!(paths.len(), 16 * 2 + 48);
+        for (state, path) in &paths {
+            let mut walked = scan_state([0, 0, 0, 0, 0, 0], true);
+            for (pin, level) in path {
+                walked = model.after_edge(&walked, *pin, *level).unwrap();
+            }
+            assert_eq!(&walked, state);
+        }
+        // the clock takes SCD while SCE is high
+        let taking_scd = scan_state([0, 0, 1, 1, 1, 1], false);
+        assert!(model.after_edge(&taking_scd, 0, true).unwrap().stored);
+        let taking_d = scan_state([0, 0, 1, 1, 0, 1], true);
+        assert!(!model.after_edge(&taking_d, 0, true).unwrap().stored);
+        let when = Expr::parse("(!CLK * !D * RESET_B * !SCD * !SCE * !Q * Q_N)").unwrap();
+        assert!(model.holds(&when, &scan_state([0, 0, 1, 0, 0, 0], true)).is_ok_and(|held| !held));
+    }
+
+    #[test]
+    fn clear_and_preset_need_a_winner_the_model_covers() {
+        for (from, to) in [
+            ("clear_preset_var1 : H; clear_preset_var2 : L;", ""),
+            ("clear_preset_var2 : L;", ""),
+            ("clear_preset_var2 : L;", "clear_preset_var2 : H;"),
+            ("clear_preset_var1 : H;", "clear_preset_var1 : N;"),
+            ("clear_preset_var1 : H;", "clear_preset_var1 : X;"),
+        ] {
+            let text = SCAN.replace(from, to);
+            assert!(scan_flip_flop(&text).is_err(), "{to:?} in place of {from:?}");
+        }
+        assert!(scan_flip_flop(&SCAN.replace(" preset : \"!SET_B\";", "")).is_err(), "a winner without a preset");
     }
 
     #[test]

@@ -89,7 +89,13 @@ Every check reads the written Liberty and simulates it again, and all but the un
 
 The constraint check uses the characteriser's stored states, side inputs and judged outputs, written anew, and runs the relaxed run at the point's own slews. Its transients keep the search decks' largest time step of 50 ps (`--max-step-ps`), because on the flattest push-out curves (0.045 % a ps on D hold rise of sg13g2_dfrbp_1, from its two rows) the time grid alone moves the crossing by more than 1 ps. At a 10 ps step one table fails its ±1 ps (`reports/constraints_10ps_ss_125C_1v08.txt`), and at 2 ps three fail and the RESET_B pulse width is undecided because ngspice stops on too small a time step (`reports/constraints_2ps_ss_125C_1v08.txt`). The written limits therefore carry about 1 ps to 2 ps of numerical spread on those tables, where it moves the clock-to-output delay by less than 0.1 %. Off the grid the unseen-point check holds the tables.
 
+A table is found by its pin, related pin, timing type, table name and `when`, where two `when`s are equal if they are the same function of their pins, so the two SCE tables of sg13g2_sdfbbp_1 (`(!D * SCD)` and `(D * !SCD)`) are checked apart and a table whose `when` is missing or does not parse fails. The removal of SET_B and its `non_seq_hold_rising` against RESET_B are judged on Q's lowest point after the state is set, which must stay above 90 % of the supply.
+
 The power check sets each state by input edges from all inputs low, found on a model of the cell read from its Liberty, and a `when` that does not parse or that no sequence reaches fails. An edge that moves no output is measured after one toggle of its pin there and back, as the characteriser measures it, because a floating node can hold charge from how the state was set. An edge written as a scalar 0 passes only where no state of the model lets that edge leave the outputs still. The energy is the supply energy over the edge and 1.5 ns plus 20 ps/fF after it, less the static current of the nanosecond before the edge and the C V² of each output that rises. The transient steps at a hundredth of the input ramp, because at a tenth a 5 fF capacitor from VDD to the input came out 0.8 % over its C V² (`tests/power_check.rs`). A leakage state is set by a transient, its internal nodes and outputs start a `.op` through `.nodeset`, and the outputs of the operating point must sit on the rails that the `when` gives. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each on its own row.
+
+A flip-flop with both clear and preset takes its stored value while both are asserted from `clear_preset_var1` and `clear_preset_var2`. Only opposite values (H and L, or L and H) fit the model of one stored bit and its inverse, and any other pair, or a missing one, fails the cell. With all inputs low, where every state sequence starts, sg13g2_sdfbbp_1 therefore holds Q high.
+
+The tests of the constraint, capacitance and power checks that run over every cell of the corner read the folder named by `NEJIT_LIB` in place of `lib/` where it is set.
 
 The mapping check reads each cell's behaviour from the `ff`, `latch`, `statetable` and `function` groups with its own reader, because Yosys 0.69 `read_liberty` reads no statetable and stops at the clock gate's internal pin. The design and the mapped netlist go on one global clock (`clk2fflogic`), and `sat -tempinduct` must close the proof from reset within 8 steps. `dfflibmap` takes a flip-flop's output from the pin whose function is `IQ`, so a library with IQ and IQN swapped maps consistently and still proves equal. Each cell's kit netlist is therefore simulated in ngspice on four Euler tours of its input cube in fixed-seed order, one input change every 2 ns, with the outputs sampled 1.8 ns after each change (below 10 % of the supply reads 0, above 90 % reads 1, between fails), and `sat` must find a starting state of the Liberty model that gives every sample. A six-input cell (sg13g2_sdfbbp_1) runs its tours in two transients of two tours, each from a fresh start, because ngspice's `alter` takes about a thousand words and one input of the whole trace would need 513 waveform points.
 
