@@ -61,7 +61,8 @@ fn a_doubled_rise_capacitance_fails_and_the_written_one_passes() {
 #[test]
 fn every_pin_of_the_written_libraries_passes() {
     let kit = nejit::kit::Kit::from_env().expect("kit");
-    let build = tempfile::tempdir().expect("build folder");
+    // the check command's own build/, so that CI's run after the tests is served by the cache
+    let build = common::root().join("build");
     let folder = tempfile::tempdir().expect("report folder");
     let list = folder.path().join("cells.list");
     std::fs::write(&list, common::lib_cells("ss_125C_1v08").join("\n")).expect("cell list");
@@ -69,7 +70,7 @@ fn every_pin_of_the_written_libraries_passes() {
     let root = common::root();
     let lib = common::lib_folder();
     let options = Options { cells: &list, lib: &lib, report: Some(&report), effective: None, ohms: OHMS };
-    let outcome = capacitance::run(&kit, &root.join("corners/ss_125C_1v08.toml"), options, build.path(), Some(2));
+    let outcome = capacitance::run(&kit, &root.join("corners/ss_125C_1v08.toml"), options, &build, Some(2));
     let text = std::fs::read_to_string(&report).expect("report");
     println!("{text}");
     outcome.expect("every pin edge within the bound");

@@ -41,7 +41,7 @@ fn setup_rise_values(library: &mut Group) -> &mut Vec<String> {
 // every constraint table of every cell at the corner (lib/, or NEJIT_LIB)
 #[test]
 fn every_table_of_the_written_libraries_passes() {
-    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let (kit, corner, pool) = common::setup_shared("ss_125C_1v08", 2);
     let mut failed = Vec::new();
     let mut count = 0;
     for cell in common::lib_cells("ss_125C_1v08") {

@@ -29,7 +29,8 @@ fn written_lib() -> PathBuf {
 
 fn build() -> (MutexGuard<'static, ()>, PathBuf) {
     let turn = BUILD.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
-    (turn, Path::new(env!("CARGO_TARGET_TMPDIR")).join("mapping_function"))
+    // the check command's own build/, so that CI's run after the tests is served by the cache
+    (turn, Path::new(env!("CARGO_MANIFEST_DIR")).join("build"))
 }
 
 /// A lib folder of the six cells. Each file comes from the library under

@@ -41,7 +41,7 @@ fn run(pool: &Pool, job: Job) -> nejit::parse::Log {
 // is a miss of the characteriser
 #[test]
 fn the_written_libraries_pass() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let mut failed = Vec::new();
     for cell in common::lib_cells(CORNER) {
         let text = fs::read_to_string(common::lib_folder().join(CORNER).join(format!("{cell}.lib"))).expect("library");

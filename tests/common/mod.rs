@@ -37,3 +37,14 @@ pub fn lib_cells(corner: &str) -> Vec<String> {
     assert!(!cells.is_empty(), "{} holds no Liberty file", folder.display());
     cells
 }
+
+/// As `setup`, but the pool keeps its results in the project's build/, the
+/// folder that the check commands use, so that a check run after the tests
+/// on the same files is served by the cache.
+#[allow(dead_code)]
+pub fn setup_shared(corner: &str, workers: usize) -> (Kit, Corner, Pool) {
+    let kit = Kit::from_env().expect("kit");
+    let pool = Pool::new(PoolConfig::new(&root().join("build"), workers, Duration::from_secs(600))).expect("pool");
+    let corner = Corner::load(&root().join("corners").join(format!("{corner}.toml")), &kit).expect("corner");
+    (kit, corner, pool)
+}
