@@ -32,9 +32,10 @@ fn clear_preset_var_and_the_clear_arcs_follow_the_simulation() {
     let written = (ff_group.attribute("clear_preset_var1"), ff_group.attribute("clear_preset_var2"));
     assert_eq!(written, (Some(&*simulated.0.to_string()), Some(&*simulated.1.to_string())), "simulated {simulated:?}");
 
-    // a winning preset leaves RESET_B nothing to move while SET_B is low
+    // a winning preset leaves RESET_B nothing to move while SET_B is low; the
+    // preset arcs are timed with the clear released
     let (clear_when, preset_when) = match simulated {
-        ('H', 'L') => (Some("SET_B"), None),
+        ('H', 'L') => (Some("SET_B"), Some("RESET_B")),
         ('L', 'H') => (None, Some("RESET_B")),
         other => panic!("no arc form is written for {other:?}"),
     };

@@ -544,8 +544,12 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
     let mut delays = vec![clock, clear];
 
     if flop.preset {
-        // preset: it wins over the clear, so every state of RESET_B switches Q
-        let preset_sides: Vec<AsyncSide> = [(false, false, true), (false, true, true), (true, false, true), (true, true, true), (false, false, false)]
+        // preset, timed with the clear released as the clear is timed with the
+        // preset released. Under RESET_B low SET_B still sets Q, but with that
+        // state among the side states Q_N's fall slew stood 12 % over every
+        // state that sign-off takes for the arc, between grid points at the
+        // largest slews
+        let preset_sides: Vec<AsyncSide> = [(false, false, true), (false, true, true), (true, false, true), (true, true, true)]
             .into_iter()
             .map(|(clk, d, other)| AsyncSide { clk, d, other })
             .collect();
@@ -581,7 +585,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
                     related: "SET_B",
                     timing_type: Some("preset"),
                     sense: Some("negative_unate"),
-                    when: None,
+                    when: Some("RESET_B"),
                     tables: vec![("cell_rise", "q_preset"), ("rise_transition", "q_preset_slew")],
                 },
                 GroupSpec {
@@ -589,7 +593,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
                     related: "SET_B",
                     timing_type: Some("clear"),
                     sense: Some("positive_unate"),
-                    when: None,
+                    when: Some("RESET_B"),
                     tables: vec![("cell_fall", "qn_clear"), ("fall_transition", "qn_clear_slew")],
                 },
             ],
@@ -602,7 +606,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
 /// Measure names of the per-state energies, which the table code keys as
 /// static strings; the set is small and fixed by the state enumeration.
 fn energy_name(name: &str) -> &'static str {
-    const NAMES: [&str; 9] = [
+    const NAMES: [&str; 8] = [
         "clear_energy_clk0_d0",
         "clear_energy_clk0_d1",
         "clear_energy_clk1_d0",
@@ -611,7 +615,6 @@ fn energy_name(name: &str) -> &'static str {
         "preset_energy_clk0_d1_reset1",
         "preset_energy_clk1_d0_reset1",
         "preset_energy_clk1_d1_reset1",
-        "preset_energy_clk0_d0_reset0",
     ];
     NAMES.iter().find(|n| **n == name).copied().unwrap_or_else(|| panic!("{name} is no energy of the state enumeration"))
 }
