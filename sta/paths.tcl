@@ -17,6 +17,9 @@ set_load $::env(NEJIT_LOAD) [all_outputs]
 set_input_delay [expr {$period / 2.0}] -clock clk [all_inputs -no_clocks]
 
 # arrivals
+# report_arrival searches in one pass, and latch outputs wait for a second,
+# so nothing arrives behind the open latch without a full search first
+sta::find_timing -full_update
 foreach name [split $::env(NEJIT_PINS) " "] {
   puts "pin $name"
   report_arrival -digits 5 [get_pins $name]

@@ -13,13 +13,15 @@ use std::time::{Duration, Instant};
 
 pub const BOUND: f64 = 0.10;
 
-const VERILOG: &str = "tests/cases/paths/path.v";
+pub const VERILOG: &str = "tests/cases/paths/path.v";
 const SPEF: &str = "tests/cases/paths/path.spef";
 const SCRIPT: &str = "sta/paths.tcl";
 const DECK: &str = "decks/paths.sp";
 
 const CLOCK_PORT: &str = "CLK";
-const PERIOD: f64 = 5e-9;
+/// inputs that ngspice holds at 0 V and OpenSTA leaves free
+const HELD_LOW: [&str; 1] = ["EN"];
+pub const PERIOD: f64 = 5e-9;
 const SLEW: f64 = 0.15e-9;
 const LOAD: f64 = 20e-15;
 const CYCLES: usize = 6;
@@ -57,13 +59,15 @@ impl Endpoint {
 
 // cycle 0 sets the first flip-flop and each later cycle the next, so
 // transitions are measured from cycle 1 on
-pub const ENDPOINTS: [Endpoint; 28] = [
+pub const ENDPOINTS: [Endpoint; 46] = [
     Endpoint::new("icg1/GCLK", true, true, 1),
     Endpoint::new("icg1/GCLK", false, false, 1),
     Endpoint::new("icg2/CLK", true, true, 1),
     Endpoint::new("icg2/CLK", false, false, 1),
     Endpoint::new("icg2/GCLK", true, true, 1),
     Endpoint::new("icg2/GCLK", false, false, 1),
+    Endpoint::new("icg3/GCLK", true, true, 1),
+    Endpoint::new("icg3/GCLK", false, false, 1),
     Endpoint::new("ff1/CLK", true, true, 1),
     Endpoint::new("ff1/CLK", false, false, 1),
     Endpoint::new("ff2/CLK", true, true, 1),
@@ -72,6 +76,10 @@ pub const ENDPOINTS: [Endpoint; 28] = [
     Endpoint::new("ff3/CLK", false, false, 1),
     Endpoint::new("ff4/CLK", true, true, 1),
     Endpoint::new("ff4/CLK", false, false, 1),
+    Endpoint::new("ff5/CLK", true, true, 1),
+    Endpoint::new("ff5/CLK", false, false, 1),
+    Endpoint::new("ff6/CLK", true, true, 1),
+    Endpoint::new("ff6/CLK", false, false, 1),
     Endpoint::new("ff1/Q", true, true, 1),
     Endpoint::new("ff1/Q", false, true, 2),
     Endpoint::new("ff2/D", true, true, 1),
@@ -86,6 +94,18 @@ pub const ENDPOINTS: [Endpoint; 28] = [
     Endpoint::new("ff4/D", false, true, 4),
     Endpoint::new("ff4/Q", true, true, 4),
     Endpoint::new("ff4/Q", false, true, 5),
+    Endpoint::new("lat1/D", true, true, 1),
+    Endpoint::new("lat1/D", false, true, 2),
+    Endpoint::new("lat1/Q", true, true, 1),
+    Endpoint::new("lat1/Q", false, true, 2),
+    Endpoint::new("ff5/D", true, true, 1),
+    Endpoint::new("ff5/D", false, true, 2),
+    Endpoint::new("ff5/Q", true, true, 2),
+    Endpoint::new("ff5/Q", false, true, 3),
+    Endpoint::new("ff6/SCD", true, true, 2),
+    Endpoint::new("ff6/SCD", false, true, 3),
+    Endpoint::new("ff6/Q", true, true, 3),
+    Endpoint::new("ff6/Q", false, true, 4),
 ];
 
 fn clock_rise_at(cycle: usize) -> f64 {
@@ -145,22 +165,8 @@ fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<us
         bail!("{SPEF} is for design {}, the netlist is {}", parasitics.design, design.name);
     }
 
-    // liberty of every cell the netlist uses
-    let cells: BTreeSet<&str> = design.instances.iter().map(|instance| instance.cell.as_str()).collect();
-    let folder = lib.join(&corner.name);
-    let mut libraries = Vec::new();
-    for cell in &cells {
-        let path = folder.join(format!("{cell}.lib"));
-        if !path.is_file() {
-            bail!("Liberty file {} is missing", path.display());
-        }
-        libraries.push(path);
-    }
-
     let scratch = build.join("paths").join(&corner.name);
-    fs::create_dir_all(&scratch).with_context(|| format!("cannot create {}", scratch.display()))?;
-    let sta_text = run_sta(&design, &libraries, &scratch)?;
-    let arrivals = parse_sta(&sta_text).with_context(|| format!("OpenSTA output in {}", scratch.join("sta.log").display()))?;
+    let (libraries, arrivals) = opensta(&design, &lib.join(&corner.name), &scratch)?;
 
     let subcircuits = kit.subcircuits()?;
     let circuit = build_circuit(&design, &parasitics, &subcircuits)?;
@@ -185,6 +191,7 @@ fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<us
         PERIOD * 1e9,
         LOAD * 1e15
     );
+    let _ = writeln!(body, "Input {} is held at 0 V in ngspice and left free in OpenSTA.", HELD_LOW.join(", "));
     let _ = writeln!(
         body,
         "Wire capacitance {:.1} fF on {} nets, one capacitor each on {} ngspice nodes.",
@@ -771,14 +778,8 @@ fn pwl_source(name: &str, node: &str, wave: &Wave) -> String {
     format!("v{name} {node} 0 pwl({})\n", points.join(" "))
 }
 
-fn run_spice(kit: &Kit, corner: &Corner, design: &Design, circuit: &Circuit, build: &Path, scratch: &Path, jobs: Option<usize>) -> Result<(BTreeMap<String, f64>, Stats)> {
-    let template = fs::read_to_string(DECK).with_context(|| format!("deck template {DECK} is missing"))?;
-    let vdd = corner.vdd;
-    if !design.inputs.iter().any(|port| port == CLOCK_PORT) {
-        bail!("the netlist has no input port {CLOCK_PORT}");
-    }
-
-    // stimulus
+/// Sources of the input ports: the clock, the data pulse and the held inputs.
+fn sources(design: &Design, circuit: &Circuit, vdd: f64) -> Result<String> {
     let mut clock = Wave::new(0.0);
     for cycle in 0..CYCLES {
         clock = clock.edge(clock_rise_at(cycle), SLEW, vdd);
@@ -787,11 +788,33 @@ fn run_spice(kit: &Kit, corner: &Corner, design: &Design, circuit: &Circuit, bui
         }
     }
     let data = Wave::new(0.0).edge(clock_fall_at(0), SLEW, vdd).edge(clock_fall_at(1), SLEW, 0.0);
-    let mut sources = String::new();
-    for port in &design.inputs {
-        let wave = if port == CLOCK_PORT { &clock } else { &data };
-        sources += &pwl_source(&port.to_lowercase(), &circuit.nodes[port], wave);
+    for port in HELD_LOW {
+        if !design.inputs.iter().any(|input| input == port) {
+            bail!("the netlist has no input port {port} to hold low");
+        }
     }
+
+    let mut text = String::new();
+    for port in &design.inputs {
+        let node = circuit.nodes.get(port).ok_or_else(|| anyhow!("input port {port} has no ngspice node"))?;
+        if HELD_LOW.contains(&port.as_str()) {
+            let _ = writeln!(text, "v{} {node} 0 0", port.to_lowercase());
+        } else {
+            let wave = if port == CLOCK_PORT { &clock } else { &data };
+            text += &pwl_source(&port.to_lowercase(), node, wave);
+        }
+    }
+    Ok(text)
+}
+
+fn run_spice(kit: &Kit, corner: &Corner, design: &Design, circuit: &Circuit, build: &Path, scratch: &Path, jobs: Option<usize>) -> Result<(BTreeMap<String, f64>, Stats)> {
+    let template = fs::read_to_string(DECK).with_context(|| format!("deck template {DECK} is missing"))?;
+    let vdd = corner.vdd;
+    if !design.inputs.iter().any(|port| port == CLOCK_PORT) {
+        bail!("the netlist has no input port {CLOCK_PORT}");
+    }
+
+    let sources = sources(design, circuit, vdd)?;
     let mut loads = String::new();
     for port in &design.outputs {
         let _ = writeln!(loads, "cload_{} {} 0 {}", port.to_lowercase(), circuit.nodes[port], num(LOAD));
@@ -854,6 +877,25 @@ fn run_spice(kit: &Kit, corner: &Corner, design: &Design, circuit: &Circuit, bui
 
 // opensta
 
+/// The design read with the Liberty of each of its cells from `folder`,
+/// and OpenSTA's arrivals at every endpoint pin.
+pub fn opensta(design: &Design, folder: &Path, scratch: &Path) -> Result<(Vec<PathBuf>, Arrivals)> {
+    let cells: BTreeSet<&str> = design.instances.iter().map(|instance| instance.cell.as_str()).collect();
+    let mut libraries = Vec::new();
+    for cell in &cells {
+        let path = folder.join(format!("{cell}.lib"));
+        if !path.is_file() {
+            bail!("Liberty file {} is missing", path.display());
+        }
+        libraries.push(path);
+    }
+
+    fs::create_dir_all(scratch).with_context(|| format!("cannot create {}", scratch.display()))?;
+    let text = run_sta(design, &libraries, scratch)?;
+    let arrivals = parse_sta(&text).with_context(|| format!("OpenSTA output in {}", scratch.join("sta.log").display()))?;
+    Ok((libraries, arrivals))
+}
+
 fn run_sta(design: &Design, libraries: &[PathBuf], scratch: &Path) -> Result<String> {
     let absolute = |path: &Path| path.canonicalize().with_context(|| format!("{} is missing", path.display()));
     let script = absolute(Path::new(SCRIPT))?;
@@ -905,21 +947,30 @@ fn run_sta(design: &Design, libraries: &[PathBuf], scratch: &Path) -> Result<Str
 pub struct ClockArrival {
     pub clock: String,
     pub clock_rise: bool,
-    /// min and max of the rising and the falling transition
-    pub rise: Option<(f64, f64)>,
-    pub fall: Option<(f64, f64)>,
+    /// early and late arrival of the rising and the falling transition
+    pub rise: Option<(Option<f64>, Option<f64>)>,
+    pub fall: Option<(Option<f64>, Option<f64>)>,
 }
 
 pub type Arrivals = BTreeMap<String, Vec<ClockArrival>>;
 
-fn pair(token: &str, line: &str) -> Result<Option<(f64, f64)>> {
-    if token == "---:---" {
-        return Ok(None);
-    }
-    let parsed = token.split_once(':').and_then(|(low, high)| Some((low.parse::<f64>().ok()?, high.parse::<f64>().ok()?)));
-    match parsed {
-        Some((low, high)) if low.is_finite() && high.is_finite() && low <= high => Ok(Some((low, high))),
-        _ => bail!("garbled arrival `{token}` in: {line}"),
+// OpenSTA carries no early arrival through an open latch, so one side may be
+// `---` on its own
+fn pair(token: &str, line: &str) -> Result<Option<(Option<f64>, Option<f64>)>> {
+    let side = |word: &str| -> Result<Option<f64>> {
+        if word == "---" {
+            return Ok(None);
+        }
+        match word.parse::<f64>() {
+            Ok(value) if value.is_finite() => Ok(Some(value)),
+            _ => bail!("garbled arrival `{token}` in: {line}"),
+        }
+    };
+    let (early, late) = token.split_once(':').ok_or_else(|| anyhow!("garbled arrival `{token}` in: {line}"))?;
+    match (side(early)?, side(late)?) {
+        (None, None) => Ok(None),
+        (Some(low), Some(high)) if low > high => bail!("early arrival after the late one `{token}` in: {line}"),
+        (early, late) => Ok(Some((early, late))),
     }
 }
 
@@ -985,7 +1036,9 @@ pub fn sta_arrival(arrivals: &Arrivals, endpoint: &Endpoint, period: f64) -> Res
         bail!("pin {} has {} arrivals from a {edge_name} clock edge, expected one", endpoint.pin, launched.len());
     };
     let transition = if endpoint.rise { entry.rise } else { entry.fall };
-    let (_, late) = transition.ok_or_else(|| anyhow!("pin {} has no {} arrival in OpenSTA", endpoint.pin, endpoint.edge()))?;
+    let late = transition
+        .and_then(|(_, late)| late)
+        .ok_or_else(|| anyhow!("pin {} has no late {} arrival in OpenSTA", endpoint.pin, endpoint.edge()))?;
     let edge = if endpoint.launch_rise { 0.0 } else { period / 2.0 };
     Ok(late - edge)
 }
@@ -1118,6 +1171,23 @@ mod tests {
         assert!(parse_sta(&format!("Segmentation fault\n{STA}")).is_err());
     }
 
+    // behind an open latch OpenSTA gives the late arrival alone
+    #[test]
+    fn late_arrival_without_an_early_one() {
+        let text = STA.replace("r 0.50000:0.52000", "r ---:0.52000");
+        let arrivals = parse_sta(&text).unwrap();
+        assert!((sta_arrival(&arrivals, &RISE, 5.0).unwrap() - 0.52).abs() < 1e-12);
+
+        let early_only = STA.replace("r 0.50000:0.52000", "r 0.50000:---");
+        let error = sta_arrival(&parse_sta(&early_only).unwrap(), &RISE, 5.0).unwrap_err().to_string();
+        assert!(error.contains("no late rise arrival"), "{error}");
+
+        assert!(parse_sta(&STA.replace("r 0.50000:0.52000", "r 0.52001:0.52000")).is_err());
+        assert!(parse_sta(&STA.replace("r 0.50000:0.52000", "r 0.52000:0.52000")).is_ok());
+        assert!(parse_sta(&STA.replace("r 0.50000:0.52000", "r ---:")).is_err());
+        assert!(parse_sta(&STA.replace("r 0.50000:0.52000", "r ---:nan")).is_err());
+    }
+
     #[test]
     fn warning_line_fails() {
         let text = format!("Warning 363: paths.tcl line 1, pin 'nope/Q' not found.\n{STA}");
@@ -1147,14 +1217,20 @@ mod tests {
         let ports = |names: &str| names.split(' ').map(str::to_string).collect::<Vec<_>>();
         BTreeMap::from([
             ("sg13g2_dfrbp_1".to_string(), ports("Q Q_N CLK D RESET_B VDD VSS")),
+            ("sg13g2_dfrbp_2".to_string(), ports("Q Q_N CLK D RESET_B VDD VSS")),
+            ("sg13g2_dlhq_1".to_string(), ports("Q D GATE VDD VSS")),
             ("sg13g2_lgcp_1".to_string(), ports("GCLK CLK GATE VDD VSS")),
+            ("sg13g2_sdfbbp_1".to_string(), ports("Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS")),
+            ("sg13g2_slgcp_1".to_string(), ports("GCLK CLK GATE SCE VDD VSS")),
         ])
     }
 
     #[test]
     fn path_netlist_and_parasitics_read() {
         let design = parse_verilog(PATH_V).unwrap();
-        assert_eq!(design.instances.len(), 6);
+        assert_eq!(design.instances.len(), 10);
+        let cells: BTreeSet<&str> = design.instances.iter().map(|instance| instance.cell.as_str()).collect();
+        assert_eq!(cells, kit_ports().keys().map(String::as_str).collect());
         let parasitics = parse_spef(PATH_SPEF).unwrap();
         assert_eq!(parasitics.design, design.name);
 
@@ -1165,7 +1241,7 @@ mod tests {
         let wire = parasitics.nets.iter().find(|net| net.name == "q1").unwrap();
         let ohms: f64 = wire.resistors.iter().map(|(_, _, ohms)| ohms).sum();
         let farads: f64 = wire.caps.iter().map(|(_, farads)| farads).sum();
-        assert!((ohms - 1000.0).abs() < 1e-9 && (farads - 20e-15).abs() < 1e-24);
+        assert!((ohms - 1500.0).abs() < 1e-9 && (farads - 26e-15).abs() < 1e-24);
     }
 
     #[test]
@@ -1181,6 +1257,16 @@ mod tests {
         assert_eq!(circuit.nodes["CLK"], "clk");
         assert!(circuit.instances.contains("xicg1 icg1_gclk icg1_clk vdd vdd vss sg13g2_lgcp_1"), "{}", circuit.instances);
         assert!(circuit.instances.contains("xicg2 icg2_gclk icg2_clk vdd vdd vss sg13g2_lgcp_1"), "{}", circuit.instances);
+
+        // tie-offs of the latch, the test-enabled gate and the scan flip-flop
+        assert!(circuit.instances.contains("xicg3 icg3_gclk icg3_clk icg3_gate vdd vdd vss sg13g2_slgcp_1"), "{}", circuit.instances);
+        assert!(circuit.instances.contains("xlat1 lat1_q lat1_d vdd vdd vss sg13g2_dlhq_1"), "{}", circuit.instances);
+        assert!(
+            circuit.instances.contains("xff6 ff6_q open_ff6_q_n ff6_clk vss vdd ff6_scd vdd vdd vdd vss sg13g2_sdfbbp_1"),
+            "{}",
+            circuit.instances
+        );
+        assert_ne!(circuit.nodes["lat1/D"], circuit.nodes["lat1/Q"]);
         let resistors: usize = parasitics.nets.iter().map(|net| net.resistors.len()).sum();
         assert_eq!(circuit.parasitics.lines().filter(|line| line.starts_with('r')).count(), resistors);
 
@@ -1208,7 +1294,7 @@ mod tests {
         }
         assert_eq!(built.len(), count);
         assert!((built.values().sum::<f64>() - stated).abs() < 1e-24);
-        assert!((stated - 90e-15).abs() < 1e-24);
+        assert!((stated - 145e-15).abs() < 1e-24);
 
         // every pin of a wired net sits on its own SPEF node
         for net in &parasitics.nets {
@@ -1243,13 +1329,31 @@ mod tests {
     }
 
     #[test]
+    fn enable_is_held_low_and_the_data_port_pulses() {
+        let design = parse_verilog(PATH_V).unwrap();
+        let parasitics = parse_spef(PATH_SPEF).unwrap();
+        let circuit = build_circuit(&design, &parasitics, &kit_ports()).unwrap();
+        let text = sources(&design, &circuit, 1.08).unwrap();
+        assert_eq!(text.lines().count(), 3, "{text}");
+        assert!(text.contains("ven en 0 0\n"), "{text}");
+        assert!(text.lines().any(|line| line.starts_with("vdin din 0 pwl(")), "{text}");
+        assert!(text.lines().any(|line| line.starts_with("vclk clk 0 pwl(")), "{text}");
+
+        // a netlist without the held port
+        let mut without = design.clone();
+        without.inputs.retain(|port| port != "EN");
+        let error = sources(&without, &circuit, 1.08).unwrap_err().to_string();
+        assert!(error.contains("no input port EN"), "{error}");
+    }
+
+    #[test]
     fn garbled_netlists_fail() {
         let text = include_str!("../../tests/cases/paths/path.v");
         assert!(parse_verilog(&text.replace("wire q1;", "")).is_err());
         assert!(parse_verilog(&text.replace(".D(q1)", ".D(q1[0])")).is_err());
         assert!(parse_verilog(&text.replace("endmodule", "")).is_err());
         let spef = include_str!("../../tests/cases/paths/path.spef");
-        assert!(parse_spef(&spef.replace("q1 20", "q1 25")).is_err());
+        assert!(parse_spef(&spef.replace("q1 26", "q1 25")).is_err());
         assert!(parse_spef(&spef.replace("2 q1:1 ff2:D 500", "")).is_err());
         assert!(parse_spef(&spef.replace("*END", "")).is_err());
     }

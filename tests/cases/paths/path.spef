@@ -13,17 +13,22 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET CLK 5
+*D_NET CLK 8
 *CONN
 *P CLK I
 *I icg1:CLK I
+*I icg3:CLK I
 *CAP
 1 CLK 1
 2 CLK:1 3
 3 icg1:CLK 1
+4 CLK:2 2
+5 icg3:CLK 1
 *RES
 1 CLK CLK:1 200
 2 CLK:1 icg1:CLK 200
+3 CLK:1 CLK:2 250
+4 CLK:2 icg3:CLK 150
 *END
 
 *D_NET gclk1 17
@@ -63,6 +68,22 @@
 3 gclk2:1 ff4:CLK 250
 *END
 
+*D_NET gclk3 10
+*CONN
+*I icg3:GCLK O
+*I ff5:CLK I
+*I ff6:CLK I
+*CAP
+1 icg3:GCLK 2
+2 gclk3:1 6
+3 ff5:CLK 1
+4 ff6:CLK 1
+*RES
+1 icg3:GCLK gclk3:1 300
+2 gclk3:1 ff5:CLK 200
+3 gclk3:1 ff6:CLK 250
+*END
+
 *D_NET DIN 4
 *CONN
 *P DIN I
@@ -76,17 +97,35 @@
 2 DIN:1 ff1:D 100
 *END
 
-*D_NET q1 20
+*D_NET EN 4
+*CONN
+*P EN I
+*I icg3:GATE I
+*CAP
+1 EN 1
+2 EN:1 2
+3 icg3:GATE 1
+*RES
+1 EN EN:1 100
+2 EN:1 icg3:GATE 100
+*END
+
+*D_NET q1 26
 *CONN
 *I ff1:Q O
 *I ff2:D I
+*I lat1:D I
 *CAP
 1 ff1:Q 5
 2 q1:1 10
 3 ff2:D 5
+4 q1:2 4
+5 lat1:D 2
 *RES
 1 ff1:Q q1:1 500
 2 q1:1 ff2:D 500
+3 q1:1 q1:2 300
+4 q1:2 lat1:D 200
 *END
 
 *D_NET q2 16
@@ -124,4 +163,41 @@
 2 QOUT 2
 *RES
 1 ff4:Q QOUT 200
+*END
+
+*D_NET lq1 12
+*CONN
+*I lat1:Q O
+*I ff5:D I
+*CAP
+1 lat1:Q 3
+2 lq1:1 6
+3 ff5:D 3
+*RES
+1 lat1:Q lq1:1 300
+2 lq1:1 ff5:D 300
+*END
+
+*D_NET q5 16
+*CONN
+*I ff5:Q O
+*I ff6:SCD I
+*CAP
+1 ff5:Q 4
+2 q5:1 8
+3 ff6:SCD 4
+*RES
+1 ff5:Q q5:1 400
+2 q5:1 ff6:SCD 400
+*END
+
+*D_NET QSCAN 4
+*CONN
+*I ff6:Q O
+*P QSCAN O
+*CAP
+1 ff6:Q 2
+2 QSCAN 2
+*RES
+1 ff6:Q QSCAN 200
 *END
