@@ -11,13 +11,13 @@ fn a_state_that_switches_an_output_is_refused() {
     let cell = "sg13g2_dfrbp_1";
     let bench = Bench::new(&kit, &corner, &pool, common::root(), cell).expect("bench");
     let loads = vec![("q".to_string(), 0.001e-12), ("q_n".to_string(), 0.001e-12)];
-    let quiet = ff::State { clk: false, d: false, reset_b: true, q: false };
-    let loading = ff::State { clk: false, d: true, reset_b: true, q: false };
-    assert_eq!(ff::edges("CLK", &loading), (Edge::Switching, Edge::Measured));
+    let quiet = ff::State::plain(false, false, true, false);
+    let loading = ff::State::plain(false, true, true, false);
+    assert_eq!(ff::edges(&ff::Flop::PLAIN, "CLK", &loading), (Edge::Switching, Edge::Measured));
 
     let mut result = CellResult::default();
     let input = |state: &ff::State| {
-        let mut waves = ff::quiet_state("CLK", state, corner.vdd);
+        let mut waves = ff::quiet_state(&ff::Flop::PLAIN, "CLK", state, corner.vdd);
         waves.pin_wave = nejit::deck::Wave::new(0.0);
         waves.rise = Edge::Measured;
         waves.fall = Edge::Measured;

@@ -149,7 +149,11 @@ fn input_power_states_are_exactly_the_enumerated_ones() {
         for cell in library.children("cell") {
             let kit = nejit::kit::Kit::from_env().unwrap();
             let description = nejit::description::Description::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.args[0], &kit.subcircuits().unwrap()).unwrap();
-            for (name, expected) in nejit::cells::power_states(&description).unwrap() {
+            let written_pair = cell.children("ff").next().and_then(|ff| {
+                let var = |name: &str| ff.attribute(name).and_then(|v| v.chars().next());
+                Some((var("clear_preset_var1")?, var("clear_preset_var2")?))
+            });
+            for (name, expected) in nejit::cells::power_states(&description, written_pair).unwrap() {
                 let pin = cell.children("pin").find(|p| p.args[0] == name).unwrap();
                 let groups: Vec<_> = pin.children("internal_power").collect();
                 assert!(groups.iter().all(|g| g.attribute("related_pin").is_none()));

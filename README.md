@@ -56,9 +56,10 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | quantity | measurement |
 |---|---|
 | delay, slew | 50 % to 50 %, 20 % to 80 %, straight input ramp whose 20 % to 80 % time is the index slew, both outputs of a flip-flop loaded alike |
-| side states | a pre-run at one point finds the states that switch the output, and each table point keeps the largest delay and the largest slew over them |
+| side states | a pre-run at one point finds the states that switch the output, and each table point keeps the largest delay and the largest slew over them. sg13g2_slgcp_1 passes the clock with GATE, SCE or both high, and its GCLK energy is the largest of the three as well |
 | setup, hold, recovery | limit where the clock-to-output delay is 5 % over its relaxed value or the value is lost |
 | removal, clock-gate enable | the output must stay below 10 % of the supply where it must stay off, and reach 90 % where it must pass |
+| setup and hold of the latch | setup where the D to Q delay, from a D edge before GATE falls, is 5 % over its relaxed value or Q does not take D. Its relaxed run is kept for each pair of D and GATE slews, because D to Q grows by 153 % to 155 % between the ends of the D slew index (`tests/search_cells.rs`). Hold where Q leaves its level by more than 10 % of the supply as D changes after GATE falls |
 | minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
 | pin capacitance | input source charge over the swing, rise and fall apart, at the 0.0966 ns slew, in the first power state of the pin |
 | internal power | supply energy per event less leakage and the load's CV², over two settling times of the output after its edge (into 0.3 pF one settling time caught 17.45 fJ of sg13g2_dfrbp_1's CLK to Q energy and two 21.07 fJ, `tests/energy_window.rs`). Leakage is read in a quiet window before the edge, at least 1.1 ns after any earlier edge. An input has one `when` group for each state of the other inputs and the stored value that can occur. An edge that moves no output is simulated in that state over the slew index, after one toggle of the pin there and back, and a run in which an output leaves its level by more than 10 % of the supply fails. An edge that switches an output is written as a scalar 0, because the output's internal power arc holds its energy, and so is an edge that cannot occur in the state (RESET_B rising with Q high) |
@@ -90,7 +91,21 @@ The constraint check uses the characteriser's stored states, side inputs and jud
 
 The power check sets each state by input edges from all inputs low, found on a model of the cell read from its Liberty, and a `when` that does not parse or that no sequence reaches fails. An edge that moves no output is measured after one toggle of its pin there and back, as the characteriser measures it, because a floating node can hold charge from how the state was set. An edge written as a scalar 0 passes only where no state of the model lets that edge leave the outputs still. The energy is the supply energy over the edge and 1.5 ns plus 20 ps/fF after it, less the static current of the nanosecond before the edge and the C V² of each output that rises. The transient steps at a hundredth of the input ramp, because at a tenth a 5 fF capacitor from VDD to the input came out 0.8 % over its C V² (`tests/power_check.rs`). A leakage state is set by a transient, its internal nodes and outputs start a `.op` through `.nodeset`, and the outputs of the operating point must sit on the rails that the `when` gives. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each on its own row.
 
-The mapping check reads each cell's behaviour from the `ff`, `latch`, `statetable` and `function` groups with its own reader, because Yosys 0.69 `read_liberty` reads no statetable and stops at the clock gate's internal pin. The design and the mapped netlist go on one global clock (`clk2fflogic`), and `sat -tempinduct` must close the proof from reset within 8 steps. `dfflibmap` takes a flip-flop's output from the pin whose function is `IQ`, so a library with IQ and IQN swapped maps consistently and still proves equal. Each cell's kit netlist is therefore simulated in ngspice on four Euler tours of its input cube in fixed-seed order, one input change every 2 ns, with the outputs sampled 1.8 ns after each change (below 10 % of the supply reads 0, above 90 % reads 1, between fails), and `sat` must find a starting state of the Liberty model that gives every sample.
+The mapping check reads each cell's behaviour from the `ff`, `latch`, `statetable` and `function` groups with its own reader, because Yosys 0.69 `read_liberty` reads no statetable and stops at the clock gate's internal pin. The design and the mapped netlist go on one global clock (`clk2fflogic`), and `sat -tempinduct` must close the proof from reset within 8 steps. `dfflibmap` takes a flip-flop's output from the pin whose function is `IQ`, so a library with IQ and IQN swapped maps consistently and still proves equal. Each cell's kit netlist is therefore simulated in ngspice on four Euler tours of its input cube in fixed-seed order, one input change every 2 ns, with the outputs sampled 1.8 ns after each change (below 10 % of the supply reads 0, above 90 % reads 1, between fails), and `sat` must find a starting state of the Liberty model that gives every sample. A six-input cell (sg13g2_sdfbbp_1) runs its tours in two transients of two tours, each from a fresh start, because ngspice's `alter` takes about a thousand words and one input of the whole trace would need 513 waveform points.
+
+The design holds one part for each kind of cell. Yosys infers all but the scan flop from RTL:
+
+| part of `design.sv` | cell | count | mapped by |
+|---|---|---|---|
+| stage, bank_a, bank_b, bank_c | sg13g2_dfrbp_1 | 16 | `dfflibmap`, which takes the smaller of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 (same pins) |
+| bank_a, bank_b enables | sg13g2_lgcp_1 | 2 | `clockgate -liberty` |
+| bank_c enable `load_c \| test_en` | sg13g2_slgcp_1 | 1 | `clockgate`, then `extract` with `synth/test_enable.v` |
+| view, a latch open while view_open is high | sg13g2_dlhq_1 | 4 | `dfflibmap` |
+| flag, a scan flop with asynchronous set and reset | sg13g2_sdfbbp_1 | 1 | placed as an instance |
+
+`clockgate` prefers the gate with fewer test pins and ties a test pin low, so it places sg13g2_lgcp_1 on every enable. A gate whose enable comes only from an OR of two signals is then replaced by sg13g2_slgcp_1, with the second operand of the OR on SCE. The slang frontend stops at a flop with both an asynchronous set and reset ("multiple asynchronous loads unsupported"), and `dfflibmap` takes no cell whose `next_state` is an expression. The scan flop is therefore an instance in the design, and for the proof `tests/cases/mapping/twins.v` replaces it by its RTL, read by `read_verilog`, with set taking priority. The base case of the proof starts in reset with view_open high, because the latches power up unknown.
+
+An `ff` or `latch` with both `clear` and `preset` is modelled as one asynchronous load, because Yosys takes one asynchronous control a process. While both are active the variables take the values of `clear_preset_var1` and `clear_preset_var2` (L, H, N for the value before, T for its complement, X for a free value each step), and a simultaneous release keeps the value IQ showed. The kit netlist of sg13g2_sdfbbp_1 gives Q = 1 and Q_N = 0 with RESET_B and SET_B both low, which is H and L, and the stand-in files under `tests/cases/mapping/stand_in/` state these values. The stand-ins hold the behaviour groups and pins of the four new cells and no table. `tests/mapping_function.rs` takes the library from `NEJIT_LIB` (default `lib/`) and a stand-in only for a cell that has no file there.
 
 ### Pin capacitance and the timed path
 
