@@ -256,7 +256,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - The written pin capacitance (charge over the swing) lay 35 % to 40 % above the kit's slow_1p08V_125C values, and OpenSTA's arrival at the clock gate's output was +6.87 % over ngspice.
      - serious
      - The capacitance check gives both definitions. The path design grew to two levels of clock gating, four flip-flops and parasitics on every net, each SPEF node one capacitor on one ngspice node. Under the charge the worst endpoint is +5.39 % (ff1/CLK rise), icg1/GCLK +5.32 % and +4.35 %, icg2/GCLK +0.96 % and +0.66 %. Under the effective capacitance of the 50 % delay icg1/GCLK comes to +0.44 % and −0.23 %, but icg2/GCLK to −4.49 % and −5.02 % and the data endpoints to −6.36 %. The charge is kept: the smaller worst error over the path, and sign-off's own definition, which D of sg13g2_dfrbp_1 would miss by more than its factor of 1.35 under the effective value (1.630 against 1.050 fF).
-     - ``reports/capacitance_ss_125C_1v08.txt``, ``reports/paths_ss_125C_1v08.txt``, ``reports/paths_effective_ss_125C_1v08.txt``, ``checks::paths::tests::every_node_of_the_circuit_is_counted_once``
+     - ``reports/capacitance_ss_125C_1v08.txt``, ``reports/paths_ss_125C_1v08.txt`` and ``reports/paths_effective_ss_125C_1v08.txt`` at commit d8836df (the path design before the latch and the scan path), ``checks::paths::tests::every_node_of_the_circuit_is_counted_once``
    * - 50
      - On the flattest push-out curves the time grid moves a constraint's crossing by more than 1 ps: at a largest time step of 10 ps one table of 15 misses its ±1 ps, and at 2 ps three miss and one is undecided.
      - minor

@@ -29,8 +29,9 @@ fn opensta_reads_the_six_cells_and_times_every_endpoint() {
 }
 
 // with GATE tied high OpenSTA 3.1.0 takes D to Q as a combinational arc: the
-// arrival at Q keeps the tag of ff1's launching edge, and only the late
-// arrival passes the latch
+// arrival at Q keeps the tag of ff1's launching edge, only the late arrival
+// passes the latch, and the wire behind Q adds nothing because Q's slew comes
+// from the disabled GATE to Q arc
 #[test]
 fn data_passes_the_open_latch_from_the_launching_edge() {
     let (_, arrivals) = arrivals();
@@ -43,4 +44,6 @@ fn data_passes_the_open_latch_from_the_launching_edge() {
         };
         assert!(after > before, "lat1/Q at {after} ns, lat1/D at {before} ns");
     }
+    let [load] = &arrivals["ff5/D"][..] else { panic!("{:?}", arrivals["ff5/D"]) };
+    assert_eq!((load.rise, load.fall), (output.rise, output.fall));
 }

@@ -40,7 +40,7 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 | `nejit check constraints --corner C --lib DIR` | every constraint table at its middle grid point, at the written limit plus and minus 1 ps |
 | `nejit check power --corner C --lib DIR` | every internal power group at one grid point, rise and fall apart, 2 % or 0.1 fJ, and every leakage state by a DC operating point, 3 % |
 | `nejit check capacitance --corner C --lib DIR [--effective OUT]` | every input pin through a 10 kohm resistor, its charge against the written rise and fall capacitance, 10 % |
-| `nejit check paths --corner C --lib DIR` | OpenSTA arrivals at the 28 endpoints of `tests/cases/paths/path.v` against one ngspice run of the same netlist, 10 % |
+| `nejit check paths --corner C --lib DIR` | OpenSTA arrivals at the 46 endpoints of `tests/cases/paths/path.v` against one ngspice run of the same netlist, 10 % |
 | `nejit check mapping --corner C --lib DIR` | Yosys maps `tests/cases/mapping/design.sv` onto the corner's files, counted by cell type and proved equal to the design on the cells' Liberty functions, which are traced against ngspice runs of the kit's netlists |
 
 `-j N` sets the number of ngspice processes (default: the cores), and `--build DIR` the folder of run folders and the cache (default `build/`).
@@ -84,7 +84,7 @@ Every check reads the written Liberty and simulates it again, and all but the un
 | constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 15 of 15 tables (`reports/constraints_ss_125C_1v08.txt`) |
 | power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 94 of 94 figures, energy from −2.16 % to +2.95 %, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
 | capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 10 of 10 pin edges, largest −2.81 % (`reports/capacitance_ss_125C_1v08.txt`) |
-| paths | OpenSTA against one ngspice run of `tests/cases/paths/path.v` with its parasitics | 10 % | 28 of 28 endpoints, worst +5.39 % at ff1/CLK rise (`reports/paths_ss_125C_1v08.txt`) |
+| paths | OpenSTA against one ngspice run of `tests/cases/paths/path.v` with its parasitics | 10 % | 46 of 46 endpoints, worst +5.36 % at ff1/CLK rise, with the files of the four cells added since (`reports/paths_ss_125C_1v08.txt`) |
 | mapping | Yosys maps `tests/cases/mapping/design.sv` and proves it equal to the design; each cell's kit netlist is traced in ngspice | counts, a closed proof, every traced event explained | pass (`reports/mapping_ss_125C_1v08.txt`) |
 
 The constraint check uses the characteriser's stored states, side inputs and judged outputs, written anew, and runs the relaxed run at the point's own slews. Its transients keep the search decks' largest time step of 50 ps (`--max-step-ps`), because on the flattest push-out curves (0.045 % a ps on D hold rise of sg13g2_dfrbp_1, from its two rows) the time grid alone moves the crossing by more than 1 ps. At a 10 ps step one table fails its ±1 ps (`reports/constraints_10ps_ss_125C_1v08.txt`), and at 2 ps three fail and the RESET_B pulse width is undecided because ngspice stops on too small a time step (`reports/constraints_2ps_ss_125C_1v08.txt`). The written limits therefore carry about 1 ps to 2 ps of numerical spread on those tables, where it moves the clock-to-output delay by less than 0.1 %. Off the grid the unseen-point check holds the tables.
@@ -107,6 +107,32 @@ The design holds one part for each kind of cell. Yosys infers all but the scan f
 
 An `ff` or `latch` with both `clear` and `preset` is modelled as one asynchronous load, because Yosys takes one asynchronous control a process. While both are active the variables take the values of `clear_preset_var1` and `clear_preset_var2` (L, H, N for the value before, T for its complement, X for a free value each step), and a simultaneous release keeps the value IQ showed. The kit netlist of sg13g2_sdfbbp_1 gives Q = 1 and Q_N = 0 with RESET_B and SET_B both low, which is H and L, and the stand-in files under `tests/cases/mapping/stand_in/` state these values. The stand-ins hold the behaviour groups and pins of the four new cells and no table. `tests/mapping_function.rs` takes the library from `NEJIT_LIB` (default `lib/`) and a stand-in only for a cell that has no file there.
 
+### The timed path
+
+The path design `tests/cases/paths/path.v` holds all six cells, so the check needs every one of their files in the corner's folder.
+
+| instance | cell | connections |
+|---|---|---|
+| icg1, icg2 | sg13g2_lgcp_1 | GATE tied high; icg1 takes CLK and drives icg2, ff1 and ff2, icg2 drives ff3 and ff4 |
+| icg3 | sg13g2_slgcp_1 | takes CLK beside icg1 and drives ff5 and ff6; SCE tied high, GATE from the port EN, which ngspice holds at 0 V |
+| ff1 to ff4 | sg13g2_dfrbp_1 | a shift chain from DIN to QOUT, RESET_B tied high |
+| lat1 | sg13g2_dlhq_1 | GATE tied high; D from ff1's Q, Q to ff5's D |
+| ff5 | sg13g2_dfrbp_2 | Q to ff6's SCD, RESET_B tied high |
+| ff6 | sg13g2_sdfbbp_1 | SCE, RESET_B and SET_B tied high, D tied low, Q to QSCAN |
+
+Every net has parasitics, each SPEF node one capacitor on one ngspice node. DIN carries one pulse, which moves one flip-flop a cycle, and each endpoint is a rise or fall of a pin in the cycle in which the pulse reaches it.
+
+OpenSTA 3.1.0 handles these tie-offs in its own way, as small netlists run through it show:
+
+| construction | OpenSTA |
+|---|---|
+| latch GATE tied to 1'b1, or set_case_analysis 1 | the latch counts as open and D to Q is timed as a combinational arc, so the late arrival at Q is that at D plus the D to Q delay and the path starts at the flip-flop that launched the data; no early arrival passes the latch, and the slew at Q and the wire delays behind it come from the GATE to Q arc alone, so they are zero |
+| latch GATE tied to 1'b0 | the latch counts as closed and the path ends at its D |
+| latch GATE on the clock | the latch is a startpoint that borrows time from its D, and the early arrival at Q comes from GATE |
+| clock gate GATE tied to 1'b0, or set_case_analysis 0, with SCE tied to 1'b1 | GCLK counts as constant 0 and CLK to GCLK is disabled, because constant propagation looks at a clock gate's clock and enable pins and not at its test pin |
+
+The latch is therefore tied open, and icg3's enable is a port that OpenSTA leaves free. `report_arrival` alone reports nothing behind the latch, because latch outputs wait for a second pass of the search, so `sta/paths.tcl` runs the full search (`sta::find_timing -full_update`) before it reports.
+
 ### Pin capacitance and the timed path
 
 The capacitance check drives each input from an ideal step through a resistor and gives two values: the charge through the resistor over the swing, which is the definition written, and the effective capacitance of the 50 % delay behind the resistor (t50 over R ln 2). `nejit check capacitance --effective DIR` writes a copy of the library with the effective values. Side by side, in fF, from `reports/capacitance_ss_125C_1v08.txt` (the kit's slow_1p08V_125C values are read for comparison only):
@@ -119,4 +145,6 @@ The capacitance check drives each input from an ideal step through a resistor an
 | sg13g2_lgcp_1 CLK | 5.243, 5.227 | 5.214, 5.144 | 4.105, 4.216 | 4.596, 4.576 |
 | sg13g2_lgcp_1 GATE | 2.873, 2.862 | 2.956, 2.903 | 2.175, 2.094 | 2.295, 2.040 |
 
-The path design has two levels of clock gating (icg1 drives icg2 and two flip-flops, icg2 drives two more) and parasitics on every net, each SPEF node one capacitor on one ngspice node. Under the written charge the worst endpoint is ff1/CLK rise at +5.39 %, and the first gate's output icg1/GCLK is +5.32 % (rise) and +4.35 % (fall), while the second gate's output icg2/GCLK is +0.96 % and +0.66 % (`reports/paths_ss_125C_1v08.txt`). Under the effective values icg1/GCLK comes to +0.44 % and −0.23 %, but icg2/GCLK goes to −4.49 % and −5.02 %, and the data endpoints to −6.36 % at worst (ff3/Q rise), because OpenSTA's clock-to-Q of the flip-flops is fast under both definitions and the late clock of the charge values had hidden it (`reports/paths_effective_ss_125C_1v08.txt`, library made by the capacitance check's `--effective build/capacitance/effective`). Most of a pin's Miller charge flows after its 50 % crossing, so the charge overstates the load that the driving gate sees before its own 50 % point. The charge is kept, because it gives the smaller worst error over the path (5.39 % against 6.36 %) and it is the definition by which sign-off compares pin capacitance within a factor of 1.35, which D of sg13g2_dfrbp_1 would miss under the effective value (1.630 against 1.050 fF).
+Under the written charge the worst endpoint of the path design is ff1/CLK rise at +5.36 %. The clock endpoints behind the first level of gating (icg1 and icg3) lie between +3.79 % and +5.36 %, those behind icg2 between +0.69 % and +1.07 %, and every data endpoint between −1.38 % and −3.42 % (`reports/paths_ss_125C_1v08.txt`). The D to Q arc of the open latch, the arrival at lat1/Q less that at lat1/D, is 0.3904 ns rise and 0.3382 ns fall in OpenSTA against 0.3977 ns and 0.3443 ns in ngspice. OpenSTA carries lat1/Q's arrival to ff5/D unchanged, with a slew of zero, where ngspice adds 4.3 ps and 4.4 ps of wire.
+
+The effective values were compared on the design before the latch and the scan path were added, with two levels of clock gating and four flip-flops (commit d8836df). There the worst endpoint under the charge was ff1/CLK rise at +5.39 %, the first gate's output icg1/GCLK +5.32 % (rise) and +4.35 % (fall), and the second gate's output icg2/GCLK +0.96 % and +0.66 %. Under the effective values icg1/GCLK came to +0.44 % and −0.23 %, but icg2/GCLK went to −4.49 % and −5.02 %, and the data endpoints to −6.36 % at worst (ff3/Q rise), because OpenSTA's clock-to-Q of the flip-flops is fast under both definitions and the late clock of the charge values had hidden it (`reports/paths_effective_ss_125C_1v08.txt`, library made by the capacitance check's `--effective build/capacitance/effective`). Most of a pin's Miller charge flows after its 50 % crossing, so the charge overstates the load that the driving gate sees before its own 50 % point. The charge is kept, because it gives the smaller worst error over the path (5.39 % against 6.36 %) and it is the definition by which sign-off compares pin capacitance within a factor of 1.35, which D of sg13g2_dfrbp_1 would miss under the effective value (1.630 against 1.050 fF).
