@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) and what the second simulations of that audit found (rows 43 to 50). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), and the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 59). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,48 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - minor
      - None. The search and the constraint check both take steps of at most 50 ps, so the written limits carry about 1 ps to 2 ps of numerical spread on those tables, where it moves the clock-to-output delay by less than 0.1 %.
      - ``reports/constraints_10ps_ss_125C_1v08.txt``, ``reports/constraints_2ps_ss_125C_1v08.txt``
+   * - 51
+     - The procedures were chosen by matching the cell's name, and any cell other than sg13g2_dfrbp_1 fell to the clock-gate code; the writer and the procedures imported each other.
+     - serious
+     - Each cell has a description under ``cells/`` (kind, ports in netlist order with roles and senses, Liberty function), checked against the kit netlist's pin order; the procedures are chosen by kind, and the result types live in ``src/library.rs``. The flip-flop decks of sg13g2_dfrbp_2 ran again with the new code on a warm cache with no ngspice run and an identical Liberty file.
+     - ``description::tests::*``, ``liberty::tests::groups_and_pins_follow_the_description``, fault ``description_pin_order_as_a_set``
+   * - 52
+     - With RESET_B and SET_B both low sg13g2_sdfbbp_1 holds Q high and Q_N low, so RESET_B falling under a low SET_B moves nothing; a clear arc without a ``when`` would promise a transition that never occurs.
+     - serious
+     - The characteriser simulates both asserted from either stored value, writes ``clear_preset_var1 : H`` and ``clear_preset_var2 : L`` from it, and gives the RESET_B arcs ``when : "SET_B"``. A pair that differs between the stored values, or an output between the rails, is an error. A cell whose clear wins is refused, as no arc form is written for it.
+     - ``tests/clear_preset.rs``, ``cells::ff::tests::clear_and_preset_follow_the_simulated_winner``, fault ``clear_preset_var_from_q``
+   * - 53
+     - A ``non_seq_setup_rising`` of SET_B against RESET_B judged by a 5 % push-out of the SET_B to Q delay alone passes offsets at which the clear is lost: near the limit Q falls through 50 % and returns high, and in a probe deck run by hand (not committed) with CLK low the push-out reached 5 % about 19 ps after the last offset at which Q ended low.
+     - serious
+     - The search needs both the push-out within 5 % and Q low at the end. The hold side judges Q's high level, which must stay within 10 % of the supply.
+     - ``nejit check constraints`` on the non_seq tables, ``nejit check unseen``
+   * - 54
+     - Yosys 0.69 cannot infer a flop with both an asynchronous set and reset from SystemVerilog (slang stops at "multiple asynchronous loads"), ``dfflibmap`` takes no cell whose ``next_state`` is an expression, and ``clockgate -liberty`` ties a test pin low.
+     - minor
+     - The scan flop is an instance in the mapping design, replaced by its RTL for the proof (``tests/cases/mapping/twins.v``); a clock gate whose enable is an OR is replaced by sg13g2_slgcp_1 with ``synth/test_enable.v``. Behaviour with both clear and preset follows ``clear_preset_var1`` and ``clear_preset_var2``.
+     - ``tests/mapping_function.rs``, ``reports/mapping_ss_125C_1v08.txt``
+   * - 55
+     - The GATE to Q energy of sg13g2_dlhq_1 subtracts slightly too much leakage (about 1 % at 0.3 pF): D rising while GATE is low pushes a floating internal node below ground, and the current read in the quiet window 1.1 ns after the last setting edge is still recovering.
+     - minor
+     - None yet. The power check at its one point per table finds the group within its bound.
+     - ``reports/power_ss_125C_1v08.txt``
+   * - 56
+     - The scan flop's input power has one ``when`` group for every state that can occur, over six inputs and Q, and its clear and preset energies one group for each level of CLK and D with the scan pins low; states with SCE high or SCD high on the RESET_B and SET_B arcs have no group.
+     - minor
+     - None. The clear and preset arcs are simulated with SCE and SCD low, and their ``when`` names that state.
+     - ``tests/written_liberty.rs``, ``reports/power_ss_125C_1v08.txt``
+   * - 57
+     - With RESET_B held low, SET_B falling still sets Q and SET_B rising lets the clear take Q low. The first, taken as a side state of the preset arcs, made Q_N's fall slew 12.2 % slower than every state that sign-off takes for the arc, between grid points at the largest slews (sign-off's arcs item ``slew/SET_B-Q_N/fall/between``, on an earlier file).
+     - minor
+     - The SET_B arcs are timed with RESET_B released and carry ``when : "RESET_B"``, as the RESET_B arcs carry ``when : "SET_B"``. Neither event under a held RESET_B has an arc; the release race stands in the ``non_seq`` tables.
+     - ``tests/clear_preset.rs``, sign-off's arcs check
+   * - 58
+     - The trial of SET_B removal and of the non_seq hold measured Q's lowest point into a vector named ``low``, in which the search deck keeps its bracket, so every trial moved the bracket to 1.08 V and no search closed: sg13g2_sdfbbp_1 would have been left out (found by the constraint check's author, who searched every sdfbbp table by hand at one grid point).
+     - serious
+     - The trial measures ``trough``. A test reads every trial and reference line of the six cells' searches and fails on any vector that the search deck assigns itself.
+     - ``tests/search_names.rs``, fault ``trial_named_low``
+   * - 59
+     - The first power state of an input gives its pin capacitance and must toggle both ways, but SET_B's first state held Q low, where SET_B falling sets Q, so the pin procedure stopped with an error.
+     - serious
+     - The first state of each flip-flop input is the first that toggles both ways; for SET_B it holds Q high. The order of every other input's states is unchanged.
+     - ``cells::ff::tests::scan_states_name_every_pin_in_netlist_order``

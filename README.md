@@ -6,7 +6,7 @@ The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcel
 
 | corner | temperature | state |
 |---|---|---|
-| ss_125C_1v08 | 125 C | sg13g2_dfrbp_1 and sg13g2_lgcp_1 written by the command that heads `reports/characterise_ss_125C_1v08.txt`; the own checks on them are in `reports/*_ss_125C_1v08.txt`, and sign-off's run on them in `reports/signoff_stdcells.txt` |
+| ss_125C_1v08 | 125 C | all six cells: sg13g2_dfrbp_1 and sg13g2_lgcp_1 written by the command that heads `reports/characterise_ss_125C_1v08.txt`, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 by the command that heads `reports/characterise_added_ss_125C_1v08.txt`, and sg13g2_sdfbbp_1 by the command that heads `reports/characterise_scan_ss_125C_1v08.txt`; the own checks on them are in `reports/*_ss_125C_1v08.txt`, and sign-off's run on them in `reports/signoff_stdcells.txt` |
 | ss_m40C_1v08 | -40 C | not characterised yet |
 | ss_150C_1v08 | 150 C | not characterised yet; every output of this corner states that the models are extrapolated above 125 C |
 
@@ -16,7 +16,7 @@ What is not built or not met yet stands in `signoff/pending`, which CI prints.
 
 Both commands assume a fresh machine of the project's kind, with ngspice, OpenSTA (`sta`), Yosys, the kit in `$PDK_ROOT` (default `/opt/pdk`) and Rust under `/root/.cargo`.
 
-Main job, on the default corners (`corners/`) and cells (`cells/first.list`), writing `lib/CORNER/CELL.lib`:
+Main job, on the default corners (`corners/`) and cells (`cells/all.list`), writing `lib/CORNER/CELL.lib`:
 
     cargo run --release -- run
 
@@ -35,7 +35,7 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 | command | does |
 |---|---|
 | `nejit characterise --corner corners/C.toml --cells LIST --out DIR [--pending FILE]` | characterises the cells of LIST at one corner into DIR/C/ |
-| `nejit run [--pending FILE]` | every cell of `cells/first.list` at every corner of `corners/`, keeping the rows of left-out cells in FILE (default `signoff/pending`) |
+| `nejit run [--pending FILE]` | every cell of `cells/all.list` at every corner of `corners/`, keeping the rows of left-out cells in FILE (default `signoff/pending`) |
 | `nejit check unseen --corner C --lib DIR` | delay, slew and constraint tables at fixed-seed points off the grid against fresh runs, 5 % or 2 ps |
 | `nejit check constraints --corner C --lib DIR` | every constraint table at its middle grid point, at the written limit plus and minus 1 ps |
 | `nejit check power --corner C --lib DIR` | every internal power group at one grid point, rise and fall apart, 2 % or 0.1 fJ, and every leakage state by a DC operating point, 3 % |
@@ -46,6 +46,20 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 `-j N` sets the number of ngspice processes (default: the cores), and `--build DIR` the folder of run folders and the cache (default `build/`).
 
 A cell that fails a gate (a bracket that was not proved, a bracket still wider than 0.25 ps, or a refinement centre past 5 % or 2 ps) is left out: its Liberty file is not written, the other cells are, and the command ends non-zero naming each left-out cell with its reason. With `--pending FILE` the cell's row `stdcells:liberty:CELL/CORNER/present` is written or renewed with its measured error, and the row of a cell that is written again is removed. Other rows, comments and the order of the file are kept. Any other error, such as a failed ngspice run, stops the whole run, because nothing was measured.
+
+## Cells
+
+Each cell is described by `cells/CELL.toml`: its kind, every port in the order of the kit's SPICE netlist with its role and sense, and the Liberty `ff`, `latch` or clock-gating attributes. A description whose ports differ from the netlist's, in name or in order, an unknown kind or role, or a function that names a pin the cell lacks is an error. The procedures are chosen by the kind, and the Liberty pin attributes and storage groups are written from the description.
+
+| cell | kind | arcs written |
+|---|---|---|
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2 | flip-flop | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset); setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK and RESET_B |
+| sg13g2_sdfbbp_1 | flip-flop with scan, clear and preset | as above, and SET_B to Q (preset) and Q_N (clear); setup and hold of D (`when : "!SCE"`), of SCD (`when : "SCE"`) and of SCE in each mode where D and SCD differ (`(!D * SCD)` and `(D * !SCD)`), each with its `sdf_cond`; recovery and removal of SET_B; `non_seq_setup_rising` and `non_seq_hold_rising` of SET_B against RESET_B; the pulse width of SET_B |
+| sg13g2_dlhq_1 | latch, open while GATE is high | D to Q, GATE to Q (rising_edge); setup and hold of D against GATE falling; the high pulse width of GATE |
+| sg13g2_lgcp_1 | clock gate, `latch_posedge` | CLK to GCLK; setup and hold of GATE; pulse widths of CLK |
+| sg13g2_slgcp_1 | clock gate with test pin SCE, `latch_posedge_precontrol` | CLK to GCLK; setup and hold of GATE (SCE low) and of SCE (GATE low); pulse widths of CLK |
+
+With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_125C_1v08. The characteriser finds this by a run of both asserted from either stored value (`cells::ff::clear_preset`, which `tests/clear_preset.rs` runs again and compares with the written file), writes `clear_preset_var1 : H` and `clear_preset_var2 : L`, and gives the RESET_B arcs `when : "SET_B"`, because RESET_B moves nothing while SET_B is low. The SET_B arcs are timed with RESET_B released and carry `when : "RESET_B"`. SET_B falling while RESET_B is low still sets Q, and SET_B rising there lets the clear take Q low; neither has an arc. With the first of them among the side states, Q_N's fall slew stood 12.2 % over every state that sign-off takes for the arc, between grid points at the largest slews (its arcs item `slew/SET_B-Q_N/fall/between`, in a sign-off run on an earlier file).
 
 ## Method
 
@@ -61,6 +75,8 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | removal, clock-gate enable | the output must stay below 10 % of the supply where it must stay off, and reach 90 % where it must pass |
 | setup and hold of the latch | setup where the D to Q delay, from a D edge before GATE falls, is 5 % over its relaxed value or Q does not take D. Its relaxed run is kept for each pair of D and GATE slews, because D to Q grows by 153 % to 155 % between the ends of the D slew index (`tests/search_cells.rs`). Hold where Q leaves its level by more than 10 % of the supply as D changes after GATE falls |
 | minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
+| scan flip-flop | the clock arc's side states are SCE low and high, with the data input that SCE does not select at 0 and 1, and each point keeps the slowest of the four and the largest energy. D, SCD and SCE are each timed with the other data pins held as the table's `when` gives |
+| non_seq_setup_rising, non_seq_hold_rising | SET_B and RESET_B both low from the start with CLK low, RESET_B rises at the related slew and SET_B at the offset before it (setup) or after it (hold). Setup where the SET_B to Q fall delay is 5 % over its relaxed value or Q does not end low; the relaxed run is kept for each pair of slews, because the arc starts at the constrained pin. Hold where Q leaves its high level by more than 10 % of the supply. The push-out alone does not serve: near the limit Q falls through 50 % and returns high, so the value is judged too |
 | pin capacitance | input source charge over the swing, rise and fall apart, at the 0.0966 ns slew, in the first power state of the pin |
 | internal power | supply energy per event less leakage and the load's CV², over two settling times of the output after its edge (into 0.3 pF one settling time caught 17.45 fJ of sg13g2_dfrbp_1's CLK to Q energy and two 21.07 fJ, `tests/energy_window.rs`). Leakage is read in a quiet window before the edge, at least 1.1 ns after any earlier edge. An input has one `when` group for each state of the other inputs and the stored value that can occur. An edge that moves no output is simulated in that state over the slew index, after one toggle of the pin there and back, and a run in which an output leaves its level by more than 10 % of the supply fails. An edge that switches an output is written as a scalar 0, because the output's internal power arc holds its energy, and so is an edge that cannot occur in the state (RESET_B rising with Q high) |
 | output energy | the energy of an output event stands whole on each output that switches in it (Q and Q_N), because sign-off compares each pin's energy with the whole event; a power tool that adds the output arcs of one event counts it twice |
