@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), and the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 59). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), and the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 60). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,8 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - serious
      - The first state of each flip-flop input is the first that toggles both ways; for SET_B it holds Q high. The order of every other input's states is unchanged.
      - ``cells::ff::tests::scan_states_name_every_pin_in_netlist_order``
+   * - 60
+     - Four CLK fall groups of sg13g2_sdfbbp_1, with CLK high, Q low and the selected data input high (the master takes a 1 as CLK falls), are 2.40 % to 2.55 % below the power check at 0.3294 ns (15.567 to 15.587 fJ written against 15.968 to 15.977 fJ), past its 2 % or 0.1 fJ. The edge switches no output but its reverse would, so neither side toggles it before the measured edge. Two runs of the characteriser's own deck moved the written value little: a window of 2.5 ns after the edge in place of 1 ns gave 15.51 fJ, and 3 ns more between the setting of the state and the edge gave 15.61 fJ (by-hand test runs at commit 70e268e, not committed).
+     - serious
+     - Open. The two measurements set the state by different input histories, and the cause is not found yet; ``nejit check power`` and ``tests/power_check.rs`` fail on it, and CI fails.
+     - ``reports/power_ss_125C_1v08.txt``

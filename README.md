@@ -61,6 +61,19 @@ Each cell is described by `cells/CELL.toml`: its kind, every port in the order o
 
 With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_125C_1v08. The characteriser finds this by a run of both asserted from either stored value (`cells::ff::clear_preset`, which `tests/clear_preset.rs` runs again and compares with the written file), writes `clear_preset_var1 : H` and `clear_preset_var2 : L`, and gives the RESET_B arcs `when : "SET_B"`, because RESET_B moves nothing while SET_B is low. The SET_B arcs are timed with RESET_B released and carry `when : "RESET_B"`. SET_B falling while RESET_B is low still sets Q, and SET_B rising there lets the clear take Q low; neither has an arc. With the first of them among the side states, Q_N's fall slew stood 12.2 % over every state that sign-off takes for the arc, between grid points at the largest slews (its arcs item `slew/SET_B-Q_N/fall/between`, in a sign-off run on an earlier file).
 
+### Cost of the cells at ss_125C_1v08
+
+| cell | table points | ngspice CPU | decks | report |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 1,062 | 2,305 s | empty cache | `reports/characterise_ss_125C_1v08.txt` |
+| sg13g2_lgcp_1 | 652 | 806 s | empty cache | `reports/characterise_ss_125C_1v08.txt` |
+| sg13g2_dfrbp_2 | 1,038 | 5,050 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
+| sg13g2_dlhq_1 | 664 | 1,299 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
+| sg13g2_slgcp_1 | 1,135 | 2,491 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
+| sg13g2_sdfbbp_1 | 3,047 | 364 s for the 65 decks that ran | 1,533 of 1,598 decks served from a cache of earlier runs of the same decks | `reports/characterise_scan_ss_125C_1v08.txt` |
+
+The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there against 2,305 s for sg13g2_dfrbp_1 on a quiet machine. The cost of sg13g2_sdfbbp_1 from an empty cache was not measured in one run.
+
 ## Method
 
 A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several table points in one process, each point an `alter` of the sources and loads, a transient, its `meas` lines and `echo` lines, and `destroy all`. Every deck loads the sections that sign-off loads for the corner (`cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's MOS section, the typical resistor, capacitor and HBT sections, `cornerDIO.lib` at the corner's process) and uses `method=gear reltol=1e-4 trtol=0.15`. The tighter `trtol` was measured as needed. sg13g2_dfrbp_1's Q rise slew behind a CLK ramp of 1.263 ns into 1 fF at ss_125C_1v08 is 41.35 ps at the default `trtol` of 7, 30.27 ps at 0.15 and 30.20 ps with a 5 ps time step (`tests/time_step.rs`).
@@ -96,12 +109,12 @@ Every check reads the written Liberty and simulates it again, and all but the un
 
 | check | simulated again | bound | committed library at ss_125C_1v08 |
 |---|---|---|---|
-| unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 93 of 93 points within (`reports/unseen_ss_125C_1v08.txt`) |
-| constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 15 of 15 tables (`reports/constraints_ss_125C_1v08.txt`) |
-| power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 94 of 94 figures, energy from −2.16 % to +2.95 %, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
-| capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 10 of 10 pin edges, largest −2.81 % (`reports/capacitance_ss_125C_1v08.txt`) |
+| unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew −1.54 %, setup and hold −2.46 %, recovery and removal +1.62 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
+| constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 65 of 65 tables, the non_seq tables of sg13g2_sdfbbp_1 among them (`reports/constraints_ss_125C_1v08.txt`) |
+| power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 902 of 906 figures; four CLK fall groups of sg13g2_sdfbbp_1 (CLK high, Q low, the selected data high) miss at −2.40 % to −2.55 % (`reports/power_ss_125C_1v08.txt`) |
+| capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 38 of 38 pin edges, largest +2.91 % (sg13g2_sdfbbp_1 SCD fall, `reports/capacitance_ss_125C_1v08.txt`) |
 | paths | OpenSTA against one ngspice run of `tests/cases/paths/path.v` with its parasitics | 10 % | 46 of 46 endpoints, worst +5.36 % at ff1/CLK rise, with the files of the four cells added since (`reports/paths_ss_125C_1v08.txt`) |
-| mapping | Yosys maps `tests/cases/mapping/design.sv` and proves it equal to the design; each cell's kit netlist is traced in ngspice | counts, a closed proof, every traced event explained | pass (`reports/mapping_ss_125C_1v08.txt`) |
+| mapping | Yosys maps `tests/cases/mapping/design.sv` onto the six files and proves it equal to the design; each cell's kit netlist is traced in ngspice | counts, a closed proof, every traced event explained | pass, six cells (`reports/mapping_ss_125C_1v08.txt`) |
 
 The constraint check uses the characteriser's stored states, side inputs and judged outputs, written anew, and runs the relaxed run at the point's own slews. Its transients keep the search decks' largest time step of 50 ps (`--max-step-ps`), because on the flattest push-out curves (0.045 % a ps on D hold rise of sg13g2_dfrbp_1, from its two rows) the time grid alone moves the crossing by more than 1 ps. At a 10 ps step one table fails its ±1 ps (`reports/constraints_10ps_ss_125C_1v08.txt`), and at 2 ps three fail and the RESET_B pulse width is undecided because ngspice stops on too small a time step (`reports/constraints_2ps_ss_125C_1v08.txt`). The written limits therefore carry about 1 ps to 2 ps of numerical spread on those tables, where it moves the clock-to-output delay by less than 0.1 %. Off the grid the unseen-point check holds the tables.
 
