@@ -308,7 +308,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - The first state of each flip-flop input is the first that toggles both ways; for SET_B it holds Q high. The order of every other input's states is unchanged.
      - ``cells::ff::tests::scan_states_name_every_pin_in_netlist_order``
    * - 60
-     - Four CLK fall groups of sg13g2_sdfbbp_1, with CLK high, Q low and the selected data input high (the master takes a 1 as CLK falls), are 2.40 % to 2.55 % below the power check at 0.3294 ns (15.567 to 15.587 fJ written against 15.968 to 15.977 fJ), past its 2 % or 0.1 fJ. The edge switches no output but its reverse would, so neither side toggles it before the measured edge. Two runs of the characteriser's own deck moved the written value little: a window of 2.5 ns after the edge in place of 1 ns gave 15.51 fJ, and 3 ns more between the setting of the state and the edge gave 15.61 fJ (by-hand test runs at commit 70e268e, not committed).
+     - Four CLK fall groups of sg13g2_sdfbbp_1, with CLK high, Q low and the selected data input high (the master takes a 1 as CLK falls), came out 2.40 % to 2.55 % below the power check at 0.3294 ns (15.567 to 15.587 fJ written against 15.968 to 15.977 fJ), past its 2 % or 0.1 fJ. The characteriser loads Q low by a clock edge and then moves the data with CLK high, while the check's shortest edge path from all inputs low raised CLK and the data with RESET_B and SET_B both low and reached Q low by releasing SET_B, so the master latch held another value behind the same pin levels. A window of 2.5 ns after the edge (15.51 fJ) or 3 ns more settling (15.61 fJ) in the characteriser's deck did not close the gap (by-hand runs, not committed).
      - serious
-     - Open. The two measurements reach the state by different histories: the characteriser loads Q low by a clock edge and then moves the data with CLK high, while the power check's shortest edge path from all inputs low raises CLK and the data with RESET_B and SET_B both low and reaches Q low by releasing SET_B first (for the SCE state: CLK, SCD, SCE, SET_B, RESET_B rising in turn), so the master latch may hold another value behind the same pin levels. ``nejit check power`` and ``tests/power_check.rs`` fail on it, and CI fails.
-     - ``reports/power_ss_125C_1v08.txt``
+     - The check's paths start after the preset pin and then the clear pin are released, as a circuit leaves reset and as the characteriser sets its states. All 661 figures of sg13g2_sdfbbp_1 then pass.
+     - ``reports/power_ss_125C_1v08.txt``, ``tests/power_check.rs``

@@ -296,11 +296,24 @@ impl Model {
     /// The shortest edge sequence from all inputs low (where the stored bit
     /// must be set by a clear or a transparent latch) to every state it reaches.
     pub fn paths(&self) -> Result<BTreeMap<State, Path>> {
-        let start = vec![false; self.inputs.len()];
-        let first = self.next(&start, &start, None)?;
+        let mut start = vec![false; self.inputs.len()];
+        let mut first = self.next(&start, &start, None)?;
+        let mut prefix: Path = vec![];
+        if let Storage::FlipFlop { clear, preset, .. } = &self.storage {
+            for expr in [preset, clear].into_iter().flatten() {
+                for pin in expr.pins() {
+                    let index = self.input_index(&pin)?;
+                    let mut after = start.clone();
+                    after[index] = true;
+                    first = self.next(&start, &after, first)?;
+                    start = after;
+                    prefix.push((index, true));
+                }
+            }
+        }
         let mut seen: BTreeMap<(Vec<bool>, Option<bool>), Path> = BTreeMap::new();
         let mut queue = VecDeque::new();
-        seen.insert((start.clone(), first), vec![]);
+        seen.insert((start.clone(), first), prefix);
         queue.push_back((start, first));
         while let Some((inputs, stored)) = queue.pop_front() {
             let path = seen[&(inputs.clone(), stored)].clone();

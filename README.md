@@ -111,7 +111,7 @@ Every check reads the written Liberty and simulates it again, and all but the un
 |---|---|---|---|
 | unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew −1.54 %, setup and hold −2.46 %, recovery and removal +1.62 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
 | constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 65 of 65 tables, the non_seq tables of sg13g2_sdfbbp_1 among them (`reports/constraints_ss_125C_1v08.txt`) |
-| power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 902 of 906 figures; four CLK fall groups of sg13g2_sdfbbp_1 (CLK high, Q low, the selected data high) miss at −2.40 % to −2.55 % (`reports/power_ss_125C_1v08.txt`) |
+| power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 906 of 906 figures; energy groups past 2 % (−7.11 % to +6.52 %) lie within 0.1 fJ, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
 | capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 38 of 38 pin edges, largest +2.91 % (sg13g2_sdfbbp_1 SCD fall, `reports/capacitance_ss_125C_1v08.txt`) |
 | paths | OpenSTA against one ngspice run of `tests/cases/paths/path.v` with its parasitics | 10 % | 46 of 46 endpoints, worst +5.36 % at ff1/CLK rise, with the files of the four cells added since (`reports/paths_ss_125C_1v08.txt`) |
 | mapping | Yosys maps `tests/cases/mapping/design.sv` onto the six files and proves it equal to the design; each cell's kit netlist is traced in ngspice | counts, a closed proof, every traced event explained | pass, six cells (`reports/mapping_ss_125C_1v08.txt`) |
@@ -120,7 +120,7 @@ The constraint check uses the characteriser's stored states, side inputs and jud
 
 A table is found by its pin, related pin, timing type, table name and `when`, where two `when`s are equal if they are the same function of their pins, so the two SCE tables of sg13g2_sdfbbp_1 (`(!D * SCD)` and `(D * !SCD)`) are checked apart and a table whose `when` is missing or does not parse fails. The removal of SET_B and its `non_seq_hold_rising` against RESET_B are judged on Q's lowest point after the state is set, which must stay above 90 % of the supply.
 
-The power check sets each state by input edges from all inputs low, found on a model of the cell read from its Liberty, and a `when` that does not parse or that no sequence reaches fails. An edge that moves no output is measured after one toggle of its pin there and back, as the characteriser measures it, because a floating node can hold charge from how the state was set. An edge written as a scalar 0 passes only where no state of the model lets that edge leave the outputs still. The energy is the supply energy over the edge and 1.5 ns plus 20 ps/fF after it, less the static current of the nanosecond before the edge and the C V² of each output that rises. The transient steps at a hundredth of the input ramp, because at a tenth a 5 fF capacitor from VDD to the input came out 0.8 % over its C V² (`tests/power_check.rs`). A leakage state is set by a transient, its internal nodes and outputs start a `.op` through `.nodeset`, and the outputs of the operating point must sit on the rails that the `when` gives. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each on its own row.
+The power check sets each state by input edges from all inputs low, found on a model of the cell read from its Liberty, after releasing a flip-flop's preset pin and then its clear pin as a circuit leaves reset, and a `when` that does not parse or that no sequence reaches fails. An edge that moves no output is measured after one toggle of its pin there and back, as the characteriser measures it, because a floating node can hold charge from how the state was set. An edge written as a scalar 0 passes only where no state of the model lets that edge leave the outputs still. The energy is the supply energy over the edge and 1.5 ns plus 20 ps/fF after it, less the static current of the nanosecond before the edge and the C V² of each output that rises. The transient steps at a hundredth of the input ramp, because at a tenth a 5 fF capacitor from VDD to the input came out 0.8 % over its C V² (`tests/power_check.rs`). A leakage state is set by a transient, its internal nodes and outputs start a `.op` through `.nodeset`, and the outputs of the operating point must sit on the rails that the `when` gives. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each on its own row.
 
 A flip-flop with both clear and preset takes its stored value while both are asserted from `clear_preset_var1` and `clear_preset_var2`. Only opposite values (H and L, or L and H) fit the model of one stored bit and its inverse, and any other pair, or a missing one, fails the cell. With all inputs low, where every state sequence starts, sg13g2_sdfbbp_1 therefore holds Q high.
 
