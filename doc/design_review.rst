@@ -290,7 +290,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 56
      - The scan flop's input power has one ``when`` group for every state that can occur, over six inputs and Q, and its clear and preset energies one group for each level of CLK and D with the scan pins low; states with SCE high or SCD high on the RESET_B and SET_B arcs have no group.
      - minor
-     - None. The clear and preset arcs are simulated with SCE and SCD low, and their ``when`` names that state.
+     - Open. The clear and preset arcs are simulated with SCE and SCD low, and their ``when`` names that state. ``tests/written_liberty.rs`` (``clear_and_preset_arcs_carry_internal_power``) wants a group for every state of the other inputs (32 for this cell, 4 written), fails on it, and CI fails.
      - ``tests/written_liberty.rs``, ``reports/power_ss_125C_1v08.txt``
    * - 57
      - With RESET_B held low, SET_B falling still sets Q and SET_B rising lets the clear take Q low. The first, taken as a side state of the preset arcs, made Q_N's fall slew 12.2 % slower than every state that sign-off takes for the arc, between grid points at the largest slews (sign-off's arcs item ``slew/SET_B-Q_N/fall/between``, on an earlier file).
