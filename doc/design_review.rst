@@ -288,14 +288,14 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - None yet. The power check at its one point per table finds the group within its bound.
      - ``reports/power_ss_125C_1v08.txt``
    * - 56
-     - The scan flop's input power has one ``when`` group for every state that can occur, over six inputs and Q, and its clear and preset energies one group for each level of CLK and D with the scan pins low; states with SCE high or SCD high on the RESET_B and SET_B arcs have no group.
+     - The scan flop's clear and preset energies stood in one group for each level of CLK and D with the scan pins low; states with SCE or SCD high on the RESET_B and SET_B arcs had no group, and ``tests/written_liberty.rs`` (``clear_and_preset_arcs_carry_internal_power``) failed CI on it. That test wanted a group for every state of the other inputs, 32 for this cell, also where SET_B is low and RESET_B falling moves no output (its energy stands in RESET_B's own input groups).
      - minor
-     - Open. The clear and preset arcs are simulated with SCE and SCD low, and their ``when`` names that state. ``tests/written_liberty.rs`` (``clear_and_preset_arcs_carry_internal_power``) wants a group for every state of the other inputs (32 for this cell, 4 written), fails on it, and CI fails.
-     - ``tests/written_liberty.rs``, ``reports/power_ss_125C_1v08.txt``
+     - Fixed. The clear's energy stands in the 16 states with SET_B high and the preset's in all 32. Each state takes the tables of the state that passes the same level to the master latch (the scan pins low and D at the selected level); the characteriser simulates every state at two points (0.3294 ns with 0.0648 pF, 2.5074 ns with 1 fF) and refuses the cell if one stands more than 1 % or 0.05 fJ from its class. In the run of the committed report the farthest was −0.41 % (RESET_B, CLK=0 D=1 SCD=0 SCE=1 against CLK=0 D=0). The test now reads from the ff group the states in which the arc moves Q.
+     - ``tests/written_liberty.rs``, ``reports/characterise_scan_ss_125C_1v08.txt``, ``reports/power_ss_125C_1v08.txt``
    * - 57
      - With RESET_B held low, SET_B falling still sets Q and SET_B rising lets the clear take Q low. The first, taken as a side state of the preset arcs, made Q_N's fall slew 12.2 % slower than every state that sign-off takes for the arc, between grid points at the largest slews (sign-off's arcs item ``slew/SET_B-Q_N/fall/between``, on an earlier file).
      - minor
-     - The SET_B arcs are timed with RESET_B released and carry ``when : "RESET_B"``, as the RESET_B arcs carry ``when : "SET_B"``. Neither event under a held RESET_B has an arc; the release race stands in the ``non_seq`` tables.
+     - The SET_B arcs are timed with RESET_B released and carry ``when : "RESET_B"``, as the RESET_B arcs carry ``when : "SET_B"``. Neither event under a held RESET_B has a timing arc; the release race stands in the ``non_seq`` tables. Their energies are written: the SET_B power groups with RESET_B low carry SET_B falling on Q's rise and SET_B rising on Q's fall (and the reverse on Q_N), each simulated with both pins held from the start (row 56, row 61).
      - ``tests/clear_preset.rs``, sign-off's arcs check
    * - 58
      - The trial of SET_B removal and of the non_seq hold measured Q's lowest point into a vector named ``low``, in which the search deck keeps its bracket, so every trial moved the bracket to 1.08 V and no search closed: sg13g2_sdfbbp_1 would have been left out (found by the constraint check's author, who searched every sdfbbp table by hand at one grid point).
@@ -311,4 +311,9 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - Four CLK fall groups of sg13g2_sdfbbp_1, with CLK high, Q low and the selected data input high (the master takes a 1 as CLK falls), came out 2.40 % to 2.55 % below the power check at 0.3294 ns (15.567 to 15.587 fJ written against 15.968 to 15.977 fJ), past its 2 % or 0.1 fJ. The characteriser loads Q low by a clock edge and then moves the data with CLK high, while the check's shortest edge path from all inputs low raised CLK and the data with RESET_B and SET_B both low and reached Q low by releasing SET_B, so the master latch held another value behind the same pin levels. A window of 2.5 ns after the edge (15.51 fJ) or 3 ns more settling (15.61 fJ) in the characteriser's deck did not close the gap (by-hand runs, not committed).
      - serious
      - The check's paths start after the preset pin and then the clear pin are released, as a circuit leaves reset and as the characteriser sets its states. All 661 figures of sg13g2_sdfbbp_1 then pass.
+     - ``reports/power_ss_125C_1v08.txt``, ``tests/power_check.rs``
+   * - 61
+     - The power check set a state with RESET_B low by releasing both asynchronous pins and asserting RESET_B again, 3 ns before the event. In sg13g2_sdfbbp_1 that edge leaves a slowly decaying supply current (about 60 nA 1 ns after, 16 nA after 10 ns, 6 nA after 40 ns), so the check's quiet window held no static level; the new SET_B groups under RESET_B low came out 2.0 % to 2.14 % over the check at 0.6408 ns and 0.039 pF. With the event 47.5 ns after that edge the check's deck gave 25.87 fJ against 25.64 fJ at 3 ns (by-hand runs, not committed).
+     - serious
+     - The check's path to a state keeps the asynchronous pins that the state holds asserted low from the start and releases only the others, as the characteriser's decks hold them; the paths of states with both pins released are unchanged. All 1,066 figures of the six files pass.
      - ``reports/power_ss_125C_1v08.txt``, ``tests/power_check.rs``

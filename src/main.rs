@@ -142,6 +142,9 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
         for (arc, kept, dropped) in &result.side_states {
             say!(log, "  side states of {arc}: kept {}, not switching {}", kept.join(", "), if dropped.is_empty() { "none".into() } else { dropped.join(", ") });
         }
+        for note in &result.notes {
+            say!(log, "  {note}");
+        }
         say!(log, "  cost by arc kind (ngspice CPU and transients of the decks run for the cell; a cached deck counts its transients and no CPU):");
         for line in nejit::report::cost_lines(&result.costs, &pool.records()[records_before..])? {
             say!(log, "    {line}");

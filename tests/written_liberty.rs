@@ -1,5 +1,5 @@
 use nejit::cells::{grid, Edge};
-use nejit::liberty;
+use nejit::liberty::{self, Group};
 use std::fs;
 use std::path::Path;
 
@@ -177,15 +177,85 @@ fn input_power_states_are_exactly_the_enumerated_ones() {
     }
 }
 
+/// The pin of a clear or preset attribute of one literal, and whether it is
+/// asserted high.
+fn literal(text: &str) -> (String, bool) {
+    let text = text.trim();
+    match text.strip_prefix('!') {
+        Some(pin) => (pin.trim().to_string(), false),
+        None => (text.to_string(), true),
+    }
+}
+
+/// The input levels of a `when` that is a product of single pins.
+fn levels(when: &str) -> std::collections::BTreeMap<String, bool> {
+    when.trim_start_matches('(').trim_end_matches(')').split('*').map(literal).collect()
+}
+
+type Levels = std::collections::BTreeMap<String, bool>;
+
+/// Every state of the inputs other than `related` in which the asserting
+/// edge of `related` moves Q, read from the ff group: an asynchronous pin
+/// moves Q in every state but those where the other one is asserted and wins
+/// by clear_preset_var1. With each state, whether the releasing edge moves Q
+/// too: it does where the other pin is asserted and `related` is the winner.
+fn moving_states(cell: &Group, related: &str) -> Vec<(Levels, bool)> {
+    let ff = cell.children("ff").next().expect("ff group");
+    let clear = ff.attribute("clear").map(literal);
+    let preset = ff.attribute("preset").map(literal);
+    let winner = ff.attribute("clear_preset_var1").and_then(|v| v.chars().next());
+    let (other, wins) = if clear.as_ref().is_some_and(|(pin, _)| pin == related) {
+        (preset, winner == Some('H'))
+    } else {
+        assert!(preset.as_ref().is_some_and(|(pin, _)| pin == related), "{related} is neither the clear nor the preset");
+        (clear, winner == Some('L'))
+    };
+    let others: Vec<String> =
+        cell.children("pin").filter(|p| p.attribute("direction") == Some("input") && p.args[0] != related).map(|p| p.args[0].clone()).collect();
+    let mut states = Vec::new();
+    for bits in 0..1u32 << others.len() {
+        let state: Levels = others.iter().enumerate().map(|(i, name)| (name.clone(), bits >> i & 1 == 1)).collect();
+        let asserted = other.as_ref().is_some_and(|(pin, level)| state[pin] == *level);
+        if !(asserted && wins) {
+            states.push((state, asserted));
+        }
+    }
+    states
+}
+
+#[test]
+fn moving_states_follow_the_winner() {
+    let text = "library (x) { cell (c) { ff (IQ, IQN) { clear : \"!R\"; preset : \"!S\"; clear_preset_var1 : H; }
+        pin (C) { direction : input; } pin (R) { direction : input; } pin (S) { direction : input; } } }";
+    let library = liberty::read(text).unwrap();
+    let cell = library.children("cell").next().unwrap();
+    // the preset wins: the clear moves Q only with S high, the preset in
+    // every state, and S rising under R low hands Q to the clear
+    assert_eq!(moving_states(cell, "R").len(), 2);
+    assert!(moving_states(cell, "R").iter().all(|(s, released)| s["S"] && !released));
+    assert_eq!(moving_states(cell, "S").len(), 4);
+    assert!(moving_states(cell, "S").iter().all(|(s, released)| *released == !s["R"]));
+    let library = liberty::read(&text.replace("clear_preset_var1 : H", "clear_preset_var1 : L")).unwrap();
+    let cell = library.children("cell").next().unwrap();
+    assert_eq!(moving_states(cell, "R").len(), 4);
+    assert!(moving_states(cell, "R").iter().all(|(s, released)| *released == !s["S"]));
+    assert_eq!(moving_states(cell, "S").len(), 2);
+    assert!(moving_states(cell, "S").iter().all(|(s, released)| s["R"] && !released));
+    let library = liberty::read(&text.replace("preset : \"!S\"; clear_preset_var1 : H;", "")).unwrap();
+    assert_eq!(moving_states(library.children("cell").next().unwrap(), "R").len(), 4);
+}
+
 // a clear or preset arc carries its energy on the output it moves, one group
-// for each state of the other inputs: the edge of the related pin that moves
-// the output is a table over slew and load, and the other edge a scalar 0
+// for each state of the other inputs in which the arc moves the output (with
+// both asynchronous pins asserted the winner holds it): the edge of the
+// related pin that moves the output is a table over slew and load, and so is
+// the other edge where releasing the winner hands the output to the other
+// pin; elsewhere the other edge is a scalar 0
 #[test]
 fn clear_and_preset_arcs_carry_internal_power() {
     let mut checked = 0;
     for (path, library) in libraries() {
         for cell in library.children("cell") {
-            let inputs = cell.children("pin").filter(|p| p.attribute("direction") == Some("input")).count();
             for pin in cell.children("pin") {
                 let name = &pin.args[0];
                 for timing in pin.children("timing").filter(|t| matches!(t.attribute("timing_type"), Some("clear" | "preset"))) {
@@ -193,21 +263,33 @@ fn clear_and_preset_arcs_carry_internal_power() {
                     let moved = if timing.children("cell_fall").next().is_some() { "fall_power" } else { "rise_power" };
                     let other = if moved == "fall_power" { "rise_power" } else { "fall_power" };
                     let groups: Vec<_> = pin.children("internal_power").filter(|g| g.attribute("related_pin") == Some(related)).collect();
-                    assert_eq!(groups.len(), 1 << (inputs - 1), "{} {name}: internal_power groups from {related}", path.display());
-                    let mut whens: Vec<&str> = groups.iter().map(|g| g.attribute("when").unwrap_or_else(|| panic!("{} {name}: a group without when", path.display()))).collect();
-                    whens.sort();
-                    whens.dedup();
-                    assert_eq!(whens.len(), groups.len(), "{} {name}: a when stands twice", path.display());
+                    let expected = moving_states(cell, related);
+                    let when_of = |g: &Group| levels(g.attribute("when").unwrap_or_else(|| panic!("{} {name}: a group without when", path.display())));
+                    let mut written: Vec<Levels> = groups.iter().map(|g| when_of(g)).collect();
+                    let mut states: Vec<Levels> = expected.iter().map(|(s, _)| s.clone()).collect();
+                    states.sort();
+                    written.sort();
+                    assert_eq!(written, states, "{} {name}: the states of the internal_power groups from {related}", path.display());
                     for power in groups {
                         let table = power.children(moved).next().unwrap_or_else(|| panic!("{} {name}: no {moved}", path.display()));
-                        let template = library.groups.iter().find(|g| g.kind == "power_lut_template" && g.args == table.args).unwrap_or_else(|| panic!("{} {name}: template {:?}", path.display(), table.args));
+                        let template = library
+                            .groups
+                            .iter()
+                            .find(|g| g.kind == "power_lut_template" && g.args == table.args)
+                            .unwrap_or_else(|| panic!("{} {name}: template {:?}", path.display(), table.args));
                         assert_eq!(template.attribute("variable_1"), Some("input_transition_time"));
                         assert_eq!(template.attribute("variable_2"), Some("total_output_net_capacitance"));
                         let values = table.table().unwrap();
                         assert!(values.values.iter().flatten().all(|v| v.is_finite() && *v > 0.0), "{} {name} {moved}", path.display());
-                        let zero = power.children(other).next().unwrap_or_else(|| panic!("{} {name}: no {other}", path.display()));
-                        assert_eq!(zero.args, ["scalar"], "{} {name} {other}", path.display());
-                        assert_eq!(zero.complex("values").unwrap(), ["0"], "{} {name} {other}", path.display());
+                        let released = expected.iter().find(|(s, _)| *s == when_of(power)).map(|(_, r)| *r).unwrap();
+                        let found = power.children(other).next().unwrap_or_else(|| panic!("{} {name}: no {other}", path.display()));
+                        if released {
+                            let values = found.table().unwrap();
+                            assert!(values.values.iter().flatten().all(|v| v.is_finite() && *v > 0.0), "{} {name} {other}", path.display());
+                        } else {
+                            assert_eq!(found.args, ["scalar"], "{} {name} {other}", path.display());
+                            assert_eq!(found.complex("values").unwrap(), ["0"], "{} {name} {other}", path.display());
+                        }
                         checked += 1;
                     }
                 }

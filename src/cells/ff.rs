@@ -207,13 +207,60 @@ impl ClearTimes {
     }
 }
 
-/// A side state of the clear or preset arc: CLK and D, and the other
-/// asynchronous pin (SET_B for the clear, RESET_B for the preset).
+/// A side state of the clear or preset arc: CLK, D, the scan pins, and the
+/// other asynchronous pin (SET_B for the clear, RESET_B for the preset).
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct AsyncSide {
     pub clk: bool,
     pub d: bool,
+    pub scd: bool,
+    pub sce: bool,
     pub other: bool,
+}
+
+impl AsyncSide {
+    /// The level that the scan multiplexer passes to the master latch.
+    pub fn selected(&self) -> bool {
+        if self.sce {
+            self.scd
+        } else {
+            self.d
+        }
+    }
+
+    /// The state whose tables stand for this one: the scan pins low and D at
+    /// the level that this state passes to the master latch.
+    pub fn class(&self) -> AsyncSide {
+        AsyncSide { d: self.selected(), scd: false, sce: false, ..*self }
+    }
+}
+
+/// D, SCD and SCE of a clear or preset arc. The pin that the multiplexer
+/// selects holds `stored` while CLK rises at the capture edge and moves to its
+/// side level at `moves`; SCE and the other data pin hold their side levels
+/// throughout. With the scan pins low the waves are the plain flip-flop's.
+fn async_data(side: &AsyncSide, stored: bool, moves: f64, vdd: f64) -> Vec<(String, Wave)> {
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let moving = |to: bool| {
+        let wave = Wave::new(level(stored));
+        if to == stored {
+            wave
+        } else {
+            wave.edge(moves, SETUP_SLEW, level(to))
+        }
+    };
+    let mut waves = Vec::new();
+    if side.sce {
+        waves.push(("d".to_string(), Wave::new(level(side.d))));
+        waves.push(("scd".to_string(), moving(side.scd)));
+        waves.push(("sce".to_string(), Wave::new(vdd)));
+    } else {
+        waves.push(("d".to_string(), moving(side.d)));
+        if side.scd {
+            waves.push(("scd".to_string(), Wave::new(vdd)));
+        }
+    }
+    waves
 }
 
 fn clear_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) -> Point {
@@ -224,18 +271,15 @@ fn clear_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) 
     if !side.clk {
         clock = clock.edge(set, SETUP_SLEW, 0.0);
     }
-    let mut data = Wave::new(vdd);
-    if !side.d {
-        data = data.edge(set + 0.2e-9, SETUP_SLEW, 0.0);
-    }
-    let mut waves = vec![
-        ("clk".to_string(), clock),
-        ("d".to_string(), data),
-        ("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd).edge(at, slew, 0.0)),
-    ];
+    let mut data = async_data(&side, true, set + 0.2e-9, vdd);
+    let extra = data.split_off(1);
+    let mut waves = vec![("clk".to_string(), clock)];
+    waves.extend(data);
+    waves.push(("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd).edge(at, slew, 0.0)));
     if !side.other {
         waves.push(("set_b".to_string(), Wave::new(vdd).edge(set + 0.2e-9, SETUP_SLEW, 0.0)));
     }
+    waves.extend(extra);
     let waves = fill(bench, waves);
     let measures = if probe {
         swing_measures(&["q", "q_n"], at - ramp, tstop)
@@ -262,15 +306,14 @@ fn preset_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool)
     if !side.clk {
         clock = clock.edge(set, SETUP_SLEW, 0.0);
     }
-    let mut data = Wave::new(0.0);
-    if side.d {
-        data = data.edge(set + 0.2e-9, SETUP_SLEW, vdd);
-    }
+    let mut data = async_data(&side, false, set + 0.2e-9, vdd);
+    let extra = data.split_off(1);
     let reset = if side.other { released(vdd) } else { Wave::new(0.0) };
-    let waves = fill(
-        bench,
-        vec![("clk".to_string(), clock), ("d".to_string(), data), ("reset_b".to_string(), reset), ("set_b".to_string(), Wave::new(vdd).edge(at, slew, 0.0))],
-    );
+    let mut waves = vec![("clk".to_string(), clock)];
+    waves.extend(data);
+    waves.extend([("reset_b".to_string(), reset), ("set_b".to_string(), Wave::new(vdd).edge(at, slew, 0.0))]);
+    waves.extend(extra);
+    let waves = fill(bench, waves);
     let measures = if probe {
         swing_measures(&["q", "q_n"], at - ramp, tstop)
     } else {
@@ -284,6 +327,56 @@ fn preset_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool)
         ]
     };
     Point { waves, loads: loads(load), tstop, tmax: step_for(slew), measures }
+}
+
+/// SET_B rises while RESET_B stays low: with both asserted Q stands high
+/// (the preset wins), and releasing SET_B lets the clear take Q low and Q_N
+/// high. Both pins are low from the start; the data pins hold their side
+/// levels throughout.
+fn release_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) -> Point {
+    let vdd = bench.corner.vdd;
+    let ramp = ramp_time(slew);
+    let ClearTimes { capture, set, quiet, at, tstop } = ClearTimes::new(slew, load);
+    let mut clock = Wave::new(0.0).edge(capture, SETUP_SLEW, vdd);
+    if !side.clk {
+        clock = clock.edge(set, SETUP_SLEW, 0.0);
+    }
+    let mut data = async_data(&side, side.selected(), set + 0.2e-9, vdd);
+    let extra = data.split_off(1);
+    let mut waves = vec![("clk".to_string(), clock)];
+    waves.extend(data);
+    waves.extend([("reset_b".to_string(), Wave::new(0.0)), ("set_b".to_string(), Wave::new(0.0).edge(at, slew, vdd))]);
+    waves.extend(extra);
+    let waves = fill(bench, waves);
+    let measures = if probe {
+        swing_measures(&["q", "q_n"], at - ramp, tstop)
+    } else {
+        vec![Measure::Charge { name: "quiet".into(), from: quiet.0, to: quiet.1 }, Measure::Charge { name: "release".into(), from: at - ramp / 2.0, to: tstop }]
+    };
+    Point { waves, loads: loads(load), tstop, tmax: step_for(slew), measures }
+}
+
+/// The energy of each state of an asynchronous event under its own name,
+/// for events that carry energy and no timing.
+fn energy_values(
+    bench: &Bench,
+    points: &[(f64, f64)],
+    sides: &[(AsyncSide, String)],
+    arc: impl Fn(f64, f64, AsyncSide) -> Point,
+    window: &str,
+) -> Result<Vec<Values>> {
+    let vdd = bench.corner.vdd;
+    let mut out = vec![Values::new(); points.len()];
+    for (side, name) in sides {
+        let values = both(bench, points, |s, l| arc(s, l, *side), window)?;
+        for ((value, merged), (slew, load)) in values.into_iter().zip(out.iter_mut()).zip(points) {
+            let mut value = value;
+            let times = ClearTimes::new(*slew, *load);
+            energies(&mut value, vdd, *load, &[(window, times.tstop - times.at + ramp_time(*slew) / 2.0)], times.quiet);
+            merged.insert(name.clone(), value[&format!("{window}_energy")]);
+        }
+    }
+    Ok(out)
 }
 
 fn both(bench: &Bench, points: &[(f64, f64)], make: impl Fn(f64, f64) -> Point, procedure: &str) -> Result<Vec<Values>> {
@@ -328,18 +421,20 @@ fn clock_over(bench: &Bench, points: &[(f64, f64)], sides: &[(ClockSide, String)
 
 fn async_name(flop: &Flop, side: &AsyncSide, other: &str) -> String {
     let mut name = format!("CLK={} D={}", side.clk as u8, side.d as u8);
+    if flop.scan && (side.scd || side.sce) {
+        name += &format!(" SCD={} SCE={}", side.scd as u8, side.sce as u8);
+    }
     if flop.preset {
         name += &format!(" {other}={}", side.other as u8);
     }
     name
 }
 
-/// The `when` of a clear or preset power group: the side state, with the scan
-/// pins low as the arc holds them.
+/// The `when` of a clear or preset power group: the side state.
 fn async_when(flop: &Flop, side: &AsyncSide, other: &str) -> String {
     let mut levels = vec![("CLK", side.clk), ("D", side.d)];
     if flop.scan {
-        levels.extend([("SCD", false), ("SCE", false)]);
+        levels.extend([("SCD", side.scd), ("SCE", side.sce)]);
     }
     if flop.preset {
         levels.push((other, side.other));
@@ -347,12 +442,114 @@ fn async_when(flop: &Flop, side: &AsyncSide, other: &str) -> String {
     power_when(&levels)
 }
 
-/// Delays and slews of an asynchronous arc from the slowest side state at
-/// each point, and the energy of every side state under its own name.
+/// Every state of the other inputs of a clear or preset arc: CLK, D, the scan
+/// pins where the cell has them, and each level of the other asynchronous pin
+/// in `others`.
+fn async_states(flop: &Flop, others: &[bool]) -> Vec<AsyncSide> {
+    let scan: &[(bool, bool)] = if flop.scan { &[(false, false), (true, false), (false, true), (true, true)] } else { &[(false, false)] };
+    let mut states = Vec::new();
+    for clk in [false, true] {
+        for d in [false, true] {
+            for (scd, sce) in scan {
+                for other in others {
+                    states.push(AsyncSide { clk, d, scd: *scd, sce: *sce, other: *other });
+                }
+            }
+        }
+    }
+    states
+}
+
+/// Energies of states that share their class's tables may stand this far
+/// from the class's own energy at each point simulated.
+pub const SHARED_ENERGY_PCT: f64 = 1.0;
+pub const SHARED_ENERGY_J: f64 = 0.05e-15;
+
+/// Whether a state's energy agrees with its class's within the bound above.
+pub fn shared_energy_agrees(state: f64, class: f64) -> bool {
+    let difference = (state - class).abs();
+    difference <= SHARED_ENERGY_J || difference <= SHARED_ENERGY_PCT / 100.0 * class.abs()
+}
+
+/// The energy of every state of the other inputs of a clear or preset arc
+/// at `points`, each against the class whose tables it takes (`AsyncSide::class`).
+/// The states of a class differ only in pins that the scan multiplexer does
+/// not pass; a state outside the bound is an error. Gives a report line for
+/// each class with its farthest state.
+fn shared_energies(
+    bench: &Bench,
+    label: &str,
+    states: &[AsyncSide],
+    arc: impl Fn(f64, f64, AsyncSide) -> Point,
+    window: &str,
+    points: &[(f64, f64)],
+    name: impl Fn(&AsyncSide) -> String,
+) -> Result<Vec<String>> {
+    if states.iter().all(|s| s.class() == *s) {
+        return Ok(Vec::new());
+    }
+    let vdd = bench.corner.vdd;
+    let mut list = Vec::new();
+    for (slew, load) in points {
+        for state in states {
+            list.push(arc(*slew, *load, *state));
+        }
+    }
+    let mut values = bench.sweep(&format!("{window} energy states"), &list, list.len())?;
+    let mut lines = Vec::new();
+    let mut farthest: Vec<(AsyncSide, f64, String)> = Vec::new();
+    for ((slew, load), chunk) in points.iter().zip(values.chunks_mut(states.len())) {
+        let times = ClearTimes::new(*slew, *load);
+        for value in chunk.iter_mut() {
+            energies(value, vdd, *load, &[(window, times.tstop - times.at + ramp_time(*slew) / 2.0)], times.quiet);
+        }
+        let energy = |side: &AsyncSide| -> Result<f64> {
+            let index = states.iter().position(|s| s == side).ok_or_else(|| anyhow::anyhow!("{label}: the class of a state is not among the states"))?;
+            Ok(chunk[index][&format!("{window}_energy")])
+        };
+        for state in states {
+            let class = state.class();
+            if class == *state {
+                continue;
+            }
+            let (own, theirs) = (energy(state)?, energy(&class)?);
+            if !shared_energy_agrees(own, theirs) {
+                anyhow::bail!(
+                    "{label} of {}: {} takes the energy of {}, but at {:.4} ns, {:.4} pF it is {:.4} fJ against {:.4} fJ",
+                    bench.cell,
+                    name(state),
+                    name(&class),
+                    slew * 1e9,
+                    load * 1e12,
+                    own * 1e15,
+                    theirs * 1e15
+                );
+            }
+            let pct = 100.0 * (own - theirs) / theirs;
+            let text = format!("{pct:+.3} % ({} at {:.4} ns, {:.4} pF)", name(state), slew * 1e9, load * 1e12);
+            match farthest.iter_mut().find(|(c, _, _)| *c == class) {
+                Some(entry) if pct.abs() > entry.1.abs() => {
+                    entry.1 = pct;
+                    entry.2 = text;
+                }
+                Some(_) => {}
+                None => farthest.push((class, pct, text)),
+            }
+        }
+    }
+    for (class, _, text) in farthest {
+        lines.push(format!("{label}: the states of {} take its energy, farthest {text}", name(&class)));
+    }
+    Ok(lines)
+}
+
+/// Delays and slews of an asynchronous arc from the slowest of the side
+/// states marked timed at each point, and the energy of every side state
+/// under its own name.
 fn async_values(
     bench: &Bench,
     points: &[(f64, f64)],
-    sides: &[(AsyncSide, String)],
+    sides: &[(AsyncSide, String, bool)],
     arc: impl Fn(f64, f64, AsyncSide) -> Point,
     window: &str,
     measures: &[&str],
@@ -360,7 +557,7 @@ fn async_values(
     let vdd = bench.corner.vdd;
     let mut per_state = Vec::new();
     let mut powers = Vec::new();
-    for (side, energy_name) in sides {
+    for (side, energy_name, timed) in sides {
         let procedure = if window == "clear" { "clear".to_string() } else { window.to_string() };
         let mut values = both(bench, points, |s, l| arc(s, l, *side), &procedure)?;
         for (value, (slew, load)) in values.iter_mut().zip(points) {
@@ -368,7 +565,9 @@ fn async_values(
             energies(value, vdd, *load, &[(window, times.tstop - times.at + ramp_time(*slew) / 2.0)], times.quiet);
         }
         powers.push((energy_name.clone(), values.iter().map(|v| v[&format!("{window}_energy")]).collect::<Vec<f64>>()));
-        per_state.push(values);
+        if *timed {
+            per_state.push(values);
+        }
     }
     let mut merged = slowest(&per_state, measures)?;
     for (index, value) in merged.iter_mut().enumerate() {
@@ -456,7 +655,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
         .into_iter()
         .flat_map(|(clk, d)| {
             let others: &[bool] = if flop.preset { &[true, false] } else { &[true] };
-            others.iter().map(move |other| AsyncSide { clk, d, other: *other })
+            others.iter().map(move |other| AsyncSide { clk, d, scd: false, sce: false, other: *other })
         })
         .collect();
     let clear_switching = switching_states(bench, "clear", &clear_sides, |side| clear_arc(bench, mid.0, mid.1, *side, true), &["q", "q_n"])?;
@@ -466,13 +665,23 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
             anyhow::bail!("clear arc of {}: {} must {}", bench.cell, async_name(&flop, side, "SET_B"), if *switches { "hold Q" } else { "switch Q" });
         }
     }
-    let clear_states: Vec<(AsyncSide, String)> = clear_sides
-        .iter()
-        .zip(&clear_switching)
-        .filter(|(_, s)| **s)
-        .map(|(side, _)| (*side, format!("clear_energy_clk{}_d{}", side.clk as u8, side.d as u8)))
-        .collect();
+    let clear_states: Vec<(AsyncSide, String, bool)> =
+        clear_sides.iter().zip(&clear_switching).filter(|(_, s)| **s).map(|(side, _)| (*side, clear_energy(side), true)).collect();
     let clear_when = if flop.preset { Some("SET_B") } else { None };
+    // the energy stands in every state in which RESET_B falling clears Q: each
+    // takes the tables of the state that passes the same level to the master
+    // latch, after a check of all of them at two points
+    let energy_points = [mid, (SLEWS[SLEWS.len() - 1], LOADS[0])];
+    let clear_all = async_states(&flop, &[true]);
+    let mut notes = shared_energies(
+        bench,
+        "RESET_B energy",
+        &clear_all,
+        |s, l, side| clear_arc(bench, s, l, side, false),
+        "clear",
+        &energy_points,
+        |side| async_name(&flop, side, "SET_B"),
+    )?;
 
     let clock = DelaySource {
         label: "CLK to Q, Q_N",
@@ -504,11 +713,11 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
     };
     // as on the clock arc, the whole event's energy stands on both outputs,
     // and RESET_B rising switches neither
-    let clear_power: Vec<PowerSpec> = clear_states
+    let clear_power: Vec<PowerSpec> = clear_all
         .iter()
-        .flat_map(|(side, name)| {
+        .flat_map(|side| {
             let when = async_when(&flop, side, "SET_B");
-            let name: &'static str = energy_name(name);
+            let name: &'static str = energy_name(&clear_energy(&side.class()));
             [
                 PowerSpec { pin: "Q", related: "RESET_B", when: Some(when.clone()), rise: None, fall: Some(name) },
                 PowerSpec { pin: "Q_N", related: "RESET_B", when: Some(when), rise: Some(name), fall: None },
@@ -519,7 +728,14 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
         label: "RESET_B to Q, Q_N",
         gated: vec!["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"],
         evaluate: Box::new(move |points| {
-            async_values(bench, points, &clear_states, |s, l, side| clear_arc(bench, s, l, side, false), "clear", &["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"])
+            async_values(
+                bench,
+                points,
+                &clear_states,
+                |s, l, side| clear_arc(bench, s, l, side, false),
+                "clear",
+                &["q_clear", "q_clear_slew", "qn_preset", "qn_preset_slew"],
+            )
         }),
         groups: vec![
             GroupSpec {
@@ -548,28 +764,62 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
         // preset released. Under RESET_B low SET_B still sets Q, but with that
         // state among the side states Q_N's fall slew stood 12 % over every
         // state that sign-off takes for the arc, between grid points at the
-        // largest slews
+        // largest slews; those states carry energy only
         let preset_sides: Vec<AsyncSide> = [(false, false, true), (false, true, true), (true, false, true), (true, true, true)]
             .into_iter()
-            .map(|(clk, d, other)| AsyncSide { clk, d, other })
+            .chain([(false, false, false), (false, true, false), (true, false, false), (true, true, false)])
+            .map(|(clk, d, other)| AsyncSide { clk, d, scd: false, sce: false, other })
             .collect();
         let preset_switching = switching_states(bench, "preset", &preset_sides, |side| preset_arc(bench, mid.0, mid.1, *side, true), &["q", "q_n"])?;
-        side_states.push(split_states("SET_B to Q, Q_N", &preset_sides, &preset_switching, |side| async_name(&flop, side, "RESET_B")));
+        let (timed, held): (Vec<_>, Vec<_>) = preset_sides.iter().zip(&preset_switching).partition(|(side, _)| side.other);
+        let part = |states: &[(&AsyncSide, &bool)]| -> (Vec<AsyncSide>, Vec<bool>) { states.iter().map(|(a, b)| (**a, **b)).unzip() };
+        let ((timed_sides, timed_switching), (held_sides, held_switching)) = (part(&timed), part(&held));
+        side_states.push(split_states("SET_B to Q, Q_N", &timed_sides, &timed_switching, |side| async_name(&flop, side, "RESET_B")));
+        side_states.push(split_states("SET_B to Q, Q_N energy only", &held_sides, &held_switching, |side| async_name(&flop, side, "RESET_B")));
         if preset_switching.iter().any(|s| !s) {
             anyhow::bail!("preset arc of {}: a side state holds Q", bench.cell);
         }
-        let preset_states: Vec<(AsyncSide, String)> = preset_sides
+        let preset_states: Vec<(AsyncSide, String, bool)> = preset_sides.iter().map(|side| (*side, preset_energy(side), side.other)).collect();
+        let preset_all = async_states(&flop, &[true, false]);
+        notes.extend(shared_energies(
+            bench,
+            "SET_B energy",
+            &preset_all,
+            |s, l, side| preset_arc(bench, s, l, side, false),
+            "preset",
+            &energy_points,
+            |side| async_name(&flop, side, "RESET_B"),
+        )?);
+        // SET_B rising under RESET_B low hands Q to the clear: the energy of
+        // that edge stands on the same groups, on Q's fall and Q_N's rise
+        let release_sides: Vec<AsyncSide> = preset_sides.iter().filter(|side| !side.other).copied().collect();
+        let release_switching = switching_states(bench, "release", &release_sides, |side| release_arc(bench, mid.0, mid.1, *side, true), &["q", "q_n"])?;
+        side_states.push(split_states("SET_B rising to Q, Q_N under RESET_B low, energy only", &release_sides, &release_switching, |side| {
+            async_name(&flop, side, "RESET_B")
+        }));
+        if release_switching.iter().any(|s| !s) {
+            anyhow::bail!("SET_B rising under RESET_B low of {}: a side state holds Q", bench.cell);
+        }
+        let release_states: Vec<(AsyncSide, String)> = release_sides.iter().map(|side| (*side, release_energy(side))).collect();
+        let release_all = async_states(&flop, &[false]);
+        notes.extend(shared_energies(
+            bench,
+            "SET_B rising energy",
+            &release_all,
+            |s, l, side| release_arc(bench, s, l, side, false),
+            "release",
+            &energy_points,
+            |side| async_name(&flop, side, "RESET_B"),
+        )?);
+        let preset_power: Vec<PowerSpec> = preset_all
             .iter()
-            .map(|side| (*side, format!("preset_energy_clk{}_d{}_reset{}", side.clk as u8, side.d as u8, side.other as u8)))
-            .collect();
-        let preset_power: Vec<PowerSpec> = preset_states
-            .iter()
-            .flat_map(|(side, name)| {
+            .flat_map(|side| {
                 let when = async_when(&flop, side, "RESET_B");
-                let name: &'static str = energy_name(name);
+                let name: &'static str = energy_name(&preset_energy(&side.class()));
+                let release: Option<&'static str> = if side.other { None } else { Some(energy_name(&release_energy(&side.class()))) };
                 [
-                    PowerSpec { pin: "Q", related: "SET_B", when: Some(when.clone()), rise: Some(name), fall: None },
-                    PowerSpec { pin: "Q_N", related: "SET_B", when: Some(when), rise: None, fall: Some(name) },
+                    PowerSpec { pin: "Q", related: "SET_B", when: Some(when.clone()), rise: Some(name), fall: release },
+                    PowerSpec { pin: "Q_N", related: "SET_B", when: Some(when), rise: release, fall: Some(name) },
                 ]
             })
             .collect();
@@ -577,7 +827,19 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
             label: "SET_B to Q, Q_N",
             gated: vec!["q_preset", "q_preset_slew", "qn_clear", "qn_clear_slew"],
             evaluate: Box::new(move |points| {
-                async_values(bench, points, &preset_states, |s, l, side| preset_arc(bench, s, l, side, false), "preset", &["q_preset", "q_preset_slew", "qn_clear", "qn_clear_slew"])
+                let mut values = async_values(
+                    bench,
+                    points,
+                    &preset_states,
+                    |s, l, side| preset_arc(bench, s, l, side, false),
+                    "preset",
+                    &["q_preset", "q_preset_slew", "qn_clear", "qn_clear_slew"],
+                )?;
+                let released = energy_values(bench, points, &release_states, |s, l, side| release_arc(bench, s, l, side, false), "release")?;
+                for (value, energies) in values.iter_mut().zip(released) {
+                    value.extend(energies);
+                }
+                Ok(values)
             }),
             groups: vec![
                 GroupSpec {
@@ -600,13 +862,25 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
             power: preset_power,
         });
     }
-    Ok(Plan { delays, constraints: constraint_specs(bench, &flop), side_states, clear_preset })
+    Ok(Plan { delays, constraints: constraint_specs(bench, &flop), side_states, clear_preset, notes })
+}
+
+fn clear_energy(side: &AsyncSide) -> String {
+    format!("clear_energy_clk{}_d{}", side.clk as u8, side.d as u8)
+}
+
+fn release_energy(side: &AsyncSide) -> String {
+    format!("release_energy_clk{}_d{}", side.clk as u8, side.d as u8)
+}
+
+fn preset_energy(side: &AsyncSide) -> String {
+    format!("preset_energy_clk{}_d{}_reset{}", side.clk as u8, side.d as u8, side.other as u8)
 }
 
 /// Measure names of the per-state energies, which the table code keys as
 /// static strings; the set is small and fixed by the state enumeration.
 fn energy_name(name: &str) -> &'static str {
-    const NAMES: [&str; 8] = [
+    const NAMES: [&str; 16] = [
         "clear_energy_clk0_d0",
         "clear_energy_clk0_d1",
         "clear_energy_clk1_d0",
@@ -615,6 +889,14 @@ fn energy_name(name: &str) -> &'static str {
         "preset_energy_clk0_d1_reset1",
         "preset_energy_clk1_d0_reset1",
         "preset_energy_clk1_d1_reset1",
+        "preset_energy_clk0_d0_reset0",
+        "preset_energy_clk0_d1_reset0",
+        "preset_energy_clk1_d0_reset0",
+        "preset_energy_clk1_d1_reset0",
+        "release_energy_clk0_d0",
+        "release_energy_clk0_d1",
+        "release_energy_clk1_d0",
+        "release_energy_clk1_d1",
     ];
     NAMES.iter().find(|n| **n == name).copied().unwrap_or_else(|| panic!("{name} is no energy of the state enumeration"))
 }
@@ -627,11 +909,7 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     let clock_edge = "6n";
     let tstop = "12n";
     let clock = format!("vclk clk 0 pwl(0 0 {})", edge_expr(clock_edge, "slew_r", 0.0, vdd));
-    let preclock = format!(
-        "vclk clk 0 pwl(0 0 0.5n 0 0.55n {v} 1.5n {v} 1.55n 0 {})",
-        edge_expr(clock_edge, "slew_r", 0.0, vdd),
-        v = num(vdd)
-    );
+    let preclock = format!("vclk clk 0 pwl(0 0 0.5n 0 0.55n {v} 1.5n {v} 1.55n 0 {})", edge_expr(clock_edge, "slew_r", 0.0, vdd), v = num(vdd));
     let reset_early = format!("vreset_b reset_b 0 pwl(0 0 0.1n 0 0.12n {})", num(vdd));
     let reset_high = format!("vreset_b reset_b 0 {}", num(vdd));
     let delay_trial = |to_rise: bool, from: &str, from_rise: bool| -> Vec<String> {
@@ -648,9 +926,7 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     let delay_reference = |to_rise: bool, from: &str, from_rise: bool| -> Vec<String> {
         let edge = if to_rise { "rise" } else { "fall" };
         let from_edge = if from_rise { "rise" } else { "fall" };
-        vec![format!(
-            "meas tran reference trig v({from}) val={half} td=2.5n {from_edge}=1 targ v(q) val={half} td=2.5n {edge}=1"
-        )]
+        vec![format!("meas tran reference trig v({from}) val={half} td=2.5n {from_edge}=1 targ v(q) val={half} td=2.5n {edge}=1")]
     };
     let make = |sources: Vec<String>, reference: Vec<String>, trial: Vec<String>, guess: f64| Search {
         sources: held_sources(bench, sources),
@@ -798,26 +1074,56 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
             let (rise_takes, fall_takes) = (scd, d);
             // a preclock with SCE low loads D, so Q starts opposite to what a rise of SCE takes only where D differs from it
             let setup_r = if rise_takes {
-                make(with(vec![clock.clone(), sce(up("6n-offset")), reset_early.clone()]), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.2e-9)
+                make(
+                    with(vec![clock.clone(), sce(up("6n-offset")), reset_early.clone()]),
+                    delay_reference(true, "clk", true),
+                    delay_trial(true, "clk", true),
+                    0.2e-9,
+                )
             } else {
-                make(with(vec![preclock.clone(), sce(up("6n-offset")), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.2e-9)
+                make(
+                    with(vec![preclock.clone(), sce(up("6n-offset")), reset_high.clone()]),
+                    delay_reference(false, "clk", true),
+                    delay_trial(false, "clk", true),
+                    0.2e-9,
+                )
             };
             let setup_f = if fall_takes {
-                make(with(vec![clock.clone(), sce(down("6n-offset")), reset_early.clone()]), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.2e-9)
+                make(
+                    with(vec![clock.clone(), sce(down("6n-offset")), reset_early.clone()]),
+                    delay_reference(true, "clk", true),
+                    delay_trial(true, "clk", true),
+                    0.2e-9,
+                )
             } else {
-                make(with(vec![preclock.clone(), sce(down("6n-offset")), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.2e-9)
+                make(
+                    with(vec![preclock.clone(), sce(down("6n-offset")), reset_high.clone()]),
+                    delay_reference(false, "clk", true),
+                    delay_trial(false, "clk", true),
+                    0.2e-9,
+                )
             };
             // hold: SCE moves after the clock edge, so Q takes the value selected before it
             let hold_r = if fall_takes {
                 // SCE low at the edge takes D = 1, from Q cleared at the start
-                make(with(vec![clock.clone(), sce(up("6n+offset")), reset_early.clone()]), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.0)
+                make(
+                    with(vec![clock.clone(), sce(up("6n+offset")), reset_early.clone()]),
+                    delay_reference(true, "clk", true),
+                    delay_trial(true, "clk", true),
+                    0.0,
+                )
             } else {
                 // Q is loaded high through SCD by a preclock with SCE high, SCE falls at 2 ns, and the edge takes D = 0
                 let wave = format!("0 {v} 2n {v} 2.05n 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd));
                 make(with(vec![preclock.clone(), sce(wave), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.0)
             };
             let hold_f = if rise_takes {
-                make(with(vec![clock.clone(), sce(down("6n+offset")), reset_early.clone()]), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.0)
+                make(
+                    with(vec![clock.clone(), sce(down("6n+offset")), reset_early.clone()]),
+                    delay_reference(true, "clk", true),
+                    delay_trial(true, "clk", true),
+                    0.0,
+                )
             } else {
                 // Q is loaded high through D by a preclock with SCE low, SCE rises at 2 ns, and the edge takes SCD = 0
                 let wave = format!("0 0 2n 0 2.05n {v} {}", edge_expr("6n+offset", "slew_c", vdd, 0.0));
@@ -851,12 +1157,7 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         // both asserted hold Q set; SET_B released `offset` before RESET_B
         // rises lets the clear take Q low, judged on the SET_B to Q delay
         let race = |wave: String| {
-            vec![
-                "vclk clk 0 0".to_string(),
-                "vd d 0 0".to_string(),
-                format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd)),
-                set(wave),
-            ]
+            vec!["vclk clk 0 0".to_string(), "vd d 0 0".to_string(), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd)), set(wave)]
         };
         let mut race_setup = make(
             race(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd))),
@@ -1245,7 +1546,10 @@ mod tests {
     }
 
     fn classes(pin: &str) -> Vec<(String, Edge, Edge)> {
-        states(&Flop::PLAIN, pin).iter().map(|state| (when(&Flop::PLAIN, pin, state), edges(&Flop::PLAIN, pin, state).0, edges(&Flop::PLAIN, pin, state).1)).collect()
+        states(&Flop::PLAIN, pin)
+            .iter()
+            .map(|state| (when(&Flop::PLAIN, pin, state), edges(&Flop::PLAIN, pin, state).0, edges(&Flop::PLAIN, pin, state).1))
+            .collect()
     }
 
     fn expected(rows: &[(&str, Edge, Edge)]) -> Vec<(String, Edge, Edge)> {
@@ -1406,6 +1710,40 @@ mod tests {
             assert_eq!(edges(&SCAN, pin, &first), (Measured, Measured), "{pin}");
         }
         assert!(states(&SCAN, "SET_B")[0].q);
+    }
+
+    // the clear's energy stands in the 16 states with SET_B high, the
+    // preset's in all 32; each state takes the tables of the state that
+    // passes the same level to the master latch
+    #[test]
+    fn every_state_of_an_asynchronous_arc_has_a_class() {
+        assert_eq!(async_states(&SCAN, &[true]).len(), 16);
+        assert_eq!(async_states(&SCAN, &[true, false]).len(), 32);
+        assert_eq!(async_states(&Flop::PLAIN, &[true]).len(), 4);
+        assert!(async_states(&Flop::PLAIN, &[true]).iter().all(|s| s.class() == *s));
+        let scan = AsyncSide { clk: true, d: false, scd: true, sce: true, other: false };
+        assert_eq!(scan.class(), AsyncSide { clk: true, d: true, scd: false, sce: false, other: false });
+        let plain = AsyncSide { clk: false, d: true, scd: true, sce: false, other: true };
+        assert_eq!(plain.class(), AsyncSide { d: true, scd: false, ..plain });
+        let classes: std::collections::BTreeSet<String> = async_states(&SCAN, &[true, false]).iter().map(|s| preset_energy(&s.class())).collect();
+        assert_eq!(classes.len(), 8);
+        for name in &classes {
+            energy_name(name);
+        }
+    }
+
+    #[test]
+    fn a_shared_energy_is_within_a_hundredth_or_the_floor() {
+        // 1 % of 10 fJ, from above and below
+        assert!(shared_energy_agrees(10.099e-15, 10e-15));
+        assert!(!shared_energy_agrees(10.101e-15, 10e-15));
+        assert!(shared_energy_agrees(9.901e-15, 10e-15));
+        assert!(!shared_energy_agrees(9.899e-15, 10e-15));
+        // below 5 fJ the floor of 0.05 fJ stands
+        assert!(shared_energy_agrees(1.049e-15, 1e-15));
+        assert!(!shared_energy_agrees(1.051e-15, 1e-15));
+        assert!(!shared_energy_agrees(f64::NAN, 1e-15));
+        assert!(!shared_energy_agrees(1e-15, f64::NAN));
     }
 
     #[test]

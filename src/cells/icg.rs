@@ -154,7 +154,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
         }],
         power: vec![PowerSpec { pin: "GCLK", related: "CLK", when: None, rise: Some("rise_energy"), fall: Some("fall_energy") }],
     };
-    Ok(Plan { delays: vec![clock], constraints: constraint_specs(bench.corner.vdd, test), side_states, clear_preset: None })
+    Ok(Plan { delays: vec![clock], constraints: constraint_specs(bench.corner.vdd, test), side_states, clear_preset: None, notes: Vec::new() })
 }
 
 /// Setup and hold of each enable, the other one held low, and the clock's

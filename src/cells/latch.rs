@@ -181,7 +181,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
         groups: vec![GroupSpec { pin: "Q", related: "GATE", timing_type: Some("rising_edge"), sense: Some("non_unate"), when: None, tables }],
         power: vec![PowerSpec { pin: "Q", related: "GATE", when: None, rise: Some("first_energy"), fall: Some("second_energy") }],
     };
-    Ok(Plan { delays: vec![data, gate], constraints: constraint_specs(bench), side_states, clear_preset: None })
+    Ok(Plan { delays: vec![data, gate], constraints: constraint_specs(bench), side_states, clear_preset: None, notes: Vec::new() })
 }
 
 /// Setup and hold of D on the closing edge of GATE, and the width of a

@@ -74,6 +74,8 @@ pub struct CellResult {
     pub costs: Vec<crate::report::TableCost>,
     /// states that the side-state pre-runs kept and left out, by arc
     pub side_states: Vec<(String, Vec<String>, Vec<String>)>,
+    /// the plan's report lines
+    pub notes: Vec<String>,
 }
 
 impl std::ops::Deref for CellResult {
@@ -229,6 +231,8 @@ pub struct Plan<'b> {
     pub side_states: Vec<(String, Vec<String>, Vec<String>)>,
     /// clear_preset_var1 and clear_preset_var2 of a cell with clear and preset, as simulated
     pub clear_preset: Option<(char, char)>,
+    /// lines for the report on what the plan's pre-runs found
+    pub notes: Vec<String>,
 }
 
 /// Trial lines of an arc judged on the push-out of a delay. `measures` end
@@ -676,7 +680,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
     };
     let refine = refine && partial.is_none();
     let cell = Characterised { name: bench.cell.clone(), max_slew: grid::SLEWS[grid::SLEWS.len() - 1], ..Default::default() };
-    let mut result = CellResult { cell, side_states: plan.side_states.clone(), ..Default::default() };
+    let mut result = CellResult { cell, side_states: plan.side_states.clone(), notes: plan.notes.clone(), ..Default::default() };
 
     // every table family and constraint in a thread of its own, all sharing the pool
     let (delays, constraints) = std::thread::scope(|scope| {

@@ -115,16 +115,16 @@ impl Model {
         };
         let mut outputs = Vec::new();
         for (pin_name, pin) in output_groups {
-            let text = pin
-                .attribute("function")
-                .or_else(|| pin.attribute("state_function"))
-                .ok_or_else(|| anyhow!("output {pin_name} of {name} has no function"))?;
+            let text =
+                pin.attribute("function").or_else(|| pin.attribute("state_function")).ok_or_else(|| anyhow!("output {pin_name} of {name} has no function"))?;
             outputs.push((pin_name.clone(), Expr::parse(text).with_context(|| format!("function of {pin_name}"))?));
         }
         let model = Model { cell: name, inputs, outputs, storage };
         // every function must read only the inputs and the stored bit
         for (pin, function) in &model.outputs {
-            function.eval(&|n| model.internal(&State { inputs: vec![false; model.inputs.len()], stored: false }, n)).with_context(|| format!("function of {pin}"))?;
+            function
+                .eval(&|n| model.internal(&State { inputs: vec![false; model.inputs.len()], stored: false }, n))
+                .with_context(|| format!("function of {pin}"))?;
         }
         for table in cell.children("statetable") {
             model.agrees_with(table).with_context(|| format!("statetable of {}", model.cell))?;
@@ -295,21 +295,51 @@ impl Model {
 
     /// The shortest edge sequence from all inputs low (where the stored bit
     /// must be set by a clear or a transparent latch) to every state it reaches.
+    /// A flip-flop's asynchronous pins start asserted (low). A state holds
+    /// the ones it has low asserted from the start, as the characteriser's
+    /// decks hold them: the path releases the others, preset before clear,
+    /// and then never moves a held pin. A clear released and asserted again
+    /// 3 ns before the edge left sg13g2_sdfbbp_1 drawing a decaying tail
+    /// (60 nA 1 ns after, 16 nA after 10 ns) that put SET_B's energy 2 %
+    /// under the characterised one (design review row 61).
     pub fn paths(&self) -> Result<BTreeMap<State, Path>> {
+        let asynchronous: Vec<usize> = match &self.storage {
+            Storage::FlipFlop { clear, preset, .. } => {
+                let mut pins = Vec::new();
+                for expr in [preset, clear].into_iter().flatten() {
+                    for pin in expr.pins() {
+                        pins.push(self.input_index(&pin)?);
+                    }
+                }
+                pins
+            }
+            _ => Vec::new(),
+        };
+        let mut out = BTreeMap::new();
+        for mask in 0..1usize << asynchronous.len() {
+            let held: Vec<usize> = asynchronous.iter().enumerate().filter(|(bit, _)| mask >> bit & 1 == 1).map(|(_, pin)| *pin).collect();
+            for (state, path) in self.paths_holding(&asynchronous, &held)? {
+                let low: Vec<usize> = asynchronous.iter().copied().filter(|pin| !state.inputs[*pin]).collect();
+                if low == held {
+                    out.insert(state, path);
+                }
+            }
+        }
+        Ok(out)
+    }
+
+    /// Shortest paths from all inputs low after releasing the asynchronous
+    /// pins that are not `held`, with the held ones never moved.
+    fn paths_holding(&self, asynchronous: &[usize], held: &[usize]) -> Result<BTreeMap<State, Path>> {
         let mut start = vec![false; self.inputs.len()];
         let mut first = self.next(&start, &start, None)?;
         let mut prefix: Path = vec![];
-        if let Storage::FlipFlop { clear, preset, .. } = &self.storage {
-            for expr in [preset, clear].into_iter().flatten() {
-                for pin in expr.pins() {
-                    let index = self.input_index(&pin)?;
-                    let mut after = start.clone();
-                    after[index] = true;
-                    first = self.next(&start, &after, first)?;
-                    start = after;
-                    prefix.push((index, true));
-                }
-            }
+        for index in asynchronous.iter().filter(|pin| !held.contains(pin)) {
+            let mut after = start.clone();
+            after[*index] = true;
+            first = self.next(&start, &after, first)?;
+            start = after;
+            prefix.push((*index, true));
         }
         let mut seen: BTreeMap<(Vec<bool>, Option<bool>), Path> = BTreeMap::new();
         let mut queue = VecDeque::new();
@@ -317,7 +347,7 @@ impl Model {
         queue.push_back((start, first));
         while let Some((inputs, stored)) = queue.pop_front() {
             let path = seen[&(inputs.clone(), stored)].clone();
-            for pin in 0..inputs.len() {
+            for pin in (0..inputs.len()).filter(|pin| !held.contains(pin)) {
                 let mut after = inputs.clone();
                 after[pin] = !after[pin];
                 let next = self.next(&inputs, &after, stored)?;
@@ -329,10 +359,7 @@ impl Model {
                 }
             }
         }
-        Ok(seen
-            .into_iter()
-            .filter_map(|((inputs, stored), path)| stored.map(|stored| (State { inputs, stored }, path)))
-            .collect())
+        Ok(seen.into_iter().filter_map(|((inputs, stored), path)| stored.map(|stored| (State { inputs, stored }, path))).collect())
     }
 
     /// Every state in a fixed order: the inputs counted in binary in the
@@ -465,7 +492,8 @@ mod tests {
         let model = latch("").unwrap();
         let paths = model.paths().unwrap();
         let reached: Vec<State> = paths.keys().cloned().collect();
-        let expected = states_of(&[(false, false, false), (false, false, true), (false, true, false), (true, false, false), (true, false, true), (true, true, true)]);
+        let expected =
+            states_of(&[(false, false, false), (false, false, true), (false, true, false), (true, false, false), (true, false, true), (true, true, true)]);
         assert_eq!(reached, expected);
         let open = State { inputs: vec![true, true], stored: true };
         let closed = model.after_edge(&open, 1, false).unwrap();
@@ -556,6 +584,29 @@ mod tests {
         let opposite = scan_flip_flop(&SCAN.replace("var1 : H; clear_preset_var2 : L", "var1 : L; clear_preset_var2 : H")).unwrap();
         assert!(opposite.paths().unwrap().contains_key(&scan_state([0, 0, 0, 0, 0, 0], false)));
         assert!(opposite.after_edge(&set, 2, false).unwrap().stored == false);
+    }
+
+    // a state holds its asserted asynchronous pins from the start: no path
+    // moves one, and the path of a state that has one released starts by
+    // releasing it (a pulse may follow to set Q)
+    #[test]
+    fn asserted_asynchronous_pins_are_held_from_the_start() {
+        let model = scan_flip_flop(SCAN).unwrap();
+        for (state, path) in model.paths().unwrap() {
+            for pin in [2, 5] {
+                let edges: Vec<bool> = path.iter().filter(|(p, _)| *p == pin).map(|(_, level)| *level).collect();
+                if state.inputs[pin] {
+                    assert_eq!(edges.first(), Some(&true), "{} in the path to {state:?}", model.inputs[pin]);
+                } else {
+                    assert!(edges.is_empty(), "{} moves in the path to {state:?}", model.inputs[pin]);
+                }
+            }
+        }
+        let cleared = scan_state([0, 1, 0, 0, 0, 1], false);
+        assert_eq!(model.paths().unwrap()[&cleared], vec![(5, true), (1, true)]);
+        let plain = flip_flop();
+        let low = State { inputs: vec![true, false, false], stored: false };
+        assert_eq!(plain.paths().unwrap()[&low], vec![(0, true)]);
     }
 
     #[test]
@@ -653,7 +704,12 @@ mod tests {
         let opposite = PRECONTROL.replace("L - H : - : H", "L - H : - : L");
         assert!(model_of(&opposite).is_err());
         // a table of a gate without its test pin
-        let plain = PRECONTROL.replace("\"CLK GATE SCE\"", "\"CLK GATE\"").replace("L L L", "L L").replace("L H -", "L H").replace("L - H : - : H ,\\\n               ", "").replace("H - -", "H -");
+        let plain = PRECONTROL
+            .replace("\"CLK GATE SCE\"", "\"CLK GATE\"")
+            .replace("L L L", "L L")
+            .replace("L H -", "L H")
+            .replace("L - H : - : H ,\\\n               ", "")
+            .replace("H - -", "H -");
         assert!(plain.contains("\"CLK GATE\""), "{plain}");
         assert!(format!("{:#}", model_of(&plain).unwrap_err()).contains("where the clock_gate pins give 1"), "{plain}");
         assert!(model_of(&PRECONTROL.replace("\"int_GATE\") {", "\"other\") {")).is_err());
