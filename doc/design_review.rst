@@ -317,3 +317,8 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - serious
      - The check's path to a state keeps the asynchronous pins that the state holds asserted low from the start and releases only the others, as the characteriser's decks hold them; the paths of states with both pins released are unchanged. All 1,066 figures of the six files pass.
      - ``reports/power_ss_125C_1v08.txt``, ``tests/power_check.rs``
+   * - 62
+     - CI on 2 cores took 3,590 s, past the 45 minutes of its budget and near the hour it may take (a clean-clone ``.ci/run`` of cc4b348 pinned to two cores while a characterisation ran on the other six). The tests took 2,211 s of it, and ``tests/power_check.rs`` alone 1,463 s, most of it the power check of the six committed files at ss_125C_1v08 (1,066 figures). Sign-off took 909 s, its twelve faults 798 s.
+     - serious
+     - CI checks the energy of the CI sample afresh, as it already did for the unseen points. The committed power report names every file it checked with its sha256 (``# checked`` lines), and ``the_committed_report_covers_every_committed_library`` fails when a committed file is not in it, differs from the file checked, or the report does not pass whole. A change of the characteriser shows in the CI sample; a change of a committed file needs its report made again.
+     - ``tests/power_check.rs``, ``checks::power::tests::a_power_report_covers_only_the_files_it_checked``, CI's time by part

@@ -20,7 +20,7 @@ fn case(name: &str) -> String {
 fn check(kit: &Kit, corner: &Corner, pool: &Pool, text: &str) -> Vec<Row> {
     let library = liberty::read(text).expect("library");
     let rows = power::check_cell(kit, corner, pool, common::root(), &library).expect("check");
-    let (report, _) = power::report(&rows, "test", corner);
+    let (report, _) = power::report(&rows, "test", corner, &[]);
     println!("{report}");
     rows
 }
@@ -37,13 +37,19 @@ fn run(pool: &Pool, job: Job) -> nejit::parse::Log {
     pool.run(&[job]).pop().expect("log").expect("run")
 }
 
-// every library of the corner (lib/, or NEJIT_LIB), every group; a miss here
-// is a miss of the characteriser
+// the CI sample's library of the corner (lib/, or NEJIT_LIB), every group; a
+// miss here is a miss of the characteriser. The other files are held to the
+// committed report below: the whole check of six cells took 1,463 s of a
+// 2-core CI run (design review row 62)
 #[test]
 fn the_written_libraries_pass() {
     let (kit, corner, pool) = common::setup_shared(CORNER, 2);
+    let list = fs::read_to_string(common::root().join("cells/ci.list")).expect("CI sample list");
+    let sample: Vec<&str> = list.lines().map(str::trim).filter(|l| !l.is_empty() && !l.starts_with('#')).collect();
+    let cells: Vec<String> = common::lib_cells(CORNER).into_iter().filter(|cell| sample.contains(&cell.as_str())).collect();
+    assert_eq!(cells.len(), sample.len(), "a cell of the CI sample has no library under {}", common::lib_folder().display());
     let mut failed = Vec::new();
-    for cell in common::lib_cells(CORNER) {
+    for cell in cells {
         let text = fs::read_to_string(common::lib_folder().join(CORNER).join(format!("{cell}.lib"))).expect("library");
         for row in check(&kit, &corner, &pool, &text) {
             if !row.passes() {
@@ -52,6 +58,14 @@ fn the_written_libraries_pass() {
         }
     }
     assert!(failed.is_empty(), "committed figures outside the bound: {failed:#?}");
+}
+
+// the committed power report passes whole and names every committed file of
+// the corner with the sha256 of the file it checked
+#[test]
+fn the_committed_report_covers_every_committed_library() {
+    let report = fs::read_to_string(common::root().join("reports").join(format!("power_{CORNER}.txt"))).expect("committed power report");
+    power::report_covers(&report, &common::root().join("lib").join(CORNER)).unwrap();
 }
 
 // the audit's swap: the quiet inputs pass as committed and fail swapped, edge by edge
@@ -176,7 +190,7 @@ fn missing_groups_fail() {
     for group in ["GATE has no internal_power group", "the cell has no leakage_power group"] {
         assert!(!row(&rows, group, "").passes(), "{group}");
     }
-    let (_, pass) = power::report(&rows, "test", &corner);
+    let (_, pass) = power::report(&rows, "test", &corner, &[]);
     assert!(!pass);
 }
 

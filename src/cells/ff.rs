@@ -495,7 +495,7 @@ fn shared_energies(
             list.push(arc(*slew, *load, *state));
         }
     }
-    let mut values = bench.sweep(&format!("{window} energy states"), &list, list.len())?;
+    let mut values = bench.sweep(&format!("{window} energy states"), &list, 7)?;
     let mut lines = Vec::new();
     let mut farthest: Vec<(AsyncSide, f64, String)> = Vec::new();
     for ((slew, load), chunk) in points.iter().zip(values.chunks_mut(states.len())) {

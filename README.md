@@ -59,7 +59,7 @@ Each cell is described by `cells/CELL.toml`: its kind, every port in the order o
 | sg13g2_lgcp_1 | clock gate, `latch_posedge` | CLK to GCLK; setup and hold of GATE; pulse widths of CLK |
 | sg13g2_slgcp_1 | clock gate with test pin SCE, `latch_posedge_precontrol` | CLK to GCLK; setup and hold of GATE (SCE low) and of SCE (GATE low); pulse widths of CLK |
 
-With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_125C_1v08. The characteriser finds this by a run of both asserted from either stored value (`cells::ff::clear_preset`, which `tests/clear_preset.rs` runs again and compares with the written file), writes `clear_preset_var1 : H` and `clear_preset_var2 : L`, and gives the RESET_B arcs `when : "SET_B"`, because RESET_B moves nothing while SET_B is low. The SET_B arcs are timed with RESET_B released and carry `when : "RESET_B"`. SET_B falling while RESET_B is low still sets Q, and SET_B rising there lets the clear take Q low; neither has an arc. With the first of them among the side states, Q_N's fall slew stood 12.2 % over every state that sign-off takes for the arc, between grid points at the largest slews (its arcs item `slew/SET_B-Q_N/fall/between`, in a sign-off run on an earlier file).
+With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_125C_1v08. The characteriser finds this by a run of both asserted from either stored value (`cells::ff::clear_preset`, which `tests/clear_preset.rs` runs again and compares with the written file), writes `clear_preset_var1 : H` and `clear_preset_var2 : L`, and gives the RESET_B arcs `when : "SET_B"`, because RESET_B moves nothing while SET_B is low. The SET_B arcs are timed with RESET_B released and carry `when : "RESET_B"`. SET_B falling while RESET_B is low still sets Q, and SET_B rising there lets the clear take Q low. Neither has a timing arc, and both energies stand in the SET_B power groups with RESET_B low, on Q's rise and fall. With the first of them among the side states, Q_N's fall slew stood 12.2 % over every state that sign-off takes for the arc, between grid points at the largest slews (its arcs item `slew/SET_B-Q_N/fall/between`, in a sign-off run on an earlier file).
 
 ### Cost of the cells at ss_125C_1v08
 
@@ -92,7 +92,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | non_seq_setup_rising, non_seq_hold_rising | SET_B and RESET_B both low from the start with CLK low, RESET_B rises at the related slew and SET_B at the offset before it (setup) or after it (hold). Setup where the SET_B to Q fall delay is 5 % over its relaxed value or Q does not end low; the relaxed run is kept for each pair of slews, because the arc starts at the constrained pin. Hold where Q leaves its high level by more than 10 % of the supply. The push-out alone does not serve: near the limit Q falls through 50 % and returns high, so the value is judged too |
 | pin capacitance | input source charge over the swing, rise and fall apart, at the 0.0966 ns slew, in the first power state of the pin |
 | internal power | supply energy per event less leakage and the load's CV², over two settling times of the output after its edge (into 0.3 pF one settling time caught 17.45 fJ of sg13g2_dfrbp_1's CLK to Q energy and two 21.07 fJ, `tests/energy_window.rs`). Leakage is read in a quiet window before the edge, at least 1.1 ns after any earlier edge. An input has one `when` group for each state of the other inputs and the stored value that can occur. An edge that moves no output is simulated in that state over the slew index, after one toggle of the pin there and back, and a run in which an output leaves its level by more than 10 % of the supply fails. An edge that switches an output is written as a scalar 0, because the output's internal power arc holds its energy, and so is an edge that cannot occur in the state (RESET_B rising with Q high) |
-| output energy | the energy of an output event stands whole on each output that switches in it (Q and Q_N), because sign-off compares each pin's energy with the whole event; a power tool that adds the output arcs of one event counts it twice |
+| output energy | the energy of an output event stands whole on each output that switches in it (Q and Q_N), because sign-off compares each pin's energy with the whole event; a power tool that adds the output arcs of one event counts it twice. A clear or preset arc has a `when` group for every state of the other inputs in which it moves Q. sg13g2_sdfbbp_1's states share the tables of the state that passes the same level to the master latch (scan pins low, D at the selected level); every state is simulated at two points and must lie within 1 % or 0.05 fJ of its class, and the farthest of each class is listed in the characterisation report |
 | clear energy | RESET_B falling with Q high, one group for each level of CLK and D on Q (fall) and Q_N (rise), related to RESET_B |
 | min_capacitance, max_capacitance | the least and the largest load of the output's tables; max_capacitance is lowered, with a comment giving the reason, to the load at which an output transition behind the largest input slew reaches 2.5074 ns, the largest slew of the index |
 | leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs, because floating nodes drift for microseconds |
@@ -105,13 +105,13 @@ The pool runs one ngspice process per worker, each in its own run folder with th
 
 ## Checks
 
-Every check reads the written Liberty and simulates it again, and all but the unseen-point check do so from decks of their own, written apart from the characterisation templates. Each writes a report whose first line is the command that made it. `.ci/run` runs each of them on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss.
+Every check reads the written Liberty and simulates it again, and all but the unseen-point check do so from decks of their own, written apart from the characterisation templates. Each writes a report whose first line is the command that made it. `.ci/run` runs each of them on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss. The unseen-point and power checks are the exception, because they cost most: CI runs them on the CI sample only. The committed power report names every file it checked with its sha256, and a test fails when a committed file differs from the one its report checked (the whole power check of the six cells took 1,463 s of a 2-core CI run of 3,590 s, design review row 62).
 
 | check | simulated again | bound | committed library at ss_125C_1v08 |
 |---|---|---|---|
 | unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew −1.54 %, setup and hold −2.46 %, recovery and removal +1.62 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
 | constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 65 of 65 tables, the non_seq tables of sg13g2_sdfbbp_1 among them (`reports/constraints_ss_125C_1v08.txt`) |
-| power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 906 of 906 figures; energy groups past 2 % (−7.11 % to +6.52 %) lie within 0.1 fJ, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
+| power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 1,066 of 1,066 figures; energy groups past 2 % (−7.11 % to +6.01 %) lie within 0.1 fJ, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
 | capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 38 of 38 pin edges, largest +2.91 % (sg13g2_sdfbbp_1 SCD fall, `reports/capacitance_ss_125C_1v08.txt`) |
 | paths | OpenSTA against one ngspice run of `tests/cases/paths/path.v` with its parasitics | 10 % | 46 of 46 endpoints, worst +5.36 % at ff1/CLK rise, with the files of the four cells added since (`reports/paths_ss_125C_1v08.txt`) |
 | mapping | Yosys maps `tests/cases/mapping/design.sv` onto the six files and proves it equal to the design; each cell's kit netlist is traced in ngspice | counts, a closed proof, every traced event explained | pass, six cells (`reports/mapping_ss_125C_1v08.txt`) |
@@ -120,7 +120,7 @@ The constraint check uses the characteriser's stored states, side inputs and jud
 
 A table is found by its pin, related pin, timing type, table name and `when`, where two `when`s are equal if they are the same function of their pins, so the two SCE tables of sg13g2_sdfbbp_1 (`(!D * SCD)` and `(D * !SCD)`) are checked apart and a table whose `when` is missing or does not parse fails. The removal of SET_B and its `non_seq_hold_rising` against RESET_B are judged on Q's lowest point after the state is set, which must stay above 90 % of the supply.
 
-The power check sets each state by input edges from all inputs low, found on a model of the cell read from its Liberty, after releasing a flip-flop's preset pin and then its clear pin as a circuit leaves reset, and a `when` that does not parse or that no sequence reaches fails. An edge that moves no output is measured after one toggle of its pin there and back, as the characteriser measures it, because a floating node can hold charge from how the state was set. An edge written as a scalar 0 passes only where no state of the model lets that edge leave the outputs still. The energy is the supply energy over the edge and 1.5 ns plus 20 ps/fF after it, less the static current of the nanosecond before the edge and the C V² of each output that rises. The transient steps at a hundredth of the input ramp, because at a tenth a 5 fF capacitor from VDD to the input came out 0.8 % over its C V² (`tests/power_check.rs`). A leakage state is set by a transient, its internal nodes and outputs start a `.op` through `.nodeset`, and the outputs of the operating point must sit on the rails that the `when` gives. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each on its own row.
+The power check sets each state by input edges from all inputs low, found on a model of the cell read from its Liberty. A flip-flop's asynchronous pins that the state holds low stay asserted from the start, and the others are released first, the preset pin before the clear pin, as a circuit leaves reset. A clear released and asserted again 3 ns before the edge left sg13g2_sdfbbp_1 drawing a decaying current for tens of nanoseconds (design review row 61). A `when` that does not parse or that no sequence reaches fails. An edge that moves no output is measured after one toggle of its pin there and back, as the characteriser measures it, because a floating node can hold charge from how the state was set. An edge written as a scalar 0 passes only where no state of the model lets that edge leave the outputs still. The energy is the supply energy over the edge and 1.5 ns plus 20 ps/fF after it, less the static current of the nanosecond before the edge and the C V² of each output that rises. The transient steps at a hundredth of the input ramp, because at a tenth a 5 fF capacitor from VDD to the input came out 0.8 % over its C V² (`tests/power_check.rs`). A leakage state is set by a transient, its internal nodes and outputs start a `.op` through `.nodeset`, and the outputs of the operating point must sit on the rails that the `when` gives. The two stored states of sg13g2_dfrbp_1 with its inputs low come out at 2364.6 pW and 3143.8 pW, each on its own row.
 
 A flip-flop with both clear and preset takes its stored value while both are asserted from `clear_preset_var1` and `clear_preset_var2`. Only opposite values (H and L, or L and H) fit the model of one stored bit and its inverse, and any other pair, or a missing one, fails the cell. With all inputs low, where every state sequence starts, sg13g2_sdfbbp_1 therefore holds Q high.
 
