@@ -70,9 +70,9 @@ With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_
 | sg13g2_dfrbp_2 | 1,038 | 5,050 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
 | sg13g2_dlhq_1 | 664 | 1,299 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
 | sg13g2_slgcp_1 | 1,135 | 2,491 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
-| sg13g2_sdfbbp_1 | 3,047 | 364 s for the 65 decks that ran | 1,533 of 1,598 decks served from a cache of earlier runs of the same decks | `reports/characterise_scan_ss_125C_1v08.txt` |
+| sg13g2_sdfbbp_1 | 3,047 | 24,084 s | empty cache, 1,939 decks | `reports/characterise_scan_ss_125C_1v08.txt` |
 
-The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there against 2,305 s for sg13g2_dfrbp_1 on a quiet machine. The cost of sg13g2_sdfbbp_1 from an empty cache was not measured in one run.
+The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there against 2,305 s for sg13g2_dfrbp_1 on a quiet machine. sg13g2_sdfbbp_1 ran on six cores pinned apart from a CI run on the other two. The four cells added at this corner took 32,925 CPU s (9.1 CPU-hours) in these runs, sg13g2_sdfbbp_1 alone 24,084 s, of which 16,525 s went to its 26 constraint tables and 5,192 s to its delay, slew and power tables.
 
 ## Method
 
