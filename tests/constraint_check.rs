@@ -17,7 +17,7 @@ fn read(path: &str) -> Group {
 }
 
 fn check(library: &Group, select: &dyn Fn(&TableName) -> bool) -> Vec<Row> {
-    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let (kit, corner, pool) = common::setup_shared("ss_125C_1v08", 2);
     let rows = check_cell(&kit, &corner, &pool, CELL, library, select, TIME_STEP).expect("check");
     for row in &rows {
         println!("{} {} {}: limit {:?}, +1 ps {:?}, -1 ps {:?}, {}", row.name.pin, row.name.timing_type, row.name.table, row.limit, row.plus, row.minus, row.verdict());
@@ -116,7 +116,7 @@ fn a_table_the_check_does_not_know_fails() {
 #[test]
 fn a_searched_limit_meets_the_check() {
     let mut library = read(COMMITTED);
-    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let (kit, corner, pool) = common::setup_shared("ss_125C_1v08", 2);
     let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
     let plan = cells::plan(&bench).expect("plan");
     let spec = plan.constraints.iter().find(|s| s.pin == "D" && s.kind == "setup_rising" && s.table == "rise_constraint").expect("setup rise");
@@ -163,7 +163,7 @@ fn shifted(library: &Group, table: &str, picoseconds: f64) -> Group {
 #[test]
 fn the_latch_hold_tables_pass_at_their_limits_and_fail_shifted() {
     let library = read("tests/cases/constraints/sg13g2_dlhq_1_hold.lib");
-    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let (kit, corner, pool) = common::setup_shared("ss_125C_1v08", 2);
     let hold = |name: &TableName| name.timing_type == "hold_falling";
     let rows = check_cell(&kit, &corner, &pool, "sg13g2_dlhq_1", &library, &hold, TIME_STEP).expect("check");
     for row in &rows {

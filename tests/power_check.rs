@@ -71,7 +71,7 @@ fn the_committed_report_covers_every_committed_library() {
 // the audit's swap: the quiet inputs pass as committed and fail swapped, edge by edge
 #[test]
 fn the_quiet_inputs_are_told_apart_by_edge() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let quiet = ["CLK when (!D * RESET_B * !Q * Q_N)", "D when (!CLK * RESET_B * !Q * Q_N)", "RESET_B when (!CLK * !D * !Q * Q_N)"];
     let plain = check(&kit, &corner, &pool, &committed("sg13g2_dfrbp_1"));
     let swapped = check(&kit, &corner, &pool, &case("sg13g2_dfrbp_1_quiet_swapped.lib"));
@@ -86,7 +86,7 @@ fn the_quiet_inputs_are_told_apart_by_edge() {
 
 #[test]
 fn halved_leakage_fails_every_state() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let rows = check(&kit, &corner, &pool, &case("sg13g2_dfrbp_1_leakage_halved.lib"));
     let leakage: Vec<&Row> = rows.iter().filter(|r| r.leakage).collect();
     assert_eq!(leakage.len(), 13);
@@ -99,7 +99,7 @@ fn halved_leakage_fails_every_state() {
 // review row 35: a plain operating point returns one stored state for both
 #[test]
 fn the_two_stored_states_of_dfrbp_1_come_out_apart() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let library = liberty::read(&committed("sg13g2_dfrbp_1")).unwrap();
     let context = Context::new(&kit, &corner, common::root(), cell_of(&library)).unwrap();
     let mut powers = Vec::new();
@@ -157,7 +157,7 @@ fn without(text: &str, ranges: &[(usize, usize)]) -> String {
 
 #[test]
 fn a_garbled_or_unsettable_when_fails() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let mut text = committed("sg13g2_dfrbp_1");
     text = edit(&text, "when : \"(!D * RESET_B * !Q * Q_N)\";", "when : \"(!D * RESET_B * !Q * Q_N\";");
     text = edit(&text, "when : \"!CLK&!D&!RESET_B&!Q&Q_N\";", "when : \"!CLK&!D&!RESET_B&Q&!Q_N\";");
@@ -177,7 +177,7 @@ fn a_garbled_or_unsettable_when_fails() {
 // a pin without internal_power and a cell without leakage_power fail, never pass empty
 #[test]
 fn missing_groups_fail() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let text = committed("sg13g2_lgcp_1");
     let groups: Vec<(usize, usize)> = power_groups(&text, "GATE").iter().map(|(start, end, _)| (*start, *end)).collect();
     assert!(!groups.is_empty());
@@ -198,7 +198,7 @@ fn missing_groups_fail() {
 // table moved to 0.99 and 1.01 of the bound on either side
 #[test]
 fn a_value_just_past_each_bound_fails() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let text = committed("sg13g2_dfrbp_1");
     let rows = check(&kit, &corner, &pool, &text);
     let leakage = row(&rows, "leakage when !CLK&!D&RESET_B&Q&!Q_N", "").simulated.unwrap();
@@ -232,7 +232,7 @@ fn a_value_just_past_each_bound_fails() {
 // a default group on CLK must equal its one when group, and fails with rise and fall swapped
 #[test]
 fn a_default_group_equals_the_greatest_when_group() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     // CLK keeps one when group, so that the greatest is that group
     let full = committed("sg13g2_dfrbp_1");
     let others: Vec<(usize, usize)> =
@@ -300,7 +300,7 @@ fn with_line(job: &Job, line: &str) -> Job {
 // hand calculation: 463 Mohm across the supply adds V^2/R = 2519.2 pW
 #[test]
 fn a_resistor_across_the_supply_adds_its_power() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let library = liberty::read(&committed("sg13g2_dfrbp_1")).unwrap();
     let context = Context::new(&kit, &corner, common::root(), cell_of(&library)).unwrap();
     let state = context.leakage_state(&Expr::parse("!CLK&!D&RESET_B&Q&!Q_N").unwrap()).unwrap();
@@ -317,7 +317,7 @@ fn a_resistor_across_the_supply_adds_its_power() {
 // rises and draws it as CLK falls
 #[test]
 fn a_capacitor_from_the_supply_to_a_quiet_input_moves_each_edge_by_cv2() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let library = liberty::read(&committed("sg13g2_dfrbp_1")).unwrap();
     let context = Context::new(&kit, &corner, common::root(), cell_of(&library)).unwrap();
     let when = Expr::parse("(!D * RESET_B * !Q * Q_N)").unwrap();
@@ -417,7 +417,7 @@ fn the_scan_flip_flop_groups_find_their_states() {
 // of the asynchronous pins leave Q where the model puts it
 #[test]
 fn the_scan_flip_flop_model_agrees_with_its_netlist() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let (kit, corner, pool) = common::setup_shared(CORNER, 2);
     let context = scan_context(&kit, &corner);
     for when in ["!CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N", "!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N", "CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N"] {
         let state = context.leakage_state(&Expr::parse(when).unwrap()).unwrap();
