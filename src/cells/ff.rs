@@ -263,24 +263,34 @@ fn async_data(side: &AsyncSide, stored: bool, moves: f64, vdd: f64) -> Vec<(Stri
     waves
 }
 
-fn clear_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) -> Point {
+/// Waves of a clear, preset or release arc: CLK loads Q at the capture edge
+/// and falls again where the side state has it low, the data pins follow
+/// `async_data`, and `asynchronous` drives RESET_B and SET_B.
+fn async_waves(bench: &Bench, side: &AsyncSide, stored: bool, times: &ClearTimes, asynchronous: Vec<(String, Wave)>) -> Vec<(String, Wave)> {
     let vdd = bench.corner.vdd;
-    let ramp = ramp_time(slew);
-    let ClearTimes { capture, set, quiet, at, tstop } = ClearTimes::new(slew, load);
-    let mut clock = Wave::new(0.0).edge(capture, SETUP_SLEW, vdd);
+    let mut clock = Wave::new(0.0).edge(times.capture, SETUP_SLEW, vdd);
     if !side.clk {
-        clock = clock.edge(set, SETUP_SLEW, 0.0);
+        clock = clock.edge(times.set, SETUP_SLEW, 0.0);
     }
-    let mut data = async_data(&side, true, set + 0.2e-9, vdd);
+    let mut data = async_data(side, stored, times.set + 0.2e-9, vdd);
     let extra = data.split_off(1);
     let mut waves = vec![("clk".to_string(), clock)];
     waves.extend(data);
-    waves.push(("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd).edge(at, slew, 0.0)));
-    if !side.other {
-        waves.push(("set_b".to_string(), Wave::new(vdd).edge(set + 0.2e-9, SETUP_SLEW, 0.0)));
-    }
+    waves.extend(asynchronous);
     waves.extend(extra);
-    let waves = fill(bench, waves);
+    fill(bench, waves)
+}
+
+fn clear_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) -> Point {
+    let vdd = bench.corner.vdd;
+    let ramp = ramp_time(slew);
+    let times = ClearTimes::new(slew, load);
+    let (quiet, at, tstop) = (times.quiet, times.at, times.tstop);
+    let mut asynchronous = vec![("reset_b".to_string(), Wave::new(0.0).edge(0.1e-9, 0.02e-9, vdd).edge(at, slew, 0.0))];
+    if !side.other {
+        asynchronous.push(("set_b".to_string(), Wave::new(vdd).edge(times.set + 0.2e-9, SETUP_SLEW, 0.0)));
+    }
+    let waves = async_waves(bench, &side, true, &times, asynchronous);
     let measures = if probe {
         swing_measures(&["q", "q_n"], at - ramp, tstop)
     } else {
@@ -301,19 +311,10 @@ fn clear_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) 
 fn preset_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) -> Point {
     let vdd = bench.corner.vdd;
     let ramp = ramp_time(slew);
-    let ClearTimes { capture, set, quiet, at, tstop } = ClearTimes::new(slew, load);
-    let mut clock = Wave::new(0.0).edge(capture, SETUP_SLEW, vdd);
-    if !side.clk {
-        clock = clock.edge(set, SETUP_SLEW, 0.0);
-    }
-    let mut data = async_data(&side, false, set + 0.2e-9, vdd);
-    let extra = data.split_off(1);
+    let times = ClearTimes::new(slew, load);
+    let (quiet, at, tstop) = (times.quiet, times.at, times.tstop);
     let reset = if side.other { released(vdd) } else { Wave::new(0.0) };
-    let mut waves = vec![("clk".to_string(), clock)];
-    waves.extend(data);
-    waves.extend([("reset_b".to_string(), reset), ("set_b".to_string(), Wave::new(vdd).edge(at, slew, 0.0))]);
-    waves.extend(extra);
-    let waves = fill(bench, waves);
+    let waves = async_waves(bench, &side, false, &times, vec![("reset_b".to_string(), reset), ("set_b".to_string(), Wave::new(vdd).edge(at, slew, 0.0))]);
     let measures = if probe {
         swing_measures(&["q", "q_n"], at - ramp, tstop)
     } else {
@@ -336,18 +337,10 @@ fn preset_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool)
 fn release_arc(bench: &Bench, slew: f64, load: f64, side: AsyncSide, probe: bool) -> Point {
     let vdd = bench.corner.vdd;
     let ramp = ramp_time(slew);
-    let ClearTimes { capture, set, quiet, at, tstop } = ClearTimes::new(slew, load);
-    let mut clock = Wave::new(0.0).edge(capture, SETUP_SLEW, vdd);
-    if !side.clk {
-        clock = clock.edge(set, SETUP_SLEW, 0.0);
-    }
-    let mut data = async_data(&side, side.selected(), set + 0.2e-9, vdd);
-    let extra = data.split_off(1);
-    let mut waves = vec![("clk".to_string(), clock)];
-    waves.extend(data);
-    waves.extend([("reset_b".to_string(), Wave::new(0.0)), ("set_b".to_string(), Wave::new(0.0).edge(at, slew, vdd))]);
-    waves.extend(extra);
-    let waves = fill(bench, waves);
+    let times = ClearTimes::new(slew, load);
+    let (quiet, at, tstop) = (times.quiet, times.at, times.tstop);
+    let asynchronous = vec![("reset_b".to_string(), Wave::new(0.0)), ("set_b".to_string(), Wave::new(0.0).edge(at, slew, vdd))];
+    let waves = async_waves(bench, &side, side.selected(), &times, asynchronous);
     let measures = if probe {
         swing_measures(&["q", "q_n"], at - ramp, tstop)
     } else {
