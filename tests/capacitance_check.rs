@@ -7,7 +7,7 @@ use std::path::Path;
 // a plain capacitor in place of the cell gives back its value by both definitions
 #[test]
 fn a_plain_capacitor_reads_back_within_one_percent() {
-    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let (kit, corner, pool) = common::setup_shared("ss_125C_1v08", 2);
     let farads = 3e-15;
     let stimulus = Stimulus { start: Wave::new(0.0), rests_high: false, held: vec![] };
     let mut jobs = Vec::new();
@@ -27,8 +27,8 @@ fn a_plain_capacitor_reads_back_within_one_percent() {
 
 fn check(lib: &str, report: &Path) -> anyhow::Result<()> {
     let kit = nejit::kit::Kit::from_env().expect("kit");
-    let build = tempfile::tempdir().expect("build folder");
     let root = common::root();
+    let build = root.join("build");
     let options = Options {
         cells: &root.join("tests/cases/capacitance/lgcp.list"),
         lib: &root.join(lib),
@@ -36,7 +36,7 @@ fn check(lib: &str, report: &Path) -> anyhow::Result<()> {
         effective: None,
         ohms: OHMS,
     };
-    capacitance::run(&kit, &root.join("corners/ss_125C_1v08.toml"), options, build.path(), Some(2))
+    capacitance::run(&kit, &root.join("corners/ss_125C_1v08.toml"), options, &build, Some(2))
 }
 
 // the copy differs from lib/ in the rise capacitance of GATE alone
@@ -94,7 +94,7 @@ type Pins = fn(&nejit::cells::bench::Bench, &mut nejit::cells::CellResult) -> an
 
 /// The characteriser's own charge over swing against the resistor deck.
 fn agrees_with_the_resistor_deck(cell: &str, pins: &[&str], output: &str, characterise: Pins) {
-    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let (kit, corner, pool) = common::setup_shared("ss_125C_1v08", 2);
     let bench = nejit::cells::bench::Bench::new(&kit, &corner, &pool, common::root(), cell).expect("bench");
     let mut result = nejit::cells::CellResult::default();
     characterise(&bench, &mut result).expect("pin capacitance");
