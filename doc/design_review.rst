@@ -320,5 +320,5 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
    * - 62
      - CI on 2 cores took 3,590 s, past the 45 minutes of its budget and near the hour it may take (a clean-clone ``.ci/run`` of cc4b348 pinned to two cores while a characterisation ran on the other six). The tests took 2,211 s of it, and ``tests/power_check.rs`` alone 1,463 s, most of it the power check of the six committed files at ss_125C_1v08 (1,066 figures). Sign-off took 909 s, its twelve faults 798 s.
      - serious
-     - CI checks the energy of the CI sample afresh, as it already did for the unseen points. The committed power report names every file it checked with its sha256 (``# checked`` lines), and ``the_committed_report_covers_every_committed_library`` fails when a committed file is not in it, differs from the file checked, or the report does not pass whole. A change of the characteriser shows in the CI sample; a change of a committed file needs its report made again. The tests of the power and constraint checks keep their results in the project's ``build/`` cache as the check commands do, so that a deck that several tests and the CI step share runs once. The next 2-core run (29d7117, with the main job on the other six cores) took 2,875 s: tests 1,064 s, sign-off 1,208 s.
+     - CI checks the energy of the CI sample afresh, as it already did for the unseen points. The committed power report names every file it checked with its sha256 (``# checked`` lines), and ``the_committed_report_covers_every_committed_library`` fails when a committed file is not in it, differs from the file checked, or the report does not pass whole. A change of the characteriser shows in the CI sample; a change of a committed file needs its report made again. The tests of the power and constraint checks keep their results in the project's ``build/`` cache as the check commands do, so that a deck that several tests and the CI step share runs once. The next 2-core runs took 2,875 s (29d7117, tests 1,064 s, sign-off 1,208 s) and 2,726 s (e97d561), both with ngspice runs on the other six cores, and 2,583 s on an otherwise idle machine (cec226e, tests 954 s, sign-off 991 s).
      - ``tests/power_check.rs``, ``checks::power::tests::a_power_report_covers_only_the_files_it_checked``, CI's time by part

@@ -24,7 +24,7 @@ Tests:
 
     cargo test --release
 
-`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part.
+`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of cec226e pinned to two of the machine's eight cores, with the others idle, took 2,583 s: build 146 s, tests 954 s, the CI sample 276 s, own checks 216 s, sign-off 991 s (its twelve faults 812 s).
 
 ## Sign-off
 
