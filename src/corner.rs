@@ -11,6 +11,7 @@ struct CornerFile {
     mos: String,
     temperature: f64,
     supply_fraction: f64,
+    ready: bool,
 }
 
 #[derive(Clone, Debug)]
@@ -22,6 +23,8 @@ pub struct Corner {
     pub supply_fraction: f64,
     pub nominal: f64,
     pub vdd: f64,
+    /// whether `nejit run` characterises the corner
+    pub ready: bool,
 }
 
 impl Corner {
@@ -60,6 +63,7 @@ impl Corner {
             supply_fraction: file.supply_fraction,
             nominal,
             vdd,
+            ready: file.ready,
         })
     }
 
@@ -104,7 +108,7 @@ impl Corner {
 mod tests {
     use super::*;
 
-    const HOT: &str = "name = \"ss_125C_1v08\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n";
+    const HOT: &str = "name = \"ss_125C_1v08\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\nready = true\n";
 
     #[test]
     fn supply_is_the_fraction_of_the_nominal() {
@@ -128,5 +132,33 @@ mod tests {
         assert!(Corner::parse(&HOT.replace("0.9", "\"0.9\""), 1.2).is_err());
         assert!(Corner::parse(&format!("{HOT}extra = 1\n"), 1.2).is_err());
         assert!(Corner::parse(&HOT.replace("0.9", "9"), 1.2).is_err());
+    }
+
+    #[test]
+    fn ready_is_read_as_written() {
+        assert!(Corner::parse(HOT, 1.2).unwrap().ready);
+        assert!(!Corner::parse(&HOT.replace("ready = true", "ready = false"), 1.2).unwrap().ready);
+    }
+
+    #[test]
+    fn a_missing_ready_fails() {
+        let error = format!("{:#}", Corner::parse(&HOT.replace("ready = true\n", ""), 1.2).unwrap_err());
+        assert!(error.contains("ready"), "{error}");
+    }
+
+    #[test]
+    fn a_garbled_ready_fails() {
+        for garbled in ["ready = \"true\"", "ready = 1", "ready = yes", "ready = True", "ready ="] {
+            assert!(Corner::parse(&HOT.replace("ready = true", garbled), 1.2).is_err(), "{garbled} was taken");
+        }
+    }
+
+    #[test]
+    fn the_project_corners_say_whether_they_are_ready() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("corners");
+        for (name, ready) in [("ss_125C_1v08", true), ("ss_m40C_1v08", true), ("ss_150C_1v08", false)] {
+            let text = fs::read_to_string(folder.join(format!("{name}.toml"))).unwrap();
+            assert_eq!(Corner::parse(&text, 1.2).unwrap().ready, ready, "{name}");
+        }
     }
 }

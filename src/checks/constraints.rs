@@ -1150,7 +1150,7 @@ mod tests {
 
     #[test]
     fn one_failing_row_or_none_at_all_fails_the_report() {
-        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
+        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\nready = true\n", 1.2).unwrap();
         for rows in [vec![row(Some(true), Some(false), None), row(Some(true), Some(true), None)], vec![row(Some(true), Some(true), None), row(Some(true), Some(false), None)]] {
             let (text, pass) = report(&rows, "test", &corner, TIME_STEP);
             assert!(!pass && text.contains("2 checked, 1 pass: FAIL"), "{text}");

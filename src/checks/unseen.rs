@@ -256,7 +256,7 @@ mod tests {
 
     #[test]
     fn the_worst_row_is_picked_in_either_order() {
-        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
+        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\nready = true\n", 1.2).unwrap();
         let row = |table: &str, value: f64| Row { cell: "x".into(), class: "delay", table: table.into(), x1: 1e-10, x2: 1e-14, table_value: value, simulated: 100e-12 };
         for rows in [vec![row("small", 101e-12), row("large", 104e-12)], vec![row("large", 104e-12), row("small", 101e-12)]] {
             let (text, pass) = report(&rows, "test", &corner);
