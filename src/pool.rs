@@ -4,7 +4,7 @@ use std::fmt;
 use std::fs;
 use std::io;
 use std::os::unix::ffi::OsStrExt;
-use std::os::unix::process::ExitStatusExt;
+use std::os::unix::process::{CommandExt, ExitStatusExt};
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicU64, Ordering};
@@ -42,6 +42,10 @@ pub struct PoolConfig {
     pub guard: Duration,
     pub ngspice: String,
     pub pdk_root: Option<PathBuf>,
+    /// refuse every job after the first failed one
+    pub stop_after_failure: bool,
+    /// print a progress line on stderr for each finished step
+    pub progress: bool,
 }
 
 impl PoolConfig {
@@ -52,6 +56,8 @@ impl PoolConfig {
             guard,
             ngspice: "ngspice".to_string(),
             pdk_root: None,
+            stop_after_failure: false,
+            progress: false,
         }
     }
 }
@@ -66,13 +72,42 @@ pub struct Record {
     pub cached: bool,
 }
 
-#[derive(Clone, Debug, Default)]
+#[derive(Clone, Debug, Default, PartialEq)]
 pub struct Stats {
+    /// ngspice processes that have ended
     pub ran: usize,
     pub cached: usize,
     pub merged: usize,
     pub failed: usize,
+    /// ngspice processes started and not ended yet
+    pub running: usize,
     pub cpu_seconds: f64,
+}
+
+impl Stats {
+    /// The counts of a progress line.
+    pub fn progress(&self) -> String {
+        format!(
+            "jobs {} done ({} ran, {} cached), {} running, {} failed",
+            self.ran + self.cached,
+            self.ran,
+            self.cached,
+            self.running,
+            self.failed
+        )
+    }
+
+    /// The jobs served since `before`, with the processes running now.
+    pub fn since(&self, before: &Stats) -> Stats {
+        Stats {
+            ran: self.ran - before.ran,
+            cached: self.cached - before.cached,
+            merged: self.merged - before.merged,
+            failed: self.failed - before.failed,
+            running: self.running,
+            cpu_seconds: self.cpu_seconds - before.cpu_seconds,
+        }
+    }
 }
 
 pub struct Pool {
@@ -89,6 +124,9 @@ pub struct Pool {
     counts: Mutex<Stats>,
     records: Mutex<Vec<Record>>,
     children_at_start: f64,
+    /// the first failure, once the pool stops after one
+    stopped: Mutex<Option<String>>,
+    refused: Mutex<HashSet<String>>,
 }
 
 struct KeyFile {
@@ -192,6 +230,8 @@ impl Pool {
             counts: Mutex::new(Stats::default()),
             records: Mutex::new(Vec::new()),
             children_at_start,
+            stopped: Mutex::new(None),
+            refused: Mutex::new(HashSet::new()),
         })
     }
 
@@ -250,8 +290,37 @@ impl Pool {
             })
             .collect();
 
-        self.counts().failed += results.iter().filter(|result| result.is_err()).count();
+        // a job refused after an earlier failure is not counted again
+        let refused = self.refused.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        let failures: Vec<&anyhow::Error> = results
+            .iter()
+            .zip(&keys)
+            .filter(|(_, key)| !key.as_ref().is_ok_and(|key| refused.contains(key)))
+            .filter_map(|(result, _)| result.as_ref().err())
+            .collect();
+        drop(refused);
+        self.counts().failed += failures.len();
+        if let Some(first) = failures.first() {
+            self.stop(&format!("{first:#}"));
+        }
         results
+    }
+
+    /// Prints a progress line for a finished step on stderr, where the
+    /// pool was asked to.
+    pub fn progress(&self, step: &str) {
+        if self.config.progress {
+            eprintln!("progress: {step}: {}", self.stats().progress());
+        }
+    }
+
+    fn stop(&self, failure: &str) {
+        if self.config.stop_after_failure {
+            self.stopped
+                .lock()
+                .unwrap_or_else(|poisoned| poisoned.into_inner())
+                .get_or_insert_with(|| failure.to_string());
+        }
     }
 
     pub fn stats(&self) -> Stats {
@@ -385,6 +454,15 @@ impl Pool {
     }
 
     fn produce(&self, job: &Job, key: &str) -> Outcome {
+        let stopped = self.stopped.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).clone();
+        if let Some(failure) = stopped {
+            self.refused
+                .lock()
+                .unwrap_or_else(|poisoned| poisoned.into_inner())
+                .insert(key.to_string());
+            return Err(Arc::new(format!("not run, because an earlier job failed: {failure}")));
+        }
+
         let entry = self.cache.join(format!("{key}.entry"));
         match read_entry(&entry) {
             Ok(Some(text)) => {
@@ -423,7 +501,8 @@ impl Pool {
             .map_err(|error| fail(format!("cannot create deck.err: {error}")))?;
 
         // ngspice
-        let mut child = Command::new(&self.config.ngspice)
+        let mut command = Command::new(&self.config.ngspice);
+        command
             .arg("-b")
             .arg("deck.sp")
             .current_dir(&folder)
@@ -431,10 +510,12 @@ impl Pool {
             .env("PDK_ROOT", &self.pdk_root)
             .stdin(Stdio::null())
             .stdout(log)
-            .stderr(err)
+            .stderr(err);
+        die_with_parent(&mut command);
+        let mut child = command
             .spawn()
             .map_err(|error| fail(format!("cannot start {}: {error}", self.config.ngspice)))?;
-        self.counts().ran += 1;
+        let _running = Running::start(self);
         let (status, cpu_seconds) = self
             .watch(&mut child)
             .map_err(|error| fail(format!("{error:#}")))?;
@@ -512,6 +593,46 @@ impl Pool {
             thread::sleep(pause.min(self.config.guard - elapsed));
             pause = (pause * 2).min(Duration::from_millis(50));
         }
+    }
+}
+
+/// Counts a process as running until it is dropped, then as ran.
+struct Running<'a> {
+    pool: &'a Pool,
+}
+
+impl<'a> Running<'a> {
+    fn start(pool: &'a Pool) -> Running<'a> {
+        pool.counts().running += 1;
+        Running { pool }
+    }
+}
+
+impl Drop for Running<'_> {
+    fn drop(&mut self) {
+        let mut counts = self.pool.counts();
+        counts.running -= 1;
+        counts.ran += 1;
+    }
+}
+
+/// Has the kernel kill ngspice with SIGKILL when nejit dies, so that a
+/// killed run leaves no process behind. The signal follows the thread that
+/// forked, not the process, which holds here because the rayon workers that
+/// start ngspice live as long as their pool.
+fn die_with_parent(command: &mut Command) {
+    let parent = unsafe { libc::getpid() };
+    unsafe {
+        command.pre_exec(move || {
+            if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL as libc::c_ulong) != 0 {
+                return Err(io::Error::last_os_error());
+            }
+            // nejit may have died before the signal was armed
+            if libc::getppid() != parent {
+                return Err(io::Error::from_raw_os_error(libc::ESRCH));
+            }
+            Ok(())
+        });
     }
 }
 
@@ -764,6 +885,7 @@ mod tests {
     const BROKEN: &str = include_str!("../tests/cases/pool/broken.sp");
     const HOLD: &str = include_str!("../tests/cases/pool/hold.sp");
     const ENDLESS: &str = include_str!("../tests/cases/pool/endless.sp");
+    const SYNTAX: &str = include_str!("../tests/cases/pool/syntax.sp");
 
     // tests that start ngspice take this lock so that, with two workers each, they stay
     // within two cores when the harness runs tests in parallel
@@ -982,6 +1104,89 @@ mod tests {
         assert!(entries(build.path()).is_empty());
         assert_eq!(run_folders(build.path()), 1);
         assert_eq!(pool.stats().failed, 1);
+    }
+
+    /// The run folder that an error names.
+    fn named_folder(error: &str) -> PathBuf {
+        let (_, tail) = error.split_once("run folder ").unwrap_or_else(|| panic!("no run folder in {error}"));
+        PathBuf::from(tail.split(|c: char| c == ')' || c.is_whitespace()).next().unwrap())
+    }
+
+    #[test]
+    fn a_syntax_error_names_the_job_and_keeps_its_folder() {
+        let _lock = simulating();
+        let build = tempfile::tempdir().unwrap();
+        let pool = pool(build.path());
+
+        let results = pool.run(&[job("divider with a syntax error", SYNTAX, &["mid"])]);
+        let error = format!("{:#}", results[0].as_ref().unwrap_err());
+        assert!(error.starts_with("job divider with a syntax error: "), "{error}");
+        let folder = named_folder(&error);
+        assert!(folder.starts_with(build.path().join("runs")), "{error}");
+        assert_eq!(fs::read_to_string(folder.join("deck.sp")).unwrap(), SYNTAX);
+        assert!(fs::read_to_string(folder.join("deck.err")).unwrap().contains("syntax error"));
+        assert!(entries(build.path()).is_empty());
+        let stats = pool.stats();
+        assert_eq!((stats.ran, stats.failed, stats.running), (1, 1, 0));
+    }
+
+    #[test]
+    fn a_stopped_pool_refuses_later_jobs() {
+        let _lock = simulating();
+        let build = tempfile::tempdir().unwrap();
+        let mut config = PoolConfig::new(build.path(), 2, Duration::from_secs(30));
+        config.stop_after_failure = true;
+        let pool = Pool::new(config).unwrap();
+
+        let first = format!("{:#}", pool.run(&[job("syntax", SYNTAX, &["mid"])])[0].as_ref().unwrap_err());
+        let later = format!("{:#}", pool.run(&[job("divider", DIVIDER, &["mid"])])[0].as_ref().unwrap_err());
+        assert!(later.starts_with("job divider: not run, because an earlier job failed: job syntax: "), "{later}");
+        assert_eq!(named_folder(&later), named_folder(&first));
+        assert!(entries(build.path()).is_empty());
+        let stats = pool.stats();
+        assert_eq!((stats.ran, stats.cached, stats.failed), (1, 0, 1));
+
+        // without the setting the pool goes on
+        let other = tempfile::tempdir().unwrap();
+        let going_on = self::pool(other.path());
+        assert!(going_on.run(&[job("syntax", SYNTAX, &["mid"])])[0].is_err());
+        assert!(going_on.run(&[job("divider", DIVIDER, &["mid"])])[0].is_ok());
+    }
+
+    #[test]
+    fn running_counts_the_processes_under_way() {
+        let _lock = simulating();
+        let build = tempfile::tempdir().unwrap();
+        let pool = pool(build.path());
+        let second = HOLD.replacen("* rc filter", "* second rc filter", 1);
+        assert_eq!(pool.stats().running, 0);
+
+        let most = thread::scope(|scope| {
+            let batch = scope.spawn(|| pool.run(&[job("first", HOLD, &["peak"]), job("second", &second, &["peak"])]));
+            // each run takes about a second, so polls 1 ms apart see both under way
+            let mut most = 0;
+            for _ in 0..1000 {
+                most = most.max(pool.stats().running);
+                if most == 2 || batch.is_finished() {
+                    break;
+                }
+                thread::sleep(Duration::from_millis(1));
+            }
+            assert!(batch.join().unwrap().iter().all(Result::is_ok));
+            most
+        });
+        assert_eq!(most, 2);
+        let stats = pool.stats();
+        assert_eq!((stats.ran, stats.running), (2, 0));
+        assert_eq!(stats.progress(), "jobs 2 done (2 ran, 0 cached), 0 running, 0 failed");
+    }
+
+    #[test]
+    fn a_progress_line_counts_done_ran_cached_running_and_failed() {
+        let stats = Stats { ran: 107, cached: 20, merged: 4, failed: 0, running: 3, cpu_seconds: 1.0 };
+        assert_eq!(stats.progress(), "jobs 127 done (107 ran, 20 cached), 3 running, 0 failed");
+        let before = Stats { ran: 100, cached: 5, merged: 4, failed: 0, running: 2, cpu_seconds: 0.25 };
+        assert_eq!(stats.since(&before), Stats { ran: 7, cached: 15, merged: 0, failed: 0, running: 3, cpu_seconds: 0.75 });
     }
 
     #[test]
