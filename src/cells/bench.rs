@@ -201,6 +201,11 @@ impl<'a> Bench<'a> {
         Ok(Bench { kit, corner, pool, cell: cell.to_string(), description, ports, inputs, decks: root.join("decks") })
     }
 
+    /// A progress line for a finished step of the cell.
+    pub fn progress(&self, step: &str) {
+        self.pool.progress(&format!("{} {} {step}", self.corner.name, self.cell));
+    }
+
     fn template(&self, name: &str) -> Result<String> {
         let path = self.decks.join(name);
         std::fs::read_to_string(&path).with_context(|| format!("deck template {} is missing", path.display()))

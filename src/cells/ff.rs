@@ -598,6 +598,7 @@ pub fn clear_preset(bench: &Bench) -> Result<(char, char)> {
         })
         .collect();
     let values = bench.sweep("clear and preset", &points, points.len())?;
+    bench.progress("clear and preset");
     let mut found = Vec::new();
     for (stored, value) in [false, true].into_iter().zip(&values) {
         if (value["stored"] > vdd / 2.0) != stored {

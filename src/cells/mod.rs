@@ -119,6 +119,7 @@ pub fn switching_states<S: Clone>(
 ) -> Result<Vec<bool>> {
     let points: Vec<Point> = states.iter().map(&probe).collect();
     let values = bench.sweep(&format!("{procedure} side states"), &points, points.len())?;
+    bench.progress(&format!("{procedure} side states"));
     let vdd = bench.corner.vdd;
     let mut switches = Vec::new();
     for value in values {
@@ -691,12 +692,18 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             .enumerate()
             .map(|(index, (source, axes))| {
                 let partial = &partial;
-                scope.spawn(move || match partial {
-                    Some((tables, _)) => {
-                        let fresh_at = subset(&axes.0, &axes.1);
-                        grid::refine(&source.gated, &axes.0, &axes.1, false, &|points: &[(f64, f64)]| mixed(points, &fresh_at, &tables[index], &source.evaluate))
+                scope.spawn(move || {
+                    let refined = match partial {
+                        Some((tables, _)) => {
+                            let fresh_at = subset(&axes.0, &axes.1);
+                            grid::refine(&source.gated, &axes.0, &axes.1, false, &|points: &[(f64, f64)]| mixed(points, &fresh_at, &tables[index], &source.evaluate))
+                        }
+                        None => grid::refine(&source.gated, &axes.0, &axes.1, refine, &source.evaluate),
+                    };
+                    for table in family_tables(source) {
+                        bench.progress(&if refined.is_ok() { table } else { format!("{table} failed") });
                     }
-                    None => grid::refine(&source.gated, &axes.0, &axes.1, refine, &source.evaluate),
+                    refined
                 })
             })
             .collect();
@@ -707,7 +714,11 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
                 .enumerate()
                 .map(|(index, (spec, axes))| {
                     let committed = partial.as_ref().map(|(_, tables)| &tables[index]);
-                    scope.spawn(move || constraint_table(bench, spec, axes, refine, committed))
+                    scope.spawn(move || {
+                        let table = constraint_table(bench, spec, axes, refine, committed);
+                        bench.progress(&if table.is_ok() { spec.procedure() } else { format!("{} failed", spec.procedure()) });
+                        table
+                    })
                 })
                 .collect();
         let join = |h: std::thread::ScopedJoinHandle<'_, _>| h.join().unwrap_or_else(|_| Err(anyhow!("characterisation thread panicked")));
@@ -809,7 +820,24 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
             latch::leakage(bench, &mut result)?;
         }
     }
+    bench.progress("leakage");
     Ok(result)
+}
+
+/// The tables of a delay family as progress lines name them: timing type,
+/// table and pin, and the internal power groups by pin and related pin.
+fn family_tables(source: &DelaySource) -> Vec<String> {
+    let when = |when: Option<&str>| when.map(|w| format!(" when {}", w.replace(' ', ""))).unwrap_or_default();
+    let mut names = Vec::new();
+    for group in &source.groups {
+        for (table, _) in &group.tables {
+            names.push(format!("{} {table} {}{}", group.timing_type.unwrap_or("combinational"), group.pin, when(group.when)));
+        }
+    }
+    for power in &source.power {
+        names.push(format!("internal_power {} from {}{}", power.pin, power.related, when(power.when.as_deref())));
+    }
+    names
 }
 
 /// Keeps the failed search of a table, named by the table, on the cell's list;
@@ -1010,6 +1038,7 @@ pub fn quiet_input(bench: &Bench, result: &mut CellResult, input: &QuietInput, l
         };
         result.power.push(PowerGroup { pin: input.name.into(), related: None, when: Some(state.when.clone()), rise, fall });
     }
+    bench.progress(&format!("pin {}", input.name));
     Ok(())
 }
 
