@@ -51,7 +51,7 @@ enum Command {
         #[arg(long)]
         pending: Option<PathBuf>,
     },
-    /// every cell of a list at every corner file of a folder
+    /// every cell of a list at every ready corner file of a folder
     Run {
         #[arg(long, default_value = "corners")]
         corners: PathBuf,
@@ -61,6 +61,15 @@ enum Command {
         out: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        /// folder that receives run.txt and characterise_run_CORNER.txt
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+        /// as for characterise
+        #[arg(long)]
+        index_from: Option<PathBuf>,
+        /// as for characterise
+        #[arg(long, requires = "index_from")]
+        subset: bool,
     },
     /// own accuracy checks on written Liberty
     Check {
@@ -71,7 +80,11 @@ enum Command {
 
 fn pool(build: &Path, jobs: Option<usize>) -> Result<Pool> {
     let workers = nejit::pool::workers(jobs);
-    Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))
+    let mut config = PoolConfig::new(build, workers, Duration::from_secs(1800));
+    // nothing after a failed job can be written, so the other tables stop early
+    config.stop_after_failure = true;
+    config.progress = true;
+    Pool::new(config)
 }
 
 /// Prints a line and keeps it for the report.
@@ -101,6 +114,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
             bail!("pending list {} is missing", list.display());
         }
     }
+    let before = pool.stats();
     let mut log = String::new();
     say!(log, "# made by: {}", nejit::report::command_line());
     let corner = Corner::load(corner_file, kit)?;
@@ -178,13 +192,28 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
             }
         }
     }
-    let stats = pool.stats();
-    say!(log, 
+    let stats = pool.stats().since(&before);
+    say!(
+        log,
         "ngspice: {} ran, {} cached, {} merged, {} failed, {:.1} CPU s",
         stats.ran, stats.cached, stats.merged, stats.failed, stats.cpu_seconds
     );
     nejit::report::write(&log, report)?;
     Ok(left_out)
+}
+
+/// The corner files of a folder, by name.
+fn corner_files(folder: &Path) -> Result<Vec<PathBuf>> {
+    let mut files: Vec<PathBuf> = std::fs::read_dir(folder)
+        .with_context(|| format!("corner folder {}", folder.display()))?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.extension().map(|e| e == "toml").unwrap_or(false))
+        .collect();
+    files.sort();
+    if files.is_empty() {
+        bail!("corner folder {} holds no corner file", folder.display());
+    }
+    Ok(files)
 }
 
 fn main() -> Result<()> {
@@ -199,21 +228,49 @@ fn main() -> Result<()> {
                 bail!("left out of the written library:\n  {}", left_out.join("\n  "));
             }
         }
-        Command::Run { corners, cells, out, pending } => {
-            let pool = pool(&cli.build, cli.jobs)?;
-            let mut files: Vec<PathBuf> = std::fs::read_dir(&corners)
-                .with_context(|| format!("corner folder {}", corners.display()))?
-                .filter_map(|e| e.ok().map(|e| e.path()))
-                .filter(|p| p.extension().map(|e| e == "toml").unwrap_or(false))
-                .collect();
-            files.sort();
-            let mut left_out = Vec::new();
-            for file in files {
-                let name = file.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
-                let report = PathBuf::from("reports").join(format!("characterise_{name}.txt"));
-                let options = Options { refine: true, index_from: None, subset: false, report: Some(&report), pending: Some(&pending) };
-                left_out.extend(characterise(&kit, &pool, &file, &cells, &out, options)?);
+        Command::Run { corners, cells, out, pending, reports, index_from, subset } => {
+            let files = corner_files(&corners)?;
+            let mut log = String::new();
+            say!(log, "# made by: {}", nejit::report::command_line());
+
+            // every corner file is read before the first run, so a garbled one stops nothing halfway
+            let mut ready = Vec::new();
+            for file in &files {
+                let corner = Corner::load(file, &kit)?;
+                if corner.ready {
+                    say!(log, "corner {}: run", corner.name);
+                    ready.push((file, corner.name));
+                } else {
+                    say!(log, "corner {}: skipped, because {} sets ready = false", corner.name, file.display());
+                }
             }
+
+            let pool = pool(&cli.build, cli.jobs)?;
+            let mut left_out = Vec::new();
+            for (file, name) in ready {
+                let report = reports.join(format!("characterise_run_{name}.txt"));
+                let options = Options { refine: true, index_from: index_from.as_deref(), subset, report: Some(&report), pending: Some(&pending) };
+                match characterise(&kit, &pool, file, &cells, &out, options) {
+                    Ok(cells) => {
+                        say!(log, "corner {name}: characterised, {} cells left out, report {}", cells.len(), report.display());
+                        left_out.extend(cells);
+                    }
+                    Err(error) => {
+                        say!(log, "corner {name}: stopped by an error: {error:#}");
+                        nejit::report::write(&log, Some(&reports.join("run.txt")))?;
+                        return Err(error);
+                    }
+                }
+            }
+            if left_out.is_empty() {
+                say!(log, "left out: none");
+            }
+            for cell in &left_out {
+                say!(log, "left out: {cell}");
+            }
+            let stats = pool.stats();
+            say!(log, "ngspice: {} ran, {} cached, {} merged, {} failed, {:.1} CPU s", stats.ran, stats.cached, stats.merged, stats.failed, stats.cpu_seconds);
+            nejit::report::write(&log, Some(&reports.join("run.txt")))?;
             if !left_out.is_empty() {
                 bail!("left out of the written library:\n  {}", left_out.join("\n  "));
             }
