@@ -43,9 +43,10 @@ enum Command {
         #[arg(long)]
         report: Option<PathBuf>,
         /// with --index-from: simulate afresh only the corners and middle of
-        /// each table and keep the committed values elsewhere
-        #[arg(long, requires = "index_from")]
-        subset: bool,
+        /// each table (or with `middle`, its middle point alone) and keep the
+        /// committed values elsewhere
+        #[arg(long, requires = "index_from", num_args = 0..=1, default_missing_value = "corners", value_enum)]
+        subset: Option<SubsetPoints>,
         /// pending list on which a left-out cell's row is renewed, and a
         /// written cell's row removed
         #[arg(long)]
@@ -68,14 +69,29 @@ enum Command {
         #[arg(long)]
         index_from: Option<PathBuf>,
         /// as for characterise
-        #[arg(long, requires = "index_from")]
-        subset: bool,
+        #[arg(long, requires = "index_from", num_args = 0..=1, default_missing_value = "corners", value_enum)]
+        subset: Option<SubsetPoints>,
     },
     /// own accuracy checks on written Liberty
     Check {
         #[command(subcommand)]
         check: nejit::checks::Check,
     },
+}
+
+#[derive(Clone, Copy, clap::ValueEnum)]
+enum SubsetPoints {
+    Corners,
+    Middle,
+}
+
+impl From<SubsetPoints> for cells::Subset {
+    fn from(points: SubsetPoints) -> cells::Subset {
+        match points {
+            SubsetPoints::Corners => cells::Subset::CornersAndMiddle,
+            SubsetPoints::Middle => cells::Subset::Middle,
+        }
+    }
 }
 
 fn pool(build: &Path, jobs: Option<usize>) -> Result<Pool> {
@@ -100,7 +116,7 @@ macro_rules! say {
 struct Options<'a> {
     refine: bool,
     index_from: Option<&'a Path>,
-    subset: bool,
+    subset: Option<cells::Subset>,
     report: Option<&'a Path>,
     pending: Option<&'a Path>,
 }
@@ -222,7 +238,7 @@ fn main() -> Result<()> {
     match cli.command {
         Command::Characterise { corner, cells, out, no_refine, index_from, report, subset, pending } => {
             let pool = pool(&cli.build, cli.jobs)?;
-            let options = Options { refine: !no_refine, index_from: index_from.as_deref(), subset, report: report.as_deref(), pending: pending.as_deref() };
+            let options = Options { refine: !no_refine, index_from: index_from.as_deref(), subset: subset.map(Into::into), report: report.as_deref(), pending: pending.as_deref() };
             let left_out = characterise(&kit, &pool, &corner, &cells, &out, options)?;
             if !left_out.is_empty() {
                 bail!("left out of the written library:\n  {}", left_out.join("\n  "));
@@ -249,7 +265,7 @@ fn main() -> Result<()> {
             let mut left_out = Vec::new();
             for (file, name) in ready {
                 let report = reports.join(format!("characterise_run_{name}.txt"));
-                let options = Options { refine: true, index_from: index_from.as_deref(), subset, report: Some(&report), pending: Some(&pending) };
+                let options = Options { refine: true, index_from: index_from.as_deref(), subset: subset.map(Into::into), report: Some(&report), pending: Some(&pending) };
                 match characterise(&kit, &pool, file, &cells, &out, options) {
                     Ok(cells) => {
                         say!(log, "corner {name}: characterised, {} cells left out, report {}", cells.len(), report.display());

@@ -463,8 +463,9 @@ fn limits_of(estimates: &[Values]) -> Result<Vec<f64>> {
     estimates.iter().map(|e| e.get("limit").copied().ok_or_else(|| anyhow!("no estimate of the limit"))).collect()
 }
 
-fn constraint_table(bench: &Bench, spec: &ConstraintSpec, axes: &Axes, refine: bool, committed: Option<&BTreeMap<String, Table>>) -> Result<(TableKind, Refined)> {
-    let source = ConstraintSource { searcher: Searcher::new(bench, spec), committed, fresh_at: subset(&axes.0, &axes.1) };
+fn constraint_table(bench: &Bench, spec: &ConstraintSpec, axes: &Axes, refine: bool, committed: Option<(&BTreeMap<String, Table>, Subset)>) -> Result<(TableKind, Refined)> {
+    let fresh_at = committed.map(|(_, chosen)| chosen.points(&axes.0, &axes.1)).unwrap_or_default();
+    let source = ConstraintSource { searcher: Searcher::new(bench, spec), committed: committed.map(|(tables, _)| tables), fresh_at };
     if spec.two_axes {
         let refined = grid::refine(&["limit"], &axes.0, &axes.1, refine, &source)?;
         Ok((TableKind::Constraint(refined.tables["limit"].clone()), refined))
@@ -572,6 +573,28 @@ pub fn start_axes(plan: &Plan, committed: Option<&crate::liberty::Group>) -> Res
     Ok((delays, constraints))
 }
 
+/// Which index points a rebuild on a committed library simulates afresh.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Subset {
+    CornersAndMiddle,
+    Middle,
+}
+
+impl Subset {
+    pub fn points(self, axis_1: &[f64], axis_2: &[f64]) -> Vec<(f64, f64)> {
+        match self {
+            Subset::CornersAndMiddle => subset(axis_1, axis_2),
+            Subset::Middle => middle(axis_1, axis_2),
+        }
+    }
+}
+
+/// The middle index point of a table, or of its one axis.
+pub fn middle(axis_1: &[f64], axis_2: &[f64]) -> Vec<(f64, f64)> {
+    let pick = |axis: &[f64]| if axis.is_empty() { 0.0 } else { axis[axis.len() / 2] };
+    vec![(pick(axis_1), pick(axis_2))]
+}
+
 /// Index points that a CI rebuild simulates afresh: the four corners of the
 /// grid and its middle point, or the ends and middle of one axis.
 pub fn subset(axis_1: &[f64], axis_2: &[f64]) -> Vec<(f64, f64)> {
@@ -654,11 +677,11 @@ fn mixed(points: &[(f64, f64)], fresh_at: &[(f64, f64)], committed: &BTreeMap<St
 
 /// With `only_subset`, a rebuild on a committed library simulates only the
 /// subset points afresh and keeps the committed values elsewhere.
-pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liberty::Group>, only_subset: bool) -> Result<CellResult> {
+pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liberty::Group>, only_subset: Option<Subset>) -> Result<CellResult> {
     let plan = plan(bench)?;
     let (delay_axes, constraint_axes) = start_axes(&plan, committed)?;
     let partial = match (only_subset, committed) {
-        (true, Some(cell)) => {
+        (Some(chosen), Some(cell)) => {
             let mut delays = Vec::new();
             for source in &plan.delays {
                 delays.push(committed_tables(source, cell)?);
@@ -674,9 +697,9 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
                 )?;
                 constraints.push(BTreeMap::from([("limit".to_string(), table)]));
             }
-            Some((delays, constraints))
+            Some((delays, constraints, chosen))
         }
-        (true, None) => bail!("a subset rebuild needs a committed library"),
+        (Some(_), None) => bail!("a subset rebuild needs a committed library"),
         _ => None,
     };
     let refine = refine && partial.is_none();
@@ -694,8 +717,8 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
                 let partial = &partial;
                 scope.spawn(move || {
                     let refined = match partial {
-                        Some((tables, _)) => {
-                            let fresh_at = subset(&axes.0, &axes.1);
+                        Some((tables, _, chosen)) => {
+                            let fresh_at = chosen.points(&axes.0, &axes.1);
                             grid::refine(&source.gated, &axes.0, &axes.1, false, &|points: &[(f64, f64)]| mixed(points, &fresh_at, &tables[index], &source.evaluate))
                         }
                         None => grid::refine(&source.gated, &axes.0, &axes.1, refine, &source.evaluate),
@@ -713,7 +736,7 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
                 .zip(&constraint_axes)
                 .enumerate()
                 .map(|(index, (spec, axes))| {
-                    let committed = partial.as_ref().map(|(_, tables)| &tables[index]);
+                    let committed = partial.as_ref().map(|(_, tables, chosen)| (&tables[index], *chosen));
                     scope.spawn(move || {
                         let table = constraint_table(bench, spec, axes, refine, committed);
                         bench.progress(&if table.is_ok() { spec.procedure() } else { format!("{} failed", spec.procedure()) });
@@ -726,7 +749,10 @@ pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liber
     });
 
     // a subset rebuild simulates only the subset, and takes the rest from the committed table
-    let fresh = |axes: &Axes, refined: &Refined| if partial.is_some() { subset(&axes.0, &axes.1).len() } else { refined.grid_points };
+    let fresh = |axes: &Axes, refined: &Refined| match &partial {
+        Some((_, _, chosen)) => chosen.points(&axes.0, &axes.1).len(),
+        None => refined.grid_points,
+    };
     for ((source, refined), axes) in plan.delays.iter().zip(delays).zip(&delay_axes) {
         let mut refined = refined.with_context(|| format!("{} of {}", source.label, bench.cell))?;
         refined.grid_points = fresh(axes, &refined);
@@ -1198,5 +1224,12 @@ mod subset_tests {
         let points = subset(&[1.0, 2.0, 3.0, 4.0, 5.0], &[10.0, 20.0, 30.0]);
         assert_eq!(points, vec![(1.0, 10.0), (1.0, 30.0), (3.0, 20.0), (5.0, 10.0), (5.0, 30.0)]);
         assert_eq!(subset(&[1.0, 2.0, 3.0, 4.0], &[]), vec![(1.0, 0.0), (3.0, 0.0), (4.0, 0.0)]);
+    }
+
+    #[test]
+    fn the_middle_is_one_point() {
+        assert_eq!(Subset::Middle.points(&[1.0, 2.0, 3.0, 4.0, 5.0], &[10.0, 20.0, 30.0]), vec![(3.0, 20.0)]);
+        assert_eq!(Subset::Middle.points(&[1.0, 2.0, 3.0, 4.0], &[]), vec![(3.0, 0.0)]);
+        assert_eq!(Subset::CornersAndMiddle.points(&[1.0, 2.0, 3.0], &[]), subset(&[1.0, 2.0, 3.0], &[]));
     }
 }
