@@ -20,6 +20,14 @@ Main job, on the default corners (`corners/`) and cells (`cells/all.list`), writ
 
     cargo run --release -- run
 
+It characterises every corner whose file sets `ready = true` (ss_125C_1v08 and ss_m40C_1v08) and names on stdout each corner that it skips and why (ss_150C_1v08 sets `ready = false`). A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. From an empty cache the six cells of ss_125C_1v08 alone took 36,035 CPU s, so the job takes hours. A line is printed on stderr for every finished table, side-state run, pin and leakage run of a cell:
+
+    progress: ss_125C_1v08 sg13g2_lgcp_1 setup_rising rise_constraint GATE: jobs 12 done (12 ran, 0 cached), 1 running, 0 failed
+
+The counts are those of the whole run: jobs ended, of which run by ngspice and served by the cache, ngspice processes under way, and failed jobs. `reports/run.txt` lists each corner run or skipped and each left-out cell. The report of each corner goes to `reports/characterise_run_CORNER.txt`, so the committed reports of the `characterise` runs are left as they are.
+
+A run that was stopped, even by SIGKILL, can be started again and runs only the decks that are missing from the cache, because a cache entry is written under a temporary name and renamed once its run has passed. ngspice is started with `PR_SET_PDEATHSIG` (SIGKILL), so no ngspice process outlives a killed nejit. `tests/resume.rs` kills `nejit run` on sg13g2_lgcp_1 once 8 entries are in its cache, checks that none of its ngspice processes is left, starts it again, and holds the written Liberty byte for byte to that of an uninterrupted run and of a fully cached run (42 s with `-j 2`).
+
 Tests:
 
     cargo test --release
@@ -35,7 +43,7 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 | command | does |
 |---|---|
 | `nejit characterise --corner corners/C.toml --cells LIST --out DIR [--pending FILE]` | characterises the cells of LIST at one corner into DIR/C/ |
-| `nejit run [--pending FILE]` | every cell of `cells/all.list` at every corner of `corners/`, keeping the rows of left-out cells in FILE (default `signoff/pending`) |
+| `nejit run [--pending FILE] [--reports DIR]` | every cell of `cells/all.list` at every ready corner of `corners/`, keeping the rows of left-out cells in FILE (default `signoff/pending`) and writing its reports into DIR (default `reports/`) |
 | `nejit check unseen --corner C --lib DIR` | delay, slew and constraint tables at fixed-seed points off the grid against fresh runs, 5 % or 2 ps |
 | `nejit check constraints --corner C --lib DIR` | every constraint table at its middle grid point, at the written limit plus and minus 1 ps |
 | `nejit check power --corner C --lib DIR` | every internal power group at one grid point, rise and fall apart, 2 % or 0.1 fJ, and every leakage state by a DC operating point, 3 % |
@@ -45,7 +53,9 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 
 `-j N` sets the number of ngspice processes (default: the cores), and `--build DIR` the folder of run folders and the cache (default `build/`).
 
-A cell that fails a gate (a bracket that was not proved, a bracket still wider than 0.25 ps, or a refinement centre past 5 % or 2 ps) is left out: its Liberty file is not written, the other cells are, and the command ends non-zero naming each left-out cell with its reason. With `--pending FILE` the cell's row `stdcells:liberty:CELL/CORNER/present` is written or renewed with its measured error, and the row of a cell that is written again is removed. Other rows, comments and the order of the file are kept. Any other error, such as a failed ngspice run, stops the whole run, because nothing was measured.
+With `--index-from DIR --subset`, `characterise` and `run` rebuild each cell on the index of its library in `DIR/CORNER/` without refinement. The corners and the middle of each table are simulated afresh, or with `--subset middle` the middle point alone, and the committed values are kept elsewhere. CI rebuilds its sample this way, and `tests/resume.rs` uses `--subset middle`.
+
+A cell that fails a gate (a bracket that was not proved, a bracket still wider than 0.25 ps, or a refinement centre past 5 % or 2 ps) is left out: its Liberty file is not written, the other cells are, and the command ends non-zero naming each left-out cell with its reason. With `--pending FILE` the cell's row `stdcells:liberty:CELL/CORNER/present` is written or renewed with its measured error, and the row of a cell that is written again is removed. Other rows, comments and the order of the file are kept. Any other error, such as a failed ngspice run, stops the whole run, because nothing was measured. After a failed job the pool starts no further deck, and the command ends non-zero naming the job's label and its run folder, which is kept with the deck and the log (`tests/failed_job.rs`).
 
 ## Cells
 
