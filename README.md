@@ -26,7 +26,7 @@ It characterises every corner whose file sets `ready = true` (ss_125C_1v08 and s
 
 The counts are those of the whole run: jobs ended, of which run by ngspice and served by the cache, ngspice processes under way, and failed jobs. `reports/run.txt` lists each corner run or skipped and each left-out cell. The report of each corner goes to `reports/characterise_run_CORNER.txt`, so the committed reports of the `characterise` runs are left as they are.
 
-A run that was stopped, even by SIGKILL, can be started again and runs only the decks that are missing from the cache, because a cache entry is written under a temporary name and renamed once its run has passed. ngspice is started with `PR_SET_PDEATHSIG` (SIGKILL), so no ngspice process outlives a killed nejit. `tests/resume.rs` kills `nejit run` on sg13g2_lgcp_1 once 8 entries are in its cache, checks that none of its ngspice processes is left, starts it again, and holds the written Liberty byte for byte to that of an uninterrupted run and of a fully cached run (42 s with `-j 2`).
+A run stopped partway, even by SIGKILL, can be started again and runs only the decks that are missing from the cache, because a cache entry is written under a temporary name and renamed once its run has passed. ngspice is started with `PR_SET_PDEATHSIG` (SIGKILL), so no ngspice process outlives a killed nejit. `tests/resume.rs` kills `nejit run` on sg13g2_lgcp_1 once 8 entries are in its cache, checks that none of its ngspice processes is left, starts it again, and holds the written Liberty byte for byte to that of an uninterrupted run and of a fully cached run (42 s and 53 s in two runs with `-j 2`, while ngspice work of other runs kept six of the machine's eight cores busy).
 
 Tests:
 
