@@ -627,13 +627,13 @@ fn decode_entry(bytes: &[u8]) -> Option<String> {
     let text = std::str::from_utf8(bytes).ok()?;
     let (head, log) = text.split_once('\n')?;
     let digest = head.strip_prefix("sha256 ")?;
-    (digest == hex(&Sha256::digest(log.as_bytes()))).then(|| log.to_string())
+    (digest == sha256(log.as_bytes())).then(|| log.to_string())
 }
 
 fn write_entry(path: &Path, text: &str) -> Result<()> {
     let number = SEQUENCE.fetch_add(1, Ordering::Relaxed);
     let partial = path.with_extension(format!("entry.{}-{number}.partial", std::process::id()));
-    let body = format!("sha256 {}\n{text}", hex(&Sha256::digest(text.as_bytes())));
+    let body = format!("sha256 {}\n{text}", sha256(text.as_bytes()));
     fs::write(&partial, body)
         .with_context(|| format!("cannot write cache entry {}", partial.display()))?;
     fs::rename(&partial, path)
@@ -739,6 +739,11 @@ fn add_part(hasher: &mut Sha256, tag: &str, value: &[u8]) {
     hasher.update(tag.as_bytes());
     hasher.update((value.len() as u64).to_le_bytes());
     hasher.update(value);
+}
+
+/// The sha256 of some bytes in lower-case hex.
+pub fn sha256(bytes: &[u8]) -> String {
+    hex(&Sha256::digest(bytes))
 }
 
 fn hex(bytes: &[u8]) -> String {
