@@ -69,12 +69,7 @@ impl Corner {
 
     /// The sentence every output of an extrapolated corner carries.
     pub fn caveat(&self) -> Option<String> {
-        self.extrapolated().then(|| {
-            format!(
-                "models extrapolated above {QUALIFIED_MAX_C} C: the kit's models are qualified up to {QUALIFIED_MAX_C} C and this corner runs them at {} C",
-                self.temperature
-            )
-        })
+        caveat_at(self.temperature)
     }
 
     /// Model sections loaded by every deck, as sign-off loads them for this corner.
@@ -98,6 +93,13 @@ impl Corner {
             process = self.process
         )
     }
+}
+
+/// The caveat of a corner at `temperature`, if its models are extrapolated there.
+pub fn caveat_at(temperature: f64) -> Option<String> {
+    (temperature > QUALIFIED_MAX_C).then(|| {
+        format!("models extrapolated above {QUALIFIED_MAX_C} C: the kit's models are qualified up to {QUALIFIED_MAX_C} C and this corner runs them at {temperature} C")
+    })
 }
 
 #[cfg(test)]
