@@ -39,8 +39,8 @@ fn run(pool: &Pool, job: Job) -> nejit::parse::Log {
 
 // the CI sample's library of the corner (lib/, or NEJIT_LIB), every group; a
 // miss here is a miss of the characteriser. The other files are held to the
-// committed report below: the whole check of six cells took 1,463 s of a
-// 2-core CI run (design review row 62)
+// committed report (tests/committed_reports.rs): the whole check of six
+// cells took 1,463 s of a 2-core CI run (design review row 62)
 #[test]
 fn the_written_libraries_pass() {
     let (kit, corner, pool) = common::setup_shared(CORNER, 2);
@@ -58,14 +58,6 @@ fn the_written_libraries_pass() {
         }
     }
     assert!(failed.is_empty(), "committed figures outside the bound: {failed:#?}");
-}
-
-// the committed power report passes whole and names every committed file of
-// the corner with the sha256 of the file it checked
-#[test]
-fn the_committed_report_covers_every_committed_library() {
-    let report = fs::read_to_string(common::root().join("reports").join(format!("power_{CORNER}.txt"))).expect("committed power report");
-    power::report_covers(&report, &common::root().join("lib").join(CORNER)).unwrap();
 }
 
 // the audit's swap: the quiet inputs pass as committed and fail swapped, edge by edge

@@ -1,6 +1,7 @@
 pub mod state;
 pub mod when;
 
+use super::Kind;
 use crate::corner::Corner;
 use crate::deck::{num, pwl_vector, ramp_time, render, Wave};
 use crate::kit::{read_cell_list, Kit};
@@ -869,15 +870,7 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, root: &Path, library:
 }
 
 pub fn report(rows: &[Row], command: &str, corner: &Corner, checked: &[(String, String)]) -> (String, bool) {
-    let mut text = String::new();
-    let _ = writeln!(text, "# made by: {command}");
-    let _ = writeln!(text, "# corner {} ({} V, {} C)", corner.name, corner.vdd, corner.temperature);
-    for (file, digest) in checked {
-        let _ = writeln!(text, "# checked {file} sha256 {digest}");
-    }
-    if let Some(caveat) = corner.caveat() {
-        let _ = writeln!(text, "# {caveat}");
-    }
+    let mut text = super::header(command, corner, checked);
     let _ = writeln!(
         text,
         "# internal energy at the middle grid point of each table, rise and fall apart: {ENERGY_PCT} % of ngspice or {:.1} fJ, whichever is larger",
@@ -960,14 +953,9 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner, checked: &[(String, 
         let _ = writeln!(text, "  {:<15} {:<40} apart by {apart:6.1} %  {verdict}", rise.cell, rise.group);
     }
     let _ = writeln!(text, "groups whose rise and fall lie too close for a swap to fail: {}", if misses.is_empty() { "none".to_string() } else { misses.join(", ") });
-    let _ = writeln!(
-        text,
-        "power: {} figures, {} within the bound: {}",
-        rows.len(),
-        rows.iter().filter(|r| r.passes()).count(),
-        if pass { "PASS" } else { "FAIL" }
-    );
-    (text, pass)
+    let (verdict, whole) = super::verdict(Kind::Power, rows.len(), rows.iter().filter(|r| r.passes()).count());
+    text += &verdict;
+    (text, pass && whole)
 }
 
 pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: Option<&Path>, report_path: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
@@ -995,9 +983,8 @@ pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: Option<&Path>, repo
     let mut checked = Vec::new();
     for name in &names {
         let path = folder.join(format!("{name}.lib"));
-        let bytes = std::fs::read(&path).with_context(|| format!("library {}", path.display()))?;
-        checked.push((format!("{name}.lib"), sha256(&bytes)));
-        let library = liberty::read_file(&path)?;
+        let text = super::read_liberty(&path, &mut checked)?;
+        let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
         rows.extend(check_cell(kit, &corner, &pool, Path::new("."), &library).with_context(|| format!("power of {name}"))?);
     }
     let (text, pass) = report(&rows, &crate::report::command_line(), &corner, &checked);
@@ -1008,100 +995,9 @@ pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: Option<&Path>, repo
     Ok(())
 }
 
-fn sha256(bytes: &[u8]) -> String {
-    use sha2::{Digest, Sha256};
-    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
-}
-
-/// Whether a committed power report stands for every Liberty file of a
-/// corner folder as it is now: it passes whole, and it names each file
-/// with the sha256 of the file it checked. CI checks the CI sample afresh
-/// and holds the other files to their committed report this way.
-pub fn report_covers(text: &str, folder: &Path) -> Result<()> {
-    let last = text.lines().rev().find(|l| !l.trim().is_empty()).ok_or_else(|| anyhow!("the power report is empty"))?;
-    let counts = last
-        .strip_prefix("power: ")
-        .and_then(|rest| rest.strip_suffix(" within the bound: PASS"))
-        .and_then(|rest| rest.split_once(" figures, "))
-        .and_then(|(all, within)| Some((all.parse::<usize>().ok()?, within.parse::<usize>().ok()?)))
-        .ok_or_else(|| anyhow!("the power report does not end in a pass: {last}"))?;
-    if counts.0 == 0 || counts.0 != counts.1 {
-        bail!("the power report ends in {last}");
-    }
-    let mut checked = BTreeMap::new();
-    for line in text.lines().filter(|l| l.starts_with("# checked ")) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            ["#", "checked", file, "sha256", digest] if digest.len() == 64 && digest.chars().all(|c| c.is_ascii_hexdigit()) => {
-                if checked.insert(file.to_string(), digest.to_string()).is_some() {
-                    bail!("the power report names {file} twice");
-                }
-            }
-            _ => bail!("a garbled line in the power report: {line}"),
-        }
-    }
-    let mut files = Vec::new();
-    for entry in std::fs::read_dir(folder).with_context(|| format!("library folder {}", folder.display()))? {
-        let path = entry?.path();
-        if path.extension().is_some_and(|e| e == "lib") {
-            files.push(path);
-        }
-    }
-    if files.is_empty() {
-        bail!("{} holds no Liberty file", folder.display());
-    }
-    for path in &files {
-        let file = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
-        let digest = sha256(&std::fs::read(path).with_context(|| format!("library {}", path.display()))?);
-        match checked.remove(&file) {
-            Some(written) if written == digest => {}
-            Some(_) => bail!("{file} changed after its power report was made"),
-            None => bail!("{file} is not in the power report"),
-        }
-    }
-    if let Some(file) = checked.keys().next() {
-        bail!("the power report names {file}, which is not in {}", folder.display());
-    }
-    Ok(())
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn covered(files: &[(&str, &str)], text: &str) -> Result<()> {
-        let folder = std::env::temp_dir().join(format!("nejit_power_report_{}_{}", std::process::id(), sha256(text.as_bytes())));
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(&folder).unwrap();
-        for (name, body) in files {
-            std::fs::write(folder.join(name), body).unwrap();
-        }
-        let result = report_covers(text, &folder);
-        std::fs::remove_dir_all(&folder).unwrap();
-        result
-    }
-
-    #[test]
-    fn a_power_report_covers_only_the_files_it_checked() {
-        let (a, b) = (sha256(b"library (a) {}"), sha256(b"library (b) {}"));
-        let files = [("a.lib", "library (a) {}"), ("b.lib", "library (b) {}")];
-        let text = format!("# made by: nejit\n# checked a.lib sha256 {a}\n# checked b.lib sha256 {b}\n\npower: 4 figures, 4 within the bound: PASS\n");
-        covered(&files, &text).unwrap();
-        // a file changed, missing from the report, or gone from the folder
-        assert!(covered(&[("a.lib", "library (a) { }"), files[1]], &text).is_err());
-        assert!(covered(&files, &text.replace(&format!("# checked b.lib sha256 {b}\n"), "")).is_err());
-        assert!(covered(&files[..1], &text).is_err());
-        assert!(covered(&[], &text).is_err());
-        // a failed or garbled ending, and a garbled or repeated file line
-        assert!(covered(&files, &text.replace("4 within the bound: PASS", "3 within the bound: FAIL")).is_err());
-        assert!(covered(&files, &text.replace("4 figures, 4", "4 figures, 3")).is_err());
-        assert!(covered(&files, &text.replace("4 figures, 4", "0 figures, 0")).is_err());
-        assert!(covered(&files, &text.replace("power: 4 figures, 4 within the bound: PASS\n", "")).is_err());
-        assert!(covered(&files, &text.replace(&a, &a[..63])).is_err());
-        assert!(covered(&files, &text.replace("# checked a.lib sha256", "# checked a.lib md5")).is_err());
-        assert!(covered(&files, &text.replacen("# made by: nejit\n", &format!("# made by: nejit\n# checked a.lib sha256 {a}\n"), 1)).is_err());
-        assert!(covered(&files, "").is_err());
-    }
 
     #[test]
     fn the_energy_bound_is_a_share_or_the_floor() {
