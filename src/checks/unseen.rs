@@ -1,3 +1,4 @@
+use super::Kind;
 use crate::cells::bench::Bench;
 use crate::cells::{self, constraint_values, grid::Values, ConstraintSpec};
 use crate::corner::Corner;
@@ -151,13 +152,9 @@ pub fn check_cell(bench: &Bench, library: &Group, per_table: usize) -> Result<Ve
     Ok(rows)
 }
 
-pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
-    let mut text = String::new();
-    let _ = writeln!(text, "# made by: {command}");
-    let _ = writeln!(text, "# corner {} ({} V, {} C); bound {BOUND_PCT} % or {} ps, whichever is larger", corner.name, corner.vdd, corner.temperature, BOUND_ABS * 1e12);
-    if let Some(caveat) = corner.caveat() {
-        let _ = writeln!(text, "# {caveat}");
-    }
+pub fn report(rows: &[Row], command: &str, corner: &Corner, checked: &[(String, String)]) -> (String, bool) {
+    let mut text = super::header(command, corner, checked);
+    let _ = writeln!(text, "# bound {BOUND_PCT} % or {} ps, whichever is larger", BOUND_ABS * 1e12);
     let _ = writeln!(text, "{:<16} {:<22} {:<40} {:>9} {:>9} {:>10} {:>10} {:>8}  verdict", "cell", "class", "table", "x1 ns", "x2", "table ns", "ngspice ns", "error %");
     let mut pass = true;
     for row in rows {
@@ -195,8 +192,10 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner) -> (String, bool) {
             );
         }
     }
-    let _ = writeln!(text, "\nunseen points: {} checked, {} within the bound: {}", rows.len(), rows.iter().filter(|r| r.passes()).count(), if pass { "PASS" } else { "FAIL" });
-    (text, pass)
+    let (verdict, whole) = super::verdict(Kind::Unseen, rows.len(), rows.iter().filter(|r| r.passes()).count());
+    text += "\n";
+    text += &verdict;
+    (text, pass && whole)
 }
 
 /// Error as a share of the allowed error at that point.
@@ -210,13 +209,14 @@ pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_p
     let workers = crate::pool::workers(jobs);
     let pool = Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))?;
     let mut rows = Vec::new();
+    let mut checked = Vec::new();
     for cell in &cells {
         let path = lib.join(&corner.name).join(format!("{cell}.lib"));
-        let library = liberty::read_file(&path)?;
+        let library = liberty::read(&super::read_liberty(&path, &mut checked)?).with_context(|| format!("reading {}", path.display()))?;
         let bench = Bench::new(kit, &corner, &pool, Path::new("."), cell)?;
         rows.extend(check_cell(&bench, &library, per_table).with_context(|| format!("unseen points of {cell}"))?);
     }
-    let (text, pass) = report(&rows, &crate::report::command_line(), &corner);
+    let (text, pass) = report(&rows, &crate::report::command_line(), &corner, &checked);
     crate::report::publish(&text, report_path)?;
     if !pass {
         bail!("an unseen point misses the bound");
@@ -259,11 +259,14 @@ mod tests {
         let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
         let row = |table: &str, value: f64| Row { cell: "x".into(), class: "delay", table: table.into(), x1: 1e-10, x2: 1e-14, table_value: value, simulated: 100e-12 };
         for rows in [vec![row("small", 101e-12), row("large", 104e-12)], vec![row("large", 104e-12), row("small", 101e-12)]] {
-            let (text, pass) = report(&rows, "test", &corner);
+            let (text, pass) = report(&rows, "test", &corner, &[]);
             assert!(pass);
             assert!(text.contains("+4.00 % (+4.00 ps) at x large"), "{text}");
+            assert!(text.ends_with("\nunseen: 2 figures, 2 within the bound: PASS\n"), "{text}");
         }
-        let (text, pass) = report(&[row("over", 106e-12)], "test", &corner);
-        assert!(!pass && text.contains("FAIL"));
+        let (text, pass) = report(&[row("over", 106e-12)], "test", &corner, &[]);
+        assert!(!pass && text.ends_with("unseen: 1 figures, 0 within the bound: FAIL\n"), "{text}");
+        let (text, pass) = report(&[], "test", &corner, &[]);
+        assert!(!pass && text.ends_with("unseen: 0 figures, 0 within the bound: FAIL\n"), "{text}");
     }
 }
