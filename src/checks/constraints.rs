@@ -1,3 +1,4 @@
+use super::Kind;
 use crate::checks::power::when::Expr;
 use crate::corner::Corner;
 use crate::deck::{num, render};
@@ -937,15 +938,11 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: 
     Ok(out)
 }
 
-pub fn report(rows: &[Row], command: &str, corner: &Corner, step: f64) -> (String, bool) {
-    let mut text = String::new();
-    let _ = writeln!(text, "# made by: {command}");
+pub fn report(rows: &[Row], command: &str, corner: &Corner, checked: &[(String, String)], step: f64) -> (String, bool) {
+    let mut text = super::header(command, corner, checked);
     let _ = writeln!(
         text,
-        "# corner {} ({} V, {} C); each table at its middle index point, trials at the written limit plus and minus {} ps; push-out bound {} % over the relaxed run, off below {} % of VDD, full swing {} % of VDD; outputs loaded with {} fF, time steps up to {} ps",
-        corner.name,
-        corner.vdd,
-        corner.temperature,
+        "# each table at its middle index point, trials at the written limit plus and minus {} ps; push-out bound {} % over the relaxed run, off below {} % of VDD, full swing {} % of VDD; outputs loaded with {} fF, time steps up to {} ps",
         TRIAL_OFFSET * 1e12,
         PUSH_OUT * 100.0,
         OFF * 100.0,
@@ -953,9 +950,6 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner, step: f64) -> (Strin
         LOAD * 1e15,
         step * 1e12
     );
-    if let Some(caveat) = corner.caveat() {
-        let _ = writeln!(text, "# {caveat}");
-    }
     let _ = writeln!(
         text,
         "{:<15} {:<8} {:<8} {:<20} {:<16} {:<12} {:>15} {:>10}  {:<28} {:<28} verdict",
@@ -987,11 +981,10 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner, step: f64) -> (Strin
             row.verdict()
         );
     }
-    if rows.is_empty() {
-        pass = false;
-    }
-    let _ = writeln!(text, "\nconstraint tables: {} checked, {} pass: {}", rows.len(), rows.iter().filter(|r| r.passes()).count(), if pass { "PASS" } else { "FAIL" });
-    (text, pass)
+    let (verdict, whole) = super::verdict(Kind::Constraints, rows.len(), rows.iter().filter(|r| r.passes()).count());
+    text += "\n";
+    text += &verdict;
+    (text, pass && whole)
 }
 
 pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>, step: f64) -> Result<()> {
@@ -1000,12 +993,13 @@ pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_p
     let workers = crate::pool::workers(jobs);
     let pool = Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))?;
     let mut rows = Vec::new();
+    let mut checked = Vec::new();
     for cell in &cells {
         let path = lib.join(&corner.name).join(format!("{cell}.lib"));
-        let library = liberty::read_file(&path)?;
+        let library = liberty::read(&super::read_liberty(&path, &mut checked)?).with_context(|| format!("reading {}", path.display()))?;
         rows.extend(check_cell(kit, &corner, &pool, cell, &library, &|_| true, step).with_context(|| format!("constraint check of {cell}"))?);
     }
-    let (text, pass) = report(&rows, &crate::report::command_line(), &corner, step);
+    let (text, pass) = report(&rows, &crate::report::command_line(), &corner, &checked, step);
     crate::report::publish(&text, report_path)?;
     let stats = pool.stats();
     println!("ngspice: {} ran, {} cached, {} failed, {:.1} CPU s", stats.ran, stats.cached, stats.failed, stats.cpu_seconds);
@@ -1152,12 +1146,13 @@ mod tests {
     fn one_failing_row_or_none_at_all_fails_the_report() {
         let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
         for rows in [vec![row(Some(true), Some(false), None), row(Some(true), Some(true), None)], vec![row(Some(true), Some(true), None), row(Some(true), Some(false), None)]] {
-            let (text, pass) = report(&rows, "test", &corner, TIME_STEP);
-            assert!(!pass && text.contains("2 checked, 1 pass: FAIL"), "{text}");
+            let (text, pass) = report(&rows, "test", &corner, &[], TIME_STEP);
+            assert!(!pass && text.ends_with("\nconstraints: 2 figures, 1 within the bound: FAIL\n"), "{text}");
         }
-        let (text, pass) = report(&[row(Some(true), Some(false), None)], "test", &corner, TIME_STEP);
-        assert!(pass && text.starts_with("# made by: test\n"), "{text}");
-        assert!(!report(&[], "test", &corner, TIME_STEP).1);
+        let (text, pass) = report(&[row(Some(true), Some(false), None)], "test", &corner, &[], TIME_STEP);
+        assert!(pass && text.starts_with("# made by: test\n# corner c (1.08 V, 125 C)\n"), "{text}");
+        assert!(text.ends_with("\nconstraints: 1 figures, 1 within the bound: PASS\n"), "{text}");
+        assert!(!report(&[], "test", &corner, &[], TIME_STEP).1);
     }
 
     fn log(lines: &[(&str, f64)]) -> Log {
