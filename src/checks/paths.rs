@@ -1,3 +1,4 @@
+use super::Kind;
 use crate::cells::bench::Measure;
 use crate::corner::Corner;
 use crate::deck::{num, render, Wave};
@@ -116,13 +117,9 @@ fn clock_fall_at(cycle: usize) -> f64 {
     (cycle as f64 + 1.0) * PERIOD
 }
 
-pub fn run(kit: &Kit, corner: &Path, lib: &Path, report: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
+pub fn run(kit: &Kit, corner: &Path, lib: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
     let corner = Corner::load(corner, kit)?;
-    let mut text = String::new();
-    let _ = writeln!(text, "{}, corner {} ({} V, {} C)", crate::report::command_line(), corner.name, corner.vdd, corner.temperature);
-    if let Some(caveat) = corner.caveat() {
-        let _ = writeln!(text, "{caveat}");
-    }
+    let command = crate::report::command_line();
 
     let started = Instant::now();
     let cpu_before = children_cpu_seconds()?;
@@ -130,33 +127,36 @@ pub fn run(kit: &Kit, corner: &Path, lib: &Path, report: Option<&Path>, build: &
     let cpu = children_cpu_seconds()? - cpu_before;
     let seconds = started.elapsed().as_secs_f64();
 
-    let result = match outcome {
-        Ok((body, rows, stats)) => {
+    let (text, result) = match outcome {
+        Ok((checked, body, rows, stats)) => {
             println!("ngspice: {} ran, {} cached", stats.ran, stats.cached);
-            text += &body;
-            text += &table(&rows);
+            let (text, pass) = report(&command, &corner, &checked, &body, &rows);
             let misses = rows.iter().filter(|row| !row.passes()).count();
-            if misses == 0 {
-                let _ = writeln!(text, "All {} endpoints are within {} %.", rows.len(), BOUND * 100.0);
-                Ok(())
-            } else {
-                let _ = writeln!(text, "{misses} of {} endpoints miss the {} % bound.", rows.len(), BOUND * 100.0);
-                Err(anyhow!("{misses} of {} endpoints miss the {} % bound", rows.len(), BOUND * 100.0))
+            match pass {
+                true => (text, Ok(())),
+                false => (text, Err(anyhow!("{misses} of {} endpoints miss the {} % bound", rows.len(), BOUND * 100.0))),
             }
         }
         Err(error) => {
-            let _ = writeln!(text, "The check could not run: {error:#}");
-            Err(error)
+            let (text, _) = report(&command, &corner, &[], &format!("The check could not run: {error:#}\n"), &[]);
+            (text, Err(error))
         }
     };
     print!("{text}");
     println!("ngspice and OpenSTA: {cpu:.1} CPU s, {seconds:.1} s elapsed");
 
-    crate::report::write(&text, report)?;
+    crate::report::write(&text, report_path)?;
     result
 }
 
-fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<usize>) -> Result<(String, Vec<Row>, Stats)> {
+/// The whole report and whether it passes: every endpoint, and at least one.
+pub fn report(command: &str, corner: &Corner, checked: &[(String, String)], body: &str, rows: &[Row]) -> (String, bool) {
+    let (verdict, pass) = super::verdict(Kind::Paths, rows.len(), rows.iter().filter(|row| row.passes()).count());
+    let table = if rows.is_empty() { String::new() } else { table(rows) };
+    (format!("{}{body}{table}{verdict}", super::header(command, corner, checked)), pass)
+}
+
+fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<usize>) -> Result<(Vec<(String, String)>, String, Vec<Row>, Stats)> {
     let verilog_text = fs::read_to_string(VERILOG).with_context(|| format!("path netlist {VERILOG} is missing"))?;
     let design = parse_verilog(&verilog_text).with_context(|| format!("reading {VERILOG}"))?;
     let spef_text = fs::read_to_string(SPEF).with_context(|| format!("parasitics {SPEF} is missing"))?;
@@ -166,6 +166,10 @@ fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<us
     }
 
     let scratch = build.join("paths").join(&corner.name);
+    let mut checked = Vec::new();
+    for path in design_libraries(&design, &lib.join(&corner.name))? {
+        super::read_liberty(&path, &mut checked)?;
+    }
     let (libraries, arrivals) = opensta(&design, &lib.join(&corner.name), &scratch)?;
 
     let subcircuits = kit.subcircuits()?;
@@ -203,9 +207,9 @@ fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<us
         body,
         "Arrivals are in ns after the 50 % crossing of the clock port edge that launches them. OpenSTA gives its late arrival."
     );
-    let _ = writeln!(body, "Endpoints are listed by the size of their error, largest first.");
+    let _ = writeln!(body, "Endpoints are listed by the size of their error, largest first. The bound is {} % of the ngspice arrival.", BOUND * 100.0);
     let _ = writeln!(body);
-    Ok((body, rows, stats))
+    Ok((checked, body, rows, stats))
 }
 
 // verilog
@@ -880,6 +884,15 @@ fn run_spice(kit: &Kit, corner: &Corner, design: &Design, circuit: &Circuit, bui
 /// The design read with the Liberty of each of its cells from `folder`,
 /// and OpenSTA's arrivals at every endpoint pin.
 pub fn opensta(design: &Design, folder: &Path, scratch: &Path) -> Result<(Vec<PathBuf>, Arrivals)> {
+    let libraries = design_libraries(design, folder)?;
+    fs::create_dir_all(scratch).with_context(|| format!("cannot create {}", scratch.display()))?;
+    let text = run_sta(design, &libraries, scratch)?;
+    let arrivals = parse_sta(&text).with_context(|| format!("OpenSTA output in {}", scratch.join("sta.log").display()))?;
+    Ok((libraries, arrivals))
+}
+
+/// The Liberty file of every cell that the design instantiates.
+fn design_libraries(design: &Design, folder: &Path) -> Result<Vec<PathBuf>> {
     let cells: BTreeSet<&str> = design.instances.iter().map(|instance| instance.cell.as_str()).collect();
     let mut libraries = Vec::new();
     for cell in &cells {
@@ -889,11 +902,7 @@ pub fn opensta(design: &Design, folder: &Path, scratch: &Path) -> Result<(Vec<Pa
         }
         libraries.push(path);
     }
-
-    fs::create_dir_all(scratch).with_context(|| format!("cannot create {}", scratch.display()))?;
-    let text = run_sta(design, &libraries, scratch)?;
-    let arrivals = parse_sta(&text).with_context(|| format!("OpenSTA output in {}", scratch.join("sta.log").display()))?;
-    Ok((libraries, arrivals))
+    Ok(libraries)
 }
 
 fn run_sta(design: &Design, libraries: &[PathBuf], scratch: &Path) -> Result<String> {
@@ -1356,5 +1365,22 @@ mod tests {
         assert!(parse_spef(&spef.replace("q1 26", "q1 25")).is_err());
         assert!(parse_spef(&spef.replace("2 q1:1 ff2:D 500", "")).is_err());
         assert!(parse_spef(&spef.replace("*END", "")).is_err());
+    }
+
+    #[test]
+    fn the_report_passes_only_with_every_endpoint_within_the_bound() {
+        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
+        let checked = [("a.lib".to_string(), "0".repeat(64))];
+        let within = Row { endpoint: RISE, sta: 0.5499, spice: 0.5 };
+        let past = Row { endpoint: FALL, sta: 0.5501, spice: 0.5 };
+        let (text, pass) = report("test", &corner, &checked, "body\n", &[within.clone()]);
+        assert!(pass && text.starts_with("# made by: test\n# corner c (1.08 V, 125 C)\n# checked a.lib sha256 "), "{text}");
+        assert!(text.ends_with("\npaths: 1 figures, 1 within the bound: PASS\n"), "{text}");
+        for rows in [vec![within.clone(), past.clone()], vec![past.clone(), within.clone()]] {
+            let (text, pass) = report("test", &corner, &checked, "body\n", &rows);
+            assert!(!pass && text.ends_with("\npaths: 2 figures, 1 within the bound: FAIL\n"), "{text}");
+        }
+        let (text, pass) = report("test", &corner, &[], "The check could not run: no OpenSTA\n", &[]);
+        assert!(!pass && text.ends_with("The check could not run: no OpenSTA\npaths: 0 figures, 0 within the bound: FAIL\n"), "{text}");
     }
 }
