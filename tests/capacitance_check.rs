@@ -47,7 +47,8 @@ fn a_doubled_rise_capacitance_fails_and_the_written_one_passes() {
 
     check("lib", &report).expect("the written library passes");
     let text = std::fs::read_to_string(&report).expect("report");
-    assert!(text.contains("All 4 pin edges are within 10 %."), "{text}");
+    assert!(text.contains("\n# checked sg13g2_lgcp_1.lib sha256 "), "{text}");
+    assert!(text.ends_with("\ncapacitance: 4 figures, 4 within the bound: PASS\n"), "{text}");
 
     let error = check("tests/cases/capacitance/doubled", &report).unwrap_err().to_string();
     assert!(error.contains("1 of 4 pin edges miss"), "{error}");
@@ -55,6 +56,7 @@ fn a_doubled_rise_capacitance_fails_and_the_written_one_passes() {
     let line = text.lines().find(|line| line.contains(" GATE ") && line.contains(" rise ")).expect("GATE rise row");
     assert!(line.ends_with("miss"), "{line}");
     assert!(line.contains("5.9760"), "{line}");
+    assert!(text.ends_with("\ncapacitance: 4 figures, 3 within the bound: FAIL\n"), "{text}");
 }
 
 // every input pin of every cell at the corner (lib/, or NEJIT_LIB)
@@ -74,7 +76,8 @@ fn every_pin_of_the_written_libraries_passes() {
     let text = std::fs::read_to_string(&report).expect("report");
     println!("{text}");
     outcome.expect("every pin edge within the bound");
-    assert!(text.contains(" pin edges are within 10 %."), "{text}");
+    let last = text.lines().last().unwrap_or_default();
+    assert!(last.starts_with("capacitance: ") && last.ends_with(" within the bound: PASS"), "{last}");
 }
 
 #[test]
@@ -84,7 +87,8 @@ fn a_garbled_or_missing_library_fails() {
 
     let error = format!("{:#}", check("tests/cases/capacitance/garbled", &report).unwrap_err());
     assert!(error.contains("0.00x988"), "{error}");
-    assert!(std::fs::read_to_string(&report).expect("report").contains("The check could not run"));
+    let text = std::fs::read_to_string(&report).expect("report");
+    assert!(text.contains("The check could not run") && text.ends_with("\ncapacitance: 0 figures, 0 within the bound: FAIL\n"), "{text}");
 
     let error = format!("{:#}", check("tests/cases/capacitance/absent", &report).unwrap_err());
     assert!(error.contains("is missing"), "{error}");

@@ -1,3 +1,4 @@
+use super::Kind;
 use crate::cells::bench::Measure;
 use crate::cells::SETUP_SLEW;
 use crate::corner::Corner;
@@ -359,38 +360,37 @@ pub struct Options<'a> {
 
 pub fn run(kit: &Kit, corner_file: &Path, options: Options, build: &Path, jobs: Option<usize>) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
-    let mut text = String::new();
-    let _ = writeln!(text, "{}, corner {} ({} V, {} C)", crate::report::command_line(), corner.name, corner.vdd, corner.temperature);
-    if let Some(caveat) = corner.caveat() {
-        let _ = writeln!(text, "{caveat}");
-    }
-    let outcome = measure(kit, &corner, &options, build, jobs);
-    let result = match outcome {
-        Ok((body, rows)) => {
-            text += &body;
-            text += &table(&rows);
+    let command = crate::report::command_line();
+    let (text, result) = match measure(kit, &corner, &options, build, jobs) {
+        Ok((checked, body, rows)) => {
+            let (text, pass) = report(&command, &corner, &checked, &body, &rows);
             let misses = rows.iter().filter(|row| !row.passes()).count();
-            if let Some(row) = worst(&rows) {
-                let _ = writeln!(text, "Largest difference {:+.2} % at {} {} {}.", row.error() * 100.0, row.cell, row.pin, edge_name(row.rise));
-            }
-            if misses == 0 {
-                let _ = writeln!(text, "All {} pin edges are within {} %.", rows.len(), BOUND * 100.0);
-                Ok(())
-            } else {
-                let _ = writeln!(text, "{misses} of {} pin edges miss the {} % bound.", rows.len(), BOUND * 100.0);
-                Err(anyhow!("{misses} of {} pin edges miss the {} % bound", rows.len(), BOUND * 100.0))
+            match pass {
+                true => (text, Ok(())),
+                false => (text, Err(anyhow!("{misses} of {} pin edges miss the {} % bound", rows.len(), BOUND * 100.0))),
             }
         }
         Err(error) => {
-            let _ = writeln!(text, "The check could not run: {error:#}");
-            Err(error)
+            let (text, _) = report(&command, &corner, &[], &format!("The check could not run: {error:#}\n"), &[]);
+            (text, Err(error))
         }
     };
     crate::report::publish(&text, options.report)?;
     result
 }
 
-fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Option<usize>) -> Result<(String, Vec<Row>)> {
+/// The whole report and whether it passes: every pin edge, and at least one.
+pub fn report(command: &str, corner: &Corner, checked: &[(String, String)], body: &str, rows: &[Row]) -> (String, bool) {
+    let mut text = super::header(command, corner, checked) + body;
+    if let Some(row) = worst(rows) {
+        text += &table(rows);
+        let _ = writeln!(text, "Largest difference {:+.2} % at {} {} {}.", row.error() * 100.0, row.cell, row.pin, edge_name(row.rise));
+    }
+    let (verdict, pass) = super::verdict(Kind::Capacitance, rows.len(), rows.iter().filter(|row| row.passes()).count());
+    (text + &verdict, pass)
+}
+
+fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Option<usize>) -> Result<(Vec<(String, String)>, String, Vec<Row>)> {
     let subcircuits = kit.subcircuits()?;
     let cells = read_cell_list(options.cells, &crate::description::known(Path::new("."))?, &subcircuits)?;
     let shipped = kit_library(kit, corner)?;
@@ -399,9 +399,10 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
     let mut libraries = Vec::new();
     let mut jobs_list = Vec::new();
     let mut pins = Vec::new();
+    let mut checked = Vec::new();
     for cell in &cells {
         let path = options.lib.join(&corner.name).join(format!("{cell}.lib"));
-        let text = fs::read_to_string(&path).with_context(|| format!("Liberty file {} is missing", path.display()))?;
+        let text = super::read_liberty(&path, &mut checked)?;
         let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
         let written = input_pins(&library, cell).with_context(|| format!("reading {}", path.display()))?;
         let ports = &subcircuits[cell];
@@ -491,7 +492,7 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
         }
     }
     let _ = writeln!(body);
-    Ok((body, rows))
+    Ok((checked, body, rows))
 }
 
 #[cfg(test)]
@@ -522,6 +523,22 @@ mod tests {
             assert!((worst(&rows).unwrap().error() + 0.05).abs() < 1e-12);
         }
         assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn the_report_passes_only_with_every_pin_edge_within_the_bound() {
+        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
+        let checked = [("c.lib".to_string(), "0".repeat(64))];
+        let (within, past) = (row(1.0999e-15, 1e-15), row(0.8999e-15, 1e-15));
+        let (text, pass) = report("test", &corner, &checked, "body\n", &[within.clone()]);
+        assert!(pass && text.starts_with("# made by: test\n# corner c (1.08 V, 125 C)\n# checked c.lib sha256 "), "{text}");
+        assert!(text.ends_with("\ncapacitance: 1 figures, 1 within the bound: PASS\n"), "{text}");
+        for rows in [vec![within.clone(), past.clone()], vec![past.clone(), within.clone()]] {
+            let (text, pass) = report("test", &corner, &checked, "body\n", &rows);
+            assert!(!pass && text.contains("Largest difference -10.01 % at c A rise.\ncapacitance: 2 figures, 1 within the bound: FAIL\n"), "{text}");
+        }
+        let (text, pass) = report("test", &corner, &[], "The check could not run: x\n", &[]);
+        assert!(!pass && text.ends_with("The check could not run: x\ncapacitance: 0 figures, 0 within the bound: FAIL\n"), "{text}");
     }
 
     #[test]
