@@ -1,3 +1,4 @@
+use super::Kind;
 use super::behaviour::{self, CellModel};
 use crate::cells::bench::{Bench, Measure, Point};
 use crate::corner::Corner;
@@ -45,6 +46,8 @@ pub struct Row {
 
 #[derive(Debug, Default)]
 pub struct Outcome {
+    /// each Liberty file read, with its sha256
+    pub checked: Vec<(String, String)>,
     pub rows: Vec<Row>,
     /// what the equivalence proof and the cell traces compared and found
     pub findings: Vec<String>,
@@ -53,16 +56,15 @@ pub struct Outcome {
 
 pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, report: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
-    let mut text = format!("{}: corner {}\n", crate::report::command_line(), corner.name);
+    let command = crate::report::command_line();
     let result = check(kit, &corner, lib, build, jobs);
-    match &result {
+    let text = match &result {
         Ok((libraries, outcome)) => {
             let names: Vec<String> = libraries.iter().map(|p| p.display().to_string()).collect();
-            writeln!(text, "liberty {}", names.join(" "))?;
-            text += &render(outcome);
+            format!("{}liberty {}\n{}", super::header(&command, &corner, &outcome.checked), names.join(" "), render(outcome))
         }
-        Err(error) => writeln!(text, "fail: {error:#}")?,
-    }
+        Err(error) => format!("{}fail: {error:#}\n{}", super::header(&command, &corner, &[]), super::verdict(Kind::Mapping, 0, 0).0),
+    };
 
     crate::report::publish(&text, report)?;
 
@@ -84,8 +86,9 @@ pub fn check(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<
 
     let mut texts = Vec::new();
     let mut models = Vec::new();
+    let mut checked = Vec::new();
     for path in &libraries {
-        let text = fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let text = super::read_liberty(path, &mut checked)?;
         let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
         models.extend(behaviour::models(&library).with_context(|| format!("reading {}", path.display()))?);
         texts.push(text);
@@ -107,6 +110,7 @@ pub fn check(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<
     let stat_path = work.join("stat.txt");
     let stat = fs::read_to_string(&stat_path).with_context(|| format!("yosys wrote no {}", stat_path.display()))?;
     let mut outcome = judge(&expected, &stat, &log)?;
+    outcome.checked = checked;
     for cell in absent {
         outcome.problems.push(format!("no Liberty file of {} has {cell}", folder.display()));
     }
@@ -587,7 +591,7 @@ pub fn judge(expected: &BTreeMap<String, usize>, stat: &str, log: &str) -> Resul
     for line in warnings(log) {
         problems.push(format!("yosys log: {}", line.trim()));
     }
-    Ok(Outcome { rows, findings: Vec::new(), problems })
+    Ok(Outcome { checked: Vec::new(), rows, findings: Vec::new(), problems })
 }
 
 pub fn render(outcome: &Outcome) -> String {
@@ -599,13 +603,19 @@ pub fn render(outcome: &Outcome) -> String {
     for finding in &outcome.findings {
         text += &format!("{finding}\n");
     }
-    if outcome.problems.is_empty() {
-        text += "pass\n";
-    }
     for problem in &outcome.problems {
         text += &format!("fail: {problem}\n");
     }
-    text
+    text + &verdict(outcome).0
+}
+
+/// The verdict line and whether it passes. A count that matches and each
+/// finding (the proof, a traced cell) are figures within the bound, and each
+/// problem is a figure that misses; a count that differs has its problem.
+pub fn verdict(outcome: &Outcome) -> (String, bool) {
+    let matched = outcome.rows.iter().filter(|row| row.expected == row.mapped).count();
+    let within = matched + outcome.findings.len();
+    super::verdict(Kind::Mapping, within + outcome.problems.len(), within)
 }
 
 #[cfg(test)]
@@ -626,7 +636,22 @@ mod tests {
         assert_eq!(outcome.rows[0], Row { cell: "sg13g2_dfrbp_1".into(), expected: 16, mapped: 16 });
         assert_eq!(outcome.rows[2], Row { cell: "sg13g2_lgcp_1".into(), expected: 2, mapped: 2 });
         assert_eq!(outcome.rows[4], Row { cell: "sg13g2_slgcp_1".into(), expected: 1, mapped: 1 });
-        assert!(render(&outcome).ends_with("pass\n"));
+        assert!(render(&outcome).ends_with("\nmapping: 5 figures, 5 within the bound: PASS\n"), "{}", render(&outcome));
+    }
+
+    #[test]
+    fn every_problem_is_a_figure_that_misses() {
+        let mut outcome = judge(&expected(), STAT, CLEAN_LOG).unwrap();
+        outcome.findings = vec!["equivalence: proved".into(), "function of sg13g2_dfrbp_1: explained".into()];
+        assert_eq!(verdict(&outcome), ("mapping: 7 figures, 7 within the bound: PASS\n".to_string(), true));
+        outcome.problems.push("function of sg13g2_lgcp_1: GCLK never settled at 1".into());
+        assert_eq!(verdict(&outcome).0, "mapping: 8 figures, 7 within the bound: FAIL\n");
+        assert!(render(&outcome).ends_with("fail: function of sg13g2_lgcp_1: GCLK never settled at 1\nmapping: 8 figures, 7 within the bound: FAIL\n"));
+
+        let short = STAT.replace("24 cells", "23 cells").replace("16   sg13g2_dfrbp_1", "15   sg13g2_dfrbp_1");
+        let outcome = judge(&expected(), &short, CLEAN_LOG).unwrap();
+        assert_eq!(verdict(&outcome).0, "mapping: 5 figures, 4 within the bound: FAIL\n");
+        assert!(!verdict(&Outcome::default()).1);
     }
 
     #[test]
