@@ -105,7 +105,26 @@ The pool runs one ngspice process per worker, each in its own run folder with th
 
 ## Checks
 
-Every check reads the written Liberty and simulates it again, and all but the unseen-point check do so from decks of their own, written apart from the characterisation templates. Each writes a report whose first line is the command that made it. `.ci/run` runs each of them on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss. The unseen-point and power checks are the exception, because they cost most: CI runs them on the CI sample only. The committed power report names every file it checked with its sha256, and a test fails when a committed file differs from the one its report checked (the whole power check of the six cells took 1,463 s of a 2-core CI run of 3,590 s, design review row 62).
+Every check reads the written Liberty and simulates it again, and all but the unseen-point check do so from decks of their own, written apart from the characterisation templates. Every report has the same frame around its own body. It opens with the command that made it, the corner, one line for each Liberty file that the check read, and the caveat of an extrapolated corner, and its last line is the verdict:
+
+    # made by: nejit -j 2 check capacitance --corner corners/ss_125C_1v08.toml --cells tests/cases/capacitance/lgcp.list --lib lib
+    # corner ss_125C_1v08 (1.08 V, 125 C)
+    # checked sg13g2_lgcp_1.lib sha256 89b864fc8bfb1caac28ae2cc6b1204c4842c2f8968702b79ff3fd977bdaa6466
+    ...
+    capacitance: 4 figures, 4 within the bound: PASS
+
+The verdict line starts with the check's name as on the command line. It reads PASS only when every figure is within the bound and there is at least one, and a check that could not run ends in `0 figures, 0 within the bound: FAIL`.
+
+| check | one figure of the verdict |
+|---|---|
+| unseen | one point off the grid |
+| constraints | one table at its middle grid point |
+| power | one energy or leakage figure |
+| capacitance | one pin edge |
+| paths | one endpoint |
+| mapping | one cell count, the equivalence proof, or one cell's trace; each problem counts as a figure that misses |
+
+`.ci/run` runs each check on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss. The unseen-point and power checks are the exception, because they cost most: CI runs them on the CI sample only (the whole power check of the six cells took 1,463 s of a 2-core CI run of 3,590 s, design review row 62). A committed library is therefore held to its committed reports. `tests/committed_reports.rs` requires, for every corner folder under `lib/` and every check, that `reports/CHECK_CORNER.txt` names that corner, names every `.lib` file of the folder exactly once with the sha256 of the file as it stands, names no other file, and ends in a pass (`checks::report_covers`). A report made on a cell list covers a folder only when the list holds every cell of the folder. The committed reports of ss_125C_1v08 other than power were made before the header carried these lines, so the test fails on them until they are made again.
 
 | check | simulated again | bound | committed library at ss_125C_1v08 |
 |---|---|---|---|
