@@ -2,8 +2,8 @@ use nejit::checks::{report_covers, Kind};
 use std::fs;
 use std::path::Path;
 
-// CI checks only a sample afresh, so every committed corner folder must be
-// covered by a passing report of every check that names its files by sha256
+// CI checks only a sample afresh, so every committed corner folder stands on
+// a passing report of every check, made on its files as they are
 #[test]
 fn every_committed_corner_is_covered_by_its_reports() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
