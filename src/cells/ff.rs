@@ -1485,13 +1485,12 @@ pub fn leakage(bench: &Bench, flop: &Flop, result: &mut CellResult) -> Result<()
             leakage_point(waves, &inputs, "q", loads(LOADS[0]))
         })
         .collect();
-    let values = bench.sweep("leakage", &points, points.len())?;
-    for (state, value) in states.iter().zip(values) {
+    let levels: Vec<Vec<(&str, bool)>> = states.iter().map(|state| flop.pins().iter().map(|(name, node, _)| (*node, state.level(name))).collect()).collect();
+    let found = settled_leakage(bench, &points, &levels).with_context(|| format!("leakage state of {}", bench.cell))?;
+    for (state, (value, power)) in states.iter().zip(found) {
         if (value["output_level"] > vdd / 2.0) != state.q {
             anyhow::bail!("leakage state of {}: Q did not reach {}", bench.cell, state.q as u8);
         }
-        let levels: Vec<(&str, bool)> = flop.pins().iter().map(|(name, node, _)| (*node, state.level(name))).collect();
-        let power = static_power(&value, vdd, &levels).with_context(|| format!("leakage state of {}", bench.cell))?;
         let mut named: Vec<(&str, bool)> = flop.pins().iter().map(|(name, _, _)| (*name, state.level(name))).collect();
         named.extend([("Q", state.q), ("Q_N", !state.q)]);
         result.leakage.push((state_when(&named), power));

@@ -450,20 +450,27 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
             leakage_point(waves, &nodes, "gclk", loads(LOADS[0]))
         })
         .collect();
-    let values = bench.sweep("leakage", &points, points.len())?;
-    for ((clk, gate, sce), value) in states.iter().zip(values) {
+    let levels: Vec<Vec<(&str, bool)>> = states
+        .iter()
+        .map(|(clk, gate, sce)| {
+            let mut levels = vec![("clk", *clk), ("gate", *gate)];
+            if test {
+                levels.push(("sce", *sce));
+            }
+            levels
+        })
+        .collect();
+    let found = settled_leakage(bench, &points, &levels).with_context(|| format!("leakage state of {}", bench.cell))?;
+    for ((clk, gate, sce), (value, power)) in states.iter().zip(found) {
         let gclk = *clk && (*gate || *sce);
         if (value["output_level"] > vdd / 2.0) != gclk {
             bail!("leakage state of {}: GCLK did not reach {}", bench.cell, gclk as u8);
         }
-        let mut levels = vec![("clk", *clk), ("gate", *gate)];
         let mut named = vec![("CLK", *clk), ("GATE", *gate)];
         if test {
-            levels.push(("sce", *sce));
             named.push((TEST, *sce));
         }
         named.push(("GCLK", gclk));
-        let power = static_power(&value, vdd, &levels).with_context(|| format!("leakage state of {}", bench.cell))?;
         result.leakage.push((state_when(&named), power));
     }
     Ok(())

@@ -418,12 +418,12 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
             leakage_point(vec![("d".into(), data), ("gate".into(), gate)], &INPUTS, "q", loads(LOADS[0]))
         })
         .collect();
-    let values = bench.sweep("leakage", &points, points.len())?;
-    for (state, value) in states.iter().zip(values) {
+    let levels: Vec<Vec<(&str, bool)>> = states.iter().map(|state| vec![("d", state.d), ("gate", state.gate)]).collect();
+    let found = settled_leakage(bench, &points, &levels).with_context(|| format!("leakage state of {}", bench.cell))?;
+    for (state, (value, power)) in states.iter().zip(found) {
         if (value["output_level"] > vdd / 2.0) != state.q {
             bail!("leakage state of {}: Q did not reach {}", bench.cell, state.q as u8);
         }
-        let power = static_power(&value, vdd, &[("d", state.d), ("gate", state.gate)]).with_context(|| format!("leakage state of {}", bench.cell))?;
         result.leakage.push((state_when(&[("D", state.d), ("GATE", state.gate), ("Q", state.q)]), power));
     }
     Ok(())

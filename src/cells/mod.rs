@@ -43,6 +43,13 @@ pub const LEAK_WINDOWS: [(&str, f64, f64); 2] = [("early_", 99.9e-6, 100.0e-6), 
 pub const LEAK_TO: f64 = 200.0e-6;
 /// Largest change of the static power between the two windows.
 pub const LEAK_SETTLED: f64 = 0.005;
+/// A state whose power still moves is held again with its time axis
+/// doubled, at most this many times (to 3.2 ms). At -40 C sg13g2_dfrbp_1
+/// leaks about 22 pW, a hundredth of its 125 C figure, and its power falls
+/// by about half as much with each doubling of the hold (0.30 pW from 100 us
+/// to 200 us, 0.14 pW to 400 us, 0.075 pW to 800 us), so the 200 us hold
+/// that settles 125 C is too short there.
+pub const LEAK_DOUBLINGS: u32 = 4;
 
 /// Time for an output to settle into a load.
 pub fn settle(load: f64) -> f64 {
@@ -1082,8 +1089,9 @@ pub fn leakage_point(waves: Vec<(String, Wave)>, inputs: &[&str], output: &str, 
 }
 
 /// Power drawn from the supply and from every input held high, in W, in the
-/// last window; a power that still moves between the windows is an error.
-pub fn static_power(value: &Values, vdd: f64, levels: &[(&str, bool)]) -> Result<f64> {
+/// last window of a point held `stretch` times as long as `leakage_point`
+/// holds it; a power that still moves between the windows is an error.
+pub fn static_power(value: &Values, vdd: f64, levels: &[(&str, bool)], stretch: f64) -> Result<f64> {
     let window = |(prefix, from, to): (&str, f64, f64)| -> f64 {
         let mut energy = -vdd * value[&format!("{prefix}vdd_charge")];
         for (pin, high) in levels {
@@ -1091,13 +1099,83 @@ pub fn static_power(value: &Values, vdd: f64, levels: &[(&str, bool)]) -> Result
                 energy -= vdd * value[&format!("{prefix}{pin}_charge")];
             }
         }
-        energy / (to - from)
+        energy / ((to - from) * stretch)
     };
     let (early, last) = (window(LEAK_WINDOWS[0]), window(LEAK_WINDOWS[1]));
     if !settled(early, last) {
-        anyhow::bail!("static power moved from {:.1} pW at 100 us to {:.1} pW at 200 us", early * 1e12, last * 1e12);
+        anyhow::bail!(
+            "static power moved from {:.1} pW at {:.0} us to {:.1} pW at {:.0} us",
+            early * 1e12,
+            LEAK_WINDOWS[0].2 * stretch * 1e6,
+            last * 1e12,
+            LEAK_WINDOWS[1].2 * stretch * 1e6
+        );
     }
     Ok(last)
+}
+
+/// A leakage point with its time axis, windows and time step stretched.
+/// The input edges keep their times, so the state is set as before.
+pub fn held_longer(point: &Point, stretch: f64) -> Point {
+    let measures = point
+        .measures
+        .iter()
+        .map(|measure| match measure {
+            Measure::Charge { name, from, to } => Measure::Charge { name: name.clone(), from: from * stretch, to: to * stretch },
+            Measure::PinCharge { name, pin, from, to } => Measure::PinCharge { name: name.clone(), pin: pin.clone(), from: from * stretch, to: to * stretch },
+            Measure::Value { name, pin, at } => Measure::Value { name: name.clone(), pin: pin.clone(), at: at * stretch },
+            other => other.clone(),
+        })
+        .collect();
+    Point { waves: point.waves.clone(), loads: point.loads.clone(), tstop: point.tstop * stretch, tmax: point.tmax * stretch, measures }
+}
+
+/// Values and static power of every leakage point. The points run as
+/// `leakage_point` holds them, and each whose power still moves runs again
+/// held twice as long, up to `LEAK_DOUBLINGS` times.
+pub fn hold_until_settled(
+    points: &[Point],
+    levels: &[Vec<(&str, bool)>],
+    vdd: f64,
+    mut run: impl FnMut(&[Point]) -> Result<Vec<Values>>,
+) -> Result<Vec<(Values, f64)>> {
+    if points.len() != levels.len() {
+        bail!("{} leakage points and {} sets of levels", points.len(), levels.len());
+    }
+    let mut found: Vec<Option<(Values, f64)>> = vec![None; points.len()];
+    let mut moving: Vec<usize> = (0..points.len()).collect();
+    let mut last_error = None;
+    for doubling in 0..=LEAK_DOUBLINGS {
+        if moving.is_empty() {
+            break;
+        }
+        let stretch = f64::from(1u32 << doubling);
+        let held: Vec<Point> = moving.iter().map(|&index| if doubling == 0 { points[index].clone() } else { held_longer(&points[index], stretch) }).collect();
+        let values = run(&held)?;
+        if values.len() != held.len() {
+            bail!("{} leakage points ran and {} came back", held.len(), values.len());
+        }
+        let mut still = Vec::new();
+        for (&index, value) in moving.iter().zip(values) {
+            match static_power(&value, vdd, &levels[index], stretch) {
+                Ok(power) => found[index] = Some((value, power)),
+                Err(error) => {
+                    last_error = Some(error.context(format!("leakage state {index}")));
+                    still.push(index);
+                }
+            }
+        }
+        moving = still;
+    }
+    if let Some(error) = last_error.filter(|_| !moving.is_empty()) {
+        return Err(error.context(format!("{} leakage states still move after {} doublings of the hold", moving.len(), LEAK_DOUBLINGS)));
+    }
+    Ok(found.into_iter().map(|entry| entry.expect("every state settled")).collect())
+}
+
+/// `hold_until_settled` on the cell's own deck.
+pub fn settled_leakage(bench: &Bench, points: &[Point], levels: &[Vec<(&str, bool)>]) -> Result<Vec<(Values, f64)>> {
+    hold_until_settled(points, levels, bench.corner.vdd, |held| bench.sweep("leakage", held, held.len()))
 }
 
 pub fn settled(early: f64, last: f64) -> bool {
@@ -1168,22 +1246,101 @@ mod leakage_tests {
         assert!(!settled(1000.0, 1000.0 - 1.01 * bound));
     }
 
+    fn windows(early: f64, last: f64, stretch: f64) -> Values {
+        let mut value = Values::new();
+        for ((prefix, from, to), power) in LEAK_WINDOWS.iter().zip([early, last]) {
+            let width = (to - from) * stretch;
+            value.insert(format!("{prefix}vdd_charge"), -power * width);
+            value.insert(format!("{prefix}clk_charge"), -1e-9 * width);
+            value.insert("output_level".into(), 0.0);
+        }
+        value
+    }
+
     #[test]
     fn a_drifting_state_is_an_error_and_a_settled_one_gives_its_last_window() {
         let vdd = 1.0;
-        let values = |early: f64, last: f64| -> Values {
-            let mut value = Values::new();
-            for ((prefix, from, to), power) in LEAK_WINDOWS.iter().zip([early, last]) {
-                value.insert(format!("{prefix}vdd_charge"), -power * (to - from) / vdd);
-                value.insert(format!("{prefix}clk_charge"), -1e-9 * (to - from) / vdd);
-            }
-            value
-        };
-        let power = static_power(&values(2000e-12, 2001e-12), vdd, &[("clk", false)]).unwrap();
+        let power = static_power(&windows(2000e-12, 2001e-12, 1.0), vdd, &[("clk", false)], 1.0).unwrap();
         assert!((power - 2001e-12).abs() < 1e-15);
-        let with_pin = static_power(&values(2000e-12, 2001e-12), vdd, &[("clk", true)]).unwrap();
+        let with_pin = static_power(&windows(2000e-12, 2001e-12, 1.0), vdd, &[("clk", true)], 1.0).unwrap();
         assert!((with_pin - (2001e-12 + 1e-9)).abs() < 1e-15);
-        assert!(static_power(&values(1808e-12, 1914e-12), vdd, &[("clk", false)]).is_err());
+        assert!(static_power(&windows(1808e-12, 1914e-12, 1.0), vdd, &[("clk", false)], 1.0).is_err());
+
+        // a stretched hold divides by its own, wider windows
+        let stretched = static_power(&windows(2000e-12, 2001e-12, 4.0), vdd, &[("clk", false)], 4.0).unwrap();
+        assert!((stretched - 2001e-12).abs() < 1e-15);
+    }
+
+    #[test]
+    fn a_longer_hold_stretches_the_windows_and_step_but_not_the_edges() {
+        let point = leakage_point(vec![("clk".into(), Wave::new(0.0).edge(1e-9, 50e-12, 1.08))], &["clk"], "q", vec![]);
+        let held = held_longer(&point, 4.0);
+        assert_eq!(held.waves[0].1.points(), point.waves[0].1.points());
+        assert_eq!((held.tstop, held.tmax), (4.0 * LEAK_TO, 4.0 * point.tmax));
+        let window = |p: &Point, wanted: &str| {
+            p.measures
+                .iter()
+                .find_map(|m| match m {
+                    Measure::Charge { name, from, to } if name == wanted => Some((*from, *to)),
+                    _ => None,
+                })
+                .unwrap()
+        };
+        assert_eq!(window(&held, "early_vdd_charge"), (4.0 * 99.9e-6, 4.0 * 100.0e-6));
+        assert_eq!(window(&held, "vdd_charge"), (4.0 * 199.9e-6, 4.0 * 200.0e-6));
+        assert!(held.measures.iter().any(|m| matches!(m, Measure::Value { at, .. } if *at == 4.0 * LEAK_TO)));
+    }
+
+    // a model state whose power falls as 1/t: moves of 22/t pW between the
+    // windows at t/2 and t (in units of 100 us), read against a bound of 0.5 %
+    fn decaying(settle_pw: f64) -> impl FnMut(&[Point]) -> Result<Vec<Values>> {
+        move |points: &[Point]| {
+            Ok(points
+                .iter()
+                .map(|point| {
+                    let stretch = point.tstop / LEAK_TO;
+                    let at = |t: f64| (settle_pw + 0.3 * 2.0 / t) * 1e-12;
+                    windows(at(stretch), at(2.0 * stretch), stretch)
+                })
+                .collect())
+        }
+    }
+
+    #[test]
+    fn a_moving_state_is_held_longer_until_it_settles() {
+        let points = vec![leakage_point(vec![], &["clk"], "q", vec![]); 2];
+        let levels = vec![vec![("clk", false)]; 2];
+        let mut holds = Vec::new();
+        let mut run = decaying(21.5);
+        let found = hold_until_settled(&points, &levels, 1.0, |held| {
+            holds.push((held.len(), held[0].tstop / LEAK_TO));
+            run(held)
+        })
+        .unwrap();
+        // 0.30 pW, 0.15 pW then 0.075 pW of 21.5 pW: settled at the second doubling
+        assert_eq!(holds, vec![(2, 1.0), (2, 2.0), (2, 4.0)]);
+        assert!((found[0].1 - (21.5 + 0.3 / 4.0) * 1e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn a_state_that_still_moves_after_the_last_doubling_is_an_error() {
+        let points = vec![leakage_point(vec![], &["clk"], "q", vec![])];
+        let levels = vec![vec![("clk", false)]];
+        // settled just inside and just past the bound at the last doubling:
+        // a move of 0.3/16 pW against 0.5 % of the power
+        let limit = 0.3 / 16.0 / LEAK_SETTLED;
+        assert!(hold_until_settled(&points, &levels, 1.0, decaying(limit * 1.01)).is_ok());
+        let error = hold_until_settled(&points, &levels, 1.0, decaying(limit * 0.97)).unwrap_err();
+        assert!(format!("{error:#}").contains("still move after 4 doublings"), "{error:#}");
+    }
+
+    #[test]
+    fn a_run_that_returns_too_few_points_is_an_error() {
+        let points = vec![leakage_point(vec![], &["clk"], "q", vec![]); 2];
+        let levels = vec![vec![("clk", false)]; 2];
+        assert!(hold_until_settled(&points, &levels, 1.0, |held| Ok(vec![windows(1e-12, 1e-12, 1.0); held.len() - 1])).is_err());
+        assert!(hold_until_settled(&points, &levels[..1], 1.0, |held| Ok(vec![windows(1e-12, 1e-12, 1.0); held.len()])).is_err());
+        assert!(hold_until_settled(&points, &levels, 1.0, |_| Err(anyhow!("ngspice failed"))).is_err());
     }
 }
 

@@ -527,7 +527,7 @@ mod tests {
 
     #[test]
     fn the_report_passes_only_with_every_pin_edge_within_the_bound() {
-        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
+        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\nready = true\n", 1.2).unwrap();
         let checked = [("c.lib".to_string(), "0".repeat(64))];
         let (within, past) = (row(1.0999e-15, 1e-15), row(0.8999e-15, 1e-15));
         let (text, pass) = report("test", &corner, &checked, "body\n", &[within.clone()]);

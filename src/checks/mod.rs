@@ -280,7 +280,7 @@ mod tests {
     const B: &str = "library (b) {}\n";
 
     fn corner(name: &str, temperature: f64) -> Corner {
-        Corner::parse(&format!("name = \"{name}\"\nmos = \"mos_ss\"\ntemperature = {temperature}\nsupply_fraction = 0.9\n"), 1.2).unwrap()
+        Corner::parse(&format!("name = \"{name}\"\nmos = \"mos_ss\"\ntemperature = {temperature}\nsupply_fraction = 0.9\nready = true\n"), 1.2).unwrap()
     }
 
     /// A corner folder holding `files`, inside a temporary folder.

@@ -1369,7 +1369,7 @@ mod tests {
 
     #[test]
     fn the_report_passes_only_with_every_endpoint_within_the_bound() {
-        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\n", 1.2).unwrap();
+        let corner = Corner::parse("name = \"c\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\nready = true\n", 1.2).unwrap();
         let checked = [("a.lib".to_string(), "0".repeat(64))];
         let within = Row { endpoint: RISE, sta: 0.5499, spice: 0.5 };
         let past = Row { endpoint: FALL, sta: 0.5501, spice: 0.5 };
