@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), and the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 60). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), and those of the cold corner and the main job (rows 63 to 68). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -321,4 +321,34 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - CI on 2 cores took 3,590 s, past the 45 minutes of its budget and near the hour it may take (a clean-clone ``.ci/run`` of cc4b348 pinned to two cores while a characterisation ran on the other six). The tests took 2,211 s of it, and ``tests/power_check.rs`` alone 1,463 s, most of it the power check of the six committed files at ss_125C_1v08 (1,066 figures). Sign-off took 909 s, its twelve faults 798 s.
      - serious
      - CI checks the energy of the CI sample afresh, as it already did for the unseen points. The committed power report names every file it checked with its sha256 (``# checked`` lines), and ``the_committed_report_covers_every_committed_library`` fails when a committed file is not in it, differs from the file checked, or the report does not pass whole. A change of the characteriser shows in the CI sample; a change of a committed file needs its report made again. The tests of the power and constraint checks keep their results in the project's ``build/`` cache as the check commands do, so that a deck that several tests and the CI step share runs once. The next 2-core runs took 2,875 s (29d7117, tests 1,064 s, sign-off 1,208 s) and 2,726 s (e97d561), both with ngspice runs on the other six cores, and 2,583 s on an otherwise idle machine (cec226e, tests 954 s, sign-off 991 s).
-     - ``tests/power_check.rs``, ``checks::power::tests::a_power_report_covers_only_the_files_it_checked``, CI's time by part
+     - ``tests/committed_reports.rs``, ``checks::tests::a_report_covers_exactly_the_files_it_checked`` (the power report's own coverage test and unit test were folded into these, row 68), CI's time by part
+   * - 63
+     - Sign-off's twelve faults took 812 s of CI's 2,583 s on 2 cores, most of it a release build of the crate in each patched copy (59 s for one copy, 2 cores). With a second corner's arcs to come, CI would pass its 45 minutes.
+     - serious
+     - The fault commands build under the project's ``fault`` profile (the release profile at opt-level 0), whose dependencies CI builds once before sign-off, so a patched copy compiles only the crate (21 s for one copy). Measured on a clone pinned to two cores while six others ran ngspice: the fault build 64 s and the twelve faults 155 s, every fault still caught.
+     - CI's time by part
+   * - 64
+     - Killing nejit left its ngspice processes running, so a stopped main job went on loading the machine and a restart ran beside its own orphans (found by the first version of the resume test).
+     - serious
+     - ngspice is started with ``PR_SET_PDEATHSIG`` (SIGKILL) and checks that nejit is still its parent. The resume test fails with the ``pre_exec`` taken out.
+     - ``tests/resume.rs``
+   * - 65
+     - A failed ngspice job stopped the command only after every other table of its cell had run to its end, which can take hours, and the error named neither the deck nor its folder.
+     - minor
+     - ``characterise`` and ``run`` stop their pool at the first failed job; later jobs are refused with the first failure's text, and the error names the job's label and the kept run folder. The check commands keep going on failures as before.
+     - ``pool::tests::a_syntax_error_names_the_job_and_keeps_its_folder``, ``pool::tests::a_stopped_pool_refuses_later_jobs``, ``tests/failed_job.rs``
+   * - 66
+     - ``cargo run --release -- run`` on a clean clone printed two header lines and then nothing for 150 s, started two corners that had never been characterised (150 C among them) and overwrote the committed characterisation reports.
+     - serious
+     - Every corner file sets ``ready``, and a missing or garbled value is an error. ``nejit run`` names each corner it runs or skips, prints a progress line for every finished table, side-state run, pin and leakage with the pool's counts, and writes ``reports/run.txt`` and ``reports/characterise_run_CORNER.txt``. A run killed partway and started again runs only the missing decks and writes byte-identical Liberty.
+     - ``corner::tests::a_missing_ready_fails``, ``corner::tests::a_garbled_ready_fails``, ``pool::tests::a_progress_line_counts_done_ran_cached_running_and_failed``, ``tests/resume.rs``
+   * - 67
+     - At -40 C the leakage of sg13g2_dfrbp_1 is about 22 pW, a hundredth of its 125 C figure, and seven of its twelve leakage states still fell between the reads at 100 us and 200 us, by 0.62 % to 1.35 %, past the 0.5 % that the characteriser needs, so the cold corner stopped at that cell. A probe of one state to 3.2 ms (with ``abstol`` 1e-12 and 1e-15 alike) gave 22.05, 21.75, 21.61, 21.53, 21.50 and 21.48 pW at 0.1, 0.2, 0.4, 0.8, 1.6 and 3.2 ms: a real drift that halves with each doubling of the hold, not numerical noise.
+     - serious
+     - A state whose power still moves is run again with its time axis, windows and time step doubled (the input edges keep their times), up to four doublings (3.2 ms), and one still moving after that is an error. A state that settles at 200 us runs the same deck as before, so the 125 C files are unchanged.
+     - ``cells::leakage_tests::a_moving_state_is_held_longer_until_it_settles``, ``cells::leakage_tests::a_state_that_still_moves_after_the_last_doubling_is_an_error``, ``reports/characterise_ss_m40C_1v08.txt``
+   * - 68
+     - Only the power report named the files it checked, and it did not read its own corner line, so a power report of another corner with the same file names and digests would have been accepted (found by reading). The other reports could not be held to the committed files at all, so a second corner's files could only be checked afresh in CI.
+     - minor
+     - Every check report starts with its command, its corner and a ``# checked FILE sha256`` line for each file read, and ends in one verdict line of one form. One function holds a report to a corner folder: its corner, every file once with its current digest, no other file, and a whole pass. Every corner folder under ``lib/`` must be covered by the report of every check.
+     - ``checks::tests::another_corner_or_another_check_does_not_cover``, ``checks::tests::only_a_whole_pass_covers``, ``tests/committed_reports.rs``

@@ -47,7 +47,7 @@ pub const LEAK_SETTLED: f64 = 0.005;
 /// doubled, at most this many times (to 3.2 ms). At -40 C sg13g2_dfrbp_1
 /// leaks about 22 pW, a hundredth of its 125 C figure, and its power falls
 /// by about half as much with each doubling of the hold (0.30 pW from 100 us
-/// to 200 us, 0.14 pW to 400 us, 0.075 pW to 800 us), so the 200 us hold
+/// to 200 us, 0.14 pW to 400 us, 0.08 pW to 800 us), so the 200 us hold
 /// that settles 125 C is too short there.
 pub const LEAK_DOUBLINGS: u32 = 4;
 
