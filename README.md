@@ -134,7 +134,7 @@ The verdict line starts with the check's name as on the command line. It reads P
 | paths | one endpoint |
 | mapping | one cell count, the equivalence proof, or one cell's trace; each problem counts as a figure that misses |
 
-`.ci/run` runs each check on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss. The unseen-point and power checks are the exception, because they cost most: CI runs them on the CI sample only (the whole power check of the six cells took 1,463 s of a 2-core CI run of 3,590 s, design review row 62). A committed library is therefore held to its committed reports. `tests/committed_reports.rs` requires, for every corner folder under `lib/` and every check, that `reports/CHECK_CORNER.txt` names that corner, names every `.lib` file of the folder exactly once with the sha256 of the file as it stands, names no other file, and ends in a pass (`checks::report_covers`). A report made on a cell list covers a folder only when the list holds every cell of the folder. The committed reports of ss_125C_1v08 other than power were made before the header carried these lines, so the test fails on them until they are made again.
+`.ci/run` runs each check on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss. The unseen-point and power checks are the exception, because they cost most: CI runs them on the CI sample only (the whole power check of the six cells took 1,463 s of a 2-core CI run of 3,590 s, design review row 62). A committed library is therefore held to its committed reports. `tests/committed_reports.rs` requires, for every corner folder under `lib/` and every check, that `reports/CHECK_CORNER.txt` names that corner, names every `.lib` file of the folder exactly once with the sha256 of the file as it stands, names no other file, and ends in a pass (`checks::report_covers`). A report made on a cell list covers a folder only when the list holds every cell of the folder. The reports of ss_125C_1v08 were made again for these lines, and every figure in them came out as before.
 
 | check | simulated again | bound | committed library at ss_125C_1v08 |
 |---|---|---|---|
