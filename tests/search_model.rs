@@ -30,6 +30,7 @@ fn search(curve: &str, trial: Vec<String>, reference: bool) -> (String, Search) 
         relaxed: 3e-9,
         guess: 0.2e-9,
         floor: -3e-9,
+        ramp_after: None,
     };
     (curve.to_string(), search)
 }

@@ -144,9 +144,22 @@ pub struct Search {
     pub guess: f64,
     /// least offset a trial may take, where the stimulus stays well formed
     pub floor: f64,
+    /// (edge, earliest): the constrained ramp, centred at `edge + offset`,
+    /// must start after `earliest`, where an earlier edge of the same pin
+    /// ends, so a slow constrained slew raises the floor
+    pub ramp_after: Option<(f64, f64)>,
 }
 
 impl Search {
+    /// The floor at one point. Below it the ramp of a slow constrained slew
+    /// would start before the pin's earlier edge ends, and ngspice would be
+    /// given PWL times that do not increase.
+    pub fn point_floor(&self, params: &[(String, f64)]) -> Result<f64> {
+        let Some((edge, earliest)) = self.ramp_after else { return Ok(self.floor) };
+        let slew = params.iter().find(|(name, _)| name == "slew_c").map(|(_, value)| *value).ok_or_else(|| anyhow!("the point sets no slew_c, which its floor needs"))?;
+        Ok(self.floor.max(earliest - edge + slew / 1.2))
+    }
+
     /// The values of the reference parameters at a point, in their order.
     pub fn reference_key(&self, params: &[(String, f64)]) -> Result<Vec<(String, f64)>> {
         self.reference_params
@@ -415,7 +428,7 @@ pub fn search_body(point_template: &str, search: &Search, points: &[SearchPoint]
                 ("steps", steps.to_string()),
                 ("resolution", num(CLOSED)),
                 ("least", num(RESOLUTION)),
-                ("floor", num(search.floor)),
+                ("floor", num(search.point_floor(&point.params)?)),
             ],
         )?;
         body.push_str(&block);
@@ -572,6 +585,38 @@ mod tests {
         assert_eq!(expect, vec!["p4_rise_slew", "p5_rise_slew"]);
         assert!(body.contains("alter cload_y = 2e-15"));
         assert!(body.contains("trig v(y) val=2.16e-1 td=5e-10 rise=1 targ v(y) val=8.64e-1 td=5e-10 rise=1"), "{body}");
+    }
+
+    fn held_search(ramp_after: Option<(f64, f64)>) -> Search {
+        Search {
+            sources: String::new(),
+            params: vec![],
+            loads: vec![],
+            tstop: "12n".into(),
+            tmax: 50e-12,
+            reference_params: vec![],
+            reference: vec![],
+            trial: vec![],
+            may_fail: vec![],
+            relaxed: 3e-9,
+            guess: 0.0,
+            floor: -3e-9,
+            ramp_after,
+        }
+    }
+
+    // ramp start 6 ns + offset - slew/1.2 against an earlier edge ending at 2.1 ns:
+    // the floor rises above -3 ns once the slew passes 1.08 ns
+    #[test]
+    fn a_slow_constrained_ramp_raises_the_floor() {
+        let slew = |value: f64| vec![("slew_r".to_string(), 0.1e-9), ("slew_c".to_string(), value)];
+        let search = held_search(Some((6e-9, 2.1e-9)));
+        assert_eq!(search.point_floor(&slew(0.6408e-9)).unwrap(), -3e-9);
+        assert_eq!(search.point_floor(&slew(1.07e-9)).unwrap(), -3e-9);
+        assert!((search.point_floor(&slew(1.09e-9)).unwrap() - (-3.9e-9 + 1.09e-9 / 1.2)).abs() < 1e-18);
+        assert!((search.point_floor(&slew(2.5074e-9)).unwrap() - (-1.8105e-9)).abs() < 1e-15);
+        assert_eq!(held_search(None).point_floor(&slew(2.5074e-9)).unwrap(), -3e-9);
+        assert!(search.point_floor(&[("slew_r".to_string(), 0.1e-9)]).is_err());
     }
 
     #[test]

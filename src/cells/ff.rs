@@ -935,6 +935,7 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         relaxed: 3e-9,
         guess,
         floor: -3e-9,
+        ramp_after: None,
     };
     let v = num(vdd);
     // Q must hold high: its lowest point stays within a tenth of the supply
@@ -961,12 +962,16 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
                 delay_trial(false, "clk", true),
                 0.2e-9,
             ),
-            make(
-                with(vec![preclock.clone(), format!("{source} pwl(0 {v} 2n {v} 2.05n 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), reset_high.clone()]),
-                delay_reference(false, "clk", true),
-                delay_trial(false, "clk", true),
-                0.0,
-            ),
+            // the data falls at 2 ns so that the clock loads a 0, and the rising ramp must start after it
+            Search {
+                ramp_after: Some((6e-9, 2.1e-9)),
+                ..make(
+                    with(vec![preclock.clone(), format!("{source} pwl(0 {v} 2n {v} 2.05n 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), reset_high.clone()]),
+                    delay_reference(false, "clk", true),
+                    delay_trial(false, "clk", true),
+                    0.0,
+                )
+            },
             make(
                 with(vec![clock.clone(), format!("{source} pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)), reset_early.clone()]),
                 delay_reference(true, "clk", true),
@@ -1005,6 +1010,7 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         relaxed: 4.5e-9,
         guess: 0.4e-9,
         floor: 1e-12,
+        ramp_after: None,
     };
     // a high pulse on CLK must still load D into Q
     let clock_high = pulse(

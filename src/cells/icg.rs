@@ -192,6 +192,7 @@ pub fn constraint_specs(vdd: f64, test: bool) -> Vec<ConstraintSpec> {
         relaxed: 3e-9,
         guess,
         floor: -3e-9,
+        ramp_after: None,
     };
     let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "CLK", kind, table, when: None, search, two_axes };
 
@@ -228,6 +229,7 @@ pub fn constraint_specs(vdd: f64, test: bool) -> Vec<ConstraintSpec> {
         relaxed: 4.5e-9,
         guess: 0.4e-9,
         floor: 1e-12,
+        ramp_after: None,
     };
     // a high pulse must come out as a full-swing GCLK pulse
     let high_trial = pushout_trial(

@@ -216,6 +216,7 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         relaxed: 3e-9,
         guess,
         floor: -3e-9,
+        ramp_after: None,
     };
 
     // setup: D changes `offset` before GATE falls and Q must take it
@@ -255,6 +256,7 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         relaxed: 4.5e-9,
         guess: 0.4e-9,
         floor: 1e-12,
+        ramp_after: None,
     };
 
     let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "GATE", kind, table, when: None, search, two_axes };
