@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), and those of the cold corner and the main job (rows 63 to 68). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), and those of the cold corner and the main job (rows 63 to 69). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +352,8 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - minor
      - Every check report starts with its command, its corner and a ``# checked FILE sha256`` line for each file read, and ends in one verdict line of one form. One function holds a report to a corner folder: its corner, every file once with its current digest, no other file, and a whole pass. Every corner folder under ``lib/`` must be covered by the report of every check.
      - ``checks::tests::another_corner_or_another_check_does_not_cover``, ``checks::tests::only_a_whole_pass_covers``, ``tests/committed_reports.rs``
+   * - 69
+     - At -40 C the hold search of sg13g2_sdfbbp_1's D (``when : "!SCE"``, rising) shifted its bracket down to the -3 ns floor at a 2.5074 ns constrained slew. There the data ramp (``6n+offset-slew_c/1.2``) would start at 0.91 ns, before the fall of the same pin at 2 ns that lets the clock load a 0, and ngspice warned that the PWL times do not increase. The parser refused the warning and the cell stopped. No search at 125 C went that low.
+     - serious
+     - The floor of that table rises at each point until the ramp starts after 2.1 ns (-3.9 ns plus slew_c/1.2, -1.81 ns at 2.5074 ns); points whose slew is below 1.08 ns keep -3 ns and their decks are unchanged. A limit below the raised floor would leave the bracket unproved and the cell out, never a written value.
+     - ``cells::bench::tests::a_slow_constrained_ramp_raises_the_floor``, ``reports/characterise_scan_ss_m40C_1v08.txt``

@@ -88,7 +88,7 @@ The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while 
 
 A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several table points in one process, each point an `alter` of the sources and loads, a transient, its `meas` lines and `echo` lines, and `destroy all`. Every deck loads the sections that sign-off loads for the corner (`cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's MOS section, the typical resistor, capacitor and HBT sections, `cornerDIO.lib` at the corner's process) and uses `method=gear reltol=1e-4 trtol=0.15`. The tighter `trtol` was measured as needed. sg13g2_dfrbp_1's Q rise slew behind a CLK ramp of 1.263 ns into 1 fF at ss_125C_1v08 is 41.35 ps at the default `trtol` of 7, 30.27 ps at 0.15 and 30.20 ps with a 5 ps time step (`tests/time_step.rs`).
 
-A constraint search runs inside one `.control` block (`decks/search_point.sp`), four grid points or eight refinement centres to a deck, and the decks of a table run side by side. Each trial returns whether it meets the definition and a margin: the logarithm of the output's push-out over the 5 % bound, or of a gated output's peak over the 10 % runt level. The bracket of a grid point that refinement adds starts around its estimate on the table before, four centre bounds wide (4 ps to 16 ps). Any other bracket starts 256 ps wide around the limit of the point before it in its deck, or the table's guess for the first. It is proved by a passing and a failing trial, shifting and doubling up to ten times. Secant steps on the margin close it, the margin of an end that survives twice is halved (Illinois), and the search halves wherever a trial has lost the value or the output has switched fully. An estimate within 0.5 ps of an end is tried 0.25 ps from that end, so the written limit is the passing end of a bracket of 0.25 ps proved by both trials. A search that is not closed after 18 steps fails its point, and a failed point leaves its cell out. The relaxed run, on which the push-out is judged, is run once for each related-pin slew of a table (for a pulse width, each pulse slew) and shared by its points. It takes the middle constrained slew of the index (0.6408 ns), because slow internal nodes carry the constrained edge's history into the relaxed delay; so placed, it agrees with a run at each point's own constrained slew within 0.093 ps on sg13g2_dfrbp_1 (`tests/search_cells.rs`).
+A constraint search runs inside one `.control` block (`decks/search_point.sp`), four grid points or eight refinement centres to a deck, and the decks of a table run side by side. Each trial returns whether it meets the definition and a margin: the logarithm of the output's push-out over the 5 % bound, or of a gated output's peak over the 10 % runt level. The bracket of a grid point that refinement adds starts around its estimate on the table before, four centre bounds wide (4 ps to 16 ps). Any other bracket starts 256 ps wide around the limit of the point before it in its deck, or the table's guess for the first. It is proved by a passing and a failing trial, shifting and doubling up to ten times, but never below the table's floor (-3 ns for setup and hold). The hold of a rising data edge follows a fall of the same pin at 2 ns, which lets the clock load a 0, so at a slow constrained slew its floor rises until the ramp starts after 2.1 ns (-1.81 ns at 2.5074 ns). At -40 C a bracket of sg13g2_sdfbbp_1 reached -3 ns at that slew, where the ramp would start before the fall and ngspice warned of PWL times that do not increase (design review row 69). Secant steps on the margin close it, the margin of an end that survives twice is halved (Illinois), and the search halves wherever a trial has lost the value or the output has switched fully. An estimate within 0.5 ps of an end is tried 0.25 ps from that end, so the written limit is the passing end of a bracket of 0.25 ps proved by both trials. A search that is not closed after 18 steps fails its point, and a failed point leaves its cell out. The relaxed run, on which the push-out is judged, is run once for each related-pin slew of a table (for a pulse width, each pulse slew) and shared by its points. It takes the middle constrained slew of the index (0.6408 ns), because slow internal nodes carry the constrained edge's history into the relaxed delay; so placed, it agrees with a run at each point's own constrained slew within 0.093 ps on sg13g2_dfrbp_1 (`tests/search_cells.rs`).
 
 | quantity | measurement |
 |---|---|
@@ -105,7 +105,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | output energy | the energy of an output event stands whole on each output that switches in it (Q and Q_N), because sign-off compares each pin's energy with the whole event; a power tool that adds the output arcs of one event counts it twice. A clear or preset arc has a `when` group for every state of the other inputs in which it moves Q. sg13g2_sdfbbp_1's states share the tables of the state that passes the same level to the master latch (scan pins low, D at the selected level); every state is simulated at two points and must lie within 1 % or 0.05 fJ of its class, and the farthest of each class is listed in the characterisation report |
 | clear energy | RESET_B falling with Q high, one group for each level of CLK and D on Q (fall) and Q_N (rise), related to RESET_B |
 | min_capacitance, max_capacitance | the least and the largest load of the output's tables; max_capacitance is lowered, with a comment giving the reason, to the load at which an output transition behind the largest input slew reaches 2.5074 ns, the largest slew of the index |
-| leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs, because floating nodes drift for microseconds |
+| leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs, because floating nodes drift for microseconds. A state that still moves is run again with its time axis doubled (windows and time step too, the input edges unchanged), up to four times (3.2 ms), and one still moving then is an error. At -40 C sg13g2_dfrbp_1 leaks about 22 pW, a hundredth of its 125 C figure, and seven of its twelve states still fell by 0.62 % to 1.35 % between 100 µs and 200 µs. One state, held to 3.2 ms, read 22.05, 21.75, 21.61, 21.53, 21.50 and 21.48 pW at 0.1, 0.2, 0.4, 0.8, 1.6 and 3.2 ms, alike with `abstol` at 1e-12 and 1e-15 (design review row 67) |
 
 Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and loads (0.001 pF to 0.3 pF), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement looks at the centre of every grid cell against the bilinear estimate, with a bound of 2.5 % or 1 ps. A delay, slew or power centre is simulated. A constraint centre is tried twice, at the estimate plus the bound, where the cell must meet the definition, and at the estimate minus the bound, where it must not, and only a centre that fails this is searched in full. The bound of the two trials is taken as 2.5/102.5 of the estimate, so that an accepted centre lies within 2.5 % of the value it would have had. Where a centre misses, the axis that explains the miss gains the midpoint: each axis is ranked by its divided second difference times the cell width squared over 8, and the other axis is split too only where a quarter of the first part and the whole second part would still miss. Refinement stops after four rounds, and an axis stops growing at 25 points while the other goes on. Every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
 
