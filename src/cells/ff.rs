@@ -1115,7 +1115,10 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
             } else {
                 // Q is loaded high through SCD by a preclock with SCE high, SCE falls at 2 ns, and the edge takes D = 0
                 let wave = format!("0 {v} 2n {v} 2.05n 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd));
-                make(with(vec![preclock.clone(), sce(wave), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.0)
+                Search {
+                    ramp_after: Some((6e-9, 2.1e-9)),
+                    ..make(with(vec![preclock.clone(), sce(wave), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.0)
+                }
             };
             let hold_f = if rise_takes {
                 make(
@@ -1127,7 +1130,10 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
             } else {
                 // Q is loaded high through D by a preclock with SCE low, SCE rises at 2 ns, and the edge takes SCD = 0
                 let wave = format!("0 0 2n 0 2.05n {v} {}", edge_expr("6n+offset", "slew_c", vdd, 0.0));
-                make(with(vec![preclock.clone(), sce(wave), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.0)
+                Search {
+                    ramp_after: Some((6e-9, 2.1e-9)),
+                    ..make(with(vec![preclock.clone(), sce(wave), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.0)
+                }
             };
             specs.extend([
                 spec("SCE", "CLK", "setup_rising", "rise_constraint", Some(when), setup_r, true),
