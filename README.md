@@ -32,7 +32,7 @@ Tests:
 
     cargo test --release
 
-`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of cec226e pinned to two of the machine's eight cores, with the others idle, took 2,583 s: build 146 s, tests 954 s, the CI sample 276 s, own checks 216 s, sign-off 991 s (its twelve faults 812 s).
+`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of c671655 pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,646 s: build 115 s, tests 739 s, the CI sample 233 s, own checks 187 s, the faults' build 83 s and sign-off 293 s (its twelve faults 159 s, against 812 s for a clone of cec226e before the faults had a build profile of their own).
 
 ## Sign-off
 
