@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), and those of the cold corner and the main job (rows 63 to 69). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), and those of the cold corner and the main job (rows 63 to 70). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +357,8 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - serious
      - The floor of that table rises at each point until the ramp starts after 2.1 ns (-3.9 ns plus slew_c/1.2, -1.81 ns at 2.5074 ns); points whose slew is below 1.08 ns keep -3 ns and their decks are unchanged. A limit below the raised floor would leave the bracket unproved and the cell out, never a written value.
      - ``cells::bench::tests::a_slow_constrained_ramp_raises_the_floor``, ``reports/characterise_scan_ss_m40C_1v08.txt``
+   * - 70
+     - At -40 C the power check puts sg13g2_dlhq_1's Q from D rise energy (D=0, GATE=1, Q=0, 0.3294 ns, 0.0648 pF) at 11.7589 fJ against 12.0770 fJ written, +2.71 %, past its 2 % or 0.1 fJ. At 125 C the same figure is +0.30 % (12.4050 against 12.3675 fJ). The other 26 figures of the cell pass at -40 C (Q from D fall -1.23 %).
+     - serious
+     - Not mended. The two methods set the state along different histories, and at -40 C internal nodes of the latch relax over hundreds of microseconds (row 67), so a history effect is suspected but not shown. Into 0.0648 pF the load's C V² is about 76 fJ, so 0.3 fJ of difference in the supply charge is enough. The cold corner is not committed while this stands.
+     - ``nejit check power`` at ss_m40C_1v08 on the cell (not committed), pending ``stdcells:liberty:*/present``

@@ -7,7 +7,7 @@ The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcel
 | corner | temperature | state |
 |---|---|---|
 | ss_125C_1v08 | 125 C | all six cells: sg13g2_dfrbp_1 and sg13g2_lgcp_1 written by the command that heads `reports/characterise_ss_125C_1v08.txt`, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 by the command that heads `reports/characterise_added_ss_125C_1v08.txt`, and sg13g2_sdfbbp_1 by the command that heads `reports/characterise_scan_ss_125C_1v08.txt`; the own checks on them are in `reports/*_ss_125C_1v08.txt`, and sign-off's run on them in `reports/signoff_stdcells.txt` |
-| ss_m40C_1v08 | -40 C | not characterised yet |
+| ss_m40C_1v08 | -40 C | not committed yet: five cells were characterised from an empty cache, and the cold corner showed three hazards of its own (design review rows 67, 69 and 70), of which the energy of sg13g2_dlhq_1 is still open |
 | ss_150C_1v08 | 150 C | not characterised yet; every output of this corner states that the models are extrapolated above 125 C |
 
 What is not built or not met yet stands in `signoff/pending`, which CI prints.
