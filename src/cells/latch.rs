@@ -32,8 +32,14 @@ struct DataTimes {
     tstop: f64,
 }
 
+/// GATE opens onto D = 0 at this time, and the D edge comes 3 ns later.
+/// Held high from the start instead, the latch sits in its operating
+/// point, and at -40 C the D to Q rise energy came out 3 % over that of a
+/// latch opened nanoseconds before, as a clock opens it.
+const GATE_OPEN: f64 = 0.3e-9;
+
 /// Quiet window of the D to Q arc, before the first edge.
-const DATA_QUIET: (f64, f64) = (0.5e-9, 0.8e-9);
+const DATA_QUIET: (f64, f64) = (2.3e-9, 3.3e-9);
 
 impl DataTimes {
     fn new(slew: f64, load: f64) -> DataTimes {
@@ -45,13 +51,13 @@ impl DataTimes {
     }
 }
 
-/// D rises and falls with GATE at `gate`. A closed latch is first loaded
-/// with 0 by GATE falling at 0.3 ns.
+/// D rises and falls with the latch open (`gate`) or closed. GATE rises at
+/// 0.3 ns to open the latch, or falls then to close it loaded with 0.
 fn data_arc(bench: &Bench, slew: f64, load: f64, gate: bool, probe: bool) -> Point {
     let vdd = bench.corner.vdd;
     let ramp = ramp_time(slew);
     let DataTimes { rise, fall, tstop } = DataTimes::new(slew, load);
-    let gate_wave = if gate { Wave::new(vdd) } else { Wave::new(vdd).edge(0.3e-9, SETUP_SLEW, 0.0) };
+    let gate_wave = if gate { Wave::new(0.0).edge(GATE_OPEN, SETUP_SLEW, vdd) } else { Wave::new(vdd).edge(GATE_OPEN, SETUP_SLEW, 0.0) };
     let waves = vec![("d".to_string(), Wave::new(0.0).edge(rise, slew, vdd).edge(fall, slew, 0.0)), ("gate".to_string(), gate_wave)];
     let measures = if probe {
         swing_measures(&["q"], rise - ramp, tstop)
@@ -529,6 +535,8 @@ mod tests {
     #[test]
     fn the_arcs_keep_their_quiet_windows_and_order() {
         assert!(GATE_QUIET.0 - DATA_SET >= 1.1e-9 - 1e-15);
+        assert!((DATA_QUIET.1 - GATE_OPEN - 3e-9).abs() < 1e-15);
+        assert!(DATA_QUIET.0 - GATE_OPEN >= 2e-9 - 1e-15);
         assert!(DATA_SET - GATE_CLOSE >= 0.25e-9);
         for slew in [SLEWS[0], SLEWS[SLEWS.len() - 1]] {
             let ramp = ramp_time(slew);
