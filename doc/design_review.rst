@@ -358,7 +358,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - The floor of that table rises at each point until the ramp starts after 2.1 ns (-3.9 ns plus slew_c/1.2, -1.81 ns at 2.5074 ns); points whose slew is below 1.08 ns keep -3 ns and their decks are unchanged. A limit below the raised floor would leave the bracket unproved and the cell out, never a written value.
      - ``cells::bench::tests::a_slow_constrained_ramp_raises_the_floor``, ``reports/characterise_scan_ss_m40C_1v08.txt``
    * - 70
-     - At -40 C the power check puts sg13g2_dlhq_1's Q from D rise energy (D=0, GATE=1, Q=0, 0.3294 ns, 0.0648 pF) at 11.7589 fJ against 12.0770 fJ written, +2.71 %, past its 2 % or 0.1 fJ. At 125 C the same figure is +0.30 % (12.4050 against 12.3675 fJ). The other 26 figures of the cell pass at -40 C (Q from D fall -1.23 %).
+     - At -40 C the power check puts sg13g2_dlhq_1's Q from D rise energy (D=0, GATE=1, Q=0, 0.3294 ns, 0.0648 pF) at 11.7589 fJ against 12.0770 fJ written, +2.71 %, past its 2 % or 0.1 fJ, with the latch held open from the start. At 125 C the same figure was +0.30 % (12.4050 against 12.3675 fJ). The other 26 figures of the cell pass at -40 C (Q from D fall -1.23 %).
      - serious
-     - Not mended. The two methods set the state along different histories. The characteriser holds GATE high from the start (the DC operating point), and the check opens the latch by a GATE edge 3 ns before D rises. Hand decks of the characteriser's point with D rising 3.9 ns after a GATE edge give 11.780 fJ at -40 C against 12.136 fJ with GATE held high from the start, and 12.403 fJ against 12.465 fJ at 125 C (5 ps steps; the characteriser's own 50 ps gives 12.079 fJ, within 0.01 fJ of the table). The quiet window 0.3 ns before the edge still draws 7.6 nA at -40 C after the GATE edge, against 12 pA with GATE held. At -40 C internal nodes of the open latch keep the state that the GATE edge left for far longer than at 125 C (compare row 67), so the energy of the arc depends on how long the latch has been open. With GATE opened by an edge at 0.3 ns and D rising 1.4 ns, 3.9 ns and 40 ns later, the hand decks give 11.663, 11.780 and 11.858 fJ at -40 C (12.267, 12.403 and 12.518 fJ at 125 C), while the quiet window before the edge draws 34.3, 7.6 and 0.73 nA at -40 C. Part of the spread is the decaying current of the GATE edge taken as leakage, but even 40 ns after the edge the energy stays 0.28 fJ under the held figure, so the state the latch was opened into still relaxes at -40 C. No single history is right for a latch in a clocked design, so the fix is a choice of method: open the latch by an edge a fixed time before the D edge, as a clock does and as the check does, which changes the D to Q decks at every corner. The delay carries the same history to a smaller degree: in the same hand decks D to Q rise is 671.1 ps after the GATE edge against 676.4 ps held at -40 C (-0.79 %), and 651.0 ps against 653.2 ps at 125 C, with the Q slew unchanged. The cold corner is not committed while this stands.
-     - ``nejit check power`` at ss_m40C_1v08 on the cell (not committed), pending ``stdcells:liberty:*/present``
+     - The two methods set the state along different histories. The characteriser held GATE high from the start (the DC operating point), and the check opens the latch by a GATE edge 3 ns before D rises. Hand decks of the characteriser's point with D rising 3.9 ns after a GATE edge give 11.780 fJ at -40 C against 12.136 fJ with GATE held high from the start, and 12.403 fJ against 12.465 fJ at 125 C (5 ps steps; the characteriser's own 50 ps gives 12.079 fJ, within 0.01 fJ of the table). The quiet window 0.3 ns before the edge still draws 7.6 nA at -40 C after the GATE edge, against 12 pA with GATE held. At -40 C internal nodes of the open latch keep the state that the GATE edge left for far longer than at 125 C (compare row 67), so the energy of the arc depends on how long the latch has been open. With GATE opened by an edge at 0.3 ns and D rising 1.4 ns, 3.9 ns and 40 ns later, the hand decks give 11.663, 11.780 and 11.858 fJ at -40 C (12.267, 12.403 and 12.518 fJ at 125 C), while the quiet window before the edge draws 34.3, 7.6 and 0.73 nA at -40 C. Part of the spread is the decaying current of the GATE edge taken as leakage, but even 40 ns after the edge the energy stays 0.28 fJ under the held figure, so the state the latch was opened into still relaxes at -40 C. No single history is right for a latch in a clocked design, so the fix is a choice of method: open the latch by an edge a fixed time before the D edge, as a clock does and as the check does, which changes the D to Q decks at every corner. The characteriser now opens GATE at 0.3 ns and moves D 3 ns later. At -40 C the figure is then 11.700 fJ against the check's 11.759 fJ (-0.50 %), and the latch's 27 power figures pass. The delay carries the same history to a smaller degree: in the same hand decks D to Q rise is 671.1 ps after the GATE edge against 676.4 ps held at -40 C (-0.79 %), and 651.0 ps against 653.2 ps at 125 C, with the Q slew unchanged.
+     - ``reports/power_ss_m40C_1v08.txt``, ``reports/power_ss_125C_1v08.txt``, ``cells::latch::tests::the_arcs_keep_their_quiet_windows_and_order``

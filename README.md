@@ -96,6 +96,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | side states | a pre-run at one point finds the states that switch the output, and each table point keeps the largest delay and the largest slew over them. sg13g2_slgcp_1 passes the clock with GATE, SCE or both high, and its GCLK energy is the largest of the three as well |
 | setup, hold, recovery | limit where the clock-to-output delay is 5 % over its relaxed value or the value is lost |
 | removal, clock-gate enable | the output must stay below 10 % of the supply where it must stay off, and reach 90 % where it must pass |
+| D to Q of the latch | GATE opens the latch by an edge 3 ns before D moves, as a clock opens it and as the power check sets the state. A latch held open from the start sits at its operating point, and at -40 C its D to Q rise energy came out 12.077 fJ against 11.759 fJ from the power check (+2.71 %), with D to Q 0.8 % slower; the energy rises from 11.663 fJ to 11.858 fJ as the edge moves from 1.4 ns to 40 ns after GATE opens, because the open latch still relaxes at -40 C (design review row 70) |
 | setup and hold of the latch | setup where the D to Q delay, from a D edge before GATE falls, is 5 % over its relaxed value or Q does not take D. Its relaxed run is kept for each pair of D and GATE slews, because D to Q grows by 153 % to 155 % between the ends of the D slew index (`tests/search_cells.rs`). Hold where Q leaves its level by more than 10 % of the supply as D changes after GATE falls |
 | minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
 | scan flip-flop | the clock arc's side states are SCE low and high, with the data input that SCE does not select at 0 and 1, and each point keeps the slowest of the four and the largest energy. D, SCD and SCE are each timed with the other data pins held as the table's `when` gives |
