@@ -293,52 +293,52 @@ library (sg13g2_dlhq_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
           index_2 ("0.001000, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.259433, 0.312871, 0.361910, 0.429550, 0.541031, 0.727460, 1.038040, 1.555590", \
-            "0.294091, 0.347554, 0.396589, 0.464262, 0.575698, 0.762123, 1.072690, 1.590220", \
-            "0.324789, 0.378220, 0.427305, 0.495016, 0.606532, 0.792898, 1.103410, 1.620930", \
-            "0.371367, 0.424824, 0.473911, 0.541581, 0.653127, 0.839602, 1.150200, 1.667660", \
-            "0.438078, 0.491514, 0.540552, 0.608247, 0.719878, 0.906432, 1.216830, 1.734310", \
-            "0.531410, 0.584870, 0.633906, 0.701649, 0.813183, 0.999809, 1.310210, 1.827720", \
-            "0.660878, 0.714380, 0.763451, 0.831185, 0.942689, 1.129340, 1.439780, 1.957230" \
+            "0.257275, 0.311061, 0.360092, 0.427728, 0.539206, 0.725635, 1.036210, 1.553770", \
+            "0.291929, 0.345732, 0.394784, 0.462404, 0.573887, 0.760295, 1.070850, 1.588390", \
+            "0.322443, 0.376229, 0.425323, 0.492992, 0.604449, 0.790896, 1.101420, 1.618920", \
+            "0.368604, 0.422405, 0.471462, 0.539170, 0.650704, 0.837238, 1.147670, 1.665210", \
+            "0.434639, 0.488430, 0.537467, 0.605195, 0.716744, 0.903350, 1.213790, 1.731200", \
+            "0.526983, 0.580754, 0.629855, 0.697501, 0.809156, 0.995687, 1.306050, 1.823610", \
+            "0.655169, 0.709035, 0.758103, 0.825819, 0.937376, 1.123920, 1.434440, 1.951840" \
           );
         }
         rise_transition (delay_7x8) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
           index_2 ("0.001000, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.025583, 0.089632, 0.158023, 0.254077, 0.413286, 0.680059, 1.124760, 1.865940", \
-            "0.025669, 0.089829, 0.158373, 0.254415, 0.413517, 0.680198, 1.124830, 1.865990", \
-            "0.025781, 0.089754, 0.158314, 0.254715, 0.413916, 0.680534, 1.124950, 1.866100", \
-            "0.025795, 0.089776, 0.158437, 0.254615, 0.414020, 0.681278, 1.125290, 1.866330", \
-            "0.025812, 0.089761, 0.158384, 0.254487, 0.414339, 0.681436, 1.125580, 1.866400", \
-            "0.025710, 0.089800, 0.158286, 0.254681, 0.413876, 0.680865, 1.125230, 1.866430", \
-            "0.026190, 0.089884, 0.158337, 0.254764, 0.414061, 0.680988, 1.125430, 1.866340" \
+            "0.026004, 0.089752, 0.158029, 0.254082, 0.413290, 0.680061, 1.124760, 1.865940", \
+            "0.026083, 0.089938, 0.158457, 0.254298, 0.413495, 0.680199, 1.124840, 1.865980", \
+            "0.026167, 0.089897, 0.158435, 0.254628, 0.413858, 0.680386, 1.125020, 1.866080", \
+            "0.026095, 0.089965, 0.158445, 0.254799, 0.414177, 0.681461, 1.125380, 1.866410", \
+            "0.026200, 0.089856, 0.158447, 0.254765, 0.414178, 0.681146, 1.125590, 1.866290", \
+            "0.026298, 0.089883, 0.158461, 0.254523, 0.414060, 0.681247, 1.125390, 1.866460", \
+            "0.026520, 0.090043, 0.158480, 0.254825, 0.414162, 0.681012, 1.125380, 1.866240" \
           );
         }
         cell_fall (delay_7x8) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
           index_2 ("0.001000, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.224620, 0.273544, 0.315719, 0.373441, 0.468408, 0.627068, 0.891236, 1.331250", \
-            "0.258867, 0.307781, 0.349958, 0.407728, 0.502665, 0.661296, 0.925454, 1.365470", \
-            "0.288908, 0.337774, 0.379972, 0.437716, 0.532742, 0.691420, 0.955534, 1.395550", \
-            "0.333168, 0.382079, 0.424316, 0.482071, 0.577187, 0.735902, 1.000070, 1.440060", \
-            "0.393679, 0.442547, 0.484713, 0.542464, 0.637577, 0.796342, 1.060520, 1.500630", \
-            "0.472246, 0.521185, 0.563339, 0.621154, 0.716290, 0.875170, 1.139300, 1.579440", \
-            "0.570704, 0.619676, 0.661907, 0.719723, 0.814818, 0.973694, 1.237890, 1.678140" \
+            "0.224607, 0.273544, 0.315708, 0.373433, 0.468404, 0.627058, 0.891236, 1.331250", \
+            "0.258873, 0.307777, 0.349976, 0.407696, 0.502638, 0.661322, 0.925453, 1.365470", \
+            "0.288874, 0.337782, 0.379985, 0.437789, 0.532742, 0.691426, 0.955515, 1.395570", \
+            "0.333193, 0.382097, 0.424312, 0.482087, 0.577175, 0.735916, 1.000070, 1.440080", \
+            "0.393663, 0.442545, 0.484748, 0.542473, 0.637566, 0.796432, 1.060460, 1.500600", \
+            "0.472254, 0.521131, 0.563342, 0.621201, 0.716290, 0.875100, 1.139300, 1.579440", \
+            "0.570692, 0.619679, 0.661909, 0.719719, 0.814820, 0.973696, 1.237890, 1.678140" \
           );
         }
         fall_transition (delay_7x8) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
           index_2 ("0.001000, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.023158, 0.074708, 0.128511, 0.204724, 0.331521, 0.544134, 0.898572, 1.489330", \
-            "0.023191, 0.074809, 0.128648, 0.204888, 0.331695, 0.544311, 0.898681, 1.489380", \
-            "0.023261, 0.074809, 0.128632, 0.204918, 0.331860, 0.544595, 0.898859, 1.489540", \
-            "0.023289, 0.074814, 0.128616, 0.204936, 0.331863, 0.544731, 0.899256, 1.489770", \
-            "0.023338, 0.074833, 0.128637, 0.204874, 0.331817, 0.544629, 0.899233, 1.489910", \
-            "0.023383, 0.074843, 0.128667, 0.204924, 0.331803, 0.544594, 0.899337, 1.489940", \
-            "0.023662, 0.074960, 0.128724, 0.204973, 0.331866, 0.544728, 0.899424, 1.489920" \
+            "0.023151, 0.074689, 0.128513, 0.204726, 0.331521, 0.544134, 0.898571, 1.489330", \
+            "0.023192, 0.074809, 0.128614, 0.204895, 0.331672, 0.544311, 0.898645, 1.489380", \
+            "0.023191, 0.074809, 0.128632, 0.204933, 0.331860, 0.544495, 0.898900, 1.489540", \
+            "0.023295, 0.074791, 0.128648, 0.204936, 0.331866, 0.544732, 0.899434, 1.489980", \
+            "0.023315, 0.074833, 0.128647, 0.204875, 0.331812, 0.544642, 0.899280, 1.489950", \
+            "0.023373, 0.074843, 0.128667, 0.204923, 0.331802, 0.544601, 0.899298, 1.489940", \
+            "0.023641, 0.074959, 0.128724, 0.204946, 0.331866, 0.544729, 0.899424, 1.489950" \
           );
         }
       }
@@ -405,26 +405,26 @@ library (sg13g2_dlhq_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
           index_2 ("0.001000, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.012235, 0.012513, 0.012608, 0.012669, 0.012716, 0.012753, 0.012785, 0.012812", \
-            "0.011981, 0.012260, 0.012342, 0.012412, 0.012463, 0.012503, 0.012536, 0.012563", \
-            "0.011937, 0.012217, 0.012298, 0.012344, 0.012401, 0.012448, 0.012484, 0.012515", \
-            "0.011977, 0.012256, 0.012336, 0.012379, 0.012405, 0.012459, 0.012507, 0.012543", \
-            "0.012195, 0.012466, 0.012542, 0.012589, 0.012614, 0.012668, 0.012717, 0.012754", \
-            "0.012770, 0.013043, 0.013122, 0.013171, 0.013188, 0.013217, 0.013280, 0.013320", \
-            "0.014136, 0.014397, 0.014472, 0.014513, 0.014540, 0.014603, 0.014637, 0.014667" \
+            "0.012179, 0.012450, 0.012539, 0.012591, 0.012622, 0.012634, 0.012624, 0.012580", \
+            "0.011927, 0.012199, 0.012270, 0.012334, 0.012370, 0.012385, 0.012376, 0.012333", \
+            "0.011883, 0.012154, 0.012231, 0.012268, 0.012310, 0.012331, 0.012325, 0.012285", \
+            "0.011918, 0.012190, 0.012262, 0.012297, 0.012307, 0.012337, 0.012343, 0.012309", \
+            "0.012135, 0.012400, 0.012470, 0.012506, 0.012517, 0.012546, 0.012553, 0.012520", \
+            "0.012704, 0.012965, 0.013041, 0.013079, 0.013082, 0.013086, 0.013107, 0.013075", \
+            "0.014047, 0.014302, 0.014370, 0.014403, 0.014413, 0.014453, 0.014446, 0.014406" \
           );
         }
         fall_power (power_7x8) {
           index_1 ("0.018600, 0.096600, 0.174000, 0.329400, 0.640800, 1.263000, 2.507400");
           index_2 ("0.001000, 0.012200, 0.023400, 0.039000, 0.064800, 0.108000, 0.180000, 0.300000");
           values ( \
-            "0.015202, 0.015548, 0.015641, 0.015706, 0.015760, 0.015808, 0.015861, 0.015911", \
-            "0.014992, 0.015346, 0.015435, 0.015487, 0.015538, 0.015585, 0.015637, 0.015686", \
-            "0.014961, 0.015308, 0.015399, 0.015450, 0.015500, 0.015547, 0.015591, 0.015646", \
-            "0.015002, 0.015346, 0.015436, 0.015484, 0.015529, 0.015574, 0.015621, 0.015667", \
-            "0.015215, 0.015550, 0.015638, 0.015684, 0.015726, 0.015768, 0.015814, 0.015861", \
-            "0.015773, 0.016106, 0.016184, 0.016233, 0.016269, 0.016311, 0.016352, 0.016393", \
-            "0.017127, 0.017450, 0.017530, 0.017576, 0.017607, 0.017638, 0.017675, 0.017711" \
+            "0.015182, 0.015520, 0.015612, 0.015664, 0.015698, 0.015727, 0.015734, 0.015716", \
+            "0.014971, 0.015312, 0.015395, 0.015445, 0.015474, 0.015498, 0.015505, 0.015486", \
+            "0.014934, 0.015279, 0.015361, 0.015406, 0.015436, 0.015457, 0.015466, 0.015443", \
+            "0.014970, 0.015310, 0.015386, 0.015436, 0.015464, 0.015481, 0.015490, 0.015466", \
+            "0.015175, 0.015505, 0.015583, 0.015622, 0.015650, 0.015663, 0.015671, 0.015649", \
+            "0.015712, 0.016036, 0.016110, 0.016151, 0.016171, 0.016183, 0.016184, 0.016158", \
+            "0.017026, 0.017343, 0.017416, 0.017451, 0.017470, 0.017476, 0.017468, 0.017436" \
           );
         }
       }
