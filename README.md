@@ -78,7 +78,7 @@ With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_
 | sg13g2_dfrbp_1 | 1,062 | 2,305 s | empty cache | `reports/characterise_ss_125C_1v08.txt` |
 | sg13g2_lgcp_1 | 652 | 806 s | empty cache | `reports/characterise_ss_125C_1v08.txt` |
 | sg13g2_dfrbp_2 | 1,038 | 5,050 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
-| sg13g2_dlhq_1 | 664 | 1,299 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
+| sg13g2_dlhq_1 | 664 | 1,288 s | empty cache, D to Q with GATE opened by an edge (design review row 70) | `reports/characterise_latch_ss_125C_1v08.txt` |
 | sg13g2_slgcp_1 | 1,135 | 2,491 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
 | sg13g2_sdfbbp_1 | 3,047 | 24,084 s | empty cache, 1,939 decks | `reports/characterise_scan_ss_125C_1v08.txt` |
 
@@ -210,6 +210,6 @@ The capacitance check drives each input from an ideal step through a resistor an
 | sg13g2_lgcp_1 CLK | 5.243, 5.227 | 5.214, 5.144 | 4.105, 4.216 | 4.596, 4.576 |
 | sg13g2_lgcp_1 GATE | 2.873, 2.862 | 2.956, 2.903 | 2.175, 2.094 | 2.295, 2.040 |
 
-Under the written charge the worst endpoint of the path design is ff1/CLK rise at +5.36 %. The clock endpoints behind the first level of gating (icg1 and icg3) lie between +3.79 % and +5.36 %, those behind icg2 between +0.69 % and +1.07 %, and every data endpoint between −1.38 % and −3.42 % (`reports/paths_ss_125C_1v08.txt`). The D to Q arc of the open latch, the arrival at lat1/Q less that at lat1/D, is 0.3904 ns rise and 0.3382 ns fall in OpenSTA against 0.3977 ns and 0.3443 ns in ngspice. OpenSTA carries lat1/Q's arrival to ff5/D unchanged, with a slew of zero, where ngspice adds 4.3 ps and 4.4 ps of wire.
+Under the written charge the worst endpoint of the path design is ff1/CLK rise at +5.36 %. The clock endpoints behind the first level of gating (icg1 and icg3) lie between +3.79 % and +5.36 %, those behind icg2 between +0.69 % and +1.07 %, and every data endpoint between −1.38 % and −3.42 % (`reports/paths_ss_125C_1v08.txt`). The D to Q arc of the open latch, the arrival at lat1/Q less that at lat1/D, is 0.3883 ns rise and 0.3382 ns fall in OpenSTA against 0.3977 ns and 0.3443 ns in ngspice. OpenSTA carries lat1/Q's arrival to ff5/D unchanged, with a slew of zero, where ngspice adds 4.3 ps and 4.4 ps of wire.
 
 The effective values were compared on the design before the latch and the scan path were added, with two levels of clock gating and four flip-flops (commit d8836df). There the worst endpoint under the charge was ff1/CLK rise at +5.39 %, the first gate's output icg1/GCLK +5.32 % (rise) and +4.35 % (fall), and the second gate's output icg2/GCLK +0.96 % and +0.66 %. Under the effective values icg1/GCLK came to +0.44 % and −0.23 %, but icg2/GCLK went to −4.49 % and −5.02 %, and the data endpoints to −6.36 % at worst (ff3/Q rise), because OpenSTA's clock-to-Q of the flip-flops is fast under both definitions and the late clock of the charge values had hidden it (`reports/paths_effective_ss_125C_1v08.txt`, library made by the capacitance check's `--effective build/capacitance/effective`). Most of a pin's Miller charge flows after its 50 % crossing, so the charge overstates the load that the driving gate sees before its own 50 % point. The charge is kept, because it gives the smaller worst error over the path (5.39 % against 6.36 %) and it is the definition by which sign-off compares pin capacitance within a factor of 1.35, which D of sg13g2_dfrbp_1 would miss under the effective value (1.630 against 1.050 fF).
