@@ -7,7 +7,7 @@ The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcel
 | corner | temperature | state |
 |---|---|---|
 | ss_125C_1v08 | 125 C | all six cells: sg13g2_dfrbp_1 and sg13g2_lgcp_1 written by the command that heads `reports/characterise_ss_125C_1v08.txt`, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 by the command that heads `reports/characterise_added_ss_125C_1v08.txt`, and sg13g2_sdfbbp_1 by the command that heads `reports/characterise_scan_ss_125C_1v08.txt`; the own checks on them are in `reports/*_ss_125C_1v08.txt`, and sign-off's run on them in `reports/signoff_stdcells.txt` |
-| ss_m40C_1v08 | -40 C | not committed yet: five cells were characterised from an empty cache, and the cold corner showed three hazards of its own (design review rows 67, 69 and 70), of which the energy of sg13g2_dlhq_1 is still open |
+| ss_m40C_1v08 | -40 C | all six cells, written by the command that heads `reports/characterise_ss_m40C_1v08.txt`, which found the decks of earlier runs in its cache (below); the own checks on them are in `reports/*_ss_m40C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner |
 | ss_150C_1v08 | 150 C | not characterised yet; every output of this corner states that the models are extrapolated above 125 C |
 
 What is not built or not met yet stands in `signoff/pending`, which CI prints.
@@ -20,7 +20,7 @@ Main job, on the default corners (`corners/`) and cells (`cells/all.list`), writ
 
     cargo run --release -- run
 
-It characterises every corner whose file sets `ready = true` (ss_125C_1v08 and ss_m40C_1v08) and names on stdout each corner that it skips and why (ss_150C_1v08 sets `ready = false`). A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. From an empty cache the six cells of ss_125C_1v08 alone took 36,035 CPU s, so the job takes hours. A line is printed on stderr for every finished table, side-state run, pin and leakage run of a cell:
+It characterises every corner whose file sets `ready = true` (ss_125C_1v08 and ss_m40C_1v08) and names on stdout each corner that it skips and why (ss_150C_1v08 sets `ready = false`). A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. From an empty cache the six cells took 36,035 CPU s at ss_125C_1v08 and 48,218 CPU s at ss_m40C_1v08, so the job takes hours. A line is printed on stderr for every finished table, side-state run, pin and leakage run of a cell:
 
     progress: ss_125C_1v08 sg13g2_lgcp_1 setup_rising rise_constraint GATE: jobs 12 done (12 ran, 0 cached), 1 running, 0 failed
 
@@ -36,7 +36,7 @@ Tests:
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. `signoff run signoff/stdcells.toml` simulates the written Liberty again and compares it with the kit's tables; only its last line `SIGNOFF PASS` is signed off. `signoff/stdcells.limits.toml` is locked and comes from the shared lock, and `signoff/pending` may only narrow the locked rows.
+The project needs the machine's `signoff` command. `signoff run signoff/stdcells.toml` simulates the written Liberty of both characterised corners again and compares it with the kit's tables where the kit has them (it has none at -40 C); only its last line `SIGNOFF PASS` is signed off. `signoff/stdcells.limits.toml` is locked and comes from the shared lock, and `signoff/pending` may only narrow the locked rows.
 
 ## Commands
 
@@ -83,6 +83,21 @@ With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_
 | sg13g2_sdfbbp_1 | 3,047 | 24,084 s | empty cache, 1,939 decks | `reports/characterise_scan_ss_125C_1v08.txt` |
 
 The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there against 2,305 s for sg13g2_dfrbp_1 on a quiet machine. sg13g2_sdfbbp_1 ran on six cores pinned apart from a CI run on the other two. The four cells added at this corner took 32,925 CPU s (9.1 CPU-hours) in these runs, sg13g2_sdfbbp_1 alone 24,084 s, of which 16,525 s went to its 26 constraint tables and 5,192 s to its delay, slew and power tables.
+
+### Cost of the cells at ss_m40C_1v08
+
+The cold corner was characterised from an empty cache in several runs that shared one cache, because two hazards of the corner stopped runs on the way (design review rows 67 and 69) and the latch's D to Q arc was changed after its first run (row 70). Each deck counts once below, in the run that simulated it. The committed files were then written by one run over the six cells, which found every deck in the cache but 23 hold decks of sg13g2_dfrbp_2 whose text the raised floor had changed (370 s), and came out byte-identical to the files of the first run.
+
+| cell | table points | ngspice CPU | run |
+|---|---|---|---|
+| sg13g2_lgcp_1 | 639 | 1,275 s | first run over `cells/all.list` (`-j 6`), stopped after sg13g2_dfrbp_2 to give sg13g2_sdfbbp_1 all eight cores; its printed output is `reports/characterise_first_ss_m40C_1v08.txt` |
+| sg13g2_slgcp_1 | 1,185 | 2,870 s | the same |
+| sg13g2_dfrbp_1 | 1,362 | 6,662 s | the same |
+| sg13g2_dfrbp_2 | 1,247 | 7,265 s | the same |
+| sg13g2_sdfbbp_1 | 3,569 | 28,401 s, and 227 decks of two stopped runs | `reports/characterise_scan_ss_m40C_1v08.txt` |
+| sg13g2_dlhq_1 | 665 | 1,692 s in a first run with GATE held open, then 53 s for the D to Q decks with GATE opened by an edge | `reports/characterise_latch_ss_m40C_1v08.txt`, from the second run of that command, which replaced the first run's report |
+
+The runs shared the eight cores with each other and with CI runs, so their CPU seconds are those of a loaded machine. Together they took 48,218 CPU s (13.4 CPU-hours) besides the stopped runs of sg13g2_sdfbbp_1, against 36,035 CPU s for the six cells at 125 C. The cold corner refines more: sg13g2_dfrbp_1 has 1,362 table points against 1,062 at 125 C and sg13g2_sdfbbp_1 3,569 against 3,047, and a constraint point costs about twice the CPU. The D to Q arc of the latch is slower at -40 C than at 125 C at this supply (676 ps against 653 ps at 0.3294 ns into 0.0648 pF, with GATE held open).
 
 ## Method
 
@@ -145,6 +160,19 @@ The verdict line starts with the check's name as on the command line. It reads P
 | capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 38 of 38 pin edges, largest +2.91 % (sg13g2_sdfbbp_1 SCD fall, `reports/capacitance_ss_125C_1v08.txt`) |
 | paths | OpenSTA against one ngspice run of `tests/cases/paths/path.v` with its parasitics | 10 % | 46 of 46 endpoints, worst +5.36 % at ff1/CLK rise, with the files of the four cells added since (`reports/paths_ss_125C_1v08.txt`) |
 | mapping | Yosys maps `tests/cases/mapping/design.sv` onto the six files and proves it equal to the design; each cell's kit netlist is traced in ngspice | counts, a closed proof, every traced event explained | pass, six cells (`reports/mapping_ss_125C_1v08.txt`) |
+
+At ss_m40C_1v08 the same checks gave, each from the report named:
+
+| check | committed library at ss_m40C_1v08 |
+|---|---|
+| unseen | 363 of 363 points within; worst by class: delay −1.58 % (sg13g2_lgcp_1 GCLK fall), slew +1.86 % (sg13g2_lgcp_1 GCLK rise), setup and hold −2.29 % (sg13g2_slgcp_1 GATE setup rise), recovery and removal +2.27 % (+5.85 ps, sg13g2_sdfbbp_1 SET_B recovery), pulse width −1.88 % (sg13g2_dfrbp_2 RESET_B) (`reports/unseen_ss_m40C_1v08.txt`) |
+| constraints | 65 of 65 tables (`reports/constraints_ss_m40C_1v08.txt`) |
+| power | 1,066 of 1,066 figures; the 81 energy figures past 2 % (−133 % to +5.17 %, all of them input-pin groups of at most 2.74 fJ) lie within 0.1 fJ, and leakage within +0.46 % of the operating point (`reports/power_ss_m40C_1v08.txt`) |
+| capacitance | 38 of 38 pin edges, largest +5.62 % (sg13g2_sdfbbp_1 SCD fall, `reports/capacitance_ss_m40C_1v08.txt`) |
+| paths | 46 of 46 endpoints, worst +5.73 % at ff1/CLK rise; the latch path lat1/Q rise −3.86 % and ff5/D rise −4.19 % (`reports/paths_ss_m40C_1v08.txt`) |
+| mapping | the counts and the proof pass, and the six kit netlists traced in ngspice at -40 C are explained by their Liberty models (`reports/mapping_ss_m40C_1v08.txt`) |
+
+CI checks neither corner's committed files afresh beyond its sample at ss_125C_1v08: every corner folder under `lib/` is held to its committed reports by `tests/committed_reports.rs`, and sign-off simulates the delay and slew tables of both corners again.
 
 The constraint check uses the characteriser's stored states, side inputs and judged outputs, written anew, and runs the relaxed run at the point's own slews. Its transients keep the search decks' largest time step of 50 ps (`--max-step-ps`), because on the flattest push-out curves (0.045 % a ps on D hold rise of sg13g2_dfrbp_1, from its two rows) the time grid alone moves the crossing by more than 1 ps. At a 10 ps step one table fails its ±1 ps (`reports/constraints_10ps_ss_125C_1v08.txt`), and at 2 ps three fail and the RESET_B pulse width is undecided because ngspice stops on too small a time step (`reports/constraints_2ps_ss_125C_1v08.txt`). The written limits therefore carry about 1 ps to 2 ps of numerical spread on those tables, where it moves the clock-to-output delay by less than 0.1 %. Off the grid the unseen-point check holds the tables.
 
