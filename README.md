@@ -32,7 +32,7 @@ Tests:
 
     cargo test --release
 
-`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of c671655 pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,646 s: build 115 s, tests 739 s, the CI sample 233 s, own checks 187 s, the faults' build 83 s and sign-off 293 s (its twelve faults 159 s, against 812 s for a clone of cec226e before the faults had a build profile of their own).
+`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of b7f250e pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,685 s: build 127 s, tests 771 s, the CI sample 219 s, own checks 188 s, the faults' build 83 s and sign-off at one corner 297 s (its twelve faults 166 s, against 812 s for a clone of cec226e before the faults had a build profile of their own). A clean clone of 0f3d9f3, with sign-off at both corners, took 1,142 s on six cores beside a two-core CI run: tests 661 s, sign-off 161 s (logic 44 s, arcs 96 s for 483 items, faults 64 s).
 
 ## Sign-off
 
