@@ -10,4 +10,5 @@ pub mod parse;
 pub mod pending;
 pub mod pool;
 pub mod report;
+pub mod sta;
 pub mod table;

@@ -77,6 +77,11 @@ enum Command {
         #[command(subcommand)]
         check: nejit::checks::Check,
     },
+    /// OpenSTA runs of the written Liberty
+    Sta {
+        #[command(subcommand)]
+        sta: nejit::sta::Sta,
+    },
 }
 
 #[derive(Clone, Copy, clap::ValueEnum)]
@@ -292,6 +297,7 @@ fn main() -> Result<()> {
             }
         }
         Command::Check { check } => nejit::checks::run(&kit, check, &cli.build, cli.jobs)?,
+        Command::Sta { sta } => nejit::sta::run(sta, &cli.build)?,
     }
     Ok(())
 }

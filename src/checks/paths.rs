@@ -15,16 +15,16 @@ use std::time::{Duration, Instant};
 pub const BOUND: f64 = 0.10;
 
 pub const VERILOG: &str = "tests/cases/paths/path.v";
-const SPEF: &str = "tests/cases/paths/path.spef";
+pub const SPEF: &str = "tests/cases/paths/path.spef";
 const SCRIPT: &str = "sta/paths.tcl";
 const DECK: &str = "decks/paths.sp";
 
-const CLOCK_PORT: &str = "CLK";
+pub const CLOCK_PORT: &str = "CLK";
 /// inputs that ngspice holds at 0 V and OpenSTA leaves free
 const HELD_LOW: [&str; 1] = ["EN"];
 pub const PERIOD: f64 = 5e-9;
-const SLEW: f64 = 0.15e-9;
-const LOAD: f64 = 20e-15;
+pub const SLEW: f64 = 0.15e-9;
+pub const LOAD: f64 = 20e-15;
 const CYCLES: usize = 6;
 const STEP: f64 = 5e-12;
 const STA_LIMIT: Duration = Duration::from_secs(300);
@@ -911,21 +911,30 @@ fn run_sta(design: &Design, libraries: &[PathBuf], scratch: &Path) -> Result<Str
     let libraries: Vec<String> = libraries.iter().map(|path| absolute(path).map(|p| p.display().to_string())).collect::<Result<_>>()?;
     let pins: BTreeSet<&str> = ENDPOINTS.iter().map(|endpoint| endpoint.pin).collect();
 
-    let log_path = scratch.join("sta.log");
-    let log = fs::File::create(&log_path).with_context(|| format!("cannot create {}", log_path.display()))?;
+    let envs = [
+        ("NEJIT_LIBERTY", libraries.join("\n")),
+        ("NEJIT_VERILOG", absolute(Path::new(VERILOG))?.display().to_string()),
+        ("NEJIT_TOP", design.name.clone()),
+        ("NEJIT_SPEF", absolute(Path::new(SPEF))?.display().to_string()),
+        ("NEJIT_CLOCK", CLOCK_PORT.to_string()),
+        ("NEJIT_PERIOD", num(PERIOD * 1e9)),
+        ("NEJIT_SLEW", num(SLEW * 1e9)),
+        ("NEJIT_LOAD", num(LOAD * 1e12)),
+        ("NEJIT_PINS", pins.into_iter().collect::<Vec<_>>().join(" ")),
+    ];
+    run_script(&script, &envs, &scratch.join("sta.log"))
+}
+
+/// Runs an OpenSTA script with `sta -no_init -no_splash -exit`, its standard
+/// output and error both into `log_path`, and returns what it printed. A
+/// non-zero exit or a run past the time limit is an error.
+pub fn run_script(script: &Path, envs: &[(&str, String)], log_path: &Path) -> Result<String> {
+    let log = fs::File::create(log_path).with_context(|| format!("cannot create {}", log_path.display()))?;
     let log_copy = log.try_clone()?;
     let mut child = Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit"])
-        .arg(&script)
-        .env("NEJIT_LIBERTY", libraries.join("\n"))
-        .env("NEJIT_VERILOG", absolute(Path::new(VERILOG))?)
-        .env("NEJIT_TOP", &design.name)
-        .env("NEJIT_SPEF", absolute(Path::new(SPEF))?)
-        .env("NEJIT_CLOCK", CLOCK_PORT)
-        .env("NEJIT_PERIOD", num(PERIOD * 1e9))
-        .env("NEJIT_SLEW", num(SLEW * 1e9))
-        .env("NEJIT_LOAD", num(LOAD * 1e12))
-        .env("NEJIT_PINS", pins.into_iter().collect::<Vec<_>>().join(" "))
+        .arg(script)
+        .envs(envs.iter().map(|(name, value)| (*name, value.as_str())))
         .stdin(Stdio::null())
         .stdout(log)
         .stderr(log_copy)
@@ -944,7 +953,7 @@ fn run_sta(design: &Design, libraries: &[PathBuf], scratch: &Path) -> Result<Str
         }
         std::thread::sleep(Duration::from_millis(20));
     };
-    let text = fs::read_to_string(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
+    let text = fs::read_to_string(log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
     if !status.success() {
         let last = text.lines().rev().find(|line| !line.trim().is_empty()).unwrap_or("no output");
         bail!("OpenSTA ended with {status}: {last} (see {})", log_path.display());
