@@ -250,9 +250,19 @@ fn main() -> Result<()> {
             say!(log, "# made by: {}", nejit::report::command_line());
 
             // every corner file is read before the first run, so a garbled one stops nothing halfway
+            let loaded = files.iter().map(|file| Corner::load(file, &kit)).collect::<Result<Vec<Corner>>>()?;
+
+            // a skipped corner is named too, so its caveat is stated whether it runs or not
+            let mut caveats: Vec<String> = Vec::new();
+            for caveat in loaded.iter().filter_map(Corner::caveat) {
+                if !caveats.contains(&caveat) {
+                    say!(log, "# {caveat}");
+                    caveats.push(caveat);
+                }
+            }
+
             let mut ready = Vec::new();
-            for file in &files {
-                let corner = Corner::load(file, &kit)?;
+            for (file, corner) in files.iter().zip(loaded) {
                 if corner.ready {
                     say!(log, "corner {}: run", corner.name);
                     ready.push((file, corner.name));

@@ -1,5 +1,6 @@
 pub mod behaviour;
 pub mod capacitance;
+pub mod caveat;
 pub mod constraints;
 pub mod mapping;
 pub mod paths;
