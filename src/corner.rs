@@ -158,7 +158,7 @@ mod tests {
     #[test]
     fn the_project_corners_say_whether_they_are_ready() {
         let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("corners");
-        for (name, ready) in [("ss_125C_1v08", true), ("ss_m40C_1v08", true), ("ss_150C_1v08", false)] {
+        for (name, ready) in [("ss_125C_1v08", true), ("ss_m40C_1v08", true), ("ss_150C_1v08", true)] {
             let text = fs::read_to_string(folder.join(format!("{name}.toml"))).unwrap();
             assert_eq!(Corner::parse(&text, 1.2).unwrap().ready, ready, "{name}");
         }
