@@ -333,6 +333,23 @@ case $scratch/ in
 esac
 echo "work folder $scratch (removed when the benchmark passes)" >&2
 
+# busy and idle seconds of the allowed cores
+core_seconds() {
+    local list
+    list=$(sed -n 's/^Cpus_allowed_list:[[:space:]]*//p' /proc/self/status)
+    awk -v list="$list" -v hz="$(getconf CLK_TCK)" '
+        BEGIN {
+            n = split(list, parts, ",")
+            for (i = 1; i <= n; i++) {
+                m = split(parts[i], ends, "-")
+                for (c = ends[1]; c <= ends[m]; c++) allowed["cpu" c] = 1
+            }
+        }
+        $1 in allowed { busy += $2 + $3 + $4 + $7 + $8 + $9; idle += $5 + $6; found++ }
+        END { if (found == 0) exit 1; printf "%.2f %.2f\n", busy / hz, idle / hz }' /proc/stat ||
+        fail "no allowed core in /proc/stat"
+}
+
 # timed runs
 # the cold and warm runs share the cache, each with its own outputs and pending list
 timed_run() {
@@ -340,6 +357,7 @@ timed_run() {
     cp signoff/pending "$scratch/pending_$name"
     echo "$name run: started $(date '+%H:%M:%S'), log $scratch/$name.log" >&2
     cut -d ' ' -f 1-3 /proc/loadavg >"$scratch/$name.load"
+    core_seconds >"$scratch/$name.cores"
     : >"$scratch/$name.threads"
     started=$EPOCHREALTIME
     "$nejit" -j "$jobs" --build "$scratch/build" run --corners corners --cells "$cells" \
@@ -365,6 +383,7 @@ timed_run() {
         fail "$name run failed with status $status, see $scratch/$name.log"
     fi
     cut -d ' ' -f 1-3 /proc/loadavg >>"$scratch/$name.load"
+    core_seconds >>"$scratch/$name.cores"
     awk -v a="$started" -v b="$finished" 'BEGIN { printf "%.3f\n", b - a }' >"$scratch/$name.wall"
     echo "$name run: $(cat "$scratch/$name.wall") s" >&2
 }
@@ -383,6 +402,9 @@ files=$(read_files "$scratch/reports_cold" "$full")
 mapfile -t list <<<"$files"
 threads=$(sort -n "$scratch/cold.threads" | uniq -c | awk '{ printf "%s%d in %d", (NR > 1 ? ", " : ""), $2, $1 }')
 [ -n "$threads" ] || fail "no ngspice process was seen during the cold run"
+busy=$(awk 'NR == 1 { b = $1; i = $2 } NR == 2 { db = $1 - b; dt = db + $2 - i; printf "%.0f s busy of %.0f s (%.1f %%)", db, dt, 100 * db / dt }' "$scratch/cold.cores")
+counts=$(run_counts "$scratch/reports_cold/run.txt")
+cold_cpu=$(awk '{ print $5 }' <<<"$counts")
 dirty=""
 [ -z "$(git status --porcelain --untracked-files=no)" ] || dirty=", with uncommitted changes"
 body=$(
@@ -394,6 +416,7 @@ body=$(
     echo "corners run: $(run_corners "$scratch/reports_cold/run.txt" | xargs)"
     echo "cores allowed $(sed -n 's/^Cpus_allowed_list:[[:space:]]*//p' /proc/self/status), nproc $allowed, $(nproc --all) online, -j $jobs, $(sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -n 1)"
     echo "load average (1, 5, 15 min) at the start and end of the cold run: $(head -n 1 "$scratch/cold.load"), then $(tail -n 1 "$scratch/cold.load")"
+    echo "allowed cores in the cold run: $busy, of which $cold_cpu s ngspice CPU of this run; the rest is nejit itself and other processes"
     echo "$(ngspice -v 2>/dev/null | sed -n 's/^\*\* \(ngspice-[^ ]*\).*/\1/p' | head -n 1), threads of its processes sampled every 5 s in the cold run (threads in samples): $threads"
     echo
     echo "$figures"
