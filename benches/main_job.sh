@@ -358,6 +358,7 @@ timed_run() {
     echo "$name run: started $(date '+%H:%M:%S'), log $scratch/$name.log" >&2
     cut -d ' ' -f 1-3 /proc/loadavg >"$scratch/$name.load"
     core_seconds >"$scratch/$name.cores"
+    times >"$scratch/$name.times"
     : >"$scratch/$name.threads"
     started=$EPOCHREALTIME
     "$nejit" -j "$jobs" --build "$scratch/build" run --corners corners --cells "$cells" \
@@ -384,6 +385,7 @@ timed_run() {
     fi
     cut -d ' ' -f 1-3 /proc/loadavg >>"$scratch/$name.load"
     core_seconds >>"$scratch/$name.cores"
+    times >>"$scratch/$name.times"
     awk -v a="$started" -v b="$finished" 'BEGIN { printf "%.3f\n", b - a }' >"$scratch/$name.wall"
     echo "$name run: $(cat "$scratch/$name.wall") s" >&2
 }
@@ -403,6 +405,11 @@ mapfile -t list <<<"$files"
 threads=$(sort -n "$scratch/cold.threads" | uniq -c | awk '{ printf "%s%d in %d", (NR > 1 ? ", " : ""), $2, $1 }')
 [ -n "$threads" ] || fail "no ngspice process was seen during the cold run"
 busy=$(awk 'NR == 1 { b = $1; i = $2 } NR == 2 { db = $1 - b; dt = db + $2 - i; printf "%.0f s busy of %.0f s (%.1f %%)", db, dt, 100 * db / dt }' "$scratch/cold.cores")
+# the second and fourth lines of `times` hold the CPU of the script's reaped children
+own=$(awk '
+    function seconds(word, parts) { split(word, parts, /[ms]/); return parts[1] * 60 + parts[2] }
+    NR == 2 { before = seconds($1) + seconds($2) }
+    NR == 4 { printf "%.0f", seconds($1) + seconds($2) - before }' "$scratch/cold.times")
 counts=$(run_counts "$scratch/reports_cold/run.txt")
 cold_cpu=$(awk '{ print $5 }' <<<"$counts")
 dirty=""
@@ -416,7 +423,7 @@ body=$(
     echo "corners run: $(run_corners "$scratch/reports_cold/run.txt" | xargs)"
     echo "cores allowed $(sed -n 's/^Cpus_allowed_list:[[:space:]]*//p' /proc/self/status), nproc $allowed, $(nproc --all) online, -j $jobs, $(sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -n 1)"
     echo "load average (1, 5, 15 min) at the start and end of the cold run: $(head -n 1 "$scratch/cold.load"), then $(tail -n 1 "$scratch/cold.load")"
-    echo "allowed cores in the cold run: $busy, of which $cold_cpu s ngspice CPU of this run; the rest is nejit itself and other processes"
+    echo "allowed cores in the cold run: $busy, of which $own s by this run's processes, $cold_cpu s of them ngspice"
     echo "$(ngspice -v 2>/dev/null | sed -n 's/^\*\* \(ngspice-[^ ]*\).*/\1/p' | head -n 1), threads of its processes sampled every 5 s in the cold run (threads in samples): $threads"
     echo
     echo "$figures"
