@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), and those of the cold corner and the main job (rows 63 to 70). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), those of the cold corner and the main job (rows 63 to 70), and those of the 150 C corner, the timing session of three corners and the benchmark (rows 71 to 76). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +362,33 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - serious
      - The two methods set the state along different histories. The characteriser held GATE high from the start (the DC operating point), and the check opens the latch by a GATE edge 3 ns before D rises. Hand decks of the characteriser's point with D rising 3.9 ns after a GATE edge give 11.780 fJ at -40 C against 12.136 fJ with GATE held high from the start, and 12.403 fJ against 12.465 fJ at 125 C (5 ps steps; the characteriser's own 50 ps gives 12.079 fJ, within 0.01 fJ of the table). The quiet window 0.3 ns before the edge still draws 7.6 nA at -40 C after the GATE edge, against 12 pA with GATE held. At -40 C internal nodes of the open latch keep the state that the GATE edge left for far longer than at 125 C (compare row 67), so the energy of the arc depends on how long the latch has been open. With GATE opened by an edge at 0.3 ns and D rising 1.4 ns, 3.9 ns and 40 ns later, the hand decks give 11.663, 11.780 and 11.858 fJ at -40 C (12.267, 12.403 and 12.518 fJ at 125 C), while the quiet window before the edge draws 34.3, 7.6 and 0.73 nA at -40 C. Part of the spread is the decaying current of the GATE edge taken as leakage, but even 40 ns after the edge the energy stays 0.28 fJ under the held figure, so the state the latch was opened into still relaxes at -40 C. No single history is right for a latch in a clocked design, so the fix is a choice of method: open the latch by an edge a fixed time before the D edge, as a clock does and as the check does, which changes the D to Q decks at every corner. The characteriser now opens GATE at 0.3 ns and moves D 3 ns later. At -40 C the figure is then 11.700 fJ against the check's 11.759 fJ (-0.50 %), and the latch's 27 power figures pass. The delay carries the same history to a smaller degree: in the same hand decks D to Q rise is 671.1 ps after the GATE edge against 676.4 ps held at -40 C (-0.79 %), and 651.0 ps against 653.2 ps at 125 C, with the Q slew unchanged.
      - ``reports/power_ss_m40C_1v08.txt``, ``reports/power_ss_125C_1v08.txt``, ``cells::latch::tests::the_arcs_keep_their_quiet_windows_and_order``
+   * - 71
+     - ``sta/corners.tcl`` read the path design's parasitics once without ``-corner``. OpenSTA 3.1.0 then reduces the wires of every corner with the pin loads of the first, and the arrivals at -40 C moved by up to 1.12 ps (ff4/CLK fall, late) against a session of that corner's files alone.
+     - minor
+     - The SPEF is read once for each corner with ``read_spef -corner``, and ``nejit sta corners`` holds every arrival of each corner within 0.001 ns of a session of its own files.
+     - ``tests/sta_corners.rs`` (a copy of the script that reads the SPEF once must fail), ``reports/sta_corners.txt``
+   * - 72
+     - The kit's ``sg13g2_stdcell_slow_1p08V_125C.lib`` read beside the six written 125 C files gives 24 of Warning 1110 (VDD and VSS are pg_pins only in the written cells) and 48 of Warning 1111 (arcs of sg13g2_sdfbbp_1 whose ``when`` differ) in either order. OpenSTA links an instance to the first library read and times it from the last, so with the written files read last sg13g2_sdfbbp_1 keeps the kit's CLK to Q arc (ff6/Q 0.87819 ns against 0.83301 ns from the written files alone), and with the kit read last every arrival is the kit's. ``suppress_msg`` hides the warnings and keeps the mix.
+     - serious
+     - ``sta/with_kit.tcl`` reads a copy of the kit's Liberty without the cells of the written folder, then the written files, and stops unless each written cell has exactly one model. A written file missing from the folder still leaves the kit's cell in the copy without a warning, which the README says to check with ``get_lib_cells -of_objects``. The kit has a 1.08 V Liberty at 125 C only, so the recipe serves that corner alone.
+     - ``tests/sta_with_kit.rs``
+   * - 73
+     - Every 150 C output must state that the models are extrapolated above 125 C. The committed sign-off report of the two-corner run named ss_150C_1v08 (its corner had no lib) without the sentence, and ``reports/run.txt`` stated nothing of a corner that was skipped.
+     - minor
+     - ``.ci/run`` heads the sign-off report with the caveat line of each extrapolated corner of ``signoff/stdcells.toml``, taken from its characterisation report, and ``nejit run`` states the caveat of every extrapolated corner in ``corners/``, run or skipped. ``run.txt`` covers several corners, and only the temperature in the sentence tells which one it means.
+     - ``tests/extrapolated_outputs.rs``, ``tests/extrapolated_run.rs``, ``checks::caveat::tests``
+   * - 74
+     - The first benchmark run of sg13g2_lgcp_1 at three corners on two cores gave a cold wall time 1.741 times the ngspice CPU over the cores, because other work shared the two cores (99.0 % busy, 2,076 s of 3,558 busy seconds by the run's own processes). The figure named the load of the machine, not the job.
+     - minor
+     - ``benches/main_job.sh`` reports how busy the allowed cores were and how much of that the run's own processes took. The committed report comes from a run on two cores left to it, 97.5 % busy, 1,934 s of 1,993 s its own, with a ratio of 1.060.
+     - ``reports/bench_main_job.txt``, ``tests/bench_script.rs``
+   * - 75
+     - The README gave 36,035 CPU s for the six cells at ss_125C_1v08 and 48,218 CPU s at ss_m40C_1v08, sums over runs that matched no set of committed reports (one counted a latch run whose report was replaced, one left out the final run's 370 s), so neither could be made again from the repository (found by reading the reports).
+     - minor
+     - ``benches/main_job.sh --committed-only`` adds the ngspice CPU of every committed characterisation report of a corner, with a deck served by the cache counting no CPU, and the README gives that sum (37,323 s and 46,897 s) beside the one-run figure of ss_150C_1v08 (21,034 s).
+     - ``tests/bench_script.rs`` (the committed reports under ``tests/cases/bench/full/``)
+   * - 76
+     - ``reports/run.txt`` covers every corner of a run, and its caveat line says "this corner runs them at 150 C", so only the temperature in the sentence tells which corner it means.
+     - minor
+     - None yet: the sentence is the one every output of the corner carries word for word, and the file names each corner on its own ``corner NAME:`` line.
+     - ``tests/extrapolated_run.rs``

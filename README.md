@@ -8,7 +8,9 @@ The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcel
 |---|---|---|
 | ss_125C_1v08 | 125 C | all six cells: sg13g2_dfrbp_1 and sg13g2_lgcp_1 written by the command that heads `reports/characterise_ss_125C_1v08.txt`, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 by the command that heads `reports/characterise_added_ss_125C_1v08.txt`, and sg13g2_sdfbbp_1 by the command that heads `reports/characterise_scan_ss_125C_1v08.txt`; the own checks on them are in `reports/*_ss_125C_1v08.txt`, and sign-off's run on them in `reports/signoff_stdcells.txt` |
 | ss_m40C_1v08 | -40 C | all six cells, written by the command that heads `reports/characterise_ss_m40C_1v08.txt`, which found the decks of earlier runs in its cache (below); the own checks on them are in `reports/*_ss_m40C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner |
-| ss_150C_1v08 | 150 C | not characterised yet; every output of this corner states that the models are extrapolated above 125 C |
+| ss_150C_1v08 | 150 C | all six cells, written from an empty cache by the command that heads `reports/characterise_ss_150C_1v08.txt`; the own checks on them are in `reports/*_ss_150C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner. The models are extrapolated above 125 C, and every output of the corner says so |
+
+The kit's models are qualified up to 125 C, so the 150 C corner runs them outside their range. Every output of ss_150C_1v08 states this with one sentence (`corner::caveat_at`): a Liberty file in the `comment` of its library group, and a report in a line of its own that starts with `# `. `tests/extrapolated_outputs.rs` reads every file of `lib/ss_150C_1v08`, which must hold the six cells, and every file under `reports/` that names the corner, and fails on one without the sentence. `tests/extrapolated_run.rs` runs `nejit run` at 150 C on sg13g2_lgcp_1 (`--subset middle`, about 25 s on two cores) and reads every file it writes in the same way. The cases in `tests/cases/extrapolated/`, among them a copy of a written 150 C Liberty file without the sentence, must fail the same reader.
 
 What is not built or not met yet stands in `signoff/pending`, which CI prints.
 
@@ -20,11 +22,11 @@ Main job, on the default corners (`corners/`) and cells (`cells/all.list`), writ
 
     cargo run --release -- run
 
-It characterises every corner whose file sets `ready = true` (ss_125C_1v08 and ss_m40C_1v08) and names on stdout each corner that it skips and why (ss_150C_1v08 sets `ready = false`). A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. From an empty cache the six cells took 36,035 CPU s at ss_125C_1v08 and 48,218 CPU s at ss_m40C_1v08, so the job takes hours. A line is printed on stderr for every finished table, side-state run, pin and leakage run of a cell:
+It characterises every corner whose file sets `ready = true` (all three) and names on stdout each corner that it skips and why. A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. From an empty cache the six cells took 21,034 CPU s at ss_150C_1v08 in one run, which took 1 h 08 min on six cores, so the whole job takes hours (below, "Benchmark"). A line is printed on stderr for every finished table, side-state run, pin and leakage run of a cell:
 
     progress: ss_125C_1v08 sg13g2_lgcp_1 setup_rising rise_constraint GATE: jobs 12 done (12 ran, 0 cached), 1 running, 0 failed
 
-The counts are those of the whole run: jobs ended, of which run by ngspice and served by the cache, ngspice processes under way, and failed jobs. `reports/run.txt` lists each corner run or skipped and each left-out cell. The report of each corner goes to `reports/characterise_run_CORNER.txt`, so the committed reports of the `characterise` runs are left as they are.
+The counts are those of the whole run: jobs ended, of which run by ngspice and served by the cache, ngspice processes under way, and failed jobs. `reports/run.txt` lists each corner run or skipped and each left-out cell, and states the caveat of every extrapolated corner in `corners/`, whether it is run or skipped. The report of each corner goes to `reports/characterise_run_CORNER.txt`, so the committed reports of the `characterise` runs are left as they are.
 
 A run stopped partway, even by SIGKILL, can be started again and runs only the decks that are missing from the cache, because a cache entry is written under a temporary name and renamed once its run has passed. ngspice is started with `PR_SET_PDEATHSIG` (SIGKILL), so no ngspice process outlives a killed nejit. `tests/resume.rs` kills `nejit run` on sg13g2_lgcp_1 once 8 entries are in its cache, checks that none of its ngspice processes is left, starts it again, and holds the written Liberty byte for byte to that of an uninterrupted run and of a fully cached run (42 s and 53 s in two runs with `-j 2`, while ngspice work of other runs kept six of the machine's eight cores busy).
 
@@ -34,9 +36,24 @@ Tests:
 
 `bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of b7f250e pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,685 s: build 127 s, tests 771 s, the CI sample 219 s, own checks 188 s, the faults' build 83 s and sign-off at one corner 297 s (its twelve faults 166 s, against 812 s for a clone of cec226e before the faults had a build profile of their own). A clean clone of 0f3d9f3, with sign-off at both corners, took 1,142 s on six cores beside a two-core CI run: tests 661 s, sign-off 161 s (logic 44 s, arcs 96 s for 483 items, faults 64 s).
 
+## Benchmark
+
+`benches/main_job.sh` times the main job. It builds the release binary, runs `nejit run` on a cell list over every ready corner from an empty cache in a temporary folder, and runs it again on the warm cache, which must run no deck and write the same Liberty. It reads the ngspice CPU from the reports of the run, copies the caveat of each corner above 125 C, and gives how busy the allowed cores were. A report that cannot be read or does not add up, a failed job, a deck run again on the warm cache, or a hot corner without its caveat stops it (`tests/bench_script.rs`). It is a benchmark, not a test, and CI does not run it.
+
+    taskset -c 6,7 benches/main_job.sh -j 2 --cells cells/bench.list --report reports/bench_main_job.txt
+
+| figure | sg13g2_lgcp_1 at the three corners, `-j 2` on two cores (`reports/bench_main_job.txt`) |
+|---|---|
+| cold wall | 1,021.7 s |
+| ngspice CPU | 1,927.3 s (0.535 CPU-hours): 603.9 s at 125 C, 763.0 s at -40 C, 560.5 s at 150 C |
+| cold wall / (CPU / cores) | 1.060 |
+| warm wall | 0.32 s, 0.0003 of the cold run |
+
+The two cores were 97.5 % busy during the cold run, 1,934 s of the 1,993 busy seconds by the run's own processes. The whole job of six cells at three corners was not run cold in one piece. Its one corner run so, ss_150C_1v08, took 21,034 CPU s (5.84 CPU-hours) and 4,103 s of wall time on six cores, 1.17 times the CPU over the cores (`reports/characterise_ss_150C_1v08.txt`). `benches/main_job.sh --committed-only reports ss_125C_1v08 ss_m40C_1v08 ss_150C_1v08` adds the ngspice CPU of every committed characterisation report: 37,323 s at ss_125C_1v08, 46,897 s at ss_m40C_1v08 and 21,034 s at ss_150C_1v08, 29.2 CPU-hours in all. The first two come from several runs that shared a loaded machine, where CPU seconds rise (above), so their sum is not the figure of one quiet cold run.
+
 ## Sign-off
 
-The project needs the machine's `signoff` command. `signoff run signoff/stdcells.toml` simulates the written Liberty of both characterised corners again and compares it with the kit's tables where the kit has them (it has none at -40 C); only its last line `SIGNOFF PASS` is signed off. `signoff/stdcells.limits.toml` is locked and comes from the shared lock, and `signoff/pending` may only narrow the locked rows.
+The project needs the machine's `signoff` command. `signoff run signoff/stdcells.toml` simulates the written Liberty of all three corners again and compares it with the kit's tables where the kit has them (it has none at -40 C or 150 C); only its last line `SIGNOFF PASS` is signed off. `signoff/stdcells.limits.toml` is locked and comes from the shared lock, and `signoff/pending` may only narrow the locked rows.
 
 ## Commands
 
@@ -49,6 +66,7 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 | `nejit check power --corner C --lib DIR` | every internal power group at one grid point, rise and fall apart, 2 % or 0.1 fJ, and every leakage state by a DC operating point, 3 % |
 | `nejit check capacitance --corner C --lib DIR [--effective OUT]` | every input pin through a 10 kohm resistor, its charge against the written rise and fall capacitance, 10 % |
 | `nejit check paths --corner C --lib DIR` | OpenSTA arrivals at the 46 endpoints of `tests/cases/paths/path.v` against one ngspice run of the same netlist, 10 % |
+| `nejit sta corners [--lib DIR] [--report FILE]` | the path design of `check paths` at the three corners in one OpenSTA session, each corner's arrivals within 0.001 ns of a session of its own files |
 | `nejit check mapping --corner C --lib DIR` | Yosys maps `tests/cases/mapping/design.sv` onto the corner's files, counted by cell type and proved equal to the design on the cells' Liberty functions, which are traced against ngspice runs of the kit's netlists |
 
 `-j N` sets the number of ngspice processes (default: the cores), and `--build DIR` the folder of run folders and the cache (default `build/`).
@@ -98,6 +116,21 @@ The cold corner was characterised from an empty cache in several runs that share
 | sg13g2_dlhq_1 | 665 | 1,692 s in a first run with GATE held open, then 53 s for the D to Q decks with GATE opened by an edge | `reports/characterise_latch_ss_m40C_1v08.txt`, from the second run of that command, which replaced the first run's report |
 
 The runs shared the eight cores with each other and with CI runs, so their CPU seconds are those of a loaded machine. Together they took 48,218 CPU s (13.4 CPU-hours) besides the stopped runs of sg13g2_sdfbbp_1, against 36,035 CPU s for the six cells at 125 C. The cold corner refines more: sg13g2_dfrbp_1 has 1,362 table points against 1,062 at 125 C and sg13g2_sdfbbp_1 3,569 against 3,047, and a constraint point costs about twice the CPU. The D to Q arc of the latch is slower at -40 C than at 125 C at this supply (676 ps against 653 ps at 0.3294 ns into 0.0648 pF, with GATE held open).
+
+### Cost of the cells at ss_150C_1v08
+
+The hot corner was characterised in one run over `cells/all.list` from an empty cache, with `-j 6` on six cores pinned apart from the two on which other work ran (`reports/characterise_ss_150C_1v08.txt`). It took 4,103 s of wall time and 21,034 CPU s, 1.17 times the CPU over six cores.
+
+| cell | table points | ngspice CPU | wall |
+|---|---|---|---|
+| sg13g2_lgcp_1 | 638 | 606 s | 121 s |
+| sg13g2_slgcp_1 | 1,015 | 1,476 s | 275 s |
+| sg13g2_dfrbp_1 | 1,063 | 2,751 s | 557 s |
+| sg13g2_dfrbp_2 | 1,008 | 2,582 s | 474 s |
+| sg13g2_sdfbbp_1 | 2,845 | 12,970 s | 2,527 s |
+| sg13g2_dlhq_1 | 614 | 648 s | 150 s |
+
+Five refinement centres stayed over the 2.5 % or 1 ps centre bound and within the 5 % or 2 ps of the unseen-point gate, so no cell was left out. The largest in ps is sg13g2_lgcp_1's GATE hold (rise) at 0.0574 ns on both axes, −2.86 % (−2.59 ps). The figures of the other corners came from several runs on a loaded machine and are not comparable with these: sg13g2_dfrbp_1 took 2,305 s at 125 C and 6,662 s at -40 C.
 
 ## Method
 
@@ -172,7 +205,33 @@ At ss_m40C_1v08 the same checks gave, each from the report named:
 | paths | 46 of 46 endpoints, worst +5.73 % at ff1/CLK rise; the latch path lat1/Q rise −3.86 % and ff5/D rise −4.19 % (`reports/paths_ss_m40C_1v08.txt`) |
 | mapping | the counts and the proof pass, and the six kit netlists traced in ngspice at -40 C are explained by their Liberty models (`reports/mapping_ss_m40C_1v08.txt`) |
 
-CI checks neither corner's committed files afresh beyond its sample at ss_125C_1v08: every corner folder under `lib/` is held to its committed reports by `tests/committed_reports.rs`, and sign-off simulates the delay and slew tables of both corners again.
+At ss_150C_1v08, where every report states that the models are extrapolated:
+
+| check | committed library at ss_150C_1v08 |
+|---|---|
+| unseen | 363 of 363 points within; worst by class: delay −0.89 % (sg13g2_dfrbp_1 Q_N rise from CLK), slew −1.78 % (sg13g2_dfrbp_2 Q fall from RESET_B), setup and hold −2.73 % (−1.29 ps, sg13g2_slgcp_1 SCE setup fall), recovery and removal −2.23 % (sg13g2_dfrbp_1 RESET_B recovery), pulse width −2.54 % (sg13g2_sdfbbp_1 CLK high) (`reports/unseen_ss_150C_1v08.txt`) |
+| constraints | 65 of 65 tables (`reports/constraints_ss_150C_1v08.txt`) |
+| power | 1,066 of 1,066 figures; the 43 energy figures past 2 % (−8.88 % to +6.08 %, none over 0.93 fJ) lie within 0.1 fJ, and leakage within 0.01 % of the operating point (`reports/power_ss_150C_1v08.txt`) |
+| capacitance | 38 of 38 pin edges, largest +4.58 % (sg13g2_sdfbbp_1 SCE rise, `reports/capacitance_ss_150C_1v08.txt`) |
+| paths | 46 of 46 endpoints, worst +5.00 % at ff1/CLK rise; the latch path lat1/Q rise −2.12 % and ff5/D rise −2.47 % (`reports/paths_ss_150C_1v08.txt`) |
+| mapping | the counts and the proof pass, and the six kit netlists traced in ngspice at 150 C are explained by their Liberty models (`reports/mapping_ss_150C_1v08.txt`) |
+
+### Error by corner
+
+The worst figure of each accuracy check at each corner, as a share of its bound where the bound has two parts. The constraint tables are judged off the grid by the unseen-point check (its setup and hold, recovery and removal and pulse-width classes) and at their middle point by the constraint check. The kit median is sign-off's median error of the delay, slew and power entries against the kit's `sg13g2_stdcell_slow_1p08V_125C.lib`, which exists for ss_125C_1v08 alone.
+
+| figure | ss_125C_1v08 | ss_m40C_1v08 | ss_150C_1v08 |
+|---|---|---|---|
+| unseen, delay and slew | −1.54 % slew (31 % of the bound) | +1.86 % slew (37 %) | −1.78 % slew (33 %) |
+| unseen, constraint tables | −2.46 % (−3.23 ps) sg13g2_lgcp_1 GATE setup fall (49 %) | −2.29 % (−2.90 ps) sg13g2_slgcp_1 GATE setup rise (46 %) | −2.73 % (−1.29 ps) sg13g2_slgcp_1 SCE setup fall (55 %) |
+| constraints at limit ± 1 ps | 65 of 65 tables | 65 of 65 | 65 of 65 |
+| timed path, worst endpoint | +5.36 % ff1/CLK rise | +5.73 % ff1/CLK rise | +5.00 % ff1/CLK rise |
+| kit median, delay, slew and power | 2.2646 % of 4,544 entries (at most 25 %), sg13g2_dfrbp_2 furthest at 3.73 % | no kit table | no kit table |
+| reports | `reports/unseen_ss_125C_1v08.txt`, `constraints_ss_125C_1v08.txt`, `paths_ss_125C_1v08.txt`, `signoff_reference.txt` | `reports/unseen_ss_m40C_1v08.txt`, `constraints_ss_m40C_1v08.txt`, `paths_ss_m40C_1v08.txt` | `reports/unseen_ss_150C_1v08.txt`, `constraints_ss_150C_1v08.txt`, `paths_ss_150C_1v08.txt` |
+
+`reports/signoff_reference.txt` was made by `signoff run signoff/stdcells.toml --only reference -v`, which prints the median that the whole run judges. The constraints, whose definitions vary between characterisers, lie 15.8 % from the kit's at the median and are not judged there.
+
+CI checks no corner's committed files afresh beyond its sample at ss_125C_1v08: every corner folder under `lib/` is held to its committed reports by `tests/committed_reports.rs`, and sign-off simulates the delay and slew tables of all three corners again.
 
 The constraint check uses the characteriser's stored states, side inputs and judged outputs, written anew, and runs the relaxed run at the point's own slews. Its transients keep the search decks' largest time step of 50 ps (`--max-step-ps`), because on the flattest push-out curves (0.045 % a ps on D hold rise of sg13g2_dfrbp_1, from its two rows) the time grid alone moves the crossing by more than 1 ps. At a 10 ps step one table fails its ±1 ps (`reports/constraints_10ps_ss_125C_1v08.txt`), and at 2 ps three fail and the RESET_B pulse width is undecided because ngspice stops on too small a time step (`reports/constraints_2ps_ss_125C_1v08.txt`). The written limits therefore carry about 1 ps to 2 ps of numerical spread on those tables, where it moves the clock-to-output delay by less than 0.1 %. Off the grid the unseen-point check holds the tables.
 
@@ -241,3 +300,19 @@ The capacitance check drives each input from an ideal step through a resistor an
 Under the written charge the worst endpoint of the path design is ff1/CLK rise at +5.36 %. The clock endpoints behind the first level of gating (icg1 and icg3) lie between +3.79 % and +5.36 %, those behind icg2 between +0.69 % and +1.07 %, and every data endpoint between −1.38 % and −3.42 % (`reports/paths_ss_125C_1v08.txt`). The D to Q arc of the open latch, the arrival at lat1/Q less that at lat1/D, is 0.3883 ns rise and 0.3382 ns fall in OpenSTA against 0.3977 ns and 0.3443 ns in ngspice. OpenSTA carries lat1/Q's arrival to ff5/D unchanged, with a slew of zero, where ngspice adds 4.3 ps and 4.4 ps of wire.
 
 The effective values were compared on the design before the latch and the scan path were added, with two levels of clock gating and four flip-flops (commit d8836df). There the worst endpoint under the charge was ff1/CLK rise at +5.39 %, the first gate's output icg1/GCLK +5.32 % (rise) and +4.35 % (fall), and the second gate's output icg2/GCLK +0.96 % and +0.66 %. Under the effective values icg1/GCLK came to +0.44 % and −0.23 %, but icg2/GCLK went to −4.49 % and −5.02 %, and the data endpoints to −6.36 % at worst (ff3/Q rise), because OpenSTA's clock-to-Q of the flip-flops is fast under both definitions and the late clock of the charge values had hidden it (`reports/paths_effective_ss_125C_1v08.txt`, library made by the capacitance check's `--effective build/capacitance/effective`). Most of a pin's Miller charge flows after its 50 % crossing, so the charge overstates the load that the driving gate sees before its own 50 % point. The charge is kept, because it gives the smaller worst error over the path (5.39 % against 6.36 %) and it is the definition by which sign-off compares pin capacitance within a factor of 1.35, which D of sg13g2_dfrbp_1 would miss under the effective value (1.630 against 1.050 fF).
+
+## Timing at the three corners
+
+`sta/corners.tcl` sets up OpenSTA as a user of the written cells would for all three corners in one session. It names the corners with `define_corners`, reads each corner's six files with `read_liberty -corner`, links `tests/cases/paths/path.v` once and reads its parasitics with `read_spef -corner` for each corner. It then reports the worst setup path and the arrivals at the endpoints of the timed path at every corner, and under ss_150C_1v08 it prints the caveat of that corner:
+
+    sta -no_init -no_splash -exit sta/corners.tcl
+
+`nejit sta corners` runs the script, fails on any OpenSTA warning or error, and holds every arrival of each corner within 0.001 ns of a session that reads that corner's files alone (`reports/sta_corners.txt`, `tests/sta_corners.rs`). The parasitics must be read once for each corner. Read once without `-corner`, OpenSTA 3.1.0 reduces the wires of every corner with the pin loads of the first, and the arrivals at -40 C moved by up to 1.12 ps, which the test plants and catches.
+
+OpenSTA links an instance to the cell of the first library read and times it from the last one read. The kit's `sg13g2_stdcell_slow_1p08V_125C.lib` read beside the written 125 C files therefore gives 72 warnings in either order: 24 of Warning 1110 for VDD and VSS, which are pg_pins only in the written cells, and 48 of Warning 1111 for arcs of sg13g2_sdfbbp_1 whose `when` differ. The timing is then a mix. With the written files read last, five cells time from them but sg13g2_sdfbbp_1 keeps the kit's CLK to Q arc (ff6/Q at 0.87819 ns against 0.83301 ns from the written files alone), and with the kit read last every arrival is the kit's. `suppress_msg` hides the warnings and leaves the mix. `sta/with_kit.tcl` combines the written cells with the kit's others at one corner. It writes a copy of the kit's Liberty without the cells whose files stand in `lib/CORNER/` (into `kit_copy_dir`, default `build/`), reads the copy and then the written files, and stops unless each written cell then has exactly one model:
+
+    set corner ss_125C_1v08
+    source sta/with_kit.tcl
+    read_verilog design.v
+
+The path design then times exactly as from the written files alone, and kit-only cells such as sg13g2_buf_1 link to the kit (`tests/sta_with_kit.rs`). The kit has a 1.08 V Liberty at 125 C only, so the recipe serves ss_125C_1v08, and in a session of several corners OpenSTA stops with Error 1112 for a kit cell that has no library at the other corners. A cell whose written file is missing from the folder stays in the copy and is timed from the kit without a warning, so the instances of the six cells should be checked with `get_lib_cells -of_objects`.
