@@ -1,0 +1,3 @@
+foreach library [split $::env(NEJIT_LIBERTY) "\n"] {
+  read_liberty $library
+}
