@@ -402,6 +402,19 @@ fn a_written_cell_that_opensta_warns_on_fails() {
 }
 
 #[test]
+fn a_written_flip_flop_that_dfflibmap_passes_over_fails() {
+    // yosys says nothing of a next_state on an unknown pin, maps onto sg13g2_dfrbp_2
+    // when given the six files, and finds no flip-flop in sg13g2_dfrbp_1.lib alone
+    let unknown = |text: &str| {
+        let from = "next_state : \"D\";";
+        assert_eq!(text.matches(from).count(), 1);
+        text.replace(from, "next_state : \"DX\";")
+    };
+    let folder = written_folder(&[], Some(("sg13g2_dfrbp_1", &unknown)), &[]);
+    run(folder.path(), &[], None).failed("cannot be legalized: D flip-flops are not supported");
+}
+
+#[test]
 fn a_yosys_warning_on_a_written_cell_fails() {
     let yosys = which("yosys");
     let wrapper = tool(
