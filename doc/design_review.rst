@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), those of the cold corner and the main job (rows 63 to 70), and those of the 150 C corner, the timing session of three corners and the benchmark (rows 71 to 76). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), those of the cold corner and the main job (rows 63 to 70), those of the 150 C corner, the timing session of three corners and the benchmark (rows 71 to 76), and those of the written files used beside the kit's library (rows 77 on). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -392,3 +392,18 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - minor
      - None yet: the sentence is the one every output of the corner carries word for word, and the file names each corner on its own ``corner NAME:`` line.
      - ``tests/extrapolated_run.rs``
+   * - 77
+     - The kit's Liberty read before the written 125 C files times sg13g2_sdfbbp_1 from the kit's CLK to Q arc with ``when : "SCE"``, which the written cell lacks: 0.61315 ns against the written 0.56832 ns at 0.0966 ns and 0.0234 pF with SCE tied high or driven, and the written value only with SCE tied low. With the kit read last, every arc is the kit's. Both orders give 24 of Warning 1110 and 48 of Warning 1111.
+     - serious
+     - ``sta/with_kit.tcl`` (row 72) reads a copy of the kit without the written cells, and every CLK to Q arrival then equals the written table value, with no warning. The ``when`` conditions stay as the simulation gives them.
+     - ``tests/sta_with_kit.rs`` (``clock_to_q_arcs_come_from_the_file_the_reading_order_gives``, ``a_doubled_clock_to_q_value_moves_the_arrival``, ``the_clock_arc_checks_fail_on_garbled_and_unequal_input``), printed by ``.ci/run``
+   * - 78
+     - The README did not say which internal-power definition the written files follow beside the kit's. The kit's CLK to Q energy of sg13g2_dfrbp_1 grows by the load's CV²/2 (174.562 fJ against 174.377 fJ from 0.001 pF to 0.3 pF), so a power tool counts the load twice with the kit's file. On gcd the 35 flip-flops came to 167.673 µW of internal power with the written files and 419.139 µW with the kit's, and 5.160 µW of one flip-flop's 6.732 µW gap comes from OpenSTA 3.1.0 counting the kit's CLK group without a ``when`` at full weight.
+     - minor
+     - The README states the definition beside the kit's, with the figures of ``synth/kit_flow.sh``. The written file still counts a clock event on both Q and Q_N, as the README says.
+     - ``tests/kit_flow.rs``, ``reports/kit_flow_ss_125C_1v08.txt``
+   * - 79
+     - ``dfflibmap`` given the kit's file as well, in either order, maps all 35 flip-flops of gcd onto the kit's sg13g2_dfrbpq_1, which is not characterised here.
+     - serious
+     - Flip-flops are mapped with the written files alone (or ``DFF_LIB_FILE`` naming ``sg13g2_dfrbp_1.lib``) and the logic with the kit's file, and ``synth/kit_flow.sh`` fails on a mapped flip-flop that is not a written cell. The review's mapping onto sg13g2_dlhq_1 was not met, because no latch of gcd survives ``synth -flatten`` in Yosys 0.69.
+     - ``tests/kit_flow.rs`` (the kit's file planted among the written files must fail)

@@ -1,6 +1,7 @@
 use nejit::checks::caveat::corner_outputs;
 use nejit::corner::Corner;
 use nejit::kit::NOMINAL_VOLTAGE;
+use std::ffi::OsStr;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -29,6 +30,28 @@ fn files_under(folder: &Path) -> Vec<PathBuf> {
     files
 }
 
+/// `nejit run` over the corners of `folder`, with its build, pending list,
+/// output and reports there too
+fn run(folder: &Path, extra: &[&OsStr]) {
+    let output = Command::new(env!("CARGO_BIN_EXE_nejit"))
+        .current_dir(root())
+        .args(["-j", "2", "--build"])
+        .arg(folder.join("build"))
+        .arg("run")
+        .arg("--corners")
+        .arg(folder.join("corners"))
+        .arg("--pending")
+        .arg(folder.join("pending"))
+        .arg("--out")
+        .arg(folder.join("lib"))
+        .arg("--reports")
+        .arg(folder.join("reports"))
+        .args(extra)
+        .output()
+        .expect("nejit starts");
+    assert!(output.status.success(), "nejit run ended with {}:\n{}", output.status, String::from_utf8_lossy(&output.stderr));
+}
+
 #[test]
 fn a_fresh_run_at_150_c_states_the_caveat_in_every_file() {
     let scratch = tempfile::tempdir().unwrap();
@@ -39,25 +62,9 @@ fn a_fresh_run_at_150_c_states_the_caveat_in_every_file() {
     fs::write(folder.join("one.list"), format!("{CELL}\n")).unwrap();
 
     // the middle point of each table is simulated afresh, the others come from the index file
-    let output = Command::new(env!("CARGO_BIN_EXE_nejit"))
-        .current_dir(root())
-        .args(["-j", "2", "--build"])
-        .arg(folder.join("build"))
-        .arg("run")
-        .arg("--corners")
-        .arg(folder.join("corners"))
-        .arg("--cells")
-        .arg(folder.join("one.list"))
-        .arg("--pending")
-        .arg(folder.join("pending"))
-        .arg("--out")
-        .arg(folder.join("lib"))
-        .arg("--reports")
-        .arg(folder.join("reports"))
-        .args(["--index-from", "tests/cases/extrapolated/written", "--subset", "middle"])
-        .output()
-        .expect("nejit starts");
-    assert!(output.status.success(), "nejit run ended with {}:\n{}", output.status, String::from_utf8_lossy(&output.stderr));
+    let cells = folder.join("one.list");
+    let index = ["--index-from", "tests/cases/extrapolated/written", "--subset", "middle"].map(OsStr::new);
+    run(folder, &[&[OsStr::new("--cells"), cells.as_os_str()], &index[..]].concat());
 
     let mut written = files_under(&folder.join("lib"));
     written.extend(files_under(&folder.join("reports")));
@@ -81,22 +88,7 @@ fn a_skipped_hot_corner_still_states_the_caveat() {
     fs::write(folder.join(format!("corners/{CORNER}.toml")), text.replace("ready = true\n", "ready = false\n")).unwrap();
     fs::copy(root().join("signoff/pending"), folder.join("pending")).unwrap();
 
-    let output = Command::new(env!("CARGO_BIN_EXE_nejit"))
-        .current_dir(root())
-        .args(["-j", "2", "--build"])
-        .arg(folder.join("build"))
-        .arg("run")
-        .arg("--corners")
-        .arg(folder.join("corners"))
-        .arg("--pending")
-        .arg(folder.join("pending"))
-        .arg("--out")
-        .arg(folder.join("lib"))
-        .arg("--reports")
-        .arg(folder.join("reports"))
-        .output()
-        .expect("nejit starts");
-    assert!(output.status.success(), "nejit run ended with {}:\n{}", output.status, String::from_utf8_lossy(&output.stderr));
+    run(folder, &[]);
 
     // no Liberty is written, so only the report is held to the caveat
     let report = folder.join("reports/run.txt");

@@ -22,7 +22,14 @@ Main job, on the default corners (`corners/`) and cells (`cells/all.list`), writ
 
     cargo run --release -- run
 
-It characterises every corner whose file sets `ready = true` (all three) and names on stdout each corner that it skips and why. A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. From an empty cache the six cells took 21,034 CPU s at ss_150C_1v08 in one run, which took 1 h 08 min on six cores, so the whole job takes hours (below, "Benchmark"). A line is printed on stderr for every finished table, side-state run, pin and leakage run of a cell:
+It characterises every corner whose file sets `ready = true` (all three) and names on stdout each corner that it skips and why. A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. The job rewrites the Liberty files under `lib/`, `reports/run.txt` and `reports/characterise_run_CORNER.txt`, and the rows of left-out cells in `signoff/pending`.
+
+The job takes hours from an empty cache. The six cells took 21,034 ngspice CPU s at ss_150C_1v08 in one run (1 h 08 min on six cores), and the committed characterisation reports add up to 37,323 CPU s at ss_125C_1v08 and 46,897 CPU s at ss_m40C_1v08, 29.2 CPU-hours for the three corners (below, "Benchmark"). With `-j N` the wall time comes to about 1.06 to 1.17 times the CPU over N. One cell or one corner runs alone from a list or a folder of its own:
+
+    cargo run --release -- run --cells cells/bench.list
+    mkdir -p build/one && cp corners/ss_150C_1v08.toml build/one/ && cargo run --release -- run --corners build/one
+
+`cells/bench.list` holds sg13g2_lgcp_1 alone. A line is printed on stderr for every finished table, side-state run, pin and leakage run of a cell:
 
     progress: ss_125C_1v08 sg13g2_lgcp_1 setup_rising rise_constraint GATE: jobs 12 done (12 ran, 0 cached), 1 running, 0 failed
 
@@ -34,7 +41,7 @@ Tests:
 
     cargo test --release
 
-`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of b7f250e pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,685 s: build 127 s, tests 771 s, the CI sample 219 s, own checks 188 s, the faults' build 83 s and sign-off at one corner 297 s (its twelve faults 166 s, against 812 s for a clone of cec226e before the faults had a build profile of their own). A clean clone of 0f3d9f3, with sign-off at both corners, took 1,142 s on six cores beside a two-core CI run: tests 661 s, sign-off 161 s (logic 44 s, arcs 96 s for 483 items, faults 64 s).
+`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of b7f250e pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,685 s: build 127 s, tests 771 s, the CI sample 219 s, own checks 188 s, the faults' build 83 s and sign-off at one corner 297 s (its twelve faults 166 s, against 812 s for a clone of cec226e before the faults had a build profile of their own). A clean clone of 178daad, with sign-off at the three corners, run with an empty HOME and pinned to two cores while builds and tests of other work ran on the other six, took 1,089 s: build 73 s, tests 428 s, the CI sample 109 s, own checks 88 s, the faults' build 42 s and sign-off 349 s (logic 62 s, arcs 216 s for 726 items, 14 faults 132 s). The own checks are quick there because the tests before them have filled the cache with the same decks.
 
 ## Benchmark
 
@@ -316,3 +323,36 @@ OpenSTA links an instance to the cell of the first library read and times it fro
     read_verilog design.v
 
 The path design then times exactly as from the written files alone, and kit-only cells such as sg13g2_buf_1 link to the kit (`tests/sta_with_kit.rs`). The kit has a 1.08 V Liberty at 125 C only, so the recipe serves ss_125C_1v08, and in a session of several corners OpenSTA stops with Error 1112 for a kit cell that has no library at the other corners. A cell whose written file is missing from the folder stays in the copy and is timed from the kit without a warning, so the instances of the six cells should be checked with `get_lib_cells -of_objects`.
+
+The CLK to Q arcs show where each order takes its tables. `tests/sta_with_kit.rs` times a netlist of one sg13g2_dfrbp_1 and three sg13g2_sdfbbp_1 (SCE tied low, tied high and driven from a port), each clock and output on a net of its own, at the grid point 0.0966 ns and 0.0234 pF of ss_125C_1v08, and traces every arrival to the file and arc whose table value it equals. CI prints its table. The two files differ at every arc there (sg13g2_dfrbp_1 rise 0.40514 ns written against 0.42911 ns in the kit, sg13g2_sdfbbp_1 0.56832 ns against 0.61315 ns).
+
+| reading order | Warning 1110, 1111 | sg13g2_dfrbp_1 | sg13g2_sdfbbp_1 |
+|---|---|---|---|
+| kit's file, then the written files | 24, 48 | written | written with SCE tied low; the kit's arc with `when : "SCE"` with SCE tied high; with SCE driven the late arrival is the kit's and the early one the written file's |
+| written files, then the kit's file | 24, 48 | kit | kit |
+| `sta/with_kit.tcl` | 0, 0 | written | written |
+
+The written sg13g2_sdfbbp_1 has one CLK to Q arc without a `when`, which keeps the slowest of its SCE and data side states at each point (Method), and the kit's cell has a second one with `when : "SCE"`. OpenSTA keeps an arc whose `when` the other file lacks from the first file read, and drops the arc without a `when` where a tie makes the other arc's `when` true. A doubled CLK to Q value planted in a copy of either written file moves exactly the arrivals that the table attributes to it.
+
+### The written cells beside the kit in synthesis and power
+
+In a flow the kit's Liberty is read first, as the copy without the written cells that `sta/with_kit.tcl` writes, and the written files of the corner after it. The ihp-sg13g2 platform's `config.mk` does not read `ADDITIONAL_LIBS` into synthesis or timing. It sets `LIB_FILES ?= $(TYP_LIB_FILES)`, the kit's 1.20 V 25 C file, and adds only `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` and `ADDITIONAL_FAST_LIBS` to the lists of the three corners, where files named in `ADDITIONAL_SLOW_LIBS` are read after the whole kit file and give the mix described above. A design's `config.mk` can therefore set `LIB_FILES` to the kit copy followed by the written files. This was read from the flow's files, and the flow's `make` was not run.
+
+`dfflibmap` maps each flip-flop onto the smallest cell that fits among the files it is given. With the kit's file given as well, in either order, it maps all 35 flip-flops of gcd onto the kit's sg13g2_dfrbpq_1, which is not characterised here. Flip-flops are therefore mapped with the written files alone and the logic with the kit's file (`synth/gcd_with_kit.tcl`):
+
+    dfflibmap -liberty lib/ss_125C_1v08/sg13g2_dfrbp_1.lib -liberty lib/ss_125C_1v08/sg13g2_dfrbp_2.lib ...
+    abc -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+
+The flow passes `DFF_LIB_FILE` to `dfflibmap` as its only file, and naming `lib/ss_125C_1v08/sg13g2_dfrbp_1.lib` there also maps gcd onto 35 sg13g2_dfrbp_1. No latch of gcd survives `synth -flatten` in Yosys 0.69, so the latch was not mapped this way.
+
+The written internal power is the supply energy of an event less leakage and the load's CV², as Liberty defines it, and a power tool adds the load's energy as switching power. The kit's output tables hold the load's energy as well. Its CLK to Q energy of sg13g2_dfrbp_1 at 0.0186 ns grows by 174.562 fJ (rise) and 173.488 fJ (fall) from 0.001 pF to 0.3 pF, where ½·0.299 pF·(1.08 V)² is 174.377 fJ, and the written tables grow by 0.968 fJ and 0.962 fJ over the same loads. On gcd most of the difference has another cause. OpenSTA 3.1.0 counts an input pin's internal_power group without a `when` at full weight on top of that pin's groups with a `when`, and the kit's sg13g2_dfrbp_1 has such a group on CLK, D and RESET_B. Note also that the written file puts the whole energy of a clock event on both Q and Q_N (Method), and OpenSTA adds the two. `synth/kit_flow.sh` synthesises gcd this way, times it at a 5 ns clock with input activity 0.1 in both sessions and writes `reports/kit_flow_ss_125C_1v08.txt` (`tests/kit_flow.rs`):
+
+| gcd at 5 ns, input activity 0.1 | kit copy, then written files | kit's file alone |
+|---|---|---|
+| gcd internal, switching | 260.563 µW, 100.426 µW | 512.027 µW, 102.951 µW |
+| 35 flip-flops internal, switching | 167.673 µW, 26.342 µW | 419.139 µW, 26.342 µW |
+| one flip-flop (`_449_`), internal | 3.759 µW | 10.491 µW |
+| its CLK pin (of which groups without `when`) | 1.130 µW (0) | 6.703 µW (5.160 µW) |
+| its Q, Q_N | 1.293 µW, 1.261 µW | 1.946 µW, 1.475 µW |
+
+gcd's switching power differs by 2.5 µW because the nets into the flip-flops see the written input capacitance in one session and the kit's in the other.
