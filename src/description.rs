@@ -65,9 +65,28 @@ pub struct Description {
     #[serde(skip)]
     pub name: String,
     pub kind: Kind,
+    /// load index of the output tables, in F (pF in the file), from the
+    /// positions of the kit's own index for the cell
+    pub loads: Vec<f64>,
     /// every port, in the order of the kit netlist
     pub pins: Vec<Pin>,
     pub function: Function,
+}
+
+/// A load index in pF, checked and scaled to F. Each value goes through its
+/// shortest decimal text, so that 0.0234 pF becomes the same double as the
+/// literal 0.0234e-12 and the decks and their cache keys keep their text.
+pub fn farads(picofarads: &[f64]) -> Result<Vec<f64>> {
+    if picofarads.len() < 2 {
+        bail!("the load index needs at least two loads, found {}", picofarads.len());
+    }
+    if let Some(bad) = picofarads.iter().find(|c| !c.is_finite() || **c <= 0.0) {
+        bail!("load {bad} pF of the index is not a positive number");
+    }
+    if let Some(pair) = picofarads.windows(2).find(|pair| pair[1] <= pair[0]) {
+        bail!("the load index does not rise at {} pF, {} pF", pair[0], pair[1]);
+    }
+    picofarads.iter().map(|c| format!("{c}e-12").parse::<f64>().map_err(|e| anyhow!("load {c} pF: {e}"))).collect()
 }
 
 pub fn path(root: &Path, cell: &str) -> PathBuf {
@@ -102,8 +121,22 @@ impl Description {
     pub fn parse(cell: &str, text: &str, ports: &[String]) -> Result<Description> {
         let mut description: Description = toml::from_str(text)?;
         description.name = cell.to_string();
+        description.loads = farads(&description.loads)?;
         description.check(ports)?;
         Ok(description)
+    }
+
+    pub fn first_load(&self) -> f64 {
+        self.loads[0]
+    }
+
+    /// The middle point of the load index, where the side states are probed.
+    pub fn middle_load(&self) -> f64 {
+        self.loads[self.loads.len() / 2]
+    }
+
+    pub fn last_load(&self) -> f64 {
+        self.loads[self.loads.len() - 1]
     }
 
     fn check(&self, ports: &[String]) -> Result<()> {
@@ -201,12 +234,30 @@ impl Description {
     }
 }
 
+/// The least and the largest load of every description under `cells/`.
+#[cfg(test)]
+pub fn load_ends() -> Vec<f64> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let mut ends = Vec::new();
+    for cell in known(root).unwrap() {
+        let text = std::fs::read_to_string(path(root, &cell)).unwrap();
+        let value: toml::Table = toml::from_str(&text).unwrap();
+        let picofarads: Vec<f64> = value["loads"].as_array().unwrap().iter().map(|c| c.as_float().unwrap()).collect();
+        let loads = farads(&picofarads).unwrap();
+        ends.extend([loads[0], loads[loads.len() - 1]]);
+    }
+    ends.sort_by(f64::total_cmp);
+    ends.dedup();
+    ends
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
     const FLOP: &str = r#"
 kind = "flip-flop"
+loads = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 pins = [
   { name = "Q", role = "output", function = "IQ" },
   { name = "Q_N", role = "output", function = "IQN" },
@@ -260,5 +311,40 @@ clear = "!RESET_B"
         assert!(Description::parse("f", &FLOP.replace("clear = \"!RESET_B\"", ""), &ports).is_err());
         assert!(Description::parse("f", &FLOP.replace("sense = \"rising\"", "sense = \"low\""), &ports).is_err());
         assert!(Description::parse("f", &FLOP.replace("kind = \"flip-flop\"", "kind = \"latch\""), &ports).is_err());
+    }
+
+    #[test]
+    fn the_load_index_is_read_in_picofarads() {
+        let description = Description::parse("f", FLOP, &ports("Q Q_N CLK D RESET_B VDD VSS")).unwrap();
+        let expected = [0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12];
+        assert_eq!(description.loads.iter().map(|c| c.to_bits()).collect::<Vec<_>>(), expected.map(f64::to_bits));
+        assert_eq!((description.first_load(), description.middle_load(), description.last_load()), (0.001e-12, 0.0648e-12, 0.3e-12));
+        let wide = FLOP.replace("0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3", "0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        assert_eq!(Description::parse("f", &wide, &ports("Q Q_N CLK D RESET_B VDD VSS")).unwrap().last_load(), 0.6e-12);
+    }
+
+    #[test]
+    fn a_garbled_unsorted_empty_or_non_positive_load_index_is_an_error() {
+        let ports = ports("Q Q_N CLK D RESET_B VDD VSS");
+        let index = "loads = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]";
+        for (case, replaced) in [
+            ("missing", ""),
+            ("garbled", "loads = [0.001, \"0.0234\", 0.039]"),
+            ("garbled", "loads = \"0.001 0.0234 0.039\""),
+            ("garbled", "loads = [0.001, 0.0234,"),
+            ("unsorted", "loads = [0.001, 0.039, 0.0234, 0.0648]"),
+            ("unsorted", "loads = [0.3, 0.18, 0.108]"),
+            ("repeated", "loads = [0.001, 0.0234, 0.0234, 0.039]"),
+            ("empty", "loads = []"),
+            ("one load", "loads = [0.3]"),
+            ("zero", "loads = [0.0, 0.0234, 0.039]"),
+            ("negative", "loads = [-0.001, 0.0234, 0.039]"),
+            ("not a number", "loads = [0.001, nan, 0.039]"),
+            ("infinite", "loads = [0.001, 0.039, inf]"),
+        ] {
+            let text = FLOP.replace(index, replaced);
+            assert_ne!(text, FLOP);
+            assert!(Description::parse("f", &text, &ports).is_err(), "a {case} load index was accepted: {replaced}");
+        }
     }
 }

@@ -851,6 +851,31 @@ mod tests {
         }
     }
 
+    // a drive with a 0.6 pF index keeps its own last load, or is lowered from it
+    #[test]
+    fn the_largest_load_is_the_cell_own_last_load() {
+        let limit = 2.5074e-9;
+        let wide = |last: f64| {
+            let loads = vec![0.001e-12, 0.0468e-12, 0.078e-12, 0.1296e-12, 0.216e-12, 0.36e-12, 0.6e-12];
+            let rows = vec![vec![0.05e-9, 0.2e-9, 0.3e-9, 0.45e-9, 0.7e-9, 1.1e-9, 1.8e-9], vec![0.3e-9, 0.5e-9, 0.65e-9, 0.9e-9, 1.3e-9, 1.9e-9, last]];
+            let table = Table::new(vec![0.1e-9, limit], loads, rows).unwrap();
+            TimingGroup { tables: vec![("rise_transition".into(), TableKind::Delay(table))], ..transition("rise_transition", [0.0; 3]) }
+        };
+        let within = load_limits(&cell_with(vec![wide(limit - 0.0001e-9)]), "Q", limit).unwrap();
+        assert_eq!(within, LoadLimits { min: 0.001e-12, max: 0.6e-12, reason: None });
+        assert_eq!(picofarads(within.max), "0.6");
+        let at = load_limits(&cell_with(vec![wide(limit)]), "Q", limit).unwrap();
+        assert_eq!(at.max, 0.6e-12);
+
+        let past = wide(limit + 0.0001e-9);
+        let lowered = load_limits(&cell_with(vec![past.clone()]), "Q", limit).unwrap();
+        assert!(lowered.max < 0.6e-12 && lowered.max > 0.5999e-12, "{}", lowered.max);
+        assert!(lowered.reason.unwrap().starts_with("max_capacitance lowered from 0.6 pF: rise_transition from CLK reaches 2.5074 ns"));
+        let TableKind::Delay(table) = &past.tables[0].1 else { panic!() };
+        assert!(table.lookup(limit, lowered.max) <= limit);
+        assert!(table.lookup(limit, lowered.max + 2e-18) > limit);
+    }
+
     #[test]
     fn a_transition_past_the_index_at_the_least_load_is_an_error() {
         assert!(load_limits(&cell_with(vec![transition("rise_transition", [2.6e-9, 3.0e-9, 4.0e-9])]), "Q", 2.5074e-9).is_err());

@@ -77,6 +77,29 @@ fn number(group: &liberty::Group, name: &str) -> f64 {
     group.attribute(name).unwrap_or_else(|| panic!("pin {} has no {name}", group.args[0])).parse().unwrap()
 }
 
+// every table over the load starts on its cell's own load index, and ends
+// on its last load, where refinement adds none
+#[test]
+fn load_tables_hold_the_load_index_of_their_cell() {
+    let kit = nejit::kit::Kit::from_env().unwrap();
+    let ports = kit.subcircuits().unwrap();
+    let mut checked = 0;
+    for (path, library) in libraries() {
+        for cell in library.children("cell") {
+            let description = nejit::description::Description::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.args[0], &ports).unwrap();
+            let mut found = Vec::new();
+            tables(cell, &mut found);
+            for table in found.into_iter().filter(|t| t.complex("index_2").is_some() && !t.args[0].starts_with("constraint")) {
+                let index: Vec<f64> = table.table().unwrap().index_2.iter().map(|c| c * 1e-12).collect();
+                nejit::cells::holds_loads(&index, &description.loads).unwrap_or_else(|e| panic!("{} {}: {e:#}", path.display(), table.args[0]));
+                assert!((index[index.len() - 1] - description.last_load()).abs() <= 1e-18, "{} {}: {index:?}", path.display(), table.args[0]);
+                checked += 1;
+            }
+        }
+    }
+    assert!(checked > 0);
+}
+
 // min_capacitance is the least load that every table of the output reaches
 #[test]
 fn outputs_carry_the_least_load_of_their_index() {

@@ -1,5 +1,5 @@
 use super::bench::{Bench, Measure, Point, Search};
-use super::grid::{Values, LOADS, SLEWS};
+use super::grid::{Values, SLEWS};
 use super::*;
 use crate::deck::{num, ramp_time, Wave};
 use crate::description::{Description, Role};
@@ -594,7 +594,7 @@ pub fn clear_preset(bench: &Bench) -> Result<(char, char)> {
                 Measure::Value { name: "q".into(), pin: "q".into(), at: 6.0e-9 },
                 Measure::Value { name: "q_n".into(), pin: "q_n".into(), at: 6.0e-9 },
             ];
-            Point { waves, loads: loads(LOADS[0]), tstop: 6.0e-9, tmax: 20e-12, measures }
+            Point { waves, loads: loads(bench.description.first_load()), tstop: 6.0e-9, tmax: 20e-12, measures }
         })
         .collect();
     let values = bench.sweep("clear and preset", &points, points.len())?;
@@ -624,7 +624,7 @@ pub fn var(level: f64, vdd: f64) -> Result<char> {
 }
 
 pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
-    let mid = (SLEWS[3], LOADS[3]);
+    let mid = (SLEWS[3], bench.description.middle_load());
     let description = &bench.description;
     let clear_preset = if description.has(Role::Preset) { Some(clear_preset(bench)?) } else { None };
     let flop = Flop::of(description, clear_preset)?;
@@ -665,7 +665,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
     // the energy stands in every state in which RESET_B falling clears Q: each
     // takes the tables of the state that passes the same level to the master
     // latch, after a check of all of them at two points
-    let energy_points = [mid, (SLEWS[SLEWS.len() - 1], LOADS[0])];
+    let energy_points = [mid, (SLEWS[SLEWS.len() - 1], bench.description.first_load())];
     let clear_all = async_states(&flop, &[true]);
     let mut notes = shared_energies(
         bench,
@@ -1431,7 +1431,7 @@ pub fn pins(bench: &Bench, flop: &Flop, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
     for (name, pin, rests_high) in flop.pins() {
         let states = states(flop, name).iter().map(|state| quiet_state(flop, name, state, vdd)).collect();
-        quiet_input(bench, result, &QuietInput { pin, name, rests_high, states }, &loads(LOADS[0]))?;
+        quiet_input(bench, result, &QuietInput { pin, name, rests_high, states }, &loads(bench.description.first_load()))?;
     }
     Ok(())
 }
@@ -1494,7 +1494,7 @@ pub fn leakage(bench: &Bench, flop: &Flop, result: &mut CellResult) -> Result<()
                 waves.push(("set_b".to_string(), set));
             }
             let inputs: Vec<&str> = flop.pins().iter().map(|(_, node, _)| *node).collect();
-            leakage_point(waves, &inputs, "q", loads(LOADS[0]))
+            leakage_point(waves, &inputs, "q", loads(bench.description.first_load()))
         })
         .collect();
     let levels: Vec<Vec<(&str, bool)>> = states.iter().map(|state| flop.pins().iter().map(|(name, node, _)| (*node, state.level(name))).collect()).collect();
@@ -1539,7 +1539,7 @@ mod tests {
     #[test]
     fn the_clear_quiet_window_lies_between_the_last_edge_and_the_event() {
         for slew in [SLEWS[0], SLEWS[SLEWS.len() - 1]] {
-            for load in [LOADS[0], LOADS[LOADS.len() - 1]] {
+            for load in crate::description::load_ends() {
                 let times = ClearTimes::new(slew, load);
                 let last = times.set + 0.2e-9;
                 assert!(times.quiet.0 - last >= 1.0e-9, "{slew} {load}");

@@ -4,9 +4,8 @@ use std::collections::{BTreeMap, BTreeSet};
 
 pub type Values = BTreeMap<String, f64>;
 
-/// Kit index range: slews in s, loads in F.
+/// Kit slew index, in s. The load index is the cell's own (`Description::loads`).
 pub const SLEWS: [f64; 7] = [0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9];
-pub const LOADS: [f64; 7] = [0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12];
 /// Every other point of the delay index, so that the strong bend of the
 /// constraints below 0.2 ns is not left to refinement alone.
 pub const CONSTRAINT_SLEWS: [f64; 4] = [0.0186e-9, 0.174e-9, 0.6408e-9, 2.5074e-9];
@@ -400,6 +399,8 @@ fn build(axis_1: &[f64], axis_2: &[f64], memo: &BTreeMap<(u64, u64), Values>) ->
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const LOADS: [f64; 7] = [0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12];
 
     fn plane(points: &[(f64, f64)]) -> Result<Vec<Values>> {
         Ok(points

@@ -1,5 +1,5 @@
 use super::bench::{Bench, Measure, Point, Search};
-use super::grid::{Values, LOADS, SLEWS};
+use super::grid::{Values, SLEWS};
 use super::*;
 use crate::deck::{num, ramp_time, Wave};
 use crate::description::{Description, Role};
@@ -130,7 +130,7 @@ pub fn sides(test: bool) -> Vec<Side> {
 pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
     let test = supported(&bench.description)?;
     let states = sides(test);
-    let switching = switching_states(bench, "clk-gclk", &states, |side| clock_arc(bench, SLEWS[3], LOADS[3], *side, test, true), &["gclk"])?;
+    let switching = switching_states(bench, "clk-gclk", &states, |side| clock_arc(bench, SLEWS[3], bench.description.middle_load(), *side, test, true), &["gclk"])?;
     let side_states = vec![split_states("CLK to GCLK", &states, &switching, |side| side_name(*side, test))];
     for (side, switches) in states.iter().zip(&switching) {
         let passes = side.0 || side.1;
@@ -418,7 +418,7 @@ pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
     let test = supported(&bench.description)?;
     for (name, pin) in inputs(test) {
         let states = states(name, test).iter().map(|state| quiet_state(name, state, vdd, test)).collect();
-        quiet_input(bench, result, &QuietInput { pin, name, rests_high: false, states }, &loads(LOADS[0]))?;
+        quiet_input(bench, result, &QuietInput { pin, name, rests_high: false, states }, &loads(bench.description.first_load()))?;
     }
     Ok(())
 }
@@ -449,7 +449,7 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
             if test {
                 waves.push(held("sce", level(*sce)));
             }
-            leakage_point(waves, &nodes, "gclk", loads(LOADS[0]))
+            leakage_point(waves, &nodes, "gclk", loads(bench.description.first_load()))
         })
         .collect();
     let levels: Vec<Vec<(&str, bool)>> = states

@@ -1,5 +1,5 @@
 use super::bench::{Bench, Measure, Point, Search};
-use super::grid::{Values, LOADS, SLEWS};
+use super::grid::{Values, SLEWS};
 use super::*;
 use crate::deck::{num, ramp_time, Wave};
 use crate::description::{Description, Role, Sense};
@@ -166,7 +166,7 @@ pub fn plan<'b>(bench: &'b Bench<'b>) -> Result<Plan<'b>> {
 
     // GATE low holds Q, so only GATE high gives the D to Q arc
     let states = [true, false];
-    let switching = switching_states(bench, "d-q", &states, |g| data_arc(bench, SLEWS[3], LOADS[3], *g, true), &["q"])?;
+    let switching = switching_states(bench, "d-q", &states, |g| data_arc(bench, SLEWS[3], bench.description.middle_load(), *g, true), &["q"])?;
     let side_states = vec![split_states("D to Q", &states, &switching, |g| format!("GATE={}", *g as u8))];
     if !switching[0] || switching[1] {
         bail!("data arc of {}: GATE=1 must pass D to Q and GATE=0 must hold Q", bench.cell);
@@ -385,7 +385,7 @@ pub fn pins(bench: &Bench, result: &mut CellResult) -> Result<()> {
     let vdd = bench.corner.vdd;
     for (name, pin) in PINS {
         let states = states(name).iter().map(|state| quiet_state(name, state, vdd)).collect();
-        quiet_input(bench, result, &QuietInput { pin, name, rests_high: false, states }, &loads(LOADS[0]))?;
+        quiet_input(bench, result, &QuietInput { pin, name, rests_high: false, states }, &loads(bench.description.first_load()))?;
     }
     Ok(())
 }
@@ -423,7 +423,7 @@ pub fn leakage(bench: &Bench, result: &mut CellResult) -> Result<()> {
             if state.d != state.q {
                 data = data.edge(1.0e-9, SETUP_SLEW, level(state.d));
             }
-            leakage_point(vec![("d".into(), data), ("gate".into(), gate)], &INPUTS, "q", loads(LOADS[0]))
+            leakage_point(vec![("d".into(), data), ("gate".into(), gate)], &INPUTS, "q", loads(bench.description.first_load()))
         })
         .collect();
     let levels: Vec<Vec<(&str, bool)>> = states.iter().map(|state| vec![("d", state.d), ("gate", state.gate)]).collect();
@@ -540,7 +540,7 @@ mod tests {
         assert!(DATA_SET - GATE_CLOSE >= 0.25e-9);
         for slew in [SLEWS[0], SLEWS[SLEWS.len() - 1]] {
             let ramp = ramp_time(slew);
-            for load in [LOADS[0], LOADS[LOADS.len() - 1]] {
+            for load in crate::description::load_ends() {
                 let times = GateTimes::new(slew, load);
                 assert!((times.first - ramp / 2.0 - GATE_QUIET.1).abs() < 1e-15);
                 assert!(times.data - ramp_time(SETUP_SLEW) / 2.0 > times.close + ramp / 2.0 + 0.25e-9);

@@ -550,12 +550,12 @@ pub fn power_states(description: &Description, clear_preset: Option<(char, char)
 /// Index vectors of a table, in s and F.
 pub type Axes = (Vec<f64>, Vec<f64>);
 
-/// The grids a characterisation starts from: the starting grids, or the
-/// index vectors of a library written before, so that it can be rebuilt
-/// point for point without refinement.
-pub fn start_axes(plan: &Plan, committed: Option<&crate::liberty::Group>) -> Result<(Vec<Axes>, Vec<Axes>)> {
+/// The grids a characterisation starts from: the kit's slews and the cell's
+/// own loads, or the index vectors of a library written before, so that it
+/// can be rebuilt point for point without refinement.
+pub fn start_axes(plan: &Plan, loads: &[f64], committed: Option<&crate::liberty::Group>) -> Result<(Vec<Axes>, Vec<Axes>)> {
     let Some(cell) = committed else {
-        let delays = plan.delays.iter().map(|_| (grid::SLEWS.to_vec(), grid::LOADS.to_vec())).collect();
+        let delays = plan.delays.iter().map(|_| (grid::SLEWS.to_vec(), loads.to_vec())).collect();
         let constraints = plan
             .constraints
             .iter()
@@ -569,7 +569,9 @@ pub fn start_axes(plan: &Plan, committed: Option<&crate::liberty::Group>) -> Res
         let group = source.groups.first().ok_or_else(|| anyhow!("{} has no tables", source.label))?;
         let (name, _) = group.tables.first().ok_or_else(|| anyhow!("{} has no tables", source.label))?;
         let table = crate::liberty::find_table(cell, group.pin, group.related, group.timing_type, group.when.as_deref(), name)?.table()?;
-        delays.push((scaled(&table.index_1, 1e-9), scaled(&table.index_2, 1e-12)));
+        let index_2 = scaled(&table.index_2, 1e-12);
+        holds_loads(&index_2, loads).with_context(|| format!("{} {name} of {} from {} in the library read", source.label, group.pin, group.related))?;
+        delays.push((scaled(&table.index_1, 1e-9), index_2));
     }
     let mut constraints = Vec::new();
     for spec in &plan.constraints {
@@ -578,6 +580,19 @@ pub fn start_axes(plan: &Plan, committed: Option<&crate::liberty::Group>) -> Res
         constraints.push((scaled(&table.index_1, 1e-9), second));
     }
     Ok((delays, constraints))
+}
+
+/// A load index written before must hold every load of the cell's own
+/// index, to which refinement only adds points; one that does not was
+/// written on another index and is not rebuilt on.
+pub fn holds_loads(index: &[f64], loads: &[f64]) -> Result<()> {
+    let picofarads = |values: &[f64]| values.iter().map(|c| format!("{:.6}", c * 1e12)).collect::<Vec<_>>().join(", ");
+    for load in loads {
+        if !index.iter().any(|c| (c - load).abs() <= 1e-18) {
+            bail!("the load index ({}) pF lacks {:.6} pF of the cell's own index ({}) pF", picofarads(index), load * 1e12, picofarads(loads));
+        }
+    }
+    Ok(())
 }
 
 /// Which index points a rebuild on a committed library simulates afresh.
@@ -686,7 +701,7 @@ fn mixed(points: &[(f64, f64)], fresh_at: &[(f64, f64)], committed: &BTreeMap<St
 /// subset points afresh and keeps the committed values elsewhere.
 pub fn characterise(bench: &Bench, refine: bool, committed: Option<&crate::liberty::Group>, only_subset: Option<Subset>) -> Result<CellResult> {
     let plan = plan(bench)?;
-    let (delay_axes, constraint_axes) = start_axes(&plan, committed)?;
+    let (delay_axes, constraint_axes) = start_axes(&plan, &bench.description.loads, committed)?;
     let partial = match (only_subset, committed) {
         (Some(chosen), Some(cell)) => {
             let mut delays = Vec::new();
@@ -1388,5 +1403,23 @@ mod subset_tests {
         assert_eq!(Subset::Middle.points(&[1.0, 2.0, 3.0, 4.0, 5.0], &[10.0, 20.0, 30.0]), vec![(3.0, 20.0)]);
         assert_eq!(Subset::Middle.points(&[1.0, 2.0, 3.0, 4.0], &[]), vec![(3.0, 0.0)]);
         assert_eq!(Subset::CornersAndMiddle.points(&[1.0, 2.0, 3.0], &[]), subset(&[1.0, 2.0, 3.0], &[]));
+    }
+
+    // a rebuild on a committed library takes its index only where it was
+    // written on the cell's own loads
+    #[test]
+    fn a_committed_load_index_must_hold_the_cell_loads() {
+        let narrow = [0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12];
+        let wide = [0.001e-12, 0.0468e-12, 0.078e-12, 0.1296e-12, 0.216e-12, 0.36e-12, 0.6e-12];
+        let refined = [0.001e-12, 0.0239e-12, 0.0468e-12, 0.078e-12, 0.1296e-12, 0.216e-12, 0.36e-12, 0.48e-12, 0.6e-12];
+        holds_loads(&refined, &wide).unwrap();
+        holds_loads(&narrow, &narrow).unwrap();
+        assert!(holds_loads(&narrow, &wide).is_err());
+        assert!(holds_loads(&wide, &narrow).is_err());
+        assert!(holds_loads(&refined[1..], &wide).is_err());
+        assert!(holds_loads(&refined[..refined.len() - 1], &wide).is_err());
+        // as read back from the six decimals of a written index
+        let read: Vec<f64> = wide.iter().map(|c| format!("{:.6}", c * 1e12).parse::<f64>().unwrap() * 1e-12).collect();
+        holds_loads(&read, &wide).unwrap();
     }
 }
