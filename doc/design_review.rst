@@ -407,3 +407,13 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - serious
      - Flip-flops are mapped with the written files alone (or ``DFF_LIB_FILE`` naming ``sg13g2_dfrbp_1.lib``) and the logic with the kit's file, and ``synth/kit_flow.sh`` fails on a mapped flip-flop that is not a written cell. The review's mapping onto sg13g2_dlhq_1 was not met, because no latch of gcd survives ``synth -flatten`` in Yosys 0.69.
      - ``tests/kit_flow.rs`` (the kit's file planted among the written files must fail)
+   * - 80
+     - The README's main job gave no idea of its cost from an empty cache and did not say that it rewrites ``lib/``, ``reports/`` and rows of ``signoff/pending`` (tried as a new user would).
+     - minor
+     - The Set-up section gives the CPU of each corner and of the job (21,034 CPU s at ss_150C_1v08 in one run, 29.2 CPU-hours for the three corners by the committed reports), the wall time against the CPU over the cores, what the job rewrites, and the commands for one cell or one corner.
+     - ``reports/characterise_ss_150C_1v08.txt``, ``reports/bench_main_job.txt``, ``benches/main_job.sh --committed-only``
+   * - 81
+     - sg13g2_dfrbp_2 was tabulated to 0.3 pF with max_capacitance 0.3 pF, the range of the first drive, because the load axis was one constant for every cell. The kit's index for the cell runs to 0.6 pF, so a design that loads the second drive as such read times off the table or met a max_capacitance violation that is not there.
+     - serious
+     - Each cell's description gives its loads at the positions of the kit's index for that cell, and sg13g2_dfrbp_2 was characterised again at the three corners on 0.001 to 0.6 pF (2,749 s, 3,440 s and 2,606 s of ngspice CPU from an empty cache). max_capacitance stays at 0.6 pF at every corner, because no transition behind the largest slew reaches 2.5074 ns there (1.877 ns at most, at 125 C). Every own check and sign-off ran again on the new files.
+     - ``tests/kit_loads.rs``, ``description::tests``, ``tests/written_liberty.rs``, ``reports/characterise_drive2_*.txt``, ``reports/*_ss_*_1v08.txt``

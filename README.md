@@ -6,9 +6,9 @@ The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcel
 
 | corner | temperature | state |
 |---|---|---|
-| ss_125C_1v08 | 125 C | all six cells: sg13g2_dfrbp_1 and sg13g2_lgcp_1 written by the command that heads `reports/characterise_ss_125C_1v08.txt`, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 by the command that heads `reports/characterise_added_ss_125C_1v08.txt`, and sg13g2_sdfbbp_1 by the command that heads `reports/characterise_scan_ss_125C_1v08.txt`; the own checks on them are in `reports/*_ss_125C_1v08.txt`, and sign-off's run on them in `reports/signoff_stdcells.txt` |
-| ss_m40C_1v08 | -40 C | all six cells, written by the command that heads `reports/characterise_ss_m40C_1v08.txt`, which found the decks of earlier runs in its cache (below); the own checks on them are in `reports/*_ss_m40C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner |
-| ss_150C_1v08 | 150 C | all six cells, written from an empty cache by the command that heads `reports/characterise_ss_150C_1v08.txt`; the own checks on them are in `reports/*_ss_150C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner. The models are extrapolated above 125 C, and every output of the corner says so |
+| ss_125C_1v08 | 125 C | all six cells: sg13g2_dfrbp_1 and sg13g2_lgcp_1 written by the command that heads `reports/characterise_ss_125C_1v08.txt`, sg13g2_dlhq_1 and sg13g2_slgcp_1 by the command that heads `reports/characterise_added_ss_125C_1v08.txt`, sg13g2_dfrbp_2 on its own load index by the command that heads `reports/characterise_drive2_ss_125C_1v08.txt`, and sg13g2_sdfbbp_1 by the command that heads `reports/characterise_scan_ss_125C_1v08.txt`; the own checks on them are in `reports/*_ss_125C_1v08.txt`, and sign-off's run on them in `reports/signoff_stdcells.txt` |
+| ss_m40C_1v08 | -40 C | all six cells, written by the command that heads `reports/characterise_ss_m40C_1v08.txt`, which found the decks of earlier runs in its cache (below), and sg13g2_dfrbp_2 again on its own load index by the command that heads `reports/characterise_drive2_ss_m40C_1v08.txt`; the own checks on them are in `reports/*_ss_m40C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner |
+| ss_150C_1v08 | 150 C | all six cells, written from an empty cache by the command that heads `reports/characterise_ss_150C_1v08.txt`, and sg13g2_dfrbp_2 again on its own load index by the command that heads `reports/characterise_drive2_ss_150C_1v08.txt`; the own checks on them are in `reports/*_ss_150C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner. The models are extrapolated above 125 C, and every output of the corner says so |
 
 The kit's models are qualified up to 125 C, so the 150 C corner runs them outside their range. Every output of ss_150C_1v08 states this with one sentence (`corner::caveat_at`): a Liberty file in the `comment` of its library group, and a report in a line of its own that starts with `# `. `tests/extrapolated_outputs.rs` reads every file of `lib/ss_150C_1v08`, which must hold the six cells, and every file under `reports/` that names the corner, and fails on one without the sentence. `tests/extrapolated_run.rs` runs `nejit run` at 150 C on sg13g2_lgcp_1 (`--subset middle`, about 25 s on two cores) and reads every file it writes in the same way. The cases in `tests/cases/extrapolated/`, among them a copy of a written 150 C Liberty file without the sentence, must fail the same reader.
 
@@ -24,7 +24,7 @@ Main job, on the default corners (`corners/`) and cells (`cells/all.list`), writ
 
 It characterises every corner whose file sets `ready = true` (all three) and names on stdout each corner that it skips and why. A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. The job rewrites the Liberty files under `lib/`, `reports/run.txt` and `reports/characterise_run_CORNER.txt`, and the rows of left-out cells in `signoff/pending`.
 
-The job takes hours from an empty cache. The six cells took 21,034 ngspice CPU s at ss_150C_1v08 in one run (1 h 08 min on six cores), and the committed characterisation reports add up to 37,323 CPU s at ss_125C_1v08 and 46,897 CPU s at ss_m40C_1v08, 29.2 CPU-hours for the three corners (below, "Benchmark"). With `-j N` the wall time comes to about 1.06 to 1.17 times the CPU over N. One cell or one corner runs alone from a list or a folder of its own:
+The job takes hours from an empty cache. The six cells took 21,034 ngspice CPU s at ss_150C_1v08 in one run (1 h 08 min on six cores), and the committed characterisation reports add up to 40,072 CPU s at ss_125C_1v08, 50,337 CPU s at ss_m40C_1v08 and 23,640 CPU s at ss_150C_1v08, 31.7 CPU-hours for the three corners, counting the runs of sg13g2_dfrbp_2 on both load indices (below, "Benchmark"). With `-j N` the wall time comes to about 1.06 to 1.17 times the CPU over N. One cell or one corner runs alone from a list or a folder of its own:
 
     cargo run --release -- run --cells cells/bench.list
     mkdir -p build/one && cp corners/ss_150C_1v08.toml build/one/ && cargo run --release -- run --corners build/one
@@ -56,7 +56,7 @@ Tests:
 | cold wall / (CPU / cores) | 1.060 |
 | warm wall | 0.32 s, 0.0003 of the cold run |
 
-The two cores were 97.5 % busy during the cold run, 1,934 s of the 1,993 busy seconds by the run's own processes. The whole job of six cells at three corners was not run cold in one piece. Its one corner run so, ss_150C_1v08, took 21,034 CPU s (5.84 CPU-hours) and 4,103 s of wall time on six cores, 1.17 times the CPU over the cores (`reports/characterise_ss_150C_1v08.txt`). `benches/main_job.sh --committed-only reports ss_125C_1v08 ss_m40C_1v08 ss_150C_1v08` adds the ngspice CPU of every committed characterisation report: 37,323 s at ss_125C_1v08, 46,897 s at ss_m40C_1v08 and 21,034 s at ss_150C_1v08, 29.2 CPU-hours in all. The first two come from several runs that shared a loaded machine, where CPU seconds rise (above), so their sum is not the figure of one quiet cold run.
+The two cores were 97.5 % busy during the cold run, 1,934 s of the 1,993 busy seconds by the run's own processes. The whole job of six cells at three corners was not run cold in one piece. Its one corner run so, ss_150C_1v08, took 21,034 CPU s (5.84 CPU-hours) and 4,103 s of wall time on six cores, 1.17 times the CPU over the cores (`reports/characterise_ss_150C_1v08.txt`). `benches/main_job.sh --committed-only reports ss_125C_1v08 ss_m40C_1v08 ss_150C_1v08` adds the ngspice CPU of every committed characterisation report: 40,072 s at ss_125C_1v08, 50,337 s at ss_m40C_1v08 and 23,640 s at ss_150C_1v08, 31.7 CPU-hours in all. Each corner counts sg13g2_dfrbp_2 twice, on the 0.3 pF index of the first runs and on its own index (2,749 s, 3,440 s and 2,606 s), and the first two corners come from several runs that shared a loaded machine, where CPU seconds rise (above), so the sum is not the figure of one quiet cold run. The files as they stand at ss_150C_1v08 took 18,452 s for five cells in the one run and 2,606 s for sg13g2_dfrbp_2, 21,058 s in all.
 
 ## Sign-off
 
@@ -94,6 +94,20 @@ Each cell is described by `cells/CELL.toml`: its kind, every port in the order o
 | sg13g2_lgcp_1 | clock gate, `latch_posedge` | CLK to GCLK; setup and hold of GATE; pulse widths of CLK |
 | sg13g2_slgcp_1 | clock gate with test pin SCE, `latch_posedge_precontrol` | CLK to GCLK; setup and hold of GATE (SCE low) and of SCE (GATE low); pulse widths of CLK |
 
+### The second drive's load range
+
+Each cell's description gives its seven output loads at the positions of the kit's index for that cell, and refinement adds points between them as for the slew axis. The second drive sg13g2_dfrbp_2 runs to 0.6 pF, as the kit's cell does, and the other five cells to 0.3 pF. max_capacitance then follows from the writer's rule on the cell's own tables: it is the largest load of the output's tables unless a transition behind the largest input slew reaches 2.5074 ns before it. For sg13g2_dfrbp_2 no transition does, so max_capacitance stays at 0.6 pF and the file carries no reason line. sg13g2_dfrbp_2 was characterised again at each corner from an empty cache (`cells/drive2.list`), and every own check and sign-off then ran on the six files of the corner.
+
+| sg13g2_dfrbp_2 | ss_125C_1v08 | ss_m40C_1v08 | ss_150C_1v08 |
+|---|---|---|---|
+| table points, ngspice CPU | 1,110, 2,749 s | 1,354, 3,440 s | 1,100, 2,606 s |
+| largest transition at 0.6 pF behind 2.5074 ns (Q_N rise from RESET_B) | 1.877 ns | 1.769 ns | 1.869 ns |
+| max_capacitance | 0.6 pF | 0.6 pF | 0.6 pF |
+| unseen, worst delay and slew of its 36 points | −0.64 %, +0.42 % | −1.21 %, −0.47 % | −0.67 %, +0.44 % |
+| characterisation | `reports/characterise_drive2_ss_125C_1v08.txt` | `reports/characterise_drive2_ss_m40C_1v08.txt` | `reports/characterise_drive2_ss_150C_1v08.txt` |
+
+The unseen points of the cell's delay and slew tables now reach 0.48 pF. Two refinement centres stayed over the centre bound and within the unseen-point gate, both on the hold of D: +4.75 % (+1.00 ps) at -40 C and −3.32 % (−1.25 ps) at 150 C. With the new files sign-off's kit median at ss_125C_1v08 came to 2.1552 % over 4,692 entries, where sg13g2_dfrbp_2 is furthest at 3.07 %, against 2.2646 % over 4,544 entries and 3.73 % on the 0.3 pF index (`reports/signoff_reference.txt`).
+
 With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_125C_1v08. The characteriser finds this by a run of both asserted from either stored value (`cells::ff::clear_preset`, which `tests/clear_preset.rs` runs again and compares with the written file), writes `clear_preset_var1 : H` and `clear_preset_var2 : L`, and gives the RESET_B arcs `when : "SET_B"`, because RESET_B moves nothing while SET_B is low. The SET_B arcs are timed with RESET_B released and carry `when : "RESET_B"`. SET_B falling while RESET_B is low still sets Q, and SET_B rising there lets the clear take Q low. Neither has a timing arc, and both energies stand in the SET_B power groups with RESET_B low, on Q's rise and fall. With the first of them among the side states, Q_N's fall slew stood 12.2 % over every state that sign-off takes for the arc, between grid points at the largest slews (its arcs item `slew/SET_B-Q_N/fall/between`, in a sign-off run on an earlier file).
 
 ### Cost of the cells at ss_125C_1v08
@@ -102,12 +116,12 @@ With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_
 |---|---|---|---|---|
 | sg13g2_dfrbp_1 | 1,062 | 2,305 s | empty cache | `reports/characterise_ss_125C_1v08.txt` |
 | sg13g2_lgcp_1 | 652 | 806 s | empty cache | `reports/characterise_ss_125C_1v08.txt` |
-| sg13g2_dfrbp_2 | 1,038 | 5,050 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
+| sg13g2_dfrbp_2 | 1,110 | 2,749 s | empty cache, loads to 0.6 pF | `reports/characterise_drive2_ss_125C_1v08.txt` |
 | sg13g2_dlhq_1 | 664 | 1,288 s | empty cache, D to Q with GATE opened by an edge (design review row 70) | `reports/characterise_latch_ss_125C_1v08.txt` |
 | sg13g2_slgcp_1 | 1,135 | 2,491 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
 | sg13g2_sdfbbp_1 | 3,047 | 24,084 s | empty cache, 1,939 decks | `reports/characterise_scan_ss_125C_1v08.txt` |
 
-The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there against 2,305 s for sg13g2_dfrbp_1 on a quiet machine. sg13g2_sdfbbp_1 ran on six cores pinned apart from a CI run on the other two. The four cells added at this corner took 32,925 CPU s (9.1 CPU-hours) in these runs, sg13g2_sdfbbp_1 alone 24,084 s, of which 16,525 s went to its 26 constraint tables and 5,192 s to its delay, slew and power tables.
+The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there on the 0.3 pF load index, against 2,305 s for sg13g2_dfrbp_1 on a quiet machine and 2,749 s for sg13g2_dfrbp_2 on its own index, on six cores beside other work. sg13g2_sdfbbp_1 ran on six cores pinned apart from a CI run on the other two. The four cells added at this corner took 32,925 CPU s (9.1 CPU-hours) in these runs, sg13g2_sdfbbp_1 alone 24,084 s, of which 16,525 s went to its 26 constraint tables and 5,192 s to its delay, slew and power tables.
 
 ### Cost of the cells at ss_m40C_1v08
 
@@ -118,7 +132,7 @@ The cold corner was characterised from an empty cache in several runs that share
 | sg13g2_lgcp_1 | 639 | 1,275 s | first run over `cells/all.list` (`-j 6`), stopped after sg13g2_dfrbp_2 to give sg13g2_sdfbbp_1 all eight cores; its printed output is `reports/characterise_first_ss_m40C_1v08.txt` |
 | sg13g2_slgcp_1 | 1,185 | 2,870 s | the same |
 | sg13g2_dfrbp_1 | 1,362 | 6,662 s | the same |
-| sg13g2_dfrbp_2 | 1,247 | 7,265 s | the same |
+| sg13g2_dfrbp_2 | 1,354 | 3,440 s | again from an empty cache on its own load index (`reports/characterise_drive2_ss_m40C_1v08.txt`); 7,265 s and 1,247 points on the 0.3 pF index in the first run |
 | sg13g2_sdfbbp_1 | 3,569 | 28,401 s, and 227 decks of two stopped runs | `reports/characterise_scan_ss_m40C_1v08.txt` |
 | sg13g2_dlhq_1 | 665 | 1,692 s in a first run with GATE held open, then 53 s for the D to Q decks with GATE opened by an edge | `reports/characterise_latch_ss_m40C_1v08.txt`, from the second run of that command, which replaced the first run's report |
 
@@ -133,7 +147,7 @@ The hot corner was characterised in one run over `cells/all.list` from an empty 
 | sg13g2_lgcp_1 | 638 | 606 s | 121 s |
 | sg13g2_slgcp_1 | 1,015 | 1,476 s | 275 s |
 | sg13g2_dfrbp_1 | 1,063 | 2,751 s | 557 s |
-| sg13g2_dfrbp_2 | 1,008 | 2,582 s | 474 s |
+| sg13g2_dfrbp_2 | 1,100 | 2,606 s | 602 s, again on its own load index (`reports/characterise_drive2_ss_150C_1v08.txt`); 1,008 points, 2,582 s and 474 s on the 0.3 pF index in the first run |
 | sg13g2_sdfbbp_1 | 2,845 | 12,970 s | 2,527 s |
 | sg13g2_dlhq_1 | 614 | 648 s | 150 s |
 
@@ -163,7 +177,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | min_capacitance, max_capacitance | the least and the largest load of the output's tables; max_capacitance is lowered, with a comment giving the reason, to the load at which an output transition behind the largest input slew reaches 2.5074 ns, the largest slew of the index |
 | leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs, because floating nodes drift for microseconds. A state that still moves is run again with its time axis doubled (windows and time step too, the input edges unchanged), up to four times (3.2 ms), and one still moving then is an error. At -40 C sg13g2_dfrbp_1 leaks about 22 pW, a hundredth of its 125 C figure, and seven of its twelve states still fell by 0.62 % to 1.35 % between 100 µs and 200 µs. One state, held to 3.2 ms, read 22.05, 21.75, 21.61, 21.53, 21.50 and 21.48 pW at 0.1, 0.2, 0.4, 0.8, 1.6 and 3.2 ms, alike with `abstol` at 1e-12 and 1e-15 (design review row 67) |
 
-Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and loads (0.001 pF to 0.3 pF), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement looks at the centre of every grid cell against the bilinear estimate, with a bound of 2.5 % or 1 ps. A delay, slew or power centre is simulated. A constraint centre is tried twice, at the estimate plus the bound, where the cell must meet the definition, and at the estimate minus the bound, where it must not, and only a centre that fails this is searched in full. The bound of the two trials is taken as 2.5/102.5 of the estimate, so that an accepted centre lies within 2.5 % of the value it would have had. Where a centre misses, the axis that explains the miss gains the midpoint: each axis is ranked by its divided second difference times the cell width squared over 8, and the other axis is split too only where a quarter of the first part and the whole second part would still miss. Refinement stops after four rounds, and an axis stops growing at 25 points while the other goes on. Every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
+Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and on the seven loads of the cell's description, which sit at the positions of the kit's index for that cell (0.001 pF to 0.3 pF, and 0.001 pF to 0.6 pF for the second drive sg13g2_dfrbp_2; `tests/kit_loads.rs` holds them to the kit's file), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement looks at the centre of every grid cell against the bilinear estimate, with a bound of 2.5 % or 1 ps. A delay, slew or power centre is simulated. A constraint centre is tried twice, at the estimate plus the bound, where the cell must meet the definition, and at the estimate minus the bound, where it must not, and only a centre that fails this is searched in full. The bound of the two trials is taken as 2.5/102.5 of the estimate, so that an accepted centre lies within 2.5 % of the value it would have had. Where a centre misses, the axis that explains the miss gains the midpoint: each axis is ranked by its divided second difference times the cell width squared over 8, and the other axis is split too only where a quarter of the first part and the whole second part would still miss. Refinement stops after four rounds, and an axis stops growing at 25 points while the other goes on. Every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
 
 The characterisation report gives, for each cell, the ngspice CPU and the transients by arc kind (counted in the logs of the decks that ran), the table points, grid searches and centres tried and accepted.
 
@@ -194,7 +208,7 @@ The verdict line starts with the check's name as on the command line. It reads P
 
 | check | simulated again | bound | committed library at ss_125C_1v08 |
 |---|---|---|---|
-| unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew −1.54 %, setup and hold −2.46 %, recovery and removal +1.62 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
+| unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew +0.66 %, setup and hold −2.46 %, recovery and removal +1.62 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
 | constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 65 of 65 tables, the non_seq tables of sg13g2_sdfbbp_1 among them (`reports/constraints_ss_125C_1v08.txt`) |
 | power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 1,066 of 1,066 figures; energy groups past 2 % (−7.11 % to +6.01 %) lie within 0.1 fJ, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
 | capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 38 of 38 pin edges, largest +2.91 % (sg13g2_sdfbbp_1 SCD fall, `reports/capacitance_ss_125C_1v08.txt`) |
@@ -216,9 +230,9 @@ At ss_150C_1v08, where every report states that the models are extrapolated:
 
 | check | committed library at ss_150C_1v08 |
 |---|---|
-| unseen | 363 of 363 points within; worst by class: delay −0.89 % (sg13g2_dfrbp_1 Q_N rise from CLK), slew −1.78 % (sg13g2_dfrbp_2 Q fall from RESET_B), setup and hold −2.73 % (−1.29 ps, sg13g2_slgcp_1 SCE setup fall), recovery and removal −2.23 % (sg13g2_dfrbp_1 RESET_B recovery), pulse width −2.54 % (sg13g2_sdfbbp_1 CLK high) (`reports/unseen_ss_150C_1v08.txt`) |
+| unseen | 363 of 363 points within; worst by class: delay −0.89 % (sg13g2_dfrbp_1 Q_N rise from CLK), slew −0.70 % (sg13g2_dfrbp_1 Q_N fall from CLK), setup and hold −2.73 % (−1.29 ps, sg13g2_slgcp_1 SCE setup fall), recovery and removal −2.23 % (sg13g2_dfrbp_1 RESET_B recovery), pulse width −2.54 % (sg13g2_sdfbbp_1 CLK high) (`reports/unseen_ss_150C_1v08.txt`) |
 | constraints | 65 of 65 tables (`reports/constraints_ss_150C_1v08.txt`) |
-| power | 1,066 of 1,066 figures; the 43 energy figures past 2 % (−8.88 % to +6.08 %, none over 0.93 fJ) lie within 0.1 fJ, and leakage within 0.01 % of the operating point (`reports/power_ss_150C_1v08.txt`) |
+| power | 1,066 of 1,066 figures; the 43 energy figures past 2 % (−8.88 % to +6.08 %, all of them input-pin groups of at most 1.03 fJ) lie within 0.1 fJ, and leakage within 0.01 % of the operating point (`reports/power_ss_150C_1v08.txt`) |
 | capacitance | 38 of 38 pin edges, largest +4.58 % (sg13g2_sdfbbp_1 SCE rise, `reports/capacitance_ss_150C_1v08.txt`) |
 | paths | 46 of 46 endpoints, worst +5.00 % at ff1/CLK rise; the latch path lat1/Q rise −2.12 % and ff5/D rise −2.47 % (`reports/paths_ss_150C_1v08.txt`) |
 | mapping | the counts and the proof pass, and the six kit netlists traced in ngspice at 150 C are explained by their Liberty models (`reports/mapping_ss_150C_1v08.txt`) |
@@ -229,11 +243,11 @@ The worst figure of each accuracy check at each corner, as a share of its bound 
 
 | figure | ss_125C_1v08 | ss_m40C_1v08 | ss_150C_1v08 |
 |---|---|---|---|
-| unseen, delay and slew | −1.54 % slew (31 % of the bound) | +1.86 % slew (37 %) | −1.78 % slew (33 %) |
+| unseen, delay and slew | −0.90 % delay (18 % of the bound) | +1.86 % slew (37 %) | −0.89 % delay (18 %) |
 | unseen, constraint tables | −2.46 % (−3.23 ps) sg13g2_lgcp_1 GATE setup fall (49 %) | −2.29 % (−2.90 ps) sg13g2_slgcp_1 GATE setup rise (46 %) | −2.73 % (−1.29 ps) sg13g2_slgcp_1 SCE setup fall (55 %) |
 | constraints at limit ± 1 ps | 65 of 65 tables | 65 of 65 | 65 of 65 |
 | timed path, worst endpoint | +5.36 % ff1/CLK rise | +5.73 % ff1/CLK rise | +5.00 % ff1/CLK rise |
-| kit median, delay, slew and power | 2.2646 % of 4,544 entries (at most 25 %), sg13g2_dfrbp_2 furthest at 3.73 % | no kit table | no kit table |
+| kit median, delay, slew and power | 2.1552 % of 4,692 entries (at most 25 %), sg13g2_dfrbp_2 furthest at 3.07 % | no kit table | no kit table |
 | reports | `reports/unseen_ss_125C_1v08.txt`, `constraints_ss_125C_1v08.txt`, `paths_ss_125C_1v08.txt`, `signoff_reference.txt` | `reports/unseen_ss_m40C_1v08.txt`, `constraints_ss_m40C_1v08.txt`, `paths_ss_m40C_1v08.txt` | `reports/unseen_ss_150C_1v08.txt`, `constraints_ss_150C_1v08.txt`, `paths_ss_150C_1v08.txt` |
 
 `reports/signoff_reference.txt` was made by `signoff run signoff/stdcells.toml --only reference -v`, which prints the median that the whole run judges. The constraints, whose definitions vary between characterisers, lie 15.8 % from the kit's at the median and are not judged there.
