@@ -41,7 +41,7 @@ Tests:
 
     cargo test --release
 
-`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of b7f250e pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,685 s: build 127 s, tests 771 s, the CI sample 219 s, own checks 188 s, the faults' build 83 s and sign-off at one corner 297 s (its twelve faults 166 s, against 812 s for a clone of cec226e before the faults had a build profile of their own). A clean clone of 178daad, with sign-off at the three corners, run with an empty HOME and pinned to two cores while builds and tests of other work ran on the other six, took 1,089 s: build 73 s, tests 428 s, the CI sample 109 s, own checks 88 s, the faults' build 42 s and sign-off 349 s (logic 62 s, arcs 216 s for 726 items, 14 faults 132 s). The own checks are quick there because the tests before them have filled the cache with the same decks.
+`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of b7f250e pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,685 s: build 127 s, tests 771 s, the CI sample 219 s, own checks 188 s, the faults' build 83 s and sign-off at one corner 297 s (its twelve faults 166 s, against 812 s for a clone of cec226e before the faults had a build profile of their own). A clean clone of 88f855c, with sign-off at the three corners, run with an empty HOME and pinned to two cores while builds and tests of other work ran on the other six, took 1,166 s: build 75 s, tests 438 s, the CLK to Q arcs beside the kit 3 s, the CI sample 133 s, own checks 100 s, the faults' build 45 s and sign-off 372 s (logic 62 s, arcs 226 s for 726 items, 14 faults 145 s). The own checks are quick there because the tests before them have filled the cache with the same decks.
 
 ## Benchmark
 
@@ -84,7 +84,7 @@ A cell that fails a gate (a bracket that was not proved, a bracket still wider t
 
 ## Cells
 
-Each cell is described by `cells/CELL.toml`: its kind, every port in the order of the kit's SPICE netlist with its role and sense, and the Liberty `ff`, `latch` or clock-gating attributes. A description whose ports differ from the netlist's, in name or in order, an unknown kind or role, or a function that names a pin the cell lacks is an error. The procedures are chosen by the kind, and the Liberty pin attributes and storage groups are written from the description.
+Each cell is described by `cells/CELL.toml`: its kind, every port in the order of the kit's SPICE netlist with its role and sense, and the Liberty `ff`, `latch` or clock-gating attributes. Each description also gives the load index of its output tables in pF (`loads`). A description whose ports differ from the netlist's, in name or in order, an unknown kind or role, a function that names a pin the cell lacks, or a load index that is missing, not a list of numbers, not rising or not positive is an error. A rebuild with `--index-from` refuses a library whose load index lacks a load of the cell's own index. The procedures are chosen by the kind, and the Liberty pin attributes and storage groups are written from the description.
 
 | cell | kind | arcs written |
 |---|---|---|
