@@ -1,7 +1,6 @@
 use crate::kit::{Kit, QUALIFIED_MAX_C};
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
-use std::fs;
 use std::path::Path;
 
 #[derive(Debug, Deserialize)]
@@ -29,10 +28,47 @@ pub struct Corner {
 
 impl Corner {
     pub fn load(path: &Path, kit: &Kit) -> Result<Corner> {
-        let text = fs::read_to_string(path)
-            .with_context(|| format!("corner file {} is missing", path.display()))?;
+        let text = crate::input::read_text(path, "corner file")?;
         let nominal = kit.nominal_voltage()?;
-        Corner::parse(&text, nominal).with_context(|| format!("corner file {}", path.display()))
+        let corner = Corner::parse(&text, nominal).with_context(|| format!("corner file {}", path.display()))?;
+        corner.check_file_name(path).with_context(|| format!("corner file {}", path.display()))?;
+        corner.check_sections(kit).with_context(|| format!("corner file {}", path.display()))?;
+        Ok(corner)
+    }
+
+    /// The name is the file's stem and states its temperature and supply,
+    /// because it names the output folder and every report of the corner.
+    fn check_file_name(&self, path: &Path) -> Result<()> {
+        let stem = path.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+        if self.name != stem {
+            bail!("corner name {} is not the file's own name {stem}", self.name);
+        }
+        let parts = NameParts::of(&self.name)?;
+        if parts.temperature.is_none() || parts.supply.is_none() {
+            bail!(
+                "corner name {} does not state its temperature and supply (as in ss_{}_{})",
+                self.name,
+                temperature_part(self.temperature),
+                supply_part(self.vdd)
+            );
+        }
+        Ok(())
+    }
+
+    /// Every model section of the corner is in the kit's corner files.
+    fn check_sections(&self, kit: &Kit) -> Result<()> {
+        for (file, section) in self.model_sections() {
+            let sections = kit.model_sections(file)?;
+            if !sections.contains(&section) {
+                bail!(
+                    "model section {section} (from mos = {}) is not in the kit's {} (its sections: {})",
+                    self.mos,
+                    kit.models().join(file).display(),
+                    sections.join(", ")
+                );
+            }
+        }
+        Ok(())
     }
 
     pub fn parse(text: &str, nominal: f64) -> Result<Corner> {
@@ -51,10 +87,31 @@ impl Corner {
         if !(-55.0..=175.0).contains(&file.temperature) {
             bail!("temperature {} C is outside -55 C to 175 C", file.temperature);
         }
-        if file.name.is_empty() || file.name.contains(char::is_whitespace) {
-            bail!("corner name {:?} is not a single word", file.name);
+        if file.name.is_empty() || !file.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("corner name {:?} holds other characters than letters, digits and _", file.name);
         }
         let vdd = (file.supply_fraction * nominal * 1e6).round() / 1e6;
+        let parts = NameParts::of(&file.name)?;
+        if let Some(named) = parts.process {
+            if named != process {
+                bail!("corner name {} says process {named}, and the file sets mos = {}", file.name, file.mos);
+            }
+        }
+        if let Some(named) = parts.temperature {
+            if (named - file.temperature).abs() > 1e-9 {
+                bail!("corner name {} says {named} C, and the file sets temperature = {} C", file.name, file.temperature);
+            }
+        }
+        if let Some(named) = parts.supply {
+            if (named - vdd).abs() > 1e-9 {
+                bail!(
+                    "corner name {} says {named} V, and the file sets supply_fraction = {}, so {vdd} V ({} of the nominal {nominal} V)",
+                    file.name,
+                    file.supply_fraction,
+                    supply_part(vdd)
+                );
+            }
+        }
         Ok(Corner {
             name: file.name,
             mos: file.mos,
@@ -76,27 +133,91 @@ impl Corner {
         caveat_at(self.temperature)
     }
 
+    /// Model file and section of every `.lib` line a deck loads.
+    pub fn model_sections(&self) -> [(&'static str, String); 6] {
+        [
+            ("cornerMOSlv.lib", self.mos.clone()),
+            ("cornerMOShv.lib", self.mos.clone()),
+            ("cornerRES.lib", "res_typ".to_string()),
+            ("cornerCAP.lib", "cap_typ".to_string()),
+            ("cornerHBT.lib", "hbt_typ".to_string()),
+            ("cornerDIO.lib", format!("dio_{}", self.process)),
+        ]
+    }
+
     /// Model sections loaded by every deck, as sign-off loads them for this corner.
     pub fn model_lines(&self, kit: &Kit) -> String {
         let models = kit.models();
-        let lib = |file: &str, section: &str| format!(".lib {} {section}\n", models.join(file).display());
-        let mut text = String::new();
-        text += &lib("cornerMOSlv.lib", &self.mos);
-        text += &lib("cornerMOShv.lib", &self.mos);
-        text += &lib("cornerRES.lib", "res_typ");
-        text += &lib("cornerCAP.lib", "cap_typ");
-        text += &lib("cornerHBT.lib", "hbt_typ");
-        text += &lib("cornerDIO.lib", &format!("dio_{}", self.process));
-        text
+        self.model_sections().iter().map(|(file, section)| format!(".lib {} {section}\n", models.join(file).display())).collect()
     }
 
     pub fn sections(&self) -> String {
-        format!(
-            "cornerMOSlv.lib {mos}, cornerMOShv.lib {mos}, cornerRES.lib res_typ, cornerCAP.lib cap_typ, cornerHBT.lib hbt_typ, cornerDIO.lib dio_{process}",
-            mos = self.mos,
-            process = self.process
-        )
+        self.model_sections().iter().map(|(file, section)| format!("{file} {section}")).collect::<Vec<_>>().join(", ")
     }
+}
+
+/// Process, temperature and supply as a corner name states them
+/// (`ss_m40C_1v08` is ss at -40 C and 1.08 V).
+struct NameParts {
+    process: Option<&'static str>,
+    temperature: Option<f64>,
+    supply: Option<f64>,
+}
+
+impl NameParts {
+    fn of(name: &str) -> Result<NameParts> {
+        let mut parts = NameParts { process: None, temperature: None, supply: None };
+        for part in name.split('_') {
+            if let Some(process) = ["tt", "ss", "ff", "sf", "fs"].into_iter().find(|process| *process == part) {
+                if parts.process.replace(process).is_some() {
+                    bail!("corner name {name} states its process twice");
+                }
+            } else if let Some(celsius) = temperature_of(part) {
+                if parts.temperature.replace(celsius).is_some() {
+                    bail!("corner name {name} states its temperature twice");
+                }
+            } else if let Some(volts) = supply_of(part) {
+                if parts.supply.replace(volts).is_some() {
+                    bail!("corner name {name} states its supply twice");
+                }
+            }
+        }
+        Ok(parts)
+    }
+}
+
+/// `125C` is 125 C and `m40C` is -40 C.
+fn temperature_of(part: &str) -> Option<f64> {
+    let digits = part.strip_suffix('C')?;
+    let (sign, digits) = match digits.strip_prefix('m') {
+        Some(rest) => (-1.0, rest),
+        None => (1.0, digits),
+    };
+    decimal(digits, 'p').map(|value| sign * value)
+}
+
+/// `1v08` is 1.08 V.
+fn supply_of(part: &str) -> Option<f64> {
+    part.contains('v').then(|| decimal(part, 'v')).flatten()
+}
+
+/// Digits with `point` in place of a decimal point, at most one.
+fn decimal(text: &str, point: char) -> Option<f64> {
+    let (whole, fraction) = text.split_once(point).unwrap_or((text, ""));
+    let digits = |s: &str| s.chars().all(|c| c.is_ascii_digit());
+    if whole.is_empty() || !digits(whole) || !digits(fraction) || (text.contains(point) && fraction.is_empty()) {
+        return None;
+    }
+    format!("{whole}.{fraction}0").parse().ok()
+}
+
+fn temperature_part(celsius: f64) -> String {
+    let magnitude = format!("{}", celsius.abs()).replace('.', "p");
+    if celsius < 0.0 { format!("m{magnitude}C") } else { format!("{magnitude}C") }
+}
+
+fn supply_part(volts: f64) -> String {
+    format!("{volts:.2}").replace('.', "v")
 }
 
 /// The caveat of a corner at `temperature`, if its models are extrapolated there.
@@ -109,6 +230,7 @@ pub fn caveat_at(temperature: f64) -> Option<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
 
     const HOT: &str = "name = \"ss_125C_1v08\"\nmos = \"mos_ss\"\ntemperature = 125\nsupply_fraction = 0.9\nready = true\n";
 
@@ -134,6 +256,31 @@ mod tests {
         assert!(Corner::parse(&HOT.replace("0.9", "\"0.9\""), 1.2).is_err());
         assert!(Corner::parse(&format!("{HOT}extra = 1\n"), 1.2).is_err());
         assert!(Corner::parse(&HOT.replace("0.9", "9"), 1.2).is_err());
+    }
+
+    #[test]
+    fn name_parts_agree_with_the_values() {
+        assert!(Corner::parse(&HOT.replace("ss_125C_1v08", "ss_m40C_1v08"), 1.2).is_err());
+        assert!(Corner::parse(&HOT.replace("temperature = 125", "temperature = 124"), 1.2).is_err());
+        assert!(Corner::parse(&HOT.replace("0.9", "0.91"), 1.2).is_err());
+        assert!(Corner::parse(&HOT.replace("mos_ss", "mos_ff"), 1.2).is_err());
+        assert!(Corner::parse(&HOT.replace("ss_125C_1v08", "ss_125C_125C_1v08"), 1.2).is_err());
+        let cold = HOT.replace("ss_125C_1v08", "ss_m40C_1v08").replace("125", "-40");
+        assert_eq!(Corner::parse(&cold, 1.2).unwrap().temperature, -40.0);
+        let half = HOT.replace("ss_125C_1v08", "ss_27p5C_1v08").replace("125", "27.5");
+        assert_eq!(Corner::parse(&half, 1.2).unwrap().temperature, 27.5);
+        assert!(Corner::parse(&HOT.replace("ss_125C_1v08", "c"), 1.2).is_ok());
+    }
+
+    #[test]
+    fn name_parts_are_read() {
+        assert_eq!(temperature_of("m40C"), Some(-40.0));
+        assert_eq!(temperature_of("27p5C"), Some(27.5));
+        assert_eq!(supply_of("1v08"), Some(1.08));
+        for other in ["C", "mC", "40", "m40", "4p0pC", "40pC", "v08", "1v", "1v0v8", "x1v08"] {
+            assert_eq!((temperature_of(other), supply_of(other)), (None, None), "{other}");
+        }
+        assert_eq!((temperature_part(-40.0), temperature_part(125.0), supply_part(1.08)), ("m40C".into(), "125C".into(), "1v08".into()));
     }
 
     #[test]

@@ -44,6 +44,13 @@ impl Kit {
         self.root.join("libs.ref/sg13g2_stdcell/lib").join(name)
     }
 
+    /// Sections opened by `.lib NAME` in one of the kit's corner model files.
+    pub fn model_sections(&self, file: &str) -> Result<Vec<String>> {
+        let path = self.models().join(file);
+        let text = crate::input::read_text(&path, "model file")?;
+        Ok(library_sections(&text))
+    }
+
     /// Nominal supply stated by the header of the named typical library.
     pub fn nominal_voltage(&self) -> Result<f64> {
         let path = self.liberty(NOMINAL_LIBERTY);
@@ -104,9 +111,24 @@ pub fn subcircuit_ports(text: &str) -> BTreeMap<String, Vec<String>> {
     cells
 }
 
+/// Section names of a SPICE model library. A `.lib` line with a file and a
+/// section loads that section and opens none, so only one-word lines count.
+pub fn library_sections(text: &str) -> Vec<String> {
+    let mut sections = Vec::new();
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        if words.next().map(|w| w.eq_ignore_ascii_case(".lib")) == Some(true) {
+            if let (Some(name), None) = (words.next(), words.next()) {
+                sections.push(name.to_string());
+            }
+        }
+    }
+    sections
+}
+
 /// Reads a cell list: one name a line, `#` starts a comment.
 pub fn read_cell_list(path: &Path, known: &[String], kit_cells: &BTreeMap<String, Vec<String>>) -> Result<Vec<String>> {
-    let text = fs::read_to_string(path).with_context(|| format!("cell list {} is missing", path.display()))?;
+    let text = crate::input::read_text(path, "cell list")?;
     let mut cells = Vec::new();
     for (number, line) in text.lines().enumerate() {
         let name = line.split('#').next().unwrap_or("").trim();
@@ -162,6 +184,12 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let kit = Kit::at(dir.path().to_path_buf()).unwrap();
         assert!(kit.nominal_voltage().unwrap_err().to_string().contains("missing"));
+    }
+
+    #[test]
+    fn sections_are_the_one_word_lib_lines() {
+        let text = "* corners\n.LIB dio_tt    \n.include diodes.lib\n.ENDL dio_tt\n.lib dio_ss\n.lib 'other.lib' dio_ff\n.endl\n";
+        assert_eq!(library_sections(text), ["dio_tt", "dio_ss"]);
     }
 
     #[test]

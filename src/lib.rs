@@ -3,6 +3,7 @@ pub mod checks;
 pub mod corner;
 pub mod deck;
 pub mod description;
+pub mod input;
 pub mod kit;
 pub mod library;
 pub mod liberty;

@@ -579,41 +579,85 @@ enum Token {
     Punct(char),
 }
 
-fn tokens(text: &str) -> Result<Vec<Token>> {
-    if !text.is_ascii() {
-        bail!("the Liberty text is not ASCII");
+impl std::fmt::Display for Token {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Token::Word(word) => write!(formatter, "{word}"),
+            Token::Text(text) => write!(formatter, "\"{text}\""),
+            Token::Punct(c) => write!(formatter, "'{c}'"),
+        }
+    }
+}
+
+/// Tokens of a Liberty text, each with the line it starts on.
+struct Tokens {
+    list: Vec<Token>,
+    lines: Vec<usize>,
+    end_line: usize,
+}
+
+impl Tokens {
+    fn get(&self, position: usize) -> Option<&Token> {
+        self.list.get(position)
+    }
+
+    fn line(&self, position: usize) -> usize {
+        self.lines.get(position).copied().unwrap_or(self.end_line)
+    }
+
+    /// The token at `position` for an error, with its line.
+    fn found(&self, position: usize) -> String {
+        match self.get(position) {
+            Some(token) => format!("{token} at line {}", self.line(position)),
+            None => "the end of the file".to_string(),
+        }
+    }
+}
+
+fn line_at(text: &str, offset: usize) -> usize {
+    text.as_bytes()[..offset].iter().filter(|byte| **byte == b'\n').count() + 1
+}
+
+fn tokens(text: &str) -> Result<Tokens> {
+    if let Some(offset) = text.find(|c: char| !c.is_ascii()) {
+        bail!("line {}: the Liberty text is not ASCII", line_at(text, offset));
     }
     let bytes = text.as_bytes();
-    let mut out = Vec::new();
+    let mut out = Tokens { list: Vec::new(), lines: Vec::new(), end_line: line_at(text, text.len()) };
+    let mut line = 1;
     let mut i = 0;
     while i < bytes.len() {
         let c = bytes[i] as char;
+        let start = i;
         if c.is_ascii_whitespace() || c == '\\' {
             i += 1;
         } else if text[i..].starts_with("/*") {
-            let end = text[i..].find("*/").ok_or_else(|| anyhow!("unclosed comment"))?;
+            let end = text[i..].find("*/").ok_or_else(|| anyhow!("line {line}: unclosed comment"))?;
             i += end + 2;
         } else if c == '"' {
-            let end = text[i + 1..].find('"').ok_or_else(|| anyhow!("unclosed string"))?;
-            out.push(Token::Text(text[i + 1..i + 1 + end].chars().filter(|c| *c != '\\' && *c != '\n').collect()));
+            let end = text[i + 1..].find('"').ok_or_else(|| anyhow!("line {line}: unclosed string"))?;
+            out.list.push(Token::Text(text[i + 1..i + 1 + end].chars().filter(|c| *c != '\\' && *c != '\n').collect()));
+            out.lines.push(line);
             i += end + 2;
         } else if "(){}:;,".contains(c) {
-            out.push(Token::Punct(c));
+            out.list.push(Token::Punct(c));
+            out.lines.push(line);
             i += 1;
         } else {
             let end = text[i..].find(|c: char| c.is_ascii_whitespace() || "(){}:;,\"".contains(c)).map(|e| i + e).unwrap_or(text.len());
-            out.push(Token::Word(text[i..end].to_string()));
+            out.list.push(Token::Word(text[i..end].to_string()));
+            out.lines.push(line);
             i = end;
         }
+        line += bytes[start..i].iter().filter(|byte| **byte == b'\n').count();
     }
     Ok(out)
 }
 
 /// Reads a Liberty file into its top group. Anything that does not fit the
-/// grammar is an error.
-/// Reads and parses a Liberty file.
+/// grammar is an error, and names its line.
 pub fn read_file(path: &std::path::Path) -> Result<Group> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("{} is missing", path.display()))?;
+    let text = crate::input::read_text(path, "Liberty file")?;
     read(&text).with_context(|| format!("reading {}", path.display()))
 }
 
@@ -621,12 +665,12 @@ pub fn read(text: &str) -> Result<Group> {
     let tokens = tokens(text)?;
     let mut position = 0;
     let group = read_statement(&tokens, &mut position)?.ok_or_else(|| anyhow!("no library group"))?;
-    if position != tokens.len() {
-        bail!("text after the library group");
+    if position != tokens.list.len() {
+        bail!("line {}: text after the library group", tokens.line(position));
     }
     match group {
         Statement::Group(group) => Ok(group),
-        _ => bail!("the file does not start with a group"),
+        _ => bail!("line 1: the file does not start with a group"),
     }
 }
 
@@ -636,19 +680,20 @@ enum Statement {
     Complex(String, Vec<String>),
 }
 
-fn value(token: &Token) -> Result<String> {
+fn value(token: &Token) -> Option<String> {
     match token {
-        Token::Word(word) => Ok(word.clone()),
-        Token::Text(text) => Ok(text.clone()),
-        Token::Punct(c) => bail!("unexpected {c:?}"),
+        Token::Word(word) => Some(word.clone()),
+        Token::Text(text) => Some(text.clone()),
+        Token::Punct(_) => None,
     }
 }
 
-fn read_statement(tokens: &[Token], position: &mut usize) -> Result<Option<Statement>> {
+fn read_statement(tokens: &Tokens, position: &mut usize) -> Result<Option<Statement>> {
     let Some(first) = tokens.get(*position) else { return Ok(None) };
+    let line = tokens.line(*position);
     let name = match first {
         Token::Word(word) => word.clone(),
-        other => bail!("expected a name, found {other:?}"),
+        _ => bail!("line {line}: expected a name, found {}", tokens.found(*position)),
     };
     *position += 1;
     match tokens.get(*position) {
@@ -659,11 +704,14 @@ fn read_statement(tokens: &[Token], position: &mut usize) -> Result<Option<State
                 if *token == Token::Punct(';') {
                     break;
                 }
-                parts.push(value(token)?);
+                match value(token) {
+                    Some(part) => parts.push(part),
+                    None => bail!("line {line}: attribute {name} does not end with ; (found {})", tokens.found(*position)),
+                }
                 *position += 1;
             }
             if tokens.get(*position) != Some(&Token::Punct(';')) {
-                bail!("attribute {name} does not end with ;");
+                bail!("line {line}: attribute {name} does not end with ;");
             }
             *position += 1;
             Ok(Some(Statement::Simple(name, parts.join(" "))))
@@ -678,11 +726,14 @@ fn read_statement(tokens: &[Token], position: &mut usize) -> Result<Option<State
                         break;
                     }
                     Some(Token::Punct(',')) => *position += 1,
-                    Some(token) => {
-                        args.push(value(token)?);
-                        *position += 1;
-                    }
-                    None => bail!("{name} ( is not closed"),
+                    Some(token) => match value(token) {
+                        Some(arg) => {
+                            args.push(arg);
+                            *position += 1;
+                        }
+                        None => bail!("line {line}: {name} ( is not closed (found {})", tokens.found(*position)),
+                    },
+                    None => bail!("line {line}: {name} ( is not closed"),
                 }
             }
             match tokens.get(*position) {
@@ -702,15 +753,15 @@ fn read_statement(tokens: &[Token], position: &mut usize) -> Result<Option<State
                             Some(Statement::Group(child)) => group.groups.push(child),
                             Some(Statement::Simple(n, v)) => group.attributes.push((n, v)),
                             Some(Statement::Complex(n, v)) => group.complex.push((n, v)),
-                            None => bail!("group {} is not closed", group.kind),
+                            None => bail!("line {line}: group {} is not closed", group.kind),
                         }
                     }
                     Ok(Some(Statement::Group(group)))
                 }
-                other => bail!("{name} (...) followed by {other:?}"),
+                _ => bail!("line {line}: {name} (...) followed by {}", tokens.found(*position)),
             }
         }
-        other => bail!("{name} followed by {other:?}"),
+        _ => bail!("line {line}: {name} followed by {}", tokens.found(*position)),
     }
 }
 
@@ -731,6 +782,18 @@ mod tests {
         let table = timing.children("cell_rise").next().unwrap().table().unwrap();
         assert_eq!(table.values, vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
         assert_eq!(table.index_2, vec![0.001, 0.01]);
+    }
+
+    #[test]
+    fn errors_name_the_line() {
+        let error = |text: &str| read(text).unwrap_err().to_string();
+        assert_eq!(error(&SAMPLE.replace("related_pin : \"CLK\";", "related_pin : \"CLK\"")), "line 7: attribute related_pin does not end with ; (found '(' at line 8)");
+        assert_eq!(error(&SAMPLE[..SAMPLE.len() - 3]), "line 1: group library is not closed");
+        assert_eq!(error(&SAMPLE.replace("cell (c)", "cell (c")), "line 4: cell ( is not closed (found '{' at line 4)");
+        assert_eq!(error(&SAMPLE.replace("pin (Q) {", "pin (Q) ;;")), "line 5: expected a name, found ';' at line 5");
+        assert_eq!(error(&SAMPLE.replace("time_unit", "/* time_unit")), "line 2: unclosed comment");
+        assert_eq!(error(&format!("{SAMPLE}x")), "line 20: text after the library group");
+        assert_eq!(error(&SAMPLE.replace("CLK", "CLK\u{e9}")), "line 7: the Liberty text is not ASCII");
     }
 
     #[test]

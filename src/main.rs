@@ -100,7 +100,7 @@ impl From<SubsetPoints> for cells::Subset {
 }
 
 fn pool(build: &Path, jobs: Option<usize>) -> Result<Pool> {
-    let workers = nejit::pool::workers(jobs);
+    let workers = nejit::pool::workers(jobs)?;
     let mut config = PoolConfig::new(build, workers, Duration::from_secs(1800));
     // nothing after a failed job can be written, so the other tables stop early
     config.stop_after_failure = true;
@@ -146,7 +146,7 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
     let subcircuits = kit.subcircuits()?;
     let cells = read_cell_list(cell_list, &nejit::description::known(Path::new("."))?, &subcircuits)?;
     let folder = out.join(&corner.name);
-    std::fs::create_dir_all(&folder)?;
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot make the output folder {}", folder.display()))?;
     let mut left_out = Vec::new();
     for cell in cells {
         let started = Instant::now();
@@ -223,8 +223,31 @@ fn characterise(kit: &Kit, pool: &Pool, corner_file: &Path, cell_list: &Path, ou
     Ok(left_out)
 }
 
+/// Stops a run started outside the project root, which holds the cell
+/// descriptions and decks every run reads by relative path.
+fn project_root() -> Result<()> {
+    let lacking: Vec<&str> = ["cells", "corners"].into_iter().filter(|folder| !Path::new(folder).is_dir()).collect();
+    if !lacking.is_empty() {
+        let here = std::env::current_dir().map(|path| path.display().to_string()).unwrap_or_else(|_| ".".to_string());
+        bail!("{here} holds no {}/ folder: run nejit from the project root, the folder that holds cells/ and corners/", lacking.join("/ or "));
+    }
+    Ok(())
+}
+
+/// An output folder that exists as a file is named before any work starts.
+fn output_folder(out: &Path) -> Result<()> {
+    if out.exists() && !out.is_dir() {
+        bail!("output folder {} is a file, not a folder", out.display());
+    }
+    Ok(())
+}
+
 /// The corner files of a folder, by name.
 fn corner_files(folder: &Path) -> Result<Vec<PathBuf>> {
+    if !folder.is_dir() {
+        let cause = if folder.exists() { "is a file, not a folder" } else { "is missing" };
+        bail!("corner folder {} {cause}", folder.display());
+    }
     let mut files: Vec<PathBuf> = std::fs::read_dir(folder)
         .with_context(|| format!("corner folder {}", folder.display()))?
         .filter_map(|e| e.ok().map(|e| e.path()))
@@ -240,8 +263,12 @@ fn corner_files(folder: &Path) -> Result<Vec<PathBuf>> {
 fn main() -> Result<()> {
     let cli = Cli::parse();
     let kit = Kit::from_env()?;
+    if !matches!(cli.command, Command::Sta { .. }) {
+        project_root()?;
+    }
     match cli.command {
         Command::Characterise { corner, cells, out, no_refine, index_from, report, subset, pending } => {
+            output_folder(&out)?;
             let pool = pool(&cli.build, cli.jobs)?;
             let options = Options { refine: !no_refine, index_from: index_from.as_deref(), subset: subset.map(Into::into), report: report.as_deref(), pending: pending.as_deref() };
             let left_out = characterise(&kit, &pool, &corner, &cells, &out, options)?;
@@ -250,6 +277,7 @@ fn main() -> Result<()> {
             }
         }
         Command::Run { corners, cells, out, pending, reports, index_from, subset } => {
+            output_folder(&out)?;
             let files = corner_files(&corners)?;
             let mut log = String::new();
             say!(log, "# made by: {}", nejit::report::command_line());

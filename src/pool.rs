@@ -7,13 +7,12 @@ use std::os::unix::ffi::OsStrExt;
 use std::os::unix::process::{CommandExt, ExitStatusExt};
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, ExitStatus, Stdio};
-use std::sync::atomic::{AtomicU64, Ordering};
+use std::sync::atomic::{AtomicU64, AtomicUsize, Ordering};
 use std::sync::{Arc, Condvar, Mutex, MutexGuard};
 use std::thread;
 use std::time::{Duration, Instant};
 
 use anyhow::{anyhow, bail, Context, Result};
-use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
 use crate::parse::{parse_log, Log};
@@ -30,9 +29,26 @@ pub struct Job {
     pub expect: Vec<String>,
 }
 
+/// Workers allowed for each core this process may use.
+pub const WORKERS_PER_CORE: usize = 4;
+
 /// ngspice processes at once: the number asked for, or the cores.
-pub fn workers(jobs: Option<usize>) -> usize {
-    jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1))
+pub fn workers(jobs: Option<usize>) -> Result<usize> {
+    workers_on(jobs, std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1))
+}
+
+fn workers_on(jobs: Option<usize>, cores: usize) -> Result<usize> {
+    let Some(jobs) = jobs else { return Ok(cores) };
+    let bound = WORKERS_PER_CORE * cores;
+    if jobs == 0 {
+        bail!("-j 0 leaves no worker to run ngspice");
+    }
+    if jobs > bound {
+        bail!(
+            "-j {jobs} is past the bound of {bound} workers ({WORKERS_PER_CORE} for each of the {cores} cores this process may use): every worker runs its own ngspice process, and more workers than that only queue for the same cores"
+        );
+    }
+    Ok(jobs)
 }
 
 #[derive(Clone, Debug)]
@@ -118,7 +134,9 @@ pub struct Pool {
     prefix: Sha256,
     cache: PathBuf,
     runs: PathBuf,
-    threads: rayon::ThreadPool,
+    /// workers not serving a job, over every call at once
+    free: Mutex<usize>,
+    freed: Condvar,
     files: Mutex<HashMap<PathBuf, Arc<KeyFile>>>,
     running: Mutex<HashMap<String, Arc<Slot>>>,
     counts: Mutex<Stats>,
@@ -207,16 +225,12 @@ impl Pool {
                 .with_context(|| format!("cannot create {}", folder.display()))?;
         }
 
-        let threads = rayon::ThreadPoolBuilder::new()
-            .num_threads(config.workers)
-            .thread_name(|index| format!("ngspice-{index}"))
-            .build()
-            .context("cannot start the worker threads")?;
-
         let children_at_start =
             children_cpu_seconds().context("getrusage(RUSAGE_CHILDREN) failed")?;
 
         Ok(Pool {
+            free: Mutex::new(config.workers),
+            freed: Condvar::new(),
             config,
             pdk_root,
             models,
@@ -224,7 +238,6 @@ impl Pool {
             prefix,
             cache,
             runs,
-            threads,
             files: Mutex::new(HashMap::new()),
             running: Mutex::new(HashMap::new()),
             counts: Mutex::new(Stats::default()),
@@ -267,12 +280,7 @@ impl Pool {
         self.counts().merged += merged;
 
         let unique: Vec<(&str, usize)> = leaders.into_iter().collect();
-        let outcomes: HashMap<&str, Outcome> = self.threads.install(|| {
-            unique
-                .par_iter()
-                .map(|&(key, index)| (key, self.fetch(&jobs[index], key)))
-                .collect()
-        });
+        let outcomes = self.serve(&unique, jobs);
 
         let results: Vec<Result<Log>> = jobs
             .iter()
@@ -304,6 +312,31 @@ impl Pool {
             self.stop(&format!("{first:#}"));
         }
         results
+    }
+
+    /// Fetches every unique key on threads of this call, as many as the
+    /// keys up to the workers. A worker is taken from the pool's free count
+    /// for each key, so calls at once still share `workers` between them.
+    fn serve<'k>(&self, unique: &[(&'k str, usize)], jobs: &[Job]) -> HashMap<&'k str, Outcome> {
+        let next = AtomicUsize::new(0);
+        let outcomes = Mutex::new(HashMap::new());
+        thread::scope(|scope| {
+            for index in 0..unique.len().min(self.config.workers) {
+                let serving = || {
+                    while let Some(&(key, job)) = unique.get(next.fetch_add(1, Ordering::SeqCst)) {
+                        let worker = Worker::take(self);
+                        let outcome = self.fetch(&jobs[job], key);
+                        drop(worker);
+                        outcomes.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).insert(key, outcome);
+                    }
+                };
+                thread::Builder::new()
+                    .name(format!("ngspice-{index}"))
+                    .spawn_scoped(scope, serving)
+                    .expect("cannot start a worker thread");
+            }
+        });
+        outcomes.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner())
     }
 
     /// Prints a progress line for a finished step on stderr, where the
@@ -597,6 +630,29 @@ impl Pool {
 }
 
 /// Counts a process as running until it is dropped, then as ran.
+/// One of the pool's workers, given back when dropped.
+struct Worker<'a> {
+    pool: &'a Pool,
+}
+
+impl<'a> Worker<'a> {
+    fn take(pool: &'a Pool) -> Worker<'a> {
+        let mut free = pool.free.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        while *free == 0 {
+            free = pool.freed.wait(free).unwrap_or_else(|poisoned| poisoned.into_inner());
+        }
+        *free -= 1;
+        Worker { pool }
+    }
+}
+
+impl Drop for Worker<'_> {
+    fn drop(&mut self) {
+        *self.pool.free.lock().unwrap_or_else(|poisoned| poisoned.into_inner()) += 1;
+        self.pool.freed.notify_one();
+    }
+}
+
 struct Running<'a> {
     pool: &'a Pool,
 }
@@ -618,8 +674,8 @@ impl Drop for Running<'_> {
 
 /// Has the kernel kill ngspice with SIGKILL when nejit dies, so that a
 /// killed run leaves no process behind. The signal follows the thread that
-/// forked, not the process, which holds here because the rayon workers that
-/// start ngspice live as long as their pool.
+/// forked, not the process, which holds here because the thread that starts
+/// ngspice waits for it to end before it ends itself.
 fn die_with_parent(command: &mut Command) {
     let parent = unsafe { libc::getpid() };
     unsafe {
@@ -1184,6 +1240,16 @@ mod tests {
         let stats = pool.stats();
         assert_eq!((stats.ran, stats.running), (2, 0));
         assert_eq!(stats.progress(), "jobs 2 done (2 ran, 0 cached), 0 running, 0 failed");
+    }
+
+    #[test]
+    fn workers_are_bounded_by_the_cores() {
+        assert_eq!(workers_on(None, 6).unwrap(), 6);
+        assert_eq!(workers_on(Some(24), 6).unwrap(), 24);
+        let error = workers_on(Some(25), 6).unwrap_err().to_string();
+        assert!(error.starts_with("-j 25 is past the bound of 24 workers (4 for each of the 6 cores"), "{error}");
+        assert!(workers_on(Some(0), 6).is_err());
+        assert!(workers_on(Some(usize::MAX), 1).is_err());
     }
 
     #[test]

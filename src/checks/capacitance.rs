@@ -420,7 +420,7 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
         libraries.push((cell.clone(), path, text, load_unit(&library)?));
     }
 
-    let workers = crate::pool::workers(jobs);
+    let workers = crate::pool::workers(jobs)?;
     let pool = Pool::new(PoolConfig::new(build, workers, LIMIT))?;
     let logs = pool.run(&jobs_list);
     let mut rows = Vec::new();

@@ -129,7 +129,7 @@ pub fn check(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<
     }
 
     // cell behaviour against the kit netlists
-    let workers = crate::pool::workers(jobs);
+    let workers = crate::pool::workers(jobs)?;
     let pool = Pool::new(PoolConfig::new(build, workers, SPICE_LIMIT))?;
     for model in &models {
         match trace_cell(kit, corner, &pool, &work, model) {

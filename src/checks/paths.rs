@@ -867,7 +867,7 @@ fn run_spice(kit: &Kit, corner: &Corner, design: &Design, circuit: &Circuit, bui
     let deck = render(&template, &values)?;
     let copy = scratch.join("deck.sp");
     fs::write(&copy, &deck).with_context(|| format!("cannot write {}", copy.display()))?;
-    let pool = Pool::new(PoolConfig::new(build, jobs.unwrap_or(1), SPICE_LIMIT))?;
+    let pool = Pool::new(PoolConfig::new(build, crate::pool::workers(Some(jobs.unwrap_or(1)))?, SPICE_LIMIT))?;
     let job = Job { label: format!("paths {} {}", design.name, corner.name), deck, may_fail: vec![], expect: expect.clone() };
     let log = pool.run(&[job]).pop().ok_or_else(|| anyhow!("the pool returned no log"))??;
 

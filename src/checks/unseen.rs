@@ -206,7 +206,7 @@ fn share(row: &Row) -> f64 {
 pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>, per_table: usize) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
     let cells = read_cell_list(cell_list, &crate::description::known(Path::new("."))?, &kit.subcircuits()?)?;
-    let workers = crate::pool::workers(jobs);
+    let workers = crate::pool::workers(jobs)?;
     let pool = Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))?;
     let mut rows = Vec::new();
     let mut checked = Vec::new();

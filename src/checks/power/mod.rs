@@ -977,7 +977,7 @@ pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: Option<&Path>, repo
             names
         }
     };
-    let workers = crate::pool::workers(jobs);
+    let workers = crate::pool::workers(jobs)?;
     let pool = Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))?;
     let mut rows = Vec::new();
     let mut checked = Vec::new();

@@ -1,0 +1,3 @@
+library (planted) {
+  comment : "réglage lent";
+}
