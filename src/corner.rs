@@ -105,7 +105,7 @@ impl Corner {
         if let Some(named) = parts.supply {
             if (named - vdd).abs() > 1e-9 {
                 bail!(
-                    "corner name {} says {named} V, and the file sets supply_fraction = {}, so {vdd} V ({} of the nominal {nominal} V)",
+                    "corner name {} says {named} V, and the file sets supply_fraction = {}, so {vdd} V from the nominal {nominal} V (named {})",
                     file.name,
                     file.supply_fraction,
                     supply_part(vdd)
