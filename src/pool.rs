@@ -629,7 +629,6 @@ impl Pool {
     }
 }
 
-/// Counts a process as running until it is dropped, then as ran.
 /// One of the pool's workers, given back when dropped.
 struct Worker<'a> {
     pool: &'a Pool,
@@ -653,6 +652,7 @@ impl Drop for Worker<'_> {
     }
 }
 
+/// Counts a process as running until it is dropped, then as ran.
 struct Running<'a> {
     pool: &'a Pool,
 }
