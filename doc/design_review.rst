@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), those of the cold corner and the main job (rows 63 to 70), those of the 150 C corner, the timing session of three corners and the benchmark (rows 71 to 76), and those of the written files used beside the kit's library (rows 77 on). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), those of the cold corner and the main job (rows 63 to 70), those of the 150 C corner, the timing session of three corners and the benchmark (rows 71 to 76), those of the written files used beside the kit's library (rows 77 to 81), and those of the bad inputs of the third review (rows 82 on). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -417,3 +417,28 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - serious
      - Each cell's description gives its loads at the positions of the kit's index for that cell, and sg13g2_dfrbp_2 was characterised again at the three corners on 0.001 to 0.6 pF (2,749 s, 3,440 s and 2,606 s of ngspice CPU from an empty cache). max_capacitance stays at 0.6 pF at every corner, because no transition behind the largest slew reaches 2.5074 ns there (1.877 ns at most, at 125 C). Every own check and sign-off ran again on the new files.
      - ``tests/kit_loads.rs``, ``description::tests``, ``tests/written_liberty.rs``, ``reports/characterise_drive2_*.txt``, ``reports/*_ss_*_1v08.txt``
+   * - 82
+     - A corner named ``../../escaped`` was accepted and wrote outside ``--out``, because the name was only checked for being empty or holding white space.
+     - serious
+     - A corner name may hold only letters, digits and ``_``, and must equal the file's stem.
+     - ``tests/bad_inputs.rs`` (``a_corner_name_with_a_path_is_refused``)
+   * - 83
+     - A corner file named ss_m40C_1v08 that sets 125 C was accepted and would write 125 C tables under the -40 C name, and in ``nejit run`` two corner files of one name overwrote each other's folder.
+     - serious
+     - The temperature, supply and process parts of the name must agree with the file's values, and the name must equal the stem, so no two files of one folder share a name.
+     - ``tests/bad_inputs.rs`` (``a_name_that_says_another_temperature_is_refused``, the supply, process and no-parts cases, ``two_corner_files_of_one_name_stop_the_run``)
+   * - 84
+     - ``-j`` had no upper bound and every worker was a thread started before there was work: ``-j 20000`` sat silent, and ``-j 99999999999`` started threads until it was killed.
+     - serious
+     - ``-j`` is bounded at 4 workers for each core the process may use, with an error that gives the bound and its reason, and each call of the pool starts threads for its own jobs up to the workers, which all calls share. The old code was shown failing at ``-j 25`` on six cores, and the two large values were not run on it.
+     - ``tests/bad_inputs.rs`` (``workers_past_the_bound_are_refused_before_any_thread``, ``a_pool_starts_no_thread_before_there_is_work``), ``pool::tests::workers_are_bounded_by_the_cores``
+   * - 85
+     - A MOS section whose diode section the kit lacks (``mos_sf``, where cornerDIO.lib has no ``dio_sf``) passed the corner file and failed at the first ngspice run, after an output folder was made.
+     - serious
+     - Every model section that the corner implies is looked up in the kit's corner files when the corner is loaded.
+     - ``tests/bad_inputs.rs`` (``a_model_section_the_kit_lacks_is_refused_at_load``)
+   * - 86
+     - A corner file, cell list or Liberty that was a folder or not UTF-8 was called missing, a cell list with a byte-order mark refused a valid name without saying why, ``--out`` on a file printed "Not a directory" with no path, a run outside the project root named ``./cells`` only, and a Liberty parse error named no line.
+     - minor
+     - One input reader names the path and the cause and strips a byte-order mark, ``--out`` and the project root are checked first, and the Liberty reader's errors carry the file and line. Table rows that do not parse, cell descriptions, the pending list and the kit's netlists are still read by their own code and name no line.
+     - ``tests/bad_inputs.rs``, ``tests/cases/bad_inputs/README.md``

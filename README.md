@@ -76,7 +76,9 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 | `nejit sta corners [--lib DIR] [--report FILE]` | the path design of `check paths` at the three corners in one OpenSTA session, each corner's arrivals within 0.001 ns of a session of its own files |
 | `nejit check mapping --corner C --lib DIR` | Yosys maps `tests/cases/mapping/design.sv` onto the corner's files, counted by cell type and proved equal to the design on the cells' Liberty functions, which are traced against ngspice runs of the kit's netlists |
 
-`-j N` sets the number of ngspice processes (default: the cores), and `--build DIR` the folder of run folders and the cache (default `build/`).
+`-j N` sets the number of ngspice processes (default: the cores), at most 4 for each core the process may use, and `--build DIR` the folder of run folders and the cache (default `build/`). A worker thread starts only when a job is there for it. nejit runs from the project root, the folder that holds `cells/` and `corners/`, and says so when started elsewhere.
+
+A corner file is named `PROCESS_TEMPERATURE_SUPPLY.toml` (ss_m40C_1v08, where `m` marks a negative temperature and `1v08` is 1.08 V). Its `name` must equal the file name, hold only letters, digits and `_`, and agree in each part with `mos`, `temperature` and `supply_fraction` times the nominal voltage, and every model section that the corner implies must stand in the kit's corner model files. Errors on an input name the path and the cause (missing, a folder, not UTF-8 with its line), a byte-order mark is stripped from a cell list as from a corner file, and the Liberty reader names the file and line of a parse error. The bad inputs tried and their errors are listed in `tests/cases/bad_inputs/README.md` (`tests/bad_inputs.rs`).
 
 With `--index-from DIR --subset`, `characterise` and `run` rebuild each cell on the index of its library in `DIR/CORNER/` without refinement. The corners and the middle of each table are simulated afresh, or with `--subset middle` the middle point alone, and the committed values are kept elsewhere. CI rebuilds its sample this way, and `tests/resume.rs` uses `--subset middle`.
 
