@@ -400,12 +400,10 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
     let mut jobs_list = Vec::new();
     let mut pins = Vec::new();
     let mut checked = Vec::new();
-    for cell in &cells {
-        let path = options.lib.join(&corner.name).join(format!("{cell}.lib"));
-        let text = super::read_liberty(&path, &mut checked)?;
+    for (cell, path, text) in super::read_cells(&options.lib.join(&corner.name), &cells, corner, &mut checked)? {
         let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
-        let written = input_pins(&library, cell).with_context(|| format!("reading {}", path.display()))?;
-        let ports = &subcircuits[cell];
+        let written = input_pins(&library, &cell).with_context(|| format!("reading {}", path.display()))?;
+        let ports = &subcircuits[&cell];
         let inputs: Vec<String> = written.iter().map(|(name, _, _)| name.clone()).collect();
         let outputs: Vec<String> = ports.iter().filter(|p| !inputs.contains(p) && *p != "VDD" && *p != "VSS").map(|p| p.to_lowercase()).collect();
         let dut = format!("xdut {} {cell}", ports.iter().map(|p| p.to_lowercase()).collect::<Vec<_>>().join(" "));
@@ -413,11 +411,11 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
             if !ports.contains(name) {
                 bail!("{cell}/{name} is not a port of the kit's netlist");
             }
-            let stimulus = stimulus(cell, name, corner.vdd)?;
-            jobs_list.push(job(kit, corner, cell, name, &dut, &stimulus, &outputs, options.ohms)?);
+            let stimulus = stimulus(&cell, name, corner.vdd)?;
+            jobs_list.push(job(kit, corner, &cell, name, &dut, &stimulus, &outputs, options.ohms)?);
             pins.push((cell.clone(), name.clone(), *rise, *fall));
         }
-        libraries.push((cell.clone(), path, text, load_unit(&library)?));
+        libraries.push((cell, path, text, load_unit(&library)?));
     }
 
     let workers = crate::pool::workers(jobs);

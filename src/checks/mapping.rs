@@ -54,10 +54,11 @@ pub struct Outcome {
     pub problems: Vec<String>,
 }
 
-pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, report: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
+pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: &Path, report: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
     let command = crate::report::command_line();
-    let result = check(kit, &corner, lib, build, jobs);
+    let listed = crate::kit::read_cell_list(cells, &crate::description::known(Path::new("."))?, &kit.subcircuits()?)?;
+    let result = super::all_present(&lib.join(&corner.name), &listed).and_then(|_| check(kit, &corner, lib, build, jobs));
     let text = match &result {
         Ok((libraries, outcome)) => {
             let names: Vec<String> = libraries.iter().map(|p| p.display().to_string()).collect();
@@ -88,32 +89,27 @@ pub fn check(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<
     let mut models = Vec::new();
     let mut checked = Vec::new();
     for path in &libraries {
-        let text = super::read_liberty(path, &mut checked)?;
+        let text = super::read_liberty(path, corner, &mut checked)?;
         let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
         models.extend(behaviour::models(&library).with_context(|| format!("reading {}", path.display()))?);
         texts.push(text);
     }
     let present = library_cells(&texts);
     let absent: Vec<&str> = expected.keys().filter(|c| !present.contains_key(*c)).map(String::as_str).collect();
+    if !absent.is_empty() {
+        bail!("no Liberty file of {} has {}", folder.display(), absent.join(", "));
+    }
 
     fs::create_dir_all(&work).with_context(|| format!("run folder {}", work.display()))?;
     let work = work.canonicalize()?;
     let started = Instant::now();
-    let log = match yosys_map(&work, &libraries) {
-        Err(error) if !absent.is_empty() => {
-            return Err(error.context(format!("no Liberty file of {} has {}", folder.display(), absent.join(", "))))
-        }
-        other => other?,
-    };
+    let log = yosys_map(&work, &libraries)?;
     println!("yosys ran for {:.2} s", started.elapsed().as_secs_f64());
 
     let stat_path = work.join("stat.txt");
     let stat = fs::read_to_string(&stat_path).with_context(|| format!("yosys wrote no {}", stat_path.display()))?;
     let mut outcome = judge(&expected, &stat, &log)?;
     outcome.checked = checked;
-    for cell in absent {
-        outcome.problems.push(format!("no Liberty file of {} has {cell}", folder.display()));
-    }
     for (cell, groups) in present.iter().filter(|(_, &n)| n > 1) {
         outcome.problems.push(format!("{cell} is defined {groups} times in the Liberty files of {}", folder.display()));
     }

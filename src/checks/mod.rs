@@ -9,6 +9,7 @@ pub mod unseen;
 
 use crate::corner::{caveat_at, Corner};
 use crate::kit::Kit;
+use crate::liberty::{self, Group};
 use crate::pool::sha256;
 use anyhow::{anyhow, bail, Context, Result};
 use clap::{Args, Subcommand};
@@ -59,6 +60,9 @@ pub enum Check {
     Mapping {
         #[command(flatten)]
         target: Target,
+        /// cells whose files the corner folder must hold
+        #[arg(long, default_value = "cells/all.list")]
+        cells: PathBuf,
     },
     /// pin capacitance of every input by a resistor-driven step, against the written values
     Capacitance {
@@ -77,9 +81,8 @@ pub enum Check {
     Power {
         #[command(flatten)]
         target: Target,
-        /// cell list (default: every Liberty file of the corner)
-        #[arg(long)]
-        cells: Option<PathBuf>,
+        #[arg(long, default_value = "cells/all.list")]
+        cells: PathBuf,
     },
 }
 
@@ -87,13 +90,13 @@ pub fn run(kit: &Kit, check: Check, build: &Path, jobs: Option<usize>) -> Result
     match check {
         Check::Paths { target: t } => paths::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
         Check::Unseen { target: t, cells, points } => unseen::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs, points),
-        Check::Mapping { target: t } => mapping::run(kit, &t.corner, &t.lib, t.report.as_deref(), build, jobs),
+        Check::Mapping { target: t, cells } => mapping::run(kit, &t.corner, &t.lib, &cells, t.report.as_deref(), build, jobs),
         Check::Capacitance { target: t, cells, effective, ohms } => {
             let options = capacitance::Options { cells: &cells, lib: &t.lib, report: t.report.as_deref(), effective: effective.as_deref(), ohms };
             capacitance::run(kit, &t.corner, options, build, jobs)
         }
         Check::Constraints { target: t, cells, max_step_ps } => constraints::run(kit, &t.corner, &cells, &t.lib, t.report.as_deref(), build, jobs, max_step_ps * 1e-12),
-        Check::Power { target: t, cells } => power::run(kit, &t.corner, &t.lib, cells.as_deref(), t.report.as_deref(), build, jobs),
+        Check::Power { target: t, cells } => power::run(kit, &t.corner, &t.lib, &cells, t.report.as_deref(), build, jobs),
     }
 }
 
@@ -149,12 +152,93 @@ pub fn verdict(kind: Kind, figures: usize, within: usize) -> (String, bool) {
     (line, pass)
 }
 
-/// Reads a written Liberty file and adds its file name and sha256 to `checked`.
-pub fn read_liberty(path: &Path, checked: &mut Vec<(String, String)>) -> Result<String> {
+/// Largest difference, in volts or degrees, between a header value and the
+/// corner's. The writer prints the corner's own numbers, so any larger
+/// difference means a file of another corner.
+pub const HEADER_TOLERANCE: f64 = 1e-6;
+
+/// Reads a written Liberty file, holds its header to the corner and adds its
+/// file name and sha256 to `checked`.
+pub fn read_liberty(path: &Path, corner: &Corner, checked: &mut Vec<(String, String)>) -> Result<String> {
     let bytes = std::fs::read(path).with_context(|| format!("Liberty file {} is missing", path.display()))?;
     let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?.to_string_lossy().to_string();
-    checked.push((name, sha256(&bytes)));
-    String::from_utf8(bytes).map_err(|_| anyhow!("{} is not text", path.display()))
+    let text = String::from_utf8(bytes).map_err(|_| anyhow!("{} is not text", path.display()))?;
+    header_fits(&text, corner).with_context(|| format!("reading the header of {} at corner {}", path.display(), corner.name))?;
+    checked.push((name, sha256(text.as_bytes())));
+    Ok(text)
+}
+
+/// Reads the written file of every cell of a list in a corner folder. Every
+/// missing file is named before any is read, and every file is read and its
+/// header held to the corner before a check simulates anything.
+pub fn read_cells(folder: &Path, cells: &[String], corner: &Corner, checked: &mut Vec<(String, String)>) -> Result<Vec<(String, PathBuf, String)>> {
+    all_present(folder, cells)?;
+    let mut read = Vec::new();
+    for cell in cells {
+        let path = folder.join(format!("{cell}.lib"));
+        let text = read_liberty(&path, corner, checked)?;
+        read.push((cell.clone(), path, text));
+    }
+    Ok(read)
+}
+
+/// Fails naming every cell of a list whose file the corner folder lacks.
+pub fn all_present(folder: &Path, cells: &[String]) -> Result<()> {
+    let missing: Vec<&str> = cells.iter().filter(|cell| !folder.join(format!("{cell}.lib")).is_file()).map(String::as_str).collect();
+    if !missing.is_empty() {
+        bail!("the Liberty file of {} listed cell(s) is missing from {}: {}", missing.len(), folder.display(), missing.join(", "));
+    }
+    Ok(())
+}
+
+/// Holds the nominal and default operating conditions of a Liberty file to
+/// the corner, as `liberty::write_cell_library` writes them: process 1, the
+/// corner's temperature and supply, each attribute once, and the default
+/// operating conditions named after the corner.
+pub fn header_fits(text: &str, corner: &Corner) -> Result<()> {
+    let library = liberty::read(text)?;
+    if library.kind != "library" {
+        bail!("the file starts with a {} group, not a library", library.kind);
+    }
+    let place = "the library group";
+    agrees(&library, place, "nom_process", 1.0)?;
+    agrees(&library, place, "nom_temperature", corner.temperature)?;
+    agrees(&library, place, "nom_voltage", corner.vdd)?;
+
+    // default operating conditions
+    let name = once(&library, place, "default_operating_conditions")?;
+    if name != corner.name {
+        bail!("default_operating_conditions is {name}, not the corner {}", corner.name);
+    }
+    let groups: Vec<&Group> = library.children("operating_conditions").filter(|g| g.args == [name]).collect();
+    let group = match groups[..] {
+        [group] => group,
+        [] => bail!("no operating_conditions group is named {name}"),
+        _ => bail!("{} operating_conditions groups are named {name}", groups.len()),
+    };
+    let place = format!("operating_conditions ({name})");
+    agrees(group, &place, "process", 1.0)?;
+    agrees(group, &place, "temperature", corner.temperature)?;
+    agrees(group, &place, "voltage", corner.vdd)?;
+    Ok(())
+}
+
+fn once<'a>(group: &'a Group, place: &str, name: &str) -> Result<&'a str> {
+    let values: Vec<&str> = group.attributes.iter().filter(|(n, _)| n == name).map(|(_, v)| v.as_str()).collect();
+    match values[..] {
+        [value] => Ok(value),
+        [] => bail!("{place} has no {name}"),
+        _ => bail!("{place} gives {name} {} times", values.len()),
+    }
+}
+
+fn agrees(group: &Group, place: &str, name: &str, expected: f64) -> Result<()> {
+    let text = once(group, place, name)?;
+    let value: f64 = text.parse().ok().filter(|v: &f64| v.is_finite()).ok_or_else(|| anyhow!("{place} gives {name} as {text:?}, which is not a number"))?;
+    if (value - expected).abs() > HEADER_TOLERANCE {
+        bail!("{place} gives {name} {value}, not {expected}");
+    }
+    Ok(())
 }
 
 /// Whether a committed report of `kind` stands for the Liberty files of a
@@ -468,11 +552,35 @@ mod tests {
 
     #[test]
     fn a_read_file_is_noted_by_name_and_digest() {
-        let (_root, lib) = folder("ss_125C_1v08", &[("a.lib", A)]);
+        let header = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/headers/header.lib")).unwrap();
+        let (_root, lib) = folder("ss_125C_1v08", &[("a.lib", &header), ("b.lib", A)]);
+        let hot = corner("ss_125C_1v08", 125.0);
         let mut checked = Vec::new();
-        assert_eq!(read_liberty(&lib.join("a.lib"), &mut checked).unwrap(), A);
-        assert_eq!(checked, [("a.lib".to_string(), sha256(A.as_bytes()))]);
-        assert!(read_liberty(&lib.join("b.lib"), &mut checked).is_err());
+        assert_eq!(read_liberty(&lib.join("a.lib"), &hot, &mut checked).unwrap(), header);
+        assert_eq!(checked, [("a.lib".to_string(), sha256(header.as_bytes()))]);
+
+        // no header, no file, another corner
+        assert!(format!("{:#}", read_liberty(&lib.join("b.lib"), &hot, &mut checked).unwrap_err()).contains("has no nom_process"));
+        assert!(read_liberty(&lib.join("c.lib"), &hot, &mut checked).is_err());
+        assert!(read_liberty(&lib.join("a.lib"), &corner("ss_m40C_1v08", -40.0), &mut checked).is_err());
         assert_eq!(checked.len(), 1);
+    }
+
+    #[test]
+    fn every_missing_cell_is_named_before_any_file_is_read() {
+        let header = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/headers/header.lib")).unwrap();
+        let (_root, lib) = folder("ss_125C_1v08", &[("a.lib", &header), ("c.lib", A)]);
+        let hot = corner("ss_125C_1v08", 125.0);
+        let cells = ["b", "a", "c", "d"].map(String::from);
+        let mut checked = Vec::new();
+        let error = format!("{:#}", read_cells(&lib, &cells, &hot, &mut checked).unwrap_err());
+        assert!(error.starts_with("the Liberty file of 2 listed cell(s) is missing from ") && error.ends_with(": b, d"), "{error}");
+        assert!(checked.is_empty());
+
+        // a listed file without its header
+        let error = format!("{:#}", read_cells(&lib, &cells[1..3], &hot, &mut checked).unwrap_err());
+        assert!(error.contains("c.lib"), "{error}");
+        let read = read_cells(&lib, &cells[1..2], &hot, &mut checked).unwrap();
+        assert_eq!(read, [("a".to_string(), lib.join("a.lib"), header.clone())]);
     }
 }

@@ -168,7 +168,7 @@ fn measure(kit: &Kit, corner: &Corner, lib: &Path, build: &Path, jobs: Option<us
     let scratch = build.join("paths").join(&corner.name);
     let mut checked = Vec::new();
     for path in design_libraries(&design, &lib.join(&corner.name))? {
-        super::read_liberty(&path, &mut checked)?;
+        super::read_liberty(&path, corner, &mut checked)?;
     }
     let (libraries, arrivals) = opensta(&design, &lib.join(&corner.name), &scratch)?;
 
@@ -894,13 +894,10 @@ pub fn opensta(design: &Design, folder: &Path, scratch: &Path) -> Result<(Vec<Pa
 /// The Liberty file of every cell that the design instantiates.
 fn design_libraries(design: &Design, folder: &Path) -> Result<Vec<PathBuf>> {
     let cells: BTreeSet<&str> = design.instances.iter().map(|instance| instance.cell.as_str()).collect();
-    let mut libraries = Vec::new();
-    for cell in &cells {
-        let path = folder.join(format!("{cell}.lib"));
-        if !path.is_file() {
-            bail!("Liberty file {} is missing", path.display());
-        }
-        libraries.push(path);
+    let libraries: Vec<PathBuf> = cells.iter().map(|cell| folder.join(format!("{cell}.lib"))).collect();
+    let missing: Vec<&str> = cells.iter().zip(&libraries).filter(|(_, path)| !path.is_file()).map(|(cell, _)| *cell).collect();
+    if !missing.is_empty() {
+        bail!("the Liberty file of {} cell(s) of the path design is missing from {}: {}", missing.len(), folder.display(), missing.join(", "));
     }
     Ok(libraries)
 }

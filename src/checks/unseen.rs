@@ -206,13 +206,13 @@ fn share(row: &Row) -> f64 {
 pub fn run(kit: &Kit, corner_file: &Path, cell_list: &Path, lib: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>, per_table: usize) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
     let cells = read_cell_list(cell_list, &crate::description::known(Path::new("."))?, &kit.subcircuits()?)?;
+    let mut checked = Vec::new();
+    let files = super::read_cells(&lib.join(&corner.name), &cells, &corner, &mut checked)?;
     let workers = crate::pool::workers(jobs);
     let pool = Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))?;
     let mut rows = Vec::new();
-    let mut checked = Vec::new();
-    for cell in &cells {
-        let path = lib.join(&corner.name).join(format!("{cell}.lib"));
-        let library = liberty::read(&super::read_liberty(&path, &mut checked)?).with_context(|| format!("reading {}", path.display()))?;
+    for (cell, path, text) in &files {
+        let library = liberty::read(text).with_context(|| format!("reading {}", path.display()))?;
         let bench = Bench::new(kit, &corner, &pool, Path::new("."), cell)?;
         rows.extend(check_cell(&bench, &library, per_table).with_context(|| format!("unseen points of {cell}"))?);
     }

@@ -958,33 +958,16 @@ pub fn report(rows: &[Row], command: &str, corner: &Corner, checked: &[(String, 
     (text, pass && whole)
 }
 
-pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: Option<&Path>, report_path: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
+pub fn run(kit: &Kit, corner_file: &Path, lib: &Path, cells: &Path, report_path: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<()> {
     let corner = Corner::load(corner_file, kit)?;
-    let folder = lib.join(&corner.name);
-    let names: Vec<String> = match cells {
-        Some(list) => read_cell_list(list, &crate::description::known(Path::new("."))?, &kit.subcircuits()?)?,
-        None => {
-            let mut names: Vec<String> = std::fs::read_dir(&folder)
-                .with_context(|| format!("library folder {}", folder.display()))?
-                .filter_map(|e| e.ok().map(|e| e.path()))
-                .filter(|p| p.extension().map(|e| e == "lib").unwrap_or(false))
-                .filter_map(|p| p.file_stem().map(|s| s.to_string_lossy().to_string()))
-                .collect();
-            names.sort();
-            if names.is_empty() {
-                bail!("{} holds no Liberty file", folder.display());
-            }
-            names
-        }
-    };
+    let names = read_cell_list(cells, &crate::description::known(Path::new("."))?, &kit.subcircuits()?)?;
+    let mut checked = Vec::new();
+    let files = super::read_cells(&lib.join(&corner.name), &names, &corner, &mut checked)?;
     let workers = crate::pool::workers(jobs);
     let pool = Pool::new(PoolConfig::new(build, workers, Duration::from_secs(1800)))?;
     let mut rows = Vec::new();
-    let mut checked = Vec::new();
-    for name in &names {
-        let path = folder.join(format!("{name}.lib"));
-        let text = super::read_liberty(&path, &mut checked)?;
-        let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
+    for (name, path, text) in &files {
+        let library = liberty::read(text).with_context(|| format!("reading {}", path.display()))?;
         rows.extend(check_cell(kit, &corner, &pool, Path::new("."), &library).with_context(|| format!("power of {name}"))?);
     }
     let (text, pass) = report(&rows, &crate::report::command_line(), &corner, &checked);
