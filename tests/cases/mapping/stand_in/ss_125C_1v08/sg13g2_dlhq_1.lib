@@ -12,6 +12,12 @@ library (sg13g2_dlhq_1_ss_125C_1v08) {
   nom_voltage : 1.08;
   voltage_map (VDD, 1.08);
   voltage_map (VSS, 0);
+  operating_conditions (ss_125C_1v08) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : ss_125C_1v08;
   cell (sg13g2_dlhq_1) {
     area : 30.8448;
     pg_pin (VDD) {
