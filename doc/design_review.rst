@@ -442,3 +442,18 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - minor
      - One input reader names the path and the cause and strips a byte-order mark, ``--out`` and the project root are checked first, and the Liberty reader's errors carry the file and line. Table rows that do not parse, cell descriptions, the pending list and the kit's netlists are still read by their own code and name no line.
      - ``tests/bad_inputs.rs``, ``tests/cases/bad_inputs/README.md``
+   * - 87
+     - No check compared a Liberty file's header with the corner it checked at, so a file whose header said 25 C was taken at ss_125C_1v08.
+     - serious
+     - Every check reads each file through one reader that holds nom_process, nom_temperature, nom_voltage and the default operating_conditions group (its name, process, temperature and voltage) to the corner file within 1e-6, before its first ngspice run. The process is 1 at every corner, so a file of another MOS section at the same temperature and supply still passes the header.
+     - ``tests/headers.rs`` (23 planted headers under ``tests/cases/headers/`` on each of the six checks, values just past the tolerance both ways, each committed file at its own corner and not at the other two), ``checks::tests``
+   * - 88
+     - ``check power`` without ``--cells`` checked whatever files stood in the folder: with only sg13g2_dlhq_1.lib it passed 27 of 27 figures and named none of the five missing cells, and the other checks stopped at the first missing file.
+     - serious
+     - Power and mapping take ``cells/all.list`` by default as the other checks do, every check names every missing listed cell before it reads a file, and the paths and mapping checks name every missing cell of their designs.
+     - ``tests/headers.rs`` (``every_check_names_every_missing_cell``), ``checks::tests::every_missing_cell_is_named_before_any_file_is_read``
+   * - 89
+     - The unseen-point, constraint and power checks read and simulated one cell at a time, so a bad file late in the list was found only after ngspice had run the cells before it.
+     - minor
+     - Every file is read and its header checked before the pool starts.
+     - ``tests/headers.rs`` (the planted file placed as the last listed cell, with a stand-in ngspice first on PATH that must stay unused)

@@ -70,11 +70,11 @@ The project needs the machine's `signoff` command. `signoff run signoff/stdcells
 | `nejit run [--pending FILE] [--reports DIR]` | every cell of `cells/all.list` at every ready corner of `corners/`, keeping the rows of left-out cells in FILE (default `signoff/pending`) and writing its reports into DIR (default `reports/`) |
 | `nejit check unseen --corner C --lib DIR` | delay, slew and constraint tables at fixed-seed points off the grid against fresh runs, 5 % or 2 ps |
 | `nejit check constraints --corner C --lib DIR` | every constraint table at its middle grid point, at the written limit plus and minus 1 ps |
-| `nejit check power --corner C --lib DIR` | every internal power group at one grid point, rise and fall apart, 2 % or 0.1 fJ, and every leakage state by a DC operating point, 3 % |
+| `nejit check power --corner C --lib DIR [--cells LIST]` | every internal power group at one grid point, rise and fall apart, 2 % or 0.1 fJ, and every leakage state by a DC operating point, 3 % |
 | `nejit check capacitance --corner C --lib DIR [--effective OUT]` | every input pin through a 10 kohm resistor, its charge against the written rise and fall capacitance, 10 % |
 | `nejit check paths --corner C --lib DIR` | OpenSTA arrivals at the 46 endpoints of `tests/cases/paths/path.v` against one ngspice run of the same netlist, 10 % |
 | `nejit sta corners [--lib DIR] [--report FILE]` | the path design of `check paths` at the three corners in one OpenSTA session, each corner's arrivals within 0.001 ns of a session of its own files |
-| `nejit check mapping --corner C --lib DIR` | Yosys maps `tests/cases/mapping/design.sv` onto the corner's files, counted by cell type and proved equal to the design on the cells' Liberty functions, which are traced against ngspice runs of the kit's netlists |
+| `nejit check mapping --corner C --lib DIR [--cells LIST]` | Yosys maps `tests/cases/mapping/design.sv` onto the corner's files, counted by cell type and proved equal to the design on the cells' Liberty functions, which are traced against ngspice runs of the kit's netlists |
 
 `-j N` sets the number of ngspice processes (default: the cores), at most 4 for each core the process may use, and `--build DIR` the folder of run folders and the cache (default `build/`). A worker thread starts only when a job is there for it. nejit runs from the project root, the folder that holds `cells/` and `corners/`, and says so when started elsewhere.
 
@@ -194,6 +194,8 @@ Every check reads the written Liberty and simulates it again, and all but the un
     # checked sg13g2_lgcp_1.lib sha256 89b864fc8bfb1caac28ae2cc6b1204c4842c2f8968702b79ff3fd977bdaa6466
     ...
     capacitance: 4 figures, 4 within the bound: PASS
+
+Every check takes its cells from `--cells` (default `cells/all.list`) and fails naming every listed cell whose file is missing from the corner's folder, and the paths and mapping checks do the same for the cells of their designs. Before anything is simulated, every check reads each file's header and fails unless `nom_process` is 1, `nom_temperature` and `nom_voltage` are the corner's, and the default `operating_conditions`, named after the corner, give process 1 and the same temperature and voltage within 1e-6 (`tests/headers.rs`). The process is written as 1 at every corner, so the header does not tell one MOS section from another, and the model sections stand only in the library's `comment`.
 
 The verdict line starts with the check's name as on the command line. It reads PASS only when every figure is within the bound and there is at least one, and a check that could not run ends in `0 figures, 0 within the bound: FAIL`.
 
