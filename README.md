@@ -41,7 +41,7 @@ Tests:
 
     cargo test --release
 
-`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of b7f250e pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,685 s: build 127 s, tests 771 s, the CI sample 219 s, own checks 188 s, the faults' build 83 s and sign-off at one corner 297 s (its twelve faults 166 s, against 812 s for a clone of cec226e before the faults had a build profile of their own). A clean clone of 88f855c, with sign-off at the three corners, run with an empty HOME and pinned to two cores while builds and tests of other work ran on the other six, took 1,166 s: build 75 s, tests 438 s, the CLK to Q arcs beside the kit 3 s, the CI sample 133 s, own checks 100 s, the faults' build 45 s and sign-off 372 s (logic 62 s, arcs 226 s for 726 items, 14 faults 145 s). The own checks are quick there because the tests before them have filled the cache with the same decks.
+`bash .ci/run` does what CI does: it installs what is missing, runs the tests, characterises the CI sample afresh, runs the own checks and the sign-off, and prints the pending list and its time by part. A clean clone of b7f250e pinned to two of the machine's eight cores, while ngspice ran on the other six, took 1,685 s: build 127 s, tests 771 s, the CI sample 219 s, own checks 188 s, the faults' build 83 s and sign-off at one corner 297 s (its twelve faults 166 s, against 812 s for a clone of cec226e before the faults had a build profile of their own). A clean clone of 90a28b8, with sign-off at the three corners, run with an empty HOME and pinned to two cores while the other six were mostly idle, took 1,034 s: build 64 s, tests 425 s, the CLK to Q arcs beside the kit 2 s, the CI sample 123 s, own checks 92 s, the faults' build 38 s and sign-off 290 s (logic 58 s, arcs 172 s for 726 items, 14 faults 116 s). The own checks are quick there because the tests before them have filled the cache with the same decks.
 
 ## Benchmark
 
