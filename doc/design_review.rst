@@ -457,3 +457,8 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - minor
      - Every file is read and its header checked before the pool starts.
      - ``tests/headers.rs`` (the planted file placed as the last listed cell, with a stand-in ngspice first on PATH that must stay unused)
+   * - 90
+     - The capacitance check read the plain ``capacitance`` attribute and never compared it, so a copy with only that value times 1.5 passed.
+     - serious
+     - The check holds each pin's plain ``capacitance`` to the mean of its rise and fall charges, within the same 10 %, as a figure of its own (57 figures a corner where there were 38). The reports of the three corners were made again from the cache: the plain values lie within −2.10 % (125 C), +2.31 % (-40 C) and +3.14 % (150 C).
+     - ``tests/capacitance_check.rs`` (``a_plain_capacitance_past_the_bound_fails`` on ``tests/cases/capacitance/plain/``), ``checks::capacitance::tests::written_pins_read_in_farads``, ``reports/capacitance_ss_*_1v08.txt``

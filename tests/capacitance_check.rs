@@ -48,15 +48,29 @@ fn a_doubled_rise_capacitance_fails_and_the_written_one_passes() {
     check("lib", &report).expect("the written library passes");
     let text = std::fs::read_to_string(&report).expect("report");
     assert!(text.contains("\n# checked sg13g2_lgcp_1.lib sha256 "), "{text}");
-    assert!(text.ends_with("\ncapacitance: 4 figures, 4 within the bound: PASS\n"), "{text}");
+    assert!(text.ends_with("\ncapacitance: 6 figures, 6 within the bound: PASS\n"), "{text}");
 
     let error = check("tests/cases/capacitance/doubled", &report).unwrap_err().to_string();
-    assert!(error.contains("1 of 4 pin edges miss"), "{error}");
+    assert!(error.contains("1 of 6 pin figures miss"), "{error}");
     let text = std::fs::read_to_string(&report).expect("report");
     let line = text.lines().find(|line| line.contains(" GATE ") && line.contains(" rise ")).expect("GATE rise row");
     assert!(line.ends_with("miss"), "{line}");
     assert!(line.contains("5.9760"), "{line}");
-    assert!(text.ends_with("\ncapacitance: 4 figures, 3 within the bound: FAIL\n"), "{text}");
+    assert!(text.ends_with("\ncapacitance: 6 figures, 5 within the bound: FAIL\n"), "{text}");
+}
+
+// the copy differs from lib/ in the plain capacitance of GATE alone, x1.5
+#[test]
+fn a_plain_capacitance_past_the_bound_fails() {
+    let folder = tempfile::tempdir().expect("report folder");
+    let report = folder.path().join("capacitance.txt");
+    let error = check("tests/cases/capacitance/plain", &report).unwrap_err().to_string();
+    assert!(error.contains("1 of 6 pin figures miss"), "{error}");
+    let text = std::fs::read_to_string(&report).expect("report");
+    let line = text.lines().find(|line| line.contains(" GATE ") && line.contains(" plain ")).expect("GATE plain row");
+    assert!(line.ends_with("miss"), "{line}");
+    assert!(line.contains("4.3020"), "{line}");
+    assert!(text.ends_with("\ncapacitance: 6 figures, 5 within the bound: FAIL\n"), "{text}");
 }
 
 // every input pin of every cell at the corner (lib/, or NEJIT_LIB)

@@ -101,6 +101,12 @@ fn edge_name(rise: bool) -> &'static str {
     }
 }
 
+/// The plain `capacitance` (None) is judged against the mean of the two
+/// charges, as the writer takes it from them.
+fn row_edge(rise: Option<bool>) -> &'static str {
+    rise.map_or("plain", edge_name)
+}
+
 /// The deck of one pin, with `dut` standing for the cell instance.
 pub fn job(kit: &Kit, corner: &Corner, label: &str, pin: &str, dut: &str, stimulus: &Stimulus, loads: &[String], ohms: f64) -> Result<Job> {
     let template = fs::read_to_string(DECK).with_context(|| format!("deck template {DECK} is missing"))?;
@@ -201,8 +207,8 @@ pub fn load_unit(library: &Group) -> Result<f64> {
     Ok(count * scale)
 }
 
-/// Rise and fall capacitance of every input pin of a cell, in F, in file order.
-pub fn input_pins(library: &Group, cell: &str) -> Result<Vec<(String, f64, f64)>> {
+/// Rise, fall and plain capacitance of every input pin of a cell, in F, in file order.
+pub fn input_pins(library: &Group, cell: &str) -> Result<Vec<(String, f64, f64, f64)>> {
     let unit = load_unit(library)?;
     let group = library.children("cell").find(|c| c.args.first().map(String::as_str) == Some(cell)).ok_or_else(|| anyhow!("{cell} is not in the library"))?;
     let mut pins = Vec::new();
@@ -218,8 +224,7 @@ pub fn input_pins(library: &Group, cell: &str) -> Result<Vec<(String, f64, f64)>
                 _ => bail!("{cell}/{name} {attribute} `{text}` is not a positive number"),
             }
         };
-        value("capacitance")?;
-        pins.push((name.clone(), value("rise_capacitance")?, value("fall_capacitance")?));
+        pins.push((name.clone(), value("rise_capacitance")?, value("fall_capacitance")?, value("capacitance")?));
     }
     if pins.is_empty() {
         bail!("{cell} has no input pins");
@@ -295,7 +300,8 @@ pub fn replace_capacitance(text: &str, cell: &str, values: &BTreeMap<String, (f6
 pub struct Row {
     pub cell: String,
     pub pin: String,
-    pub rise: bool,
+    /// None for the plain `capacitance`
+    pub rise: Option<bool>,
     /// F
     pub written: f64,
     pub measured: Edge,
@@ -329,7 +335,7 @@ pub fn table(rows: &[Row]) -> String {
             "{:<16} {:<8} {:<5} {:>10.4} {:>10.4} {:>+8.2} {:>12.4} {:>10}{}",
             row.cell,
             row.pin,
-            edge_name(row.rise),
+            row_edge(row.rise),
             row.written * 1e15,
             row.measured.charge * 1e15,
             row.error() * 100.0,
@@ -367,7 +373,7 @@ pub fn run(kit: &Kit, corner_file: &Path, options: Options, build: &Path, jobs: 
             let misses = rows.iter().filter(|row| !row.passes()).count();
             match pass {
                 true => (text, Ok(())),
-                false => (text, Err(anyhow!("{misses} of {} pin edges miss the {} % bound", rows.len(), BOUND * 100.0))),
+                false => (text, Err(anyhow!("{misses} of {} pin figures miss the {} % bound", rows.len(), BOUND * 100.0))),
             }
         }
         Err(error) => {
@@ -384,7 +390,7 @@ pub fn report(command: &str, corner: &Corner, checked: &[(String, String)], body
     let mut text = super::header(command, corner, checked) + body;
     if let Some(row) = worst(rows) {
         text += &table(rows);
-        let _ = writeln!(text, "Largest difference {:+.2} % at {} {} {}.", row.error() * 100.0, row.cell, row.pin, edge_name(row.rise));
+        let _ = writeln!(text, "Largest difference {:+.2} % at {} {} {}.", row.error() * 100.0, row.cell, row.pin, row_edge(row.rise));
     }
     let (verdict, pass) = super::verdict(Kind::Capacitance, rows.len(), rows.iter().filter(|row| row.passes()).count());
     (text + &verdict, pass)
@@ -404,16 +410,16 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
         let library = liberty::read(&text).with_context(|| format!("reading {}", path.display()))?;
         let written = input_pins(&library, &cell).with_context(|| format!("reading {}", path.display()))?;
         let ports = &subcircuits[&cell];
-        let inputs: Vec<String> = written.iter().map(|(name, _, _)| name.clone()).collect();
+        let inputs: Vec<String> = written.iter().map(|(name, _, _, _)| name.clone()).collect();
         let outputs: Vec<String> = ports.iter().filter(|p| !inputs.contains(p) && *p != "VDD" && *p != "VSS").map(|p| p.to_lowercase()).collect();
         let dut = format!("xdut {} {cell}", ports.iter().map(|p| p.to_lowercase()).collect::<Vec<_>>().join(" "));
-        for (name, rise, fall) in &written {
+        for (name, rise, fall, plain) in &written {
             if !ports.contains(name) {
                 bail!("{cell}/{name} is not a port of the kit's netlist");
             }
             let stimulus = stimulus(&cell, name, corner.vdd)?;
             jobs_list.push(job(kit, corner, &cell, name, &dut, &stimulus, &outputs, options.ohms)?);
-            pins.push((cell.clone(), name.clone(), *rise, *fall));
+            pins.push((cell.clone(), name.clone(), *rise, *fall, *plain));
         }
         libraries.push((cell, path, text, load_unit(&library)?));
     }
@@ -423,7 +429,7 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
     let logs = pool.run(&jobs_list);
     let mut rows = Vec::new();
     let mut measured: BTreeMap<String, BTreeMap<String, (f64, f64)>> = BTreeMap::new();
-    for ((cell, pin, rise, fall), (log, job)) in pins.iter().zip(logs.into_iter().zip(&jobs_list)) {
+    for ((cell, pin, rise, fall, plain), (log, job)) in pins.iter().zip(logs.into_iter().zip(&jobs_list)) {
         let log = log.with_context(|| job.label.clone())?;
         let (rising, falling) = edges(&log, corner.vdd, options.ohms).with_context(|| job.label.clone())?;
         let kit_values = match &shipped {
@@ -438,12 +444,14 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
                     let text = pin_group.attribute(attribute).ok_or_else(|| anyhow!("{cell}/{pin} has no {attribute} in {name}"))?;
                     Ok(text.parse::<f64>().map_err(|_| anyhow!("{cell}/{pin} {attribute} `{text}` in {name}"))? * unit)
                 };
-                (Some(value("rise_capacitance")?), Some(value("fall_capacitance")?))
+                (Some(value("rise_capacitance")?), Some(value("fall_capacitance")?), Some(value("capacitance")?))
             }
-            None => (None, None),
+            None => (None, None, None),
         };
-        rows.push(Row { cell: cell.clone(), pin: pin.clone(), rise: true, written: *rise, measured: rising, kit: kit_values.0 });
-        rows.push(Row { cell: cell.clone(), pin: pin.clone(), rise: false, written: *fall, measured: falling, kit: kit_values.1 });
+        let both = Edge { charge: (rising.charge + falling.charge) / 2.0, effective: (rising.effective + falling.effective) / 2.0 };
+        rows.push(Row { cell: cell.clone(), pin: pin.clone(), rise: Some(true), written: *rise, measured: rising, kit: kit_values.0 });
+        rows.push(Row { cell: cell.clone(), pin: pin.clone(), rise: Some(false), written: *fall, measured: falling, kit: kit_values.1 });
+        rows.push(Row { cell: cell.clone(), pin: pin.clone(), rise: None, written: *plain, measured: both, kit: kit_values.2 });
         measured.entry(cell.clone()).or_default().insert(pin.clone(), (rising.effective, falling.effective));
     }
     let stats = pool.stats();
@@ -469,7 +477,7 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
             let _ = writeln!(body, "kit: the kit has no table at this corner.");
         }
     }
-    let _ = writeln!(body, "Capacitances in fF. The error is the written value against the charge, bound {} %.", BOUND * 100.0);
+    let _ = writeln!(body, "Capacitances in fF. The error is the written value against the charge, bound {} %. A plain row holds the written capacitance against the mean of the rise and fall charges.", BOUND * 100.0);
 
     // library with the effective values
     if let Some(folder) = options.effective {
@@ -478,7 +486,7 @@ fn measure(kit: &Kit, corner: &Corner, options: &Options, build: &Path, jobs: Op
         for (cell, _, text, unit) in &libraries {
             let copy = replace_capacitance(text, cell, &measured[cell], *unit)?;
             let check = liberty::read(&copy).with_context(|| format!("the effective copy of {cell} does not read back"))?;
-            for (pin, rise, fall) in input_pins(&check, cell)? {
+            for (pin, rise, fall, _) in input_pins(&check, cell)? {
                 let (want_rise, want_fall) = measured[cell][&pin];
                 if (rise - want_rise).abs() > 1e-6 * unit || (fall - want_fall).abs() > 1e-6 * unit {
                     bail!("the effective copy of {cell}/{pin} reads back other values");
@@ -500,7 +508,7 @@ mod tests {
     const LIBRARY: &str = "library (x) {\n  capacitive_load_unit (1,pf);\n  cell (c) {\n    pin (A) {\n      direction : input;\n      capacitance : 0.002;\n      rise_capacitance : 0.0021;\n      fall_capacitance : 0.0019;\n      timing () {\n        related_pin : \"A\";\n      }\n    }\n    pin (Y) {\n      direction : output;\n      max_capacitance : 0.3;\n    }\n  }\n}\n";
 
     fn row(written: f64, charge: f64) -> Row {
-        Row { cell: "c".into(), pin: "A".into(), rise: true, written, measured: Edge { charge, effective: charge }, kit: None }
+        Row { cell: "c".into(), pin: "A".into(), rise: Some(true), written, measured: Edge { charge, effective: charge }, kit: None }
     }
 
     #[test]
@@ -544,7 +552,8 @@ mod tests {
         let library = liberty::read(LIBRARY).unwrap();
         let pins = input_pins(&library, "c").unwrap();
         assert_eq!(pins.len(), 1);
-        assert!((pins[0].1 - 2.1e-15).abs() < 1e-24 && (pins[0].2 - 1.9e-15).abs() < 1e-24);
+        assert!((pins[0].1 - 2.1e-15).abs() < 1e-24 && (pins[0].2 - 1.9e-15).abs() < 1e-24 && (pins[0].3 - 2.0e-15).abs() < 1e-24);
+        assert_eq!([row_edge(Some(true)), row_edge(Some(false)), row_edge(None)], ["rise", "fall", "plain"]);
         let femto = liberty::read(&LIBRARY.replace("(1,pf)", "(1,ff)")).unwrap();
         assert!((input_pins(&femto, "c").unwrap()[0].1 - 2.1e-18).abs() < 1e-27);
     }

@@ -204,7 +204,7 @@ The verdict line starts with the check's name as on the command line. It reads P
 | unseen | one point off the grid |
 | constraints | one table at its middle grid point |
 | power | one energy or leakage figure |
-| capacitance | one pin edge |
+| capacitance | one pin edge, or a pin's plain `capacitance` against the mean of its two charges |
 | paths | one endpoint |
 | mapping | one cell count, the equivalence proof, or one cell's trace; each problem counts as a figure that misses |
 
@@ -215,7 +215,7 @@ The verdict line starts with the check's name as on the command line. It reads P
 | unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew +0.66 %, setup and hold −2.46 %, recovery and removal +1.62 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
 | constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 65 of 65 tables, the non_seq tables of sg13g2_sdfbbp_1 among them (`reports/constraints_ss_125C_1v08.txt`) |
 | power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 1,066 of 1,066 figures; energy groups past 2 % (−7.11 % to +6.01 %) lie within 0.1 fJ, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
-| capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 38 of 38 pin edges, largest +2.91 % (sg13g2_sdfbbp_1 SCD fall, `reports/capacitance_ss_125C_1v08.txt`) |
+| capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 57 of 57 figures, 38 pin edges and the plain `capacitance` of 19 pins; largest +2.91 % (sg13g2_sdfbbp_1 SCD fall), the plain `capacitance` at most −2.10 % (sg13g2_lgcp_1 GATE, `reports/capacitance_ss_125C_1v08.txt`) |
 | paths | OpenSTA against one ngspice run of `tests/cases/paths/path.v` with its parasitics | 10 % | 46 of 46 endpoints, worst +5.36 % at ff1/CLK rise, with the files of the four cells added since (`reports/paths_ss_125C_1v08.txt`) |
 | mapping | Yosys maps `tests/cases/mapping/design.sv` onto the six files and proves it equal to the design; each cell's kit netlist is traced in ngspice | counts, a closed proof, every traced event explained | pass, six cells (`reports/mapping_ss_125C_1v08.txt`) |
 
@@ -226,7 +226,7 @@ At ss_m40C_1v08 the same checks gave, each from the report named:
 | unseen | 363 of 363 points within; worst by class: delay −1.58 % (sg13g2_lgcp_1 GCLK fall), slew +1.86 % (sg13g2_lgcp_1 GCLK rise), setup and hold −2.29 % (sg13g2_slgcp_1 GATE setup rise), recovery and removal +2.27 % (+5.85 ps, sg13g2_sdfbbp_1 SET_B recovery), pulse width −1.88 % (sg13g2_dfrbp_2 RESET_B) (`reports/unseen_ss_m40C_1v08.txt`) |
 | constraints | 65 of 65 tables (`reports/constraints_ss_m40C_1v08.txt`) |
 | power | 1,066 of 1,066 figures; the 81 energy figures past 2 % (−133 % to +5.17 %, all of them input-pin groups of at most 2.74 fJ) lie within 0.1 fJ, and leakage within +0.46 % of the operating point (`reports/power_ss_m40C_1v08.txt`) |
-| capacitance | 38 of 38 pin edges, largest +5.62 % (sg13g2_sdfbbp_1 SCD fall, `reports/capacitance_ss_m40C_1v08.txt`) |
+| capacitance | 57 of 57 figures, largest +5.62 % (sg13g2_sdfbbp_1 SCD fall), the plain `capacitance` at most +2.31 % (sg13g2_sdfbbp_1 SCE, `reports/capacitance_ss_m40C_1v08.txt`) |
 | paths | 46 of 46 endpoints, worst +5.73 % at ff1/CLK rise; the latch path lat1/Q rise −3.86 % and ff5/D rise −4.19 % (`reports/paths_ss_m40C_1v08.txt`) |
 | mapping | the counts and the proof pass, and the six kit netlists traced in ngspice at -40 C are explained by their Liberty models (`reports/mapping_ss_m40C_1v08.txt`) |
 
@@ -237,7 +237,7 @@ At ss_150C_1v08, where every report states that the models are extrapolated:
 | unseen | 363 of 363 points within; worst by class: delay −0.89 % (sg13g2_dfrbp_1 Q_N rise from CLK), slew −0.70 % (sg13g2_dfrbp_1 Q_N fall from CLK), setup and hold −2.73 % (−1.29 ps, sg13g2_slgcp_1 SCE setup fall), recovery and removal −2.23 % (sg13g2_dfrbp_1 RESET_B recovery), pulse width −2.54 % (sg13g2_sdfbbp_1 CLK high) (`reports/unseen_ss_150C_1v08.txt`) |
 | constraints | 65 of 65 tables (`reports/constraints_ss_150C_1v08.txt`) |
 | power | 1,066 of 1,066 figures; the 43 energy figures past 2 % (−8.88 % to +6.08 %, all of them input-pin groups of at most 1.03 fJ) lie within 0.1 fJ, and leakage within 0.01 % of the operating point (`reports/power_ss_150C_1v08.txt`) |
-| capacitance | 38 of 38 pin edges, largest +4.58 % (sg13g2_sdfbbp_1 SCE rise, `reports/capacitance_ss_150C_1v08.txt`) |
+| capacitance | 57 of 57 figures, largest +4.58 % (sg13g2_sdfbbp_1 SCE rise), the plain `capacitance` at most +3.14 % (sg13g2_sdfbbp_1 SCE, `reports/capacitance_ss_150C_1v08.txt`) |
 | paths | 46 of 46 endpoints, worst +5.00 % at ff1/CLK rise; the latch path lat1/Q rise −2.12 % and ff5/D rise −2.47 % (`reports/paths_ss_150C_1v08.txt`) |
 | mapping | the counts and the proof pass, and the six kit netlists traced in ngspice at 150 C are explained by their Liberty models (`reports/mapping_ss_150C_1v08.txt`) |
 
