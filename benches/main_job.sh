@@ -239,6 +239,17 @@ quoted() {
 made_by=$(quoted benches/main_job.sh "$@")
 root=$(realpath "$(dirname "$0")/..")
 
+# the command, the caveats of the reports read, then the figures, and stop
+print_figures() {
+    local list
+    mapfile -t list <<<"$2"
+    echo "# made by: $made_by"
+    caveats "${list[@]}"
+    echo
+    echo "$1"
+    exit 0
+}
+
 if [ "${1:-}" = "--committed-only" ]; then
     [ $# -ge 3 ] || { usage >&2; exit 2; }
     folder=$2
@@ -246,12 +257,7 @@ if [ "${1:-}" = "--committed-only" ]; then
     [ -d "$folder" ] || fail "report folder $folder is missing"
     figures=$(committed_cpu "$folder" "$(shown "$folder" "$root")" "$@")
     files=$(for corner in "$@"; do corner_reports "$folder" "$corner"; done)
-    mapfile -t list <<<"$files"
-    echo "# made by: $made_by"
-    caveats "${list[@]}"
-    echo
-    echo "$figures"
-    exit 0
+    print_figures "$figures" "$files"
 fi
 
 if [ "${1:-}" = "--summary-only" ]; then
@@ -264,12 +270,7 @@ if [ "${1:-}" = "--summary-only" ]; then
     fi
     figures=$(summary "$2" "$3" "$4" "$5" "$6" "$full" "${full:+$(shown "$full" "$root")}")
     files=$(read_files "$2" "$full")
-    mapfile -t list <<<"$files"
-    echo "# made by: $made_by"
-    caveats "${list[@]}"
-    echo
-    echo "$figures"
-    exit 0
+    print_figures "$figures" "$files"
 fi
 
 # options

@@ -262,10 +262,13 @@ fn corner_files(folder: &Path) -> Result<Vec<PathBuf>> {
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
-    let kit = Kit::from_env()?;
-    if !matches!(cli.command, Command::Sta { .. }) {
-        project_root()?;
+
+    // OpenSTA runs of the written files need no kit
+    if let Command::Sta { sta } = cli.command {
+        return nejit::sta::run(sta, &cli.build);
     }
+    let kit = Kit::from_env()?;
+    project_root()?;
     match cli.command {
         Command::Characterise { corner, cells, out, no_refine, index_from, report, subset, pending } => {
             output_folder(&out)?;
@@ -335,7 +338,7 @@ fn main() -> Result<()> {
             }
         }
         Command::Check { check } => nejit::checks::run(&kit, check, &cli.build, cli.jobs)?,
-        Command::Sta { sta } => nejit::sta::run(sta, &cli.build)?,
+        Command::Sta { .. } => unreachable!("run before the kit is read"),
     }
     Ok(())
 }
