@@ -943,21 +943,17 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
 
     // setup: the data settles `offset` before the clock edge; hold: it
     // changes `offset` after the clock edge and must not be taken
-    let data_tables = |node: &str, extra: Vec<String>| -> [Search; 4] {
-        let with = |mut sources: Vec<String>| {
-            sources.extend(extra.iter().cloned());
-            sources
-        };
-        let source = format!("v{node} {node} 0");
+    let data_tables = {
+        let source = "vd d 0";
         [
             make(
-                with(vec![clock.clone(), format!("{source} pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd)), reset_early.clone()]),
+                vec![clock.clone(), format!("{source} pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd)), reset_early.clone()],
                 delay_reference(true, "clk", true),
                 delay_trial(true, "clk", true),
                 0.2e-9,
             ),
             make(
-                with(vec![preclock.clone(), format!("{source} pwl(0 {v} {})", edge_expr("6n-offset", "slew_c", vdd, 0.0)), reset_high.clone()]),
+                vec![preclock.clone(), format!("{source} pwl(0 {v} {})", edge_expr("6n-offset", "slew_c", vdd, 0.0)), reset_high.clone()],
                 delay_reference(false, "clk", true),
                 delay_trial(false, "clk", true),
                 0.2e-9,
@@ -966,21 +962,21 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
             Search {
                 ramp_after: Some((6e-9, 2.1e-9)),
                 ..make(
-                    with(vec![preclock.clone(), format!("{source} pwl(0 {v} 2n {v} 2.05n 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), reset_high.clone()]),
+                    vec![preclock.clone(), format!("{source} pwl(0 {v} 2n {v} 2.05n 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)), reset_high.clone()],
                     delay_reference(false, "clk", true),
                     delay_trial(false, "clk", true),
                     0.0,
                 )
             },
             make(
-                with(vec![clock.clone(), format!("{source} pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)), reset_early.clone()]),
+                vec![clock.clone(), format!("{source} pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)), reset_early.clone()],
                 delay_reference(true, "clk", true),
                 delay_trial(true, "clk", true),
                 0.0,
             ),
         ]
     };
-    let [setup_rise, setup_fall, hold_rise, hold_fall] = data_tables("d", vec![]);
+    let [setup_rise, setup_fall, hold_rise, hold_fall] = data_tables;
 
     // recovery: RESET_B released `offset` before the clock edge
     let recovery = make(
@@ -1036,112 +1032,43 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     );
 
     let spec = |pin, related, kind, table, when, search, two_axes| ConstraintSpec { pin, related, kind, table, when, search, two_axes };
-    let mode = if flop.scan { Some("!SCE") } else { None };
-    let mut specs = vec![
-        spec("D", "CLK", "setup_rising", "rise_constraint", mode, setup_rise, true),
-        spec("D", "CLK", "setup_rising", "fall_constraint", mode, setup_fall, true),
-        spec("D", "CLK", "hold_rising", "rise_constraint", mode, hold_rise, true),
-        spec("D", "CLK", "hold_rising", "fall_constraint", mode, hold_fall, true),
+    let scan_specs = |tables: &[ScanTable]| -> Vec<ConstraintSpec> {
+        tables
+            .iter()
+            .map(|table| {
+                let start = table.start();
+                let trial = (delay_reference(start.output, "clk", true), delay_trial(start.output, "clk", true));
+                let mut sources = vec![preclock.clone(), reset_high.clone()];
+                sources.extend(table.sources(&start, vdd));
+                let mut search = make(sources, trial.0, trial.1, if table.setup { 0.2e-9 } else { 0.0 });
+                if start.before[table.pin] != start.cycle[table.pin] {
+                    search.ramp_after = Some((6e-9, 2.1e-9));
+                }
+                let kind = if table.setup { "setup_rising" } else { "hold_rising" };
+                let edge = if table.rise { "rise_constraint" } else { "fall_constraint" };
+                spec(MUX_PINS[table.pin].0, "CLK", kind, edge, Some(table.when), search, true)
+            })
+            .collect()
+    };
+    let mut specs = if flop.scan {
+        scan_specs(&SCAN_TABLES[..4])
+    } else {
+        vec![
+            spec("D", "CLK", "setup_rising", "rise_constraint", None, setup_rise, true),
+            spec("D", "CLK", "setup_rising", "fall_constraint", None, setup_fall, true),
+            spec("D", "CLK", "hold_rising", "rise_constraint", None, hold_rise, true),
+            spec("D", "CLK", "hold_rising", "fall_constraint", None, hold_fall, true),
+        ]
+    };
+    specs.extend([
         spec("RESET_B", "CLK", "recovery_rising", "rise_constraint", None, recovery, true),
         spec("RESET_B", "CLK", "removal_rising", "rise_constraint", None, removal, true),
         spec("CLK", "CLK", "min_pulse_width", "rise_constraint", None, clock_high, false),
         spec("CLK", "CLK", "min_pulse_width", "fall_constraint", None, clock_low, false),
         spec("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", None, reset_low, false),
-    ];
-
+    ]);
     if flop.scan {
-        // SCD is taken while SCE is high, with D held low
-        let [rise, fall, hold_r, hold_f] = data_tables("scd", vec![format!("vsce sce 0 {v}")]);
-        specs.extend([
-            spec("SCD", "CLK", "setup_rising", "rise_constraint", Some("SCE"), rise, true),
-            spec("SCD", "CLK", "setup_rising", "fall_constraint", Some("SCE"), fall, true),
-            spec("SCD", "CLK", "hold_rising", "rise_constraint", Some("SCE"), hold_r, true),
-            spec("SCD", "CLK", "hold_rising", "fall_constraint", Some("SCE"), hold_f, true),
-        ]);
-
-        // SCE matters only where D and SCD differ; each mode is timed as the
-        // value it makes Q take, from the opposite stored value
-        let sce = |wave: String| format!("vsce sce 0 pwl({wave})");
-        let up = |at: &str| format!("0 0 {}", edge_expr(at, "slew_c", 0.0, vdd));
-        let down = |at: &str| format!("0 {v} {}", edge_expr(at, "slew_c", vdd, 0.0));
-        for (when, d, scd) in [("(!D * SCD)", false, true), ("(D * !SCD)", true, false)] {
-            let levels = vec![format!("vd d 0 {}", num(if d { vdd } else { 0.0 })), format!("vscd scd 0 {}", num(if scd { vdd } else { 0.0 }))];
-            let with = |mut sources: Vec<String>| {
-                sources.extend(levels.iter().cloned());
-                sources
-            };
-            // Q takes SCD when SCE rises in time, D when it falls in time
-            let (rise_takes, fall_takes) = (scd, d);
-            // a preclock with SCE low loads D, so Q starts opposite to what a rise of SCE takes only where D differs from it
-            let setup_r = if rise_takes {
-                make(
-                    with(vec![clock.clone(), sce(up("6n-offset")), reset_early.clone()]),
-                    delay_reference(true, "clk", true),
-                    delay_trial(true, "clk", true),
-                    0.2e-9,
-                )
-            } else {
-                make(
-                    with(vec![preclock.clone(), sce(up("6n-offset")), reset_high.clone()]),
-                    delay_reference(false, "clk", true),
-                    delay_trial(false, "clk", true),
-                    0.2e-9,
-                )
-            };
-            let setup_f = if fall_takes {
-                make(
-                    with(vec![clock.clone(), sce(down("6n-offset")), reset_early.clone()]),
-                    delay_reference(true, "clk", true),
-                    delay_trial(true, "clk", true),
-                    0.2e-9,
-                )
-            } else {
-                make(
-                    with(vec![preclock.clone(), sce(down("6n-offset")), reset_high.clone()]),
-                    delay_reference(false, "clk", true),
-                    delay_trial(false, "clk", true),
-                    0.2e-9,
-                )
-            };
-            // hold: SCE moves after the clock edge, so Q takes the value selected before it
-            let hold_r = if fall_takes {
-                // SCE low at the edge takes D = 1, from Q cleared at the start
-                make(
-                    with(vec![clock.clone(), sce(up("6n+offset")), reset_early.clone()]),
-                    delay_reference(true, "clk", true),
-                    delay_trial(true, "clk", true),
-                    0.0,
-                )
-            } else {
-                // Q is loaded high through SCD by a preclock with SCE high, SCE falls at 2 ns, and the edge takes D = 0
-                let wave = format!("0 {v} 2n {v} 2.05n 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd));
-                Search {
-                    ramp_after: Some((6e-9, 2.1e-9)),
-                    ..make(with(vec![preclock.clone(), sce(wave), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.0)
-                }
-            };
-            let hold_f = if rise_takes {
-                make(
-                    with(vec![clock.clone(), sce(down("6n+offset")), reset_early.clone()]),
-                    delay_reference(true, "clk", true),
-                    delay_trial(true, "clk", true),
-                    0.0,
-                )
-            } else {
-                // Q is loaded high through D by a preclock with SCE low, SCE rises at 2 ns, and the edge takes SCD = 0
-                let wave = format!("0 0 2n 0 2.05n {v} {}", edge_expr("6n+offset", "slew_c", vdd, 0.0));
-                Search {
-                    ramp_after: Some((6e-9, 2.1e-9)),
-                    ..make(with(vec![preclock.clone(), sce(wave), reset_high.clone()]), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.0)
-                }
-            };
-            specs.extend([
-                spec("SCE", "CLK", "setup_rising", "rise_constraint", Some(when), setup_r, true),
-                spec("SCE", "CLK", "setup_rising", "fall_constraint", Some(when), setup_f, true),
-                spec("SCE", "CLK", "hold_rising", "rise_constraint", Some(when), hold_r, true),
-                spec("SCE", "CLK", "hold_rising", "fall_constraint", Some(when), hold_f, true),
-            ]);
-        }
+        specs.extend(scan_specs(&SCAN_TABLES[4..]));
     }
 
     if flop.preset {
@@ -1190,6 +1117,110 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         ]);
     }
     specs
+}
+
+/// D, SCD and SCE, by index into a level triple.
+const MUX_PINS: [(&str, &str); 3] = [("D", "d"), ("SCD", "scd"), ("SCE", "sce")];
+
+/// A setup or hold table of a scan flip-flop's data pin: the constrained pin
+/// by its index in `MUX_PINS`, its edge, and the levels of the other two.
+pub struct ScanTable {
+    pub pin: usize,
+    pub setup: bool,
+    pub rise: bool,
+    pub when: &'static str,
+    pub others: [bool; 3],
+}
+
+const fn scan_table(pin: usize, setup: bool, rise: bool, when: &'static str, others: [bool; 3]) -> ScanTable {
+    ScanTable { pin, setup, rise, when, others }
+}
+
+// D timed with SCE low, SCD timed with SCE high, and SCE where D and SCD differ
+pub const SCAN_TABLES: [ScanTable; 16] = [
+    scan_table(0, true, true, "!SCE", [false, false, false]),
+    scan_table(0, true, false, "!SCE", [false, false, false]),
+    scan_table(0, false, true, "!SCE", [false, false, false]),
+    scan_table(0, false, false, "!SCE", [false, false, false]),
+    scan_table(1, true, true, "SCE", [false, false, true]),
+    scan_table(1, true, false, "SCE", [false, false, true]),
+    scan_table(1, false, true, "SCE", [false, false, true]),
+    scan_table(1, false, false, "SCE", [false, false, true]),
+    scan_table(2, true, true, "(!D * SCD)", [false, true, false]),
+    scan_table(2, true, false, "(!D * SCD)", [false, true, false]),
+    scan_table(2, false, true, "(!D * SCD)", [false, true, false]),
+    scan_table(2, false, false, "(!D * SCD)", [false, true, false]),
+    scan_table(2, true, true, "(D * !SCD)", [true, false, false]),
+    scan_table(2, true, false, "(D * !SCD)", [true, false, false]),
+    scan_table(2, false, true, "(D * !SCD)", [true, false, false]),
+    scan_table(2, false, false, "(D * !SCD)", [true, false, false]),
+];
+
+/// The value that a clock edge takes from D, SCD and SCE.
+fn taken(levels: [bool; 3]) -> bool {
+    if levels[2] {
+        levels[1]
+    } else {
+        levels[0]
+    }
+}
+
+/// How a scan data deck starts: the levels of D, SCD and SCE during the
+/// preclock and in the measured cycle, and the value the measured edge gives Q.
+#[derive(Debug, PartialEq)]
+pub struct ScanStart {
+    pub before: [bool; 3],
+    pub cycle: [bool; 3],
+    pub output: bool,
+}
+
+impl ScanTable {
+    /// The preclock must load Q opposite to the measured edge. Among the
+    /// levels that do, it takes those that leave the most pins to move at
+    /// 2 ns, so that the multiplexer carries a circuit's history and not its
+    /// DC operating point, which a node of sg13g2_sdfbbp_1 keeps for over
+    /// 10 ns at -40 C. A setup's constrained pin moves only at its measured
+    /// edge, and SCE, a mode pin, is moved last.
+    pub fn start(&self) -> ScanStart {
+        let mut cycle = self.others;
+        cycle[self.pin] = !self.rise;
+        let mut at_edge = cycle;
+        if self.setup {
+            at_edge[self.pin] = self.rise;
+        }
+        let output = taken(at_edge);
+        let before = (0..8u8)
+            .map(|bits| [bits & 1 != 0, bits & 2 != 0, bits & 4 != 0])
+            .filter(|levels| taken(*levels) != output && (!self.setup || levels[self.pin] == cycle[self.pin]))
+            .max_by_key(|levels| {
+                let moved = |pin: usize| levels[pin] != cycle[pin];
+                ((0..3).filter(|pin| moved(*pin)).count(), !moved(2), moved(self.pin), levels.map(u8::from))
+            })
+            .expect("a preclock level that loads the opposite value");
+        ScanStart { before, cycle, output }
+    }
+
+    /// Source lines of D, SCD and SCE from `start`, the constrained pin's
+    /// edge placed around `offset`.
+    fn sources(&self, start: &ScanStart, vdd: f64) -> Vec<String> {
+        let level = |high: bool| if high { vdd } else { 0.0 };
+        MUX_PINS
+            .iter()
+            .enumerate()
+            .map(|(pin, (_, node))| {
+                let (before, cycle) = (level(start.before[pin]), level(start.cycle[pin]));
+                if pin != self.pin && before == cycle {
+                    return format!("v{node} {node} 0 {}", num(cycle));
+                }
+                let mut wave = if before == cycle { format!("0 {}", num(cycle)) } else { format!("0 {b} 2n {b} 2.05n {c}", b = num(before), c = num(cycle)) };
+                if pin == self.pin {
+                    let at = if self.setup { "6n-offset" } else { "6n+offset" };
+                    wave = format!("{wave} {}", edge_expr(at, "slew_c", cycle, vdd - cycle));
+                }
+                format!("v{node} {node} 0 pwl({wave})")
+            })
+            .collect()
+    }
 }
 
 fn released(vdd: f64) -> Wave {
@@ -1769,5 +1800,30 @@ mod tests {
         assert_eq!(Flop::of(&description, Some(('L', 'H'))).unwrap(), Flop { both: false, ..SCAN });
         assert!(Flop::of(&description, None).is_err());
         assert!(Flop::of(&description, Some(('H', 'H'))).is_err());
+    }
+
+    #[test]
+    fn every_scan_start_loads_the_opposite_value_and_moves_the_pins() {
+        for table in &SCAN_TABLES {
+            let start = table.start();
+            let name = format!("{} {} {} when {}", MUX_PINS[table.pin].0, table.setup, table.rise, table.when);
+            assert_ne!(taken(start.before), start.output, "{name}");
+            assert_eq!(start.cycle[table.pin], !table.rise, "{name}");
+            if table.setup {
+                assert_eq!(start.before[table.pin], start.cycle[table.pin], "{name}: a setup pin moves only at its edge");
+            }
+            let moved = (0..3).filter(|pin| start.before[*pin] != start.cycle[*pin]).count();
+            assert!(moved >= 1, "{name}: no pin moves before the measured cycle");
+        }
+    }
+
+    #[test]
+    fn the_scd_hold_moves_scd_and_d_with_sce_high() {
+        let table = SCAN_TABLES.iter().find(|t| t.pin == 1 && !t.setup && !t.rise).unwrap();
+        let start = table.start();
+        assert_eq!(start, ScanStart { before: [true, false, true], cycle: [false, true, true], output: true });
+        let sources = table.sources(&start, 1.2);
+        assert_eq!(sources[1], "vscd scd 0 pwl(0 0e0 2n 0e0 2.05n 1.2e0 '6n+offset-slew_c/1.2' 1.2e0 '6n+offset+slew_c/1.2' 0e0)");
+        assert_eq!(sources[2], "vsce sce 0 1.2e0");
     }
 }
