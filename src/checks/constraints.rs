@@ -296,9 +296,25 @@ fn scan(d: &Drive, sce: bool, mut waves: Vec<(&'static str, Pwl)>) -> Waves {
     Ok(waves)
 }
 
-/// SCE moves while D and SCD differ, so the clock takes the one it selects.
-fn select(d: &Drive, data: bool, wave: Pwl, clock: Pwl, reset: Pwl) -> Waves {
-    Ok(vec![("clk", clock), ("d", level(d, data)), ("scd", level(d, !data)), ("sce", wave), ("reset_b", reset), ("set_b", high(d))])
+/// A scan data stimulus that starts as a circuit does: a preclock loads Q
+/// from D, SCD and SCE at `before`, the pins that differ from `cycle` move to
+/// it at 2 ns, and the constrained pin, by its index, takes its edge at the
+/// time given. The pins never start at their DC operating point, which a
+/// node of the scan multiplexer keeps for over 10 ns at -40 C.
+fn moved(d: &Drive, before: [bool; 3], cycle: [bool; 3], constrained: (usize, f64)) -> Waves {
+    let volts = |high: bool| if high { d.vdd } else { 0.0 };
+    let mut waves = vec![("clk", clock_after_load(d)?), ("reset_b", high(d)), ("set_b", high(d))];
+    for (pin, name) in ["d", "scd", "sce"].into_iter().enumerate() {
+        let mut wave = level(d, before[pin]);
+        if before[pin] != cycle[pin] {
+            wave = wave.edge(2.025e-9, SETTING_SLEW, volts(cycle[pin]))?;
+        }
+        if pin == constrained.0 {
+            wave = wave.edge(constrained.1, d.constrained, volts(!cycle[pin]))?;
+        }
+        waves.push((name, wave));
+    }
+    Ok(waves)
 }
 
 /// SET_B and RESET_B both low from the start hold Q set; RESET_B rises at the
@@ -311,7 +327,12 @@ fn race(d: &Drive, at: f64) -> Waves {
 
 fn flip_flop(scan_pins: bool) -> Vec<Definition> {
     let d_tables: [Stimulus; 4] = if scan_pins {
-        [|d| scan(d, false, setup_rise("d", d)?), |d| scan(d, false, setup_fall("d", d)?), |d| scan(d, false, hold_rise("d", d)?), |d| scan(d, false, hold_fall("d", d)?)]
+        [
+            |d| moved(d, [false, true, false], [false, false, false], (0, CLOCK_AT - d.offset)),
+            |d| moved(d, [true, true, true], [true, false, false], (0, CLOCK_AT - d.offset)),
+            |d| moved(d, [true, true, true], [false, false, false], (0, CLOCK_AT + d.offset)),
+            |d| moved(d, [false, true, false], [true, false, false], (0, CLOCK_AT + d.offset)),
+        ]
     } else {
         [|d| setup_rise("d", d), |d| setup_fall("d", d), |d| hold_rise("d", d), |d| hold_fall("d", d)]
     };
@@ -338,41 +359,20 @@ fn scan_flip_flop() -> Vec<Definition> {
     let mut list = flip_flop(true);
     list.extend([
         // SCD is taken while SCE is high, with D low
-        during("SCE", two("SCD", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| scan(d, true, setup_rise("scd", d)?))),
-        during("SCE", two("SCD", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| scan(d, true, setup_fall("scd", d)?))),
-        during("SCE", two("SCD", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| scan(d, true, hold_rise("scd", d)?))),
-        during("SCE", two("SCD", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| scan(d, true, hold_fall("scd", d)?))),
-        // D = 0 and SCD = 1: SCE rising in time makes Q rise from its clear,
-        // falling in time makes Q fall from the 1 that a preclock took from SCD
-        during("(!D * SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
-            select(d, false, Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?, clock_edge(d)?, reset_first(d)?)
-        })),
-        during("(!D * SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
-            select(d, false, high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?, clock_after_load(d)?, high(d))
-        })),
-        // the preclock takes SCD = 1, SCE falls at 2 ns and the edge must take D = 0
-        during("(!D * SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
-            let wave = high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?.edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?;
-            select(d, false, wave, clock_after_load(d)?, high(d))
-        })),
-        during("(!D * SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
-            select(d, false, high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?, clock_edge(d)?, reset_first(d)?)
-        })),
+        during("SCE", two("SCD", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [true, false, true], [false, false, true], (1, CLOCK_AT - d.offset)))),
+        during("SCE", two("SCD", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, false], [false, true, true], (1, CLOCK_AT - d.offset)))),
+        during("SCE", two("SCD", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, false], [false, false, true], (1, CLOCK_AT + d.offset)))),
+        during("SCE", two("SCD", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [true, false, true], [false, true, true], (1, CLOCK_AT + d.offset)))),
+        // D = 0 and SCD = 1: SCE high at the edge takes the 1
+        during("(!D * SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [false, false, false], [false, true, false], (2, CLOCK_AT - d.offset)))),
+        during("(!D * SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, true], [false, true, true], (2, CLOCK_AT - d.offset)))),
+        during("(!D * SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, false, false], [false, true, false], (2, CLOCK_AT + d.offset)))),
+        during("(!D * SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [true, false, true], [false, true, true], (2, CLOCK_AT + d.offset)))),
         // D = 1 and SCD = 0, the same from the other side
-        during("(D * !SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
-            select(d, true, Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?, clock_after_load(d)?, high(d))
-        })),
-        during("(D * !SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
-            select(d, true, high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?, clock_edge(d)?, reset_first(d)?)
-        })),
-        during("(D * !SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| {
-            select(d, true, Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?, clock_edge(d)?, reset_first(d)?)
-        })),
-        // the preclock takes D = 1, SCE rises at 2 ns and the edge must take SCD = 0
-        during("(D * !SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
-            let wave = Pwl::level(0.0).edge(2.025e-9, SETTING_SLEW, d.vdd)?.edge(CLOCK_AT + d.offset, d.constrained, 0.0)?;
-            select(d, true, wave, clock_after_load(d)?, high(d))
-        })),
+        during("(D * !SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, false], [true, false, false], (2, CLOCK_AT - d.offset)))),
+        during("(D * !SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [false, false, true], [true, false, true], (2, CLOCK_AT - d.offset)))),
+        during("(D * !SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [false, true, false], [true, false, false], (2, CLOCK_AT + d.offset)))),
+        during("(D * !SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [false, true, true], [true, false, true], (2, CLOCK_AT + d.offset)))),
         // SET_B released before the clock edge, which must load D = 0
         two("SET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
             let set = Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?;
@@ -1422,21 +1422,28 @@ mod tests {
         }
     }
 
-    // each SCE stimulus selects the data input it is timed on, from Q opposite to the value taken
+    // each SCE stimulus holds D and SCD apart in the measured cycle, and
+    // every scan data stimulus moves a pin after the preclock
     #[test]
-    fn the_select_stimuli_hold_d_and_scd_apart() {
+    fn the_scan_stimuli_move_a_pin_and_hold_d_and_scd_apart() {
         let definitions = definitions("sg13g2_sdfbbp_1").unwrap();
         let drive = Drive { vdd: VDD, constrained: 0.6408e-9, related: 0.6408e-9, offset: 0.2e-9 };
-        for definition in definitions.iter().filter(|d| d.pin == "SCE") {
+        let at = |points: &[(f64, f64)], time: f64| points.iter().rev().find(|(t, _)| *t <= time).unwrap().1;
+        let mut scan_tables = 0;
+        for definition in definitions.iter().filter(|d| matches!(d.pin, "D" | "SCD" | "SCE")) {
             let waves = (definition.stimulus)(&drive).unwrap();
             let wave = |pin: &str| waves.iter().find(|(name, _)| *name == pin).unwrap().1.points().to_vec();
-            let d = wave("d");
-            let scd = wave("scd");
-            assert_eq!(d.len(), 1, "{definition:?}");
-            assert_eq!(scd.len(), 1, "{definition:?}");
-            assert_ne!(d[0].1, scd[0].1, "{definition:?}");
-            assert_eq!(definition.when == Some("(D * !SCD)"), d[0].1 == VDD, "{definition:?}");
+            let moved = ["d", "scd", "sce"].iter().filter(|pin| at(&wave(pin), 0.0) != at(&wave(pin), 4e-9)).count();
+            assert!(moved >= 1, "{definition:?}");
             assert_eq!(wave("set_b"), vec![(0.0, VDD)]);
+            assert_eq!(wave("reset_b"), vec![(0.0, VDD)]);
+            if definition.pin == "SCE" {
+                let (d, scd) = (at(&wave("d"), 4e-9), at(&wave("scd"), 4e-9));
+                assert_ne!(d, scd, "{definition:?}");
+                assert_eq!(definition.when == Some("(D * !SCD)"), d == VDD, "{definition:?}");
+            }
+            scan_tables += 1;
         }
+        assert_eq!(scan_tables, 16);
     }
 }
