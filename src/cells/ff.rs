@@ -978,16 +978,19 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     };
     let [setup_rise, setup_fall, hold_rise, hold_fall] = data_tables;
 
+    // the scan flip-flop's data pins reach their levels at 2 ns, as in its data decks
+    let settled = |sources: Vec<String>| if flop.scan { moved_data(sources, vdd) } else { sources };
+
     // recovery: RESET_B released `offset` before the clock edge
     let recovery = make(
-        vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd))],
+        settled(vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd))]),
         delay_reference(true, "clk", true),
         delay_trial(true, "clk", true),
         0.2e-9,
     );
     // removal: RESET_B released `offset` after the clock edge, Q must stay low
     let removal = make(
-        vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd))],
+        settled(vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd))]),
         vec![],
         stay_off_trial("meas tran peak max v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
         0.0,
@@ -1075,14 +1078,14 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         let set = |wave: String| format!("vset_b set_b 0 pwl({wave})");
         // recovery: SET_B released `offset` before the clock edge, which must load D = 0
         let set_recovery = make(
-            vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd)))],
+            settled(vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd)))]),
             delay_reference(false, "clk", true),
             delay_trial(false, "clk", true),
             0.2e-9,
         );
         // removal: SET_B released `offset` after the clock edge, Q must stay set
         let set_removal = make(
-            vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd)))],
+            settled(vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd)))]),
             vec![],
             stay_high.clone(),
             0.0,
@@ -1090,7 +1093,7 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         // both asserted hold Q set; SET_B released `offset` before RESET_B
         // rises lets the clear take Q low, judged on the SET_B to Q delay
         let race = |wave: String| {
-            vec!["vclk clk 0 0".to_string(), "vd d 0 0".to_string(), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd)), set(wave)]
+            settled(vec!["vclk clk 0 0".to_string(), "vd d 0 0".to_string(), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd)), set(wave)])
         };
         let mut race_setup = make(
             race(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd))),
@@ -1117,6 +1120,26 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         ]);
     }
     specs
+}
+
+/// D, SCD and SCE, held at a level by `sources` or low where it names none,
+/// start at the other level and move to it at 2 ns. Held from time zero, a
+/// floating node behind the scan multiplexer takes a state that a moved pin
+/// never leaves, and SET_B's removal came out 7.5 ps short at -40 C.
+fn moved_data(mut sources: Vec<String>, vdd: f64) -> Vec<String> {
+    for node in ["d", "scd", "sce"] {
+        let prefix = format!("v{node} {node} 0 ");
+        let level = match sources.iter().position(|line| line.starts_with(&prefix)) {
+            Some(index) => {
+                let line = sources.remove(index);
+                line[prefix.len()..].trim().parse::<f64>().unwrap_or_else(|_| panic!("{line} holds no level"))
+            }
+            None => 0.0,
+        };
+        let other = num(vdd - level);
+        sources.push(format!("{prefix}pwl(0 {other} 2n {other} 2.05n {})", num(level)));
+    }
+    sources
 }
 
 /// D, SCD and SCE, by index into a level triple.
