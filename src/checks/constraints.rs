@@ -296,6 +296,19 @@ fn scan(d: &Drive, sce: bool, mut waves: Vec<(&'static str, Pwl)>) -> Waves {
     Ok(waves)
 }
 
+/// D, SCD and SCE of a scan stimulus that holds them at a level start at the
+/// other level and move at 2 ns, because held from time zero a floating node
+/// behind the multiplexer starts in a state that a moved pin never leaves.
+fn settle(d: &Drive, mut waves: Vec<(&'static str, Pwl)>) -> Waves {
+    for pin in ["d", "scd", "sce"] {
+        let index = waves.iter().position(|(name, _)| *name == pin).ok_or_else(|| anyhow!("the stimulus leaves {pin} unset"))?;
+        let (_, wave) = waves.remove(index);
+        let [(_, level)] = wave.points() else { bail!("{pin} is not held at a level") };
+        waves.push((pin, Pwl::level(d.vdd - level).edge(2.025e-9, SETTING_SLEW, *level)?));
+    }
+    Ok(waves)
+}
+
 /// A scan data stimulus that starts as a circuit does: a preclock loads Q
 /// from D, SCD and SCE at `before`, the pins that differ from `cycle` move to
 /// it at 2 ns, and the constrained pin, by its index, takes its edge at the
@@ -337,7 +350,13 @@ fn flip_flop(scan_pins: bool) -> Vec<Definition> {
         [|d| setup_rise("d", d), |d| setup_fall("d", d), |d| hold_rise("d", d), |d| hold_fall("d", d)]
     };
     let others: [Stimulus; 5] = if scan_pins {
-        [|d| scan(d, false, recovery(d)?), |d| scan(d, false, removal(d)?), |d| scan(d, false, clock_high_pulse(d)?), |d| scan(d, false, clock_low_pulse(d)?), |d| scan(d, false, reset_pulse(d)?)]
+        [
+            |d| settle(d, scan(d, false, recovery(d)?)?),
+            |d| settle(d, scan(d, false, removal(d)?)?),
+            |d| scan(d, false, clock_high_pulse(d)?),
+            |d| scan(d, false, clock_low_pulse(d)?),
+            |d| scan(d, false, reset_pulse(d)?),
+        ]
     } else {
         [recovery, removal, clock_high_pulse, clock_low_pulse, reset_pulse]
     };
@@ -376,12 +395,12 @@ fn scan_flip_flop() -> Vec<Definition> {
         // SET_B released before the clock edge, which must load D = 0
         two("SET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
             let set = Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?;
-            scan(d, false, vec![("clk", clock_edge(d)?), ("d", low()), ("reset_b", high(d)), ("set_b", set)])
+            settle(d, scan(d, false, vec![("clk", clock_edge(d)?), ("d", low()), ("reset_b", high(d)), ("set_b", set)])?)
         }),
         // SET_B released after the clock edge, Q must stay set
         two("SET_B", "removal_rising", "rise_constraint", Rule::StayOn { output: "q" }, |d| {
             let set = Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?;
-            scan(d, false, vec![("clk", clock_edge(d)?), ("d", low()), ("reset_b", high(d)), ("set_b", set)])
+            settle(d, scan(d, false, vec![("clk", clock_edge(d)?), ("d", low()), ("reset_b", high(d)), ("set_b", set)])?)
         }),
         // SET_B released first lets the clear take Q low, judged on the SET_B to Q delay
         Definition {
@@ -392,7 +411,7 @@ fn scan_flip_flop() -> Vec<Definition> {
             when: None,
             two_axes: true,
             rule: Rule::PushOut { from: "set_b", from_edge: Edge::Rise, output: "q", output_edge: Edge::Fall, after: WATCH, levels: Q_LOW, relaxed: 3e-9 },
-            stimulus: |d| race(d, CLOCK_AT - d.offset),
+            stimulus: |d| settle(d, race(d, CLOCK_AT - d.offset)?),
         },
         // SET_B released after RESET_B rises, Q must stay set
         Definition {
@@ -403,7 +422,7 @@ fn scan_flip_flop() -> Vec<Definition> {
             when: None,
             two_axes: true,
             rule: Rule::StayOn { output: "q" },
-            stimulus: |d| race(d, CLOCK_AT + d.offset),
+            stimulus: |d| settle(d, race(d, CLOCK_AT + d.offset)?),
         },
         // a low pulse on SET_B must set Q for good
         pulse("SET_B", "fall_constraint", pulse_rule("set_b", Edge::Fall, "q", Edge::Rise, WATCH, Q_HIGH), |d| {
@@ -1445,5 +1464,29 @@ mod tests {
             scan_tables += 1;
         }
         assert_eq!(scan_tables, 16);
+    }
+
+    // the scan flip-flop's asynchronous tables move its data pins at 2 ns, the plain flip-flop's hold D
+    #[test]
+    fn the_asynchronous_stimuli_move_the_scan_pins() {
+        let drive = Drive { vdd: VDD, constrained: 0.6408e-9, related: 0.6408e-9, offset: 0.2e-9 };
+        let asynchronous = |definition: &&Definition| matches!(definition.timing_type, "recovery_rising" | "removal_rising" | "non_seq_setup_rising" | "non_seq_hold_rising");
+        let scan = definitions("sg13g2_sdfbbp_1").unwrap();
+        let tables: Vec<&Definition> = scan.iter().filter(asynchronous).collect();
+        assert_eq!(tables.len(), 6);
+        for definition in tables {
+            let waves = (definition.stimulus)(&drive).unwrap();
+            for pin in ["d", "scd", "sce"] {
+                let points = waves.iter().find(|(name, _)| *name == pin).unwrap().1.points().to_vec();
+                assert_eq!(points.len(), 3, "{definition:?} {pin}");
+                assert_ne!(points[0].1, points[2].1, "{definition:?} {pin}");
+                assert!(points[2].0 < 2.1e-9, "{definition:?} {pin}");
+            }
+        }
+        let plain = definitions("sg13g2_dfrbp_1").unwrap();
+        for definition in plain.iter().filter(asynchronous) {
+            let waves = (definition.stimulus)(&drive).unwrap();
+            assert_eq!(waves.iter().find(|(name, _)| *name == "d").unwrap().1.points(), &[(0.0, VDD)]);
+        }
     }
 }
