@@ -7,8 +7,8 @@ The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcel
 | corner | temperature | state |
 |---|---|---|
 | ss_125C_1v08 | 125 C | all six cells: sg13g2_dfrbp_1 and sg13g2_lgcp_1 written by the command that heads `reports/characterise_ss_125C_1v08.txt`, sg13g2_dlhq_1 and sg13g2_slgcp_1 by the command that heads `reports/characterise_added_ss_125C_1v08.txt`, sg13g2_dfrbp_2 on its own load index by the command that heads `reports/characterise_drive2_ss_125C_1v08.txt`, and sg13g2_sdfbbp_1 by the command that heads `reports/characterise_scan_ss_125C_1v08.txt`; the own checks on them are in `reports/*_ss_125C_1v08.txt`, and sign-off's run on them in `reports/signoff_stdcells.txt` |
-| ss_m40C_1v08 | -40 C | all six cells, written by the command that heads `reports/characterise_ss_m40C_1v08.txt`, which found the decks of earlier runs in its cache (below), and sg13g2_dfrbp_2 again on its own load index by the command that heads `reports/characterise_drive2_ss_m40C_1v08.txt`; the own checks on them are in `reports/*_ss_m40C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner |
-| ss_150C_1v08 | 150 C | all six cells, written from an empty cache by the command that heads `reports/characterise_ss_150C_1v08.txt`, and sg13g2_dfrbp_2 again on its own load index by the command that heads `reports/characterise_drive2_ss_150C_1v08.txt`; the own checks on them are in `reports/*_ss_150C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner. The models are extrapolated above 125 C, and every output of the corner says so |
+| ss_m40C_1v08 | -40 C | all six cells, written by the command that heads `reports/characterise_ss_m40C_1v08.txt`, which found the decks of earlier runs in its cache (below), sg13g2_dfrbp_2 again on its own load index by the command that heads `reports/characterise_drive2_ss_m40C_1v08.txt`, and sg13g2_sdfbbp_1 again by the command that heads `reports/characterise_scan_ss_m40C_1v08.txt`; the own checks on them are in `reports/*_ss_m40C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner |
+| ss_150C_1v08 | 150 C | all six cells, written from an empty cache by the command that heads `reports/characterise_ss_150C_1v08.txt`, sg13g2_dfrbp_2 again on its own load index by the command that heads `reports/characterise_drive2_ss_150C_1v08.txt`, and sg13g2_sdfbbp_1 again by the command that heads `reports/characterise_scan_ss_150C_1v08.txt`; the own checks on them are in `reports/*_ss_150C_1v08.txt`, and sign-off compares them with fresh ngspice runs, the kit having no table at this corner. The models are extrapolated above 125 C, and every output of the corner says so |
 
 The kit's models are qualified up to 125 C, so the 150 C corner runs them outside their range. Every output of ss_150C_1v08 states this with one sentence (`corner::caveat_at`): a Liberty file in the `comment` of its library group, and a report in a line of its own that starts with `# `. `tests/extrapolated_outputs.rs` reads every file of `lib/ss_150C_1v08`, which must hold the six cells, and every file under `reports/` that names the corner, and fails on one without the sentence. `tests/extrapolated_run.rs` runs `nejit run` at 150 C on sg13g2_lgcp_1 (`--subset middle`, about 25 s on two cores) and reads every file it writes in the same way. The cases in `tests/cases/extrapolated/`, among them a copy of a written 150 C Liberty file without the sentence, must fail the same reader.
 
@@ -24,7 +24,7 @@ Main job, on the default corners (`corners/`) and cells (`cells/all.list`), writ
 
 It characterises every corner whose file sets `ready = true` (all three) and names on stdout each corner that it skips and why. A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. The job rewrites the Liberty files under `lib/`, `reports/run.txt` and `reports/characterise_run_CORNER.txt`, and the rows of left-out cells in `signoff/pending`.
 
-The job takes hours from an empty cache. The six cells took 21,034 ngspice CPU s at ss_150C_1v08 in one run (1 h 08 min on six cores), and the committed characterisation reports add up to 40,072 CPU s at ss_125C_1v08, 50,337 CPU s at ss_m40C_1v08 and 23,640 CPU s at ss_150C_1v08, 31.7 CPU-hours for the three corners, counting the runs of sg13g2_dfrbp_2 on both load indices (below, "Benchmark"). With `-j N` the wall time comes to about 1.06 to 1.17 times the CPU over N. One cell or one corner runs alone from a list or a folder of its own:
+The job takes hours from an empty cache. The six cells took 21,034 ngspice CPU s at ss_150C_1v08 in one run (1 h 08 min on six cores), and the committed characterisation reports add up to 32,496 CPU s at ss_125C_1v08, 43,265 CPU s at ss_m40C_1v08 and 37,874 CPU s at ss_150C_1v08, 31.6 CPU-hours for the three corners, counting the runs of sg13g2_dfrbp_2 on both load indices and of sg13g2_sdfbbp_1 twice at ss_150C_1v08 (below, "Benchmark"). With `-j N` the wall time comes to about 1.06 to 1.17 times the CPU over N. One cell or one corner runs alone from a list or a folder of its own:
 
     cargo run --release -- run --cells cells/bench.list
     mkdir -p build/one && cp corners/ss_150C_1v08.toml build/one/ && cargo run --release -- run --corners build/one
@@ -56,7 +56,7 @@ Tests:
 | cold wall / (CPU / cores) | 1.060 |
 | warm wall | 0.32 s, 0.0003 of the cold run |
 
-The two cores were 97.5 % busy during the cold run, 1,934 s of the 1,993 busy seconds by the run's own processes. The whole job of six cells at three corners was not run cold in one piece. Its one corner run so, ss_150C_1v08, took 21,034 CPU s (5.84 CPU-hours) and 4,103 s of wall time on six cores, 1.17 times the CPU over the cores (`reports/characterise_ss_150C_1v08.txt`). `benches/main_job.sh --committed-only reports ss_125C_1v08 ss_m40C_1v08 ss_150C_1v08` adds the ngspice CPU of every committed characterisation report: 40,072 s at ss_125C_1v08, 50,337 s at ss_m40C_1v08 and 23,640 s at ss_150C_1v08, 31.7 CPU-hours in all. Each corner counts sg13g2_dfrbp_2 twice, on the 0.3 pF index of the first runs and on its own index (2,749 s, 3,440 s and 2,606 s), and the first two corners come from several runs that shared a loaded machine, where CPU seconds rise (above), so the sum is not the figure of one quiet cold run. The files as they stand at ss_150C_1v08 took 18,452 s for five cells in the one run and 2,606 s for sg13g2_dfrbp_2, 21,058 s in all.
+The two cores were 97.5 % busy during the cold run, 1,934 s of the 1,993 busy seconds by the run's own processes. The whole job of six cells at three corners was not run cold in one piece. Its one corner run so, ss_150C_1v08, took 21,034 CPU s (5.84 CPU-hours) and 4,103 s of wall time on six cores, 1.17 times the CPU over the cores (`reports/characterise_ss_150C_1v08.txt`). `benches/main_job.sh --committed-only reports ss_125C_1v08 ss_m40C_1v08 ss_150C_1v08` adds the ngspice CPU of every committed characterisation report: 32,496 s at ss_125C_1v08, 43,265 s at ss_m40C_1v08 and 37,874 s at ss_150C_1v08, 31.6 CPU-hours in all. Each corner counts sg13g2_dfrbp_2 twice, on the 0.3 pF index of the first runs and on its own index (2,749 s, 3,440 s and 2,606 s), ss_150C_1v08 counts sg13g2_sdfbbp_1 twice (12,970 s and 14,234 s), and the first two corners come from several runs that shared a loaded machine, where CPU seconds rise (above), so the sum is not the figure of one quiet cold run. The files as they stand at ss_150C_1v08 took 5,481 s for four cells in the one run, 2,606 s for sg13g2_dfrbp_2 and 14,234 s for sg13g2_sdfbbp_1, 22,321 s in all.
 
 ## Sign-off
 
@@ -121,13 +121,13 @@ With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_
 | sg13g2_dfrbp_2 | 1,110 | 2,749 s | empty cache, loads to 0.6 pF | `reports/characterise_drive2_ss_125C_1v08.txt` |
 | sg13g2_dlhq_1 | 664 | 1,288 s | empty cache, D to Q with GATE opened by an edge (design review row 70) | `reports/characterise_latch_ss_125C_1v08.txt` |
 | sg13g2_slgcp_1 | 1,135 | 2,491 s | empty cache | `reports/characterise_added_ss_125C_1v08.txt` |
-| sg13g2_sdfbbp_1 | 3,047 | 24,084 s | empty cache, 1,939 decks | `reports/characterise_scan_ss_125C_1v08.txt` |
+| sg13g2_sdfbbp_1 | 3,036 | 16,508 s | 1,936 decks, 90 of them from the cache of a stopped run | `reports/characterise_scan_ss_125C_1v08.txt` |
 
-The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there on the 0.3 pF load index, against 2,305 s for sg13g2_dfrbp_1 on a quiet machine and 2,749 s for sg13g2_dfrbp_2 on its own index, on six cores beside other work. sg13g2_sdfbbp_1 ran on six cores pinned apart from a CI run on the other two. The four cells added at this corner took 32,925 CPU s (9.1 CPU-hours) in these runs, sg13g2_sdfbbp_1 alone 24,084 s, of which 16,525 s went to its 26 constraint tables and 5,192 s to its delay, slew and power tables.
+The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there on the 0.3 pF load index, against 2,305 s for sg13g2_dfrbp_1 on a quiet machine and 2,749 s for sg13g2_dfrbp_2 on its own index, on six cores beside other work. sg13g2_sdfbbp_1 was characterised again with its constraint decks as they stand (Method), beside its runs at the two other corners on the eight cores, and the 90 decks that those decks share with a stopped run of the same command came from the cache. The four cells added at this corner took 25,349 CPU s (7.0 CPU-hours) in these runs, sg13g2_sdfbbp_1 alone 16,508 s, of which 13,232 s went to its 26 constraint tables and 2,381 s to its delay, slew and power tables.
 
 ### Cost of the cells at ss_m40C_1v08
 
-The cold corner was characterised from an empty cache in several runs that shared one cache, because two hazards of the corner stopped runs on the way (design review rows 67 and 69) and the latch's D to Q arc was changed after its first run (row 70). Each deck counts once below, in the run that simulated it. The committed files were then written by one run over the six cells, which found every deck in the cache but 23 hold decks of sg13g2_dfrbp_2 whose text the raised floor had changed (370 s), and came out byte-identical to the files of the first run.
+The cold corner was characterised from an empty cache in several runs that shared one cache, because two hazards of the corner stopped runs on the way (design review rows 67 and 69) and the latch's D to Q arc was changed after its first run (row 70). Each deck counts once below, in the run that simulated it. The committed files were then written by one run over the six cells, which found every deck in the cache but 23 hold decks of sg13g2_dfrbp_2 whose text the raised floor had changed (370 s), and came out byte-identical to the files of the first run. sg13g2_sdfbbp_1 and sg13g2_dfrbp_2 were written again later, each from a run of its own (table).
 
 | cell | table points | ngspice CPU | run |
 |---|---|---|---|
@@ -135,10 +135,10 @@ The cold corner was characterised from an empty cache in several runs that share
 | sg13g2_slgcp_1 | 1,185 | 2,870 s | the same |
 | sg13g2_dfrbp_1 | 1,362 | 6,662 s | the same |
 | sg13g2_dfrbp_2 | 1,354 | 3,440 s | again from an empty cache on its own load index (`reports/characterise_drive2_ss_m40C_1v08.txt`); 7,265 s and 1,247 points on the 0.3 pF index in the first run |
-| sg13g2_sdfbbp_1 | 3,569 | 28,401 s, and 227 decks of two stopped runs | `reports/characterise_scan_ss_m40C_1v08.txt` |
+| sg13g2_sdfbbp_1 | 3,565 | 21,330 s, and 94 decks of a stopped run | again with its constraint decks as they stand (Method), `reports/characterise_scan_ss_m40C_1v08.txt` |
 | sg13g2_dlhq_1 | 665 | 1,692 s in a first run with GATE held open, then 53 s for the D to Q decks with GATE opened by an edge | `reports/characterise_latch_ss_m40C_1v08.txt`, from the second run of that command, which replaced the first run's report |
 
-The runs shared the eight cores with each other and with CI runs, so their CPU seconds are those of a loaded machine. Together they took 48,218 CPU s (13.4 CPU-hours) besides the stopped runs of sg13g2_sdfbbp_1, against 36,035 CPU s for the six cells at 125 C. The cold corner refines more: sg13g2_dfrbp_1 has 1,362 table points against 1,062 at 125 C and sg13g2_sdfbbp_1 3,569 against 3,047, and a constraint point costs about twice the CPU. The D to Q arc of the latch is slower at -40 C than at 125 C at this supply (676 ps against 653 ps at 0.3294 ns into 0.0648 pF, with GATE held open).
+The runs shared the eight cores with each other and with CI runs, so their CPU seconds are those of a loaded machine. Together they took 41,147 CPU s (11.4 CPU-hours) besides the stopped runs of sg13g2_sdfbbp_1, against 28,459 CPU s for the six cells at 125 C. The cold corner refines more: sg13g2_dfrbp_1 has 1,362 table points against 1,062 at 125 C and sg13g2_sdfbbp_1 3,565 against 3,036, and a constraint point costs about twice the CPU. The D to Q arc of the latch is slower at -40 C than at 125 C at this supply (676 ps against 653 ps at 0.3294 ns into 0.0648 pF, with GATE held open).
 
 ### Cost of the cells at ss_150C_1v08
 
@@ -150,7 +150,7 @@ The hot corner was characterised in one run over `cells/all.list` from an empty 
 | sg13g2_slgcp_1 | 1,015 | 1,476 s | 275 s |
 | sg13g2_dfrbp_1 | 1,063 | 2,751 s | 557 s |
 | sg13g2_dfrbp_2 | 1,100 | 2,606 s | 602 s, again on its own load index (`reports/characterise_drive2_ss_150C_1v08.txt`); 1,008 points, 2,582 s and 474 s on the 0.3 pF index in the first run |
-| sg13g2_sdfbbp_1 | 2,845 | 12,970 s | 2,527 s |
+| sg13g2_sdfbbp_1 | 2,791 | 14,234 s | 7,766 s, again with its constraint decks as they stand (Method), beside its runs at the two other corners (`reports/characterise_scan_ss_150C_1v08.txt`); 2,845 points, 12,970 s and 2,527 s in the first run |
 | sg13g2_dlhq_1 | 614 | 648 s | 150 s |
 
 Five refinement centres stayed over the 2.5 % or 1 ps centre bound and within the 5 % or 2 ps of the unseen-point gate, so no cell was left out. The largest in ps is sg13g2_lgcp_1's GATE hold (rise) at 0.0574 ns on both axes, −2.86 % (−2.59 ps). The figures of the other corners came from several runs on a loaded machine and are not comparable with these: sg13g2_dfrbp_1 took 2,305 s at 125 C and 6,662 s at -40 C.
@@ -170,7 +170,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | D to Q of the latch | GATE opens the latch by an edge 3 ns before D moves, as a clock opens it and as the power check sets the state. A latch held open from the start sits at its operating point, and at -40 C its D to Q rise energy came out 12.077 fJ against 11.759 fJ from the power check (+2.71 %), with D to Q 0.8 % slower; the energy rises from 11.663 fJ to 11.858 fJ as the edge moves from 1.4 ns to 40 ns after GATE opens, because the open latch still relaxes at -40 C (design review row 70) |
 | setup and hold of the latch | setup where the D to Q delay, from a D edge before GATE falls, is 5 % over its relaxed value or Q does not take D. Its relaxed run is kept for each pair of D and GATE slews, because D to Q grows by 153 % to 155 % between the ends of the D slew index (`tests/search_cells.rs`). Hold where Q leaves its level by more than 10 % of the supply as D changes after GATE falls |
 | minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
-| scan flip-flop | the clock arc's side states are SCE low and high, with the data input that SCE does not select at 0 and 1, and each point keeps the slowest of the four and the largest energy. D, SCD and SCE are each timed with the other data pins held as the table's `when` gives |
+| scan flip-flop | the clock arc's side states are SCE low and high, with the data input that SCE does not select at 0 and 1, and each point keeps the slowest of the four and the largest energy. D, SCD and SCE are each timed with the other data pins at the levels that the table's `when` gives. In their setup and hold decks a clock pulse at 0.5 ns first loads Q opposite to the value of the measured edge, and the pins then reach their levels by edges at 2 ns. Of the levels that load that value, the deck takes those that leave the most pins to move, a setup's constrained pin moving only at its own edge and SCE last. The recovery, removal and `non_seq` decks of RESET_B and SET_B start D, SCD and SCE at the other level and move them at 2 ns. Held at their levels from time zero, the multiplexer and a node behind it start at their DC operating point, which a moved pin does not bring them back to, and at -40 C the hold of SCD falling and the removal of SET_B then come out 7.5 ps to 14.7 ps short of what the cell needs once a pin has moved (`tests/scan_start.rs`) |
 | non_seq_setup_rising, non_seq_hold_rising | SET_B and RESET_B both low from the start with CLK low, RESET_B rises at the related slew and SET_B at the offset before it (setup) or after it (hold). Setup where the SET_B to Q fall delay is 5 % over its relaxed value or Q does not end low; the relaxed run is kept for each pair of slews, because the arc starts at the constrained pin. Hold where Q leaves its high level by more than 10 % of the supply. The push-out alone does not serve: near the limit Q falls through 50 % and returns high, so the value is judged too |
 | pin capacitance | input source charge over the swing, rise and fall apart, at the 0.0966 ns slew, in the first power state of the pin |
 | internal power | supply energy per event less leakage and the load's CV², over two settling times of the output after its edge (into 0.3 pF one settling time caught 17.45 fJ of sg13g2_dfrbp_1's CLK to Q energy and two 21.07 fJ, `tests/energy_window.rs`). Leakage is read in a quiet window before the edge, at least 1.1 ns after any earlier edge. An input has one `when` group for each state of the other inputs and the stored value that can occur. An edge that moves no output is simulated in that state over the slew index, after one toggle of the pin there and back, and a run in which an output leaves its level by more than 10 % of the supply fails. An edge that switches an output is written as a scalar 0, because the output's internal power arc holds its energy, and so is an edge that cannot occur in the state (RESET_B rising with Q high) |
@@ -179,6 +179,8 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | min_capacitance, max_capacitance | the least and the largest load of the output's tables; max_capacitance is lowered, with a comment giving the reason, to the load at which an output transition behind the largest input slew reaches 2.5074 ns, the largest slew of the index |
 | leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs, because floating nodes drift for microseconds. A state that still moves is run again with its time axis doubled (windows and time step too, the input edges unchanged), up to four times (3.2 ms), and one still moving then is an error. At -40 C sg13g2_dfrbp_1 leaks about 22 pW, a hundredth of its 125 C figure, and seven of its twelve states still fell by 0.62 % to 1.35 % between 100 µs and 200 µs. One state, held to 3.2 ms, read 22.05, 21.75, 21.61, 21.53, 21.50 and 21.48 pW at 0.1, 0.2, 0.4, 0.8, 1.6 and 3.2 ms, alike with `abstol` at 1e-12 and 1e-15 (design review row 67) |
 
+
+The constraint decks of the clock gates and of the latch still hold GATE, SCE and D at their levels from time zero, and their tables do not cover a start in which those pins have moved. From such a start, with a pulse of the related pin before it, the setup of a rising enable of sg13g2_lgcp_1 and sg13g2_slgcp_1 needs 24.0 ps to 26.7 ps more at ss_m40C_1v08 and 17.7 ps to 19.5 ps more at ss_125C_1v08, the hold of GATE falling on sg13g2_lgcp_1 8.25 ps and 5.00 ps more, and the hold of D falling on sg13g2_dlhq_1 7.50 ps and 4.75 ps more, each past its 5 % or 2 ps bound (0.174 ns on both axes, `cargo test --release --test moved_start_gates -- --ignored --nocapture`, run on these files).
 Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and on the seven loads of the cell's description, which sit at the positions of the kit's index for that cell (0.001 pF to 0.3 pF, and 0.001 pF to 0.6 pF for the second drive sg13g2_dfrbp_2; `tests/kit_loads.rs` holds them to the kit's file), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement looks at the centre of every grid cell against the bilinear estimate, with a bound of 2.5 % or 1 ps. A delay, slew or power centre is simulated. A constraint centre is tried twice, at the estimate plus the bound, where the cell must meet the definition, and at the estimate minus the bound, where it must not, and only a centre that fails this is searched in full. The bound of the two trials is taken as 2.5/102.5 of the estimate, so that an accepted centre lies within 2.5 % of the value it would have had. Where a centre misses, the axis that explains the miss gains the midpoint: each axis is ranked by its divided second difference times the cell width squared over 8, and the other axis is split too only where a quarter of the first part and the whole second part would still miss. Refinement stops after four rounds, and an axis stops growing at 25 points while the other goes on. Every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
 
 The characterisation report gives, for each cell, the ngspice CPU and the transients by arc kind (counted in the logs of the decks that ran), the table points, grid searches and centres tried and accepted.
@@ -208,11 +210,11 @@ The verdict line starts with the check's name as on the command line. It reads P
 | paths | one endpoint |
 | mapping | one cell count, the equivalence proof, or one cell's trace; each problem counts as a figure that misses |
 
-`.ci/run` runs each check on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss. The unseen-point and power checks are the exception, because they cost most: CI runs them on the CI sample only (the whole power check of the six cells took 1,463 s of a 2-core CI run of 3,590 s, design review row 62). A committed library is therefore held to its committed reports. `tests/committed_reports.rs` requires, for every corner folder under `lib/` and every check, that `reports/CHECK_CORNER.txt` names that corner, names every `.lib` file of the folder exactly once with the sha256 of the file as it stands, names no other file, and ends in a pass (`checks::report_covers`). A report made on a cell list covers a folder only when the list holds every cell of the folder. The reports of ss_125C_1v08 were made again for these lines, and every figure in them came out as before.
+`.ci/run` runs each check on the library it has just built, the CI sample sg13g2_dfrbp_1 with the committed files of the other cells, and fails on any miss. The unseen-point and power checks are the exception, because they cost most: CI runs them on the CI sample only (the whole power check of the six cells took 1,463 s of a 2-core CI run of 3,590 s, design review row 62). A committed library is therefore held to its committed reports. `tests/committed_reports.rs` requires, for every corner folder under `lib/` and every check, that `reports/CHECK_CORNER.txt` names that corner, names every `.lib` file of the folder exactly once with the sha256 of the file as it stands, names no other file, and ends in a pass (`checks::report_covers`). A report made on a cell list covers a folder only when the list holds every cell of the folder. The reports of the three corners were made again, each by the command on its first line, once sg13g2_sdfbbp_1 had been characterised again.
 
 | check | simulated again | bound | committed library at ss_125C_1v08 |
 |---|---|---|---|
-| unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew +0.66 %, setup and hold −2.46 %, recovery and removal +1.62 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
+| unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew +0.66 %, setup and hold +2.53 % (sg13g2_sdfbbp_1 SCD setup rise), recovery and removal +1.63 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
 | constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 65 of 65 tables, the non_seq tables of sg13g2_sdfbbp_1 among them (`reports/constraints_ss_125C_1v08.txt`) |
 | power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 1,066 of 1,066 figures; energy groups past 2 % (−7.11 % to +6.01 %) lie within 0.1 fJ, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
 | capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 57 of 57 figures, 38 pin edges and the plain `capacitance` of 19 pins; largest +2.91 % (sg13g2_sdfbbp_1 SCD fall), the plain `capacitance` at most −2.10 % (sg13g2_lgcp_1 GATE, `reports/capacitance_ss_125C_1v08.txt`) |
@@ -223,7 +225,7 @@ At ss_m40C_1v08 the same checks gave, each from the report named:
 
 | check | committed library at ss_m40C_1v08 |
 |---|---|
-| unseen | 363 of 363 points within; worst by class: delay −1.58 % (sg13g2_lgcp_1 GCLK fall), slew +1.86 % (sg13g2_lgcp_1 GCLK rise), setup and hold −2.29 % (sg13g2_slgcp_1 GATE setup rise), recovery and removal +2.27 % (+5.85 ps, sg13g2_sdfbbp_1 SET_B recovery), pulse width −1.88 % (sg13g2_dfrbp_2 RESET_B) (`reports/unseen_ss_m40C_1v08.txt`) |
+| unseen | 363 of 363 points within; worst by class: delay −1.58 % (sg13g2_lgcp_1 GCLK fall), slew +1.86 % (sg13g2_lgcp_1 GCLK rise), setup and hold −2.29 % (sg13g2_slgcp_1 GATE setup rise), recovery and removal +2.05 % (+5.23 ps, sg13g2_sdfbbp_1 SET_B recovery), pulse width −1.88 % (sg13g2_dfrbp_2 RESET_B) (`reports/unseen_ss_m40C_1v08.txt`) |
 | constraints | 65 of 65 tables (`reports/constraints_ss_m40C_1v08.txt`) |
 | power | 1,066 of 1,066 figures; the 81 energy figures past 2 % (−133 % to +5.17 %, all of them input-pin groups of at most 2.74 fJ) lie within 0.1 fJ, and leakage within +0.46 % of the operating point (`reports/power_ss_m40C_1v08.txt`) |
 | capacitance | 57 of 57 figures, largest +5.62 % (sg13g2_sdfbbp_1 SCD fall), the plain `capacitance` at most +2.31 % (sg13g2_sdfbbp_1 SCE, `reports/capacitance_ss_m40C_1v08.txt`) |
@@ -234,7 +236,7 @@ At ss_150C_1v08, where every report states that the models are extrapolated:
 
 | check | committed library at ss_150C_1v08 |
 |---|---|
-| unseen | 363 of 363 points within; worst by class: delay −0.89 % (sg13g2_dfrbp_1 Q_N rise from CLK), slew −0.70 % (sg13g2_dfrbp_1 Q_N fall from CLK), setup and hold −2.73 % (−1.29 ps, sg13g2_slgcp_1 SCE setup fall), recovery and removal −2.23 % (sg13g2_dfrbp_1 RESET_B recovery), pulse width −2.54 % (sg13g2_sdfbbp_1 CLK high) (`reports/unseen_ss_150C_1v08.txt`) |
+| unseen | 363 of 363 points within; worst by class: delay −0.89 % (sg13g2_dfrbp_1 Q_N rise from CLK), slew −0.70 % (sg13g2_dfrbp_1 Q_N fall from CLK), setup and hold −2.73 % (−1.29 ps, sg13g2_slgcp_1 SCE setup fall), recovery and removal −2.55 % (−2.57 ps, sg13g2_sdfbbp_1 SET_B removal), pulse width −2.54 % (sg13g2_sdfbbp_1 CLK high) (`reports/unseen_ss_150C_1v08.txt`) |
 | constraints | 65 of 65 tables (`reports/constraints_ss_150C_1v08.txt`) |
 | power | 1,066 of 1,066 figures; the 43 energy figures past 2 % (−8.88 % to +6.08 %, all of them input-pin groups of at most 1.03 fJ) lie within 0.1 fJ, and leakage within 0.01 % of the operating point (`reports/power_ss_150C_1v08.txt`) |
 | capacitance | 57 of 57 figures, largest +4.58 % (sg13g2_sdfbbp_1 SCE rise), the plain `capacitance` at most +3.14 % (sg13g2_sdfbbp_1 SCE, `reports/capacitance_ss_150C_1v08.txt`) |
@@ -248,13 +250,13 @@ The worst figure of each accuracy check at each corner, as a share of its bound 
 | figure | ss_125C_1v08 | ss_m40C_1v08 | ss_150C_1v08 |
 |---|---|---|---|
 | unseen, delay and slew | −0.90 % delay (18 % of the bound) | +1.86 % slew (37 %) | −0.89 % delay (18 %) |
-| unseen, constraint tables | −2.46 % (−3.23 ps) sg13g2_lgcp_1 GATE setup fall (49 %) | −2.29 % (−2.90 ps) sg13g2_slgcp_1 GATE setup rise (46 %) | −2.73 % (−1.29 ps) sg13g2_slgcp_1 SCE setup fall (55 %) |
+| unseen, constraint tables | +2.53 % (+3.54 ps) sg13g2_sdfbbp_1 SCD setup rise (51 %) | −2.29 % (−2.90 ps) sg13g2_slgcp_1 GATE setup rise (46 %) | −2.73 % (−1.29 ps) sg13g2_slgcp_1 SCE setup fall (55 %) |
 | constraints at limit ± 1 ps | 65 of 65 tables | 65 of 65 | 65 of 65 |
 | timed path, worst endpoint | +5.36 % ff1/CLK rise | +5.73 % ff1/CLK rise | +5.00 % ff1/CLK rise |
 | kit median, delay, slew and power | 2.1552 % of 4,692 entries (at most 25 %), sg13g2_dfrbp_2 furthest at 3.07 % | no kit table | no kit table |
 | reports | `reports/unseen_ss_125C_1v08.txt`, `constraints_ss_125C_1v08.txt`, `paths_ss_125C_1v08.txt`, `signoff_reference.txt` | `reports/unseen_ss_m40C_1v08.txt`, `constraints_ss_m40C_1v08.txt`, `paths_ss_m40C_1v08.txt` | `reports/unseen_ss_150C_1v08.txt`, `constraints_ss_150C_1v08.txt`, `paths_ss_150C_1v08.txt` |
 
-`reports/signoff_reference.txt` was made by `signoff run signoff/stdcells.toml --only reference -v`, which prints the median that the whole run judges. The constraints, whose definitions vary between characterisers, lie 15.8 % from the kit's at the median and are not judged there.
+`reports/signoff_reference.txt` was made by `signoff run signoff/stdcells.toml --only reference -v`, which prints the median that the whole run judges. The constraints, whose definitions vary between characterisers, lie 15.2 % from the kit's at the median and are not judged there.
 
 CI checks no corner's committed files afresh beyond its sample at ss_125C_1v08: every corner folder under `lib/` is held to its committed reports by `tests/committed_reports.rs`, and sign-off simulates the delay and slew tables of all three corners again.
 
