@@ -1,6 +1,6 @@
 # Nejit
 
-Nejit re-characterises cells of the IHP SG13G2 standard-cell library for automotive clock paths, at junction temperatures and drooped supplies that the kit's shipped corners do not cover. It fills SPICE deck templates, runs ngspice 45 on the kit's PSP models and the kit's own cell netlists, and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs, and a failed run is an error, never a default value.
+Nejit re-characterises cells of the IHP SG13G2 standard-cell library for automotive clock paths, at junction temperatures and drooped supplies that the kit's shipped corners do not cover. It fills SPICE deck templates, runs ngspice 45 on the kit's PSP models and the kit's own cell netlists, and writes Liberty that OpenSTA and Yosys read. The netlists are the schematic netlists of sg13g2_stdcell (`sg13g2_stdcell.spice`), which hold no layout parasitics and keep the schematic's drain and source areas, so every table describes the cell before layout. Every number in its output comes from its own ngspice runs, and a failed run is an error, never a default value.
 
 The corners are 0.9 of the nominal supply read from the header of `sg13g2_stdcell_typ_1p20V_25C.lib` (1.2 V, so 1.08 V) with the `mos_ss` models:
 
@@ -159,7 +159,7 @@ Five refinement centres stayed over the 2.5 % or 1 ps centre bound and within th
 
 A deck template in `decks/` is a plain ngspice deck. A sweep deck runs several table points in one process, each point an `alter` of the sources and loads, a transient, its `meas` lines and `echo` lines, and `destroy all`. Every deck loads the sections that sign-off loads for the corner (`cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's MOS section, the typical resistor, capacitor and HBT sections, `cornerDIO.lib` at the corner's process) and uses `method=gear reltol=1e-4 trtol=0.15`. The tighter `trtol` was measured as needed. sg13g2_dfrbp_1's Q rise slew behind a CLK ramp of 1.263 ns into 1 fF at ss_125C_1v08 is 41.35 ps at the default `trtol` of 7, 30.27 ps at 0.15 and 30.20 ps with a 5 ps time step (`tests/time_step.rs`).
 
-A constraint search runs inside one `.control` block (`decks/search_point.sp`), four grid points or eight refinement centres to a deck, and the decks of a table run side by side. Each trial returns whether it meets the definition and a margin: the logarithm of the output's push-out over the 5 % bound, or of a gated output's peak over the 10 % runt level. The bracket of a grid point that refinement adds starts around its estimate on the table before, four centre bounds wide (4 ps to 16 ps). Any other bracket starts 256 ps wide around the limit of the point before it in its deck, or the table's guess for the first. It is proved by a passing and a failing trial, shifting and doubling up to ten times, but never below the table's floor (-3 ns for setup and hold). The hold of a rising data edge follows a fall of the same pin at 2 ns, which lets the clock load a 0, so at a slow constrained slew its floor rises until the ramp starts after 2.1 ns (-1.81 ns at 2.5074 ns). At -40 C a bracket of sg13g2_sdfbbp_1 reached -3 ns at that slew, where the ramp would start before the fall and ngspice warned of PWL times that do not increase (design review row 69). Secant steps on the margin close it, the margin of an end that survives twice is halved (Illinois), and the search halves wherever a trial has lost the value or the output has switched fully. An estimate within 0.5 ps of an end is tried 0.25 ps from that end, so the written limit is the passing end of a bracket of 0.25 ps proved by both trials. A search that is not closed after 18 steps fails its point, and a failed point leaves its cell out. The relaxed run, on which the push-out is judged, is run once for each related-pin slew of a table (for a pulse width, each pulse slew) and shared by its points. It takes the middle constrained slew of the index (0.6408 ns), because slow internal nodes carry the constrained edge's history into the relaxed delay; so placed, it agrees with a run at each point's own constrained slew within 0.093 ps on sg13g2_dfrbp_1 (`tests/search_cells.rs`).
+A constraint search runs inside one `.control` block (`decks/search_point.sp`), four grid points or eight refinement centres to a deck, and the decks of a table run side by side. Every output carries 1 fF (`SEARCH_LOAD`) in every constraint search, the pulse widths included, so the constraint tables, which are indexed by slews alone, hold at that load. Each trial returns whether it meets the definition and a margin: the logarithm of the output's push-out over the 5 % bound, or of a gated output's peak over the 10 % runt level. The bracket of a grid point that refinement adds starts around its estimate on the table before, four centre bounds wide (4 ps to 16 ps). Any other bracket starts 256 ps wide around the limit of the point before it in its deck, or the table's guess for the first. It is proved by a passing and a failing trial, shifting and doubling up to ten times, but never below the table's floor (-3 ns for setup and hold). The hold of a rising data edge follows a fall of the same pin at 2 ns, which lets the clock load a 0, so at a slow constrained slew its floor rises until the ramp starts after 2.1 ns (-1.81 ns at 2.5074 ns). At -40 C a bracket of sg13g2_sdfbbp_1 reached -3 ns at that slew, where the ramp would start before the fall and ngspice warned of PWL times that do not increase (design review row 69). Secant steps on the margin close it, the margin of an end that survives twice is halved (Illinois), and the search halves wherever a trial has lost the value or the output has switched fully. An estimate within 0.5 ps of an end is tried 0.25 ps from that end, so the written limit is the passing end of a bracket of 0.25 ps proved by both trials. A search that is not closed after 18 steps fails its point, and a failed point leaves its cell out. The relaxed run, on which the push-out is judged, is run once for each related-pin slew of a table (for a pulse width, each pulse slew) and shared by its points. It takes the middle constrained slew of the index (0.6408 ns), because slow internal nodes carry the constrained edge's history into the relaxed delay; so placed, it agrees with a run at each point's own constrained slew within 0.093 ps on sg13g2_dfrbp_1 (`tests/search_cells.rs`).
 
 | quantity | measurement |
 |---|---|
