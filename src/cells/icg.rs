@@ -163,6 +163,7 @@ pub fn constraint_specs(vdd: f64, test: bool) -> Vec<ConstraintSpec> {
     let half = num(vdd / 2.0);
     let v = num(vdd);
     let clock = format!("vclk clk 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd));
+    let preclock = format!("vclk clk 0 pwl(0 0 0.5n 0 0.55n {v} 1.5n {v} 1.55n 0 {})", edge_expr("6n", "slew_r", 0.0, vdd));
     let sources = |clock: String, gate: String, sce: String| {
         let lines = [clock, gate, sce];
         lines[..if test { 3 } else { 2 }].join("\n")
@@ -208,11 +209,24 @@ pub fn constraint_specs(vdd: f64, test: bool) -> Vec<ConstraintSpec> {
         };
         let rising = |at: &str| drive(format!("0 0 {}", edge_expr(at, "slew_c", 0.0, vdd)));
         let falling = |at: &str| drive(format!("0 {v} {}", edge_expr(at, "slew_c", vdd, 0.0)));
+
+        // a hold starts as a circuit leaves it: a clock pulse whose GCLK is
+        // the opposite of the measured one, and the enables moving to their
+        // levels at 2 ns. Held from time zero, the NAND stack behind the latch
+        // keeps a node at its DC point, and the hold came out up to 8.25 ps short at -40 C.
+        let hold = |rise: bool| {
+            let (before, level) = if rise { (vdd, 0.0) } else { (0.0, vdd) };
+            let line = format!("v{node} {node} 0 pwl(0 {b} 2n {b} 2.05n {l} {})", edge_expr("6n+offset", "slew_c", level, vdd - level), b = num(before), l = num(level));
+            let other = |node: &str| if rise { format!("v{node} {node} 0 pwl(0 {v} 2n {v} 2.05n 0)") } else { low(node) };
+            let lines = if *pin == "GATE" { sources(preclock.clone(), line, other("sce")) } else { sources(preclock.clone(), other("gate"), line) };
+            let search = if rise { make(lines, vec![], closed_trial.clone(), -0.2e-9) } else { make(lines, open_reference.clone(), open_trial.clone(), -0.2e-9) };
+            Search { ramp_after: Some((6e-9, 2.1e-9)), ..search }
+        };
         specs.extend([
             spec(*pin, "setup_rising", "rise_constraint", make(rising("6n-offset"), open_reference.clone(), open_trial.clone(), 0.2e-9), true),
             spec(*pin, "setup_rising", "fall_constraint", make(falling("6n-offset"), vec![], closed_trial.clone(), 0.2e-9), true),
-            spec(*pin, "hold_rising", "rise_constraint", make(rising("6n+offset"), vec![], closed_trial.clone(), -0.2e-9), true),
-            spec(*pin, "hold_rising", "fall_constraint", make(falling("6n+offset"), open_reference.clone(), open_trial.clone(), -0.2e-9), true),
+            spec(*pin, "hold_rising", "rise_constraint", hold(true), true),
+            spec(*pin, "hold_rising", "fall_constraint", hold(false), true),
         ]);
     }
 
@@ -659,8 +673,7 @@ mod tests {
         }
     }
 
-    // the decks of the gate without a test pin stay as they were, so its
-    // committed Liberty rebuilds from the cache
+    // setups start from time zero, holds from a clock pulse with the enables moving at 2 ns
     #[test]
     fn the_search_sources_of_each_enable() {
         let plain = constraint_specs(1.08, false);
@@ -678,13 +691,17 @@ mod tests {
         );
         let clock = "vclk clk 0 pwl(0 0 '6n-slew_r/1.2' 0e0 '6n+slew_r/1.2' 1.08e0)";
         assert_eq!(plain[0].search.sources, format!("{clock}\nvgate gate 0 pwl(0 0 '6n-offset-slew_c/1.2' 0e0 '6n-offset+slew_c/1.2' 1.08e0)"));
-        assert_eq!(plain[3].search.sources, format!("{clock}\nvgate gate 0 pwl(0 1.08e0 '6n+offset-slew_c/1.2' 1.08e0 '6n+offset+slew_c/1.2' 0e0)"));
+        let preclock = "vclk clk 0 pwl(0 0 0.5n 0 0.55n 1.08e0 1.5n 1.08e0 1.55n 0 '6n-slew_r/1.2' 0e0 '6n+slew_r/1.2' 1.08e0)";
+        assert_eq!(plain[2].search.sources, format!("{preclock}\nvgate gate 0 pwl(0 1.08e0 2n 1.08e0 2.05n 0e0 '6n+offset-slew_c/1.2' 0e0 '6n+offset+slew_c/1.2' 1.08e0)"));
+        assert_eq!(plain[3].search.sources, format!("{preclock}\nvgate gate 0 pwl(0 0e0 2n 0e0 2.05n 1.08e0 '6n+offset-slew_c/1.2' 1.08e0 '6n+offset+slew_c/1.2' 0e0)"));
+        assert!(plain[2..4].iter().all(|spec| spec.search.ramp_after == Some((6e-9, 2.1e-9))));
+        assert!(plain[..2].iter().all(|spec| spec.search.ramp_after.is_none()));
         assert!(plain[4].search.sources.ends_with("\nvgate gate 0 1.08e0"), "{}", plain[4].search.sources);
         assert!(plain[5].search.sources.ends_with("\nvgate gate 0 pwl(0 0 1.5n 0 1.55n 1.08e0)"), "{}", plain[5].search.sources);
 
         let with_test = constraint_specs(1.08, true);
         assert_eq!(with_test.len(), 10);
-        for (gate, sce) in plain[..4].iter().zip(&with_test[4..8]) {
+        for (gate, sce) in plain[..2].iter().zip(&with_test[4..6]) {
             assert_eq!(with_test.iter().find(|s| s.procedure() == gate.procedure()).unwrap().search.sources, format!("{}\nvsce sce 0 0", gate.search.sources));
             assert_eq!(sce.pin, "SCE");
             assert_eq!((sce.kind, sce.table, sce.search.guess), (gate.kind, gate.table, gate.search.guess));
@@ -695,6 +712,15 @@ mod tests {
         for (plain, with_test) in plain[4..].iter().zip(&with_test[8..]) {
             assert_eq!(with_test.search.sources, format!("{}\nvsce sce 0 0", plain.search.sources));
         }
+
+        // the other enable of a hold rise also moves, so that the clock pulse passes
+        let other_falls = |node: &str| format!("v{node} {node} 0 pwl(0 1.08e0 2n 1.08e0 2.05n 0)");
+        assert_eq!(with_test[2].search.sources, format!("{}\n{}", plain[2].search.sources, other_falls("sce")));
+        assert_eq!(with_test[3].search.sources, format!("{}\nvsce sce 0 0", plain[3].search.sources));
+        let lines: Vec<String> = with_test[6].search.sources.lines().map(String::from).collect();
+        assert_eq!(lines, [preclock.to_string(), other_falls("gate"), plain[2].search.sources.lines().nth(1).unwrap().replace("vgate gate", "vsce sce")]);
+        let lines: Vec<String> = with_test[7].search.sources.lines().map(String::from).collect();
+        assert_eq!(lines, [preclock.to_string(), "vgate gate 0 0".to_string(), plain[3].search.sources.lines().nth(1).unwrap().replace("vgate gate", "vsce sce")]);
     }
 
     #[test]

@@ -229,18 +229,27 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
     let setup_rise = make(format!("vd d 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd)), vec![data_to_q("reference", true)], taken(true), 0.2e-9);
     let setup_fall = make(format!("vd d 0 pwl(0 {v} {})", edge_expr("6n-offset", "slew_c", vdd, 0.0)), vec![data_to_q("reference", false)], taken(false), 0.2e-9);
     // hold: D changes `offset` after GATE falls and Q must keep its level
-    let hold_rise = make(
-        format!("vd d 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)),
-        vec![],
-        stay_off_trial("meas tran peak max v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
-        0.0,
-    );
-    let hold_fall = make(
-        format!("vd d 0 pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)),
-        vec![],
-        stay_on_trial("meas tran trough min v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
-        0.0,
-    );
+    // D takes its level at 1 ns through the open latch, because held from time
+    // zero a node of the latch's feedback stack keeps its DC point and the hold
+    // came out up to 7.5 ps short at -40 C
+    let hold_rise = Search {
+        ramp_after: Some((6e-9, 1.1e-9)),
+        ..make(
+            format!("vd d 0 pwl(0 {v} 1n {v} 1.05n 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)),
+            vec![],
+            stay_off_trial("meas tran peak max v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
+            0.0,
+        )
+    };
+    let hold_fall = Search {
+        ramp_after: Some((6e-9, 1.1e-9)),
+        ..make(
+            format!("vd d 0 pwl(0 0 1n 0 1.05n {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)),
+            vec![],
+            stay_on_trial("meas tran trough min v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
+            0.0,
+        )
+    };
 
     // a high pulse on GATE must load D = 1 into Q = 0: loading a 1 needs the
     // wider pulse (0.125 ns against 0.098 ns at the 0.0186 ns slew, 0.761 ns

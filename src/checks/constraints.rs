@@ -222,6 +222,14 @@ fn on_gate(timing_type: &'static str, table: &'static str, rule: Rule, stimulus:
     Definition { pin: "D", related: "GATE", timing_type, table, when: None, two_axes: true, rule, stimulus }
 }
 
+/// The enable of a clock-gate hold: at the level opposite to the measured
+/// edge's until 2 ns, then at its own, moving `offset` after the clock edge.
+/// Held from time zero, a node of the NAND stack keeps its DC point.
+fn gate_hold(drive: &Drive, rise: bool) -> Result<Pwl> {
+    let (before, level) = if rise { (drive.vdd, 0.0) } else { (0.0, drive.vdd) };
+    Pwl::level(before).edge(2.025e-9, SETTING_SLEW, level)?.edge(CLOCK_AT + drive.offset, drive.constrained, drive.vdd - level)
+}
+
 /// GATE high from the start, so the latch is open and Q follows D, and
 /// closing at the related edge.
 fn gate_closing(drive: &Drive) -> Result<Pwl> {
@@ -445,11 +453,13 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
             two("GATE", "setup_rising", "fall_constraint", Rule::StayOff { output: "gclk" }, |d| {
                 Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?)])
             }),
+            // a hold starts from a clock pulse whose GCLK is the opposite of the
+            // measured one, GATE taking its level at 2 ns
             two("GATE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("gate", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
+                Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, true)?)])
             }),
             two("GATE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)])
+                Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, false)?)])
             }),
             // a high pulse must come out as a full-swing GCLK pulse
             pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, WATCH, GCLK_PULSE), |d| {
@@ -470,11 +480,12 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
                 Ok(vec![("gate", gate_closing(d)?), ("d", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?)])
             }),
             // D changes after GATE falls and Q must keep its level
+            // D takes its level at 1 ns through the open latch
             on_gate("hold_falling", "rise_constraint", Rule::StayOff { output: "q" }, |d| {
-                Ok(vec![("gate", gate_closing(d)?), ("d", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
+                Ok(vec![("gate", gate_closing(d)?), ("d", high(d).edge(1.025e-9, SETTING_SLEW, 0.0)?.edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
             }),
             on_gate("hold_falling", "fall_constraint", Rule::StayOn { output: "q" }, |d| {
-                Ok(vec![("gate", gate_closing(d)?), ("d", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)])
+                Ok(vec![("gate", gate_closing(d)?), ("d", low().edge(1.025e-9, SETTING_SLEW, d.vdd)?.edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)])
             }),
             // the latch closes on Q = 0, D rises, and a high pulse must load it
             pulse("GATE", "rise_constraint", pulse_rule("gate", Edge::Rise, "q", Edge::Rise, WATCH, Q_HIGH), |d| {
@@ -491,10 +502,10 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
                 Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?), ("sce", low())])
             }),
             two("GATE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("gate", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?), ("sce", low())])
+                Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, true)?), ("sce", high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?)])
             }),
             two("GATE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?), ("sce", low())])
+                Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, false)?), ("sce", low())])
             }),
             // SCE with GATE low opens the latch alike
             two("SCE", "setup_rising", "rise_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
@@ -504,10 +515,10 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
                 Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?)])
             }),
             two("SCE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
+                Ok(vec![("clk", clock_after_load(d)?), ("gate", high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?), ("sce", gate_hold(d, true)?)])
             }),
             two("SCE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
-                Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)])
+                Ok(vec![("clk", clock_after_load(d)?), ("gate", low()), ("sce", gate_hold(d, false)?)])
             }),
             pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, WATCH, GCLK_PULSE), |d| {
                 Ok(vec![("clk", Pwl::level(0.0).pulse(PULSE_AT, d.offset, d.constrained, d.vdd)?), ("gate", high(d)), ("sce", low())])
@@ -1277,10 +1288,17 @@ mod tests {
             assert_eq!(waves["gate"].points()[0].1, VDD);
             assert!((crossing(waves["gate"].points(), VDD / 2.0, false) - CLOCK_AT).abs() < 1e-18);
             let d = waves["d"].points();
-            let rising = d[0].1 == 0.0;
+            let rising = definition.table == "rise_constraint";
             let at = if definition.timing_type == "setup_falling" { CLOCK_AT - 0.2e-9 } else { CLOCK_AT + 0.2e-9 };
-            assert!((crossing(d, VDD / 2.0, rising) - at).abs() < 1e-18, "{definition:?}");
-            assert_eq!(rising, definition.table == "rise_constraint");
+            let edge = &d[d.len() - 2..];
+            assert!((crossing(edge, VDD / 2.0, rising) - at).abs() < 1e-18, "{definition:?}");
+            assert_eq!(edge[1].1 == VDD, rising);
+            // a hold's D takes its level through the open latch at 1 ns
+            if definition.timing_type == "hold_falling" {
+                assert_eq!(d.len(), 5, "{definition:?}");
+                assert_eq!(d[0].1 == VDD, rising, "{definition:?}");
+                assert!((crossing(&d[..3], VDD / 2.0, !rising) - 1.025e-9).abs() < 1e-18, "{definition:?}");
+            }
         }
         let pulse = &definitions[4];
         let waves: BTreeMap<&str, Pwl> = (pulse.stimulus)(&Drive { constrained: 2.5074e-9, ..drive }).unwrap().into_iter().collect();
@@ -1326,12 +1344,28 @@ mod tests {
                     continue;
                 }
             };
-            assert_eq!(wave(held), [(0.0, 0.0)], "{definition:?}");
+            let rise = definition.table == "rise_constraint";
             let points = wave(moved);
-            let at = if definition.timing_type == "setup_rising" { CLOCK_AT - offset } else { CLOCK_AT + offset };
-            assert_eq!(points.len(), 3, "{definition:?}");
-            assert!(((points[1].0 + points[2].0) / 2.0 - at).abs() < 1e-18, "{definition:?}");
-            assert_eq!(points[2].1 == VDD, definition.table == "rise_constraint", "{definition:?}");
+            let edge = &points[points.len() - 2..];
+            if definition.timing_type == "setup_rising" {
+                assert_eq!(wave(held), [(0.0, 0.0)], "{definition:?}");
+                assert_eq!(points.len(), 3, "{definition:?}");
+                assert!(((edge[0].0 + edge[1].0) / 2.0 - (CLOCK_AT - offset)).abs() < 1e-18, "{definition:?}");
+            } else {
+                // a hold starts from a clock pulse, the enables moving at 2 ns
+                assert_eq!(wave("clk").len(), 7, "{definition:?}");
+                assert_eq!(points.len(), 5, "{definition:?}");
+                assert_eq!(points[0].1 == VDD, rise, "{definition:?}");
+                assert!(((edge[0].0 + edge[1].0) / 2.0 - (CLOCK_AT + offset)).abs() < 1e-18, "{definition:?}");
+                let other = wave(held);
+                if rise {
+                    assert_eq!(other.len(), 3, "{definition:?}");
+                    assert_eq!((other[0].1, other[2].1), (VDD, 0.0), "{definition:?}");
+                } else {
+                    assert_eq!(other, [(0.0, 0.0)], "{definition:?}");
+                }
+            }
+            assert_eq!(edge[1].1 == VDD, rise, "{definition:?}");
         }
         let (gate, test) = (cell_pins("sg13g2_lgcp_1").unwrap(), cell_pins("sg13g2_slgcp_1").unwrap());
         assert_eq!(test.inputs, ["clk", "gate", "sce"]);
