@@ -1,4 +1,7 @@
+use nejit::cells::{self, bench::Bench, constraint_values, ConstraintSpec};
+use nejit::checks::unseen::within;
 use nejit::corner::Corner;
+use nejit::liberty::{self, find_table};
 use nejit::kit::Kit;
 use nejit::pool::{Pool, PoolConfig};
 use std::path::Path;
@@ -47,4 +50,51 @@ pub fn setup_shared(corner: &str, workers: usize) -> (Kit, Corner, Pool) {
     let pool = Pool::new(PoolConfig::new(&root().join("build"), workers, Duration::from_secs(600))).expect("pool");
     let corner = Corner::load(&root().join("corners").join(format!("{corner}.toml")), &kit).expect("corner");
     (kit, corner, pool)
+}
+
+/// The product's spec of a table, its sources replaced by `sources` and
+/// its constrained ramp kept after `earliest`.
+#[allow(dead_code)]
+pub fn own_start(bench: &Bench, pin: &str, kind: &str, table: &str, sources: &[String], earliest: f64) -> ConstraintSpec {
+    let mut spec = cells::plan(bench)
+        .expect("plan")
+        .constraints
+        .into_iter()
+        .find(|s| s.pin == pin && s.kind == kind && s.table == table)
+        .unwrap_or_else(|| panic!("{pin} {kind} {table}"));
+    spec.search.sources = sources.join("\n");
+    spec.search.ramp_after = Some((6e-9, earliest));
+    spec
+}
+
+/// Searches off the grid in both axes and at a grid point against the
+/// written table of `corner`, with the points past 5 % or 2 ps.
+#[allow(dead_code)]
+pub fn misses(bench: &Bench, corner: &str, spec: &ConstraintSpec) -> Vec<String> {
+    let library = liberty::read_file(&lib_folder().join(corner).join(format!("{}.lib", bench.cell))).expect("library");
+    let cell = library.children("cell").next().expect("cell");
+    let table = find_table(cell, spec.pin, spec.related, Some(spec.kind), spec.when, spec.table).expect("table").table().expect("values");
+    let points = [(0.25e-9, 0.12e-9), (0.174e-9, 0.174e-9)];
+    let limits = constraint_values(bench, spec, &points).expect("search");
+    let mut misses = Vec::new();
+    for ((slew_c, slew_r), limit) in points.iter().zip(limits) {
+        let written = table.lookup(slew_c * 1e9, slew_r * 1e9) * 1e-9;
+        let line = format!(
+            "{} {} {} at {:.4} / {:.4} ns: {:.2} ps from the moved start, {:.2} ps written, {:+.2} ps, bound {:.2} ps",
+            spec.pin,
+            spec.kind,
+            spec.table,
+            slew_c * 1e9,
+            slew_r * 1e9,
+            limit * 1e12,
+            written * 1e12,
+            (written - limit) * 1e12,
+            (0.05 * limit.abs()).max(2e-12) * 1e12
+        );
+        println!("{line}");
+        if !within(written, limit) {
+            misses.push(line);
+        }
+    }
+    misses
 }
