@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), those of the cold corner and the main job (rows 63 to 70), those of the 150 C corner, the timing session of three corners and the benchmark (rows 71 to 76), those of the written files used beside the kit's library (rows 77 to 81), those of the bad inputs of the third review (rows 82 to 90), the start of the scan flip-flop's constraint decks (row 91), and two conditions of the written tables that the README left unstated (row 92). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), those of the cold corner and the main job (rows 63 to 70), those of the 150 C corner, the timing session of three corners and the benchmark (rows 71 to 76), those of the written files used beside the kit's library (rows 77 to 81), those of the bad inputs of the third review (rows 82 to 90), the start of the constraint decks (row 91), and two conditions of the written tables that the README left unstated (row 92). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -463,10 +463,10 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - The check holds each pin's plain ``capacitance`` to the mean of its rise and fall charges, within the same 10 %, as a figure of its own (57 figures a corner where there were 38). The reports of the three corners were made again from the cache: the plain values lie within −2.10 % (125 C), +2.31 % (-40 C) and +3.14 % (150 C).
      - ``tests/capacitance_check.rs`` (``a_plain_capacitance_past_the_bound_fails`` on ``tests/cases/capacitance/plain/``), ``checks::capacitance::tests::written_pins_read_in_farads``, ``reports/capacitance_ss_*_1v08.txt``
    * - 91
-     - Once D, SCD or SCE had moved, sg13g2_sdfbbp_1 needed up to 14.7 ps more SCD hold and SET_B removal at -40 C than its decks, holding them from time zero, gave.
+     - Decks holding pins from time zero were optimistic once a pin had moved, at -40 C by up to 14.7 ps (SCD hold, SET_B removal) and 8.25 ps (clock-gate and latch holds).
      - serious
-     - The pins move at 2 ns, and the cell was characterised again.
-     - ``tests/scan_start.rs``, ``reports/characterise_scan_*.txt``
+     - The pins now move first, and the four cells were characterised again.
+     - ``tests/scan_start.rs``, ``tests/gate_start.rs``, ``reports/characterise_scan_*.txt``, ``reports/characterise_gates_*.txt``
    * - 92
      - The README stated neither that the netlists are schematic, without layout parasitics, nor that every output carries 1 fF in a constraint search.
      - minor

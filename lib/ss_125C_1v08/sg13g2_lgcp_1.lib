@@ -31,7 +31,7 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_7x6) {
+  lu_table_template (constraint_7x8) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
@@ -200,36 +200,36 @@ library (sg13g2_lgcp_1_ss_125C_1v08) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_7x6) {
+        rise_constraint (constraint_7x8) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.096300, 0.174000, 0.640800, 1.574100, 2.507400");
+          index_2 ("0.018600, 0.057450, 0.096300, 0.174000, 0.407400, 0.640800, 1.574100, 2.507400");
           values ( \
-            "-0.085750, -0.068412, -0.062750, -0.049750, -0.044607, -0.048000", \
-            "-0.116832, -0.098392, -0.092110, -0.078860, -0.073669, -0.076707", \
-            "-0.146000, -0.127214, -0.119250, -0.102750, -0.097048, -0.100000", \
-            "-0.223250, -0.200920, -0.189250, -0.162994, -0.153533, -0.155732", \
-            "-0.282000, -0.257625, -0.244250, -0.211250, -0.195625, -0.196500", \
-            "-0.442125, -0.414521, -0.397750, -0.353875, -0.327375, -0.320375", \
-            "-0.554750, -0.526250, -0.508250, -0.460500, -0.430375, -0.421750" \
+            "-0.083250, -0.070958, -0.065418, -0.059250, -0.049238, -0.043750, -0.036000, -0.037750", \
+            "-0.113941, -0.101517, -0.095479, -0.088567, -0.078381, -0.072592, -0.064859, -0.066082", \
+            "-0.143250, -0.130853, -0.123973, -0.115750, -0.103382, -0.097000, -0.088751, -0.089750", \
+            "-0.219500, -0.205890, -0.197111, -0.185250, -0.167375, -0.157793, -0.145715, -0.146280", \
+            "-0.277750, -0.263250, -0.253250, -0.239750, -0.217875, -0.206000, -0.189125, -0.188250", \
+            "-0.437625, -0.422035, -0.409946, -0.393125, -0.365480, -0.349250, -0.322938, -0.315625", \
+            "-0.551500, -0.535625, -0.522750, -0.505000, -0.474750, -0.457500, -0.427750, -0.419000" \
           );
         }
         fall_constraint (constraint_13x13) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.049756, -0.022631, 0.005494, 0.038264, 0.063533, 0.083895, 0.101244, 0.129016, 0.151132, 0.169938, 0.186244, 0.213244, 0.235744", \
-            "-0.080089, -0.053127, -0.025394, 0.006794, 0.031981, 0.052780, 0.070335, 0.098791, 0.121887, 0.141024, 0.157750, 0.185366, 0.207981", \
-            "-0.106532, -0.079907, -0.052782, -0.020470, 0.004843, 0.025905, 0.043968, 0.073545, 0.097711, 0.117564, 0.135078, 0.163846, 0.187218", \
-            "-0.140790, -0.114669, -0.090600, -0.057665, -0.031681, -0.010046, 0.008590, 0.039477, 0.064864, 0.086183, 0.104406, 0.134905, 0.159847", \
-            "-0.167482, -0.142617, -0.119513, -0.088893, -0.062206, -0.039978, -0.020787, 0.010818, 0.036924, 0.058933, 0.078135, 0.110039, 0.135917", \
-            "-0.189820, -0.165920, -0.143685, -0.115838, -0.088815, -0.066208, -0.046516, -0.014162, 0.012691, 0.035185, 0.054680, 0.087711, 0.114732", \
-            "-0.208647, -0.185891, -0.164542, -0.137451, -0.112296, -0.089256, -0.069542, -0.036417, -0.009292, 0.014083, 0.033958, 0.067865, 0.095458", \
-            "-0.238467, -0.218116, -0.198957, -0.173545, -0.150917, -0.129376, -0.108966, -0.074829, -0.046793, -0.022837, -0.002071, 0.032637, 0.061989", \
-            "-0.261354, -0.243570, -0.226260, -0.202244, -0.180876, -0.161356, -0.142226, -0.107450, -0.078915, -0.054208, -0.033100, 0.002910, 0.033613", \
-            "-0.279904, -0.264427, -0.248874, -0.226208, -0.205605, -0.187019, -0.169487, -0.135834, -0.106943, -0.082143, -0.060315, -0.023470, 0.008907", \
-            "-0.295248, -0.282098, -0.268135, -0.246981, -0.227031, -0.208824, -0.191617, -0.161022, -0.131899, -0.106798, -0.084658, -0.046850, -0.013118", \
-            "-0.320654, -0.311080, -0.300331, -0.281430, -0.262674, -0.245040, -0.228701, -0.199064, -0.172135, -0.147780, -0.125558, -0.085905, -0.051534", \
-            "-0.341312, -0.334802, -0.326553, -0.309946, -0.292268, -0.275536, -0.259476, -0.230417, -0.203870, -0.179899, -0.157596, -0.118238, -0.083726" \
+            "-0.048250, -0.019250, 0.009750, 0.042435, 0.067620, 0.087889, 0.105000, 0.132558, 0.154779, 0.173577, 0.189875, 0.217063, 0.239750", \
+            "-0.077850, -0.049223, -0.020750, 0.011594, 0.036437, 0.057128, 0.074750, 0.103331, 0.126283, 0.145619, 0.161941, 0.189658, 0.212375", \
+            "-0.104000, -0.076375, -0.047750, -0.015500, 0.009750, 0.030750, 0.048750, 0.078512, 0.102400, 0.122649, 0.139943, 0.168472, 0.192000", \
+            "-0.137139, -0.111716, -0.085206, -0.051803, -0.025927, -0.004427, 0.014323, 0.045250, 0.070472, 0.091739, 0.110201, 0.140510, 0.165312", \
+            "-0.163727, -0.138970, -0.116165, -0.082469, -0.055604, -0.033604, -0.014604, 0.017313, 0.043231, 0.065207, 0.084566, 0.116301, 0.142124", \
+            "-0.185411, -0.162110, -0.140029, -0.108810, -0.081618, -0.058989, -0.039531, -0.006947, 0.019636, 0.042336, 0.062035, 0.094832, 0.121586", \
+            "-0.203678, -0.181458, -0.160458, -0.132259, -0.104677, -0.081794, -0.061958, -0.028708, -0.001458, 0.021542, 0.041542, 0.075318, 0.103042", \
+            "-0.232972, -0.213405, -0.194196, -0.168906, -0.144240, -0.120718, -0.100628, -0.066452, -0.038631, -0.014700, 0.005981, 0.040952, 0.070119", \
+            "-0.256098, -0.238666, -0.221471, -0.197552, -0.176446, -0.153893, -0.133344, -0.098720, -0.070304, -0.045956, -0.024579, 0.011311, 0.042001", \
+            "-0.274944, -0.259598, -0.244078, -0.221679, -0.200962, -0.182273, -0.161671, -0.126630, -0.098206, -0.073291, -0.051613, -0.014804, 0.017388", \
+            "-0.290728, -0.277422, -0.263649, -0.242673, -0.222759, -0.204153, -0.186547, -0.151543, -0.122579, -0.097826, -0.075701, -0.038420, -0.004639", \
+            "-0.317981, -0.308046, -0.296652, -0.277840, -0.259338, -0.241436, -0.224869, -0.194046, -0.164838, -0.139745, -0.117955, -0.077773, -0.042923", \
+            "-0.340254, -0.333193, -0.324353, -0.307090, -0.289635, -0.272476, -0.256299, -0.226329, -0.198759, -0.173970, -0.150919, -0.109892, -0.074971" \
           );
         }
       }

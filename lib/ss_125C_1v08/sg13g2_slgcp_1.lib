@@ -39,10 +39,6 @@ library (sg13g2_slgcp_1_ss_125C_1v08) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_13x11) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-  }
   lu_table_template (constraint_13x12) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -270,33 +266,33 @@ library (sg13g2_slgcp_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
           values ( \
-            "-0.082250, -0.066349, -0.058000, -0.041904, -0.031250, -0.017250, -0.008750, 0.000250", \
-            "-0.117000, -0.101132, -0.092184, -0.075836, -0.065283, -0.051277, -0.042530, -0.033625", \
-            "-0.151750, -0.134527, -0.125250, -0.108108, -0.097250, -0.083343, -0.074678, -0.065500", \
-            "-0.238250, -0.218267, -0.207375, -0.187541, -0.175625, -0.160667, -0.151697, -0.142329", \
-            "-0.303250, -0.281625, -0.269500, -0.248000, -0.235000, -0.219063, -0.209625, -0.199750", \
-            "-0.401750, -0.379113, -0.365688, -0.342958, -0.328125, -0.310558, -0.300240, -0.289375", \
-            "-0.478250, -0.455101, -0.441375, -0.417916, -0.402750, -0.384053, -0.372855, -0.361000", \
-            "-0.595750, -0.572750, -0.558750, -0.535125, -0.520500, -0.501188, -0.489375, -0.476250" \
+            "-0.081250, -0.065660, -0.057000, -0.040817, -0.030000, -0.015938, -0.007375, 0.001750", \
+            "-0.116250, -0.100163, -0.091428, -0.074812, -0.064145, -0.050152, -0.041303, -0.032125", \
+            "-0.150750, -0.133808, -0.124250, -0.106889, -0.096250, -0.082183, -0.073285, -0.064000", \
+            "-0.237250, -0.217046, -0.206250, -0.186382, -0.174250, -0.159371, -0.150431, -0.140854", \
+            "-0.301750, -0.280250, -0.268250, -0.246500, -0.233750, -0.217688, -0.208125, -0.198500", \
+            "-0.400000, -0.377188, -0.364188, -0.341193, -0.326563, -0.308995, -0.298677, -0.287750", \
+            "-0.476250, -0.453126, -0.439625, -0.415886, -0.400875, -0.382552, -0.371228, -0.359500", \
+            "-0.593250, -0.570125, -0.556500, -0.533000, -0.518500, -0.499375, -0.487750, -0.474500" \
           );
         }
-        fall_constraint (constraint_13x12) {
+        fall_constraint (constraint_13x14) {
           index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
+          index_2 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.757462, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.102151, -0.081942, -0.064753, -0.041474, -0.021291, 0.015497, 0.046207, 0.071606, 0.093535, 0.112594, 0.144498, 0.170497", \
-            "-0.114774, -0.094798, -0.077332, -0.054027, -0.034227, 0.002452, 0.033084, 0.058216, 0.080131, 0.099206, 0.131224, 0.157269", \
-            "-0.129102, -0.108880, -0.091727, -0.068658, -0.048500, -0.012093, 0.018584, 0.043761, 0.065503, 0.084615, 0.116394, 0.142631", \
-            "-0.143582, -0.123825, -0.106576, -0.083666, -0.063218, -0.027139, 0.003637, 0.028913, 0.050389, 0.069465, 0.101222, 0.127474", \
-            "-0.158199, -0.138346, -0.121684, -0.098712, -0.078437, -0.042184, -0.011559, 0.013566, 0.035191, 0.054316, 0.086114, 0.112316", \
-            "-0.199799, -0.182059, -0.165633, -0.142883, -0.122995, -0.087659, -0.056541, -0.031076, -0.009197, 0.010169, 0.042432, 0.068909", \
-            "-0.233579, -0.218058, -0.203609, -0.182214, -0.162735, -0.128959, -0.098122, -0.072191, -0.050083, -0.030478, 0.002491, 0.029460", \
-            "-0.260728, -0.248637, -0.235795, -0.215672, -0.196627, -0.163590, -0.134932, -0.108790, -0.086452, -0.066762, -0.033344, -0.004969", \
-            "-0.283935, -0.274876, -0.263901, -0.244843, -0.226648, -0.194147, -0.166403, -0.141159, -0.118561, -0.098891, -0.065178, -0.035897", \
-            "-0.322010, -0.318383, -0.311116, -0.294623, -0.278047, -0.246690, -0.219798, -0.195550, -0.174095, -0.154555, -0.119846, -0.090062", \
-            "-0.353097, -0.354293, -0.350435, -0.336125, -0.321067, -0.291178, -0.265089, -0.241442, -0.220300, -0.200887, -0.166440, -0.136847", \
-            "-0.401887, -0.411268, -0.413528, -0.403323, -0.390611, -0.363869, -0.339318, -0.316918, -0.296679, -0.277705, -0.243992, -0.214930", \
-            "-0.471838, -0.493208, -0.505503, -0.502391, -0.493210, -0.471534, -0.450134, -0.429774, -0.410952, -0.393307, -0.361423, -0.333505" \
+            "-0.102591, -0.082299, -0.064762, -0.041647, -0.020262, 0.000738, 0.018738, 0.034780, 0.049322, 0.074708, 0.096030, 0.114883, 0.146184, 0.171988", \
+            "-0.115224, -0.095108, -0.077601, -0.054549, -0.033314, -0.012306, 0.005702, 0.021854, 0.036006, 0.061309, 0.082891, 0.101502, 0.132928, 0.158789", \
+            "-0.129356, -0.109261, -0.091786, -0.068811, -0.047867, -0.026850, -0.008833, 0.007195, 0.021722, 0.046778, 0.068214, 0.086890, 0.118344, 0.144162", \
+            "-0.143999, -0.123895, -0.106463, -0.083796, -0.062712, -0.041836, -0.023619, -0.007769, 0.006581, 0.031781, 0.053253, 0.071930, 0.103409, 0.129253", \
+            "-0.158677, -0.138570, -0.121655, -0.098844, -0.078093, -0.057072, -0.038905, -0.022920, -0.008436, 0.016533, 0.038002, 0.056970, 0.088541, 0.114345", \
+            "-0.199982, -0.182331, -0.165752, -0.143341, -0.123188, -0.102606, -0.084213, -0.068003, -0.053473, -0.027851, -0.005943, 0.012753, 0.044642, 0.071190", \
+            "-0.234168, -0.218321, -0.203622, -0.182422, -0.162905, -0.144454, -0.126004, -0.109673, -0.094688, -0.068812, -0.046627, -0.027464, 0.005321, 0.032107", \
+            "-0.261441, -0.248724, -0.235670, -0.215574, -0.196625, -0.179064, -0.162535, -0.145929, -0.131113, -0.105147, -0.082868, -0.063236, -0.030070, -0.002261", \
+            "-0.284771, -0.274839, -0.263418, -0.244793, -0.226381, -0.209207, -0.193668, -0.178169, -0.163170, -0.137173, -0.114681, -0.095021, -0.061462, -0.032630", \
+            "-0.323517, -0.318887, -0.310695, -0.294177, -0.277375, -0.261002, -0.245760, -0.231745, -0.218230, -0.193216, -0.170547, -0.150842, -0.116282, -0.085964", \
+            "-0.354515, -0.354514, -0.349655, -0.335341, -0.320102, -0.304606, -0.289948, -0.276183, -0.263418, -0.239259, -0.217377, -0.197737, -0.162411, -0.132254", \
+            "-0.403862, -0.411518, -0.412708, -0.402168, -0.388962, -0.375564, -0.362017, -0.349224, -0.336887, -0.313845, -0.292788, -0.273516, -0.238970, -0.209278", \
+            "-0.473562, -0.493593, -0.504110, -0.500807, -0.491227, -0.480166, -0.468873, -0.457566, -0.446381, -0.425480, -0.405661, -0.387517, -0.354962, -0.326296" \
           );
         }
       }
@@ -416,33 +412,33 @@ library (sg13g2_slgcp_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
           values ( \
-            "-0.090750, -0.074552, -0.066000, -0.049666, -0.039250, -0.025375, -0.017000, -0.008250", \
-            "-0.125732, -0.109546, -0.100375, -0.084045, -0.073500, -0.059750, -0.051078, -0.042259", \
-            "-0.161250, -0.143988, -0.134750, -0.117569, -0.106750, -0.092883, -0.084341, -0.075250", \
-            "-0.253750, -0.234128, -0.223250, -0.203393, -0.191500, -0.176562, -0.167625, -0.158305", \
-            "-0.324250, -0.303000, -0.291250, -0.270000, -0.256750, -0.241125, -0.231500, -0.221750", \
-            "-0.432625, -0.410295, -0.397313, -0.374829, -0.359938, -0.342696, -0.331954, -0.321125", \
-            "-0.517500, -0.494589, -0.480875, -0.457658, -0.442625, -0.424017, -0.412908, -0.401000", \
-            "-0.648750, -0.625625, -0.612000, -0.588250, -0.573500, -0.554312, -0.542125, -0.528750" \
+            "-0.089750, -0.073601, -0.065000, -0.048610, -0.038000, -0.024250, -0.015500, -0.006500", \
+            "-0.125000, -0.108583, -0.099625, -0.082954, -0.072250, -0.058324, -0.049854, -0.040750", \
+            "-0.160250, -0.143018, -0.133750, -0.116478, -0.105500, -0.091715, -0.083183, -0.074000", \
+            "-0.252625, -0.232972, -0.222125, -0.202233, -0.190375, -0.175406, -0.166437, -0.156979", \
+            "-0.323000, -0.301500, -0.290000, -0.268625, -0.255750, -0.239688, -0.230125, -0.220500", \
+            "-0.431187, -0.408590, -0.395563, -0.372910, -0.358563, -0.341039, -0.330766, -0.319688", \
+            "-0.515375, -0.492679, -0.479125, -0.455694, -0.440875, -0.422641, -0.411407, -0.399375", \
+            "-0.646250, -0.623250, -0.609750, -0.586125, -0.571500, -0.552562, -0.540625, -0.527250" \
           );
         }
-        fall_constraint (constraint_13x11) {
+        fall_constraint (constraint_13x12) {
           index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
+          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.113656, -0.093307, -0.076062, -0.032832, 0.003938, 0.034298, 0.059659, 0.081576, 0.100584, 0.132292, 0.158188", \
-            "-0.129986, -0.109708, -0.092452, -0.049246, -0.012726, 0.017474, 0.042673, 0.064520, 0.083295, 0.115292, 0.141251", \
-            "-0.144766, -0.124693, -0.107214, -0.063850, -0.027890, 0.002598, 0.027586, 0.049074, 0.068062, 0.100014, 0.126048", \
-            "-0.158915, -0.138643, -0.121114, -0.078019, -0.042054, -0.011576, 0.013403, 0.035131, 0.053859, 0.085607, 0.111790", \
-            "-0.172416, -0.152193, -0.134968, -0.091687, -0.055718, -0.025499, -0.000281, 0.021188, 0.040157, 0.071965, 0.098032", \
-            "-0.210319, -0.191335, -0.174552, -0.131256, -0.095820, -0.065279, -0.039937, -0.018355, 0.000669, 0.032593, 0.058791", \
-            "-0.242155, -0.224832, -0.209403, -0.167704, -0.133119, -0.102103, -0.076478, -0.054778, -0.035818, -0.003408, 0.023003", \
-            "-0.269115, -0.253946, -0.239632, -0.199131, -0.165694, -0.135520, -0.109935, -0.087711, -0.068555, -0.036102, -0.009012", \
-            "-0.292368, -0.279311, -0.266276, -0.227308, -0.194276, -0.165649, -0.139522, -0.117326, -0.098027, -0.065297, -0.037527", \
-            "-0.331210, -0.322114, -0.311973, -0.275670, -0.243858, -0.216501, -0.192412, -0.169836, -0.150084, -0.116657, -0.087770", \
-            "-0.362784, -0.357678, -0.350175, -0.316609, -0.286134, -0.259416, -0.235802, -0.214535, -0.194994, -0.160629, -0.131361", \
-            "-0.411649, -0.413873, -0.411451, -0.383657, -0.355253, -0.330129, -0.307459, -0.286818, -0.267961, -0.234399, -0.205301", \
-            "-0.480411, -0.494656, -0.501075, -0.483522, -0.459674, -0.436807, -0.416044, -0.397118, -0.379165, -0.347074, -0.319463" \
+            "-0.112372, -0.091924, -0.074489, -0.030114, -0.009177, 0.008761, 0.039276, 0.064291, 0.085997, 0.104613, 0.135807, 0.161511", \
+            "-0.128511, -0.107964, -0.090692, -0.046347, -0.025416, -0.007485, 0.022646, 0.047777, 0.069162, 0.087741, 0.119204, 0.144946", \
+            "-0.142897, -0.122534, -0.104779, -0.060970, -0.040079, -0.022232, 0.008064, 0.032860, 0.054341, 0.072951, 0.104401, 0.130159", \
+            "-0.156540, -0.136463, -0.118823, -0.075021, -0.054089, -0.036228, -0.005939, 0.018849, 0.040387, 0.058926, 0.090435, 0.116092", \
+            "-0.170121, -0.149905, -0.132474, -0.088572, -0.067711, -0.049724, -0.019693, 0.005339, 0.026620, 0.045401, 0.076670, 0.102526", \
+            "-0.207539, -0.188428, -0.171768, -0.128702, -0.107694, -0.089537, -0.058941, -0.033933, -0.012546, 0.006344, 0.037958, 0.063972", \
+            "-0.239265, -0.221553, -0.206105, -0.164744, -0.145082, -0.126698, -0.095781, -0.070372, -0.048711, -0.029713, 0.002452, 0.028618", \
+            "-0.265596, -0.250266, -0.235874, -0.195909, -0.178134, -0.159834, -0.128729, -0.103110, -0.081216, -0.062151, -0.029764, -0.003087", \
+            "-0.288618, -0.275431, -0.262291, -0.223552, -0.206297, -0.189541, -0.158393, -0.132639, -0.110526, -0.091141, -0.058480, -0.031291", \
+            "-0.327267, -0.317779, -0.307471, -0.271254, -0.254927, -0.239438, -0.210541, -0.184643, -0.162289, -0.142826, -0.109522, -0.080656", \
+            "-0.358943, -0.353305, -0.345152, -0.311962, -0.296141, -0.281336, -0.254250, -0.229648, -0.207528, -0.187907, -0.153598, -0.124060", \
+            "-0.408209, -0.409736, -0.406609, -0.379091, -0.364354, -0.350261, -0.324844, -0.301386, -0.280331, -0.261172, -0.226921, -0.197362", \
+            "-0.479800, -0.492589, -0.498353, -0.479985, -0.467788, -0.455568, -0.432087, -0.410757, -0.390943, -0.372370, -0.339809, -0.311568" \
           );
         }
       }

@@ -148,29 +148,29 @@ library (sg13g2_dlhq_1_ss_150C_1v08) {
           index_1 ("0.018600, 0.174000, 0.407400, 0.640800, 1.574100, 2.507400");
           index_2 ("0.018600, 0.174000, 0.640800, 1.574100, 2.507400");
           values ( \
-            "-0.141275, -0.113964, -0.094214, -0.068810, -0.050464", \
-            "-0.204250, -0.176500, -0.157133, -0.131715, -0.113133", \
-            "-0.266143, -0.237028, -0.216104, -0.192011, -0.173909", \
-            "-0.310535, -0.280556, -0.258075, -0.234423, -0.216355", \
-            "-0.432497, -0.399582, -0.371009, -0.346902, -0.329691", \
-            "-0.518604, -0.483489, -0.450942, -0.424770, -0.407718" \
+            "-0.139309, -0.111809, -0.090683, -0.063414, -0.044216", \
+            "-0.202000, -0.174500, -0.153282, -0.126203, -0.106550", \
+            "-0.263540, -0.234540, -0.212346, -0.186241, -0.166945", \
+            "-0.307579, -0.277579, -0.253829, -0.228482, -0.209257", \
+            "-0.428289, -0.395596, -0.366376, -0.340228, -0.321810", \
+            "-0.513500, -0.478483, -0.445396, -0.417632, -0.399665" \
           );
         }
         fall_constraint (constraint_11x12) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.232350, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.061250, -0.030250, -0.000250, 0.018832, 0.034914, 0.062078, 0.103500, 0.135954, 0.163032, 0.207875, 0.245313, 0.277750", \
-            "-0.094250, -0.063000, -0.033000, -0.014203, 0.002094, 0.029188, 0.070842, 0.102967, 0.130189, 0.175043, 0.212459, 0.244875", \
-            "-0.123250, -0.091688, -0.061250, -0.042494, -0.026375, 0.001000, 0.042750, 0.075331, 0.102594, 0.147831, 0.185166, 0.217500", \
-            "-0.155771, -0.123782, -0.093362, -0.074202, -0.057726, -0.030287, 0.011875, 0.044796, 0.072073, 0.117521, 0.155028, 0.187750", \
-            "-0.180875, -0.148552, -0.117919, -0.098883, -0.082289, -0.054573, -0.012000, 0.021026, 0.048551, 0.094087, 0.131909, 0.164500", \
-            "-0.220000, -0.187500, -0.156500, -0.136912, -0.120198, -0.091987, -0.048750, -0.015291, 0.012669, 0.058588, 0.096588, 0.129500", \
-            "-0.250781, -0.217766, -0.186406, -0.166873, -0.149887, -0.121244, -0.077461, -0.043639, -0.015309, 0.031410, 0.069679, 0.102926", \
-            "-0.276562, -0.243032, -0.211312, -0.191647, -0.174482, -0.145654, -0.101187, -0.066835, -0.038287, 0.008731, 0.047542, 0.080986", \
-            "-0.318125, -0.284063, -0.251625, -0.231423, -0.214221, -0.184818, -0.139360, -0.104485, -0.075347, -0.027625, 0.011837, 0.045799", \
-            "-0.351187, -0.316782, -0.283688, -0.263118, -0.245548, -0.216159, -0.169805, -0.134223, -0.104736, -0.056176, -0.016396, 0.018149", \
-            "-0.378750, -0.344000, -0.310750, -0.289813, -0.271875, -0.242000, -0.195250, -0.159269, -0.129223, -0.079978, -0.039630, -0.005000" \
+            "-0.057500, -0.026375, 0.003750, 0.022476, 0.038701, 0.065652, 0.107250, 0.139422, 0.166584, 0.211375, 0.248688, 0.281000", \
+            "-0.090530, -0.059281, -0.029125, -0.010391, 0.005844, 0.032813, 0.074372, 0.106777, 0.133609, 0.178432, 0.215779, 0.248125", \
+            "-0.119250, -0.087547, -0.057500, -0.038656, -0.022312, 0.004875, 0.046750, 0.079099, 0.106347, 0.151442, 0.188596, 0.220750", \
+            "-0.151290, -0.119567, -0.088896, -0.070055, -0.053691, -0.026184, 0.016063, 0.048648, 0.076114, 0.121314, 0.158768, 0.191375", \
+            "-0.176125, -0.144027, -0.113535, -0.094298, -0.077895, -0.050244, -0.007625, 0.025344, 0.052814, 0.098276, 0.135828, 0.168500", \
+            "-0.215000, -0.182375, -0.151250, -0.131798, -0.115094, -0.087160, -0.044000, -0.010567, 0.017366, 0.063232, 0.101143, 0.133750", \
+            "-0.245219, -0.212183, -0.180688, -0.161211, -0.144126, -0.115861, -0.072323, -0.038489, -0.010208, 0.036221, 0.074505, 0.107381", \
+            "-0.270438, -0.236991, -0.205125, -0.185548, -0.168471, -0.139533, -0.095540, -0.061281, -0.032782, 0.014210, 0.052617, 0.085808", \
+            "-0.310875, -0.277106, -0.244500, -0.224618, -0.207236, -0.177972, -0.133046, -0.098173, -0.068958, -0.021313, 0.017801, 0.051415", \
+            "-0.343313, -0.308928, -0.276125, -0.255653, -0.238181, -0.208486, -0.162601, -0.127169, -0.097657, -0.049330, -0.009602, 0.024582", \
+            "-0.370250, -0.335750, -0.302250, -0.281688, -0.263625, -0.234000, -0.187250, -0.151318, -0.121535, -0.072759, -0.032504, 0.002250" \
           );
         }
       }

@@ -27,11 +27,11 @@ library (sg13g2_lgcp_1_ss_150C_1v08) {
     voltage : 1.08;
   }
   default_operating_conditions : ss_150C_1v08;
-  lu_table_template (constraint_6x7) {
+  lu_table_template (constraint_6x6) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_7x6) {
+  lu_table_template (constraint_6x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
@@ -39,7 +39,7 @@ library (sg13g2_lgcp_1_ss_150C_1v08) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_12x12) {
+  lu_table_template (constraint_13x12) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
@@ -204,35 +204,35 @@ library (sg13g2_lgcp_1_ss_150C_1v08) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_7x6) {
-          index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.574100, 2.507400");
+        rise_constraint (constraint_6x6) {
+          index_1 ("0.018600, 0.174000, 0.407400, 0.640800, 1.574100, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.640800, 1.574100, 2.507400");
           values ( \
-            "-0.087250, -0.070127, -0.065000, -0.055500, -0.055183, -0.061500", \
-            "-0.116833, -0.099046, -0.093248, -0.082963, -0.082502, -0.088743", \
-            "-0.145000, -0.126736, -0.119250, -0.105500, -0.104428, -0.110250", \
-            "-0.217875, -0.196493, -0.185750, -0.162346, -0.155982, -0.161464", \
-            "-0.272750, -0.249250, -0.236750, -0.207250, -0.195375, -0.198500", \
-            "-0.422375, -0.395715, -0.380000, -0.341000, -0.320125, -0.316750", \
-            "-0.529500, -0.502375, -0.485750, -0.443750, -0.420375, -0.416000" \
+            "-0.085000, -0.067726, -0.062000, -0.050750, -0.048311, -0.053500", \
+            "-0.142500, -0.124223, -0.116500, -0.101000, -0.097418, -0.102000", \
+            "-0.214875, -0.193174, -0.182250, -0.158191, -0.150075, -0.153774", \
+            "-0.269250, -0.245625, -0.233000, -0.203250, -0.190375, -0.192000", \
+            "-0.419375, -0.392730, -0.377000, -0.338125, -0.317250, -0.313875", \
+            "-0.527500, -0.500250, -0.483500, -0.441500, -0.418625, -0.414250" \
           );
         }
-        fall_constraint (constraint_12x12) {
-          index_1 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
+        fall_constraint (constraint_13x12) {
+          index_1 ("0.018600, 0.057450, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.048590, -0.022840, 0.004911, 0.035731, 0.059052, 0.078096, 0.093911, 0.119280, 0.139458, 0.170969, 0.195190, 0.215911", \
-            "-0.077756, -0.051769, -0.024498, 0.005658, 0.029314, 0.048337, 0.064430, 0.090738, 0.111676, 0.144159, 0.168792, 0.189926", \
-            "-0.102407, -0.076907, -0.050407, -0.020094, 0.003718, 0.023281, 0.039843, 0.067016, 0.088909, 0.123079, 0.148899, 0.170843", \
-            "-0.133587, -0.108580, -0.085722, -0.054229, -0.030177, -0.009804, 0.007318, 0.035722, 0.059126, 0.095047, 0.122858, 0.146485", \
-            "-0.157495, -0.133703, -0.111655, -0.082550, -0.057572, -0.036889, -0.019207, 0.010162, 0.034030, 0.071768, 0.100562, 0.125743", \
-            "-0.192662, -0.171142, -0.151007, -0.126169, -0.102331, -0.080789, -0.062257, -0.031600, -0.006442, 0.032873, 0.063704, 0.091003", \
-            "-0.217906, -0.198520, -0.180206, -0.157004, -0.136765, -0.115918, -0.097027, -0.065547, -0.039537, 0.001520, 0.033743, 0.062774", \
-            "-0.236878, -0.219956, -0.203386, -0.181403, -0.162027, -0.144188, -0.126056, -0.093891, -0.067632, -0.025332, 0.008781, 0.039022", \
-            "-0.252474, -0.237600, -0.222648, -0.201793, -0.183144, -0.166094, -0.150030, -0.118599, -0.091925, -0.049098, -0.012916, 0.018160", \
-            "-0.265594, -0.252270, -0.238765, -0.219440, -0.201092, -0.184599, -0.169105, -0.140084, -0.113509, -0.070037, -0.032136, -0.000752", \
-            "-0.287250, -0.277468, -0.266307, -0.248943, -0.231955, -0.215736, -0.200794, -0.172890, -0.147207, -0.102960, -0.065204, -0.032949", \
-            "-0.305040, -0.298139, -0.289018, -0.273236, -0.257225, -0.241924, -0.227039, -0.199694, -0.174384, -0.130391, -0.092685, -0.059821" \
+            "-0.047500, -0.019375, 0.008250, 0.038997, 0.062244, 0.080936, 0.096750, 0.121895, 0.142212, 0.173352, 0.197551, 0.218750", \
+            "-0.062905, -0.034433, -0.007083, 0.023337, 0.046428, 0.065232, 0.081118, 0.106855, 0.127239, 0.159042, 0.183373, 0.204430", \
+            "-0.075926, -0.047991, -0.020917, 0.009427, 0.032771, 0.051977, 0.067996, 0.094268, 0.114963, 0.147186, 0.171945, 0.193205", \
+            "-0.100584, -0.074084, -0.046584, -0.016021, 0.007541, 0.027104, 0.043666, 0.070680, 0.092705, 0.126665, 0.152309, 0.174282", \
+            "-0.131137, -0.106402, -0.081336, -0.049875, -0.025743, -0.005397, 0.011948, 0.040140, 0.063331, 0.099508, 0.126772, 0.150818", \
+            "-0.154657, -0.130880, -0.109382, -0.077506, -0.052528, -0.031899, -0.014270, 0.015065, 0.038899, 0.076568, 0.105214, 0.130571", \
+            "-0.189491, -0.168116, -0.147956, -0.122274, -0.096591, -0.075029, -0.056706, -0.025718, -0.000730, 0.038747, 0.069125, 0.096700", \
+            "-0.214541, -0.195423, -0.177324, -0.154153, -0.131620, -0.109618, -0.090974, -0.059260, -0.033430, 0.007605, 0.039710, 0.068908", \
+            "-0.233934, -0.216948, -0.200452, -0.178692, -0.159404, -0.138498, -0.119374, -0.087751, -0.061131, -0.019036, 0.014894, 0.045209", \
+            "-0.249869, -0.234895, -0.219831, -0.199398, -0.180604, -0.163164, -0.144307, -0.112158, -0.085548, -0.042688, -0.006686, 0.024378", \
+            "-0.263377, -0.250279, -0.236448, -0.217322, -0.199172, -0.181968, -0.165763, -0.133752, -0.106892, -0.063819, -0.026066, 0.005691", \
+            "-0.286441, -0.276330, -0.264810, -0.247361, -0.230261, -0.213828, -0.198223, -0.169407, -0.143245, -0.097226, -0.058746, -0.026242", \
+            "-0.305023, -0.297732, -0.288188, -0.272101, -0.256078, -0.240207, -0.225005, -0.196593, -0.169969, -0.124582, -0.085484, -0.052860" \
           );
         }
       }

@@ -39,15 +39,15 @@ library (sg13g2_slgcp_1_ss_150C_1v08) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_11x12) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-  }
   lu_table_template (constraint_11x13) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_12x11) {
+  lu_table_template (constraint_12x12) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (constraint_13x12) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
@@ -271,31 +271,32 @@ library (sg13g2_slgcp_1_ss_150C_1v08) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
           values ( \
-            "-0.082750, -0.067538, -0.059500, -0.044971, -0.035750, -0.023938, -0.017125, -0.010500", \
-            "-0.116875, -0.101253, -0.092812, -0.078113, -0.068826, -0.056960, -0.049884, -0.043280", \
-            "-0.150500, -0.133800, -0.125000, -0.109449, -0.099750, -0.088058, -0.080768, -0.074000", \
-            "-0.233500, -0.214086, -0.204000, -0.185520, -0.174750, -0.161729, -0.154208, -0.147106", \
-            "-0.294500, -0.273750, -0.262500, -0.242875, -0.230750, -0.216750, -0.208750, -0.201250", \
-            "-0.386500, -0.364643, -0.352375, -0.331438, -0.318000, -0.302591, -0.293683, -0.285063", \
-            "-0.457000, -0.435035, -0.422250, -0.400840, -0.387250, -0.370933, -0.361615, -0.352375", \
-            "-0.565000, -0.543000, -0.530000, -0.508875, -0.495750, -0.479438, -0.469625, -0.459500" \
+            "-0.082000, -0.066834, -0.058750, -0.044149, -0.034750, -0.022687, -0.015625, -0.009000", \
+            "-0.116125, -0.100526, -0.092058, -0.077011, -0.067814, -0.055850, -0.048563, -0.041875", \
+            "-0.149750, -0.133073, -0.124250, -0.108351, -0.098750, -0.086767, -0.079726, -0.072750", \
+            "-0.232625, -0.213123, -0.202750, -0.184486, -0.173500, -0.160544, -0.153062, -0.145772", \
+            "-0.293500, -0.272375, -0.261250, -0.241500, -0.229750, -0.215562, -0.207375, -0.200000", \
+            "-0.385125, -0.363165, -0.350750, -0.329875, -0.316750, -0.301228, -0.292205, -0.283813", \
+            "-0.455250, -0.433455, -0.420750, -0.399140, -0.385750, -0.369643, -0.360035, -0.350625", \
+            "-0.563000, -0.540875, -0.528250, -0.507250, -0.494250, -0.478250, -0.468250, -0.458250" \
           );
         }
-        fall_constraint (constraint_11x12) {
-          index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.507400");
+        fall_constraint (constraint_12x12) {
+          index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
+          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.757462, 0.874125, 1.107450, 1.340775, 1.574100, 2.507400");
           values ( \
-            "-0.100948, -0.081475, -0.064962, -0.043529, -0.025136, -0.007299, 0.009538, 0.037692, 0.060845, 0.080487, 0.097759, 0.150788", \
-            "-0.113102, -0.093895, -0.077173, -0.055887, -0.037569, -0.019791, -0.003029, 0.024989, 0.048006, 0.067910, 0.085069, 0.138364", \
-            "-0.126791, -0.107633, -0.091019, -0.069860, -0.051469, -0.034032, -0.017095, 0.010884, 0.033863, 0.053619, 0.070822, 0.124181", \
-            "-0.140970, -0.121751, -0.105440, -0.084304, -0.065723, -0.048595, -0.031661, -0.003640, 0.019381, 0.039027, 0.056172, 0.109727", \
-            "-0.155209, -0.136034, -0.119977, -0.098888, -0.080477, -0.063602, -0.046727, -0.018540, 0.004648, 0.024335, 0.041523, 0.095273", \
-            "-0.194883, -0.177679, -0.162219, -0.141349, -0.123321, -0.106760, -0.090603, -0.061882, -0.038708, -0.018444, -0.001154, 0.053693", \
-            "-0.226455, -0.211751, -0.197967, -0.178314, -0.160811, -0.144835, -0.130165, -0.101790, -0.077992, -0.057724, -0.039830, 0.016551", \
-            "-0.273472, -0.264195, -0.253629, -0.236468, -0.220067, -0.204950, -0.190917, -0.165259, -0.142547, -0.122253, -0.103965, -0.044260", \
-            "-0.337318, -0.337456, -0.333045, -0.320235, -0.306965, -0.293007, -0.280077, -0.256526, -0.234561, -0.215047, -0.197069, -0.137628", \
-            "-0.382459, -0.389867, -0.390633, -0.381726, -0.370625, -0.358826, -0.346779, -0.324526, -0.303977, -0.284979, -0.267601, -0.209472", \
-            "-0.446366, -0.465241, -0.474786, -0.472427, -0.464708, -0.455542, -0.445772, -0.426305, -0.407649, -0.390165, -0.373897, -0.318522" \
+            "-0.100996, -0.081615, -0.064921, -0.023796, -0.004233, 0.012329, 0.027073, 0.040317, 0.063306, 0.082765, 0.099748, 0.152079", \
+            "-0.113271, -0.093712, -0.077313, -0.036334, -0.016824, -0.000313, 0.014374, 0.027561, 0.050435, 0.069964, 0.087138, 0.139788", \
+            "-0.126946, -0.107693, -0.091117, -0.050373, -0.031164, -0.014455, 0.000280, 0.013515, 0.036484, 0.056037, 0.072922, 0.125667", \
+            "-0.140923, -0.121886, -0.105338, -0.064949, -0.045695, -0.028846, -0.014166, -0.000986, 0.021874, 0.041609, 0.058344, 0.111218", \
+            "-0.155342, -0.136141, -0.119988, -0.080116, -0.060667, -0.043738, -0.028988, -0.015737, 0.007264, 0.026765, 0.043766, 0.096769", \
+            "-0.195019, -0.177498, -0.162297, -0.123404, -0.104372, -0.087626, -0.072498, -0.059309, -0.035854, -0.015971, 0.001299, 0.055588", \
+            "-0.226598, -0.211694, -0.197597, -0.160815, -0.144328, -0.127341, -0.112328, -0.098694, -0.074981, -0.054707, -0.037169, 0.018926", \
+            "-0.273697, -0.264147, -0.253301, -0.219877, -0.204434, -0.189991, -0.176660, -0.162830, -0.139169, -0.118751, -0.100758, -0.041118", \
+            "-0.308962, -0.304102, -0.296562, -0.266751, -0.251973, -0.238288, -0.225257, -0.212869, -0.190283, -0.169781, -0.150997, -0.090810", \
+            "-0.337861, -0.336949, -0.332156, -0.306007, -0.292000, -0.278800, -0.266353, -0.254407, -0.231898, -0.211811, -0.193558, -0.133456", \
+            "-0.383060, -0.389279, -0.389644, -0.369153, -0.356896, -0.344930, -0.333267, -0.321906, -0.300549, -0.281108, -0.263065, -0.204054", \
+            "-0.446981, -0.464574, -0.473534, -0.463088, -0.453369, -0.443004, -0.432822, -0.422594, -0.403308, -0.384887, -0.368049, -0.311825" \
           );
         }
       }
@@ -414,32 +415,33 @@ library (sg13g2_slgcp_1_ss_150C_1v08) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
           values ( \
-            "-0.091500, -0.075741, -0.067750, -0.053149, -0.044000, -0.032500, -0.025500, -0.019000", \
-            "-0.125875, -0.109908, -0.101500, -0.086597, -0.077375, -0.065830, -0.058765, -0.052255", \
-            "-0.160250, -0.143753, -0.134750, -0.119023, -0.109750, -0.097924, -0.090994, -0.084250", \
-            "-0.249375, -0.230461, -0.220500, -0.202154, -0.191375, -0.178375, -0.170875, -0.163773", \
-            "-0.316500, -0.296125, -0.284750, -0.265375, -0.253500, -0.239750, -0.231500, -0.224000", \
-            "-0.418188, -0.396627, -0.384375, -0.363848, -0.350750, -0.335233, -0.326217, -0.317500", \
-            "-0.496875, -0.475128, -0.462500, -0.441321, -0.428000, -0.411717, -0.401933, -0.392500", \
-            "-0.618750, -0.596750, -0.584250, -0.562875, -0.550000, -0.533000, -0.523000, -0.512500" \
+            "-0.090750, -0.075277, -0.067000, -0.052317, -0.043000, -0.031438, -0.024375, -0.017750", \
+            "-0.125125, -0.109185, -0.100500, -0.085749, -0.076375, -0.064472, -0.057466, -0.050989", \
+            "-0.159500, -0.143026, -0.134000, -0.118175, -0.108750, -0.096802, -0.089694, -0.083000", \
+            "-0.248625, -0.229497, -0.219375, -0.201187, -0.190125, -0.177063, -0.169500, -0.162447", \
+            "-0.315250, -0.294750, -0.283750, -0.264375, -0.252500, -0.238312, -0.230125, -0.222750", \
+            "-0.416750, -0.395116, -0.382875, -0.362340, -0.349188, -0.333942, -0.324947, -0.316125", \
+            "-0.495250, -0.473482, -0.461000, -0.439804, -0.426375, -0.410322, -0.400769, -0.391000", \
+            "-0.616750, -0.595000, -0.582250, -0.561250, -0.548250, -0.531750, -0.521750, -0.510750" \
           );
         }
-        fall_constraint (constraint_12x11) {
-          index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
+        fall_constraint (constraint_13x12) {
+          index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
+          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.112205, -0.092450, -0.076051, -0.036250, -0.002051, 0.026050, 0.049152, 0.068734, 0.086020, 0.114576, 0.139015", \
-            "-0.127774, -0.108413, -0.091762, -0.052265, -0.017798, 0.010017, 0.032832, 0.052465, 0.069600, 0.098286, 0.122781", \
-            "-0.141971, -0.122387, -0.105669, -0.066075, -0.032046, -0.004308, 0.018429, 0.038166, 0.055404, 0.083982, 0.108561", \
-            "-0.155052, -0.135575, -0.118907, -0.079556, -0.045542, -0.017691, 0.005161, 0.024763, 0.041865, 0.070501, 0.095126", \
-            "-0.167952, -0.148342, -0.132040, -0.092537, -0.058539, -0.030698, -0.007857, 0.011735, 0.028826, 0.057539, 0.082191", \
-            "-0.203249, -0.185059, -0.169134, -0.129868, -0.096381, -0.068339, -0.045273, -0.025450, -0.008236, 0.020516, 0.045697", \
-            "-0.232366, -0.215696, -0.200960, -0.163204, -0.131406, -0.102851, -0.079438, -0.059634, -0.042299, -0.013006, 0.012786", \
-            "-0.256223, -0.241849, -0.228034, -0.191804, -0.161539, -0.133792, -0.110175, -0.089977, -0.072556, -0.042552, -0.016466", \
-            "-0.276932, -0.264150, -0.252035, -0.217039, -0.187285, -0.161016, -0.137204, -0.117088, -0.099358, -0.068597, -0.042217", \
-            "-0.338231, -0.333075, -0.325765, -0.296282, -0.269124, -0.244888, -0.223040, -0.203335, -0.185341, -0.153539, -0.126350", \
-            "-0.380714, -0.382323, -0.379541, -0.355747, -0.330556, -0.307871, -0.286926, -0.268067, -0.250635, -0.219355, -0.192772", \
-            "-0.441808, -0.454130, -0.459547, -0.444625, -0.423827, -0.403454, -0.384271, -0.366594, -0.350260, -0.320841, -0.295327" \
+            "-0.110910, -0.091575, -0.074849, -0.033849, -0.014599, 0.002151, 0.030030, 0.052909, 0.072281, 0.089188, 0.117281, 0.141651", \
+            "-0.126411, -0.107062, -0.090432, -0.049452, -0.030335, -0.013719, 0.014133, 0.036985, 0.056352, 0.073035, 0.101353, 0.125821", \
+            "-0.140432, -0.120824, -0.103876, -0.063369, -0.044315, -0.027589, 0.000106, 0.022801, 0.042246, 0.059191, 0.087248, 0.111638", \
+            "-0.153397, -0.133888, -0.117259, -0.076789, -0.057438, -0.040958, -0.013267, 0.009424, 0.028865, 0.045806, 0.074244, 0.098405", \
+            "-0.166083, -0.146511, -0.130078, -0.089710, -0.070519, -0.053828, -0.026141, -0.003453, 0.015984, 0.032922, 0.061216, 0.085672", \
+            "-0.201055, -0.182948, -0.167045, -0.127927, -0.108231, -0.091447, -0.063561, -0.040560, -0.020936, -0.003789, 0.024605, 0.049648", \
+            "-0.229839, -0.213282, -0.198496, -0.161056, -0.143336, -0.126368, -0.097956, -0.074441, -0.054856, -0.037500, -0.008507, 0.016987", \
+            "-0.253476, -0.238843, -0.225347, -0.189316, -0.173467, -0.156835, -0.128257, -0.104619, -0.084696, -0.067322, -0.037767, -0.011533", \
+            "-0.274046, -0.261485, -0.249161, -0.214285, -0.198598, -0.183911, -0.155468, -0.131801, -0.111493, -0.093938, -0.063528, -0.037166", \
+            "-0.307963, -0.299216, -0.289293, -0.256903, -0.242422, -0.228276, -0.202854, -0.179190, -0.158821, -0.141178, -0.108775, -0.081929", \
+            "-0.335317, -0.330012, -0.322639, -0.293163, -0.279037, -0.265640, -0.240740, -0.218578, -0.198586, -0.180065, -0.147781, -0.121031", \
+            "-0.378918, -0.379697, -0.376906, -0.352925, -0.339812, -0.327230, -0.303838, -0.282523, -0.262901, -0.245305, -0.213440, -0.186904", \
+            "-0.441578, -0.452897, -0.457651, -0.442418, -0.431790, -0.421048, -0.399854, -0.380134, -0.361790, -0.344851, -0.314891, -0.289357" \
           );
         }
       }

@@ -31,7 +31,11 @@ library (sg13g2_dlhq_1_ss_m40C_1v08) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_9x11) {
+  lu_table_template (constraint_10x9) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (constraint_11x13) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
@@ -136,37 +140,37 @@ library (sg13g2_dlhq_1_ss_m40C_1v08) {
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_9x11) {
-          index_1 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
+        rise_constraint (constraint_10x9) {
+          index_1 ("0.018600, 0.057450, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
+          index_2 ("0.018600, 0.096300, 0.174000, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.142250, -0.119142, -0.112750, -0.086206, -0.056750, -0.031564, -0.009849, 0.010187, 0.028052, 0.060528, 0.088966", \
-            "-0.182500, -0.159542, -0.153054, -0.126926, -0.097246, -0.071609, -0.049321, -0.029252, -0.011209, 0.021214, 0.049638", \
-            "-0.221750, -0.198625, -0.192000, -0.166621, -0.137242, -0.111544, -0.088995, -0.068716, -0.050401, -0.017570, 0.010761", \
-            "-0.271954, -0.248567, -0.240929, -0.216802, -0.188124, -0.162620, -0.139874, -0.119450, -0.101090, -0.067990, -0.039349", \
-            "-0.315657, -0.292008, -0.283358, -0.259907, -0.232006, -0.206498, -0.184092, -0.163480, -0.144888, -0.111609, -0.082908", \
-            "-0.390750, -0.366483, -0.356216, -0.333243, -0.306770, -0.282250, -0.259698, -0.239300, -0.220627, -0.186988, -0.157984", \
-            "-0.514125, -0.489425, -0.476474, -0.452623, -0.428206, -0.404654, -0.382737, -0.362761, -0.344102, -0.310783, -0.281200", \
-            "-0.617500, -0.592252, -0.577233, -0.551387, -0.528271, -0.505469, -0.484414, -0.464836, -0.446616, -0.413431, -0.383982", \
-            "-0.790250, -0.763539, -0.746250, -0.715262, -0.692773, -0.671655, -0.651565, -0.632779, -0.615145, -0.582617, -0.553517" \
+            "-0.136750, -0.113754, -0.104497, -0.036997, -0.010300, 0.012897, 0.053062, 0.087527, 0.117825", \
+            "-0.156562, -0.133664, -0.124239, -0.056543, -0.029676, -0.006309, 0.033993, 0.068135, 0.098448", \
+            "-0.176875, -0.153943, -0.145002, -0.077224, -0.050007, -0.026608, 0.013924, 0.048004, 0.078571", \
+            "-0.216000, -0.192875, -0.183750, -0.116950, -0.089667, -0.065812, -0.025066, 0.009376, 0.039818", \
+            "-0.266000, -0.242344, -0.232438, -0.167608, -0.140166, -0.116184, -0.075084, -0.040491, -0.009835", \
+            "-0.309000, -0.285063, -0.274625, -0.211350, -0.183798, -0.159746, -0.118118, -0.083276, -0.052598", \
+            "-0.383000, -0.359000, -0.347000, -0.285750, -0.258390, -0.234531, -0.192914, -0.157386, -0.126250", \
+            "-0.504750, -0.479969, -0.465688, -0.406500, -0.380091, -0.356183, -0.314689, -0.279046, -0.247510", \
+            "-0.606500, -0.580891, -0.565375, -0.506250, -0.480392, -0.457034, -0.415818, -0.380004, -0.348551", \
+            "-0.775500, -0.749063, -0.731250, -0.669750, -0.645207, -0.622401, -0.582051, -0.546879, -0.515351" \
           );
         }
-        fall_constraint (constraint_12x13) {
-          index_1 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
+        fall_constraint (constraint_11x13) {
+          index_1 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.232350, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.056250, -0.021125, 0.015500, 0.040467, 0.063435, 0.103651, 0.171750, 0.230500, 0.283250, 0.331500, 0.376250, 0.456500, 0.527750", \
-            "-0.095625, -0.060223, -0.023875, 0.001322, 0.024019, 0.064413, 0.132625, 0.191126, 0.243626, 0.291627, 0.336127, 0.416438, 0.487750", \
-            "-0.134000, -0.098125, -0.062250, -0.037156, -0.014063, 0.026125, 0.094500, 0.152999, 0.205188, 0.253032, 0.297375, 0.377312, 0.448250", \
-            "-0.183125, -0.146654, -0.110465, -0.085278, -0.062196, -0.021461, 0.046921, 0.105356, 0.157558, 0.205168, 0.249279, 0.328796, 0.399562", \
-            "-0.225250, -0.188199, -0.151658, -0.126122, -0.103193, -0.062047, 0.006750, 0.065311, 0.117319, 0.164739, 0.208684, 0.288029, 0.358875", \
-            "-0.296500, -0.259000, -0.222000, -0.196066, -0.172632, -0.131264, -0.061500, -0.002507, 0.049486, 0.096796, 0.140473, 0.219487, 0.290000", \
-            "-0.357719, -0.319926, -0.282282, -0.256261, -0.232240, -0.190199, -0.119933, -0.060456, -0.008052, 0.039505, 0.083154, 0.161713, 0.232055", \
-            "-0.412438, -0.374351, -0.336063, -0.309705, -0.285348, -0.242634, -0.171679, -0.111867, -0.059091, -0.011470, 0.032151, 0.110939, 0.181109", \
-            "-0.462157, -0.423526, -0.385094, -0.358400, -0.333706, -0.290569, -0.218652, -0.158558, -0.105558, -0.057754, -0.013739, 0.065108, 0.135240", \
-            "-0.507875, -0.469201, -0.430125, -0.403095, -0.378564, -0.335003, -0.262125, -0.201429, -0.148233, -0.100311, -0.056128, 0.023044, 0.093217", \
-            "-0.590812, -0.551600, -0.511937, -0.484422, -0.459407, -0.414876, -0.340938, -0.279152, -0.225352, -0.176903, -0.132347, -0.052831, 0.017484", \
-            "-0.664750, -0.625000, -0.584750, -0.556750, -0.531250, -0.486250, -0.411250, -0.348625, -0.294000, -0.245125, -0.200250, -0.119936, -0.049250" \
+            "-0.049500, -0.014125, 0.022750, 0.048087, 0.071134, 0.112284, 0.183000, 0.243844, 0.298188, 0.347282, 0.392375, 0.473063, 0.544250", \
+            "-0.088788, -0.053146, -0.016750, 0.008609, 0.031969, 0.073188, 0.143375, 0.204142, 0.258408, 0.307425, 0.352441, 0.433158, 0.504375", \
+            "-0.127000, -0.091125, -0.054750, -0.029500, -0.006250, 0.034750, 0.105250, 0.165618, 0.219563, 0.268469, 0.313375, 0.394188, 0.465500", \
+            "-0.175687, -0.139278, -0.102607, -0.077381, -0.054065, -0.012644, 0.057574, 0.117718, 0.171381, 0.220248, 0.265114, 0.345619, 0.416875", \
+            "-0.216875, -0.180310, -0.143221, -0.117804, -0.094790, -0.053039, 0.017375, 0.077271, 0.130932, 0.179392, 0.224353, 0.305052, 0.376250", \
+            "-0.287250, -0.250000, -0.212750, -0.186798, -0.163345, -0.121441, -0.050500, 0.009820, 0.063140, 0.111536, 0.155924, 0.236212, 0.307500", \
+            "-0.347625, -0.309733, -0.271938, -0.245935, -0.221932, -0.179427, -0.108250, -0.047686, 0.005755, 0.054107, 0.098807, 0.178706, 0.249882", \
+            "-0.401000, -0.362965, -0.324625, -0.298572, -0.274019, -0.231414, -0.159594, -0.098867, -0.045131, 0.003637, 0.047905, 0.128201, 0.199265", \
+            "-0.494750, -0.455930, -0.417000, -0.389847, -0.365193, -0.321886, -0.248625, -0.187200, -0.133274, -0.084419, -0.039785, 0.040872, 0.112030", \
+            "-0.575750, -0.536465, -0.496875, -0.469361, -0.444097, -0.400068, -0.325937, -0.263584, -0.209196, -0.160124, -0.115005, -0.034282, 0.037181", \
+            "-0.647750, -0.608000, -0.567750, -0.539875, -0.514500, -0.469750, -0.394750, -0.331719, -0.276688, -0.227156, -0.181625, -0.100437, -0.028500" \
           );
         }
       }

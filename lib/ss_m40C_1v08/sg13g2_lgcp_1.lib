@@ -31,15 +31,11 @@ library (sg13g2_lgcp_1_ss_m40C_1v08) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_9x10) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-  }
   lu_table_template (constraint_11x11) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_12x13) {
+  lu_table_template (constraint_11x13) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
@@ -202,37 +198,38 @@ library (sg13g2_lgcp_1_ss_m40C_1v08) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_9x10) {
-          index_1 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.057450, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.040750, 2.507400");
+        rise_constraint (constraint_11x11) {
+          index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
+          index_2 ("0.018600, 0.057450, 0.096300, 0.174000, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.082750, -0.067795, -0.062467, -0.052750, -0.020750, 0.004750, 0.044598, 0.075947, 0.102168, 0.124500", \
-            "-0.120730, -0.105624, -0.098892, -0.089250, -0.060616, -0.034500, 0.006906, 0.038812, 0.065339, 0.087735", \
-            "-0.156750, -0.141262, -0.132838, -0.121500, -0.094459, -0.069750, -0.028375, 0.004500, 0.031625, 0.054750", \
-            "-0.210875, -0.194955, -0.184316, -0.169687, -0.140577, -0.117230, -0.077223, -0.044497, -0.016903, 0.006688", \
-            "-0.260000, -0.243647, -0.231794, -0.214875, -0.182813, -0.159128, -0.120137, -0.088379, -0.061431, -0.037875", \
-            "-0.347750, -0.330250, -0.317250, -0.297250, -0.259000, -0.232750, -0.193812, -0.162875, -0.136996, -0.114500", \
-            "-0.495125, -0.476635, -0.461895, -0.439625, -0.393969, -0.362063, -0.317500, -0.285188, -0.259107, -0.236938", \
-            "-0.620000, -0.601020, -0.585539, -0.561500, -0.512120, -0.477375, -0.426938, -0.391000, -0.363187, -0.340375", \
-            "-0.829750, -0.810625, -0.794000, -0.768250, -0.714375, -0.676000, -0.619813, -0.578125, -0.545187, -0.518750" \
+            "-0.078250, -0.063293, -0.056555, -0.043250, -0.007500, 0.019750, 0.042586, 0.062416, 0.096186, 0.124331, 0.148500", \
+            "-0.097503, -0.082386, -0.075433, -0.063468, -0.027885, 0.000188, 0.023463, 0.043738, 0.077538, 0.105788, 0.129941", \
+            "-0.115575, -0.100381, -0.092811, -0.080665, -0.046750, -0.018375, 0.005191, 0.025758, 0.060390, 0.088798, 0.112977", \
+            "-0.133537, -0.118312, -0.109841, -0.097207, -0.064507, -0.036688, -0.012545, 0.008098, 0.043383, 0.072189, 0.096864", \
+            "-0.151500, -0.136208, -0.127214, -0.113750, -0.081829, -0.054000, -0.030031, -0.009062, 0.026375, 0.055675, 0.080750", \
+            "-0.205312, -0.189412, -0.178536, -0.162584, -0.129181, -0.102112, -0.078765, -0.058151, -0.022370, 0.007605, 0.033188", \
+            "-0.253625, -0.237116, -0.225357, -0.207500, -0.171938, -0.144873, -0.121862, -0.101354, -0.066114, -0.036465, -0.010875", \
+            "-0.339750, -0.322125, -0.309000, -0.288750, -0.248000, -0.219250, -0.195684, -0.175618, -0.140987, -0.112158, -0.087000", \
+            "-0.484063, -0.465479, -0.450645, -0.427938, -0.381406, -0.348375, -0.322248, -0.300122, -0.264119, -0.235010, -0.210125", \
+            "-0.605875, -0.586832, -0.571290, -0.547125, -0.497000, -0.461500, -0.433188, -0.409375, -0.370750, -0.340000, -0.314250", \
+            "-0.810000, -0.790750, -0.774000, -0.748000, -0.693875, -0.655250, -0.624469, -0.598688, -0.556125, -0.522063, -0.493500" \
           );
         }
-        fall_constraint (constraint_12x13) {
-          index_1 ("0.018600, 0.057450, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
+        fall_constraint (constraint_11x13) {
+          index_1 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.045512, -0.012616, 0.019488, 0.066317, 0.105523, 0.139012, 0.168488, 0.219588, 0.264189, 0.305539, 0.343889, 0.413590, 0.475791", \
-            "-0.065166, -0.031614, 0.000426, 0.046441, 0.085064, 0.119021, 0.148702, 0.200141, 0.245080, 0.286187, 0.324294, 0.393215, 0.454774", \
-            "-0.083190, -0.049619, -0.017636, 0.028259, 0.066655, 0.100503, 0.130741, 0.183355, 0.228969, 0.270083, 0.308198, 0.377090, 0.437982", \
-            "-0.117260, -0.083908, -0.052260, -0.006385, 0.032490, 0.066747, 0.097740, 0.152080, 0.199178, 0.241396, 0.280115, 0.349303, 0.409990", \
-            "-0.164245, -0.132015, -0.101312, -0.056241, -0.016512, 0.018433, 0.049879, 0.106065, 0.155023, 0.198908, 0.238887, 0.309832, 0.371735", \
-            "-0.204674, -0.174389, -0.145539, -0.102128, -0.062013, -0.026488, 0.005537, 0.062463, 0.112681, 0.157568, 0.198659, 0.272088, 0.335341", \
-            "-0.272829, -0.246505, -0.221917, -0.181188, -0.142885, -0.106545, -0.073667, -0.015140, 0.035887, 0.082119, 0.124440, 0.200263, 0.266583", \
-            "-0.330492, -0.307377, -0.287079, -0.249831, -0.212601, -0.177550, -0.144498, -0.085104, -0.032686, 0.014080, 0.057165, 0.134695, 0.202239", \
-            "-0.381762, -0.360878, -0.344451, -0.310937, -0.275316, -0.240787, -0.207960, -0.148656, -0.095759, -0.048173, -0.004246, 0.073887, 0.142679", \
-            "-0.470769, -0.454545, -0.443190, -0.417001, -0.384864, -0.352043, -0.320223, -0.260752, -0.207577, -0.159288, -0.114932, -0.035659, 0.034614", \
-            "-0.547684, -0.535355, -0.527790, -0.507943, -0.479414, -0.448594, -0.417790, -0.359191, -0.305948, -0.257231, -0.212716, -0.132597, -0.061986", \
-            "-0.614588, -0.606631, -0.602588, -0.587999, -0.563021, -0.534125, -0.504679, -0.447605, -0.394408, -0.345791, -0.300637, -0.220024, -0.148964" \
+            "-0.042770, -0.010270, 0.026230, 0.073233, 0.112290, 0.145767, 0.175480, 0.227886, 0.274293, 0.316449, 0.356105, 0.427667, 0.490730", \
+            "-0.079286, -0.046242, -0.009947, 0.035662, 0.074272, 0.108125, 0.138585, 0.192128, 0.238670, 0.280713, 0.319755, 0.389654, 0.451552", \
+            "-0.112625, -0.079787, -0.044125, 0.001937, 0.040500, 0.074851, 0.106125, 0.161188, 0.209063, 0.251782, 0.291000, 0.361187, 0.422875", \
+            "-0.159025, -0.126937, -0.094135, -0.047257, -0.007941, 0.026937, 0.058815, 0.115059, 0.164496, 0.209112, 0.249729, 0.321044, 0.383610", \
+            "-0.198841, -0.168552, -0.139663, -0.092269, -0.051882, -0.016706, 0.015470, 0.072574, 0.122750, 0.168104, 0.209458, 0.283151, 0.346845", \
+            "-0.265582, -0.239287, -0.214685, -0.172019, -0.130852, -0.094508, -0.061685, -0.003085, 0.048015, 0.094368, 0.136715, 0.212015, 0.278315", \
+            "-0.321543, -0.298937, -0.278398, -0.241426, -0.201037, -0.163785, -0.130405, -0.071026, -0.018749, 0.027905, 0.070858, 0.147582, 0.214955", \
+            "-0.370845, -0.351309, -0.334706, -0.300894, -0.264721, -0.227224, -0.192916, -0.132804, -0.080013, -0.032555, 0.010902, 0.088312, 0.156596", \
+            "-0.455791, -0.440978, -0.430924, -0.404070, -0.372090, -0.339618, -0.305146, -0.243337, -0.189528, -0.141099, -0.096910, -0.018517, 0.050876", \
+            "-0.528650, -0.517787, -0.512822, -0.492691, -0.463523, -0.432883, -0.402410, -0.341550, -0.286723, -0.237522, -0.192571, -0.113130, -0.042990", \
+            "-0.592257, -0.585764, -0.584689, -0.570254, -0.544469, -0.515399, -0.486106, -0.429512, -0.374418, -0.324575, -0.279231, -0.198793, -0.127856" \
           );
         }
       }

@@ -35,15 +35,23 @@ library (sg13g2_slgcp_1_ss_m40C_1v08) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_9x13) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-  }
   lu_table_template (constraint_10x11) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
+  lu_table_template (constraint_10x12) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (constraint_10x13) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   lu_table_template (constraint_10x14) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (constraint_11x10) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
@@ -268,34 +276,35 @@ library (sg13g2_slgcp_1_ss_m40C_1v08) {
         timing_type : hold_rising;
         rise_constraint (constraint_11x11) {
           index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.057450, 0.096300, 0.174000, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
+          index_2 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.081500, -0.070041, -0.062863, -0.049000, -0.012000, 0.017500, 0.042651, 0.064303, 0.101451, 0.132612, 0.159500", \
-            "-0.101750, -0.090152, -0.083062, -0.069332, -0.032456, -0.002437, 0.022802, 0.044542, 0.081772, 0.112963, 0.139750", \
-            "-0.122000, -0.110252, -0.102613, -0.089164, -0.052912, -0.022875, 0.002367, 0.024609, 0.062094, 0.093267, 0.120000", \
-            "-0.142500, -0.130476, -0.122296, -0.108457, -0.073000, -0.043312, -0.017988, 0.004336, 0.042234, 0.073728, 0.100500", \
-            "-0.162500, -0.150134, -0.141835, -0.127750, -0.092588, -0.063250, -0.037969, -0.015688, 0.022375, 0.053959, 0.081000", \
-            "-0.221000, -0.207350, -0.197949, -0.182687, -0.147633, -0.118486, -0.093720, -0.071786, -0.034001, -0.002103, 0.025375", \
-            "-0.274000, -0.259282, -0.249063, -0.233125, -0.196883, -0.168080, -0.143460, -0.121370, -0.083877, -0.052164, -0.024750", \
-            "-0.366500, -0.350500, -0.339000, -0.321500, -0.283250, -0.254000, -0.229625, -0.207750, -0.170500, -0.139166, -0.112000", \
-            "-0.520938, -0.504032, -0.491125, -0.471563, -0.429982, -0.398500, -0.373152, -0.351304, -0.314107, -0.282941, -0.256063", \
-            "-0.651375, -0.634324, -0.620773, -0.600125, -0.556214, -0.523500, -0.496804, -0.474107, -0.436214, -0.404670, -0.377625", \
-            "-0.869750, -0.852375, -0.838500, -0.816750, -0.771125, -0.736500, -0.708281, -0.684062, -0.643625, -0.611187, -0.583250" \
+            "-0.079750, -0.061186, -0.046750, -0.026562, -0.008875, 0.021000, 0.045867, 0.067979, 0.105187, 0.136551, 0.163500", \
+            "-0.100000, -0.081119, -0.067075, -0.047337, -0.029454, 0.000937, 0.026287, 0.048136, 0.085838, 0.116987, 0.143812", \
+            "-0.120250, -0.101049, -0.086900, -0.067632, -0.050034, -0.019625, 0.006143, 0.028410, 0.065945, 0.097353, 0.124125", \
+            "-0.140500, -0.120592, -0.106200, -0.087280, -0.070010, -0.039938, -0.014366, 0.008205, 0.046097, 0.077651, 0.104438", \
+            "-0.160750, -0.139884, -0.125500, -0.106432, -0.089486, -0.059750, -0.034375, -0.012000, 0.026250, 0.057970, 0.085250", \
+            "-0.219250, -0.196161, -0.180813, -0.161328, -0.144485, -0.115281, -0.090168, -0.067966, -0.030038, 0.001972, 0.029563", \
+            "-0.271750, -0.246938, -0.230625, -0.210713, -0.193801, -0.164834, -0.139749, -0.117609, -0.079827, -0.048026, -0.020625", \
+            "-0.363750, -0.336500, -0.318750, -0.297562, -0.279875, -0.250500, -0.225625, -0.203750, -0.166500, -0.134744, -0.107500", \
+            "-0.517000, -0.487750, -0.468000, -0.445207, -0.425913, -0.394625, -0.369092, -0.347058, -0.309741, -0.278591, -0.251500", \
+            "-0.646750, -0.616317, -0.595750, -0.571600, -0.551450, -0.518750, -0.492058, -0.469366, -0.431482, -0.399991, -0.373000", \
+            "-0.863250, -0.832250, -0.810750, -0.785938, -0.765125, -0.730500, -0.702688, -0.678375, -0.638250, -0.605625, -0.578000" \
           );
         }
-        fall_constraint (constraint_9x13) {
-          index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.057450, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
+        fall_constraint (constraint_10x13) {
+          index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
+          index_2 ("0.018600, 0.057450, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.085698, -0.071394, -0.062139, -0.045478, -0.013526, 0.019341, 0.051392, 0.082022, 0.137879, 0.188147, 0.274772, 0.348147, 0.411522", \
-            "-0.118325, -0.104310, -0.095191, -0.077943, -0.046085, -0.013291, 0.018475, 0.048575, 0.104122, 0.154222, 0.240481, 0.313941, 0.377902", \
-            "-0.152822, -0.138844, -0.130100, -0.113049, -0.081249, -0.048215, -0.016358, 0.013935, 0.069093, 0.118777, 0.204935, 0.278435, 0.342435", \
-            "-0.243870, -0.233409, -0.227313, -0.214485, -0.184637, -0.151719, -0.119568, -0.089477, -0.033822, 0.015833, 0.102642, 0.177611, 0.243423", \
-            "-0.311428, -0.305254, -0.304562, -0.296700, -0.272958, -0.242327, -0.211132, -0.181153, -0.125409, -0.075423, 0.012347, 0.087925, 0.154847", \
-            "-0.367985, -0.364207, -0.368430, -0.366009, -0.347705, -0.320095, -0.290213, -0.260904, -0.205803, -0.155464, -0.067010, 0.009287, 0.076561", \
-            "-0.416750, -0.415535, -0.424376, -0.427574, -0.413603, -0.389153, -0.360895, -0.332146, -0.278072, -0.228103, -0.139657, -0.062920, 0.004981", \
-            "-0.500790, -0.503161, -0.518504, -0.534305, -0.526959, -0.507932, -0.483112, -0.456905, -0.405034, -0.356059, -0.267967, -0.191241, -0.122947", \
-            "-0.633197, -0.641691, -0.665684, -0.705099, -0.709916, -0.698734, -0.679993, -0.657664, -0.610991, -0.565086, -0.480581, -0.404753, -0.337031" \
+            "-0.088931, -0.074075, -0.064890, -0.047504, 0.019120, 0.053456, 0.085246, 0.142129, 0.192245, 0.237245, 0.278245, 0.350495, 0.413245", \
+            "-0.121658, -0.107106, -0.097820, -0.080009, -0.013293, 0.020737, 0.051768, 0.108269, 0.158093, 0.202942, 0.243792, 0.316406, 0.379519", \
+            "-0.156236, -0.141553, -0.133012, -0.114957, -0.048360, -0.014159, 0.017043, 0.073078, 0.122791, 0.167355, 0.208418, 0.280856, 0.344293", \
+            "-0.247398, -0.235759, -0.230595, -0.217127, -0.152317, -0.118586, -0.086770, -0.029967, 0.019837, 0.064950, 0.106443, 0.180393, 0.245842", \
+            "-0.283766, -0.273957, -0.270897, -0.260744, -0.199695, -0.167875, -0.135570, -0.078182, -0.027761, 0.017832, 0.059425, 0.134346, 0.200116", \
+            "-0.316270, -0.308152, -0.307233, -0.299859, -0.242804, -0.211707, -0.180609, -0.122984, -0.072063, -0.026086, 0.015891, 0.091146, 0.157391", \
+            "-0.372690, -0.367672, -0.371377, -0.369909, -0.320931, -0.290665, -0.261400, -0.204474, -0.153046, -0.106492, -0.063973, 0.012239, 0.079261", \
+            "-0.422629, -0.419189, -0.427268, -0.431786, -0.390225, -0.361217, -0.332483, -0.278362, -0.226741, -0.179837, -0.136933, -0.060168, 0.007669", \
+            "-0.506793, -0.507647, -0.522006, -0.538465, -0.509853, -0.484015, -0.456951, -0.404446, -0.356056, -0.310676, -0.267295, -0.189674, -0.121053", \
+            "-0.640578, -0.646356, -0.670731, -0.709850, -0.702369, -0.681481, -0.658082, -0.610295, -0.563890, -0.520418, -0.479402, -0.404073, -0.336244" \
           );
         }
       }
@@ -413,37 +422,37 @@ library (sg13g2_slgcp_1_ss_m40C_1v08) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_11x11) {
+        rise_constraint (constraint_11x10) {
           index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.057450, 0.096300, 0.174000, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
+          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.088750, -0.076541, -0.069107, -0.055500, -0.018750, 0.010500, 0.035250, 0.056999, 0.094276, 0.125518, 0.152250", \
-            "-0.108878, -0.096691, -0.089338, -0.075813, -0.039219, -0.009562, 0.015612, 0.037288, 0.074545, 0.105653, 0.132375", \
-            "-0.129335, -0.117267, -0.109570, -0.095625, -0.059689, -0.030125, -0.004719, 0.017187, 0.054499, 0.085795, 0.112500", \
-            "-0.149917, -0.137645, -0.129483, -0.115437, -0.080149, -0.050687, -0.025485, -0.003281, 0.034375, 0.065823, 0.092625", \
-            "-0.170500, -0.157997, -0.149396, -0.135250, -0.100110, -0.070750, -0.045651, -0.023500, 0.014250, 0.045622, 0.072750", \
-            "-0.230375, -0.216961, -0.207547, -0.192563, -0.157272, -0.128561, -0.103604, -0.081598, -0.044022, -0.012283, 0.014937", \
-            "-0.285750, -0.271431, -0.261198, -0.245375, -0.209162, -0.180250, -0.155678, -0.133937, -0.096290, -0.064688, -0.037375", \
-            "-0.383000, -0.367250, -0.356000, -0.338500, -0.300625, -0.271250, -0.246969, -0.225188, -0.188125, -0.156657, -0.129500", \
-            "-0.545438, -0.528784, -0.516130, -0.496937, -0.455752, -0.424750, -0.399349, -0.377448, -0.340647, -0.309593, -0.282750", \
-            "-0.683375, -0.666318, -0.653260, -0.632875, -0.589379, -0.557250, -0.530604, -0.507959, -0.470168, -0.438834, -0.412000", \
-            "-0.915750, -0.898375, -0.884500, -0.863250, -0.818000, -0.783750, -0.755719, -0.731688, -0.691625, -0.659062, -0.631500" \
+            "-0.086750, -0.067439, -0.053250, -0.015625, 0.014000, 0.038793, 0.060585, 0.098101, 0.129502, 0.156250", \
+            "-0.107110, -0.087461, -0.073563, -0.036204, -0.006125, 0.019051, 0.041227, 0.078534, 0.109720, 0.136375", \
+            "-0.127471, -0.107730, -0.093375, -0.056783, -0.026750, -0.001173, 0.020903, 0.058556, 0.089663, 0.116500", \
+            "-0.148110, -0.127712, -0.113188, -0.076988, -0.047125, -0.021759, 0.000608, 0.038341, 0.069702, 0.096625", \
+            "-0.168750, -0.147695, -0.133000, -0.097194, -0.067500, -0.042119, -0.019938, 0.018125, 0.049752, 0.076750", \
+            "-0.228500, -0.205848, -0.190250, -0.154338, -0.124986, -0.099866, -0.077821, -0.040139, -0.008207, 0.019000", \
+            "-0.283750, -0.259500, -0.243000, -0.206281, -0.177000, -0.151983, -0.130212, -0.092402, -0.060665, -0.033250", \
+            "-0.380250, -0.353625, -0.336000, -0.297250, -0.268000, -0.243157, -0.221313, -0.184125, -0.152608, -0.125250", \
+            "-0.541938, -0.513062, -0.493688, -0.452003, -0.420813, -0.395337, -0.373361, -0.336160, -0.305092, -0.278250", \
+            "-0.679125, -0.649269, -0.628875, -0.585256, -0.552625, -0.526018, -0.503410, -0.465695, -0.434223, -0.407250", \
+            "-0.909500, -0.878875, -0.857750, -0.812500, -0.778250, -0.750250, -0.726250, -0.686250, -0.653750, -0.626250" \
           );
         }
-        fall_constraint (constraint_10x11) {
+        fall_constraint (constraint_10x12) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
+          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.096460, -0.072775, -0.056029, 0.008597, 0.071060, 0.126804, 0.176998, 0.222217, 0.263435, 0.336873, 0.400310", \
-            "-0.134460, -0.110832, -0.093756, -0.029162, 0.032507, 0.087606, 0.137522, 0.182653, 0.223784, 0.296895, 0.360507", \
-            "-0.169426, -0.146191, -0.128797, -0.064054, -0.002547, 0.052471, 0.102132, 0.147010, 0.188079, 0.260891, 0.324703", \
-            "-0.263120, -0.243657, -0.228385, -0.164211, -0.101975, -0.047123, 0.002371, 0.047253, 0.088216, 0.161992, 0.226667", \
-            "-0.303700, -0.286328, -0.272668, -0.210792, -0.148688, -0.093812, -0.044140, 0.000737, 0.042114, 0.116232, 0.181648", \
-            "-0.340814, -0.325772, -0.313861, -0.254350, -0.192870, -0.137432, -0.088145, -0.043074, -0.001370, 0.073065, 0.138630", \
-            "-0.407751, -0.397915, -0.389145, -0.334536, -0.273871, -0.218539, -0.168908, -0.123569, -0.081959, -0.006904, 0.059351", \
-            "-0.467139, -0.462726, -0.456999, -0.407616, -0.348211, -0.293076, -0.242931, -0.197713, -0.155877, -0.080290, -0.013842", \
-            "-0.571748, -0.576160, -0.577946, -0.537895, -0.481517, -0.427464, -0.377363, -0.331604, -0.289709, -0.213895, -0.146813", \
-            "-0.743053, -0.762236, -0.779652, -0.755900, -0.706309, -0.655205, -0.607043, -0.562071, -0.519784, -0.443338, -0.375728" \
+            "-0.096281, -0.072368, -0.054662, 0.011712, 0.046033, 0.077588, 0.134173, 0.184275, 0.229368, 0.270462, 0.342649, 0.405337", \
+            "-0.133639, -0.109697, -0.091439, -0.024909, 0.009050, 0.040009, 0.096019, 0.145734, 0.190660, 0.231586, 0.303870, 0.366653", \
+            "-0.167648, -0.143979, -0.126031, -0.059546, -0.025538, 0.005469, 0.061428, 0.110798, 0.155567, 0.196219, 0.268594, 0.331469", \
+            "-0.260004, -0.240164, -0.224746, -0.159318, -0.125097, -0.093459, -0.037422, 0.012114, 0.056659, 0.097687, 0.170965, 0.235242", \
+            "-0.299188, -0.282078, -0.268852, -0.205593, -0.172266, -0.140445, -0.084036, -0.034009, 0.010815, 0.052139, 0.125692, 0.190378", \
+            "-0.335860, -0.321227, -0.309485, -0.248553, -0.216644, -0.184735, -0.127735, -0.077736, -0.032423, 0.008890, 0.082986, 0.148015", \
+            "-0.400886, -0.391541, -0.383814, -0.327614, -0.296894, -0.266197, -0.208419, -0.157975, -0.112402, -0.070529, 0.004108, 0.069823", \
+            "-0.459324, -0.454681, -0.450647, -0.399546, -0.369643, -0.340158, -0.283352, -0.232047, -0.186025, -0.144004, -0.068771, -0.002547", \
+            "-0.560396, -0.565878, -0.569312, -0.527816, -0.499455, -0.471081, -0.417376, -0.366672, -0.319967, -0.277262, -0.201185, -0.134108", \
+            "-0.726275, -0.745606, -0.765937, -0.742147, -0.717433, -0.691538, -0.640504, -0.592387, -0.548072, -0.506080, -0.429934, -0.361788" \
           );
         }
       }
