@@ -463,7 +463,7 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - The check holds each pin's plain ``capacitance`` to the mean of its rise and fall charges, within the same 10 %, as a figure of its own (57 figures a corner where there were 38). The reports of the three corners were made again from the cache: the plain values lie within −2.10 % (125 C), +2.31 % (-40 C) and +3.14 % (150 C).
      - ``tests/capacitance_check.rs`` (``a_plain_capacitance_past_the_bound_fails`` on ``tests/cases/capacitance/plain/``), ``checks::capacitance::tests::written_pins_read_in_farads``, ``reports/capacitance_ss_*_1v08.txt``
    * - 91
-     - Decks holding pins from time zero were optimistic once a pin had moved, at -40 C by up to 14.7 ps (SCD hold, SET_B removal) and 8.25 ps (clock-gate and latch holds).
+     - Decks holding pins from time zero were optimistic once a pin had moved, at -40 C by up to 14.7 ps (SCD hold, SET_B removal) and 8.01 ps (clock-gate and latch holds).
      - serious
      - The pins now move first, and the four cells were characterised again.
      - ``tests/scan_start.rs``, ``tests/gate_start.rs``, ``reports/characterise_scan_*.txt``, ``reports/characterise_gates_*.txt``

@@ -180,7 +180,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs, because floating nodes drift for microseconds. A state that still moves is run again with its time axis doubled (windows and time step too, the input edges unchanged), up to four times (3.2 ms), and one still moving then is an error. At -40 C sg13g2_dfrbp_1 leaks about 22 pW, a hundredth of its 125 C figure, and seven of its twelve states still fell by 0.62 % to 1.35 % between 100 µs and 200 µs. One state, held to 3.2 ms, read 22.05, 21.75, 21.61, 21.53, 21.50 and 21.48 pW at 0.1, 0.2, 0.4, 0.8, 1.6 and 3.2 ms, alike with `abstol` at 1e-12 and 1e-15 (design review row 67) |
 
 
-The hold decks of the clock gates start with a clock pulse at 0.5 ns whose GCLK is the opposite of the measured one, and GATE and SCE then reach their levels by edges at 2 ns. In the hold decks of the latch D reaches its level at 1 ns through the open latch. Held at their levels from time zero, a node of the clock gate's NAND stack and one of the latch's feedback start at their DC point, and the holds of GATE falling on sg13g2_lgcp_1 and of D falling on sg13g2_dlhq_1 came out up to 8.25 ps short at -40 C (`tests/gate_start.rs`). The setup decks of the clock gates still hold GATE and SCE from time zero, and their tables do not cover an enable that was high at the clock pulse before the measured edge, fell while CLK was low and rises again. From that start the setup of a rising enable of sg13g2_lgcp_1 and sg13g2_slgcp_1 needs 24.0 ps to 26.7 ps more at ss_m40C_1v08 and 17.7 ps to 19.5 ps more at ss_125C_1v08, past the 5 % or 2 ps bound (0.174 ns on both axes, `cargo test --release --test moved_start_gates -- --ignored --nocapture`, whose setup rows stand as they were run on the files before the holds were characterised again, because the setup decks are unchanged).
+The hold decks of the clock gates start with a clock pulse at 0.5 ns whose GCLK is the opposite of the measured one, and GATE and SCE then reach their levels by edges at 2 ns. In the hold decks of the latch D reaches its level at 1 ns through the open latch. Held at their levels from time zero, a node of the clock gate's NAND stack and one of the latch's feedback start at their DC point, and the holds of GATE falling on sg13g2_lgcp_1 and of D falling on sg13g2_dlhq_1 came out 8.01 ps and 7.50 ps short at -40 C at 0.174 ns on both axes (`tests/gate_start.rs`, on the files written before). The setup decks of the clock gates still hold GATE and SCE from time zero, and their tables do not cover an enable that was high at the clock pulse before the measured edge, fell while CLK was low and rises again. From that start the setup of a rising enable of sg13g2_lgcp_1 and sg13g2_slgcp_1 needs 24.0 ps to 26.7 ps more at ss_m40C_1v08 and 17.7 ps to 19.5 ps more at ss_125C_1v08, past the 5 % or 2 ps bound (0.174 ns on both axes, `cargo test --release --test moved_start_gates -- --ignored --nocapture`, whose setup rows stand as they were run on the files before the holds were characterised again, because the setup decks are unchanged).
 Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and on the seven loads of the cell's description, which sit at the positions of the kit's index for that cell (0.001 pF to 0.3 pF, and 0.001 pF to 0.6 pF for the second drive sg13g2_dfrbp_2; `tests/kit_loads.rs` holds them to the kit's file), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement looks at the centre of every grid cell against the bilinear estimate, with a bound of 2.5 % or 1 ps. A delay, slew or power centre is simulated. A constraint centre is tried twice, at the estimate plus the bound, where the cell must meet the definition, and at the estimate minus the bound, where it must not, and only a centre that fails this is searched in full. The bound of the two trials is taken as 2.5/102.5 of the estimate, so that an accepted centre lies within 2.5 % of the value it would have had. Where a centre misses, the axis that explains the miss gains the midpoint: each axis is ranked by its divided second difference times the cell width squared over 8, and the other axis is split too only where a quarter of the first part and the whole second part would still miss. Refinement stops after four rounds, and an axis stops growing at 25 points while the other goes on. Every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
 
 The characterisation report gives, for each cell, the ngspice CPU and the transients by arc kind (counted in the logs of the decks that ran), the table points, grid searches and centres tried and accepted.
