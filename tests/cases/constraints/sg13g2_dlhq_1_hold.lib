@@ -27,7 +27,7 @@ library (sg13g2_dlhq_1_ss_125C_1v08) {
     voltage : 1.08;
   }
   default_operating_conditions : ss_125C_1v08;
-  lu_table_template (constraint_7x6) {
+  lu_table_template (constraint_8x6) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
@@ -41,34 +41,35 @@ library (sg13g2_dlhq_1_ss_125C_1v08) {
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_7x6) {
-          index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.574100, 2.507400");
+        rise_constraint (constraint_8x6) {
+          index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.640800, 1.107450, 1.574100, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.640800, 1.574100, 2.507400");
           values ( \
-            "-0.142425, -0.122041, -0.114175, -0.092058, -0.062537, -0.041754", \
-            "-0.176712, -0.156495, -0.148663, -0.126797, -0.096765, -0.075731", \
-            "-0.207500, -0.187250, -0.179000, -0.157172, -0.127575, -0.106565", \
-            "-0.273148, -0.252495, -0.243036, -0.220376, -0.192327, -0.171214", \
-            "-0.320807, -0.300019, -0.289572, -0.265163, -0.237845, -0.217413", \
-            "-0.451135, -0.429346, -0.416978, -0.385998, -0.358881, -0.339308", \
-            "-0.542467, -0.519717, -0.505966, -0.470718, -0.442299, -0.423218" \
+            "-0.139750, -0.119271, -0.111025, -0.086525, -0.054424, -0.032261", \
+            "-0.174000, -0.153739, -0.145426, -0.121254, -0.088825, -0.066139", \
+            "-0.204750, -0.184290, -0.175829, -0.151484, -0.119343, -0.096732", \
+            "-0.269563, -0.248959, -0.239355, -0.214475, -0.183639, -0.161189", \
+            "-0.316630, -0.296159, -0.285380, -0.259130, -0.228880, -0.206630", \
+            "-0.388709, -0.367379, -0.355866, -0.326572, -0.296737, -0.275054", \
+            "-0.445289, -0.423736, -0.410852, -0.379166, -0.349093, -0.327977", \
+            "-0.535411, -0.512674, -0.498665, -0.462915, -0.431629, -0.410915" \
           );
         }
         fall_constraint (constraint_11x12) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.232350, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.059750, -0.028125, 0.003000, 0.022925, 0.040351, 0.069201, 0.114000, 0.149271, 0.178687, 0.227375, 0.268063, 0.303250", \
-            "-0.093810, -0.062040, -0.030750, -0.010969, 0.006313, 0.035375, 0.080244, 0.115309, 0.144884, 0.193342, 0.233921, 0.269000", \
-            "-0.124500, -0.092185, -0.061000, -0.041075, -0.023750, 0.005500, 0.050500, 0.085803, 0.115532, 0.164343, 0.204547, 0.239750", \
-            "-0.159677, -0.127029, -0.095303, -0.075417, -0.057764, -0.028250, 0.017250, 0.052592, 0.082360, 0.131432, 0.172143, 0.207313", \
-            "-0.187250, -0.154357, -0.122396, -0.102246, -0.084621, -0.055000, -0.009000, 0.026525, 0.056550, 0.105606, 0.146370, 0.181875", \
-            "-0.230500, -0.197250, -0.165000, -0.144505, -0.126565, -0.096607, -0.050000, -0.013799, 0.016402, 0.066305, 0.107199, 0.142500", \
-            "-0.264967, -0.231087, -0.198360, -0.177783, -0.159578, -0.129109, -0.081965, -0.045427, -0.014655, 0.035666, 0.076764, 0.112462", \
-            "-0.293435, -0.259424, -0.226220, -0.205534, -0.187348, -0.156482, -0.108627, -0.071527, -0.040713, 0.010027, 0.051640, 0.087536", \
-            "-0.340369, -0.305597, -0.271939, -0.250542, -0.232144, -0.200848, -0.151975, -0.114213, -0.082675, -0.031251, 0.011110, 0.047472", \
-            "-0.377804, -0.342827, -0.308408, -0.286975, -0.268292, -0.236675, -0.186801, -0.148523, -0.116361, -0.064409, -0.021476, 0.015547", \
-            "-0.409738, -0.374058, -0.339377, -0.317409, -0.298440, -0.266502, -0.216127, -0.177287, -0.144946, -0.092056, -0.048563, -0.011377" \
+            "-0.055500, -0.024000, 0.007500, 0.027288, 0.044576, 0.073652, 0.118750, 0.153794, 0.183312, 0.231875, 0.272438, 0.307500", \
+            "-0.089605, -0.057744, -0.026500, -0.006688, 0.010625, 0.039750, 0.084878, 0.119835, 0.149086, 0.197782, 0.238329, 0.273375", \
+            "-0.120000, -0.087962, -0.056500, -0.036594, -0.019188, 0.010125, 0.055250, 0.090601, 0.120039, 0.168925, 0.209088, 0.244250", \
+            "-0.154619, -0.122180, -0.090627, -0.070574, -0.053026, -0.023688, 0.022063, 0.057577, 0.087259, 0.136215, 0.176907, 0.211938", \
+            "-0.181875, -0.149169, -0.117334, -0.097009, -0.079586, -0.050000, -0.004125, 0.031718, 0.061560, 0.110829, 0.151448, 0.186625", \
+            "-0.224750, -0.191500, -0.159250, -0.138803, -0.120770, -0.090944, -0.044500, -0.008201, 0.022098, 0.071695, 0.112777, 0.148000", \
+            "-0.258313, -0.224604, -0.192031, -0.171456, -0.153386, -0.122777, -0.075737, -0.039128, -0.008451, 0.041759, 0.082930, 0.118269", \
+            "-0.286375, -0.252208, -0.219313, -0.198652, -0.180491, -0.149708, -0.102111, -0.064985, -0.033999, 0.016632, 0.058299, 0.093965", \
+            "-0.332000, -0.297480, -0.263875, -0.242630, -0.224386, -0.192896, -0.144259, -0.106470, -0.075378, -0.023931, 0.018417, 0.054765", \
+            "-0.368875, -0.333552, -0.299438, -0.277862, -0.259287, -0.227635, -0.178254, -0.139929, -0.108185, -0.056034, -0.013204, 0.023645", \
+            "-0.399750, -0.364125, -0.329500, -0.307594, -0.288687, -0.256875, -0.206750, -0.167753, -0.135756, -0.082925, -0.039826, -0.002475" \
           );
         }
       }
