@@ -1122,6 +1122,11 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     specs
 }
 
+/// PWL points of a pin at `from` that moves to `to` at 2 ns, before the measured cycle.
+fn settling(from: f64, to: f64) -> String {
+    format!("0 {f} 2n {f} 2.05n {}", num(to), f = num(from))
+}
+
 /// D, SCD and SCE, held at a level by `sources` or low where it names none,
 /// start at the other level and move to it at 2 ns. Held from time zero, a
 /// floating node behind the scan multiplexer takes a state that a moved pin
@@ -1136,8 +1141,7 @@ fn moved_data(mut sources: Vec<String>, vdd: f64) -> Vec<String> {
             }
             None => 0.0,
         };
-        let other = num(vdd - level);
-        sources.push(format!("{prefix}pwl(0 {other} 2n {other} 2.05n {})", num(level)));
+        sources.push(format!("{prefix}pwl({})", settling(vdd - level, level)));
     }
     sources
 }
@@ -1235,7 +1239,7 @@ impl ScanTable {
                 if pin != self.pin && before == cycle {
                     return format!("v{node} {node} 0 {}", num(cycle));
                 }
-                let mut wave = if before == cycle { format!("0 {}", num(cycle)) } else { format!("0 {b} 2n {b} 2.05n {c}", b = num(before), c = num(cycle)) };
+                let mut wave = if before == cycle { format!("0 {}", num(cycle)) } else { settling(before, cycle) };
                 if pin == self.pin {
                     let at = if self.setup { "6n-offset" } else { "6n+offset" };
                     wave = format!("{wave} {}", edge_expr(at, "slew_c", cycle, vdd - cycle));

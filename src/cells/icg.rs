@@ -213,7 +213,7 @@ pub fn constraint_specs(vdd: f64, test: bool) -> Vec<ConstraintSpec> {
         // a hold starts as a circuit leaves it: a clock pulse whose GCLK is
         // the opposite of the measured one, and the enables moving to their
         // levels at 2 ns. Held from time zero, the NAND stack behind the latch
-        // keeps a node at its DC point, and the hold came out up to 8.25 ps short at -40 C.
+        // keeps a node at its DC point, and the hold comes out short at -40 C.
         let hold = |rise: bool| {
             let (before, level) = if rise { (vdd, 0.0) } else { (0.0, vdd) };
             let line = format!("v{node} {node} 0 pwl(0 {b} 2n {b} 2.05n {l} {})", edge_expr("6n+offset", "slew_c", level, vdd - level), b = num(before), l = num(level));
