@@ -52,3 +52,57 @@ fn the_set_b_removal_holds_after_d_has_moved() {
     let misses = misses(&bench, CORNER, &spec);
     assert!(misses.is_empty(), "the written removal is optimistic after D has moved: {misses:#?}");
 }
+
+// The scan sequence: a clock edge at 0.3 ns loads Q high through SCD with
+// SCE high, SCE falls at 1.4 ns for the capture cycle, D stays low and SCD
+// high, the measured edge loads Q low through D and SCE rises after it.
+fn sce_hold_after_scan_shift(corner_name: &str) -> Vec<String> {
+    let (kit, corner, pool, _build) = common::setup(corner_name, 2);
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
+    let v = num(corner.vdd);
+    let sources = [
+        format!("vclk clk 0 pwl(0 0 0.3n 0 0.35n {v} 1.3n {v} 1.35n 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
+        "vd d 0 0".to_string(),
+        format!("vreset_b reset_b 0 {v}"),
+        format!("vscd scd 0 {v}"),
+        format!("vsce sce 0 pwl(0 {v} 1.4n {v} 1.45n 0 '6n+offset-slew_c/1.2' 0 '6n+offset+slew_c/1.2' {v})"),
+        format!("vset_b set_b 0 {v}"),
+    ];
+    let spec = own_start(&bench, "SCE", "hold_rising", "rise_constraint", &sources, 1.5e-9);
+    assert_eq!(spec.when, Some("(!D * SCD)"));
+    misses(&bench, corner_name, &spec)
+}
+
+#[test]
+fn the_sce_hold_holds_after_a_scan_shift() {
+    let misses = sce_hold_after_scan_shift(CORNER);
+    assert!(misses.is_empty(), "the written hold of SCE is optimistic after a scan shift: {misses:#?}");
+}
+
+#[test]
+fn the_sce_hold_holds_after_a_scan_shift_at_125c() {
+    let misses = sce_hold_after_scan_shift("ss_125C_1v08");
+    assert!(misses.is_empty(), "the written hold of SCE is optimistic after a scan shift: {misses:#?}");
+}
+
+// SET_B low from time zero holds Q set while D, SCD and SCE stand still low,
+// as after a long preset, and SET_B rises before the clock edge that loads 0
+#[test]
+fn the_set_b_recovery_holds_after_a_long_preset() {
+    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
+    let v = num(corner.vdd);
+    let sources = [
+        format!("vclk clk 0 pwl(0 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
+        "vd d 0 0".to_string(),
+        format!("vreset_b reset_b 0 {v}"),
+        "vscd scd 0 0".to_string(),
+        "vsce sce 0 0".to_string(),
+        format!("vset_b set_b 0 pwl(0 0 '6n-offset-slew_c/1.2' 0 '6n-offset+slew_c/1.2' {v})"),
+    ];
+    let mut spec = own_start(&bench, "SET_B", "recovery_rising", "rise_constraint", &sources, 0.5e-9);
+    // SET_B rises before the clock edge, and no earlier edge of it bounds the search
+    spec.search.ramp_after = None;
+    let misses = misses(&bench, CORNER, &spec);
+    assert!(misses.is_empty(), "the written recovery of SET_B is optimistic after a long preset: {misses:#?}");
+}

@@ -80,7 +80,7 @@ pub fn misses(bench: &Bench, corner: &str, spec: &ConstraintSpec) -> Vec<String>
     for ((slew_c, slew_r), limit) in points.iter().zip(limits) {
         let written = table.lookup(slew_c * 1e9, slew_r * 1e9) * 1e-9;
         let line = format!(
-            "{} {} {} at {:.4} / {:.4} ns: {:.2} ps from the moved start, {:.2} ps written, {:+.2} ps, bound {:.2} ps",
+            "{} {} {} at {:.4} / {:.4} ns: {:.2} ps from this start, {:.2} ps written, {:+.2} ps, bound {:.2} ps",
             spec.pin,
             spec.kind,
             spec.table,
