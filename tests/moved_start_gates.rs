@@ -52,6 +52,7 @@ fn moved_line(line: &str, related: &str, vdd: f64, start: Start) -> String {
 /// first giving a pulse at 0.5 ns to 1.55 ns. After 2.1 ns it is as before.
 fn moved(spec: &ConstraintSpec, related: &str, vdd: f64, start: Start) -> ConstraintSpec {
     let mut copy = spec.clone();
+    copy.also.clear();
     copy.search.sources = spec.search.sources.lines().map(|line| moved_line(line, related, vdd, start)).collect::<Vec<_>>().join("\n");
 
     // the constrained pin's own edge after the clock edge must start after its move at 2 ns

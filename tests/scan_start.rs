@@ -1,7 +1,8 @@
 mod common;
 
 use common::{misses, own_start};
-use nejit::cells::bench::Bench;
+use nejit::cells::bench::{Bench, RESOLUTION};
+use nejit::cells::{self, constraint_values};
 use nejit::deck::num;
 
 // Tables of sg13g2_sdfbbp_1 at ss_m40C_1v08 searched from starts of their
@@ -105,4 +106,33 @@ fn the_set_b_recovery_holds_after_a_long_preset() {
     spec.search.ramp_after = None;
     let misses = misses(&bench, CORNER, &spec);
     assert!(misses.is_empty(), "the written recovery of SET_B is optimistic after a long preset: {misses:#?}");
+}
+
+// The characteriser's search of a table with two starts, at one point,
+// against the two starts searched alone: it must give the greater limit. At
+// this point the held start demands more, so its search is the one that
+// goes on past the moved start's limit.
+#[test]
+fn the_sce_hold_takes_the_greater_limit_of_its_two_starts() {
+    let (kit, corner, pool, _build) = common::setup("ss_125C_1v08", 2);
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
+    let spec = cells::plan(&bench)
+        .expect("plan")
+        .constraints
+        .into_iter()
+        .find(|s| s.pin == "SCE" && s.kind == "hold_rising" && s.table == "rise_constraint" && s.when == Some("(!D * SCD)"))
+        .expect("the table");
+    assert_eq!(spec.also.len(), 1);
+    let point = [(0.25e-9, 0.12e-9)];
+    let both = constraint_values(&bench, &spec, &point).expect("search")[0];
+    let alone = |search: &nejit::cells::bench::Search| {
+        let mut one = spec.clone();
+        one.search = search.clone();
+        one.also.clear();
+        constraint_values(&bench, &one, &point).expect("search")[0]
+    };
+    let (moved, held) = (alone(&spec.search), alone(&spec.also[0]));
+    println!("at 0.25 / 0.12 ns: {:.2} ps from both starts, {:.2} ps moved, {:.2} ps held", both * 1e12, moved * 1e12, held * 1e12);
+    assert!(held > moved + 5e-12, "the held start no longer demands more here");
+    assert!((both - moved.max(held)).abs() <= 2.0 * RESOLUTION, "{both:e} against {moved:e} and {held:e}");
 }

@@ -19,7 +19,7 @@ fn params(point: (f64, f64)) -> Vec<(String, f64)> {
 /// Q at the end of its trials.
 fn centre(bench: &Bench, spec: &ConstraintSpec, point: (f64, f64), estimate: f64, bound: f64) -> (Found, usize, Vec<f64>) {
     let searcher = Searcher::new(bench, spec);
-    let reference = searcher.reference_values(&[point]).expect("reference")[0];
+    let reference = searcher.reference_values(0, &[point]).expect("reference")[0];
     let points = [SearchPoint { params: params(point), start: Start::Centre { estimate, bound }, reference }];
     let job = bench.search_job("centre case", &spec.search, &points, STEPS).expect("deck");
     let log = bench.pool.run(std::slice::from_ref(&job)).pop().unwrap().expect("centre search");
@@ -89,7 +89,7 @@ fn the_shared_reference_equals_a_per_point_one() {
         let points: Vec<(f64, f64)> = slews.iter().flat_map(|c| slews.iter().map(move |r| (*c, *r))).collect();
         let keys: Vec<Vec<(String, f64)>> = points.iter().map(|p| params(*p)).collect();
         let own = bench.references(&format!("{kind} {table} per-point reference"), &per_point, &keys).expect("per-point references");
-        let common_values = shared.reference_values(&points).expect("shared references");
+        let common_values = shared.reference_values(0, &points).expect("shared references");
         let mut worst: f64 = 0.0;
         for ((point, own), common_value) in points.iter().zip(&own).zip(&common_values) {
             let difference = common_value.expect("a reference") - own;
@@ -114,7 +114,7 @@ fn the_latch_reference_follows_the_constrained_slew() {
     for table in ["rise_constraint", "fall_constraint"] {
         let spec = spec(&bench, "D", "setup_falling", table);
         assert_eq!(spec.search.reference_params, vec!["slew_c".to_string(), "slew_r".to_string()]);
-        let keyed = Searcher::new(&bench, &spec).reference_values(&points).expect("keyed references");
+        let keyed = Searcher::new(&bench, &spec).reference_values(0, &points).expect("keyed references");
         let keys: Vec<Vec<(String, f64)>> = points.iter().map(|p| params(*p)).collect();
         let own = bench.references(&format!("setup_falling {table} per-point reference"), &spec.search, &keys).expect("per-point references");
         let mut worst: f64 = 0.0;

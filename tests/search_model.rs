@@ -46,7 +46,8 @@ fn run_with_records(model: &(String, Search), points: &[SearchPoint], steps: usi
     let root = common::root();
     let point_template = std::fs::read_to_string(root.join("decks/search_point.sp")).unwrap();
     let deck_template = std::fs::read_to_string(root.join("tests/cases/search/model.sp")).unwrap();
-    let (body, expect) = search_body(&point_template, search, points, steps)?;
+    let over_template = std::fs::read_to_string(root.join("decks/search_over.sp")).unwrap();
+    let (body, expect) = search_body(&point_template, &over_template, search, points, steps)?;
     let deck = render(&deck_template, &[("offset", num(search.relaxed)), ("curve", curve.clone()), ("body", body)])?;
     let _one = ONE_DECK.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let build = tempfile::tempdir().unwrap();
@@ -175,4 +176,25 @@ fn a_stay_on_arc_steps_on_the_trough() {
     }
     println!("trials: {:?}", outcomes.iter().map(|o| o.trials).collect::<Vec<_>>());
     assert!(outcomes.iter().all(|o| o.trials <= 8), "{outcomes:?}");
+}
+
+// another start of a table tried at the greatest limit so far: just above its
+// own root it is accepted in one trial, just below it and far below it the
+// search goes up to its root, counting the first trial
+#[test]
+fn another_start_is_accepted_above_its_root_and_searched_up_from_below() {
+    let (model, root) = convex();
+    let width = 4e-12;
+    let points = [
+        point(Start::Over { at: root + 0.1e-12, width }, true),
+        point(Start::Over { at: root - 0.1e-12, width }, true),
+        point(Start::Over { at: root - 30e-12, width }, true),
+    ];
+    let outcomes = run(&model, &points, STEPS).unwrap();
+    assert_eq!((outcomes[0].found, outcomes[0].trials), (Found::Accepted, 1));
+    for outcome in &outcomes[1..] {
+        assert_brackets(limit(outcome), root);
+        assert!(outcome.trials >= 3, "{outcome:?}");
+    }
+    assert!(run(&model, &[point(Start::Over { at: root, width: 0.0 }, true)], STEPS).is_err(), "a bracket of no width");
 }

@@ -94,6 +94,10 @@ pub enum Start {
     /// a refinement centre: the first bracket is the estimate plus and minus
     /// the bound, and a centre whose first bracket holds is accepted unclosed
     Centre { estimate: f64, bound: f64 },
+    /// another start of a table at the greatest limit found so far: one
+    /// trial at `at`, accepted where it passes, else a bracket of `width`
+    /// from `at` upward
+    Over { at: f64, width: f64 },
 }
 
 /// A constraint or pulse-width search at one table point.
@@ -295,7 +299,7 @@ impl<'a> Bench<'a> {
 
     /// The deck that runs the bracketed search at each point, in order.
     pub fn search_job(&self, label: &str, search: &Search, points: &[SearchPoint], steps: usize) -> Result<Job> {
-        let body = search_body(&self.template("search_point.sp")?, search, points, steps)?;
+        let body = search_body(&self.template("search_point.sp")?, &self.template("search_over.sp")?, search, points, steps)?;
         self.search_deck(label, search, body)
     }
 
@@ -381,7 +385,8 @@ impl<'a> Bench<'a> {
 }
 
 /// The `.control` lines of a search deck, and the values its log must hold.
-pub fn search_body(point_template: &str, search: &Search, points: &[SearchPoint], steps: usize) -> Result<(String, Vec<String>)> {
+/// A point of `Start::Over` wraps its search in `over_template`.
+pub fn search_body(point_template: &str, over_template: &str, search: &Search, points: &[SearchPoint], steps: usize) -> Result<(String, Vec<String>)> {
     let mut body = String::new();
     let _ = writeln!(body, "setplot const\nlet guess = {}", num(search.guess));
     let mut expect = Vec::new();
@@ -410,20 +415,26 @@ pub fn search_body(point_template: &str, search: &Search, points: &[SearchPoint]
                 }
                 (format!("let step = {}\nlet low = {}\nlet high = {}", num(2.0 * bound), num(estimate - bound), num(estimate + bound)), 1)
             }
+            Start::Over { at, width } => {
+                if !(width > 0.0) {
+                    bail!("point {index}: a bracket needs a positive width");
+                }
+                (format!("let step = {}\nlet low = {}\nlet high = {}", num(width), num(at), num(at + width)), 0)
+            }
         };
         let name = format!("s{index}");
         let block = render(
             point_template,
             &[
                 ("point", name.clone()),
-                ("alter", alter),
-                ("reference", reference),
+                ("alter", alter.clone()),
+                ("reference", reference.clone()),
                 ("bracket", bracket),
                 ("accept", accept.to_string()),
                 ("tstep", num(search.tmax)),
                 ("tstop", search.tstop.clone()),
                 ("tmax", num(search.tmax)),
-                ("trial", search.trial.iter().map(|l| format!("  {l}")).collect::<Vec<_>>().join("\n")),
+                ("trial", trial_lines(search)),
                 ("shifts", SHIFTS.to_string()),
                 ("steps", steps.to_string()),
                 ("resolution", num(CLOSED)),
@@ -431,12 +442,22 @@ pub fn search_body(point_template: &str, search: &Search, points: &[SearchPoint]
                 ("floor", num(search.point_floor(&point.params)?)),
             ],
         )?;
-        body.push_str(&block);
+        match point.start {
+            Start::Over { at, .. } => {
+                let values = [("point", name.clone()), ("alter", alter), ("reference", reference), ("at", num(at)), ("tstep", num(search.tmax)), ("tstop", search.tstop.clone()), ("tmax", num(search.tmax)), ("trial", trial_lines(search)), ("search", block)];
+                body.push_str(&render(over_template, &values)?);
+            }
+            _ => body.push_str(&block),
+        }
         for suffix in ["proved", "accepted", "limit", "width", "trials"] {
             expect.push(format!("{name}_{suffix}"));
         }
     }
     Ok((body, expect))
+}
+
+fn trial_lines(search: &Search) -> String {
+    search.trial.iter().map(|l| format!("  {l}")).collect::<Vec<_>>().join("\n")
 }
 
 /// The `.control` lines of a sweep deck: every point alters the sources and
@@ -539,12 +560,14 @@ pub fn search_outcomes(label: &str, log: &Log, points: &[SearchPoint]) -> Result
             return Err(failure(Gate::Unproved { trials }).into());
         }
         if get("accepted")? == 1.0 {
-            if !matches!(point.start, Start::Centre { .. }) {
-                bail!("{label}: point {index} was accepted but is no centre");
+            if !matches!(point.start, Start::Centre { .. } | Start::Over { .. }) {
+                bail!("{label}: point {index} was accepted but is no centre and no other start");
             }
             outcomes.push(Outcome { found: Found::Accepted, trials });
             continue;
         }
+        // the search of a start that failed its trial at `at` counts its own trials
+        let trials = if matches!(point.start, Start::Over { .. }) { trials + 1 } else { trials };
         let width = get("width")?;
         if !(width >= 0.0) {
             bail!("{label}: point {index} gave a bracket {width:e} s wide");

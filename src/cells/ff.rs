@@ -978,23 +978,26 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     };
     let [setup_rise, setup_fall, hold_rise, hold_fall] = data_tables;
 
-    // the scan flip-flop's data pins reach their levels at 2 ns, as in its data decks
+    // the scan flip-flop's data pins reach their levels at 2 ns, as in its
+    // data decks, and are also held from time zero, as they are during a
+    // long clear or preset; the table takes the greater limit
     let settled = |sources: Vec<String>| if flop.scan { moved_data(sources, vdd) } else { sources };
+    let held = |search: &Search, sources: Vec<String>| -> Vec<Search> {
+        if flop.scan {
+            vec![Search { sources: held_sources(bench, sources), ..search.clone() }]
+        } else {
+            vec![]
+        }
+    };
 
     // recovery: RESET_B released `offset` before the clock edge
-    let recovery = make(
-        settled(vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd))]),
-        delay_reference(true, "clk", true),
-        delay_trial(true, "clk", true),
-        0.2e-9,
-    );
+    let recovery_sources = vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd))];
+    let recovery = make(settled(recovery_sources.clone()), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.2e-9);
+    let recovery_held = held(&recovery, recovery_sources);
     // removal: RESET_B released `offset` after the clock edge, Q must stay low
-    let removal = make(
-        settled(vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd))]),
-        vec![],
-        stay_off_trial("meas tran peak max v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
-        0.0,
-    );
+    let removal_sources = vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd))];
+    let removal = make(settled(removal_sources.clone()), vec![], stay_off_trial("meas tran peak max v(q) from=2.5n to=11.9n", RUNT * vdd, vdd), 0.0);
+    let removal_held = held(&removal, removal_sources);
 
     let pulse = |sources: Vec<String>, reference: Vec<String>, trial: Vec<String>| Search {
         sources: held_sources(bench, sources),
@@ -1034,22 +1037,26 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         delay_trial(false, "reset_b", false),
     );
 
-    let spec = |pin, related, kind, table, when, search, two_axes| ConstraintSpec { pin, related, kind, table, when, search, two_axes };
+    let spec = |pin, related, kind, table, when, search, two_axes| ConstraintSpec { pin, related, kind, table, when, search, also: vec![], two_axes };
     let scan_specs = |tables: &[ScanTable]| -> Vec<ConstraintSpec> {
         tables
             .iter()
             .map(|table| {
-                let start = table.start();
-                let trial = (delay_reference(start.output, "clk", true), delay_trial(start.output, "clk", true));
-                let mut sources = vec![preclock.clone(), reset_high.clone()];
-                sources.extend(table.sources(&start, vdd));
-                let mut search = make(sources, trial.0, trial.1, if table.setup { 0.2e-9 } else { 0.0 });
-                if start.before[table.pin] != start.cycle[table.pin] {
-                    search.ramp_after = Some((6e-9, 2.1e-9));
-                }
+                let deck = |start: &ScanStart| {
+                    let trial = (delay_reference(start.output, "clk", true), delay_trial(start.output, "clk", true));
+                    let mut sources = vec![preclock.clone(), reset_high.clone()];
+                    sources.extend(table.sources(start, vdd));
+                    let mut search = make(sources, trial.0, trial.1, if table.setup { 0.2e-9 } else { 0.0 });
+                    if start.before[table.pin] != start.cycle[table.pin] {
+                        search.ramp_after = Some((6e-9, 2.1e-9));
+                    }
+                    search
+                };
                 let kind = if table.setup { "setup_rising" } else { "hold_rising" };
                 let edge = if table.rise { "rise_constraint" } else { "fall_constraint" };
-                spec(MUX_PINS[table.pin].0, "CLK", kind, edge, Some(table.when), search, true)
+                let (moved, held) = (table.start(), table.held());
+                let also = if held == moved { vec![] } else { vec![deck(&held)] };
+                ConstraintSpec { also, ..spec(MUX_PINS[table.pin].0, "CLK", kind, edge, Some(table.when), deck(&moved), true) }
             })
             .collect()
     };
@@ -1064,8 +1071,8 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         ]
     };
     specs.extend([
-        spec("RESET_B", "CLK", "recovery_rising", "rise_constraint", None, recovery, true),
-        spec("RESET_B", "CLK", "removal_rising", "rise_constraint", None, removal, true),
+        ConstraintSpec { also: recovery_held, ..spec("RESET_B", "CLK", "recovery_rising", "rise_constraint", None, recovery, true) },
+        ConstraintSpec { also: removal_held, ..spec("RESET_B", "CLK", "removal_rising", "rise_constraint", None, removal, true) },
         spec("CLK", "CLK", "min_pulse_width", "rise_constraint", None, clock_high, false),
         spec("CLK", "CLK", "min_pulse_width", "fall_constraint", None, clock_low, false),
         spec("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", None, reset_low, false),
@@ -1077,34 +1084,25 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     if flop.preset {
         let set = |wave: String| format!("vset_b set_b 0 pwl({wave})");
         // recovery: SET_B released `offset` before the clock edge, which must load D = 0
-        let set_recovery = make(
-            settled(vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd)))]),
-            delay_reference(false, "clk", true),
-            delay_trial(false, "clk", true),
-            0.2e-9,
-        );
+        let set_recovery_sources = vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd)))];
+        let set_recovery = make(settled(set_recovery_sources.clone()), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.2e-9);
+        let set_recovery_held = held(&set_recovery, set_recovery_sources);
         // removal: SET_B released `offset` after the clock edge, Q must stay set
-        let set_removal = make(
-            settled(vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd)))]),
-            vec![],
-            stay_high.clone(),
-            0.0,
-        );
+        let set_removal_sources = vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd)))];
+        let set_removal = make(settled(set_removal_sources.clone()), vec![], stay_high.clone(), 0.0);
+        let set_removal_held = held(&set_removal, set_removal_sources);
         // both asserted hold Q set; SET_B released `offset` before RESET_B
         // rises lets the clear take Q low, judged on the SET_B to Q delay
-        let race = |wave: String| {
-            settled(vec!["vclk clk 0 0".to_string(), "vd d 0 0".to_string(), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd)), set(wave)])
-        };
-        let mut race_setup = make(
-            race(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd))),
-            delay_reference(false, "set_b", true),
-            delay_trial(false, "set_b", true),
-            0.2e-9,
-        );
+        let race = |wave: String| vec!["vclk clk 0 0".to_string(), "vd d 0 0".to_string(), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd)), set(wave)];
+        let race_setup_sources = race(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd)));
+        let mut race_setup = make(settled(race_setup_sources.clone()), delay_reference(false, "set_b", true), delay_trial(false, "set_b", true), 0.2e-9);
         // the reference arc starts at the constrained pin
         race_setup.reference_params = vec!["slew_c".into(), "slew_r".into()];
+        let race_setup_held = held(&race_setup, race_setup_sources);
         // SET_B released `offset` after RESET_B rises, Q must stay set
-        let race_hold = make(race(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd))), vec![], stay_high.clone(), 0.0);
+        let race_hold_sources = race(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd)));
+        let race_hold = make(settled(race_hold_sources.clone()), vec![], stay_high.clone(), 0.0);
+        let race_hold_held = held(&race_hold, race_hold_sources);
         // a low pulse on SET_B must set Q for good
         let set_low = pulse(
             vec!["vclk clk 0 0".to_string(), "vd d 0 0".to_string(), reset_early.clone(), set(pulse_expr("3n", "offset", "slew_c", vdd, 0.0))],
@@ -1112,10 +1110,10 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
             delay_trial(true, "set_b", false),
         );
         specs.extend([
-            spec("SET_B", "CLK", "recovery_rising", "rise_constraint", None, set_recovery, true),
-            spec("SET_B", "CLK", "removal_rising", "rise_constraint", None, set_removal, true),
-            spec("SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint", None, race_setup, true),
-            spec("SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint", None, race_hold, true),
+            ConstraintSpec { also: set_recovery_held, ..spec("SET_B", "CLK", "recovery_rising", "rise_constraint", None, set_recovery, true) },
+            ConstraintSpec { also: set_removal_held, ..spec("SET_B", "CLK", "removal_rising", "rise_constraint", None, set_removal, true) },
+            ConstraintSpec { also: race_setup_held, ..spec("SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint", None, race_setup, true) },
+            ConstraintSpec { also: race_hold_held, ..spec("SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint", None, race_hold, true) },
             spec("SET_B", "SET_B", "min_pulse_width", "fall_constraint", None, set_low, false),
         ]);
     }
@@ -1224,6 +1222,25 @@ impl ScanTable {
                 ((0..3).filter(|pin| moved(*pin)).count(), !moved(2), moved(self.pin), levels.map(u8::from))
             })
             .expect("a preclock level that loads the opposite value");
+        ScanStart { before, cycle, output }
+    }
+
+    /// The start with the pins held: D, SCD and SCE at their levels from
+    /// time zero, but for a hold the constrained pin, which is at its other
+    /// level at the preclock and moves at 2 ns, as a data pin that was
+    /// taken as the other value at the clock edge before.
+    pub fn held(&self) -> ScanStart {
+        let mut cycle = self.others;
+        cycle[self.pin] = !self.rise;
+        let mut before = cycle;
+        let mut at_edge = cycle;
+        if self.setup {
+            at_edge[self.pin] = self.rise;
+        } else {
+            before[self.pin] = !cycle[self.pin];
+        }
+        let output = taken(at_edge);
+        assert!(taken(before) != output, "the held start of {} loads the measured value", MUX_PINS[self.pin].0);
         ScanStart { before, cycle, output }
     }
 
@@ -1842,6 +1859,31 @@ mod tests {
             let moved = (0..3).filter(|pin| start.before[*pin] != start.cycle[*pin]).count();
             assert!(moved >= 1, "{name}: no pin moves before the measured cycle");
         }
+    }
+
+    #[test]
+    fn every_held_start_moves_only_a_hold_pin_and_loads_the_opposite_value() {
+        for table in &SCAN_TABLES {
+            let (held, moved) = (table.held(), table.start());
+            let name = format!("{} {} {} when {}", MUX_PINS[table.pin].0, table.setup, table.rise, table.when);
+            assert_ne!(taken(held.before), held.output, "{name}");
+            assert_eq!((held.cycle, held.output), (moved.cycle, moved.output), "{name}");
+            assert_ne!(held, moved, "{name}: the two starts are the same");
+            for pin in 0..3 {
+                let moves = held.before[pin] != held.cycle[pin];
+                assert_eq!(moves, pin == table.pin && !table.setup, "{name}: pin {pin}");
+            }
+        }
+    }
+
+    // the scan sequence: SCE high at the preclock takes SCD and falls at 2 ns
+    #[test]
+    fn the_held_start_of_the_sce_hold_rise_is_the_scan_sequence() {
+        let table = SCAN_TABLES.iter().find(|t| t.pin == 2 && !t.setup && t.rise && t.when == "(!D * SCD)").unwrap();
+        assert_eq!(table.held(), ScanStart { before: [false, true, true], cycle: [false, true, false], output: false });
+        let sources = table.sources(&table.held(), 1.2);
+        assert_eq!(sources[..2], ["vd d 0 0e0".to_string(), "vscd scd 0 1.2e0".to_string()]);
+        assert_eq!(sources[2], "vsce sce 0 pwl(0 1.2e0 2n 1.2e0 2.05n 0e0 '6n+offset-slew_c/1.2' 0e0 '6n+offset+slew_c/1.2' 1.2e0)");
     }
 
     #[test]

@@ -195,7 +195,7 @@ pub fn constraint_specs(vdd: f64, test: bool) -> Vec<ConstraintSpec> {
         floor: -3e-9,
         ramp_after: None,
     };
-    let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "CLK", kind, table, when: None, search, two_axes };
+    let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "CLK", kind, table, when: None, search, also: vec![], two_axes };
 
     let mut specs = Vec::new();
     for (pin, node) in &inputs(test)[1..] {
@@ -225,8 +225,9 @@ pub fn constraint_specs(vdd: f64, test: bool) -> Vec<ConstraintSpec> {
         specs.extend([
             spec(*pin, "setup_rising", "rise_constraint", make(rising("6n-offset"), open_reference.clone(), open_trial.clone(), 0.2e-9), true),
             spec(*pin, "setup_rising", "fall_constraint", make(falling("6n-offset"), vec![], closed_trial.clone(), 0.2e-9), true),
-            spec(*pin, "hold_rising", "rise_constraint", hold(true), true),
-            spec(*pin, "hold_rising", "fall_constraint", hold(false), true),
+            // also held from time zero, as after a long stop of the clock; the table takes the greater limit
+            ConstraintSpec { also: vec![make(rising("6n+offset"), vec![], closed_trial.clone(), -0.2e-9)], ..spec(*pin, "hold_rising", "rise_constraint", hold(true), true) },
+            ConstraintSpec { also: vec![make(falling("6n+offset"), open_reference.clone(), open_trial.clone(), -0.2e-9)], ..spec(*pin, "hold_rising", "fall_constraint", hold(false), true) },
         ]);
     }
 

@@ -250,6 +250,19 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
             0.0,
         )
     };
+    // also with D held from time zero, as behind a long stopped gate; the table takes the greater limit
+    let hold_rise_held = make(
+        format!("vd d 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd)),
+        vec![],
+        stay_off_trial("meas tran peak max v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
+        0.0,
+    );
+    let hold_fall_held = make(
+        format!("vd d 0 pwl(0 {v} {})", edge_expr("6n+offset", "slew_c", vdd, 0.0)),
+        vec![],
+        stay_on_trial("meas tran trough min v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
+        0.0,
+    );
 
     // a high pulse on GATE must load D = 1 into Q = 0: loading a 1 needs the
     // wider pulse (0.125 ns against 0.098 ns at the 0.0186 ns slew, 0.761 ns
@@ -274,12 +287,12 @@ pub fn constraint_specs(bench: &Bench) -> Vec<ConstraintSpec> {
         ramp_after: None,
     };
 
-    let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "GATE", kind, table, when: None, search, two_axes };
+    let spec = |pin, kind, table, search, two_axes| ConstraintSpec { pin, related: "GATE", kind, table, when: None, search, also: vec![], two_axes };
     vec![
         spec("D", "setup_falling", "rise_constraint", setup_rise, true),
         spec("D", "setup_falling", "fall_constraint", setup_fall, true),
-        spec("D", "hold_falling", "rise_constraint", hold_rise, true),
-        spec("D", "hold_falling", "fall_constraint", hold_fall, true),
+        ConstraintSpec { also: vec![hold_rise_held], ..spec("D", "hold_falling", "rise_constraint", hold_rise, true) },
+        ConstraintSpec { also: vec![hold_fall_held], ..spec("D", "hold_falling", "fall_constraint", hold_fall, true) },
         spec("GATE", "min_pulse_width", "rise_constraint", gate_high, false),
     ]
 }

@@ -220,6 +220,10 @@ pub struct ConstraintSpec {
     /// the mode that the table holds for, as Liberty's `when`
     pub when: Option<&'static str>,
     pub search: Search,
+    /// other starts of the same table, where the limit depends on how the
+    /// circuit reached the measured cycle: each point takes the greatest
+    /// limit of `search` and of these
+    pub also: Vec<Search>,
     /// constrained by related slew, or one axis for a pulse width
     pub two_axes: bool,
 }
@@ -305,16 +309,26 @@ pub const SEARCH_CHUNK: usize = 4;
 /// Centres a deck takes; most need two trials.
 pub const CENTRE_CHUNK: usize = 8;
 
-/// The searches of one constraint table, with its shared reference runs.
+/// The searches of one constraint table, with the shared reference runs of
+/// each of its starts.
 pub struct Searcher<'s, 'b> {
     bench: &'s Bench<'b>,
     spec: &'s ConstraintSpec,
-    references: Mutex<BTreeMap<Vec<u64>, f64>>,
+    references: Vec<Mutex<BTreeMap<Vec<u64>, f64>>>,
 }
 
 impl<'s, 'b> Searcher<'s, 'b> {
     pub fn new(bench: &'s Bench<'b>, spec: &'s ConstraintSpec) -> Searcher<'s, 'b> {
-        Searcher { bench, spec, references: Mutex::new(BTreeMap::new()) }
+        Searcher { bench, spec, references: (0..=spec.also.len()).map(|_| Mutex::new(BTreeMap::new())).collect() }
+    }
+
+    /// The search of start `start`: 0 is the spec's own, then its others.
+    fn search(&self, start: usize) -> &Search {
+        if start == 0 {
+            &self.spec.search
+        } else {
+            &self.spec.also[start - 1]
+        }
     }
 
     fn params(&self, point: (f64, f64)) -> Vec<(String, f64)> {
@@ -325,9 +339,17 @@ impl<'s, 'b> Searcher<'s, 'b> {
         list
     }
 
+    /// The label of the decks of a start; the spec's own start keeps the plain one.
+    fn label(&self, start: usize, what: &str) -> String {
+        match start {
+            0 => format!("{} {what}", self.spec.procedure()),
+            _ => format!("{} {what} start {}", self.spec.procedure(), start + 1),
+        }
+    }
+
     /// The shared reference value of every point, running the keys not seen yet in one deck.
-    pub fn reference_values(&self, points: &[(f64, f64)]) -> Result<Vec<Option<f64>>> {
-        let search = &self.spec.search;
+    pub fn reference_values(&self, start: usize, points: &[(f64, f64)]) -> Result<Vec<Option<f64>>> {
+        let search = self.search(start);
         if search.reference.is_empty() {
             return Ok(vec![None; points.len()]);
         }
@@ -335,7 +357,7 @@ impl<'s, 'b> Searcher<'s, 'b> {
         let bits = |key: &[(String, f64)]| key.iter().map(|(_, v)| v.to_bits()).collect::<Vec<u64>>();
         let mut missing: Vec<Vec<(String, f64)>> = Vec::new();
         {
-            let memo = self.references.lock().map_err(|_| anyhow!("reference memo poisoned"))?;
+            let memo = self.references[start].lock().map_err(|_| anyhow!("reference memo poisoned"))?;
             for key in &keys {
                 if !memo.contains_key(&bits(key)) && !missing.iter().any(|m| bits(m) == bits(key)) {
                     missing.push(key.clone());
@@ -343,20 +365,20 @@ impl<'s, 'b> Searcher<'s, 'b> {
             }
         }
         if !missing.is_empty() {
-            let values = self.bench.references(&format!("{} reference", self.spec.procedure()), search, &missing)?;
-            let mut memo = self.references.lock().map_err(|_| anyhow!("reference memo poisoned"))?;
+            let values = self.bench.references(&self.label(start, "reference"), search, &missing)?;
+            let mut memo = self.references[start].lock().map_err(|_| anyhow!("reference memo poisoned"))?;
             for (key, value) in missing.iter().zip(values) {
                 memo.insert(bits(key), value);
             }
         }
-        let memo = self.references.lock().map_err(|_| anyhow!("reference memo poisoned"))?;
+        let memo = self.references[start].lock().map_err(|_| anyhow!("reference memo poisoned"))?;
         Ok(keys.iter().map(|key| memo.get(&bits(key)).copied()).collect())
     }
 
-    /// Runs the points in decks of `chunk`, neighbours next to each other, and
-    /// returns the outcomes in the order of `points`.
-    fn run(&self, role: &str, points: &[(f64, f64)], starts: Vec<Start>, chunk: usize) -> Result<Vec<bench::Outcome>> {
-        let references = self.reference_values(points)?;
+    /// Runs the points of one start in decks of `chunk`, neighbours next to
+    /// each other, and returns the outcomes in the order of `points`.
+    fn run(&self, start: usize, role: &str, points: &[(f64, f64)], starts: Vec<Start>, chunk: usize) -> Result<Vec<bench::Outcome>> {
+        let references = self.reference_values(start, points)?;
         let mut order: Vec<usize> = (0..points.len()).collect();
         order.sort_by(|a, b| {
             let (pa, pb) = (points[*a], points[*b]);
@@ -366,15 +388,38 @@ impl<'s, 'b> Searcher<'s, 'b> {
             .iter()
             .map(|i| SearchPoint { params: self.params(points[*i]), start: starts[*i].clone(), reference: references[*i] })
             .collect();
-        let label = format!("{} {role}", self.spec.procedure());
+        let label = self.label(start, role);
         let decks: Vec<(String, Search, Vec<SearchPoint>)> =
-            search_points.chunks(chunk).map(|c| (label.clone(), self.spec.search.clone(), c.to_vec())).collect();
+            search_points.chunks(chunk).map(|c| (label.clone(), self.search(start).clone(), c.to_vec())).collect();
         let found: Vec<bench::Outcome> = self.bench.searches(&decks)?.into_iter().flatten().collect();
         let mut out = vec![None; points.len()];
         for (position, index) in order.iter().enumerate() {
             out[*index] = Some(found[position]);
         }
         out.into_iter().map(|o| o.ok_or_else(|| anyhow!("a search point was not run"))).collect()
+    }
+
+    /// Each other start tried at the greatest limit so far, or at `upper`
+    /// where the point is an accepted centre, and searched upward where it
+    /// fails there. An accepted centre stays so while every other start
+    /// passes at its upper bound.
+    fn others(&self, role: &str, points: &[(f64, f64)], mut found: Vec<Found>, upper: &[f64]) -> Result<Vec<Found>> {
+        let width = |at: f64| (bench::ESTIMATE_BRACKET * grid::acceptance_bound(at)).clamp(bench::LEAST_BRACKET, bench::NEAR_BRACKET);
+        for start in 1..=self.spec.also.len() {
+            let starts = found
+                .iter()
+                .zip(upper)
+                .map(|(now, upper)| match now {
+                    Found::Limit(limit) => *limit,
+                    Found::Accepted => *upper,
+                })
+                .map(|at| Start::Over { at, width: width(at) })
+                .collect();
+            for (now, outcome) in found.iter_mut().zip(self.run(start, role, points, starts, SEARCH_CHUNK)?) {
+                *now = greater(*now, outcome.found);
+            }
+        }
+        Ok(found)
     }
 
     /// Limits at grid points, each bracket starting from the limit of the
@@ -391,28 +436,53 @@ impl<'s, 'b> Searcher<'s, 'b> {
         self.limits_from(points, estimates.iter().map(|e| Start::Near { guess: *e, width: width(*e) }).collect())
     }
 
+    /// The greatest limit of all starts at each point.
     fn limits_from(&self, points: &[(f64, f64)], starts: Vec<Start>) -> Result<Vec<f64>> {
-        self.run("grid", points, starts, SEARCH_CHUNK)?
+        let limits = self
+            .run(0, "grid", points, starts, SEARCH_CHUNK)?
             .into_iter()
             .map(|o| match o.found {
                 Found::Limit(limit) => Ok(limit),
                 Found::Accepted => Err(anyhow!("a grid point was accepted without a limit")),
             })
-            .collect::<Result<Vec<f64>>>()
+            .collect::<Result<Vec<f64>>>()?;
+        self.others("grid", points, limits.iter().map(|l| Found::Limit(*l)).collect(), &limits)?
+            .into_iter()
+            .map(|found| match found {
+                Found::Limit(limit) => Ok(limit),
+                Found::Accepted => Err(anyhow!("a grid point was accepted without a limit")),
+            })
+            .collect()
     }
 
     /// Centres tried at their estimate plus and minus the acceptance bound;
-    /// a centre that fails the two trials is searched in full.
+    /// a centre that fails the two trials is searched in full. Every other
+    /// start must pass at the estimate plus the bound, or at the limit
+    /// found, for the centre to stand.
     pub fn centres(&self, points: &[(f64, f64)], estimates: &[f64]) -> Result<Vec<Option<f64>>> {
-        let starts = estimates.iter().map(|e| Start::Centre { estimate: *e, bound: grid::acceptance_bound(*e) }).collect();
+        let bounds: Vec<f64> = estimates.iter().map(|e| grid::acceptance_bound(*e)).collect();
+        let starts = estimates.iter().zip(&bounds).map(|(e, bound)| Start::Centre { estimate: *e, bound: *bound }).collect();
+        let first = self.run(0, "centres", points, starts, CENTRE_CHUNK)?.into_iter().map(|o| o.found).collect();
+        let upper: Vec<f64> = estimates.iter().zip(&bounds).map(|(e, bound)| e + bound).collect();
         Ok(self
-            .run("centres", points, starts, CENTRE_CHUNK)?
+            .others("centres", points, first, &upper)?
             .into_iter()
-            .map(|outcome| match outcome.found {
+            .map(|found| match found {
                 Found::Limit(limit) => Some(limit),
                 Found::Accepted => None,
             })
             .collect())
+    }
+}
+
+/// What a point holds after another start's search from `Start::Over`: that
+/// start's limit where it failed at the greatest limit so far, which it then
+/// exceeds, else what the point held.
+pub fn greater(now: Found, other: Found) -> Found {
+    match (now, other) {
+        (_, Found::Accepted) => now,
+        (Found::Limit(before), Found::Limit(limit)) => Found::Limit(before.max(limit)),
+        (Found::Accepted, Found::Limit(limit)) => Found::Limit(limit),
     }
 }
 
@@ -1244,6 +1314,17 @@ mod tests {
         let text = pulse_expr("3n", "offset", "slew_c", 0.0, 1.08);
         assert!(text.contains("min((slew_c/0.6),offset)"), "{text}");
         assert!(text.starts_with("0 0e0 '3n-(slew_c/0.6)/2' 0e0"), "{text}");
+    }
+
+    #[test]
+    fn the_greater_limit_of_two_starts_stands_in_either_order() {
+        use super::bench::Found::{Accepted, Limit};
+        assert_eq!(greater(Limit(-12e-12), Limit(-10e-12)), Limit(-10e-12));
+        assert_eq!(greater(Limit(-10e-12), Limit(-12e-12)), Limit(-10e-12));
+        assert_eq!(greater(Limit(5e-12), Accepted), Limit(5e-12));
+        // an accepted centre stands only while the other start passes at its upper bound
+        assert_eq!(greater(Accepted, Accepted), Accepted);
+        assert_eq!(greater(Accepted, Limit(7e-12)), Limit(7e-12));
     }
 }
 

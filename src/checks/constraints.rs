@@ -91,6 +91,10 @@ pub struct Definition {
     pub two_axes: bool,
     pub rule: Rule,
     pub stimulus: Stimulus,
+    /// a second start of a table whose limit depends on how the circuit
+    /// reached the measured cycle; the written limit must hold from both, and
+    /// must be missed 1 ps below it from one of them
+    pub also: Option<Stimulus>,
 }
 
 /// Input and output pins of a cell as the kit netlist names them, and the
@@ -215,11 +219,11 @@ pub fn cell_pins(cell: &str) -> Result<CellPins> {
 }
 
 fn two(pin: &'static str, timing_type: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
-    Definition { pin, related: "CLK", timing_type, table, when: None, two_axes: true, rule, stimulus }
+    Definition { pin, related: "CLK", timing_type, table, when: None, two_axes: true, rule, stimulus, also: None }
 }
 
 fn on_gate(timing_type: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
-    Definition { pin: "D", related: "GATE", timing_type, table, when: None, two_axes: true, rule, stimulus }
+    Definition { pin: "D", related: "GATE", timing_type, table, when: None, two_axes: true, rule, stimulus, also: None }
 }
 
 /// The enable of a clock-gate hold: at the level opposite to the measured
@@ -241,11 +245,16 @@ fn gate_closing(drive: &Drive) -> Result<Pwl> {
 const LATCH_PULSE_AT: f64 = 5e-9;
 
 fn pulse(pin: &'static str, table: &'static str, rule: Rule, stimulus: Stimulus) -> Definition {
-    Definition { pin, related: pin, timing_type: "min_pulse_width", table, when: None, two_axes: false, rule, stimulus }
+    Definition { pin, related: pin, timing_type: "min_pulse_width", table, when: None, two_axes: false, rule, stimulus, also: None }
 }
 
 fn during(when: &'static str, definition: Definition) -> Definition {
     Definition { when: Some(when), ..definition }
+}
+
+/// The definition with its pins also held from time zero by `held`.
+fn or_held(held: Stimulus, definition: Definition) -> Definition {
+    Definition { also: Some(held), ..definition }
 }
 
 type Waves = Result<Vec<(&'static str, Pwl)>>;
@@ -338,6 +347,13 @@ fn moved(d: &Drive, before: [bool; 3], cycle: [bool; 3], constrained: (usize, f6
     Ok(waves)
 }
 
+/// SET_B low from the start holds Q set and rises at `at` around the clock
+/// edge, D, SCD and SCE low.
+fn set_release(d: &Drive, at: f64) -> Waves {
+    let set = Pwl::level(0.0).edge(at, d.constrained, d.vdd)?;
+    scan(d, false, vec![("clk", clock_edge(d)?), ("d", low()), ("reset_b", high(d)), ("set_b", set)])
+}
+
 /// SET_B and RESET_B both low from the start hold Q set; RESET_B rises at the
 /// related edge, SET_B at `at`.
 fn race(d: &Drive, at: f64) -> Waves {
@@ -368,14 +384,25 @@ fn flip_flop(scan_pins: bool) -> Vec<Definition> {
     } else {
         [recovery, removal, clock_high_pulse, clock_low_pulse, reset_pulse]
     };
+    // the scan flip-flop's tables also start with the pins held from time
+    // zero, but for a hold's pin, which the preclock takes at its other level
+    let d_held: [Stimulus; 4] = [
+        |d| moved(d, [false, false, false], [false, false, false], (0, CLOCK_AT - d.offset)),
+        |d| moved(d, [true, false, false], [true, false, false], (0, CLOCK_AT - d.offset)),
+        |d| moved(d, [true, false, false], [false, false, false], (0, CLOCK_AT + d.offset)),
+        |d| moved(d, [false, false, false], [true, false, false], (0, CLOCK_AT + d.offset)),
+    ];
+    let others_held: [Stimulus; 2] = [|d| scan(d, false, recovery(d)?), |d| scan(d, false, removal(d)?)];
     let mode = |definition: Definition| if scan_pins { during("!SCE", definition) } else { definition };
+    let held = |index: usize, definition: Definition| if scan_pins { or_held(d_held[index], definition) } else { definition };
+    let asynchronous = |index: usize, definition: Definition| if scan_pins { or_held(others_held[index], definition) } else { definition };
     vec![
-        mode(two("D", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), d_tables[0])),
-        mode(two("D", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), d_tables[1])),
-        mode(two("D", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), d_tables[2])),
-        mode(two("D", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), d_tables[3])),
-        two("RESET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), others[0]),
-        two("RESET_B", "removal_rising", "rise_constraint", Rule::StayOff { output: "q" }, others[1]),
+        held(0, mode(two("D", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), d_tables[0]))),
+        held(1, mode(two("D", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), d_tables[1]))),
+        held(2, mode(two("D", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), d_tables[2]))),
+        held(3, mode(two("D", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), d_tables[3]))),
+        asynchronous(0, two("RESET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), others[0])),
+        asynchronous(1, two("RESET_B", "removal_rising", "rise_constraint", Rule::StayOff { output: "q" }, others[1])),
         pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "q", Edge::Rise, WATCH, Q_HIGH), others[2]),
         pulse("CLK", "fall_constraint", pulse_rule("clk", Edge::Rise, "q", Edge::Rise, PULSE_AT, Q_HIGH), others[3]),
         pulse("RESET_B", "fall_constraint", pulse_rule("reset_b", Edge::Fall, "q", Edge::Fall, WATCH, Q_LOW), others[4]),
@@ -386,30 +413,26 @@ fn scan_flip_flop() -> Vec<Definition> {
     let mut list = flip_flop(true);
     list.extend([
         // SCD is taken while SCE is high, with D low
-        during("SCE", two("SCD", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [true, false, true], [false, false, true], (1, CLOCK_AT - d.offset)))),
-        during("SCE", two("SCD", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, false], [false, true, true], (1, CLOCK_AT - d.offset)))),
-        during("SCE", two("SCD", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, false], [false, false, true], (1, CLOCK_AT + d.offset)))),
-        during("SCE", two("SCD", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [true, false, true], [false, true, true], (1, CLOCK_AT + d.offset)))),
+        or_held(|d| moved(d, [false, false, true], [false, false, true], (1, CLOCK_AT - d.offset)), during("SCE", two("SCD", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [true, false, true], [false, false, true], (1, CLOCK_AT - d.offset))))),
+        or_held(|d| moved(d, [false, true, true], [false, true, true], (1, CLOCK_AT - d.offset)), during("SCE", two("SCD", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, false], [false, true, true], (1, CLOCK_AT - d.offset))))),
+        or_held(|d| moved(d, [false, true, true], [false, false, true], (1, CLOCK_AT + d.offset)), during("SCE", two("SCD", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, false], [false, false, true], (1, CLOCK_AT + d.offset))))),
+        or_held(|d| moved(d, [false, false, true], [false, true, true], (1, CLOCK_AT + d.offset)), during("SCE", two("SCD", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [true, false, true], [false, true, true], (1, CLOCK_AT + d.offset))))),
         // D = 0 and SCD = 1: SCE high at the edge takes the 1
-        during("(!D * SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [false, false, false], [false, true, false], (2, CLOCK_AT - d.offset)))),
-        during("(!D * SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, true], [false, true, true], (2, CLOCK_AT - d.offset)))),
-        during("(!D * SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, false, false], [false, true, false], (2, CLOCK_AT + d.offset)))),
-        during("(!D * SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [true, false, true], [false, true, true], (2, CLOCK_AT + d.offset)))),
+        or_held(|d| moved(d, [false, true, false], [false, true, false], (2, CLOCK_AT - d.offset)), during("(!D * SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [false, false, false], [false, true, false], (2, CLOCK_AT - d.offset))))),
+        or_held(|d| moved(d, [false, true, true], [false, true, true], (2, CLOCK_AT - d.offset)), during("(!D * SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, true], [false, true, true], (2, CLOCK_AT - d.offset))))),
+        // the held start of a hold of SCE rising is the scan sequence: SCE high
+        // at the preclock takes SCD, and falls at 2 ns for the capture cycle
+        or_held(|d| moved(d, [false, true, true], [false, true, false], (2, CLOCK_AT + d.offset)), during("(!D * SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, false, false], [false, true, false], (2, CLOCK_AT + d.offset))))),
+        or_held(|d| moved(d, [false, true, false], [false, true, true], (2, CLOCK_AT + d.offset)), during("(!D * SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [true, false, true], [false, true, true], (2, CLOCK_AT + d.offset))))),
         // D = 1 and SCD = 0, the same from the other side
-        during("(D * !SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, false], [true, false, false], (2, CLOCK_AT - d.offset)))),
-        during("(D * !SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [false, false, true], [true, false, true], (2, CLOCK_AT - d.offset)))),
-        during("(D * !SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [false, true, false], [true, false, false], (2, CLOCK_AT + d.offset)))),
-        during("(D * !SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [false, true, true], [true, false, true], (2, CLOCK_AT + d.offset)))),
+        or_held(|d| moved(d, [true, false, false], [true, false, false], (2, CLOCK_AT - d.offset)), during("(D * !SCD)", two("SCE", "setup_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [true, true, false], [true, false, false], (2, CLOCK_AT - d.offset))))),
+        or_held(|d| moved(d, [true, false, true], [true, false, true], (2, CLOCK_AT - d.offset)), during("(D * !SCD)", two("SCE", "setup_rising", "fall_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [false, false, true], [true, false, true], (2, CLOCK_AT - d.offset))))),
+        or_held(|d| moved(d, [true, false, true], [true, false, false], (2, CLOCK_AT + d.offset)), during("(D * !SCD)", two("SCE", "hold_rising", "rise_constraint", clock_to("q", Edge::Rise, Q_HIGH), |d| moved(d, [false, true, false], [true, false, false], (2, CLOCK_AT + d.offset))))),
+        or_held(|d| moved(d, [true, false, false], [true, false, true], (2, CLOCK_AT + d.offset)), during("(D * !SCD)", two("SCE", "hold_rising", "fall_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| moved(d, [false, true, true], [true, false, true], (2, CLOCK_AT + d.offset))))),
         // SET_B released before the clock edge, which must load D = 0
-        two("SET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| {
-            let set = Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?;
-            settle(d, scan(d, false, vec![("clk", clock_edge(d)?), ("d", low()), ("reset_b", high(d)), ("set_b", set)])?)
-        }),
+        or_held(|d| set_release(d, CLOCK_AT - d.offset), two("SET_B", "recovery_rising", "rise_constraint", clock_to("q", Edge::Fall, Q_LOW), |d| settle(d, set_release(d, CLOCK_AT - d.offset)?))),
         // SET_B released after the clock edge, Q must stay set
-        two("SET_B", "removal_rising", "rise_constraint", Rule::StayOn { output: "q" }, |d| {
-            let set = Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?;
-            settle(d, scan(d, false, vec![("clk", clock_edge(d)?), ("d", low()), ("reset_b", high(d)), ("set_b", set)])?)
-        }),
+        or_held(|d| set_release(d, CLOCK_AT + d.offset), two("SET_B", "removal_rising", "rise_constraint", Rule::StayOn { output: "q" }, |d| settle(d, set_release(d, CLOCK_AT + d.offset)?))),
         // SET_B released first lets the clear take Q low, judged on the SET_B to Q delay
         Definition {
             pin: "SET_B",
@@ -420,6 +443,7 @@ fn scan_flip_flop() -> Vec<Definition> {
             two_axes: true,
             rule: Rule::PushOut { from: "set_b", from_edge: Edge::Rise, output: "q", output_edge: Edge::Fall, after: WATCH, levels: Q_LOW, relaxed: 3e-9 },
             stimulus: |d| settle(d, race(d, CLOCK_AT - d.offset)?),
+            also: Some(|d| race(d, CLOCK_AT - d.offset)),
         },
         // SET_B released after RESET_B rises, Q must stay set
         Definition {
@@ -431,6 +455,7 @@ fn scan_flip_flop() -> Vec<Definition> {
             two_axes: true,
             rule: Rule::StayOn { output: "q" },
             stimulus: |d| settle(d, race(d, CLOCK_AT + d.offset)?),
+            also: Some(|d| race(d, CLOCK_AT + d.offset)),
         },
         // a low pulse on SET_B must set Q for good
         pulse("SET_B", "fall_constraint", pulse_rule("set_b", Edge::Fall, "q", Edge::Rise, WATCH, Q_HIGH), |d| {
@@ -454,13 +479,16 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
                 Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?)])
             }),
             // a hold starts from a clock pulse whose GCLK is the opposite of the
-            // measured one, GATE taking its level at 2 ns
-            two("GATE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
-                Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, true)?)])
-            }),
-            two("GATE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
-                Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, false)?)])
-            }),
+            // measured one, GATE taking its level at 2 ns; and GATE held from
+            // time zero with one clock edge
+            or_held(
+                |d| Ok(vec![("clk", clock_edge(d)?), ("gate", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)]),
+                two("GATE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, true)?)])),
+            ),
+            or_held(
+                |d| Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)]),
+                two("GATE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, false)?)])),
+            ),
             // a high pulse must come out as a full-swing GCLK pulse
             pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, WATCH, GCLK_PULSE), |d| {
                 Ok(vec![("clk", Pwl::level(0.0).pulse(PULSE_AT, d.offset, d.constrained, d.vdd)?), ("gate", high(d))])
@@ -479,14 +507,20 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
             on_gate("setup_falling", "fall_constraint", data_to(Edge::Fall, Q_LOW), |d| {
                 Ok(vec![("gate", gate_closing(d)?), ("d", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?)])
             }),
-            // D changes after GATE falls and Q must keep its level
-            // D takes its level at 1 ns through the open latch
-            on_gate("hold_falling", "rise_constraint", Rule::StayOff { output: "q" }, |d| {
-                Ok(vec![("gate", gate_closing(d)?), ("d", high(d).edge(1.025e-9, SETTING_SLEW, 0.0)?.edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
-            }),
-            on_gate("hold_falling", "fall_constraint", Rule::StayOn { output: "q" }, |d| {
-                Ok(vec![("gate", gate_closing(d)?), ("d", low().edge(1.025e-9, SETTING_SLEW, d.vdd)?.edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)])
-            }),
+            // D changes after GATE falls and Q must keep its level; D takes its
+            // level at 1 ns through the open latch, or holds it from time zero
+            or_held(
+                |d| Ok(vec![("gate", gate_closing(d)?), ("d", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)]),
+                on_gate("hold_falling", "rise_constraint", Rule::StayOff { output: "q" }, |d| {
+                    Ok(vec![("gate", gate_closing(d)?), ("d", high(d).edge(1.025e-9, SETTING_SLEW, 0.0)?.edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)])
+                }),
+            ),
+            or_held(
+                |d| Ok(vec![("gate", gate_closing(d)?), ("d", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)]),
+                on_gate("hold_falling", "fall_constraint", Rule::StayOn { output: "q" }, |d| {
+                    Ok(vec![("gate", gate_closing(d)?), ("d", low().edge(1.025e-9, SETTING_SLEW, d.vdd)?.edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)])
+                }),
+            ),
             // the latch closes on Q = 0, D rises, and a high pulse must load it
             pulse("GATE", "rise_constraint", pulse_rule("gate", Edge::Rise, "q", Edge::Rise, WATCH, Q_HIGH), |d| {
                 let gate = high(d).edge(0.525e-9, SETTING_SLEW, 0.0)?.pulse(LATCH_PULSE_AT, d.offset, d.constrained, d.vdd)?;
@@ -501,12 +535,18 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
             two("GATE", "setup_rising", "fall_constraint", Rule::StayOff { output: "gclk" }, |d| {
                 Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?), ("sce", low())])
             }),
-            two("GATE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
-                Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, true)?), ("sce", high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?)])
-            }),
-            two("GATE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
-                Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, false)?), ("sce", low())])
-            }),
+            or_held(
+                |d| Ok(vec![("clk", clock_edge(d)?), ("gate", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?), ("sce", low())]),
+                two("GATE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
+                    Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, true)?), ("sce", high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?)])
+                }),
+            ),
+            or_held(
+                |d| Ok(vec![("clk", clock_edge(d)?), ("gate", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?), ("sce", low())]),
+                two("GATE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
+                    Ok(vec![("clk", clock_after_load(d)?), ("gate", gate_hold(d, false)?), ("sce", low())])
+                }),
+            ),
             // SCE with GATE low opens the latch alike
             two("SCE", "setup_rising", "rise_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
                 Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", Pwl::level(0.0).edge(CLOCK_AT - d.offset, d.constrained, d.vdd)?)])
@@ -514,12 +554,18 @@ pub fn definitions(cell: &str) -> Result<Vec<Definition>> {
             two("SCE", "setup_rising", "fall_constraint", Rule::StayOff { output: "gclk" }, |d| {
                 Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", high(d).edge(CLOCK_AT - d.offset, d.constrained, 0.0)?)])
             }),
-            two("SCE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
-                Ok(vec![("clk", clock_after_load(d)?), ("gate", high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?), ("sce", gate_hold(d, true)?)])
-            }),
-            two("SCE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
-                Ok(vec![("clk", clock_after_load(d)?), ("gate", low()), ("sce", gate_hold(d, false)?)])
-            }),
+            or_held(
+                |d| Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", Pwl::level(0.0).edge(CLOCK_AT + d.offset, d.constrained, d.vdd)?)]),
+                two("SCE", "hold_rising", "rise_constraint", Rule::StayOff { output: "gclk" }, |d| {
+                    Ok(vec![("clk", clock_after_load(d)?), ("gate", high(d).edge(2.025e-9, SETTING_SLEW, 0.0)?), ("sce", gate_hold(d, true)?)])
+                }),
+            ),
+            or_held(
+                |d| Ok(vec![("clk", clock_edge(d)?), ("gate", low()), ("sce", high(d).edge(CLOCK_AT + d.offset, d.constrained, 0.0)?)]),
+                two("SCE", "hold_rising", "fall_constraint", clock_to("gclk", Edge::Rise, GCLK_ON), |d| {
+                    Ok(vec![("clk", clock_after_load(d)?), ("gate", low()), ("sce", gate_hold(d, false)?)])
+                }),
+            ),
             pulse("CLK", "rise_constraint", pulse_rule("clk", Edge::Rise, "gclk", Edge::Rise, WATCH, GCLK_PULSE), |d| {
                 Ok(vec![("clk", Pwl::level(0.0).pulse(PULSE_AT, d.offset, d.constrained, d.vdd)?), ("gate", high(d)), ("sce", low())])
             }),
@@ -762,44 +808,46 @@ pub fn deck(kit: &Kit, corner: &Corner, cell: &str, ports: &[String], definition
 
     let mut runs = String::new();
     let mut expect = Vec::new();
-    for (run, offset) in offsets {
-        let drive = Drive { vdd, constrained: point.0, related: point.1, offset };
-        let waves = (definition.stimulus)(&drive).with_context(|| format!("{run} run at offset {offset:e} s"))?;
-        let _ = writeln!(runs, "* {run}: offset {}", num(offset));
-        for input in pins.inputs {
-            let driven: Vec<_> = waves.iter().filter(|(pin, _)| pin == input).collect();
-            let [(_, wave)] = driven.as_slice() else {
-                bail!("the {run} run drives {input} {} times", driven.len());
-            };
-            let points: Vec<String> = wave.points().iter().map(|(t, v)| format!("{} {}", num(*t), num(*v))).collect();
-            let _ = writeln!(runs, "alter @v{input}[pwl] = [ {} ]", points.join(" "));
+    for (start, stimulus) in starts(definition) {
+        for (run, offset) in offsets.iter().map(|(run, offset)| (format!("{run}{start}"), *offset)) {
+            let drive = Drive { vdd, constrained: point.0, related: point.1, offset };
+            let waves = stimulus(&drive).with_context(|| format!("{run} run at offset {offset:e} s"))?;
+            let _ = writeln!(runs, "* {run}: offset {}", num(offset));
+            for input in pins.inputs {
+                let driven: Vec<_> = waves.iter().filter(|(pin, _)| pin == input).collect();
+                let [(_, wave)] = driven.as_slice() else {
+                    bail!("the {run} run drives {input} {} times", driven.len());
+                };
+                let points: Vec<String> = wave.points().iter().map(|(t, v)| format!("{} {}", num(*t), num(*v))).collect();
+                let _ = writeln!(runs, "alter @v{input}[pwl] = [ {} ]", points.join(" "));
+            }
+            if let Some((pin, _)) = waves.iter().find(|(pin, _)| !pins.inputs.contains(pin)) {
+                bail!("the {run} run drives {pin}, which is no input");
+            }
+            let _ = writeln!(runs, "tran {step} {} 0 {step}", num(pins.tstop), step = num(step));
+            if let Rule::PushOut { from, from_edge, output_edge, after, .. } = definition.rule {
+                let _ = writeln!(runs, "let delay = -1");
+                let _ = writeln!(
+                    runs,
+                    "meas tran delay trig v({from}) val={half} td={td} {}=1 targ v({output}) val={half} td={td} {}=1",
+                    from_edge.word(),
+                    output_edge.word(),
+                    td = num(after)
+                );
+                let _ = writeln!(runs, "echo \"{run}_delay = $&delay\"");
+                expect.push(format!("{run}_delay"));
+            }
+            let _ = writeln!(runs, "meas tran peak max v({output}) from={} to={}", num(WATCH), num(end));
+            if let Rule::StayOn { .. } = definition.rule {
+                let _ = writeln!(runs, "meas tran trough min v({output}) from={} to={}\necho \"{run}_trough = $&trough\"", num(WATCH), num(end));
+                expect.push(format!("{run}_trough"));
+            }
+            // find at a fixed time failed once on a 2 ps grid, so the level is a mean
+            let _ = writeln!(runs, "meas tran settled avg v({output}) from={} to={}", num(end - 0.2e-9), num(end));
+            let _ = writeln!(runs, "echo \"{run}_peak = $&peak\"\necho \"{run}_settled = $&settled\"\ndestroy all");
+            expect.push(format!("{run}_peak"));
+            expect.push(format!("{run}_settled"));
         }
-        if let Some((pin, _)) = waves.iter().find(|(pin, _)| !pins.inputs.contains(pin)) {
-            bail!("the {run} run drives {pin}, which is no input");
-        }
-        let _ = writeln!(runs, "tran {step} {} 0 {step}", num(pins.tstop), step = num(step));
-        if let Rule::PushOut { from, from_edge, output_edge, after, .. } = definition.rule {
-            let _ = writeln!(runs, "let delay = -1");
-            let _ = writeln!(
-                runs,
-                "meas tran delay trig v({from}) val={half} td={td} {}=1 targ v({output}) val={half} td={td} {}=1",
-                from_edge.word(),
-                output_edge.word(),
-                td = num(after)
-            );
-            let _ = writeln!(runs, "echo \"{run}_delay = $&delay\"");
-            expect.push(format!("{run}_delay"));
-        }
-        let _ = writeln!(runs, "meas tran peak max v({output}) from={} to={}", num(WATCH), num(end));
-        if let Rule::StayOn { .. } = definition.rule {
-            let _ = writeln!(runs, "meas tran trough min v({output}) from={} to={}\necho \"{run}_trough = $&trough\"", num(WATCH), num(end));
-            expect.push(format!("{run}_trough"));
-        }
-        // find at a fixed time failed once on a 2 ps grid, so the level is a mean
-        let _ = writeln!(runs, "meas tran settled avg v({output}) from={} to={}", num(end - 0.2e-9), num(end));
-        let _ = writeln!(runs, "echo \"{run}_peak = $&peak\"\necho \"{run}_settled = $&settled\"\ndestroy all");
-        expect.push(format!("{run}_peak"));
-        expect.push(format!("{run}_settled"));
     }
 
     let mut sources = String::new();
@@ -857,15 +905,35 @@ fn measured(log: &Log, run: &str, rule: &Rule) -> Result<Measured> {
     Ok(Measured { delay, peak: get("peak")?, settled: get("settled")?, trough })
 }
 
-/// The trials of a table from its deck's log.
-pub fn trials(log: &Log, rule: &Rule, vdd: f64) -> Result<(Trial, Trial)> {
-    let relaxed = match rule {
-        Rule::PushOut { .. } => Some(measured(log, RUNS[0], rule)?),
-        Rule::StayOff { .. } | Rule::StayOn { .. } => None,
+/// The starts of a definition, each with the suffix of its run names.
+fn starts(definition: &Definition) -> Vec<(&'static str, Stimulus)> {
+    let mut list = vec![("", definition.stimulus)];
+    if let Some(held) = definition.also {
+        list.push(("_held", held));
+    }
+    list
+}
+
+/// The trials of a table from its deck's log, from one start or from two:
+/// a trial meets the definition only where it does from every start.
+pub fn trials(log: &Log, rule: &Rule, vdd: f64, two_starts: bool) -> Result<(Trial, Trial)> {
+    let suffixes: &[&str] = if two_starts { &["", "_held"] } else { &[""] };
+    let mut found: Vec<(Trial, Trial)> = Vec::new();
+    for suffix in suffixes {
+        let run = |name: &str| measured(log, &format!("{name}{suffix}"), rule);
+        let relaxed = match rule {
+            Rule::PushOut { .. } => Some(run(RUNS[0])?),
+            Rule::StayOff { .. } | Rule::StayOn { .. } => None,
+        };
+        let plus = judge(rule, vdd, relaxed.as_ref(), &run(RUNS[1])?)?;
+        let minus = judge(rule, vdd, relaxed.as_ref(), &run(RUNS[2])?)?;
+        found.push((plus, minus));
+    }
+    let both = |pick: fn(&(Trial, Trial)) -> &Trial| Trial {
+        meets: found.iter().all(|pair| pick(pair).meets),
+        text: found.iter().map(|pair| pick(pair).text.clone()).collect::<Vec<_>>().join("; held "),
     };
-    let plus = judge(rule, vdd, relaxed.as_ref(), &measured(log, RUNS[1], rule)?)?;
-    let minus = judge(rule, vdd, relaxed.as_ref(), &measured(log, RUNS[2], rule)?)?;
-    Ok((plus, minus))
+    Ok((both(|pair| &pair.0), both(|pair| &pair.1)))
 }
 
 /// Selects the tables a run checks, by pin, timing type and table name.
@@ -942,7 +1010,7 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: 
         match deck(kit, corner, cell, &ports, definition, point, limit, step) {
             Ok(job) => {
                 jobs.push(job);
-                rows.push((row, Some((jobs.len() - 1, definition.rule))));
+                rows.push((row, Some((jobs.len() - 1, definition.rule, definition.also.is_some()))));
             }
             Err(error) => {
                 row.problem = Some(format!("undecided: {error:#}"));
@@ -954,8 +1022,8 @@ pub fn check_cell(kit: &Kit, corner: &Corner, pool: &Pool, cell: &str, library: 
     let logs = pool.run(&jobs);
     let mut out = Vec::new();
     for (mut row, job) in rows {
-        if let Some((index, rule)) = job {
-            match logs[index].as_ref().map_err(|e| anyhow!("{e:#}")).and_then(|log| trials(log, &rule, corner.vdd)) {
+        if let Some((index, rule, two_starts)) = job {
+            match logs[index].as_ref().map_err(|e| anyhow!("{e:#}")).and_then(|log| trials(log, &rule, corner.vdd, two_starts)) {
                 Ok((plus, minus)) => {
                     row.plus = Some(plus);
                     row.minus = Some(minus);
@@ -1141,10 +1209,10 @@ mod tests {
     fn a_stay_on_table_reads_its_troughs_from_the_log() {
         let rule = Rule::StayOn { output: "q" };
         let full = [("plus_peak", VDD), ("plus_settled", VDD), ("plus_trough", 0.95 * VDD), ("minus_peak", VDD), ("minus_settled", 0.0), ("minus_trough", 0.0)];
-        let (plus, minus) = trials(&log(&full), &rule, VDD).unwrap();
+        let (plus, minus) = trials(&log(&full), &rule, VDD, false).unwrap();
         assert!(plus.meets && !minus.meets);
         let without: Vec<(&str, f64)> = full.iter().copied().filter(|(name, _)| *name != "minus_trough").collect();
-        assert!(trials(&log(&without), &rule, VDD).is_err());
+        assert!(trials(&log(&without), &rule, VDD, false).is_err());
     }
 
     fn row(plus: Option<bool>, minus: Option<bool>, problem: Option<&str>) -> Row {
@@ -1192,12 +1260,12 @@ mod tests {
     #[test]
     fn a_missing_or_strange_value_is_undecided() {
         let full = [("relaxed_delay", 400e-12), ("relaxed_peak", VDD), ("relaxed_settled", VDD), ("plus_delay", 410e-12), ("plus_peak", VDD), ("plus_settled", VDD), ("minus_delay", -1.0), ("minus_peak", 0.0), ("minus_settled", 0.0)];
-        let (plus, minus) = trials(&log(&full), &Q_RISES, VDD).unwrap();
+        let (plus, minus) = trials(&log(&full), &Q_RISES, VDD, false).unwrap();
         assert!(plus.meets && !minus.meets);
-        assert!(trials(&log(&full[..8]), &Q_RISES, VDD).is_err());
+        assert!(trials(&log(&full[..8]), &Q_RISES, VDD, false).is_err());
         let mut negative = full;
         negative[3].1 = -2e-12;
-        assert!(trials(&log(&negative), &Q_RISES, VDD).is_err());
+        assert!(trials(&log(&negative), &Q_RISES, VDD, false).is_err());
     }
 
     const LIBRARY: &str = "library (x) {\n  time_unit : \"1ns\";\n  lu_table_template (c) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n  }\n  lu_table_template (p) {\n    variable_1 : constrained_pin_transition;\n  }\n  cell (c) {\n    pin (D) {\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_rising;\n        rise_constraint (c) {\n          index_1 (\"0.1, 0.2, 0.3, 0.4\");\n          index_2 (\"1, 2, 3\");\n          values (\"1, 2, 3\", \"4, 5, 6\", \"7, 8, 9\", \"10, 11, 12\");\n        }\n      }\n    }\n    pin (CLK) {\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : min_pulse_width;\n        fall_constraint (p) {\n          index_1 (\"0.1, 0.2, 0.3\");\n          values (\"1, 2, 3\");\n        }\n      }\n    }\n  }\n}\n";
@@ -1243,9 +1311,9 @@ mod tests {
             let pins = cell_pins(cell).unwrap();
             for definition in definitions(cell).unwrap() {
                 // a negative offset is no pulse width, so only the others must give waves
-                for offset in [-0.3e-9, 0.05e-9, 3e-9] {
+                for (offset, (_, stimulus)) in [-0.3e-9, 0.05e-9, 3e-9].into_iter().flat_map(|offset| starts(&definition).into_iter().map(move |start| (offset, start))) {
                     let drive = Drive { vdd: VDD, constrained: 0.6408e-9, related: 0.6408e-9, offset };
-                    let waves = match (definition.stimulus)(&drive) {
+                    let waves = match stimulus(&drive) {
                         Ok(waves) => waves,
                         Err(_) if offset < 0.0 && !definition.two_axes => continue,
                         Err(error) => panic!("{cell} {definition:?} at {offset:e}: {error}"),
@@ -1521,6 +1589,71 @@ mod tests {
         for definition in plain.iter().filter(asynchronous) {
             let waves = (definition.stimulus)(&drive).unwrap();
             assert_eq!(waves.iter().find(|(name, _)| *name == "d").unwrap().1.points(), &[(0.0, VDD)]);
+            assert!(definition.also.is_none(), "{definition:?}");
         }
+        // the second start of the scan flip-flop's holds them from time zero
+        for definition in scan.iter().filter(asynchronous) {
+            let waves = (definition.also.expect("a held start"))(&drive).unwrap();
+            for pin in ["d", "scd", "sce"] {
+                assert_eq!(waves.iter().find(|(name, _)| *name == pin).unwrap().1.points().len(), 1, "{definition:?} {pin}");
+            }
+        }
+    }
+
+    // the held start of a scan data table holds every pin but a hold's own,
+    // which the preclock takes at its other level
+    #[test]
+    fn the_held_scan_stimuli_move_only_a_hold_pin() {
+        let drive = Drive { vdd: VDD, constrained: 0.6408e-9, related: 0.6408e-9, offset: 0.2e-9 };
+        let at = |points: &[(f64, f64)], time: f64| points.iter().rev().find(|(t, _)| *t <= time).unwrap().1;
+        let definitions = definitions("sg13g2_sdfbbp_1").unwrap();
+        let data: Vec<&Definition> = definitions.iter().filter(|d| matches!(d.pin, "D" | "SCD" | "SCE")).collect();
+        assert_eq!(data.len(), 16);
+        for definition in data {
+            let waves = (definition.also.expect("a held start"))(&drive).unwrap();
+            let moved = (definition.stimulus)(&drive).unwrap();
+            let wave = |waves: &[(&str, Pwl)], pin: &str| waves.iter().find(|(name, _)| *name == pin).unwrap().1.points().to_vec();
+            for pin in ["d", "scd", "sce"] {
+                let constrained = pin == definition.pin.to_lowercase();
+                let moves = at(&wave(&waves, pin), 0.0) != at(&wave(&waves, pin), 4e-9);
+                assert_eq!(moves, constrained && definition.timing_type == "hold_rising", "{definition:?} {pin}");
+                // both starts reach the same levels for the measured cycle
+                assert_eq!(at(&wave(&waves, pin), 4e-9), at(&wave(&moved, pin), 4e-9), "{definition:?} {pin}");
+            }
+        }
+    }
+
+    fn pair_log(plus: (f64, f64), minus: (f64, f64)) -> Log {
+        let mut lines = Vec::new();
+        for (suffix, index) in [("", 0), ("_held", 1)] {
+            let delay = |pair: (f64, f64)| if index == 0 { pair.0 } else { pair.1 };
+            for (run, value) in [("relaxed", 400e-12), ("plus", delay(plus)), ("minus", delay(minus))] {
+                lines.push((format!("{run}{suffix}_delay"), value));
+                lines.push((format!("{run}{suffix}_peak"), VDD));
+                lines.push((format!("{run}{suffix}_settled"), VDD));
+            }
+        }
+        let refs: Vec<(&str, f64)> = lines.iter().map(|(n, v)| (n.as_str(), *v)).collect();
+        log(&refs)
+    }
+
+    // delays of the two starts: 410 ps meets the 5 % push-out on 400 ps, 430 ps misses it
+    #[test]
+    fn a_limit_of_two_starts_must_hold_from_both_and_be_missed_from_one() {
+        let judged = |plus, minus| {
+            let (plus, minus) = trials(&pair_log(plus, minus), &Q_RISES, VDD, true).unwrap();
+            (plus.meets, minus.meets)
+        };
+        assert_eq!(judged((410e-12, 410e-12), (430e-12, 410e-12)), (true, false));
+        assert_eq!(judged((410e-12, 410e-12), (410e-12, 430e-12)), (true, false));
+        assert_eq!(judged((410e-12, 410e-12), (410e-12, 410e-12)), (true, true));
+        assert_eq!(judged((430e-12, 410e-12), (430e-12, 430e-12)), (false, false));
+        assert_eq!(judged((410e-12, 430e-12), (430e-12, 430e-12)), (false, false));
+        let (plus, _) = trials(&pair_log((410e-12, 430e-12), (430e-12, 430e-12)), &Q_RISES, VDD, true).unwrap();
+        assert!(plus.text.contains("; held push-out +7.50 %"), "{}", plus.text);
+        // a log without the held runs is undecided
+        let one = log(&[("relaxed_delay", 400e-12), ("relaxed_peak", VDD), ("relaxed_settled", VDD), ("plus_delay", 410e-12), ("plus_peak", VDD), ("plus_settled", VDD), ("minus_delay", 430e-12), ("minus_peak", VDD), ("minus_settled", VDD)]);
+        assert!(trials(&one, &Q_RISES, VDD, false).is_ok());
+        assert!(trials(&one, &Q_RISES, VDD, true).is_err());
     }
 }

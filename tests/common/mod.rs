@@ -52,8 +52,8 @@ pub fn setup_shared(corner: &str, workers: usize) -> (Kit, Corner, Pool) {
     (kit, corner, pool)
 }
 
-/// The product's spec of a table, its sources replaced by `sources` and
-/// its constrained ramp kept after `earliest`.
+/// The product's spec of a table, its sources replaced by `sources`, its
+/// constrained ramp kept after `earliest`, and searched from that start alone.
 #[allow(dead_code)]
 pub fn own_start(bench: &Bench, pin: &str, kind: &str, table: &str, sources: &[String], earliest: f64) -> ConstraintSpec {
     let mut spec = cells::plan(bench)
@@ -64,6 +64,7 @@ pub fn own_start(bench: &Bench, pin: &str, kind: &str, table: &str, sources: &[S
         .unwrap_or_else(|| panic!("{pin} {kind} {table}"));
     spec.search.sources = sources.join("\n");
     spec.search.ramp_after = Some((6e-9, earliest));
+    spec.also.clear();
     spec
 }
 
