@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), those of the cold corner and the main job (rows 63 to 70), those of the 150 C corner, the timing session of three corners and the benchmark (rows 71 to 76), those of the written files used beside the kit's library (rows 77 to 81), those of the bad inputs of the third review (rows 82 to 90), the start of the constraint decks (row 91), and two conditions of the written tables that the README left unstated (row 92). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
+The table carries every finding of the review of the architecture (rows 1 to 25), the cases of the second review of the plan (rows 26 to 29), rows 31 to 35 of the review of the characterisation method after its first measured cost, the cost finding itself (row 36), the cases of the audit of the first cells (rows 37 to 42) what the second simulations of that audit found (rows 43 to 50), the cases met while the latch, the scan clock gate and the scan and set-reset flip-flops were added (rows 51 to 62), those of the cold corner and the main job (rows 63 to 70), those of the 150 C corner, the timing session of three corners and the benchmark (rows 71 to 76), those of the written files used beside the kit's library (rows 77 to 81), those of the bad inputs of the third review (rows 82 to 90), the start of the constraint decks (row 91), two conditions of the written tables that the README left unstated (row 92), and a constraint limit that depends on its start (row 93). A row whose part is not built yet says so, and its part stands in ``signoff/pending``. Tests named ``module::name`` are unit tests run by ``cargo test --release``; files under ``tests/`` are integration tests run by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -472,3 +472,8 @@ The table carries every finding of the review of the architecture (rows 1 to 25)
      - minor
      - Both are stated once in the README.
      - ``README.md`` (first paragraph, Method)
+   * - 93
+     - Moved starts left sg13g2_sdfbbp_1's SCE rising hold 13.2 to 17.7 ps optimistic after a scan shift, SET_B recovery 6.3 to 7.2 ps after a long preset.
+     - serious
+     - Such tables take the greater limit of moved and held starts.
+     - ``tests/scan_start.rs``

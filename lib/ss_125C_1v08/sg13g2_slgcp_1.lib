@@ -280,19 +280,19 @@ library (sg13g2_slgcp_1_ss_125C_1v08) {
           index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
           index_2 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.757462, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.102591, -0.082299, -0.064762, -0.041647, -0.020262, 0.000738, 0.018738, 0.034780, 0.049322, 0.074708, 0.096030, 0.114883, 0.146184, 0.171988", \
-            "-0.115224, -0.095108, -0.077601, -0.054549, -0.033314, -0.012306, 0.005702, 0.021854, 0.036006, 0.061309, 0.082891, 0.101502, 0.132928, 0.158789", \
-            "-0.129356, -0.109261, -0.091786, -0.068811, -0.047867, -0.026850, -0.008833, 0.007195, 0.021722, 0.046778, 0.068214, 0.086890, 0.118344, 0.144162", \
-            "-0.143999, -0.123895, -0.106463, -0.083796, -0.062712, -0.041836, -0.023619, -0.007769, 0.006581, 0.031781, 0.053253, 0.071930, 0.103409, 0.129253", \
-            "-0.158677, -0.138570, -0.121655, -0.098844, -0.078093, -0.057072, -0.038905, -0.022920, -0.008436, 0.016533, 0.038002, 0.056970, 0.088541, 0.114345", \
-            "-0.199982, -0.182331, -0.165752, -0.143341, -0.123188, -0.102606, -0.084213, -0.068003, -0.053473, -0.027851, -0.005943, 0.012753, 0.044642, 0.071190", \
-            "-0.234168, -0.218321, -0.203622, -0.182422, -0.162905, -0.144454, -0.126004, -0.109673, -0.094688, -0.068812, -0.046627, -0.027464, 0.005321, 0.032107", \
-            "-0.261441, -0.248724, -0.235670, -0.215574, -0.196625, -0.179064, -0.162535, -0.145929, -0.131113, -0.105147, -0.082868, -0.063236, -0.030070, -0.002261", \
-            "-0.284771, -0.274839, -0.263418, -0.244793, -0.226381, -0.209207, -0.193668, -0.178169, -0.163170, -0.137173, -0.114681, -0.095021, -0.061462, -0.032630", \
-            "-0.323517, -0.318887, -0.310695, -0.294177, -0.277375, -0.261002, -0.245760, -0.231745, -0.218230, -0.193216, -0.170547, -0.150842, -0.116282, -0.085964", \
-            "-0.354515, -0.354514, -0.349655, -0.335341, -0.320102, -0.304606, -0.289948, -0.276183, -0.263418, -0.239259, -0.217377, -0.197737, -0.162411, -0.132254", \
-            "-0.403862, -0.411518, -0.412708, -0.402168, -0.388962, -0.375564, -0.362017, -0.349224, -0.336887, -0.313845, -0.292788, -0.273516, -0.238970, -0.209278", \
-            "-0.473562, -0.493593, -0.504110, -0.500807, -0.491227, -0.480166, -0.468873, -0.457566, -0.446381, -0.425480, -0.405661, -0.387517, -0.354962, -0.326296" \
+            "-0.102091, -0.081965, -0.064762, -0.041397, -0.020262, 0.000738, 0.018738, 0.034780, 0.049322, 0.074708, 0.096030, 0.114883, 0.146184, 0.171988", \
+            "-0.114751, -0.094870, -0.077355, -0.054238, -0.033314, -0.012306, 0.005702, 0.021854, 0.036006, 0.061309, 0.082891, 0.101502, 0.132928, 0.158789", \
+            "-0.129043, -0.108932, -0.091536, -0.068561, -0.047867, -0.026850, -0.008833, 0.007195, 0.021722, 0.046778, 0.068214, 0.086890, 0.118344, 0.144162", \
+            "-0.143765, -0.123661, -0.106479, -0.083547, -0.062712, -0.041836, -0.023619, -0.007769, 0.006581, 0.031781, 0.053253, 0.071930, 0.103409, 0.129253", \
+            "-0.158177, -0.138328, -0.121655, -0.098594, -0.078093, -0.057072, -0.038905, -0.022920, -0.008436, 0.016533, 0.038002, 0.056970, 0.088541, 0.114345", \
+            "-0.199738, -0.182099, -0.165752, -0.143058, -0.123060, -0.102670, -0.084213, -0.068003, -0.053473, -0.027851, -0.005943, 0.012753, 0.044642, 0.071190", \
+            "-0.233593, -0.218092, -0.203622, -0.182166, -0.162655, -0.144580, -0.126004, -0.109673, -0.094688, -0.068812, -0.046627, -0.027464, 0.005321, 0.032107", \
+            "-0.260608, -0.248581, -0.235670, -0.215564, -0.196626, -0.179053, -0.162535, -0.145929, -0.131113, -0.105147, -0.082868, -0.063236, -0.030070, -0.002261", \
+            "-0.283859, -0.274834, -0.263418, -0.244793, -0.226381, -0.209207, -0.193668, -0.178169, -0.163170, -0.137173, -0.114681, -0.095021, -0.061462, -0.032630", \
+            "-0.322123, -0.318385, -0.310695, -0.294177, -0.277375, -0.261002, -0.245760, -0.231745, -0.218230, -0.193216, -0.170547, -0.150842, -0.116282, -0.085964", \
+            "-0.352913, -0.354249, -0.349655, -0.335341, -0.320102, -0.304606, -0.289948, -0.276183, -0.263418, -0.239259, -0.217377, -0.197737, -0.162411, -0.132254", \
+            "-0.402009, -0.411385, -0.412708, -0.402168, -0.388962, -0.375564, -0.362017, -0.349224, -0.336887, -0.313845, -0.292788, -0.273516, -0.238970, -0.209278", \
+            "-0.471758, -0.493528, -0.504110, -0.500807, -0.491227, -0.480166, -0.468873, -0.457566, -0.446381, -0.425480, -0.405661, -0.387517, -0.354962, -0.326296" \
           );
         }
       }

@@ -43,7 +43,7 @@ library (sg13g2_slgcp_1_ss_150C_1v08) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_12x12) {
+  lu_table_template (constraint_12x13) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
@@ -281,22 +281,22 @@ library (sg13g2_slgcp_1_ss_150C_1v08) {
             "-0.563000, -0.540875, -0.528250, -0.507250, -0.494250, -0.478250, -0.468250, -0.458250" \
           );
         }
-        fall_constraint (constraint_12x12) {
+        fall_constraint (constraint_12x13) {
           index_1 ("0.018600, 0.057450, 0.096300, 0.135150, 0.174000, 0.290700, 0.407400, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.757462, 0.874125, 1.107450, 1.340775, 1.574100, 2.507400");
+          index_2 ("0.018600, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.757462, 0.874125, 1.107450, 1.340775, 1.574100, 2.507400");
           values ( \
-            "-0.100996, -0.081615, -0.064921, -0.023796, -0.004233, 0.012329, 0.027073, 0.040317, 0.063306, 0.082765, 0.099748, 0.152079", \
-            "-0.113271, -0.093712, -0.077313, -0.036334, -0.016824, -0.000313, 0.014374, 0.027561, 0.050435, 0.069964, 0.087138, 0.139788", \
-            "-0.126946, -0.107693, -0.091117, -0.050373, -0.031164, -0.014455, 0.000280, 0.013515, 0.036484, 0.056037, 0.072922, 0.125667", \
-            "-0.140923, -0.121886, -0.105338, -0.064949, -0.045695, -0.028846, -0.014166, -0.000986, 0.021874, 0.041609, 0.058344, 0.111218", \
-            "-0.155342, -0.136141, -0.119988, -0.080116, -0.060667, -0.043738, -0.028988, -0.015737, 0.007264, 0.026765, 0.043766, 0.096769", \
-            "-0.195019, -0.177498, -0.162297, -0.123404, -0.104372, -0.087626, -0.072498, -0.059309, -0.035854, -0.015971, 0.001299, 0.055588", \
-            "-0.226598, -0.211694, -0.197597, -0.160815, -0.144328, -0.127341, -0.112328, -0.098694, -0.074981, -0.054707, -0.037169, 0.018926", \
-            "-0.273697, -0.264147, -0.253301, -0.219877, -0.204434, -0.189991, -0.176660, -0.162830, -0.139169, -0.118751, -0.100758, -0.041118", \
-            "-0.308962, -0.304102, -0.296562, -0.266751, -0.251973, -0.238288, -0.225257, -0.212869, -0.190283, -0.169781, -0.150997, -0.090810", \
-            "-0.337861, -0.336949, -0.332156, -0.306007, -0.292000, -0.278800, -0.266353, -0.254407, -0.231898, -0.211811, -0.193558, -0.133456", \
-            "-0.383060, -0.389279, -0.389644, -0.369153, -0.356896, -0.344930, -0.333267, -0.321906, -0.300549, -0.281108, -0.263065, -0.204054", \
-            "-0.446981, -0.464574, -0.473534, -0.463088, -0.453369, -0.443004, -0.432822, -0.422594, -0.403308, -0.384887, -0.368049, -0.311825" \
+            "-0.100746, -0.081348, -0.064921, -0.043350, -0.023796, -0.004233, 0.012329, 0.027073, 0.040317, 0.063306, 0.082765, 0.099748, 0.152079", \
+            "-0.113269, -0.093786, -0.077105, -0.055837, -0.036334, -0.016824, -0.000313, 0.014374, 0.027561, 0.050435, 0.069964, 0.087138, 0.139788", \
+            "-0.126950, -0.107437, -0.090867, -0.069870, -0.050373, -0.031164, -0.014455, 0.000280, 0.013515, 0.036484, 0.056037, 0.072922, 0.125667", \
+            "-0.140923, -0.121856, -0.105333, -0.084350, -0.064949, -0.045695, -0.028846, -0.014166, -0.000986, 0.021874, 0.041609, 0.058344, 0.111218", \
+            "-0.155342, -0.136141, -0.119988, -0.098981, -0.080116, -0.060667, -0.043738, -0.028988, -0.015737, 0.007264, 0.026765, 0.043766, 0.096769", \
+            "-0.194768, -0.177498, -0.162297, -0.141470, -0.123404, -0.104372, -0.087626, -0.072498, -0.059309, -0.035854, -0.015971, 0.001299, 0.055588", \
+            "-0.226597, -0.211694, -0.197597, -0.178447, -0.160815, -0.144328, -0.127341, -0.112328, -0.098694, -0.074981, -0.054707, -0.037169, 0.018926", \
+            "-0.273447, -0.264124, -0.253301, -0.236142, -0.219877, -0.204434, -0.189991, -0.176660, -0.162830, -0.139169, -0.118751, -0.100758, -0.041118", \
+            "-0.308744, -0.304102, -0.296562, -0.281787, -0.266751, -0.251973, -0.238288, -0.225257, -0.212869, -0.190283, -0.169781, -0.150997, -0.090810", \
+            "-0.337234, -0.336947, -0.332156, -0.319484, -0.306007, -0.292000, -0.278800, -0.266353, -0.254407, -0.231898, -0.211811, -0.193558, -0.133456", \
+            "-0.382560, -0.389243, -0.389644, -0.380842, -0.369153, -0.356896, -0.344930, -0.333267, -0.321906, -0.300549, -0.281108, -0.263065, -0.204054", \
+            "-0.446481, -0.464587, -0.473534, -0.470794, -0.463088, -0.453369, -0.443004, -0.432822, -0.422594, -0.403308, -0.384887, -0.368049, -0.311825" \
           );
         }
       }

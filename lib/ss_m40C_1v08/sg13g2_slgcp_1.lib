@@ -43,10 +43,6 @@ library (sg13g2_slgcp_1_ss_m40C_1v08) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
   }
-  lu_table_template (constraint_10x13) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-  }
   lu_table_template (constraint_10x14) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -291,20 +287,20 @@ library (sg13g2_slgcp_1_ss_m40C_1v08) {
             "-0.863250, -0.832250, -0.810750, -0.785938, -0.765125, -0.730500, -0.702688, -0.678375, -0.638250, -0.605625, -0.578000" \
           );
         }
-        fall_constraint (constraint_10x13) {
+        fall_constraint (constraint_10x14) {
           index_1 ("0.018600, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.574100, 2.507400");
-          index_2 ("0.018600, 0.057450, 0.096300, 0.174000, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
+          index_2 ("0.018600, 0.057450, 0.096300, 0.174000, 0.290700, 0.407400, 0.524100, 0.640800, 0.874125, 1.107450, 1.340775, 1.574100, 2.040750, 2.507400");
           values ( \
-            "-0.088931, -0.074075, -0.064890, -0.047504, 0.019120, 0.053456, 0.085246, 0.142129, 0.192245, 0.237245, 0.278245, 0.350495, 0.413245", \
-            "-0.121658, -0.107106, -0.097820, -0.080009, -0.013293, 0.020737, 0.051768, 0.108269, 0.158093, 0.202942, 0.243792, 0.316406, 0.379519", \
-            "-0.156236, -0.141553, -0.133012, -0.114957, -0.048360, -0.014159, 0.017043, 0.073078, 0.122791, 0.167355, 0.208418, 0.280856, 0.344293", \
-            "-0.247398, -0.235759, -0.230595, -0.217127, -0.152317, -0.118586, -0.086770, -0.029967, 0.019837, 0.064950, 0.106443, 0.180393, 0.245842", \
-            "-0.283766, -0.273957, -0.270897, -0.260744, -0.199695, -0.167875, -0.135570, -0.078182, -0.027761, 0.017832, 0.059425, 0.134346, 0.200116", \
-            "-0.316270, -0.308152, -0.307233, -0.299859, -0.242804, -0.211707, -0.180609, -0.122984, -0.072063, -0.026086, 0.015891, 0.091146, 0.157391", \
-            "-0.372690, -0.367672, -0.371377, -0.369909, -0.320931, -0.290665, -0.261400, -0.204474, -0.153046, -0.106492, -0.063973, 0.012239, 0.079261", \
-            "-0.422629, -0.419189, -0.427268, -0.431786, -0.390225, -0.361217, -0.332483, -0.278362, -0.226741, -0.179837, -0.136933, -0.060168, 0.007669", \
-            "-0.506793, -0.507647, -0.522006, -0.538465, -0.509853, -0.484015, -0.456951, -0.404446, -0.356056, -0.310676, -0.267295, -0.189674, -0.121053", \
-            "-0.640578, -0.646356, -0.670731, -0.709850, -0.702369, -0.681481, -0.658082, -0.610295, -0.563890, -0.520418, -0.479402, -0.404073, -0.336244" \
+            "-0.085652, -0.071284, -0.062103, -0.045568, -0.013557, 0.019339, 0.053567, 0.085246, 0.142129, 0.192245, 0.237245, 0.278245, 0.350495, 0.413245", \
+            "-0.118325, -0.104250, -0.095195, -0.077955, -0.046104, -0.013064, 0.020602, 0.051768, 0.108269, 0.158093, 0.202942, 0.243792, 0.316406, 0.379519", \
+            "-0.152919, -0.138876, -0.130026, -0.112978, -0.081259, -0.048218, -0.014087, 0.017043, 0.073078, 0.122791, 0.167355, 0.208418, 0.280856, 0.344293", \
+            "-0.243917, -0.233394, -0.227524, -0.214523, -0.184518, -0.151774, -0.118545, -0.086770, -0.029967, 0.019837, 0.064950, 0.106443, 0.180393, 0.245842", \
+            "-0.279546, -0.271209, -0.267892, -0.257691, -0.230765, -0.198781, -0.167346, -0.135570, -0.078182, -0.027761, 0.017832, 0.059425, 0.134346, 0.200116", \
+            "-0.311438, -0.305172, -0.304393, -0.296575, -0.272810, -0.242229, -0.211117, -0.180609, -0.122984, -0.072063, -0.026086, 0.015891, 0.091146, 0.157391", \
+            "-0.367976, -0.364340, -0.368408, -0.366039, -0.347613, -0.320170, -0.290212, -0.260893, -0.204485, -0.153036, -0.106586, -0.064014, 0.012219, 0.079261", \
+            "-0.416659, -0.415612, -0.424295, -0.427684, -0.413393, -0.389057, -0.360747, -0.332232, -0.277885, -0.227038, -0.180025, -0.137011, -0.060208, 0.007669", \
+            "-0.500708, -0.503246, -0.518542, -0.534312, -0.526895, -0.507860, -0.483279, -0.456994, -0.404451, -0.355839, -0.310639, -0.267439, -0.189496, -0.121053", \
+            "-0.633004, -0.641507, -0.665722, -0.705282, -0.709741, -0.698706, -0.679873, -0.657582, -0.610331, -0.563884, -0.520420, -0.479366, -0.404055, -0.336244" \
           );
         }
       }

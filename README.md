@@ -24,7 +24,7 @@ Main job, on the default corners (`corners/`) and cells (`cells/all.list`), writ
 
 It characterises every corner whose file sets `ready = true` (all three) and names on stdout each corner that it skips and why. A corner file without `ready`, or with any value but `true` or `false`, is an error, and every corner file is read before the first deck runs. The job rewrites the Liberty files under `lib/`, `reports/run.txt` and `reports/characterise_run_CORNER.txt`, and the rows of left-out cells in `signoff/pending`.
 
-The job takes hours from an empty cache. The six cells took 21,034 ngspice CPU s at ss_150C_1v08 in one run (1 h 08 min on six cores), and the committed characterisation reports add up to 35,487 CPU s at ss_125C_1v08, 46,736 CPU s at ss_m40C_1v08 and 40,593 CPU s at ss_150C_1v08, 34.1 CPU-hours for the three corners, counting the runs of sg13g2_dfrbp_2 on both load indices and of sg13g2_sdfbbp_1 and the clock gates and latch twice at ss_150C_1v08 (below, "Benchmark"). With `-j N` the wall time comes to about 1.06 to 1.17 times the CPU over N. One cell or one corner runs alone from a list or a folder of its own:
+The job takes hours from an empty cache. The six cells took 21,034 ngspice CPU s at ss_150C_1v08 in one run (1 h 08 min on six cores), and the committed characterisation reports add up to 27,736 CPU s at ss_125C_1v08, 41,446 CPU s at ss_m40C_1v08 and 36,832 CPU s at ss_150C_1v08, 29.4 CPU-hours for the three corners, counting the runs of sg13g2_dfrbp_2 on both load indices and of sg13g2_sdfbbp_1 and the clock gates and latch twice at ss_150C_1v08, and leaving out the decks of sg13g2_sdfbbp_1 that its last runs found in the cache (below, "Benchmark"). With `-j N` the wall time comes to about 1.06 to 1.17 times the CPU over N. One cell or one corner runs alone from a list or a folder of its own:
 
     cargo run --release -- run --cells cells/bench.list
     mkdir -p build/one && cp corners/ss_150C_1v08.toml build/one/ && cargo run --release -- run --corners build/one
@@ -56,7 +56,7 @@ Tests:
 | cold wall / (CPU / cores) | 1.060 |
 | warm wall | 0.32 s, 0.0003 of the cold run |
 
-The two cores were 97.5 % busy during the cold run, 1,934 s of the 1,993 busy seconds by the run's own processes. The whole job of six cells at three corners was not run cold in one piece. Its one corner run so, ss_150C_1v08, took 21,034 CPU s (5.84 CPU-hours) and 4,103 s of wall time on six cores, 1.17 times the CPU over the cores (`reports/characterise_ss_150C_1v08.txt`). `benches/main_job.sh --committed-only reports ss_125C_1v08 ss_m40C_1v08 ss_150C_1v08` adds the ngspice CPU of every committed characterisation report: 35,487 s at ss_125C_1v08, 46,736 s at ss_m40C_1v08 and 40,593 s at ss_150C_1v08, 34.1 CPU-hours in all. Each corner counts sg13g2_dfrbp_2 twice, on the 0.3 pF index of the first runs and on its own index (2,749 s, 3,440 s and 2,606 s), ss_150C_1v08 counts sg13g2_sdfbbp_1 (12,970 s and 14,234 s) and the clock gates and the latch (2,730 s and 2,719 s) twice, and the first two corners come from several runs that shared a loaded machine, where CPU seconds rise (above), so the sum is not the figure of one quiet cold run. The files as they stand at ss_150C_1v08 took 2,751 s for sg13g2_dfrbp_1 in the one run, 2,606 s for sg13g2_dfrbp_2, 14,234 s for sg13g2_sdfbbp_1 and 2,719 s for the clock gates and the latch, 22,310 s in all.
+The two cores were 97.5 % busy during the cold run, 1,934 s of the 1,993 busy seconds by the run's own processes. The whole job of six cells at three corners was not run cold in one piece. Its one corner run so, ss_150C_1v08, took 21,034 CPU s (5.84 CPU-hours) and 4,103 s of wall time on six cores, 1.17 times the CPU over the cores (`reports/characterise_ss_150C_1v08.txt`). `benches/main_job.sh --committed-only reports ss_125C_1v08 ss_m40C_1v08 ss_150C_1v08` adds the ngspice CPU of every committed characterisation report: 27,736 s at ss_125C_1v08, 41,446 s at ss_m40C_1v08 and 36,832 s at ss_150C_1v08, 29.4 CPU-hours in all. The reports of sg13g2_sdfbbp_1 count only the decks that their runs simulated, 1,523, 2,314 and 1,798 of them, and not the 1,749, 1,515 and 1,201 that came from the cache of stopped runs of the same build. Each corner counts sg13g2_dfrbp_2 twice, on the 0.3 pF index of the first runs and on its own index (2,749 s, 3,440 s and 2,606 s), ss_150C_1v08 counts sg13g2_sdfbbp_1 (12,970 s and 9,618 s) and the clock gates and the latch (2,730 s and 3,574 s) twice, and the first two corners come from several runs that shared a loaded machine, where CPU seconds rise (above), so the sum is not the figure of one quiet cold run. The files as they stand at ss_150C_1v08 took 2,751 s for sg13g2_dfrbp_1 in the one run, 2,606 s for sg13g2_dfrbp_2, 9,618 s for sg13g2_sdfbbp_1 (short by its cached decks) and 3,574 s for the clock gates and the latch, 18,549 s in all.
 
 ## Sign-off
 
@@ -117,13 +117,13 @@ With RESET_B and SET_B both low, sg13g2_sdfbbp_1 holds Q high and Q_N low at ss_
 | cell | table points | ngspice CPU | decks | report |
 |---|---|---|---|---|
 | sg13g2_dfrbp_1 | 1,062 | 2,305 s | empty cache | `reports/characterise_ss_125C_1v08.txt` |
-| sg13g2_lgcp_1 | 666 | 718 s | again with its hold decks as they stand (Method); 652 points and 806 s from an empty cache in `reports/characterise_ss_125C_1v08.txt` | `reports/characterise_gates_ss_125C_1v08.txt` |
+| sg13g2_lgcp_1 | 666 | 899 s | again with its hold tables searched from two starts (Method), 12 decks of the three cells from the cache; 652 points and 806 s from an empty cache in `reports/characterise_ss_125C_1v08.txt` | `reports/characterise_gates_ss_125C_1v08.txt` |
 | sg13g2_dfrbp_2 | 1,110 | 2,749 s | empty cache, loads to 0.6 pF | `reports/characterise_drive2_ss_125C_1v08.txt` |
-| sg13g2_dlhq_1 | 671 | 672 s | again with its hold decks as they stand; 664 points and 1,288 s from an empty cache with D to Q behind a GATE edge (design review row 70) in `reports/characterise_latch_ss_125C_1v08.txt` | `reports/characterise_gates_ss_125C_1v08.txt` |
-| sg13g2_slgcp_1 | 1,178 | 1,602 s | again with its hold decks as they stand; 1,135 points and 2,491 s from an empty cache in `reports/characterise_added_ss_125C_1v08.txt` | `reports/characterise_gates_ss_125C_1v08.txt` |
-| sg13g2_sdfbbp_1 | 3,036 | 16,508 s | 1,936 decks, 90 of them from the cache of a stopped run | `reports/characterise_scan_ss_125C_1v08.txt` |
+| sg13g2_dlhq_1 | 671 | 873 s | again with its hold tables searched from two starts; 664 points and 1,288 s from an empty cache with D to Q behind a GATE edge (design review row 70) in `reports/characterise_latch_ss_125C_1v08.txt` | `reports/characterise_gates_ss_125C_1v08.txt` |
+| sg13g2_slgcp_1 | 1,178 | 2,351 s | again with its hold tables searched from two starts; 1,135 points and 2,491 s from an empty cache in `reports/characterise_added_ss_125C_1v08.txt` | `reports/characterise_gates_ss_125C_1v08.txt` |
+| sg13g2_sdfbbp_1 | 3,418 | 7,624 s | 3,272 decks, 1,749 of them from the cache of stopped runs of the same build, whose CPU is not counted | `reports/characterise_scan_ss_125C_1v08.txt` |
 
-The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there on the 0.3 pF load index, against 2,305 s for sg13g2_dfrbp_1 on a quiet machine and 2,749 s for sg13g2_dfrbp_2 on its own index, on six cores beside other work. sg13g2_sdfbbp_1 was characterised again with its constraint decks as they stand (Method), beside its runs at the two other corners on the eight cores, and the 90 decks that those decks share with a stopped run of the same command came from the cache. The clock gates and the latch were characterised again in one run beside the other two corners' (`cells/gates.list`). The files as they stand at this corner took 24,554 CPU s (6.8 CPU-hours) in the runs that wrote them, sg13g2_sdfbbp_1 alone 16,508 s, of which 13,232 s went to its 26 constraint tables and 2,381 s to its delay, slew and power tables.
+The three cells of `reports/characterise_added_ss_125C_1v08.txt` were run while other ngspice work shared the eight cores, and CPU seconds rise on a loaded machine: sg13g2_dfrbp_2, which runs the decks of sg13g2_dfrbp_1 on another netlist, took 5,050 s there on the 0.3 pF load index, against 2,305 s for sg13g2_dfrbp_1 on a quiet machine and 2,749 s for sg13g2_dfrbp_2 on its own index, on six cores beside other work. sg13g2_sdfbbp_1 was characterised again with its constraint tables searched from two starts (Method), beside its runs at the two other corners on the eight cores. Runs of the same build were stopped and started again with more workers, and 1,749 of its 3,272 decks came from their cache, so its 7,624 s leave out the CPU of those decks; with one start a table, the run before took 16,508 s. The clock gates and the latch were characterised again in one run beside the other corners' (`cells/gates.list`), with all but one deck run afresh. The files as they stand at this corner took 16,801 CPU s in the runs that wrote them, sg13g2_sdfbbp_1's short by its cached decks, and its 26 constraint tables took 5,556 s of its 7,624 s.
 
 ### Cost of the cells at ss_m40C_1v08
 
@@ -131,14 +131,14 @@ The cold corner was characterised from an empty cache in several runs that share
 
 | cell | table points | ngspice CPU | run |
 |---|---|---|---|
-| sg13g2_lgcp_1 | 658 | 884 s | again with its hold decks as they stand (Method), `reports/characterise_gates_ss_m40C_1v08.txt`; 639 points and 1,275 s in the first run over `cells/all.list` (`-j 6`), stopped after sg13g2_dfrbp_2 to give sg13g2_sdfbbp_1 all eight cores, whose printed output is `reports/characterise_first_ss_m40C_1v08.txt` |
-| sg13g2_slgcp_1 | 1,202 | 1,823 s | again, as sg13g2_lgcp_1; 1,185 points and 2,870 s in the first run |
+| sg13g2_lgcp_1 | 658 | 1,033 s | again with its hold tables searched from two starts (Method), `reports/characterise_gates_ss_m40C_1v08.txt`; 639 points and 1,275 s in the first run over `cells/all.list` (`-j 6`), stopped after sg13g2_dfrbp_2 to give sg13g2_sdfbbp_1 all eight cores, whose printed output is `reports/characterise_first_ss_m40C_1v08.txt` |
+| sg13g2_slgcp_1 | 1,220 | 2,272 s | again, as sg13g2_lgcp_1; 1,185 points and 2,870 s in the first run |
 | sg13g2_dfrbp_1 | 1,362 | 6,662 s | the same |
 | sg13g2_dfrbp_2 | 1,354 | 3,440 s | again from an empty cache on its own load index (`reports/characterise_drive2_ss_m40C_1v08.txt`); 7,265 s and 1,247 points on the 0.3 pF index in the first run |
-| sg13g2_sdfbbp_1 | 3,565 | 21,330 s, and 94 decks of a stopped run | again with its constraint decks as they stand (Method), `reports/characterise_scan_ss_m40C_1v08.txt` |
-| sg13g2_dlhq_1 | 642 | 764 s | again, as sg13g2_lgcp_1; 665 points and 1,692 s in a first run with GATE held open, then 53 s for the D to Q decks with GATE opened by an edge (`reports/characterise_latch_ss_m40C_1v08.txt`) |
+| sg13g2_sdfbbp_1 | 4,148 | 15,256 s, and 1,515 decks of stopped runs of the same build, whose CPU is not counted | again with its constraint tables searched from two starts (Method), `reports/characterise_scan_ss_m40C_1v08.txt`; 3,565 points and 21,330 s with one start a table in the run before |
+| sg13g2_dlhq_1 | 642 | 950 s | again, as sg13g2_lgcp_1; 665 points and 1,692 s in a first run with GATE held open, then 53 s for the D to Q decks with GATE opened by an edge (`reports/characterise_latch_ss_m40C_1v08.txt`) |
 
-The runs shared the eight cores with each other and with CI runs, so their CPU seconds are those of a loaded machine. The files as they stand took 34,903 CPU s (9.7 CPU-hours) in the runs that wrote them, against 24,554 CPU s at 125 C. The cold corner refines more: sg13g2_dfrbp_1 has 1,362 table points against 1,062 at 125 C and sg13g2_sdfbbp_1 3,565 against 3,036, and a constraint point costs about twice the CPU. The D to Q arc of the latch is slower at -40 C than at 125 C at this supply (676 ps against 653 ps at 0.3294 ns into 0.0648 pF, with GATE held open).
+The runs shared the eight cores with each other and with CI runs, so their CPU seconds are those of a loaded machine. The files as they stand took 29,613 CPU s in the runs that wrote them, against 16,801 CPU s at 125 C, both short by the cached decks of sg13g2_sdfbbp_1. The cold corner refines more: sg13g2_dfrbp_1 has 1,362 table points against 1,062 at 125 C and sg13g2_sdfbbp_1 4,148 against 3,418, and a constraint point costs about twice the CPU. The D to Q arc of the latch is slower at -40 C than at 125 C at this supply (676 ps against 653 ps at 0.3294 ns into 0.0648 pF, with GATE held open).
 
 ### Cost of the cells at ss_150C_1v08
 
@@ -146,12 +146,12 @@ The hot corner was characterised in one run over `cells/all.list` from an empty 
 
 | cell | table points | ngspice CPU | wall |
 |---|---|---|---|
-| sg13g2_lgcp_1 | 645 | 648 s | 366 s, again with its hold decks as they stand, beside the runs of the two other corners (`reports/characterise_gates_ss_150C_1v08.txt`); 638 points, 606 s and 121 s in the first run |
-| sg13g2_slgcp_1 | 1,053 | 1,478 s | 808 s, again as sg13g2_lgcp_1; 1,015 points, 1,476 s and 275 s in the first run |
+| sg13g2_lgcp_1 | 645 | 870 s | 283 s, again with its hold tables searched from two starts, beside the runs of the two other corners (`reports/characterise_gates_ss_150C_1v08.txt`); 638 points, 606 s and 121 s in the first run |
+| sg13g2_slgcp_1 | 1,064 | 1,975 s | 534 s, again as sg13g2_lgcp_1; 1,015 points, 1,476 s and 275 s in the first run |
 | sg13g2_dfrbp_1 | 1,063 | 2,751 s | 557 s |
 | sg13g2_dfrbp_2 | 1,100 | 2,606 s | 602 s, again on its own load index (`reports/characterise_drive2_ss_150C_1v08.txt`); 1,008 points, 2,582 s and 474 s on the 0.3 pF index in the first run |
-| sg13g2_sdfbbp_1 | 2,791 | 14,234 s | 7,766 s, again with its constraint decks as they stand (Method), beside its runs at the two other corners (`reports/characterise_scan_ss_150C_1v08.txt`); 2,845 points, 12,970 s and 2,527 s in the first run |
-| sg13g2_dlhq_1 | 613 | 593 s | 308 s, again as sg13g2_lgcp_1; 614 points, 648 s and 150 s in the first run |
+| sg13g2_sdfbbp_1 | 3,117 | 9,618 s | 4,316 s, again with its constraint tables searched from two starts (Method), beside its runs at the two other corners, 1,201 of its 2,999 decks from the cache of stopped runs of the same build, whose CPU is not counted (`reports/characterise_scan_ss_150C_1v08.txt`); 2,791 points and 14,234 s with one start a table in the run before; 2,845 points, 12,970 s and 2,527 s in the first run |
+| sg13g2_dlhq_1 | 613 | 729 s | 225 s, again as sg13g2_lgcp_1; 614 points, 648 s and 150 s in the first run |
 
 In the first run five refinement centres stayed over the 2.5 % or 1 ps centre bound and within the 5 % or 2 ps of the unseen-point gate, so no cell was left out. The largest in ps was sg13g2_lgcp_1's GATE hold (rise) at 0.0574 ns on both axes, −2.86 % (−2.59 ps), a table that has since been characterised again. The figures of the other corners came from several runs on a loaded machine and are not comparable with these: sg13g2_dfrbp_1 took 2,305 s at 125 C and 6,662 s at -40 C.
 
@@ -170,7 +170,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | D to Q of the latch | GATE opens the latch by an edge 3 ns before D moves, as a clock opens it and as the power check sets the state. A latch held open from the start sits at its operating point, and at -40 C its D to Q rise energy came out 12.077 fJ against 11.759 fJ from the power check (+2.71 %), with D to Q 0.8 % slower; the energy rises from 11.663 fJ to 11.858 fJ as the edge moves from 1.4 ns to 40 ns after GATE opens, because the open latch still relaxes at -40 C (design review row 70) |
 | setup and hold of the latch | setup where the D to Q delay, from a D edge before GATE falls, is 5 % over its relaxed value or Q does not take D. Its relaxed run is kept for each pair of D and GATE slews, because D to Q grows by 153 % to 155 % between the ends of the D slew index (`tests/search_cells.rs`). Hold where Q leaves its level by more than 10 % of the supply as D changes after GATE falls |
 | minimum pulse width | the same 5 % push-out, and a full-swing GCLK pulse for the clock gate |
-| scan flip-flop | the clock arc's side states are SCE low and high, with the data input that SCE does not select at 0 and 1, and each point keeps the slowest of the four and the largest energy. D, SCD and SCE are each timed with the other data pins at the levels that the table's `when` gives. In their setup and hold decks a clock pulse at 0.5 ns first loads Q opposite to the value of the measured edge, and the pins then reach their levels by edges at 2 ns. Of the levels that load that value, the deck takes those that leave the most pins to move, a setup's constrained pin moving only at its own edge and SCE last. The recovery, removal and `non_seq` decks of RESET_B and SET_B start D, SCD and SCE at the other level and move them at 2 ns. Held at their levels from time zero, the multiplexer and a node behind it start at their DC operating point, which a moved pin does not bring them back to, and at -40 C the hold of SCD falling and the removal of SET_B then come out 7.5 ps to 14.7 ps short of what the cell needs once a pin has moved (`tests/scan_start.rs`) |
+| scan flip-flop | the clock arc's side states are SCE low and high, with the data input that SCE does not select at 0 and 1, and each point keeps the slowest of the four and the largest energy. D, SCD and SCE are each timed with the other data pins at the levels that the table's `when` gives. Their setup and hold tables, and the recovery, removal and `non_seq` tables of RESET_B and SET_B, are searched from two starts, and each point takes the greater limit, because the limit depends on how the circuit reached the measured cycle and neither start demands the most in every table. In the moved start of a data deck a clock pulse at 0.5 ns first loads Q opposite to the value of the measured edge, and the pins then reach their levels by edges at 2 ns: of the levels that load that value, the deck takes those that leave the most pins to move, a setup's constrained pin moving only at its own edge and SCE last. The moved start of an asynchronous deck starts D, SCD and SCE at the other level and moves them at 2 ns. In the held start D, SCD and SCE keep their levels from time zero, except for a hold's own pin, which the preclock takes at its other level and which moves at 2 ns, as in a scan shift. Held from time zero, the multiplexer and a node behind it start at their DC operating point, which a moved pin does not bring them back to, and at -40 C the hold of SCD falling and the removal of SET_B came out 7.5 ps to 14.7 ps short of what the cell needs once a pin has moved. From the moved start alone, the hold of SCE rising (when `!D * SCD`) came out 13.2 ps to 17.7 ps short after a scan shift at ss_m40C_1v08 and ss_125C_1v08, and the recovery of SET_B 6.3 ps to 7.2 ps short after a long preset at ss_m40C_1v08 (`tests/scan_start.rs`, on the files written before). On the files written now the same cases find -217.95 ps and -167.80 ps needed against -218.24 ps and -167.98 ps written for SCE at ss_m40C_1v08, -208.26 ps and -168.96 ps against -208.05 ps and -169.00 ps at ss_125C_1v08, and 133.64 ps and 71.13 ps against 133.09 ps and 71.19 ps for SET_B, all within the bound. The second start is tried once at the first start's limit (`decks/search_over.sp`) and searched upward only where it fails there, and a refinement centre stands only where it passes at the estimate plus the bound. Against the files written from the moved start alone, the held start raised eight tables at all three corners, the setup of SCD falling, the setups of SCE falling and the holds of SCE rising in both modes, the recovery of SET_B and its `non_seq_hold_rising`, by up to 64.3 ps at ss_125C_1v08, 52.2 ps at ss_m40C_1v08 and 61.7 ps at ss_150C_1v08 (the hold of SCE rising when `!D * SCD`); the other fourteen tables moved by 1.0 ps at most |
 | non_seq_setup_rising, non_seq_hold_rising | SET_B and RESET_B both low from the start with CLK low, RESET_B rises at the related slew and SET_B at the offset before it (setup) or after it (hold). Setup where the SET_B to Q fall delay is 5 % over its relaxed value or Q does not end low; the relaxed run is kept for each pair of slews, because the arc starts at the constrained pin. Hold where Q leaves its high level by more than 10 % of the supply. The push-out alone does not serve: near the limit Q falls through 50 % and returns high, so the value is judged too |
 | pin capacitance | input source charge over the swing, rise and fall apart, at the 0.0966 ns slew, in the first power state of the pin |
 | internal power | supply energy per event less leakage and the load's CV², over two settling times of the output after its edge (into 0.3 pF one settling time caught 17.45 fJ of sg13g2_dfrbp_1's CLK to Q energy and two 21.07 fJ, `tests/energy_window.rs`). Leakage is read in a quiet window before the edge, at least 1.1 ns after any earlier edge. An input has one `when` group for each state of the other inputs and the stored value that can occur. An edge that moves no output is simulated in that state over the slew index, after one toggle of the pin there and back, and a run in which an output leaves its level by more than 10 % of the supply fails. An edge that switches an output is written as a scalar 0, because the output's internal power arc holds its energy, and so is an edge that cannot occur in the state (RESET_B rising with Q high) |
@@ -180,7 +180,7 @@ A constraint search runs inside one `.control` block (`decks/search_point.sp`), 
 | leakage | power from all sources 200 µs after the state is set, per state, which must lie within 0.5 % of the power at 100 µs, because floating nodes drift for microseconds. A state that still moves is run again with its time axis doubled (windows and time step too, the input edges unchanged), up to four times (3.2 ms), and one still moving then is an error. At -40 C sg13g2_dfrbp_1 leaks about 22 pW, a hundredth of its 125 C figure, and seven of its twelve states still fell by 0.62 % to 1.35 % between 100 µs and 200 µs. One state, held to 3.2 ms, read 22.05, 21.75, 21.61, 21.53, 21.50 and 21.48 pW at 0.1, 0.2, 0.4, 0.8, 1.6 and 3.2 ms, alike with `abstol` at 1e-12 and 1e-15 (design review row 67) |
 
 
-The hold decks of the clock gates start with a clock pulse at 0.5 ns whose GCLK is the opposite of the measured one, and GATE and SCE then reach their levels by edges at 2 ns. In the hold decks of the latch D reaches its level at 1 ns through the open latch. Held at their levels from time zero, a node of the clock gate's NAND stack and one of the latch's feedback start at their DC point, and the holds of GATE falling on sg13g2_lgcp_1 and of D falling on sg13g2_dlhq_1 came out 8.01 ps and 7.50 ps short at -40 C at 0.174 ns on both axes (`tests/gate_start.rs`, on the files written before). The setup decks of the clock gates still hold GATE and SCE from time zero, and their tables do not cover an enable that was high at the clock pulse before the measured edge, fell while CLK was low and rises again. From that start the setup of a rising enable of sg13g2_lgcp_1 and sg13g2_slgcp_1 needs 24.0 ps to 26.7 ps more at ss_m40C_1v08 and 17.7 ps to 19.5 ps more at ss_125C_1v08, past the 5 % or 2 ps bound (0.174 ns on both axes, `cargo test --release --test moved_start_gates -- --ignored --nocapture`, whose setup rows stand as they were run on the files before the holds were characterised again, because the setup decks are unchanged).
+The hold decks of the clock gates start with a clock pulse at 0.5 ns whose GCLK is the opposite of the measured one, and GATE and SCE then reach their levels by edges at 2 ns. In the hold decks of the latch D reaches its level at 1 ns through the open latch. Each of these hold tables is also searched with the enables or D held from time zero, and takes the greater limit. The held start raised the hold of GATE falling on sg13g2_slgcp_1 by up to 7.57 ps at ss_m40C_1v08, 1.85 ps at ss_125C_1v08 and 0.63 ps at ss_150C_1v08, and left the files of sg13g2_lgcp_1 and sg13g2_dlhq_1 as they were. Held at their levels from time zero, a node of the clock gate's NAND stack and one of the latch's feedback start at their DC point, and the holds of GATE falling on sg13g2_lgcp_1 and of D falling on sg13g2_dlhq_1 came out 8.01 ps and 7.50 ps short at -40 C at 0.174 ns on both axes (`tests/gate_start.rs`, on the files written before). The setup decks of the clock gates still hold GATE and SCE from time zero, and their tables do not cover an enable that was high at the clock pulse before the measured edge, fell while CLK was low and rises again. From that start the setup of a rising enable of sg13g2_lgcp_1 and sg13g2_slgcp_1 needs 24.0 ps to 26.7 ps more at ss_m40C_1v08 and 17.7 ps to 19.5 ps more at ss_125C_1v08, past the 5 % or 2 ps bound (0.174 ns on both axes, `cargo test --release --test moved_start_gates -- --ignored --nocapture`, whose setup rows stand as they were run on the files before the holds were characterised again, because the setup decks are unchanged).
 Delay, slew and power tables start on the kit's seven slews (0.0186 ns to 2.5074 ns) and on the seven loads of the cell's description, which sit at the positions of the kit's index for that cell (0.001 pF to 0.3 pF, and 0.001 pF to 0.6 pF for the second drive sg13g2_dfrbp_2; `tests/kit_loads.rs` holds them to the kit's file), constraint tables on four slews an axis (0.0186, 0.174, 0.6408 and 2.5074 ns). Refinement looks at the centre of every grid cell against the bilinear estimate, with a bound of 2.5 % or 1 ps. A delay, slew or power centre is simulated. A constraint centre is tried twice, at the estimate plus the bound, where the cell must meet the definition, and at the estimate minus the bound, where it must not, and only a centre that fails this is searched in full. The bound of the two trials is taken as 2.5/102.5 of the estimate, so that an accepted centre lies within 2.5 % of the value it would have had. Where a centre misses, the axis that explains the miss gains the midpoint: each axis is ranked by its divided second difference times the cell width squared over 8, and the other axis is split too only where a quarter of the first part and the whole second part would still miss. Refinement stops after four rounds, and an axis stops growing at 25 points while the other goes on. Every centre still over the centre bound is listed in the characterisation report with its error. A centre past the 5 % or 2 ps of the unseen-point gate leaves the cell out of the written library, and one between the two bounds is reported and kept.
 
 The characterisation report gives, for each cell, the ngspice CPU and the transients by arc kind (counted in the logs of the decks that ran), the table points, grid searches and centres tried and accepted.
@@ -214,7 +214,7 @@ The verdict line starts with the check's name as on the command line. It reads P
 
 | check | simulated again | bound | committed library at ss_125C_1v08 |
 |---|---|---|---|
-| unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew +0.66 %, setup and hold +2.53 % (sg13g2_sdfbbp_1 SCD setup rise), recovery and removal +1.63 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
+| unseen | delay, slew and constraint tables at fixed-seed points off the grid, through the characterisation decks | 5 % or 2 ps | 363 of 363 points within; worst by class: delay −0.90 %, slew +0.66 %, setup and hold +2.55 % (sg13g2_sdfbbp_1 SCD setup rise), recovery and removal +1.62 %, pulse width −2.45 % (`reports/unseen_ss_125C_1v08.txt`) |
 | constraints | every constraint table at its middle grid point, at the written limit plus 1 ps (must meet the definition) and minus 1 ps (must not) | the definition | 65 of 65 tables, the non_seq tables of sg13g2_sdfbbp_1 among them (`reports/constraints_ss_125C_1v08.txt`) |
 | power | every internal power group at the middle grid point of its table, rise and fall apart, and every leakage state | 2 % or 0.1 fJ, leakage 3 % | 1,066 of 1,066 figures; energy groups past 2 % (−7.11 % to +6.01 %) lie within 0.1 fJ, leakage within 0.01 % (`reports/power_ss_125C_1v08.txt`) |
 | capacitance | every input pin driven by an ideal step through 10 kohm, its charge taken from the resistor's voltage | 10 % | 57 of 57 figures, 38 pin edges and the plain `capacitance` of 19 pins; largest +2.91 % (sg13g2_sdfbbp_1 SCD fall), the plain `capacitance` at most −2.10 % (sg13g2_lgcp_1 GATE, `reports/capacitance_ss_125C_1v08.txt`) |
@@ -225,7 +225,7 @@ At ss_m40C_1v08 the same checks gave, each from the report named:
 
 | check | committed library at ss_m40C_1v08 |
 |---|---|
-| unseen | 363 of 363 points within; worst by class: delay −1.58 % (sg13g2_lgcp_1 GCLK fall), slew +1.86 % (sg13g2_lgcp_1 GCLK rise), setup and hold +2.56 % (+0.94 ps, sg13g2_slgcp_1 SCE hold fall), recovery and removal +2.05 % (+5.23 ps, sg13g2_sdfbbp_1 SET_B recovery), pulse width −1.88 % (sg13g2_dfrbp_2 RESET_B) (`reports/unseen_ss_m40C_1v08.txt`) |
+| unseen | 363 of 363 points within; worst by class: delay −1.58 % (sg13g2_lgcp_1 GCLK fall), slew +1.86 % (sg13g2_lgcp_1 GCLK rise), setup and hold +2.56 % (+0.94 ps, sg13g2_slgcp_1 SCE hold fall), recovery and removal −1.91 % (−4.57 ps, sg13g2_sdfbbp_1 RESET_B recovery), pulse width −1.88 % (sg13g2_dfrbp_2 RESET_B) (`reports/unseen_ss_m40C_1v08.txt`) |
 | constraints | 65 of 65 tables (`reports/constraints_ss_m40C_1v08.txt`) |
 | power | 1,066 of 1,066 figures; the 81 energy figures past 2 % (−133 % to +5.17 %, all of them input-pin groups of at most 2.74 fJ) lie within 0.1 fJ, and leakage within +0.46 % of the operating point (`reports/power_ss_m40C_1v08.txt`) |
 | capacitance | 57 of 57 figures, largest +5.62 % (sg13g2_sdfbbp_1 SCD fall), the plain `capacitance` at most +2.31 % (sg13g2_sdfbbp_1 SCE, `reports/capacitance_ss_m40C_1v08.txt`) |
@@ -236,7 +236,7 @@ At ss_150C_1v08, where every report states that the models are extrapolated:
 
 | check | committed library at ss_150C_1v08 |
 |---|---|
-| unseen | 363 of 363 points within; worst by class: delay −0.89 % (sg13g2_dfrbp_1 Q_N rise from CLK), slew −0.70 % (sg13g2_dfrbp_1 Q_N fall from CLK), setup and hold −2.73 % (−1.29 ps, sg13g2_slgcp_1 SCE setup fall), recovery and removal −2.55 % (−2.57 ps, sg13g2_sdfbbp_1 SET_B removal), pulse width −2.54 % (sg13g2_sdfbbp_1 CLK high) (`reports/unseen_ss_150C_1v08.txt`) |
+| unseen | 363 of 363 points within; worst by class: delay −0.89 % (sg13g2_dfrbp_1 Q_N rise from CLK), slew −0.70 % (sg13g2_dfrbp_1 Q_N fall from CLK), setup and hold −2.73 % (−1.29 ps, sg13g2_slgcp_1 SCE setup fall), recovery and removal −2.49 % (−2.52 ps, sg13g2_sdfbbp_1 SET_B removal), pulse width −2.54 % (sg13g2_sdfbbp_1 CLK high) (`reports/unseen_ss_150C_1v08.txt`) |
 | constraints | 65 of 65 tables (`reports/constraints_ss_150C_1v08.txt`) |
 | power | 1,066 of 1,066 figures; the 43 energy figures past 2 % (−8.88 % to +6.08 %, all of them input-pin groups of at most 1.03 fJ) lie within 0.1 fJ, and leakage within 0.01 % of the operating point (`reports/power_ss_150C_1v08.txt`) |
 | capacitance | 57 of 57 figures, largest +4.58 % (sg13g2_sdfbbp_1 SCE rise), the plain `capacitance` at most +3.14 % (sg13g2_sdfbbp_1 SCE, `reports/capacitance_ss_150C_1v08.txt`) |
@@ -250,13 +250,13 @@ The worst figure of each accuracy check at each corner, as a share of its bound 
 | figure | ss_125C_1v08 | ss_m40C_1v08 | ss_150C_1v08 |
 |---|---|---|---|
 | unseen, delay and slew | −0.90 % delay (18 % of the bound) | +1.86 % slew (37 %) | −0.89 % delay (18 %) |
-| unseen, constraint tables | +2.53 % (+3.54 ps) sg13g2_sdfbbp_1 SCD setup rise (51 %) | +2.56 % (+0.94 ps) sg13g2_slgcp_1 SCE hold fall (47 %) | −2.73 % (−1.29 ps) sg13g2_slgcp_1 SCE setup fall (55 %) |
+| unseen, constraint tables | +2.55 % (+3.56 ps) sg13g2_sdfbbp_1 SCD setup rise (51 %) | +2.56 % (+0.94 ps) sg13g2_slgcp_1 SCE hold fall (47 %) | −2.73 % (−1.29 ps) sg13g2_slgcp_1 SCE setup fall (55 %) |
 | constraints at limit ± 1 ps | 65 of 65 tables | 65 of 65 | 65 of 65 |
 | timed path, worst endpoint | +5.36 % ff1/CLK rise | +5.73 % ff1/CLK rise | +5.00 % ff1/CLK rise |
 | kit median, delay, slew and power | 2.1552 % of 4,692 entries (at most 25 %), sg13g2_dfrbp_2 furthest at 3.07 % | no kit table | no kit table |
 | reports | `reports/unseen_ss_125C_1v08.txt`, `constraints_ss_125C_1v08.txt`, `paths_ss_125C_1v08.txt`, `signoff_reference.txt` | `reports/unseen_ss_m40C_1v08.txt`, `constraints_ss_m40C_1v08.txt`, `paths_ss_m40C_1v08.txt` | `reports/unseen_ss_150C_1v08.txt`, `constraints_ss_150C_1v08.txt`, `paths_ss_150C_1v08.txt` |
 
-`reports/signoff_reference.txt` was made by `signoff run signoff/stdcells.toml --only reference -v`, which prints the median that the whole run judges. The constraints, whose definitions vary between characterisers, lie 15.0 % from the kit's at the median and are not judged there.
+`reports/signoff_reference.txt` was made by `signoff run signoff/stdcells.toml --only reference -v`, which prints the median that the whole run judges. The constraints, whose definitions vary between characterisers, lie 15.4 % from the kit's at the median and are not judged there.
 
 CI checks no corner's committed files afresh beyond its sample at ss_125C_1v08: every corner folder under `lib/` is held to its committed reports by `tests/committed_reports.rs`, and sign-off simulates the delay and slew tables of all three corners again.
 
