@@ -404,7 +404,6 @@ impl<'s, 'b> Searcher<'s, 'b> {
     /// fails there. An accepted centre stays so while every other start
     /// passes at its upper bound.
     fn others(&self, role: &str, points: &[(f64, f64)], mut found: Vec<Found>, upper: &[f64]) -> Result<Vec<Found>> {
-        let width = |at: f64| (bench::ESTIMATE_BRACKET * grid::acceptance_bound(at)).clamp(bench::LEAST_BRACKET, bench::NEAR_BRACKET);
         for start in 1..=self.spec.also.len() {
             let starts = found
                 .iter()
@@ -413,7 +412,7 @@ impl<'s, 'b> Searcher<'s, 'b> {
                     Found::Limit(limit) => *limit,
                     Found::Accepted => *upper,
                 })
-                .map(|at| Start::Over { at, width: width(at) })
+                .map(|at| Start::Over { at, width: near_width(at) })
                 .collect();
             for (now, outcome) in found.iter_mut().zip(self.run(start, role, points, starts, SEARCH_CHUNK)?) {
                 *now = greater(*now, outcome.found);
@@ -432,8 +431,7 @@ impl<'s, 'b> Searcher<'s, 'b> {
     /// around its estimate on the table before, four centre bounds wide
     /// within 4 ps to 16 ps.
     pub fn limits_near(&self, points: &[(f64, f64)], estimates: &[f64]) -> Result<Vec<f64>> {
-        let width = |e: f64| (bench::ESTIMATE_BRACKET * grid::acceptance_bound(e)).clamp(bench::LEAST_BRACKET, bench::NEAR_BRACKET);
-        self.limits_from(points, estimates.iter().map(|e| Start::Near { guess: *e, width: width(*e) }).collect())
+        self.limits_from(points, estimates.iter().map(|e| Start::Near { guess: *e, width: near_width(*e) }).collect())
     }
 
     /// The greatest limit of all starts at each point.
@@ -473,6 +471,12 @@ impl<'s, 'b> Searcher<'s, 'b> {
             })
             .collect())
     }
+}
+
+/// The bracket around a value known near the limit: four centre bounds wide,
+/// within 4 ps to 16 ps.
+fn near_width(estimate: f64) -> f64 {
+    (bench::ESTIMATE_BRACKET * grid::acceptance_bound(estimate)).clamp(bench::LEAST_BRACKET, bench::NEAR_BRACKET)
 }
 
 /// What a point holds after another start's search from `Start::Over`: that
