@@ -13,24 +13,34 @@ use nejit::deck::num;
 const CELL: &str = "sg13g2_sdfbbp_1";
 const CORNER: &str = "ss_m40C_1v08";
 
+/// The misses of one table (pin, timing type, table) at `corner_name`,
+/// searched from the sources that `sources` writes for the supply `v`, with
+/// the constrained ramp after `earliest` where a hold pin moved before.
+fn misses_from(corner_name: &str, table: (&str, &str, &str), when: Option<&str>, earliest: Option<f64>, sources: impl Fn(&str) -> Vec<String>) -> Vec<String> {
+    let (kit, corner, pool, _build) = common::setup(corner_name, 2);
+    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
+    let mut spec = own_start(&bench, table.0, table.1, table.2, &sources(&num(corner.vdd)), earliest.unwrap_or(0.0));
+    if earliest.is_none() {
+        spec.search.ramp_after = None;
+    }
+    assert_eq!(spec.when, when);
+    misses(&bench, corner_name, &spec)
+}
+
 // a clock edge at 0.3 ns loads Q low with SCD low, and SCD rises 4.6 ns
 // before the measured edge
 #[test]
 fn the_scd_hold_holds_after_scd_has_moved() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
-    let v = num(corner.vdd);
-    let sources = [
-        format!("vclk clk 0 pwl(0 0 0.3n 0 0.35n {v} 1.3n {v} 1.35n 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
-        "vd d 0 0".to_string(),
-        format!("vreset_b reset_b 0 {v}"),
-        format!("vscd scd 0 pwl(0 0 1.4n 0 1.45n {v} '6n+offset-slew_c/1.2' {v} '6n+offset+slew_c/1.2' 0)"),
-        format!("vsce sce 0 {v}"),
-        format!("vset_b set_b 0 {v}"),
-    ];
-    let spec = own_start(&bench, "SCD", "hold_rising", "fall_constraint", &sources, 1.5e-9);
-    assert_eq!(spec.when, Some("SCE"));
-    let misses = misses(&bench, CORNER, &spec);
+    let misses = misses_from(CORNER, ("SCD", "hold_rising", "fall_constraint"), Some("SCE"), Some(1.5e-9), |v| {
+        vec![
+            format!("vclk clk 0 pwl(0 0 0.3n 0 0.35n {v} 1.3n {v} 1.35n 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
+            "vd d 0 0".to_string(),
+            format!("vreset_b reset_b 0 {v}"),
+            format!("vscd scd 0 pwl(0 0 1.4n 0 1.45n {v} '6n+offset-slew_c/1.2' {v} '6n+offset+slew_c/1.2' 0)"),
+            format!("vsce sce 0 {v}"),
+            format!("vset_b set_b 0 {v}"),
+        ]
+    });
     assert!(misses.is_empty(), "the written hold is optimistic after SCD has moved: {misses:#?}");
 }
 
@@ -38,19 +48,16 @@ fn the_scd_hold_holds_after_scd_has_moved() {
 // released after the clock edge that would load the 0
 #[test]
 fn the_set_b_removal_holds_after_d_has_moved() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
-    let v = num(corner.vdd);
-    let sources = [
-        format!("vclk clk 0 pwl(0 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
-        format!("vd d 0 pwl(0 {v} 1n {v} 1.05n 0)"),
-        format!("vreset_b reset_b 0 {v}"),
-        "vscd scd 0 0".to_string(),
-        "vsce sce 0 0".to_string(),
-        format!("vset_b set_b 0 pwl(0 0 '6n+offset-slew_c/1.2' 0 '6n+offset+slew_c/1.2' {v})"),
-    ];
-    let spec = own_start(&bench, "SET_B", "removal_rising", "rise_constraint", &sources, 1.1e-9);
-    let misses = misses(&bench, CORNER, &spec);
+    let misses = misses_from(CORNER, ("SET_B", "removal_rising", "rise_constraint"), None, Some(1.1e-9), |v| {
+        vec![
+            format!("vclk clk 0 pwl(0 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
+            format!("vd d 0 pwl(0 {v} 1n {v} 1.05n 0)"),
+            format!("vreset_b reset_b 0 {v}"),
+            "vscd scd 0 0".to_string(),
+            "vsce sce 0 0".to_string(),
+            format!("vset_b set_b 0 pwl(0 0 '6n+offset-slew_c/1.2' 0 '6n+offset+slew_c/1.2' {v})"),
+        ]
+    });
     assert!(misses.is_empty(), "the written removal is optimistic after D has moved: {misses:#?}");
 }
 
@@ -58,20 +65,16 @@ fn the_set_b_removal_holds_after_d_has_moved() {
 // SCE high, SCE falls at 1.4 ns for the capture cycle, D stays low and SCD
 // high, the measured edge loads Q low through D and SCE rises after it.
 fn sce_hold_after_scan_shift(corner_name: &str) -> Vec<String> {
-    let (kit, corner, pool, _build) = common::setup(corner_name, 2);
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
-    let v = num(corner.vdd);
-    let sources = [
-        format!("vclk clk 0 pwl(0 0 0.3n 0 0.35n {v} 1.3n {v} 1.35n 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
-        "vd d 0 0".to_string(),
-        format!("vreset_b reset_b 0 {v}"),
-        format!("vscd scd 0 {v}"),
-        format!("vsce sce 0 pwl(0 {v} 1.4n {v} 1.45n 0 '6n+offset-slew_c/1.2' 0 '6n+offset+slew_c/1.2' {v})"),
-        format!("vset_b set_b 0 {v}"),
-    ];
-    let spec = own_start(&bench, "SCE", "hold_rising", "rise_constraint", &sources, 1.5e-9);
-    assert_eq!(spec.when, Some("(!D * SCD)"));
-    misses(&bench, corner_name, &spec)
+    misses_from(corner_name, ("SCE", "hold_rising", "rise_constraint"), Some("(!D * SCD)"), Some(1.5e-9), |v| {
+        vec![
+            format!("vclk clk 0 pwl(0 0 0.3n 0 0.35n {v} 1.3n {v} 1.35n 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
+            "vd d 0 0".to_string(),
+            format!("vreset_b reset_b 0 {v}"),
+            format!("vscd scd 0 {v}"),
+            format!("vsce sce 0 pwl(0 {v} 1.4n {v} 1.45n 0 '6n+offset-slew_c/1.2' 0 '6n+offset+slew_c/1.2' {v})"),
+            format!("vset_b set_b 0 {v}"),
+        ]
+    })
 }
 
 #[test]
@@ -87,24 +90,20 @@ fn the_sce_hold_holds_after_a_scan_shift_at_125c() {
 }
 
 // SET_B low from time zero holds Q set while D, SCD and SCE stand still low,
-// as after a long preset, and SET_B rises before the clock edge that loads 0
+// as after a long preset, and SET_B rises before the clock edge that loads 0;
+// no earlier edge of SET_B bounds the search
 #[test]
 fn the_set_b_recovery_holds_after_a_long_preset() {
-    let (kit, corner, pool, _build) = common::setup(CORNER, 2);
-    let bench = Bench::new(&kit, &corner, &pool, common::root(), CELL).expect("bench");
-    let v = num(corner.vdd);
-    let sources = [
-        format!("vclk clk 0 pwl(0 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
-        "vd d 0 0".to_string(),
-        format!("vreset_b reset_b 0 {v}"),
-        "vscd scd 0 0".to_string(),
-        "vsce sce 0 0".to_string(),
-        format!("vset_b set_b 0 pwl(0 0 '6n-offset-slew_c/1.2' 0 '6n-offset+slew_c/1.2' {v})"),
-    ];
-    let mut spec = own_start(&bench, "SET_B", "recovery_rising", "rise_constraint", &sources, 0.5e-9);
-    // SET_B rises before the clock edge, and no earlier edge of it bounds the search
-    spec.search.ramp_after = None;
-    let misses = misses(&bench, CORNER, &spec);
+    let misses = misses_from(CORNER, ("SET_B", "recovery_rising", "rise_constraint"), None, None, |v| {
+        vec![
+            format!("vclk clk 0 pwl(0 0 '6n-slew_r/1.2' 0 '6n+slew_r/1.2' {v})"),
+            "vd d 0 0".to_string(),
+            format!("vreset_b reset_b 0 {v}"),
+            "vscd scd 0 0".to_string(),
+            "vsce sce 0 0".to_string(),
+            format!("vset_b set_b 0 pwl(0 0 '6n-offset-slew_c/1.2' 0 '6n-offset+slew_c/1.2' {v})"),
+        ]
+    });
     assert!(misses.is_empty(), "the written recovery of SET_B is optimistic after a long preset: {misses:#?}");
 }
 

@@ -981,23 +981,29 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     // the scan flip-flop's data pins reach their levels at 2 ns, as in its
     // data decks, and are also held from time zero, as they are during a
     // long clear or preset; the table takes the greater limit
-    let settled = |sources: Vec<String>| if flop.scan { moved_data(sources, vdd) } else { sources };
-    let held = |search: &Search, sources: Vec<String>| -> Vec<Search> {
-        if flop.scan {
-            vec![Search { sources: held_sources(bench, sources), ..search.clone() }]
-        } else {
-            vec![]
+    let starts = |sources: Vec<String>, reference: Vec<String>, trial: Vec<String>, guess: f64| -> (Search, Vec<Search>) {
+        if !flop.scan {
+            return (make(sources, reference, trial, guess), vec![]);
         }
+        let moved = make(moved_data(sources.clone(), vdd), reference, trial, guess);
+        let held = Search { sources: held_sources(bench, sources), ..moved.clone() };
+        (moved, vec![held])
     };
 
     // recovery: RESET_B released `offset` before the clock edge
-    let recovery_sources = vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd))];
-    let recovery = make(settled(recovery_sources.clone()), delay_reference(true, "clk", true), delay_trial(true, "clk", true), 0.2e-9);
-    let recovery_held = held(&recovery, recovery_sources);
+    let recovery = starts(
+        vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n-offset", "slew_c", 0.0, vdd))],
+        delay_reference(true, "clk", true),
+        delay_trial(true, "clk", true),
+        0.2e-9,
+    );
     // removal: RESET_B released `offset` after the clock edge, Q must stay low
-    let removal_sources = vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd))];
-    let removal = make(settled(removal_sources.clone()), vec![], stay_off_trial("meas tran peak max v(q) from=2.5n to=11.9n", RUNT * vdd, vdd), 0.0);
-    let removal_held = held(&removal, removal_sources);
+    let removal = starts(
+        vec![clock.clone(), format!("vd d 0 {v}"), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n+offset", "slew_c", 0.0, vdd))],
+        vec![],
+        stay_off_trial("meas tran peak max v(q) from=2.5n to=11.9n", RUNT * vdd, vdd),
+        0.0,
+    );
 
     let pulse = |sources: Vec<String>, reference: Vec<String>, trial: Vec<String>| Search {
         sources: held_sources(bench, sources),
@@ -1038,6 +1044,7 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     );
 
     let spec = |pin, related, kind, table, when, search, two_axes| ConstraintSpec { pin, related, kind, table, when, search, also: vec![], two_axes };
+    let both = |pin, related, kind, (search, also): (Search, Vec<Search>)| ConstraintSpec { also, ..spec(pin, related, kind, "rise_constraint", None, search, true) };
     let scan_specs = |tables: &[ScanTable]| -> Vec<ConstraintSpec> {
         tables
             .iter()
@@ -1071,8 +1078,8 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
         ]
     };
     specs.extend([
-        ConstraintSpec { also: recovery_held, ..spec("RESET_B", "CLK", "recovery_rising", "rise_constraint", None, recovery, true) },
-        ConstraintSpec { also: removal_held, ..spec("RESET_B", "CLK", "removal_rising", "rise_constraint", None, removal, true) },
+        both("RESET_B", "CLK", "recovery_rising", recovery),
+        both("RESET_B", "CLK", "removal_rising", removal),
         spec("CLK", "CLK", "min_pulse_width", "rise_constraint", None, clock_high, false),
         spec("CLK", "CLK", "min_pulse_width", "fall_constraint", None, clock_low, false),
         spec("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", None, reset_low, false),
@@ -1084,25 +1091,34 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
     if flop.preset {
         let set = |wave: String| format!("vset_b set_b 0 pwl({wave})");
         // recovery: SET_B released `offset` before the clock edge, which must load D = 0
-        let set_recovery_sources = vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd)))];
-        let set_recovery = make(settled(set_recovery_sources.clone()), delay_reference(false, "clk", true), delay_trial(false, "clk", true), 0.2e-9);
-        let set_recovery_held = held(&set_recovery, set_recovery_sources);
+        let set_recovery = starts(
+            vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd)))],
+            delay_reference(false, "clk", true),
+            delay_trial(false, "clk", true),
+            0.2e-9,
+        );
         // removal: SET_B released `offset` after the clock edge, Q must stay set
-        let set_removal_sources = vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd)))];
-        let set_removal = make(settled(set_removal_sources.clone()), vec![], stay_high.clone(), 0.0);
-        let set_removal_held = held(&set_removal, set_removal_sources);
+        let set_removal = starts(
+            vec![clock.clone(), "vd d 0 0".to_string(), reset_high.clone(), set(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd)))],
+            vec![],
+            stay_high.clone(),
+            0.0,
+        );
         // both asserted hold Q set; SET_B released `offset` before RESET_B
         // rises lets the clear take Q low, judged on the SET_B to Q delay
         let race = |wave: String| vec!["vclk clk 0 0".to_string(), "vd d 0 0".to_string(), format!("vreset_b reset_b 0 pwl(0 0 {})", edge_expr("6n", "slew_r", 0.0, vdd)), set(wave)];
-        let race_setup_sources = race(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd)));
-        let mut race_setup = make(settled(race_setup_sources.clone()), delay_reference(false, "set_b", true), delay_trial(false, "set_b", true), 0.2e-9);
+        let mut race_setup = starts(
+            race(format!("0 0 {}", edge_expr("6n-offset", "slew_c", 0.0, vdd))),
+            delay_reference(false, "set_b", true),
+            delay_trial(false, "set_b", true),
+            0.2e-9,
+        );
         // the reference arc starts at the constrained pin
-        race_setup.reference_params = vec!["slew_c".into(), "slew_r".into()];
-        let race_setup_held = held(&race_setup, race_setup_sources);
+        for search in std::iter::once(&mut race_setup.0).chain(race_setup.1.iter_mut()) {
+            search.reference_params = vec!["slew_c".into(), "slew_r".into()];
+        }
         // SET_B released `offset` after RESET_B rises, Q must stay set
-        let race_hold_sources = race(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd)));
-        let race_hold = make(settled(race_hold_sources.clone()), vec![], stay_high.clone(), 0.0);
-        let race_hold_held = held(&race_hold, race_hold_sources);
+        let race_hold = starts(race(format!("0 0 {}", edge_expr("6n+offset", "slew_c", 0.0, vdd))), vec![], stay_high.clone(), 0.0);
         // a low pulse on SET_B must set Q for good
         let set_low = pulse(
             vec!["vclk clk 0 0".to_string(), "vd d 0 0".to_string(), reset_early.clone(), set(pulse_expr("3n", "offset", "slew_c", vdd, 0.0))],
@@ -1110,10 +1126,10 @@ pub fn constraint_specs(bench: &Bench, flop: &Flop) -> Vec<ConstraintSpec> {
             delay_trial(true, "set_b", false),
         );
         specs.extend([
-            ConstraintSpec { also: set_recovery_held, ..spec("SET_B", "CLK", "recovery_rising", "rise_constraint", None, set_recovery, true) },
-            ConstraintSpec { also: set_removal_held, ..spec("SET_B", "CLK", "removal_rising", "rise_constraint", None, set_removal, true) },
-            ConstraintSpec { also: race_setup_held, ..spec("SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint", None, race_setup, true) },
-            ConstraintSpec { also: race_hold_held, ..spec("SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint", None, race_hold, true) },
+            both("SET_B", "CLK", "recovery_rising", set_recovery),
+            both("SET_B", "CLK", "removal_rising", set_removal),
+            both("SET_B", "RESET_B", "non_seq_setup_rising", race_setup),
+            both("SET_B", "RESET_B", "non_seq_hold_rising", race_hold),
             spec("SET_B", "SET_B", "min_pulse_width", "fall_constraint", None, set_low, false),
         ]);
     }
